@@ -1,0 +1,151 @@
+"""Running ngspice for fogrx benches and block checks.
+
+Under `signoff` the corner comes from $SIGNOFF_HEADER (models, temperature, .param vdd) and the cells from
+$SIGNOFF_NETLIST. Outside it (block checks, `make lane`), the same header is written here for the corner asked
+for, and the cells are read from cells/. One thread a run (`set num_threads=1`); a run that fails raises.
+"""
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
+CELLS = ["fogrx_bias", "fogrx_term", "fogrx_ffe", "fogrx_la", "fogrx_bdet", "fogrx_sqr",
+         "fogrx_sa", "fogrx_alex", "fogrx_vco", "fogrx_ckbuf", "fogrx_demux", "fogrx_div5"]
+
+# The corners of the locked limits: process, vdd, temperature, resistor and capacitor corner.
+CORNERS = {
+    "tt": ("tt", 1.80, 27, "nom", "nom"),
+    "ss": ("ss", 1.71, 125, "high", "high"),
+    "ff": ("ff", 1.89, -40, "low", "low"),
+}
+
+
+def corner():
+    return os.environ.get("SIGNOFF_CORNER") or os.environ.get("CORNER", "tt")
+
+
+def vdd():
+    v = os.environ.get("SIGNOFF_VDD")
+    return float(v) if v else CORNERS[corner()][1]
+
+
+def temp():
+    t = os.environ.get("SIGNOFF_TEMP")
+    return float(t) if t else CORNERS[corner()][2]
+
+
+def workdir(name):
+    """The run folder: $SIGNOFF_DIR under signoff, else build/<name>/<corner>."""
+    d = os.environ.get("SIGNOFF_DIR")
+    p = Path(d) if d else ROOT / "build" / name / corner()
+    p.mkdir(parents=True, exist_ok=True)
+    return p
+
+
+def header(wd):
+    """Path of the corner's header: signoff's own, or one written in the same form."""
+    h = os.environ.get("SIGNOFF_HEADER")
+    if h:
+        return Path(h)
+    proc, v, t, res, cap = CORNERS[corner()]
+    c = PDK / "libs.tech" / "combined"
+    rc = f"res_{res}__cap_{cap}".replace("nom", "typical")
+    lines = [f"* {corner()} (written by benches/spice.py in signoff's form)",
+             ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1",
+             f".include {c}/continuous/parameters_fet_{proc}.spice",
+             f".include {c}/continuous/parameters_res_{res}.spice",
+             f".include {c}/continuous/parameters_cap_{cap}.spice"]
+    for m in ("global", "fet", "bjt", "diodes", "resistors", "capacitors"):
+        lines.append(f".include {c}/continuous/models_{m}.spice")
+    lines += [f".include {c}/corners/{proc}.spice",
+              f".include {c}/corners/{proc}/specialized_cells.spice",
+              f".include {c}/rescap/{rc}.spice",
+              f".include {c}/rescap/{rc}__lin.spice",
+              ".option seed=1", f".temp {t}", f".param vdd={v}"]
+    p = Path(wd) / "header.spice"
+    p.write_text("\n".join(lines) + "\n")
+    return p
+
+
+def netlist(wd, cells=None):
+    """Path of the cells: signoff's $SIGNOFF_NETLIST, or cells/ concatenated."""
+    n = os.environ.get("SIGNOFF_NETLIST")
+    if n:
+        return Path(n)
+    cells = cells or CELLS
+    text = [f"* cells read from cells/ by benches/spice.py ({corner()})"]
+    for c in cells:
+        text.append((ROOT / "cells" / f"{c}.spice").read_text())
+    p = Path(wd) / "cells.spice"
+    p.write_text("\n".join(text) + "\n")
+    return p
+
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+def run(deck_text, wd, name="deck", timeout=3600):
+    """Run one ngspice deck in batch mode in wd; return its stdout. Raise on any failure."""
+    wd = Path(wd)
+    deck = wd / f"{name}.sp"
+    deck.write_text(deck_text)
+    r = subprocess.run(["ngspice", "-b", deck.name], cwd=wd, capture_output=True, text=True, timeout=timeout)
+    (wd / f"{name}.log").write_text(r.stdout + "\n--- stderr ---\n" + r.stderr)
+    bad = [l for l in (r.stdout + r.stderr).splitlines()
+           if re.search(r"(?i)\berror\b|could not find a valid modelname|singular matrix|timestep too small"
+                        r"|no such vector|simulation\(s\) aborted", l)]
+    if r.returncode != 0 or bad:
+        raise RuntimeError(f"ngspice failed in {deck} (rc={r.returncode}): " + "; ".join(bad[:5]))
+    return r.stdout
+
+
+def figures(text):
+    """The `name = number` lines of a run's output, as a dict."""
+    out = {}
+    for line in text.splitlines():
+        m = FIGURE.match(line)
+        if m:
+            out[m.group(1)] = float(m.group(2))
+    return out
+
+
+def read_raw(path):
+    """Read an ngspice ASCII or binary raw file: returns dict name -> numpy array (real, or complex for ac)."""
+    import numpy as np
+    data = Path(path).read_bytes()
+    head_end = data.find(b"Binary:\n")
+    binary = head_end >= 0
+    if not binary:
+        head_end = data.find(b"Values:\n")
+    head = data[:head_end].decode()
+    nvars = int(re.search(r"No\. Variables:\s*(\d+)", head).group(1))
+    npts = int(re.search(r"No\. Points:\s*(\d+)", head).group(1))
+    cplx = "complex" in re.search(r"Flags:\s*(.*)", head).group(1)
+    names = []
+    vs = head.split("Variables:")[-1].strip().splitlines()
+    for l in vs[:nvars]:
+        names.append(l.split()[1])
+    body = data[head_end + 8:]
+    if binary:
+        dt = np.complex128 if cplx else np.float64
+        arr = np.frombuffer(body, dtype=dt, count=nvars * npts).reshape(npts, nvars)
+    else:
+        toks = body.decode().split()
+        vals = []
+        i = 0
+        while i < len(toks) and len(vals) < npts * nvars:
+            t = toks[i]
+            if len(vals) % nvars == 0:
+                i += 1  # point index
+                t = toks[i]
+            if cplx:
+                a, b = t.split(",")
+                vals.append(complex(float(a), float(b)))
+            else:
+                vals.append(float(t))
+            i += 1
+        arr = np.array(vals).reshape(npts, nvars)
+    return {n: arr[:, k] for k, n in enumerate(names)}
