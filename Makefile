@@ -1,0 +1,51 @@
+# fogrx: 1.25 Gb/s NRZ receiver slice on SKY130 1.8 V. `make help` lists the targets.
+PYTHON ?= python3
+CORNER ?= tt
+export CORNER
+
+.PHONY: help budget lane lane-behav eq vco checks test kat signoff pending plots clean
+
+help:
+	@echo "make budget              channel loss at 625 MHz, boost needed, eye estimate"
+	@echo "make lane [CORNER=ss]    2^7-1 PRBS pad to word on transistors (tt by default)"
+	@echo "make lane-behav          the same deck on behavioural stand-ins (bench and measurement check)"
+	@echo "make eq | make vco       the equaliser and VCO benches at CORNER"
+	@echo "make checks              each block's own short check at CORNER"
+	@echo "make test                known-answer tests, then signoff run, then the pending list"
+
+budget:
+	$(PYTHON) model/budget.py
+
+lane:
+	$(PYTHON) benches/lane.py
+
+lane-behav:
+	$(PYTHON) benches/lane.py --behavioural
+
+eq:
+	$(PYTHON) benches/eq.py
+
+vco:
+	$(PYTHON) benches/vco.py
+
+checks:
+	$(PYTHON) benches/check_la.py
+	$(PYTHON) benches/check_sqr.py
+	$(PYTHON) benches/check_sa.py
+	$(PYTHON) benches/check_alex.py
+	$(PYTHON) benches/check_demux.py
+
+kat:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run signoff/fogrx.toml
+
+pending:
+	@echo "---- signoff/pending: what is not met yet ----"
+	@cat signoff/pending
+
+test: kat signoff pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,309 @@
+"""lane bench: 2^7-1 PRBS from the transmitter through the channel to the 10-bit word, on transistors.
+
+    python3 benches/lane.py                 (CORNER=tt by default; `make lane CORNER=ss`)
+    python3 benches/lane.py --behavioural   (the same deck on benches/behav stand-ins)
+
+Steps, each simulated in this call (benches share no results):
+  1. Codes. Until the logic and the model exist, this stands in for training: the boost code is the one whose
+     boost (this call's own eq characterisation) is nearest the boost the channel needs (model/budget.py), and the
+     band and icode are those nearest 625 MHz in this call's own vco characterisation.
+  2. Start phase (design review R1). A short run of the whole lane with the proportional path off gives the
+     ring's ck0 edges from its .ic start and the data's best sampling phase at the limiter output; the
+     transmitter's launch is then shifted so that a ck0 edge falls on a bit centre.
+  3. The lane: TX (PRBS7, 50 ohm a side, 1.6 V open circuit = 800 mVppd matched, 150 ps 20-80 % edges), 200 fF at
+     the far end, the channel, AC coupling (bench), 200 fF at each pad, fogrx_lane, 40 UI of settling, then at least
+     127 checked bits.
+Figures: bits_checked, errors, eye_height_mv, eye_width_ui (equaliser output), latency_ui, energy_pj_per_bit,
+start_phase_ui, word_setup_ps, word_hold_ps, and the codes used.
+"""
+import os
+import sys
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import spice      # noqa: E402
+import measure    # noqa: E402
+
+ROOT = spice.ROOT
+UI = 800e-12
+RATE = 1.0 / UI
+SETTLE_UI = 40
+CHECK_BITS = 127
+TX_CM = 0.9            # transmitter common mode (the channel is AC-coupled at the receiver)
+TX_SWING = 0.4         # per side, open circuit: 1.6 Vppd differential open circuit = 800 mVppd matched
+TX_EDGE = 250e-12      # 0-100 % of a linear edge whose 20-80 % is 150 ps
+C_PAD = "200f"
+C_AC = "100n"          # board AC-coupling capacitor, tau = 100 nF x 100 ohm = 10 us >> the run
+
+
+def tx_pwl(bits, t_launch, swing):
+    """Differential PWL points of the TX: 0 before the launch, then +-swing per bit with linear edges."""
+    pts = [(0.0, 0.0)]
+    level = 0.0
+    for k, b in enumerate(bits):
+        new = swing if b else -swing
+        t = t_launch + k * UI
+        if new != level:
+            pts.append((t - TX_EDGE / 2 if k else t, level))
+            pts.append((t + TX_EDGE / 2, new))
+            level = new
+    return pts
+
+
+def pwl_text(name, node, pts, cm, sign):
+    body = " ".join(f"{t:.5e} {cm + sign * v:.5f}" for t, v in pts)
+    return f"v{name} {node} 0 pwl({body})\n"
+
+
+def digital(v, vdd):
+    return 1 if v > vdd / 2 else 0
+
+
+class Lane:
+    def __init__(self, behavioural=False):
+        self.behav = behavioural
+        self.corner = spice.corner()
+        self.vdd = spice.vdd()
+        self.wd = spice.workdir("lane_behav" if behavioural else "lane")
+        self.hdr = spice.header(self.wd)
+        if behavioural:
+            self.cells = ROOT / "benches" / "behav" / "fogrx_behav.spice"
+        else:
+            self.cells = spice.netlist(self.wd)
+
+    # ---- step 1: the codes (stand-in for training) ----
+    def codes(self):
+        import budget
+        need = budget.boost_needed_db()
+        if self.behav:
+            boosts = {k: 20 * np.log10(1 + 0.35 * k * 2 * np.pi * 625e6 * 0.8e-9 /
+                                        abs(1 + 2j * np.pi * 625e6 * 0.8e-9) / max(1 - 0.11 * k, 1e-3))
+                      for k in range(8)}
+            band, icode, f625 = 0, 128, 625.0
+        else:
+            boosts = self.eq_boosts()
+            band, icode, f625 = self.vco_codes()
+        code = min(boosts, key=lambda k: (abs(boosts[k] - need), -k))
+        self.boost_code, self.band, self.icode = code, band, icode
+        print(f"boost_needed_db = {need:.3f}")
+        print(f"boost_code = {code}")
+        print(f"boost_code_db = {boosts[code]:.3f}")
+        print(f"band = {band}")
+        print(f"icode = {icode}")
+        print(f"f_start_mhz = {f625:.3f}")
+        print("# codes: stand-in for training (nearest boost to the channel's need; band/icode nearest 625 MHz)")
+
+    def eq_boosts(self):
+        """Run the eq bench's characterisation afresh in a subfolder and read its per-code boost."""
+        sub = self.wd / "eq"
+        sub.mkdir(exist_ok=True)
+        env = dict(os.environ, SIGNOFF_DIR=str(sub))
+        r = subprocess.run([sys.executable, str(ROOT / "benches" / "eq.py")], env=env, cwd=ROOT,
+                           capture_output=True, text=True)
+        (sub / "eq.out").write_text(r.stdout + r.stderr)
+        if r.returncode != 0:
+            raise RuntimeError("eq characterisation failed: " + r.stderr[-500:])
+        f = spice.figures(r.stdout)
+        return {k: f[f"boost_code{k}_db"] for k in range(8)}
+
+    def vco_codes(self):
+        import vco
+        sub = self.wd / "vco"
+        sub.mkdir(exist_ok=True)
+        return vco.nearest(sub, 625e6)
+
+    # ---- the deck ----
+    def deck(self, bits, t_launch, t_stop, pd_en, name):
+        v = self.vdd
+        code_bits = [(self.boost_code >> i) & 1 for i in (2, 1, 0)]
+        band_bits = [(self.band >> i) & 1 for i in (3, 2, 1, 0)]
+        ic_bits = [(self.icode >> i) & 1 for i in range(7, -1, -1)]
+        pts = tx_pwl(bits, t_launch, TX_SWING)
+        lines = [f"* fogrx lane bench, {self.corner}, {name}",
+                 f".include {self.hdr}", f".include {self.cells}",
+                 f".include {ROOT / 'cells' / 'fogrx_lane.spice'}",
+                 f".include {ROOT / 'model' / 'channel.spice'}",
+                 "vvdd vdd 0 {vdd}",
+                 "iref vdd iref 100u",
+                 pwl_text("txp", "txp", pts, TX_CM, +1), pwl_text("txn", "txn", pts, TX_CM, -1),
+                 "rtxp txp tx1p 50", "rtxn txn tx1n 50",
+                 f"ctxp tx1p 0 {C_PAD}", f"ctxn tx1n 0 {C_PAD}",
+                 "xch tx1p tx1n rx1p rx1n fogrx_channel",
+                 f"cacp rx1p padp {C_AC}", f"cacn rx1n padn {C_AC}",
+                 f"cpadp padp 0 {C_PAD}", f"cpadn padn 0 {C_PAD}"]
+        for n, b in zip(("b2", "b1", "b0"), code_bits):
+            lines.append(f"v{n} {n} 0 {v if b else 0}")
+        for i, b in zip((3, 2, 1, 0), band_bits):
+            lines.append(f"vband{i} band{i} 0 {v if b else 0}")
+        for i, b in zip(range(7, -1, -1), ic_bits):
+            lines.append(f"vicode{i} icode{i} 0 {v if b else 0}")
+        lines.append(f"vpden pd_en 0 {v if pd_en else 0}")
+        lines.append("vpck pcmp_ck 0 0")
+        words = " ".join(f"d{i}" for i in range(10)) + " " + " ".join(f"e{i}" for i in range(10))
+        lines.append("xlane padp padn iref b2 b1 b0 band3 band2 band1 band0 "
+                     + " ".join(f"icode{i}" for i in range(7, -1, -1))
+                     + f" pd_en pcmp_ck pcmp_q wclk {words} vdd 0 fogrx_lane")
+        lines.append(self.ring_ic())
+        saves = ["v(padp)", "v(padn)", "v(xlane.fop)", "v(xlane.fon)", "v(xlane.lop)", "v(xlane.lon)",
+                 "v(xlane.ck0)", "v(xlane.ckw)", "v(xlane.load)", "v(wclk)", "v(xlane.up)", "v(xlane.dn)",
+                 "i(vvdd)"] + [f"v({w})" for w in words.split()]
+        lines += [".control", "set num_threads=1", "save " + " ".join(saves),
+                  f"tran 5p {t_stop:.4e} 0 10p", f"write {name}.raw", ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
+    def ring_ic(self):
+        if self.behav:
+            return ".ic v(xlane.xvco.ph)=0"
+        import vco
+        return vco.ring_ic("xlane.xvco.", self.vdd)
+
+    def simulate(self, bits, t_launch, t_stop, pd_en, name):
+        spice.run(self.deck(bits, t_launch, t_stop, pd_en, name), self.wd, name)
+        r = spice.read_raw(self.wd / f"{name}.raw")
+        return {k.lower(): v for k, v in r.items()}
+
+    # ---- measurement helpers ----
+    @staticmethod
+    def rising(t, v, thr):
+        """Times of rising crossings of thr, linearly interpolated."""
+        a, b = v[:-1] - thr, v[1:] - thr
+        k = np.nonzero((a < 0) & (b >= 0))[0]
+        return t[k] + (t[k + 1] - t[k]) * (-a[k]) / (b[k] - a[k])
+
+    def words(self, r):
+        """The words at each wclk rising edge: d[9:0] (d[0] oldest) and their capture times."""
+        t = r["time"]
+        edges = self.rising(t, r["v(wclk)"], self.vdd / 2)
+        out = []
+        for te in edges:
+            d = [digital(np.interp(te, t, r[f"v(d{i})"]), self.vdd) for i in range(10)]
+            out.append((te, d))
+        return out
+
+    def run(self):
+        self.codes()
+        tx = measure.prbs7(127 * 3)
+        import budget
+        t_chan = budget.pulse_peak_delay()   # TX bit centre to the received pulse peak at the pad
+        # ---- step 2: start phase from a short run (proportional path off) ----
+        t_short = t_chan + 30 * UI
+        r = self.simulate(tx, 0.0, t_short, pd_en=False, name="start")
+        t = r["time"]
+        ck0 = self.rising(t, r["v(xlane.ck0)"], self.vdd / 2)
+        ck0 = ck0[ck0 > 2e-9]
+        if len(ck0) < 4:
+            raise RuntimeError("the ring did not start: fewer than 4 ck0 edges in the start run")
+        period = np.median(np.diff(ck0))
+        vla = r["v(xlane.lop)"] - r["v(xlane.lon)"]
+        n_bits = int((t_short - t_chan) / UI) - 4
+        # best sampling time at the limiter output for launch 0: eye search over the delay
+        delays = np.arange(t_chan - 2 * UI, t_chan + 4 * UI, UI / 32)
+        t0, _ = measure.eye_search(t, vla, 0.0, UI, tx[:n_bits], delays, first=8)
+        t_centre = t0 + UI / 2            # centre of bit 0 at the limiter output (launch at 0)
+        # shift the launch so a ck0 edge, one period in, meets a bit centre
+        target = ck0[2]
+        shift = (target - t_centre) % UI
+        t_launch = shift
+        print(f"ring_period_ps = {period * 1e12:.2f}")
+        # ---- step 3: the lane ----
+        total_ui = SETTLE_UI + CHECK_BITS + 24 + 20
+        t_stop = t_launch + t_chan + total_ui * UI
+        r = self.simulate(tx, t_launch, t_stop, pd_en=True, name="lane")
+        self.measure(r, tx, t_launch, t_chan)
+
+    def measure(self, r, tx, t_launch, t_chan):
+        t = r["time"]
+        vdd = self.vdd
+        # start phase: ck0 edges of the first periods against the bit centres at the limiter output
+        vla = r["v(xlane.lop)"] - r["v(xlane.lon)"]
+        t_pad0 = t_launch + UI / 2 + t_chan             # first bit's centre at the pad
+        delays = np.arange(t_chan - 2 * UI, t_chan + 4 * UI, UI / 32)
+        nb = SETTLE_UI + CHECK_BITS
+        t0la, _ = measure.eye_search(t, vla, t_launch, UI, tx[:nb], delays, first=8)
+        ck0 = self.rising(t, r["v(xlane.ck0)"], vdd / 2)
+        first = ck0[(ck0 > t_pad0) & (ck0 < t_pad0 + 8 * UI)]
+        ph = ((first - (t_launch + t0la + UI / 2)) / UI + 0.5) % 1.0 - 0.5
+        print(f"start_phase_ui = {np.max(np.abs(ph)):.3f}")
+        # words and their alignment to the transmitted sequence
+        words = self.words(r)
+        rx = []
+        for tw, d in words:
+            rx.extend(d)
+        rx = np.array(rx, dtype=int)
+        wtimes = np.repeat([tw for tw, _ in words], 10)
+        # align on the later half (after settling), then keep bits that were at the pad after 40 UI of settling
+        late = wtimes > t_pad0 + (SETTLE_UI + 24) * UI
+        if late.sum() < 40:
+            raise RuntimeError("too few words after settling to align")
+        i0 = int(np.argmax(late))
+        shift, compared, _ = measure.align(rx[i0:], tx, max_shift=len(tx) - 1)
+        tx_index = np.arange(len(rx)) - i0 + shift
+        t_at_pad = t_pad0 + tx_index * UI
+        keep = (tx_index >= SETTLE_UI) & (tx_index < len(tx))
+        # whole words only: a word whose first bit is kept
+        idx = np.nonzero(keep)[0]
+        idx = idx[idx >= (idx[0] + (10 - idx[0] % 10) % 10)] if len(idx) else idx
+        checked = rx[idx]
+        errors = int(np.sum(checked != tx[tx_index[idx]]))
+        print(f"bits_checked = {len(idx)}")
+        print(f"errors = {errors}")
+        print(f"align_shift = {shift}")
+        # eye at the equaliser output over the checked bits
+        veq = r["v(xlane.fop)"] - r["v(xlane.fon)"]
+        k_lo, k_hi = int(tx_index[idx].min()), int(tx_index[idx].max()) + 1
+        delays = np.arange(t_chan - 2 * UI, t_chan + 4 * UI, UI / 64)
+        t0eq, h = measure.eye_search(t, veq, t_launch, UI, tx[:k_hi], delays, first=k_lo)
+        height, width = measure.eye(t, veq, t_launch + t0eq, UI, tx[:k_hi], first=k_lo)
+        print(f"eye_height_mv = {height * 1e3:.2f}")
+        print(f"eye_width_ui = {width:.3f}")
+        # latency: first bit's centre at the pad to its word valid at the demux outputs
+        lat, setup, hold = self.latency(r, words, tx_index, t_pad0)
+        print(f"latency_ui = {lat / UI:.3f}")
+        print(f"word_setup_ps = {setup * 1e12:.1f}")
+        print(f"word_hold_ps = {hold * 1e12:.1f}")
+        # energy over the checked bits' span at the pad
+        ta, tb = t_pad0 + k_lo * UI, t_pad0 + k_hi * UI
+        e = measure.energy_pj_per_bit(t, -r["i(vvdd)"], vdd, ta, tb, RATE)
+        print(f"energy_pj_per_bit = {e:.3f}")
+        print(f"idd_ma = {e * 1e-12 * RATE / vdd * 1e3:.3f}")
+
+    def latency(self, r, words, tx_index, t_pad0):
+        """Word valid = the last demux output change after the load edge; setup/hold about the wclk edge."""
+        t = r["time"]
+        vdd = self.vdd
+        ckw = self.rising(t, r["v(xlane.ckw)"], vdd / 2)
+        load = r["v(xlane.load)"]
+        load_edges = [te for te in ckw if np.interp(te - 50e-12, t, load) > vdd / 2]
+        q = np.array([r[f"v(d{i})"] for i in range(10)] + [r[f"v(e{i})"] for i in range(10)])
+        changes = []
+        for row in q:
+            s = (row > vdd / 2).astype(int)
+            k = np.nonzero(np.diff(s))[0]
+            changes.extend(t[k])
+        changes = np.sort(np.array(changes))
+        lats, setups, holds = [], [], []
+        for n, (tw, d) in enumerate(words):
+            prev = [le for le in load_edges if le < tw]
+            if not prev:
+                continue
+            le = prev[-1]
+            win = changes[(changes > le) & (changes < tw)]
+            t_valid = win.max() if len(win) else le
+            nxt = changes[changes > tw]
+            setups.append(tw - t_valid)
+            if len(nxt):
+                holds.append(nxt[0] - tw)
+            i = 10 * n
+            if i < len(tx_index) and tx_index[i] >= SETTLE_UI:
+                lats.append(t_valid - (t_pad0 + tx_index[i] * UI))
+        if not lats:
+            raise RuntimeError("no word to measure latency on")
+        return max(lats), min(setups), min(holds) if holds else float("nan")
+
+
+if __name__ == "__main__":
+    Lane(behavioural="--behavioural" in sys.argv).run()
