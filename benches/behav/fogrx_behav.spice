@@ -4,6 +4,12 @@
 
 .subckt fogrx_bias iref ib_ffe ib_la ib_bdet ib_sqr0 ib_sqr1 ib_vco vdd vss
 rref iref vss 5k
+rib_ffe ib_ffe vss 10k
+rib_la ib_la vss 10k
+rib_bdet ib_bdet vss 10k
+rib_sqr0 ib_sqr0 vss 10k
+rib_sqr1 ib_sqr1 vss 10k
+rib_vco ib_vco vss 10k
 .ends fogrx_bias
 
 * 50 ohm from each pad to a stiff common mode at 0.55 vdd
@@ -22,8 +28,8 @@ bk k vss v = (v(b2,vss) > 0.9 ? 4 : 0) + (v(b1,vss) > 0.9 ? 2 : 0) + (v(b0,vss) 
 bsum s vss v = (1 - 0.11*v(k)) * v(x) + 0.35*v(k) * v(h)
 rp s sp 100
 cp sp vss 0.8p
-eop outp vss vol = 1.3 + 0.5*v(sp)
-eon outn vss vol = 1.3 - 0.5*v(sp)
+bop outp vss v = 1.3 + 0.5*v(sp)
+bon outn vss v = 1.3 - 0.5*v(sp)
 .ends fogrx_ffe
 
 .subckt fogrx_bdet inp inn vsw ib vdd vss
@@ -35,8 +41,8 @@ evs vsw vss vdd vss 0.5
 bl l vss v = 0.2*tanh(v(inp,inn)/0.05)
 rl l lp 100
 cl lp vss 0.8p
-eop outp vss vol = 1.45 + 0.5*v(lp)
-eon outn vss vol = 1.45 - 0.5*v(lp)
+bop outp vss v = 1.45 + 0.5*v(lp)
+bon outn vss v = 1.45 - 0.5*v(lp)
 .ends fogrx_la
 
 .subckt fogrx_sqr inp inn pwr ib vdd vss
@@ -48,14 +54,14 @@ cp pwr vss 80p
 * ideal sampler: q takes sign(inp - inn) 60 ps after clk rises
 .subckt fogrx_sa inp inn clk q qb vdd vss
 ed x vss inp inn 1
-ad [x ck] [xd ckd] abr
+ad [x] [xd] abr
+ac [clk] [ckd] cbr
 ar xd ckd NULL NULL qd qbd dff
 ao [qd qbd] [q qb] dbr
 .model abr adc_bridge(in_low=0 in_high=0 rise_delay=1p fall_delay=1p)
+.model cbr adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p)
 .model dff d_dff(clk_delay=50p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)
 .model dbr dac_bridge(out_low=0 out_high=1.8 t_rise=20p t_fall=20p)
-eck ck vss clk vss 1
-rck ck vss 1e6
 .ends fogrx_sa
 
 * Alexander detector and retiming: at ck0 the period's d0 e0 d1 e1 are taken, at ck180 they are put out
