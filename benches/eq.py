@@ -1,0 +1,205 @@
+"""eq bench: fogrx_term + fogrx_ffe at each of the 8 boost codes, loaded as in the lane.
+
+    CORNER=tt python3 benches/eq.py        (signoff: `signoff sim signoff/fogrx.toml eq --corner tt`)
+
+One deck, eight copies of the front end (one per code, b2 b1 b0 tied to the code), each driven differentially
+through 50 ohm a side with 200 fF at each pad (as the channel's far end in the lane), term at the pads, the ffe
+on its own supply source (so its idd is the ffe's alone), and its output loaded as in the lane: fogrx_la,
+fogrx_bdet and fogrx_sqr when those cells are in the netlist (else their estimated input capacitance: 15, 10
+and 10 fF a side), plus 20 fF of wire. ib comes from fogrx_bias when it is in the netlist, else an ideal 50 uA.
+
+Analyses, all run in this call:
+  op   idd of each ffe, output common mode of each ffe
+  ac   at 1 MHz (DC: the cells couple nothing in AC) and 625 MHz:
+       boost = |H(625 MHz)| / |H(1 MHz)|, H from the source's open-circuit EMF to the ffe output
+       dcgain = |v(outp, outn) / v(padp, padn)| at 1 MHz (the ffe's own flat gain, pad to output)
+  dc   the source swept so the pads see beyond +-0.5 V differential; compression at 800 mVppd =
+       20 log10( small-signal slope at 0 * 0.8 V / (vout(+0.4 V) - vout(-0.4 V)) ), pad differential on the x axis
+Figures: boost_min_db boost_max_db boost_step_min_db idd_spread_pct vocm_spread_mv compression_max_db and per
+code boost_codeK_db dcgain_codeK_db idd_codeK_ma vocm_codeK_v compression_codeK_db; idd_ma and vocm_v (means),
+dcgain_min_db, cin_pad_ff (capacitance the term + ffe present at each pad at 625 MHz, code 7).
+Exit non-zero when a run fails or a figure cannot be measured.
+"""
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spice  # noqa: E402
+
+CODES = range(8)
+F_DC = 1e6
+F_NYQ = 625e6
+R_SRC = 50.0
+C_PAD = "200f"
+C_WIRE = "20f"
+EST_LOAD = {"fogrx_la": "15f", "fogrx_bdet": "10f", "fogrx_sqr": "10f"}
+VPAD_SWEEP = 1.2      # source EMF swept +-1.2 V: pads see about +-0.6 V differential
+VPAD_LS = 0.4         # +-0.4 V at the pads = 800 mVppd
+
+
+def has_cell(net_text, name):
+    return re.search(rf"(?im)^\s*\.subckt\s+{name}\b", net_text) is not None
+
+
+def front_end(k, cells):
+    """One copy of the lane's front end at code k; nodes end in _k."""
+    b = [(k >> i) & 1 for i in range(3)]
+    lvl = {1: "vdda", 0: "0"}
+    s = [f"* ---- code {k}",
+         f"vddf{k} vddf{k} 0 {{vdd}}",
+         f"ep{k} sp{k} mid{k} dm 0 0.5",
+         f"en{k} sn{k} mid{k} dm 0 -0.5",
+         f"rsp{k} sp{k} padp{k} {R_SRC}",
+         f"rsn{k} sn{k} padn{k} {R_SRC}",
+         f"cpp{k} padp{k} 0 {C_PAD}",
+         f"cpn{k} padn{k} 0 {C_PAD}",
+         f"xterm{k} padp{k} padn{k} vdda 0 fogrx_term",
+         f"vip{k} padp{k} ip{k} 0",
+         f"vin{k} padn{k} in{k} 0",
+         f"xffe{k} ip{k} in{k} op{k} on{k} {lvl[b[2]]} {lvl[b[1]]} {lvl[b[0]]} ib{k} vddf{k} 0 fogrx_ffe",
+         f"cwp{k} op{k} 0 {C_WIRE}",
+         f"cwn{k} on{k} 0 {C_WIRE}"]
+    if cells["fogrx_bias"]:
+        s += [f"iref{k} vdda iref{k} 100u",
+              f"xbias{k} iref{k} ib{k} ibla{k} ibbd{k} ibsq{k} ibsqx{k} ibvco{k} vdda 0 fogrx_bias",
+              f"rsqx{k} ibsqx{k} 0 10k", f"rvco{k} ibvco{k} 0 10k"]
+    else:
+        s += [f"iib{k} vdda ib{k} 50u", f"iibla{k} vdda ibla{k} 50u", f"iibbd{k} vdda ibbd{k} 50u",
+              f"iibsq{k} vdda ibsq{k} 50u"]
+    if cells["fogrx_la"]:
+        s += [f"xla{k} op{k} on{k} lop{k} lon{k} vsw{k} ibla{k} vdda 0 fogrx_la",
+              f"clp{k} lop{k} 0 60f", f"cln{k} lon{k} 0 60f"]
+    else:
+        s += [f"clap{k} op{k} 0 {EST_LOAD['fogrx_la']}", f"clan{k} on{k} 0 {EST_LOAD['fogrx_la']}",
+              f"rla{k} ibla{k} 0 10k"]
+    if cells["fogrx_bdet"]:
+        s += [f"xbdet{k} op{k} on{k} vsw{k} ibbd{k} vdda 0 fogrx_bdet", f"cvsw{k} vsw{k} 0 10f"]
+    else:
+        s += [f"cbdp{k} op{k} 0 {EST_LOAD['fogrx_bdet']}", f"cbdn{k} on{k} 0 {EST_LOAD['fogrx_bdet']}",
+              f"rbd{k} ibbd{k} 0 10k"]
+        if cells["fogrx_la"]:
+            s += [f"vvsw{k} vsw{k} 0 0.9"]
+    if cells["fogrx_sqr"]:
+        s += [f"xsqr{k} op{k} on{k} pwr{k} ibsq{k} vdda 0 fogrx_sqr", f"cpw{k} pwr{k} 0 10f"]
+    else:
+        s += [f"csqp{k} op{k} 0 {EST_LOAD['fogrx_sqr']}", f"csqn{k} on{k} 0 {EST_LOAD['fogrx_sqr']}",
+              f"rsq{k} ibsq{k} 0 10k"]
+    return "\n".join(s)
+
+
+def deck(hdr, net, cells):
+    codes = "\n".join(front_end(k, cells) for k in CODES)
+    ac_vec = " ".join(f"op{k} on{k} ip{k} in{k}" for k in CODES)
+    dc_vec = " ".join(f"op{k} on{k} ip{k} in{k}" for k in CODES)
+    op_vec = " ".join(f"op{k} on{k} i(vddf{k}) i(vip{k}) i(vin{k})" for k in CODES)
+    return f"""* fogrx eq bench: term + ffe at the 8 codes, loaded as in the lane
+.include {hdr}
+.include {net}
+vdda vdda 0 {{vdd}}
+vdm dm 0 dc 0 ac 1
+{codes}
+.control
+set num_threads=1
+set filetype=binary
+op
+write eq_op.raw {op_vec}
+ac lin 1 {F_DC:g} {F_DC:g}
+write eq_acdc.raw {ac_vec}
+ac lin 1 {F_NYQ:g} {F_NYQ:g}
+write eq_acnyq.raw {ac_vec} i(vip7) i(vin7)
+dc vdm {-VPAD_SWEEP} {VPAD_SWEEP} 0.01
+write eq_dc.raw {dc_vec}
+.endc
+.end
+"""
+
+
+def get(raw, name):
+    for key in (name, name.lower(), f"v({name})", f"v({name.lower()})"):
+        if key in raw:
+            return raw[key]
+    raise KeyError(f"vector {name} missing from the run")
+
+
+def measure(wd):
+    op = spice.read_raw(wd / "eq_op.raw")
+    acd = spice.read_raw(wd / "eq_acdc.raw")
+    acn = spice.read_raw(wd / "eq_acnyq.raw")
+    dc = spice.read_raw(wd / "eq_dc.raw")
+    fig = {}
+    boost, idd, vocm, comp, gdc = [], [], [], [], []
+    for k in CODES:
+        i_dd = -float(np.real(get(op, f"i(vddf{k})")[0]))
+        cm = 0.5 * float(np.real(get(op, f"op{k}")[0] + get(op, f"on{k}")[0]))
+        hd = complex(get(acd, f"op{k}")[0] - get(acd, f"on{k}")[0])
+        hn = complex(get(acn, f"op{k}")[0] - get(acn, f"on{k}")[0])
+        pd = complex(get(acd, f"ip{k}")[0] - get(acd, f"in{k}")[0])
+        b_db = 20 * np.log10(abs(hn) / abs(hd))
+        g_db = 20 * np.log10(abs(hd) / abs(pd))
+        # large signal: output against the pad differential voltage
+        x = np.real(get(dc, f"ip{k}") - get(dc, f"in{k}"))
+        y = np.real(get(dc, f"op{k}") - get(dc, f"on{k}"))
+        if x.min() > -VPAD_LS or x.max() < VPAD_LS or not np.all(np.diff(x) > 0):
+            raise RuntimeError(f"code {k}: the dc sweep does not cover +-{VPAD_LS} V at the pads")
+        slope0 = (np.interp(0.01, x, y) - np.interp(-0.01, x, y)) / 0.02
+        swing = np.interp(VPAD_LS, x, y) - np.interp(-VPAD_LS, x, y)
+        if not (slope0 > 0 and swing > 0):
+            raise RuntimeError(f"code {k}: no positive transfer (slope {slope0:.3g}, swing {swing:.3g})")
+        c_db = 20 * np.log10(slope0 * 2 * VPAD_LS / swing)
+        fig[f"boost_code{k}_db"] = b_db
+        fig[f"dcgain_code{k}_db"] = g_db
+        fig[f"idd_code{k}_ma"] = i_dd * 1e3
+        fig[f"vocm_code{k}_v"] = cm
+        fig[f"compression_code{k}_db"] = c_db
+        boost.append(b_db), idd.append(i_dd), vocm.append(cm), comp.append(c_db), gdc.append(g_db)
+    # capacitance seen at each pad by term + ffe at 625 MHz (code 7): Im(Y) / w of the current into the ffe pin
+    vp = complex(get(acn, "ip7")[0])
+    ip = complex(get(acn, "i(vip7)")[0])
+    cin_ffe = (ip / vp).imag / (2 * np.pi * F_NYQ)
+    fig["boost_min_db"] = min(boost)
+    fig["boost_max_db"] = max(boost)
+    fig["boost_step_min_db"] = min(np.diff(boost))
+    fig["idd_ma"] = float(np.mean(idd)) * 1e3
+    fig["idd_spread_pct"] = (max(idd) - min(idd)) / float(np.mean(idd)) * 100
+    fig["vocm_v"] = float(np.mean(vocm))
+    fig["vocm_spread_mv"] = (max(vocm) - min(vocm)) * 1e3
+    fig["compression_max_db"] = max(comp)
+    fig["dcgain_min_db"] = min(gdc)
+    fig["cin_ffe_ff"] = cin_ffe * 1e15
+    for name, v in fig.items():
+        if not np.isfinite(v):
+            raise RuntimeError(f"{name} is not finite")
+    return fig
+
+
+def main():
+    wd = spice.workdir("eq")
+    hdr = spice.header(wd)
+    names = ["fogrx_bias", "fogrx_term", "fogrx_ffe", "fogrx_la", "fogrx_bdet", "fogrx_sqr"]
+    if "SIGNOFF_NETLIST" in __import__("os").environ:
+        net = spice.netlist(wd)
+    else:
+        net = spice.netlist(wd, [c for c in names if (spice.ROOT / "cells" / f"{c}.spice").exists()])
+    text = Path(net).read_text()
+    cells = {c: has_cell(text, c) for c in names}
+    for c in ("fogrx_term", "fogrx_ffe"):
+        if not cells[c]:
+            raise RuntimeError(f"{c} is not in the netlist")
+    spice.run(deck(hdr, net, cells), wd, "eq")
+    fig = measure(Path(wd))
+    loads = [c for c in ("fogrx_la", "fogrx_bdet", "fogrx_sqr") if cells[c]]
+    print(f"# eq ({spice.corner()}): loads {', '.join(loads) or 'none'} as cells, the rest as estimated capacitors;"
+          f" ib from {'fogrx_bias' if cells['fogrx_bias'] else 'an ideal 50 uA source'}")
+    for name in sorted(fig):
+        print(f"{name} = {fig[name]:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as e:  # a failed run or an unparsed figure: no figure printed, exit non-zero
+        print(f"eq: FAILED: {e}", file=sys.stderr)
+        sys.exit(1)
