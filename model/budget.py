@@ -1,0 +1,491 @@
+"""fogrx channel budget: the backplane channel as RLGC lines and connectors in scikit-rf, its loss, the boost it
+needs, a peak-distortion eye estimate, the pulse-peak delay, and the channel's generated SPICE ladder.
+
+The channel (one side; the differential channel is two identical uncoupled 50 ohm lines, 100 ohm differential, so
+Sdd21 = S21 of one side):
+
+    line card trace (LC_LEN) - connector - backplane trace (BP_LEN) - connector - line card trace (LC_LEN)
+
+Trace: symmetric stripline, FR-4 class laminate, per unit length
+    R(f) = Rdc + Rs*sqrt(f)                 Rdc = rho/(w*t),  Rs = K_rough*sqrt(pi*mu0*rho)*(1/(2w) + 1/(2(w+2b)))
+    Z(f) = Rdc + Rs*sqrt(f)*(1 + j) + j*w*L  (the skin term's equal internal reactance keeps it causal)
+    Y(f) = G + j*w*C(f),  G = w*C*tan(delta): C(f) = C0*eps(f)/eps_r, eps(f) the wideband Debye
+           (Djordjevic-Sarkar) law, eps(f) = eps_inf + d_eps/(m2-m1)*log10((w2 + j*w)/(w1 + j*w)),
+           so that tan(delta) is flat over the band and the line is causal; eps_r, tan(delta) given at F_REF.
+    C0 = sqrt(eps_r)/(c*Z0),  L = Z0^2*C0 (Z0 = 50 ohm at F_REF)
+Connector: launch-via shunt C, a short pin-field section of higher impedance (lossless), launch-via shunt C.
+
+Receiver side of the budget (pads excluded from channel_loss_db, included in the pulse and the eye):
+    TX: 50 ohm source per side, 1.6 V open-circuit differential step = 800 mVppd into a matched load,
+        150 ps 20-80 % edges (linear ramps of 250 ps 0-100 %).
+    200 fF pad capacitance on each pad at each end, 50 ohm termination per side at the RX.
+Eye estimate: the pulse p(t) (symbols a_k = +-1) through an ideal one-zero one-pole boost of exactly
+boost_needed_db (DC gain 1); peak distortion: one(t) = p(t) - sum_{k!=0} |p(t + k*UI)|, height = 2*max one(t),
+width = the contiguous span of phases around the best where one(t) > 0.
+
+    python3 model/budget.py            figures (make budget)
+    python3 model/budget.py --bench    the signoff bench `budget` (same figures, non-zero exit on failure)
+    python3 model/budget.py --write    regenerate model/channel.spice
+    python3 model/budget.py --plot     regenerate docs/plots/channel_loss.png
+"""
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import nnls
+import skrf
+
+ROOT = Path(__file__).resolve().parent.parent
+SPICE = ROOT / "model" / "channel.spice"
+PLOT = ROOT / "docs" / "plots" / "channel_loss.png"
+
+C_LIGHT = 299792458.0
+MU0 = 4e-7 * math.pi
+
+# ---- stripline: FR-4 class laminate, 1/2 oz copper, 4 mil trace -------------------------------------------------
+Z0 = 50.0            # ohm, single-ended (100 ohm differential, uncoupled pair)
+EPS_R = 4.0          # FR-4 class laminate, relative permittivity at F_REF
+TAN_D = 0.025        # standard FR-4 loss tangent at F_REF
+F_REF = 1e9          # Hz, where EPS_R and TAN_D are given
+DS_M1, DS_M2 = 4.0, 12.0   # log10 of the Djordjevic-Sarkar band edges in rad/s (1.6 kHz .. 160 GHz)
+RHO_CU = 1.72e-8     # ohm*m, copper
+W_TR = 0.100e-3      # m, trace width (4 mil)
+T_TR = 17.5e-6       # m, 1/2 oz copper
+B_PL = 0.271e-3      # m, plane-to-plane spacing that gives 50 ohm for this trace (IPC-2141 stripline formula)
+K_ROUGH = 1.4        # standard (untreated-profile) foil roughness factor on the skin resistance near 1 GHz
+
+LC_LEN = 0.200       # m, trace on each line card (TX card and RX card)
+BP_LEN = 1.320       # m, backplane trace between the two connectors: sets channel_loss_db near 14.25 dB
+
+# ---- connector: press-fit via + pin field + press-fit via, per side ---------------------------------------------
+CONN_VIA_C = 0.30e-12   # F, each press-fit via barrel and pad
+CONN_Z = 62.0           # ohm, pin-field section (pins in air/LCP, higher impedance than the trace)
+CONN_LEN = 12e-3        # m, pin-field length
+CONN_EPS = 3.0          # effective permittivity of the pin field
+
+# ---- transmitter and pads (bench sense) --------------------------------------------------------------------------
+UI = 800e-12
+R_TX = 50.0             # ohm per side
+R_TERM = 50.0           # ohm per side
+C_PAD = 200e-15         # F, pad + ESD on each pad at each end
+V_OC_PP = 1.6           # V, open-circuit differential peak-to-peak (800 mVppd matched)
+T_EDGE = 150e-12 / 0.6  # s, linear ramp 0-100 % for 150 ps 20-80 %
+F_NYQ = 625e6
+F_LOW = 1e6             # Hz, the "DC" loss is read here
+F_CTLE_POLE = 1.25e9    # Hz, the ideal boost's pole; its zero is placed to give exactly boost_needed_db
+
+# ---- SPICE model of the channel: segmentation and fit band -------------------------------------------------------
+SEG_LEN = 10e-3         # m, T-line segment between loss cells: Bragg frequency v/(2*SEG_LEN) = 7.5 GHz, > 5 GHz
+FIT_F = np.logspace(5.5, 10.3, 160)       # Hz, band over which the skin and dielectric branches are fitted
+SKIN_CORNERS = np.logspace(6, 10.3, 8)    # Hz, R||L branch corners, 1.9 a decade (R within 5 %, 1 MHz..5 GHz)
+DIEL_CORNERS = np.logspace(6, 10.3, 8)    # Hz, R-C branch corners, 1.9 a decade
+
+
+def _ds_constants():
+    """eps_inf and d_eps of the Djordjevic-Sarkar law that give EPS_R and TAN_D at F_REF."""
+    w1, w2, wr = 10 ** DS_M1, 10 ** DS_M2, 2 * math.pi * F_REF
+    span = DS_M2 - DS_M1
+    im_per = (math.atan(wr / w2) - math.atan(wr / w1)) / (span * math.log(10))      # Im eps per unit d_eps
+    d_eps = -TAN_D * EPS_R / im_per
+    re_per = math.log10(abs(complex(w2, wr) / complex(w1, wr))) / span
+    return EPS_R - d_eps * re_per, d_eps
+
+
+EPS_INF, D_EPS = _ds_constants()
+RDC = RHO_CU / (W_TR * T_TR)                                                            # ohm/m
+RS = K_ROUGH * math.sqrt(math.pi * MU0 * RHO_CU) * (1 / (2 * W_TR) + 1 / (2 * (W_TR + 2 * B_PL)))  # ohm/m/sqrt(Hz)
+C0 = math.sqrt(EPS_R) / (C_LIGHT * Z0)                                                 # F/m at F_REF
+L_EXT = Z0 ** 2 * C0 - RS * math.sqrt(F_REF) / (2 * math.pi * F_REF)                  # H/m: |Z0(F_REF)| = 50 ohm
+
+
+def eps(f):
+    """Complex relative permittivity (Djordjevic-Sarkar), eps' - j*eps''."""
+    w = 2 * np.pi * np.asarray(f, float)
+    return EPS_INF + D_EPS / (DS_M2 - DS_M1) * np.log10((10 ** DS_M2 + 1j * w) / (10 ** DS_M1 + 1j * w))
+
+
+def z_series(f):
+    """Series impedance per metre: Rdc + Rs*sqrt(f)*(1+j) + j*w*L."""
+    f = np.asarray(f, float)
+    return RDC + RS * np.sqrt(f) * (1 + 1j) + 2j * np.pi * f * L_EXT
+
+
+def y_shunt(f):
+    """Shunt admittance per metre: j*w*C0*eps(f)/eps_r = G + j*w*C with G = w*C*tan(delta)."""
+    f = np.asarray(f, float)
+    return 2j * np.pi * f * C0 * eps(f) / EPS_R
+
+
+def _freq(f):
+    f = np.atleast_1d(np.asarray(f, float))
+    return skrf.Frequency.from_f(np.maximum(f, 1e3), unit="Hz")   # DC read at 1 kHz (phase there < 1e-4 rad)
+
+
+def channel_network(f):
+    """One side of the channel, TX card trace to RX card trace, as a scikit-rf 2-port referred to 50 ohm."""
+    fr = _freq(f)
+    zc, gam = np.sqrt(z_series(fr.f) / y_shunt(fr.f)), np.sqrt(z_series(fr.f) * y_shunt(fr.f))
+    trace = skrf.media.DefinedGammaZ0(fr, z0_port=Z0, z0=zc, gamma=gam)
+    pin = skrf.media.DefinedGammaZ0(fr, z0_port=Z0, z0=CONN_Z,
+                                    gamma=2j * np.pi * fr.f * math.sqrt(CONN_EPS) / C_LIGHT)
+    conn = trace.shunt_capacitor(CONN_VIA_C) ** pin.line(CONN_LEN, "m") ** trace.shunt_capacitor(CONN_VIA_C)
+    return trace.line(LC_LEN, "m") ** conn ** trace.line(BP_LEN, "m") ** conn ** trace.line(LC_LEN, "m")
+
+
+def s21(f):
+    """Differential S21 of the channel (pads excluded), 100 ohm differential reference; complex, shape of f."""
+    f = np.asarray(f, float)
+    return channel_network(f).s[:, 1, 0].reshape(f.shape)
+
+
+def loss_db(f):
+    """Insertion loss of the channel (pads excluded) in dB."""
+    return -20 * np.log10(np.abs(s21(f)))
+
+
+def h_bench(f, pads=True, abcd=None):
+    """V(rx pads, differential) / V(tx open circuit, differential): TX 50 ohm, 200 fF pads at each end, channel,
+    50 ohm termination:  H = R_T / (A*R_T + B + R_TX*(C*R_T + D)) for the cascade pad . channel . pad."""
+    f = np.asarray(f, float)
+    a = channel_network(f).a if abcd is None else abcd(f)
+    if pads:
+        p = np.zeros_like(a)
+        p[:, 0, 0] = p[:, 1, 1] = 1
+        p[:, 1, 0] = 2j * np.pi * np.maximum(f.ravel(), 1e3) * C_PAD
+        a = p @ a @ p
+    A, B, C, D = a[:, 0, 0], a[:, 0, 1], a[:, 1, 0], a[:, 1, 1]
+    h = R_TERM / (A * R_TERM + B + R_TX * (C * R_TERM + D))
+    h = np.where(f.ravel() == 0, h.real, h)
+    return h.reshape(f.shape)
+
+
+def tx_pulse(t, ui=UI, center=0.0):
+    """One 1-UI TX pulse (open-circuit differential, amplitude V_OC_PP/2 for symbols +-1), 250 ps linear ramps."""
+    def ramp(x):
+        return np.clip(x / T_EDGE + 0.5, 0.0, 1.0)
+    return V_OC_PP / 2 * (ramp(t - center + ui / 2) - ramp(t - center - ui / 2))
+
+
+def response(dt, h_of_f, x_of_t, t_pre=5e-9, t_len=204.8e-9):
+    """y = IFFT(FFT(x) * H(f)) on a record of t_len: time axis t (t = 0 at t_pre into the record), input, output."""
+    n = int(round(t_len / dt))
+    n += n % 2
+    t = np.arange(n) * dt - t_pre
+    x = x_of_t(t)
+    f = np.fft.rfftfreq(n, dt)
+    y = np.fft.irfft(np.fft.rfft(x) * h_of_f(f), n)
+    return t, x, y
+
+
+def pulse_response(dt=UI / 64, ui=UI, h_extra=None, t_len=204.8e-9):
+    """Received differential pulse p(t) at the RX pads for a 1-UI TX pulse centred at t = 0 (symbols +-1, so a bit
+    stream gives v(t) = sum_k a_k p(t - k*ui)); TX 50 ohm, 200 fF pads at each end, 50 ohm termination.
+    h_extra(f) optionally multiplies (an equaliser). Returns (t, p)."""
+    def h(f):
+        return h_bench(f) * (h_extra(f) if h_extra else 1)
+    t, _, p = response(dt, h, lambda tt: tx_pulse(tt, ui), t_len=t_len)
+    return t, p
+
+
+def _peak(t, p):
+    """Time and value of the maximum of p, refined by the parabola through the three samples around it."""
+    k = int(np.argmax(p))
+    a, b, c = p[k - 1], p[k], p[k + 1]
+    d = 0.5 * (a - c) / (a - 2 * b + c)
+    return t[k] + d * (t[1] - t[0]), b - 0.25 * (a - c) * d
+
+
+def pulse_peak_delay():
+    """Seconds from the TX pulse's centre to the peak of the received pulse (pads, TX source, termination)."""
+    t, p = pulse_response(dt=5e-12, t_len=102.4e-9)     # the parabola through the peak resolves < 1 ps
+    return _peak(t, p)[0]
+
+
+def ctle(boost_db, fp=F_CTLE_POLE):
+    """One-zero one-pole boost, DC gain 1: H = (1 + j f/fz)/(1 + j f/fp), |H(625 MHz)| = boost_db."""
+    g = 10 ** (boost_db / 20)
+    x2 = g ** 2 * (1 + (F_NYQ / fp) ** 2) - 1        # (F_NYQ/fz)^2
+    if x2 <= 0:
+        raise ValueError("boost not reachable with this pole")
+    fz = F_NYQ / math.sqrt(x2)
+    return (lambda f: (1 + 1j * np.asarray(f) / fz) / (1 + 1j * np.asarray(f) / fp)), fz
+
+
+def peak_distortion(t, p, ui=UI):
+    """Peak-distortion eye of pulse p (symbols +-1) on grid t: (height V, width UI, best phase time).
+    one(t) = p(t) - sum_{k!=0} |p(t + k*ui)|; height = 2*max one; width = contiguous phases with one > 0."""
+    dt = t[1] - t[0]
+    m = int(round(ui / dt))
+    k0 = int(np.argmax(p))
+    ph = np.arange(k0 - m, k0 + m)          # two UIs of phases around the pulse peak
+    one = np.empty(len(ph))
+    for i, k in enumerate(ph):
+        idx = np.arange(k % m, len(p), m)
+        one[i] = p[k] - (np.sum(np.abs(p[idx])) - abs(p[k]))
+    b = int(np.argmax(one))
+    height = 2 * one[b]
+    if height <= 0:
+        return height, 0.0, t[ph[b]]
+    lo = b
+    while lo > 0 and one[lo - 1] > 0:
+        lo -= 1
+    hi = b
+    while hi < len(one) - 1 and one[hi + 1] > 0:
+        hi += 1
+    return height, min((hi - lo + 1) / m, 1.0), t[ph[b]]
+
+
+def figures():
+    """The budget's figures, by name."""
+    out = {}
+    l625 = float(loss_db(F_NYQ))
+    ldc = float(loss_db(F_LOW))
+    out["channel_loss_db"] = l625
+    out["channel_loss_dc_db"] = ldc
+    out["boost_needed_db"] = l625 - ldc
+    h_eq, fz = ctle(l625 - ldc)
+    out["ctle_zero_mhz"] = fz / 1e6
+    out["ctle_pole_mhz"] = F_CTLE_POLE / 1e6
+    t, p = pulse_response(UI / 64)
+    h0, w0, _ = peak_distortion(t, p)
+    out["eye_height_noeq_mv"] = h0 * 1e3
+    out["eye_width_noeq_ui"] = w0
+    t, p = pulse_response(UI / 64, h_extra=h_eq)
+    h1, w1, _ = peak_distortion(t, p)
+    out["eye_height_est_mv"] = h1 * 1e3
+    out["eye_width_est_ui"] = w1
+    out["pulse_peak_delay_ps"] = pulse_peak_delay() * 1e12
+    out["channel_length_m"] = 2 * LC_LEN + BP_LEN
+    return out
+
+
+# ---- SPICE ladder -----------------------------------------------------------------------------------------------
+# Each trace is cut into segments of about SEG_LEN: a lossless T line carries L and C_inf (the delay, exact, no
+# lumping dispersion), and between the T lines a loss cell carries the rest of the per-segment RLGC: in series
+# Rdc and the skin-effect R||L branches, in shunt the dielectric R-C branches. SEG_LEN keeps the loss cells' small
+# periodic reflections' Bragg frequency v/(2*SEG_LEN) above 5 GHz.
+def _segments(length):
+    n = max(1, math.ceil(length / SEG_LEN))
+    return n, length / n
+
+
+def fit_skin():
+    """Rs*sqrt(f)*(1+j) per metre ~ j*w*La + sum_k Rk || Lk (corner fk = Rk/(2 pi Lk)): (La, [(Rk, Lk)])."""
+    f = FIT_F
+    s = 2j * np.pi * f
+    target = RS * np.sqrt(f) * (1 + 1j)
+    cols = [s] + [(s / (2 * np.pi * fk)) / (1 + s / (2 * np.pi * fk)) for fk in SKIN_CORNERS]
+    M = np.array(cols).T / np.abs(target)[:, None]
+    x, _ = nnls(np.vstack([M.real, M.imag]), np.concatenate([(target / np.abs(target)).real,
+                                                             (target / np.abs(target)).imag]))
+    br = [(r, r / (2 * np.pi * fk)) for r, fk in zip(x[1:], SKIN_CORNERS) if r > 0]
+    return x[0], br
+
+
+def fit_diel():
+    """j*w*C0*eps(f)/eps_r per metre ~ j*w*Cinf + sum_k (Ck in series with Rk), corner fk = 1/(2 pi Rk Ck)."""
+    f = FIT_F
+    s = 2j * np.pi * f
+    target = y_shunt(f)
+    cols = [s] + [s / (1 + s / (2 * np.pi * fk)) for fk in DIEL_CORNERS]
+    M = np.array(cols).T / np.abs(target)[:, None]
+    x, _ = nnls(np.vstack([M.real, M.imag]), np.concatenate([(target / np.abs(target)).real,
+                                                             (target / np.abs(target)).imag]))
+    br = [(1 / (2 * np.pi * fk * c), c) for c, fk in zip(x[1:], DIEL_CORNERS) if c > 0]
+    return x[0], br
+
+
+def ladder_zy(f):
+    """Per-metre Z and Y that the SPICE loss cells and T lines realise together (for checking the fits)."""
+    s = 2j * np.pi * np.asarray(f, float)
+    la, sk = fit_skin()
+    cinf, di = fit_diel()
+    z = RDC + s * (L_EXT + la) + sum(r * s * l / (r + s * l) for r, l in sk)
+    y = s * cinf + sum(s * c / (1 + s * r * c) for r, c in di)
+    return z, y
+
+
+def ladder_elements():
+    """One side of the generated channel as a list of elements, TX end first:
+    ('T', z0, td) lossless line, ('Z', d) trace loss cell series part for length d, ('Y', d) its shunt part,
+    ('C', c) shunt capacitor."""
+    la, _ = fit_skin()
+    cinf, _ = fit_diel()
+    zt, vt = math.sqrt((L_EXT + la) / cinf), 1 / math.sqrt((L_EXT + la) * cinf)
+    v_pin = C_LIGHT / math.sqrt(CONN_EPS)
+    el = []
+
+    def trace(length):
+        n, d = _segments(length)
+        el.append(("T", zt, d / 2 / vt))
+        for i in range(n):
+            el.extend([("Z", d), ("Y", d), ("T", zt, (d if i < n - 1 else d / 2) / vt)])
+
+    def connector():
+        el.extend([("C", CONN_VIA_C), ("T", CONN_Z, CONN_LEN / v_pin), ("C", CONN_VIA_C)])
+
+    trace(LC_LEN)
+    connector()
+    trace(BP_LEN)
+    connector()
+    trace(LC_LEN)
+    return el
+
+
+def ladder_abcd(f):
+    """ABCD matrices (n, 2, 2) of one side of the generated channel, evaluated exactly in numpy."""
+    f = np.maximum(np.asarray(f, float), 1e3)
+    s = 2j * np.pi * f
+    la, sk = fit_skin()
+    cinf, di = fit_diel()
+    zl = RDC + sum(r * s * l / (r + s * l) for r, l in sk)
+    yl = sum(s * c / (1 + s * r * c) for r, c in di)
+    m = np.tile(np.eye(2, dtype=complex), (len(f), 1, 1))
+    for e in ladder_elements():
+        a = np.zeros_like(m)
+        if e[0] == "T":
+            th = s * e[2]
+            a[:, 0, 0] = a[:, 1, 1] = np.cosh(th)
+            a[:, 0, 1] = e[1] * np.sinh(th)
+            a[:, 1, 0] = np.sinh(th) / e[1]
+        elif e[0] == "Z":
+            a[:, 0, 0] = a[:, 1, 1] = 1
+            a[:, 0, 1] = zl * e[1]
+        elif e[0] == "Y":
+            a[:, 0, 0] = a[:, 1, 1] = 1
+            a[:, 1, 0] = yl * e[1]
+        else:
+            a[:, 0, 0] = a[:, 1, 1] = 1
+            a[:, 1, 0] = s * e[1]
+        m = m @ a
+    return m
+
+
+def ladder_s21(f):
+    """S21 of the generated channel (50 ohm reference), from its ABCD."""
+    a = ladder_abcd(f)
+    A, B, C, D = a[:, 0, 0], a[:, 0, 1], a[:, 1, 0], a[:, 1, 1]
+    return 2 / (A + B / Z0 + C * Z0 + D)
+
+
+def write_spice(path=SPICE):
+    la, sk = fit_skin()
+    cinf, di = fit_diel()
+    els = ladder_elements()
+    n_cells = sum(1 for e in els if e[0] == "Z")
+
+    def g(x):
+        return f"{x:.6g}"
+
+    L = ["* GENERATED by `python3 model/budget.py --write`: do not edit; change model/budget.py and regenerate.",
+         "* fogrx_channel: the backplane channel, pads excluded. inp/inn at the TX end, outp/outn at the RX end;",
+         "* each side a single-ended 50 ohm stripline to the ground return (node 0), the pair uncoupled (100 ohm diff).",
+         f"* Path: {LC_LEN*1e3:.0f} mm card trace, connector, {BP_LEN*1e3:.0f} mm backplane trace, connector, "
+         f"{LC_LEN*1e3:.0f} mm card trace ({2*LC_LEN+BP_LEN:.3f} m).",
+         f"* Stripline: FR-4 class, eps_r {EPS_R} and tan(delta) {TAN_D} at {F_REF/1e9:g} GHz (Djordjevic-Sarkar),",
+         f"* {W_TR*1e3:g} mm x {T_TR*1e6:g} um copper, Rdc {RDC:.3f} ohm/m, Rs {RS*1e3:.4f} mohm/m/sqrt(Hz).",
+         f"* Each trace: segments of <= {SEG_LEN*1e3:g} mm; lossless T lines (L + skin inductance, C_inf) carry the",
+         f"* delay, {n_cells} loss cells between them carry Rdc, {len(sk)} skin-effect R||L branches (series) and",
+         f"* {len(di)} dielectric R-C branches (shunt), fitted by NNLS to Rs*sqrt(f)*(1+j) and j*w*(C(f)-C_inf)",
+         "* from 300 kHz to 20 GHz. Connector: press-fit via C, pin-field T line, press-fit via C (lossless).",
+         "",
+         ".subckt fogrx_channel inp inn outp outn",
+         "Xp inp outp fogrx_channel_se",
+         "Xn inn outn fogrx_channel_se",
+         ".ends fogrx_channel",
+         ""]
+    segs = {}
+    for e in els:
+        if e[0] == "Z":
+            segs.setdefault(round(e[1], 9), len(segs))
+    for d, k in segs.items():
+        L.append(f"* loss cell of a {d*1e3:.3f} mm trace segment: series a-b, shunt at b (ground return node 0)")
+        L.append(f".subckt fogrx_chloss{k} a b")
+        node = "a"
+        L.append(f"R0 {node} m0 {g(RDC*d)}")
+        node = "m0"
+        for j, (r, l) in enumerate(sk):
+            nxt = "b" if j == len(sk) - 1 else f"m{j+1}"
+            L.append(f"Rs{j} {node} {nxt} {g(r*d)}")
+            L.append(f"Ls{j} {node} {nxt} {g(l*d)}")
+            node = nxt
+        for j, (r, c) in enumerate(di):
+            L.append(f"Rd{j} b d{j} {g(r/d)}")
+            L.append(f"Cd{j} d{j} 0 {g(c*d)}")
+        L.append(f".ends fogrx_chloss{k}")
+        L.append("")
+    L.append("* one side, TX end a to RX end b; T lines with rel=10 (kit notes)")
+    L.append(".subckt fogrx_channel_se a b")
+    node, i = "a", 0
+    for j, e in enumerate(els):
+        if e[0] == "Y":
+            continue
+        last = j == len(els) - 1
+        i += 1
+        nxt = "b" if last else f"n{i}"
+        if e[0] == "T":
+            L.append(f"T{i} {node} 0 {nxt} 0 z0={g(e[1])} td={g(e[2])} rel=10")
+        elif e[0] == "Z":
+            L.append(f"X{i} {node} {nxt} fogrx_chloss{segs[round(e[1], 9)]}")
+        else:
+            L.append(f"C{i} {node} 0 {g(e[1])}")
+            nxt = node
+            i -= 1
+        node = nxt
+    L.append(".ends fogrx_channel_se")
+    Path(path).write_text("\n".join(L) + "\n")
+    return path
+
+
+def plot(path=PLOT):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    f = np.linspace(1e6, 3e9, 600)
+    db = 20 * np.log10(np.abs(s21(f)))
+    l625 = float(loss_db(F_NYQ))
+    fig, ax = plt.subplots(figsize=(6, 3.6), dpi=100)
+    ax.plot(f / 1e9, db, lw=1.5, label="|S21|, channel (pads excluded)")
+    ax.plot(f / 1e9, 20 * np.log10(np.abs(h_bench(f)) * 2 * R_TERM / (R_TERM + R_TX) / 1.0), lw=1, ls="--",
+            label="with 200 fF pads at each end")
+    ax.plot([F_NYQ / 1e9], [-l625], "o", color="C3")
+    ax.annotate(f"625 MHz: -{l625:.2f} dB", (F_NYQ / 1e9, -l625), xytext=(0.9, -8),
+                arrowprops=dict(arrowstyle="->"))
+    ax.set_xlabel("frequency (GHz)")
+    ax.set_ylabel("insertion gain (dB)")
+    ax.set_title(f"fogrx channel: {2*LC_LEN+BP_LEN:.2f} m FR-4 stripline, 2 connectors")
+    ax.grid(True, alpha=0.4)
+    ax.set_xlim(0, 3)
+    ax.legend(loc="lower left", fontsize=8)
+    fig.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(path)
+    plt.close(fig)
+    return path
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--bench", action="store_true", help="the signoff bench: figures, non-zero exit on failure")
+    ap.add_argument("--write", action="store_true", help="regenerate model/channel.spice")
+    ap.add_argument("--plot", action="store_true", help="regenerate docs/plots/channel_loss.png")
+    a = ap.parse_args(argv)
+    if a.write:
+        print(f"wrote {write_spice()}")
+    if a.plot:
+        print(f"wrote {plot()}")
+    if (a.write or a.plot) and not a.bench:
+        return 0
+    figs = figures()
+    for k, v in figs.items():
+        if not np.isfinite(v):
+            print(f"budget: {k} is not finite", file=sys.stderr)
+            return 1
+        print(f"{k} = {v:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
