@@ -448,7 +448,7 @@ def plot(path=PLOT):
     l625 = float(loss_db(F_NYQ))
     fig, ax = plt.subplots(figsize=(6, 3.6), dpi=100)
     ax.plot(f / 1e9, db, lw=1.5, label="|S21|, channel (pads excluded)")
-    ax.plot(f / 1e9, 20 * np.log10(np.abs(h_bench(f)) * 2 * R_TERM / (R_TERM + R_TX) / 1.0), lw=1, ls="--",
+    ax.plot(f / 1e9, 20 * np.log10(2 * np.abs(h_bench(f))), lw=1, ls="--",
             label="with 200 fF pads at each end")
     ax.plot([F_NYQ / 1e9], [-l625], "o", color="C3")
     ax.annotate(f"625 MHz: -{l625:.2f} dB", (F_NYQ / 1e9, -l625), xytext=(0.9, -8),
