@@ -78,9 +78,11 @@ F_CTLE_POLE = 1.25e9    # Hz, the ideal boost's pole; its zero is placed to give
 
 # ---- SPICE model of the channel: segmentation and fit band -------------------------------------------------------
 SEG_LEN = 10e-3         # m, T-line segment between loss cells: Bragg frequency v/(2*SEG_LEN) = 7.5 GHz, > 5 GHz
-FIT_F = np.logspace(5.5, 10.3, 160)       # Hz, band over which the skin and dielectric branches are fitted
-SKIN_CORNERS = np.logspace(6, 10.3, 8)    # Hz, R||L branch corners, 1.9 a decade (R within 5 %, 1 MHz..5 GHz)
-DIEL_CORNERS = np.logspace(6, 10.3, 8)    # Hz, R-C branch corners, 1.9 a decade
+FIT_F = np.logspace(6, 9.7, 120)         # Hz, 1 MHz .. 5 GHz: the band the branches are fitted over
+# Branch corners (log10 Hz), placed once by least squares over FIT_F (the NNLS below inside scipy's least_squares):
+# six of each keep R within 1 % and G within 2 % of the target over the band, as well as nine evenly spaced did.
+SKIN_CORNERS = 10 ** np.array([5.64, 6.68, 7.46, 8.19, 8.90, 9.66])   # Hz, R||L branch corners
+DIEL_CORNERS = 10 ** np.array([5.89, 6.74, 7.49, 8.23, 8.98, 9.81])   # Hz, R-C branch corners
 
 
 def _ds_constants():
@@ -276,10 +278,10 @@ def fit_skin():
     f = FIT_F
     s = 2j * np.pi * f
     target = RS * np.sqrt(f) * (1 + 1j)
+    w = 1 / np.abs(target + RDC)                     # error relative to the whole series resistance
     cols = [s] + [(s / (2 * np.pi * fk)) / (1 + s / (2 * np.pi * fk)) for fk in SKIN_CORNERS]
-    M = np.array(cols).T / np.abs(target)[:, None]
-    x, _ = nnls(np.vstack([M.real, M.imag]), np.concatenate([(target / np.abs(target)).real,
-                                                             (target / np.abs(target)).imag]))
+    M = np.array(cols).T * w[:, None]
+    x, _ = nnls(np.vstack([M.real, M.imag]), np.concatenate([(target * w).real, (target * w).imag]))
     br = [(r, r / (2 * np.pi * fk)) for r, fk in zip(x[1:], SKIN_CORNERS) if r > 0]
     return x[0], br
 
@@ -389,7 +391,7 @@ def write_spice(path=SPICE):
          f"* Each trace: segments of <= {SEG_LEN*1e3:g} mm; lossless T lines (L + skin inductance, C_inf) carry the",
          f"* delay, {n_cells} loss cells between them carry Rdc, {len(sk)} skin-effect R||L branches (series) and",
          f"* {len(di)} dielectric R-C branches (shunt), fitted by NNLS to Rs*sqrt(f)*(1+j) and j*w*(C(f)-C_inf)",
-         "* from 300 kHz to 20 GHz. Connector: press-fit via C, pin-field T line, press-fit via C (lossless).",
+         "* from 1 MHz to 5 GHz. Connector: press-fit via C, pin-field T line, press-fit via C (lossless).",
          "",
          ".subckt fogrx_channel inp inn outp outn",
          "Xp inp outp fogrx_channel_se",
