@@ -377,6 +377,8 @@ def write_spice(path=SPICE):
     cinf, di = fit_diel()
     els = ladder_elements()
     n_cells = sum(1 for e in els if e[0] == "Z")
+    if not sk or not di:
+        raise RuntimeError("write_spice: a branch fit came out empty")
 
     def g(x):
         return f"{x:.6g}"
