@@ -56,8 +56,9 @@ class Alignment(NamedTuple):
 def align(rx_bits, tx_bits, max_shift):
     """Align the received bits to the transmitted sequence and count errors over the compared bits only.
 
-    rx[i] is compared with tx[i + s] for s = 0..max_shift, over i < min(len(rx), len(tx) - s) (give tx at least
-    len(rx) + max_shift bits so every shift compares all of rx). The shift is the one whose transitions agree best,
+    rx[i] is compared with tx[i + s] for s = 0..max_shift, over i < n(s) = min(len(rx), len(tx) - s) (give tx at
+    least len(rx) + max_shift bits so every shift compares all of rx); shifts with n(s) < min(len(rx), len(tx))/2
+    are not tried, so a short tail of tx cannot match by chance. The shift is the one whose transitions agree best,
     s* = argmin_s sum_i [ (rx[i] xor rx[i+1]) != (tx[i+s] xor tx[i+s+1]) ], smallest s on a tie: transitions do not
     depend on polarity, so the search covers shifts only, never inversion, and inverted data is aligned where it
     belongs and counts every compared bit as an error. errors = sum_i [rx[i] != tx[i + s*]]. A stuck lane (all
@@ -69,9 +70,10 @@ def align(rx_bits, tx_bits, max_shift):
     if len(rx) < 2 or max_shift < 0:
         raise ValueError("align: need at least 2 received bits and max_shift >= 0")
     best = None
+    n_min = max(2, (min(len(rx), len(tx)) + 1) // 2)     # a shift must compare at least half of what it could
     for s in range(int(max_shift) + 1):
         n = min(len(rx), len(tx) - s)
-        if n < 2:
+        if n < n_min:
             break
         r, x = rx[:n], tx[s:s + n]
         mism = int(np.sum((r[1:] ^ r[:-1]) != (x[1:] ^ x[:-1])))
@@ -80,6 +82,7 @@ def align(rx_bits, tx_bits, max_shift):
             best = (key, s, n)
     if best is None:
         raise ValueError("align: transmitted sequence too short for any shift")
+    # ranking: mismatch rate, then more bits compared, then the smaller shift
     _, s, n = best
     return Alignment(s, n, int(np.sum(rx[:n] != tx[s:s + n])))
 

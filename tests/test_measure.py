@@ -98,6 +98,15 @@ def test_align_one_flipped_bit():
     assert m.align(rx, TX, 40) == (5, 127, 1)
 
 
+def test_align_wide_search_with_errors_ignores_short_tails():
+    tx = m.prbs7(127 * 3)
+    rx = tx[67:67 + 150].copy()                         # tx[321:381] is the same 60 bits as rx[:60] (period 127)
+    rx[[70, 80, 81, 100, 140]] ^= 1                     # five errors, all after bit 60
+    a = m.align(rx, tx, len(tx) - 1)                    # shifts up to the end of tx, as the lane searches
+    # a 60-bit tail window at shift 321 is error-free, but it may not hide the errors of the full window
+    assert a.shift % 127 == 67 and a.compared == 150 and a.errors == 5
+
+
 def test_align_counts_only_compared_bits():
     rx = TX[30:30 + 127]
     a = m.align(rx, TX[:140], 40)          # tx too short to compare all of rx at shift 30

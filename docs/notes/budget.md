@@ -75,6 +75,11 @@ eye.
 - **Alignment by raw errors cannot show inverted data.** A shift search on raw bit errors finds, for inverted
   PRBS7, another shift where 63 of 127 bits agree, so inverted data read as half wrong rather than all wrong. Fix:
   align on transitions, count errors on bits (`test_align_inverted_data_every_bit_wrong`).
+- **A short tail of tx hid errors.** With a search over every shift of tx (as `benches/lane.py` calls it,
+  max_shift = len(tx) - 1) a shift near the end of tx compares only a few bits; ranking by mismatch rate let a
+  60-bit error-free tail window (shift 321, 0 errors) beat the full 150-bit window with 5 errors. Fix: a shift must
+  compare at least half of what it could (`test_align_wide_search_with_errors_ignores_short_tails`; the old rule
+  returned (321, 60, 0) on that case).
 - **Eye width clipped on a flat-topped eye.** The first phase of a flat top was taken as best, and the one-UI refold
   centred there cut the open region short (0.74 instead of 0.84 UI on the synthetic eye). Fix: the middle of the
   flat top (`test_eye_known_height_and_width`).
