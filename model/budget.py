@@ -12,7 +12,7 @@ Trace: symmetric stripline, FR-4 class laminate, per unit length
     Y(f) = G + j*w*C(f),  G = w*C*tan(delta): C(f) = C0*eps(f)/eps_r, eps(f) the wideband Debye
            (Djordjevic-Sarkar) law, eps(f) = eps_inf + d_eps/(m2-m1)*log10((w2 + j*w)/(w1 + j*w)),
            so that tan(delta) is flat over the band and the line is causal; eps_r, tan(delta) given at F_REF.
-    C0 = sqrt(eps_r)/(c*Z0),  L = Z0^2*C0 (Z0 = 50 ohm at F_REF)
+    C0 = sqrt(eps_r)/(c*Z0),  L = Z0^2*C0 less the skin term's internal inductance (|Z0| = 50 ohm at F_REF)
 Connector: launch-via shunt C, a short pin-field section of higher impedance (lossless), launch-via shunt C.
 
 Receiver side of the budget (pads excluded from channel_loss_db, included in the pulse and the eye):
@@ -79,8 +79,8 @@ F_CTLE_POLE = 1.25e9    # Hz, the ideal boost's pole; its zero is placed to give
 # ---- SPICE model of the channel: segmentation and fit band -------------------------------------------------------
 SEG_LEN = 10e-3         # m, T-line segment between loss cells: Bragg frequency v/(2*SEG_LEN) = 7.5 GHz, > 5 GHz
 FIT_F = np.logspace(6, 9.7, 120)         # Hz, 1 MHz .. 5 GHz: the band the branches are fitted over
-# Branch corners (log10 Hz), placed once by least squares over FIT_F (the NNLS below inside scipy's least_squares):
-# six of each keep R within 1 % and G within 2 % of the target over the band, as well as nine evenly spaced did.
+# Branch corners, placed once by place_corners() (least squares over FIT_F around the NNLS fits below): six of
+# each keep R within 1 % and G within 2 % of the target over the band, better than nine evenly spaced ones.
 SKIN_CORNERS = 10 ** np.array([5.64, 6.68, 7.46, 8.19, 8.90, 9.66])   # Hz, R||L branch corners
 DIEL_CORNERS = 10 ** np.array([5.89, 6.74, 7.49, 8.23, 8.98, 9.81])   # Hz, R-C branch corners
 
@@ -297,6 +297,29 @@ def fit_diel():
                                                              (target / np.abs(target)).imag]))
     br = [(1 / (2 * np.pi * fk * c), c) for c, fk in zip(x[1:], DIEL_CORNERS) if c > 0]
     return x[0], br
+
+
+def place_corners(n=6):
+    """log10 of the skin and dielectric branch corners that minimise the relative fit error over FIT_F (the NNLS
+    of fit_skin/fit_diel inside scipy's least_squares), from n evenly spaced starting corners. Run once; the result
+    is written into SKIN_CORNERS and DIEL_CORNERS."""
+    from scipy.optimize import least_squares
+    f = FIT_F
+    s = 2j * np.pi * f
+
+    def resid(lc, target, w, col):
+        cols = [s] + [col(s, 2 * np.pi * 10 ** x) for x in lc]
+        M = np.array(cols).T * w[:, None]
+        A = np.vstack([M.real, M.imag])
+        y = np.concatenate([(target * w).real, (target * w).imag])
+        x, _ = nnls(A, y)
+        return A @ x - y
+    zt = RS * np.sqrt(f) * (1 + 1j)
+    yt = y_shunt(f)
+    x0 = np.linspace(6.2, 10.2, n)
+    sk = least_squares(resid, x0, args=(zt, 1 / np.abs(zt + RDC), lambda s_, wk: (s_ / wk) / (1 + s_ / wk))).x
+    di = least_squares(resid, x0, args=(yt, 1 / np.abs(yt), lambda s_, wk: s_ / (1 + s_ / wk))).x
+    return np.round(sk, 2), np.round(di, 2)
 
 
 def ladder_zy(f):
