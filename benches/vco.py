@@ -1,0 +1,402 @@
+#!/usr/bin/env python3
+"""vco bench: fogrx_vco with its five fogrx_ckbuf at lane loads, at one corner.
+
+Prints (name = number): fmin_mhz, fmax_mhz, overlap_min_pct, kp_up_pct, kp_dn_pct, lsb_pct, icode_span_min_pct,
+phase_err_max_ui, idd_ma, band_625, icode_625, f_625_mhz, and beside them the band spacing, the MSB step, the
+duty of ck0, the ckbuf current and delay, the start-up time and (tt only) the drift over temperature and supply.
+Writes f(band, icode) to vco_table.csv in its run folder.
+
+Method. The ring is started by the same .ic the lane uses (cells/fogrx_vco.spice header) and every frequency is
+counted from the rising zero crossings of o0 - ob0 after the start-up (crossings interpolated, 2 periods dropped,
+>= 2 periods counted). The f(band, icode) table (16 bands x 9 icodes, `characterise`) runs with the ring's lane
+loads: the five clock buffers and the six dummy buffers of cells/fogrx_lane.spice, each clock output loaded by a
+capacitor (sampler phase 15 fF + 40 fF wire, ckw 60 fF + 40 fF), because the buffers isolate the ring from what
+they drive. The phase spacing, current, delay and start-up run once at the 625 MHz point with the real cells on
+the clocks (fogrx_sa at 1.45 V input CM, fogrx_alex with static data, four fogrx_demux and fogrx_div5 running)
+when they are in the netlist, and print how far f moved against the capacitor loads (f_realload_err_pct).
+The lane bench imports `characterise(wd, bands, icodes)` to re-derive its own smaller table.
+"""
+import csv
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spice  # noqa: E402
+
+BANDS = list(range(16))
+ICODES = [0, 32, 64, 96, 128, 160, 192, 224, 255]
+RING = ["o0", "o1", "o2", "o3", "ob0", "ob1", "ob2", "ob3"]
+# The start-up state of the ring (a snapshot just after o0 rises): 1 = vdd, 0 = vss.
+IC = {"o0": 1, "ob0": 0, "o1": 0, "ob1": 1, "o2": 0, "ob2": 1, "o3": 0, "ob3": 1}
+F_TARGET = 625e6
+UI = 800e-12
+CAP_SAMPLER = "55f"   # fogrx_sa clock input 15 fF + 40 fF wire (estimate)
+CAP_CKW = "100f"      # fogrx_div5 + 4 fogrx_demux clock inputs 60 fF + 40 fF wire (estimate)
+TSTEP = "20p"         # maximum time step, with trtol=1: the period agrees with a 2 ps run to 0.01 %
+CELLS = ["fogrx_bias", "fogrx_vco", "fogrx_ckbuf", "fogrx_sa", "fogrx_alex", "fogrx_demux", "fogrx_div5"]
+
+
+def code_sources(band, icode, up=0, dn=0):
+    v = spice.vdd()
+    s = [f"Vband{k} band{k} 0 {v * ((band >> k) & 1):g}" for k in range(4)]
+    s += [f"Vicode{k} icode{k} 0 {v * ((icode >> k) & 1):g}" for k in range(8)]
+    s += [f"Vup up 0 {v * up:g}", f"Vdn dn 0 {v * dn:g}"]
+    return s
+
+
+def in_netlist(netlist_path, cell):
+    return f".subckt {cell} " in Path(netlist_path).read_text()
+
+
+def deck_head(wd, band, icode, real_loads):
+    """Supplies, bias, codes, the ring, the eleven buffers of the lane and their loads, and the start-up .ic."""
+    h = spice.header(wd)
+    have = [c for c in CELLS if (spice.ROOT / "cells" / f"{c}.spice").exists()]
+    n = spice.netlist(wd, have)
+    L = [f"* vco bench deck ({spice.corner()})", f".include {h}", f".include {n}",
+         "Vdd vdd 0 {vdd}", "Vddv vddv 0 {vdd}   $ the VCO alone (idd_ma)",
+         "Vddk vddk 0 {vdd}   $ buffer ck0 alone (ckbuf_idd_ma)", "Vddw vddw 0 {vdd}   $ buffer ckw alone"]
+    if in_netlist(n, "fogrx_bias"):
+        L += ["Iref vdd iref 100u",
+              "xbias iref ib_ffe ib_la ib_bdet ib_sqr0 ib_sqr1 ib_vco vdd 0 fogrx_bias",
+              "* the other outputs into diode-like 0.7 V sinks, as their blocks would take them"]
+        L += [f"Vsink_{x} {x} 0 0.7" for x in ("ib_ffe", "ib_la", "ib_bdet", "ib_sqr0", "ib_sqr1")]
+    else:
+        L += ["Iib vdd ib_vco 50u   $ ideal 50 uA sourced into ib (no fogrx_bias in the netlist)"]
+    L += ["cw_ib6 ib_vco 0 10f $ wire load (lane)"]
+    L += code_sources(band, icode)
+    L += ["cw_up up 0 10f $ wire load (lane)", "cw_dn dn 0 10f $ wire load (lane)",
+          "xvco band3 band2 band1 band0 icode7 icode6 icode5 icode4 icode3 icode2 icode1 icode0 up dn ib_vco",
+          "+ o0 o1 o2 o3 ob0 ob1 ob2 ob3 vddv 0 fogrx_vco",
+          "* the buffers exactly as in cells/fogrx_lane.spice",
+          "xck0 o0 ob0 ck0 vddk 0 fogrx_ckbuf", "xck90 o2 ob2 ck90 vdd 0 fogrx_ckbuf",
+          "xck180 ob0 o0 ck180 vdd 0 fogrx_ckbuf", "xck270 ob2 o2 ck270 vdd 0 fogrx_ckbuf",
+          "xckw o0 ob0 ckw vddw 0 fogrx_ckbuf",
+          "xdum1 o1 ob1 ckd1 vdd 0 fogrx_ckbuf", "xdum3 o3 ob3 ckd3 vdd 0 fogrx_ckbuf",
+          "xdum1b ob1 o1 ckd1b vdd 0 fogrx_ckbuf", "xdum3b ob3 o3 ckd3b vdd 0 fogrx_ckbuf",
+          "xdum0b ob0 o0 ckd0b vdd 0 fogrx_ckbuf", "xdum2b ob2 o2 ckd2b vdd 0 fogrx_ckbuf"]
+    for ck in ("ck0", "ck90", "ck180", "ck270", "ckw"):
+        L.append(f"cw_{ck} {ck} 0 40f $ wire load (clock phase, lane)")
+    if real_loads:
+        L += ["* real clock loads: four samplers (inputs at 1.45 V CM, +-25 mV so each resolves at once),",
+              "* alex with static data and pd_en low, div5 and four demuxes running on ckw",
+              "Vlop lop 0 1.475", "Vlon lon 0 1.425",
+              "xsd0 lop lon ck0 sd0 sd0b vdd 0 fogrx_sa", "xse0 lon lop ck90 se0 se0b vdd 0 fogrx_sa",
+              "xsd1 lop lon ck180 sd1 sd1b vdd 0 fogrx_sa", "xse1 lon lop ck270 se1 se1b vdd 0 fogrx_sa",
+              "Vpd pd_en 0 0",
+              "xalex sd0 se0 sd1 se1 ck0 ck90 ck180 ck270 pd_en aup adn do0 eo0 do1 eo1 vdd 0 fogrx_alex",
+              "xdiv ckw wclk load vdd 0 fogrx_div5"]
+        for d in ("do0", "eo0", "do1", "eo1"):
+            L.append(f"xdm_{d} {d} ckw load q0_{d} q1_{d} q2_{d} q3_{d} q4_{d} vdd 0 fogrx_demux")
+    else:
+        L += [f"cl_{ck} {ck} 0 {CAP_SAMPLER} $ sampler + alex clock input (estimate)"
+              for ck in ("ck0", "ck90", "ck180", "ck270")]
+        L += [f"cl_ckw ckw 0 {CAP_CKW} $ div5 + 4 demux clock inputs (estimate)"]
+    v = spice.vdd()
+    L.append(".ic " + " ".join(f"v({x})={v * IC[x]:g}" for x in RING))
+    return L, n
+
+
+def crossings(t, y, level=0.0):
+    """Times of the rising crossings of y through level, linearly interpolated."""
+    i = np.where((y[:-1] < level) & (y[1:] >= level))[0]
+    return t[i] + (level - y[i]) * (t[i + 1] - t[i]) / (y[i + 1] - y[i])
+
+
+def falling(t, y, level=0.0):
+    i = np.where((y[:-1] >= level) & (y[1:] < level))[0]
+    return t[i] + (level - y[i]) * (t[i + 1] - t[i]) / (y[i + 1] - y[i])
+
+
+def f_pred(band, icode):
+    """A low guess of f (ss-like, 20 % under tt), only to size each segment: I_sum^0.73 from 440 MHz at band 0."""
+    return 0.8 * 440e6 * ((10 + band + icode / 80) / 10) ** 0.73
+
+
+def pwl(values, times, ramp=20e-12):
+    """PWL text for a source that holds values[k] from times[k] (edges of `ramp`)."""
+    pts = [(0.0, values[0])]
+    for k in range(1, len(values)):
+        if values[k] != values[k - 1]:
+            pts += [(times[k], values[k - 1]), (times[k] + ramp, values[k])]
+    return "pwl(" + " ".join(f"{a * 1e12:.1f}p {b:g}" for a, b in pts) + ")"
+
+
+def run_segments(wd, points, name, settle=2.5, measure=1.0, temp=None, vdd=None):
+    """One transient through a list of (band, icode, up, dn): the codes step at segment boundaries, the ring runs
+    on (no restart); each segment lasts settle + measure + 0.5 periods of the low guess f_pred. f of a segment is
+    one whole period from its last three crossings of o0 - ob0 (rising and falling); the half-period before it
+    gives the settling check. Returns f in Hz per point."""
+    v = vdd if vdd is not None else spice.vdd()
+    seg = [(settle + measure + 0.5) / f_pred(b, i) for b, i, _, _ in points]
+    starts = np.concatenate([[0.0], np.cumsum(seg)[:-1]])
+    tstop = float(np.sum(seg))
+    L, _ = deck_head(wd, points[0][0], points[0][1], False)
+    srcs = {}
+    for k in range(4):
+        srcs[f"Vband{k}"] = (f"band{k}", [v * ((p[0] >> k) & 1) for p in points])
+    for k in range(8):
+        srcs[f"Vicode{k}"] = (f"icode{k}", [v * ((p[1] >> k) & 1) for p in points])
+    srcs["Vup"] = ("up", [v * p[2] for p in points])
+    srcs["Vdn"] = ("dn", [v * p[3] for p in points])
+    out = []
+    for line in L:
+        name0 = line.split()[0] if line else ""
+        if name0 in srcs:
+            node, vals = srcs[name0]
+            line = f"{name0} {node} 0 {pwl(vals, starts)}"
+        if vdd is not None:                      # this run's own supply: every source at vdd moves with it
+            line = line.replace("{vdd}", f"{vdd:g}")
+            if line.startswith(".ic"):
+                line = ".ic " + " ".join(f"v({x})={vdd * IC[x]:g}" for x in RING)
+        out.append(line)
+    if temp is not None:
+        out.append(f".temp {temp:g}")
+    out += [".save v(o0) v(ob0)", ".options trtol=1", ".control", "set num_threads=1", "set wr_singlescale",
+            "set wr_vecnames", f"tran {TSTEP} {tstop * 1e9:.3f}n", f"wrdata {name}.txt v(o0) v(ob0)", "quit",
+            ".endc", ".end"]
+    spice.run("\n".join(out) + "\n", wd, name)
+    d = np.loadtxt(Path(wd) / f"{name}.txt", skiprows=1)
+    t, y = d[:, 0], d[:, 1] - d[:, 2]
+    cr = np.sort(np.concatenate([crossings(t, y), falling(t, y)]))
+    fs, errs = [], []
+    for k, (s, ln) in enumerate(zip(starts, seg)):
+        c = cr[(cr > s) & (cr < s + ln)]
+        if len(c) < 5:
+            raise RuntimeError(f"{name}: segment {k} {points[k]}: {len(c)} crossings, the ring did not run")
+        per = c[-1] - c[-3]
+        prev = c[-2] - c[-4]
+        fs.append(1 / per)
+        errs.append(abs(prev / per - 1))
+        if c[-4] - s < 2 * per:
+            raise RuntimeError(f"{name}: segment {k} {points[k]}: less than two periods of settling")
+    settle_err = max(errs) * 100
+    if settle_err > 0.02:
+        raise RuntimeError(f"{name}: not settled ({settle_err:.3f} % between successive periods)")
+    return fs, settle_err
+
+
+def run_restart(wd, points, name, periods=4.5):
+    """One ngspice run over a list of (band, icode, up, dn): for each, `alter` the code sources and run a fresh
+    transient from the .ic (its own operating point, so every bias node starts exact). f is one whole period
+    from the last three crossings of o0 - ob0 (rising and falling), after >= 2.5 periods; the half-period
+    before it gives the settling check. Returns (f in Hz per point, worst settling error in %)."""
+    v = spice.vdd()
+    L, _ = deck_head(wd, points[0][0], points[0][1], False)
+    L += [".save v(o0) v(ob0)", ".options trtol=1", ".control", "set num_threads=1", "set wr_singlescale",
+          "set wr_vecnames"]
+    prev = (points[0][0], points[0][1], 0, 0)
+    for k, p in enumerate(points):
+        for src, old, new in ([(f"vband{j}", (prev[0] >> j) & 1, (p[0] >> j) & 1) for j in range(4)]
+                              + [(f"vicode{j}", (prev[1] >> j) & 1, (p[1] >> j) & 1) for j in range(8)]
+                              + [("vup", prev[2], p[2]), ("vdn", prev[3], p[3])]):
+            if old != new:
+                L.append(f"alter {src} dc = {v * new:g}")
+        prev = p
+        L += [f"tran {TSTEP} {periods / f_pred(p[0], p[1]) * 1e9:.3f}n", f"wrdata {name}_{k}.txt v(o0) v(ob0)",
+              "destroy all"]
+    L += ["quit", ".endc", ".end"]
+    spice.run("\n".join(L) + "\n", wd, name)
+    fs, errs = [], []
+    for k, p in enumerate(points):
+        d = np.loadtxt(Path(wd) / f"{name}_{k}.txt", skiprows=1)
+        t, y = d[:, 0], d[:, 1] - d[:, 2]
+        c = np.sort(np.concatenate([crossings(t, y), falling(t, y)]))
+        if len(c) < 5:
+            raise RuntimeError(f"{name}: point {p}: {len(c)} crossings, the ring did not run")
+        per = c[-1] - c[-3]
+        if c[-3] < 2.5 * per:
+            raise RuntimeError(f"{name}: point {p}: less than 2.5 periods before the measured one")
+        fs.append(1 / per)
+        errs.append(abs((c[-2] - c[-4]) / per - 1))
+    err = max(errs) * 100
+    if err > 0.02:
+        raise RuntimeError(f"{name}: not settled ({err:.3f} % between successive periods)")
+    return fs, err
+
+
+def characterise(wd, bands=BANDS, icodes=ICODES):
+    """f(band, icode) in Hz at the run's corner, ring at lane loads: {(band, icode): f}. One ngspice run."""
+    wd = Path(wd)
+    pts = [(b, i, 0, 0) for b in bands for i in icodes]
+    fs, _ = run_restart(wd, pts, "char")
+    return {(b, i): f for (b, i, _, _), f in zip(pts, fs)}
+
+
+def nearest_625(table):
+    """The band whose mid-icode f is nearest 625 MHz, and the icode (interpolated in the table) giving 625 MHz."""
+    bands = sorted({b for b, _ in table})
+    icodes = sorted({i for _, i in table})
+    mid = min(icodes, key=lambda i: abs(i - 128))
+    band = min(bands, key=lambda b: abs(table[(b, mid)] - F_TARGET))
+    f = np.array([table[(band, i)] for i in icodes])
+    if not np.all(np.diff(f) > 0):
+        raise RuntimeError(f"band {band}: f(icode) not monotonic in the table")
+    ic = float(np.interp(F_TARGET, f, icodes))
+    return band, int(round(min(max(ic, 0), 255)))
+
+
+def write_table(wd, table):
+    with open(Path(wd) / "vco_table.csv", "w", newline="") as fh:
+        w = csv.writer(fh)
+        w.writerow(["band", "icode", "f_mhz"])
+        for (b, i), f in sorted(table.items()):
+            w.writerow([b, i, f"{f / 1e6:.4f}"])
+
+
+def full_run(wd, band, icode, real_loads):
+    """At the 625 MHz point: clocks, currents, start-up; returns the measured figures."""
+    tstop = 9.5 / f_pred(band, icode)
+    L, _ = deck_head(wd, band, icode, real_loads)
+    L += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+          f"tran {TSTEP} {tstop * 1e9:.3f}n",
+          "wrdata full.txt v(o0) v(ob0) v(ck0) v(ck90) v(ck180) v(ck270) v(ckw) i(Vddv) i(Vddk) i(Vddw)",
+          "quit", ".endc", ".end"]
+    spice.run("\n".join(L) + "\n", wd, "full_real" if real_loads else "full_cap")
+    d = np.loadtxt(Path(wd) / "full.txt", skiprows=1)
+    t = d[:, 0]
+    o0, ob0, ck0, ck90, ck180, ck270, ckw = (d[:, k] for k in range(1, 8))
+    ivco, ick0, ickw = -d[:, 8], -d[:, 9], -d[:, 10]
+    v = spice.vdd()
+    tc = crossings(t, o0 - ob0)
+    if len(tc) < 6:
+        raise RuntimeError("full run: the ring did not run")
+    per = np.diff(tc)
+    p_end = per[-1]
+    settled = np.where(np.abs(per / p_end - 1) > 0.001)[0]
+    startup = tc[settled[-1] + 1] if len(settled) else tc[0]
+    t_a, t_b = tc[-4], tc[-1]                       # three whole periods at the end
+    T = (t_b - t_a) / 3
+    sel = (t >= t_a) & (t <= t_b)
+
+    def mean(i):
+        return np.trapezoid(i[sel], t[sel]) / (t_b - t_a)
+    r = {"f": 1 / T, "idd_ma": mean(ivco) * 1e3, "ckbuf_idd_ma": mean(ick0) * 1e3,
+         "ckw_idd_ma": mean(ickw) * 1e3, "startup_ns": startup * 1e9}
+    # clock edges in the last three periods
+    edges = {}
+    for name, y in (("ck0", ck0), ("ck90", ck90), ("ck180", ck180), ("ck270", ck270), ("ckw", ckw)):
+        e = crossings(t, y, v / 2)
+        edges[name] = e[e > t_a - T]
+        if len(edges[name]) < 3:
+            raise RuntimeError(f"full run: {name} has too few edges")
+    order = ["ck0", "ck90", "ck180", "ck270"]
+    errs = []
+    ref = edges["ck0"][-3]                           # one ck0 edge, then the next phase edges after it
+    seq = [ref]
+    for name in order[1:] + ["ck0"]:
+        nxt = edges[name][edges[name] > seq[-1]]
+        if not len(nxt):
+            raise RuntimeError("full run: phase edges out of order")
+        seq.append(nxt[0])
+    for a, b in zip(seq[:-1], seq[1:]):
+        errs.append((b - a) - T / 4)
+    r["phase_err_max_ui"] = max(abs(e) for e in errs) / (T / 2)
+    r["spacing_ps"] = [(b - a) * 1e12 for a, b in zip(seq[:-1], seq[1:])]
+    # delay from the o0 crossing to ck0 rising (the nearest ck0 edge after the crossing)
+    c = tc[tc > t_a - T][0]
+    r["delay_ck0_ps"] = (edges["ck0"][edges["ck0"] > c][0] - c) * 1e12
+    # duty of ck0 and ckw
+    for name, y in (("ck0", ck0), ("ckw", ckw)):
+        ru = crossings(t, y, v / 2)
+        fa = falling(t, y, v / 2)
+        ru = ru[ru > t_a - T]
+        fa1 = fa[fa > ru[0]][0]
+        r[f"duty_{name}_pct"] = (fa1 - ru[0]) / T * 100
+    return r
+
+
+def drift(wd, band, icode):
+    """f at fixed codes over temperature (-40 .. 125 C) and vdd (1.71 .. 1.89 V), this corner's process."""
+    cases = [(27, 1.80), (-40, 1.80), (125, 1.80), (27, 1.71), (27, 1.89), (-40, 1.89), (125, 1.71),
+             (-40, 1.71), (125, 1.89)]
+    fs = []
+    for k, (temp, v) in enumerate(cases):
+        f, _ = run_segments(wd, [(band, icode, 0, 0)], f"drift_{k}", settle=3.0, temp=temp, vdd=v)
+        log = (Path(wd) / f"drift_{k}.log").read_text()
+        if f"TEMP = {temp:.6f}" not in log:
+            raise RuntimeError(f"drift_{k}: the run was not at {temp} C")
+        fs.append(f[0])
+    return cases, fs
+
+
+def main():
+    wd = spice.workdir("vco")
+    table = characterise(wd)
+    write_table(wd, table)
+    fig = {}
+    f = {k: v / 1e6 for k, v in table.items()}
+    fig["fmin_mhz"] = min(f[(b, 0)] for b in BANDS)
+    fig["fmax_mhz"] = max(f[(b, 255)] for b in BANDS)
+    fig["overlap_min_pct"] = min(f[(b, 255)] - f[(b + 1, 0)] for b in BANDS[:-1]) / 625 * 100
+    fig["band_step_max_pct"] = max(f[(b + 1, 128)] - f[(b, 128)] for b in BANDS[:-1]) / 625 * 100
+    fig["icode_span_min_pct"] = min(f[(b, 255)] - f[(b, 0)] for b in BANDS) / 625 * 100
+    fig["icode_span_max_pct"] = max(f[(b, 255)] - f[(b, 0)] for b in BANDS) / 625 * 100
+    nonmono = sum(1 for b in BANDS for a, c in zip(ICODES[:-1], ICODES[1:]) if f[(b, c)] <= f[(b, a)])
+    fig["nonmonotonic_steps"] = nonmono
+    band, icode = nearest_625(table)
+    fig["band_625"] = band
+    fig["icode_625"] = icode
+    # the 625 MHz point, Kp, and the major-carry steps of the integral DAC, in one run
+    pts = [(band, icode, 0, 0), (band, icode, 1, 0), (band, icode, 0, 1), (band, icode, 1, 1),
+           (band, 127, 0, 0), (band, 128, 0, 0), (band, 63, 0, 0), (band, 64, 0, 0), (band, 191, 0, 0),
+           (band, 192, 0, 0)]
+    fp, fig["settle_err_pct"] = run_restart(wd, pts, "kp")
+    f0, fup, fdn, fboth = fp[:4]
+    fig["f_625_mhz"] = f0 / 1e6
+    fig["kp_up_pct"] = (fup / f0 - 1) * 100
+    fig["kp_dn_pct"] = (1 - fdn / f0) * 100
+    fig["kp_both_pct"] = (fboth / f0 - 1) * 100
+    span = (table[(band, 255)] - table[(band, 0)]) / 255
+    fig["lsb_pct"] = span / F_TARGET * 100
+    fig["lsb_min_pct"] = min(f[(b, 255)] - f[(b, 0)] for b in BANDS) / 255 / 625 * 100
+    fig["lsb_max_pct"] = max(f[(b, 255)] - f[(b, 0)] for b in BANDS) / 255 / 625 * 100
+    steps = [(fp[5] - fp[4]) / span, (fp[7] - fp[6]) / span, (fp[9] - fp[8]) / span]
+    fig["carry_step_min_lsb"] = min(steps)      # f(128)-f(127), f(64)-f(63), f(192)-f(191), in average LSBs
+    fig["carry_step_max_lsb"] = max(steps)
+    # clocks at lane loads: capacitor estimates always; the real cells when all are in the netlist
+    cap = full_run(wd, band, icode, False)
+    n = spice.netlist(wd, [c for c in CELLS if (spice.ROOT / "cells" / f"{c}.spice").exists()])
+    real_ok = all(in_netlist(n, c) for c in ("fogrx_sa", "fogrx_alex", "fogrx_demux", "fogrx_div5"))
+    r = full_run(wd, band, icode, True) if real_ok else cap
+    fig["real_loads"] = 1 if real_ok else 0
+    if real_ok:
+        fig["f_realload_err_pct"] = (r["f"] / cap["f"] - 1) * 100
+    fig["phase_err_max_ui"] = r["phase_err_max_ui"]
+    for k, s in zip(("ck0_ck90", "ck90_ck180", "ck180_ck270", "ck270_ck0"), r["spacing_ps"]):
+        fig[f"spacing_{k}_ps"] = s
+    for k in ("idd_ma", "ckbuf_idd_ma", "ckw_idd_ma", "delay_ck0_ps", "duty_ck0_pct", "duty_ckw_pct",
+              "startup_ns"):
+        fig[k] = r[k]
+    fig["f_clockrun_mhz"] = r["f"] / 1e6
+    if spice.corner() == "tt":
+        cases, fs = drift(wd, band, icode)
+        fn = fs[0]
+        fig["drift_up_pct"] = (max(fs) / fn - 1) * 100
+        fig["drift_dn_pct"] = (1 - min(fs) / fn) * 100
+        fig["drift_pct"] = (max(fs) - min(fs)) / fn * 100
+        room_up = (table[(band, 255)] - F_TARGET) / F_TARGET * 100
+        room_dn = (F_TARGET - table[(band, 0)]) / F_TARGET * 100
+        fig["icode_room_up_pct"] = room_up
+        fig["icode_room_dn_pct"] = room_dn
+        # the locked lane holds f: a rise of the free-running f is taken out by lowering icode, and so on
+        fig["drift_covered"] = 1 if (fig["drift_up_pct"] <= room_dn and fig["drift_dn_pct"] <= room_up) else 0
+        with open(wd / "vco_drift.csv", "w") as fh:
+            fh.write("temp_c,vdd_v,f_mhz\n")
+            for (tc_, v), fq in zip(cases, fs):
+                fh.write(f"{tc_},{v},{fq / 1e6:.4f}\n")
+    for k, v in fig.items():
+        print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
+    for b in BANDS:
+        print(f"# band {b:2d}: {f[(b, 0)]:7.2f} .. {f[(b, 255)]:7.2f} MHz")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as e:  # a failed simulation or an unmeasurable figure: no figures, non-zero exit
+        print(f"vco bench failed: {e}", file=sys.stderr)
+        sys.exit(1)
