@@ -5,7 +5,8 @@
 - The pulse check: ngspice (one thread) runs the generated subcircuit between a 50 ohm source and a 50 ohm load
   (per side, differential drive); its ac |S21| and its 1-UI pulse response must agree with the scikit-rf S21:
   |S21| within 0.2 dB at 625 MHz (and 1 dB up to 2.5 GHz), pulse peak within 3 % and peak time within 20 ps of the
-  response computed by FFT from S21.
+  response computed by FFT from S21; with 200 fF pads at each end its peak delay matches pulse_peak_delay()
+  within 20 ps.
 
 Run: python3 -m pytest -q tests/test_budget.py
 """
@@ -27,13 +28,14 @@ T_STOP = 20e-9      # s, after the peak (about 11.8 ns) and most of its tail
 DT = 5e-12          # s, transient step and comparison grid
 
 
-def deck(analysis):
+def deck(analysis, pads=False):
     t1, t2 = T_C - budget.UI / 2, T_C + budget.UI / 2
     e = budget.T_EDGE / 2
 
     def pwl(a):         # per side: half the differential open-circuit pulse amplitude, 250 ps ramps
         return f"pwl(0 0 {t1-e:.6g} 0 {t1+e:.6g} {a:.6g} {t2-e:.6g} {a:.6g} {t2+e:.6g} 0)"
     a = budget.V_OC_PP / 2 / 2
+    pad_caps = "\n".join(f"Cpad{n} {n} 0 {budget.C_PAD:.6g}" for n in ("inp", "inn", "outp", "outn"))
     return f"""* fogrx channel check: 50 ohm source and load per side, differential drive
 .include {budget.SPICE}
 Vp sp 0 dc 0 ac 1 {pwl(a)}
@@ -43,6 +45,7 @@ Rsn sn inn 50
 X1 inp inn outp outn fogrx_channel
 Rlp outp 0 50
 Rln outn 0 50
+{pad_caps if pads else "* no pads"}
 .control
 set num_threads=1
 {analysis}
@@ -114,3 +117,16 @@ def test_spice_pulse_matches_fft_of_s21(wd):
     assert abs(vp_s / vp_r - 1) <= 0.03
     assert abs(tp_s - tp_r) <= 20e-12
     assert np.max(np.abs(p_spice - p_ref)) <= 0.05 * vp_r     # the whole pulse, not only its peak
+
+
+def test_spice_pulse_peak_delay_with_pads(wd):
+    """The lane's delay figure: pulse_peak_delay() (TX pulse centre to received peak, 200 fF on each pad at both
+    ends) against the generated channel in ngspice with the same pads."""
+    spice.run(deck(f"tran {DT:.3g} {T_STOP:.3g} 0 {DT:.3g}\nwrite trp.raw v(outp) v(outn)", pads=True), wd, "trp")
+    raw = spice.read_raw(wd / "trp.raw")
+    tg = np.arange(0, T_STOP, DT)
+    p = np.interp(tg, raw["time"], raw["v(outp)"] - raw["v(outn)"])
+    tp, vp = budget._peak(tg, p)
+    d = budget.pulse_peak_delay()
+    print(f"pulse peak with pads: spice {tp - T_C:.4e} s after the TX centre, budget {d:.4e} s")
+    assert abs((tp - T_C) - d) <= 20e-12

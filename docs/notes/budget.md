@@ -48,6 +48,7 @@ differential drive, no pads):
 | ngspice ac \|S21\| at 1 MHz, 100 MHz, 1.25 GHz, 2.5 GHz | 1 dB | -0.013, +0.024, -0.047, +0.403 dB |
 | 1-UI pulse peak, ngspice against IFFT(FFT(pulse) * S21) | 3 %, 20 ps | 148.88 mV against 148.60 mV (+0.2 %), 13789.5 ps against 13787.8 ps (1.7 ps) |
 | whole pulse | 5 % of the peak | passes |
+| pulse-peak delay with 200 fF pads at each end, ngspice against `pulse_peak_delay()` | 20 ps | 11799 ps against 11798 ps |
 
 Cost for users of the channel (the lane): about 1.5 s of CPU per ns of transient at a 5 ps step (the loss cells are
 about 6000 of the 8300 equations; the T lines are cheap). Use it as
