@@ -1,0 +1,177 @@
+"""Short check of fogrx_sa: resolution time, polarity, clock load, current, kickback.
+
+One ngspice run at the corner of $CORNER (or signoff's): five samplers, each with its own clock and supply source
+so their charges can be told apart. Clock: rail-to-rail pulse, 625 MHz, 50% duty, 50 ps edges. Inputs change in
+the middle of the precharge phase; the sign pattern alternates (q changes every cycle: one resolution time a
+cycle) with two repeats (q must hold). q loaded as in the lane: one inverter (alex's input) + 10 fF.
+  res1, res10, res100: 1, 10, 100 mV differential at CM 1.45 V (la output), ideal sources
+  pcm: 10 mV at CM 1.0 V (the power comparator's lowest input CM)
+  kick: 10 mV at CM 1.45 V through 500 ohm + 10 fF a side (a CML stage's output): kickback on the inputs
+Figures: t_res_<n>mv_ps (worst clk 50% to q 50% over the cycles where q changes), q_errors, clk_cap_ff (charge the
+clock source delivers on a rising edge / vdd), idd_ua (mean supply current at 625 MHz, alternating data),
+kick_diff_mv / kick_cm_mv (largest differential / common-mode disturbance of the inputs).
+Exits non-zero when the run fails or a figure cannot be measured.
+"""
+import sys
+import numpy as np
+import spice
+
+PER = 1.6e-9
+TR = 50e-12
+TD = 0.4e-9           # first clk rising edge starts here
+SIGNS = [1, -1, 1, -1, 1, 1, -1, -1, 1, -1, 1, -1]
+NCYC = len(SIGNS)
+TSTOP = TD + NCYC * PER + 0.2e-9
+
+
+def clk_source(name, node):
+    pw = PER / 2 - TR
+    return f"V{name} {node} 0 PULSE(0 {{vdd}} {TD} {TR} {TR} {pw} {PER})"
+
+
+def in_pwl(cm, vd, sign_half):
+    """PWL of one input: cm + sign*vd/2, switching 200 ps after each clk falling edge."""
+    pts = [(0.0, cm + sign_half * SIGNS[0] * vd / 2)]
+    for k in range(1, NCYC):
+        t = TD + (k - 1) * PER + PER / 2 + TR / 2 + 0.2e-9
+        prev = cm + sign_half * SIGNS[k - 1] * vd / 2
+        new = cm + sign_half * SIGNS[k] * vd / 2
+        pts += [(t, prev), (t + 50e-12, new)]
+    return "PWL(" + " ".join(f"{t:.4e} {v:.5f}" for t, v in pts) + ")"
+
+
+CASES = [  # name, cm, vd, source resistance
+    ("res1", 1.45, 1e-3, None),
+    ("res10", 1.45, 10e-3, None),
+    ("res100", 1.45, 100e-3, None),
+    ("pcm", 1.0, 10e-3, None),
+    ("kick", 1.45, 10e-3, 500.0),
+]
+
+
+def deck(wd):
+    lines = ["* check_sa: fogrx_sa resolution, polarity, clock load, current, kickback",
+             f".include {spice.header(wd)}", f".include {spice.netlist(wd, ['fogrx_sa'])}"]
+    for name, cm, vd, rs in CASES:
+        lines.append(f"* case {name}")
+        lines.append(f"Vdd_{name} vdd_{name} 0 {{vdd}}")
+        lines.append(clk_source(f"ck_{name}", f"clk_{name}"))
+        if rs is None:
+            lines.append(f"Vp_{name} inp_{name} 0 {in_pwl(cm, vd, 1)}")
+            lines.append(f"Vn_{name} inn_{name} 0 {in_pwl(cm, vd, -1)}")
+        else:
+            lines.append(f"Vp_{name} srcp_{name} 0 {in_pwl(cm, vd, 1)}")
+            lines.append(f"Vn_{name} srcn_{name} 0 {in_pwl(cm, vd, -1)}")
+            lines.append(f"Rp_{name} srcp_{name} inp_{name} {rs}")
+            lines.append(f"Rn_{name} srcn_{name} inn_{name} {rs}")
+            lines.append(f"Cp_{name} inp_{name} 0 10f")
+            lines.append(f"Cn_{name} inn_{name} 0 10f")
+        lines.append(f"X{name} inp_{name} inn_{name} clk_{name} q_{name} qb_{name} vdd_{name} 0 fogrx_sa")
+        # q load: alex's input inverter (kit devices, bench element) + 10 fF of wire
+        lines.append(f"XLn_{name} ql_{name} q_{name} 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15")
+        lines.append(f"XLp_{name} ql_{name} q_{name} vdd_{name} vdd_{name} sky130_fd_pr__pfet_01v8 w=1.68 l=0.15")
+        lines.append(f"Cq_{name} q_{name} 0 10f")
+        lines.append(f"Cqb_{name} qb_{name} 0 10f")
+    vecs = []
+    for name, *_ in CASES:
+        vecs += [f"v(clk_{name})", f"v(q_{name})", f"v(inp_{name})", f"v(inn_{name})",
+                 f"i(Vdd_{name})", f"i(Vck_{name})"]
+    lines += [".control", "set num_threads=1", "set filetype=binary",
+              f"tran 1p {TSTOP:.4e} 0 2p",
+              "write sa.raw " + " ".join(vecs), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def cross(t, v, level, t0, t1, rising):
+    """First crossing of level in [t0, t1] in the given direction (linear interpolation), or None."""
+    m = (t >= t0) & (t <= t1)
+    tt, vv = t[m], v[m]
+    if rising:
+        idx = np.where((vv[:-1] < level) & (vv[1:] >= level))[0]
+    else:
+        idx = np.where((vv[:-1] > level) & (vv[1:] <= level))[0]
+    if len(idx) == 0:
+        return None
+    i = idx[0]
+    return tt[i] + (level - vv[i]) * (tt[i + 1] - tt[i]) / (vv[i + 1] - vv[i])
+
+
+def integ(t, y, t0, t1):
+    m = (t >= t0) & (t <= t1)
+    return np.trapezoid(y[m], t[m])
+
+
+def main():
+    wd = spice.workdir("check_sa")
+    spice.run(deck(wd), wd, "check_sa")
+    r = spice.read_raw(wd / "sa.raw")
+    t = r["time"]
+    vdd = spice.vdd()
+    half = vdd / 2
+    figs = {}
+    errors = 0
+    checks = 0
+    for name, cm, vd, rs in CASES:
+        clk = r[f"v(clk_{name})"]
+        q = r[f"v(q_{name})"]
+        worst = None
+        for k in range(1, NCYC):          # cycle 0: the SR latch starts from an unknown state
+            t_edge = TD + k * PER
+            tc = cross(t, clk, half, t_edge - 0.1e-9, t_edge + 0.2e-9, True)
+            if tc is None:
+                sys.exit(f"{name}: no clk edge in cycle {k}")
+            want = SIGNS[k] > 0
+            # level at the end of the cycle (just before the next rising clk edge)
+            i_end = np.searchsorted(t, t_edge + PER - 0.05e-9)
+            got = q[i_end] > half
+            checks += 1
+            if got != want:
+                errors += 1
+                print(f"# {name} cycle {k}: q = {int(got)}, expected {int(want)}")
+                continue
+            i_prev = np.searchsorted(t, t_edge - 0.05e-9)
+            if (q[i_prev] > half) != want:
+                tq = cross(t, q, half, tc, t_edge + PER - 0.05e-9, want)
+                if tq is None:
+                    sys.exit(f"{name}: q did not cross in cycle {k}")
+                d = tq - tc
+                worst = d if worst is None else max(worst, d)
+        if worst is None:
+            print(f"# {name}: no resolution time measured")
+            worst = float("nan")
+        if name.startswith("res"):
+            figs[f"t_res_{name[3:]}mv_ps"] = worst * 1e12
+        elif name == "pcm":
+            figs["t_res_cm1v0_10mv_ps"] = worst * 1e12
+        if name == "res10":
+            # supply current over whole cycles 1..NCYC-1
+            t0, t1 = TD + PER, TD + NCYC * PER
+            figs["idd_ua"] = -integ(t, r[f"i(vdd_{name})"], t0, t1) / (t1 - t0) * 1e6
+            # clock load: charge delivered by the clock source on each rising edge
+            qs = [-integ(t, r[f"i(vck_{name})"], TD + k * PER - 0.05e-9, TD + k * PER + 0.35e-9)
+                  for k in range(1, NCYC)]
+            figs["clk_cap_ff"] = float(np.mean(qs)) / vdd * 1e15
+        if name == "kick":
+            vp, vn = r[f"v(inp_{name})"], r[f"v(inn_{name})"]
+            dd, cmv = [], []
+            for k in range(1, NCYC):
+                t_edge = TD + k * PER
+                m = (t >= t_edge - 0.05e-9) & (t <= t_edge + PER / 2)   # evaluation, before inputs move
+                d0 = np.interp(t_edge - 0.05e-9, t, vp - vn)
+                c0 = np.interp(t_edge - 0.05e-9, t, (vp + vn) / 2)
+                dd.append(np.max(np.abs((vp - vn)[m] - d0)))
+                cmv.append(np.max(np.abs(((vp + vn) / 2)[m] - c0)))
+            figs["kick_diff_mv"] = max(dd) * 1e3
+            figs["kick_cm_mv"] = max(cmv) * 1e3
+    figs["q_checks"] = checks
+    figs["q_errors"] = errors
+    print(f"# check_sa at {spice.corner()} (vdd {vdd} V, {spice.temp()} C)")
+    for k, v in figs.items():
+        print(f"{k} = {v:.4g}")
+    for k in ("t_res_1mv_ps", "t_res_10mv_ps", "t_res_100mv_ps", "idd_ua", "clk_cap_ff"):
+        if k not in figs or not np.isfinite(figs[k]):
+            sys.exit(f"figure {k} not measured")
+
+
+if __name__ == "__main__":
+    main()
