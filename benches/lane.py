@@ -78,7 +78,7 @@ class Lane:
     # ---- step 1: the codes (stand-in for training) ----
     def codes(self):
         import budget
-        need = budget.boost_needed_db()
+        need = float(budget.loss_db(budget.F_NYQ) - budget.loss_db(budget.F_LOW))
         if self.behav:
             boosts = {k: 20 * np.log10(1 + 0.35 * k * 2 * np.pi * 625e6 * 0.8e-9 /
                                         abs(1 + 2j * np.pi * 625e6 * 0.8e-9) / max(1 - 0.11 * k, 1e-3))
@@ -202,8 +202,8 @@ class Lane:
         n_bits = int((t_short - t_chan) / UI) - 4
         # best sampling time at the limiter output for launch 0: eye search over the delay
         delays = np.arange(t_chan - 2 * UI, t_chan + 4 * UI, UI / 32)
-        t0, _ = measure.eye_search(t, vla, 0.0, UI, tx[:n_bits], delays, first=8)
-        t_centre = t0 + UI / 2            # centre of bit 0 at the limiter output (launch at 0)
+        e = measure.eye_search(t, vla, 0.0, UI, tx[:n_bits], delays)
+        t_centre = e.t0 + e.phase          # best sampling instant of bit 0 at the limiter output (launch at 0)
         # shift the launch so a ck0 edge, one period in, meets a bit centre
         target = ck0[2]
         shift = (target - t_centre) % UI
@@ -223,10 +223,10 @@ class Lane:
         t_pad0 = t_launch + UI / 2 + t_chan             # first bit's centre at the pad
         delays = np.arange(t_chan - 2 * UI, t_chan + 4 * UI, UI / 32)
         nb = SETTLE_UI + CHECK_BITS
-        t0la, _ = measure.eye_search(t, vla, t_launch, UI, tx[:nb], delays, first=8)
+        ela = measure.eye_search(t, vla, t_launch, UI, tx[:nb], delays)
         ck0 = self.rising(t, r["v(xlane.ck0)"], vdd / 2)
         first = ck0[(ck0 > t_pad0) & (ck0 < t_pad0 + 8 * UI)]
-        ph = ((first - (t_launch + t0la + UI / 2)) / UI + 0.5) % 1.0 - 0.5
+        ph = ((first - (ela.t0 + ela.phase)) / UI + 0.5) % 1.0 - 0.5
         print(f"start_phase_ui = {np.max(np.abs(ph)):.3f}")
         # words and their alignment to the transmitted sequence
         words = self.words(r)
@@ -256,10 +256,9 @@ class Lane:
         veq = r["v(xlane.fop)"] - r["v(xlane.fon)"]
         k_lo, k_hi = int(tx_index[idx].min()), int(tx_index[idx].max()) + 1
         delays = np.arange(t_chan - 2 * UI, t_chan + 4 * UI, UI / 64)
-        t0eq, h = measure.eye_search(t, veq, t_launch, UI, tx[:k_hi], delays, first=k_lo)
-        height, width = measure.eye(t, veq, t_launch + t0eq, UI, tx[:k_hi], first=k_lo)
-        print(f"eye_height_mv = {height * 1e3:.2f}")
-        print(f"eye_width_ui = {width:.3f}")
+        eeq = measure.eye_search(t, veq, t_launch + k_lo * UI, UI, tx[k_lo:k_hi], delays)
+        print(f"eye_height_mv = {eeq.height * 1e3:.2f}")
+        print(f"eye_width_ui = {eeq.width:.3f}")
         # latency: first bit's centre at the pad to its word valid at the demux outputs
         lat, setup, hold = self.latency(r, words, tx_index, t_pad0)
         print(f"latency_ui = {lat / UI:.3f}")
