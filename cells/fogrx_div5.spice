@@ -39,16 +39,16 @@ XMlpb ldd bb ly vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2
 * flop fc: c <= f (newest state bit; wclk)
 XMfct1n f ckn fc_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ master input gate, open while ck low; min size: loads only the master node (nfet half)
 XMfct1p f ckp fc_m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ master input gate, open while ck low; min size: loads only the master node (pfet half)
-XMfci1n fc_mb fc_m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ master inverter; drives the slave gate and slave node (pull-down)
-XMfci1p fc_mb fc_m vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ master inverter; drives the slave gate and slave node (pull-up, 2x: pfet mobility)
+XMfci1n fc_mb fc_m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ master inverter, 2x: its slave node also carries the wclk driver's ~6 fF gate (pull-down)
+XMfci1p fc_mb fc_m vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ master inverter, 2x: its slave node also carries the wclk driver's ~6 fF gate (pull-up, 2x: pfet mobility)
 XMfck1n fc_fm fc_mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ master keeper inverter; min size, only restores the node while closed (pull-down)
 XMfck1p fc_fm fc_mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ master keeper inverter; min size, only restores the node while closed (pull-up, equal: weak keeper)
 XMfcf1n fc_fm ckp fc_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ master keeper gate, closed loop while ck high; min size (nfet half)
 XMfcf1p fc_fm ckn fc_m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ master keeper gate, closed loop while ck high; min size (pfet half)
 XMfct2n fc_mb ckp fc_s vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ slave input gate, open while ck high (nfet half)
 XMfct2p fc_mb ckn fc_s vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ slave input gate, open while ck high (pfet half)
-XMfci2n c fc_s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slave output inverter; sized for its load (pull-down)
-XMfci2p c fc_s vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ slave output inverter; sized for its load (pull-up, 2x: pfet mobility)
+XMfci2n c fc_s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slave output inverter, min size: drives the next stage, the next-state gates and the keeper (~6 fF) (pull-down)
+XMfci2p c fc_s vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ slave output inverter, min size: drives the next stage, the next-state gates and the keeper (~6 fF) (pull-up, 2x: pfet mobility)
 XMfck2n fc_fs c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slave keeper inverter; min size (pull-down)
 XMfck2p fc_fs c vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slave keeper inverter; min size (pull-up, equal: weak keeper)
 XMfcf2n fc_fs ckn fc_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slave keeper gate, closed loop while ck low; min size (nfet half)
@@ -56,16 +56,16 @@ XMfcf2p fc_fs ckp fc_s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.1
 * flop fb: b <= c
 XMfbt1n c ckn fb_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ master input gate, open while ck low; min size: loads only the master node (nfet half)
 XMfbt1p c ckp fb_m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ master input gate, open while ck low; min size: loads only the master node (pfet half)
-XMfbi1n fb_mb fb_m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ master inverter; drives the slave gate and slave node (pull-down)
-XMfbi1p fb_mb fb_m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ master inverter; drives the slave gate and slave node (pull-up, 2x: pfet mobility)
+XMfbi1n fb_mb fb_m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ master inverter, min size: drives the slave gate and node (~6 fF) (pull-down)
+XMfbi1p fb_mb fb_m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ master inverter, min size: drives the slave gate and node (~6 fF) (pull-up, 2x: pfet mobility)
 XMfbk1n fb_fm fb_mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ master keeper inverter; min size, only restores the node while closed (pull-down)
 XMfbk1p fb_fm fb_mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ master keeper inverter; min size, only restores the node while closed (pull-up, equal: weak keeper)
 XMfbf1n fb_fm ckp fb_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ master keeper gate, closed loop while ck high; min size (nfet half)
 XMfbf1p fb_fm ckn fb_m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ master keeper gate, closed loop while ck high; min size (pfet half)
 XMfbt2n fb_mb ckp fb_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slave input gate, open while ck high (nfet half)
 XMfbt2p fb_mb ckn fb_s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slave input gate, open while ck high (pfet half)
-XMfbi2n b fb_s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slave output inverter; sized for its load (pull-down)
-XMfbi2p b fb_s vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ slave output inverter; sized for its load (pull-up, 2x: pfet mobility)
+XMfbi2n b fb_s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slave output inverter, min size: drives the next stage, the next-state gates and the keeper (~6 fF) (pull-down)
+XMfbi2p b fb_s vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ slave output inverter, min size: drives the next stage, the next-state gates and the keeper (~6 fF) (pull-up, 2x: pfet mobility)
 XMfbk2n fb_fs b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slave keeper inverter; min size (pull-down)
 XMfbk2p fb_fs b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slave keeper inverter; min size (pull-up, equal: weak keeper)
 XMfbf2n fb_fs ckn fb_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slave keeper gate, closed loop while ck low; min size (nfet half)
@@ -73,16 +73,16 @@ XMfbf2p fb_fs ckp fb_s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.1
 * flop fa: a <= b (oldest state bit)
 XMfat1n b ckn fa_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ master input gate, open while ck low; min size: loads only the master node (nfet half)
 XMfat1p b ckp fa_m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ master input gate, open while ck low; min size: loads only the master node (pfet half)
-XMfai1n fa_mb fa_m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ master inverter; drives the slave gate and slave node (pull-down)
-XMfai1p fa_mb fa_m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ master inverter; drives the slave gate and slave node (pull-up, 2x: pfet mobility)
+XMfai1n fa_mb fa_m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ master inverter, min size: drives the slave gate and node (~6 fF) (pull-down)
+XMfai1p fa_mb fa_m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ master inverter, min size: drives the slave gate and node (~6 fF) (pull-up, 2x: pfet mobility)
 XMfak1n fa_fm fa_mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ master keeper inverter; min size, only restores the node while closed (pull-down)
 XMfak1p fa_fm fa_mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ master keeper inverter; min size, only restores the node while closed (pull-up, equal: weak keeper)
 XMfaf1n fa_fm ckp fa_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ master keeper gate, closed loop while ck high; min size (nfet half)
 XMfaf1p fa_fm ckn fa_m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ master keeper gate, closed loop while ck high; min size (pfet half)
 XMfat2n fa_mb ckp fa_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slave input gate, open while ck high (nfet half)
 XMfat2p fa_mb ckn fa_s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slave input gate, open while ck high (pfet half)
-XMfai2n a fa_s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slave output inverter; sized for its load (pull-down)
-XMfai2p a fa_s vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ slave output inverter; sized for its load (pull-up, 2x: pfet mobility)
+XMfai2n a fa_s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slave output inverter, min size: drives the next stage, the next-state gates and the keeper (~6 fF) (pull-down)
+XMfai2p a fa_s vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ slave output inverter, min size: drives the next stage, the next-state gates and the keeper (~6 fF) (pull-up, 2x: pfet mobility)
 XMfak2n fa_fs a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slave keeper inverter; min size (pull-down)
 XMfak2p fa_fs a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slave keeper inverter; min size (pull-up, equal: weak keeper)
 XMfaf2n fa_fs ckn fa_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slave keeper gate, closed loop while ck low; min size (nfet half)
@@ -92,19 +92,19 @@ XMwckn wclk fc_s vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244
 XMwckp wclk fc_s vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ wclk driver: 30 fF in ~60 ps (pull-up, 2x: pfet mobility)
 
 * load register: load <= ldd
-* flop fl: load <= !a & b (output; four demux load inputs + 10 fF)
+* flop fl: load <= !a & b (output)
 XMflt1n ldd ckn fl_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ master input gate, open while ck low; min size: loads only the master node (nfet half)
 XMflt1p ldd ckp fl_m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ master input gate, open while ck low; min size: loads only the master node (pfet half)
-XMfli1n fl_mb fl_m vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ master inverter; drives the slave gate and slave node (pull-down)
-XMfli1p fl_mb fl_m vdd vdd sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 ad=0.371 as=0.371 pd=3.14 ps=3.14 $ master inverter; drives the slave gate and slave node (pull-up, 2x: pfet mobility)
+XMfli1n fl_mb fl_m vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ master inverter, 1.5x: drives the wider slave gate and the 2x output inverter (pull-down)
+XMfli1p fl_mb fl_m vdd vdd sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 ad=0.371 as=0.371 pd=3.14 ps=3.14 $ master inverter, 1.5x: drives the wider slave gate and the 2x output inverter (pull-up, 2x: pfet mobility)
 XMflk1n fl_fm fl_mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ master keeper inverter; min size, only restores the node while closed (pull-down)
 XMflk1p fl_fm fl_mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ master keeper inverter; min size, only restores the node while closed (pull-up, equal: weak keeper)
 XMflf1n fl_fm ckp fl_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ master keeper gate, closed loop while ck high; min size (nfet half)
 XMflf1p fl_fm ckn fl_m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ master keeper gate, closed loop while ck high; min size (pfet half)
 XMflt2n fl_mb ckp fl_s vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ slave input gate, open while ck high (nfet half)
 XMflt2p fl_mb ckn fl_s vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ slave input gate, open while ck high (pfet half)
-XMfli2n load fl_s vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ slave output inverter; sized for its load (pull-down)
-XMfli2p load fl_s vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ slave output inverter; sized for its load (pull-up, 2x: pfet mobility)
+XMfli2n load fl_s vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ slave output inverter, 2x: four demux load inputs (~8 fF) + 10 fF wire in ~80 ps (pull-down)
+XMfli2p load fl_s vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ slave output inverter, 2x: four demux load inputs (~8 fF) + 10 fF wire in ~80 ps (pull-up, 2x: pfet mobility)
 XMflk2n fl_fs load vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slave keeper inverter; min size (pull-down)
 XMflk2p fl_fs load vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slave keeper inverter; min size (pull-up, equal: weak keeper)
 XMflf2n fl_fs ckn fl_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slave keeper gate, closed loop while ck low; min size (nfet half)
