@@ -1,0 +1,293 @@
+"""Block check of fogrx_la (limiting amplifier) with fogrx_bdet (bottom detector).
+
+Run: CORNER=tt python3 benches/check_la.py     (tt, ss or ff; one ngspice run at a time)
+
+Three decks, each loaded as in the lane (la outputs: 4 x 5 fF sampler + 10 fF squarer + 10 fF wire a side;
+ffe output: 20 fF wire + 10 fF squarer a side):
+  1. tran: an ideal ffe output (CM 1.3 V, 150 ps edges, 8 ones / 8 zeros at 1.25 Gb/s) whose long-run level steps
+     100 -> 300 -> 100 -> 200 -> 700 mVppd, into la + bdet with the loop closed. Per level: la output swing (flat
+     level, Vppd), its ratio to the input level (alpha), output CM; bdet attack (100 -> 300) and release (300 -> 100)
+     as the time vsw takes to cover 90 % of its change; la swing settling after each step; supply currents.
+  2. dc: la alone with vsw fixed, swept finely to find the vsw that puts vctl where the loop held it at 300 mVppd.
+  3. ac at that operating point: total and per-stage gain and -3 dB bandwidth; input capacitance of la and bdet.
+Prints `name = number`; exits non-zero when a run fails or a figure cannot be measured.
+"""
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spice  # noqa: E402
+
+UI = 800e-12
+EDGE = 150e-12
+CM_IN = 1.3
+# (level in Vppd, duration): the la is judged at the end of each segment
+SEGMENTS = [(0.100, 700e-9), (0.300, 500e-9), (0.100, 500e-9), (0.200, 500e-9), (0.700, 500e-9)]
+LOADS = """
+CLP outp 0 40f $ 4 x fogrx_sa (5 fF) + fogrx_sqr (10 fF) + 10 fF wire
+CLN outn 0 40f
+CFP inp 0 30f $ ffe output: 20 fF wire + fogrx_sqr (10 fF)
+CFN inn 0 30f
+"""
+
+
+def fail(msg):
+    print(f"check_la: {msg}", file=sys.stderr)
+    sys.exit(1)
+
+
+def pwl_sources():
+    pts = [(0.0, 0.0)]
+    t, bit = 0.0, 0
+    for level, dur in SEGMENTS:
+        for _ in range(int(round(dur / UI))):
+            v = level / 2 * (1 if (bit // 8) % 2 == 0 else -1)
+            pts.append((t + EDGE, v))
+            t += UI
+            pts.append((t, v))
+            bit += 1
+    out = []
+    for name, node, sign in (("VINP", "inp", 1), ("VINN", "inn", -1)):
+        toks = [f"{a * 1e12:.1f}p {CM_IN + sign * v / 2:.5f}" for a, v in pts]
+        lines = [f"{name} {node} 0 PWL("] + ["+ " + " ".join(toks[i:i + 8]) for i in range(0, len(toks), 8)]
+        out.append("\n".join(lines) + "\n+ )")
+    return "\n".join(out), t
+
+
+def tran_deck(wd):
+    src, tstop = pwl_sources()
+    deck = f"""* check_la tran: la + bdet, loop closed, level steps
+.include {spice.header(wd)}
+.include {spice.netlist(wd, ["fogrx_la", "fogrx_bdet"])}
+VDDLA vdla 0 {{vdd}}
+VDDBD vdbd 0 {{vdd}}
+IBLA vdla ibla 50u
+IBBD vdbd ibbd 50u
+{src}
+xla inp inn outp outn vsw ibla vdla 0 fogrx_la
+xbd inp inn vsw ibbd vdbd 0 fogrx_bdet
+CWV vsw 0 10f $ wire load (lane)
+{LOADS}
+.option method=gear
+.control
+set num_threads=1
+tran 10p {tstop * 1e9:.1f}n 0 25p
+write tran.raw v(inp) v(inn) v(outp) v(outn) v(vsw) v(xla.pk) v(xla.vctl) i(VDDLA) i(VDDBD)
+.endc
+.end
+"""
+    return deck, tstop
+
+
+def flat_swing(t, vd, t0, t1):
+    """Flat level of a square wave in [t0, t1]: mean of the upper half minus mean of the lower half (Vppd)."""
+    m = (t >= t0) & (t <= t1)
+    if m.sum() < 50:
+        fail("too few points for a swing window")
+    v = vd[m]
+    hi, lo = v[v > 0.5 * v.max()], v[v < 0.5 * v.min()]
+    if len(hi) < 10 or len(lo) < 10:
+        fail("no square wave at the la output")
+    return float(np.mean(hi) - np.mean(lo))
+
+
+def resample(d, dt=10e-12):
+    t = d["time"]
+    tu = np.arange(t[0], t[-1], dt)
+    return tu, {k: np.interp(tu, t, v) for k, v in d.items() if k != "time"}
+
+
+def time_to_90(t, y, t_step, t_end):
+    """Time after t_step for y to cover 90 % of its change to its value at t_end."""
+    y0 = np.interp(t_step, t, y)
+    y1 = np.interp(t_end, t, y)
+    if abs(y1 - y0) < 1e-4:
+        fail("no change to time")
+    m = t >= t_step
+    frac = (y[m] - y0) / (y1 - y0)
+    idx = np.nonzero(frac >= 0.9)[0]
+    if len(idx) == 0:
+        fail("never reached 90 %")
+    return float(t[m][idx[0]] - t_step)
+
+
+def swing_settle(t, vd, t_step, t_end):
+    """Time after a level step until the la swing (per 16-UI period) stays within 10 % of its final value."""
+    per = 16 * UI
+    starts = np.arange(t_step, t_end - per + 1e-15, per)
+    sw = np.array([flat_swing(t, vd, a + 2 * UI, a + per) for a in starts])
+    final = sw[-1]
+    bad = np.nonzero(np.abs(sw - final) > 0.1 * final)[0]
+    if len(bad) == 0:
+        return per
+    if bad[-1] >= len(sw) - 2:
+        fail("la swing not settled at the end of a segment")
+    return float(starts[bad[-1] + 1] + per - t_step)
+
+
+def run_tran(wd):
+    deck, _ = tran_deck(wd)
+    spice.run(deck, wd, "tran")
+    t, d = resample(spice.read_raw(wd / "tran.raw"))
+    vd = d["v(outp)"] - d["v(outn)"]
+    cm = (d["v(outp)"] + d["v(outn)"]) / 2
+    fig = {}
+    edges = np.cumsum([0] + [s[1] for s in SEGMENTS])
+    win = 64 * UI
+    seen = {}
+    for k, (level, _) in enumerate(SEGMENTS):
+        t1 = edges[k + 1]
+        tag = f"{int(round(level * 1e3))}"
+        if tag in seen:
+            tag += "b"
+        seen[tag] = True
+        sw = flat_swing(t, vd, t1 - win, t1)
+        fig[f"la_swing_mvppd_at_{tag}"] = sw * 1e3
+        fig[f"la_alpha_at_{tag}"] = sw / level
+        m = (t >= t1 - win) & (t <= t1)
+        fig[f"la_cm_v_at_{tag}"] = float(cm[m].mean())
+        fig[f"vsw_v_at_{tag}"] = float(d["v(vsw)"][m].mean())
+        if k > 0:
+            fig[f"la_settle_ns_to_{tag}"] = swing_settle(t, vd, edges[k], t1) * 1e9
+    cms = [v for k, v in fig.items() if k.startswith("la_cm_v_at_")]
+    fig["la_cm_spread_mv"] = (max(cms) - min(cms)) * 1e3
+    fig["bdet_attack_ns"] = time_to_90(t, d["v(vsw)"], edges[1], edges[2]) * 1e9
+    fig["bdet_release_ns"] = time_to_90(t, d["v(vsw)"], edges[2], edges[3]) * 1e9
+    m = (t >= edges[2] - win) & (t <= edges[2])
+    fig["la_idd_ma"] = float(-d["i(vddla)"][m].mean()) * 1e3
+    fig["bdet_idd_ma"] = float(-d["i(vddbd)"][m].mean()) * 1e3
+    m = (t >= edges[2] - win) & (t <= edges[2])
+    vctl300 = float(d["v(xla.vctl)"][m].mean())
+    return fig, vctl300
+
+
+def op_decks(wd, vsw):
+    head = f""".include {spice.header(wd)}
+.include {spice.netlist(wd, ["fogrx_la", "fogrx_bdet"])}
+VDDLA vdla 0 {{vdd}}
+VDDBD vdbd 0 {{vdd}}
+IBLA vdla ibla 50u
+IBBD vdbd ibbd 50u
+VSW vsw 0 {vsw:.7f}
+xla inp inn outp outn vsw ibla vdla 0 fogrx_la
+xbd bp bn vswb ibbd vdbd 0 fogrx_bdet
+CWV vswb 0 10f $ wire load (lane)
+{LOADS}
+CBP bp 0 30f
+CBN bn 0 30f
+"""
+    return head
+
+
+def run_dc(wd, vctl_target):
+    """Sweep the fixed vsw around the quiescent detector level; return the vsw giving vctl_target."""
+    base = f"""* check_la dc: quiescent detector level
+{op_decks(wd, 0.3)}
+VINP inp 0 {CM_IN}
+VINN inn 0 {CM_IN}
+VBP bp 0 {CM_IN}
+VBN bn 0 {CM_IN}
+.control
+set num_threads=1
+op
+echo "pk0 = $&v(xla.pk)"
+.endc
+.end
+"""
+    f = spice.figures(spice.run(base, wd, "op"))
+    if "pk0" not in f:
+        fail("no quiescent detector level")
+    pk0 = f["pk0"]
+    lo, hi = pk0 - 0.01, pk0 + 0.01
+    for it in range(3):
+        step = (hi - lo) / 400
+        deck = f"""* check_la dc sweep {it}
+{op_decks(wd, pk0)}
+VINP inp 0 {CM_IN}
+VINN inn 0 {CM_IN}
+VBP bp 0 {CM_IN}
+VBN bn 0 {CM_IN}
+.control
+set num_threads=1
+dc VSW {lo:.7f} {hi:.7f} {step:.9f}
+write dc{it}.raw v(xla.vctl)
+.endc
+.end
+"""
+        spice.run(deck, wd, f"dc{it}")
+        r = spice.read_raw(wd / f"dc{it}.raw")
+        x = np.real(r["v(vsw)"] if "v(vsw)" in r else r[list(r)[0]])
+        y = np.real(r["v(xla.vctl)"])
+        k = np.nonzero(np.diff(np.sign(y - vctl_target)))[0]
+        if len(k) == 0:
+            fail(f"vctl never crosses {vctl_target:.3f} V in the vsw sweep")
+        i = k[0]
+        lo, hi = x[max(i - 2, 0)], x[min(i + 3, len(x) - 1)]
+    return float(np.interp(vctl_target, [y[i], y[i + 1]], [x[i], x[i + 1]]) if y[i + 1] != y[i] else x[i])
+
+
+def run_ac(wd, vsw):
+    deck = f"""* check_la ac at the loop's 300 mVppd operating point
+{op_decks(wd, vsw)}
+VINP inp 0 dc {CM_IN} ac 0.5
+VINN inn 0 dc {CM_IN} ac 0.5 180
+VBP bp 0 dc {CM_IN} ac 0.5
+VBN bn 0 dc {CM_IN} ac 0.5 180
+.control
+set num_threads=1
+op
+echo "vctl_ac_op = $&v(xla.vctl)"
+ac dec 40 1meg 40g
+write ac.raw v(inp) v(inn) v(xla.o1p) v(xla.o1n) v(xla.o2p) v(xla.o2n) v(outp) v(outn) i(VINP) i(VBP)
+.endc
+.end
+"""
+    out = spice.run(deck, wd, "ac")
+    r = spice.read_raw(wd / "ac.raw")
+    f = np.real(r["frequency"])
+    vin = r["v(inp)"] - r["v(inn)"]
+    v1 = r["v(xla.o1p)"] - r["v(xla.o1n)"]
+    v2 = r["v(xla.o2p)"] - r["v(xla.o2n)"]
+    v3 = r["v(outp)"] - r["v(outn)"]
+    fig = {}
+
+    def gain_bw(h, name):
+        g = np.abs(h)
+        g0 = g[0]
+        below = np.nonzero(g < g0 / np.sqrt(2))[0]
+        if len(below) == 0:
+            fail(f"{name}: no -3 dB point below 40 GHz")
+        j = below[0]
+        fbw = np.exp(np.interp(np.log(g0 / np.sqrt(2)), np.log([g[j], g[j - 1]]), np.log([f[j], f[j - 1]])))
+        fig[f"{name}_gain_db"] = 20 * np.log10(g0)
+        fig[f"{name}_bw_ghz"] = fbw / 1e9
+
+    gain_bw(v3 / vin, "la")
+    gain_bw(v1 / vin, "stage1")
+    gain_bw(v2 / v1, "stage2")
+    gain_bw(v3 / v2, "stage3")
+    k = np.argmin(np.abs(f - 625e6))
+    w = 2 * np.pi * f[k]
+    # per-side input capacitance under differential drive (0.5 V a side): C = Im(I) / (w V)
+    fig["la_cin_ff"] = float(np.imag(-r["i(vinp)"][k]) / (w * 0.5)) * 1e15
+    fig["bdet_cin_ff"] = float(np.imag(-r["i(vbp)"][k]) / (w * 0.5)) * 1e15
+    fig["la_vctl_ac_op_v"] = spice.figures(out).get("vctl_ac_op", float("nan"))
+    return fig
+
+
+def main():
+    wd = spice.workdir("check_la")
+    fig, vctl300 = run_tran(wd)
+    vsw = run_dc(wd, vctl300)
+    fig["la_vctl_300_v"] = vctl300
+    fig.update(run_ac(wd, vsw))
+    for k, v in fig.items():
+        if not np.isfinite(v):
+            fail(f"{k} not measured")
+        print(f"{k} = {v:.4g}")
+
+
+if __name__ == "__main__":
+    main()

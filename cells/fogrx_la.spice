@@ -1,0 +1,134 @@
+* fogrx_la: three-stage CML limiting amplifier between the ffe and the samplers. Stages 1 and 2 are fixed
+* resistor-loaded NMOS pairs (about 11.5 dB each); stage 3 is a pair whose tail current is steered, at constant
+* total current, between the switching pair and two equal current sinks on its own outputs: its differential
+* swing (2 x It x R3) changes while its output CM (vdd - I0 x R3 / 2, about 1.45 V) does not. A loop sets the
+* steering so that a detector on the la's own output, a copy of the bottom detector's, equals vsw.
+*
+* vsw (private between fogrx_bdet and fogrx_la; the same text heads both files):
+*   vsw = Vb - Vgs_f + D(r x Lrun), where
+*     Lrun  = the ffe output's long-run differential level in Vppd (the flat level after a run of equal bits);
+*     r     = 0.765, the bottom detector's input divider (resistor ratio);
+*     D(x)  = the held peak, per side, of one detector chain: 1-2 UI low-pass, AC coupling onto Vg, preamp of gain
+*             ~3 at that fixed DC point, AC coupling onto Vb, max follower holding on 1 pF; monotonic, compressing
+*             above ~0.5 Vppd of x; the chain is the same, device for device, in both cells;
+*     Vb    = vdd x 50/90 (1.00 V at 1.8 V), Vg = vdd x 65/90, from resistor chains of the same ratios in both cells;
+*     Vgs_f = gate-source voltage of the max followers at Irel = 4 uA (same devices and current in both cells).
+*   The la drives the same chain on its own output, divider 0.90, to vsw: D(0.90 A) = D(0.765 Lrun), so its
+*   output swing A = (0.765/0.90) Lrun = 0.85 Lrun whatever the shape of D, and neither cell's CM enters.
+*   vsw rises with the level: ~0.31 V with no data, 0.33 V at 100 mVppd, 0.41 V at 300, 0.58 V at 700 (tt).
+*
+* The loop is referenced to the output's own CM: the copy detector is AC-coupled, so neither the la's CM (1.45 V)
+* nor the ffe's (1.2 to 1.4 V) enters the comparison. A two-stage error amplifier integrates pk - vsw on its
+* Miller capacitor into vctl; the steering pair moves It from 20 uA (keep-alive) to ~I0: the output follows
+* 0.85 x Lrun from ~30 mVppd to ~1.2 Vppd (checked 85 to 600 mVppd, alpha 0.85 +- 0.01 at tt).
+* Current at tt: 0.6 + 0.6 + 1.2 mA stages, 50 uA ib diode, 40 uA preamp, 40 uA error amp, 30 uA references:
+* 2.54 mA (budget 4.5 mA).
+.subckt fogrx_la inp inn outp outn vsw ib vdd vss
+
+* ---- bias: ib (50 uA from fogrx_bias) into a diode; 5 um fingers everywhere so the ratios hold
+XMB0 ib ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 $ 50 uA diode, Vgs ~0.75 V, inside the 0.3..1.4 V compliance
+XMT1 s1 ib vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=24 $ stage-1 tail 0.6 mA (x12): gm of the pair for ~11.5 dB into 1.4 kohm
+XMT2 s2 ib vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=24 $ stage-2 tail 0.6 mA (x12), same as stage 1
+XMT3 st ib vss vss sky130_fd_pr__nfet_01v8 w=260 l=0.5 nf=52 $ stage-3 total I0 = 1.2 mA (x26 at its lower Vds): I0 x R3 / 2 = 0.35 V sets CM 1.45 V
+XMK s3 ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 $ 20 uA keep-alive in the stage-3 pair: s3 never floats (23 mVppd floor), constant, so CM unchanged
+XMB1 pk ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1.7 nf=1 $ Irel = 4 uA (long L): release slew Irel/Ch = 4 mV/ns, attack tau nVt/slew ~10 ns
+XMB2 pb ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 $ 10 uA for the error amplifier's PMOS bias
+
+* ---- stage 1: input from the ffe (CM 1.2 to 1.4 V); non-inverting (inp's drain is o1n)
+XM11 o1n inp s1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 $ gm ~3 mS at 0.3 mA, Cgg 15 fF (the ffe's load); s1 ~0.5 V at input CM 1.2 V
+XM12 o1p inn s1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 $ matched to XM11
+XR11 vdd o1p vss sky130_fd_pr__res_high_po_1p41 l=4.872 $ 1.4 kohm: gain ~3.9 (11.8 dB), CM 1.38 V, pole ~2.7 GHz with stage 2's input
+XR12 vdd o1n vss sky130_fd_pr__res_high_po_1p41 l=4.872 $ 1.4 kohm, matched to XR11
+
+* ---- stage 2: same as stage 1 (input CM 1.38 V)
+XM21 o2n o1p s2 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 $ same pair as stage 1: gain ~3.9, loads stage 1 with ~25 fF
+XM22 o2p o1n s2 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 $ matched to XM21
+XR21 vdd o2p vss sky130_fd_pr__res_high_po_1p41 l=4.872 $ 1.4 kohm: gain ~3.9; 0.84 V limited swing a side fully switches stage 3
+XR22 vdd o2n vss sky130_fd_pr__res_high_po_1p41 l=4.872 $ 1.4 kohm, matched to XR21
+
+* ---- stage 3: switching pair on the steered current It; CM sinks carry I0 - It, half on each output
+XM31 outn o2p s3 vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 $ wide: its gain at the small It of a 300 mVppd output (~0.25 mA) is ~0 dB; switches fully on 0.84 V
+XM32 outp o2n s3 vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 $ matched to XM31
+XMC1 s3 vctl st vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 $ lvt keeps st ~0.3 V above the tail with vb = 1 V; steering: It to the pair as vctl rises above vb (gm ~8 mS, 0.2 V steers all)
+XMC2 outp vb st vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 $ CM sink: half of XMC1, so It + Ic = I0 and the CM stays put
+XMC3 outn vb st vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 $ CM sink, matched to XMC2 (equal current into both outputs)
+XR31 vdd outp vss sky130_fd_pr__res_high_po_1p41 l=1.324 $ R3 583 ohm: CM = vdd - 0.35 V; pole with 50 fF load ~5.5 GHz
+XR32 vdd outn vss sky130_fd_pr__res_high_po_1p41 l=1.324 $ R3, matched to XR31
+
+* ---- copy of the bottom detector on the output: the same chain, device for device, but Rs, Rsh (divider 0.90,
+* same 8 kohm Thevenin as the bottom detector's 0.765)
+XRS1 outp dxp vss sky130_fd_pr__res_high_po_0p35 l=7.968 $ Rs 8.89 kohm: with Rsh gives 0.90 and 8 kohm Thevenin
+XRS2 outn dxn vss sky130_fd_pr__res_high_po_0p35 l=7.968 $ Rs 8.89 kohm, matched to XRS1
+XRSH dxp dxn vss sky130_fd_pr__res_high_po_0p35 l=159.85 $ Rsh 160 kohm across: 80k/(80k+8.89k) = 0.90, no CM current
+XCI1 dxp dgp sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1 $ 400 fF input AC coupling, same as the bottom detector's
+XCI2 dxn dgn sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1 $ 400 fF, matched to XCI1
+XRG1 dgp vg vss sky130_fd_pr__res_high_po_0p35 l=501.6 $ 500 kohm to Vg, same as the bottom detector's
+XRG2 dgn vg vss sky130_fd_pr__res_high_po_0p35 l=501.6 $ 500 kohm, matched to XRG1
+XMA1 dyn dgp dsa1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 $ preamp pair, same as the bottom detector's
+XMA2 dyp dgn dsa2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 $ matched to XMA1
+XRD dsa1 dsa2 vss sky130_fd_pr__res_high_po_0p35 l=11.09 $ 12 kohm degeneration, same as the bottom detector's
+XMA3 dsa1 ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 $ 20 uA tail half, same as the bottom detector's
+XMA4 dsa2 ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 $ 20 uA tail half
+XRA1 vdd dyp vss sky130_fd_pr__res_high_po_0p35 l=39.236 $ 40 kohm load, same as the bottom detector's
+XRA2 vdd dyn vss sky130_fd_pr__res_high_po_0p35 l=39.236 $ 40 kohm load
+XCC1 dyp dap sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1 $ 400 fF AC coupling, same as the bottom detector's
+XCC2 dyn dan sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1 $ 400 fF, matched to XCC1
+XRB1 dap vb vss sky130_fd_pr__res_high_po_0p35 l=501.6 $ Rb 500 kohm: HP corner 0.75 MHz, same as the bottom detector's
+XRB2 dan vb vss sky130_fd_pr__res_high_po_0p35 l=501.6 $ Rb 500 kohm, matched to XRB1
+XRV1 vdd vc vss sky130_fd_pr__res_high_po_0p35 l=14.107 $ 15 kohm: vc ~1.5 V for the clamp
+XRV4 vc vg vss sky130_fd_pr__res_high_po_0p35 l=9.083 $ 10 kohm: Vg = vdd x 65/90 as in the bottom detector (15k + 10k = its 25k)
+XRV3 vg vb vss sky130_fd_pr__res_high_po_0p35 l=14.107 $ 15 kohm: Vb = vdd x 50/90 as in the bottom detector
+XCG vg vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF decoupling of Vg
+XRV2 vb vss vss sky130_fd_pr__res_high_po_0p35 l=49.288 $ 50 kohm bottom
+XCV vb vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF: holds Vb (also the steering reference) against the CM sinks' gate kick
+XMF1 vdd dap pk vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 $ peak follower, same as the bottom detector's
+XMF2 vdd dan pk vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 $ matched to XMF1
+XCH pk vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ Ch 1 pF, same as the bottom detector's (same droop on the same data)
+
+* ---- error amplifier: degenerated PMOS-lvt pair (Gm ~60 uS, linear over +-0.25 V, so a large error slews at
+* 10 uA/Cm), mirror, NMOS common-source second stage; Miller-compensated integrator. pk above vsw pulls vctl
+* down (less It, less swing). A follower clamps vctl just below the steering threshold, so with no data the
+* loop waits there instead of at the rail and starts in its linear range.
+XMP0 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 $ PMOS bias diode at 10 uA; L=2 (as all the error amplifier's sources) for low CLM, so the copies match
+XMP1 ota pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 $ tail half 10 uA: slew 10 uA / Cm = 5 mV/ns
+XMP5 otb pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 $ tail half 10 uA, matched to XMP1
+XRDG ota otb vss sky130_fd_pr__res_high_po_0p35 l=24.16 $ 25 kohm degeneration: Gm = 2/(25k + 2/gm) ~60 uS; offset from a copy error e is e x (I R/2 + nVt) ~0.16 V x e
+XMP2 om pk ota ota sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 $ own-detector input (diode side); lvt and W/L 8 so it stays saturated with inputs at ~0.3..0.7 V
+XMP3 o1 vsw otb otb sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 $ vsw input, matched to XMP2
+XMN1 om om vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1 $ mirror load at 10 uA: Vgs ~0.7 V leaves the input pair saturated; L=2 for gain and low CLM
+XMN2 o1 om vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1 $ matched to XMN1
+XMN3 vctl o1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=1 $ second stage: 2x XMN1 at 2x its current (20 uA), no systematic offset
+XMP4 vctl pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=1 $ second-stage load 20 uA (2x the tail half): vctl up to ~1.5 V
+XCM vctl o1 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ Cm 2 pF Miller: Gm/Cm with the loop's ~2 V/V gives ~6 MHz, below the detector pole (~18 MHz)
+XMCL vdd vc vctl vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 $ clamp: vctl >= vc - Vgs ~0.6..0.8 V, just below where XMC1 starts to take current (~0.85 V)
+
+* ---- wire loads
+CW01 o1p vss 2f $ wire load
+CW02 o1n vss 2f $ wire load
+CW03 o2p vss 2f $ wire load
+CW04 o2n vss 2f $ wire load
+CW05 s1 vss 2f $ wire load
+CW06 s2 vss 2f $ wire load
+CW07 s3 vss 2f $ wire load
+CW08 st vss 2f $ wire load
+CW09 dxp vss 2f $ wire load
+CW10 dxn vss 2f $ wire load
+CW11 dap vss 2f $ wire load
+CW12 dan vss 2f $ wire load
+CW13 vb vss 2f $ wire load
+CW14 pk vss 2f $ wire load
+CW15 pb vss 2f $ wire load
+CW16 ota vss 2f $ wire load
+CW24 otb vss 2f $ wire load
+CW25 vc vss 2f $ wire load
+CW26 dgp vss 2f $ wire load
+CW27 dgn vss 2f $ wire load
+CW28 vg vss 2f $ wire load
+CW17 om vss 2f $ wire load
+CW19 o1 vss 2f $ wire load
+CW20 dyp vss 2f $ wire load
+CW21 dyn vss 2f $ wire load
+CW22 dsa1 vss 2f $ wire load
+CW23 dsa2 vss 2f $ wire load
+CW18 vctl vss 2f $ wire load
+.ends fogrx_la
