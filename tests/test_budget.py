@@ -1,9 +1,13 @@
-"""Checks of model/budget.py and of its generated model/channel.spice.
+"""Checks of model/budget.py and of its generated model/channel.spice (vector fit, what the lane includes) and
+model/channel_ladder.spice (RLGC ladder, the slow reference).
 
 - channel_loss_db at 625 MHz lies in 14.0..14.5 dB; the bench prints the same figure.
-- model/channel.spice is what `python3 model/budget.py --write` makes now (generated and committed together).
-- The pulse check: ngspice (one thread) runs the generated subcircuit between a 50 ohm source and a 50 ohm load
-  (per side, differential drive); its ac |S21| and its 1-UI pulse response must agree with the scikit-rf S21:
+- model/channel.spice and model/channel_ladder.spice are what `python3 model/budget.py --write` and
+  `--write-ladder` make now (generated and committed together).
+- The vector fit is stable, passive (|S21| < 1 from DC to 100 GHz) and within 1e-4 of S21 from DC to 20 GHz.
+- The pulse check: ngspice (one thread) runs model/channel.spice between a 50 ohm source and a 50 ohm load
+  (per side, differential drive); its ac |S21| (and the ladder's) and its 1-UI pulse response must agree with the
+  scikit-rf S21:
   |S21| within 0.2 dB at 625 MHz (and 1 dB up to 2.5 GHz), pulse peak within 3 % and peak time within 20 ps of the
   response computed by FFT from S21; with 200 fF pads at each end its peak delay matches pulse_peak_delay()
   within 20 ps.
@@ -28,7 +32,7 @@ T_STOP = 20e-9      # s, after the peak (about 11.8 ns) and most of its tail
 DT = 5e-12          # s, transient step and comparison grid
 
 
-def deck(analysis, pads=False):
+def deck(analysis, pads=False, model=budget.SPICE):
     t1, t2 = T_C - budget.UI / 2, T_C + budget.UI / 2
     e = budget.T_EDGE / 2
 
@@ -37,7 +41,7 @@ def deck(analysis, pads=False):
     a = budget.V_OC_PP / 2 / 2
     pad_caps = "\n".join(f"Cpad{n} {n} 0 {budget.C_PAD:.6g}" for n in ("inp", "inn", "outp", "outn"))
     return f"""* fogrx channel check: 50 ohm source and load per side, differential drive
-.include {budget.SPICE}
+.include {model}
 Vp sp 0 dc 0 ac 1 {pwl(a)}
 Vn sn 0 dc 0 ac -1 {pwl(-a)}
 Rsp sp inp 50
@@ -78,7 +82,23 @@ def test_generated_spice_is_current(tmp_path):
     p = budget.write_spice(tmp_path / "channel.spice")
     assert p.read_text() == budget.SPICE.read_text(), "model/channel.spice is stale: python3 model/budget.py --write"
     first = budget.SPICE.read_text().splitlines()[0]
-    assert first.startswith("*") and "GENERATED" in first and "budget.py --write" in first
+    assert first.startswith("*") and "GENERATED" in first and "`python3 model/budget.py --write`" in first
+
+
+def test_generated_ladder_is_current(tmp_path):
+    p = budget.write_ladder(tmp_path / "channel_ladder.spice")
+    assert p.read_text() == budget.LADDER.read_text(), \
+        "model/channel_ladder.spice is stale: python3 model/budget.py --write-ladder"
+    first = budget.LADDER.read_text().splitlines()[0]
+    assert first.startswith("*") and "GENERATED" in first and "budget.py --write-ladder" in first
+
+
+def test_fit_stable_passive_and_close():
+    _, poles, _ = budget.channel_fit()
+    assert np.all(poles.real < 0)
+    fg = np.concatenate([[0.0], np.logspace(3, 11, 2000)])
+    assert np.max(np.abs(budget.fit_s21(fg))) < 1.0
+    assert np.max(np.abs(budget.fit_s21(budget.VF_F) - budget.s21(budget.VF_F))) < 1e-4
 
 
 def test_ladder_matches_s21_in_numpy():
@@ -87,10 +107,11 @@ def test_ladder_matches_s21_in_numpy():
     assert np.all(np.abs(err[:3]) < 0.2) and np.all(np.abs(err) < 1.0), err
 
 
-def test_spice_ac_matches_s21(wd):
+@pytest.mark.parametrize("model", [budget.SPICE, budget.LADDER], ids=["fit", "ladder"])
+def test_spice_ac_matches_s21(wd, model):
     f = np.array([1e6, 100e6, 625e6, 1.25e9, 2.5e9])
     out = spice.run(deck("\n".join(
-        f"ac lin 1 {x:.6g} {x:.6g}\nprint vdb(outp,outn)" for x in f)), wd, "ac")
+        f"ac lin 1 {x:.6g} {x:.6g}\nprint vdb(outp,outn)" for x in f), model=model), wd, "ac_" + model.stem)
     got = [float(l.split("=")[1]) for l in out.splitlines() if l.strip().startswith("vdb(outp,outn)")]
     assert len(got) == len(f)
     ref = 20 * np.log10(np.abs(budget.s21(f)))       # 2 V diff open circuit, matched: V(out, diff) = S21
