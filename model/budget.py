@@ -480,7 +480,7 @@ def write_ladder(path=LADDER):
 # behind a lossless 50 ohm T line of VF_DELAY, so b2 = S21*a1 into a 50 ohm load. S11 = S22 = 0 by construction:
 # the connectors' and the trace's small reflections are left out (sized by reflections()).
 VF_DELAY = 11.10e-9     # s, delay taken out: the largest that keeps H smooth enough for a 1e-5 fit (11.25 ns: 4e-4)
-VF_PAIRS = 12           # starting complex pole pairs, log-spaced 1 MHz .. 20 GHz; 10 give 4e-5, 14 give 1e-5
+VF_PAIRS = 12           # starting complex pole pairs, log-spaced 1 MHz .. 20 GHz; 10 give 4e-5, 14 give 1.5e-5
 VF_ITER = 30            # pole relocation passes (fixed count)
 VF_F = np.concatenate([[1e3], np.logspace(5, math.log10(20e9), 400)])   # Hz, fit grid: DC (1 kHz) .. 20 GHz
 VF_G = 1e-3             # S, the state nodes' scale conductance (C = VF_G/|p|); also 1/VF_G the summing resistor

@@ -115,6 +115,8 @@ def test_spice_ac_matches_s21(wd, model):
     got = [float(l.split("=")[1]) for l in out.splitlines() if l.strip().startswith("vdb(outp,outn)")]
     assert len(got) == len(f)
     ref = 20 * np.log10(np.abs(budget.s21(f)))       # 2 V diff open circuit, matched: V(out, diff) = S21
+    print(f"{model.name}: ac |S21| - scikit-rf at {', '.join(f'{x/1e6:g}' for x in f)} MHz: "
+          f"{', '.join(f'{d:+.3f}' for d in np.array(got) - ref)} dB")
     assert abs(got[2] - ref[2]) <= 0.2, (got, ref)
     assert np.all(np.abs(np.array(got) - ref) <= 1.0), (got, ref)
 
@@ -135,6 +137,7 @@ def test_spice_pulse_matches_fft_of_s21(wd):
     tp_r, vp_r = budget._peak(tg, p_ref)
     print(f"pulse peak: spice {vp_s*1e3:.2f} mV at {tp_s*1e12:.1f} ps, FFT of S21 {vp_r*1e3:.2f} mV at "
           f"{tp_r*1e12:.1f} ps")
+    print(f"whole pulse: max |spice - FFT| = {np.max(np.abs(p_spice - p_ref))/vp_r*100:.2f} % of the peak")
     assert abs(vp_s / vp_r - 1) <= 0.03
     assert abs(tp_s - tp_r) <= 20e-12
     assert np.max(np.abs(p_spice - p_ref)) <= 0.05 * vp_r     # the whole pulse, not only its peak

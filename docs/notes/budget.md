@@ -1,6 +1,7 @@
 # Channel budget and measurement code: design notes
 
-Files: `model/budget.py` (generator of `model/channel.spice`, plot `docs/plots/channel_loss.png`),
+Files: `model/budget.py` (generator of `model/channel.spice` and `model/channel_ladder.spice`, plot
+`docs/plots/channel_loss.png`),
 `benches/measure.py`, `tests/test_budget.py`, `tests/test_measure.py`, `tests/cases/prbs7_127.npy`.
 
 ## The channel
@@ -31,28 +32,54 @@ swing is 800 mVppd matched, so after the 1.6 dB DC loss the long-run level is ab
 noise, jitter, nonlinearity or the ffe's own poles. The pulse for symbols +-1 is `pulse_response()`: a bit stream is
 v(t) = sum_k a_k p(t - k*UI).
 
-## The generated SPICE (`model/channel.spice`)
+## The generated SPICE
 
-Each trace is cut into segments of at most 10 mm; a lossless T line (rel=10) per segment carries L and C_inf (the
-delay, exactly, with no lumping dispersion), and a loss cell between segments carries Rdc, six skin-effect R||L
-branches in series and six dielectric R-C branches in shunt, fitted by NNLS to Rs*sqrt(f)*(1+j) and
-j*w*(C(f) - C_inf) from 1 MHz to 5 GHz (R within 1 %, G within 2 %). The loss cells' Bragg frequency, v/(2*10 mm),
-is 7.5 GHz. The connectors are their own shunt C's and a T line. Plain R, L, C and T only.
+Two forms of the same channel, each with its first line naming the command that writes it:
 
-Checks (`python3 -m pytest -q tests/test_budget.py`, ngspice one thread, 50 ohm source and load per side,
-differential drive, no pads):
+| file | command | form | cost |
+|---|---|---|---|
+| `model/channel.spice` (what the lane and check_ffe include) | `python3 model/budget.py --write` | vector fit of S21 with the delay in a T line, 2 x 24 states | 0.89 s CPU for 200 ns |
+| `model/channel_ladder.spice` (reference only) | `python3 model/budget.py --write-ladder` | RLGC ladder, 172 loss cells and T lines a side, 8300 equations | 194.5 s CPU for 200 ns |
 
-| check | limit | result |
-|---|---|---|
-| ngspice ac \|S21\| at 625 MHz against scikit-rf | 0.2 dB | -14.216 against -14.238 dB (+0.022 dB) |
-| ngspice ac \|S21\| at 1 MHz, 100 MHz, 1.25 GHz, 2.5 GHz | 1 dB | -0.013, +0.024, -0.047, +0.403 dB |
-| 1-UI pulse peak, ngspice against IFFT(FFT(pulse) * S21) | 3 %, 20 ps | 148.88 mV against 148.60 mV (+0.2 %), 13789.5 ps against 13787.8 ps (1.7 ps) |
-| whole pulse | 5 % of the peak | passes |
-| pulse-peak delay with 200 fF pads at each end, ngspice against `pulse_peak_delay()` | 20 ps | 11799 ps against 11798 ps |
+**Vector fit** (`channel_fit()`, `write_spice()`): S21(s) = H(s) exp(-s*11.10 ns). H, the delay-removed S21, is
+fitted from DC (1 kHz) to 20 GHz on 401 log-spaced points by vector fitting (own numpy code, 12 starting pole
+pairs, 30 relocation passes, unstable poles flipped), strictly proper: 18 poles (6 pairs, 12 real, |p| from 3 kHz to
+3.7 GHz), 24 states a side; max |fit - S21| = 3.2e-5 over the band, |S21 fit| < 1 from DC to 100 GHz (largest
+0.855 at DC), so stable and passive. Each side: 50 ohm to ground at the TX end (V(in) is the incident wave from
+a 50 ohm source); the states in real modal form with R, C and VCCS, each scaled to unity DC gain (node C =
+1 mS/|p|) so that node voltages stay at signal level; a 1 kohm summing node gives V(h) = H*V(in); a 50 ohm
+Thevenin source 2*V(h) behind a lossless 50 ohm T line (rel=10) of 11.10 ns drives the RX end. Into 50 ohm,
+V(out) = S21*V(in). The delay, 11.10 ns, is the largest that leaves H smooth (see failures).
 
-Cost for users of the channel (the lane): about 1.5 s of CPU per ns of transient at a 5 ps step (the loss cells are
-about 6000 of the 8300 equations; the T lines are cheap). Use it as
-`.include model/channel.spice` and `Xch txp txn padp padn fogrx_channel`, with the 200 fF pads in the bench.
+**What the fit leaves out: reflections.** S11 = S22 = 0 by construction. The full channel's |S11| = |S22| is
+-41.5 dB at 625 MHz and at most -14.1 dB up to 2.5 GHz (connector vias and pin field). S21 carries the channel's
+internal multiple reflections; what is lost is their interaction with the ends. With 200 fF pads at each end
+(the lane's case), the pulse of the matched fit differs from the full ABCD cascade by 0.02 % of its peak (numpy,
+`h_bench(f, abcd=fit_abcd)` against `h_bench(f)`).
+
+**Ladder** (`write_ladder()`): each trace is cut into segments of at most 10 mm; a lossless T line (rel=10) per
+segment carries L and C_inf, and a loss cell between segments carries Rdc, six skin-effect R||L branches in series
+and six dielectric R-C branches in shunt, fitted by NNLS to Rs*sqrt(f)*(1+j) and j*w*(C(f) - C_inf) from 1 MHz to
+5 GHz (R within 1 %, G within 2 %). Bragg frequency of the loss cells v/(2*10 mm) = 7.5 GHz.
+
+Checks (`python3 -m pytest -q -s tests/test_budget.py`, ngspice one thread, 50 ohm source and load per side,
+differential drive, no pads unless said; 10 passed in 9.8 s):
+
+| check | limit | channel.spice (fit) | channel_ladder.spice |
+|---|---|---|---|
+| ac \|S21\| at 625 MHz against scikit-rf | 0.2 dB | +0.000 dB | +0.022 dB |
+| ac \|S21\| at 1 MHz, 100 MHz, 1.25 GHz, 2.5 GHz | 1 dB | +0.000, -0.000, +0.001, +0.007 dB | -0.013, +0.024, -0.047, +0.403 dB |
+| 1-UI pulse peak against IFFT(FFT(pulse) * S21) | 3 %, 20 ps | 148.49 against 148.60 mV (-0.07 %), 13787.9 against 13787.8 ps | (was 148.88 mV, 13789.5 ps) |
+| whole pulse | 5 % of the peak | 0.08 % | passes |
+| pulse-peak delay with 200 fF pads at each end against `pulse_peak_delay()` | 20 ps | 11798 against 11798 ps | (was 11799 ps) |
+
+Cost (one run each, `ngspice -b` with `set num_threads=1`, the channel alone: 50 ohm source and load per side,
+PRBS7 PWL at 800 ps UI with 250 ps ramps, `tran 10p 200n 0 10p`; decks in /tmp/vf/cost, not committed; machine
+load 6): fit 0.89 s CPU (0.888 s analysis), ladder 194.5 s (192.4 s user). The two outputs over 15..200 ns differ
+by at most 2.5 mV (rms 0.93 mV) on a 614 mVpp differential signal, the ladder's own error against S21.
+
+Use it as `.include model/channel.spice` and `Xch txp txn padp padn fogrx_channel`, with the 200 fF pads in the
+bench.
 
 ## Measurement module (`benches/measure.py`)
 
@@ -87,3 +114,8 @@ eye.
 - **A wrong known answer.** For ISI larger than the main cursor the greatest opening is at the bit boundary (about
   0 V), not 2*(amp - isi) in the flat part; the exact closed-eye case is now an eye read with opposite labels
   (opening -2*amp at every phase).
+- **Too much delay taken out leaves a non-causal residue that no stable fit follows.** Scanning the removed delay
+  for the vector fit (12 and 14 pole pairs, DC to 20 GHz): 11.40 ns gives max |fit - S21| = 1.8e-2, 11.30 ns
+  2.1e-3, 11.25 ns 3.9e-4, 11.20 ns 3.4e-5, 11.10 ns 1.5e-5 (numpy, /tmp/vf/proto.py, no corner). The channel's
+  first arrival travels at the high-frequency (eps_inf) velocity, earlier than the 1 GHz phase delay, so H =
+  S21*exp(s*T) with T above about 11.2 ns needs a response before t = 0. Fix: 11.10 ns, with 0.1 ns of margin.
