@@ -27,6 +27,8 @@ NEDGE_START = 14     # and in the start deck
 DATA_OFF = (0.30e-9, 0.35e-9, 0.40e-9, 0.35e-9)  # data change after ck falls, per stream (d0, e0, d1, e1)
 STREAMS = ("d0", "e0", "d1", "e1")
 BUDGET_DEMUX_MA, BUDGET_DIV5_MA = 0.25, 0.2
+WIN_OFF = [x * 1e-12 for x in [200, 150] + list(range(120, -121, -10)) + [-150, -200]]  # d before the ck edge
+WIN_K0 = 3                                              # first swept edge
 MARGIN_MIN = T        # q must be settled at least one ck period before and after the wclk rising edge
 
 
@@ -90,6 +92,25 @@ def start_deck(wd, hdr, net, ck, vdd):
     return spice.read_raw(wd / "check_demux_start.raw")
 
 
+def window_deck(wd, hdr, net, ck, vdd):
+    """One demux whose d toggles once a period, crossing 50 % WIN_OFF[k] before ck rising edge WIN_K0 + k."""
+    pts, lvl = [(0.0, 0.0)], 0
+    for k, o in enumerate(WIN_OFF):
+        tc = t_edge(WIN_K0 + k) - o
+        pts += [(tc - TR / 2, lvl * vdd), (tc + TR / 2, (1 - lvl) * vdd)]
+        lvl = 1 - lvl
+    d = "PWL(" + " ".join(f"{t:.5e} {x:.4f}" for t, x in pts) + ")"
+    lines = [f"* check_demux_window ({spice.corner()}): the d sampling aperture of fogrx_demux",
+             f".include {hdr}", f".include {net}", "Vdd vdd 0 {vdd}", f"Vck ck 0 {ck}", f"Vd d 0 {d}",
+             "Vld load 0 0", "xdm d ck load q0 q1 q2 q3 q4 vdd 0 fogrx_demux"]
+    lines += [f"Cq{k} q{k} 0 12f $ sky130hd D input 2 fF + wire 10 fF" for k in range(5)]
+    nedge = WIN_K0 + len(WIN_OFF) + 1
+    lines += [".control", "set num_threads=1", "set filetype=binary", "save v(d) v(xdm.s4) v(xdm.s3)",
+              f"tran 1p {t_edge(nedge - 1) + T / 2:.4e} 0 20p", "write check_demux_window.raw", ".endc", ".end"]
+    spice.run("\n".join(lines) + "\n", wd, "check_demux_window")
+    return spice.read_raw(wd / "check_demux_window.raw")
+
+
 def main():
     corner = spice.corner()
     vdd = spice.vdd()
@@ -119,6 +140,7 @@ def main():
     spice.run("\n".join(lines) + "\n", wd, "check_demux")
     r = spice.read_raw(wd / "check_demux.raw")
     rs = start_deck(wd, hdr, net, ck, vdd)
+    rw = window_deck(wd, hdr, net, ck, vdd)
     t = r["time"]
     v = lambda n: r[f"v({n})"] if f"v({n})" in r else r[n]  # noqa: E731
     half = vdd / 2
@@ -232,6 +254,43 @@ def main():
         check(f"start_state_{n}", ok)
         start_bad += not ok
     fig["start_states_failed"] = start_bad
+
+    # --- d sampling aperture: the first shift stage (s4) against d crossing `o` before the ck edge.
+    # Right: s4 half a period after the edge equals d at the edge's 50 % point. Setup time: the smallest o > 0 from
+    # which on s4 is right with one clean move and its clock-to-q within 10 % of that far from the edge (d toggles every
+    # period, so s4 moves once after every edge); hold time: the smallest -o (o <= 0) from which on the same holds. Margins against the lane's d,
+    # which changes 0.30 to 0.40 ns after ck falls: 0.40 ns before the edge at the latest, 1.10 ns after it at the
+    # earliest.
+    tw_, d_, s4 = rw["time"], rw["v(d)"], rw["v(xdm.s4)"]
+    c2q_ref, rows = {}, []
+    for k, o in enumerate(WIN_OFF):
+        te = t_edge(WIN_K0 + k)
+        want = int(value_at(tw_, d_, te) > half)
+        got = int(value_at(tw_, s4, te + T / 2) > half)
+        m = (tw_ > te) & (tw_ < te + T / 2)
+        xs = crossings(tw_[m], s4[m], half)
+        c2q_k = xs[-1] - te if len(xs) else None
+        if k < 2:  # references: s4 rising (first toggle) and falling (second), d far from the edge
+            if c2q_k is None:
+                raise SystemExit("the window deck's first shift stage does not switch: cannot measure")
+            c2q_ref[want] = c2q_k
+        ok_setup = got == want and c2q_k is not None and c2q_k <= 1.1 * c2q_ref[want] and len(xs) == 1
+        ok_hold = ok_setup
+        rows.append((o, ok_setup, ok_hold))
+    su = [o for o, ok, _ in rows if o > 0]
+    su_ok = [o for o in su if all(ok for o2, ok, _ in rows if o2 > 0 and o2 >= o)]
+    ho_ok = [-o for o, _, ok in rows if o <= 0 and all(ok2 for o2, _, ok2 in rows if o2 <= 0 and o2 <= o)]
+    if not su_ok or not ho_ok:
+        raise SystemExit("the d window sweep found no passing offset: cannot measure setup or hold")
+    fig["d_setup_ps"] = min(su_ok) * 1e12
+    fig["d_hold_ps"] = min(ho_ok) * 1e12
+    fig["shift_clk_to_q_ps"] = min(c2q_ref.values()) * 1e12
+    fig["d_setup_margin_ps"] = (T / 2 - max(DATA_OFF)) * 1e12 - fig["d_setup_ps"]
+    fig["d_hold_margin_ps"] = (T / 2 + min(DATA_OFF)) * 1e12 - fig["d_hold_ps"]
+    fig["shift_hold_margin_ps"] = fig["shift_clk_to_q_ps"] - fig["d_hold_ps"]
+    check("d_setup_margin", fig["d_setup_margin_ps"] >= 200)
+    check("d_hold_margin", fig["d_hold_margin_ps"] >= 200)
+    check("shift_hold_margin", fig["shift_hold_margin_ps"] >= 50)
 
     # --- currents over whole words in steady state, and the ck input charge per rising edge
     k0 = 6

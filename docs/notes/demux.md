@@ -12,3 +12,7 @@ Failures met while designing, with cause, fix and the run that showed them.
    start from every state is judged separately (deck check_demux_start, .ic on each of the eight states).
 3. Bench run time: 8 min 43 s with the eight start instances in the lane deck and a 10 ps step limit. Fix: a
    separate 14-edge start deck and a 20 ps limit: 2 min 10 s at tt.
+4. Bench: the first d-window sweep gave a 100 ps setup time at tt because one clock-to-q reference (s4 rising, 231 ps)
+   judged both directions, and s4 falls in 252 ps. Fix: one reference per direction; setup 20 ps, hold 50 ps at tt
+   (`CORNER=tt python3 benches/check_demux.py`). The 50 ps hold is the ckn/ckp skew: the master's input pfet stays
+   on until ckp rises. It leaves 180 ps against the fastest shift-stage clock-to-q at tt.
