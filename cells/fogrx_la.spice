@@ -92,15 +92,16 @@ XCH pk vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ Ch 1 pF, same as the botto
 XMP0 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 $ PMOS bias diode at 10 uA; L=2 (as all the error amplifier's sources) for low CLM, so the copies match
 XMP1 ota pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 $ tail half 10 uA: slew 10 uA / Cm = 5 mV/ns
 XMP5 otb pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 $ tail half 10 uA, matched to XMP1
-XRDG ota otb vss sky130_fd_pr__res_high_po_0p35 l=24.16 $ 25 kohm degeneration: Gm = 2/(25k + 2/gm) ~60 uS; offset from a copy error e is e x (I R/2 + nVt) ~0.16 V x e
+XRDG ota otb vss sky130_fd_pr__res_high_po_0p35 l=1.042 $ 2 kohm degeneration: Gm = 2/(2k + 2/gm) ~0.2 mS; linear over +-60 mV, larger errors slew at 10 uA / Cm
 XMP2 om pk ota ota sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 $ own-detector input (diode side); lvt and W/L 8 so it stays saturated with inputs at ~0.3..0.7 V
 XMP3 o1 vsw otb otb sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 $ vsw input, matched to XMP2
 XMN1 om om vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1 $ mirror load at 10 uA: Vgs ~0.7 V leaves the input pair saturated; L=2 for gain and low CLM
 XMN2 o1 om vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1 $ matched to XMN1
 XMN3 vctl o1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=1 $ second stage: 2x XMN1 at 2x its current (20 uA), no systematic offset
 XMP4 vctl pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=1 $ second-stage load 20 uA (2x the tail half): vctl up to ~1.5 V
-XCM vctl o1 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ Cm 2 pF Miller: Gm/Cm with the loop's ~2 V/V gives ~6 MHz, below the detector pole (~18 MHz)
-XMCL vdd vc vctl vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 $ clamp: vctl >= vc - Vgs ~0.6..0.8 V, just below where XMC1 starts to take current (~0.85 V)
+XCM vctl oz sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ Cm 2 pF Miller: Gm/Cm with the loop's gain puts unity gain at ~5..15 MHz over corners and levels
+XRZ oz o1 vss sky130_fd_pr__res_high_po_0p35 l=9.083 $ Rz 10 kohm: LHP zero at 1/(Cm (Rz - 1/gm3)) ~12 MHz, cancels the held peak's pole
+XMCL vdd vg vctl vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 $ clamp: vctl >= vg - Vgs ~0.5..0.6 V, below where XMC1 starts to take current at every corner (0.65..0.8 V)
 
 * ---- wire loads
 CW01 o1p vss 2f $ wire load
@@ -124,6 +125,7 @@ CW25 vc vss 2f $ wire load
 CW26 dgp vss 2f $ wire load
 CW27 dgn vss 2f $ wire load
 CW28 vg vss 2f $ wire load
+CW29 oz vss 2f $ wire load
 CW17 om vss 2f $ wire load
 CW19 o1 vss 2f $ wire load
 CW20 dyp vss 2f $ wire load
