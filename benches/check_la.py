@@ -8,6 +8,9 @@ ffe output: 20 fF wire + 10 fF squarer a side):
      100 -> 300 -> 100 -> 200 -> 700 mVppd, into la + bdet with the loop closed. Per level: la output swing (flat
      level, Vppd), its ratio to the input level (alpha), output CM; bdet attack (100 -> 300) and release (300 -> 100)
      as the time vsw takes to cover 90 % of its change; la swing settling after each step; supply currents.
+  1b. tran: PRBS7 at a long-run level of 300 mVppd, first plain, then with an equaliser-like overshoot (each
+     transition adds a 400 ps decaying high-pass term: about 1.6x the level just after a full edge). The la swing under PRBS7 and the
+     ratio of the two swings (overshoot / plain: 1.0 means the bottom detector ignores the overshoot).
   2. dc: la alone with vsw fixed, swept finely to find the vsw that puts vctl where the loop held it at 300 mVppd.
   3. ac at that operating point: total and per-stage gain and -3 dB bandwidth; input capacitance of la and bdet.
 Prints `name = number`; exits non-zero when a run fails or a figure cannot be measured.
@@ -125,6 +128,85 @@ def swing_settle(t, vd, t_step, t_end):
     if bad[-1] >= len(sw) - 2:
         fail("la swing not settled at the end of a segment")
     return float(starts[bad[-1] + 1] + per - t_step)
+
+
+PRBS_LEVEL = 0.300
+PRBS_SEG = 800e-9
+OVERSHOOT_K = 0.4      # high-pass weight: with the 150 ps edge, about 1.6x the level just after a full transition
+OVERSHOOT_TAU = 400e-12
+
+
+def prbs7(n, seed=0x7F):
+    s, out = seed, []
+    for _ in range(n):
+        b = ((s >> 6) ^ (s >> 5)) & 1
+        s = ((s << 1) | b) & 0x7F
+        out.append(b)
+    return out
+
+
+def prbs_sources():
+    """PRBS7 at PRBS_LEVEL: a plain segment, then one with a first-order high-pass overshoot added (50 ps grid)."""
+    dt = 50e-12
+    nbit = int(round(PRBS_SEG / UI))
+    bits = prbs7(2 * nbit)
+    tt = np.arange(0, 2 * PRBS_SEG + dt / 2, dt)
+    edges_t = np.arange(len(bits)) * UI
+    levels = np.array([1.0 if b else -1.0 for b in bits])
+    # bit waveform with linear 150 ps edges
+    b = np.empty_like(tt)
+    for i, t in enumerate(tt):
+        n = min(int(t // UI), len(bits) - 1)
+        prev = levels[n - 1] if n > 0 else levels[0]
+        x = (t - edges_t[n]) / EDGE
+        b[i] = levels[n] if x >= 1 else prev + (levels[n] - prev) * x
+    lp = np.empty_like(b)
+    a = np.exp(-dt / OVERSHOOT_TAU)
+    lp[0] = b[0]
+    for i in range(1, len(b)):
+        lp[i] = a * lp[i - 1] + (1 - a) * b[i]
+    k = np.where(tt >= PRBS_SEG, OVERSHOOT_K, 0.0)
+    v = PRBS_LEVEL / 2 * (b + k * (b - lp))
+    out = []
+    for name, node, sign in (("VINP", "inp", 1), ("VINN", "inn", -1)):
+        toks = [f"{t * 1e12:.1f}p {CM_IN + sign * x / 2:.5f}" for t, x in zip(tt, v)]
+        lines = [f"{name} {node} 0 PWL("] + ["+ " + " ".join(toks[i:i + 8]) for i in range(0, len(toks), 8)]
+        out.append("\n".join(lines) + "\n+ )")
+    return "\n".join(out), float(tt[-1]), float(np.max(np.abs(v[tt >= PRBS_SEG]))) * 2
+
+
+def run_prbs(wd):
+    src, tstop, peak = prbs_sources()
+    deck = f"""* check_la prbs: la + bdet on PRBS7, plain then with overshoot
+.include {spice.header(wd)}
+.include {spice.netlist(wd, ["fogrx_la", "fogrx_bdet"])}
+VDDLA vdla 0 {{vdd}}
+VDDBD vdbd 0 {{vdd}}
+IBLA vdla ibla 50u
+IBBD vdbd ibbd 50u
+{src}
+xla inp inn outp outn vsw ibla vdla 0 fogrx_la
+xbd inp inn vsw ibbd vdbd 0 fogrx_bdet
+CWV vsw 0 10f $ wire load (lane)
+{LOADS}
+.option method=gear
+.control
+set num_threads=1
+tran 10p {tstop * 1e9:.1f}n 0 25p
+write prbs.raw v(outp) v(outn) v(vsw)
+.endc
+.end
+"""
+    spice.run(deck, wd, "prbs")
+    t, d = resample(spice.read_raw(wd / "prbs.raw"))
+    vd = d["v(outp)"] - d["v(outn)"]
+    win = 127 * UI
+    plain = flat_swing(t, vd, PRBS_SEG - win, PRBS_SEG)
+    over = flat_swing(t, vd, 2 * PRBS_SEG - win, 2 * PRBS_SEG - 2 * UI)
+    return {"la_alpha_prbs7_300": plain / PRBS_LEVEL,
+            "la_alpha_prbs7_300_overshoot": over / PRBS_LEVEL,
+            "input_peak_overshoot_mvppd": peak * 1e3,
+            "bdet_overshoot_ratio": over / plain}
 
 
 def run_tran(wd):
@@ -280,6 +362,7 @@ write ac.raw v(inp) v(inn) v(xla.o1p) v(xla.o1n) v(xla.o2p) v(xla.o2n) v(outp) v
 def main():
     wd = spice.workdir("check_la")
     fig, vctl300 = run_tran(wd)
+    fig.update(run_prbs(wd))
     vsw = run_dc(wd, vctl300)
     fig["la_vctl_300_v"] = vctl300
     fig.update(run_ac(wd, vsw))
