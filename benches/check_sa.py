@@ -7,7 +7,11 @@ cycle) with two repeats (q must hold). q loaded as in the lane: one inverter (al
   res1, res10, res100: 1, 10, 100 mV differential at CM 1.45 V (la output), ideal sources
   pcm: 10 mV at CM 1.0 V (the power comparator's lowest input CM)
   kick: 10 mV at CM 1.45 V through 500 ohm + 10 fF a side (a CML stage's output): kickback on the inputs
-Figures: t_res_<n>mv_ps (worst clk 50% to q 50% over the cycles where q changes), q_errors, clk_cap_ff (charge the
+  hyst: alternating +/- 1, 2, 3, 5 mV (four cycles a level): the smallest alternating input resolved, which the
+        latch's hysteresis (the state-dependent load of its set pfets on om/op) and any systematic offset set
+Figures: t_res_<n>mv_ps (worst clk 50% to q 50% over the cycles where q changes; t_res_1mv_ps only where 1 mV is
+resolved, res_1mv_errors says how many 1 mV cycles came out wrong), q_errors (res10, res100, pcm, kick),
+min_alt_input_mv, clk_cap_ff (charge the
 clock source delivers on a rising edge / vdd), idd_ua (mean supply current at 625 MHz, alternating data),
 kick_diff_mv / kick_cm_mv (largest differential / common-mode disturbance of the inputs).
 Exits non-zero when the run fails or a figure cannot be measured.
@@ -19,8 +23,11 @@ import spice
 PER = 1.6e-9
 TR = 50e-12
 TD = 0.4e-9           # first clk rising edge starts here
-SIGNS = [1, -1, 1, -1, 1, 1, -1, -1, 1, -1, 1, -1]
+SIGNS = [1, -1, 1, -1, 1, 1, -1, -1, 1, -1, 1, -1, 1, -1, -1, 1]
 NCYC = len(SIGNS)
+# ladder for the smallest alternating input the sampler resolves (hysteresis and systematic offset): each level
+# for four cycles (+ - + -), rising levels; same length as SIGNS
+LADDER = [1e-3, 2e-3, 3e-3, 5e-3]
 TSTOP = TD + NCYC * PER + 0.2e-9
 
 
@@ -29,13 +36,19 @@ def clk_source(name, node):
     return f"V{name} {node} 0 PULSE(0 {{vdd}} {TD} {TR} {TR} {pw} {PER})"
 
 
-def in_pwl(cm, vd, sign_half):
-    """PWL of one input: cm + sign*vd/2, switching 200 ps after each clk falling edge."""
-    pts = [(0.0, cm + sign_half * SIGNS[0] * vd / 2)]
+def ladder_diff():
+    """The ladder's differential input per cycle: each level + - + -, levels rising."""
+    return [sgn * lv for lv in LADDER for sgn in (1, -1, 1, -1)]
+
+
+def in_pwl(cm, vd, sign_half, diffs=None):
+    """PWL of one input: cm + sign*vd/2 (or cm + diffs[k]/2), switching 200 ps after each clk falling edge."""
+    dd = diffs if diffs is not None else [sg * vd for sg in SIGNS]
+    pts = [(0.0, cm + sign_half * dd[0] / 2)]
     for k in range(1, NCYC):
         t = TD + (k - 1) * PER + PER / 2 + TR / 2 + 0.2e-9
-        prev = cm + sign_half * SIGNS[k - 1] * vd / 2
-        new = cm + sign_half * SIGNS[k] * vd / 2
+        prev = cm + sign_half * dd[k - 1] / 2
+        new = cm + sign_half * dd[k] / 2
         pts += [(t, prev), (t + 50e-12, new)]
     return "PWL(" + " ".join(f"{t:.4e} {v:.5f}" for t, v in pts) + ")"
 
@@ -46,7 +59,12 @@ CASES = [  # name, cm, vd, source resistance
     ("res100", 1.45, 100e-3, None),
     ("pcm", 1.0, 10e-3, None),
     ("kick", 1.45, 10e-3, 500.0),
+    ("hyst", 1.45, None, None),     # LADDER instead of SIGNS
 ]
+
+
+def diffs_of(name, vd):
+    return ladder_diff() if name == "hyst" else [sg * vd for sg in SIGNS]
 
 
 def deck(wd):
@@ -56,12 +74,13 @@ def deck(wd):
         lines.append(f"* case {name}")
         lines.append(f"Vdd_{name} vdd_{name} 0 {{vdd}}")
         lines.append(clk_source(f"ck_{name}", f"clk_{name}"))
+        dd = diffs_of(name, vd)
         if rs is None:
-            lines.append(f"Vp_{name} inp_{name} 0 {in_pwl(cm, vd, 1)}")
-            lines.append(f"Vn_{name} inn_{name} 0 {in_pwl(cm, vd, -1)}")
+            lines.append(f"Vp_{name} inp_{name} 0 {in_pwl(cm, vd, 1, dd)}")
+            lines.append(f"Vn_{name} inn_{name} 0 {in_pwl(cm, vd, -1, dd)}")
         else:
-            lines.append(f"Vp_{name} srcp_{name} 0 {in_pwl(cm, vd, 1)}")
-            lines.append(f"Vn_{name} srcn_{name} 0 {in_pwl(cm, vd, -1)}")
+            lines.append(f"Vp_{name} srcp_{name} 0 {in_pwl(cm, vd, 1, dd)}")
+            lines.append(f"Vn_{name} srcn_{name} 0 {in_pwl(cm, vd, -1, dd)}")
             lines.append(f"Rp_{name} srcp_{name} inp_{name} {rs}")
             lines.append(f"Rn_{name} srcn_{name} inn_{name} {rs}")
             lines.append(f"Cp_{name} inp_{name} 0 10f")
@@ -114,20 +133,21 @@ def main():
     for name, cm, vd, rs in CASES:
         clk = r[f"v(clk_{name})"]
         q = r[f"v(q_{name})"]
+        dd = diffs_of(name, vd)
         worst = None
+        case_err = []
         for k in range(1, NCYC):          # cycle 0: the SR latch starts from an unknown state
             t_edge = TD + k * PER
             tc = cross(t, clk, half, t_edge - 0.1e-9, t_edge + 0.2e-9, True)
             if tc is None:
                 sys.exit(f"{name}: no clk edge in cycle {k}")
-            want = SIGNS[k] > 0
+            want = dd[k] > 0
             # level at the end of the cycle (just before the next rising clk edge)
             i_end = np.searchsorted(t, t_edge + PER - 0.05e-9)
             got = q[i_end] > half
-            checks += 1
             if got != want:
-                errors += 1
-                print(f"# {name} cycle {k}: q = {int(got)}, expected {int(want)}")
+                case_err.append(k)
+                print(f"# {name} cycle {k} ({dd[k] * 1e3:+.1f} mV): q = {int(got)}, expected {int(want)}")
                 continue
             i_prev = np.searchsorted(t, t_edge - 0.05e-9)
             if (q[i_prev] > half) != want:
@@ -136,9 +156,24 @@ def main():
                     sys.exit(f"{name}: q did not cross in cycle {k}")
                 d = tq - tc
                 worst = d if worst is None else max(worst, d)
+        if name == "hyst":
+            # smallest ladder level from which every cycle (this level and all above) came out right
+            bad = [abs(dd[k]) for k in case_err]
+            ok = [lv for lv in LADDER if all(b < lv - 1e-9 for b in bad)]
+            if not ok:
+                sys.exit("hyst: even the top ladder level was not resolved")
+            figs["min_alt_input_mv"] = min(ok) * 1e3
+            continue
+        if name == "res1":
+            # 1 mV is below the hysteresis at some corners: say so rather than print a time
+            figs["res_1mv_errors"] = len(case_err)
+        else:
+            checks += NCYC - 1
+            errors += len(case_err)
         if worst is None:
-            print(f"# {name}: no resolution time measured")
-            worst = float("nan")
+            if name == "res1":
+                continue
+            sys.exit(f"{name}: no resolution time measured")
         if name.startswith("res"):
             figs[f"t_res_{name[3:]}mv_ps"] = worst * 1e12
         elif name == "pcm":
@@ -168,7 +203,7 @@ def main():
     print(f"# check_sa at {spice.corner()} (vdd {vdd} V, {spice.temp()} C)")
     for k, v in figs.items():
         print(f"{k} = {v:.4g}")
-    for k in ("t_res_1mv_ps", "t_res_10mv_ps", "t_res_100mv_ps", "idd_ua", "clk_cap_ff"):
+    for k in ("t_res_10mv_ps", "t_res_100mv_ps", "idd_ua", "clk_cap_ff", "min_alt_input_mv"):
         if k not in figs or not np.isfinite(figs[k]):
             sys.exit(f"figure {k} not measured")
 
