@@ -16,3 +16,8 @@ Failures met while designing, with cause, fix and the run that showed them.
    judged both directions, and s4 falls in 252 ps. Fix: one reference per direction; setup 20 ps, hold 50 ps at tt
    (`CORNER=tt python3 benches/check_demux.py`). The 50 ps hold is the ckn/ckp skew: the master's input pfet stays
    on until ckp rises. It leaves 180 ps against the fastest shift-stage clock-to-q at tt.
+
+Not a failure, for the record: the lane's ckw comes from fogrx_ckbuf with slower edges than the bench's 50 ps. A copy
+of the bench with 150 ps clock and data edges (run once from /tmp, not kept) passed every check at ff (the corner of
+the shortest race paths: d hold 50 ps, shift-stage hold margin 150 ps) and at ss (d setup 50 ps, hold 70 ps; demux
+q 335 to 358 ps after the word edge).
