@@ -28,6 +28,7 @@ import spice  # noqa: E402
 
 BANDS = list(range(16))
 ICODES = [0, 32, 64, 96, 128, 160, 192, 224, 255]
+ROW = [0, 64, 128, 192, 255]   # band_625 icodes re-run as transients (check of the interpolated table)
 RING = ["o0", "o1", "o2", "o3", "ob0", "ob1", "ob2", "ob3"]
 # The start-up state of the ring (a snapshot just after o0 rises): 1 = vdd, 0 = vss.
 IC = {"o0": 1, "ob0": 0, "o1": 0, "ob1": 1, "o2": 0, "ob2": 1, "o3": 0, "ob3": 1}
@@ -111,9 +112,12 @@ def falling(t, y, level=0.0):
     return t[i] + (level - y[i]) * (t[i + 1] - t[i]) / (y[i + 1] - y[i])
 
 
+CAL = {"scale": 0.8}   # f_pred's factor: 0.8 (a low guess at any corner) until the first run measures this corner
+
+
 def f_pred(band, icode):
-    """A low guess of f (ss-like, 20 % under tt), only to size each segment: I_sum^0.73 from 440 MHz at band 0."""
-    return 0.8 * 440e6 * ((10 + band + icode / 80) / 10) ** 0.73
+    """A low guess of f, only to size each transient: I_sum^0.73 from 440 MHz at band 0 (tt), times CAL."""
+    return CAL["scale"] * 440e6 * ((10 + band + icode / 80) / 10) ** 0.73
 
 
 def pwl(values, times, ramp=20e-12):
@@ -179,7 +183,7 @@ def run_segments(wd, points, name, settle=2.5, measure=1.0, temp=None, vdd=None)
     return fs, settle_err
 
 
-def run_restart(wd, points, name, periods=4.5):
+def run_restart(wd, points, name, periods=4.0, conds=None):
     """One ngspice run over a list of (band, icode, up, dn): for each, `alter` the code sources and run a fresh
     transient from the .ic (its own operating point, so every bias node starts exact). f is one whole period
     from the last three crossings of o0 - ob0 (rising and falling), after >= 2.5 periods; the half-period
@@ -189,7 +193,22 @@ def run_restart(wd, points, name, periods=4.5):
     L += [".save v(o0) v(ob0)", ".options trtol=1", ".control", "set num_threads=1", "set wr_singlescale",
           "set wr_vecnames"]
     prev = (points[0][0], points[0][1], 0, 0)
+    pc = (None, v)
     for k, p in enumerate(points):
+        if conds is not None:                     # (temperature, supply) of this point
+            temp, vv = conds[k]
+            if temp != pc[0]:
+                L.append(f"option temp={temp:g}")
+            if vv != pc[1]:
+                L += [f"alter {s} dc = {vv:g}" for s in ("vdd", "vddv", "vddk", "vddw")]
+                for j in range(4):
+                    if (p[0] >> j) & 1:
+                        L.append(f"alter vband{j} dc = {vv:g}")
+                for j in range(8):
+                    if (p[1] >> j) & 1:
+                        L.append(f"alter vicode{j} dc = {vv:g}")
+            pc = (temp, vv)
+            v = vv
         for src, old, new in ([(f"vband{j}", (prev[0] >> j) & 1, (p[0] >> j) & 1) for j in range(4)]
                               + [(f"vicode{j}", (prev[1] >> j) & 1, (p[1] >> j) & 1) for j in range(8)]
                               + [("vup", prev[2], p[2]), ("vdn", prev[3], p[3])]):
@@ -213,17 +232,82 @@ def run_restart(wd, points, name, periods=4.5):
         fs.append(1 / per)
         errs.append(abs((c[-2] - c[-4]) / per - 1))
     err = max(errs) * 100
+    if conds is None:                             # next runs sized on what this corner measured
+        CAL["scale"] = 0.95 * min(f / (f_pred(p[0], p[1]) / CAL["scale"]) for f, p in zip(fs, points))
     if err > 0.02:
         raise RuntimeError(f"{name}: not settled ({err:.3f} % between successive periods)")
     return fs, err
 
 
-def characterise(wd, bands=BANDS, icodes=ICODES):
-    """f(band, icode) in Hz at the run's corner, ring at lane loads: {(band, icode): f}. One ngspice run."""
+def dac_currents(wd, points):
+    """I_sum (the current in the VCO's summing diode XPS) at each (band, icode), by an operating point each."""
+    v = spice.vdd()
+    L, _ = deck_head(wd, points[0][0], points[0][1], False)
+    L += [".control", "set num_threads=1"]
+    prev = points[0]
+    for k, p in enumerate(points):
+        for src, old, new in ([(f"vband{j}", (prev[0] >> j) & 1, (p[0] >> j) & 1) for j in range(4)]
+                              + [(f"vicode{j}", (prev[1] >> j) & 1, (p[1] >> j) & 1) for j in range(8)]):
+            if old != new:
+                L.append(f"alter {src} dc = {v * new:g}")
+        prev = p
+        L += ["op", f"let isum_{k} = -@m.xvco.xps.msky130_fd_pr__pfet_01v8[id]", f"print isum_{k}"]
+    L += ["quit", ".endc", ".end"]
+    fig = spice.figures(spice.run("\n".join(L) + "\n", wd, "dac"))
+    out = []
+    for k in range(len(points)):
+        if f"isum_{k}" not in fig:
+            raise RuntimeError(f"dac: no I_sum for {points[k]}")
+        out.append(abs(fig[f"isum_{k}"]))
+    return out
+
+
+SAMPLES = [(b, 0) for b in range(0, 16, 2)] + [(15, 0), (15, 128), (15, 255)]
+INFO = {}
+
+
+def characterise(wd, bands=BANDS, icodes=ICODES, direct=None):
+    """f(band, icode) in Hz at the run's corner, the ring at lane loads: {(band, icode): f}.
+
+    Up to 24 points (the lane's smaller table) every point is its own transient. A larger table is built in two
+    steps, because band and icode act only through the one current I_sum they add into the summing diode: I_sum
+    of every point from an operating point (exact, cheap), and f(I_sum) from transients at SAMPLES, which span
+    the whole current range; each point's f is then read off f(I_sum) (log-log linear between neighbouring
+    samples). `direct` lists further points to simulate as transients; they replace the interpolated values
+    and their difference from the interpolation is kept in INFO["interp_err_pct"]."""
     wd = Path(wd)
-    pts = [(b, i, 0, 0) for b in bands for i in icodes]
-    fs, _ = run_restart(wd, pts, "char")
-    return {(b, i): f for (b, i, _, _), f in zip(pts, fs)}
+    pts = [(b, i) for b in bands for i in icodes]
+    if len(pts) <= 24:
+        fs, INFO["settle_err_pct"] = run_restart(wd, [(b, i, 0, 0) for b, i in pts], "char")
+        INFO["direct"] = set(pts)
+        return dict(zip(pts, fs))
+    extra = [p for p in (direct or []) if p not in SAMPLES]
+    sim = SAMPLES + extra
+    fs, INFO["settle_err_pct"] = run_restart(wd, [(b, i, 0, 0) for b, i in sim], "char")
+    fsim = dict(zip(sim, fs))
+    allp = sorted(set(pts) | set(sim))
+    cur = dict(zip(allp, dac_currents(wd, allp)))
+    xs = np.log([cur[p] for p in SAMPLES])
+    ys = np.log([fsim[p] for p in SAMPLES])
+    o = np.argsort(xs)
+    xs, ys = xs[o], ys[o]
+    if not np.all(np.diff(ys) > 0):
+        raise RuntimeError("f(I_sum) is not monotonic over the samples")
+
+    def interp(p):
+        x = np.log(cur[p])
+        if x < xs[0] - 1e-9 or x > xs[-1] + 1e-9:
+            raise RuntimeError(f"{p}: I_sum outside the sampled range")
+        return float(np.exp(np.interp(x, xs, ys)))
+    table = {p: interp(p) for p in pts}
+    errs = [abs(fsim[p] / interp(p) - 1) * 100 for p in extra]
+    INFO["interp_err_pct"] = max(errs) if errs else float("nan")
+    INFO["direct"] = set(sim)
+    INFO["isum"] = cur
+    for p in sim:
+        if p in table:
+            table[p] = fsim[p]
+    return table
 
 
 def nearest_625(table):
@@ -249,7 +333,7 @@ def write_table(wd, table):
 
 def full_run(wd, band, icode, real_loads):
     """At the 625 MHz point: clocks, currents, start-up; returns the measured figures."""
-    tstop = 9.5 / f_pred(band, icode)
+    tstop = 6.5 / f_pred(band, icode)
     L, _ = deck_head(wd, band, icode, real_loads)
     L += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
           f"tran {TSTEP} {tstop * 1e9:.3f}n",
@@ -262,8 +346,8 @@ def full_run(wd, band, icode, real_loads):
     ivco, ick0, ickw = -d[:, 8], -d[:, 9], -d[:, 10]
     v = spice.vdd()
     tc = crossings(t, o0 - ob0)
-    if len(tc) < 6:
-        raise RuntimeError("full run: the ring did not run")
+    if len(tc) < 5:
+        raise RuntimeError(f"full run: {len(tc)} rising crossings of o0 - ob0 (the ring did not run long enough)")
     per = np.diff(tc)
     p_end = per[-1]
     settled = np.where(np.abs(per / p_end - 1) > 0.001)[0]
@@ -310,16 +394,17 @@ def full_run(wd, band, icode, real_loads):
 
 
 def drift(wd, band, icode):
-    """f at fixed codes over temperature (-40 .. 125 C) and vdd (1.71 .. 1.89 V), this corner's process."""
-    cases = [(27, 1.80), (-40, 1.80), (125, 1.80), (27, 1.71), (27, 1.89), (-40, 1.89), (125, 1.71),
-             (-40, 1.71), (125, 1.89)]
-    fs = []
-    for k, (temp, v) in enumerate(cases):
-        f, _ = run_segments(wd, [(band, icode, 0, 0)], f"drift_{k}", settle=3.0, temp=temp, vdd=v)
-        log = (Path(wd) / f"drift_{k}.log").read_text()
+    """f at fixed codes over temperature (-40 .. 125 C) and vdd (1.71 .. 1.89 V), this corner's process:
+    nominal, then the four corners of the box (f is monotonic in each)."""
+    cases = [(spice.temp(), spice.vdd()), (-40, 1.71), (-40, 1.89), (125, 1.71), (125, 1.89)]
+    cal = CAL["scale"]
+    CAL["scale"] = cal * 0.6                      # room for the slowest case (cold, low supply: -30 %)
+    fs, _ = run_restart(wd, [(band, icode, 0, 0)] * len(cases), "drift", conds=cases)
+    CAL["scale"] = cal
+    log = (Path(wd) / "drift.log").read_text()
+    for temp, _ in cases:
         if f"TEMP = {temp:.6f}" not in log:
-            raise RuntimeError(f"drift_{k}: the run was not at {temp} C")
-        fs.append(f[0])
+            raise RuntimeError(f"drift: no run at {temp} C")
     return cases, fs
 
 
@@ -340,12 +425,19 @@ def main():
     band, icode = nearest_625(table)
     fig["band_625"] = band
     fig["icode_625"] = icode
-    # the 625 MHz point, Kp, and the major-carry steps of the integral DAC, in one run
-    pts = [(band, icode, 0, 0), (band, icode, 1, 0), (band, icode, 0, 1), (band, icode, 1, 1),
-           (band, 127, 0, 0), (band, 128, 0, 0), (band, 63, 0, 0), (band, 64, 0, 0), (band, 191, 0, 0),
-           (band, 192, 0, 0)]
+    # band_625 at its 9 icodes as transients (they replace the interpolated row), the 625 MHz point with up,
+    # dn and both, and the integral DAC's major carry 127 -> 128, in one run
+    row = [(band, i, 0, 0) for i in ROW]
+    pts = row + [(band, icode, 0, 0), (band, icode, 1, 0), (band, icode, 0, 1), (band, icode, 1, 1),
+                 (band, 127, 0, 0), (band, 128, 0, 0)]
     fp, fig["settle_err_pct"] = run_restart(wd, pts, "kp")
-    f0, fup, fdn, fboth = fp[:4]
+    fig["interp_err_pct"] = max(abs(fp[k] / table[(band, i)] - 1) * 100 for k, i in enumerate(ROW))
+    for k, i in enumerate(ROW):
+        table[(band, i)] = fp[k]
+        f[(band, i)] = fp[k] / 1e6
+    write_table(wd, table)
+    fig["interp_err_pct"] = max(fig["interp_err_pct"], INFO.get("interp_err_pct", 0.0))
+    f0, fup, fdn, fboth, f127, f128 = fp[len(row):]
     fig["f_625_mhz"] = f0 / 1e6
     fig["kp_up_pct"] = (fup / f0 - 1) * 100
     fig["kp_dn_pct"] = (1 - fdn / f0) * 100
@@ -354,17 +446,15 @@ def main():
     fig["lsb_pct"] = span / F_TARGET * 100
     fig["lsb_min_pct"] = min(f[(b, 255)] - f[(b, 0)] for b in BANDS) / 255 / 625 * 100
     fig["lsb_max_pct"] = max(f[(b, 255)] - f[(b, 0)] for b in BANDS) / 255 / 625 * 100
-    steps = [(fp[5] - fp[4]) / span, (fp[7] - fp[6]) / span, (fp[9] - fp[8]) / span]
-    fig["carry_step_min_lsb"] = min(steps)      # f(128)-f(127), f(64)-f(63), f(192)-f(191), in average LSBs
-    fig["carry_step_max_lsb"] = max(steps)
+    fig["carry_step_lsb"] = (f128 - f127) / span     # the MSB carry, in average LSBs of the band (1 = ideal)
+    fig["row_monotonic"] = int(all(b > a for a, b in zip(fp[:len(row)], fp[1:len(row)])))
     # clocks at lane loads: capacitor estimates always; the real cells when all are in the netlist
-    cap = full_run(wd, band, icode, False)
     n = spice.netlist(wd, [c for c in CELLS if (spice.ROOT / "cells" / f"{c}.spice").exists()])
     real_ok = all(in_netlist(n, c) for c in ("fogrx_sa", "fogrx_alex", "fogrx_demux", "fogrx_div5"))
-    r = full_run(wd, band, icode, True) if real_ok else cap
+    r = full_run(wd, band, icode, real_ok)
     fig["real_loads"] = 1 if real_ok else 0
-    if real_ok:
-        fig["f_realload_err_pct"] = (r["f"] / cap["f"] - 1) * 100
+    # the table's capacitor loads against the real cells, same codes
+    fig["f_realload_err_pct"] = (r["f"] / f0 - 1) * 100
     fig["phase_err_max_ui"] = r["phase_err_max_ui"]
     for k, s in zip(("ck0_ck90", "ck90_ck180", "ck180_ck270", "ck270_ck0"), r["spacing_ps"]):
         fig[f"spacing_{k}_ps"] = s

@@ -5,9 +5,11 @@
 *   I_sum = (ib / 12) * (10 + band + icode / 80)      (ib = 50 uA: 41.7 uA base, 4.17 uA a band, 52 nA an LSB)
 * f rises as I_sum^0.73 (starving sources leave saturation at the top), so the linear band steps are ~5% of
 * 625 MHz at the bottom and closer at the top, and the integral span (3.2 band steps) stays >= 12% in the top band.
-* The core current is 2 x I_sum in every starving device. The proportional path acts in the ring itself: every
-* pull-down sink has two ~4% units, one switched in by up and one switched out by dn, so f moves by ~+/-2.1%
-* within one stage delay of the up/dn edge (no filter, no bias node in between).
+* The core current is 2 x I_sum in every starving device. The proportional path acts in the ring itself: the
+* pull-down sinks of stages 0 and 2 (o0, ob0, o2, ob2) each have two ~3% units, one switched in by up and one
+* switched out by dn, so f moves by ~+/-2% within one stage delay of the up/dn edge (no filter, no bias node in
+* between). Stages 1 and 3 carry none: each quarter period (o0->o2, o2->ob0) spans one stage of each kind, so
+* the phase spacing stays equal whatever up/dn do.
 * Phases: o1, o2, o3 lag o0 by 45, 90, 135 deg; ob* are the complements. o_k is driven from ob_(k-1), and o0
 * from o3 (the crossing that closes the loop).
 * Start-up: .ic v(o0)=vdd v(ob0)=0 v(o1)=0 v(ob1)=vdd v(o2)=0 v(ob2)=vdd v(o3)=0 v(ob3)=vdd is a snapshot of
@@ -22,10 +24,10 @@ XNB_0 db0 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=1      ; band bit 0: 1 unit =
 XNB_1 db1 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2      ; band bit 1: 2 units
 XNB_2 db2 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=4      ; band bit 2: 4 units
 XNB_3 db3 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=8      ; band bit 3: 8 units
-XSB_0 ps band0 db0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15      ; band switch: Ron << leg output resistance
-XSB_1 ps band1 db1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15      ; band switch
-XSB_2 ps band2 db2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15      ; band switch
-XSB_3 ps band3 db3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15      ; band switch
+XSB_0 ps band0 db0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15      ; band switch: width ~ bit current, equal drop on every leg
+XSB_1 ps band1 db1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15      ; band switch: width ~ bit current, equal drop on every leg
+XSB_2 ps band2 db2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15      ; band switch: width ~ bit current, equal drop on every leg
+XSB_3 ps band3 db3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15      ; band switch: width ~ bit current, equal drop on every leg
 
 * ---- integral DAC: ib/12 mirrored down to a 100-unit diode, so one unit (the LSB) is 41.7 nA ----
 XNI0 pir ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=1       ; 1 unit of ib: 4.17 uA reference for the integral DAC
@@ -40,19 +42,19 @@ XNI_4 di4 nir vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=16    ; bit 4: 16 unit
 XNI_5 di5 nir vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=32   ; bit 5: 32 units
 XNI_6 di6 nir vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=64   ; bit 6: 64 units
 XNI_7 di7 nir vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=128  ; bit 7: 128 units (full scale 255 units ~14% of 625 MHz)
-XSI_0 ps icode0 di0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15  ; icode switch (minimum: nA currents)
-XSI_1 ps icode1 di1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15  ; icode switch
-XSI_2 ps icode2 di2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15  ; icode switch
-XSI_3 ps icode3 di3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15  ; icode switch
-XSI_4 ps icode4 di4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15  ; icode switch
-XSI_5 ps icode5 di5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15  ; icode switch
-XSI_6 ps icode6 di6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15  ; icode switch
-XSI_7 ps icode7 di7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15  ; icode switch
+XSI_0 ps icode0 di0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15  ; icode switch: width ~ bit current (<= 1 uA/um), equal small drop on every leg
+XSI_1 ps icode1 di1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15  ; icode switch: width ~ bit current (<= 1 uA/um), equal small drop on every leg
+XSI_2 ps icode2 di2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15  ; icode switch: width ~ bit current (<= 1 uA/um), equal small drop on every leg
+XSI_3 ps icode3 di3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15  ; icode switch: width ~ bit current (<= 1 uA/um), equal small drop on every leg
+XSI_4 ps icode4 di4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15  ; icode switch: width ~ bit current (<= 1 uA/um), equal small drop on every leg
+XSI_5 ps icode5 di5 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15  ; icode switch: width ~ bit current (<= 1 uA/um), equal small drop on every leg
+XSI_6 ps icode6 di6 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15  ; icode switch: width ~ bit current (<= 1 uA/um), equal small drop on every leg
+XSI_7 ps icode7 di7 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15  ; icode switch: width ~ bit current (<= 1 uA/um), equal small drop on every leg
 
 * ---- control current to the ring's bias lines ----
 XPS ps ps vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=2       ; I_sum diode; ps gates every pull-up starving source (x2); short L: fast node
 XPN ns ps vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=2       ; 1:1 copy of I_sum into the NMOS diode
-XNS ns ns vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15       ; I_sum diode; ns is the gate of every pull-down starving sink (x2)
+XNS ns ns vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2  ; I_sum diode; ns is the gate of every pull-down starving sink (x2)
 * No decoupling on ps/ns: their own gate load (~0.35 pF) settles in < 2 ring periods after a code change,
 * and the ripple the ring couples onto them is periodic (no added jitter in the lane's deterministic run).
 
@@ -88,15 +90,15 @@ C_di7 di7 vss 2f   ; wire load
 XPM_o0 sp_o0 ps vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=4   ; pull-up starving source: 2 x XPS, sets the rise current
 XPI_o0 o0 o3 sp_o0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2   ; switch of the main inverter: far stronger than its starving source
 XNI_o0 o0 o3 sn_o0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15      ; switch of the main inverter: far stronger than its starving sink
-XNM_o0 sn_o0 ns vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2  ; pull-down starving sink: 2 x XNS, sets the fall current
-XNKD_o0 kd_o0 ns vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2  ; dn unit: ~4% of the sink (narrow, longer L), on unless dn; half of the period -> Kp ~2%
+XNM_o0 sn_o0 ns vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4  ; pull-down starving sink: 2 x XNS; 16 um so a 0.64 um unit is ~2.6% of it
+XNKD_o0 kd_o0 ns vss vss sky130_fd_pr__nfet_01v8 w=0.72 l=0.15 ; dn unit: ~3% of the sink at equal L; on unless dn; in stages 0 and 2 only -> Kp ~2%
 XSKD_o0 sn_o0 dnb kd_o0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15   ; dn switch: opens when dn = 1
-XNKU_o0 ku_o0 ns vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2  ; up unit: equal to the dn unit
+XNKU_o0 ku_o0 ns vss vss sky130_fd_pr__nfet_01v8 w=0.72 l=0.15 ; up unit: equal to the dn unit
 XSKU_o0 sn_o0 upi ku_o0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15   ; up switch: closes when up = 1
 XPL_o0 sl_o0 ps vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 m=2  ; latch starving source: 1/3 of XPM_o0, so the latch scales with f
 XPLI_o0 o0 ob0 sl_o0 vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15   ; latch inverter: keeps o0 and ob0 complementary
 XNLI_o0 o0 ob0 tl_o0 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15   ; latch inverter
-XNL_o0 tl_o0 ns vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15      ; latch starving sink: 1/3 of XNM_o0
+XNL_o0 tl_o0 ns vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 m=2  ; latch starving sink: 1/3 of XNM_o0
 C_sp_o0 sp_o0 vss 2f   ; wire load
 C_sn_o0 sn_o0 vss 2f   ; wire load
 C_kd_o0 kd_o0 vss 2f   ; wire load
@@ -108,15 +110,15 @@ C_o0 o0 vss 2f   ; wire load
 XPM_ob0 sp_ob0 ps vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=4   ; pull-up starving source: 2 x XPS, sets the rise current
 XPI_ob0 ob0 ob3 sp_ob0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2   ; switch of the main inverter: far stronger than its starving source
 XNI_ob0 ob0 ob3 sn_ob0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15      ; switch of the main inverter: far stronger than its starving sink
-XNM_ob0 sn_ob0 ns vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2  ; pull-down starving sink: 2 x XNS, sets the fall current
-XNKD_ob0 kd_ob0 ns vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2  ; dn unit: ~4% of the sink (narrow, longer L), on unless dn; half of the period -> Kp ~2%
+XNM_ob0 sn_ob0 ns vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4  ; pull-down starving sink: 2 x XNS; wide, so the Kp unit is a small fraction
+XNKD_ob0 kd_ob0 ns vss vss sky130_fd_pr__nfet_01v8 w=0.72 l=0.15 ; dn unit: ~3% of the sink at equal L; on unless dn; in stages 0 and 2 only -> Kp ~2%
 XSKD_ob0 sn_ob0 dnb kd_ob0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15   ; dn switch: opens when dn = 1
-XNKU_ob0 ku_ob0 ns vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2  ; up unit: equal to the dn unit
+XNKU_ob0 ku_ob0 ns vss vss sky130_fd_pr__nfet_01v8 w=0.72 l=0.15 ; up unit: equal to the dn unit
 XSKU_ob0 sn_ob0 upi ku_ob0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15   ; up switch: closes when up = 1
 XPL_ob0 sl_ob0 ps vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 m=2  ; latch starving source: 1/3 of XPM_ob0, so the latch scales with f
 XPLI_ob0 ob0 o0 sl_ob0 vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15   ; latch inverter: keeps ob0 and o0 complementary
 XNLI_ob0 ob0 o0 tl_ob0 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15   ; latch inverter
-XNL_ob0 tl_ob0 ns vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15      ; latch starving sink: 1/3 of XNM_ob0
+XNL_ob0 tl_ob0 ns vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 m=2  ; latch starving sink: 1/3 of XNM_ob0
 C_sp_ob0 sp_ob0 vss 2f   ; wire load
 C_sn_ob0 sn_ob0 vss 2f   ; wire load
 C_kd_ob0 kd_ob0 vss 2f   ; wire load
@@ -128,19 +130,13 @@ C_ob0 ob0 vss 2f   ; wire load
 XPM_o1 sp_o1 ps vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=4   ; pull-up starving source: 2 x XPS, sets the rise current
 XPI_o1 o1 ob0 sp_o1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2   ; switch of the main inverter: far stronger than its starving source
 XNI_o1 o1 ob0 sn_o1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15      ; switch of the main inverter: far stronger than its starving sink
-XNM_o1 sn_o1 ns vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2  ; pull-down starving sink: 2 x XNS, sets the fall current
-XNKD_o1 kd_o1 ns vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2  ; dn unit: ~4% of the sink (narrow, longer L), on unless dn; half of the period -> Kp ~2%
-XSKD_o1 sn_o1 dnb kd_o1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15   ; dn switch: opens when dn = 1
-XNKU_o1 ku_o1 ns vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2  ; up unit: equal to the dn unit
-XSKU_o1 sn_o1 upi ku_o1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15   ; up switch: closes when up = 1
+XNM_o1 sn_o1 ns vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4  ; pull-down starving sink: 2 x XNS; wide, so the Kp unit is a small fraction
 XPL_o1 sl_o1 ps vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 m=2  ; latch starving source: 1/3 of XPM_o1, so the latch scales with f
 XPLI_o1 o1 ob1 sl_o1 vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15   ; latch inverter: keeps o1 and ob1 complementary
 XNLI_o1 o1 ob1 tl_o1 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15   ; latch inverter
-XNL_o1 tl_o1 ns vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15      ; latch starving sink: 1/3 of XNM_o1
+XNL_o1 tl_o1 ns vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 m=2  ; latch starving sink: 1/3 of XNM_o1
 C_sp_o1 sp_o1 vss 2f   ; wire load
 C_sn_o1 sn_o1 vss 2f   ; wire load
-C_kd_o1 kd_o1 vss 2f   ; wire load
-C_ku_o1 ku_o1 vss 2f   ; wire load
 C_sl_o1 sl_o1 vss 2f   ; wire load
 C_tl_o1 tl_o1 vss 2f   ; wire load
 C_o1 o1 vss 2f   ; wire load
@@ -148,19 +144,13 @@ C_o1 o1 vss 2f   ; wire load
 XPM_ob1 sp_ob1 ps vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=4   ; pull-up starving source: 2 x XPS, sets the rise current
 XPI_ob1 ob1 o0 sp_ob1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2   ; switch of the main inverter: far stronger than its starving source
 XNI_ob1 ob1 o0 sn_ob1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15      ; switch of the main inverter: far stronger than its starving sink
-XNM_ob1 sn_ob1 ns vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2  ; pull-down starving sink: 2 x XNS, sets the fall current
-XNKD_ob1 kd_ob1 ns vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2  ; dn unit: ~4% of the sink (narrow, longer L), on unless dn; half of the period -> Kp ~2%
-XSKD_ob1 sn_ob1 dnb kd_ob1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15   ; dn switch: opens when dn = 1
-XNKU_ob1 ku_ob1 ns vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2  ; up unit: equal to the dn unit
-XSKU_ob1 sn_ob1 upi ku_ob1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15   ; up switch: closes when up = 1
+XNM_ob1 sn_ob1 ns vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4  ; pull-down starving sink: 2 x XNS; wide, so the Kp unit is a small fraction
 XPL_ob1 sl_ob1 ps vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 m=2  ; latch starving source: 1/3 of XPM_ob1, so the latch scales with f
 XPLI_ob1 ob1 o1 sl_ob1 vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15   ; latch inverter: keeps ob1 and o1 complementary
 XNLI_ob1 ob1 o1 tl_ob1 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15   ; latch inverter
-XNL_ob1 tl_ob1 ns vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15      ; latch starving sink: 1/3 of XNM_ob1
+XNL_ob1 tl_ob1 ns vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 m=2  ; latch starving sink: 1/3 of XNM_ob1
 C_sp_ob1 sp_ob1 vss 2f   ; wire load
 C_sn_ob1 sn_ob1 vss 2f   ; wire load
-C_kd_ob1 kd_ob1 vss 2f   ; wire load
-C_ku_ob1 ku_ob1 vss 2f   ; wire load
 C_sl_ob1 sl_ob1 vss 2f   ; wire load
 C_tl_ob1 tl_ob1 vss 2f   ; wire load
 C_ob1 ob1 vss 2f   ; wire load
@@ -168,15 +158,15 @@ C_ob1 ob1 vss 2f   ; wire load
 XPM_o2 sp_o2 ps vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=4   ; pull-up starving source: 2 x XPS, sets the rise current
 XPI_o2 o2 ob1 sp_o2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2   ; switch of the main inverter: far stronger than its starving source
 XNI_o2 o2 ob1 sn_o2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15      ; switch of the main inverter: far stronger than its starving sink
-XNM_o2 sn_o2 ns vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2  ; pull-down starving sink: 2 x XNS, sets the fall current
-XNKD_o2 kd_o2 ns vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2  ; dn unit: ~4% of the sink (narrow, longer L), on unless dn; half of the period -> Kp ~2%
+XNM_o2 sn_o2 ns vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4  ; pull-down starving sink: 2 x XNS; wide, so the Kp unit is a small fraction
+XNKD_o2 kd_o2 ns vss vss sky130_fd_pr__nfet_01v8 w=0.72 l=0.15 ; dn unit: ~3% of the sink at equal L; on unless dn; in stages 0 and 2 only -> Kp ~2%
 XSKD_o2 sn_o2 dnb kd_o2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15   ; dn switch: opens when dn = 1
-XNKU_o2 ku_o2 ns vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2  ; up unit: equal to the dn unit
+XNKU_o2 ku_o2 ns vss vss sky130_fd_pr__nfet_01v8 w=0.72 l=0.15 ; up unit: equal to the dn unit
 XSKU_o2 sn_o2 upi ku_o2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15   ; up switch: closes when up = 1
 XPL_o2 sl_o2 ps vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 m=2  ; latch starving source: 1/3 of XPM_o2, so the latch scales with f
 XPLI_o2 o2 ob2 sl_o2 vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15   ; latch inverter: keeps o2 and ob2 complementary
 XNLI_o2 o2 ob2 tl_o2 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15   ; latch inverter
-XNL_o2 tl_o2 ns vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15      ; latch starving sink: 1/3 of XNM_o2
+XNL_o2 tl_o2 ns vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 m=2  ; latch starving sink: 1/3 of XNM_o2
 C_sp_o2 sp_o2 vss 2f   ; wire load
 C_sn_o2 sn_o2 vss 2f   ; wire load
 C_kd_o2 kd_o2 vss 2f   ; wire load
@@ -188,15 +178,15 @@ C_o2 o2 vss 2f   ; wire load
 XPM_ob2 sp_ob2 ps vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=4   ; pull-up starving source: 2 x XPS, sets the rise current
 XPI_ob2 ob2 o1 sp_ob2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2   ; switch of the main inverter: far stronger than its starving source
 XNI_ob2 ob2 o1 sn_ob2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15      ; switch of the main inverter: far stronger than its starving sink
-XNM_ob2 sn_ob2 ns vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2  ; pull-down starving sink: 2 x XNS, sets the fall current
-XNKD_ob2 kd_ob2 ns vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2  ; dn unit: ~4% of the sink (narrow, longer L), on unless dn; half of the period -> Kp ~2%
+XNM_ob2 sn_ob2 ns vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4  ; pull-down starving sink: 2 x XNS; wide, so the Kp unit is a small fraction
+XNKD_ob2 kd_ob2 ns vss vss sky130_fd_pr__nfet_01v8 w=0.72 l=0.15 ; dn unit: ~3% of the sink at equal L; on unless dn; in stages 0 and 2 only -> Kp ~2%
 XSKD_ob2 sn_ob2 dnb kd_ob2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15   ; dn switch: opens when dn = 1
-XNKU_ob2 ku_ob2 ns vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2  ; up unit: equal to the dn unit
+XNKU_ob2 ku_ob2 ns vss vss sky130_fd_pr__nfet_01v8 w=0.72 l=0.15 ; up unit: equal to the dn unit
 XSKU_ob2 sn_ob2 upi ku_ob2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15   ; up switch: closes when up = 1
 XPL_ob2 sl_ob2 ps vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 m=2  ; latch starving source: 1/3 of XPM_ob2, so the latch scales with f
 XPLI_ob2 ob2 o2 sl_ob2 vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15   ; latch inverter: keeps ob2 and o2 complementary
 XNLI_ob2 ob2 o2 tl_ob2 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15   ; latch inverter
-XNL_ob2 tl_ob2 ns vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15      ; latch starving sink: 1/3 of XNM_ob2
+XNL_ob2 tl_ob2 ns vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 m=2  ; latch starving sink: 1/3 of XNM_ob2
 C_sp_ob2 sp_ob2 vss 2f   ; wire load
 C_sn_ob2 sn_ob2 vss 2f   ; wire load
 C_kd_ob2 kd_ob2 vss 2f   ; wire load
@@ -208,19 +198,13 @@ C_ob2 ob2 vss 2f   ; wire load
 XPM_o3 sp_o3 ps vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=4   ; pull-up starving source: 2 x XPS, sets the rise current
 XPI_o3 o3 ob2 sp_o3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2   ; switch of the main inverter: far stronger than its starving source
 XNI_o3 o3 ob2 sn_o3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15      ; switch of the main inverter: far stronger than its starving sink
-XNM_o3 sn_o3 ns vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2  ; pull-down starving sink: 2 x XNS, sets the fall current
-XNKD_o3 kd_o3 ns vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2  ; dn unit: ~4% of the sink (narrow, longer L), on unless dn; half of the period -> Kp ~2%
-XSKD_o3 sn_o3 dnb kd_o3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15   ; dn switch: opens when dn = 1
-XNKU_o3 ku_o3 ns vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2  ; up unit: equal to the dn unit
-XSKU_o3 sn_o3 upi ku_o3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15   ; up switch: closes when up = 1
+XNM_o3 sn_o3 ns vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4  ; pull-down starving sink: 2 x XNS; wide, so the Kp unit is a small fraction
 XPL_o3 sl_o3 ps vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 m=2  ; latch starving source: 1/3 of XPM_o3, so the latch scales with f
 XPLI_o3 o3 ob3 sl_o3 vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15   ; latch inverter: keeps o3 and ob3 complementary
 XNLI_o3 o3 ob3 tl_o3 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15   ; latch inverter
-XNL_o3 tl_o3 ns vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15      ; latch starving sink: 1/3 of XNM_o3
+XNL_o3 tl_o3 ns vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 m=2  ; latch starving sink: 1/3 of XNM_o3
 C_sp_o3 sp_o3 vss 2f   ; wire load
 C_sn_o3 sn_o3 vss 2f   ; wire load
-C_kd_o3 kd_o3 vss 2f   ; wire load
-C_ku_o3 ku_o3 vss 2f   ; wire load
 C_sl_o3 sl_o3 vss 2f   ; wire load
 C_tl_o3 tl_o3 vss 2f   ; wire load
 C_o3 o3 vss 2f   ; wire load
@@ -228,19 +212,13 @@ C_o3 o3 vss 2f   ; wire load
 XPM_ob3 sp_ob3 ps vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=4   ; pull-up starving source: 2 x XPS, sets the rise current
 XPI_ob3 ob3 o2 sp_ob3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2   ; switch of the main inverter: far stronger than its starving source
 XNI_ob3 ob3 o2 sn_ob3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15      ; switch of the main inverter: far stronger than its starving sink
-XNM_ob3 sn_ob3 ns vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2  ; pull-down starving sink: 2 x XNS, sets the fall current
-XNKD_ob3 kd_ob3 ns vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2  ; dn unit: ~4% of the sink (narrow, longer L), on unless dn; half of the period -> Kp ~2%
-XSKD_ob3 sn_ob3 dnb kd_ob3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15   ; dn switch: opens when dn = 1
-XNKU_ob3 ku_ob3 ns vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2  ; up unit: equal to the dn unit
-XSKU_ob3 sn_ob3 upi ku_ob3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15   ; up switch: closes when up = 1
+XNM_ob3 sn_ob3 ns vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4  ; pull-down starving sink: 2 x XNS; wide, so the Kp unit is a small fraction
 XPL_ob3 sl_ob3 ps vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 m=2  ; latch starving source: 1/3 of XPM_ob3, so the latch scales with f
 XPLI_ob3 ob3 o3 sl_ob3 vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15   ; latch inverter: keeps ob3 and o3 complementary
 XNLI_ob3 ob3 o3 tl_ob3 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15   ; latch inverter
-XNL_ob3 tl_ob3 ns vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15      ; latch starving sink: 1/3 of XNM_ob3
+XNL_ob3 tl_ob3 ns vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 m=2  ; latch starving sink: 1/3 of XNM_ob3
 C_sp_ob3 sp_ob3 vss 2f   ; wire load
 C_sn_ob3 sn_ob3 vss 2f   ; wire load
-C_kd_ob3 kd_ob3 vss 2f   ; wire load
-C_ku_ob3 ku_ob3 vss 2f   ; wire load
 C_sl_ob3 sl_ob3 vss 2f   ; wire load
 C_tl_ob3 tl_ob3 vss 2f   ; wire load
 C_ob3 ob3 vss 2f   ; wire load
