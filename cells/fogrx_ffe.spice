@@ -1,45 +1,46 @@
 * fogrx_ffe: digitally controlled feed-forward equaliser (the design's technique), 8 boost codes b2 b1 b0.
 * Two NMOS pairs share one resistor load:
-*   flat pair XM1/XM2 on an attenuating tap (a = 0.37) of the input, so the full 800 mVppd pad swing stays
+*   flat pair XM1/XM2 on an attenuating tap (a = 0.35) of the input, so the full 800 mVppd pad swing stays
 *   within 1 dB of linear at every code (design review R3);
-*   high-pass pair XM3/XM4 on a cap_mim_m3_1 / res_high_po copy of the input (corner ~0.7 GHz at tt, +-27 % over
+*   high-pass pair XM3/XM4 on a cap_mim_m3_1 / res_high_po copy of the input (corner ~0.6 GHz at tt, +-27 % over
 *   corners), which adds the boost at 625 MHz and nothing at DC.
 * Bias DAC: ib (50 uA sourced into the pin) -> NMOS diode XMB -> a fixed 250 uA flat tail plus three
-* binary-weighted units (125, 250, 500 uA). Each unit is steered by a cascode switch pair either to the
-* high-pass tail (bit = 1) or to the flat tail (bit = 0): code n puts n x 125 uA on the high-pass pair and
-* 250 + (7 - n) x 125 uA on the flat pair, so the total (1.125 mA) and with it the supply current and the output
+* binary-weighted units (100, 200, 400 uA). Each unit is steered by a cascode switch pair either to the
+* high-pass tail (bit = 1) or to the flat tail (bit = 0): code n puts n x 100 uA on the high-pass pair and
+* 250 + (7 - n) x 100 uA on the flat pair, so the total (0.95 mA) and with it the supply current and the output
 * common mode do not move with the code. Boost rises with sqrt(I_hp / I_flat), roughly evenly in dB.
 * The switches' on-level is vcas (~1.0 V), not vdd, so the on switch is the unit's cascode: every unit source
-* sees the same Vds whatever the tail voltage, and the total current stays within ~0.5 % over the codes.
-* Output: 700 ohm res_high_po loads, CM = vdd - 0.39 V (1.42 V at tt); the output pole with the lane's load
-* (la + bdet + sqr + 20 fF) is above 2 GHz.
+* sees the same Vds whatever the tail voltage, and the total current stays within ~0.3 % over the codes.
+* Output: 800 ohm res_high_po loads, CM = vdd - 0.38 V (1.44 V at tt, >= 1.27 V at ss); the output pole with
+* the lane's load (la + bdet + sqr + 20 fF) is near 2 GHz.
+* Supply: 0.95 mA of tails + ~45 uA for vcas (ib comes from fogrx_bias, not from this vdd).
 * Digital inputs: each of b2 b1 b0 drives one inverter (two gates).
 .subckt fogrx_ffe inp inn outp outn b2 b1 b0 ib vdd vss
 * ---- input network: attenuating tap for the flat pair, high-pass copy for the boost pair ----
-XRAP inp tp vss sky130_fd_pr__res_high_po_0p35 l=5       ; 5.6 kohm pad -> tap: with XRBP sets a = 0.37
-XRBP tp cmi vss sky130_fd_pr__res_high_po_0p35 l=2.5     ; 3.2 kohm tap -> centre; ladder 17.6 kohm across the pads (0.6 % off 100 ohm)
+XRAP inp tp vss sky130_fd_pr__res_high_po_0p35 l=5.5      ; 6.44 kohm pad -> tap (heads included): with XRBP sets a = 0.35
+XRBP tp cmi vss sky130_fd_pr__res_high_po_0p35 l=2.5     ; 3.45 kohm tap -> centre; ladder 19.8 kohm across the pads (0.5 % off 100 ohm)
 XRBN cmi tn vss sky130_fd_pr__res_high_po_0p35 l=2.5     ; = XRBP
-XRAN tn inn vss sky130_fd_pr__res_high_po_0p35 l=5       ; = XRAP
-XCHP inp hp sky130_fd_pr__cap_mim_m3_1 w=10 l=10         ; 206 fF: ~8x the boost pair's gate, so the high-pass passes ~0.9 of the edge
+XRAN tn inn vss sky130_fd_pr__res_high_po_0p35 l=5.5      ; = XRAP
+XCHP inp hp sky130_fd_pr__cap_mim_m3_1 w=10 l=10         ; 206 fF: ~5x the boost pair's gate, so the high-pass passes ~0.85 of the edge
 XCHN inn hn sky130_fd_pr__cap_mim_m3_1 w=10 l=10         ; = XCHP
-XRHP hp cmi vss sky130_fd_pr__res_high_po_1p41 l=2.9     ; 946 ohm to the ladder centre (the input CM): corner 1/(2 pi R (C + Cg)) ~ 0.7 GHz
-XRHN hn cmi vss sky130_fd_pr__res_high_po_1p41 l=2.9     ; = XRHP
+XRHP hp cmi vss sky130_fd_pr__res_high_po_1p41 l=3.5     ; 1.08 kohm to the ladder centre (the input CM): corner 1/(2 pi R (C + Cg)) ~ 0.6 GHz
+XRHN hn cmi vss sky130_fd_pr__res_high_po_1p41 l=3.5     ; = XRHP
 * ---- the two pairs and the shared load ----
-XM1 outn tp tf vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1   ; flat: narrow for Vov ~0.2 V at its 250 uA minimum (code 7): linear range; lvt for tail headroom at 1.125 mA (code 0)
+XM1 outn tp tf vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1   ; flat: narrow for Vov ~0.2 V at its 250 uA minimum (code 7): linear range; lvt for tail headroom at 0.95 mA (code 0)
 XM2 outp tn tf vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1   ; = XM1
-XM3 outn hp th vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4  ; boost: wide for gm ~4.5 mS per side at 875 uA (code 7); 25 fF gate against 206 fF
-XM4 outp hn th vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4  ; = XM3
-XRLP vdd outp vss sky130_fd_pr__res_high_po_1p41 l=1.83  ; 700 ohm: 0.39 V drop at 562 uA keeps CM >= 1.2 V at ss; pole with ~90 fF > 2 GHz
-XRLN vdd outn vss sky130_fd_pr__res_high_po_1p41 l=1.83  ; = XRLP
+XM3 outn hp th vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6  ; boost: wide for gm ~5 mS per side at 700 uA (code 7); ~40 fF gate against 206 fF
+XM4 outp hn th vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6  ; = XM3
+XRLP vdd outp vss sky130_fd_pr__res_high_po_1p41 l=2.27  ; 800 ohm: 0.38 V drop at 475 uA (0.43 V at ss, res +14 %) keeps CM >= 1.27 V at ss; pole ~2 GHz
+XRLN vdd outn vss sky130_fd_pr__res_high_po_1p41 l=2.27  ; = XRLP
 * ---- bias: reference diode, cascode level, fixed flat tail ----
 XMB ib ib vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=8           ; 50 uA reference: W/L = 20 for Vdsat ~0.14 V; L = 2 for ro and matching (5 um fingers as in the units)
-XRC vdd vcas vss sky130_fd_pr__res_high_po_0p35 l=18              ; ~17.5 kohm: ~45 uA into XMC
+XRC vdd vcas vss sky130_fd_pr__res_high_po_0p35 l=18              ; 18.9 kohm: ~42 uA into XMC
 XMC vcas vcas vss vss sky130_fd_pr__nfet_01v8 w=2 l=1             ; vcas ~1.0 V = Vt + ~0.45 V: the on switches' gate, holding the unit drains at ~0.25 V (> Vdsat 0.14 V)
 XMF uf ib vss vss sky130_fd_pr__nfet_01v8 w=200 l=2 nf=40         ; fixed flat tail 250 uA (5 x XMB): keeps the flat pair linear at code 7
-XCF tf vcas uf vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4   ; its cascode, the same as a 250 uA switch, so uf sits with the unit drains
+XCF tf vcas uf vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4   ; its cascode, sized as the 200 uA switches, so uf sits with the unit drains
 * ---- DAC bit 0: 125 uA ----
-XMU0 u0 ib vss vss sky130_fd_pr__nfet_01v8 w=100 l=2 nf=20        ; 125 uA (2.5 x XMB)
-XSH0 th b0p u0 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2   ; to the boost tail when b0 = 1; wide lvt: low Vgs, so it cascodes within the tail headroom
+XMU0 u0 ib vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=16         ; 100 uA (2 x XMB)
+XSH0 th b0p u0 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2   ; to the boost tail when b0 = 1; wide lvt: low Vgs and Vdsat, so it cascodes within the tail headroom
 XSF0 tf b0q u0 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2   ; to the flat tail when b0 = 0; = XSH0
 XIN0 b0n b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15         ; input inverter (vdd rail): the pin's only load, two minimum gates
 XIP0 b0n b0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15            ; ~2.4 x the NMOS for a mid-rail threshold
@@ -48,7 +49,7 @@ XBP0 b0p b0n vcas vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15          ; from vcas: t
 XQN0 b0q b0p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15        ; b0q = not b0 at the vcas level
 XQP0 b0q b0p vcas vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15          ; from vcas
 * ---- DAC bit 1: 250 uA ----
-XMU1 u1 ib vss vss sky130_fd_pr__nfet_01v8 w=200 l=2 nf=40        ; 250 uA (2 x XMU0)
+XMU1 u1 ib vss vss sky130_fd_pr__nfet_01v8 w=160 l=2 nf=32        ; 200 uA (2 x XMU0)
 XSH1 th b1p u1 vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4   ; 2 x XSH0: same current density
 XSF1 tf b1q u1 vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4   ; 2 x XSF0
 XIN1 b1n b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15         ; as bit 0
@@ -58,7 +59,7 @@ XBP1 b1p b1n vcas vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15          ; as bit 0
 XQN1 b1q b1p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15        ; as bit 0
 XQP1 b1q b1p vcas vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15          ; as bit 0
 * ---- DAC bit 2: 500 uA ----
-XMU2 u2 ib vss vss sky130_fd_pr__nfet_01v8 w=400 l=2 nf=80        ; 500 uA (4 x XMU0)
+XMU2 u2 ib vss vss sky130_fd_pr__nfet_01v8 w=320 l=2 nf=64        ; 400 uA (4 x XMU0)
 XSH2 th b2p u2 vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=8   ; 4 x XSH0
 XSF2 tf b2q u2 vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=8   ; 4 x XSF0
 XIN2 b2n b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15         ; as bit 0
