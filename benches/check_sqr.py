@@ -7,7 +7,9 @@ Decks (run one after another):
         1.45 V (la side), CM sweep 1.2 to 1.5 V at 300 mVppd, a 300 mVppd burst from 100 ns (settling), and a
         -100 mV CM step (1 ns edge) and ramp (20 ns) at 300 mVppd: the transient CM term AC coupling leaves.
   prbs  the same amplitude sweep with a PRBS7 square wave at 1.25 Gb/s (80 ps edges), both CMs.
-  ac    input capacitance of one instance at 625 MHz (differential drive), and its supply current.
+  ac    input capacitance of one instance at 625 MHz (differential drive), its supply current, and the AC
+        coupling's corner (differential gate voltage against input, -3 dB).
+  mc    random mismatch: 12 instances with the kit's mismatch switch on (fixed seed), zero input and 300 mVppd.
 The squarers' ib is an ideal 50 uA source here (the bias deck checks the real one).
 Mean-square of the input: vd = A/2 * sin -> A^2/8; NRZ square of A Vppd -> A^2/4 (edges counted from the wave).
 """
@@ -27,6 +29,8 @@ T_END = 900e-9                                   # > 10 tau of the 80 ns low-pas
 T_AVG = 100e-9                                   # pwr averaged over the last 100 ns (ripple of PRBS7 averages out)
 T_BURST = 100e-9
 T_STEP = 100e-9
+N_MC = 12                                        # mismatch samples (one deck, fixed seed)
+T_MC = 500e-9                                    # > 1% settling; pwr averaged over its last 50 ns
 
 
 def prbs7(n):
@@ -270,6 +274,39 @@ def main():
     figs["cin_per_side_ff"] = got["imag("] * 1e15
     figs["coupling_corner_khz"] = got["fc"] * 1e-3
     figs["coupling_gain_at_100mhz"] = got["hmax"]
+
+    # ---- random mismatch (the kit's MC mismatch switch on, fixed seed): N_MC instances, pwr0 and gain ----------
+    hmc = wd / "header_mc.spice"
+    htxt = spice.header(wd).read_text()
+    if ".param MC_MM_SWITCH=0" not in htxt:
+        fail("header has no MC_MM_SWITCH to turn on")
+    hmc.write_text(htxt.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1"))
+    lines, nodes = [f".include {hmc}", f".include {spice.netlist(wd, ['fogrx_bias', 'fogrx_sqr'])}",
+                    "Vdd vdd 0 {vdd}",
+                    f"Vp ip 0 sin(1.45 {A_CM / 4} {F_SIN})", f"Vn in 0 sin(1.45 {-A_CM / 4} {F_SIN})"], []
+    for i in range(N_MC):
+        lines += [f"Ib{i} vdd ib{i} 50u", f"X{i} ip in pwr{i} ib{i} vdd 0 fogrx_sqr"]
+        nodes.append(f"pwr{i}")
+    raw = wd / "mc.raw"
+    deck = "\n".join(["* check_sqr mc"] + lines + [
+        ".control", "set num_threads=1", "set filetype=binary",
+        f"tran 20p {T_MC} 0 50p", f"write {raw.name} " + " ".join(f"v({n})" for n in nodes),
+        ".endc", ".end"])
+    spice.run(deck, wd, "mc")
+    d = spice.read_raw(raw)
+    t = d["time"]
+    p0 = np.array([d[f"v({n})"][0] for n in nodes])                 # operating point: zero input
+    m = t >= T_MC - 50e-9
+    if m.sum() < 10:
+        fail("mc: too few points in the averaging window")
+    p1 = np.array([np.trapezoid(d[f"v({n})"][m], t[m]) / (t[m][-1] - t[m][0]) for n in nodes])
+    gm = (p1 - p0) / (A_CM ** 2 / 8)
+    figs["mc_samples"] = N_MC
+    figs["mc_pwr0_sigma_mv"] = float(np.std(p0, ddof=1)) * 1e3
+    figs["mc_gain_sigma_pct"] = float(np.std(gm, ddof=1) / np.mean(gm)) * 100
+    # two instances' difference at the same input, as a share of the power term at 375 mVppd NRZ (la mid-range)
+    p_la = np.mean(gm) * 0.375 ** 2 / 4
+    figs["mc_pair_offset_sigma_pct_power_375mvppd"] = float(np.std(p0, ddof=1) * math.sqrt(2) / p_la * 100)
 
     for k, val in figs.items():
         if not math.isfinite(val):
