@@ -47,4 +47,45 @@ level), and the samplers must resolve down to 85 mVppd (they are specified for 1
 7. **Gain 15.9 dB (< 20)**: stage 3 at the `It` of a 300 mVppd output has ~-2.5 dB. Fix: 1.4 kohm loads on stages 1
    and 2 (11.4 dB each) and a W=30 stage-3 pair: 20.5 dB, stage bandwidths 2.7, 3.0, 6.5 GHz.
 
-The runs: `CORNER=tt python3 benches/check_la.py` (figures in the report), scratch decks under build/ for 1 to 4.
+8. **alpha 1.01 to 1.06 at 100 mVppd at ss** (`CORNER=ss python3 benches/check_la.py`, first cut): the clamp on
+   `vctl` (from `vc`, ~1.5 V x vdd/1.8) sat at 0.75 V at 125 C, where the steering pair already passes ~40 uA: a
+   ~100 mVppd floor. Forced-`vctl` op sweeps (scratch, tt/ss/ff) put the steering threshold at 0.6 (ss) to 0.85 V
+   (ff). Fix: clamp from `Vg` instead (~0.55 to 0.65 V): alpha 0.856 at ss.
+9. **Ringing at ff** after the 200 -> 700 mVppd step (swing 719, 513, 635 ... mVppd, `CORNER=ff`), once the error
+   amplifier's Gm was raised for ss: phase margin ~35 deg against the held peak's pole. Fix: Rz = 10 kohm in
+   series with the Miller capacitor (LHP zero ~12 MHz): monotonic settling at ff, and Gm could be raised further
+   (2 kohm degeneration) for the slow corner.
+
+The runs: `CORNER=tt|ss|ff python3 benches/check_la.py` (figures in the report); scratch decks under build/ for
+1 to 4 and for the threshold sweeps.
+
+## Figures (final cells, `CORNER=... python3 benches/check_la.py`)
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| gain (dB), at the loop's 300 mVppd point | 20.5 | 22.0 | 23.2 |
+| -3 dB bandwidth total / stage 1 / 2 / 3 (GHz) | 1.52 / 2.74 / 3.01 / 6.49 | 1.19 / 2.13 / 2.38 / 5.01 | 1.85 / 3.12 / 3.74 / 8.64 |
+| out swing (mVppd) at 100 / 200 / 300 / 700 mVppd in | 84 / 169 / 254 / 594 | 86 / 168 / 254 / 589 | 85 / 170 / 255 / 593 |
+| alpha over those (8/8 pattern) | 0.84 to 0.85 | 0.84 to 0.86 | 0.85 |
+| alpha on PRBS7, 300 mVppd | 0.854 | 0.859 | 0.843 |
+| swing with a 1.6x overshoot added / without | 1.048 | 1.033 | 1.072 |
+| out CM (V), spread with swing (mV) | 1.446, 4.5 | 1.313, 13 | 1.584, 2.8 |
+| swing settling after a level step (ns) | 64 to 166 | 115 to 282 | 51 to 115 |
+| bdet attack 100 -> 300 / release 300 -> 100 (ns) | 52 / 65 | 72 / 83 | 39 / 50 |
+| la / bdet supply (mA, ib's 50 uA each not included) | 2.54 / 0.11 | 2.48 / 0.11 | 2.56 / 0.11 |
+| input capacitance a side, differential drive, 625 MHz (fF): la / bdet | 71 / 38 | 71 / 37 | 76 / 37 |
+
+Input CM 1.2 and 1.4 V (scratch copies of the bench, tt; 1.2 V also at ss): alpha and vsw unchanged to 0.1 %.
+
+## Open points
+
+- From no data, the loop starts from the clamp (50 to 90 mVppd out) and reaches 90 % of its swing in 100 to
+  180 ns (tt and ss, 300 and 600 mVppd, PRBS-free 8/8 pattern). A lane that checks bits 32 ns after its start sees
+  the la still rising; the lane bench could start `vctl` and the hold capacitors from their characterised values, as
+  it starts the ring by `.ic`.
+- Output CM follows vdd: 1.31 V at ss (1.71 V), 1.58 V at ff; constant with the swing at each corner.
+- The detector chains match by construction in the schematic; device mismatch (followers, preamp pairs, error
+  amplifier) is not simulated here and would move alpha most at the low end (the detector's slope is smallest there).
+- Loop speed at the low end (100 mVppd, ss) is set by the steering pair in weak inversion and the detector's soft
+  region; 280 ns there, well inside 500 ns, but most of the window.
+
