@@ -20,7 +20,8 @@
 * The loop is referenced to the output's own CM: the copy detector is AC-coupled, so neither the la's CM (1.45 V)
 * nor the ffe's (1.2 to 1.4 V) enters the comparison. A two-stage error amplifier integrates pk - vsw on its
 * Miller capacitor into vctl; the steering pair moves It from 20 uA (keep-alive) to ~I0: the output follows
-* 0.85 x Lrun from ~30 mVppd to ~1.2 Vppd (checked 85 to 600 mVppd, alpha 0.85 +- 0.01 at tt).
+* alpha x Lrun from ~50 mVppd (clamp) to ~1.1 Vppd: alpha 0.84..0.86 for 85 to 600 mVppd out at tt/ss/ff,
+* >= 0.82 at 0.9 to 1.1 Vppd out (ss).
 * Current at tt: 0.6 + 0.6 + 1.2 mA stages, 50 uA ib diode, 40 uA preamp, 40 uA error amp, 30 uA references:
 * 2.54 mA (budget 4.5 mA).
 .subckt fogrx_la inp inn outp outn vsw ib vdd vss

@@ -15,9 +15,12 @@
 
 ## Output range (issue 4, case 1)
 
-The loop follows `alpha x Lrun` from about 30 mVppd (keep-alive floor) to about 1.2 Vppd (`2 I0 R3` less the
-steering pair's residue). Checked at tt: 85, 170, 254 and 593 mVppd out for 100, 200, 300 and 700 mVppd in
-(alpha 0.848 to 0.862). That covers 100 to 600 mVppd of `alpha x Lrun` asked for. The output is below the
+The loop follows `alpha x Lrun` from about 50 mVppd (where the clamp holds `vctl` with no data; 23 mVppd
+keep-alive below that) to about 1.1 Vppd (`2 I0 R3` = 1.4 Vppd less the steering pair's residue). Checked: 85, 170,
+254 and 593 mVppd out for 100, 200, 300 and 700 mVppd in, alpha 0.84 to 0.86 at tt, ss and ff (check_la); 929 and
+1096 mVppd out for 1.1 and 1.3 Vppd in at tt (alpha 0.845, 0.843), 907 and 1066 at ss (0.825, 0.820), 934 and 1094
+at ff (scratch cold-start runs, 8/8 pattern, 400 ns). So the asked 100 to 600 mVppd of `alpha x Lrun` is covered,
+and the ~1 Vppd of issue 4 case 1 too, with alpha 3 % low at ss there. The output is below the
 interface's 300 to 450 mVppd window whenever `alpha x Lrun` is; that is on purpose (R2 wants the swing to follow the
 level), and the samplers must resolve down to 85 mVppd (they are specified for 10 mV).
 
