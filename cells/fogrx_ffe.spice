@@ -1,6 +1,6 @@
 * fogrx_ffe: digitally controlled feed-forward equaliser (the design's technique), 8 boost codes b2 b1 b0.
 * Two NMOS pairs share one resistor load:
-*   flat pair XM1/XM2 on an attenuating tap (a = 0.35) of the input, so the full 800 mVppd pad swing stays
+*   flat pair XM1/XM2 on an attenuating tap (a = 0.29) of the input, so the full 800 mVppd pad swing stays
 *   within 1 dB of linear at every code (design review R3);
 *   high-pass pair XM3/XM4 on a cap_mim_m3_1 / res_high_po copy of the input (corner ~0.6 GHz at tt, +-27 % over
 *   corners), which adds the boost at 625 MHz and nothing at DC.
@@ -17,17 +17,17 @@
 * Digital inputs: each of b2 b1 b0 drives one inverter (two gates).
 .subckt fogrx_ffe inp inn outp outn b2 b1 b0 ib vdd vss
 * ---- input network: attenuating tap for the flat pair, high-pass copy for the boost pair ----
-XRAP inp tp vss sky130_fd_pr__res_high_po_0p35 l=5.5      ; 6.44 kohm pad -> tap (heads included): with XRBP sets a = 0.35
-XRBP tp cmi vss sky130_fd_pr__res_high_po_0p35 l=2.5     ; 3.45 kohm tap -> centre; ladder 19.8 kohm across the pads (0.5 % off 100 ohm)
+XRAP inp tp vss sky130_fd_pr__res_high_po_0p35 l=7.5      ; 8.44 kohm pad -> tap (heads included): with XRBP sets a = 0.29
+XRBP tp cmi vss sky130_fd_pr__res_high_po_0p35 l=2.5     ; 3.45 kohm tap -> centre; ladder 23.8 kohm across the pads (0.4 % off 100 ohm)
 XRBN cmi tn vss sky130_fd_pr__res_high_po_0p35 l=2.5     ; = XRBP
-XRAN tn inn vss sky130_fd_pr__res_high_po_0p35 l=5.5      ; = XRAP
+XRAN tn inn vss sky130_fd_pr__res_high_po_0p35 l=7.5      ; = XRAP
 XCHP inp hp sky130_fd_pr__cap_mim_m3_1 w=10 l=10         ; 206 fF: ~5x the boost pair's gate, so the high-pass passes ~0.85 of the edge
 XCHN inn hn sky130_fd_pr__cap_mim_m3_1 w=10 l=10         ; = XCHP
 XRHP hp cmi vss sky130_fd_pr__res_high_po_1p41 l=3.5     ; 1.08 kohm to the ladder centre (the input CM): corner 1/(2 pi R (C + Cg)) ~ 0.6 GHz
 XRHN hn cmi vss sky130_fd_pr__res_high_po_1p41 l=3.5     ; = XRHP
 * ---- the two pairs and the shared load ----
-XM1 outn tp tf vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1   ; flat: narrow for Vov ~0.2 V at its 250 uA minimum (code 7): linear range; lvt for tail headroom at 0.95 mA (code 0)
-XM2 outp tn tf vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1   ; = XM1
+XM1 outn tp tf vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1   ; flat: narrow for Vov ~0.2 V at its 250 uA minimum (code 7): linear range; wide enough, and lvt, for tail headroom at 0.95 mA (code 0)
+XM2 outp tn tf vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1   ; = XM1
 XM3 outn hp th vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6  ; boost: wide for gm ~5 mS per side at 700 uA (code 7); ~40 fF gate against 206 fF
 XM4 outp hn th vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6  ; = XM3
 XRLP vdd outp vss sky130_fd_pr__res_high_po_1p41 l=2.27  ; 800 ohm: 0.38 V drop at 475 uA (0.43 V at ss, res +14 %) keeps CM >= 1.27 V at ss; pole ~2 GHz
