@@ -17,7 +17,8 @@ Analyses, all run in this call:
        20 log10( small-signal slope at 0 * 0.8 V / (vout(+0.4 V) - vout(-0.4 V)) ), pad differential on the x axis
 Figures: boost_min_db boost_max_db boost_step_min_db idd_spread_pct vocm_spread_mv compression_max_db and per
 code boost_codeK_db dcgain_codeK_db idd_codeK_ma vocm_codeK_v compression_codeK_db; idd_ma and vocm_v (means),
-dcgain_min_db, cin_pad_ff (capacitance the term + ffe present at each pad at 625 MHz, code 7).
+dcgain_min_db, cin_ffe_ff and cin_pad_ff (capacitance the ffe, and term + ffe, present at each pad at 625 MHz,
+code 7; the 200 fF pad capacitance excluded).
 Exit non-zero when a run fails or a figure cannot be measured.
 """
 import re
@@ -56,7 +57,9 @@ def front_end(k, cells):
          f"rsn{k} sn{k} padn{k} {R_SRC}",
          f"cpp{k} padp{k} 0 {C_PAD}",
          f"cpn{k} padn{k} 0 {C_PAD}",
-         f"xterm{k} padp{k} padn{k} vdda 0 fogrx_term",
+         f"vtp{k} padp{k} tp{k} 0",
+         f"vtn{k} padn{k} tn{k} 0",
+         f"xterm{k} tp{k} tn{k} vdda 0 fogrx_term",
          f"vip{k} padp{k} ip{k} 0",
          f"vin{k} padn{k} in{k} 0",
          f"xffe{k} ip{k} in{k} op{k} on{k} {lvl[b[2]]} {lvl[b[1]]} {lvl[b[0]]} ib{k} vddf{k} 0 fogrx_ffe",
@@ -109,7 +112,7 @@ write eq_op.raw {op_vec}
 ac lin 1 {F_DC:g} {F_DC:g}
 write eq_acdc.raw {ac_vec}
 ac lin 1 {F_NYQ:g} {F_NYQ:g}
-write eq_acnyq.raw {ac_vec} i(vip7) i(vin7)
+write eq_acnyq.raw {ac_vec} i(vip7) i(vtp7)
 dc vdm {-VPAD_SWEEP} {VPAD_SWEEP} 0.01
 write eq_dc.raw {dc_vec}
 .endc
@@ -155,10 +158,12 @@ def measure(wd):
         fig[f"vocm_code{k}_v"] = cm
         fig[f"compression_code{k}_db"] = c_db
         boost.append(b_db), idd.append(i_dd), vocm.append(cm), comp.append(c_db), gdc.append(g_db)
-    # capacitance seen at each pad by term + ffe at 625 MHz (code 7): Im(Y) / w of the current into the ffe pin
+    # capacitance at each pad at 625 MHz (code 7): Im(Y) / w of the current into the ffe pin, and into ffe + term
     vp = complex(get(acn, "ip7")[0])
-    ip = complex(get(acn, "i(vip7)")[0])
-    cin_ffe = (ip / vp).imag / (2 * np.pi * F_NYQ)
+    i_ffe = complex(get(acn, "i(vip7)")[0])
+    i_term = complex(get(acn, "i(vtp7)")[0])
+    cin_ffe = (i_ffe / vp).imag / (2 * np.pi * F_NYQ)
+    cin_pad = ((i_ffe + i_term) / vp).imag / (2 * np.pi * F_NYQ)
     fig["boost_min_db"] = min(boost)
     fig["boost_max_db"] = max(boost)
     fig["boost_step_min_db"] = min(np.diff(boost))
@@ -169,6 +174,7 @@ def measure(wd):
     fig["compression_max_db"] = max(comp)
     fig["dcgain_min_db"] = min(gdc)
     fig["cin_ffe_ff"] = cin_ffe * 1e15
+    fig["cin_pad_ff"] = cin_pad * 1e15
     for name, v in fig.items():
         if not np.isfinite(v):
             raise RuntimeError(f"{name} is not finite")
@@ -191,7 +197,9 @@ def main():
     spice.run(deck(hdr, net, cells), wd, "eq")
     fig = measure(Path(wd))
     loads = [c for c in ("fogrx_la", "fogrx_bdet", "fogrx_sqr") if cells[c]]
-    print(f"# eq ({spice.corner()}): loads {', '.join(loads) or 'none'} as cells, the rest as estimated capacitors;"
+    est = [c for c in ("fogrx_la", "fogrx_bdet", "fogrx_sqr") if not cells[c]]
+    print(f"# eq ({spice.corner()}): output load {' + '.join(c[6:] for c in loads) or 'no cell'}"
+          f"{' + estimated capacitance of ' + ', '.join(c[6:] for c in est) if est else ''} + 20 fF wire;"
           f" ib from {'fogrx_bias' if cells['fogrx_bias'] else 'an ideal 50 uA source'}")
     for name in sorted(fig):
         print(f"{name} = {fig[name]:.4g}")
