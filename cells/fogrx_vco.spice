@@ -6,10 +6,12 @@
 * f rises as I_sum^0.73 (starving sources leave saturation at the top), so the linear band steps are ~5% of
 * 625 MHz at the bottom and closer at the top, and the integral span (3.2 band steps) stays >= 12% in the top band.
 * The core current is 2 x I_sum in every starving device. The proportional path acts in the ring itself: the
-* pull-down sinks of stages 0 and 2 (o0, ob0, o2, ob2) each have two ~3% units, one switched in by up and one
-* switched out by dn, so f moves by ~+/-2% within one stage delay of the up/dn edge (no filter, no bias node in
-* between). Stages 1 and 3 carry none: each quarter period (o0->o2, o2->ob0) spans one stage of each kind, so
-* the phase spacing stays equal whatever up/dn do.
+* pull-up sources of stages 1 and 3 (o1, ob1, o3, ob3) each have two small switched units, one switched in by
+* up and one switched out by dn, so f moves by ~+/-2% within one stage delay of the up/dn edge (no filter, no
+* bias node in between). The rising (pull-up) edges set most of the period, and the step is mostly the charge
+* the switched unit's node adds to sp_x each edge, so Kp tracks the ring across corners (1.8 to 2.3%).
+* Stages 0 and 2 carry none: each quarter period (o0->o2, o2->ob0) spans one stage of each kind, so the phase
+* spacing stays equal whatever up/dn do.
 * Phases: o1, o2, o3 lag o0 by 45, 90, 135 deg; ob* are the complements. o_k is driven from ob_(k-1), and o0
 * from o3 (the crossing that closes the loop).
 * Start-up: .ic v(o0)=vdd v(ob0)=0 v(o1)=0 v(ob1)=vdd v(o2)=0 v(ob2)=vdd v(o3)=0 v(ob3)=vdd is a snapshot of
@@ -59,15 +61,18 @@ XNS ns ns vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2  ; I_sum diode; ns is t
 * and the ripple the ring couples onto them is periodic (no added jitter in the lane's deterministic run).
 
 * ---- up/dn drivers (CMOS levels, once per 1600 ps) ----
-XPU1 upb up vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15     ; up buffer, first inverter
-XNU1 upb up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15     ; up buffer
-XPU2 upi upb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15       ; up buffer drives the eight up switches
-XNU2 upi upb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15       ; up buffer
-XPD1 dnb dn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15        ; dn inverter drives the eight dn switches (on unless dn)
+XPU1 upb up vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15       ; up inverter: upb drives the four pull-up up switches and XPU2
+XNU1 upb up vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15       ; up inverter
+XPU2 upi upb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15       ; second inverter: upi drives the four pull-down up switches
+XNU2 upi upb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15       ; second inverter
+XPD1 dnb dn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15        ; dn inverter: dnb drives the four pull-down dn switches and XPD2
 XND1 dnb dn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15        ; dn inverter
+XPD2 dni dnb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15       ; second inverter: dni drives the four pull-up dn switches
+XND2 dni dnb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15       ; second inverter
 C_upb upb vss 2f   ; wire load
 C_upi upi vss 2f   ; wire load
 C_dnb dnb vss 2f   ; wire load
+C_dni dni vss 2f   ; wire load
 C_ps ps vss 2f     ; wire load
 C_ns ns vss 2f     ; wire load
 C_pir pir vss 2f   ; wire load
@@ -91,18 +96,12 @@ XPM_o0 sp_o0 ps vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=4   ; pull-up starv
 XPI_o0 o0 o3 sp_o0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2   ; switch of the main inverter: far stronger than its starving source
 XNI_o0 o0 o3 sn_o0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15      ; switch of the main inverter: far stronger than its starving sink
 XNM_o0 sn_o0 ns vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4  ; pull-down starving sink: 2 x XNS; 16 um so a 0.64 um unit is ~2.6% of it
-XNKD_o0 kd_o0 ns vss vss sky130_fd_pr__nfet_01v8 w=0.72 l=0.15 ; dn unit: ~3% of the sink at equal L; on unless dn; in stages 0 and 2 only -> Kp ~2%
-XSKD_o0 sn_o0 dnb kd_o0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15   ; dn switch: opens when dn = 1
-XNKU_o0 ku_o0 ns vss vss sky130_fd_pr__nfet_01v8 w=0.72 l=0.15 ; up unit: equal to the dn unit
-XSKU_o0 sn_o0 upi ku_o0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15   ; up switch: closes when up = 1
 XPL_o0 sl_o0 ps vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 m=2  ; latch starving source: 1/3 of XPM_o0, so the latch scales with f
 XPLI_o0 o0 ob0 sl_o0 vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15   ; latch inverter: keeps o0 and ob0 complementary
 XNLI_o0 o0 ob0 tl_o0 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15   ; latch inverter
 XNL_o0 tl_o0 ns vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 m=2  ; latch starving sink: 1/3 of XNM_o0
 C_sp_o0 sp_o0 vss 2f   ; wire load
 C_sn_o0 sn_o0 vss 2f   ; wire load
-C_kd_o0 kd_o0 vss 2f   ; wire load
-C_ku_o0 ku_o0 vss 2f   ; wire load
 C_sl_o0 sl_o0 vss 2f   ; wire load
 C_tl_o0 tl_o0 vss 2f   ; wire load
 C_o0 o0 vss 2f   ; wire load
@@ -111,24 +110,28 @@ XPM_ob0 sp_ob0 ps vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=4   ; pull-up sta
 XPI_ob0 ob0 ob3 sp_ob0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2   ; switch of the main inverter: far stronger than its starving source
 XNI_ob0 ob0 ob3 sn_ob0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15      ; switch of the main inverter: far stronger than its starving sink
 XNM_ob0 sn_ob0 ns vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4  ; pull-down starving sink: 2 x XNS; wide, so the Kp unit is a small fraction
-XNKD_ob0 kd_ob0 ns vss vss sky130_fd_pr__nfet_01v8 w=0.72 l=0.15 ; dn unit: ~3% of the sink at equal L; on unless dn; in stages 0 and 2 only -> Kp ~2%
-XSKD_ob0 sn_ob0 dnb kd_ob0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15   ; dn switch: opens when dn = 1
-XNKU_ob0 ku_ob0 ns vss vss sky130_fd_pr__nfet_01v8 w=0.72 l=0.15 ; up unit: equal to the dn unit
-XSKU_ob0 sn_ob0 upi ku_ob0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15   ; up switch: closes when up = 1
 XPL_ob0 sl_ob0 ps vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 m=2  ; latch starving source: 1/3 of XPM_ob0, so the latch scales with f
 XPLI_ob0 ob0 o0 sl_ob0 vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15   ; latch inverter: keeps ob0 and o0 complementary
 XNLI_ob0 ob0 o0 tl_ob0 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15   ; latch inverter
 XNL_ob0 tl_ob0 ns vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 m=2  ; latch starving sink: 1/3 of XNM_ob0
 C_sp_ob0 sp_ob0 vss 2f   ; wire load
 C_sn_ob0 sn_ob0 vss 2f   ; wire load
-C_kd_ob0 kd_ob0 vss 2f   ; wire load
-C_ku_ob0 ku_ob0 vss 2f   ; wire load
 C_sl_ob0 sl_ob0 vss 2f   ; wire load
 C_tl_ob0 tl_ob0 vss 2f   ; wire load
 C_ob0 ob0 vss 2f   ; wire load
 * node o1: driven by the inverter on ob0, held by the latch inverter on ob1
 XPM_o1 sp_o1 ps vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=4   ; pull-up starving source: 2 x XPS, sets the rise current
 XPI_o1 o1 ob0 sp_o1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2   ; switch of the main inverter: far stronger than its starving source
+XPKD_o1 pkd_o1 ps pjd_o1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ; dn unit (pull-up side), on unless dn; stages 1 and 3 only: two minimum devices in series (~2% of XPM_o1's current)
+XPJD_o1 pjd_o1 ps vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ; upper half of the unit stack
+C_pjd_o1 pjd_o1 vss 2f   ; wire load
+XQKD_o1 sp_o1 dni pkd_o1 vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15   ; dn switch, opens when dn = 1: its drain capacitance on sp_x sets most of the step, so sized for Kp
+XPKU_o1 pku_o1 ps pju_o1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ; up unit (pull-up side), equal to the dn unit: two minimum devices in series (~2% of XPM_o1's current)
+XPJU_o1 pju_o1 ps vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ; upper half of the unit stack
+C_pju_o1 pju_o1 vss 2f   ; wire load
+XQKU_o1 sp_o1 upb pku_o1 vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15   ; up switch, closes when up = 1: equal to the dn switch
+C_pkd_o1 pkd_o1 vss 2f   ; wire load
+C_pku_o1 pku_o1 vss 2f   ; wire load
 XNI_o1 o1 ob0 sn_o1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15      ; switch of the main inverter: far stronger than its starving sink
 XNM_o1 sn_o1 ns vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4  ; pull-down starving sink: 2 x XNS; wide, so the Kp unit is a small fraction
 XPL_o1 sl_o1 ps vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 m=2  ; latch starving source: 1/3 of XPM_o1, so the latch scales with f
@@ -143,6 +146,16 @@ C_o1 o1 vss 2f   ; wire load
 * node ob1: driven by the inverter on o0, held by the latch inverter on o1
 XPM_ob1 sp_ob1 ps vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=4   ; pull-up starving source: 2 x XPS, sets the rise current
 XPI_ob1 ob1 o0 sp_ob1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2   ; switch of the main inverter: far stronger than its starving source
+XPKD_ob1 pkd_ob1 ps pjd_ob1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ; dn unit (pull-up side), on unless dn; stages 1 and 3 only: two minimum devices in series (~2% of XPM_ob1's current)
+XPJD_ob1 pjd_ob1 ps vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ; upper half of the unit stack
+C_pjd_ob1 pjd_ob1 vss 2f   ; wire load
+XQKD_ob1 sp_ob1 dni pkd_ob1 vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15   ; dn switch, opens when dn = 1: its drain capacitance on sp_x sets most of the step, so sized for Kp
+XPKU_ob1 pku_ob1 ps pju_ob1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ; up unit (pull-up side), equal to the dn unit: two minimum devices in series (~2% of XPM_ob1's current)
+XPJU_ob1 pju_ob1 ps vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ; upper half of the unit stack
+C_pju_ob1 pju_ob1 vss 2f   ; wire load
+XQKU_ob1 sp_ob1 upb pku_ob1 vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15   ; up switch, closes when up = 1: equal to the dn switch
+C_pkd_ob1 pkd_ob1 vss 2f   ; wire load
+C_pku_ob1 pku_ob1 vss 2f   ; wire load
 XNI_ob1 ob1 o0 sn_ob1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15      ; switch of the main inverter: far stronger than its starving sink
 XNM_ob1 sn_ob1 ns vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4  ; pull-down starving sink: 2 x XNS; wide, so the Kp unit is a small fraction
 XPL_ob1 sl_ob1 ps vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 m=2  ; latch starving source: 1/3 of XPM_ob1, so the latch scales with f
@@ -159,18 +172,12 @@ XPM_o2 sp_o2 ps vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=4   ; pull-up starv
 XPI_o2 o2 ob1 sp_o2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2   ; switch of the main inverter: far stronger than its starving source
 XNI_o2 o2 ob1 sn_o2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15      ; switch of the main inverter: far stronger than its starving sink
 XNM_o2 sn_o2 ns vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4  ; pull-down starving sink: 2 x XNS; wide, so the Kp unit is a small fraction
-XNKD_o2 kd_o2 ns vss vss sky130_fd_pr__nfet_01v8 w=0.72 l=0.15 ; dn unit: ~3% of the sink at equal L; on unless dn; in stages 0 and 2 only -> Kp ~2%
-XSKD_o2 sn_o2 dnb kd_o2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15   ; dn switch: opens when dn = 1
-XNKU_o2 ku_o2 ns vss vss sky130_fd_pr__nfet_01v8 w=0.72 l=0.15 ; up unit: equal to the dn unit
-XSKU_o2 sn_o2 upi ku_o2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15   ; up switch: closes when up = 1
 XPL_o2 sl_o2 ps vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 m=2  ; latch starving source: 1/3 of XPM_o2, so the latch scales with f
 XPLI_o2 o2 ob2 sl_o2 vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15   ; latch inverter: keeps o2 and ob2 complementary
 XNLI_o2 o2 ob2 tl_o2 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15   ; latch inverter
 XNL_o2 tl_o2 ns vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 m=2  ; latch starving sink: 1/3 of XNM_o2
 C_sp_o2 sp_o2 vss 2f   ; wire load
 C_sn_o2 sn_o2 vss 2f   ; wire load
-C_kd_o2 kd_o2 vss 2f   ; wire load
-C_ku_o2 ku_o2 vss 2f   ; wire load
 C_sl_o2 sl_o2 vss 2f   ; wire load
 C_tl_o2 tl_o2 vss 2f   ; wire load
 C_o2 o2 vss 2f   ; wire load
@@ -179,24 +186,28 @@ XPM_ob2 sp_ob2 ps vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=4   ; pull-up sta
 XPI_ob2 ob2 o1 sp_ob2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2   ; switch of the main inverter: far stronger than its starving source
 XNI_ob2 ob2 o1 sn_ob2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15      ; switch of the main inverter: far stronger than its starving sink
 XNM_ob2 sn_ob2 ns vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4  ; pull-down starving sink: 2 x XNS; wide, so the Kp unit is a small fraction
-XNKD_ob2 kd_ob2 ns vss vss sky130_fd_pr__nfet_01v8 w=0.72 l=0.15 ; dn unit: ~3% of the sink at equal L; on unless dn; in stages 0 and 2 only -> Kp ~2%
-XSKD_ob2 sn_ob2 dnb kd_ob2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15   ; dn switch: opens when dn = 1
-XNKU_ob2 ku_ob2 ns vss vss sky130_fd_pr__nfet_01v8 w=0.72 l=0.15 ; up unit: equal to the dn unit
-XSKU_ob2 sn_ob2 upi ku_ob2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15   ; up switch: closes when up = 1
 XPL_ob2 sl_ob2 ps vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 m=2  ; latch starving source: 1/3 of XPM_ob2, so the latch scales with f
 XPLI_ob2 ob2 o2 sl_ob2 vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15   ; latch inverter: keeps ob2 and o2 complementary
 XNLI_ob2 ob2 o2 tl_ob2 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15   ; latch inverter
 XNL_ob2 tl_ob2 ns vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 m=2  ; latch starving sink: 1/3 of XNM_ob2
 C_sp_ob2 sp_ob2 vss 2f   ; wire load
 C_sn_ob2 sn_ob2 vss 2f   ; wire load
-C_kd_ob2 kd_ob2 vss 2f   ; wire load
-C_ku_ob2 ku_ob2 vss 2f   ; wire load
 C_sl_ob2 sl_ob2 vss 2f   ; wire load
 C_tl_ob2 tl_ob2 vss 2f   ; wire load
 C_ob2 ob2 vss 2f   ; wire load
 * node o3: driven by the inverter on ob2, held by the latch inverter on ob3
 XPM_o3 sp_o3 ps vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=4   ; pull-up starving source: 2 x XPS, sets the rise current
 XPI_o3 o3 ob2 sp_o3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2   ; switch of the main inverter: far stronger than its starving source
+XPKD_o3 pkd_o3 ps pjd_o3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ; dn unit (pull-up side), on unless dn; stages 1 and 3 only: two minimum devices in series (~2% of XPM_o3's current)
+XPJD_o3 pjd_o3 ps vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ; upper half of the unit stack
+C_pjd_o3 pjd_o3 vss 2f   ; wire load
+XQKD_o3 sp_o3 dni pkd_o3 vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15   ; dn switch, opens when dn = 1: its drain capacitance on sp_x sets most of the step, so sized for Kp
+XPKU_o3 pku_o3 ps pju_o3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ; up unit (pull-up side), equal to the dn unit: two minimum devices in series (~2% of XPM_o3's current)
+XPJU_o3 pju_o3 ps vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ; upper half of the unit stack
+C_pju_o3 pju_o3 vss 2f   ; wire load
+XQKU_o3 sp_o3 upb pku_o3 vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15   ; up switch, closes when up = 1: equal to the dn switch
+C_pkd_o3 pkd_o3 vss 2f   ; wire load
+C_pku_o3 pku_o3 vss 2f   ; wire load
 XNI_o3 o3 ob2 sn_o3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15      ; switch of the main inverter: far stronger than its starving sink
 XNM_o3 sn_o3 ns vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4  ; pull-down starving sink: 2 x XNS; wide, so the Kp unit is a small fraction
 XPL_o3 sl_o3 ps vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 m=2  ; latch starving source: 1/3 of XPM_o3, so the latch scales with f
@@ -211,6 +222,16 @@ C_o3 o3 vss 2f   ; wire load
 * node ob3: driven by the inverter on o2, held by the latch inverter on o3
 XPM_ob3 sp_ob3 ps vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=4   ; pull-up starving source: 2 x XPS, sets the rise current
 XPI_ob3 ob3 o2 sp_ob3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2   ; switch of the main inverter: far stronger than its starving source
+XPKD_ob3 pkd_ob3 ps pjd_ob3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ; dn unit (pull-up side), on unless dn; stages 1 and 3 only: two minimum devices in series (~2% of XPM_ob3's current)
+XPJD_ob3 pjd_ob3 ps vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ; upper half of the unit stack
+C_pjd_ob3 pjd_ob3 vss 2f   ; wire load
+XQKD_ob3 sp_ob3 dni pkd_ob3 vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15   ; dn switch, opens when dn = 1: its drain capacitance on sp_x sets most of the step, so sized for Kp
+XPKU_ob3 pku_ob3 ps pju_ob3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ; up unit (pull-up side), equal to the dn unit: two minimum devices in series (~2% of XPM_ob3's current)
+XPJU_ob3 pju_ob3 ps vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ; upper half of the unit stack
+C_pju_ob3 pju_ob3 vss 2f   ; wire load
+XQKU_ob3 sp_ob3 upb pku_ob3 vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15   ; up switch, closes when up = 1: equal to the dn switch
+C_pkd_ob3 pkd_ob3 vss 2f   ; wire load
+C_pku_ob3 pku_ob3 vss 2f   ; wire load
 XNI_ob3 ob3 o2 sn_ob3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15      ; switch of the main inverter: far stronger than its starving sink
 XNM_ob3 sn_ob3 ns vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4  ; pull-down starving sink: 2 x XNS; wide, so the Kp unit is a small fraction
 XPL_ob3 sl_ob3 ps vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 m=2  ; latch starving source: 1/3 of XPM_ob3, so the latch scales with f
