@@ -7,11 +7,11 @@ cycle) with two repeats (q must hold). q loaded as in the lane: one inverter (al
   res1, res10, res100: 1, 10, 100 mV differential at CM 1.45 V (la output), ideal sources
   pcm: 10 mV at CM 1.0 V (the power comparator's lowest input CM)
   kick: 10 mV at CM 1.45 V through 500 ohm + 10 fF a side (a CML stage's output): kickback on the inputs
-  hyst: alternating +/- 1, 2, 3, 5 mV (four cycles a level): the smallest alternating input resolved, which the
-        latch's hysteresis (the state-dependent load of its set pfets on om/op) and any systematic offset set
+  hyst: +/- 0.5, 1, 2, 4 mV (six cycles a level, + + - - + -): the smallest input resolved after either
+        previous decision, which the latch's hysteresis (either sign) and any systematic offset set
 Figures: t_res_<n>mv_ps (worst clk 50% to q 50% over the cycles where q changes; t_res_1mv_ps only where 1 mV is
 resolved, res_1mv_errors says how many 1 mV cycles came out wrong), q_errors (res10, res100, pcm, kick),
-min_alt_input_mv, clk_cap_ff (charge the
+min_input_mv, clk_cap_ff (charge the
 clock source delivers on a rising edge / vdd), idd_ua (mean supply current at 625 MHz, alternating data),
 kick_diff_mv / kick_cm_mv (largest differential / common-mode disturbance of the inputs).
 Exits non-zero when the run fails or a figure cannot be measured.
@@ -23,11 +23,11 @@ import spice
 PER = 1.6e-9
 TR = 50e-12
 TD = 0.4e-9           # first clk rising edge starts here
-SIGNS = [1, -1, 1, -1, 1, 1, -1, -1, 1, -1, 1, -1, 1, -1, -1, 1]
+SIGNS = [1, -1, 1, -1, 1, 1, -1, -1, 1, -1, 1, -1, 1, -1, -1, 1, 1, -1, -1, 1, -1, 1, 1, -1]
 NCYC = len(SIGNS)
-# ladder for the smallest alternating input the sampler resolves (hysteresis and systematic offset): each level
-# for four cycles (+ - + -), rising levels; same length as SIGNS
-LADDER = [1e-3, 2e-3, 3e-3, 5e-3]
+# ladder for the smallest input the sampler resolves whatever its previous decision (hysteresis either way and
+# systematic offset): each level for six cycles (+ + - - + -: repeats and changes), rising levels; length of SIGNS
+LADDER = [0.5e-3, 1e-3, 2e-3, 4e-3]
 TSTOP = TD + NCYC * PER + 0.2e-9
 
 
@@ -37,8 +37,8 @@ def clk_source(name, node):
 
 
 def ladder_diff():
-    """The ladder's differential input per cycle: each level + - + -, levels rising."""
-    return [sgn * lv for lv in LADDER for sgn in (1, -1, 1, -1)]
+    """The ladder's differential input per cycle: each level + + - - + -, levels rising."""
+    return [sgn * lv for lv in LADDER for sgn in (1, 1, -1, -1, 1, -1)]
 
 
 def in_pwl(cm, vd, sign_half, diffs=None):
@@ -162,7 +162,7 @@ def main():
             ok = [lv for lv in LADDER if all(b < lv - 1e-9 for b in bad)]
             if not ok:
                 sys.exit("hyst: even the top ladder level was not resolved")
-            figs["min_alt_input_mv"] = min(ok) * 1e3
+            figs["min_input_mv"] = min(ok) * 1e3
             continue
         if name == "res1":
             # 1 mV is below the hysteresis at some corners: say so rather than print a time
@@ -203,7 +203,7 @@ def main():
     print(f"# check_sa at {spice.corner()} (vdd {vdd} V, {spice.temp()} C)")
     for k, v in figs.items():
         print(f"{k} = {v:.4g}")
-    for k in ("t_res_10mv_ps", "t_res_100mv_ps", "idd_ua", "clk_cap_ff", "min_alt_input_mv"):
+    for k in ("t_res_10mv_ps", "t_res_100mv_ps", "idd_ua", "clk_cap_ff", "min_input_mv"):
         if k not in figs or not np.isfinite(figs[k]):
             sys.exit(f"figure {k} not measured")
 

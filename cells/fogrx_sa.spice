@@ -13,8 +13,8 @@
 XMt tail clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail switch: 4 um pulls sp/sn down ~40 ps after clk at ss; 6 um gained 8 ps for +3 fF of clock load
 
 * input pair: its mismatch is the offset; gm during the integration phase sets the regeneration's starting split
-XM1 sp inp tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ inp side: 6/0.15 (5.0 mV pair sigma) resolves 10 mV in 260 ps at ss; 4/0.25 (4.7 mV) took 310 ps; nf=2 halves the drain area on sp
-XM2 sn inn tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ inn side, matched to XM1
+XM1 sp inp tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ inp side: 6/0.15 (5.0 mV pair sigma) resolves 10 mV in ~270 ps at ss; 4/0.25 (4.7 mV) took 310 ps; one finger: the kit's nf=2 bin fails its -40 C check
+XM2 sn inn tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ inn side, matched to XM1
 
 * regeneration: cross-coupled NMOS (on sp/sn) and PMOS (to vdd)
 XM3 om op sp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ latch nfet: 2 um keeps the regeneration time constant ~16 ps at ss against 2 fF wire + latch loads
@@ -32,7 +32,9 @@ XM10 sn clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 * nfet; qb is the mirror. om/op each drive one pfet and one inverter, loads that do not follow the latch's state
 * (a NAND latch on om/op showed hysteresis: its stacked nfet's gate cap follows q). Two weak inverters keep q/qb
 * while om = op = 1 (precharge). One stage from om to q (rising), two from op to q (falling): a latch on internal
-* nodes with output inverters was 50 ps slower at ss (docs/notes/sa.md).
+* nodes with output inverters was ~85 ps slower at ss (docs/notes/sa.md). Cost: while om/op dip together (to ~0.9 V
+* at ff) both set pfets conduct and the latch state loads om and op unequally: hysteresis toward the previous
+* decision, ~0.5 to 1 mV at ss, 1 to 2 mV at tt, 2 to 3 mV at ff (the internal-node latch still showed ~2 mV at ff).
 XMs1 s om vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ s = !om: pfet 3x the nfet puts the threshold near 1 V, so s rises early on om's fall (saves ~10 ps at ss)
 XMs2 s om vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ s = !om, pull-down half, min size
 XMr1 r op vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ r = !op, mirror of XMs1 (equal load on op)
