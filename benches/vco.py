@@ -2,19 +2,25 @@
 """vco bench: fogrx_vco with its five fogrx_ckbuf at lane loads, at one corner.
 
 Prints (name = number): fmin_mhz, fmax_mhz, overlap_min_pct, kp_up_pct, kp_dn_pct, lsb_pct, icode_span_min_pct,
-phase_err_max_ui, idd_ma, band_625, icode_625, f_625_mhz, and beside them the band spacing, the MSB step, the
-duty of ck0, the ckbuf current and delay, the start-up time and (tt only) the drift over temperature and supply.
-Writes f(band, icode) to vco_table.csv in its run folder.
+phase_err_max_ui, idd_ma, band_625, icode_625, f_625_mhz, and beside them the band step, the LSB range over the
+bands, the MSB carry step, the interpolation check, the ckbuf current and delay, the duty of ck0/ckw, the start-up
+time and (tt only) drift_pct over -40..125 C and 1.71..1.89 V with the integral range left around 625 MHz.
+Writes f(band, icode), 16 bands x 9 icodes, to vco_table.csv in its run folder. `--plot` draws
+docs/plots/vco_bands.png from the tables of the corners run so far.
 
-Method. The ring is started by the same .ic the lane uses (cells/fogrx_vco.spice header) and every frequency is
-counted from the rising zero crossings of o0 - ob0 after the start-up (crossings interpolated, 2 periods dropped,
->= 2 periods counted). The f(band, icode) table (16 bands x 9 icodes, `characterise`) runs with the ring's lane
-loads: the five clock buffers and the six dummy buffers of cells/fogrx_lane.spice, each clock output loaded by a
-capacitor (sampler phase 15 fF + 40 fF wire, ckw 60 fF + 40 fF), because the buffers isolate the ring from what
-they drive. The phase spacing, current, delay and start-up run once at the 625 MHz point with the real cells on
-the clocks (fogrx_sa at 1.45 V input CM, fogrx_alex with static data, four fogrx_demux and fogrx_div5 running)
-when they are in the netlist, and print how far f moved against the capacitor loads (f_realload_err_pct).
-The lane bench imports `characterise(wd, bands, icodes)` to re-derive its own smaller table.
+Method. The ring starts from the same .ic the lane uses (cells/fogrx_vco.spice header). Every frequency is one
+whole period from the last three crossings (rising and falling) of o0 - ob0 after >= 2.5 periods, each point a
+fresh transient from its own operating point; the half period before gives the settling check (< 0.02 %).
+The ring carries the lane's loads: the five clock buffers and six dummy buffers of cells/fogrx_lane.spice, each
+clock loaded by a capacitor (sampler phase 15 fF + 40 fF wire, ckw 60 fF + 40 fF) for the table, because the
+buffers isolate the ring from what they drive; the clock run at the 625 MHz point uses the real cells
+(fogrx_sa at 1.45 V CM, fogrx_alex with static data, four fogrx_demux and fogrx_div5 running) when they are in
+the netlist and prints how far f moved (f_realload_err_pct).
+The 144-point table is built in two steps to keep to a few CPU-minutes: band and icode act only through the one
+current I_sum they add into the summing diode, so I_sum of every point comes from an operating point, and f(I_sum)
+from transients at 11 points spanning the whole range (SAMPLES); each point reads f off that curve (log-log
+linear). band_625's row is then re-run point by point as transients and interp_err_pct prints the largest
+difference. The lane bench imports `characterise(wd, bands, icodes)`: up to 24 points it runs each as a transient.
 """
 import csv
 import os
@@ -484,7 +490,34 @@ def main():
         print(f"# band {b:2d}: {f[(b, 0)]:7.2f} .. {f[(b, 255)]:7.2f} MHz")
 
 
+def plot(out=spice.ROOT / "docs" / "plots" / "vco_bands.png"):
+    """docs/plots/vco_bands.png from the vco_table.csv of the corners run so far (build/vco/<corner>/)."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    for corner, colour in (("ss", "tab:red"), ("tt", "tab:green"), ("ff", "tab:blue")):
+        p = spice.ROOT / "build" / "vco" / corner / "vco_table.csv"
+        if not p.exists():
+            continue
+        rows = list(csv.DictReader(open(p)))
+        for b in BANDS:
+            pts = sorted((int(r["icode"]), float(r["f_mhz"])) for r in rows if int(r["band"]) == b)
+            ax.plot([x for x, _ in pts], [y for _, y in pts], color=colour, lw=0.8,
+                    label=corner if b == 0 else None)
+    ax.axhspan(562.5, 687.5, color="0.9", zorder=0, label="625 MHz +-10%")
+    ax.set_xlabel("icode")
+    ax.set_ylabel("f (MHz)")
+    ax.set_title("fogrx_vco: 16 bands, f(icode) at lane loads (vco bench)")
+    ax.legend(loc="upper left", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out)
+
+
 if __name__ == "__main__":
+    if "--plot" in sys.argv:
+        plot()
+        sys.exit(0)
     try:
         main()
     except Exception as e:  # a failed simulation or an unmeasurable figure: no figures, non-zero exit
