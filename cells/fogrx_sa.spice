@@ -4,9 +4,10 @@
 * rails; om falls when inp > inn, which sets q = 1 through the SR latch (qb = !q, CMOS levels).
 * Inputs: la output (CM ~1.45 V, 300 to 450 mVppd) or the squarers' pwr (CM 1.0 to 1.5 V).
 * q drives one gate in fogrx_alex + 10 fF of wire; qb is spare (same drive as q, for a second reader).
-* Offset by size (Pelgrom, kit sw_mm_vth0: 3.36 mV*um nfet, 5.86 mV*um pfet): the input pair, 6 x 0.15 um each,
-* gives sigma(Vos) = sqrt(2) * 3.36 / sqrt(0.9) = 5.0 mV; the latch pairs (nfet 8.7 mV, pfet 15 mV pair sigma),
-* divided by the integration phase's gain (~4 and ~6), add ~2.2 and ~2.5 mV: sigma ~6 mV untrimmed.
+* Offset by size (kit: sw_mm_vth0 = 3.36 mV*um for the nfet, scaled by the model's short-channel factors, 1.5 for
+* 6/0.15 and 1.6 for 4/0.15): input pair sqrt(2) * 3.36 / sqrt(0.9) * 1.5 = 7.6 mV; latch nfet pair 9.7 mV, which
+* reaches the input at 0.5x (a 10 mV gate shift moved the trip point 5 mV): 4.9 mV; the latch pfets and the SR
+* latch moved it < 1 mV. sigma(Vos) ~ 9 mV untrimmed (docs/notes/sa.md: Monte Carlo of the 2 um version, 13.6 mV).
 .subckt fogrx_sa inp inn clk q qb vdd vss
 
 * clocked tail: one switch for both sides, on only while clk is high
@@ -17,8 +18,8 @@ XM1 sp inp tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 
 XM2 sn inn tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ inn side, matched to XM1
 
 * regeneration: cross-coupled NMOS (on sp/sn) and PMOS (to vdd)
-XM3 om op sp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ latch nfet: 2 um keeps the regeneration time constant ~16 ps at ss against 2 fF wire + latch loads
-XM4 op om sn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ latch nfet, matched to XM3
+XM3 om op sp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ latch nfet: its mismatch reaches the input at ~0.5x (the short integration phase): 4 um takes its share from 9.6 to 4.9 mV sigma and regenerates faster than 2 um (268 vs 284 ps at ss)
+XM4 op om sn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ latch nfet, matched to XM3
 XM5 om op vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ latch pfet: 2 um returns the losing side to vdd fast, so the q-side pfet it gates turns off again
 XM6 op om vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ latch pfet, matched to XM5
 
