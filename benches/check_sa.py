@@ -14,6 +14,10 @@ resolved, res_1mv_errors says how many 1 mV cycles came out wrong), q_errors (re
 min_input_mv, clk_cap_ff (charge the
 clock source delivers on a rising edge / vdd), idd_ua (mean supply current at 625 MHz, alternating data),
 kick_diff_mv / kick_cm_mv (largest differential / common-mode disturbance of the inputs).
+`--mc N`: instead, a Monte Carlo of the input offset (the kit's mismatch switched on in a copy of the corner's
+header, seed 7): N samplers on one staircase input, -60 to +60 mV in 3 mV steps (one step a cycle); a sampler's
+offset is the step from which q stays 1 (approached from below, so it carries the hysteresis too). Figures:
+offset_sigma_mv, offset_mean_mv, mc_samples.
 Exits non-zero when the run fails or a figure cannot be measured.
 """
 import sys
@@ -208,5 +212,48 @@ def main():
             sys.exit(f"figure {k} not measured")
 
 
+def monte_carlo(n):
+    wd = spice.workdir("check_sa_mc")
+    head = spice.header(wd).read_text()
+    if ".param MC_MM_SWITCH=0" not in head:
+        sys.exit("--mc needs the corner header in benches/spice.py's form")
+    hmc = wd / "header_mc.spice"
+    hmc.write_text(head.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1").replace(".option seed=1", ".option seed=7"))
+    v0, dv, nc = -60e-3, 3e-3, 41
+    pts = [(0.0, v0)]
+    for k in range(1, nc):
+        t = TD + (k - 1) * PER + PER / 2 + TR / 2 + 0.2e-9
+        pts += [(t, v0 + (k - 1) * dv), (t + 50e-12, v0 + k * dv)]
+
+    def pw(sgn):
+        return "PWL(" + " ".join(f"{t:.4e} {1.45 + sgn * v / 2:.5f}" for t, v in pts) + ")"
+    lines = ["* check_sa --mc: input offset of fogrx_sa by Monte Carlo", f".include {hmc}",
+             f".include {spice.netlist(wd, ['fogrx_sa'])}", "Vdd vdd 0 {vdd}", clk_source("ck", "clk"),
+             f"Vp inp 0 {pw(1)}", f"Vn inn 0 {pw(-1)}"]
+    for i in range(n):
+        lines += [f"X{i} inp inn clk q{i} qb{i} vdd 0 fogrx_sa", f"Cq{i} q{i} 0 10f"]
+    lines += [".control", "set num_threads=1", "set filetype=binary", f"tran 5p {TD + nc * PER:.4e} 0 10p",
+              "write mc.raw " + " ".join(f"v(q{i})" for i in range(n)), ".endc", ".end"]
+    spice.run("\n".join(lines) + "\n", wd, "check_sa_mc")
+    r = spice.read_raw(wd / "mc.raw")
+    t = r["time"]
+    half = spice.vdd() / 2
+    offs = []
+    for i in range(n):
+        q = r[f"v(q{i})"]
+        lv = [q[np.searchsorted(t, TD + k * PER + PER - 0.05e-9)] > half for k in range(nc)]
+        k1 = next((k for k in range(nc) if all(lv[k:])), None)
+        if k1 is None or k1 == 0:
+            sys.exit(f"sample {i}: offset outside the +/-60 mV staircase")
+        offs.append((v0 + k1 * dv) * 1e3)
+    print(f"# check_sa --mc at {spice.corner()}: offsets (mV) " + " ".join(f"{o:.0f}" for o in offs))
+    print(f"mc_samples = {n}")
+    print(f"offset_sigma_mv = {np.std(offs, ddof=1):.4g}")
+    print(f"offset_mean_mv = {np.mean(offs):.4g}")
+
+
 if __name__ == "__main__":
-    main()
+    if len(sys.argv) == 3 and sys.argv[1] == "--mc":
+        monte_carlo(int(sys.argv[2]))
+    else:
+        main()
