@@ -32,6 +32,7 @@ ROOT = spice.ROOT
 UI = 800e-12
 RATE = 1.0 / UI
 SETTLE_UI = 40
+FE_SETTLE_UI = 450     # the front end's settling run: the limiter's swing loop settles in 100 to 280 ns
 CHECK_BITS = 127
 TX_CM = 0.9            # transmitter common mode (the channel is AC-coupled at the receiver)
 TX_SWING = 0.4         # per side, open circuit: 1.6 Vppd differential open circuit = 800 mVppd matched
@@ -48,7 +49,8 @@ def tx_pwl(bits, t_launch, swing):
         new = swing if b else -swing
         t = t_launch + k * UI
         if new != level:
-            pts.append((t - TX_EDGE / 2 if k else t, level))
+            if t - TX_EDGE / 2 > pts[-1][0]:
+                pts.append((t - TX_EDGE / 2, level))
             pts.append((t + TX_EDGE / 2, new))
             level = new
     return pts
@@ -119,8 +121,8 @@ class Lane:
         band = min(range(16), key=lambda b: abs(t1[(b, 128)] - 625e6))
         t2 = vco.characterise(sub, bands=[band], icodes=vco.ICODES)
         band, icode = vco.nearest_625(t2)
-        f = float(np.interp(icode, vco.ICODES, [t2[(band, i)] for i in vco.ICODES]))
-        return band, icode, f / 1e6
+        self.f_of_icode = lambda i: float(np.interp(i, vco.ICODES, [t2[(band, k)] for k in vco.ICODES]))
+        return band, icode, self.f_of_icode(icode) / 1e6
 
     # ---- the deck ----
     def deck(self, bits, t_launch, t_stop, pd_en, name):
@@ -128,19 +130,13 @@ class Lane:
         code_bits = [(self.boost_code >> i) & 1 for i in (2, 1, 0)]
         band_bits = [(self.band >> i) & 1 for i in (3, 2, 1, 0)]
         ic_bits = [(self.icode >> i) & 1 for i in range(7, -1, -1)]
-        pts = tx_pwl(bits, t_launch, TX_SWING)
         lines = [f"* fogrx lane bench, {self.corner}, {name}",
                  f".include {self.hdr}", f".include {self.cells}",
+                 f".include {ROOT / 'cells' / 'fogrx_rxfe.spice'}",
                  f".include {ROOT / 'cells' / 'fogrx_lane.spice'}",
                  f".include {ROOT / 'model' / 'channel.spice'}",
                  "vvdd vdd 0 {vdd}",
-                 "iref vdd iref 100u",
-                 pwl_text("txp", "txp", pts, TX_CM, +1), pwl_text("txn", "txn", pts, TX_CM, -1),
-                 "rtxp txp tx1p 50", "rtxn txn tx1n 50",
-                 f"ctxp tx1p 0 {C_PAD}", f"ctxn tx1n 0 {C_PAD}",
-                 "xch tx1p tx1n rx1p rx1n fogrx_channel",
-                 f"cacp rx1p padp {C_AC}", f"cacn rx1n padn {C_AC}",
-                 f"cpadp padp 0 {C_PAD}", f"cpadn padn 0 {C_PAD}"]
+                 "iref vdd iref 100u"] + self.tx_lines(bits, t_launch)
         for n, b in zip(("b2", "b1", "b0"), code_bits):
             lines.append(f"v{n} {n} 0 {v if b else 0}")
         for i, b in zip((3, 2, 1, 0), band_bits):
@@ -158,17 +154,20 @@ class Lane:
                  "v(xlane.ck0)", "v(xlane.ckw)", "v(xlane.load)", "v(wclk)", "v(xlane.up)", "v(xlane.dn)",
                  "i(vvdd)"] + [f"v({w})" for w in words.split()]
         lines += [".control", "set num_threads=1", "save " + " ".join(saves),
-                  f"tran 5p {t_stop:.4e} 0 10p", f"write {name}.raw", ".endc", ".end"]
+                  f"tran 20p {t_stop:.4e} 0 20p", f"write {name}.raw", ".endc", ".end"]
         return "\n".join(lines) + "\n"
 
     def ring_ic(self):
+        """The trained state: the ring's start snapshot, and the front end's loops as the settling run left them."""
+        fe = " ".join(f"v(xlane.xfe.{n})={v:.5f}" for n, v in self.ic.items() if not n.startswith("pwr")) + \
+            " " + " ".join(f"v(xlane.{n})={v:.5f}" for n, v in self.ic.items() if n.startswith("pwr"))
         if self.behav:
             return ".ic v(xlane.xvco.ph)=0"
         import vco
-        return ".ic " + " ".join(f"v(xlane.{n})={self.vdd * b:g}" for n, b in vco.IC.items())
+        return ".ic " + " ".join(f"v(xlane.{n})={self.vdd * b:g}" for n, b in vco.IC.items()) + "\n.ic " + fe
 
-    def simulate(self, bits, t_launch, t_stop, pd_en, name):
-        spice.run(self.deck(bits, t_launch, t_stop, pd_en, name), self.wd, name)
+    def simulate(self, bits, t_launch, t_stop, pd_en, name, quiet=False):
+        spice.run(self.deck([] if quiet else bits, t_launch, t_stop, pd_en, name), self.wd, name)
         r = spice.read_raw(self.wd / f"{name}.raw")
         return {k.lower(): v for k, v in r.items()}
 
@@ -203,31 +202,103 @@ class Lane:
         pairing = int(np.sum(~tr & (e[:n] != d[:n])))
         return up, dn, pairing
 
+    # ---- step 2a: the front end settled on the data (its loops' trained state, the data's timing) ----
+    SLOW = ["xbdet.pk", "vsw", "xla.pk", "xla.vctl", "xla.oz"]   # hold and loop capacitors of bdet and la
+
+    def slow(self):
+        return [] if self.behav else self.SLOW
+
+    def tx_lines(self, bits, t_launch):
+        pts = tx_pwl(bits, t_launch, TX_SWING)
+        return [pwl_text("txp", "txp", pts, TX_CM, +1), pwl_text("txn", "txn", pts, TX_CM, -1),
+                "rtxp txp tx1p 50", "rtxn txn tx1n 50", f"ctxp tx1p 0 {C_PAD}", f"ctxn tx1n 0 {C_PAD}",
+                "xch tx1p tx1n rx1p rx1n fogrx_channel", f"cacp rx1p padp {C_AC}", f"cacn rx1n padn {C_AC}",
+                f"cpadp padp 0 {C_PAD}", f"cpadn padn 0 {C_PAD}"]
+
+    def front_end(self, bits, t_stop):
+        """TX, channel and fogrx_rxfe with four fogrx_sa on the limiter (ideal clocks), launch at 0."""
+        v = self.vdd
+        lines = [f"* fogrx lane bench, {self.corner}, front end settling run",
+                 f".include {self.hdr}", f".include {self.cells}",
+                 f".include {ROOT / 'cells' / 'fogrx_rxfe.spice'}",
+                 f".include {ROOT / 'model' / 'channel.spice'}",
+                 "vvdd vdd 0 {vdd}", "iref vdd iref 100u"] + self.tx_lines(bits, 0.0)
+        for n, k in zip(("b2", "b1", "b0"), (2, 1, 0)):
+            lines.append(f"v{n} {n} 0 {v if (self.boost_code >> k) & 1 else 0}")
+        lines += ["xfe padp padn iref b2 b1 b0 fop fon lop lon pwr_eq pwr_la ib_vco vdd 0 fogrx_rxfe",
+                  "cw_fop fop 0 20f", "cw_fon fon 0 20f", "cw_lop lop 0 10f", "cw_lon lon 0 10f",
+                  "rib ib_vco 0 15k   $ bench load in place of the vco's ib diode"]
+        for k, ph in enumerate((0, 90, 180, 270)):
+            d = ph / 360 * 2 * UI
+            lines += [f"vc{k} c{k} 0 pulse(0 {v} {d:.4e} 50p 50p {UI - 50e-12:.4e} {2 * UI:.4e})",
+                      f"xs{k} lop lon c{k} q{k} qb{k} vdd 0 fogrx_sa", f"cq{k} q{k} 0 10f"]
+        saves = ["v(fop)", "v(fon)", "v(lop)", "v(lon)", "v(pwr_eq)", "v(pwr_la)"] + \
+            [f"v(xfe.{n})" for n in self.slow()]
+        lines += [".control", "set num_threads=1", "save " + " ".join(saves),
+                  f"tran 20p {t_stop:.4e} 0 20p", "write fe.raw", ".endc", ".end"]
+        spice.run("\n".join(lines) + "\n", self.wd, "fe")
+        r = spice.read_raw(self.wd / "fe.raw")
+        return {k.lower(): v for k, v in r.items()}
+
+    @staticmethod
+    def crossing_phase(t, v, t_launch, t_from, t_to):
+        """Circular mean (in UI, 0..1) of the zero crossings of v against the transmit clock."""
+        a, b = v[:-1], v[1:]
+        k = np.nonzero((np.sign(a) != np.sign(b)) & (t[:-1] > t_from) & (t[:-1] < t_to))[0]
+        tc = t[k] + (t[k + 1] - t[k]) * (-a[k]) / (b[k] - a[k])
+        ang = 2 * np.pi * (((tc - t_launch) / UI) % 1.0)
+        return (np.angle(np.mean(np.exp(1j * ang))) / (2 * np.pi)) % 1.0, len(tc)
+
     def run(self):
         self.codes()
-        tx = measure.prbs7(127 * 3)
+        tx = measure.prbs7(127 * 4)
         import budget
         t_chan = budget.pulse_peak_delay()   # TX bit centre to the received pulse peak at the pad
-        # ---- step 2: start phase from a short run (proportional path off) ----
-        t_short = t_chan + 30 * UI
-        r = self.simulate(tx, 0.0, t_short, pd_en=False, name="start")
+        t_fe = t_chan + FE_SETTLE_UI * UI
+        r = self.front_end(tx, t_fe)
+        t = r["time"]
+        last = t > t[-1] - 20e-9
+        self.ic = {n: float(np.mean(r[f"v(xfe.{n})"][last])) for n in self.slow()}
+        self.ic["pwr_eq"] = float(np.mean(r["v(pwr_eq)"][last]))
+        self.ic["pwr_la"] = float(np.mean(r["v(pwr_la)"][last]))
+        vla = r["v(lop)"] - r["v(lon)"]
+        c_fe, n_cross = self.crossing_phase(t, vla, 0.0, t[-1] - 100 * UI, t[-1])
+        vfe = r["v(fop)"] - r["v(fon)"]
+        amp = np.percentile(np.abs(vla[last]), 95) * 2
+        print(f"fe_settled_la_vppd = {amp:.4f}")
+        if "vsw" in self.ic:
+            print(f"fe_settled_vsw_v = {self.ic['vsw']:.4f}")
+        print(f"fe_crossing_phase_ui = {c_fe:.3f}")
+        # ---- step 2b: the ring in the lane from its .ic (proportional path off, no data yet) ----
+        t_short = 10e-9
+        r = self.simulate(tx, 0.0, t_short, pd_en=False, name="start", quiet=True)
         t = r["time"]
         ck0 = self.rising(t, r["v(xlane.ck0)"], self.vdd / 2)
-        ck0 = ck0[ck0 > 2e-9]
+        ck0 = ck0[ck0 > 1e-9]
         if len(ck0) < 4:
             raise RuntimeError("the ring did not start: fewer than 4 ck0 edges in the start run")
-        period = np.median(np.diff(ck0))
-        vla = r["v(xlane.lop)"] - r["v(xlane.lon)"]
-        n_bits = int((t_short - t_chan) / UI) - 4
-        # best sampling time at the limiter output for launch 0: eye search over the delay
-        delays = np.arange(t_chan - 2 * UI, t_chan + 4 * UI, UI / 32)
-        e = measure.eye_search(t, vla, 0.0, UI, tx[:n_bits], delays)
-        t_centre = e.t0 + e.phase          # best sampling instant of bit 0 at the limiter output (launch at 0)
-        # shift the launch so a ck0 edge, one period in, meets a bit centre
-        target = ck0[2]
-        shift = (target - t_centre) % UI
-        t_launch = shift
+        period = float(np.median(np.diff(ck0[1:])))
+        f_lane = 1.0 / period
         print(f"ring_period_ps = {period * 1e12:.2f}")
+        print(f"f_start_run_mhz = {f_lane / 1e6:.3f}")
+        # the ring in the lane (its real loads and bias) against the vco characterisation: correct icode by the
+        # characterised slope, so the residual frequency error the CDR must pull is small (design review R1)
+        if not self.behav:
+            f_char = self.f_of_icode(self.icode)
+            lo, hi = max(self.icode - 16, 0), min(self.icode + 16, 255)
+            slope = (self.f_of_icode(hi) - self.f_of_icode(lo)) / (hi - lo)
+            target_char = f_char * 625e6 / f_lane      # the characterised f that gives 625 MHz in the lane
+            new = min(max(int(round(self.icode + (target_char - f_char) / slope)), 0), 255)
+            period *= self.f_of_icode(self.icode) / self.f_of_icode(new)
+            print(f"icode_corrected = {new}")
+            print(f"f_residual_pct = {(1.0 / period / 625e6 - 1) * 100:.3f}")
+            self.icode = new
+        # ---- step 2c: the launch: the ck0 edge predicted a few bits after the data arrives meets a bit centre
+        # (half a UI from the limiter output's mean crossing, where the Alexander loop locks) ----
+        t_arrive = t_chan + 4 * UI
+        n = int(np.ceil((t_arrive - ck0[1]) / period))
+        target = ck0[1] + n * period
+        t_launch = (target - (c_fe + 0.5) * UI) % UI
         # ---- step 3: the lane ----
         total_ui = SETTLE_UI + CHECK_BITS + 24 + 20
         t_stop = t_launch + t_chan + total_ui * UI
@@ -237,16 +308,20 @@ class Lane:
     def measure(self, r, tx, t_launch, t_chan):
         t = r["time"]
         vdd = self.vdd
-        # start phase: ck0 edges of the first periods against the bit centres at the limiter output
+        # start phase: the first two ck0 edges after the data reaches the limiter, against the bit centres there
+        # (half a UI from the limiter output's mean crossing over the checked bits, where the loop locks)
         vla = r["v(xlane.lop)"] - r["v(xlane.lon)"]
         t_pad0 = t_launch + UI / 2 + t_chan             # first bit's centre at the pad
-        delays = np.arange(t_chan - 2 * UI, t_chan + 4 * UI, UI / 32)
-        nb = SETTLE_UI + CHECK_BITS
-        ela = measure.eye_search(t, vla, t_launch, UI, tx[:nb], delays)
+        t_chk = t_pad0 + SETTLE_UI * UI
+        c, _ = self.crossing_phase(t, vla, t_launch, t_chk, t_chk + CHECK_BITS * UI)
         ck0 = self.rising(t, r["v(xlane.ck0)"], vdd / 2)
-        first = ck0[(ck0 > t_pad0) & (ck0 < t_pad0 + 8 * UI)]
-        ph = ((first - (ela.t0 + ela.phase)) / UI + 0.5) % 1.0 - 0.5
-        print(f"start_phase_ui = {np.max(np.abs(ph)):.3f}")
+        ph_all = (((ck0 - t_launch) / UI - (c + 0.5)) + 0.5) % 1.0 - 0.5
+        first = (ck0 > t_pad0 + UI) & (ck0 < t_pad0 + 5 * UI)
+        print(f"start_phase_ui = {np.max(np.abs(ph_all[first])):.3f}")
+        during = (ck0 > t_chk) & (ck0 < t_chk + CHECK_BITS * UI)
+        lock = np.angle(np.mean(np.exp(2j * np.pi * ph_all[during]))) / (2 * np.pi)
+        print(f"lock_phase_ui = {lock:.3f}")
+        print(f"lock_phase_pp_ui = {np.ptp(ph_all[during]):.3f}")
         # words and their alignment to the transmitted sequence
         words = self.words(r)
         rx = []

@@ -10,31 +10,17 @@
 + icode7 icode6 icode5 icode4 icode3 icode2 icode1 icode0 pd_en pcmp_ck pcmp_q wclk
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 e0 e1 e2 e3 e4 e5 e6 e7 e8 e9 vdd vss
 
-* bias: 100 uA in at iref, 50 uA out to each block's ib
-xbias iref ib_ffe ib_la ib_bdet ib_sqr0 ib_sqr1 ib_vco vdd vss fogrx_bias
-cw_ib1 ib_ffe vss 10f $ wire load
-cw_ib2 ib_la vss 10f $ wire load
-cw_ib3 ib_bdet vss 10f $ wire load
-cw_ib4 ib_sqr0 vss 10f $ wire load
-cw_ib5 ib_sqr1 vss 10f $ wire load
-cw_ib6 ib_vco vss 10f $ wire load
-
-* front end: termination, equaliser, limiter with its bottom detector
-xterm padp padn vdd vss fogrx_term
-xffe padp padn fop fon b2 b1 b0 ib_ffe vdd vss fogrx_ffe
+* front end: bias, termination, equaliser, limiter with its bottom detector, the two squarers
+xfe padp padn iref b2 b1 b0 fop fon lop lon pwr_eq pwr_la ib_vco vdd vss fogrx_rxfe
 cw_fop fop vss 20f $ wire load (ffe output)
 cw_fon fon vss 20f $ wire load (ffe output)
-xbdet fop fon vsw ib_bdet vdd vss fogrx_bdet
-cw_vsw vsw vss 10f $ wire load
-xla fop fon lop lon vsw ib_la vdd vss fogrx_la
 cw_lop lop vss 10f $ wire load
 cw_lon lon vss 10f $ wire load
-
-* power comparison: both squarers AC-coupled inside onto one bias; comparator q = 1 when equaliser power wins
-xsqr0 fop fon pwr_eq ib_sqr0 vdd vss fogrx_sqr
-xsqr1 lop lon pwr_la ib_sqr1 vdd vss fogrx_sqr
 cw_pw0 pwr_eq vss 10f $ wire load
 cw_pw1 pwr_la vss 10f $ wire load
+cw_ib6 ib_vco vss 10f $ wire load
+
+* power comparison: comparator q = 1 when equaliser power wins
 xpcmp pwr_eq pwr_la pcmp_ck pcmp_q pcmp_qb vdd vss fogrx_sa
 cw_pq pcmp_q vss 10f $ wire load
 
