@@ -51,8 +51,7 @@ alone with 10 fF on each node (`build/vco_try/tt`, not kept).
   0.06 % (a ratio of 1.33) cannot hold a spread of 1.48; the scale was left where tt and ff keep the LSB window
   and tt, ss keep the 12 % span.
 
-## Figures (vco bench, commit 65db038 at tt; ss and ff on 7dbc2e8's cell, the same circuit before the header
-## and up/dn driver clean-up)
+## Figures (vco bench on commit 65db038: `CORNER=tt|ss|ff python3 benches/vco.py`)
 
 | figure | tt | ss | ff | target |
 |---|---|---|---|---|
@@ -63,17 +62,24 @@ alone with 10 fF on each node (`build/vco_try/tt`, not kept).
 | icode_span_min_pct | 13.03 | 12.92 | **11.22** | >= 12 |
 | lsb_pct at band_625 (min..max over bands) | 0.0575 (0.051..0.063) | **0.0688** (0.051..0.074) | 0.0463 (0.044..0.050) | 0.045..0.06 |
 | band_625 / icode_625 / f_625_mhz | 6 / 101 / 624.87 | 3 / 124 / 625.02 | 8 / 135 / 624.89 | |
-| kp_up_pct / kp_dn_pct | 2.13 / 1.99 | 1.81 / 1.81 | 2.37 / 2.08 | 1.8..2.4 |
-| MSB carry step (LSB) | 1.05 | 1.37 | 1.02 | > 0 |
-| phase_err_max_ui (real lane loads) | 0.0082 | 0.0104 | 0.0051 | <= 0.03 |
+| kp_up_pct / kp_dn_pct | 2.13 / 1.99 | 1.81 / 1.82 | 2.37 / 2.08 | 1.8..2.4 |
+| MSB carry step (LSB) | 1.05 | 1.39 | 1.02 | > 0 |
+| phase_err_max_ui (real lane loads) | 0.0082 | 0.0104 | 0.0055 | <= 0.03 |
 | idd_ma (vco) / ckbuf mA | 0.41 / 0.10 | 0.38 / 0.10 | 0.45 / 0.11 | 3 / 0.6 |
 | o0 crossing to ck0 rising (ps) | 231 | 283 | 182 | |
 | ck0 duty (%) | 52.1 | 52.9 | 52.7 | ~50 |
 | start-up to 0.1 % (ns) | 1.55 | 3.16 | 1.54 | |
-| real loads against capacitor estimates, f | -0.025 % | -0.087 % | +0.021 % | |
-| interpolated table against transients | 0.005 % | 0.019 % | 0.017 % | |
+| real loads against capacitor estimates, f | -0.025 % | -0.092 % | +0.021 % | |
+| interpolated table against transients | 0.005 % | 0.016 % | 0.017 % | |
 
 The phase spacing alternates (394 / 406 ps at tt): in cells/fogrx_lane.spice the ring nodes carry unequal
 numbers of buffer inputs (o0/ob0 4, o2/ob2 3, o1/ob1 and o3/ob3 2 each), so the quarter o0->o2 (stages 1, 2:
 5 inputs) is shorter than o2->ob0 (stages 3, 0: 6 inputs). Four buffer inputs on every ring node (one more dummy
 on o2/ob2, two more on o1/ob1 and on o3/ob3) would remove it; it is inside the 0.03 UI limit as it stands.
+
+Kp at ss (1.81 %) sits at the lower limit and kp_up at ff (2.37 %) near the upper one: the window holds, with no
+margin for mismatch. Bench time on the shared machine: tt 3.9 min (with the drift runs), ss 3.5, ff 4.7 (user CPU).
+
+The lane deck (benches/lane.py) runs `tran 20p` at the default trtol: on this ring that reads f about 0.3 % low
+against the converged value the vco bench reports (`.options trtol=1`, checked against 2 ps steps), which is
+more than the 0.1 % residual the lane allows unless it corrects for it from its own run (it appears to).
