@@ -2,7 +2,7 @@
 
     CORNER=tt python3 benches/eq.py        (signoff: `signoff sim signoff/fogrx.toml eq --corner tt`)
 
-One deck, eight copies of the front end (one per code, b2 b1 b0 tied to the code), each driven differentially
+One deck per code (b2 b1 b0 tied to the code), the front end driven differentially
 through 50 ohm a side with 200 fF at each pad (as the channel's far end in the lane), term at the pads, the ffe
 on its own supply source (so its idd is the ffe's alone), and its output loaded as in the lane: fogrx_la,
 fogrx_bdet and fogrx_sqr when those cells are in the netlist (else their estimated input capacitance: 15, 10
@@ -13,8 +13,10 @@ Analyses, all run in this call:
   ac   at 1 MHz (DC: the cells couple nothing in AC) and 625 MHz:
        boost = |H(625 MHz)| / |H(1 MHz)|, H from the source's open-circuit EMF to the ffe output
        dcgain = |v(outp, outn) / v(padp, padn)| at 1 MHz (the ffe's own flat gain, pad to output)
-  dc   the source swept so the pads see beyond +-0.5 V differential; compression at 800 mVppd =
-       20 log10( small-signal slope at 0 * 0.8 V / (vout(+0.4 V) - vout(-0.4 V)) ), pad differential on the x axis
+  tran a 200 kHz sine whose falling half sweeps the pads over +-0.5 V differential (a DC sweep of the loaded
+       front end needed gmin stepping at every point under signoff's ngbehavior=hsa: minutes, not seconds);
+       compression at 800 mVppd = 20 log10( slope at 0 * 0.8 V / (vout(+0.4 V) - vout(-0.4 V)) ), with the pad
+       differential voltage on the x axis
 Figures: boost_min_db boost_max_db boost_step_min_db idd_spread_pct vocm_spread_mv compression_max_db and per
 code boost_codeK_db dcgain_codeK_db idd_codeK_ma vocm_codeK_v compression_codeK_db; idd_ma and vocm_v (means),
 dcgain_min_db, cin_ffe_ff and cin_pad_ff (capacitance the ffe, and term + ffe, present at each pad at 625 MHz,
@@ -37,7 +39,8 @@ R_SRC = 50.0
 C_PAD = "200f"
 C_WIRE = "20f"
 EST_LOAD = {"fogrx_la": "15f", "fogrx_bdet": "10f", "fogrx_sqr": "10f"}
-VPAD_SWEEP = 1.2      # source EMF swept +-1.2 V: pads see about +-0.6 V differential
+F_LS = 200e3         # large-signal sine: low enough that the high-pass branch adds < 0.3 % (corner ~0.6 GHz)
+A_LS = 1.0           # source EMF amplitude: pads see about +-0.5 V differential
 VPAD_LS = 0.4         # +-0.4 V at the pads = 800 mVppd
 
 
@@ -93,28 +96,25 @@ def front_end(k, cells):
     return "\n".join(s)
 
 
-def deck(hdr, net, cells):
-    codes = "\n".join(front_end(k, cells) for k in CODES)
-    ac_vec = " ".join(f"op{k} on{k} ip{k} in{k}" for k in CODES)
-    dc_vec = " ".join(f"op{k} on{k} ip{k} in{k}" for k in CODES)
-    op_vec = " ".join(f"op{k} on{k} i(vddf{k}) i(vip{k}) i(vin{k})" for k in CODES)
-    return f"""* fogrx eq bench: term + ffe at the 8 codes, loaded as in the lane
+def deck(hdr, net, cells, k):
+    vec = f"op{k} on{k} ip{k} in{k}"
+    return f"""* fogrx eq bench: term + ffe at code {k}, loaded as in the lane
 .include {hdr}
 .include {net}
 vdda vdda 0 {{vdd}}
-vdm dm 0 dc 0 ac 1
-{codes}
+vdm dm 0 dc 0 ac 1 sin(0 {A_LS} {F_LS:g})
+{front_end(k, cells)}
 .control
 set num_threads=1
 set filetype=binary
 op
-write eq_op.raw {op_vec}
+write eq{k}_op.raw {vec} i(vddf{k})
 ac lin 1 {F_DC:g} {F_DC:g}
-write eq_acdc.raw {ac_vec}
+write eq{k}_acdc.raw {vec}
 ac lin 1 {F_NYQ:g} {F_NYQ:g}
-write eq_acnyq.raw {ac_vec} i(vip7) i(vtp7)
-dc vdm {-VPAD_SWEEP} {VPAD_SWEEP} 0.01
-write eq_dc.raw {dc_vec}
+write eq{k}_acnyq.raw {vec} i(vip{k}) i(vtp{k})
+tran 10n {0.75 / F_LS:.4e} {0.25 / F_LS:.4e} 10n
+write eq{k}_ls.raw {vec}
 .endc
 .end
 """
@@ -128,13 +128,13 @@ def get(raw, name):
 
 
 def measure(wd):
-    op = spice.read_raw(wd / "eq_op.raw")
-    acd = spice.read_raw(wd / "eq_acdc.raw")
-    acn = spice.read_raw(wd / "eq_acnyq.raw")
-    dc = spice.read_raw(wd / "eq_dc.raw")
     fig = {}
     boost, idd, vocm, comp, gdc = [], [], [], [], []
     for k in CODES:
+        op = spice.read_raw(wd / f"eq{k}_op.raw")
+        acd = spice.read_raw(wd / f"eq{k}_acdc.raw")
+        acn = spice.read_raw(wd / f"eq{k}_acnyq.raw")
+        ls = spice.read_raw(wd / f"eq{k}_ls.raw")
         i_dd = -float(np.real(get(op, f"i(vddf{k})")[0]))
         cm = 0.5 * float(np.real(get(op, f"op{k}")[0] + get(op, f"on{k}")[0]))
         hd = complex(get(acd, f"op{k}")[0] - get(acd, f"on{k}")[0])
@@ -142,11 +142,13 @@ def measure(wd):
         pd = complex(get(acd, f"ip{k}")[0] - get(acd, f"in{k}")[0])
         b_db = 20 * np.log10(abs(hn) / abs(hd))
         g_db = 20 * np.log10(abs(hd) / abs(pd))
-        # large signal: output against the pad differential voltage
-        x = np.real(get(dc, f"ip{k}") - get(dc, f"in{k}"))
-        y = np.real(get(dc, f"op{k}") - get(dc, f"on{k}"))
+        # large signal: output against the pad differential voltage over the sine's falling half (crest to trough)
+        x = np.real(get(ls, f"ip{k}") - get(ls, f"in{k}"))[::-1]
+        y = np.real(get(ls, f"op{k}") - get(ls, f"on{k}"))[::-1]
+        keep = np.concatenate([[True], np.diff(x) > 0])
+        x, y = x[keep], y[keep]
         if x.min() > -VPAD_LS or x.max() < VPAD_LS or not np.all(np.diff(x) > 0):
-            raise RuntimeError(f"code {k}: the dc sweep does not cover +-{VPAD_LS} V at the pads")
+            raise RuntimeError(f"code {k}: the large-signal sine does not sweep +-{VPAD_LS} V at the pads")
         slope0 = (np.interp(0.01, x, y) - np.interp(-0.01, x, y)) / 0.02
         swing = np.interp(VPAD_LS, x, y) - np.interp(-VPAD_LS, x, y)
         if not (slope0 > 0 and swing > 0):
@@ -159,6 +161,7 @@ def measure(wd):
         fig[f"compression_code{k}_db"] = c_db
         boost.append(b_db), idd.append(i_dd), vocm.append(cm), comp.append(c_db), gdc.append(g_db)
     # capacitance at each pad at 625 MHz (code 7): Im(Y) / w of the current into the ffe pin, and into ffe + term
+    acn = spice.read_raw(wd / "eq7_acnyq.raw")
     vp = complex(get(acn, "ip7")[0])
     i_ffe = complex(get(acn, "i(vip7)")[0])
     i_term = complex(get(acn, "i(vtp7)")[0])
@@ -194,7 +197,8 @@ def main():
     for c in ("fogrx_term", "fogrx_ffe"):
         if not cells[c]:
             raise RuntimeError(f"{c} is not in the netlist")
-    spice.run(deck(hdr, net, cells), wd, "eq")
+    for k in CODES:
+        spice.run(deck(hdr, net, cells, k), wd, f"eq{k}")
     fig = measure(Path(wd))
     loads = [c for c in ("fogrx_la", "fogrx_bdet", "fogrx_sqr") if cells[c]]
     est = [c for c in ("fogrx_la", "fogrx_bdet", "fogrx_sqr") if not cells[c]]
