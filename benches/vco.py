@@ -23,7 +23,6 @@ linear). band_625's row is then re-run point by point as transients and interp_e
 difference. The lane bench imports `characterise(wd, bands, icodes)`: up to 24 points it runs each as a transient.
 """
 import csv
-import os
 import sys
 from pathlib import Path
 
@@ -124,69 +123,6 @@ CAL = {"scale": 0.8}   # f_pred's factor: 0.8 (a low guess at any corner) until 
 def f_pred(band, icode):
     """A low guess of f, only to size each transient: I_sum^0.73 from 440 MHz at band 0 (tt), times CAL."""
     return CAL["scale"] * 440e6 * ((10 + band + icode / 80) / 10) ** 0.73
-
-
-def pwl(values, times, ramp=20e-12):
-    """PWL text for a source that holds values[k] from times[k] (edges of `ramp`)."""
-    pts = [(0.0, values[0])]
-    for k in range(1, len(values)):
-        if values[k] != values[k - 1]:
-            pts += [(times[k], values[k - 1]), (times[k] + ramp, values[k])]
-    return "pwl(" + " ".join(f"{a * 1e12:.1f}p {b:g}" for a, b in pts) + ")"
-
-
-def run_segments(wd, points, name, settle=2.5, measure=1.0, temp=None, vdd=None):
-    """One transient through a list of (band, icode, up, dn): the codes step at segment boundaries, the ring runs
-    on (no restart); each segment lasts settle + measure + 0.5 periods of the low guess f_pred. f of a segment is
-    one whole period from its last three crossings of o0 - ob0 (rising and falling); the half-period before it
-    gives the settling check. Returns f in Hz per point."""
-    v = vdd if vdd is not None else spice.vdd()
-    seg = [(settle + measure + 0.5) / f_pred(b, i) for b, i, _, _ in points]
-    starts = np.concatenate([[0.0], np.cumsum(seg)[:-1]])
-    tstop = float(np.sum(seg))
-    L, _ = deck_head(wd, points[0][0], points[0][1], False)
-    srcs = {}
-    for k in range(4):
-        srcs[f"Vband{k}"] = (f"band{k}", [v * ((p[0] >> k) & 1) for p in points])
-    for k in range(8):
-        srcs[f"Vicode{k}"] = (f"icode{k}", [v * ((p[1] >> k) & 1) for p in points])
-    srcs["Vup"] = ("up", [v * p[2] for p in points])
-    srcs["Vdn"] = ("dn", [v * p[3] for p in points])
-    out = []
-    for line in L:
-        name0 = line.split()[0] if line else ""
-        if name0 in srcs:
-            node, vals = srcs[name0]
-            line = f"{name0} {node} 0 {pwl(vals, starts)}"
-        if vdd is not None:                      # this run's own supply: every source at vdd moves with it
-            line = line.replace("{vdd}", f"{vdd:g}")
-            if line.startswith(".ic"):
-                line = ".ic " + " ".join(f"v({x})={vdd * IC[x]:g}" for x in RING)
-        out.append(line)
-    if temp is not None:
-        out.append(f".temp {temp:g}")
-    out += [".save v(o0) v(ob0)", ".options trtol=1", ".control", "set num_threads=1", "set wr_singlescale",
-            "set wr_vecnames", f"tran {TSTEP} {tstop * 1e9:.3f}n", f"wrdata {name}.txt v(o0) v(ob0)", "quit",
-            ".endc", ".end"]
-    spice.run("\n".join(out) + "\n", wd, name)
-    d = np.loadtxt(Path(wd) / f"{name}.txt", skiprows=1)
-    t, y = d[:, 0], d[:, 1] - d[:, 2]
-    cr = np.sort(np.concatenate([crossings(t, y), falling(t, y)]))
-    fs, errs = [], []
-    for k, (s, ln) in enumerate(zip(starts, seg)):
-        c = cr[(cr > s) & (cr < s + ln)]
-        if len(c) < 5:
-            raise RuntimeError(f"{name}: segment {k} {points[k]}: {len(c)} crossings, the ring did not run")
-        per = c[-1] - c[-3]
-        prev = c[-2] - c[-4]
-        fs.append(1 / per)
-        errs.append(abs(prev / per - 1))
-        if c[-4] - s < 2 * per:
-            raise RuntimeError(f"{name}: segment {k} {points[k]}: less than two periods of settling")
-    settle_err = max(errs) * 100
-    if settle_err > 0.02:
-        raise RuntimeError(f"{name}: not settled ({settle_err:.3f} % between successive periods)")
-    return fs, settle_err
 
 
 def run_restart(wd, points, name, periods=4.0, conds=None):
