@@ -32,3 +32,11 @@ as capacitors (la 15 fF, bdet 10 fF, sqr 10 fF, wire 20 fF a side) and an ideal 
    that end 30 UI before the run's end; 10 ps step (about a minute a code). A version replaying recorded pad
    voltages as a 22k-point PWL into all eight codes at once ran 11 min at 2.3 GB without finishing (a breakpoint
    at every point) and was dropped for one channel run per code.
+7. **The eq bench hung under signoff** (`signoff sim signoff/fogrx.toml eq --corner tt`: 15 CPU-minutes in the
+   DC sweep, killed; locally 35 s). Cause: signoff runs ngspice with `ngbehavior=hsa` (its .spiceinit); in that
+   mode the DC sweep of the loaded front end (with fogrx_bias, fogrx_la, fogrx_bdet, fogrx_sqr; the bare term +
+   ffe converge) needed dynamic gmin stepping at every one of the 241 points, eight copies in one deck or one.
+   Fix: one deck per code, and the large-signal sweep as a 200 kHz sine in a transient (its falling half sweeps
+   the pads over +-0.5 V): 15 s a corner under hsa, compression within 0.002 dB of the DC sweep's (tt). Note that
+   hsa also moves the figures a little (boost at code 7, tt: 18.23 dB locally, 17.78 dB under signoff), so the
+   figures of record are signoff's.
