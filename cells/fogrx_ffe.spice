@@ -10,10 +10,14 @@
 * 250 + (7 - n) x 100 uA on the flat pair, so the total (0.95 mA) and with it the supply current and the output
 * common mode do not move with the code. Boost rises with sqrt(I_hp / I_flat), roughly evenly in dB.
 * The switches' on-level is vcas (~1.0 V), not vdd, so the on switch is the unit's cascode: every unit source
-* sees the same Vds whatever the tail voltage, and the total current stays within ~0.3 % over the codes.
-* Output: 800 ohm res_high_po loads, CM = vdd - 0.38 V (1.44 V at tt, >= 1.27 V at ss); the output pole with
-* the lane's load (la + bdet + sqr + 20 fF) is near 2 GHz.
-* Supply: 0.95 mA of tails + ~45 uA for vcas (ib comes from fogrx_bias, not from this vdd).
+* sees the same Vds whatever the tail voltage, and the supply current stays within 0.6 % over the codes.
+* Output: 800 ohm res_high_po loads, CM = vdd - 0.38 V (1.44 V at tt, 1.29 V at ss, 1.58 V at ff); the
+* response from the source through term, ffe and the lane's load (la + bdet + sqr + 20 fF) is -3 dB at 2.15 GHz
+* at code 0 (tt).
+* Supply: 0.95 mA of tails + ~42 uA for vcas, 0.94 mA measured at tt (ib comes from fogrx_bias, not this vdd).
+* eq bench under signoff (tt / ss / ff): boost -0.5..17.8 / -0.7..18.6 / -0.4..16.4 dB, steps >= 1.71 dB,
+* compression at 800 mVppd <= 0.61 / 0.43 / 0.85 dB, DC gain pad to output -7.2..-12.7 / -7.6..-12.7 /
+* -7.1..-13.0 dB (code 0..7), idd spread 0.18 / 0.58 / 0.17 %, CM spread 0.7 / 2.5 / 0.6 mV.
 * Digital inputs: each of b2 b1 b0 drives one inverter (two gates).
 .subckt fogrx_ffe inp inn outp outn b2 b1 b0 ib vdd vss
 * ---- input network: attenuating tap for the flat pair, high-pass copy for the boost pair ----
@@ -30,7 +34,7 @@ XM1 outn tp tf vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1   ; flat: narrow 
 XM2 outp tn tf vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1   ; = XM1
 XM3 outn hp th vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6  ; boost: wide for gm ~5 mS per side at 700 uA (code 7); ~40 fF gate against 206 fF
 XM4 outp hn th vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6  ; = XM3
-XRLP vdd outp vss sky130_fd_pr__res_high_po_1p41 l=2.27  ; 800 ohm: 0.38 V drop at 475 uA (0.43 V at ss, res +14 %) keeps CM >= 1.27 V at ss; pole ~2 GHz
+XRLP vdd outp vss sky130_fd_pr__res_high_po_1p41 l=2.27  ; 800 ohm: 0.38 V drop at 475 uA (0.43 V at ss, res +14 %) keeps CM at 1.29 V at ss; output pole ~2 GHz
 XRLN vdd outn vss sky130_fd_pr__res_high_po_1p41 l=2.27  ; = XRLP
 * ---- bias: reference diode, cascode level, fixed flat tail ----
 XMB ib ib vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=8           ; 50 uA reference: W/L = 20 for Vdsat ~0.14 V; L = 2 for ro and matching (5 um fingers as in the units)
