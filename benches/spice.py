@@ -92,7 +92,10 @@ def run(deck_text, wd, name="deck", timeout=3600):
     wd = Path(wd)
     deck = wd / f"{name}.sp"
     deck.write_text(deck_text)
-    r = subprocess.run(["ngspice", "-b", deck.name], cwd=wd, capture_output=True, text=True, timeout=timeout)
+    env = dict(os.environ)
+    env.setdefault("SPICE_USERINIT_DIR", str(ROOT / "benches" / "ngspice"))
+    r = subprocess.run(["ngspice", "-b", deck.name], cwd=wd, capture_output=True, text=True, timeout=timeout,
+                       env=env)
     (wd / f"{name}.log").write_text(r.stdout + "\n--- stderr ---\n" + r.stderr)
     bad = [l for l in (r.stdout + r.stderr).splitlines()
            if re.search(r"(?i)\berror\b|could not find a valid modelname|singular matrix|timestep too small"
