@@ -190,7 +190,7 @@ class Lane:
         return out
 
     def votes(self, words, ewords, first):
-        """Alexander votes read from the words (docs/interfaces.md bit order): at each data transition
+        """Alexander votes read from the words (the cell interfaces: sampling, bit order and the word): at each data transition
         d[i] != d[i+1], e[i] = d[i+1] is a late vote (up), e[i] = d[i] an early one (dn); where d[i] = d[i+1] the
         edge sample must equal them, or e is paired with the wrong data bits (pairing_errors)."""
         d = np.concatenate([w for _, w in words[first:]])

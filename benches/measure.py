@@ -31,7 +31,7 @@ def prbs7(n, seed=0x7F):
 
 def word_bits(words):
     """Bit stream of a list of 10-bit words, in time order. A word is either an int whose bit i is d[i], or a
-    sequence of 10 bits d[0..9]; d[0] is the oldest bit received, d[9] the newest (docs/interfaces.md). So the
+    sequence of 10 bits d[0..9]; d[0] is the oldest bit received, d[9] the newest (fogrx cell interfaces). So the
     stream is d[0], d[1], ..., d[9] of the first word, then of the next."""
     out = []
     for w in words:

@@ -10,7 +10,7 @@
 * so do0 eo0 do1 eo1 of period k change together just after the ck180 edge that ends period k+1's first UI
 * (3 UI after period k's ck0 edge), stable across the next ck0 edge where the demuxes take them.
 * Phase detector on the ck180 register bank (A = d0(k), B = e0(k), C = d1(k), D = e1(k), N = d0(k+1) from a0),
-* docs/interfaces.md's rule on both edges of the period, each vote one complex gate from the bank's two polarities:
+* the cell interfaces' rule on both edges of the period, each vote one complex gate from the bank's two polarities:
 *   up0 = B = C != A (edge 0 late)    dn0 = A = B != C (edge 0 early)
 *   up1 = D = N != C (edge 1 late)    dn1 = C = D != N (edge 1 early)
 *   up = pd_en & (up0 | up1),  dn = pd_en & (dn0 | dn1)   (up & dn both 1 cancel in the VCO)

@@ -1,7 +1,7 @@
 * fogrx_demux: 1:5 demultiplexer of one retimed sample stream (d0, d1, e0 or e1) into five bits of the word.
 * A 5-bit shift register on ck rising (d enters at s4; after five clocks s0 holds the oldest bit, s4 the newest)
 * and a 5-bit parallel register q0..q4 that takes s0..s4 on the ck rising edge where load = 1 (mux-feedback
-* enable: q[k] <= load ? s[k] : q[k]), so q changes only once a word, just after that edge (docs/interfaces.md).
+* enable: q[k] <= load ? s[k] : q[k]), so q changes only once a word, just after that edge (fogrx cell interfaces).
 * Ten static transmission-gate master-slave flops (static: the parallel register holds a word for 8 ns at 125 C).
 * Clock: ck drives one inverter (ckn); a second (ckp) makes the true phase; both rails go to all ten flops.
 * The rails' skew (one inverter: 50 ps at ff, 65 ps at tt, 80 ps at ss, 50 % to 50 %) leaves master and slave

@@ -2,7 +2,7 @@
 * Data: term -> ffe -> la -> 4 samplers -> alex (early/late, retiming) -> 4 x 1:5 demux -> d[9:0], e[9:0].
 * Power compare: sqr on the ffe output and sqr on the la output -> a fifth fogrx_sa clocked by pcmp_ck -> pcmp_q.
 * Clocks: vco -> 5 x ckbuf: ck0 ck90 ck180 ck270 (sampler phases, equal loads) and ckw (div5, demuxes).
-* Bit order (docs/interfaces.md): d[0] oldest; d[2k] from the d0 demux's q[k], d[2k+1] from the d1 demux's q[k];
+* Bit order (fogrx cell interfaces): d[0] oldest; d[2k] from the d0 demux's q[k], d[2k+1] from the d1 demux's q[k];
 * e[i] is the edge after d[i]: e[2k] from the e0 demux, e[2k+1] from the e1 demux.
 * Wire loads until drawn (architecture): 10 fF on each net between cells, 20 fF on the ffe output,
 * 40 fF on each clock phase.

@@ -7,7 +7,7 @@
 * Offset by size (kit: sw_mm_vth0 = 3.36 mV*um for the nfet, scaled by the model's short-channel factors, 1.5 for
 * 6/0.15 and 1.6 for 4/0.15): input pair sqrt(2) * 3.36 / sqrt(0.9) * 1.5 = 7.6 mV; latch nfet pair 9.7 mV, which
 * reaches the input at 0.5x (a 10 mV gate shift moved the trip point 5 mV): 4.9 mV; the latch pfets and the SR
-* latch moved it < 1 mV. sigma(Vos) ~ 9 mV untrimmed (docs/notes/sa.md: Monte Carlo of the 2 um version, 13.6 mV).
+* latch moved it < 1 mV. sigma(Vos) ~ 9 mV untrimmed (fogrx design notes, sampler section: Monte Carlo of the 2 um version, 13.6 mV).
 .subckt fogrx_sa inp inn clk q qb vdd vss
 
 * clocked tail: one switch for both sides, on only while clk is high
@@ -33,7 +33,7 @@ XM10 sn clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 * nfet; qb is the mirror. om/op each drive one pfet and one inverter, loads that do not follow the latch's state
 * (a NAND latch on om/op showed hysteresis: its stacked nfet's gate cap follows q). Two weak inverters keep q/qb
 * while om = op = 1 (precharge). One stage from om to q (rising), two from op to q (falling): a latch on internal
-* nodes with output inverters was ~85 ps slower at ss (docs/notes/sa.md). Cost: while om/op dip together (to ~0.9 V
+* nodes with output inverters was ~85 ps slower at ss (fogrx design notes, sampler section). Cost: while om/op dip together (to ~0.9 V
 * at ff) both set pfets conduct and the latch state loads om and op unequally: hysteresis toward the previous
 * decision, ~0.5 to 1 mV at ss, 1 to 2 mV at tt, 2 to 3 mV at ff (the internal-node latch still showed ~2 mV at ff).
 XMs1 s om vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ s = !om: pfet 3x the nfet puts the threshold near 1 V, so s rises early on om's fall (saves ~10 ps at ss)

@@ -12,7 +12,7 @@
 * XNR/XNS sinks I_rep/2 from pwr; XPF adds the fixed I_fix (a copy of ib) that sets pwr at zero input.
 * Both instances are this one cell fed from equal ib: the same pwr at the same power by construction.
 * Random mismatch is NOT budgeted here: sigma(pwr0) ~ 60 mV, gain sigma 2 to 13% (check_sqr mc, tt/ss/ff);
-* the two-squarer comparison needs offset/gain cancellation at system level (docs/notes/sqr.md, item 7).
+* the two-squarer comparison needs offset/gain cancellation at system level (fogrx design notes, squarer section).
 .subckt fogrx_sqr inp inn pwr ib vdd vss
 * --- reference: ib (50 uA sourced into the pin) into a long-L NMOS diode (pin ~0.75 V)
 XMB ib ib vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=8            ; 50 uA, the unit of the tail and the reference branch

@@ -14,7 +14,7 @@
 * Stages 0 and 2 carry none: each quarter period (o0->o2, o2->ob0) spans one stage of each kind, so the phase
 * spacing stays equal whatever up/dn do. The step is complete one half period after the up/dn edge.
 * Supply: 0.41 mA at 625 MHz, tt (budget 3 mA). Frequency at fixed codes drifts -27/+24% over -40..125 C and
-* 1.71..1.89 V (tt process): more than the integral range; see docs/notes/vco.md.
+* 1.71..1.89 V (tt process): more than the integral range; see the fogrx design notes, VCO section.
 * Phases: o1, o2, o3 lag o0 by 45, 90, 135 deg; ob* are the complements. o_k is driven from ob_(k-1), and o0
 * from o3 (the crossing that closes the loop).
 * Start-up: .ic v(o0)=vdd v(ob0)=0 v(o1)=0 v(ob1)=vdd v(o2)=0 v(ob2)=vdd v(o3)=0 v(ob3)=vdd is a snapshot of

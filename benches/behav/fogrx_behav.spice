@@ -1,4 +1,4 @@
-* fogrx behavioural stand-ins: the twelve leaf cells as ideal models with the same ports (docs/interfaces.md).
+* fogrx behavioural stand-ins: the twelve leaf cells as ideal models with the same ports (fogrx cell interfaces).
 * Bench use only (`make lane-behav`): they check the lane deck, TX, channel, start-up and measurement code.
 * They are never listed in signoff and never stand in a cell of cells/.
 

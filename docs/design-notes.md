@@ -1,8 +1,8 @@
 # fogrx design notes
 
 Each design failure met, with its cause and its fix, and the run that showed it (command and corner). The lane
-and its bench come first; each block's own notes follow (docs/notes/BLOCK.md, one file a block, written beside
-the block's design).
+and its bench come first; each block's own notes follow, written beside the block's design (block checks:
+`make checks`, `CORNER=tt|ss|ff`).
 
 ## The lane and its bench
 
@@ -29,3 +29,484 @@ the block's design).
    corrected from the ring's period measured in the lane itself (residual -0.011 % in run 2); a front-end settling
    run (TX, channel, fogrx_rxfe and four samplers, 450 UI) gives the loops' trained state, which the lane takes as
    `.ic` on the hold and loop capacitors, and the limiter output's mean crossing, which the launch is aimed at.
+
+## Channel budget and measurement code: design notes
+
+Files: `model/budget.py` (generator of `model/channel.spice` and `model/channel_ladder.spice`, plot
+`docs/plots/channel_loss.png`),
+`benches/measure.py`, `tests/test_budget.py`, `tests/test_measure.py`, `tests/cases/prbs7_127.npy`.
+
+### The channel
+
+One side (the pair is two identical uncoupled 50 ohm lines, 100 ohm differential, so Sdd21 = S21):
+200 mm line-card trace, connector, 1320 mm backplane trace, connector, 200 mm line-card trace (1.72 m of trace).
+
+| part | model |
+|---|---|
+| trace | symmetric stripline, 0.10 mm (4 mil) x 17.5 um (1/2 oz) copper, 0.271 mm between planes (50 ohm by IPC-2141) |
+| conductor | R = Rdc + Rs*sqrt(f): Rdc = 9.83 ohm/m, Rs = 2.11 mohm/m/sqrt(Hz) (both faces of the strip plus the planes' return, foil roughness x1.4); the skin term carries its equal internal reactance, Rs*sqrt(f)*(1+j) |
+| dielectric | standard FR-4, eps_r 4.0 and tan(delta) 0.025 at 1 GHz; G = w*C*tan(delta) with C(f) from the Djordjevic-Sarkar wideband Debye law (band 1.6 kHz to 160 GHz), so the line is causal |
+| connector | press-fit via 0.30 pF, 12 mm pin field at 62 ohm (eps_eff 3.0, lossless), press-fit via 0.30 pF |
+
+`python3 model/budget.py` (no corner; the channel is passive):
+
+| figure | value |
+|---|---|
+| channel_loss_db (625 MHz, pads excluded) | 14.238 |
+| channel_loss_dc_db (1 MHz) | 1.632 |
+| boost_needed_db | 12.606 |
+| eye with no boost (peak distortion, pads included) | -89.7 mV, closed |
+| eye_height_est_mv / eye_width_est_ui (ideal one-zero one-pole boost, zero 133.9 MHz, pole 1.25 GHz, DC gain 1) | 404.7 mV / 0.859 UI |
+| pulse_peak_delay_ps (TX pulse centre to received peak; 50 ohm TX, 200 fF pads at each end, 50 ohm termination) | 11797.8 |
+
+The eye estimate is at the pads after an ideal linear boost of exactly boost_needed_db with DC gain 1: the TX
+swing is 800 mVppd matched, so after the 1.6 dB DC loss the long-run level is about 0.66 Vppd; the estimate has no
+noise, jitter, nonlinearity or the ffe's own poles. The pulse for symbols +-1 is `pulse_response()`: a bit stream is
+v(t) = sum_k a_k p(t - k*UI).
+
+### The generated SPICE
+
+Two forms of the same channel, each with its first line naming the command that writes it:
+
+| file | command | form | cost |
+|---|---|---|---|
+| `model/channel.spice` (what the lane and check_ffe include) | `python3 model/budget.py --write` | vector fit of S21 with the delay in a T line, 2 x 24 states | 0.89 s CPU for 200 ns |
+| `model/channel_ladder.spice` (reference only) | `python3 model/budget.py --write-ladder` | RLGC ladder, 172 loss cells and T lines a side, 8300 equations | 194.5 s CPU for 200 ns |
+
+**Vector fit** (`channel_fit()`, `write_spice()`): S21(s) = H(s) exp(-s*11.10 ns). H, the delay-removed S21, is
+fitted from DC (1 kHz) to 20 GHz on 401 log-spaced points by vector fitting (own numpy code, 12 starting pole
+pairs, 30 relocation passes, unstable poles flipped), strictly proper: 18 poles (6 pairs, 12 real, |p| from 3 kHz to
+3.7 GHz), 24 states a side; max |fit - S21| = 3.2e-5 over the band, |S21 fit| < 1 from DC to 100 GHz (largest
+0.855 at DC), so stable and passive. Each side: 50 ohm to ground at the TX end (V(in) is the incident wave from
+a 50 ohm source); the states in real modal form with R, C and VCCS, each scaled to unity DC gain (node C =
+1 mS/|p|) so that node voltages stay at signal level; a 1 kohm summing node gives V(h) = H*V(in); a 50 ohm
+Thevenin source 2*V(h) behind a lossless 50 ohm T line (rel=10) of 11.10 ns drives the RX end. Into 50 ohm,
+V(out) = S21*V(in). The delay, 11.10 ns, is the largest that leaves H smooth (see failures).
+
+**What the fit leaves out: reflections.** S11 = S22 = 0 by construction. The full channel's |S11| = |S22| is
+-41.5 dB at 625 MHz and at most -14.1 dB up to 2.5 GHz (connector vias and pin field). S21 carries the channel's
+internal multiple reflections; what is lost is their interaction with the ends. With 200 fF pads at each end
+(the lane's case), the pulse of the matched fit differs from the full ABCD cascade by 0.02 % of its peak (numpy,
+`h_bench(f, abcd=fit_abcd)` against `h_bench(f)`).
+
+**Ladder** (`write_ladder()`): each trace is cut into segments of at most 10 mm; a lossless T line (rel=10) per
+segment carries L and C_inf, and a loss cell between segments carries Rdc, six skin-effect R||L branches in series
+and six dielectric R-C branches in shunt, fitted by NNLS to Rs*sqrt(f)*(1+j) and j*w*(C(f) - C_inf) from 1 MHz to
+5 GHz (R within 1 %, G within 2 %). Bragg frequency of the loss cells v/(2*10 mm) = 7.5 GHz.
+
+Checks (`python3 -m pytest -q -s tests/test_budget.py`, ngspice one thread, 50 ohm source and load per side,
+differential drive, no pads unless said; 10 passed in 9.8 s):
+
+| check | limit | channel.spice (fit) | channel_ladder.spice |
+|---|---|---|---|
+| ac \|S21\| at 625 MHz against scikit-rf | 0.2 dB | +0.000 dB | +0.022 dB |
+| ac \|S21\| at 1 MHz, 100 MHz, 1.25 GHz, 2.5 GHz | 1 dB | +0.000, -0.000, +0.001, +0.007 dB | -0.013, +0.024, -0.047, +0.403 dB |
+| 1-UI pulse peak against IFFT(FFT(pulse) * S21) | 3 %, 20 ps | 148.49 against 148.60 mV (-0.07 %), 13787.9 against 13787.8 ps | (was 148.88 mV, 13789.5 ps) |
+| whole pulse | 5 % of the peak | 0.08 % | passes |
+| pulse-peak delay with 200 fF pads at each end against `pulse_peak_delay()` | 20 ps | 11798 against 11798 ps | (was 11799 ps) |
+
+Cost (one run each, `ngspice -b` with `set num_threads=1`, the channel alone: 50 ohm source and load per side,
+PRBS7 PWL at 800 ps UI with 250 ps ramps, `tran 10p 200n 0 10p`; decks in /tmp/vf/cost, not committed; machine
+load 6): fit 0.89 s CPU (0.888 s analysis), ladder 194.5 s (192.4 s user). The two outputs over 15..200 ns differ
+by at most 2.5 mV (rms 0.93 mV) on a 614 mVpp differential signal, the ladder's own error against S21.
+
+Use it as `.include model/channel.spice` and `Xch txp txn padp padn fogrx_channel`, with the 200 fF pads in the
+bench.
+
+### Measurement module (`benches/measure.py`)
+
+Alignment picks the shift whose bit transitions agree best with the transmitted sequence (transitions do not
+depend on polarity) and then counts raw bit errors at that shift, so inverted data is aligned where it belongs and
+counts every bit, a stuck lane counts the ones (or zeros) of the window, and a slipped bit leaves a burst. The eye's
+best phase is the middle of the top when the top is flat, so that the one-UI refold for the width is centred on the
+eye.
+
+### Failures met, their cause and fix
+
+- **Lumped LC ladder far too slow.** First `channel.spice`: 578 LC sections of 3 mm a side, each with 10 skin and
+  10 dielectric branches (25 000 equations). A 40 ns pulse transient (`ngspice -b build/budget/tr.sp`, no corner)
+  took 352 s of CPU (38 s for 4 ns), which would have tripled the lane's cost. Fix: lossless T lines for the delay
+  with loss cells between them: 7.5 mm cells with 8 + 9 branches, 14 400 equations, 9.4 s for 4 ns; 10 mm cells,
+  9700 equations, 5.5 s; then six least-squares-placed branches of each kind (8300 equations) with R and G closer
+  to the target than the evenly spaced ones (timings on a shared machine, load 5 to 7).
+- **15 mm segments ruin the response above 3 GHz.** With a loss cell every 15 mm the cells' small reflections add up
+  at their Bragg frequency (5 GHz): |S21| off by 3.4 dB at 4 GHz and 13 dB at 5 GHz (numpy ABCD of the ladder
+  against scikit-rf). Fix: 10 mm segments (Bragg 7.5 GHz); 4 GHz within 0.5 dB.
+- **Alignment by raw errors cannot show inverted data.** A shift search on raw bit errors finds, for inverted
+  PRBS7, another shift where 63 of 127 bits agree, so inverted data read as half wrong rather than all wrong. Fix:
+  align on transitions, count errors on bits (`test_align_inverted_data_every_bit_wrong`).
+- **A short tail of tx hid errors.** With a search over every shift of tx (as `benches/lane.py` calls it,
+  max_shift = len(tx) - 1) a shift near the end of tx compares only a few bits; ranking by mismatch rate let a
+  60-bit error-free tail window (shift 321, 0 errors) beat the full 150-bit window with 5 errors. Fix: a shift must
+  compare at least half of what it could (`test_align_wide_search_with_errors_ignores_short_tails`; the old rule
+  returned (321, 60, 0) on that case).
+- **Eye width clipped on a flat-topped eye.** The first phase of a flat top was taken as best, and the one-UI refold
+  centred there cut the open region short (0.74 instead of 0.84 UI on the synthetic eye). Fix: the middle of the
+  flat top (`test_eye_known_height_and_width`).
+- **A wrong known answer.** For ISI larger than the main cursor the greatest opening is at the bit boundary (about
+  0 V), not 2*(amp - isi) in the flat part; the exact closed-eye case is now an eye read with opposite labels
+  (opening -2*amp at every phase).
+- **Too much delay taken out leaves a non-causal residue that no stable fit follows.** Scanning the removed delay
+  for the vector fit (12 and 14 pole pairs, DC to 20 GHz): 11.40 ns gives max |fit - S21| = 1.8e-2, 11.30 ns
+  2.1e-3, 11.25 ns 3.9e-4, 11.20 ns 3.4e-5, 11.10 ns 1.5e-5 (numpy, /tmp/vf/proto.py, no corner). The channel's
+  first arrival travels at the high-frequency (eps_inf) velocity, earlier than the 1 GHz phase delay, so H =
+  S21*exp(s*T) with T above about 11.2 ns needs a response before t = 0. Fix: 11.10 ns, with 0.1 ns of margin.
+
+## fogrx_term / fogrx_ffe design notes
+
+Design failures met on the way, each with its cause, its fix and the run that showed it. "Exploration" runs are
+the eq deck (benches/eq.py's deck and measurement) on parametric drafts of the cells, with the lane's output load
+as capacitors (la 15 fF, bdet 10 fF, sqr 10 fF, wire 20 fF a side) and an ideal 50 uA ib.
+
+1. **Supply current moved 1.6 to 3.9 % over the codes** (draft with plain L = 1 to 4 um current sources steered
+   by vdd-level switches; exploration at tt). Cause: the tail nodes move by ~0.25 V between code 0 (all current in
+   the flat pair, its tail lowest) and code 7, and the unit sources' drains followed them: channel-length
+   modulation, and at code 0 sources near triode. L = 2 and then 4 um only halved it. Fix: the switches' on-level
+   is a cascode level vcas instead of vdd, so the on switch cascodes its unit and every unit drain sits at
+   ~0.25 V whatever the tail does: 0.19 % at tt (`CORNER=tt python3 benches/eq.py`).
+2. **Cascode switches with their gate at the ib diode voltage starved the units** (exploration at tt: unit drains
+   at 0.04 V, idd fell from 1.1 to 0.5 mA, spread 9 %). Cause: the lvt switch at L = 0.15 um has about the same
+   threshold as the standard NMOS source at L = 2 um (~0.5 V), so the ib diode's 0.69 V leaves no Vds for the
+   source. Fix: a separate on-level, vcas ~1.0 V from a res_high_po and an NMOS diode (w = 2, l = 1), ~42 uA.
+3. **Compression 1.35 to 1.4 dB at code 7** (flat pair W = 10 um, 150 uA minimum flat current; exploration, tt).
+   Cause: at the top code the flat pair runs at low current density, near weak inversion, and compresses well
+   before +-0.4 V x a. Fix: a fixed 250 uA flat tail and a narrow lvt flat pair. With a 4 um pair on a 0.35 tap
+   ff still read 0.94 dB (`CORNER=ff python3 benches/eq.py`, cold: the pair nearer weak inversion); final 5 um pair
+   on a 0.29 tap: 0.61 / 0.43 / 0.86 dB at tt / ss / ff.
+4. **Flat tail out of headroom at code 0 at ss** (tail 0.24 to 0.30 V; idd spread 2.5 to 6.2 % at ss in
+   exploration, 1.4 % with the real loads; `CORNER=ss python3 benches/eq.py`). Cause: the narrow flat pair carries
+   all 0.95 mA at code 0, Vgs ~1.05 V at ss, with the input CM at 0.77 x vdd; the flat switch then leaves
+   saturation and its unit follows the tail. Fix: input CM 0.80 x vdd (term divider), lvt pairs, switches twice as
+   wide, flat pair 5 um (with more attenuation for item 3): 0.59 % at ss.
+5. **Output CM 1.21 V at ss** (exploration, 700 ohm loads at 1.125 mA). Cause: I x R with the res-high corner at
+   1.71 V. Fix: tails 0.95 mA (100 uA DAC units), loads 800 ohm: CM 1.29 V at ss, 1.44 V at tt, 1.58 V at ff.
+6. **check_ffe read a closed eye (-258 mV) and took 12 min a code** (`CORNER=tt python3 benches/check_ffe.py 5`,
+   first version). Cause: the bench's bug, not the ffe: the run stopped 5 ns after the last bit, so every delay
+   near the channel's ~14 UI had fewer than 127 folded bits and was skipped; and a 5 ps step. Fix: fold 127 bits
+   that end 30 UI before the run's end; 10 ps step (about a minute a code). A version replaying recorded pad
+   voltages as a 22k-point PWL into all eight codes at once ran 11 min at 2.3 GB without finishing (a breakpoint
+   at every point) and was dropped for one channel run per code.
+7. **The eq bench hung under signoff** (`signoff sim signoff/fogrx.toml eq --corner tt`: 15 CPU-minutes in the
+   DC sweep, killed; locally 35 s). Cause: signoff runs ngspice with `ngbehavior=hsa` (its .spiceinit); in that
+   mode the DC sweep of the loaded front end (with fogrx_bias, fogrx_la, fogrx_bdet, fogrx_sqr; the bare term +
+   ffe converge) needed dynamic gmin stepping at every one of the 241 points, eight copies in one deck or one.
+   Fix: one deck per code, and the large-signal sweep as a 200 kHz sine in a transient (its falling half sweeps
+   the pads over +-0.5 V): 15 s a corner under hsa, compression within 0.002 dB of the DC sweep's (tt). Note that
+   hsa also moves the figures a little (boost at code 7, tt: 18.23 dB locally, 17.78 dB under signoff), so the
+   figures of record are signoff's.
+
+## fogrx_la and fogrx_bdet: design notes
+
+### What was built
+
+- `cells/fogrx_la.spice`: two fixed CML stages (NMOS pair, 1.4 kohm res_high_po loads, 0.6 mA each) and a third
+  stage whose 1.2 mA tail is steered by a pair: `It` into the switching pair, `I0 - It` into two equal sinks on the
+  outputs, so the output CM (`vdd - I0 R3 / 2`) does not move with the swing (`2 It R3`). A copy of the bottom
+  detector's chain on the la output, a two-stage error amplifier and a clamp close the loop on `vsw`.
+- `cells/fogrx_bdet.spice`: divider 0.765 (differential shunt, no DC load on the ffe), input AC coupling onto a fixed
+  `Vg`, a degenerated preamp (gain ~3), output AC coupling onto `Vb`, a max follower holding on 1 pF (4 uA release),
+  then a 15 ns RC to `vsw`.
+- `vsw` is defined at the top of both files. In short: `vsw = Vb - Vgs_f + D(0.765 Lrun)`, `D` the held peak of the
+  chain, the same in both cells; the la forces `D(0.90 A) = vsw`, so `A = 0.85 Lrun` by resistor ratios, whatever
+  the shape of `D` (it compresses at large levels and is soft at small ones).
+
+### Output range (second review of the plan, case 1)
+
+The loop follows `alpha x Lrun` from about 50 mVppd (where the clamp holds `vctl` with no data; 23 mVppd
+keep-alive below that) to about 1.1 Vppd (`2 I0 R3` = 1.4 Vppd less the steering pair's residue). Checked: 85, 170,
+254 and 593 mVppd out for 100, 200, 300 and 700 mVppd in, alpha 0.84 to 0.86 at tt, ss and ff (check_la); 929 and
+1096 mVppd out for 1.1 and 1.3 Vppd in at tt (alpha 0.845, 0.843), 907 and 1066 at ss (0.825, 0.820), 934 and 1094
+at ff (scratch cold-start runs, 8/8 pattern, 400 ns). So the asked 100 to 600 mVppd of `alpha x Lrun` is covered,
+and the ~1 Vppd of case 1 of the second review of the plan too, with alpha 3 % low at ss there. The output is below the
+interface's 300 to 450 mVppd window whenever `alpha x Lrun` is; that is on purpose (R2 wants the swing to follow the
+level), and the samplers must resolve down to 85 mVppd (they are specified for 10 mV).
+
+### Failures met, and their fixes
+
+1. **Timestep too small at a PWL breakpoint** (`trouble with node vinn#branch`, the first tran of the scratch deck,
+   tt). Cause: `tran 10p T 0 20p` with PWL points on a 50 ps grid; it fails even with a bare NMOS pair on the
+   source, so it is the step control, not the cell. Fix: `.option method=gear` and a 25 ps maximum step in the
+   bench.
+2. **Detector blind at small levels**: with the first chain (divider 0.68, no preamp, W/L 2 followers) `vsw` rose
+   1 mV for 100 mVppd, because two followers sharing a current hide `n Vt ln2` (weak inversion) or far more (strong
+   inversion, which W=1 L=0.5 at 1 uA was). Fix: a preamp of gain ~3 in both chains and W/L 16 followers: 19 mV at
+   100 mVppd.
+3. **Loop never reached its range in 500 ns**: the error amplifier sat at its lower rail (0.09 V) with no data and
+   integrated a few mV of error at 1 mV/ns toward the steering threshold (~0.85 V). Fix: the error amplifier
+   became a degenerated pair (large error slews at 5 mV/ns, small-signal gain unchanged) and a follower from `vc`
+   clamps `vctl` just below the steering threshold.
+4. **Loop ringing at 300 mVppd** (swing bouncing 0.17 to 0.41 Vppd): the unity-gain frequency (~60 MHz) was
+   above the held peak's own pole (`Irel / (n Vt Ch)`, ~18 MHz). Fix: Gm/Cm lowered (Cm 2 pF, degeneration) and
+   `Irel/Ch` raised to 4 mV/ns in both chains; the bottom detector's attack and release now come from its 15 ns RC
+   after the hold, which leaves the mean, and so the comparison, unchanged.
+5. **alpha 1.01 at 700 mVppd**: the preamps compressed differently because their input CMs differ (la 1.45 V,
+   ffe 1.2 to 1.4 V). Fix: AC-couple the preamp inputs onto one resistor-ratio `Vg` in both cells: alpha 0.848.
+6. **alpha falling to 0.73 at 100 mVppd**: 7 mV systematic offset in the error amplifier: its PMOS input pair ran
+   at 0.17 V Vsd (L=4 mirror with 0.92 V Vgs), in triode. Fix: W/L 3 mirror at L=2 (0.7 V) and W/L 8 inputs;
+   offset ~1 mV: alpha 0.855 at 100 mVppd.
+7. **Gain 15.9 dB (< 20)**: stage 3 at the `It` of a 300 mVppd output has ~-2.5 dB. Fix: 1.4 kohm loads on stages 1
+   and 2 (11.4 dB each) and a W=30 stage-3 pair: 20.5 dB, stage bandwidths 2.7, 3.0, 6.5 GHz.
+
+8. **alpha 1.01 to 1.06 at 100 mVppd at ss** (`CORNER=ss python3 benches/check_la.py`, first cut): the clamp on
+   `vctl` (from `vc`, ~1.5 V x vdd/1.8) sat at 0.75 V at 125 C, where the steering pair already passes ~40 uA: a
+   ~100 mVppd floor. Forced-`vctl` op sweeps (scratch, tt/ss/ff) put the steering threshold at 0.6 (ss) to 0.85 V
+   (ff). Fix: clamp from `Vg` instead (~0.55 to 0.65 V): alpha 0.856 at ss.
+9. **Ringing at ff** after the 200 -> 700 mVppd step (swing 719, 513, 635 ... mVppd, `CORNER=ff`), once the error
+   amplifier's Gm was raised for ss: phase margin ~35 deg against the held peak's pole. Fix: Rz = 10 kohm in
+   series with the Miller capacitor (LHP zero ~12 MHz): monotonic settling at ff, and Gm could be raised further
+   (2 kohm degeneration) for the slow corner.
+
+The runs: `CORNER=tt|ss|ff python3 benches/check_la.py` (figures in the report); scratch decks under build/ for
+1 to 4 and for the threshold sweeps.
+
+### Figures (final cells, `CORNER=... python3 benches/check_la.py`)
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| gain (dB), at the loop's 300 mVppd point | 20.5 | 22.0 | 23.2 |
+| -3 dB bandwidth total / stage 1 / 2 / 3 (GHz) | 1.52 / 2.74 / 3.01 / 6.49 | 1.19 / 2.13 / 2.38 / 5.01 | 1.85 / 3.12 / 3.74 / 8.64 |
+| out swing (mVppd) at 100 / 200 / 300 / 700 mVppd in | 84 / 169 / 254 / 594 | 86 / 168 / 254 / 589 | 85 / 170 / 255 / 593 |
+| alpha over those (8/8 pattern) | 0.84 to 0.85 | 0.84 to 0.86 | 0.85 |
+| alpha on PRBS7, 300 mVppd | 0.854 | 0.859 | 0.843 |
+| swing with a 1.6x overshoot added / without | 1.048 | 1.033 | 1.072 |
+| out CM (V), spread with swing (mV) | 1.446, 4.5 | 1.313, 13 | 1.584, 2.8 |
+| swing settling after a level step (ns) | 64 to 166 | 115 to 282 | 51 to 115 |
+| bdet attack 100 -> 300 / release 300 -> 100 (ns) | 52 / 65 | 72 / 83 | 39 / 50 |
+| la / bdet supply (mA, ib's 50 uA each not included) | 2.54 / 0.11 | 2.48 / 0.11 | 2.56 / 0.11 |
+| input capacitance a side, differential drive, 625 MHz (fF): la / bdet | 71 / 38 | 71 / 37 | 76 / 37 |
+
+Input CM 1.2 and 1.4 V (scratch copies of the bench, tt; 1.2 V also at ss): alpha and vsw unchanged to 0.1 %.
+
+### Open points
+
+- From no data, the loop starts from the clamp (50 to 90 mVppd out) and reaches 90 % of its swing in 100 to
+  180 ns (tt and ss, 300 and 600 mVppd, PRBS-free 8/8 pattern). A lane that checks bits 32 ns after its start sees
+  the la still rising; the lane bench could start `vctl` and the hold capacitors from their characterised values, as
+  it starts the ring by `.ic`.
+- Output CM follows vdd: 1.31 V at ss (1.71 V), 1.58 V at ff; constant with the swing at each corner.
+- The detector chains match by construction in the schematic; device mismatch (followers, preamp pairs, error
+  amplifier) is not simulated here and would move alpha most at the low end (the detector's slope is smallest there).
+- Loop speed at the low end (100 mVppd, ss) is set by the steering pair in weak inversion and the detector's soft
+  region; 280 ns there, well inside 500 ns, but most of the window.
+
+## fogrx_sqr and fogrx_bias: design notes
+
+Runs: `CORNER=tt python3 benches/check_sqr.py` (and ss, ff); scratch studies named below were one-off decks on the
+same header and cells.
+
+### fogrx_bias
+
+- First cut (NMOS mirror L = 2 um, PMOS mirror w=40 l=1): outputs 48.0 uA at tt (-3.9%). Cause: the PMOS
+  threshold is ~1.0 V here, so the PMOS reference's gate sat at 0.62 V and the NMOS copy XMN1 at Vds 0.30 V against
+  its diode's 0.75 V, near the edge of saturation. Fix: PMOS mirror widened to w=80 (Vdsat 0.13 V, gate 0.68 V),
+  NMOS mirror at L = 4 um for output resistance: 49.0 uA at tt, 48.8 at ss, 49.1 at ff, flat to 0.1% over pin
+  0.3 to 1.2 V (check_sqr, bias deck, all three corners).
+
+### fogrx_sqr
+
+1. Grounded-source pair (XM1/XM2 to vss) + half-size replica on the gate mean + fixed I0 (first commit).
+   Gain 5.8 V/V^2 and steady-state CM sensitivity 0 (AC coupling), but a -100 mV CM step moved pwr by +94 mV
+   (144% of the 300 mVppd power term) and still 69 mV 500 ns later (check_sqr, tt). Cause: the pedestal
+   (100 uA) moves ~55% with 100 mV at the gates and was cancelled only through mirrors at different Vds; and the
+   CM path of the coupling network (R_b/2 x 2 C_c) was 500 ns. Fix: pair and replica share one tail, so the
+   gate CM only moves their common source.
+2. Shared tail with a fixed pedestal subtraction (I_pair - I_sub): static CM sensitivity ~6 mV per 100 mV
+   (DC study: caps shorted, gates driven, tt). Cause: the tail's ro (V_S follows the gate CM); L = 8 or 16 um and
+   a cascode with an ideal gate (V_S only ~0.4 V) did not help enough. Fix: output I_pair - I_rep (the replica is
+   the same devices on the gate mean), in which the tail current itself cancels.
+3. Same, replica drawn as one multi-finger device (w=12 nf=6) against pair devices w=2 nf=1: residual
+   3.4 mV per 100 mV. Cause: the kit model's threshold terms use the total width (delvto has 1/w terms), so a
+   "3x" device is not three pair devices. Fix: every ratioed device pair is built from identical unit
+   instances (pair/replica units, PMOS load units): residual 0.2 mV per 100 mV at zero input (DC study, tt).
+4. Bin failure: nfet w=4 l=1 nf=2 (2 um fingers at L = 1) aborts with "Dsub = -0.197 is negative" (BSIM4
+   parameter check), w=4 l=0.9 nf=2 too. Use 3 um or wider fingers at L = 1, or L = 0.5.
+5. Fast CM step still gave a -186 mV, then -31 mV peak (1 ns edge, 100 mV; a 20 ns ramp gave nearly the same).
+   Cause: the replica gate gcm lags the gates by (R_m/2) C(gcm); the split then moves. Fixes, each run at tt:
+   gate units L = 1 -> 0.5 um (gate area /4), R_m 500 -> 95 kOhm with C_c 1 -> 2.9 pF (same diff corner),
+   replica 6 -> 2 units (I_pair - I_rep needs no more): -7 mV per 100 mV step, 8% of the power term.
+6. tau came out 50 ns with C_L 0.67 pF: the mirrors' ro is in parallel with R_L (R_eff ~ 70 kOhm). C_L raised
+   to 1.1 pF: tau 79 ns at tt.
+7. Not fixed: random mismatch. check_sqr's mc deck (12 instances, kit mismatch switch on, fixed seed) gives
+   sigma(pwr0) ~ 65 mV at tt and a gain sigma of ~4%: two instances differ by ~34% of the la power term
+   (375 mVppd) per sigma, against a design-review budget of 1/3 of an adjacent-code step (a few % of power).
+   Cause: the output is a small difference of two 18.75 uA pedestals (plus I_fix) into ~100 kOhm; the
+   signal/pedestal ratio of a square-law pair is vd^2 / (4 Vov^2) ~ 0.3 at the la level, so any device mismatch
+   of sigma_rel shows as ~sigma_rel / 0.3 of power. Four times the pair/replica area only took the DC-study
+   sigma from 88 to 69 mV (the mirrors and I_fix carry the rest). Area cannot close a 10x gap; the comparison
+   needs offset and gain cancellation (see the report: chopping the two squarers, or a trim of I_fix set by
+   the sequencer with both squarers on the same signal).
+
+## Design notes: fogrx_sa and fogrx_alex
+
+Failures met while designing, each with its cause, its fix and the run that showed it.
+
+### fogrx_sa
+
+1. **NAND SR latch on the StrongARM outputs: hysteresis.** `CORNER=tt python3 benches/check_sa.py`: at 10 mV the
+   sampler never left q = 0. The NAND latch's stacked nfet (gate om/op) sits in inversion or not depending on the
+   latch state, so om and op carried different gate capacitance and the previous decision won. Fix: a
+   Nikolić-style latch whose om/op loads (one pfet gate, one inverter) do not depend on the state.
+2. **Latch driving q directly: systematic offset and slow q.** Same command, tt: with q pulled up directly by om
+   (and q carrying alex's gate + 10 fF, qb only 10 fF) every 1 mV decision came out q = 1, and 100 mV took 190 ps,
+   of which ~100 ps was q's edge fighting the keeper while the losing side (om or op, dipped to ~1.1 V) held its
+   pull-up half on. Fix: the latch works on two light internal nodes x/y with equal loads; q and qb come from
+   output inverters. 1 mV then resolves correctly in both directions.
+3. **Keepers lengthened to L = 0.6/1 um: slower, not faster** (same command, tt: 10 mV 306 -> 327 ps): their gate
+   capacitance on x/y costs more than the fight they remove. Back to L = 0.3 um.
+
+4. **Too slow at ss.** `CORNER=ss python3 benches/check_sa.py`: 10 mV took 398 ps (target 300) with the
+   internal-node latch (om -> s -> x -> q: three stages after om, ~65 ps each at ss). Fix: set q directly from om
+   (one stage) and reset it through r = !op (two), 6/0.15 input pair and 4 um tail: 269 ps. A 4/0.25 pair (less
+   offset) stayed at 310 ps.
+5. **ff, -40 C: "u0 at current temperature is not positive".** `CORNER=ff python3 benches/check_sa.py` aborted in
+   BSIM parameter checking: the kit's bin for a 6 um nfet with nf=2 (also nf=3, 4, and 7 um nf=2) is not valid at
+   -40 C. Fix: one finger (6 um nf=1 passes at all corners).
+6. **Hysteresis.** Same bench, ladder instance (+/- 0.5 to 4 mV, repeats and changes): while om and op dip together
+   (to ~0.9 V at ff) both set pfets conduct, the side whose output was low rises and its pfet's gate-drain
+   capacitance lifts its own om/op: the previous decision is favoured. Smallest input resolved after either
+   previous decision: 2 mV tt, 4 mV ss, 2 mV ff (final sizes). The internal-node latch had ~2 mV at ff too, and is
+   85 ps slower. Tried and dropped: gate-capacitor compensation (a pfet, gate om, source/drain q): 2 um nulled it at
+   ff but 0.84 um already reversed it by > 2 mV at ss (the capacitor's inversion depends on the dip depth, i.e. on
+   the corner); stronger keepers, a stronger pfet latch, low-threshold s/r inverters: no change.
+7. **Offset above the Pelgrom estimate.** `CORNER=tt python3 benches/check_sa.py --mc 30`: 13.6 mV sigma with 2 um
+   latch nfets, where sw_mm_vth0 / sqrt(WL) of the input pair gave 5 mV. Causes: the kit scales the mismatch of
+   short devices (x1.5 for 6/0.15, x1.8 for 2/0.15), and the latch nfets reach the input at 0.6x (a 10 mV gate
+   shift moved the trip point 6 mV: the integration phase is short). Fix: 4 um latch nfets (0.5x, less mismatch),
+   which also regenerate faster: 9.8 mV sigma (same command), 10 mV in 275 ps at ss.
+
+### fogrx_alex
+
+1. **PD logic too slow; up/dn changed up to 800 ps after ck180.** `CORNER=tt python3 benches/check_alex.py`:
+   five gate levels (inverters, XOR as AOI22, vote AOI22, NOR with pd_en) from min-size flop outputs. Fix: each
+   vote as one AOI33 on true/complement literals, pd_en folded into the output AOI21.
+2. **Slave node slow through a min-size slave gate.** Same command, tt: do/eo moved 400 ps after ck180 (contract
+   400 ps), the slave node rising in ~250 ps through a 0.42 um transmission gate from a min master inverter into
+   the bank's big output inverter. Fix: 0.64 um slave gate, 0.64/1.26 master inverter, the bank's output node
+   relieved of the logic (one tap inverter, literals from there), a three-stage local clock buffer. do/eo then
+   move ~300 ps after ck180 at tt.
+3. **ss: do/eo at the 400 ps limit, up/dn after the check instant.** `CORNER=ss python3 benches/check_alex.py`:
+   do/eo moved 391 ps after ck180 and up/dn 820 to 940 ps after (the bench wants them settled by the next ck0, 800
+   ps), through a three-stage local clock buffer, a flop and four logic levels. Fix: each phase is the flops' true
+   clock rail itself (one inverter makes the complement rail), the complement literals are tapped off the slave
+   node one stage after the clock, larger vote gates: 334 ps and 667 ps at ss.
+4. **Unequal phase loads with dummy gates of the flops' width.** Same command, ss: 13.2 fF on ck180 (five real
+   flops), 16.1 fF on ck90/ck270 (dummies only): a dummy gate with source and drain on its rail is inverted over
+   the whole swing, a transmission gate's only over part of it. Fix: dummies at 0.75 of the width; spread < 1.4 %
+   at all corners.
+5. **Bench: pd_en check instant off by one period** (the bench's own error, same command): pd_en is sampled 1.2 ns
+   after it switches, so the expected gating is that of period k + 1 at the check of period k.
+
+## fogrx_vco and fogrx_ckbuf: design notes
+
+Runs are `CORNER=<c> python3 benches/vco.py` unless said otherwise; early trials used a scratch deck of the ring
+alone with 10 fF on each node (`build/vco_try/tt`, not kept).
+
+### Failures met, cause and fix
+
+1. **`Fatal: Dsub = -1.61 is negative` (BSIM4 parameter check), tt, scratch deck.** `XNB_2 w=4 l=1 nf=4`: with
+   `nf` the kit's model is binned on the total width but evaluated per finger (1 um), outside its bin. Fix: unit
+   devices replicated with `m=` (a 1/1 unit with m=4 gives 4.0x the unit's current), `nf` dropped everywhere.
+2. **Frequency not set by the control current, tt, scratch deck.** The first ring (3x starving mirrors, 0.45 pF
+   MIM on each bias line) settled over ~5 periods: the ring's kick through Cgd shifts ps by ~3.5 mV while it runs,
+   and the MIM made that node slow (tau ~2 periods), so a frequency needed ~8 periods to settle to 0.01 %. Fix:
+   starving devices at L = 0.15 and no decoupling: ps/ns settle in < 2 periods; the ripple they carry is
+   periodic and adds no jitter in the lane's deterministic run.
+3. **A ~25 ns tail after every icode step, tt, bench with the codes stepped by PWL in one transient.** The integral
+   DAC's gate line `nir` carries ~3 pF of long weak-inversion legs from a 0.12 mS diode; each leg's drain jump
+   kicks it. The bench now gives every point its own operating point (alter + a fresh transient from the .ic).
+   Open for the product: a CDR that steps icode in the lane would see this glitch at each carry; a current-steering
+   leg (the leg's current switched between ps and a dump node, so its drain never jumps) removes it.
+4. **Bench cost, tt: 144 transient points took ~20 CPU-minutes** (0.6 s per ns of ring with its eleven
+   buffers). Fix: the table in two steps (operating points for I_sum at all 144 codes, f(I_sum) from transients
+   at 11 codes across the range, log-log interpolation), band_625's row re-run as transients as a check
+   (`interp_err_pct` 0.002 to 0.03 %); the buffer lost its cross-coupled pair (14 to 8 devices). Now ~3.5 min at
+   tt (with the drift runs), ~3 min at ss, ~4.5 min at ff on the shared machine: still over the 3 CPU-minute aim.
+5. **Kp 4.5 % with NMOS 0.42/0.2 units, tt.** In this kit a 0.42 um NMOS at L = 0.2 carries more than one at L =
+   0.15 (bin edge); at equal L the narrow unit's share is not its width ratio. **Then Kp 1.45 % at ff against
+   2.0 % at tt with NMOS-only units**: the period is set mostly by the pull-up (rising) edges, more so when cold.
+   Fix: the units moved to the pull-up sources of stages 1 and 3. The step then comes mostly from the charge the
+   switched unit's node adds to sp_x on each edge, not from the unit's DC current (a two-device stack barely
+   changed it; the switch width did): switches 0.7 um give Kp 2.1/2.0 % at tt.
+6. **MSB carry f(128) - f(127) = -0.94 LSB, tt.** The integral legs are in weak inversion at L = 2, where DIBL is
+   ~1 % per 20 mV of drain voltage; the 6.7 uA MSB through a minimum switch had ~20 mV more drop than the small
+   bits. Fix: switch width in proportion to the bit current (<= 1 uA/um): the carry is +1.05 LSB (tt).
+7. **Clock run with only 5 crossings, tt**: 5.5 periods of the low estimate was too short once the estimate was
+   calibrated to the corner. Fix: 6.5 periods.
+8. **Drift run too short at -40 C and 1.71 V, tt**: that case is 28 % slow. Fix: the drift transients are sized
+   for -40 %.
+
+### What does not meet its target, and why
+
+- **Drift (tt process): f at fixed codes moves -27 % / +24 % over -40..125 C and 1.71..1.89 V**, against an
+  integral range of -6 / +9 % around 625 MHz: not covered (`drift_covered = 0`). The starved stage switches when
+  its input ramp reaches the next stage's threshold, so f ~ I / (C Vt): the threshold's temperature coefficient
+  and the headroom at 1.71 V set f at fixed current (cold and low supply are slow). Band selection absorbs it at
+  training (every corner covers 562.5..687.5 MHz with > 7 % overlap), but a lane trained cold and heated would
+  need a band step. Fix for the next round: a control current that tracks the threshold (a Vgs/R base current,
+  or the summing diode degenerated by a resistor so the starving copies grow as mobility rises when cold).
+  Probe (scratch copy of the cell, tt process, one code near 625 MHz, not committed): the ring's temperature
+  term alone is -20 / +21 % at -40 / 125 C and the supply term -5 / +5 % at 1.71 / 1.89 V; a 2 kOhm
+  res_high_po under the summing diodes (diodes widened 2x) halves the temperature term to -12 / +14 %, and
+  4 kOhm gives -11 / +12 %: degeneration alone is not enough, and it raises f per uA, so the band plan and Kp
+  would have to be redone with it.
+- The same cause spreads the integral gain over corners: the LSB at band_625 is 0.047 % (ff) to 0.069 % (ss), and
+  the smallest integral span is 11.3 % at ff (top band) against 12 %. With one DAC scale, the window 0.045 to
+  0.06 % (a ratio of 1.33) cannot hold a spread of 1.48; the scale was left where tt and ff keep the LSB window
+  and tt, ss keep the 12 % span.
+
+### Figures (vco bench on commit 65db038: `CORNER=tt|ss|ff python3 benches/vco.py`)
+
+| figure | tt | ss | ff | target |
+|---|---|---|---|---|
+| fmin_mhz (band 0, icode 0) | 411.8 | 466.7 | 399.2 | <= 562.5 |
+| fmax_mhz (band 15, icode 255) | 907.8 | 999.8 | 808.8 | >= 687.5 |
+| overlap_min_pct | 9.18 | 9.19 | 7.88 | >= 1 |
+| band_step_max_pct (of 625 MHz) | 4.74 | 5.42 | 3.78 | <= 6 |
+| icode_span_min_pct | 13.03 | 12.92 | **11.22** | >= 12 |
+| lsb_pct at band_625 (min..max over bands) | 0.0575 (0.051..0.063) | **0.0688** (0.051..0.074) | 0.0463 (0.044..0.050) | 0.045..0.06 |
+| band_625 / icode_625 / f_625_mhz | 6 / 101 / 624.87 | 3 / 124 / 625.02 | 8 / 135 / 624.89 | |
+| kp_up_pct / kp_dn_pct | 2.13 / 1.99 | 1.81 / 1.82 | 2.37 / 2.08 | 1.8..2.4 |
+| MSB carry step (LSB) | 1.05 | 1.39 | 1.02 | > 0 |
+| phase_err_max_ui (real lane loads) | 0.0082 | 0.0104 | 0.0055 | <= 0.03 |
+| idd_ma (vco) / ckbuf mA | 0.41 / 0.10 | 0.38 / 0.10 | 0.45 / 0.11 | 3 / 0.6 |
+| o0 crossing to ck0 rising (ps) | 231 | 283 | 182 | |
+| ck0 duty (%) | 52.1 | 52.9 | 52.7 | ~50 |
+| start-up to 0.1 % (ns) | 1.55 | 3.16 | 1.54 | |
+| real loads against capacitor estimates, f | -0.025 % | -0.092 % | +0.021 % | |
+| interpolated table against transients | 0.005 % | 0.016 % | 0.017 % | |
+
+The phase spacing alternates (394 / 406 ps at tt): in cells/fogrx_lane.spice the ring nodes carry unequal
+numbers of buffer inputs (o0/ob0 4, o2/ob2 3, o1/ob1 and o3/ob3 2 each), so the quarter o0->o2 (stages 1, 2:
+5 inputs) is shorter than o2->ob0 (stages 3, 0: 6 inputs). Four buffer inputs on every ring node (one more dummy
+on o2/ob2, two more on o1/ob1 and on o3/ob3) would remove it; it is inside the 0.03 UI limit as it stands.
+
+Kp at ss (1.81 %) sits at the lower limit and kp_up at ff (2.37 %) near the upper one: the window holds, with no
+margin for mismatch. Bench time on the shared machine: tt 3.9 min (with the drift runs), ss 3.5, ff 4.7 (user CPU).
+
+The lane deck (benches/lane.py) runs `tran 20p` at the default trtol: on this ring that reads f about 0.3 % low
+against the converged value the vco bench reports (`.options trtol=1`, checked against 2 ps steps), which is
+more than the 0.1 % residual the lane allows unless it corrects for it from its own run (it appears to).
+
+## fogrx_demux and fogrx_div5: design notes
+
+Failures met while designing, with cause, fix and the run that showed them.
+
+1. Slow clock rails and output (first cut). `CORNER=tt python3 benches/check_demux.py`, tt: load 344 ps and demux q
+   321 to 333 ps after the ck edge; ckp lagged ck by 180 ps (150 ps 10-90 %) in div5, whose rail drivers were minimum
+   size into ~20 fF. Not a failure at tt, but the skew between ckn and ckp is the window in which master and slave are
+   both open. Fix: div5 rail drivers 0.84/1.68, demux 1.26/2.52 (ckn) and 1.68/3.36 (ckp), slave gates and master
+   inverters of the output flops up one step. Now load 240 ps, q 242 to 254 ps after the edge at tt.
+2. Bench: the wclk-after-word-edge check failed on the first word edge, taken while the divider (started from the
+   operating point, no .ic) was still entering its cycle. Fix: judge the word clock from the fourth edge on; the
+   start from every state is judged separately (deck check_demux_start, .ic on each of the eight states).
+3. Bench run time: 8 min 43 s with the eight start instances in the lane deck and a 10 ps step limit. Fix: a
+   separate 14-edge start deck and a 20 ps limit: 2 min 10 s at tt.
+4. Bench: the first d-window sweep gave a 100 ps setup time at tt because one clock-to-q reference (s4 rising, 231 ps)
+   judged both directions, and s4 falls in 252 ps. Fix: one reference per direction; setup 20 ps, hold 50 ps at tt
+   (`CORNER=tt python3 benches/check_demux.py`). The 50 ps hold is the ckn/ckp skew: the master's input pfet stays
+   on until ckp rises. It leaves 180 ps against the fastest shift-stage clock-to-q at tt.
+
+Not a failure, for the record: the lane's ckw comes from fogrx_ckbuf with slower edges than the bench's 50 ps. A copy
+of the bench with 150 ps clock and data edges (run once from /tmp, not kept) passed every check at ff (the corner of
+the shortest race paths: d hold 50 ps, shift-stage hold margin 150 ps) and at ss (d setup 50 ps, hold 70 ps; demux
+q 335 to 358 ps after the word edge).
