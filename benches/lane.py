@@ -409,5 +409,44 @@ class Lane:
         return max(lats), min(setups), min(holds) if holds else float("nan")
 
 
+def plot_eye(folder, png):
+    """Eye PNG of a finished lane run (its lane.sp and lane.raw): the equaliser output over the checked bits,
+    folded on the transmit clock at the delay of the tallest eye. The launch is read back from the TX source."""
+    import re
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    import budget
+    folder = Path(folder)
+    deck = (folder / "lane.sp").read_text()
+    pts = [float(x) for x in re.search(r"vtxp txp 0 pwl\(([^)]*)\)", deck).group(1).split()]
+    t_launch = next(t for t, v in zip(pts[::2], pts[1::2]) if abs(v - TX_CM) > 1e-6) - TX_EDGE / 2
+    r = {k.lower(): v for k, v in spice.read_raw(folder / "lane.raw").items()}
+    t, veq = r["time"], r["v(xlane.fop)"] - r["v(xlane.fon)"]
+    tx = measure.prbs7(127 * 4)
+    t_chan = budget.pulse_peak_delay()
+    k_lo, k_hi = SETTLE_UI, SETTLE_UI + CHECK_BITS
+    delays = np.arange(t_chan - 2 * UI, t_chan + 4 * UI, UI / 64)
+    e = measure.eye_search(t, veq, t_launch + k_lo * UI, UI, tx[k_lo:k_hi], delays)
+    fig, ax = plt.subplots(figsize=(5, 3.4), dpi=100)
+    x = np.linspace(-UI, UI, 161)
+    for k in range(CHECK_BITS):
+        tc = e.t0 + k * UI + e.phase
+        ax.plot(x / UI, np.interp(tc + x, t, veq) * 1e3, color="tab:blue", lw=0.4, alpha=0.5)
+    ax.axhline(0, color="k", lw=0.5)
+    corner = folder.name
+    ax.set_title(f"equaliser output, {CHECK_BITS} checked bits, {corner}: {e.height * 1e3:.0f} mV, {e.width:.2f} UI")
+    ax.set_xlabel("time from the best phase (UI)")
+    ax.set_ylabel("mV differential")
+    ax.title.set_fontsize(8)
+    fig.tight_layout()
+    fig.savefig(png)
+    print(f"eye plot written: {png}")
+
+
 if __name__ == "__main__":
-    Lane(behavioural="--behavioural" in sys.argv).run()
+    if "--plot" in sys.argv:
+        c = spice.corner()
+        plot_eye(sys.argv[sys.argv.index("--plot") + 1], ROOT / "docs" / "plots" / f"eye_{c}.png")
+    else:
+        Lane(behavioural="--behavioural" in sys.argv).run()
