@@ -38,6 +38,8 @@ TX_CM = 0.9            # transmitter common mode (the channel is AC-coupled at t
 TX_SWING = 0.4         # per side, open circuit: 1.6 Vppd differential open circuit = 800 mVppd matched
 TX_EDGE = 250e-12      # 0-100 % of a linear edge whose 20-80 % is 150 ps
 C_PAD = "200f"
+# Gear integration: the trapezoidal rule stopped on "timestep too small" at 126 ns in the ss lane
+OPTIONS = ".options method=gear"
 C_AC = "100n"          # board AC-coupling capacitor, tau = 100 nF x 100 ohm = 10 us >> the run
 
 
@@ -136,7 +138,7 @@ class Lane:
                  f".include {ROOT / 'cells' / 'fogrx_lane.spice'}",
                  f".include {ROOT / 'model' / 'channel.spice'}",
                  "vvdd vdd 0 {vdd}",
-                 "iref vdd iref 100u"] + self.tx_lines(bits, t_launch)
+                 "iref vdd iref 100u", OPTIONS] + self.tx_lines(bits, t_launch)
         for n, b in zip(("b2", "b1", "b0"), code_bits):
             lines.append(f"v{n} {n} 0 {v if b else 0}")
         for i, b in zip((3, 2, 1, 0), band_bits):
@@ -222,7 +224,7 @@ class Lane:
                  f".include {self.hdr}", f".include {self.cells}",
                  f".include {ROOT / 'cells' / 'fogrx_rxfe.spice'}",
                  f".include {ROOT / 'model' / 'channel.spice'}",
-                 "vvdd vdd 0 {vdd}", "iref vdd iref 100u"] + self.tx_lines(bits, 0.0)
+                 "vvdd vdd 0 {vdd}", "iref vdd iref 100u", OPTIONS] + self.tx_lines(bits, 0.0)
         for n, k in zip(("b2", "b1", "b0"), (2, 1, 0)):
             lines.append(f"v{n} {n} 0 {v if (self.boost_code >> k) & 1 else 0}")
         lines += ["xfe padp padn iref b2 b1 b0 fop fon lop lon pwr_eq pwr_la ib_vco vdd 0 fogrx_rxfe",
