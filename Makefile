@@ -29,6 +29,7 @@ vco:
 	$(PYTHON) benches/vco.py
 
 checks:
+	$(PYTHON) benches/check_ffe.py
 	$(PYTHON) benches/check_la.py
 	$(PYTHON) benches/check_sqr.py
 	$(PYTHON) benches/check_sa.py
