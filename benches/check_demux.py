@@ -17,6 +17,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
 import spice  # noqa: E402
 
 T = 1.6e-9           # ck period (625 MHz)
@@ -32,13 +33,9 @@ WIN_K0 = 3                                              # first swept edge
 MARGIN_MIN = T        # q must be settled at least one ck period before and after the wclk rising edge
 
 
-def prbs7(n, seed):
-    s, out = seed & 0x7F, []
-    for _ in range(n):
-        b = ((s >> 6) ^ (s >> 5)) & 1
-        s = ((s << 1) | b) & 0x7F
-        out.append(b)
-    return out
+def prbs7(n, seed=0x7F):
+    """The PRBS7 of the measurement module, as a list."""
+    return [int(b) for b in measure.prbs7(n, seed)]
 
 
 def t_edge(k):

@@ -15,6 +15,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
 import spice  # noqa: E402
 import eq     # noqa: E402
 
@@ -26,12 +27,8 @@ STEPS = 64            # phases a UI
 
 
 def prbs7(n, seed=0x7F):
-    s, out = seed, []
-    for _ in range(n):
-        b = ((s >> 6) ^ (s >> 5)) & 1
-        s = ((s << 1) | b) & 0x7F
-        out.append(b)
-    return out
+    """The PRBS7 of the measurement module, as a list."""
+    return [int(b) for b in measure.prbs7(n, seed)]
 
 
 def pwl(bits, t0, sign):

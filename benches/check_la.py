@@ -21,6 +21,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
 import spice  # noqa: E402
 
 UI = 800e-12
@@ -137,12 +138,8 @@ OVERSHOOT_TAU = 400e-12
 
 
 def prbs7(n, seed=0x7F):
-    s, out = seed, []
-    for _ in range(n):
-        b = ((s >> 6) ^ (s >> 5)) & 1
-        s = ((s << 1) | b) & 0x7F
-        out.append(b)
-    return out
+    """The PRBS7 of the measurement module, as a list."""
+    return [int(b) for b in measure.prbs7(n, seed)]
 
 
 def prbs_sources():

@@ -18,6 +18,7 @@ import sys
 
 import numpy as np
 
+import measure  # noqa: E402
 import spice
 
 AMPS = [0.0, 0.05, 0.1, 0.2, 0.3, 0.45]        # Vppd
@@ -33,13 +34,9 @@ N_MC = 12                                        # mismatch samples (one deck, f
 T_MC = 500e-9                                    # > 1% settling; pwr averaged over its last 50 ns
 
 
-def prbs7(n):
-    s, out = 0x7F, []
-    for _ in range(n):
-        b = ((s >> 6) ^ (s >> 5)) & 1
-        s = ((s << 1) | b) & 0x7F
-        out.append(b)
-    return out
+def prbs7(n, seed=0x7F):
+    """The PRBS7 of the measurement module, as a list."""
+    return [int(b) for b in measure.prbs7(n, seed)]
 
 
 def prbs_pwl(cm, half, t_end, edge=80e-12):
