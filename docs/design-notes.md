@@ -30,6 +30,16 @@ and its bench come first; each block's own notes follow, written beside the bloc
    run (TX, channel, fogrx_rxfe and four samplers, 450 UI) gives the loops' trained state, which the lane takes as
    `.ic` on the hold and loop capacitors, and the limiter output's mean crossing, which the launch is aimed at.
 
+5. **The ss lane stopped on 'timestep too small' at 126 ns, and the ff lane ran past signoff's 30-minute bench
+   limit** (`signoff run signoff/fogrx.toml`, lane at ss and ff; tt gave 0 errors in 150 bits). Causes: the
+   trapezoidal rule's step collapsed on an edge at ss (ngspice named the static `pcmp_ck` source's branch); the ff
+   lane alone costs about 30 CPU-minutes, and the twelve runs of a signoff run share eight cores. Fix: Gear
+   integration in the lane's decks (`make lane CORNER=ss`: 0 errors, 150 bits, eye 208 mVppd / 0.77 UI;
+   `make lane CORNER=ff`: 0 errors, eye 144 mVppd / 0.86 UI), and the lane bench's limit raised to 75 minutes.
+6. **Local runs and signoff's differed** (found on the eq bench: boost at code 7 17.78 dB under signoff, 18.23 dB
+   locally, tt). Cause: signoff starts ngspice with `ngbehavior=hsa`; the benches run outside it did not. Fix:
+   benches started outside signoff take the same start-up settings (`benches/ngspice/.spiceinit`).
+
 ## Channel budget and measurement code: design notes
 
 Files: `model/budget.py` (generator of `model/channel.spice` and `model/channel_ladder.spice`, plot
