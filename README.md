@@ -21,19 +21,20 @@ Links" (Lee and Choi): the boost is trained by comparing the equaliser's power w
 ## Results
 
 Schematic figures (every cell on the kit's transistors with the architecture's wire loads; nothing is drawn
-yet). Runs: **S** = `signoff run signoff/fogrx.toml` (budget, eq, vco, lane benches; three corners side by side),
-**L** = `make lane CORNER=c` (`python3 benches/lane.py`). A dash is a figure the specification does not ask at
-that corner.
+yet). Run **S**: `bash .ci/run` on a clean clone, which runs `make test` and so `signoff run signoff/fogrx.toml`
+(the budget, eq, vco and lane benches, three corners side by side; 29 min 51 s wall, 84 CPU-minutes); the row
+'energy' is judged at tt only, as the specification states it.
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
 | channel loss at 625 MHz, pads excluded | 14.0 to 14.5 dB | 14.24 | | | S (no corner) |
-| errors, pad to word (bits checked) | 0 (≥ 127) | 0 (150) | 0 (150) | FF_ERR | LANE_RUNS |
-| eye at the ffe output, height | ≥ 60 mVppd | TT_EH | 208 | FF_EH | LANE_RUNS |
-| eye at the ffe output, width | ≥ 0.5 UI | TT_EW | 0.77 | FF_EW | LANE_RUNS |
-| latency, pad to the word's first bit at the demux | ≤ 24 UI (stretch 16) | TT_LAT | 14.50 | FF_LAT | LANE_RUNS |
-| energy, whole lane with VCO and reference | ≤ 45 pJ/bit at tt | TT_EN | 8.66 | FF_EN | LANE_RUNS |
-| start phase error (design review R1) | ≤ 0.25 UI | TT_SP | 0.044 | FF_SP | LANE_RUNS |
+| errors, pad to word (bits checked) | 0 (≥ 127) | 0 (150) | 0 (150) | 0 (150) | S |
+| edge samples paired wrongly with the data (second review, case 2) | 0 | 0 | 0 | 0 | S |
+| eye at the ffe output, height | ≥ 60 mVppd | 181 | 208 | 144 | S |
+| eye at the ffe output, width | ≥ 0.5 UI | 0.78 | 0.77 | 0.86 | S |
+| latency, pad to the word's first bit at the demux | ≤ 24 UI (stretch 16) | 14.34 | 14.50 | 14.18 | S |
+| energy, whole lane with VCO and reference | ≤ 45 pJ/bit at tt | 9.36 | 8.66 | 10.08 | S |
+| start phase error (design review R1) | ≤ 0.25 UI (architecture) | 0.096 | 0.044 | 0.118 | S |
 | boost at 625 MHz over DC, code 0 | ≤ 4 dB | -0.51 | -0.74 | -0.35 | S |
 | boost, code 7 | ≥ 14 dB | 17.78 | 18.64 | 16.40 | S |
 | smallest boost step | ≥ 0.3 dB | 1.71 | 1.73 | 1.71 | S |
