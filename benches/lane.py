@@ -336,9 +336,12 @@ class Lane:
         if late.sum() < 40:
             raise RuntimeError("too few words after settling to align")
         i0 = int(np.argmax(late))
-        shift, compared, _ = measure.align(rx[i0:], tx, max_shift=len(tx) - 1)
+        shift, _, _ = measure.align(rx[i0:], tx, max_shift=len(tx) - 1)
+        # the sequence repeats every 127 bits: take the repeat that fits the word's time (its first bit was at the
+        # pad some 10 to 24 UI before the word was valid, and the word clock rises about 4 UI after that)
+        est = (wtimes[i0] - t_pad0) / UI - 18
+        shift += 127 * int(round((est - shift) / 127))
         tx_index = np.arange(len(rx)) - i0 + shift
-        t_at_pad = t_pad0 + tx_index * UI
         keep = (tx_index >= SETTLE_UI) & (tx_index < len(tx))
         # whole words only: a word whose first bit is kept
         idx = np.nonzero(keep)[0]
