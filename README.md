@@ -71,12 +71,16 @@ bash .ci/run                                                # installs what it u
 | `make checks` | each block's own short check at `CORNER` |
 | `make test` | known-answer tests (pytest), then `signoff run signoff/fogrx.toml`, then the pending list |
 
+Cost: `make lane` at tt on a clean clone took 1328 CPU-seconds (22 minutes, one thread), `CORNER=ss` 1435 and
+`CORNER=ff` 1816; about 6 CPU-seconds a simulated UI, most of it in the digital blocks' transistors and in ngspice's
+per-instance expansion of the kit's models.
+
 `signoff` is a tool this project needs and does not contain: it judges the specification's rows on the
 simulated netlists. Only its last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failing row is on
 the pending list `signoff/pending`, which CI prints.
 
 ## Files
 
-`cells/` leaf cells (one block a file) and the top `fogrx_lane.spice` · `benches/` bench scripts, block checks and
+`cells/` leaf cells (one block a file), the front-end level `fogrx_rxfe.spice` and the top `fogrx_lane.spice` · `benches/` bench scripts, block checks and
 the measurement module · `model/` channel budget and its generated SPICE · `tests/` known-answer tests ·
 `signoff/` configuration, locked limits, pending list · `docs/` interfaces, design notes, review table, plots.
