@@ -264,8 +264,7 @@ class Lane:
         self.ic["pwr_eq"] = float(np.mean(r["v(pwr_eq)"][last]))
         self.ic["pwr_la"] = float(np.mean(r["v(pwr_la)"][last]))
         vla = r["v(lop)"] - r["v(lon)"]
-        c_fe, n_cross = self.crossing_phase(t, vla, 0.0, t[-1] - 100 * UI, t[-1])
-        vfe = r["v(fop)"] - r["v(fon)"]
+        c_fe, _ = self.crossing_phase(t, vla, 0.0, t[-1] - 100 * UI, t[-1])
         amp = np.percentile(np.abs(vla[last]), 95) * 2
         print(f"fe_settled_la_vppd = {amp:.4f}")
         if "vsw" in self.ic:
