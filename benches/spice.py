@@ -20,10 +20,27 @@ CORNERS = {
     "ss": ("ss", 1.71, 125, "high", "high"),
     "ff": ("ff", 1.89, -40, "low", "low"),
 }
+# The crossings that the specification's ranges allow (run outside CI, one bench at a time; the locked corners
+# above stay as they are): slow and cold, fast and hot at low supply, and passives against transistors.
+CROSSED = {
+    "ss_cold": ("ss", 1.71, -40, "high", "high"),
+    "ff_hot_lv": ("ff", 1.71, 125, "low", "low"),
+    "ss_rclow": ("ss", 1.71, 125, "low", "low"),
+    "ff_rchigh": ("ff", 1.89, -40, "high", "high"),
+}
+CORNERS.update(CROSSED)
+
+
+def check_corner(name):
+    """Stop with one line naming what is allowed when the corner is unknown."""
+    if name not in CORNERS:
+        raise SystemExit(f"unknown corner '{name}': allowed are {', '.join(CORNERS)}")
+    return name
 
 
 def corner():
-    return os.environ.get("SIGNOFF_CORNER") or os.environ.get("CORNER", "tt")
+    c = os.environ.get("SIGNOFF_CORNER")
+    return c if c else check_corner(os.environ.get("CORNER", "tt"))
 
 
 def vdd():
@@ -52,8 +69,11 @@ def header(wd):
     proc, v, t, res, cap = CORNERS[corner()]
     c = PDK / "libs.tech" / "combined"
     rc = f"res_{res}__cap_{cap}".replace("nom", "typical")
+    # MISMATCH_SEED=N turns the kit's device mismatch on with a fixed seed (outside signoff; under signoff its
+    # `samples` do the same through $SIGNOFF_HEADER)
+    seed = os.environ.get("MISMATCH_SEED")
     lines = [f"* {corner()} (written by benches/spice.py in signoff's form)",
-             ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             f".param MC_MM_SWITCH={1 if seed else 0}", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
              ".param process_mc_factor=1", ".param mismatch_factor=1",
              f".include {c}/continuous/parameters_fet_{proc}.spice",
              f".include {c}/continuous/parameters_res_{res}.spice",
@@ -64,7 +84,7 @@ def header(wd):
               f".include {c}/corners/{proc}/specialized_cells.spice",
               f".include {c}/rescap/{rc}.spice",
               f".include {c}/rescap/{rc}__lin.spice",
-              ".option seed=1", f".temp {t}", f".param vdd={v}"]
+              f".option seed={int(seed) if seed else 1}", f".temp {t}", f".param vdd={v}"]
     p = Path(wd) / "header.spice"
     p.write_text("\n".join(lines) + "\n")
     return p

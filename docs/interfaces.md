@@ -57,3 +57,45 @@ UI = 800 ps; the clock is half rate, 625 MHz (1600 ps = 2 UI).
 - The word: `d[9:0]` with `d[0]` the oldest bit received and `d[9]` the newest; `d[2k]` from the `d0` demux's
   `q[k]`, `d[2k+1]` from the `d1` demux's `q[k]`. `e[i]` is the edge sample after `d[i]` (between `d[i]` and
   `d[i+1]`; `e[9]` is between `d[9]` and the next word's `d[0]`): `e[2k]` from the `e0` demux, `e[2k+1]` from `e1`.
+
+## The power comparison (one squarer time-shared within each window)
+
+The boost decision cancels the squarer's pedestal and gain by using one squarer for both powers, and the hold and
+compare path's offset by a trim found with the same signal in both phases (architecture, fogrx_sqr row, way (a)).
+
+- `pc_sel` (CMOS, from the logic): 0 = the squarer sees the equaliser output and its result is tracked on hold A;
+  1 = it sees the limiter output, tracked on hold B. Each hold keeps its value while the other phase runs.
+- `pc_cal` (CMOS): 1 = the squarer sees the limiter output in both phases (the trim search).
+- `trim4..trim0` (CMOS, binary, trim4 the MSB): the hold-and-compare path's offset trim. A higher code makes
+  `pcmp_q = 1` less likely (it lowers hold A against hold B).
+- `pcmp_ck` (CMOS): the comparator decides on its rising edge; `pcmp_q` = 1 when hold A > hold B (equaliser power
+  wins), held until the next decision.
+- The window (the logic's, on refclk at 125 MHz): W = 62 cycles (496 ns). The boost code changes at the start of
+  cycle 0; `pc_sel` = 0 in cycles 0 to 30 and 1 in cycles 31 to 61; `pcmp_ck` is high during cycle 61; the logic
+  reads `pcmp_q` at the end of the window (the first refclk edge of the next window's cycle 0).
+- Trim search (`pc_cal` = 1, boost code 0, beside the band search): 5 windows, MSB first: set the bit, run a
+  window, keep the bit when `pcmp_q` = 1, clear it when 0.
+
+## The logic (`rtl/`, SystemVerilog) and the model (`model/`, SystemVerilog real numbers)
+
+The logic's top `fogrx_logic` and the model's top `fogrx_model_top` meet on the lane's own nets, so the same logic
+closes around the model (`make train`, the logic bench) and around the transistor lane (words replayed):
+
+| net | from → to | meaning |
+|---|---|---|
+| `refclk` | bench → logic | 125 MHz reference (the local one; the data may be ±200 ppm off it) |
+| `rst_n` | bench → logic | asynchronous reset, active low |
+| `wclk` | lane → logic | the word clock from fogrx_div5 (ring / 5) |
+| `d[9:0]`, `e[9:0]` | lane → logic | the words, valid at the `wclk` rising edge; d[0] oldest (fogrx cell interfaces: the word) |
+| `pcmp_q` | lane → logic | the power comparison's decision |
+| `boost[2:0]` | logic → lane | `b2 b1 b0` of fogrx_ffe |
+| `band[3:0]`, `icode[7:0]` | logic → lane | the ring's codes; `icode` from fogrx_cdr (wclk domain) |
+| `pd_en` | logic → lane | alex's proportional path on (low while the sequencer counts frequency) |
+| `pc_sel`, `pc_cal`, `trim[4:0]`, `pcmp_ck` | logic → lane | the power comparison, above |
+| `vco_start` | logic → lane | high during reset and for 16 refclk cycles after; drives the ring's start pin if the ring has one |
+
+Model parameters: one text file a corner, `model_params.txt`, a line each `name value` (name in `[a-z0-9_.]`, value
+a real in SI units; `#` starts a comment line), written by `model/characterise.py` from block simulations at that
+corner through `$SIGNOFF_HEADER` / `$SIGNOFF_NETLIST`, with `chan_fir.txt` (the pad's differential response) and
+`vco_table.txt` (f per band and icode at the lane's loads) beside it. `model/params.md` lists every name, its
+meaning and the run that measures it. The model reads the file at time 0 (`+params=PATH`).
