@@ -31,6 +31,13 @@ CROSSED = {
 CORNERS.update(CROSSED)
 
 
+# The lane's simulator settings, shared by every deck that characterises a block for the lane or the model
+# (design review L8: the ring's table is taken at the lane's loads and settings): Gear integration, the KLU
+# solver and a 20 ps maximum step.
+LANE_OPTIONS = ".options method=gear klu"
+LANE_TSTEP = "20p"
+
+
 def check_corner(name):
     """Stop with one line naming what is allowed when the corner is unknown."""
     if name not in CORNERS:
