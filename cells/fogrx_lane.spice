@@ -1,27 +1,26 @@
 * fogrx_lane: the whole receiver slice, pad to 10-bit word (top level; included by the lane deck, not listed).
 * Data: term -> ffe -> la -> 4 samplers -> alex (early/late, retiming) -> 4 x 1:5 demux -> d[9:0], e[9:0].
-* Power compare: sqr on the ffe output and sqr on the la output -> a fifth fogrx_sa clocked by pcmp_ck -> pcmp_q.
+* Power compare (inside fogrx_rxfe): one squarer time-shared between the ffe output (pc_sel = 0) and the la output
+* (pc_sel = 1 or pc_cal = 1), held on hold A / hold B, compared at pcmp_ck -> pcmp_q, offset trimmed by trim4..trim0.
 * Clocks: vco -> 5 x ckbuf: ck0 ck90 ck180 ck270 (sampler phases, equal loads) and ckw (div5, demuxes).
 * Bit order (fogrx cell interfaces): d[0] oldest; d[2k] from the d0 demux's q[k], d[2k+1] from the d1 demux's q[k];
 * e[i] is the edge after d[i]: e[2k] from the e0 demux, e[2k+1] from the e1 demux.
 * Wire loads until drawn (architecture): 10 fF on each net between cells, 20 fF on the ffe output,
 * 40 fF on each clock phase.
 .subckt fogrx_lane padp padn iref b2 b1 b0 band3 band2 band1 band0
-+ icode7 icode6 icode5 icode4 icode3 icode2 icode1 icode0 pd_en pcmp_ck pcmp_q wclk
++ icode7 icode6 icode5 icode4 icode3 icode2 icode1 icode0 pd_en pc_sel pc_cal trim4 trim3 trim2 trim1 trim0
++ pcmp_ck pcmp_q wclk
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 e0 e1 e2 e3 e4 e5 e6 e7 e8 e9 vdd vss
 
-* front end: bias, termination, equaliser, limiter with its bottom detector, the two squarers
-xfe padp padn iref b2 b1 b0 fop fon lop lon pwr_eq pwr_la ib_vco vdd vss fogrx_rxfe
+* front end: bias, termination, equaliser, limiter with its bottom detector, the power comparison
+xfe padp padn iref b2 b1 b0 pc_sel pc_cal trim4 trim3 trim2 trim1 trim0 pcmp_ck pcmp_q
++ fop fon lop lon ib_vco vdd vss fogrx_rxfe
 cw_fop fop vss 20f $ wire load (ffe output)
 cw_fon fon vss 20f $ wire load (ffe output)
 cw_lop lop vss 10f $ wire load
 cw_lon lon vss 10f $ wire load
-cw_pw0 pwr_eq vss 10f $ wire load
-cw_pw1 pwr_la vss 10f $ wire load
 cw_ib6 ib_vco vss 10f $ wire load
 
-* power comparison: comparator q = 1 when equaliser power wins
-xpcmp pwr_eq pwr_la pcmp_ck pcmp_q pcmp_qb vdd vss fogrx_sa
 cw_pq pcmp_q vss 10f $ wire load
 
 * clock: ring and five buffers; o1/o3 carry dummy buffers so every ring stage sees the same load
