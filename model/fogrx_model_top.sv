@@ -1,0 +1,119 @@
+// fogrx_model_top: the fogrx lane as a real-number model, pad to word, on the nets of docs/interfaces.md
+// (the logic's top fogrx_logic closes around it unchanged). Every block updates once a step, dt = UI/32 = 25 ps:
+//   tx -> channel -> ffe(boost) -> la(bdet level) -> 4 samplers (ck0, ck90, ck180, ck270 of the vco)
+//   -> alex (up/dn to the vco, retimed samples) -> 4 demuxes (load from div5 on ckw = ck0) -> d[9:0], e[9:0] at wclk;
+//   ffe, la -> pcmp (pc_sel, pc_cal, trim, pcmp_ck) -> pcmp_q.
+// Word: d[2k] from the d0 demux's q[k], d[2k+1] from d1's; e[2k] from e0's, e[2k+1] from e1's (d[0] oldest).
+// Bench parameters (plusargs): +params=PATH (model_params.txt, required), +ppm=X (TX offset, default 0),
+// +chan_scale=X (default 1), +sj_amp=UIpk +sj_freq=Hz +rj=UIrms (TX jitter, default 0), +dtemp=degC +dvdd=V (ring
+// drift inputs, default 0), +eye_file=PATH +eye_t0=s +eye_t1=s (equaliser and limiter output each step and the TX
+// bits over [t0, t1]), +word_file=PATH (every word at wclk), +pwr_file=PATH (the comparison at each decision).
+// vco_start: the model's ring runs from time 0 (the ring's start is proven on transistors); the pin is accepted.
+`timescale 1ps/1fs
+module fogrx_model_top import fogrx_model_pkg::*; (
+  input  logic [2:0] boost,
+  input  logic [3:0] band,
+  input  logic [7:0] icode,
+  input  logic       pd_en,
+  input  logic       pc_sel,
+  input  logic       pc_cal,
+  input  logic [4:0] trim,
+  input  logic       pcmp_ck,
+  input  logic       vco_start,
+  output logic       pcmp_q,
+  output logic       wclk,
+  output logic [9:0] d,
+  output logic [9:0] e
+);
+  // ---- step clock and bench parameters
+  logic tick = 1'b0;
+  always #(DT_PS / 2.0) tick = ~tick;
+
+  real ppm = 0.0, chan_scale = 1.0, sj_amp = 0.0, sj_freq = 1e6, rj = 0.0, dtemp = 0.0, dvdd = 0.0;
+  real eye_t0 = -1.0, eye_t1 = -1.0;
+  string eye_path, word_path, pwr_path;
+  int eye_fd = 0, word_fd = 0, pwr_fd = 0;
+  initial begin
+    void'($value$plusargs("ppm=%f", ppm));
+    void'($value$plusargs("chan_scale=%f", chan_scale));
+    void'($value$plusargs("sj_amp=%f", sj_amp));
+    void'($value$plusargs("sj_freq=%f", sj_freq));
+    void'($value$plusargs("rj=%f", rj));
+    void'($value$plusargs("dtemp=%f", dtemp));
+    void'($value$plusargs("dvdd=%f", dvdd));
+    if ($value$plusargs("eye_file=%s", eye_path)) begin
+      if (!$value$plusargs("eye_t0=%f", eye_t0) || !$value$plusargs("eye_t1=%f", eye_t1))
+        $fatal(1, "fogrx_model_top: +eye_file needs +eye_t0 and +eye_t1");
+      eye_fd = $fopen(eye_path, "w");
+      if (eye_fd == 0) $fatal(1, "fogrx_model_top: cannot write %s", eye_path);
+      $fdisplay(eye_fd, "# fogrx_model_top eye dump: `v t vffe vla` each step, `b k t bit` each TX bit; ppm %g", ppm);
+    end
+    if ($value$plusargs("word_file=%s", word_path)) begin
+      word_fd = $fopen(word_path, "w");
+      if (word_fd == 0) $fatal(1, "fogrx_model_top: cannot write %s", word_path);
+    end
+    if ($value$plusargs("pwr_file=%s", pwr_path)) begin
+      pwr_fd = $fopen(pwr_path, "w");
+      if (pwr_fd == 0) $fatal(1, "fogrx_model_top: cannot write %s", pwr_path);
+      $fdisplay(pwr_fd, "# t boost pc_cal trim hold_a hold_b q  (at each pcmp_ck rising edge, before its decision)");
+    end
+  end
+
+  // ---- data path
+  logic bit_new, bit_val;
+  real  bit_t, vpad, vffe, level, vla, vla_prev, swing, hold_a, hold_b, pwr, f_now;
+  longint bit_k;
+  fogrx_model_tx      u_tx  (.tick, .ppm, .sj_amp_ui(sj_amp), .sj_freq, .rj_ui(rj), .bit_new, .bit_t, .bit_val, .bit_k);
+  fogrx_model_channel u_ch  (.tick, .bit_new, .bit_t, .bit_val, .scale(chan_scale), .vpad);
+  fogrx_model_ffe     u_ffe (.tick, .vpad, .boost, .vffe);
+  fogrx_model_bdet    u_bd  (.tick, .vffe, .level);
+  fogrx_model_la      u_la  (.tick, .vffe, .level, .vla, .vla_prev, .swing);
+  fogrx_model_pcmp    u_pc  (.tick, .vffe, .vla, .pc_sel, .pc_cal, .trim, .pcmp_ck, .pcmp_q, .hold_a, .hold_b, .pwr);
+
+  // ---- clock and data recovery
+  logic [3:0] ck, edge_now;
+  real fr0, fr1, fr2, fr3;
+  logic up, dn, sd0, se0, sd1, se1, do0, eo0, do1, eo1;
+  fogrx_model_vco  u_vco (.tick, .band, .icode, .up, .dn, .dtemp, .dvdd, .ck, .edge_now,
+                          .frac0(fr0), .frac1(fr1), .frac2(fr2), .frac3(fr3), .f_now);
+  fogrx_model_sa   u_d0  (.tick, .edge_now(edge_now[0]), .frac(fr0), .v_prev(vla_prev), .v_now(vla), .q(sd0));
+  fogrx_model_sa   u_e0  (.tick, .edge_now(edge_now[1]), .frac(fr1), .v_prev(vla_prev), .v_now(vla), .q(se0));
+  fogrx_model_sa   u_d1  (.tick, .edge_now(edge_now[2]), .frac(fr2), .v_prev(vla_prev), .v_now(vla), .q(sd1));
+  fogrx_model_sa   u_e1  (.tick, .edge_now(edge_now[3]), .frac(fr3), .v_prev(vla_prev), .v_now(vla), .q(se1));
+  fogrx_model_alex u_alx (.tick, .ck0(ck[0]), .ck180(ck[2]), .d0(sd0), .e0(se0), .d1(sd1), .e1(se1), .pd_en,
+                          .up, .dn, .do0, .eo0, .do1, .eo1);
+
+  // ---- word
+  logic load;
+  logic [4:0] qd0, qd1, qe0, qe1;
+  fogrx_model_div5  u_div (.ck(ck[0]), .wclk, .load);
+  fogrx_model_demux u_md0 (.ck(ck[0]), .load, .d(do0), .q(qd0));
+  fogrx_model_demux u_md1 (.ck(ck[0]), .load, .d(do1), .q(qd1));
+  fogrx_model_demux u_me0 (.ck(ck[0]), .load, .d(eo0), .q(qe0));
+  fogrx_model_demux u_me1 (.ck(ck[0]), .load, .d(eo1), .q(qe1));
+  always_comb
+    for (int k = 0; k < 5; k++) begin
+      d[2 * k] = qd0[k]; d[2 * k + 1] = qd1[k];
+      e[2 * k] = qe0[k]; e[2 * k + 1] = qe1[k];
+    end
+
+  // ---- dumps
+  always @(posedge tick) begin
+    real t;
+    t = now_s();
+    if (eye_fd != 0 && t >= eye_t0 && t <= eye_t1) begin
+      $fdisplay(eye_fd, "v %.6e %.6e %.6e", t, vffe, vla);
+      if (bit_new) $fdisplay(eye_fd, "b %0d %.9e %0d", bit_k, bit_t, bit_val);
+    end
+  end
+  always @(posedge wclk)
+    if (word_fd != 0) $fdisplay(word_fd, "%.6e %03x %03x", now_s(), d, e);
+  always @(posedge pcmp_ck)
+    if (pwr_fd != 0) $fdisplay(pwr_fd, "%.6e %0d %0d %0d %.6e %.6e %0d", now_s(), boost, pc_cal, trim, hold_a, hold_b,
+                              (hold_a - hold_b + u_pc.off - real'(trim) * u_pc.lsb + (pc_cal ? 0.0 : u_pc.resid)) > 0.0);
+  final begin
+    if (eye_fd != 0) $fclose(eye_fd);
+    if (word_fd != 0) $fclose(word_fd);
+    if (pwr_fd != 0) $fclose(pwr_fd);
+  end
+endmodule
