@@ -1,0 +1,128 @@
+// fogrx_cdr: the CDR's integral path (wclk domain). The proportional path is analogue (fogrx_alex -> fogrx_vco
+// up/dn); this block only winds the ring's integral code.
+//
+// Votes (fogrx cell interfaces, the word): d[0] is the oldest bit, d[9] the newest; e[i] is the edge sample
+// between d[i] and d[i+1], e[9] the one between d[9] and the next word's d[0]. At a transition d[i] != d[i+1]:
+//   e[i] == d[i+1]  the edge sample already shows the new bit: the clock is late  -> up (raise f)
+//   e[i] == d[i]    the edge sample still shows the old bit:  the clock is early -> dn (lower f)
+// Each word gives the nine edges inside it plus the edge between the previous word's d[9] and this word's d[0]
+// (the previous e[9]): ten votes a word, in time order.
+//
+// Integral: acc (8 + FRAC bits) += n_up - n_dn per word while the integral path is on; icode = acc's top 8 bits.
+// FRAC = 6: at most 10/64 of a code a word, so icode moves by one code a word at most (its Gray copy can cross
+// to refclk) and the integral step stays < 1 % of Kp's frequency step (bang-bang loop stable, dither from the
+// integral path well under the proportional path's).
+//
+// Preset: the sequencer (refclk) sets preset_a, then toggles preset_tgl_a; two wclk flops see the toggle, the
+// accumulator loads {preset, half an LSB} and preset_ack takes the toggle's value (the sequencer waits for
+// ack == tgl). preset_a is stable from before the toggle until the ack returns, so it is sampled without a
+// synchroniser (a max-delay path for the flow).
+module fogrx_cdr #(
+    parameter int FRAC = 6
+) (
+    input  logic       wclk,
+    input  logic       wrst_n,
+    input  logic [9:0] d,
+    input  logic [9:0] e,
+    input  logic       int_en_a,     // refclk level: integral path on
+    input  logic       preset_tgl_a, // refclk toggle: load preset_a
+    input  logic [7:0] preset_a,
+    output logic       preset_ack,   // wclk: equals preset_tgl_a once loaded
+    output logic [7:0] icode,
+    output logic [7:0] icode_gray,   // for the refclk read-back (changes one bit a word while tracking)
+    output logic [3:0] n_up,         // the last word's votes (bench and replay visibility)
+    output logic [3:0] n_dn
+);
+    localparam int AW = 8 + FRAC;
+
+    // input register: the words are valid at the wclk rising edge (demux load two ck periods before)
+    logic [9:0] d_q, e_q;
+    logic       d9_p, e9_p;  // previous word's newest bit and its edge sample
+    always_ff @(posedge wclk or negedge wrst_n)
+        if (!wrst_n) begin
+            d_q  <= '0;
+            e_q  <= '0;
+            d9_p <= 1'b0;
+            e9_p <= 1'b0;
+        end else begin
+            d_q  <= d;
+            e_q  <= e;
+            d9_p <= d_q[9];
+            e9_p <= e_q[9];
+        end
+
+    // ten edges in time order: edge 0 is previous d[9] -> d[0] (sample previous e[9]); edge k (1..9) is
+    // d[k-1] -> d[k] (sample e[k-1])
+    logic [9:0] b_old, b_new, edge_s;
+    always_comb begin
+        b_old[0] = d9_p;
+        b_new[0]  = d_q[0];
+        edge_s[0] = e9_p;
+        for (int k = 1; k < 10; k++) begin
+            b_old[k] = d_q[k-1];
+            b_new[k]  = d_q[k];
+            edge_s[k] = e_q[k-1];
+        end
+    end
+    logic [9:0] up_v, dn_v;
+    assign up_v = (b_old ^ b_new) & ~(edge_s ^ b_new);   // transition, edge sample = new bit: late
+    assign dn_v = (b_old ^ b_new) & ~(edge_s ^ b_old);  // transition, edge sample = old bit: early
+
+    function automatic logic [3:0] popcount10(input logic [9:0] v);
+        logic [3:0] s;
+        s = '0;
+        for (int i = 0; i < 10; i++) s = s + {3'b000, v[i]};
+        return s;
+    endfunction
+
+    // synchronisers for the refclk controls
+    logic en_s1, en_s2, tg_s1, tg_s2;
+    always_ff @(posedge wclk or negedge wrst_n)
+        if (!wrst_n) {en_s1, en_s2, tg_s1, tg_s2} <= '0;
+        else begin
+            en_s1 <= int_en_a;
+            en_s2 <= en_s1;
+            tg_s1 <= preset_tgl_a;
+            tg_s2 <= tg_s1;
+        end
+
+    // vote register, then the accumulator (one pipeline stage each: the loop delay is two words)
+    logic [AW-1:0] acc;
+    logic signed [AW+1:0] acc_sum;
+    assign acc_sum = $signed({2'b00, acc}) + $signed({{(AW-2){1'b0}}, n_up}) - $signed({{(AW-2){1'b0}}, n_dn});
+
+    logic [AW-1:0] acc_next;
+    always_comb begin
+        if (acc_sum < 0) acc_next = '0;                                  // hold at the rails
+        else if (acc_sum > $signed({2'b00, {AW{1'b1}}})) acc_next = {AW{1'b1}};
+        else acc_next = acc_sum[AW-1:0];
+    end
+
+    logic [7:0] icode_next;
+    always_comb begin
+        if (tg_s2 != preset_ack) icode_next = preset_a;
+        else if (en_s2) icode_next = acc_next[AW-1:FRAC];
+        else icode_next = acc[AW-1:FRAC];
+    end
+
+    always_ff @(posedge wclk or negedge wrst_n)
+        if (!wrst_n) begin
+            n_up       <= '0;
+            n_dn       <= '0;
+            acc        <= {8'd128, {FRAC{1'b0}}};
+            preset_ack <= 1'b0;
+            icode      <= 8'd128;
+            icode_gray <= 8'd128 ^ 8'd64;
+        end else begin
+            n_up <= popcount10(up_v);
+            n_dn <= popcount10(dn_v);
+            if (tg_s2 != preset_ack) begin
+                acc        <= {preset_a, 1'b1, {(FRAC-1){1'b0}}};  // half an LSB: symmetric about the code
+                preset_ack <= tg_s2;
+            end else if (en_s2) begin
+                acc <= acc_next;
+            end
+            icode      <= icode_next;
+            icode_gray <= icode_next ^ (icode_next >> 1);
+        end
+endmodule

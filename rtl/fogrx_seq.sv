@@ -1,0 +1,470 @@
+// fogrx_seq: the training sequencer (refclk, 125 MHz). It runs on the reference because the word clock jumps
+// while bands change.
+//
+//   START   vco_start high (through reset and 16 cycles after), pd_en low
+//   RING    32 cycles for the ring to run
+//   BAND    binary search on the 16 bands at mid icode (64-cycle counts of wclk, target 64; ring slow -> keep
+//           the bit), then the nearer of the result and its neighbour on a 128-cycle count (of the bands that
+//           hold 625 MHz, the one whose mid icode is nearest: the integral range left for drift). Beside it, the
+//           power comparison's trim search (pc_cal = 1, boost 0, 5 windows MSB first, keep a bit at pcmp_q = 1).
+//   INT     the integral code by a redundant search: each trial moves icode by its count error times the codes
+//           one count is worth (nominal LSB 0.055 %: 14 codes a count at 128 cycles, 7 at 256), either way and by
+//           more than an earlier count's error, so no early decision is final (design review R4). Trials: the
+//           band choice's 128-cycle count at icode 128, then 128, then 256 cycles. A result whose top four bits
+//           are all ones (all zeros) steps the band up (down) and redoes the search, twice at most, then
+//           band_fail. Beside it, the boost search (from code 0, one code a 62-cycle window, hold at the first
+//           code with pcmp_q = 1, boost_unmet at code 7 unmet).
+//   VERIFY  a 256-cycle count of the final frequency: pass at |count - 256| <= 1 (|df| < 0.8 %, inside the
+//           proportional path's pull of about rho * Kp = 1 %); otherwise correct and count again, three counts
+//           at most.
+//   PLOCK   pd_en high, the integral path on (the preset is already loaded by req/ack), 160 cycles
+//   PRBS    the checker in sync, then 128 cycles with no error and no loss of sync
+//   LOCK    lock = 1; a loss of sync after lock restarts
+//   FAIL    training stopped (band_fail, or the restarts used up); leaves on reset or a register restart
+//
+// pd_en is low in START to VERIFY (every state that counts frequency: design review R5). Every state but LOCK
+// and FAIL has a cycle limit with its own flag; a time-out, a failed verify, a failed PRBS check or a loss of
+// lock restarts from RING, MAX_RESTART times at most, then FAIL with restart_limit (no livelock).
+module fogrx_seq #(
+    parameter int MAX_RESTART = 2,
+    parameter int SETTLE      = 8,    // cycles after a code change before counting: ring code settling
+                                      // (vco t_code, DAC tail ~25 ns) plus the fcount synchroniser (3 cycles)
+    parameter int PLOCK_CYC   = 160,  // phase lock: 1.3 us (budget 2 us); the CDR acquires in < 100 UI
+    parameter int CHK_CYC     = 128   // PRBS check: 1280 bits, ten PRBS7 periods
+) (
+    input  logic        clk,          // refclk
+    input  logic        rst_n,        // synchronised reset
+    input  logic [9:0]  count,        // fogrx_fcount: wclk edges, mod 1024
+    input  logic        pcmp_q,       // power comparison, read at each window's end
+    input  logic        preset_ack_a, // wclk toggle from fogrx_cdr
+    input  logic        synced_a,     // wclk level from fogrx_prbs
+    input  logic        err_any_a,    // wclk level from fogrx_prbs
+    // overrides and controls (fogrx_regs)
+    input  logic        ovr_band,
+    input  logic [3:0]  band_ovr,
+    input  logic        ovr_boost,
+    input  logic [2:0]  boost_ovr,
+    input  logic        ovr_icode,
+    input  logic [7:0]  icode_ovr,
+    input  logic        hold,         // integral path frozen
+    input  logic        skip_prbs,    // lock after phase lock without the PRBS check (traffic that is not PRBS7)
+    input  logic        restart,      // one-cycle pulse: train again, restarts and flags cleared
+    // to the lane
+    output logic [3:0]  band,
+    output logic [2:0]  boost,
+    output logic        pd_en,
+    output logic        pc_sel,
+    output logic        pc_cal,
+    output logic [4:0]  trim,
+    output logic        pcmp_ck,
+    output logic        vco_start,
+    // to fogrx_cdr / fogrx_prbs
+    output logic [7:0]  preset,
+    output logic        preset_tgl,
+    output logic        int_en,
+    output logic        chk_en,
+    // status
+    output logic        lock,
+    output logic [15:0] flags,
+    output logic [3:0]  state,
+    output logic        counting,     // a frequency count is running
+    output logic [7:0]  icode_seq,    // the sequencer's icode (its last preset)
+    output logic [1:0]  restarts
+);
+    // ---------------------------------------------------------------- states
+    localparam logic [3:0] S_START = 4'd0, S_RING = 4'd1, S_BAND = 4'd2, S_INT = 4'd3, S_VERIFY = 4'd4,
+                           S_PLOCK = 4'd5, S_PRBS = 4'd6, S_LOCK = 4'd7, S_FAIL = 4'd8;
+    // flag bits
+    localparam int F_BAND_FAIL = 0, F_BOOST_UNMET = 1, F_VERIFY_FAIL = 2, F_PRBS_FAIL = 3, F_LOCK_LOST = 4,
+                   F_RESTART_LIMIT = 5, F_TO_RING = 6, F_TO_BAND = 7, F_TO_INT = 8, F_TO_VERIFY = 9,
+                   F_TO_PLOCK = 10, F_TO_PRBS = 11, F_TO_TRIM = 12, F_TO_BOOST = 13, F_TO_START = 14,
+                   F_NO_WCLK = 15;
+
+    // state limits (cycles): each above the state's longest normal run
+    function automatic logic [11:0] limit_of(input logic [3:0] s);
+        case (s)
+            S_START:  return 12'd64;    // 16
+            S_RING:   return 12'd64;    // 32
+            S_BAND:   return 12'd1024;  // 4 x (64 + 14) + 2 x (128 + 14) = 596, + handshakes
+            S_INT:    return 12'd2047;  // 3 band attempts x (128 + 128 + 256 + 3 x 14) = 1662
+            S_VERIFY: return 12'd1024;  // 3 x (256 + 14) = 810
+            S_PLOCK:  return 12'd1024;  // 160, and the boost search's end (8 windows from INT's start)
+            S_PRBS:   return 12'd512;   // sync (a few words) + 128 + 6
+            default:  return 12'd4095;  // LOCK, FAIL: no limit
+        endcase
+    endfunction
+
+    // ---------------------------------------------------------------- synchronisers (wclk -> refclk)
+    logic ack_s1, ack_s, syn_s1, syn_s, err_s1, err_s;
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) {ack_s1, ack_s, syn_s1, syn_s, err_s1, err_s} <= '0;
+        else begin
+            ack_s1 <= preset_ack_a;
+            ack_s  <= ack_s1;
+            syn_s1 <= synced_a;
+            syn_s  <= syn_s1;
+            err_s1 <= err_any_a;
+            err_s  <= err_s1;
+        end
+
+    // ---------------------------------------------------------------- arithmetic helpers
+    // icode - delta x g, delta clamped to +-15 counts, result clamped to 0..255
+    function automatic logic [7:0] step_icode(input logic [7:0] ic, input logic signed [10:0] dl,
+                                              input logic [4:0] g);
+        logic signed [10:0] dc;
+        logic signed [12:0] r;
+        dc = (dl > 11'sd15) ? 11'sd15 : ((dl < -11'sd15) ? -11'sd15 : dl);
+        r  = $signed({5'd0, ic}) - dc * $signed({8'd0, g});
+        if (r < 0) return 8'd0;
+        else if (r > 13'sd255) return 8'd255;
+        else return r[7:0];
+    endfunction
+    function automatic logic [10:0] abs11(input logic signed [10:0] v);
+        return (v < 0) ? -v : v;
+    endfunction
+
+    // ---------------------------------------------------------------- registers
+    logic [3:0]  st;
+    logic [11:0] stmr;        // cycles in the current state
+    logic [4:0]  stt;         // START/RING/PRBS/PLOCK local timer (shares tcnt below where idle)
+    // trial engine
+    localparam logic [2:0] TP_IDLE = 3'd0, TP_LOAD = 3'd1, TP_SETTLE = 3'd2, TP_COUNT = 3'd3, TP_DONE = 3'd4;
+    logic [2:0]  tp;
+    logic [8:0]  tcnt;
+    logic [8:0]  twin;        // 64, 128 or 256
+    logic [9:0]  c0;
+    logic signed [10:0] delta;  // count - window, valid in TP_DONE
+    // searches
+    logic [3:0]  band_r;
+    logic [7:0]  icode_r;
+    logic [1:0]  bbit;
+    logic [1:0]  bph;         // 0 SAR, 1 pick: measure b, 2 pick: measure the neighbour
+    logic signed [10:0] d_a;  // the pick's first count error
+    logic [1:0]  iph;         // integral trial index: 0 = I1 (128), 1 = I2 (128), 2 = I3 (256)
+    logic [1:0]  rails;       // band retries used
+    logic [1:0]  vtry;
+    logic [7:0]  ptmr;        // PLOCK / PRBS timer
+    logic        pp;          // PRBS: 0 waiting for sync, 1 in the window
+    logic        boost_go;    // INT reached: the boost search may start
+    // comparison window engine
+    localparam logic [1:0] W_IDLE = 2'd0, W_TRIM = 2'd1, W_BOOST = 2'd2;
+    logic [1:0]  wm;
+    logic [5:0]  wcnt;
+    logic [2:0]  tbit;
+    logic [4:0]  trim_r;
+    logic [2:0]  boost_r;
+    logic        trim_done, boost_done;
+    logic [9:0]  wtmr;
+
+    assign state     = st;
+    assign counting  = (tp == TP_COUNT);
+    assign icode_seq = icode_r;
+    assign lock      = (st == S_LOCK);
+    assign trim      = trim_r;
+    assign pc_cal    = (wm == W_TRIM);
+
+    // boost and band outputs: registered, overrides applied
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            band  <= 4'd8;
+            boost <= 3'd0;
+        end else begin
+            band  <= ovr_band ? band_ovr : band_r;
+            boost <= ovr_boost ? boost_ovr : boost_r;
+        end
+
+    // window engine next values
+    logic [5:0] wcnt_n;
+    assign wcnt_n = (wcnt == 6'd61) ? 6'd0 : wcnt + 6'd1;
+
+    // search arithmetic on the finished trial (delta): SAR band, the pick between two bands, the icode step
+    logic [3:0] sar_nb, pick_b;
+    logic [7:0] pick_i, ni;
+    always_comb begin
+        sar_nb = band_r;
+        if (delta >= 0) sar_nb[bbit] = 1'b0;
+        if (abs11(delta) < abs11(d_a)) begin
+            pick_b = band_r;
+            pick_i = step_icode(8'd128, delta, 5'd14);
+        end else begin
+            pick_b = (d_a < 0) ? band_r - 4'd1 : band_r + 4'd1;
+            pick_i = step_icode(8'd128, d_a, 5'd14);
+        end
+        ni = step_icode(icode_r, delta, (twin == 9'd256) ? 5'd7 : 5'd14);
+    end
+
+    // ---------------------------------------------------------------- main FSM, trial engine, window engine
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            st        <= S_START;
+            stmr      <= '0;
+            stt       <= '0;
+            tp        <= TP_IDLE;
+            tcnt      <= '0;
+            twin      <= 9'd64;
+            c0        <= '0;
+            delta     <= '0;
+            band_r    <= 4'd8;
+            icode_r   <= 8'd128;
+            bbit      <= 2'd3;
+            bph       <= '0;
+            d_a       <= '0;
+            iph       <= '0;
+            rails     <= '0;
+            vtry      <= '0;
+            ptmr      <= '0;
+            pp        <= 1'b0;
+            boost_go  <= 1'b0;
+            preset    <= 8'd128;
+            preset_tgl<= 1'b0;
+            int_en    <= 1'b0;
+            chk_en    <= 1'b0;
+            pd_en     <= 1'b0;
+            vco_start <= 1'b1;
+            flags     <= '0;
+            restarts  <= '0;
+            wm        <= W_IDLE;
+            wcnt      <= '0;
+            tbit      <= 3'd4;
+            trim_r    <= '0;
+            boost_r   <= '0;
+            trim_done <= 1'b0;
+            boost_done<= 1'b0;
+            wtmr      <= '0;
+            pc_sel    <= 1'b0;
+            pcmp_ck   <= 1'b0;
+        end else begin
+            // ---------------- defaults
+            stmr <= (stmr == 12'hFFF) ? stmr : stmr + 12'd1;
+
+            // ---------------- trial engine: load icode, settle, count twin cycles, delta = count - twin
+            case (tp)
+                TP_LOAD:   if (ack_s == preset_tgl) begin tp <= TP_SETTLE; tcnt <= '0; end
+                TP_SETTLE: if (tcnt == 9'(SETTLE - 1)) begin tp <= TP_COUNT; tcnt <= 9'd1; c0 <= count; end
+                           else tcnt <= tcnt + 9'd1;
+                TP_COUNT:  if (tcnt == twin) begin
+                               tp    <= TP_DONE;
+                               delta <= $signed({1'b0, count - c0}) - $signed({2'b00, twin});
+                               if (count == c0) flags[F_NO_WCLK] <= 1'b1;
+                           end else tcnt <= tcnt + 9'd1;
+                TP_DONE:   tp <= TP_IDLE;
+                default:   ;
+            endcase
+
+            // ---------------- comparison window engine (62-cycle windows; docs/interfaces.md)
+            if (wm != W_IDLE) begin
+                wcnt    <= wcnt_n;
+                wtmr    <= wtmr + 10'd1;
+                pc_sel  <= (wcnt_n >= 6'd31);
+                pcmp_ck <= (wcnt_n == 6'd61);
+                if (wcnt == 6'd61) begin  // the window's end: read the decision, change the code for cycle 0
+                    if (wm == W_TRIM) begin
+                        if (!pcmp_q) trim_r[tbit] <= 1'b0;
+                        if (tbit == 3'd0) begin
+                            wm <= W_IDLE; trim_done <= 1'b1; pc_sel <= 1'b0; pcmp_ck <= 1'b0;
+                        end else begin
+                            trim_r[tbit - 3'd1] <= 1'b1;
+                            tbit <= tbit - 3'd1;
+                        end
+                    end else begin
+                        if (pcmp_q) begin
+                            wm <= W_IDLE; boost_done <= 1'b1; pc_sel <= 1'b0; pcmp_ck <= 1'b0;
+                        end else if (boost_r == 3'd7) begin
+                            wm <= W_IDLE; boost_done <= 1'b1; pc_sel <= 1'b0; pcmp_ck <= 1'b0;
+                            flags[F_BOOST_UNMET] <= 1'b1;
+                        end else boost_r <= boost_r + 3'd1;
+                    end
+                end
+                if (wm == W_TRIM && wtmr == 10'd400) begin  // 5 x 62 = 310
+                    flags[F_TO_TRIM] <= 1'b1; wm <= W_IDLE; trim_done <= 1'b1; pc_sel <= 1'b0; pcmp_ck <= 1'b0;
+                end
+                if (wm == W_BOOST && wtmr == 10'd600) begin  // 8 x 62 = 496
+                    flags[F_TO_BOOST] <= 1'b1; wm <= W_IDLE; boost_done <= 1'b1; pc_sel <= 1'b0; pcmp_ck <= 1'b0;
+                end
+            end else if (boost_go && trim_done && !boost_done) begin
+                if (ovr_boost) boost_done <= 1'b1;
+                else begin
+                    wm <= W_BOOST; wcnt <= '0; wtmr <= '0; boost_r <= 3'd0; pc_sel <= 1'b0; pcmp_ck <= 1'b0;
+                end
+            end
+
+            // ---------------- main FSM
+            case (st)
+                S_START: begin
+                    if (stt == 5'd15) begin
+                        vco_start <= 1'b0; st <= S_RING; stmr <= '0; stt <= '0;
+                    end else stt <= stt + 5'd1;
+                end
+                S_RING: begin
+                    if (stt == 5'd31) begin
+                        st <= S_BAND; stmr <= '0; stt <= '0;
+                        // trim search beside the band search
+                        wm <= W_TRIM; wcnt <= '0; wtmr <= '0; tbit <= 3'd4; trim_r <= 5'b10000;
+                        trim_done <= 1'b0; boost_done <= 1'b0; boost_r <= '0; boost_go <= 1'b0;
+                        pc_sel <= 1'b0; pcmp_ck <= 1'b0;
+                        icode_r <= 8'd128; rails <= '0;
+                        if (ovr_band) begin
+                            band_r <= band_ovr; bph <= 2'd1;  // the override's count at mid icode
+                            twin <= 9'd128;
+                        end else begin
+                            band_r <= 4'b1000; bbit <= 2'd3; bph <= 2'd0;
+                            twin <= 9'd64;
+                        end
+                        if (preset != 8'd128) begin
+                            preset <= 8'd128; preset_tgl <= ~preset_tgl; tp <= TP_LOAD;
+                        end else begin
+                            tp <= TP_SETTLE; tcnt <= '0;
+                        end
+                    end else stt <= stt + 5'd1;
+                end
+                S_BAND: if (tp == TP_DONE) begin
+                    case (bph)
+                        2'd0: begin  // SAR: ring slow (count < target) keeps the bit
+                            if (bbit == 2'd0) begin
+                                band_r <= sar_nb; bph <= 2'd1; twin <= 9'd128;
+                            end else begin
+                                band_r <= sar_nb | (4'd1 << (bbit - 2'd1)); bbit <= bbit - 2'd1; twin <= 9'd64;
+                            end
+                            tp <= TP_SETTLE; tcnt <= '0;
+                        end
+                        2'd1: begin  // the band's own 128-cycle count; try the neighbour on the side of the error
+                            d_a <= delta;
+                            if (!ovr_band && delta < 0 && band_r != 4'd15) begin
+                                band_r <= band_r + 4'd1; bph <= 2'd2; tp <= TP_SETTLE; tcnt <= '0;
+                            end else if (!ovr_band && delta > 0 && band_r != 4'd0) begin
+                                band_r <= band_r - 4'd1; bph <= 2'd2; tp <= TP_SETTLE; tcnt <= '0;
+                            end else begin  // this band: its count is I1 of the integral search
+                                icode_r <= step_icode(8'd128, delta, 5'd14);
+                                st <= S_INT; stmr <= '0; iph <= 2'd1; boost_go <= 1'b1;
+                                twin <= 9'd128;
+                                preset <= step_icode(8'd128, delta, 5'd14);
+                                preset_tgl <= ~preset_tgl; tp <= TP_LOAD;
+                            end
+                        end
+                        default: begin  // keep the neighbour when its count is nearer the target
+                            band_r <= pick_b;
+                            icode_r <= pick_i;
+                            st <= S_INT; stmr <= '0; iph <= 2'd1; boost_go <= 1'b1;
+                            twin <= 9'd128;
+                            preset <= pick_i;
+                            preset_tgl <= ~preset_tgl; tp <= TP_LOAD;
+                        end
+                    endcase
+                end
+                S_INT: if (tp == TP_DONE) begin
+                    icode_r <= ni;
+                    if (iph == 2'd0) begin          // I1 after a band step
+                        iph <= 2'd1; twin <= 9'd128;
+                        preset <= ni; preset_tgl <= ~preset_tgl; tp <= TP_LOAD;
+                    end else if (iph == 2'd1) begin // I2 done
+                        iph <= 2'd2; twin <= 9'd256;
+                        preset <= ni; preset_tgl <= ~preset_tgl; tp <= TP_LOAD;
+                    end else begin                  // I3 done: the rails
+                        if (ni[7:4] == 4'hF || ni[7:4] == 4'h0) begin
+                            if (rails == 2'd2 || ovr_band || (ni[7] ? band_r == 4'd15 : band_r == 4'd0)) begin
+                                flags[F_BAND_FAIL] <= 1'b1;
+                                st <= S_FAIL; stmr <= '0;
+                            end else begin
+                                rails <= rails + 2'd1;
+                                band_r <= ni[7] ? band_r + 4'd1 : band_r - 4'd1;
+                                icode_r <= 8'd128; iph <= 2'd0; twin <= 9'd128;
+                                preset <= 8'd128; preset_tgl <= ~preset_tgl; tp <= TP_LOAD;
+                            end
+                        end else begin
+                            st <= S_VERIFY; stmr <= '0; vtry <= '0; twin <= 9'd256;
+                            preset <= ni; preset_tgl <= ~preset_tgl; tp <= TP_LOAD;
+                        end
+                    end
+                end
+                S_VERIFY: if (tp == TP_DONE) begin
+                    if (abs11(delta) <= 11'd1) begin
+                        st <= S_PLOCK; stmr <= '0; ptmr <= '0;
+                        pd_en <= 1'b1;
+                        if (ovr_icode) begin
+                            preset <= icode_ovr; preset_tgl <= ~preset_tgl; icode_r <= icode_ovr;
+                        end
+                    end else if (vtry == 2'd2) begin
+                        flags[F_VERIFY_FAIL] <= 1'b1;
+                        fail_flag_set(F_VERIFY_FAIL);
+                    end else begin
+                        icode_r <= ni; vtry <= vtry + 2'd1;
+                        preset <= ni; preset_tgl <= ~preset_tgl; tp <= TP_LOAD;
+                    end
+                end
+                S_PLOCK: begin
+                    pd_en <= 1'b1;
+                    int_en <= (ack_s == preset_tgl) && !hold && !ovr_icode;
+                    ptmr <= (ptmr == 8'hFF) ? ptmr : ptmr + 8'd1;
+                    if (ptmr >= 8'(PLOCK_CYC) && boost_done && ack_s == preset_tgl) begin
+                        stmr <= '0; ptmr <= '0; pp <= 1'b0;
+                        if (skip_prbs) st <= S_LOCK;
+                        else begin st <= S_PRBS; chk_en <= 1'b1; end
+                    end
+                end
+                S_PRBS: begin
+                    int_en <= !hold && !ovr_icode;
+                    if (!pp) begin
+                        if (syn_s) begin pp <= 1'b1; ptmr <= '0; end
+                    end else begin
+                        ptmr <= ptmr + 8'd1;
+                        if (!syn_s) begin
+                            flags[F_PRBS_FAIL] <= 1'b1;
+                            fail_flag_set(F_PRBS_FAIL);
+                        end else if (ptmr == 8'(CHK_CYC + 6)) begin  // + the err_any crossing's latency
+                            if (err_s) begin
+                                flags[F_PRBS_FAIL] <= 1'b1;
+                                fail_flag_set(F_PRBS_FAIL);
+                            end else begin
+                                st <= S_LOCK; stmr <= '0;
+                            end
+                        end
+                    end
+                end
+                S_LOCK: begin
+                    int_en <= !hold && !ovr_icode;
+                    if (!skip_prbs && !syn_s) begin
+                        flags[F_LOCK_LOST] <= 1'b1;
+                        fail_flag_set(F_LOCK_LOST);
+                    end
+                end
+                default: begin  // S_FAIL
+                    pd_en <= 1'b0; int_en <= 1'b0; chk_en <= 1'b0;
+                end
+            endcase
+
+            // ---------------- state time-outs
+            if (st != S_LOCK && st != S_FAIL && stmr == limit_of(st)) begin
+                case (st)
+                    S_START:  flags[F_TO_START]  <= 1'b1;
+                    S_RING:   flags[F_TO_RING]   <= 1'b1;
+                    S_BAND:   flags[F_TO_BAND]   <= 1'b1;
+                    S_INT:    flags[F_TO_INT]    <= 1'b1;
+                    S_VERIFY: flags[F_TO_VERIFY] <= 1'b1;
+                    S_PLOCK:  flags[F_TO_PLOCK]  <= 1'b1;
+                    default:  flags[F_TO_PRBS]   <= 1'b1;
+                endcase
+                fail_flag_set(0);
+            end
+
+            // ---------------- a register restart: everything from START's end, flags and restarts cleared
+            if (restart) begin
+                st <= S_RING; stmr <= '0; stt <= '0; tp <= TP_IDLE; flags <= '0; restarts <= '0;
+                pd_en <= 1'b0; int_en <= 1'b0; chk_en <= 1'b0; wm <= W_IDLE; pc_sel <= 1'b0; pcmp_ck <= 1'b0;
+            end
+        end
+    end
+
+    // A failure: restart from RING if restarts remain, else FAIL. Written as a task so every caller does the same.
+    task automatic fail_flag_set(input int unused);
+        if (restarts == 2'(MAX_RESTART)) begin
+            flags[F_RESTART_LIMIT] <= 1'b1;
+            st <= S_FAIL;
+        end else begin
+            restarts <= restarts + 2'd1;
+            st <= S_RING;
+        end
+        stmr <= '0; stt <= '0; tp <= TP_IDLE;
+        pd_en <= 1'b0; int_en <= 1'b0; chk_en <= 1'b0;
+        wm <= W_IDLE; pc_sel <= 1'b0; pcmp_ck <= 1'b0;
+    endtask
+endmodule
