@@ -11,7 +11,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
-CELLS = ["fogrx_bias", "fogrx_term", "fogrx_ffe", "fogrx_la", "fogrx_bdet", "fogrx_sqr",
+CELLS = ["fogrx_bias", "fogrx_term", "fogrx_ffe", "fogrx_la", "fogrx_bdet", "fogrx_sqr", "fogrx_pcmp",
          "fogrx_sa", "fogrx_alex", "fogrx_vco", "fogrx_ckbuf", "fogrx_demux", "fogrx_div5"]
 
 # The corners of the locked limits: process, vdd, temperature, resistor and capacitor corner.

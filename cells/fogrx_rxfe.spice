@@ -1,17 +1,19 @@
 * fogrx_rxfe: the receiver's analog front end (a level of the top, included by the benches, not listed):
 * bias, termination, equaliser, bottom detector, limiter and the power comparison.
 * Its ports' wire loads are in the level above (fogrx_lane.spice); its inner nets carry their own, 10 fF each.
-* PROVISIONAL INSIDE (ports final, fogrx cell interfaces, "The power comparison"): the two squarers and a bare
-* fogrx_sa still stand for the time-shared squarer and fogrx_pcmp; pc_sel, pc_cal and trim4..trim0 are not yet used.
+* Power comparison (fogrx cell interfaces, "The power comparison"): one fogrx_sqr time-shared between the ffe output
+* (pc_sel = 0) and the la output (pc_sel = 1, or pc_cal = 1 in both phases), fogrx_pcmp's hold A / hold B, trim
+* and comparator (pcmp_q = 1 when the equaliser's power wins). fogrx_bias's ib_sqr1 (once the second squarer's)
+* biases fogrx_pcmp's trim DAC.
 .subckt fogrx_rxfe padp padn iref b2 b1 b0 pc_sel pc_cal trim4 trim3 trim2 trim1 trim0 pcmp_ck pcmp_q
 + fop fon lop lon ib_vco vdd vss
 * bias: 100 uA in at iref, 50 uA out to each block's ib
-xbias iref ib_ffe ib_la ib_bdet ib_sqr0 ib_sqr1 ib_vco vdd vss fogrx_bias
+xbias iref ib_ffe ib_la ib_bdet ib_sqr ib_pcmp ib_vco vdd vss fogrx_bias
 cw_ib1 ib_ffe vss 10f $ wire load
 cw_ib2 ib_la vss 10f $ wire load
 cw_ib3 ib_bdet vss 10f $ wire load
-cw_ib4 ib_sqr0 vss 10f $ wire load
-cw_ib5 ib_sqr1 vss 10f $ wire load
+cw_ib4 ib_sqr vss 10f $ wire load
+cw_ib5 ib_pcmp vss 10f $ wire load
 
 * front end: termination, equaliser, limiter with its bottom detector
 xterm padp padn vdd vss fogrx_term
@@ -20,10 +22,9 @@ xbdet fop fon vsw ib_bdet vdd vss fogrx_bdet
 cw_vsw vsw vss 10f $ wire load
 xla fop fon lop lon vsw ib_la vdd vss fogrx_la
 
-* power comparison (provisional): two squarers and a bare comparator
-xsqr0 fop fon pwr_eq ib_sqr0 vdd vss fogrx_sqr
-xsqr1 lop lon pwr_la ib_sqr1 vdd vss fogrx_sqr
-cw_pw0 pwr_eq vss 10f $ wire load
-cw_pw1 pwr_la vss 10f $ wire load
-xpcmp pwr_eq pwr_la pcmp_ck pcmp_q pcmp_qb vdd vss fogrx_sa
+* power comparison: the squarer on the ffe output (a) or the la output (b), holds, trim and comparator
+xsqr fop fon lop lon pc_sel pc_cal pwr rlo ib_sqr vdd vss fogrx_sqr
+cw_pwr pwr vss 10f $ wire load
+cw_rlo rlo vss 10f $ wire load
+xpcmp pwr rlo pc_sel trim4 trim3 trim2 trim1 trim0 pcmp_ck pcmp_q ib_pcmp vdd vss fogrx_pcmp
 .ends fogrx_rxfe

@@ -1,0 +1,123 @@
+* fogrx_pcmp: hold A / hold B, offset trim and comparator of the power comparison (fogrx cell interfaces, "The
+* power comparison"). pwr comes from fogrx_sqr; rlo is the return of fogrx_sqr's load resistor.
+* Holds: pc_sel = 0 joins hold A (ha) to pwr, pc_sel = 1 joins hold B (hb); each keeps its value through the other
+* phase. Each hold capacitor is the squarer's low-pass capacitor while it tracks, and it starts each phase from its
+* own phase's value of the window before (adjacent codes: a few mV apart), so a 248 ns phase settles to ~1 % of
+* that small change rather than of the step between the two powers.
+* Comparator: fogrx_sa on the two holds, clocked by pcmp_ck through two inverters; q = 1 when ha > hb
+* (equaliser power wins), held by its SR latch until the next decision.
+* Trim: a current DAC into rlo, a low-impedance node (R_rlo ~ 8.6 kOhm) under the squarer's load, so it moves pwr
+* (by 0.7 of rlo's step: R_L against the mirrors' ro at pwr) in the phase it flows in. Phase A (pc_sel = 0): (31 - trim) units, bit k's 2^k units steered into rlo when
+* trim_k = 0; phase B: a fixed 16 units. Hold A - hold B = signal + offsets + (15 - trim) * u * R_rlo:
+* lsb ~ 0.7 u R_rlo ~ 2.4 mV at pwr (tt), range -16 to +15 lsb (~ +-40 mV: 4 sigma of fogrx_sa's 9.8 mV offset). A higher code
+* lowers hold A against hold B. Every fixed asymmetry of the hold-and-compare path (comparator offset, switch charge,
+* the DAC's centre) is inside what the trim search (pc_cal = 1: the same signal in both phases) cancels.
+* Steering, not switching: each source always flows (into rlo or into vss), so the mirror's gate line never kicks.
+* Bias: ib is fogrx_bias's ib_sqr1 (the second squarer's output, no longer needed there): 50 uA -> 6.25 uA -> the
+* PMOS unit mirror, u = 0.39 uA a finger. Supply: ib + 6.25 uA + 47 u = ~75 uA.
+.subckt fogrx_pcmp pwr rlo pc_sel trim4 trim3 trim2 trim1 trim0 ck q ib vdd vss
+* --- phase buffers: pc_sel drives one inverter; ps/psb drive the holds and the steering logic
+XPI1 psb pc_sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15     ; 2x nfet: balanced edges
+XNI1 psb pc_sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15     ; min size: pc_sel is static for 248 ns
+XPI2 ps psb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15         ; drives 6 NOR2 inputs and two switch gates: 2x the first
+XNI2 ps psb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15         ; = XPI2 / 2
+* --- holds: PMOS lvt switches (pwr at 1.0 to 1.5 V: Vsg ~1.2 V on, 0 V off), MIM hold caps
+XSHA pwr ps ha vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35         ; on while ps = 0 (phase A): ~3 kOhm << R_L; L=0.35 for low leakage held
+XSHB pwr psb hb vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35        ; on while psb = 0 (phase B); = XSHA
+XCHA ha vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17                  ; ~0.6 pF: with C_L 0.2 pF and R_L || ro ~70 kOhm, tau ~55 ns
+XCHB hb vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17                  ; = XCHA: equal tau in both phases
+* --- comparator, its clock buffered (pcmp_ck drives two gates here)
+XPC1 ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15         ; clock buffer, first stage
+XNC1 ckb ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15         ; clock buffer, first stage
+XPC2 cki ckb vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15        ; second stage: drives the sa's tail and precharge (~8 fF)
+XNC2 cki ckb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15        ; second stage
+xsa ha hb cki q qb vdd vss fogrx_sa                               ; q = 1 when hold A > hold B; qb spare
+* --- trim DAC bias: 50 uA -> 1/8 -> PMOS unit diode (16 fingers, 0.39 uA each)
+XMB ib ib vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=8           ; 50 uA diode, 5 um fingers (as in fogrx_sqr)
+XMN pd ib vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 nf=1            ; one finger of XMB: 6.25 uA into the PMOS diode
+XPD pd pd vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=16          ; 16 unit fingers (1/4 um): u = 0.39 uA; L=4 for matching
+* --- the DAC: bit k is 2^k unit fingers; rlo when its gate g_k = NOR(trim_k, ps) is high (phase A and trim_k = 0)
+XP0 n0 pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1            ; bit 0: 1 unit
+XP1 n1 pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=2            ; bit 1: 2 units
+XP2 n2 pd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=4            ; bit 2: 4 units
+XP3 n3 pd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=8            ; bit 3: 8 units
+XP4 n4 pd vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=16          ; bit 4: 16 units
+XPB nb pd vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=16          ; phase B's fixed 16 units (the trim's centre)
+* steering switches: NMOS (n_k ~0.1 V), min size: R_on ~ 1 kOhm carries at most 6 uA
+XR0 n0 g0 rlo vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15           ; bit 0 into rlo
+XD0 n0 gb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15          ; bit 0 dumped
+XR1 n1 g1 rlo vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15           ; bit 1 into rlo
+XD1 n1 gb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15          ; bit 1 dumped
+XR2 n2 g2 rlo vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15           ; bit 2 into rlo
+XD2 n2 gb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15          ; bit 2 dumped
+XR3 n3 g3 rlo vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15           ; bit 3 into rlo
+XD3 n3 gb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15          ; bit 3 dumped
+XR4 n4 g4 rlo vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15           ; bit 4 into rlo
+XD4 n4 gb4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15          ; bit 4 dumped
+XRB nb ps rlo vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15           ; phase B's 16 units into rlo while ps = 1
+XDB nb psb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15          ; dumped in phase A
+* steering logic: g_k = NOR(trim_k, ps), gb_k = !g_k; trim_k drives two gates
+XGP0a xg0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15     ; NOR2 series pull-up (static inputs: min sizes)
+XGP0b g0 ps xg0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15         ; NOR2 series pull-up
+XGN0a g0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15      ; NOR2 pull-down
+XGN0b g0 ps vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15         ; NOR2 pull-down
+XGI0p gb0 g0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15        ; gb0 = !g0
+XGI0n gb0 g0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15        ; gb0 = !g0
+XGP1a xg1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15     ; as bit 0
+XGP1b g1 ps xg1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15         ; as bit 0
+XGN1a g1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15      ; as bit 0
+XGN1b g1 ps vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15         ; as bit 0
+XGI1p gb1 g1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15        ; as bit 0
+XGI1n gb1 g1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15        ; as bit 0
+XGP2a xg2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15     ; as bit 0
+XGP2b g2 ps xg2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15         ; as bit 0
+XGN2a g2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15      ; as bit 0
+XGN2b g2 ps vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15         ; as bit 0
+XGI2p gb2 g2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15        ; as bit 0
+XGI2n gb2 g2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15        ; as bit 0
+XGP3a xg3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15     ; as bit 0
+XGP3b g3 ps xg3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15         ; as bit 0
+XGN3a g3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15      ; as bit 0
+XGN3b g3 ps vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15         ; as bit 0
+XGI3p gb3 g3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15        ; as bit 0
+XGI3n gb3 g3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15        ; as bit 0
+XGP4a xg4 trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15     ; as bit 0
+XGP4b g4 ps xg4 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15         ; as bit 0
+XGN4a g4 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15      ; as bit 0
+XGN4b g4 ps vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15         ; as bit 0
+XGI4p gb4 g4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15        ; as bit 0
+XGI4n gb4 g4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15        ; as bit 0
+* --- rlo: the squarer's load return, the trim's resistor
+XRLO rlo vss vss sky130_fd_pr__res_high_po_0p35 l=9.3             ; ~8.6 kOhm: 3.4 mV a unit at rlo, 2.4 mV at pwr (R_L || ro: 0.7); rlo ~0.2 V
+* wire loads
+C_ps ps vss 2f      ; wire load
+C_psb psb vss 2f    ; wire load
+C_ha ha vss 2f      ; wire load
+C_hb hb vss 2f      ; wire load
+C_ckb ckb vss 2f    ; wire load
+C_cki cki vss 2f    ; wire load
+C_qb qb vss 2f      ; wire load
+C_pd pd vss 2f      ; wire load
+C_rlo rlo vss 2f    ; wire load
+C_n0 n0 vss 2f      ; wire load
+C_n1 n1 vss 2f      ; wire load
+C_n2 n2 vss 2f      ; wire load
+C_n3 n3 vss 2f      ; wire load
+C_n4 n4 vss 2f      ; wire load
+C_nb nb vss 2f      ; wire load
+C_g0 g0 vss 2f      ; wire load
+C_g1 g1 vss 2f      ; wire load
+C_g2 g2 vss 2f      ; wire load
+C_g3 g3 vss 2f      ; wire load
+C_g4 g4 vss 2f      ; wire load
+C_gb0 gb0 vss 2f    ; wire load
+C_gb1 gb1 vss 2f    ; wire load
+C_gb2 gb2 vss 2f    ; wire load
+C_gb3 gb3 vss 2f    ; wire load
+C_gb4 gb4 vss 2f    ; wire load
+C_xg0 xg0 vss 2f    ; wire load
+C_xg1 xg1 vss 2f    ; wire load
+C_xg2 xg2 vss 2f    ; wire load
+C_xg3 xg3 vss 2f    ; wire load
+C_xg4 xg4 vss 2f    ; wire load
+.ends fogrx_pcmp
