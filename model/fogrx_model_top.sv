@@ -46,7 +46,7 @@ module fogrx_model_top import fogrx_model_pkg::*; (
         $fatal(1, "fogrx_model_top: +eye_file needs +eye_t0 and +eye_t1");
       eye_fd = $fopen(eye_path, "w");
       if (eye_fd == 0) $fatal(1, "fogrx_model_top: cannot write %s", eye_path);
-      $fdisplay(eye_fd, "# fogrx_model_top eye dump: `v t vffe vla` each step, `b k t bit` each TX bit; ppm %g", ppm);
+      $fdisplay(eye_fd, "# fogrx_model_top eye dump: `v t vffe vla level` each step, `b k t bit` each TX bit; ppm %g", ppm);
     end
     if ($value$plusargs("word_file=%s", word_path)) begin
       word_fd = $fopen(word_path, "w");
@@ -102,7 +102,7 @@ module fogrx_model_top import fogrx_model_pkg::*; (
     real t;
     t = now_s();
     if (eye_fd != 0 && t >= eye_t0 && t <= eye_t1) begin
-      $fdisplay(eye_fd, "v %.6e %.6e %.6e", t, vffe, vla);
+      $fdisplay(eye_fd, "v %.6e %.6e %.6e %.6e", t, vffe, vla, level);
       if (bit_new) $fdisplay(eye_fd, "b %0d %.9e %0d", bit_k, bit_t, bit_val);
     end
   end

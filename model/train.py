@@ -105,7 +105,7 @@ def write_estimates(d):
     lines += ["ffe.tau_hp 5.3e-10", "ffe.tau_out 8e-11",
               "la.a1 0.35", "la.v1 0.1", "la.tau1 5.8e-11", "la.a2 0.35", "la.v2 0.1", "la.tau2 5.3e-11",
               "la.v3 0.1", "la.tau3 2.5e-11", "la.alpha 0.85", "la.tau_sw 3e-8",
-              "bdet.t_attack 2.4e-8", "bdet.t_release 3e-8",
+              "bdet.t_attack 5.2e-8", "bdet.t_release 6.5e-8",
               "sqr.gain 5.8", "sqr.tau 7.9e-8", "sqr.path_mismatch 0.02",
               "pcmp.trim_lsb 0.002", "pcmp.offset 0.012", "pcmp.resid 0.0005",
               "sa.offset 0", "sa.hyst 0.002", "sa.t_clkq 2.5e-10", "alex.t_updn 6.67e-10",
@@ -121,3 +121,153 @@ def write_estimates(d):
         rows.append(f"{b} 255 {f6 * step ** (b - 6) * (1 + lsb * 127):.6e}")
     (d / "vco_table.txt").write_text("\n".join(rows) + "\n")
     return d / "model_params.txt"
+
+
+# ---- reading the model's dumps --------------------------------------------------------------------------------
+def read_eye_dump(path):
+    """The eye dump of fogrx_model_top: (t, vffe, vla, level) arrays and the TX bits (k, t_k, b) in the window."""
+    v, b = [], []
+    with open(path) as fh:
+        for line in fh:
+            if line.startswith("v "):
+                v.append([float(x) for x in line.split()[1:]])
+            elif line.startswith("b "):
+                f = line.split()
+                b.append((int(f[1]), float(f[2]), int(f[3])))
+    if len(v) < 64 or len(b) < N_EYE + 20:
+        raise ValueError(f"train: eye dump {path} holds {len(v)} samples and {len(b)} bits")
+    v = np.array(v)
+    return v[:, 0], v[:, 1], v[:, 2], v[:, 3], b
+
+
+def peak_delay(params_path):
+    """Seconds from a bit's start at the TX to the peak of its pulse at the pads (chan_fir.txt's maximum)."""
+    p = []
+    for line in open(Path(params_path).parent / "chan_fir.txt"):
+        if line.strip() and not line.startswith("#"):
+            p.append(float(line.split()[-1]))
+    return float(np.argmax(p)) * DT
+
+
+def eye_of(eye_path, params_path, ppm, n_bits=N_EYE, node="ffe"):
+    """The model's eye at the equaliser output (node 'ffe') or the limiter's ('la') over n_bits TX bits of the
+    dump, folded on the transmit clock (UI / (1 + ppm)) by benches/measure.py's eye_search, as the lane measures its
+    own: the fold origin searched over +-1 UI in UI/16 around the pulse peak's delay. Returns measure.Eye."""
+    t, vffe, vla, _, bits = read_eye_dump(eye_path)
+    v = vffe if node == "ffe" else vla
+    ui = UI / (1 + ppm * 1e-6)
+    d0 = peak_delay(params_path) - ui / 2
+    use = [x for x in bits if x[1] + d0 - 2 * ui >= t[0]]
+    if len(use) < n_bits + 3:
+        raise ValueError(f"train: only {len(use)} bits fold inside the eye dump")
+    use = use[:n_bits]
+    labels = np.array([x[2] for x in use])
+    delays = d0 + np.arange(-16, 17) * ui / 16
+    return measure.eye_search(t, v, use[0][1], ui, labels, delays)
+
+
+def read_words(path):
+    """Words at wclk: (t, d, e) arrays."""
+    rows = [line.split() for line in open(path) if line.strip() and not line.startswith("#")]
+    if not rows:
+        raise ValueError(f"train: no words in {path}")
+    t = np.array([float(r[0]) for r in rows])
+    return t, [int(r[1], 16) for r in rows], [int(r[2], 16) for r in rows]
+
+
+def prbs_errors(word_path, t_from, min_bits=1000):
+    """PRBS7 errors in the received words from t_from on, aligned to the transmitted sequence by measure.align (the
+    lane's own measurement: only compared bits count). Returns (bits compared, errors)."""
+    t, d, _ = read_words(word_path)
+    w = [x for tt, x in zip(t, d) if tt >= t_from]
+    rx = measure.word_bits(w)
+    if len(rx) < min_bits:
+        raise ValueError(f"train: {len(rx)} bits after {t_from * 1e6:.2f} us, fewer than {min_bits}")
+    tx = measure.prbs7(len(rx) + 130)
+    a = measure.align(rx, tx, 127)
+    return a.compared, a.errors
+
+
+def read_trace(path):
+    rows = [line.split() for line in open(path) if line.strip() and not line.startswith("#")]
+    cols = ["t", "band", "boost", "icode", "trim", "lock", "state", "flags", "pd_en", "pc_cal"]
+    a = np.array([[float(x) for x in r] for r in rows])
+    return {c: a[:, i] for i, c in enumerate(cols)}
+
+
+def read_pwr(path):
+    """The comparison at each decision: list of dicts t, boost, pc_cal, trim, hold_a, hold_b, q."""
+    out = []
+    for line in open(path):
+        if line.startswith("#") or not line.strip():
+            continue
+        f = line.split()
+        out.append(dict(t=float(f[0]), boost=int(f[1]), pc_cal=int(f[2]), trim=int(f[3]), hold_a=float(f[4]),
+                        hold_b=float(f[5]), q=int(f[6])))
+    return out
+
+
+def _figures(text):
+    out = {}
+    for line in text.splitlines():
+        m = re.match(r"^\s*([a-z_]\w*) = ([-+0-9.eE]+)\s*$", line)
+        if m:
+            out[m.group(1)] = float(m.group(2))
+    return out
+
+
+# ---- training ---------------------------------------------------------------------------------------------------
+def train(wd, params_path, ppm, t_stop=T_TRAIN, extra=()):
+    """Train the logic on the model at a TX offset of ppm (1e-6): build (Verilator) and run fogrx_train_tb in wd.
+    Returns a dict: band, boost, icode, trim, lock (1/0 at the end), lock_time_us (reset to lock; inf when the lane
+    did not lock), unlocked_after (1 when lock fell after it rose), flags, band_fail, boost_unmet, state,
+    err_count (the logic's checker), bits / errors (measure.align on the words from lock on, or on the last
+    1270 bits when unlocked), eye_height_mv / eye_width_ui (the model's eye at the equaliser output over 127 bits
+    at the run's end, after lock), eye_phase_ps, power (the comparison at each decision, read_pwr), trace (the
+    training trace, read_trace), cpu_s. `extra`: more plusargs (jitter, drift)."""
+    wd = Path(wd).resolve()
+    wd.mkdir(parents=True, exist_ok=True)
+    exe = build(wd, "fogrx_train_tb")
+    tag = f"{'p' if ppm >= 0 else 'm'}{abs(ppm):g}"
+    files = {k: wd / f"{k}_{tag}.txt" for k in ("trace", "words", "pwr", "eye")}
+    args = [f"+params={Path(params_path).resolve()}", f"+ppm={ppm:g}", f"+t_stop={t_stop:g}",
+            f"+trace_file={files['trace']}", f"+word_file={files['words']}", f"+pwr_file={files['pwr']}",
+            f"+eye_file={files['eye']}", f"+eye_t0={t_stop - 200 * UI:g}", f"+eye_t1={t_stop:g}"] + list(extra)
+    out, cpu = _run(exe, args, wd, f"train_{tag}.log")
+    f = _figures(out)
+    need = ["band", "boost", "icode", "trim", "lock", "lock_time_s", "unlock_time_s", "flags", "band_fail",
+            "boost_unmet", "state", "err_count"]
+    miss = [n for n in need if n not in f]
+    if miss:
+        raise RuntimeError("train: the bench printed no " + ", ".join(miss))
+    r = {n: int(f[n]) for n in need if not n.endswith("_s")}
+    locked_at = f["lock_time_s"]
+    r["lock_time_us"] = locked_at * 1e6 if locked_at >= 0 else float("inf")
+    r["unlocked_after"] = int(f["unlock_time_s"] >= 0)
+    t_from = locked_at if locked_at >= 0 else t_stop - 1270 * UI
+    r["bits"], r["errors"] = prbs_errors(files["words"], t_from)
+    e = eye_of(files["eye"], params_path, ppm)
+    r["eye_height_mv"], r["eye_width_ui"], r["eye_phase_ps"] = e.height * 1e3, e.width, e.phase * 1e12
+    r["power"] = read_pwr(files["pwr"])
+    r["trace"] = read_trace(files["trace"])
+    r["ppm"] = ppm
+    r["cpu_s"] = cpu
+    return r
+
+
+def model_eye(wd, params_path, boost, ppm=0.0, chan_scale=1.0, t_settle=1.5e-6, n_bits=N_EYE, node="ffe"):
+    """The model's eye at the equaliser output (node 'ffe') or the limiter's ('la') at a fixed boost code, measured
+    as the lane measures its own (eye_of): the model lane (fogrx_model_lane) runs t_settle for the bottom
+    detector and swing loop to settle, then n_bits + 60 bits are folded. The ring is not involved in this eye.
+    Returns dict height_mv, width_ui, phase_ps, t0_s, cpu_s."""
+    wd = Path(wd).resolve()
+    wd.mkdir(parents=True, exist_ok=True)
+    exe = build(wd, "fogrx_model_lane")
+    t_stop = t_settle + (n_bits + 60) * UI
+    path = wd / f"eye_b{boost}.txt"
+    args = [f"+params={Path(params_path).resolve()}", f"+boost={boost}", f"+ppm={ppm:g}",
+            f"+chan_scale={chan_scale:g}", f"+t_stop={t_stop:g}", f"+eye_file={path}",
+            f"+eye_t0={t_settle:g}", f"+eye_t1={t_stop:g}"]
+    _, cpu = _run(exe, args, wd, f"eye_b{boost}.log")
+    e = eye_of(path, params_path, ppm, n_bits, node)
+    return dict(height_mv=e.height * 1e3, width_ui=e.width, phase_ps=e.phase * 1e12, t0_s=e.t0, cpu_s=cpu)

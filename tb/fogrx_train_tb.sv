@@ -1,0 +1,67 @@
+// fogrx_train_tb: training on the model. The logic's top fogrx_logic (rtl/) closed around fogrx_model_top (model/)
+// on the lane's nets (docs/interfaces.md), with the local 125 MHz reference and a reset; the TX's offset and the
+// model's parameters come by plusargs (fogrx_model_top). Runs to +t_stop=s (default 26 us), writes the training
+// trace (+trace_file=PATH: a line at every change of codes, state or lock) and prints its figures as `name = value`.
+`timescale 1ps/1fs
+module fogrx_train_tb;
+  real t_stop = 26e-6;
+  logic refclk = 1'b0, rst_n = 1'b0;
+  always #4000 refclk = ~refclk;                  // 125 MHz, the local reference
+
+  logic [2:0] boost;
+  logic [3:0] band, state;
+  logic [7:0] icode, reg_rdata;
+  logic [4:0] trim;
+  logic pd_en, pc_sel, pc_cal, pcmp_ck, vco_start, pcmp_q, wclk, lock, band_fail, boost_unmet, counting;
+  logic [9:0] d, e;
+  logic [15:0] flags, err_count;
+
+  fogrx_model_top u_lane (.boost, .band, .icode, .pd_en, .pc_sel, .pc_cal, .trim, .pcmp_ck, .vco_start,
+                          .pcmp_q, .wclk, .d, .e);
+  fogrx_logic u_logic (.refclk, .rst_n, .wclk, .d, .e, .pcmp_q, .boost, .band, .icode, .pd_en, .pc_sel, .pc_cal,
+                       .trim, .pcmp_ck, .vco_start, .reg_addr(4'd0), .reg_wdata(8'd0), .reg_we(1'b0), .reg_rdata,
+                       .lock, .band_fail, .boost_unmet, .flags, .state, .counting, .err_count);
+
+  // ---- trace and lock time
+  string trace_path;
+  int tfd = 0;
+  real t_lock = -1.0, t_unlock = -1.0;
+  logic [31:0] last = '1;
+  initial begin
+    void'($value$plusargs("t_stop=%f", t_stop));
+    if ($value$plusargs("trace_file=%s", trace_path)) begin
+      tfd = $fopen(trace_path, "w");
+      if (tfd == 0) $fatal(1, "fogrx_train_tb: cannot write %s", trace_path);
+      $fdisplay(tfd, "# t_s band boost icode trim lock state flags pd_en pc_cal");
+    end
+    #100000 rst_n = 1'b1;                           // 100 ns of reset
+  end
+  always @(posedge refclk) begin
+    logic [31:0] now;
+    now = {band, boost, icode, trim, lock, state, pd_en, pc_cal, 4'd0};
+    if (now != last && tfd != 0)
+      $fdisplay(tfd, "%.6e %0d %0d %0d %0d %0d %0d %0d %0d %0d", $realtime * 1e-12, band, boost, icode, trim,
+                lock, state, flags, pd_en, pc_cal);
+    last <= now;
+    if (lock && t_lock < 0.0) t_lock = $realtime * 1e-12;
+    if (!lock && t_lock >= 0.0 && t_unlock < 0.0) t_unlock = $realtime * 1e-12;
+  end
+
+  initial begin
+    #(t_stop * 1e12);
+    $display("band = %0d", band);
+    $display("boost = %0d", boost);
+    $display("icode = %0d", icode);
+    $display("trim = %0d", trim);
+    $display("lock = %0d", lock);
+    $display("lock_time_s = %.6e", t_lock);
+    $display("unlock_time_s = %.6e", t_unlock);
+    $display("flags = %0d", flags);
+    $display("band_fail = %0d", band_fail);
+    $display("boost_unmet = %0d", boost_unmet);
+    $display("state = %0d", state);
+    $display("err_count = %0d", err_count);
+    if (tfd != 0) $fclose(tfd);
+    $finish;
+  end
+endmodule
