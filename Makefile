@@ -3,13 +3,14 @@ PYTHON ?= python3
 CORNER ?= tt
 export CORNER
 
-.PHONY: help budget lane lane-behav eq vco checks test kat signoff pending plots clean
+.PHONY: help budget lane lane-behav eq vco checks test kat signoff pending plots clean train
 
 help:
 	@echo "make budget              channel loss at 625 MHz, boost needed, eye estimate"
 	@echo "make lane [CORNER=ss]    2^7-1 PRBS pad to word on transistors (tt by default)"
 	@echo "make lane-behav          the same deck on behavioural stand-ins (bench and measurement check)"
 	@echo "make eq | make vco       the equaliser and VCO benches at CORNER"
+	@echo "make train [CORNER=ss]   characterise, train the logic on the model at +-200 ppm, plot the trace"
 	@echo "make checks              each block's own short check at CORNER"
 	@echo "make test                known-answer tests, then signoff run, then the pending list"
 
@@ -27,6 +28,9 @@ eq:
 
 vco:
 	$(PYTHON) benches/vco.py
+
+train:
+	$(PYTHON) model/train.py
 
 checks:
 	$(PYTHON) benches/check_ffe.py

@@ -271,3 +271,82 @@ def model_eye(wd, params_path, boost, ppm=0.0, chan_scale=1.0, t_settle=1.5e-6, 
     _, cpu = _run(exe, args, wd, f"eye_b{boost}.log")
     e = eye_of(path, params_path, ppm, n_bits, node)
     return dict(height_mv=e.height * 1e3, width_ui=e.width, phase_ps=e.phase * 1e12, t0_s=e.t0, cpu_s=cpu)
+
+
+# ---- make train -------------------------------------------------------------------------------------------------
+PPMS = (200.0, -200.0)
+FIGS = ["band", "boost", "icode", "trim", "lock", "lock_time_us", "flags", "band_fail", "boost_unmet", "bits",
+        "errors", "err_count", "eye_height_mv", "eye_width_ui", "cpu_s"]
+
+
+def plot_trace(runs, corner, path):
+    """band, boost, icode, trim and lock against time for each run (a dict ppm -> train() result)."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    names = ["band", "boost", "icode", "trim", "lock"]
+    fig, ax = plt.subplots(len(names), 1, figsize=(7.0, 7.0), sharex=True)
+    for ppm, r in runs.items():
+        tr = r["trace"]
+        t = np.append(tr["t"], r.get("t_stop", T_TRAIN)) * 1e6
+        for a, n in zip(ax, names):
+            a.step(t, np.append(tr[n], tr[n][-1]), where="post", label=f"{ppm:+g} ppm")
+    for a, n in zip(ax, names):
+        a.set_ylabel(n)
+        a.grid(alpha=0.3)
+    ax[0].legend(loc="lower right", fontsize=8)
+    ax[-1].set_xlabel("time from reset (us)")
+    lt = ", ".join(f"{p:+g} ppm: lock {r['lock_time_us']:.2f} us" for p, r in runs.items())
+    ax[0].set_title(f"fogrx training on the model, {corner} ({lt})", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(path, dpi=80)
+    plt.close(fig)
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--params", help="train on this model_params.txt (no characterisation)")
+    ap.add_argument("--estimates", metavar="DIR", help="write the development estimates into DIR and stop")
+    ap.add_argument("--ppm", type=float, action="append", help="TX offset(s); default +200 and -200")
+    ap.add_argument("--no-plot", action="store_true")
+    a = ap.parse_args()
+    if a.estimates:
+        print(write_estimates(a.estimates))
+        return 0
+    import spice
+    corner = spice.corner()
+    wd = spice.workdir("model/train").resolve()
+    if a.params:
+        params = Path(a.params)
+    else:
+        sys.path.insert(0, str(ROOT / "model"))
+        import characterise
+        try:
+            params = characterise.characterise(wd)
+        except Exception as e:  # noqa: BLE001  (any failure of the characterisation stops the run, named)
+            print(f"train: characterisation at {corner} failed: {e}", file=sys.stderr)
+            return 1
+    print(f"# training on {params} ({corner})")
+    runs = {}
+    for ppm in (a.ppm or PPMS):
+        r = train(wd, params, ppm)
+        runs[ppm] = r
+        tag = f"{'p' if ppm >= 0 else 'm'}{abs(ppm):g}"
+        for n in FIGS:
+            v = r[n]
+            print(f"{n}_{tag} = {v:.4g}" if isinstance(v, float) else f"{n}_{tag} = {v}")
+        trims = [p for p in r["power"] if p["pc_cal"] == 0]
+        print(f"# {ppm:+g} ppm: band {r['band']}, boost {r['boost']}, icode {r['icode']}, trim {r['trim']}, "
+              f"lock {'at %.2f us' % r['lock_time_us'] if r['lock'] else 'NOT reached'}, flags 0x{r['flags']:04x}, "
+              f"{r['errors']} PRBS errors in {r['bits']} bits after lock; boost decisions "
+              + " ".join(f"{p['boost']}:{p['q']}" for p in trims))
+    if not a.no_plot and not a.params:
+        path = ROOT / "docs" / "plots" / f"training_{corner}.png"
+        plot_trace(runs, corner, path)
+        print(f"# trace: {path}")
+    ok = all(r["lock"] and r["lock_time_us"] <= 20 and r["errors"] == 0 for r in runs.values())
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
