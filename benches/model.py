@@ -1,0 +1,77 @@
+"""fogrx model bench: characterise every block at the corner, then train the logic on the real-number model.
+
+    CORNER=tt python3 benches/model.py        (under signoff: $SIGNOFF_DIR, $SIGNOFF_HEADER, $SIGNOFF_NETLIST)
+
+model/characterise.py writes the model's parameters into this bench's run folder (no result is shared with another
+bench); model/train.py then closes fogrx_logic around fogrx_model_top and trains at +200 and -200 ppm of TX offset.
+Figures (`name = number`):
+  lock_time_us       the larger of the two reset-to-lock times (limit 20). A run that does not lock within its
+                     length prints that length, a lower bound, with `locked = 0` beside it
+  errors             PRBS7 errors summed over both runs, measured on the words by benches/measure.py's alignment
+                     from lock on (>= 1000 bits each; the last 1270 bits of a run that did not lock)
+  bits_checked       the bits those errors were counted over
+  locked, band_fail, boost_unmet   1 when every run locked / when any run raised the flag
+  band_p200 ... trim_m200          the trained codes at each offset
+  model_eye_height_mv, model_eye_width_ui   the model's eye at the equaliser output after lock (the smaller of the
+                     two runs), 127 bits, as the lane measures its own
+  cpu_s              this bench's CPU seconds, ngspice and the Verilator build and runs included
+Exits non-zero when a simulation, the build or a measurement fails.
+"""
+import resource
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+import spice      # noqa: E402
+import train      # noqa: E402
+
+
+def cpu_s():
+    s = resource.getrusage(resource.RUSAGE_SELF)
+    c = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return s.ru_utime + s.ru_stime + c.ru_utime + c.ru_stime
+
+
+def main():
+    import characterise
+    corner = spice.corner()
+    wd = spice.workdir("model/bench").resolve()
+    try:
+        params = characterise.characterise(wd)
+    except Exception as e:  # noqa: BLE001  (the characterisation's own failure, named)
+        print(f"model bench: characterisation at {corner} failed: {e}", file=sys.stderr)
+        return 1
+    runs = {}
+    for ppm in train.PPMS:
+        try:
+            runs[ppm] = train.train(wd, params, ppm)
+        except Exception as e:  # noqa: BLE001
+            print(f"model bench: training at {ppm:+g} ppm failed: {e}", file=sys.stderr)
+            return 1
+    locked = all(r["lock"] and not r["unlocked_after"] for r in runs.values())
+    lock_t = max(r["lock_time_us"] for r in runs.values())
+    if lock_t == float("inf"):
+        lock_t = train.T_TRAIN * 1e6
+        print(f"# a run did not lock within {lock_t:g} us: lock_time_us is that length, a lower bound")
+    for ppm, r in runs.items():
+        tag = f"{'p' if ppm >= 0 else 'm'}{abs(ppm):g}"
+        for n in ("band", "boost", "icode", "trim", "flags"):
+            print(f"{n}_{tag} = {r[n]}")
+        print(f"lock_time_us_{tag} = {min(r['lock_time_us'], train.T_TRAIN * 1e6):.3f}")
+        print(f"errors_{tag} = {r['errors']}")
+    print(f"locked = {int(locked)}")
+    print(f"band_fail = {int(any(r['band_fail'] for r in runs.values()))}")
+    print(f"boost_unmet = {int(any(r['boost_unmet'] for r in runs.values()))}")
+    print(f"lock_time_us = {lock_t:.3f}")
+    print(f"errors = {sum(r['errors'] for r in runs.values())}")
+    print(f"bits_checked = {sum(r['bits'] for r in runs.values())}")
+    print(f"model_eye_height_mv = {min(r['eye_height_mv'] for r in runs.values()):.2f}")
+    print(f"model_eye_width_ui = {min(r['eye_width_ui'] for r in runs.values()):.4f}")
+    print(f"cpu_s = {cpu_s():.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
