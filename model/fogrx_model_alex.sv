@@ -4,7 +4,9 @@
 //   up = pd_en & ((B == C != A) | (D == N != C))   late on either edge of the period
 //   dn = pd_en & ((A == B != C) | (C == D != N))   early on either edge
 //   do0 eo0 do1 eo1 = A B C D of the bank (the demuxes take them at the next ck0)
-// up/dn reach the ring t_updn after the ck180 edge (a delay line of whole steps); pd_en gates the last gate at once.
+// up/dn reach the ring t_updn after the ck0 edge that samples the last bit a vote uses (N = d0(k+1); model/params.md),
+// that is t_updn - UI after the ck180 edge that loads the bank: a delay line of whole steps from that edge.
+// pd_en gates the last gate at once.
 `timescale 1ps/1fs
 module fogrx_model_alex import fogrx_model_pkg::*; (
   input  logic tick,
@@ -22,7 +24,10 @@ module fogrx_model_alex import fogrx_model_pkg::*; (
   logic [NDMAX-1:0] up_line = '0, dn_line = '0;
   int nd;
   initial begin
-    nd = int'(par("alex.t_updn") / DT + 0.5) - 1;   // the step after the edge reads the new bank
+    // from the ck180 edge: t_updn less the half period (UI at 625 MHz); the step after the edge reads the new bank
+    nd = int'((par("alex.t_updn") - UI) / DT + 0.5) - 1;
+    if (par("alex.t_updn") < UI) $fatal(1, "fogrx_model_alex: t_updn %g s is shorter than the ck0 -> ck180 half period",
+                                       par("alex.t_updn"));
     if (nd < 0) nd = 0;
     if (nd >= NDMAX) $fatal(1, "fogrx_model_alex: t_updn longer than %0d steps", NDMAX);
   end

@@ -108,7 +108,7 @@ def write_estimates(d):
               "bdet.t_attack 5.2e-8", "bdet.t_release 6.5e-8",
               "sqr.gain 5.8", "sqr.tau 7.9e-8", "sqr.path_mismatch 0.02",
               "pcmp.trim_lsb 0.002", "pcmp.offset 0.012", "pcmp.resid 0.0005",
-              "sa.offset 0", "sa.hyst 0.002", "sa.t_clkq 2.5e-10", "alex.t_updn 6.67e-10",
+              "sa.offset 0", "sa.hyst 0.002", "sa.t_clkq 2.5e-10", "alex.t_updn 1.47e-9",
               "vco.kp_up 0.0213", "vco.kp_dn 0.0199", "vco.drift_per_c 0.0013", "vco.drift_per_v 0.3",
               "vco.t_code 2e-9", "div5.t_wclk 3e-10", "demux.t_clkq 2.5e-10"]
     (d / "model_params.txt").write_text("\n".join(lines) + "\n")

@@ -37,3 +37,25 @@ Model time step: dt = UI/32 = 25 ps. All voltages differential unless marked.
 | `vco.t_code` | s | settling of a band or icode step | vco bench |
 | `vco_table.txt` | Hz | `band icode f` lines, at the lane's loads and simulator settings (`spice.LANE_OPTIONS`) | vco bench |
 | `div5.t_wclk`, `demux.t_clkq` | s | ckw edge to wclk rise; load edge to the word at the demux outputs | demux/div5 run |
+
+## How the model uses each name (model/*.sv, one block a file)
+
+Volts are differential; an amplitude `a` in `a · tanh(x / v)` is the peak (half the Vppd). One step is dt = 25 ps;
+`LPF(x, tau)` is the one-pole low-pass `y += (1 − exp(−dt/tau)) (x − y)`.
+
+| block | equation | names |
+|---|---|---|
+| fogrx_model_tx | bit k leaves at k · UI / (1 + ppm) + sinusoidal and random jitter (bench plusargs) | none |
+| fogrx_model_channel | v_pad(t) = Σ_k s_k p(t − t_k), s_k = ±1, p from chan_fir.txt (the last field of each line that is not a comment), linear between samples | `chan.n` (checked against the file), `chan_fir.txt` |
+| fogrx_model_ffe | v_ffe = LPF(a_flat.K tanh(v_pad / v_flat.K) + a_hp.K tanh((v_pad − LPF(v_pad, tau_hp)) / v_hp.K), tau_out) | `ffe.*` |
+| fogrx_model_bdet | x = \|LPF(v_ffe, 1.6 ns)\|; held peak H (follows x up at once, falls at S_rel); L = LPF(H, t_attack); S_rel = 75 mV / (2 (t_release − t_attack)), the ramp time at least 10 ns. So `t_attack`, `t_release` are the one-pole fits of the level to a long-run step up and down (150 ↔ 300 mVppd, 8/8 pattern: L moves 75 mV peak), as model/characterise.py measures them | `bdet.t_attack`, `bdet.t_release` |
+| fogrx_model_la | s1 = LPF(a1 tanh(v_ffe / v1), tau1); s2 = LPF(a2 tanh(s1 / v2), tau2); A = LPF(alpha · L, tau_sw); v_la = LPF(A tanh(s2 / v3), tau3) | `la.*` (alpha = la Vppd / ffe long-run Vppd) |
+| fogrx_model_pcmp | x = v_la when pc_sel or pc_cal, else v_ffe; pwr = LPF(g x², sqr.tau), g = sqr.gain (1 + path_mismatch) on the equaliser path, sqr.gain on the limiter's; hold A = pwr while pc_sel = 0, hold B while 1; at pcmp_ck rising q = [A − B + offset − trim · trim_lsb + e > 0], e = resid outside calibration, 0 with pc_cal = 1 | `sqr.gain`, `sqr.tau`, `sqr.path_mismatch` (equaliser path gain / limiter path gain − 1), `pcmp.*` (a positive offset favours q = 1) |
+| fogrx_model_sa | at the clock's exact time (interpolated within the step) q = [v_la > offset ∓ hyst / 2] (− after a 1, + after a 0) | `sa.offset`, `sa.hyst` |
+| fogrx_model_alex | registers as cells/fogrx_alex; up/dn reach the ring `alex.t_updn` after the ck0 edge that samples the last bit a vote uses (d0 of the next period), i.e. t_updn − UI after the ck180 edge that loads the bank; t_updn < UI stops the model | `alex.t_updn` |
+| fogrx_model_vco | f = LPF(f(band, icode) (1 + drift_per_c · Δθ + drift_per_v · Δvdd), t_code) · (1 + kp_up · up − kp_dn · dn), up and dn together: no step; phase += f dt; f(band, icode) linear between the table's icodes of the band (every band needs at least two) | `vco.*`, `vco_table.txt` |
+| fogrx_model_demux, fogrx_model_div5 | ideal registers on ckw = ck0 (the word is read at wclk, far from its edges) | `sa.t_clkq`, `demux.t_clkq`, `div5.t_wclk` are not used by the model; the lane bench reads them for its launch and latency |
+
+A name the model reads and the file lacks stops the run (`$fatal`): the model never runs on a default.
+The development estimates (`python3 model/train.py --estimates DIR`) say so in their first line and are never used
+by a bench.
