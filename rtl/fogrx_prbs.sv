@@ -11,8 +11,8 @@
 // consecutive clean words (40 bits).
 //
 // Counting: while chk_en (a refclk level, synchronised here) the counter adds each flagged bit while in sync,
-// and one for each loss-of-sync event and each word that carries a long run (so a dead lane counts up
-// while out of sync). Cleared while chk_en is low; saturates at 0xFFFF.
+// and one for each word that cannot be PRBS7 (a long run, or more than 3 flags: in sync, that word loses it),
+// so a dead or wrong lane counts up while out of sync. Cleared while chk_en is low; saturates at 0xFFFF.
 // Read-back: a toggle handshake (snap_req_a from refclk -> snap_cnt copied -> snap_ack), so the 16-bit
 // count crosses whole.
 module fogrx_prbs (

@@ -4,19 +4,19 @@
 //   START   vco_start high (through reset and 16 cycles after), pd_en low
 //   RING    32 cycles for the ring to run
 //   BAND    binary search on the 16 bands at mid icode (64-cycle counts of wclk, target 64; ring slow -> keep
-//           the bit), then the nearer of the result and its neighbour on a 128-cycle count (of the bands that
+//           the bit), then the nearer of the result and its neighbour on a 256-cycle count (of the bands that
 //           hold 625 MHz, the one whose mid icode is nearest: the integral range left for drift). Beside it, the
 //           power comparison's trim search (pc_cal = 1, boost 0, 5 windows MSB first, keep a bit at pcmp_q = 1).
 //   INT     the integral code by a redundant search: each trial moves icode by its count error times the codes
 //           one count is worth (nominal LSB 0.055 %: 14 codes a count at 128 cycles, 7 at 256), either way and by
 //           more than an earlier count's error, so no early decision is final (design review R4). Trials: the
-//           band choice's 128-cycle count at icode 128, then 128, then 256 cycles. A result whose top four bits
+//           band choice's 256-cycle count at icode 128 (128 after a band step), then 128, then 256 cycles. A result whose top four bits
 //           are all ones (all zeros) steps the band up (down) and redoes the search, twice at most, then
 //           band_fail. Beside it, the boost search (from code 0, one code a 62-cycle window, hold at the first
 //           code with pcmp_q = 1, boost_unmet at code 7 unmet).
 //   VERIFY  a 256-cycle count of the final frequency: pass at |count - 256| <= 1 (|df| < 0.8 %, inside the
 //           proportional path's pull of about rho * Kp = 1 %); otherwise correct and count again, three counts
-//           at most.
+//           at most (a correction into a rail is a rail, as in INT).
 //   PLOCK   pd_en high, the integral path on (the preset is already loaded by req/ack), 160 cycles
 //   PRBS    the checker in sync, then 128 cycles with no error and no loss of sync
 //   LOCK    lock = 1; a loss of sync after lock restarts
@@ -85,7 +85,7 @@ module fogrx_seq #(
         case (s)
             S_START:  return 12'd64;    // 16
             S_RING:   return 12'd64;    // 32
-            S_BAND:   return 12'd1024;  // 4 x (64 + 14) + 2 x (128 + 14) = 596, + handshakes
+            S_BAND:   return 12'd1024;  // 4 x (64 + 10) + 2 x (256 + 10) = 828, + handshakes
             S_INT:    return 12'd2047;  // 3 band attempts x (128 + 128 + 256 + 3 x 14) = 1662
             S_VERIFY: return 12'd1024;  // 3 x (256 + 14) = 810
             S_PLOCK:  return 12'd1024;  // 160, and the boost search's end (8 windows from INT's start)
@@ -185,10 +185,10 @@ module fogrx_seq #(
         if (delta >= 0) sar_nb[bbit] = 1'b0;
         if (abs11(delta) < abs11(d_a)) begin
             pick_b = band_r;
-            pick_i = step_icode(8'd128, delta, 5'd14);
+            pick_i = step_icode(8'd128, delta, 5'd7);
         end else begin
             pick_b = (d_a < 0) ? band_r - 4'd1 : band_r + 4'd1;
-            pick_i = step_icode(8'd128, d_a, 5'd14);
+            pick_i = step_icode(8'd128, d_a, 5'd7);
         end
         ni = step_icode(icode_r, delta, (twin == 9'd256) ? 5'd7 : 5'd14);
     end
@@ -305,7 +305,7 @@ module fogrx_seq #(
                         icode_r <= 8'd128; rails <= '0;
                         if (ovr_band) begin
                             band_r <= band_ovr; bph <= 2'd1;  // the override's count at mid icode
-                            twin <= 9'd128;
+                            twin <= 9'd256;
                         end else begin
                             band_r <= 4'b1000; bbit <= 2'd3; bph <= 2'd0;
                             twin <= 9'd64;
@@ -321,7 +321,7 @@ module fogrx_seq #(
                     case (bph)
                         2'd0: begin  // SAR: ring slow (count < target) keeps the bit
                             if (bbit == 2'd0) begin
-                                band_r <= sar_nb; bph <= 2'd1; twin <= 9'd128;
+                                band_r <= sar_nb; bph <= 2'd1; twin <= 9'd256;
                             end else begin
                                 band_r <= sar_nb | (4'd1 << (bbit - 2'd1)); bbit <= bbit - 2'd1; twin <= 9'd64;
                             end
@@ -334,10 +334,10 @@ module fogrx_seq #(
                             end else if (!ovr_band && delta > 0 && band_r != 4'd0) begin
                                 band_r <= band_r - 4'd1; bph <= 2'd2; tp <= TP_SETTLE; tcnt <= '0;
                             end else begin  // this band: its count is I1 of the integral search
-                                icode_r <= step_icode(8'd128, delta, 5'd14);
+                                icode_r <= step_icode(8'd128, delta, 5'd7);
                                 st <= S_INT; stmr <= '0; iph <= 2'd1; boost_go <= 1'b1;
                                 twin <= 9'd128;
-                                preset <= step_icode(8'd128, delta, 5'd14);
+                                preset <= step_icode(8'd128, delta, 5'd7);
                                 preset_tgl <= ~preset_tgl; tp <= TP_LOAD;
                             end
                         end
@@ -360,17 +360,8 @@ module fogrx_seq #(
                         iph <= 2'd2; twin <= 9'd256;
                         preset <= ni; preset_tgl <= ~preset_tgl; tp <= TP_LOAD;
                     end else begin                  // I3 done: the rails
-                        if (ni[7:4] == 4'hF || ni[7:4] == 4'h0) begin
-                            if (rails == 2'd2 || ovr_band || (ni[7] ? band_r == 4'd15 : band_r == 4'd0)) begin
-                                flags[F_BAND_FAIL] <= 1'b1;
-                                st <= S_FAIL; stmr <= '0;
-                            end else begin
-                                rails <= rails + 2'd1;
-                                band_r <= ni[7] ? band_r + 4'd1 : band_r - 4'd1;
-                                icode_r <= 8'd128; iph <= 2'd0; twin <= 9'd128;
-                                preset <= 8'd128; preset_tgl <= ~preset_tgl; tp <= TP_LOAD;
-                            end
-                        end else begin
+                        if (ni[7:4] == 4'hF || ni[7:4] == 4'h0) rail_step(ni[7]);
+                        else begin
                             st <= S_VERIFY; stmr <= '0; vtry <= '0; twin <= 9'd256;
                             preset <= ni; preset_tgl <= ~preset_tgl; tp <= TP_LOAD;
                         end
@@ -386,6 +377,8 @@ module fogrx_seq #(
                     end else if (vtry == 2'd2) begin
                         flags[F_VERIFY_FAIL] <= 1'b1;
                         fail_flag_set(F_VERIFY_FAIL);
+                    end else if (ni[7:4] == 4'hF || ni[7:4] == 4'h0) begin  // a correction into a rail
+                        rail_step(ni[7]);
                     end else begin
                         icode_r <= ni; vtry <= vtry + 2'd1;
                         preset <= ni; preset_tgl <= ~preset_tgl; tp <= TP_LOAD;
@@ -453,6 +446,22 @@ module fogrx_seq #(
             end
         end
     end
+
+    // An integral result in a rail (top four bits all ones: hi = 1, all zeros: hi = 0): step the band toward that
+    // rail and search again from mid icode (INT), twice at most; a third rail, a rail at band 0 or 15 or an
+    // overridden band is band_fail (FAIL, no restart: the same search would repeat, design review R4).
+    task automatic rail_step(input logic hi);
+        if (rails == 2'd2 || ovr_band || (hi ? band_r == 4'd15 : band_r == 4'd0)) begin
+            flags[F_BAND_FAIL] <= 1'b1;
+            st <= S_FAIL; stmr <= '0;
+        end else begin
+            rails <= rails + 2'd1;
+            band_r <= hi ? band_r + 4'd1 : band_r - 4'd1;
+            icode_r <= 8'd128; iph <= 2'd0; twin <= 9'd128;
+            preset <= 8'd128; preset_tgl <= ~preset_tgl; tp <= TP_LOAD;
+            st <= S_INT; stmr <= '0;
+        end
+    endtask
 
     // A failure: restart from RING if restarts remain, else FAIL. Written as a task so every caller does the same.
     task automatic fail_flag_set(input int unused);

@@ -1,0 +1,390 @@
+#!/usr/bin/env python3
+"""logic bench: fogrx_logic (rtl/) judged closed around the real-number lane, plus its Icarus and Yosys checks.
+
+    python3 benches/logic.py [--lane DIR] [--only NAME,...]      (`make logic`; a command bench, no corners)
+
+The lane is the model (model/fogrx_model_top) on the parameter set in tests/cases/logic_lane/ (model_params.txt,
+chan_fir.txt, vco_table.txt: one tt characterisation, its first line names the run). Cases that need another
+channel or ring use copies of it, changed here and written into the run folder (below). Steps:
+
+  1. Verilator build of tb/fogrx_logic_tb.sv (fogrx_logic around fogrx_model_top); one run a case, two at a time,
+     each bounded by the bench's watchdog (+max_cycles, a count of reference cycles).
+  2. Icarus: the reset test (tb/fogrx_reset_tb.sv), the checker's known answers (tb/fogrx_prbs_tb.sv), the word
+     replay on tests/cases/replay_words.csv (tb/replay.py).
+  3. Yosys (read_slang, synth, mapped to sky130_fd_sc_hd tt): cells, latches, cells left unmapped.
+
+Cases (each a Verilator run):
+  train_p200   +200 ppm: training to lock, then 500 cycles held, then the register test (reads, a boost
+               override, the checker's loopback, a register restart and the re-lock)
+  train_m200   -200 ppm
+  track_p3000, track_m3000   +-3000 ppm: the integral path's sign (icode moves with the data rate)
+  boost_unmet  a channel beyond code 7: chan_fir low-passed by two more 0.5 ns poles
+  band_fail    a ring that cannot reach 625 MHz: every table frequency scaled to 600 MHz at most
+  rail_hi, rail_lo   a ring whose chosen band stops short of 625 MHz above (below) mid-range: one band step
+  rail_bound   a ring whose bands are 20 % apart with 625 MHz between two: two band steps, then band_fail
+  dead_lane    all-zero words (samplers stuck low, design review R6)
+  dead_ring    no word clock: the state time-outs
+  phase_0..7   the reference started 0..7 ns late: the count phase against the ring (design review R4)
+
+Prints each check as `check NAME = 1|0` with what it judged, the figures as `name = number`, then `checks`,
+`failures` and `cpu_s` (this process and every child). Exits non-zero when a build or run fails or a figure
+can't be read; a check that can't run counts as a failure, never a pass.
+"""
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tb"))
+sys.path.insert(0, str(ROOT / "benches"))
+import replay  # noqa: E402
+import measure  # noqa: E402
+
+VERILATOR = os.environ.get("VERILATOR", "verilator")
+IVERILOG = os.environ.get("IVERILOG", "iverilog")
+VVP = os.environ.get("VVP", "vvp")
+YOSYS = os.environ.get("YOSYS", "yosys")
+MODEL = ["pkg", "tx", "channel", "ffe", "bdet", "la", "pcmp", "sa", "vco", "alex", "demux", "div5", "top"]
+LANE = ROOT / "tests" / "cases" / "logic_lane"
+LIB = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib/" \
+    "sky130_fd_sc_hd__tt_025C_1v80.lib"
+LOCK_LIMIT_US = 20.0     # specification: reset to lock with +-200 ppm
+F_VERIFY_PCT = 0.8       # VERIFY passes at |count - 256| <= 1: the ring within 2/256 of 625 MHz
+T_REF = 8e-9
+
+
+def rtl_sources():
+    src = sorted((ROOT / "rtl").glob("fogrx_*.sv"))
+    if not src:
+        raise RuntimeError("logic: rtl/ has no fogrx_*.sv")
+    return src
+
+
+def run(cmd, cwd, what, env=None):
+    r = subprocess.run([str(c) for c in cmd], cwd=cwd, capture_output=True, text=True, env=env)
+    if r.returncode != 0:
+        raise RuntimeError(f"logic: {what} failed ({r.returncode}):\n" + (r.stdout + r.stderr)[-4000:])
+    return r.stdout
+
+
+def figures(text):
+    out = {}
+    for line in text.splitlines():
+        m = re.match(r"^([a-z0-9_]+) = (\S+)$", line.strip())
+        if m:
+            out[m.group(1)] = m.group(2)
+    return out
+
+
+# ---------------------------------------------------------------- the lanes of the cases
+def read_table(path):
+    rows = []
+    for line in Path(path).read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            b, ic, f = line.split()[:3]
+            rows.append((int(b), int(ic), float(f)))
+    return rows
+
+
+def write_lane(dst, base, note, table=None, fir=None):
+    """A copy of the base lane in dst, with a replaced vco table (rows) or channel response (values)."""
+    dst.mkdir(parents=True, exist_ok=True)
+    text = (base / "model_params.txt").read_text()
+    (dst / "model_params.txt").write_text(f"# logic bench lane copy ({note}), from {base}\n" + text)
+    if table is None:
+        shutil.copy(base / "vco_table.txt", dst / "vco_table.txt")
+    else:
+        (dst / "vco_table.txt").write_text(f"# logic bench ring ({note})\n"
+                                           + "".join(f"{b} {ic} {f:.6e}\n" for b, ic, f in table))
+    if fir is None:
+        shutil.copy(base / "chan_fir.txt", dst / "chan_fir.txt")
+    else:
+        (dst / "chan_fir.txt").write_text(f"# logic bench channel ({note})\n" + "".join(f"{v:.6e}\n" for v in fir))
+    return dst / "model_params.txt"
+
+
+def synth_table(f_mid, lsb, overrides=None):
+    """A ring: band b at icode ic runs f_mid(b) * (1 + lsb (ic - 128)); overrides[b] = f(ic) replaces a band."""
+    rows = []
+    for b in range(16):
+        for ic in list(range(0, 256, 32)) + [255]:
+            f = overrides[b](ic) if overrides and b in overrides else f_mid(b) * (1 + lsb * (ic - 128))
+            rows.append((b, ic, f))
+    return rows
+
+
+def make_lanes(wd, base):
+    lanes = {"base": base / "model_params.txt"}
+    tab = read_table(base / "vco_table.txt")
+    fmax = max(f for _, _, f in tab)
+    k = 600e6 / fmax
+    lanes["slow"] = write_lane(wd / "lane_slow", base, f"every ring frequency x {k:.4f}: 600 MHz at most",
+                               table=[(b, ic, f * k) for b, ic, f in tab])
+    fir = np.array([float(x.split()[-1]) for x in (base / "chan_fir.txt").read_text().splitlines()
+                    if x.strip() and not x.startswith("#")])
+    dt, tau = 800e-12 / 32, 0.5e-9
+    a = 1 - np.exp(-dt / tau)
+    y = fir.copy()
+    for _ in range(2):  # two more poles at 318 MHz: about 9 dB more loss at 625 MHz, little at DC
+        z = np.empty_like(y)
+        acc = 0.0
+        for i, v in enumerate(y):
+            acc += a * (v - acc)
+            z[i] = acc
+        y = z
+    lanes["lossy"] = write_lane(wd / "lane_lossy", base, "channel low-passed by two 0.5 ns poles: beyond code 7",
+                                fir=y)
+    step, lsb = 1.05, 0.00055
+    lanes["rail_hi"] = write_lane(
+        wd / "lane_rail_hi", base, "band 6 runs 610 to 614 MHz: short of 625 MHz at its top",
+        table=synth_table(lambda b: 625e6 * step ** (b - 6), lsb, {6: lambda ic: 610e6 + 4e6 * ic / 255}))
+    lanes["rail_lo"] = write_lane(
+        wd / "lane_rail_lo", base, "band 6 runs 636 to 640 MHz: above 625 MHz at its bottom",
+        table=synth_table(lambda b: 625e6 * step ** (b - 6), lsb, {6: lambda ic: 636e6 + 4e6 * ic / 255}))
+    lanes["rail_bound"] = write_lane(
+        wd / "lane_rail_bound", base, "bands 20 % apart, 625 MHz half-way between bands 6 and 7",
+        table=synth_table(lambda b: 625e6 * 1.2 ** (b - 6.5), lsb))
+    return lanes, fmax
+
+
+# ---------------------------------------------------------------- builds
+def build_verilator(wd):
+    obj = wd / "obj_tb"
+    if obj.exists():
+        shutil.rmtree(obj)
+    src = [ROOT / "model" / f"fogrx_model_{m}.sv" for m in MODEL] + rtl_sources() + [ROOT / "tb" / "fogrx_logic_tb.sv"]
+    cmd = [VERILATOR, "--binary", "--timing", "-O2", "-Wno-fatal", "-Wno-lint", "-Wno-style", "-Wno-ZERODLY",
+           "--top-module", "fogrx_logic_tb", "-Mdir", obj, "-o", "tb", "-j", "1"] + src
+    run(cmd, wd, "Verilator build of tb/fogrx_logic_tb.sv", env=dict(os.environ, TMPDIR="/tmp"))
+    return obj / "tb"
+
+
+def run_cases(exe, wd, cases, jobs=2):
+    """cases: {name: [plusargs]} -> {name: figures}; two runs at a time."""
+    pending = list(cases.items())
+    active, out = [], {}
+    while pending or active:
+        while pending and len(active) < jobs:
+            name, args = pending.pop(0)
+            log = open(wd / f"case_{name}.log", "w")
+            p = subprocess.Popen([str(exe)] + args, cwd=wd, stdout=log, stderr=subprocess.STDOUT)
+            active.append((name, p, log))
+        name, p, log = active.pop(0)
+        p.wait()
+        log.close()
+        text = (wd / f"case_{name}.log").read_text()
+        if p.returncode != 0 or "case_end" not in text:
+            raise RuntimeError(f"logic: case {name} failed ({p.returncode}):\n" + text[-3000:])
+        out[name] = figures(text)
+    return out
+
+
+def synth(wd):
+    if not LIB.exists():
+        raise RuntimeError(f"logic: no sky130_fd_sc_hd liberty at {LIB}")
+    script = (f"read_slang {' '.join(str(s) for s in rtl_sources())} --top fogrx_logic; "
+              f"synth -top fogrx_logic -flatten; "
+              f"select -assert-none t:$dlatch t:$_DLATCH_*; "
+              f"tee -o {wd / 'synth_generic.txt'} stat; "
+              f"dfflibmap -liberty {LIB}; abc -liberty {LIB}; opt_clean; "
+              f"tee -o {wd / 'synth_stat.txt'} stat -liberty {LIB}")
+    log = run([YOSYS, "-q", "-p", script], wd, "Yosys synthesis", env=dict(os.environ, TMPDIR="/tmp"))
+    gen = (wd / "synth_generic.txt").read_text()
+    st = (wd / "synth_stat.txt").read_text()
+    latches = sum(int(m.group(1)) for m in re.finditer(r"^\s+(\d+)\s+\$_?DLATCH\w*", gen, re.M))
+    cells = re.findall(r"^\s+(\d+)\s+(?:[\d.]+\s+)?(\S+)$", st, re.M)
+    lib_cells = sum(int(n) for n, c in cells if c.startswith("sky130_fd_sc_hd__"))
+    unmapped = sum(int(n) for n, c in cells if c.startswith("$"))
+    m = re.search(r"Chip area for (?:top )?module.*?:\s*([\d.]+)", st)
+    if lib_cells == 0 or m is None:
+        raise RuntimeError("logic: Yosys statistics unreadable:\n" + st[-2000:] + log[-1000:])
+    return {"synth_cells": lib_cells, "synth_latches": latches, "synth_unmapped": unmapped,
+            "synth_area_um2": float(m.group(1))}
+
+
+# ---------------------------------------------------------------- the bench
+def main():
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--lane", default=str(LANE), help="folder with model_params.txt, chan_fir.txt, vco_table.txt")
+    ap.add_argument("--wd", default=os.environ.get("SIGNOFF_DIR") or str(ROOT / "build" / "logic" / "run"))
+    a = ap.parse_args()
+    wd = Path(a.wd).resolve()
+    wd.mkdir(parents=True, exist_ok=True)
+    base = Path(a.lane).resolve()
+    for f in ("model_params.txt", "chan_fir.txt", "vco_table.txt"):
+        if not (base / f).exists():
+            raise RuntimeError(f"logic: the lane {base} has no {f}")
+
+    lanes, _ = make_lanes(wd, base)
+    exe = build_verilator(wd)
+
+    def p(lane, *extra):
+        return [f"+params={lanes[lane]}"] + list(extra)
+
+    cases = {
+        "train_p200": p("base", "+ppm=200", "+regs_test=1"),
+        "train_m200": p("base", "+ppm=-200"),
+        "track_p3000": p("base", "+ppm=3000", "+hold_cycles=1500", "+max_cycles=5000"),
+        "track_m3000": p("base", "+ppm=-3000", "+hold_cycles=1500", "+max_cycles=5000"),
+        "boost_unmet": p("lossy", "+ppm=200", "+hold_cycles=100", "+max_cycles=12000"),
+        "band_fail": p("slow", "+ppm=200"),
+        "rail_hi": p("rail_hi", "+ppm=200", "+hold_cycles=100"),
+        "rail_lo": p("rail_lo", "+ppm=200", "+hold_cycles=100"),
+        "rail_bound": p("rail_bound", "+ppm=200", "+max_cycles=5000"),
+        "dead_lane": p("base", "+ppm=200", "+dead_lane=1", "+max_cycles=12000"),
+        "dead_ring": p("base", "+ppm=200", "+dead_ring=1", "+max_cycles=12000"),
+    }
+    for k in range(8):
+        cases[f"phase_{k}"] = p("base", "+ppm=0", f"+ref_delay_ps={1000 * k}", "+hold_cycles=50")
+    res = run_cases(exe, wd, cases)
+
+    def g(case, name):
+        v = res[case].get(name)
+        if v is None:
+            raise RuntimeError(f"logic: case {case} printed no {name}")
+        return float(v)
+
+    checks = []
+
+    def check(name, ok, what):
+        checks.append((name, bool(ok)))
+        print(f"check {name} = {int(bool(ok))}   # {what}")
+
+    # normal training at +-200 ppm
+    for c in ("train_p200", "train_m200"):
+        lt = g(c, "lock_time_us")
+        check(f"{c}_lock", g(c, "lock") == 1 and 0 < lt <= LOCK_LIMIT_US and g(c, "watchdog") == 0,
+              f"locks within {LOCK_LIMIT_US} us of reset (lock_time_us = {lt:.3f})")
+        check(f"{c}_clean", g(c, "err_count") == 0 and g(c, "unlocks") == 0 and g(c, "flags") == 0
+              and g(c, "lock_out_of_sync") == 0,
+              f"after lock: no PRBS error, lock held, no flag (err_count = {g(c, 'err_count'):.0f}, "
+              f"flags = {g(c, 'flags'):.0f})")
+        check(f"{c}_verified_f", abs(g(c, "f_verify_err_pct")) <= F_VERIFY_PCT,
+              f"the ring within {F_VERIFY_PCT} % of 625 MHz when VERIFY passes (model's f: "
+              f"{g(c, 'f_verify_err_pct'):+.3f} %)")
+    # registers (train_p200)
+    c = "train_p200"
+    check("registers", g(c, "reg_id") == 0xF5 and g(c, "reg_codes_ok") == 1 and g(c, "reg_status_ok") == 1
+          and g(c, "reg_icode_diff") <= 1 and g(c, "reg_err") == 0 and g(c, "boost_ovr_ok") == 1,
+          "read-back of id, codes, status, live icode, error count; a boost override reaches the lane")
+    check("loopback", g(c, "lpbk_ok") == 1, "the checker on its own generator: in sync, no error, lock held")
+    check("register_restart", g(c, "restart_seen") == 1 and 0 < g(c, "relock_us") <= LOCK_LIMIT_US,
+          f"a register restart drops lock and trains again (relock_us = {g(c, 'relock_us'):.3f})")
+    # integral path sign
+    di = g("track_p3000", "icode") - g("track_m3000", "icode")
+    check("cdr_integral_tracks", g("track_p3000", "lock") == 1 and g("track_m3000", "lock") == 1
+          and g("track_p3000", "unlocks") == 0 and g("track_m3000", "unlocks") == 0 and di >= 4,
+          f"icode follows the data rate: +3000 ppm minus -3000 ppm = {di:+.0f} codes (0.6 % / LSB ~ +11)")
+    # boost
+    check("boost_unmet", g("boost_unmet", "boost_unmet") == 1 and g("boost_unmet", "boost") == 7
+          and g("boost_unmet", "watchdog") == 0,
+          f"a channel beyond code 7 raises boost_unmet and holds code 7 (boost = {g('boost_unmet', 'boost'):.0f}, "
+          f"lock = {g('boost_unmet', 'lock'):.0f})")
+    # bands
+    check("band_fail", g("band_fail", "band_fail") == 1 and g("band_fail", "state") == 8
+          and g("band_fail", "lock_time_us") < 0 and res["band_fail"]["case_end"] == "fail"
+          and g("band_fail", "restarts") == 0,
+          "a ring that can't reach 625 MHz: band_fail, FAIL without a restart, never locked")
+    check("rail_hi", g("rail_hi", "rails") == 1 and g("rail_hi", "band") == 7 and g("rail_hi", "lock") == 1,
+          f"integral result at the top rail steps the band up and locks (band {g('rail_hi', 'band'):.0f}, "
+          f"icode {g('rail_hi', 'icode'):.0f})")
+    check("rail_lo", g("rail_lo", "rails") == 1 and g("rail_lo", "band") == 5 and g("rail_lo", "lock") == 1,
+          f"integral result at the bottom rail steps the band down and locks (band {g('rail_lo', 'band'):.0f}, "
+          f"icode {g('rail_lo', 'icode'):.0f})")
+    check("rail_bound", g("rail_bound", "rails") == 2 and g("rail_bound", "band_fail") == 1
+          and res["rail_bound"]["case_end"] == "fail" and g("rail_bound", "lock_time_us") < 0,
+          "no band holds 625 MHz: two band steps, then band_fail and FAIL (no livelock)")
+    # count phase (R4)
+    ph = [f"phase_{k}" for k in range(8)]
+    ferr = [g(c, "f_verify_err_pct") for c in ph]
+    lts = [g(c, "lock_time_us") for c in ph]
+    check("count_phase_sweep", all(g(c, "lock") == 1 for c in ph) and max(abs(x) for x in ferr) <= F_VERIFY_PCT
+          and max(lts) <= LOCK_LIMIT_US,
+          f"8 reference phases: all lock, verified f within {F_VERIFY_PCT} % (worst {max(ferr, key=abs):+.3f} %), "
+          f"lock {min(lts):.2f} to {max(lts):.2f} us")
+    # R5: pd_en low while counting, every run
+    pdv = sum(g(c, "pd_en_count_violations") + g(c, "pd_en_state_violations") for c in res)
+    cnt = sum(g(c, "counting_cycles") for c in res)
+    check("pd_en_low_counting", pdv == 0 and cnt > 0,
+          f"pd_en low in every counting state and count, all {len(res)} runs ({cnt:.0f} counting cycles seen)")
+    # R6 and time-outs
+    c = "dead_lane"
+    check("dead_lane", g(c, "lock_time_us") < 0 and res[c]["case_end"] == "fail"
+          and (int(g(c, "flags")) >> 11) & 1 and (int(g(c, "flags")) >> 5) & 1,
+          "all-zero words never lock: PRBS time-out, restarts used up, FAIL (flags = "
+          f"{g(c, 'flags'):.0f})")
+    c = "dead_ring"
+    fl = int(g(c, "flags"))
+    check("timeouts", g(c, "lock_time_us") < 0 and res[c]["case_end"] == "fail" and (fl >> 15) & 1
+          and ((fl >> 7) & 1 or (fl >> 8) & 1) and (fl >> 5) & 1,
+          f"no word clock: no_wclk, a search state's time-out, restarts used up, FAIL (flags = {fl})")
+    check("no_watchdog", all(res[c]["watchdog"] == "0" for c in res),
+          "every run ended by lock and hold or by FAIL, none by the bench's watchdog")
+
+    # Icarus: reset, checker known answers, replay
+    ivl = wd / "ivl"
+    ivl.mkdir(exist_ok=True)
+    run([IVERILOG, "-g2012", "-o", ivl / "reset.vvp"] + rtl_sources() + [ROOT / "tb" / "fogrx_reset_tb.sv"], wd,
+        "iverilog of tb/fogrx_reset_tb.sv")
+    fr = figures(run([VVP, "-n", ivl / "reset.vvp"], wd, "the Icarus reset test"))
+    check("reset_known", int(fr["reset_unknown"]) == 0 and int(fr["reset_samples"]) > 1000,
+          f"no x or z on any output from reset on ({fr['reset_samples']} samples)")
+    run([IVERILOG, "-g2012", "-o", ivl / "prbs.vvp", ROOT / "rtl" / "fogrx_prbs.sv", ROOT / "tb" / "fogrx_prbs_tb.sv"],
+        wd, "iverilog of tb/fogrx_prbs_tb.sv")
+    fp = {k: int(v) for k, v in figures(run([VVP, "-n", ivl / "prbs.vvp"], wd, "the checker test")).items()}
+    ok = (fp["prbs_clean_synced"] == 1 and fp["prbs_clean_errors"] == 0 and fp["prbs_one_error_synced"] == 1
+          and fp["prbs_one_error_errors"] == 3 and fp["prbs_slip_synced"] == 1 and fp["prbs_slip_errors"] > 0
+          and all(fp[f"prbs_{c}_synced"] == 0 and fp[f"prbs_{c}_errors"] > 0
+                  for c in ("zeros", "ones", "inverted", "alternating")))
+    check("prbs_known_answers", ok, "clean 0 errors; one line error 3; slipped bit counted and re-synced; "
+          "all zeros, all ones, inverted, 1010 never in sync and counted")
+    fw = replay.replay(ROOT / "tests" / "cases" / "replay_words.csv", wd / "replay")
+    bits = [int(b) for b in measure.prbs7(401)]
+    up_known = sum(bits[i] != bits[i + 1] for i in range(9, 200))
+    dn_known = sum(bits[i] != bits[i + 1] for i in range(200, 399))
+    check("replay_known_answers", fw["replay_votes_up"] == up_known and fw["replay_votes_dn"] == dn_known
+          and fw["replay_vote_mismatch_words"] == 0 and fw["replay_prbs_synced"] == 1
+          and fw["replay_prbs_errors"] == 0,
+          f"late then early edge samples: RTL votes up {fw['replay_votes_up']} / dn {fw['replay_votes_dn']} "
+          f"against {up_known} / {dn_known}; checker in sync, 0 errors")
+
+    fs = synth(wd)
+    check("synth_clean", fs["synth_latches"] == 0 and fs["synth_unmapped"] == 0,
+          f"Yosys on sky130_fd_sc_hd: no latch, no unmapped cell ({fs['synth_cells']} cells)")
+
+    # figures
+    print(f"lock_time_p200_us = {g('train_p200', 'lock_time_us'):.3f}")
+    print(f"lock_time_m200_us = {g('train_m200', 'lock_time_us'):.3f}")
+    print(f"lock_time_max_us = {max([g('train_p200', 'lock_time_us'), g('train_m200', 'lock_time_us')] + lts):.3f}")
+    print(f"lock_time_rail_retry_us = {g('rail_hi', 'lock_time_us'):.3f}")
+    print(f"band = {g('train_p200', 'band'):.0f}")
+    print(f"icode = {g('train_p200', 'icode'):.0f}")
+    print(f"boost = {g('train_p200', 'boost'):.0f}")
+    print(f"trim = {g('train_p200', 'trim'):.0f}")
+    print(f"f_verify_err_pct_max = {max(abs(x) for x in ferr + [g('train_p200', 'f_verify_err_pct'), g('train_m200', 'f_verify_err_pct')]):.3f}")
+    print(f"f_lock_err_ppm_p200 = {g('train_p200', 'f_lock_err_ppm'):.0f}")
+    for k, v in fw.items():
+        print(f"{k} = {v}")
+    for k, v in fs.items():
+        print(f"{k} = {v}")
+    fails = sum(1 for _, ok in checks if not ok)
+    print(f"checks = {len(checks)}")
+    print(f"failures = {fails}")
+    t = os.times()
+    print(f"cpu_s = {t.user + t.system + t.children_user + t.children_system:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (RuntimeError, KeyError, ValueError, OSError) as exc:
+        print(f"logic: {exc}", file=sys.stderr)
+        sys.exit(1)
