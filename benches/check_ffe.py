@@ -110,7 +110,7 @@ def main():
     names = ["fogrx_bias", "fogrx_term", "fogrx_ffe", "fogrx_la", "fogrx_bdet", "fogrx_sqr"]
     net = spice.netlist(wd, [c for c in names if (spice.ROOT / "cells" / f"{c}.spice").exists()])
     text = Path(net).read_text()
-    cells = {c: eq.has_cell(text, c) for c in names}
+    cells = eq.cell_kinds(text, names)
     chan = spice.ROOT / "model" / "channel.spice"
     bits = prbs7(NBITS)
     t0 = 1e-9

@@ -42,10 +42,33 @@ EST_LOAD = {"fogrx_la": "15f", "fogrx_bdet": "10f", "fogrx_sqr": "10f"}
 F_LS = 200e3         # large-signal sine: low enough that the high-pass branch adds < 0.3 % (corner ~0.6 GHz)
 A_LS = 1.0           # source EMF amplitude: pads see about +-0.5 V differential
 VPAD_LS = 0.4         # +-0.4 V at the pads = 800 mVppd
+T_HF = 1 / F_NYQ     # the 625 MHz large-signal sine: the pads at 800 mVppd, where the boost branch carries it
+N_HF = 12            # periods run; the last N_FOLD are measured (the high-pass RC and output poles settle in < 2)
+N_FOLD = 4
+TSTEP_HF = "5p"
+AC_PER_DEC, AC_F0, AC_F1 = 20, 1e7, 1e10   # the ac sweep that the model's linear part is fitted to
 
 
 def has_cell(net_text, name):
     return re.search(rf"(?im)^\s*\.subckt\s+{name}\b", net_text) is not None
+
+
+def ports(net_text, name):
+    """The port names of subcircuit `name` in the netlist text (continuation lines joined)."""
+    m = re.search(rf"(?im)^\s*\.subckt\s+{name}\b(.*(?:\n\+.*)*)", net_text)
+    if not m:
+        return []
+    words = m.group(1).replace("\n+", " ").split()
+    return [w for w in words if "=" not in w]
+
+
+def cell_kinds(text, names):
+    """Which of the front end's cells the netlist holds; the squarer as 'shared' when it has the time-shared
+    port list (ap an bp bn pc_sel pc_cal pwr rlo ib vdd vss), True when it is the one-input squarer."""
+    cells = {c: has_cell(text, c) for c in names}
+    if cells.get("fogrx_sqr") and len(ports(text, "fogrx_sqr")) == 11:
+        cells["fogrx_sqr"] = "shared"
+    return cells
 
 
 def front_end(k, cells):
@@ -88,7 +111,16 @@ def front_end(k, cells):
               f"rbd{k} ibbd{k} 0 10k"]
         if cells["fogrx_la"]:
             s += [f"vvsw{k} vsw{k} 0 0.9"]
-    if cells["fogrx_sqr"]:
+    if cells["fogrx_sqr"] == "shared":
+        # the one time-shared squarer (fogrx cell interfaces, "The power comparison"): a = the ffe output,
+        # b = the la's (or 15 fF a side without it), selected on a (pc_sel = pc_cal = 0) as in the boost windows'
+        # first half; rlo held at 0.1 V as fogrx_pcmp holds it
+        bp, bn = (f"lop{k}", f"lon{k}") if cells["fogrx_la"] else (f"sqbp{k}", f"sqbn{k}")
+        s += [f"xsqr{k} op{k} on{k} {bp} {bn} 0 0 pwr{k} rlo{k} ibsq{k} vdda 0 fogrx_sqr",
+              f"cpw{k} pwr{k} 0 10f", f"vrlo{k} rlo{k} 0 0.1"]
+        if not cells["fogrx_la"]:
+            s += [f"vsqb{k} sqbp{k} 0 1.45", f"vsqbn{k} sqbn{k} 0 1.45"]
+    elif cells["fogrx_sqr"]:
         s += [f"xsqr{k} op{k} on{k} pwr{k} ibsq{k} vdda 0 fogrx_sqr", f"cpw{k} pwr{k} 0 10f"]
     else:
         s += [f"csqp{k} op{k} 0 {EST_LOAD['fogrx_sqr']}", f"csqn{k} on{k} 0 {EST_LOAD['fogrx_sqr']}",
@@ -98,6 +130,7 @@ def front_end(k, cells):
 
 def deck(hdr, net, cells, k):
     vec = f"op{k} on{k} ip{k} in{k}"
+    t_hf = N_HF * T_HF
     return f"""* fogrx eq bench: term + ffe at code {k}, loaded as in the lane
 .include {hdr}
 .include {net}
@@ -113,6 +146,17 @@ ac lin 1 {F_DC:g} {F_DC:g}
 write eq{k}_acdc.raw {vec}
 ac lin 1 {F_NYQ:g} {F_NYQ:g}
 write eq{k}_acnyq.raw {vec} i(vip{k}) i(vtp{k})
+* the 625 MHz sine's EMF for {VPAD_LS} V of pad differential amplitude (800 mVppd), from this ac point
+let gpad = mag(v(ip{k}) - v(in{k}))
+let sinpar = vector(3)
+let sinpar[1] = {VPAD_LS} / gpad
+let sinpar[2] = {F_NYQ:g}
+alter @vdm[sin] = sinpar
+ac dec {AC_PER_DEC} {AC_F0:g} {AC_F1:g}
+write eq{k}_acs.raw {vec}
+tran {TSTEP_HF} {t_hf:.4e} 0 {TSTEP_HF}
+write eq{k}_hf.raw {vec}
+alter @vdm[sin] = [ 0 {A_LS} {F_LS:g} ]
 tran 10n {0.75 / F_LS:.4e} {0.25 / F_LS:.4e} 10n
 write eq{k}_ls.raw {vec}
 .endc
@@ -127,9 +171,17 @@ def get(raw, name):
     raise KeyError(f"vector {name} missing from the run")
 
 
+def fundamental(t, v, f, n_periods):
+    """Complex amplitude at f over the last n_periods of (t, v), resampled on a uniform grid."""
+    t1 = t[-1]
+    tu = np.linspace(t1 - n_periods / f, t1, n_periods * 256, endpoint=False)
+    vu = np.interp(tu, t, v)
+    return 2 * np.mean(vu * np.exp(-2j * np.pi * f * tu))
+
+
 def measure(wd):
     fig = {}
-    boost, idd, vocm, comp, gdc = [], [], [], [], []
+    boost, idd, vocm, comp, gdc, comp_lf = [], [], [], [], [], []
     for k in CODES:
         op = spice.read_raw(wd / f"eq{k}_op.raw")
         acd = spice.read_raw(wd / f"eq{k}_acdc.raw")
@@ -153,7 +205,20 @@ def measure(wd):
         swing = np.interp(VPAD_LS, x, y) - np.interp(-VPAD_LS, x, y)
         if not (slope0 > 0 and swing > 0):
             raise RuntimeError(f"code {k}: no positive transfer (slope {slope0:.3g}, swing {swing:.3g})")
-        c_db = 20 * np.log10(slope0 * 2 * VPAD_LS / swing)
+        c_lf_db = 20 * np.log10(slope0 * 2 * VPAD_LS / swing)
+        # 625 MHz: output over pad at the fundamental, against the ac's ratio at the same frequency
+        hf = spice.read_raw(wd / f"eq{k}_hf.raw")
+        th = np.real(hf["time"])
+        xh = fundamental(th, np.real(get(hf, f"ip{k}") - get(hf, f"in{k}")), F_NYQ, N_FOLD)
+        yh = fundamental(th, np.real(get(hf, f"op{k}") - get(hf, f"on{k}")), F_NYQ, N_FOLD)
+        pn = complex(get(acn, f"ip{k}")[0] - get(acn, f"in{k}")[0])
+        if abs(abs(xh) - VPAD_LS) > 0.02 * VPAD_LS:
+            raise RuntimeError(f"code {k}: the 625 MHz sine is {2 * abs(xh):.3f} Vppd at the pads, not {2 * VPAD_LS}")
+        c_db = 20 * np.log10(abs(hn / pn) / abs(yh / xh))
+        fig[f"compression_lf_code{k}_db"] = c_lf_db
+        fig[f"vpad_hf_code{k}_mvppd"] = 2 * abs(xh) * 1e3
+        fig[f"vout_hf_code{k}_mvppd"] = 2 * abs(yh) * 1e3
+        comp_lf.append(c_lf_db)
         fig[f"boost_code{k}_db"] = b_db
         fig[f"dcgain_code{k}_db"] = g_db
         fig[f"idd_code{k}_ma"] = i_dd * 1e3
@@ -175,6 +240,7 @@ def measure(wd):
     fig["vocm_v"] = float(np.mean(vocm))
     fig["vocm_spread_mv"] = (max(vocm) - min(vocm)) * 1e3
     fig["compression_max_db"] = max(comp)
+    fig["compression_lf_max_db"] = max(comp_lf)
     fig["dcgain_min_db"] = min(gdc)
     fig["cin_ffe_ff"] = cin_ffe * 1e15
     fig["cin_pad_ff"] = cin_pad * 1e15
@@ -193,7 +259,7 @@ def main():
     else:
         net = spice.netlist(wd, [c for c in names if (spice.ROOT / "cells" / f"{c}.spice").exists()])
     text = Path(net).read_text()
-    cells = {c: has_cell(text, c) for c in names}
+    cells = cell_kinds(text, names)
     for c in ("fogrx_term", "fogrx_ffe"):
         if not cells[c]:
             raise RuntimeError(f"{c} is not in the netlist")

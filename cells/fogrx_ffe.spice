@@ -1,39 +1,60 @@
 * fogrx_ffe: digitally controlled feed-forward equaliser (the design's technique), 8 boost codes b2 b1 b0.
-* Two NMOS pairs share one resistor load:
-*   flat pair XM1/XM2 on an attenuating tap (a = 0.29) of the input, so the full 800 mVppd pad swing stays
-*   within 1 dB of linear at every code (design review R3);
-*   high-pass pair XM3/XM4 on a cap_mim_m3_1 / res_high_po copy of the input (corner ~0.6 GHz at tt, +-27 % over
-*   corners), which adds the boost at 625 MHz and nothing at DC.
+* Two branches share one resistor load:
+*   flat pair XM1/XM2 on an attenuating tap (a = 0.16) of the input: linear at the full 800 mVppd pad swing, and its
+*   low gain sets the DC level under the boost;
+*   boost branch on a cap_mim_m3_1 / res_high_po high-pass copy of the input (corner ~0.6 GHz at tt, +-27 % over
+*   corners), which adds the boost at 625 MHz and nothing at DC. It is three binary-weighted, source-degenerated
+*   sub-pairs (1, 2, 4 units), each with its own tail fed by one DAC bit (design review L6): every sub-pair that
+*   is on runs at the same current density and degeneration, so its input range, about 0.5 V differential, does
+*   not shrink at the low codes, and the boost branch stays within 1 dB of linear with the full 800 mVppd at the
+*   pads at 625 MHz, where the high-pass passes ~0.9 of it.
 * Bias DAC: ib (50 uA sourced into the pin) -> NMOS diode XMB -> a fixed 250 uA flat tail plus three
-* binary-weighted units (100, 200, 400 uA). Each unit is steered by a cascode switch pair either to the
-* high-pass tail (bit = 1) or to the flat tail (bit = 0): code n puts n x 100 uA on the high-pass pair and
-* 250 + (7 - n) x 100 uA on the flat pair, so the total (0.95 mA) and with it the supply current and the output
-* common mode do not move with the code. Boost rises with sqrt(I_hp / I_flat), roughly evenly in dB.
+* binary-weighted units (100, 200, 400 uA). Each unit is steered by a cascode switch pair either to its own boost
+* sub-pair's tail (bit = 1) or to the flat tail (bit = 0): code n puts n x 100 uA in the boost sub-pairs and
+* 250 + (7 - n) x 100 uA in the flat pair, so the total (0.95 mA) and with it the supply current and the output
+* common mode do not move with the code. The boost branch's gm rises in proportion to n.
 * The switches' on-level is vcas (~1.0 V), not vdd, so the on switch is the unit's cascode: every unit source
 * sees the same Vds whatever the tail voltage, and the supply current stays within 0.6 % over the codes.
-* Output: 800 ohm res_high_po loads, CM = vdd - 0.38 V (1.44 V at tt, 1.29 V at ss, 1.58 V at ff); the
-* response from the source through term, ffe and the lane's load (la + bdet + sqr + 20 fF) is -3 dB at 2.15 GHz
-* at code 0 (tt).
+* Output: 800 ohm res_high_po loads, CM = vdd - 0.38 V (1.44 V at tt, 1.29 V at ss, 1.58 V at ff).
 * Supply: 0.95 mA of tails + ~42 uA for vcas, 0.94 mA measured at tt (ib comes from fogrx_bias, not this vdd).
-* eq bench under signoff (tt / ss / ff): boost -0.5..17.8 / -0.7..18.6 / -0.4..16.4 dB, steps >= 1.71 dB,
-* compression at 800 mVppd <= 0.61 / 0.43 / 0.85 dB, DC gain pad to output -7.2..-12.7 / -7.6..-12.7 /
-* -7.1..-13.0 dB (code 0..7), idd spread 0.18 / 0.58 / 0.17 %, CM spread 0.7 / 2.5 / 0.6 mV.
+* Linearity is bought with gain: with the output's swing bounded by its CM (I x R_L = 2 (vdd - CM)), 1 dB at
+* 625 MHz and code 7 allows about 1.2 of gain there, so the DC gain at code 7 is that over the boost: -17 dB.
 * Digital inputs: each of b2 b1 b0 drives one inverter (two gates).
 .subckt fogrx_ffe inp inn outp outn b2 b1 b0 ib vdd vss
 * ---- input network: attenuating tap for the flat pair, high-pass copy for the boost pair ----
-XRAP inp tp vss sky130_fd_pr__res_high_po_0p35 l=7.5      ; 8.44 kohm pad -> tap (heads included): with XRBP sets a = 0.29
-XRBP tp cmi vss sky130_fd_pr__res_high_po_0p35 l=2.5     ; 3.45 kohm tap -> centre; ladder 23.8 kohm across the pads (0.4 % off 100 ohm)
-XRBN cmi tn vss sky130_fd_pr__res_high_po_0p35 l=2.5     ; = XRBP
-XRAN tn inn vss sky130_fd_pr__res_high_po_0p35 l=7.5      ; = XRAP
-XCHP inp hp sky130_fd_pr__cap_mim_m3_1 w=10 l=10         ; 206 fF: ~5x the boost pair's gate, so the high-pass passes ~0.85 of the edge
+XRAP inp tp vss sky130_fd_pr__res_high_po_0p35 l=9.07     ; 9.99 kohm pad -> tap (heads included): with XRBP sets a = 0.16
+XRBP tp cmi vss sky130_fd_pr__res_high_po_0p35 l=0.95     ; 1.91 kohm tap -> centre; ladder 23.8 kohm across the pads (0.4 % off 100 ohm)
+XRBN cmi tn vss sky130_fd_pr__res_high_po_0p35 l=0.95     ; = XRBP
+XRAN tn inn vss sky130_fd_pr__res_high_po_0p35 l=9.07     ; = XRAP
+XCHP inp hp sky130_fd_pr__cap_mim_m3_1 w=10 l=10         ; 206 fF: ~8x the boost sub-pairs' (degenerated) gates, so the high-pass passes ~0.9 of the edge
 XCHN inn hn sky130_fd_pr__cap_mim_m3_1 w=10 l=10         ; = XCHP
 XRHP hp cmi vss sky130_fd_pr__res_high_po_1p41 l=3.5     ; 1.08 kohm to the ladder centre (the input CM): corner 1/(2 pi R (C + Cg)) ~ 0.6 GHz
 XRHN hn cmi vss sky130_fd_pr__res_high_po_1p41 l=3.5     ; = XRHP
 * ---- the two pairs and the shared load ----
 XM1 outn tp tf vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1   ; flat: narrow for Vov ~0.2 V at its 250 uA minimum (code 7): linear range; wide enough, and lvt, for tail headroom at 0.95 mA (code 0)
 XM2 outp tn tf vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1   ; = XM1
-XM3 outn hp th vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6  ; boost: wide for gm ~5 mS per side at 700 uA (code 7); ~40 fF gate against 206 fF
-XM4 outp hn th vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6  ; = XM3
+* boost branch: three binary-weighted sub-pairs, each degenerated and fed by one DAC bit (unit = 100 uA, 5 um a side,
+* 902 ohm a side): each clips at ~I x (Rs + 1/gm) ~ 0.5 V differential whatever the code
+XM30 outn hp s30p vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1   ; unit: 10 uA/um, Vov ~0.15 V; lvt for the tail's headroom under 1.37 V of gate CM at ss
+XM40 outp hn s30n vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1   ; = XM30
+XR30P s30p th0 vss sky130_fd_pr__res_high_po_0p69 l=0.8               ; 902 ohm: 45 mV of DC drop at 50 uA; against 1/gm ~1.5 kohm it widens the input range ~1.6x
+XR30N s30n th0 vss sky130_fd_pr__res_high_po_0p69 l=0.8               ; = XR30P
+XM31 outn hp s31p vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2  ; 2 units (bit 1, 200 uA): same density as XM30
+XM41 outp hn s31n vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2  ; = XM31
+XR31PA s31p th1 vss sky130_fd_pr__res_high_po_0p69 l=0.8              ; 2 unit resistors in parallel: 451 ohm
+XR31PB s31p th1 vss sky130_fd_pr__res_high_po_0p69 l=0.8              ; unit
+XR31NA s31n th1 vss sky130_fd_pr__res_high_po_0p69 l=0.8              ; unit
+XR31NB s31n th1 vss sky130_fd_pr__res_high_po_0p69 l=0.8              ; unit
+XM32 outn hp s32p vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4  ; 4 units (bit 2, 400 uA)
+XM42 outp hn s32n vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4  ; = XM32
+XR32PA s32p th2 vss sky130_fd_pr__res_high_po_0p69 l=0.8              ; 4 unit resistors in parallel: 226 ohm
+XR32PB s32p th2 vss sky130_fd_pr__res_high_po_0p69 l=0.8              ; unit
+XR32PC s32p th2 vss sky130_fd_pr__res_high_po_0p69 l=0.8              ; unit
+XR32PD s32p th2 vss sky130_fd_pr__res_high_po_0p69 l=0.8              ; unit
+XR32NA s32n th2 vss sky130_fd_pr__res_high_po_0p69 l=0.8              ; unit
+XR32NB s32n th2 vss sky130_fd_pr__res_high_po_0p69 l=0.8              ; unit
+XR32NC s32n th2 vss sky130_fd_pr__res_high_po_0p69 l=0.8              ; unit
+XR32ND s32n th2 vss sky130_fd_pr__res_high_po_0p69 l=0.8              ; unit
 XRLP vdd outp vss sky130_fd_pr__res_high_po_1p41 l=2.27  ; 800 ohm: 0.38 V drop at 475 uA (0.43 V at ss, res +14 %) keeps CM at 1.29 V at ss; output pole ~2 GHz
 XRLN vdd outn vss sky130_fd_pr__res_high_po_1p41 l=2.27  ; = XRLP
 * ---- bias: reference diode, cascode level, fixed flat tail ----
@@ -42,9 +63,9 @@ XRC vdd vcas vss sky130_fd_pr__res_high_po_0p35 l=18              ; 18.9 kohm: ~
 XMC vcas vcas vss vss sky130_fd_pr__nfet_01v8 w=2 l=1             ; vcas ~1.0 V = Vt + ~0.45 V: the on switches' gate, holding the unit drains at ~0.25 V (> Vdsat 0.14 V)
 XMF uf ib vss vss sky130_fd_pr__nfet_01v8 w=200 l=2 nf=40         ; fixed flat tail 250 uA (5 x XMB): keeps the flat pair linear at code 7
 XCF tf vcas uf vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4   ; its cascode, sized as the 200 uA switches, so uf sits with the unit drains
-* ---- DAC bit 0: 125 uA ----
+* ---- DAC bit 0: 100 uA ----
 XMU0 u0 ib vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=16         ; 100 uA (2 x XMB)
-XSH0 th b0p u0 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2   ; to the boost tail when b0 = 1; wide lvt: low Vgs and Vdsat, so it cascodes within the tail headroom
+XSH0 th0 b0p u0 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2   ; to boost sub-pair 0's tail when b0 = 1; wide lvt: low Vgs and Vdsat, so it cascodes within the tail headroom
 XSF0 tf b0q u0 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2   ; to the flat tail when b0 = 0; = XSH0
 XIN0 b0n b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15         ; input inverter (vdd rail): the pin's only load, two minimum gates
 XIP0 b0n b0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15            ; ~2.4 x the NMOS for a mid-rail threshold
@@ -52,9 +73,9 @@ XBN0 b0p b0n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15        ; b0p = b0 at 
 XBP0 b0p b0n vcas vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15          ; from vcas: the on switch's gate is vcas
 XQN0 b0q b0p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15        ; b0q = not b0 at the vcas level
 XQP0 b0q b0p vcas vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15          ; from vcas
-* ---- DAC bit 1: 250 uA ----
+* ---- DAC bit 1: 200 uA ----
 XMU1 u1 ib vss vss sky130_fd_pr__nfet_01v8 w=160 l=2 nf=32        ; 200 uA (2 x XMU0)
-XSH1 th b1p u1 vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4   ; 2 x XSH0: same current density
+XSH1 th1 b1p u1 vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4   ; 2 x XSH0: same current density; to sub-pair 1
 XSF1 tf b1q u1 vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4   ; 2 x XSF0
 XIN1 b1n b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15         ; as bit 0
 XIP1 b1n b1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15            ; as bit 0
@@ -62,9 +83,9 @@ XBN1 b1p b1n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15        ; as bit 0
 XBP1 b1p b1n vcas vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15          ; as bit 0
 XQN1 b1q b1p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15        ; as bit 0
 XQP1 b1q b1p vcas vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15          ; as bit 0
-* ---- DAC bit 2: 500 uA ----
+* ---- DAC bit 2: 400 uA ----
 XMU2 u2 ib vss vss sky130_fd_pr__nfet_01v8 w=320 l=2 nf=64        ; 400 uA (4 x XMU0)
-XSH2 th b2p u2 vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=8   ; 4 x XSH0
+XSH2 th2 b2p u2 vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=8   ; 4 x XSH0; to sub-pair 2
 XSF2 tf b2q u2 vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=8   ; 4 x XSF0
 XIN2 b2n b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15         ; as bit 0
 XIP2 b2n b2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15            ; as bit 0
@@ -81,7 +102,15 @@ cw_hn hn vss 2f        ; wire load
 cw_outp outp vss 2f    ; wire load
 cw_outn outn vss 2f    ; wire load
 cw_tf tf vss 2f        ; wire load
-cw_th th vss 2f        ; wire load
+cw_th0 th0 vss 2f      ; wire load
+cw_th1 th1 vss 2f      ; wire load
+cw_th2 th2 vss 2f      ; wire load
+cw_s30p s30p vss 2f    ; wire load
+cw_s30n s30n vss 2f    ; wire load
+cw_s31p s31p vss 2f    ; wire load
+cw_s31n s31n vss 2f    ; wire load
+cw_s32p s32p vss 2f    ; wire load
+cw_s32n s32n vss 2f    ; wire load
 cw_uf uf vss 2f        ; wire load
 cw_u0 u0 vss 2f        ; wire load
 cw_u1 u1 vss 2f        ; wire load
