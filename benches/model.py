@@ -14,6 +14,9 @@ Figures (`name = number`):
   band_p200 ... trim_m200          the trained codes at each offset
   model_eye_height_mv, model_eye_width_ui   the model's eye at the equaliser output after lock (the smaller of the
                      two runs), 127 bits, as the lane measures its own
+  jtol_1mhz_uipp     (stretch) sinusoidal jitter at 1 MHz tolerated at a BER of 1e-12 (model/train.py jtol()), at
+                     +200 ppm, with the random jitter (jtol_rj_ui) and noise (jtol_noise_mv) it assumes printed beside
+                     it; only when both runs locked with no error (otherwise left out, said in a comment line)
   cpu_s              this bench's CPU seconds, ngspice and the Verilator build and runs included
 Exits non-zero when a simulation, the build or a measurement fails.
 """
@@ -69,6 +72,20 @@ def main():
     print(f"bits_checked = {sum(r['bits'] for r in runs.values())}")
     print(f"model_eye_height_mv = {min(r['eye_height_mv'] for r in runs.values()):.2f}")
     print(f"model_eye_width_ui = {min(r['eye_width_ui'] for r in runs.values()):.4f}")
+    if locked and lock_t <= 20 and sum(r["errors"] for r in runs.values()) == 0:
+        try:
+            j = train.jtol(wd, params, train.PPMS[0])
+        except Exception as e:  # noqa: BLE001
+            print(f"model bench: jitter tolerance failed: {e}", file=sys.stderr)
+            return 1
+        for row in j["rows"]:
+            print(f"# jtol {row['amp_uipp']:g} UIpp: smallest margin {row['margin_min_ui']:.3f} UI against "
+                  f"7.03 x {row['sigma_ui']:.4f} UI, {row['errors']} errors: {'pass' if row['ok'] else 'fail'}")
+        print(f"jtol_1mhz_uipp = {j['jtol_uipp']:g}")
+        print(f"jtol_rj_ui = {j['rj_ui']:g}")
+        print(f"jtol_noise_mv = {j['noise_mv']:g}")
+    else:
+        print("# jitter tolerance left out: the lane did not lock within 20 us with no error at both offsets")
     print(f"cpu_s = {cpu_s():.1f}")
     return 0
 

@@ -5,9 +5,9 @@
 //   ffe, la -> pcmp (pc_sel, pc_cal, trim, pcmp_ck) -> pcmp_q.
 // Word: d[2k] from the d0 demux's q[k], d[2k+1] from d1's; e[2k] from e0's, e[2k+1] from e1's (d[0] oldest).
 // Bench parameters (plusargs): +params=PATH (model_params.txt, required), +ppm=X (TX offset, default 0),
-// +chan_scale=X (default 1), +sj_amp=UIpk +sj_freq=Hz +rj=UIrms (TX jitter, default 0), +dtemp=degC +dvdd=V (ring
+// +chan_scale=X (default 1), +sj_amp=UIpk +sj_freq=Hz +sj_t0=s +rj=UIrms (TX jitter, default 0, SJ from sj_t0), +dtemp=degC +dvdd=V (ring
 // drift inputs, default 0), +eye_file=PATH +eye_t0=s +eye_t1=s (equaliser and limiter output each step and the TX
-// bits over [t0, t1]), +word_file=PATH (every word at wclk), +pwr_file=PATH (the comparison at each decision).
+// bits and the d samplers' exact sampling times over [t0, t1]), +word_file=PATH (every word at wclk), +pwr_file=PATH (the comparison at each decision).
 // vco_start: the model's ring runs from time 0 (the ring's start is proven on transistors); the pin is accepted.
 `timescale 1ps/1fs
 module fogrx_model_top import fogrx_model_pkg::*; (
@@ -29,7 +29,7 @@ module fogrx_model_top import fogrx_model_pkg::*; (
   logic tick = 1'b0;
   always #(DT_PS / 2.0) tick = ~tick;
 
-  real ppm = 0.0, chan_scale = 1.0, sj_amp = 0.0, sj_freq = 1e6, rj = 0.0, dtemp = 0.0, dvdd = 0.0;
+  real ppm = 0.0, chan_scale = 1.0, sj_amp = 0.0, sj_freq = 1e6, sj_t0 = 0.0, rj = 0.0, dtemp = 0.0, dvdd = 0.0;
   real eye_t0 = -1.0, eye_t1 = -1.0;
   string eye_path, word_path, pwr_path;
   int eye_fd = 0, word_fd = 0, pwr_fd = 0;
@@ -38,6 +38,7 @@ module fogrx_model_top import fogrx_model_pkg::*; (
     void'($value$plusargs("chan_scale=%f", chan_scale));
     void'($value$plusargs("sj_amp=%f", sj_amp));
     void'($value$plusargs("sj_freq=%f", sj_freq));
+    void'($value$plusargs("sj_t0=%f", sj_t0));
     void'($value$plusargs("rj=%f", rj));
     void'($value$plusargs("dtemp=%f", dtemp));
     void'($value$plusargs("dvdd=%f", dvdd));
@@ -46,7 +47,7 @@ module fogrx_model_top import fogrx_model_pkg::*; (
         $fatal(1, "fogrx_model_top: +eye_file needs +eye_t0 and +eye_t1");
       eye_fd = $fopen(eye_path, "w");
       if (eye_fd == 0) $fatal(1, "fogrx_model_top: cannot write %s", eye_path);
-      $fdisplay(eye_fd, "# fogrx_model_top eye dump: `v t vffe vla level` each step, `b k t bit` each TX bit; ppm %g", ppm);
+      $fdisplay(eye_fd, "# fogrx_model_top eye dump: `v t vffe vla level` each step, `b k t bit` each TX bit, `s t` each d sample; ppm %g", ppm);
     end
     if ($value$plusargs("word_file=%s", word_path)) begin
       word_fd = $fopen(word_path, "w");
@@ -63,7 +64,7 @@ module fogrx_model_top import fogrx_model_pkg::*; (
   logic bit_new, bit_val;
   real  bit_t, vpad, vffe, level, vla, vla_prev, swing, hold_a, hold_b, pwr, f_now;
   longint bit_k;
-  fogrx_model_tx      u_tx  (.tick, .ppm, .sj_amp_ui(sj_amp), .sj_freq, .rj_ui(rj), .bit_new, .bit_t, .bit_val, .bit_k);
+  fogrx_model_tx      u_tx  (.tick, .ppm, .sj_amp_ui(sj_amp), .sj_freq, .sj_t0, .rj_ui(rj), .bit_new, .bit_t, .bit_val, .bit_k);
   fogrx_model_channel u_ch  (.tick, .bit_new, .bit_t, .bit_val, .scale(chan_scale), .vpad);
   fogrx_model_ffe     u_ffe (.tick, .vpad, .boost, .vffe);
   fogrx_model_bdet    u_bd  (.tick, .vffe, .level);
@@ -104,6 +105,9 @@ module fogrx_model_top import fogrx_model_pkg::*; (
     if (eye_fd != 0 && t >= eye_t0 && t <= eye_t1) begin
       $fdisplay(eye_fd, "v %.6e %.6e %.6e %.6e", t, vffe, vla, level);
       if (bit_new) $fdisplay(eye_fd, "b %0d %.9e %0d", bit_k, bit_t, bit_val);
+      // a d sampler's clock rose fr of a step after the step whose limiter value this dump labels t - DT
+      if (edge_now[0]) $fdisplay(eye_fd, "s %.9e", t - DT + fr0 * DT);
+      if (edge_now[2]) $fdisplay(eye_fd, "s %.9e", t - DT + fr2 * DT);
     end
   end
   always @(posedge wclk)

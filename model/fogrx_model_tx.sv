@@ -1,7 +1,7 @@
 // fogrx_model_tx: the far-end transmitter, PRBS7 (x^7 + x^6 + 1, seed 0x7F, as benches/measure.py's prbs7) at
 // 1.25 Gb/s x (1 + ppm). Bit k leaves at
 //     t_k = k * UI_tx + A_sj * UI * sin(2 pi f_sj k UI_tx) + RJ_k,   UI_tx = UI / (1 + ppm)
-// (A_sj in UIpk, RJ_k Gaussian with rms rj_ui * UI from a fixed-seed generator). One bit at most a step
+// (A_sj in UIpk from sj_t0 on, zero before; RJ_k Gaussian with rms rj_ui * UI from a fixed-seed generator). One bit at most a step
 // (UI = 32 steps): at the step where t_k has passed, bit_new = 1 with bit_t = t_k and bit_val = b_k.
 `timescale 1ps/1fs
 module fogrx_model_tx import fogrx_model_pkg::*; (
@@ -9,6 +9,7 @@ module fogrx_model_tx import fogrx_model_pkg::*; (
   input  real  ppm,         // 1e-6 units: +200 means the data is 200 ppm fast
   input  real  sj_amp_ui,   // sinusoidal jitter amplitude, UI peak
   input  real  sj_freq,     // Hz
+  input  real  sj_t0,       // s, the sinusoidal jitter starts here (e.g. after lock)
   input  real  rj_ui,       // random jitter rms, UI
   output logic bit_new,
   output real  bit_t,
@@ -35,7 +36,7 @@ module fogrx_model_tx import fogrx_model_pkg::*; (
     real ui_tx, tn;
     ui_tx = UI / (1.0 + ppm * 1e-6);
     tn = real'(kk) * ui_tx;
-    return tn + sj_amp_ui * UI * $sin(6.283185307179586 * sj_freq * tn);
+    return tn + ((tn >= sj_t0) ? sj_amp_ui * UI * $sin(6.283185307179586 * sj_freq * (tn - sj_t0)) : 0.0);
   endfunction
 
   real t_next;

@@ -273,6 +273,73 @@ def model_eye(wd, params_path, boost, ppm=0.0, chan_scale=1.0, t_settle=1.5e-6, 
     return dict(height_mv=e.height * 1e3, width_ui=e.width, phase_ps=e.phase * 1e12, t0_s=e.t0, cpu_s=cpu)
 
 
+
+# ---- jitter tolerance (stretch row) -----------------------------------------------------------------------------
+JTOL_F = 1e6                 # Hz, the row's sinusoidal jitter frequency
+JTOL_RJ_UI = 0.015           # UI rms of random jitter assumed at the sampler: TX RJ and the ring's own jitter
+                             # accumulated inside the CDR's bandwidth (stated beside the figure)
+JTOL_NOISE_V = 1.0e-3        # V rms of noise at the samplers' input (la output), converted to time by the
+                             # limiter output's crossing slope
+Q_1E12 = 7.034               # Q(7.034) = 1e-12
+JTOL_AMPS = (0.1, 0.2, 0.3, 0.4, 0.6, 0.8, 1.2, 1.6, 2.4, 3.2, 4.8)   # UIpp tried, in order (a fixed count)
+
+
+def sample_margins(eye_path):
+    """Timing margin of every d sample in an eye dump: the time from the sample to the nearest zero crossing of the
+    limiter output before and after it, min(t_s - t_a, t_b - t_s) (s), and the median crossing slope (V/s)."""
+    t, v, ts = [], [], []
+    with open(eye_path) as fh:
+        for line in fh:
+            if line.startswith("v "):
+                f = line.split()
+                t.append(float(f[1]))
+                v.append(float(f[3]))
+            elif line.startswith("s "):
+                ts.append(float(line.split()[1]))
+    t, v, ts = np.array(t), np.array(v), np.array(ts)
+    i = np.nonzero(np.sign(v[1:]) != np.sign(v[:-1]))[0]
+    if len(i) < 100 or len(ts) < 100:
+        raise ValueError(f"train: {eye_path} has {len(i)} crossings and {len(ts)} samples")
+    tc = t[i] + (0 - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+    slope = float(np.median(np.abs(v[i + 1] - v[i]) / (t[i + 1] - t[i])))
+    ts = ts[(ts > tc[0]) & (ts < tc[-1])]
+    j = np.searchsorted(tc, ts)
+    return np.minimum(ts - tc[j - 1], tc[j] - ts), slope
+
+
+def jtol(wd, params_path, ppm, t_sj=21e-6, t_meas=2e-6, amps=JTOL_AMPS, f_sj=JTOL_F):
+    """Sinusoidal jitter tolerance at f_sj, estimated at a BER of 1e-12: the logic trains on the model with no jitter,
+    the TX's jitter starts at t_sj (after the 20 us lock limit), and over t_meas from t_sj + 1 us (one period at
+    1 MHz to settle) every d sample's timing margin to the limiter output's crossings is measured. An amplitude
+    passes when the lane is locked with no PRBS error in that window and the smallest margin is at least
+    Q(1e-12) = 7.03 sigma, sigma^2 = (JTOL_RJ_UI UI)^2 + (JTOL_NOISE_V / crossing slope)^2. amps are tried in
+    order; the result is the largest that passes before the first that fails. Returns dict jtol_uipp (0 when the
+    first fails), per-amplitude margins, rj_ui, noise_mv, cpu_s."""
+    wd = Path(wd).resolve()
+    exe = build(wd, "fogrx_train_tb")
+    t0, t1 = t_sj + 1.0 / f_sj, t_sj + 1.0 / f_sj + t_meas
+    cpu, best, rows = 0.0, 0.0, []
+    for a in amps:
+        tag = f"jtol_{a:g}"
+        eye, words = wd / f"{tag}_eye.txt", wd / f"{tag}_words.txt"
+        args = [f"+params={Path(params_path).resolve()}", f"+ppm={ppm:g}", f"+t_stop={t1:g}",
+                f"+sj_amp={a / 2:g}", f"+sj_freq={f_sj:g}", f"+sj_t0={t_sj:g}", f"+word_file={words}",
+                f"+eye_file={eye}", f"+eye_t0={t0:g}", f"+eye_t1={t1:g}"]
+        out, c = _run(exe, args, wd, f"{tag}.log")
+        cpu += c
+        f = _figures(out)
+        m, slope = sample_margins(eye)
+        sigma = float(np.hypot(JTOL_RJ_UI * UI, JTOL_NOISE_V / slope))
+        bits, err = prbs_errors(words, t0)
+        ok = bool(f.get("lock", 0) == 1 and err == 0 and m.min() >= Q_1E12 * sigma)
+        rows.append(dict(amp_uipp=a, margin_min_ui=float(m.min() / UI), sigma_ui=sigma / UI, errors=err, ok=ok))
+        if not ok:
+            break
+        best = a
+        eye.unlink()
+    return dict(jtol_uipp=best, rows=rows, rj_ui=JTOL_RJ_UI, noise_mv=JTOL_NOISE_V * 1e3, cpu_s=cpu)
+
+
 # ---- make train -------------------------------------------------------------------------------------------------
 PPMS = (200.0, -200.0)
 FIGS = ["band", "boost", "icode", "trim", "lock", "lock_time_us", "flags", "band_fail", "boost_unmet", "bits",
