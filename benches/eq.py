@@ -250,29 +250,195 @@ def measure(wd):
     return fig
 
 
-def main():
-    wd = spice.workdir("eq")
+# ---------------------------------------------------------------------------------------------------------------
+# The model's ffe (model/params.md), fitted per code at the model's own step dt = UI/32, in its own update form
+# (model/fogrx_model_ffe.sv): at each tick n, with x = v_pad,
+#     h[n]  = x[n] - lp[n-1],                        lp[n]   = lp[n-1] + k_hp (x[n] - lp[n-1])
+#     y[n]  = a_flat tanh(x[n] / v_flat) + a_hp tanh(h[n] / v_hp)
+#     out[n] = out[n-1] + k_out (y[n] - out[n-1]),   k = 1 - exp(-dt / tau)
+# Small signal (g_flat = a_flat / v_flat, g_hp = a_hp / v_hp), with z = exp(j w dt):
+#     H(z) = O(z) [g_flat + g_hp (1 - z^-1 LP(z))],  LP(z) = k_hp / (1 - (1 - k_hp) z^-1),  O likewise with k_out.
+# 1. g_flat.K = the ac's pad-to-output ratio at 1 MHz; tau_hp, tau_out (shared by the codes) and g_hp.K by least
+#    squares on the ac sweep up to FIT_F_MAX, relative error (g_hp.K is linear given the two taus: a grid on them).
+# 2. v_flat.K from the 200 kHz sweep: y = g_flat v_flat tanh(x / v_flat) (the boost branch carries nothing there).
+# 3. v_hp.K from the 625 MHz run: the model run on the simulated pad waveform against the simulated output, least
+#    squares over the measured periods; a_hp = g_hp v_hp (at code 0 the fitted g_hp is the input network's own
+#    high-frequency lift, not a branch with current).
+# fit_err_pct: the largest |model - simulation| over the measured periods, as a share of the simulation's peak.
+DT = 800e-12 / 32
+FIT_F_MAX = 1.5e9     # the NRZ spectrum's main lobe (1.25 GHz) and a little more: above it the two poles cannot follow
+V_SCALE_MAX = 20.0    # an input scale this large is a linear branch: the fit stops there
+
+
+def _kpole(tau):
+    return 1.0 - np.exp(-DT / tau) if tau > 0 else 1.0
+
+
+def model_response(f, g_flat, g_hp, tau_hp, tau_out):
+    z1 = np.exp(-2j * np.pi * np.asarray(f) * DT)
+    kh, ko = _kpole(tau_hp), _kpole(tau_out)
+    lp = kh / (1 - (1 - kh) * z1)
+    out = ko / (1 - (1 - ko) * z1)
+    return out * (g_flat + g_hp * (1 - z1 * lp))
+
+
+def model_run(x, p, k):
+    """The model's ffe at code k on pad samples x (one a tick from rest); returns its output samples."""
+    from scipy.signal import lfilter
+    kh, ko = _kpole(p["ffe.tau_hp"]), _kpole(p["ffe.tau_out"])
+    lp = lfilter([kh], [1, -(1 - kh)], x)
+    h = x - np.concatenate([[0.0], lp[:-1]])
+    y = p[f"ffe.a_flat.{k}"] * np.tanh(x / p[f"ffe.v_flat.{k}"]) + p[f"ffe.a_hp.{k}"] * np.tanh(h / p[f"ffe.v_hp.{k}"])
+    return lfilter([ko], [1, -(1 - ko)], y)
+
+
+def _golden(fun, lo, hi, n=40):
+    """Minimum of fun over log-spaced [lo, hi]: a coarse grid, then golden-section steps (bounded counts)."""
+    grid = np.geomspace(lo, hi, 25)
+    vals = [fun(v) for v in grid]
+    i = int(np.argmin(vals))
+    a, b = np.log(grid[max(i - 1, 0)]), np.log(grid[min(i + 1, len(grid) - 1)])
+    r = (np.sqrt(5) - 1) / 2
+    c, d = b - r * (b - a), a + r * (b - a)
+    fc, fd = fun(np.exp(c)), fun(np.exp(d))
+    for _ in range(n):
+        if fc < fd:
+            b, d, fd = d, c, fc
+            c = b - r * (b - a)
+            fc = fun(np.exp(c))
+        else:
+            a, c, fc = c, d, fd
+            d = a + r * (b - a)
+            fd = fun(np.exp(d))
+    best = np.exp(c) if fc < fd else np.exp(d)
+    return best if min(fc, fd) <= min(vals) else grid[i]
+
+
+def fit(wd, codes=CODES):
+    """Fit the model's ffe to this folder's runs; returns (params, figures)."""
+    wd = Path(wd)
+    F, H, gf = {}, {}, {}
+    for k in codes:
+        acs = spice.read_raw(wd / f"eq{k}_acs.raw")
+        acd = spice.read_raw(wd / f"eq{k}_acdc.raw")
+        f = np.real(get(acs, "frequency"))
+        h = (get(acs, f"op{k}") - get(acs, f"on{k}")) / (get(acs, f"ip{k}") - get(acs, f"in{k}"))
+        keep = f <= FIT_F_MAX
+        F[k], H[k] = f[keep], h[keep]
+        gf[k] = float(np.real((get(acd, f"op{k}")[0] - get(acd, f"on{k}")[0]) /
+                              (get(acd, f"ip{k}")[0] - get(acd, f"in{k}")[0])))
+
+    def hp_gains(th, to):
+        gh, err = {}, 0.0
+        for k in codes:
+            z1 = np.exp(-2j * np.pi * F[k] * DT)
+            kh, ko = _kpole(th), _kpole(to)
+            o = ko / (1 - (1 - ko) * z1)
+            b = o * (1 - z1 * kh / (1 - (1 - kh) * z1))
+            w = 1 / np.abs(H[k])
+            r = (H[k] - o * gf[k]) * w
+            bw = b * w
+            gh[k] = float(np.real(np.vdot(bw, r)) / np.real(np.vdot(bw, bw)))
+            err = max(err, float(np.sqrt(np.mean(np.abs(r - gh[k] * bw) ** 2))))
+        return gh, err
+
+    best = None
+    th_lo, th_hi, to_lo, to_hi = 30e-12, 2e-9, 5e-12, 500e-12
+    for _ in range(4):   # a grid on (tau_hp, tau_out), narrowed around its best four times
+        for th in np.geomspace(th_lo, th_hi, 15):
+            for to in np.geomspace(to_lo, to_hi, 15):
+                e = hp_gains(th, to)[1]
+                if best is None or e < best[0]:
+                    best = (e, th, to)
+        _, th, to = best
+        th_lo, th_hi = th / (th_hi / th_lo) ** (1 / 7), th * (th_hi / th_lo) ** (1 / 7)
+        to_lo, to_hi = to / (to_hi / to_lo) ** (1 / 7), to * (to_hi / to_lo) ** (1 / 7)
+    ac_err, tau_hp, tau_out = best
+    gh, _ = hp_gains(tau_hp, tau_out)
+    P = {"ffe.tau_hp": tau_hp, "ffe.tau_out": tau_out}
+    fig = {"fit_ac_err_pct": ac_err * 100}
+    errs, errs_lf = [], []
+    for k in codes:
+        # flat branch from the 200 kHz sweep (quasi-static)
+        ls = spice.read_raw(wd / f"eq{k}_ls.raw")
+        x = np.real(get(ls, f"ip{k}") - get(ls, f"in{k}"))
+        y = np.real(get(ls, f"op{k}") - get(ls, f"on{k}"))
+        sel = np.abs(x) <= VPAD_LS * 1.1
+        vf = _golden(lambda v: float(np.mean((y[sel] - gf[k] * v * np.tanh(x[sel] / v)) ** 2)), 0.05, V_SCALE_MAX)
+        P[f"ffe.a_flat.{k}"], P[f"ffe.v_flat.{k}"] = gf[k] * vf, vf
+        errs_lf.append(np.abs(y[sel] - gf[k] * vf * np.tanh(x[sel] / vf)).max() / np.abs(y[sel]).max())
+        # boost branch from the 625 MHz run, the model on the simulated pad samples
+        hf = spice.read_raw(wd / f"eq{k}_hf.raw")
+        t = np.real(hf["time"])
+        tm = np.arange(0.0, t[-1], DT)
+        xm = np.interp(tm, t, np.real(get(hf, f"ip{k}") - get(hf, f"in{k}")))
+        ym = np.interp(tm, t, np.real(get(hf, f"op{k}") - get(hf, f"on{k}")))
+        win = tm >= t[-1] - N_FOLD * T_HF
+
+        def cost(v, k=k):
+            P[f"ffe.a_hp.{k}"], P[f"ffe.v_hp.{k}"] = gh[k] * v, v
+            return float(np.mean((model_run(xm, P, k)[win] - ym[win]) ** 2))
+        vh = _golden(cost, 0.02, V_SCALE_MAX)
+        cost(vh)
+        errs.append(np.abs(model_run(xm, P, k)[win] - ym[win]).max() / np.abs(ym[win]).max())
+        fig[f"fit_err_code{k}_pct"] = errs[-1] * 100
+    fig["fit_err_max_pct"] = max(errs) * 100
+    fig["fit_err_lf_max_pct"] = max(errs_lf) * 100
+    return P, fig
+
+
+def cells_and_netlist(wd):
+    """The header, netlist and front-end cells of this corner (signoff's or cells/)."""
+    import os
     hdr = spice.header(wd)
     names = ["fogrx_bias", "fogrx_term", "fogrx_ffe", "fogrx_la", "fogrx_bdet", "fogrx_sqr"]
-    if "SIGNOFF_NETLIST" in __import__("os").environ:
+    if "SIGNOFF_NETLIST" in os.environ:
         net = spice.netlist(wd)
     else:
         net = spice.netlist(wd, [c for c in names if (spice.ROOT / "cells" / f"{c}.spice").exists()])
-    text = Path(net).read_text()
-    cells = cell_kinds(text, names)
+    cells = cell_kinds(Path(net).read_text(), names)
     for c in ("fogrx_term", "fogrx_ffe"):
         if not cells[c]:
             raise RuntimeError(f"{c} is not in the netlist")
+    return hdr, net, cells
+
+
+def run_decks(wd, hdr, net, cells):
     for k in CODES:
         spice.run(deck(hdr, net, cells, k), wd, f"eq{k}")
+
+
+def model_params(wd):
+    """The model's ffe parameters at this corner (model/params.md names: 'ffe.a_flat.3', 'ffe.tau_hp', ...),
+    from this bench's own decks run afresh in wd (under signoff through $SIGNOFF_HEADER / $SIGNOFF_NETLIST)."""
+    wd = Path(wd)
+    wd.mkdir(parents=True, exist_ok=True)
+    hdr, net, cells = cells_and_netlist(wd)
+    run_decks(wd, hdr, net, cells)
+    return fit(wd)[0]
+
+
+def main():
+    import resource
+    wd = spice.workdir("eq")
+    hdr, net, cells = cells_and_netlist(wd)
+    run_decks(wd, hdr, net, cells)
     fig = measure(Path(wd))
+    P, ffig = fit(wd)
+    fig.update(ffig)
+    for name, v in P.items():
+        fig[name.replace(".", "_")] = v
     loads = [c for c in ("fogrx_la", "fogrx_bdet", "fogrx_sqr") if cells[c]]
     est = [c for c in ("fogrx_la", "fogrx_bdet", "fogrx_sqr") if not cells[c]]
     print(f"# eq ({spice.corner()}): output load {' + '.join(c[6:] for c in loads) or 'no cell'}"
           f"{' + estimated capacitance of ' + ', '.join(c[6:] for c in est) if est else ''} + 20 fF wire;"
           f" ib from {'fogrx_bias' if cells['fogrx_bias'] else 'an ideal 50 uA source'}")
     for name in sorted(fig):
+        if not np.isfinite(fig[name]):
+            raise RuntimeError(f"{name} is not finite")
         print(f"{name} = {fig[name]:.4g}")
+    ru = [resource.getrusage(w) for w in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_s = {sum(r.ru_utime + r.ru_stime for r in ru):.1f}")
 
 
 if __name__ == "__main__":
