@@ -520,3 +520,35 @@ Not a failure, for the record: the lane's ckw comes from fogrx_ckbuf with slower
 of the bench with 150 ps clock and data edges (run once from /tmp, not kept) passed every check at ff (the corner of
 the shortest race paths: d hold 50 ps, shift-stage hold margin 150 ps) and at ss (d setup 50 ps, hold 70 ps; demux
 q 335 to 358 ps after the word edge).
+
+## The real-number model and training: design notes
+
+The model (`model/fogrx_model_*.sv`, Verilator `--binary --timing`, dt = 25 ps) and training (`tb/fogrx_train_tb.sv`,
+`model/train.py`, `make train`, `benches/model.py`). Development runs used the hand estimates of
+`python3 model/train.py --estimates build/model/est` (tt figures from the block notes above; not characterised) until
+model/characterise.py wrote real parameters. Speed: 26 us of lane time with the logic in ~6 CPU-s; the Verilator
+build ~35 CPU-s a run folder.
+
+1. **Verilator build: "Can't write file .../Syms__Slow.cpp"** (`train.build('build/model/dev', ...)`). Cause: a
+   relative `-Mdir` with Verilator started in the run folder. Fix: every path given to the build and the runs is
+   resolved first.
+2. **Training held boost code 0 whatever the code's eye** (estimates, tt, `fogrx_model_lane` at codes 0, 4, 7: limiter
+   rms 75 to 83 mV against equaliser rms 139 to 210 mV). Cause: the first bdet model was an envelope of |v_ffe| with
+   the measured attack and release as plain time constants; with attack ≈ release it sits near the mean of |v|, and
+   E[v²] ≥ (E|v|)², so the equaliser's power beat α² L² at every code. The cell is not that: a 1.6 ns pole, a max
+   follower on a hold that falls at a fixed slew, then an RC (cells/fogrx_bdet.spice header). Fix: fogrx_model_bdet
+   follows the cell (low-pass, held peak, slew release from the fitted release, RC = the fitted attack): level 148 mV
+   at code 0 against 91 mV before. On the estimates the first window still decides at code 0 (equaliser rms 139 mV
+   against limiter rms 122 mV): that depends on the ffe's code-0 response, so it is judged on characterised
+   parameters, not on estimates.
+3. **alex.t_updn read from the wrong edge.** The model first counted t_updn from the ck180 edge that loads the
+   bank; model/characterise.py measures it from the ck0 edge that samples the vote's last bit (d0 of the next
+   period), half a period earlier. Fix: the model delays up/dn by t_updn − UI from the bank's edge and stops
+   (`$fatal`) when t_updn < UI, so a parameter on the other reading cannot pass silently.
+4. Not a failure, for the record: +200 and −200 ppm trained to the same band and icode on the estimates (band 6,
+   icode 104, lock 14.91 us at both): 400 ppm is 0.7 of an icode LSB (0.0575 %), and the sequencer's timing does
+   not depend on the offset. The eyes differ (94.3 / 94.6 mV), so the offset is applied.
+5. A ring whose table cannot reach 625 MHz (the estimates' table × 0.6, top 620 MHz;
+   `python3 model/train.py --params build/model/est_slow/model_params.txt --ppm 200`) ends in `band_fail`
+   (flags 0x0001, state FAIL, icode 255 at band 15) after 8.3 us, and the model bench prints lock_time_us as the
+   run's length (a lower bound) with locked = 0: a failing figure, not a crash.
