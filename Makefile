@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 export CORNER
 
-.PHONY: help budget lane lane-behav eq vco checks test kat signoff pending plots clean train
+.PHONY: help budget lane lane-behav eq vco checks test kat signoff pending plots clean train logic
 
 help:
 	@echo "make budget              channel loss at 625 MHz, boost needed, eye estimate"
@@ -11,6 +11,7 @@ help:
 	@echo "make lane-behav          the same deck on behavioural stand-ins (bench and measurement check)"
 	@echo "make eq | make vco       the equaliser and VCO benches at CORNER"
 	@echo "make train [CORNER=ss]   characterise, train the logic on the model at +-200 ppm, plot the trace"
+	@echo "make logic               the logic bench: rtl/ around the model, reset test, replay, synthesis"
 	@echo "make checks              each block's own short check at CORNER"
 	@echo "make test                known-answer tests, then signoff run, then the pending list"
 
@@ -28,6 +29,9 @@ eq:
 
 vco:
 	$(PYTHON) benches/vco.py
+
+logic:
+	$(PYTHON) benches/logic.py
 
 train:
 	$(PYTHON) model/train.py

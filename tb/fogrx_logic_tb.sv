@@ -143,7 +143,6 @@ module fogrx_logic_tb;
       repeat (2) @(posedge refclk);
       restart_seen = (!lock);
       t0 = cyc;
-      in_regs_test = 1'b0;
       while (!lock && cyc < t0 + max_cycles) @(posedge refclk);
       if (lock) relock_cyc = cyc - t0;
     end
