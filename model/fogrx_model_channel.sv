@@ -3,6 +3,8 @@
 // p = chan_fir.txt (the pad's response to one +1 bit leaving at 0, sampled every DT from the bit's start; TX, channel,
 // pads, term and the ffe's input load included), linearly interpolated at t - t_k, so a bit that leaves between steps
 // (ppm offset, jitter) lands where it belongs. `scale` is the bench's channel scale (1 = the characterised channel).
+// A self-contained parameter file (tests/cases/model_params_tt.txt) carries p as names chan.fir.0 .. chan.fir.<n-1>
+// instead of the file beside it; the model takes those when chan.fir.0 is there.
 `timescale 1ps/1fs
 module fogrx_model_channel import fogrx_model_pkg::*; (
   input  logic tick,
@@ -23,9 +25,15 @@ module fogrx_model_channel import fogrx_model_pkg::*; (
     int fd, n, i, last;
     string line, tok;
     real v;
-    fd = $fopen(beside("chan_fir.txt"), "r");
-    if (fd == 0) $fatal(1, "fogrx_model_channel: cannot open %s", beside("chan_fir.txt"));
-    while (!$feof(fd)) begin
+    load();
+    if (pv.exists("chan.fir.0")) begin
+      for (i = 0; i < int'(par("chan.n")); i++) p.push_back(par($sformatf("chan.fir.%0d", i)));
+      fd = 0;
+    end else begin
+      fd = $fopen(beside("chan_fir.txt"), "r");
+      if (fd == 0) $fatal(1, "fogrx_model_channel: cannot open %s", beside("chan_fir.txt"));
+    end
+    while (fd != 0 && !$feof(fd)) begin
       line = "";
       n = $fgets(line, fd);
       if (n <= 0 || line.substr(0, 0) == "#") continue;
@@ -40,7 +48,7 @@ module fogrx_model_channel import fogrx_model_pkg::*; (
       tok = line.substr(i, last);
       if ($sscanf(tok, "%f", v) == 1) p.push_back(v);
     end
-    $fclose(fd);
+    if (fd != 0) $fclose(fd);
     if (p.size() < 32) $fatal(1, "fogrx_model_channel: chan_fir.txt has %0d samples", p.size());
     if (pv.exists("chan.n") && int'(par("chan.n")) != p.size())
       $fatal(1, "fogrx_model_channel: chan.n = %0d but chan_fir.txt has %0d", int'(par("chan.n")), p.size());

@@ -6,6 +6,8 @@
 // The four sampling phases rise at phase 0, 1/4, 1/2, 3/4 of a cycle (ck0, ck90, ck180, ck270; each high for half a
 // cycle); for each, edge = 1 in the step where it rose and frac = where in that step (0..1), for the samplers'
 // interpolation. dtemp, dvdd: temperature and supply relative to the corner the table was measured at.
+// A self-contained parameter file carries the table as names vco.f.<band>.<icode> instead of vco_table.txt beside
+// it; the model takes those when any is there.
 `timescale 1ps/1fs
 module fogrx_model_vco import fogrx_model_pkg::*; (
   input  logic       tick,
@@ -37,9 +39,26 @@ module fogrx_model_vco import fogrx_model_pkg::*; (
     kp_up = par("vco.kp_up"); kp_dn = par("vco.kp_dn");
     d_c = par("vco.drift_per_c"); d_v = par("vco.drift_per_v");
     k_code = kpole(par("vco.t_code"));
-    fd = $fopen(beside("vco_table.txt"), "r");
-    if (fd == 0) $fatal(1, "fogrx_model_vco: cannot open %s", beside("vco_table.txt"));
-    while (!$feof(fd)) begin
+    load();
+    fd = 0;
+    begin
+      string nm;
+      bit embedded = 0;
+      if (pv.first(nm))
+        do if (nm.len() > 6 && nm.substr(0, 5) == "vco.f.") embedded = 1; while (pv.next(nm));
+      if (embedded) begin
+        for (b = 0; b < 16; b++)
+          for (ic = 0; ic < 256; ic++)
+            if (pv.exists($sformatf("vco.f.%0d.%0d", b, ic))) begin
+              tab_i[b].push_back(ic);
+              tab_f[b].push_back(pv[$sformatf("vco.f.%0d.%0d", b, ic)]);
+            end
+      end else begin
+        fd = $fopen(beside("vco_table.txt"), "r");
+        if (fd == 0) $fatal(1, "fogrx_model_vco: cannot open %s", beside("vco_table.txt"));
+      end
+    end
+    while (fd != 0 && !$feof(fd)) begin
       line = "";
       n = $fgets(line, fd);
       if (n <= 0 || line.substr(0, 0) == "#") continue;
@@ -51,7 +70,7 @@ module fogrx_model_vco import fogrx_model_pkg::*; (
       tab_i[b].insert(n, ic);
       tab_f[b].insert(n, f);
     end
-    $fclose(fd);
+    if (fd != 0) $fclose(fd);
     for (b = 0; b < 16; b++)
       if (tab_i[b].size() < 2) $fatal(1, "fogrx_model_vco: band %0d has %0d table points", b, tab_i[b].size());
   end

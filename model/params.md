@@ -56,6 +56,10 @@ Volts are differential; an amplitude `a` in `a · tanh(x / v)` is the peak (half
 | fogrx_model_vco | f = LPF(f(band, icode) (1 + drift_per_c · Δθ + drift_per_v · Δvdd), t_code) · (1 + kp_up · up − kp_dn · dn), up and dn together: no step; phase += f dt; f(band, icode) linear between the table's icodes of the band (every band needs at least two) | `vco.*`, `vco_table.txt` |
 | fogrx_model_demux, fogrx_model_div5 | ideal registers on ckw = ck0 (the word is read at wclk, far from its edges) | `sa.t_clkq`, `demux.t_clkq`, `div5.t_wclk` are not used by the model; the lane bench reads them for its launch and latency |
 
+A self-contained file (`tests/cases/model_params_tt.txt`, written by `make train` at tt through
+`model/train.py`'s `write_case`) carries the two tables as names: `chan.fir.<k>` (k = 0 .. chan.n − 1) and
+`vco.f.<band>.<icode>`; the model takes those when they are there, the files beside it otherwise.
+
 A name the model reads and the file lacks stops the run (`$fatal`): the model never runs on a default.
 The development estimates (`python3 model/train.py --estimates DIR`) say so in their first line and are never used
 by a bench.
