@@ -277,6 +277,12 @@ def main():
     check("loopback", g(c, "lpbk_ok") == 1, "the checker on its own generator: in sync, no error, lock held")
     check("register_restart", g(c, "restart_seen") == 1 and 0 < g(c, "relock_us") <= LOCK_LIMIT_US,
           f"a register restart drops lock and trains again (relock_us = {g(c, 'relock_us'):.3f})")
+    # the integral path centres the ring on the data rate (the proportional path then dithers about zero)
+    fl = [g(c, "f_lock_err_ppm") for c in ("train_p200", "train_m200")]
+    check("integral_centres", max(abs(x) for x in fl) <= 1000,
+          f"in lock the ring's code frequency within 0.1 % of the data rate (+200 ppm: {fl[0]:+.0f} ppm, "
+          f"-200 ppm: {fl[1]:+.0f} ppm; alex up / dn periods {g('train_p200', 'alex_up_frac'):.3f} / "
+          f"{g('train_p200', 'alex_dn_frac'):.3f})")
     # integral path sign
     di = g("track_p3000", "icode") - g("track_m3000", "icode")
     check("cdr_integral_tracks", g("track_p3000", "lock") == 1 and g("track_m3000", "lock") == 1
@@ -346,14 +352,22 @@ def main():
     check("prbs_known_answers", ok, "clean 0 errors; one line error 3; slipped bit counted and re-synced; "
           "all zeros, all ones, inverted, 1010 never in sync and counted")
     fw = replay.replay(ROOT / "tests" / "cases" / "replay_words.csv", wd / "replay")
+    # known answers of tests/cases/replay_words.csv (tb/replay.py --make-case): words 0..19 late, 20..39 early;
+    # word 0's own votes are not counted (its edge before d[0] is unrecorded), word 39's period 4 needs word 40
     bits = [int(b) for b in measure.prbs7(401)]
-    up_known = sum(bits[i] != bits[i + 1] for i in range(9, 200))
-    dn_known = sum(bits[i] != bits[i + 1] for i in range(200, 399))
+    tr = [bits[i] != bits[i + 1] for i in range(400)]
+    up_known = sum(tr[9:200])
+    dn_known = sum(tr[200:399])
+    per = [(k, j) for k in range(40) for j in range(5) if (k, j) >= (0, 4) and (k, j) != (39, 4)]
+    pu_known = sum(1 for k, j in per if k < 20 and (tr[10 * k + 2 * j] or tr[10 * k + 2 * j + 1]))
+    pd_known = sum(1 for k, j in per if k >= 20 and (tr[10 * k + 2 * j] or tr[10 * k + 2 * j + 1]))
     check("replay_known_answers", fw["replay_votes_up"] == up_known and fw["replay_votes_dn"] == dn_known
+          and fw["replay_period_up"] == pu_known and fw["replay_period_dn"] == pd_known
           and fw["replay_vote_mismatch_words"] == 0 and fw["replay_prbs_synced"] == 1
           and fw["replay_prbs_errors"] == 0,
-          f"late then early edge samples: RTL votes up {fw['replay_votes_up']} / dn {fw['replay_votes_dn']} "
-          f"against {up_known} / {dn_known}; checker in sync, 0 errors")
+          f"late then early edge samples: RTL edge votes {fw['replay_votes_up']} / {fw['replay_votes_dn']} "
+          f"against {up_known} / {dn_known}, period votes {fw['replay_period_up']} / {fw['replay_period_dn']} "
+          f"against {pu_known} / {pd_known}; checker in sync, 0 errors")
 
     fs = synth(wd)
     check("synth_clean", fs["synth_latches"] == 0 and fs["synth_unmapped"] == 0,

@@ -6,10 +6,17 @@
 //   e[i] == d[i+1]  the edge sample already shows the new bit: the clock is late  -> up (raise f)
 //   e[i] == d[i]    the edge sample still shows the old bit:  the clock is early -> dn (lower f)
 // Each word gives the nine edges inside it plus the edge between the previous word's d[9] and this word's d[0]
-// (the previous e[9]): ten votes a word, in time order.
+// (the previous e[9]): ten edge votes a word, in time order (e_up, e_dn: the replay's counts).
+//
+// The integral path counts what moves the ring: fogrx_alex drives up/dn once a half-rate period (d0 e0 d1 e1 =
+// d[2j] e[2j] d[2j+1] e[2j+1]), up when either of its two edges is late, dn when either is early, nothing when
+// both. Per-edge votes balanced by the integral path left the ring's code 0.19 % above the data rate, the
+// proportional path then working one way all the time (docs/design-notes.md, logic, 8). So a period votes up
+// (down) when its edges say late (early) and not the other: n_up, n_dn, five periods a word (periods 0..3 of
+// this word and period 4 of the previous one, whose edge e[9] needs this word's d[0]).
 //
 // Integral: acc (8 + FRAC bits) += n_up - n_dn per word while the integral path is on; icode = acc's top 8 bits.
-// FRAC = 6: at most 10/64 of a code a word, so icode moves by one code a word at most (its Gray copy can cross
+// FRAC = 6: at most 5/64 of a code a word, so icode moves by one code a word at most (its Gray copy can cross
 // to refclk) and the integral step stays < 1 % of Kp's frequency step (bang-bang loop stable, dither from the
 // integral path well under the proportional path's).
 //
@@ -30,8 +37,10 @@ module fogrx_cdr #(
     output logic       preset_ack,   // wclk: equals preset_tgl_a once loaded
     output logic [7:0] icode,
     output logic [7:0] icode_gray,   // for the refclk read-back (changes one bit a word while tracking)
-    output logic [3:0] n_up,         // the last word's votes (bench and replay visibility)
-    output logic [3:0] n_dn
+    output logic [3:0] n_up,         // the last word's period votes (what the integral path adds)
+    output logic [3:0] n_dn,
+    output logic [3:0] e_up,         // the last word's edge votes (the replay compares them)
+    output logic [3:0] e_dn
 );
     localparam int AW = 8 + FRAC;
 
@@ -67,6 +76,21 @@ module fogrx_cdr #(
     logic [9:0] up_v, dn_v;
     assign up_v = (b_old ^ b_new) & ~(edge_s ^ b_new);   // transition, edge sample = new bit: late
     assign dn_v = (b_old ^ b_new) & ~(edge_s ^ b_old);  // transition, edge sample = old bit: early
+
+    // periods: edges (1, 2) (3, 4) (5, 6) (7, 8) of this word, and (9 of the previous word, 0 of this one)
+    logic up9_p, dn9_p;  // the previous word's edge 9 (its e[8]) votes
+    logic [4:0] pu, pd;
+    always_comb begin
+        for (int j = 0; j < 4; j++) begin
+            pu[j] = up_v[2*j+1] | up_v[2*j+2];
+            pd[j] = dn_v[2*j+1] | dn_v[2*j+2];
+        end
+        pu[4] = up9_p | up_v[0];
+        pd[4] = dn9_p | dn_v[0];
+    end
+    logic [4:0] p_up, p_dn;
+    assign p_up = pu & ~pd;
+    assign p_dn = pd & ~pu;
 
     function automatic logic [3:0] popcount10(input logic [9:0] v);
         logic [3:0] s;
@@ -109,13 +133,21 @@ module fogrx_cdr #(
         if (!wrst_n) begin
             n_up       <= '0;
             n_dn       <= '0;
+            e_up       <= '0;
+            e_dn       <= '0;
+            up9_p      <= 1'b0;
+            dn9_p      <= 1'b0;
             acc        <= {8'd128, {FRAC{1'b0}}};
             preset_ack <= 1'b0;
             icode      <= 8'd128;
             icode_gray <= 8'd128 ^ 8'd64;
         end else begin
-            n_up <= popcount10(up_v);
-            n_dn <= popcount10(dn_v);
+            e_up  <= popcount10(up_v);
+            e_dn  <= popcount10(dn_v);
+            n_up  <= popcount10({5'b00000, p_up});
+            n_dn  <= popcount10({5'b00000, p_dn});
+            up9_p <= up_v[9];
+            dn9_p <= dn_v[9];
             if (tg_s2 != preset_ack) begin
                 acc        <= {preset_a, 1'b1, {(FRAC-1){1'b0}}};  // half an LSB: symmetric about the code
                 preset_ack <= tg_s2;

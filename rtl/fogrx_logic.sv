@@ -54,7 +54,7 @@ module fogrx_logic (
     fogrx_cdr u_cdr (
         .wclk(wclk), .wrst_n(wrst_n), .d(d), .e(e), .int_en_a(int_en), .preset_tgl_a(preset_tgl),
         .preset_a(preset), .preset_ack(preset_ack), .icode(icode), .icode_gray(icode_gray),
-        .n_up(n_up), .n_dn(n_dn));
+.n_up(n_up), .n_dn(n_dn), .e_up(), .e_dn());
 
     fogrx_prbs u_prbs (
         .wclk(wclk), .wrst_n(wrst_n), .din(d), .lpbk_a(lpbk), .chk_en_a(chk_en), .snap_req_a(snap_req),

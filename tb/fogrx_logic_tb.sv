@@ -78,6 +78,20 @@ module fogrx_logic_tb;
                u_logic.u_seq.delta, u_lane.u_vco.f_code * 1e-6);
   end
 
+  // in lock (the hold's second half): the alex's up/dn periods at the ring against the logic's votes
+  longint alex_up = 0, alex_dn = 0, alex_n = 0, lv_up = 0, lv_dn = 0;
+  always @(posedge u_lane.ck[0])
+    if (lock && lock_cyc >= 0 && cyc > lock_cyc + hold_cycles / 2 && !in_regs_test) begin
+      alex_n <= alex_n + 1;
+      if (u_lane.up && !u_lane.dn) alex_up <= alex_up + 1;
+      if (u_lane.dn && !u_lane.up) alex_dn <= alex_dn + 1;
+    end
+  always @(posedge wclk)
+    if (lock && lock_cyc >= 0 && cyc > lock_cyc + hold_cycles / 2 && !in_regs_test) begin
+      lv_up <= lv_up + longint'(u_logic.u_cdr.n_up);
+      lv_dn <= lv_dn + longint'(u_logic.u_cdr.n_dn);
+    end
+
   // ---------------------------------------------------------------- register port
   task automatic reg_write(input logic [3:0] a, input logic [7:0] v);
     @(negedge refclk); reg_addr = a; reg_wdata = v; reg_we = 1'b1;
@@ -170,6 +184,10 @@ module fogrx_logic_tb;
     $display("lock_out_of_sync = %0d", lock_insync_viol);
     $display("verify_delta = %0d", verify_delta);
     $display("f_verify_err_pct = %.4f", f_verify < 0.0 ? 99.0 : (f_verify / 625e6 - 1.0) * 100.0);
+    $display("alex_up_frac = %.4f", alex_n == 0 ? -1.0 : real'(alex_up) / real'(alex_n));
+    $display("alex_dn_frac = %.4f", alex_n == 0 ? -1.0 : real'(alex_dn) / real'(alex_n));
+    $display("logic_votes_up = %0d", lv_up);
+    $display("logic_votes_dn = %0d", lv_dn);
     $display("f_lock_err_ppm = %.1f", f_n == 0 ? 1e6 : ((f_sum / f_n) / (625e6 * (1.0 + ppm * 1e-6)) - 1.0) * 1e6);
     if (regs_test != 0) begin
       $display("reg_id = %0d", reg_id);

@@ -1,7 +1,8 @@
 // fogrx_replay_tb: words captured from the transistor lane replayed through the real fogrx_cdr and fogrx_prbs
 // (Icarus; driven by tb/replay.py). +words=PATH: one word a line, `d e` in hex (bit i = d[i], d[0] oldest).
-// +out=PATH: the RTL's votes per word (`k n_up n_dn`), for every word but the first (whose edge before d[0]
-// lies in the previous, unrecorded word). The checker counts from its first sync on (chk_en raised then).
+// +out=PATH: the RTL's votes per word (`k e_up e_dn n_up n_dn`: edge votes, then the half-rate periods' votes
+// the integral path adds), for every word but the first (whose edge before d[0] lies in the previous, unrecorded
+// word). The checker counts from its first sync on (chk_en raised then).
 // Prints replay_words, replay_prbs_synced (at the last word), replay_prbs_errors, replay_prbs_sync_word.
 `timescale 1ps/1ps
 module fogrx_replay_tb;
@@ -9,12 +10,12 @@ module fogrx_replay_tb;
   always #4000 wclk = ~wclk;
   logic [9:0] d = '0, e = '0;
   logic [7:0] icode, icode_gray;
-  logic [3:0] n_up, n_dn;
+  logic [3:0] n_up, n_dn, e_up, e_dn;
   logic preset_ack, synced, err_any, snap_ack;
   logic [9:0] gen;
   logic [15:0] snap_cnt;
   fogrx_cdr u_cdr (.wclk, .wrst_n, .d, .e, .int_en_a(1'b0), .preset_tgl_a(1'b0), .preset_a(8'd128), .preset_ack,
-                   .icode, .icode_gray, .n_up, .n_dn);
+                   .icode, .icode_gray, .n_up, .n_dn, .e_up, .e_dn);
   fogrx_prbs u_prbs (.wclk, .wrst_n, .din(d), .lpbk_a(1'b0), .chk_en_a(chk_en), .snap_req_a(1'b0), .gen, .synced,
                      .err_any, .snap_cnt, .snap_ack);
 
@@ -41,7 +42,7 @@ module fogrx_replay_tb;
     // word k enters at negedge k, is registered at the next posedge; its votes are n_up/n_dn one edge later
     for (k = 0; k < n + 2; k = k + 1) begin
       @(negedge wclk);
-      if (k >= 2 && k - 2 >= 1) $fdisplay(fo, "%0d %0d %0d", k - 2, n_up, n_dn);
+      if (k >= 2 && k - 2 >= 1) $fdisplay(fo, "%0d %0d %0d %0d %0d", k - 2, e_up, e_dn, n_up, n_dn);
       if (k < n) begin d = wd[k]; e = we[k]; end
       if (synced && sync_word < 0) begin sync_word = k; chk_en = 1'b1; end
     end

@@ -9,10 +9,12 @@ d[i] and d[i+1], e[9] the one before the next word's d[0]).
 
 Importable: replay(words_csv, wd) -> dict (the lane bench calls it on its own words). Figures:
   replay_words                 words replayed
-  replay_votes_up / _dn        the RTL's up and down votes (fogrx_cdr's n_up, n_dn), summed over every word but
-                               the first (its edge before d[0] lies in an unrecorded word)
-  replay_votes_up_ref / _dn_ref  the same votes computed here from the words, by the rule of docs/interfaces.md
-  replay_vote_mismatch_words   words whose RTL votes differ from this reference
+  replay_votes_up / _dn        the RTL's edge votes (fogrx_cdr's e_up, e_dn), summed over every word but the
+                               first (its edge before d[0] lies in an unrecorded word)
+  replay_period_up / _dn       the RTL's half-rate period votes (n_up, n_dn: what the integral path adds)
+  replay_..._ref               the same computed here from the words, by the rule of docs/interfaces.md and
+                               fogrx_alex's up/dn per period
+  replay_vote_mismatch_words   words whose RTL votes (edge or period) differ from this reference
   replay_prbs_synced           fogrx_prbs in sync at the last word
   replay_prbs_errors           its error count, counted from its first sync on
   replay_prbs_sync_word        the word at which it first synced
@@ -51,15 +53,27 @@ def read_words(path):
 
 
 def ref_votes(words):
-    """Per word k >= 1: (up, dn) by the Alexander rule on the ten edges that end in word k."""
+    """Per word k >= 1: (edge up, edge dn, period up, period dn). Edge votes: the Alexander rule on the ten edges
+    that end in word k (the edge before d[0] samples the previous word's e[9]). Period votes: fogrx_alex's, one a
+    half-rate period (d[2j] e[2j] d[2j+1] e[2j+1]): up when either edge is late and neither early, dn the other
+    way; word k holds its periods 0..3 and period 4 of word k - 1 (edges e[8], e[9] of that word)."""
+    def late(a, s, b):
+        return a != b and s == b
+
+    def early(a, s, b):
+        return a != b and s == a
     res = []
     for k in range(1, len(words)):
         _, dp, ep = words[k - 1]
         _, d, e = words[k]
         edges = [(dp[9], ep[9], d[0])] + [(d[i], e[i], d[i + 1]) for i in range(9)]
-        up = sum(1 for a, s, b in edges if a != b and s == b)
-        dn = sum(1 for a, s, b in edges if a != b and s == a)
-        res.append((up, dn))
+        up = sum(1 for x in edges if late(*x))
+        dn = sum(1 for x in edges if early(*x))
+        periods = [[(d[2 * j], e[2 * j], d[2 * j + 1]), (d[2 * j + 1], e[2 * j + 1], d[2 * j + 2])] for j in range(4)]
+        periods.append([(dp[8], ep[8], dp[9]), (dp[9], ep[9], d[0])])
+        pu = sum(1 for p in periods if any(late(*x) for x in p) and not any(early(*x) for x in p))
+        pdn = sum(1 for p in periods if any(early(*x) for x in p) and not any(late(*x) for x in p))
+        res.append((up, dn, pu, pdn))
     return res
 
 
@@ -97,16 +111,15 @@ def replay(words_csv, wd):
             raise RuntimeError(f"replay: the run printed no {k}:\n" + r.stdout + r.stderr)
     rtl = {}
     for line in out.read_text().splitlines():
-        k, u, dn = (int(x) for x in line.split())
-        rtl[k] = (u, dn)
+        v = tuple(int(x) for x in line.split())
+        rtl[v[0]] = v[1:]
     ref = ref_votes(words)
     if sorted(rtl) != list(range(1, len(words))):
         raise RuntimeError(f"replay: the RTL gave votes for {len(rtl)} words, expected {len(words) - 1}")
-    fig["replay_votes_up"] = sum(rtl[k][0] for k in rtl)
-    fig["replay_votes_dn"] = sum(rtl[k][1] for k in rtl)
-    fig["replay_votes_up_ref"] = sum(u for u, _ in ref)
-    fig["replay_votes_dn_ref"] = sum(dn for _, dn in ref)
-    fig["replay_vote_mismatch_words"] = sum(1 for k in rtl if rtl[k] != ref[k - 1])
+    for i, name in enumerate(("votes_up", "votes_dn", "period_up", "period_dn")):
+        fig[f"replay_{name}"] = sum(rtl[k][i] for k in rtl)
+        fig[f"replay_{name}_ref"] = sum(r[i] for r in ref)
+    fig["replay_vote_mismatch_words"] = sum(1 for k in rtl if tuple(rtl[k]) != ref[k - 1])
     return fig
 
 
