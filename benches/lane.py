@@ -4,19 +4,29 @@
     python3 benches/lane.py --behavioural   (the same deck on benches/behav stand-ins)
 
 Steps, each simulated in this call (benches share no results):
-  1. Codes. Until the logic and the model exist, this stands in for training: the boost code is the one whose
-     boost (this call's own eq characterisation) is nearest the boost the channel needs (model/budget.py), and the
-     band and icode are those nearest 625 MHz in this call's own vco characterisation.
-  2. Start phase (design review R1). A short run of the whole lane with the proportional path off gives the
-     ring's ck0 edges from its .ic start and the data's best sampling phase at the limiter output; the
-     transmitter's launch is then shifted so that a ck0 edge falls on a bit centre.
-  3. The lane: TX (PRBS7, 50 ohm a side, 1.6 V open circuit = 800 mVppd matched, 150 ps 20-80 % edges), 200 fF at
-     the far end, the channel, AC coupling (bench), 200 fF at each pad, fogrx_lane, 40 UI of settling, then at least
-     127 checked bits.
+  1. Codes. The model's characterisation and training (model/characterise.py, then model/train.py's
+     train(wd, params, ppm=0)) run afresh in this call's folder; the lane takes the band, icode, boost and trim
+     they give, unchanged (design review L8). Until those two exist, a STAND-IN takes their place and says so
+     (`codes_trained = 0`): the boost code whose boost (this call's own eq characterisation) is nearest the
+     channel's need, and the band and icode nearest 625 MHz in this call's own vco characterisation.
+  2. The front end settled on the data: TX, channel and fogrx_rxfe with four samplers on ideal clocks, 450 UI.
+     It gives the bottom detector's and the limiter's loop capacitors their trained state (`.ic` in the lane)
+     and the limiter output's mean crossing against the transmit clock.
+  3. The ring's start: the ring and its eleven buffers alone, at lane loads and the lane's simulator settings,
+     from the `.ic` the lane uses (the vco bench's start-up run shows the ring runs from a supply ramp, L1): the
+     time of ck0's rising edges. The launch is then set from these characterised delays so that a ck0 edge
+     meets a bit centre (half a UI from the limiter's mean crossing) when the data arrives (design review R1).
+  4. The lane, one transient: TX (PRBS7, 50 ohm a side, 1.6 V open circuit = 800 mVppd matched, 150 ps 20-80 %
+     edges), 200 fF at the far end, the channel, AC coupling (bench), 200 fF at each pad, fogrx_lane with the
+     proportional path on from the start, 40 UI of settling, then at least 127 checked bits in whole words.
+  5. The words (words.csv) replayed through the logic's fogrx_cdr and fogrx_prbs (tb/), when the replay exists.
 Figures: bits_checked, errors, eye_height_mv, eye_width_ui (equaliser output), latency_ui, energy_pj_per_bit,
-start_phase_ui, word_setup_ps, word_hold_ps, and the codes used.
+start_phase_ui, f_residual_pct, word_setup_ps, word_hold_ps, votes, edge_pairing_errors, the codes used, the
+model-against-transistor eye errors (when the model exists), the replay's counts (when it exists), and cpu_s
+(the whole bench's CPU seconds, ngspice children included).
 """
 import os
+import resource
 import sys
 import subprocess
 from pathlib import Path
@@ -34,12 +44,19 @@ RATE = 1.0 / UI
 SETTLE_UI = 40
 FE_SETTLE_UI = 450     # the front end's settling run: the limiter's swing loop settles in 100 to 280 ns
 CHECK_BITS = 127
+# The lane's run from the first bit's centre at the pad: 40 UI of settling, up to 9 bits to the first whole word,
+# then 13 words (130 bits >= 127), so the 13th word's first bit is at most bit 40 + 9 + 120; that word is valid
+# within the latency limit (24 UI) of it, and taken at the word clock's next edge (4 UI)
+LANE_UI = SETTLE_UI + 9 + 120 + 24 + 4
 TX_CM = 0.9            # transmitter common mode (the channel is AC-coupled at the receiver)
 TX_SWING = 0.4         # per side, open circuit: 1.6 Vppd differential open circuit = 800 mVppd matched
 TX_EDGE = 250e-12      # 0-100 % of a linear edge whose 20-80 % is 150 ps
 C_PAD = "200f"
-# Gear integration: the trapezoidal rule stopped on "timestep too small" at 126 ns in the ss lane
-OPTIONS = ".options method=gear"
+# Gear integration (the trapezoidal rule stopped on "timestep too small" at 126 ns in the ss lane) and the KLU
+# solver (same time steps, about half the CPU of the default sparse solver): the project's lane settings
+OPTIONS = spice.LANE_OPTIONS
+TSTEP = spice.LANE_TSTEP
+TRIM_STANDIN = 16      # mid trim code while no training gives one (the comparison is idle in the lane: static)
 C_AC = "100n"          # board AC-coupling capacitor, tau = 100 nF x 100 ohm = 10 us >> the run
 
 
@@ -67,6 +84,32 @@ def digital(v, vdd):
     return 1 if v > vdd / 2 else 0
 
 
+def cpu_seconds():
+    """This process's CPU time and that of every child it has waited for (ngspice runs, sub-benches)."""
+    s, c = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return s.ru_utime + s.ru_stime + c.ru_utime + c.ru_stime
+
+
+def code_lines(prefix, value, nbits, v):
+    """Static CMOS sources for a binary code, MSB first: `v{prefix}{i} {prefix}{i} 0 vdd|0`."""
+    return [f"v{prefix}{i} {prefix}{i} 0 {v if (value >> i) & 1 else 0}" for i in range(nbits - 1, -1, -1)]
+
+
+# The ring and its eleven buffers exactly as cells/fogrx_lane.spice instantiates them
+RING_LINES = [
+    "xvco band3 band2 band1 band0 icode7 icode6 icode5 icode4 icode3 icode2 icode1 icode0 up dn ib_vco",
+    "+ o0 o1 o2 o3 ob0 ob1 ob2 ob3 vdd 0 fogrx_vco",
+    "xck0 o0 ob0 ck0 vdd 0 fogrx_ckbuf", "xck90 o2 ob2 ck90 vdd 0 fogrx_ckbuf",
+    "xck180 ob0 o0 ck180 vdd 0 fogrx_ckbuf", "xck270 ob2 o2 ck270 vdd 0 fogrx_ckbuf",
+    "xckw o0 ob0 ckw vdd 0 fogrx_ckbuf",
+    "xdum1 o1 ob1 ckd1 vdd 0 fogrx_ckbuf", "xdum3 o3 ob3 ckd3 vdd 0 fogrx_ckbuf",
+    "xdum1b ob1 o1 ckd1b vdd 0 fogrx_ckbuf", "xdum3b ob3 o3 ckd3b vdd 0 fogrx_ckbuf",
+    "xdum0b ob0 o0 ckd0b vdd 0 fogrx_ckbuf", "xdum2b ob2 o2 ckd2b vdd 0 fogrx_ckbuf"]
+CAP_SAMPLER_CK = "15f"   # one fogrx_sa clock input and alex's clock input on each sampler phase (vco bench estimate)
+CAP_CKW = "60f"          # fogrx_div5 and four fogrx_demux clock inputs on ckw (vco bench estimate)
+RING_RUN = 10e-9         # the ring-start run: about six periods
+
+
 class Lane:
     def __init__(self, behavioural=False):
         self.behav = behavioural
@@ -78,31 +121,64 @@ class Lane:
             self.cells = ROOT / "benches" / "behav" / "fogrx_behav.spice"
         else:
             self.cells = spice.netlist(self.wd)
+        self.trim = TRIM_STANDIN
+        self.model = None          # the model's training result, when the model exists
+        self.failed = []           # figures that could not be measured: the bench exits non-zero
 
-    # ---- step 1: the codes (stand-in for training) ----
+    # ---- step 1: the codes ----
     def codes(self):
         import budget
         need = float(budget.loss_db(budget.F_NYQ) - budget.loss_db(budget.F_LOW))
-        if self.behav:
-            boosts = {k: 20 * np.log10(1 + 0.35 * k * 2 * np.pi * 625e6 * 0.8e-9 /
-                                        abs(1 + 2j * np.pi * 625e6 * 0.8e-9) / max(1 - 0.11 * k, 1e-3))
-                      for k in range(8)}
-            band, icode, f625 = 0, 128, 625.0
-        else:
-            boosts = self.eq_boosts()
-            band, icode, f625 = self.vco_codes()
-        code = min(boosts, key=lambda k: (abs(boosts[k] - need), -k))
-        self.boost_code, self.band, self.icode = code, band, icode
         print(f"boost_needed_db = {need:.3f}")
-        print(f"boost_code = {code}")
-        print(f"boost_code_db = {boosts[code]:.3f}")
-        print(f"band = {band}")
-        print(f"icode = {icode}")
-        print(f"f_start_mhz = {f625:.3f}")
-        print("# codes: stand-in for training (nearest boost to the channel's need; band/icode nearest 625 MHz)")
+        trained = None if self.behav else self.trained_codes()
+        if trained is not None:
+            self.boost_code, self.band, self.icode = trained["boost"], trained["band"], trained["icode"]
+            self.trim = trained.get("trim", TRIM_STANDIN)
+            print("codes_trained = 1")
+            print("# codes: the model's training (model/characterise.py, model/train.py), unchanged")
+        else:
+            if self.behav:
+                boosts = {k: 20 * np.log10(1 + 0.35 * k * 2 * np.pi * 625e6 * 0.8e-9 /
+                                            abs(1 + 2j * np.pi * 625e6 * 0.8e-9) / max(1 - 0.11 * k, 1e-3))
+                          for k in range(8)}
+                band, icode, f625 = 0, 128, 625.0
+            else:
+                boosts = self.eq_boosts()
+                band, icode, f625 = self.vco_codes()
+                print(f"f_char_mhz = {f625:.3f}")
+            code = min(boosts, key=lambda k: (abs(boosts[k] - need), -k))
+            self.boost_code, self.band, self.icode = code, band, icode
+            print(f"boost_code_db = {boosts[code]:.3f}")
+            print("codes_trained = 0")
+            print("# codes: STAND-IN for training (model/characterise.py or model/train.py missing): nearest boost"
+                  " to the channel's need, band/icode nearest 625 MHz in this call's vco characterisation")
+        print(f"boost_code = {self.boost_code}")
+        print(f"band = {self.band}")
+        print(f"icode = {self.icode}")
+        print(f"trim = {self.trim}")
+
+    def trained_codes(self):
+        """The model's characterisation and training, run afresh here; None while either module is missing."""
+        mdir = ROOT / "model"
+        if not ((mdir / "characterise.py").exists() and (mdir / "train.py").exists()):
+            return None
+        import characterise
+        import train
+        sub = self.wd / "model"
+        sub.mkdir(exist_ok=True)
+        params = characterise.characterise(sub)
+        res = train.train(sub, params, ppm=0)
+        self.model = (sub, params, res)
+        get = (lambda k: res[k]) if isinstance(res, dict) else (lambda k: getattr(res, k))
+        out = {"boost": int(get("boost")), "band": int(get("band")), "icode": int(get("icode"))}
+        try:
+            out["trim"] = int(get("trim"))
+        except (KeyError, AttributeError):
+            pass
+        return out
 
     def eq_boosts(self):
-        """Run the eq bench's characterisation afresh in a subfolder and read its per-code boost."""
+        """STAND-IN: run the eq bench's characterisation afresh in a subfolder and read its per-code boost."""
         sub = self.wd / "eq"
         sub.mkdir(exist_ok=True)
         env = dict(os.environ, SIGNOFF_DIR=str(sub))
@@ -115,61 +191,69 @@ class Lane:
         return {k: f[f"boost_code{k}_db"] for k in range(8)}
 
     def vco_codes(self):
-        """Band: each band at mid icode; icode: that band at 9 icodes, interpolated to 625 MHz (vco bench code)."""
+        """STAND-IN: band by bisection at mid icode (f rises with the band), then that band at 9 icodes,
+        interpolated to 625 MHz (the vco bench's characterisation, each point its own transient)."""
         import vco
         sub = self.wd / "vco"
         sub.mkdir(exist_ok=True)
-        t1 = vco.characterise(sub, bands=list(range(16)), icodes=[128])
-        band = min(range(16), key=lambda b: abs(t1[(b, 128)] - 625e6))
-        t2 = vco.characterise(sub, bands=[band], icodes=vco.ICODES)
+        lo, hi = 0, 15
+        for _ in range(5):                          # 16 bands: four halvings, one spare
+            if lo >= hi:
+                break
+            mid = (lo + hi) // 2
+            f = vco.characterise(sub, bands=[mid, mid + 1], icodes=[128])
+            if f[(mid + 1, 128)] <= 625e6:
+                lo = mid + 1
+            elif f[(mid, 128)] >= 625e6:
+                hi = mid
+            else:
+                lo = hi = mid if 625e6 - f[(mid, 128)] < f[(mid + 1, 128)] - 625e6 else mid + 1
+        t2 = vco.characterise(sub, bands=[lo], icodes=vco.ICODES)
         band, icode = vco.nearest_625(t2)
-        self.f_of_icode = lambda i: float(np.interp(i, vco.ICODES, [t2[(band, k)] for k in vco.ICODES]))
-        return band, icode, self.f_of_icode(icode) / 1e6
+        f_of = float(np.interp(icode, vco.ICODES, [t2[(band, k)] for k in vco.ICODES]))
+        return band, icode, f_of / 1e6
 
-    # ---- the deck ----
-    def deck(self, bits, t_launch, t_stop, pd_en, name):
+    # ---- the decks ----
+    def static_controls(self, pd_en):
         v = self.vdd
-        code_bits = [(self.boost_code >> i) & 1 for i in (2, 1, 0)]
-        band_bits = [(self.band >> i) & 1 for i in (3, 2, 1, 0)]
-        ic_bits = [(self.icode >> i) & 1 for i in range(7, -1, -1)]
+        lines = code_lines("b", self.boost_code, 3, v) + code_lines("band", self.band, 4, v) \
+            + code_lines("icode", self.icode, 8, v) + code_lines("trim", self.trim, 5, v)
+        lines += [f"vpden pd_en 0 {v if pd_en else 0}", "vpcsel pc_sel 0 0", "vpccal pc_cal 0 0",
+                  "vpck pcmp_ck 0 0"]
+        return lines
+
+    def ring_ic(self, prefix):
+        """The ring's running-state snapshot (cells/fogrx_vco.spice's start state, the vco bench's .ic)."""
+        if self.behav:
+            return f".ic v({prefix}xvco.ph)=0"
+        import vco
+        return ".ic " + " ".join(f"v({prefix}{n})={self.vdd * b:g}" for n, b in vco.IC.items())
+
+    def deck(self, bits, t_launch, t_stop, name):
+        words = " ".join(f"d{i}" for i in range(10)) + " " + " ".join(f"e{i}" for i in range(10))
         lines = [f"* fogrx lane bench, {self.corner}, {name}",
                  f".include {self.hdr}", f".include {self.cells}",
                  f".include {ROOT / 'cells' / 'fogrx_rxfe.spice'}",
                  f".include {ROOT / 'cells' / 'fogrx_lane.spice'}",
                  f".include {ROOT / 'model' / 'channel.spice'}",
                  "vvdd vdd 0 {vdd}",
-                 "iref vdd iref 100u", OPTIONS] + self.tx_lines(bits, t_launch)
-        for n, b in zip(("b2", "b1", "b0"), code_bits):
-            lines.append(f"v{n} {n} 0 {v if b else 0}")
-        for i, b in zip((3, 2, 1, 0), band_bits):
-            lines.append(f"vband{i} band{i} 0 {v if b else 0}")
-        for i, b in zip(range(7, -1, -1), ic_bits):
-            lines.append(f"vicode{i} icode{i} 0 {v if b else 0}")
-        lines.append(f"vpden pd_en 0 {v if pd_en else 0}")
-        lines.append("vpck pcmp_ck 0 0")
-        words = " ".join(f"d{i}" for i in range(10)) + " " + " ".join(f"e{i}" for i in range(10))
+                 "iref vdd iref 100u", OPTIONS] + self.tx_lines(bits, t_launch) + self.static_controls(True)
         lines.append("xlane padp padn iref b2 b1 b0 band3 band2 band1 band0 "
                      + " ".join(f"icode{i}" for i in range(7, -1, -1))
-                     + f" pd_en pcmp_ck pcmp_q wclk {words} vdd 0 fogrx_lane")
-        lines.append(self.ring_ic())
+                     + " pd_en pc_sel pc_cal trim4 trim3 trim2 trim1 trim0 pcmp_ck pcmp_q wclk "
+                     + f"{words} vdd 0 fogrx_lane")
+        lines.append(self.ring_ic("xlane."))
+        if self.ic:
+            lines.append(".ic " + " ".join(f"v(xlane.xfe.{n})={v:.5f}" for n, v in self.ic.items()))
         saves = ["v(padp)", "v(padn)", "v(xlane.fop)", "v(xlane.fon)", "v(xlane.lop)", "v(xlane.lon)",
                  "v(xlane.ck0)", "v(xlane.ckw)", "v(xlane.load)", "v(wclk)", "v(xlane.up)", "v(xlane.dn)",
                  "i(vvdd)"] + [f"v({w})" for w in words.split()]
         lines += [".control", "set num_threads=1", "save " + " ".join(saves),
-                  f"tran 20p {t_stop:.4e} 0 20p", f"write {name}.raw", ".endc", ".end"]
+                  f"tran {TSTEP} {t_stop:.4e} 0 {TSTEP}", f"write {name}.raw", ".endc", ".end"]
         return "\n".join(lines) + "\n"
 
-    def ring_ic(self):
-        """The trained state: the ring's start snapshot, and the front end's loops as the settling run left them."""
-        fe = " ".join(f"v(xlane.xfe.{n})={v:.5f}" for n, v in self.ic.items() if not n.startswith("pwr")) + \
-            " " + " ".join(f"v(xlane.{n})={v:.5f}" for n, v in self.ic.items() if n.startswith("pwr"))
-        if self.behav:
-            return ".ic v(xlane.xvco.ph)=0"
-        import vco
-        return ".ic " + " ".join(f"v(xlane.{n})={self.vdd * b:g}" for n, b in vco.IC.items()) + "\n.ic " + fe
-
-    def simulate(self, bits, t_launch, t_stop, pd_en, name, quiet=False):
-        spice.run(self.deck([] if quiet else bits, t_launch, t_stop, pd_en, name), self.wd, name)
+    def simulate(self, bits, t_launch, t_stop, name):
+        spice.run(self.deck(bits, t_launch, t_stop, name), self.wd, name)
         r = spice.read_raw(self.wd / f"{name}.raw")
         return {k.lower(): v for k, v in r.items()}
 
@@ -192,9 +276,9 @@ class Lane:
         return out
 
     def votes(self, words, ewords, first):
-        """Alexander votes read from the words (the cell interfaces: sampling, bit order and the word): at each data transition
-        d[i] != d[i+1], e[i] = d[i+1] is a late vote (up), e[i] = d[i] an early one (dn); where d[i] = d[i+1] the
-        edge sample must equal them, or e is paired with the wrong data bits (pairing_errors)."""
+        """Alexander votes read from the words (the cell interfaces: sampling, bit order and the word): at each data
+        transition d[i] != d[i+1], e[i] = d[i+1] is a late vote (up), e[i] = d[i] an early one (dn); where
+        d[i] = d[i+1] the edge sample must equal them, or e is paired with the wrong data bits (pairing_errors)."""
         d = np.concatenate([w for _, w in words[first:]])
         e = np.concatenate([w for _, w in ewords[first:]])
         n = len(d) - 1
@@ -204,7 +288,7 @@ class Lane:
         pairing = int(np.sum(~tr & (e[:n] != d[:n])))
         return up, dn, pairing
 
-    # ---- step 2a: the front end settled on the data (its loops' trained state, the data's timing) ----
+    # ---- step 2: the front end settled on the data (its loops' trained state, the data's timing) ----
     SLOW = ["xbdet.pk", "vsw", "xla.pk", "xla.vctl", "xla.oz"]   # hold and loop capacitors of bdet and la
 
     def slow(self):
@@ -225,22 +309,50 @@ class Lane:
                  f".include {ROOT / 'cells' / 'fogrx_rxfe.spice'}",
                  f".include {ROOT / 'model' / 'channel.spice'}",
                  "vvdd vdd 0 {vdd}", "iref vdd iref 100u", OPTIONS] + self.tx_lines(bits, 0.0)
-        for n, k in zip(("b2", "b1", "b0"), (2, 1, 0)):
-            lines.append(f"v{n} {n} 0 {v if (self.boost_code >> k) & 1 else 0}")
-        lines += ["xfe padp padn iref b2 b1 b0 fop fon lop lon pwr_eq pwr_la ib_vco vdd 0 fogrx_rxfe",
+        lines += code_lines("b", self.boost_code, 3, v) + code_lines("trim", self.trim, 5, v)
+        lines += ["vpcsel pc_sel 0 0", "vpccal pc_cal 0 0", "vpck pcmp_ck 0 0",
+                  "xfe padp padn iref b2 b1 b0 pc_sel pc_cal trim4 trim3 trim2 trim1 trim0 pcmp_ck pcmp_q "
+                  "fop fon lop lon ib_vco vdd 0 fogrx_rxfe",
                   "cw_fop fop 0 20f", "cw_fon fon 0 20f", "cw_lop lop 0 10f", "cw_lon lon 0 10f",
-                  "rib ib_vco 0 15k   $ bench load in place of the vco's ib diode"]
+                  "cw_pq pcmp_q 0 10f", "rib ib_vco 0 15k   $ bench load in place of the vco's ib diode"]
         for k, ph in enumerate((0, 90, 180, 270)):
             d = ph / 360 * 2 * UI
             lines += [f"vc{k} c{k} 0 pulse(0 {v} {d:.4e} 50p 50p {UI - 50e-12:.4e} {2 * UI:.4e})",
                       f"xs{k} lop lon c{k} q{k} qb{k} vdd 0 fogrx_sa", f"cq{k} q{k} 0 10f"]
-        saves = ["v(fop)", "v(fon)", "v(lop)", "v(lon)", "v(pwr_eq)", "v(pwr_la)"] + \
-            [f"v(xfe.{n})" for n in self.slow()]
+        saves = ["v(fop)", "v(fon)", "v(lop)", "v(lon)"] + [f"v(xfe.{n})" for n in self.slow()]
         lines += [".control", "set num_threads=1", "save " + " ".join(saves),
-                  f"tran 20p {t_stop:.4e} 0 20p", "write fe.raw", ".endc", ".end"]
+                  f"tran {TSTEP} {t_stop:.4e} 0 {TSTEP}", "write fe.raw", ".endc", ".end"]
         spice.run("\n".join(lines) + "\n", self.wd, "fe")
         r = spice.read_raw(self.wd / "fe.raw")
         return {k.lower(): v for k, v in r.items()}
+
+    # ---- step 3: the ring's start, characterised alone at lane loads and settings ----
+    def ring_start(self):
+        """ck0's rising edges from the lane's ring .ic: the ring, its eleven buffers and their lane loads, the
+        bias cell with its other outputs into 0.7 V sinks, the lane's options and step; up = dn = 0 (no data
+        reaches alex before the launch's first bits). Returns (first usable ck0 rising edge, mean period)."""
+        v = self.vdd
+        lines = [f"* fogrx lane bench, {self.corner}, ring start (ring and buffers at lane loads)",
+                 f".include {self.hdr}", f".include {self.cells}", "vvdd vdd 0 {vdd}", "iref vdd iref 100u",
+                 OPTIONS, "xbias iref ib_ffe ib_la ib_bdet ib_sqr0 ib_sqr1 ib_vco vdd 0 fogrx_bias"]
+        lines += [f"vsink_{x} {x} 0 0.7" for x in ("ib_ffe", "ib_la", "ib_bdet", "ib_sqr0", "ib_sqr1")]
+        lines += ["cw_ib6 ib_vco 0 10f $ wire load (lane)", "vup up 0 0", "vdn dn 0 0",
+                  "cw_up up 0 10f $ wire load (lane)", "cw_dn dn 0 10f $ wire load (lane)"]
+        lines += code_lines("band", self.band, 4, v) + code_lines("icode", self.icode, 8, v) + RING_LINES
+        for ck in ("ck0", "ck90", "ck180", "ck270"):
+            lines += [f"cw_{ck} {ck} 0 40f $ wire load (clock phase, lane)", f"cl_{ck} {ck} 0 {CAP_SAMPLER_CK}"]
+        lines += ["cw_ckw ckw 0 40f $ wire load (clock phase, lane)", f"cl_ckw ckw 0 {CAP_CKW}",
+                  self.ring_ic("")]
+        lines += [".control", "set num_threads=1", "save v(ck0)",
+                  f"tran {TSTEP} {RING_RUN:.4e} 0 {TSTEP}", "write ring.raw", ".endc", ".end"]
+        spice.run("\n".join(lines) + "\n", self.wd, "ring")
+        r = {k.lower(): x for k, x in spice.read_raw(self.wd / "ring.raw").items()}
+        ck0 = self.rising(r["time"], r["v(ck0)"], v / 2)
+        ck0 = ck0[ck0 > 0.3e-9]                      # the first edge is the .ic snapshot's own
+        if len(ck0) < 4:
+            raise RuntimeError("the ring did not start: fewer than 4 ck0 edges in the ring-start run")
+        period = float(np.mean(np.diff(ck0[-4:])))
+        return float(ck0[1]), period
 
     @staticmethod
     def crossing_phase(t, v, t_launch, t_from, t_to):
@@ -252,17 +364,17 @@ class Lane:
         return (np.angle(np.mean(np.exp(1j * ang))) / (2 * np.pi)) % 1.0, len(tc)
 
     def run(self):
+        c0 = cpu_seconds()
         self.codes()
+        c1 = cpu_seconds()
         tx = measure.prbs7(127 * 4)
         import budget
         t_chan = budget.pulse_peak_delay()   # TX bit centre to the received pulse peak at the pad
-        t_fe = t_chan + FE_SETTLE_UI * UI
-        r = self.front_end(tx, t_fe)
+        # ---- step 2: the front end settled on the data ----
+        r = self.front_end(tx, t_chan + FE_SETTLE_UI * UI)
         t = r["time"]
         last = t > t[-1] - 20e-9
         self.ic = {n: float(np.mean(r[f"v(xfe.{n})"][last])) for n in self.slow()}
-        self.ic["pwr_eq"] = float(np.mean(r["v(pwr_eq)"][last]))
-        self.ic["pwr_la"] = float(np.mean(r["v(pwr_la)"][last]))
         vla = r["v(lop)"] - r["v(lon)"]
         c_fe, _ = self.crossing_phase(t, vla, 0.0, t[-1] - 100 * UI, t[-1])
         amp = np.percentile(np.abs(vla[last]), 95) * 2
@@ -270,52 +382,51 @@ class Lane:
         if "vsw" in self.ic:
             print(f"fe_settled_vsw_v = {self.ic['vsw']:.4f}")
         print(f"fe_crossing_phase_ui = {c_fe:.3f}")
-        # ---- step 2b: the ring in the lane from its .ic (proportional path off, no data yet) ----
-        t_short = 10e-9
-        r = self.simulate(tx, 0.0, t_short, pd_en=False, name="start", quiet=True)
-        t = r["time"]
-        ck0 = self.rising(t, r["v(xlane.ck0)"], self.vdd / 2)
-        ck0 = ck0[ck0 > 1e-9]
-        if len(ck0) < 4:
-            raise RuntimeError("the ring did not start: fewer than 4 ck0 edges in the start run")
-        period = float(np.median(np.diff(ck0[1:])))
-        f_lane = 1.0 / period
-        print(f"ring_period_ps = {period * 1e12:.2f}")
-        print(f"f_start_run_mhz = {f_lane / 1e6:.3f}")
-        # the ring in the lane (its real loads and bias) against the vco characterisation: correct icode by the
-        # characterised slope, so the residual frequency error the CDR must pull is small (design review R1)
-        if not self.behav:
-            f_char = self.f_of_icode(self.icode)
-            lo, hi = max(self.icode - 16, 0), min(self.icode + 16, 255)
-            slope = (self.f_of_icode(hi) - self.f_of_icode(lo)) / (hi - lo)
-            target_char = f_char * 625e6 / f_lane      # the characterised f that gives 625 MHz in the lane
-            new = min(max(int(round(self.icode + (target_char - f_char) / slope)), 0), 255)
-            period *= self.f_of_icode(self.icode) / self.f_of_icode(new)
-            print(f"icode_corrected = {new}")
-            print(f"f_residual_pct = {(1.0 / period / 625e6 - 1) * 100:.3f}")
-            self.icode = new
-        # ---- step 2c: the launch: the ck0 edge predicted a few bits after the data arrives meets a bit centre
-        # (half a UI from the limiter output's mean crossing, where the Alexander loop locks) ----
+        c2 = cpu_seconds()
+        # ---- step 3: the launch from the characterised delays: the ring's ck0 edges from its .ic start and
+        # the limiter's mean crossing; the ck0 edge a few bits after the data arrives meets a bit centre ----
+        ck_first, period = self.ring_start()
+        print(f"ring_start_period_ps = {period * 1e12:.2f}")
         t_arrive = t_chan + 4 * UI
-        n = int(np.ceil((t_arrive - ck0[1]) / period))
-        target = ck0[1] + n * period
+        n = int(np.ceil((t_arrive - ck_first) / period))
+        target = ck_first + n * period
         t_launch = (target - (c_fe + 0.5) * UI) % UI
-        # ---- step 3: the lane ----
-        total_ui = SETTLE_UI + CHECK_BITS + 24 + 20
-        t_stop = t_launch + t_chan + total_ui * UI
-        r = self.simulate(tx, t_launch, t_stop, pd_en=True, name="lane")
+        c3 = cpu_seconds()
+        # ---- step 4: the lane, one transient from the trained state ----
+        t_pad0 = t_launch + UI / 2 + t_chan
+        t_stop = t_pad0 + LANE_UI * UI
+        r = self.simulate(tx, t_launch, t_stop, name="lane")
+        c4 = cpu_seconds()
         self.measure(r, tx, t_launch, t_chan)
+        self.model_errors()
+        self.replay()
+        c5 = cpu_seconds()
+        print(f"cpu_codes_s = {c1 - c0:.1f}")
+        print(f"cpu_fe_s = {c2 - c1:.1f}")
+        print(f"cpu_ring_s = {c3 - c2:.1f}")
+        print(f"cpu_lane_s = {c4 - c3:.1f}")
+        print(f"cpu_s = {c5:.1f}")
+        if self.failed:
+            raise SystemExit("not measured: " + ", ".join(self.failed))
 
     def measure(self, r, tx, t_launch, t_chan):
         t = r["time"]
         vdd = self.vdd
-        # start phase: the first two ck0 edges after the data reaches the limiter, against the bit centres there
-        # (half a UI from the limiter output's mean crossing over the checked bits, where the loop locks)
         vla = r["v(xlane.lop)"] - r["v(xlane.lon)"]
         t_pad0 = t_launch + UI / 2 + t_chan             # first bit's centre at the pad
         t_chk = t_pad0 + SETTLE_UI * UI
-        c, _ = self.crossing_phase(t, vla, t_launch, t_chk, t_chk + CHECK_BITS * UI)
         ck0 = self.rising(t, r["v(xlane.ck0)"], vdd / 2)
+        # the ring's own frequency in the lane, before any data reaches the phase detector (no votes yet), against
+        # 625 MHz: the trained codes' error, not corrected (design review L8)
+        free = ck0[(ck0 > 1.5e-9) & (ck0 < t_launch + t_chan - UI)]
+        if len(free) < 3:
+            raise RuntimeError("too few ck0 edges before the data arrives to measure the ring's frequency")
+        f_lane = (len(free) - 1) / (free[-1] - free[0])
+        print(f"f_lane_mhz = {f_lane / 1e6:.3f}")
+        print(f"f_residual_pct = {(f_lane / 625e6 - 1) * 100:.3f}")
+        # start phase: the first ck0 edges after the data reaches the limiter, against the bit centres there
+        # (half a UI from the limiter output's mean crossing over the checked bits, where the loop locks)
+        c, _ = self.crossing_phase(t, vla, t_launch, t_chk, t_chk + CHECK_BITS * UI)
         ph_all = (((ck0 - t_launch) / UI - (c + 0.5)) + 0.5) % 1.0 - 0.5
         first = (ck0 > t_pad0 + UI) & (ck0 < t_pad0 + 5 * UI)
         print(f"start_phase_ui = {np.max(np.abs(ph_all[first])):.3f}")
@@ -357,7 +468,8 @@ class Lane:
         print(f"votes_up = {up}")
         print(f"votes_dn = {dn}")
         print(f"edge_pairing_errors = {pairing}")
-        with open(self.wd / "words.csv", "w") as fh:
+        self.words_csv = self.wd / "words.csv"
+        with open(self.words_csv, "w") as fh:
             fh.write("# generated by benches/lane.py: words at each wclk rising edge, d[0..9] then e[0..9]\n")
             for (tw, dw), (_, ew) in zip(words, ewords):
                 fh.write(f"{tw:.6e}," + ",".join(map(str, dw + ew)) + "\n")
@@ -366,6 +478,7 @@ class Lane:
         k_lo, k_hi = int(tx_index[idx].min()), int(tx_index[idx].max()) + 1
         delays = np.arange(t_chan - 2 * UI, t_chan + 4 * UI, UI / 64)
         eeq = measure.eye_search(t, veq, t_launch + k_lo * UI, UI, tx[k_lo:k_hi], delays)
+        self.eye = (eeq.height, eeq.width, k_lo, k_hi)
         print(f"eye_height_mv = {eeq.height * 1e3:.2f}")
         print(f"eye_width_ui = {eeq.width:.3f}")
         # latency: first bit's centre at the pad to its word valid at the demux outputs
@@ -378,6 +491,42 @@ class Lane:
         e = measure.energy_pj_per_bit(t, -r["i(vvdd)"], vdd, ta, tb, RATE)
         print(f"energy_pj_per_bit = {e:.3f}")
         print(f"idd_ma = {e * 1e-12 * RATE / vdd * 1e3:.3f}")
+
+    # ---- model against transistors (the specification: within 20 % at each corner) ----
+    def model_errors(self):
+        if self.behav:
+            return
+        if self.model is None:
+            print("# model eye: not compared (STAND-IN codes: model/characterise.py or model/train.py missing)")
+            self.failed += ["model_eye_height_err_pct", "model_eye_width_err_pct"]
+            return
+        import train
+        sub, params, res = self.model
+        me = train.model_eye(sub, params, res)
+        get = (lambda k: me[k]) if isinstance(me, dict) else (lambda k: getattr(me, k))
+        h_m, w_m = float(get("height")), float(get("width"))
+        h_t, w_t = self.eye[0], self.eye[1]
+        print(f"model_eye_height_mv = {h_m * 1e3:.2f}")
+        print(f"model_eye_width_ui = {w_m:.3f}")
+        print(f"model_eye_height_err_pct = {abs(h_m - h_t) / h_t * 100:.2f}")
+        print(f"model_eye_width_err_pct = {abs(w_m - w_t) / w_t * 100:.2f}")
+
+    # ---- the words through the logic's CDR and PRBS checker (design review, second reading, case 2) ----
+    def replay(self):
+        tool = ROOT / "tb" / "replay.py"
+        if not tool.exists():
+            print("# replay: not run (tb/replay.py missing: the logic's word replay is not there yet)")
+            self.failed += ["replay_vote_sign_errors", "replay_prbs_errors"]
+            return
+        r = subprocess.run([sys.executable, str(tool), str(self.words_csv)], cwd=ROOT, capture_output=True,
+                           text=True)
+        (self.wd / "replay.out").write_text(r.stdout + r.stderr)
+        f = spice.figures(r.stdout)
+        for k in ("replay_vote_sign_errors", "replay_prbs_errors"):
+            if r.returncode != 0 or k not in f:
+                self.failed.append(k)
+            else:
+                print(f"{k} = {int(f[k])}")
 
     def latency(self, r, words, tx_index, t_pad0):
         """Word valid = the last demux output change after the load edge; setup/hold about the wclk edge."""
