@@ -15,6 +15,7 @@ ffe output: 20 fF wire + 10 fF squarer a side):
   3. ac at that operating point: total and per-stage gain and -3 dB bandwidth; input capacitance of la and bdet.
 Prints `name = number`; exits non-zero when a run fails or a figure cannot be measured.
 """
+import resource
 import sys
 from pathlib import Path
 
@@ -367,6 +368,13 @@ def main():
         if not np.isfinite(v):
             fail(f"{k} not measured")
         print(f"{k} = {v:.4g}")
+    print(f"cpu_s = {cpu_s():.1f}")
+
+
+def cpu_s():
+    """CPU seconds of this process and its ngspice children."""
+    a, b = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return a.ru_utime + a.ru_stime + b.ru_utime + b.ru_stime
 
 
 if __name__ == "__main__":

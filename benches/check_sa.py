@@ -4,9 +4,11 @@ One ngspice run at the corner of $CORNER (or signoff's): five samplers, each wit
 so their charges can be told apart. Clock: rail-to-rail pulse, 625 MHz, 50% duty, 50 ps edges. Inputs change in
 the middle of the precharge phase; the sign pattern alternates (q changes every cycle: one resolution time a
 cycle) with two repeats (q must hold). q loaded as in the lane: one inverter (alex's input) + 10 fF.
-  res1, res10, res100: 1, 10, 100 mV differential at CM 1.45 V (la output), ideal sources
+  res1, res10, res100: 1, 10, 100 mV differential at the la output's CM at this corner (LA_CM: an operating
+        point of fogrx_la, run first; 1.45 V at tt, ~1.31 V at ss, where vdd and the load resistors move it),
+        ideal sources
   pcm: 10 mV at CM 1.0 V (the power comparator's lowest input CM)
-  kick: 10 mV at CM 1.45 V through 500 ohm + 10 fF a side (a CML stage's output): kickback on the inputs
+  kick: 10 mV at LA_CM through 500 ohm + 10 fF a side (a CML stage's output): kickback on the inputs
   hyst: +/- 0.5, 1, 2, 4 mV (six cycles a level, + + - - + -): the smallest input resolved after either
         previous decision, which the latch's hysteresis (either sign) and any systematic offset set
 Figures: t_res_<n>mv_ps (worst clk 50% to q 50% over the cycles where q changes; t_res_1mv_ps only where 1 mV is
@@ -20,6 +22,7 @@ offset is the step from which q stays 1 (approached from below, so it carries th
 offset_sigma_mv, offset_mean_mv, mc_samples.
 Exits non-zero when the run fails or a figure cannot be measured.
 """
+import resource
 import sys
 import numpy as np
 import spice
@@ -57,14 +60,29 @@ def in_pwl(cm, vd, sign_half, diffs=None):
     return "PWL(" + " ".join(f"{t:.4e} {v:.5f}" for t, v in pts) + ")"
 
 
+LA_CM = "la_cm"   # replaced by the la output's CM at this corner (la_cm()) before the deck is written
 CASES = [  # name, cm, vd, source resistance
-    ("res1", 1.45, 1e-3, None),
-    ("res10", 1.45, 10e-3, None),
-    ("res100", 1.45, 100e-3, None),
+    ("res1", LA_CM, 1e-3, None),
+    ("res10", LA_CM, 10e-3, None),
+    ("res100", LA_CM, 100e-3, None),
     ("pcm", 1.0, 10e-3, None),
-    ("kick", 1.45, 10e-3, 500.0),
-    ("hyst", 1.45, None, None),     # LADDER instead of SIGNS
+    ("kick", LA_CM, 10e-3, 500.0),
+    ("hyst", LA_CM, None, None),     # LADDER instead of SIGNS
 ]
+
+
+def la_cm(wd):
+    """The la output's CM at this corner: an operating point of fogrx_la (ib 50 uA, inputs at the ffe's output CM
+    vdd - 0.38 V, vsw at its 300 mVppd level); its CM does not move with the swing (check_la: < 15 mV)."""
+    deck = "\n".join([f"* check_sa: la output CM ({spice.corner()})", f".include {spice.header(wd)}",
+                      f".include {spice.netlist(wd, ['fogrx_la'])}", "vdd vdd 0 {vdd}", "iib vdd ib 50u",
+                      "vi inp 0 {vdd - 0.38}", "vj inn 0 {vdd - 0.38}", "vsw vsw 0 0.32",
+                      "xla inp inn outp outn vsw ib vdd 0 fogrx_la", ".control", "set num_threads=1", "op",
+                      "echo \"la_cm = $&v(outp)\"", ".endc", ".end"]) + "\n"
+    f = spice.figures(spice.run(deck, wd, "la_cm"))
+    if "la_cm" not in f:
+        sys.exit("no la output CM")
+    return f["la_cm"]
 
 
 def diffs_of(name, vd):
@@ -126,6 +144,10 @@ def integ(t, y, t0, t1):
 
 def main():
     wd = spice.workdir("check_sa")
+    cm = la_cm(wd)
+    for i, c in enumerate(CASES):
+        if c[1] == LA_CM:
+            CASES[i] = (c[0], cm, c[2], c[3])
     spice.run(deck(wd), wd, "check_sa")
     r = spice.read_raw(wd / "sa.raw")
     t = r["time"]
@@ -205,11 +227,13 @@ def main():
     figs["q_checks"] = checks
     figs["q_errors"] = errors
     print(f"# check_sa at {spice.corner()} (vdd {vdd} V, {spice.temp()} C)")
+    figs["la_cm_v"] = cm
     for k, v in figs.items():
         print(f"{k} = {v:.4g}")
     for k in ("t_res_10mv_ps", "t_res_100mv_ps", "idd_ua", "clk_cap_ff", "min_input_mv"):
         if k not in figs or not np.isfinite(figs[k]):
             sys.exit(f"figure {k} not measured")
+    print(f"cpu_s = {cpu_s():.1f}")
 
 
 def monte_carlo(n):
@@ -250,6 +274,13 @@ def monte_carlo(n):
     print(f"mc_samples = {n}")
     print(f"offset_sigma_mv = {np.std(offs, ddof=1):.4g}")
     print(f"offset_mean_mv = {np.mean(offs):.4g}")
+    print(f"cpu_s = {cpu_s():.1f}")
+
+
+def cpu_s():
+    """CPU seconds of this process and its ngspice children."""
+    a, b = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return a.ru_utime + a.ru_stime + b.ru_utime + b.ru_stime
 
 
 if __name__ == "__main__":

@@ -1,0 +1,763 @@
+#!/usr/bin/env python3
+"""Characterisation of the fogrx blocks for the real-number model: writes model_params.txt, chan_fir.txt and
+vco_table.txt (model/params.md is the contract: every name, its unit and meaning).
+
+    python3 model/characterise.py          (in $SIGNOFF_DIR under signoff, else build/model/<corner>/)
+    characterise(wd) -> Path of model_params.txt   (the model, lane and pdet benches call this)
+
+Short block decks, one after another, at the corner of benches/spice.py (under signoff: $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST), each with the lane's simulator settings (spice.LANE_OPTIONS, spice.LANE_TSTEP, one thread):
+
+  chan   TX (one +1 bit: +-0.4 V a side open circuit, 50 ohm, 250 ps linear edges), 200 fF, the channel, the
+         board's AC coupling, 200 fF pads, fogrx_term and fogrx_ffe's input (as benches/lane.py drives them).
+         chan_fir.txt: the pad's differential voltage at dt = UI/32 from the bit's start (the middle of its
+         rising edge), to 160 UI after the pulse's peak.
+  ffe    benches/eq.py's `model_params(wd)` when it exists; until then a fit of an ac sweep of term + ffe at each
+         code: H_K = (G_f,K + G_h,K s tau_hp / (1 + s tau_hp)) / (1 + s tau_out), the branches linear (marked).
+  la     (a) tran: la + bdet on an 8-on/8-off square wave at the ffe's output CM, long-run level 300 -> 150 ->
+         300 mVppd: alpha (flat la swing / input level), bdet attack and release (one-pole time constants of vsw
+         fitted to its steps), tau_sw (the swing loop's pole, fitted to the la swing's envelope behind the
+         fitted bdet response); (b) la alone with vctl held where the loop held it at 300 mVppd: ac per stage
+         (gain, tau = 1 / (2 pi f_-3dB)) and a dc sweep of the input, each stage fitted as a * tanh(x / v).
+  sqr    the present fogrx_sqr: a 625 MHz sine burst at two amplitudes; gain (pwr change per mean-square
+         differential input) and tau (one-pole fit of pwr's rise).
+  pcmp   the power comparison's trim LSB and offset: the present cells have no time-shared comparison yet
+         (marked in the file; see the comment lines it writes).
+  sa     fogrx_sa at the limiter's output CM, ideal clock (625 MHz, 50 ps edges), q loaded as in the lane:
+         clock-to-q at 100 mV (t_clkq) and 10 mV; a slow staircase up and down (0.25 mV steps) for the trip points
+         after a 0 and after a 1: hyst = up-trip - down-trip, offset = their mean.
+  alex   four fogrx_sa and fogrx_alex on ideal clocks, 200 mVppd PRBS7 at the limiter's CM, the data late by
+         0.15 UI for half the run (up votes) then early (dn votes): t_updn from the ck0 rising edge that samples
+         the last data bit a vote uses to the up/dn change (sampler included), each change checked against the
+         Alexander rule.
+  demux  fogrx_div5 and one fogrx_demux on an ideal ckw (625 MHz, 100 ps edges): ckw edge to wclk rise, load edge
+         to the last q change.
+  vco    benches/vco.py's `model_table(wd)` when it exists; until then vco.characterise (16 bands x 9 icodes at
+         lane loads), Kp from the 625 MHz point with up and with dn, drift from that point at +-10 C and +-30 mV,
+         t_code from a band step in one transient (marked as the fallback).
+
+Prints every parameter as `name = number` and `cpu_s` (this process and its ngspice children). Exits non-zero when a
+simulation fails or a parameter cannot be measured.
+"""
+import math
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+import spice    # noqa: E402
+import measure  # noqa: E402
+
+UI = 800e-12
+DT = UI / 32                      # the model's step
+TSTEP = spice.LANE_TSTEP          # 20 ps maximum step, as the lane
+OPTS = spice.LANE_OPTIONS         # Gear, KLU
+TX_SWING = 0.4                    # V a side, open circuit (800 mVppd matched)
+TX_EDGE = 250e-12                 # 0-100 % linear edge (150 ps 20-80 %), as benches/lane.py
+C_PAD = "200f"
+FIR_TAIL_UI = 160                 # chan_fir.txt runs to this many UI after the pulse's peak
+LA_LEVELS = [(0.300, 600e-9), (0.150, 400e-9), (0.300, 400e-9)]   # la + bdet tran: level (Vppd), duration
+LA_LOADS = ("CLP outp 0 40f $ 4 x fogrx_sa + fogrx_sqr + 10 fF wire (as check_la)\nCLN outn 0 40f\n"
+            "CFP inp 0 30f $ ffe output: 20 fF wire + fogrx_sqr\nCFN inn 0 30f\n")
+CLK_PER = 2 * UI
+CLK_TR = 50e-12
+
+
+class Fail(Exception):
+    pass
+
+
+def cpu_s():
+    s = resource.getrusage(resource.RUSAGE_SELF)
+    c = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return s.ru_utime + s.ru_stime + c.ru_utime + c.ru_stime
+
+
+def cells_for(names):
+    """The netlist to include: signoff's, or these cells from cells/."""
+    return spice.netlist(WD[0], names)
+
+
+WD = [None]
+
+
+def head(wd, title, cells):
+    return [f"* characterise: {title} ({spice.corner()})", f".include {spice.header(wd)}",
+            f".include {cells_for(cells)}", OPTS]
+
+
+def control(lines, raw, vecs, tstop, tstep=TSTEP):
+    return lines + [".control", "set num_threads=1", "set filetype=binary",
+                    f"tran {tstep} {tstop:.5e} 0 {tstep}", f"write {raw} " + " ".join(vecs), ".endc", ".end"]
+
+
+def run(wd, name, lines):
+    spice.run("\n".join(lines) + "\n", wd, name)
+    return {k.lower(): np.real(v) for k, v in spice.read_raw(Path(wd) / f"{name}.raw").items()}
+
+
+def cross(t, v, level, rising):
+    """All crossings of level (linear interpolation), rising or falling."""
+    a, b = v[:-1] - level, v[1:] - level
+    k = np.nonzero((a < 0) & (b >= 0))[0] if rising else np.nonzero((a > 0) & (b <= 0))[0]
+    return t[k] + (t[k + 1] - t[k]) * (-a[k]) / (b[k] - a[k])
+
+
+def fit_tanh(x, y):
+    """y = a tanh(x / v): v on a log grid, refined three times; a by least squares at each v."""
+    best = None
+    lo, hi = 1e-3, 20.0
+    for _ in range(4):
+        for v in np.geomspace(lo, hi, 80):
+            t = np.tanh(x / v)
+            a = float(np.dot(t, y) / np.dot(t, t))
+            e = float(np.sum((y - a * t) ** 2))
+            if best is None or e < best[0]:
+                best = (e, a, v)
+        lo, hi = best[2] / 1.2, best[2] * 1.2
+    rms = math.sqrt(best[0] / len(x))
+    return best[1], best[2], rms
+
+
+def fit_pole(t, y, t0, t1, min_step=1e-4):
+    """Time constant of a one-pole step response of y from t0, settling at its mean over the last 10 % of
+    [t0, t1]: least squares of the normalised response against 1 - exp(-(t - t0) / tau)."""
+    m = (t >= t0) & (t <= t1)
+    tt, yy = t[m] - t0, y[m]
+    y0 = yy[0]
+    y1 = float(np.mean(yy[tt > 0.9 * (t1 - t0)]))
+    if abs(y1 - y0) < min_step:
+        raise Fail("no step to fit a pole to")
+    z = (yy - y0) / (y1 - y0)
+    best = None
+    for tau in np.geomspace(1e-10, (t1 - t0), 400):
+        e = float(np.sum((z - (1 - np.exp(-tt / tau))) ** 2))
+        if best is None or e < best[0]:
+            best = (e, tau)
+    return best[1]
+
+
+def pwl(pts, cm, sign):
+    return "pwl(" + " ".join(f"{t:.5e} {cm + sign * v:.6f}" for t, v in pts) + ")"
+
+
+def clock(name, node, delay, vdd):
+    return f"V{name} {node} 0 PULSE(0 {vdd} {delay:.5e} {CLK_TR} {CLK_TR} {UI - CLK_TR:.5e} {CLK_PER:.5e})"
+
+
+# ---------------------------------------------------------------- channel
+def chan(wd, P, C):
+    vdd = spice.vdd()
+    t0 = 1e-9                                   # the bit's start (middle of its rising edge)
+    import budget
+    t_pk = budget.pulse_peak_delay()            # from the TX bit's centre to the pulse peak (for the window)
+    t_end = t0 + UI / 2 + t_pk + FIR_TAIL_UI * UI
+    pts = [(0.0, 0.0), (t0 - TX_EDGE / 2, 0.0), (t0 + TX_EDGE / 2, TX_SWING),
+           (t0 + UI - TX_EDGE / 2, TX_SWING), (t0 + UI + TX_EDGE / 2, 0.0)]
+    L = head(wd, "channel pulse", spice.CELLS) + [
+        f".include {ROOT / 'model' / 'channel.spice'}",
+        "vvdd vdd 0 {vdd}", "iib vdd ib 50u $ the ffe's ib (its input load does not depend on it)",
+        f"vtxp txp 0 {pwl(pts, 0.9, 1)}", f"vtxn txn 0 {pwl(pts, 0.9, -1)}",
+        "rtxp txp tx1p 50", "rtxn txn tx1n 50", f"ctxp tx1p 0 {C_PAD}", f"ctxn tx1n 0 {C_PAD}",
+        "xch tx1p tx1n rx1p rx1n fogrx_channel", "cacp rx1p padp 100n", "cacn rx1n padn 100n",
+        f"cpadp padp 0 {C_PAD}", f"cpadn padn 0 {C_PAD}",
+        "xterm padp padn vdd 0 fogrx_term",
+        "xffe padp padn fop fon 0 0 0 ib vdd 0 fogrx_ffe",
+        "cfop fop 0 150f $ la + bdet + sqr + wire (estimate)", "cfon fon 0 150f"]
+    r = run(wd, "chan", control(L, "chan.raw", ["v(padp)", "v(padn)"], t_end))
+    t, v = r["time"], r["v(padp)"] - r["v(padn)"]
+    # the pad's quiescent offset (before the pulse arrives) is not signal
+    v = v - float(np.mean(v[t < t0]))
+    ts = t0 + np.arange(int((t_end - t0) / DT)) * DT
+    fir = np.interp(ts, t, v)
+    k = int(np.argmax(fir))
+    P["chan.n"] = len(fir)
+    C["chan.n"] = (f"taps at dt = UI/32 from the bit's start; peak {fir[k] * 1e3:.2f} mV at {k * DT * 1e9:.3f} ns; "
+                   f"sum over the taps / 32 = {fir.sum() / 32 * 1e3:.2f} mV (the long-run level of a run of ones, a side of the eye)")
+    with open(Path(wd) / "chan_fir.txt", "w") as fh:
+        fh.write(f"# generated by model/characterise.py ({spice.corner()}): pad differential voltage (V) for one "
+                 f"transmitted +1 bit, at t = n * {DT:.4g} s from the bit's start; columns: t, v\n")
+        for n, x in enumerate(fir):
+            fh.write(f"{n * DT:.5e} {x:.6e}\n")
+    INFO["chan_peak_mv"] = fir[k] * 1e3
+    INFO["chan_peak_ns"] = k * DT * 1e9
+    INFO["chan_tail_mv"] = float(np.max(np.abs(fir[-32:]))) * 1e3
+
+
+# ---------------------------------------------------------------- ffe
+def ffe(wd, P, C):
+    import eq
+    if hasattr(eq, "model_params"):
+        got = eq.model_params(wd)
+        for k, v in got.items():
+            if k.startswith("ffe."):
+                P[k] = float(v)
+        need = [f"ffe.{n}.{c}" for n in ("a_flat", "v_flat", "a_hp", "v_hp") for c in range(8)] + \
+            ["ffe.tau_hp", "ffe.tau_out"]
+        miss = [n for n in need if n not in P]
+        if miss:
+            raise Fail("eq.model_params lacks " + ", ".join(miss))
+        C["ffe.tau_hp"] = "from benches/eq.py model_params"
+        return
+    # fallback: ac fit, branches linear
+    L = head(wd, "ffe ac (fallback until eq.model_params)", spice.CELLS) + [
+        "vvdd vdd 0 {vdd}", "vhi vhi 0 {vdd}", "vlo vlo 0 0", "vdm dm 0 dc 0 ac 1"]
+    vec = []
+    for k in range(8):
+        b = ["vhi" if (k >> i) & 1 else "vlo" for i in (2, 1, 0)]
+        L += [f"ep{k} sp{k} 0 dm 0 0.5", f"en{k} sn{k} 0 dm 0 -0.5",
+              f"rsp{k} sp{k} pp{k} 50", f"rsn{k} sn{k} pn{k} 50", f"cpp{k} pp{k} 0 {C_PAD}", f"cpn{k} pn{k} 0 {C_PAD}",
+              f"ccp{k} pp{k} qp{k} 100n", f"ccn{k} pn{k} qn{k} 100n",
+              f"xterm{k} qp{k} qn{k} vdd 0 fogrx_term", f"iib{k} vdd ib{k} 50u",
+              f"xffe{k} qp{k} qn{k} op{k} on{k} {' '.join(b)} ib{k} vdd 0 fogrx_ffe",
+              f"cop{k} op{k} 0 150f $ la + bdet + sqr + wire (estimate)", f"con{k} on{k} 0 150f"]
+        vec += [f"v(qp{k})", f"v(qn{k})", f"v(op{k})", f"v(on{k})"]
+    L += [".control", "set num_threads=1", "set filetype=binary", "ac dec 20 1meg 4g",
+          "write ffe_ac.raw " + " ".join(vec), ".endc", ".end"]
+    spice.run("\n".join(L) + "\n", wd, "ffe_ac")
+    r = {k.lower(): v for k, v in spice.read_raw(Path(wd) / "ffe_ac.raw").items()}
+    f = np.real(r["frequency"])
+    s = 2j * np.pi * f
+    H = [(r[f"v(op{k})"] - r[f"v(on{k})"]) / (r[f"v(qp{k})"] - r[f"v(qn{k})"]) for k in range(8)]
+    best = None
+    for th in np.geomspace(30e-12, 1e-9, 40):
+        for to in np.geomspace(10e-12, 300e-12, 40):
+            bf = 1 / (1 + s * to)
+            bh = s * th / (1 + s * th) / (1 + s * to)
+            A = np.vstack([np.concatenate([bf.real, bf.imag]), np.concatenate([bh.real, bh.imag])]).T
+            err, gs = 0.0, []
+            for h in H:
+                y = np.concatenate([h.real, h.imag])
+                g, *_ = np.linalg.lstsq(A, y, rcond=None)
+                err += float(np.sum((A @ g - y) ** 2))
+                gs.append(g)
+            if best is None or err < best[0]:
+                best = (err, th, to, gs)
+    _, th, to, gs = best
+    V = 10.0   # linear branches (fallback): tanh(0.4 / 10) is 0.05 % short of linear at the full pad swing
+    for k, (gf, gh) in enumerate(gs):
+        P[f"ffe.a_flat.{k}"] = gf * V
+        P[f"ffe.v_flat.{k}"] = V
+        P[f"ffe.a_hp.{k}"] = gh * V
+        P[f"ffe.v_hp.{k}"] = V
+    P["ffe.tau_hp"] = th
+    P["ffe.tau_out"] = to
+    resid = max(float(np.max(np.abs(((gf + gh * s * th / (1 + s * th)) / (1 + s * to)) - h) / np.abs(h[0])))
+                for (gf, gh), h in zip(gs, H))
+    C["ffe.a_flat.0"] = ("FALLBACK until benches/eq.py provides model_params(wd): ac fit of term + ffe (150 fF "
+                         f"load estimate), branches linear (v = {V:g} V); worst fit error {resid * 100:.1f} % of DC gain")
+    INFO["ffe_fit_err_pct"] = resid * 100
+    INFO["ffe_fallback"] = 1
+
+
+# ---------------------------------------------------------------- la + bdet
+def la(wd, P, C):
+    vdd = spice.vdd()
+    cm = vdd - 0.38                         # the ffe's output CM (cells/fogrx_ffe.spice: vdd - 0.38 V)
+    pts, t, bit = [(0.0, 0.0)], 0.0, 0
+    for level, dur in LA_LEVELS:
+        for _ in range(int(round(dur / UI))):
+            v = level / 2 * (1 if (bit // 8) % 2 == 0 else -1)
+            pts += [(t + 150e-12, v), (t + UI, v)]
+            t += UI
+            bit += 1
+    tstop = t
+    L = head(wd, "la + bdet, level steps", ["fogrx_la", "fogrx_bdet"]) + [
+        "vdla vdla 0 {vdd}", "vdbd vdbd 0 {vdd}", "ibla vdla ibla 50u", "ibbd vdbd ibbd 50u",
+        f"vinp inp 0 {pwl([(a, b / 2) for a, b in pts], cm, 1)}",
+        f"vinn inn 0 {pwl([(a, b / 2) for a, b in pts], cm, -1)}",
+        "xla inp inn outp outn vsw ibla vdla 0 fogrx_la", "xbd inp inn vsw ibbd vdbd 0 fogrx_bdet",
+        "cwv vsw 0 10f $ wire load (lane)", LA_LOADS]
+    r = run(wd, "la_tran", control(L, "la_tran.raw", ["v(outp)", "v(outn)", "v(vsw)", "v(xla.vctl)"], tstop))
+    t = r["time"]
+    vd = r["v(outp)"] - r["v(outn)"]
+    per = 16 * UI
+    edges = np.cumsum([0.0] + [d for _, d in LA_LEVELS])
+
+    def swing(a, b):
+        m = (t >= a) & (t <= b)
+        v = vd[m]
+        hi, lo = v[v > 0.5 * v.max()], v[v < 0.5 * v.min()]
+        if len(hi) < 5 or len(lo) < 5:
+            raise Fail("la: no square wave at the output")
+        return float(np.mean(hi) - np.mean(lo))
+    alphas = []
+    for k, (level, _) in enumerate(LA_LEVELS):
+        sw = swing(edges[k + 1] - 4 * per, edges[k + 1])
+        alphas.append(sw / level)
+        INFO[f"la_alpha_seg{k}"] = sw / level
+    P["la.alpha"] = float(np.mean(alphas))
+    C["la.alpha"] = ("mean of the flat la swing over the long-run input level at 300, 150 and 300 mVppd (8/8 "
+                     "square wave): " + ", ".join(f"{a:.4f}" for a in alphas))
+    # bdet: vsw steps (release 300 -> 150, attack 150 -> 300), one-pole fits
+    vsw = r["v(vsw)"]
+    P["bdet.t_release"] = fit_pole(t, vsw, edges[1], edges[2])
+    P["bdet.t_attack"] = fit_pole(t, vsw, edges[2], edges[3])
+    C["bdet.t_attack"] = "one-pole time constants of vsw after a long-run level step 150 -> 300 (attack), 300 -> 150 (release)"
+    # swing loop: envelope per 16 UI against alpha x (one-pole bdet) through a pole tau_sw, both steps
+    starts = np.arange(edges[1], edges[3] - per + 1e-15, per)
+    env = np.array([swing(a + 2 * UI, a + per) for a in starts]) / P["la.alpha"]
+    tc = starts + per / 2
+
+    def model_env(tau):
+        out, lvl, s = [], LA_LEVELS[0][0], LA_LEVELS[0][0]
+        tt = np.arange(edges[1], edges[3], 1e-9)
+        lv = np.empty_like(tt)
+        sw = np.empty_like(tt)
+        for i, x in enumerate(tt):
+            tgt = LA_LEVELS[1][0] if x < edges[2] else LA_LEVELS[2][0]
+            ta = P["bdet.t_attack"] if tgt > lvl else P["bdet.t_release"]
+            lvl += (tgt - lvl) * (1 - math.exp(-1e-9 / ta))
+            s += (lvl - s) * (1 - math.exp(-1e-9 / tau))
+            lv[i], sw[i] = lvl, s
+        return np.interp(tc, tt, sw)
+    best = None
+    for tau in np.geomspace(2e-9, 400e-9, 120):
+        e = float(np.sum((model_env(tau) - env) ** 2))
+        if best is None or e < best[0]:
+            best = (e, tau)
+    P["la.tau_sw"] = best[1]
+    C["la.tau_sw"] = ("the swing loop's pole behind the bdet's fitted attack/release, fitted to the la swing's "
+                      f"envelope (16-UI periods) over both steps; rms misfit {math.sqrt(best[0] / len(env)) * 1e3:.1f} mVppd")
+    m = (t >= edges[1] - 4 * per) & (t <= edges[1])
+    vctl = float(np.mean(r["v(xla.vctl)"][m]))
+    vsw300 = float(np.mean(vsw[m]))
+    INFO["la_vctl_300_v"] = vctl
+    # (b) la alone, vctl held at the loop's 300 mVppd point: ac per stage and dc transfer per stage
+    L = head(wd, "la stages at the 300 mVppd point", ["fogrx_la"]) + [
+        "vdla vdla 0 {vdd}", "ibla vdla ibla 50u", f"vsw vsw 0 {vsw300:.5f}", f"vctl xla.vctl 0 {vctl:.5f}",
+        f"vcm icm 0 {cm:.5f}", "vd vd 0 dc 0 ac 1", "ep inp icm vd 0 0.5", "en inn icm vd 0 -0.5",
+        "xla inp inn outp outn vsw ibla vdla 0 fogrx_la", LA_LOADS,
+        ".control", "set num_threads=1", "set filetype=binary", "op",
+        "echo \"la_cm_out = $&v(outp)\"", "echo \"la_cm_outn = $&v(outn)\"",
+        "ac dec 40 1meg 40g",
+        "write la_ac.raw v(xla.o1p) v(xla.o1n) v(xla.o2p) v(xla.o2n) v(outp) v(outn)",
+        "dc vd -0.4 0.4 0.004",
+        "write la_dc.raw v(xla.o1p) v(xla.o1n) v(xla.o2p) v(xla.o2n) v(outp) v(outn)", ".endc", ".end"]
+    out = spice.run("\n".join(L) + "\n", wd, "la_stage")
+    fo = spice.figures(out)
+    if "la_cm_out" not in fo:
+        raise Fail("la: no output CM at the operating point")
+    INFO["la_cm_v"] = 0.5 * (fo["la_cm_out"] + fo["la_cm_outn"])
+    ac = {k.lower(): v for k, v in spice.read_raw(Path(wd) / "la_ac.raw").items()}
+    f = np.real(ac["frequency"])
+    h1 = ac["v(xla.o1p)"] - ac["v(xla.o1n)"]
+    h2 = ac["v(xla.o2p)"] - ac["v(xla.o2n)"]
+    h3 = ac["v(outp)"] - ac["v(outn)"]
+
+    def bw(h):
+        g = np.abs(h)
+        j = np.nonzero(g < g[0] / math.sqrt(2))[0]
+        if not len(j):
+            raise Fail("la: a stage has no -3 dB point below 40 GHz")
+        j = j[0]
+        return float(np.exp(np.interp(math.log(g[0] / math.sqrt(2)), np.log([g[j], g[j - 1]]),
+                                      np.log([f[j], f[j - 1]]))))
+    gains = [abs(h1[0]), abs(h2[0] / h1[0]), abs(h3[0] / h2[0])]
+    for i, h in enumerate((h1, h2 / h1, h3 / h2), 1):
+        P[f"la.tau{i}"] = 1 / (2 * math.pi * bw(h))
+    dc = {k.lower(): np.real(v) for k, v in spice.read_raw(Path(wd) / "la_dc.raw").items()}
+    x = list(dc.values())[0]            # the sweep (the raw file's scale)
+    if len(x) < 100 or abs(x[0] + 0.4) > 1e-6 or abs(x[-1] - 0.4) > 1e-6:
+        raise Fail("la: the dc sweep's scale is not the input sweep")
+    y1 = dc["v(xla.o1p)"] - dc["v(xla.o1n)"]
+    y2 = dc["v(xla.o2p)"] - dc["v(xla.o2n)"]
+    y3 = dc["v(outp)"] - dc["v(outn)"]
+    # offsets of the dc curves (the cell is symmetric: a few uV) are taken out before the fits
+    a1, v1, e1 = fit_tanh(x, y1 - np.interp(0, x, y1))
+    a2, v2, e2 = fit_tanh(y1, y2 - np.interp(0, y1, y2))
+    a3, v3, e3 = fit_tanh(y2, y3 - np.interp(0, y2, y3))
+    P["la.a1"], P["la.v1"] = a1, v1
+    P["la.a2"], P["la.v2"] = a2, v2
+    P["la.v3"] = v3
+    C["la.a1"] = (f"stage k: out = a_k tanh(in / v_k) (differential peak volts), fitted to a dc sweep with vctl at "
+                  f"the loop's 300 mVppd point ({vctl:.3f} V); small-signal gains {gains[0]:.2f}, {gains[1]:.2f}, "
+                  f"{gains[2]:.3f}; fit rms {e1 * 1e3:.1f}, {e2 * 1e3:.1f}, {e3 * 1e3:.1f} mV; stage 3's own a there "
+                  f"{a3 * 1e3:.1f} mV (the model takes alpha x level / 2)")
+    C["la.tau1"] = "tau_k = 1 / (2 pi f_-3dB) of stage k alone (ac at the same point, la-loaded outputs)"
+    INFO["la_gain_db"] = 20 * math.log10(gains[0] * gains[1] * gains[2])
+
+
+# ---------------------------------------------------------------- squarer and the power comparison
+def subckt_ports(name):
+    import re
+    txt = Path(cells_for(spice.CELLS)).read_text()
+    m = re.search(rf"(?im)^\s*\.subckt\s+{name}\s+(.*)$", txt)
+    if not m:
+        return None
+    return m.group(1).split()
+
+
+def sqr(wd, P, C):
+    ports = subckt_ports("fogrx_sqr")
+    if ports != ["inp", "inn", "pwr", "ib", "vdd", "vss"]:
+        raise Fail(f"fogrx_sqr ports {ports}: characterise.py knows the first cut's (inp inn pwr ib vdd vss) only")
+    vdd = spice.vdd()
+    cm = vdd - 0.38
+    t_on, tstop = 20e-9, 520e-9
+    amps = (0.2, 0.3)
+    L = head(wd, "sqr bursts", ["fogrx_sqr"]) + ["vdd vdd 0 {vdd}"]
+    for i, a in enumerate(amps):
+        L += [f"vp{i} p{i} 0 sin({cm:.4f} {a / 4:.5f} 625meg {t_on:.3e} 0 90)",
+              f"vn{i} n{i} 0 sin({cm:.4f} {-a / 4:.5f} 625meg {t_on:.3e} 0 90)",
+              f"iib{i} vdd ib{i} 50u", f"xs{i} p{i} n{i} pwr{i} ib{i} vdd 0 fogrx_sqr", f"cw{i} pwr{i} 0 10f"]
+    r = run(wd, "sqr", control(L, "sqr.raw", ["v(pwr0)", "v(pwr1)"], tstop, "50p"))
+    t = r["time"]
+    gains, taus = [], []
+    for i, a in enumerate(amps):
+        # average over each 1.6 ns (ripple at 1.25 GHz), then the one-pole fit
+        tg = np.arange(0, tstop, 1.6e-9)
+        y = np.array([np.mean(np.interp(np.linspace(x, x + 1.6e-9, 33)[:-1], t, r[f"v(pwr{i})"])) for x in tg])
+        tau = fit_pole(tg, y, t_on, tstop - 1.6e-9)
+        p0 = float(np.mean(y[(tg > t_on - 10e-9) & (tg < t_on)]))
+        p1 = float(np.mean(y[tg > tstop - 30e-9]))
+        # the last 30 ns sit (tstop - t_on) / tau time constants in: correct the final value for what is left
+        left = math.exp(-(tstop - 15e-9 - t_on) / tau)
+        dp = (p1 - p0) / (1 - left)
+        gains.append(dp / (a * a / 8))
+        taus.append(tau)
+    P["sqr.gain"] = float(np.mean(gains))
+    P["sqr.tau"] = float(np.mean(taus))
+    P["sqr.path_mismatch"] = 0.0
+    C["sqr.gain"] = (f"the present fogrx_sqr (two-squarer first cut), 625 MHz sine bursts of {amps[0]} and {amps[1]} "
+                     f"Vppd: gain {gains[0]:.3f}, {gains[1]:.3f} V/V^2")
+    C["sqr.path_mismatch"] = ("MARKED: the first cut has one input path (0 by construction); the time-shared "
+                              "squarer's two paths are measured once cells/fogrx_pcmp.spice exists")
+
+
+def pcmp(wd, P, C):
+    P["pcmp.trim_lsb"] = 0.0
+    P["pcmp.offset"] = 0.0
+    P["pcmp.resid"] = 0.0
+    C["pcmp.trim_lsb"] = ("MARKED: the present cells have no trim (first cut: two squarers into a fogrx_sa); "
+                          "trim_lsb, offset and resid are written as 0 until the time-shared comparison exists")
+    INFO["pcmp_placeholder"] = 1
+
+
+# ---------------------------------------------------------------- sampler
+def sa(wd, P, C):
+    vdd = spice.vdd()
+    cm = INFO["la_cm_v"]
+    ncyc = 24
+    step, vmax = 0.25e-3, 4e-3
+    stair = list(np.arange(-vmax, vmax + step / 2, step))
+    stair = stair + stair[::-1]
+    nst = len(stair)
+    L = head(wd, "sampler", ["fogrx_sa"]) + ["vdd vdd 0 {vdd}", clock("ck", "clk", 0.4e-9, vdd)]
+
+    def src(vals):
+        pts = [(0.0, vals[0] / 2)]
+        for k in range(1, len(vals)):
+            tsw = 0.4e-9 + (k - 1) * CLK_PER + UI + 0.2e-9         # in the middle of the precharge phase
+            pts += [(tsw, vals[k - 1] / 2), (tsw + 50e-12, vals[k] / 2)]
+        return pts
+    cases = {"a100": [0.1 * (1 if k % 2 == 0 else -1) for k in range(ncyc)],
+             "a10": [0.01 * (1 if k % 2 == 0 else -1) for k in range(ncyc)],
+             "st": stair}
+    for n, vals in cases.items():
+        L += [f"vp{n} p{n} 0 {pwl(src(vals), cm, 1)}", f"vn{n} n{n} 0 {pwl(src(vals), cm, -1)}",
+              f"x{n} p{n} n{n} clk q{n} qb{n} vdd 0 fogrx_sa", f"cq{n} q{n} 0 10f", f"cqb{n} qb{n} 0 10f",
+              f"xln{n} ql{n} q{n} 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 $ alex's input inverter",
+              f"xlp{n} ql{n} q{n} vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15"]
+    tstop = 0.4e-9 + nst * CLK_PER
+    r = run(wd, "sa", control(L, "sa.raw", ["v(clk)"] + [f"v(q{n})" for n in cases], tstop))
+    t = r["time"]
+    ck = cross(t, r["v(clk)"], vdd / 2, True)
+
+    def clkq(n):
+        q = r[f"v(q{n})"]
+        ds = []
+        for k in range(1, ncyc - 1):
+            want = cases[n][k] > 0
+            i_end = np.searchsorted(t, ck[k] + CLK_PER - 0.05e-9)
+            if (q[i_end] > vdd / 2) != want:
+                raise Fail(f"sa: wrong decision at {cases[n][k] * 1e3:+.1f} mV")
+            tq = cross(t[(t > ck[k]) & (t < ck[k] + CLK_PER)], q[(t > ck[k]) & (t < ck[k] + CLK_PER)],
+                       vdd / 2, want)
+            if not len(tq):
+                raise Fail(f"sa: q did not change at {cases[n][k] * 1e3:+.1f} mV")
+            ds.append(tq[0] - ck[k])
+        return float(np.mean(ds)), float(np.max(ds))
+    P["sa.t_clkq"], worst100 = clkq("a100")
+    t10, worst10 = clkq("a10")
+    INFO["sa_t_clkq_10mv_ps"] = worst10 * 1e12
+    q = r["v(qst)"]
+    dec = [q[np.searchsorted(t, ck[k] + CLK_PER - 0.05e-9)] > vdd / 2 for k in range(nst - 1)]
+    half = nst // 2
+    up = next((stair[k] for k in range(1, half) if dec[k] and all(dec[k:half])), None)
+    dn = next((stair[k] for k in range(half + 1, nst - 1) if not dec[k] and not any(dec[k:nst - 1])), None)
+    if up is None or dn is None or dec[1] or not dec[half]:
+        raise Fail("sa: the staircase did not trip both ways inside +-4 mV")
+    P["sa.hyst"] = float(up - dn)
+    P["sa.offset"] = float((up + dn) / 2)
+    C["sa.t_clkq"] = (f"mean clk 50 % to q 50 % at +-100 mV, input CM {cm:.3f} V (the la's), ideal clock with 50 ps "
+                      f"edges, q loaded as in the lane; worst {worst100 * 1e12:.0f} ps; at 10 mV mean "
+                      f"{t10 * 1e12:.0f}, worst {worst10 * 1e12:.0f} ps")
+    C["sa.hyst"] = (f"trip points of a 0.25 mV staircase: up (after 0s) {up * 1e3:+.2f} mV, down (after 1s) "
+                    f"{dn * 1e3:+.2f} mV; hyst = up - down, offset = their mean (nominal: no mismatch)")
+
+
+# ---------------------------------------------------------------- alex
+def alex(wd, P, C):
+    vdd = spice.vdd()
+    cm = INFO["la_cm_v"]
+    nb = 64
+    bits = [int(b) for b in measure.prbs7(nb + 4)]
+    t_first = 1.0e-9
+    # data bit n is centred on the ck0/ck180 edge n; transitions 0.15 UI late for the first half (the edge sample
+    # sees the old bit: the clock is early, dn votes), 0.15 UI early after (up votes)
+    delta = [0.15 * UI if n < nb // 2 else -0.15 * UI for n in range(nb + 4)]
+    pts = [(0.0, 0.1 if bits[0] else -0.1)]
+    for n in range(1, nb + 4):
+        if bits[n] != bits[n - 1]:
+            tc = t_first + (n - 0.5) * UI + delta[n]
+            pts += [(tc - 60e-12, 0.1 if bits[n - 1] else -0.1), (tc + 60e-12, 0.1 if bits[n] else -0.1)]
+    L = head(wd, "alex with samplers", ["fogrx_sa", "fogrx_alex"]) + ["vdd vdd 0 {vdd}", "vpd pd_en 0 {vdd}"]
+    L += [f"vlp lp 0 {pwl([(a, b / 2) for a, b in pts], cm, 1)}",
+          f"vln ln 0 {pwl([(a, b / 2) for a, b in pts], cm, -1)}"]
+    for ph, k in (("ck0", 0), ("ck90", 1), ("ck180", 2), ("ck270", 3)):
+        L.append(clock(ph, ph, t_first + k * UI / 2 - CLK_TR / 2, vdd))
+    for s, ph in (("sd0", "ck0"), ("se0", "ck90"), ("sd1", "ck180"), ("se1", "ck270")):
+        L += [f"x{s} lp ln {ph} {s} {s}b vdd 0 fogrx_sa", f"cw_{s} {s} 0 10f $ wire load"]
+    L += ["xalex sd0 se0 sd1 se1 ck0 ck90 ck180 ck270 pd_en up dn rd0 re0 rd1 re1 vdd 0 fogrx_alex",
+          "cup up 0 15f $ 10 fF wire + the vco's up input (estimate)", "cdn dn 0 15f",
+          "crd0 rd0 0 22f", "cre0 re0 0 22f", "crd1 rd1 0 22f", "cre1 re1 0 22f"]
+    tstop = t_first + (nb + 2) * UI
+    r = run(wd, "alex", control(L, "alex.raw", ["v(ck0)", "v(up)", "v(dn)"], tstop))
+    t = r["time"]
+    ck0 = cross(t, r["v(ck0)"], vdd / 2, True)
+    # vote of clock period k (bits 2k, 2k+1, 2k+2; edges between): late at a transition in the first half
+    nper = nb // 2
+
+    def votes(k):
+        up = dn = 0
+        for n in (2 * k, 2 * k + 1):
+            if bits[n] != bits[n + 1]:
+                if delta[n + 1] < 0:
+                    up = 1
+                else:
+                    dn = 1
+        return up, dn
+    ds = []
+    for name, idx in (("up", 0), ("dn", 1)):
+        w = r[f"v({name})"]
+        # level sampled just before ck0 edge m, for every pipeline shift s: w(m) = vote(m - s)
+        shift = None
+        for s in range(1, 5):
+            ok = all((np.interp(ck0[m] - 10e-12, t, w) > vdd / 2) == bool(votes(m - s)[idx])
+                     for m in range(s + 2, min(len(ck0), nper)))
+            if ok:
+                shift = s
+                break
+        if shift is None:
+            raise Fail(f"alex: {name} does not follow the Alexander rule at any pipeline depth")
+        for m in range(shift + 2, min(len(ck0), nper)):
+            a, b = votes(m - shift)[idx], votes(m - shift - 1)[idx]
+            if a != b:
+                seg = (t > ck0[m - 1]) & (t < ck0[m])
+                tc = cross(t[seg], w[seg], vdd / 2, bool(a))
+                if not len(tc):
+                    raise Fail(f"alex: {name} change not found")
+                k = m - shift            # the vote's period; its last data bit (2k+2) is sampled at ck0[k+1]
+                ds.append(tc[0] - ck0[k + 1])
+        INFO[f"alex_{name}_shift"] = shift
+    if len(ds) < 4:
+        raise Fail("alex: too few up/dn changes")
+    P["alex.t_updn"] = float(np.mean(ds))
+    C["alex.t_updn"] = (f"from the ck0 rising edge that samples the last data bit of a vote (d0 of the next period) "
+                        f"to the up/dn 50 % change, samplers included (200 mVppd at the la's CM); "
+                        f"{min(ds) * 1e12:.0f} to {max(ds) * 1e12:.0f} ps over {len(ds)} changes")
+
+
+# ---------------------------------------------------------------- demux and div5
+def demux(wd, P, C):
+    vdd = spice.vdd()
+    tr = 100e-12
+    t0 = 1.0e-9
+    n = 40
+    bits = [int(b) for b in measure.prbs7(n + 2)]
+    pts = [(0.0, vdd * bits[0])]
+    for k in range(1, n):
+        ts = t0 + (k - 1) * CLK_PER + UI + 0.35e-9        # 0.35 ns after the ck falling edge, as alex retimes
+        pts += [(ts, vdd * bits[k - 1]), (ts + 60e-12, vdd * bits[k])]
+    L = head(wd, "div5 + demux", ["fogrx_demux", "fogrx_div5"]) + [
+        "vdd vdd 0 {vdd}", f"vck ck 0 PULSE(0 {vdd} {t0 - tr / 2:.4e} {tr} {tr} {UI - tr:.4e} {CLK_PER:.4e})",
+        "vd d 0 pwl(" + " ".join(f"{a:.5e} {b:.4f}" for a, b in pts) + ")",
+        "xdiv ck wclk load vdd 0 fogrx_div5", "xdm d ck load q0 q1 q2 q3 q4 vdd 0 fogrx_demux",
+        "cwclk wclk 0 30f $ the logic's clock tree + wire", "cload load 0 10f"] + \
+        [f"cq{i} q{i} 0 12f" for i in range(5)]
+    tstop = t0 + n * CLK_PER
+    r = run(wd, "demux", control(L, "demux.raw", ["v(ck)", "v(wclk)", "v(load)"] + [f"v(q{i})" for i in range(5)],
+                                 tstop))
+    t = r["time"]
+    ck = cross(t, r["v(ck)"], vdd / 2, True)
+    wr = cross(t, r["v(wclk)"], vdd / 2, True)
+    wr = wr[wr > ck[5]]
+    if len(wr) < 3:
+        raise Fail("demux: fewer than 3 wclk rising edges")
+    tw = [w - ck[ck < w][-1] for w in wr]
+    P["div5.t_wclk"] = float(np.mean(tw))
+    loads = [c for c in ck[5:] if np.interp(c - 50e-12, t, r["v(load)"]) > vdd / 2]
+    if len(loads) < 3:
+        raise Fail("demux: fewer than 3 load edges")
+    chg = np.sort(np.concatenate([np.concatenate([cross(t, r[f"v(q{i})"], vdd / 2, True),
+                                                  cross(t, r[f"v(q{i})"], vdd / 2, False)]) for i in range(5)]))
+    tq = []
+    for le in loads:
+        c = chg[(chg > le) & (chg < le + CLK_PER)]
+        if len(c):
+            tq.append(c.max() - le)
+    if not tq:
+        raise Fail("demux: no q change after a load edge")
+    P["demux.t_clkq"] = float(np.max(tq))
+    C["div5.t_wclk"] = "ckw 50 % (ideal, 100 ps edges) to wclk 50 % rising, mean over the run"
+    C["demux.t_clkq"] = "ckw rising edge with load = 1 to the last q change of the word (worst over the run)"
+
+
+# ---------------------------------------------------------------- vco
+def vco(wd, P, C):
+    import vco as V
+    if hasattr(V, "model_table"):
+        got = V.model_table(wd)
+        table = got["table"] if isinstance(got, dict) and "table" in got else None
+        params = got.get("params", got) if isinstance(got, dict) else {}
+        for k, v in params.items():
+            if isinstance(k, str) and k.startswith("vco."):
+                P[k] = float(v)
+        if table is not None:
+            write_vco_table(wd, table)
+        if not (Path(wd) / "vco_table.txt").exists():
+            raise Fail("vco.model_table wrote no vco_table.txt")
+        miss = [n for n in ("vco.kp_up", "vco.kp_dn", "vco.drift_per_c", "vco.drift_per_v", "vco.t_code")
+                if n not in P]
+        if miss:
+            raise Fail("vco.model_table lacks " + ", ".join(miss))
+        C["vco.kp_up"] = "from benches/vco.py model_table"
+        return
+    # fallback
+    table = V.characterise(wd)
+    band, icode = V.nearest_625(table)
+    write_vco_table(wd, table)
+    T0, V0 = spice.temp(), spice.vdd()
+    pts = [(band, icode, 0, 0), (band, icode, 1, 0), (band, icode, 0, 1)]
+    fs, _ = V.run_restart(wd, pts, "kp")
+    P["vco.kp_up"] = fs[1] / fs[0] - 1
+    P["vco.kp_dn"] = 1 - fs[2] / fs[0]
+    conds = [(T0, V0), (T0 + 10, V0), (T0, V0 + 0.03)]
+    cal = V.CAL["scale"]
+    V.CAL["scale"] = cal * 0.9
+    fd, _ = V.run_restart(wd, [(band, icode, 0, 0)] * 3, "drift", conds=conds)
+    V.CAL["scale"] = cal
+    P["vco.drift_per_c"] = (fd[1] / fd[0] - 1) / 10
+    P["vco.drift_per_v"] = (fd[2] / fd[0] - 1) / 0.03
+    P["vco.t_code"] = vco_tcode(wd, V, band, icode)
+    C["vco.kp_up"] = (f"FALLBACK until benches/vco.py provides model_table(wd): at band {band}, icode {icode} "
+                      f"({fs[0] / 1e6:.2f} MHz); drift from +10 C and +30 mV at that point; t_code: one-pole fit "
+                      "of the period after a band step")
+
+
+def vco_tcode(wd, V, band, icode):
+    """A band step (band -> band + 1) in one transient: time constant of the period's approach to its end."""
+    vdd = spice.vdd()
+    L, _ = V.deck_head(wd, band, icode, False)
+    b1 = band + 1 if band < 15 else band - 1
+    t_step, tstop = 10e-9, 50e-9
+    src = []
+    for j in range(4):
+        a, b = (band >> j) & 1, (b1 >> j) & 1
+        if a != b:
+            src.append(f"alter @vband{j}[pwl] = [ 0 {vdd * a} {t_step:.3e} {vdd * a} {t_step + 50e-12:.3e} {vdd * b} ]")
+    L = [x for x in L if not any(x.startswith(f"Vband{j} ") for j in range(4))]
+    for j in range(4):
+        a, b = (band >> j) & 1, (b1 >> j) & 1
+        L.append(f"Vband{j} band{j} 0 pwl(0 {vdd * a} {t_step:.3e} {vdd * a} {t_step + 50e-12:.3e} {vdd * b})")
+    L += [".save v(o0) v(ob0)", ".options trtol=1", ".control", "set num_threads=1", "set wr_singlescale",
+          "set wr_vecnames", f"tran {V.TSTEP} {tstop:.3e}", "wrdata tcode.txt v(o0) v(ob0)", "quit", ".endc", ".end"]
+    spice.run("\n".join(L) + "\n", wd, "tcode")
+    d = np.loadtxt(Path(wd) / "tcode.txt", skiprows=1)
+    t, y = d[:, 0], d[:, 1] - d[:, 2]
+    c = cross(t, y, 0.0, True)
+    per = np.diff(c)
+    tm = c[1:]
+    keep = tm > 3e-9
+    tau = fit_pole(tm[keep], per[keep], t_step, tstop, min_step=1e-13)
+    return tau
+
+
+def write_vco_table(wd, table):
+    with open(Path(wd) / "vco_table.txt", "w") as fh:
+        fh.write(f"# generated by model/characterise.py ({spice.corner()}): band icode f (Hz), the ring at lane "
+                 "loads (benches/vco.py)\n")
+        for (b, i), f in sorted(table.items()):
+            fh.write(f"{b} {i} {f:.6e}\n")
+
+
+# ---------------------------------------------------------------- driver
+INFO = {}
+LAST = {}     # the parameters of the last characterise() call, by name
+STEPS = [("chan", chan), ("ffe", ffe), ("la", la), ("sqr", sqr), ("pcmp", pcmp), ("sa", sa), ("alex", alex),
+         ("demux", demux), ("vco", vco)]
+ORDER = ["chan.n"] + [f"ffe.{n}.{c}" for n in ("a_flat", "v_flat", "a_hp", "v_hp") for c in range(8)] + \
+    ["ffe.tau_hp", "ffe.tau_out", "la.a1", "la.v1", "la.tau1", "la.a2", "la.v2", "la.tau2", "la.v3", "la.tau3",
+     "la.alpha", "la.tau_sw", "bdet.t_attack", "bdet.t_release", "sqr.gain", "sqr.tau", "sqr.path_mismatch",
+     "pcmp.trim_lsb", "pcmp.offset", "pcmp.resid", "sa.offset", "sa.hyst", "sa.t_clkq", "alex.t_updn",
+     "vco.kp_up", "vco.kp_dn", "vco.drift_per_c", "vco.drift_per_v", "vco.t_code", "div5.t_wclk", "demux.t_clkq"]
+
+
+def characterise(wd):
+    """Run every block deck at this corner in wd; write model_params.txt, chan_fir.txt, vco_table.txt there."""
+    wd = Path(wd)
+    wd.mkdir(parents=True, exist_ok=True)
+    WD[0] = wd
+    P, C = {}, {}
+    c0 = cpu_s()
+    cost = {}
+    for name, fn in STEPS:
+        a = cpu_s()
+        fn(wd, P, C)
+        cost[name] = cpu_s() - a
+    miss = [n for n in ORDER if n not in P or not np.isfinite(P[n])]
+    if miss:
+        raise Fail("not measured: " + ", ".join(miss))
+    out = wd / "model_params.txt"
+    with open(out, "w") as fh:
+        fh.write(f"# generated by model/characterise.py at {spice.corner()} (vdd {spice.vdd()} V, {spice.temp()} C): "
+                 "the fogrx model's parameters (model/params.md), SI units\n")
+        for n in ORDER + sorted(k for k in P if k not in ORDER):
+            if n in C:
+                fh.write(f"# {n}: {C[n]}\n")
+            fh.write(f"{n} {P[n]:.6e}\n")
+    INFO["cpu_steps"] = cost
+    INFO["cpu_total"] = cpu_s() - c0
+    LAST.clear()
+    LAST.update(P)
+    return out
+
+
+def main():
+    wd = spice.workdir("model")
+    try:
+        path = characterise(wd)
+        P = LAST
+    except (Fail, RuntimeError, KeyError, IndexError, ValueError) as e:
+        print(f"characterise: {e}", file=sys.stderr)
+        sys.exit(1)
+    for n in ORDER:
+        print(f"{n} = {P[n]:.6g}")
+    for k, v in INFO.items():
+        if k == "cpu_steps":
+            for s, c in v.items():
+                print(f"cpu_s_{s} = {c:.1f}")
+        elif k != "cpu_total":
+            print(f"{k} = {v:.6g}")
+    print(f"# written: {path}")
+    print(f"cpu_s = {cpu_s():.1f}")
+
+
+if __name__ == "__main__":
+    main()
