@@ -41,8 +41,8 @@ VERILATOR = os.environ.get("VERILATOR", "verilator")
 
 def _sources(top):
     src = [ROOT / "model" / f"{m}.sv" for m in MODEL]
-    if top == "fogrx_model_lane":
-        src.append(ROOT / "model" / "fogrx_model_lane.sv")
+    if top in ("fogrx_model_lane", "fogrx_model_pdet"):
+        src.append(ROOT / "model" / f"{top}.sv")
     elif top == "fogrx_train_tb":
         rtl = sorted((ROOT / "rtl").glob("*.sv"))
         if not rtl:
@@ -242,9 +242,9 @@ def read_pwr(path):
 def _figures(text):
     out = {}
     for line in text.splitlines():
-        m = re.match(r"^\s*([a-z_]\w*) = ([-+0-9.eE]+)\s*$", line)
+        m = re.match(r"^\s*([a-z_]\w*(?: \d+)?) = ([-+0-9.eE]+)\s*$", line)
         if m:
-            out[m.group(1)] = float(m.group(2))
+            out[m.group(1).replace(" ", "_")] = float(m.group(2))
     return out
 
 
@@ -304,6 +304,27 @@ def model_eye(wd, params_path, boost, ppm=0.0, chan_scale=1.0, t_settle=1.5e-6, 
     e = eye_of(path, params_path, ppm, n_bits, node)
     return dict(height_mv=e.height * 1e3, width_ui=e.width, phase_ps=e.phase * 1e12, t0_s=e.t0, cpu_s=cpu)
 
+
+
+
+def model_power(wd, params_path, ppm=0.0, t_settle=1e-6):
+    """The model's power comparison over the whole boost search (fogrx_model_pdet, the window of docs/interfaces.md):
+    the trim search, then one window per code 0..7. Returns dict trim, decisions (q per code 0..7), windows (each
+    decision as read_pwr gives it: t, boost, pc_cal, trim, hold_a, hold_b, q; hold A = equaliser power, hold B =
+    limiter power, V of pwr), trained (the first code with q = 1, 8 when none), cpu_s."""
+    wd = Path(wd).resolve()
+    wd.mkdir(parents=True, exist_ok=True)
+    exe = build(wd, "fogrx_model_pdet")
+    pwr = wd / "pdet_pwr.txt"
+    out, cpu = _run(exe, [f"+params={Path(params_path).resolve()}", f"+ppm={ppm:g}", f"+t_settle={t_settle:g}",
+                          f"+pwr_file={pwr}"], wd, "pdet.log")
+    f = _figures(out)
+    dec = [int(f[f"decision_{k}"]) if f"decision_{k}" in f else None for k in range(8)]
+    if None in dec or "trim" not in f:
+        raise RuntimeError("train: fogrx_model_pdet printed no decision for every code")
+    win = read_pwr(pwr)
+    return dict(trim=int(f["trim"]), decisions=dec, windows=win,
+                trained=next((k for k, q in enumerate(dec) if q), 8), cpu_s=cpu)
 
 
 # ---- jitter tolerance (stretch row) -----------------------------------------------------------------------------

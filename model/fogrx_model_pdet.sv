@@ -1,0 +1,49 @@
+// fogrx_model_pdet: the model's power comparison over the whole boost search, for the pdet bench (model against
+// transistors, decision by decision). The window of docs/interfaces.md on a 125 MHz reference: W = 62 cycles, the
+// code changes at cycle 0, pc_sel = 0 in cycles 0..30 and 1 in 31..61, pcmp_ck high in cycle 61, pcmp_q read at the
+// next window's start. First the trim search (pc_cal = 1, boost 0, 5 windows MSB first, a bit kept at pcmp_q = 1),
+// then one window per boost code 0..7 in order (past the code training would hold: every decision is logged by
+// fogrx_model_top's +pwr_file). Ring, samplers and words run but are not used.
+`timescale 1ps/1fs
+module fogrx_model_pdet;
+  localparam int W = 62;
+  real  t_settle = 1e-6;             // s before the first window: the bottom detector and swing loop settle
+  logic refclk = 1'b0;
+  always #4000 refclk = ~refclk;
+  logic [2:0] boost = 3'd0;
+  logic [4:0] trim = 5'd0;
+  logic pc_sel = 1'b0, pc_cal = 1'b0, pcmp_ck = 1'b0, pcmp_q, wclk;
+  logic [9:0] d, e;
+
+  task automatic window();
+    for (int c = 0; c < W; c++) begin
+      pc_sel  <= (c >= 31);
+      pcmp_ck <= (c == W - 1);
+      @(posedge refclk);
+    end
+    pcmp_ck <= 1'b0;
+  endtask
+
+  initial begin
+    void'($value$plusargs("t_settle=%f", t_settle));
+    pc_cal = 1'b1;
+    #(t_settle * 1e12);
+    @(posedge refclk);
+    for (int b = 4; b >= 0; b--) begin
+      trim[b] <= 1'b1;                 // at cycle 0 of its window
+      window();
+      if (!pcmp_q) trim[b] <= 1'b0;     // read at the next window's first edge
+    end
+    pc_cal <= 1'b0;
+    for (int k = 0; k < 8; k++) begin
+      boost <= 3'(k);
+      window();
+      $display("decision %0d = %0d", k, pcmp_q);
+    end
+    $display("trim = %0d", trim);
+    $finish;
+  end
+
+  fogrx_model_top u_top (.boost, .band(4'd8), .icode(8'd128), .pd_en(1'b0), .pc_sel, .pc_cal, .trim, .pcmp_ck,
+                         .vco_start(1'b0), .pcmp_q, .wclk, .d, .e);
+endmodule
