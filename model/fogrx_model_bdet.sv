@@ -9,7 +9,9 @@
 // T_s = dL / S_rel then the RC, whose one-pole fit is about t_attack + T_s / 2, so S_rel = dL / (2 (t_release -
 // t_attack)), with T_s at least 10 ns (the cell's 4 mV/ns on the hold is ~3.5 mV/ns of L: T_s ~ 21 ns).
 `timescale 1ps/1fs
-module fogrx_model_bdet import fogrx_model_pkg::*; (
+module fogrx_model_bdet import fogrx_model_pkg::*; #(
+  parameter real INIT = 0.0         // starting hold and level (1.0 for the limiter's unit-amplitude copy)
+) (
   input  logic tick,
   input  real  vffe,
   output real  level
@@ -17,10 +19,10 @@ module fogrx_model_bdet import fogrx_model_pkg::*; (
   localparam real T_LP = 1.6e-9;    // s, the detector chain's low-pass (preamp output pole, cell header)
   localparam real DL_STEP = 0.075;  // V peak, the release step of the characterisation (300 -> 150 mVppd)
   real k_lp, k_rc, s_rel;
-  real lp = 0.0, h = 0.0;
+  real lp = 0.0, h = INIT;
   initial begin
     real t_s;
-    level = 0.0;
+    level = INIT;
     t_s = 2.0 * (par("bdet.t_release") - par("bdet.t_attack"));
     if (t_s < 10e-9) t_s = 10e-9;
     s_rel = DL_STEP / t_s;

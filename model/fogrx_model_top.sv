@@ -1,6 +1,6 @@
 // fogrx_model_top: the fogrx lane as a real-number model, pad to word, on the nets of docs/interfaces.md
 // (the logic's top fogrx_logic closes around it unchanged). Every block updates once a step, dt = UI/32 = 25 ps:
-//   tx -> channel -> ffe(boost) -> la(bdet level) -> 4 samplers (ck0, ck90, ck180, ck270 of the vco)
+//   tx -> channel -> ffe(boost) -> la(bdet level, its own detector copy) -> 4 samplers (ck0, ck90, ck180, ck270 of the vco)
 //   -> alex (up/dn to the vco, retimed samples) -> 4 demuxes (load from div5 on ckw = ck0) -> d[9:0], e[9:0] at wclk;
 //   ffe, la -> pcmp (pc_sel, pc_cal, trim, pcmp_ck) -> pcmp_q.
 // Word: d[2k] from the d0 demux's q[k], d[2k+1] from d1's; e[2k] from e0's, e[2k+1] from e1's (d[0] oldest).
@@ -68,7 +68,10 @@ module fogrx_model_top import fogrx_model_pkg::*; (
   fogrx_model_channel u_ch  (.tick, .bit_new, .bit_t, .bit_val, .scale(chan_scale), .vpad);
   fogrx_model_ffe     u_ffe (.tick, .vpad, .boost, .vffe);
   fogrx_model_bdet    u_bd  (.tick, .vffe, .level);
-  fogrx_model_la      u_la  (.tick, .vffe, .level, .vla, .vla_prev, .swing);
+  real vla_unit, kappa;
+  assign vla_unit = (swing > 1e-6) ? vla / swing : 0.0;
+  fogrx_model_bdet #(.INIT(1.0)) u_bdl (.tick, .vffe(vla_unit), .level(kappa));   // the la's own detector copy
+  fogrx_model_la      u_la  (.tick, .vffe, .level, .kappa, .vla, .vla_prev, .swing);
   fogrx_model_pcmp    u_pc  (.tick, .vffe, .vla, .pc_sel, .pc_cal, .trim, .pcmp_ck, .pcmp_q, .hold_a, .hold_b, .pwr);
 
   // ---- clock and data recovery
