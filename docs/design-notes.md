@@ -548,7 +548,7 @@ build ~35 CPU-s a run folder.
 4. Not a failure, for the record: +200 and −200 ppm trained to the same band and icode on the estimates (band 6,
    icode 104, lock 14.91 us at both): 400 ppm is 0.7 of an icode LSB (0.0575 %), and the sequencer's timing does
    not depend on the offset. The eyes differ (94.3 / 94.6 mV), so the offset is applied.
-6. **The limiter's swing set against the detector's reading, not against what the cell compares** (estimates, tt,
+5. **The limiter's swing set against the detector's reading, not against what the cell compares** (estimates, tt,
    `train.model_power('build/model/dev', 'build/model/est/model_params.txt')`: q = 1 at every code 0..7, hold A
    109 mV against hold B 87 mV at code 0). Cause: the model set the swing to alpha × L, L the detector's reading of
    the equaliser output, which on PRBS reads low (the 1.6 ns pole and the held peak's droop between long runs:
@@ -556,7 +556,7 @@ build ~35 CPU-s a run folder.
    readings agree, so the droop cancels. Fix: a second fogrx_model_bdet on the limiter output at unit amplitude
    (kappa) and the swing alpha × L / kappa: code 0 now holds (A 111 mV, B 111.5 mV), code 1 wins, and training
    holds boost 1 on the estimates at both offsets.
-5. A ring whose table cannot reach 625 MHz (the estimates' table × 0.6, top 620 MHz;
+6. A ring whose table cannot reach 625 MHz (the estimates' table × 0.6, top 620 MHz;
    `python3 model/train.py --params build/model/est_slow/model_params.txt --ppm 200`) ends in `band_fail`
    (flags 0x0001, state FAIL, icode 255 at band 15) after 8.3 us, and the model bench prints lock_time_us as the
    run's length (a lower bound) with locked = 0: a failing figure, not a crash.
