@@ -6,7 +6,8 @@
 // Word: d[2k] from the d0 demux's q[k], d[2k+1] from d1's; e[2k] from e0's, e[2k+1] from e1's (d[0] oldest).
 // Bench parameters (plusargs): +params=PATH (model_params.txt, required), +ppm=X (TX offset, default 0),
 // +chan_scale=X (default 1), +sj_amp=UIpk +sj_freq=Hz +sj_t0=s +rj=UIrms (TX jitter, default 0, SJ from sj_t0), +dtemp=degC +dvdd=V (ring
-// drift inputs, default 0), +eye_file=PATH +eye_t0=s +eye_t1=s (equaliser and limiter output each step and the TX
+// drift inputs, default 0; +dtemp_rate=degC/s from +drift_t0=s ramps the temperature, +dvdd_step=V steps the supply
+// at drift_t0), +eye_file=PATH +eye_t0=s +eye_t1=s (equaliser and limiter output each step and the TX
 // bits and the d samplers' exact sampling times over [t0, t1]), +word_file=PATH (every word at wclk), +pwr_file=PATH (the comparison at each decision).
 // vco_start: the model's ring runs from time 0 (the ring's start is proven on transistors); the pin is accepted.
 `timescale 1ps/1fs
@@ -29,7 +30,8 @@ module fogrx_model_top import fogrx_model_pkg::*; (
   logic tick = 1'b0;
   always #(DT_PS / 2.0) tick = ~tick;
 
-  real ppm = 0.0, chan_scale = 1.0, sj_amp = 0.0, sj_freq = 1e6, sj_t0 = 0.0, rj = 0.0, dtemp = 0.0, dvdd = 0.0;
+  real ppm = 0.0, chan_scale = 1.0, sj_amp = 0.0, sj_freq = 1e6, sj_t0 = 0.0, rj = 0.0, dtemp0 = 0.0, dvdd0 = 0.0;
+  real dtemp_rate = 0.0, dvdd_step = 0.0, drift_t0 = 0.0, dtemp, dvdd;
   real eye_t0 = -1.0, eye_t1 = -1.0;
   string eye_path, word_path, pwr_path;
   int eye_fd = 0, word_fd = 0, pwr_fd = 0;
@@ -40,8 +42,11 @@ module fogrx_model_top import fogrx_model_pkg::*; (
     void'($value$plusargs("sj_freq=%f", sj_freq));
     void'($value$plusargs("sj_t0=%f", sj_t0));
     void'($value$plusargs("rj=%f", rj));
-    void'($value$plusargs("dtemp=%f", dtemp));
-    void'($value$plusargs("dvdd=%f", dvdd));
+    void'($value$plusargs("dtemp=%f", dtemp0));
+    void'($value$plusargs("dvdd=%f", dvdd0));
+    void'($value$plusargs("dtemp_rate=%f", dtemp_rate));
+    void'($value$plusargs("dvdd_step=%f", dvdd_step));
+    void'($value$plusargs("drift_t0=%f", drift_t0));
     if ($value$plusargs("eye_file=%s", eye_path)) begin
       if (!$value$plusargs("eye_t0=%f", eye_t0) || !$value$plusargs("eye_t1=%f", eye_t1))
         $fatal(1, "fogrx_model_top: +eye_file needs +eye_t0 and +eye_t1");
@@ -58,6 +63,14 @@ module fogrx_model_top import fogrx_model_pkg::*; (
       if (pwr_fd == 0) $fatal(1, "fogrx_model_top: cannot write %s", pwr_path);
       $fdisplay(pwr_fd, "# t boost pc_cal trim hold_a hold_b q  (at each pcmp_ck rising edge, before its decision)");
     end
+  end
+
+  // temperature ramp and supply step seen by the ring (L4: lock held through drift)
+  always @(posedge tick) begin
+    real t;
+    t = now_s();
+    dtemp <= dtemp0 + ((t > drift_t0) ? dtemp_rate * (t - drift_t0) : 0.0);
+    dvdd  <= dvdd0 + ((t > drift_t0) ? dvdd_step : 0.0);
   end
 
   // ---- data path
