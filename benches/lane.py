@@ -158,24 +158,25 @@ class Lane:
         print(f"trim = {self.trim}")
 
     def trained_codes(self):
-        """The model's characterisation and training, run afresh here; None while either module is missing."""
-        mdir = ROOT / "model"
-        if not ((mdir / "characterise.py").exists() and (mdir / "train.py").exists()):
+        """The model's characterisation and training, run afresh here; None while either is missing."""
+        import importlib
+        try:
+            characterise = importlib.import_module("characterise")
+            train = importlib.import_module("train")
+        except ImportError:
             return None
-        import characterise
-        import train
+        if not (hasattr(characterise, "characterise") and hasattr(train, "train")):
+            return None
         sub = self.wd / "model"
         sub.mkdir(exist_ok=True)
         params = characterise.characterise(sub)
         res = train.train(sub, params, ppm=0)
         self.model = (sub, params, res)
-        get = (lambda k: res[k]) if isinstance(res, dict) else (lambda k: getattr(res, k))
-        out = {"boost": int(get("boost")), "band": int(get("band")), "icode": int(get("icode"))}
-        try:
-            out["trim"] = int(get("trim"))
-        except (KeyError, AttributeError):
-            pass
-        return out
+        for k in ("lock", "lock_time_us", "flags", "errors"):
+            if k in res:
+                print(f"train_{k} = {res[k]}")
+        return {"boost": int(res["boost"]), "band": int(res["band"]), "icode": int(res["icode"]),
+                "trim": int(res["trim"])}
 
     def eq_boosts(self):
         """STAND-IN: run the eq bench's characterisation afresh in a subfolder and read its per-code boost."""
@@ -399,7 +400,7 @@ class Lane:
         c4 = cpu_seconds()
         self.measure(r, tx, t_launch, t_chan)
         self.model_errors()
-        self.replay()
+        self.replay(r)
         c5 = cpu_seconds()
         print(f"cpu_codes_s = {c1 - c0:.1f}")
         print(f"cpu_fe_s = {c2 - c1:.1f}")
@@ -464,6 +465,7 @@ class Lane:
         # edge samples from the e words: vote balance and pairing with the data bits (design review R1, bit order)
         ewords = self.words(r, "e")
         first_word = int(idx[0] // 10) if len(idx) else 0
+        self.first_word, self.word_list = first_word, words
         up, dn, pairing = self.votes(words, ewords, first_word)
         print(f"votes_up = {up}")
         print(f"votes_dn = {dn}")
@@ -501,32 +503,75 @@ class Lane:
             self.failed += ["model_eye_height_err_pct", "model_eye_width_err_pct"]
             return
         import train
-        sub, params, res = self.model
-        me = train.model_eye(sub, params, res)
-        get = (lambda k: me[k]) if isinstance(me, dict) else (lambda k: getattr(me, k))
-        h_m, w_m = float(get("height")), float(get("width"))
+        sub, params, _ = self.model
+        me = train.model_eye(sub, params, self.boost_code)
+        h_m, w_m = me["height_mv"] * 1e-3, me["width_ui"]
         h_t, w_t = self.eye[0], self.eye[1]
         print(f"model_eye_height_mv = {h_m * 1e3:.2f}")
         print(f"model_eye_width_ui = {w_m:.3f}")
         print(f"model_eye_height_err_pct = {abs(h_m - h_t) / h_t * 100:.2f}")
         print(f"model_eye_width_err_pct = {abs(w_m - w_t) / w_t * 100:.2f}")
 
-    # ---- the words through the logic's CDR and PRBS checker (design review, second reading, case 2) ----
-    def replay(self):
-        tool = ROOT / "tb" / "replay.py"
-        if not tool.exists():
-            print("# replay: not run (tb/replay.py missing: the logic's word replay is not there yet)")
+    # ---- the words through the logic's CDR and PRBS checker (second reading of the plan, case 2) ----
+    def replay(self, r):
+        """The checked words (and the one before, for its edge) through the real fogrx_cdr and fogrx_prbs
+        (tb/replay.py, Icarus). replay_prbs_errors is the logic checker's count. replay_vote_sign_errors: words
+        whose net half-rate period vote in the RTL (n_up - n_dn) differs in sign from the transistor alex's
+        up/dn over the same five periods, sampled once a ck0 period and aligned to the words by the best match
+        (the only free choices: which instant in the period and which five periods; both bounded)."""
+        if not (ROOT / "tb" / "replay.py").exists():
+            print("# replay: not run (tb/replay.py missing)")
             self.failed += ["replay_vote_sign_errors", "replay_prbs_errors"]
             return
-        r = subprocess.run([sys.executable, str(tool), str(self.words_csv)], cwd=ROOT, capture_output=True,
-                           text=True)
-        (self.wd / "replay.out").write_text(r.stdout + r.stderr)
-        f = spice.figures(r.stdout)
-        for k in ("replay_vote_sign_errors", "replay_prbs_errors"):
-            if r.returncode != 0 or k not in f:
-                self.failed.append(k)
-            else:
-                print(f"{k} = {int(f[k])}")
+        sys.path.insert(0, str(ROOT / "tb"))
+        import replay as rp
+        rows = [l for l in self.words_csv.read_text().splitlines() if not l.startswith("#")]
+        k0 = max(self.first_word - 1, 0)
+        path = self.wd / "replay_words.csv"
+        path.write_text("# generated by benches/lane.py: the checked words and the one before them, from words.csv\n"
+                        + "\n".join(rows[k0:]) + "\n")
+        fig = rp.replay(path, self.wd / "replay")
+        rtl = {}
+        for line in (self.wd / "replay" / "replay_votes.txt").read_text().splitlines():
+            v = [int(x) for x in line.split()]
+            rtl[v[0] + k0] = (v[3], v[4])                  # word index in words.csv: (n_up, n_dn)
+        t = r["time"]
+        vdd = self.vdd
+        ck0 = self.rising(t, r["v(xlane.ck0)"], vdd / 2)
+        per = float(np.median(np.diff(ck0)))
+        wt = [tw for tw, _ in self.word_list]
+        best = None
+        for q in range(8):                                 # the sampling instant within the period
+            ts = ck0 + q * per / 8
+            hi_u = np.interp(ts, t, r["v(xlane.up)"]) > vdd / 2
+            hi_d = np.interp(ts, t, r["v(xlane.dn)"]) > vdd / 2
+            up, dn = (hi_u & ~hi_d).astype(int), (hi_d & ~hi_u).astype(int)   # both high: no change
+            for off in range(-16, 5):                      # which five periods, from the word's capture edge
+                match, sign_err, n = 0, 0, 0
+                for k, (nu, nd) in rtl.items():
+                    i = int(np.searchsorted(ck0, wt[k])) + off
+                    if i < 0 or i + 5 > len(ck0):
+                        continue
+                    tu, td = int(up[i:i + 5].sum()), int(dn[i:i + 5].sum())
+                    n += 1
+                    match += (tu, td) == (nu, nd)
+                    sign_err += np.sign(tu - td) != np.sign(nu - nd)
+                if n and (best is None or match > best[0]):
+                    best = (match, sign_err, n, q, off)
+        if best is None:
+            raise RuntimeError("replay: no word could be set against the lane's up/dn")
+        match, sign_err, n, q, off = best
+        print(f"replay_words = {fig['replay_words']}")
+        print(f"replay_prbs_synced = {fig['replay_prbs_synced']}")
+        print(f"replay_prbs_errors = {fig['replay_prbs_errors']}")
+        print(f"replay_vote_mismatch_words = {fig['replay_vote_mismatch_words']}")
+        print(f"replay_vote_words = {n}")
+        print(f"replay_vote_count_match_words = {match}")
+        print(f"replay_vote_sign_errors = {int(sign_err)}")
+        print(f"# replay: alex's up/dn sampled {q}/8 of a period after ck0, five periods from {off} ck0 edges "
+              "after each word's capture edge")
+        if not fig["replay_prbs_synced"]:
+            self.failed.append("replay_prbs_errors (the checker never synchronised)")
 
     def latency(self, r, words, tx_index, t_pad0):
         """Word valid = the last demux output change after the load edge; setup/hold about the wclk edge."""

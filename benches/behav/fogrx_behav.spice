@@ -45,11 +45,36 @@ bop outp vss v = 1.45 + 0.5*v(lp)
 bon outn vss v = 1.45 - 0.5*v(lp)
 .ends fogrx_la
 
-.subckt fogrx_sqr inp inn pwr ib vdd vss
-bp pw vss v = 1.2 + v(inp,inn)*v(inp,inn)
+* one squarer time-shared: the limiter output (b) when pc_sel or pc_cal is high, else the equaliser output (a);
+* rlo is held at 0.1 V (fogrx_pcmp's trim node)
+.subckt fogrx_sqr ap an bp bn pc_sel pc_cal pwr rlo ib vdd vss
+bp pw vss v = 1.2 + ((v(pc_sel) > 0.9 || v(pc_cal) > 0.9) ? v(bp,bn)*v(bp,bn) : v(ap,an)*v(ap,an))
 rp pw pwr 1k
-cp pwr vss 80p
+cp pwr vss 55p
+vrlo rlo vss 0.1
 .ends fogrx_sqr
+
+* hold A tracks pwr while pc_sel = 0, hold B while pc_sel = 1; q = (hold A > hold B + (trim - 15) x 2.4 mV) taken
+* at the rising edge of ck
+.subckt fogrx_pcmp pwr rlo pc_sel trim4 trim3 trim2 trim1 trim0 ck q ib vdd vss
+bga vss ha i = (v(pc_sel) < 0.9 ? 1e-3*(v(pwr) - v(ha)) : 0)
+cha ha vss 1p
+rla ha pwr 1g
+bgb vss hb i = (v(pc_sel) > 0.9 ? 1e-3*(v(pwr) - v(hb)) : 0)
+chb hb vss 1p
+rlb hb pwr 1g
+btr tr vss v = 2.4e-3*((v(trim4)>0.9?16:0)+(v(trim3)>0.9?8:0)+(v(trim2)>0.9?4:0)+(v(trim1)>0.9?2:0)
++ +(v(trim0)>0.9?1:0) - 15)
+bx x vss v = v(ha) - v(hb) - v(tr)
+ad [x] [xd] abr
+ac [ck] [ckd] cbr
+ar xd ckd NULL NULL qd qbd dff
+ao [qd] [q] dbr
+.model abr adc_bridge(in_low=0 in_high=0 rise_delay=1p fall_delay=1p)
+.model cbr adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p)
+.model dff d_dff(clk_delay=50p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)
+.model dbr dac_bridge(out_low=0 out_high=1.8 t_rise=20p t_fall=20p)
+.ends fogrx_pcmp
 
 * ideal sampler: q takes sign(inp - inn) 60 ps after clk rises
 .subckt fogrx_sa inp inn clk q qb vdd vss
