@@ -49,7 +49,7 @@ def main():
     runs = {}
     for ppm in train.PPMS:
         try:
-            runs[ppm] = train.train(wd, params, ppm)
+            runs[ppm] = train.train(wd, params, ppm, with_powers=False)
         except Exception as e:  # noqa: BLE001
             print(f"model bench: training at {ppm:+g} ppm failed: {e}", file=sys.stderr)
             return 1

@@ -239,6 +239,16 @@ def read_pwr(path):
     return out
 
 
+def read_params(path):
+    """model_params.txt as a dict name -> value."""
+    out = {}
+    for line in open(path):
+        f = line.split()
+        if len(f) >= 2 and not line.startswith("#"):
+            out[f[0]] = float(f[1])
+    return out
+
+
 def _figures(text):
     out = {}
     for line in text.splitlines():
@@ -249,14 +259,16 @@ def _figures(text):
 
 
 # ---- training ---------------------------------------------------------------------------------------------------
-def train(wd, params_path, ppm, t_stop=T_TRAIN, extra=()):
+def train(wd, params_path, ppm, t_stop=T_TRAIN, extra=(), with_powers=True):
     """Train the logic on the model at a TX offset of ppm (1e-6): build (Verilator) and run fogrx_train_tb in wd.
     Returns a dict: band, boost, icode, trim, lock (1/0 at the end), lock_time_us (reset to lock; inf when the lane
     did not lock), unlocked_after (1 when lock fell after it rose), flags, band_fail, boost_unmet, state,
     err_count (the logic's checker), bits / errors (measure.align on the words from lock on, or on the last
     1270 bits when unlocked), eye_height_mv / eye_width_ui (the model's eye at the equaliser output over 127 bits
-    at the run's end, after lock), eye_phase_ps, power (the comparison at each decision, read_pwr), trace (the
-    training trace, read_trace), cpu_s. `extra`: more plusargs (jitter, drift)."""
+    at the run's end, after lock), eye_phase_ps, power (the comparison at each decision of the training, read_pwr),
+    trace (the training trace, read_trace), cpu_s; with with_powers also power_search (model_power: the whole
+    search, codes 0..7) and power_per_code (8 pairs (equaliser side, limiter side) of the comparison, offset,
+    trim and residual on the equaliser side, so the model decides q = [p[0] > p[1]]). `extra`: more plusargs."""
     wd = Path(wd).resolve()
     wd.mkdir(parents=True, exist_ok=True)
     exe = build(wd, "fogrx_train_tb")
@@ -282,6 +294,15 @@ def train(wd, params_path, ppm, t_stop=T_TRAIN, extra=()):
     r["eye_height_mv"], r["eye_width_ui"], r["eye_phase_ps"] = e.height * 1e3, e.width, e.phase * 1e12
     r["power"] = read_pwr(files["pwr"])
     r["trace"] = read_trace(files["trace"])
+    if with_powers:
+        # the whole boost search at this corner, codes 0..7 (the pdet bench judges the decision past the trained
+        # code by it): per code (equaliser side, limiter side) of the comparison, so that q = [p[0] > p[1]]
+        mp = model_power(wd, params_path, ppm)
+        par = read_params(params_path)
+        r["power_search"] = mp
+        r["power_per_code"] = [(w["hold_a"] + par["pcmp.offset"] - mp["trim"] * par["pcmp.trim_lsb"]
+                                + par["pcmp.resid"], w["hold_b"]) for w in mp["windows"] if w["pc_cal"] == 0]
+        cpu += mp["cpu_s"]
     r["ppm"] = ppm
     r["cpu_s"] = cpu
     return r
@@ -449,7 +470,7 @@ def main():
     print(f"# training on {params} ({corner})")
     runs = {}
     for ppm in (a.ppm or PPMS):
-        r = train(wd, params, ppm)
+        r = train(wd, params, ppm, with_powers=False)
         runs[ppm] = r
         tag = f"{'p' if ppm >= 0 else 'm'}{abs(ppm):g}"
         for n in FIGS:
