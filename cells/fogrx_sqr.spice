@@ -10,7 +10,7 @@
 * the coupling never steps the squarer's common mode, and the deselected source keeps its own (unchanged) DC.
 * Mux: PMOS lvt switches join the selected pair of gate nodes to the squarer's gates gp/gn (at vb ~1.3 V: an NMOS
 * switch there has ~0.5 V of gate drive less its body-raised Vt; the PMOS has ~1.3 V; R_on ~2 kOhm against ~10 fF
-* of gate: a 20 ps pole, no power lost at 625 MHz).
+* of gate and ~6 fF of junction: a ~25 ps pole, 1 % of power at 625 MHz, the same on both paths).
 * Squarer: the pair XM1/XM2 (gp, gn) and the replica XM3 (gcm = mean of gp, gn through R_m, two units = the pair)
 * share one source vs and one 75 uA tail. With a = v(gate CM) - vs - Vt: I_pair = 2k a^2 + k vd^2/2 and
 * I_rep = 2k a^2, so I_pair - I_rep = k vd^2/2 whatever a is. Unit-device mirrors form the difference: XPL (2 units)
@@ -45,10 +45,10 @@ XRAN gan vb vss sky130_fd_pr__res_high_po_0p35 l=640               ; = XRAP
 XRBP gbp vb vss sky130_fd_pr__res_high_po_0p35 l=640               ; = XRAP
 XRBN gbn vb vss sky130_fd_pr__res_high_po_0p35 l=640               ; = XRAP
 * --- input mux after the coupling (gates at vb ~1.3 V: PMOS lvt, gate at vss when on, at vdd when off)
-XSAP gp selb gap vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.15        ; path a on while sel_b = 0: ~2 kOhm, 20 ps with the gate load
-XSAN gn selb gan vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.15        ; = XSAP
-XSBP gp sela gbp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.15        ; path b on while sel_a = 0; = XSAP: the same pole on both paths
-XSBN gn sela gbn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.15        ; = XSAP
+XSAP gp selb gap vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35        ; path a on while sel_b = 0: ~2 kOhm (lvt min L 0.35), ~25 ps with the gate load
+XSAN gn selb gan vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35        ; = XSAP
+XSBP gp sela gbp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35        ; path b on while sel_a = 0; = XSAP: the same pole on both paths
+XSBN gn sela gbn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35        ; = XSAP
 XRMP gp gcm vss sky130_fd_pr__res_high_po_0p35 l=100               ; ~95 kOhm: gcm = mean of gp, gn; with R_b sets the diff corner
 XRMN gn gcm vss sky130_fd_pr__res_high_po_0p35 l=100               ; = XRMP
 * --- squaring pair, replica and tail
