@@ -1,15 +1,22 @@
 #!/usr/bin/env python3
-"""Short check of fogrx_sqr (squarer + RC low-pass) and fogrx_bias at one corner ($CORNER, default tt).
+"""Short check of fogrx_sqr (the time-shared squarer + its low-pass) and fogrx_bias at one corner ($CORNER, tt).
 
+Each instance is loaded as in fogrx_rxfe while a hold tracks: its load return rlo on fogrx_pcmp's resistor (the
+kit's res_high_po_0p35 l=9.3, no trim current) and 0.6 pF (a hold capacitor) + 10 fF of wire on pwr. The input
+under test is on path a (pc_sel = 0: the equaliser side, CM 1.25 V) or path b (pc_sel = 1: the limiter side, CM
+1.45 V); the other path's inputs sit at their CM.
 Decks (run one after another):
   bias  fogrx_bias: the six ib outputs swept together over pin voltage 0.3 to 1.2 V; supply current.
-  sin   fogrx_sqr instances driven by a 625 MHz differential sine: amplitude sweep at CM 1.25 V (ffe side) and
-        1.45 V (la side), CM sweep 1.2 to 1.5 V at 300 mVppd, a 300 mVppd burst from 100 ns (settling), and a
-        -100 mV CM step (1 ns edge) and ramp (20 ns) at 300 mVppd: the transient CM term AC coupling leaves.
-  prbs  the same amplitude sweep with a PRBS7 square wave at 1.25 Gb/s (80 ps edges), both CMs.
-  ac    input capacitance of one instance at 625 MHz (differential drive), its supply current, and the AC
-        coupling's corner (differential gate voltage against input, -3 dB).
-  mc    random mismatch: 12 instances with the kit's mismatch switch on (fixed seed), zero input and 300 mVppd.
+  sin   instances driven by a 625 MHz differential sine: amplitude sweep on path a and on path b, CM sweep 1.2 to
+        1.5 V at 300 mVppd (path b), a 300 mVppd burst from 100 ns (settling), and a -100 mV CM step (1 ns edge)
+        and ramp (20 ns) at 300 mVppd: the transient CM term AC coupling leaves (R2).
+  prbs  the same amplitude sweep with a PRBS7 square wave at 1.25 Gb/s (80 ps edges), both paths.
+  path  one instance with the same 300 mVppd sine on both paths, pc_sel 0 then 1 (450 ns each): the paths' relative
+        gain difference (the model's sqr.path_mismatch) and pc_cal = 1 selecting path b.
+  ac    input capacitance a side at 625 MHz of the selected and of the deselected path (the load the ffe and la see
+        change between phases), the supply current, and the AC coupling's corner.
+  mc    random mismatch: 12 instances with the kit's mismatch switch on (fixed seed), each through the path deck's
+        sequence: sigma of the path mismatch (what one squarer leaves to the comparison), and of pwr at zero input.
 The squarers' ib is an ideal 50 uA source here (the bias deck checks the real one).
 Mean-square of the input: vd = A/2 * sin -> A^2/8; NRZ square of A Vppd -> A^2/4 (edges counted from the wave).
 """
@@ -31,7 +38,9 @@ T_AVG = 100e-9                                   # pwr averaged over the last 10
 T_BURST = 100e-9
 T_STEP = 100e-9
 N_MC = 12                                        # mismatch samples (one deck, fixed seed)
-T_MC = 500e-9                                    # > 1% settling; pwr averaged over its last 50 ns
+T_PH = 450e-9                                    # path deck: pc_sel = 0 for T_PH, then 1 for T_PH (> 8 tau each)
+T_MC = 2 * T_PH
+CM_A, CM_B = 1.25, 1.45                          # the equaliser's and the limiter's output common mode (tt)
 
 
 def prbs7(n, seed=0x7F):
@@ -73,12 +82,25 @@ def header_lines(wd):
             "Vdd vdd 0 {vdd}"]
 
 
-def sqr_inst(name, vp, vn):
-    """One squarer with its inputs driven by sources vp, vn; ib from an ideal 50 uA source (vdd)."""
+def sqr_inst(name, vp, vn, path="b", sel=None, cal="0"):
+    """One squarer with the input under test on path a or b (sources vp, vn), the other path at its CM, loaded as
+    in the front end while a hold tracks; ib from an ideal 50 uA source (vdd). sel: a source for pc_sel (default:
+    static, selecting the path under test)."""
+    cm_other = CM_B if path == "a" else CM_A
+    if path == "a":
+        inp = f"ip_{name} in_{name} bp_{name} bn_{name}"
+    else:
+        inp = f"ap_{name} an_{name} ip_{name} in_{name}"
+    other = ("bp", "bn") if path == "a" else ("ap", "an")
+    sel = sel or ("0" if path == "a" else "{vdd}")
     return [f"Vp_{name} ip_{name} 0 {vp}", f"Vn_{name} in_{name} 0 {vn}",
+            f"Vo1_{name} {other[0]}_{name} 0 {cm_other}", f"Vo2_{name} {other[1]}_{name} 0 {cm_other}",
+            f"Vsel_{name} sel_{name} 0 {sel}", f"Vcal_{name} cal_{name} 0 {cal}",
             f"Ib_{name} vdd ib_{name} 50u",
             f"Vs_{name} vdd vdd_{name} 0",
-            f"X{name} ip_{name} in_{name} pwr_{name} ib_{name} vdd_{name} 0 fogrx_sqr"]
+            f"X{name} {inp} sel_{name} cal_{name} pwr_{name} rlo_{name} ib_{name} vdd_{name} 0 fogrx_sqr",
+            f"XRLO_{name} rlo_{name} 0 0 sky130_fd_pr__res_high_po_0p35 l=9.3",
+            f"CH_{name} pwr_{name} 0 0.61p", f"Cw_{name} pwr_{name} 0 10f"]
 
 
 def fail(msg):
@@ -138,10 +160,10 @@ def main():
 
     # ---- sine deck --------------------------------------------------------------------------------------
     lines, nodes = [], []
-    for cm, tag in ((1.25, "f"), (1.45, "l")):
+    for cm, tag, path in ((CM_A, "f", "a"), (CM_B, "l", "b")):
         for a in AMPS:
             n = f"s{tag}{int(round(a * 1000)):03d}"
-            lines += sqr_inst(n, f"sin({cm} {a / 4} {F_SIN})", f"sin({cm} {-a / 4} {F_SIN})")
+            lines += sqr_inst(n, f"sin({cm} {a / 4} {F_SIN})", f"sin({cm} {-a / 4} {F_SIN})", path)
             nodes.append(f"pwr_{n}")
     for cm in CMS:
         n = f"c{int(round(cm * 100))}"
@@ -175,11 +197,12 @@ def main():
     figs["gain_sin_mv_per_mv2"] = g * 1e-3
     nz = ms_sin > 0
     figs["sqlaw_err_max_pct"] = float(np.max(np.abs(dp_f[nz] / (g * ms_sin[nz]) - 1)) * 100)
-    # the two instances (CM 1.25 V and 1.45 V, same amplitude): difference against the power term
+    # path b (CM 1.45 V) against path a (CM 1.25 V) at the same amplitude, each in its own instance (no mismatch):
+    # the paths' systematic difference against the power term
     diff = np.array([pw(f"sl{int(round(a * 1000)):03d}") - pw(f"sf{int(round(a * 1000)):03d}") for a in AMPS])
-    figs["pair_diff_max_mv"] = float(np.max(np.abs(diff))) * 1e3
+    figs["path_diff_max_mv"] = float(np.max(np.abs(diff))) * 1e3
     k300 = AMPS.index(0.3)
-    figs["pair_diff_300mvppd_pct_power"] = float(diff[k300] / dp_f[k300] * 100)
+    figs["path_diff_300mvppd_pct_power"] = float(diff[k300] / dp_f[k300] * 100)
     # CM sweep at A_CM (steady state): slope per 100 mV, and as an amplitude change
     pc = np.array([pw(f"c{int(round(cm * 100))}") for cm in CMS])
     slope = float(np.polyfit(CMS, pc, 1)[0])                  # V per V
@@ -222,10 +245,10 @@ def main():
 
     # ---- PRBS deck --------------------------------------------------------------------------------------
     lines, nodes = [], []
-    for cm, tag in ((1.25, "f"), (1.45, "l")):
+    for cm, tag, path in ((CM_A, "f", "a"), (CM_B, "l", "b")):
         for a in AMPS:
             n = f"p{tag}{int(round(a * 1000)):03d}"
-            lines += sqr_inst(n, prbs_pwl(cm, a / 4, T_END), prbs_pwl(cm, -a / 4, T_END))
+            lines += sqr_inst(n, prbs_pwl(cm, a / 4, T_END), prbs_pwl(cm, -a / 4, T_END), path)
             nodes.append(f"pwr_{n}")
     t, v = run_tran(wd, "prbs", lines, nodes)
     p0 = avg_last(t, v["pwr_pf000"])
@@ -238,19 +261,61 @@ def main():
     figs["gain_prbs_over_sin"] = gp / g
     diffp = np.array([avg_last(t, v[f"pwr_pl{int(round(a * 1000)):03d}"]) - avg_last(t, v[f"pwr_pf{int(round(a * 1000)):03d}"])
                       for a in AMPS])
-    figs["pair_diff_prbs_max_mv"] = float(np.max(np.abs(diffp))) * 1e3
+    figs["path_diff_prbs_max_mv"] = float(np.max(np.abs(diffp))) * 1e3
     m = t >= T_END - T_AVG
     w = v["pwr_pl450"][m]
     figs["ripple_prbs_450mvppd_mvpp"] = float(w.max() - w.min()) * 1e3
     figs["pwr_max_prbs_450mvppd_mv"] = float(w.max()) * 1e3
 
-    # ---- input capacitance and supply of one instance ---------------------------------------------------
+    # ---- path deck: the same sine on both paths, pc_sel 0 then 1; then pc_cal = 1 with pc_sel 0 -------------
+    def path_lines(name):
+        sel = f"pwl(0 0 {T_PH} 0 {T_PH + 0.1e-9} {{vdd}})"
+        return [f"Vap_{name} ap_{name} 0 sin({CM_A} {A_CM / 4} {F_SIN})",
+                f"Van_{name} an_{name} 0 sin({CM_A} {-A_CM / 4} {F_SIN})",
+                f"Vbp_{name} bp_{name} 0 sin({CM_B} {A_CM / 4} {F_SIN})",
+                f"Vbn_{name} bn_{name} 0 sin({CM_B} {-A_CM / 4} {F_SIN})",
+                f"Vsel_{name} sel_{name} 0 {sel}", f"Ib_{name} vdd ib_{name} 50u",
+                f"X{name} ap_{name} an_{name} bp_{name} bn_{name} sel_{name} cal_{name} pwr_{name} rlo_{name} "
+                f"ib_{name} vdd 0 fogrx_sqr",
+                f"XRLO_{name} rlo_{name} 0 0 sky130_fd_pr__res_high_po_0p35 l=9.3",
+                f"CH_{name} pwr_{name} 0 0.61p", f"Cw_{name} pwr_{name} 0 10f"]
+
+    def phases(t, v, name):
+        a = t >= T_PH - 50e-9
+        a &= t < T_PH
+        b = t >= 2 * T_PH - 50e-9
+        if a.sum() < 10 or b.sum() < 10:
+            fail("path: too few points in a phase's averaging window")
+        w = v[f"pwr_{name}"]
+        return (float(np.trapezoid(w[a], t[a]) / (t[a][-1] - t[a][0])),
+                float(np.trapezoid(w[b], t[b]) / (t[b][-1] - t[b][0])), float(w[0]))
+
+    lines = path_lines("p0") + ["Vcal_p0 cal_p0 0 0"] + path_lines("p1") + ["Vcal_p1 cal_p1 0 {vdd}"]
+    raw = wd / "path.raw"
+    deck = "\n".join(["* check_sqr path"] + header_lines(wd) + lines + [
+        ".control", "set num_threads=1", "set filetype=binary",
+        f"tran 20p {T_MC} 0 50p", f"write {raw.name} v(pwr_p0) v(pwr_p1)", ".endc", ".end"])
+    spice.run(deck, wd, "path")
+    d = spice.read_raw(raw)
+    t = d["time"]
+    v = {"pwr_p0": d["v(pwr_p0)"], "pwr_p1": d["v(pwr_p1)"]}
+    pa, pb, p0 = phases(t, v, "p0")
+    figs["path_a_power_mv"] = (pa - p0) * 1e3
+    figs["path_b_power_mv"] = (pb - p0) * 1e3
+    figs["path_mismatch_pct"] = ((pa - p0) / (pb - p0) - 1) * 100
+    ca, cb, c0 = phases(t, v, "p1")
+    figs["cal_phase_diff_mv"] = (ca - cb) * 1e3         # pc_cal = 1: path b in both phases
+
+    # ---- input capacitance (selected and deselected path) and supply of one instance ---------------------
     ac = "\n".join(["* check_sqr ac"] + header_lines(wd) + [
-        "Vp ip 0 dc 1.25 ac 0.5", "Vn in 0 dc 1.25 ac -0.5", "Ib vdd ib 50u", "Vs vdd vdds 0",
-        "X1 ip in pwr ib vdds 0 fogrx_sqr",
+        f"Vp ip 0 dc {CM_B} ac 0.5", f"Vn in 0 dc {CM_B} ac -0.5", f"Vq iq 0 dc {CM_A} ac 0.5",
+        f"Vr ir 0 dc {CM_A} ac -0.5", "Vsel sel 0 {vdd}", "Vcal cal 0 0", "Ib vdd ib 50u", "Vs vdd vdds 0",
+        "X1 iq ir ip in sel cal pwr rlo ib vdds 0 fogrx_sqr",
+        "XRLO rlo 0 0 sky130_fd_pr__res_high_po_0p35 l=9.3", "CH pwr 0 0.61p",
         ".control", "set num_threads=1", "op", "print i(vs)",
         f"ac lin 1 {F_SIN} {F_SIN}",
         f"print imag(-i(vp))/(2*pi*{F_SIN}*0.5)",
+        f"print imag(-i(vq))/(2*pi*{F_SIN}*0.5)",
         "ac dec 50 10k 100meg",
         "let hg = mag(v(x1.gp) - v(x1.gn))",
         "meas ac hmax max hg",
@@ -260,30 +325,33 @@ def main():
         ".endc", ".end"])
     out = spice.run(ac, wd, "ac")
     got = {}
+    caps = []
     for l in out.splitlines():
         ls = l.strip()
-        for key in ("i(vs)", "imag(", "hmax", "fc"):
+        if ls.startswith("imag(") and "=" in ls:
+            caps.append(float(ls.split("=")[1].split()[0].replace(",", "")))
+        for key in ("i(vs)", "hmax", "fc"):
             if ls.startswith(key) and "=" in ls and key not in got:
                 got[key] = float(ls.split("=")[1].split()[0].replace(",", ""))
-    if len(got) != 4:
-        fail(f"ac figures not measured: {sorted(got)}")
+    if len(got) != 3 or len(caps) != 2:
+        fail(f"ac figures not measured: {sorted(got)}, {len(caps)} capacitances")
     figs["sqr_idd_ua"] = abs(got["i(vs)"]) * 1e6 + 50.0       # + its ib (50 uA from the bias cell)
-    figs["cin_per_side_ff"] = got["imag("] * 1e15
+    figs["cin_selected_ff"] = caps[0] * 1e15
+    figs["cin_deselected_ff"] = caps[1] * 1e15
     figs["coupling_corner_khz"] = got["fc"] * 1e-3
     figs["coupling_gain_at_100mhz"] = got["hmax"]
 
-    # ---- random mismatch (the kit's MC mismatch switch on, fixed seed): N_MC instances, pwr0 and gain ----------
+    # ---- random mismatch (the kit's MC mismatch switch on, fixed seed): N_MC instances through the path deck ----
     hmc = wd / "header_mc.spice"
     htxt = spice.header(wd).read_text()
-    if ".param MC_MM_SWITCH=0" not in htxt:
+    if ".param MC_MM_SWITCH=0" not in htxt and ".param MC_MM_SWITCH=1" not in htxt:
         fail("header has no MC_MM_SWITCH to turn on")
     hmc.write_text(htxt.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1"))
     lines, nodes = [f".include {hmc}", f".include {spice.netlist(wd, ['fogrx_bias', 'fogrx_sqr'])}",
-                    "Vdd vdd 0 {vdd}",
-                    f"Vp ip 0 sin(1.45 {A_CM / 4} {F_SIN})", f"Vn in 0 sin(1.45 {-A_CM / 4} {F_SIN})"], []
+                    "Vdd vdd 0 {vdd}"], []
     for i in range(N_MC):
-        lines += [f"Ib{i} vdd ib{i} 50u", f"X{i} ip in pwr{i} ib{i} vdd 0 fogrx_sqr"]
-        nodes.append(f"pwr{i}")
+        lines += path_lines(f"m{i}") + [f"Vcal_m{i} cal_m{i} 0 0"]
+        nodes.append(f"pwr_m{i}")
     raw = wd / "mc.raw"
     deck = "\n".join(["* check_sqr mc"] + lines + [
         ".control", "set num_threads=1", "set filetype=binary",
@@ -292,18 +360,13 @@ def main():
     spice.run(deck, wd, "mc")
     d = spice.read_raw(raw)
     t = d["time"]
-    p0 = np.array([d[f"v({n})"][0] for n in nodes])                 # operating point: zero input
-    m = t >= T_MC - 50e-9
-    if m.sum() < 10:
-        fail("mc: too few points in the averaging window")
-    p1 = np.array([np.trapezoid(d[f"v({n})"][m], t[m]) / (t[m][-1] - t[m][0]) for n in nodes])
-    gm = (p1 - p0) / (A_CM ** 2 / 8)
+    v = {n: d[f"v({n})"] for n in nodes}
+    res = np.array([phases(t, v, f"m{i}") for i in range(N_MC)])
+    pm = (res[:, 0] - res[:, 2]) / (res[:, 1] - res[:, 2]) - 1
     figs["mc_samples"] = N_MC
-    figs["mc_pwr0_sigma_mv"] = float(np.std(p0, ddof=1)) * 1e3
-    figs["mc_gain_sigma_pct"] = float(np.std(gm, ddof=1) / np.mean(gm)) * 100
-    # two instances' difference at the same input, as a share of the power term at 375 mVppd NRZ (la mid-range)
-    p_la = np.mean(gm) * 0.375 ** 2 / 4
-    figs["mc_pair_offset_sigma_pct_power_375mvppd"] = float(np.std(p0, ddof=1) * math.sqrt(2) / p_la * 100)
+    figs["mc_pwr0_sigma_mv"] = float(np.std(res[:, 2], ddof=1)) * 1e3
+    figs["mc_path_mismatch_sigma_pct"] = float(np.std(pm, ddof=1)) * 100
+    figs["mc_path_mismatch_mean_pct"] = float(np.mean(pm)) * 100
 
     for k, val in figs.items():
         if not math.isfinite(val):

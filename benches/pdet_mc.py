@@ -97,9 +97,11 @@ def model_step(wd):
         return None, why
     if powers is None:
         return None, "model/train.py reports no power per code"
-    pa = [p[0] if isinstance(p, (list, tuple)) else p for p in powers]
-    pb = [p[1] if isinstance(p, (list, tuple)) else 1.0 for p in powers]
-    steps = [abs(pa[k + 1] - pa[k]) / pb[trained] for k in (trained - 1, trained) if 0 <= k and k + 1 < len(pa)]
+    # the decision's step: the change of (equaliser side - limiter side) between adjacent codes, over the limiter's
+    # power at the trained code (model/train.py's power_per_code: pairs, q = [p[0] > p[1]])
+    d = [p[0] - p[1] for p in powers]
+    pb = powers[min(trained, len(powers) - 1)][1]
+    steps = [abs(d[k + 1] - d[k]) / pb for k in (trained - 1, trained) if 0 <= k and k + 1 < len(d)]
     return (min(steps), "") if steps else (None, "no adjacent codes around the model's trained code")
 
 

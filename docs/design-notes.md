@@ -346,6 +346,34 @@ same header and cells.
    needs offset and gain cancellation (see the report: chopping the two squarers, or a trim of I_fix set by
    the sequencer with both squarers on the same signal).
 
+### The time-shared comparison (fogrx_sqr second cut, fogrx_pcmp)
+
+Architecture way (a): one squarer, its input switched between the ffe output (phase A) and the la output (phase B)
+after the AC coupling (each input keeps its own 2.9 pF caps and its own R_b to the one vb, so switching never steps
+the squarer's common mode); fogrx_pcmp holds each phase's pwr on a 0.6 pF capacitor that is also the low-pass
+capacitor while it tracks (so each hold starts a phase from its own value one window earlier, a few mV away, not
+from the other phase's), a 5-bit current DAC into the squarer's load return rlo (phase A: 31 - trim units, phase B:
+16; a higher code lowers hold A) and fogrx_sa on the two holds. fogrx_bias's spare output (ib_sqr1) biases the DAC.
+
+8. **NMOS mux switches nearly off.** Operating point of sqr + pcmp + bias (scratch deck, tt): vb = 1.31 V, not the
+   ~0.95 V the first cut's comment implied (Vgs of the 2/0.5 replica ~0.96 V over 0.35 V of R_s). An NMOS lvt
+   switch there has 0.5 V of gate drive less a body-raised Vt. Fix: PMOS lvt switches (gate at vss when on, Vsg
+   ~1.3 V). The first PMOS try at l=0.15 stopped with 'could not find a valid modelname': the kit's pfet_01v8_lvt
+   starts at L = 0.35 um (w=4 l=0.35: ~2 kOhm, a ~25 ps pole on both paths alike).
+9. **Trim step smaller than sized.** Same deck: 16 units moved rlo by 47 mV but pwr by 29 mV (0.62): the mirrors'
+   ro at pwr form a divider with R_L. Fix: R_rlo 6.4 -> 8.6 kOhm for ~2.4 mV a code at pwr (range about -38 to
+   +36 mV against fogrx_sa's 9.8 mV offset sigma).
+10. **'Timestep too small' on a TX edge** (pdet deck at tt, 101.475 ns; at 10 ps maximum step at 551 ns). Bisected
+   (scratch decks, tt): it stays with the channel replaced by 1 ohm, with the ffe alone, and even in a deck of bias +
+   fogrx_pcmp with the PRBS source left unconnected (it only adds breakpoints), with gear or trap, KLU or not, and
+   with trtol, chgtol, gmin, itl4, minbreak changed; it goes with a 15, 19 or 25 ps maximum step. Cause: landing on
+   a breakpoint of the TX's 25 ps grid of edge times with 20 ps steps (a step-arithmetic coincidence, not the
+   circuit). Fix: pdet and pdet_mc run at a 19 ps maximum step. The lane's 20 ps may meet the same (the ss stop of
+   the lane notes, item 5, named a static source's branch too).
+11. **Others' cells mid-edit.** The first pdet deck stopped on 'Undefined parameter [rsl]' from the working tree's
+   fogrx_ffe.spice while its owner edited it. While designing, the benches ran on a netlist of the others' committed
+   cells and this block's working cells (`SIGNOFF_NETLIST=build/pdet/net/cells.spice`); the figures below name it.
+
 ## Design notes: fogrx_sa and fogrx_alex
 
 Failures met while designing, each with its cause, its fix and the run that showed it.
