@@ -33,7 +33,7 @@ module fogrx_model_vco import fogrx_model_pkg::*; (
     int fd, n, b, ic;
     string line;
     real f;
-    ck = 4'b0011;  // ck0, ck90 high at phase 0+ (ck0 high for phase in [0, .5), ck90 for [.25, .75) ...)
+    ck = 4'b1001;  // at phase 0: ck0 (high over [0, .5)) and ck270 (high over [.75, 1.25)) are high
     edge_now = 4'b0;
     frac0 = 0.0; frac1 = 0.0; frac2 = 0.0; frac3 = 0.0; f_now = 0.0;
     kp_up = par("vco.kp_up"); kp_dn = par("vco.kp_dn");
