@@ -14,9 +14,11 @@ Checks, for each period k after warm-up and each instance:
 Figures: checks, failures, retime_delay_max_ps (ck180 50% to the last do/eo 50% crossing), pd_delay_max_ps (the
 same for up/dn), lat_d0_ps ..
 lat_e1_ps (each sampler's clock edge to its retimed output's change), clk_cap_<phase>_ff (charge per rising edge
-/ vdd), clk_cap_spread_pct, idd_ua (mean supply current, nominal instance, random data).
+/ vdd), clk_cap_spread_pct, idd_ua (mean supply current, nominal instance, random data), latch_hold_excursion_mv
+(the output latches' dynamic nodes while they hold: a check, <= vdd / 10), cpu_s.
 Exits non-zero when the run fails or a figure cannot be measured.
 """
+import resource
 import sys
 import numpy as np
 import spice
@@ -32,6 +34,7 @@ PDE_SW = np.array([T0 + 0.4e-9 + k * PER for k in (PD_OFF.start, PD_OFF.stop)]) 
 OFFS = {"ck0": 0.0, "ck90": 0.4e-9, "ck180": 0.8e-9, "ck270": 1.2e-9}
 INST = [("nom", 300e-12), ("fast", 120e-12), ("slow", 450e-12)]
 SEED = 11
+HOLD_NODES = ("ra", "rb", "rc", "rd", "a1s")   # the output latches' dynamic nodes (the literals of the votes)
 
 
 def pattern():
@@ -86,7 +89,8 @@ def deck(wd, b, e):
             lines.append(f"XL{o}p_{name} l{o}_{name} {o}_{name} vdd_{name} vdd_{name} "
                          f"sky130_fd_pr__pfet_01v8 w=1.68 l=0.15")
             lines.append(f"C{o}_{name} {o}_{name} 0 10f")
-    vecs = ["v(pd_en)"] + [f"v({ph}_m)" for ph in OFFS] + [f"i(Vck_m_{ph})" for ph in OFFS] + ["i(Vdd_nom)"]
+    vecs = (["v(pd_en)"] + [f"v({ph}_m)" for ph in OFFS] + [f"i(Vck_m_{ph})" for ph in OFFS] + ["i(Vdd_nom)"]
+            + [f"v(xnom.{n})" for n in HOLD_NODES])
     for name, _ in INST:
         vecs += [f"v({o}_{name})" for o in ("up", "dn", "do0", "eo0", "do1", "eo1")]
     lines += [".control", "set num_threads=1", "set filetype=binary", f"tran 5p {TSTOP:.4e} 0 10p",
@@ -177,6 +181,22 @@ def main():
             qs.append(-np.trapezoid(r[f"i(vck_m_{ph})"][m], t[m]))
         caps[ph] = float(np.mean(qs)) / vdd * 1e15
         figs[f"clk_cap_{ph}_ff"] = caps[ph]
+    # dynamic hold: the output latch nodes float while ck180 is low (0.75 ns between its falling and rising edges);
+    # the largest distance from the level held at the start, clock coupling and leakage included, <= vdd / 10
+    exc = []
+    for k in range(WARM, NPER):
+        ta, tb = T0 + 1.65e-9 + 0.05e-9 + k * PER, T0 + 2.4e-9 + k * PER
+        m = (t >= ta) & (t <= tb)
+        for n in HOLD_NODES:
+            y = r[f"v(xnom.{n})"]
+            exc.append(np.max(np.abs(y[m] - np.interp(ta, t, y))))
+    figs["latch_hold_excursion_mv"] = max(exc) * 1e3
+    checks += 1
+    if max(exc) > 0.1 * vdd:
+        fails += 1
+        print(f"# a dynamic latch node moved {max(exc) * 1e3:.0f} mV while held")
+    figs["failures"] = fails
+    figs["checks"] = checks
     cv = list(caps.values())
     figs["clk_cap_spread_pct"] = (max(cv) - min(cv)) / np.mean(cv) * 100
     t0, t1 = T0 + WARM * PER, T0 + NPER * PER
@@ -188,6 +208,8 @@ def main():
         if v is None or not np.isfinite(v):
             sys.exit(f"figure {k} not measured")
         print(f"{k} = {v:.4g}")
+    a, c = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {a.ru_utime + a.ru_stime + c.ru_utime + c.ru_stime:.1f}")
     if min(scen.values()) == 0:
         sys.exit("pattern lacks a case (up only, dn only, both, none, pd_en low): change SEED")
 

@@ -9,8 +9,15 @@ Checks: every word equals the expected five bits (q0 oldest) at its load edge an
 q changes only just after a load edge; load period 5 ck periods, width 1 period, set just after a ck edge; wclk
 rising two ck periods after the load edge, duty 40 or 60 %; q margins around the wclk rising edge; each start state
 reaches the cycle; currents within budget. Prints figures as `name = number`, then `checks` and `failures`.
+Dynamic nodes: the parallel register's y nodes hold the word's bits (each floats while ck is low and is rewritten
+while ck is high); over each word their droop and excursion must stay below vdd/10.
+Prints `cpu_s`.
 Usage: CORNER=tt python3 benches/check_demux.py
+       CORNER=tt python3 benches/check_demux.py --cost [REV]   (cost of the digital blocks alone, cells from git REV
+       or from cells/; see cost())
 """
+import resource
+import subprocess
 import sys
 from pathlib import Path
 
@@ -67,7 +74,7 @@ def value_at(t, y, when):
 
 
 def start_deck(wd, hdr, net, ck, vdd):
-    """Eight div5 instances, each started by .ic from one state abc of its state register (load flop alternating)."""
+    """Eight div5 instances, each started by .ic from one state abc of its state register."""
     lines = [f"* check_demux_start ({spice.corner()}): fogrx_div5 started from each of its eight states",
              f".include {hdr}", f".include {net}", "Vst vdd_st 0 {vdd}", f"Vcks cks 0 {ck}"]
     ics = []
@@ -76,10 +83,10 @@ def start_deck(wd, hdr, net, ck, vdd):
         lines += [f"xst{n} cks wclk{n} load{n} vdd_st 0 fogrx_div5",
                   f"Cwclk{n} wclk{n} 0 30f $ logic clock tree 20 fF + wire 10 fF",
                   f"Cload{n} load{n} 0 18f $ four demux load inputs + wire 10 fF"]
-        for node, flop, val in (("a", "fa", a), ("b", "fb", b), ("c", "fc", c)):
-            ics += [f"v(xst{n}.{node})={val * vdd}", f"v(xst{n}.{flop}_s)={(1 - val) * vdd}"]
-        ld = n & 1
-        ics += [f"v(load{n})={ld * vdd}", f"v(xst{n}.fl_s)={(1 - ld) * vdd}"]
+        # the state is held on the slave nodes a, b, c and their complements as, cs (ck starts low: the masters
+        # follow them, load is decoded)
+        ics += [f"v(xst{n}.{node})={val * vdd}" for node, val in (("a", a), ("b", b), ("c", c),
+                                                                  ("as", 1 - a), ("cs", 1 - c))]
     lines += [".ic " + " ".join(ics[i:i + 6]) for i in range(0, len(ics), 6)]
     saves = [f"wclk{n}" for n in range(8)] + [f"load{n}" for n in range(8)]
     lines += [".control", "set num_threads=1", "set filetype=binary",
@@ -130,7 +137,8 @@ def main():
         lines.append(f"xdm_{s} {s} ckm load {s}_q0 {s}_q1 {s}_q2 {s}_q3 {s}_q4 vdd_dm 0 fogrx_demux")
         for k in range(5):
             lines.append(f"C_{s}_q{k} {s}_q{k} 0 12f $ sky130hd D input 2 fF + wire 10 fF")
-    saves = ["ckd", "wclk", "load"] + [f"{s}_q{k}" for s in STREAMS for k in range(5)]
+    saves = (["ckd", "wclk", "load"] + [f"{s}_q{k}" for s in STREAMS for k in range(5)]
+             + [f"xdm_{s}.y{k}" for s in STREAMS for k in range(5)])
     lines += [".control", "set num_threads=1", "set filetype=binary",
               f"save {' '.join('v(' + x + ')' for x in saves)} i(Vdiv) i(Vdm) i(Vckd) i(Vckm)",
               f"tran 2p {tstop:.4e} 0 20p", "write check_demux.raw", ".endc", ".end"]
@@ -237,6 +245,30 @@ def main():
     check("q_hold_margin", min(hold) >= MARGIN_MIN)
     check("words_at_wclk", word_at_wclk_bad == 0)
 
+    # --- dynamic hold: each parallel-register node y[k] (= !q[k]) takes its bit just after a word edge and keeps it
+    # for 8 ns, floating in every ck low half-period (0.8 ns) and rewritten in every ck high one. Droop: y at the
+    # end of the word against y at its start, both 0.2 ns before a ck rising edge (same clock phase, so the
+    # clock's coupling cancels). Excursion: the largest distance from the held level anywhere in the word, clock
+    # coupling and charge sharing included. Both must stay below a tenth of vdd (the q driver switches at ~vdd/2).
+    droop, excursion = [], []
+    for K in word_edges:
+        if K < 6 or K + 5 >= NEDGE:
+            continue
+        t_a, t_b = t_edge(K) + T / 2 + 0.15e-9, t_edge(K + 5) - 0.02e-9
+        hold_w = (t >= t_a) & (t <= t_b)
+        for s in STREAMS:
+            for k in range(5):
+                y = v(f"xdm_{s}.y{k}")
+                y0 = value_at(t, y, t_edge(K + 1) - 0.2e-9)
+                droop.append(abs(value_at(t, y, t_edge(K + 5) - 0.2e-9) - y0))
+                excursion.append(np.max(np.abs(y[hold_w] - y0)))
+    if not droop:
+        raise SystemExit("no complete word hold to measure the dynamic nodes")
+    fig["y_droop_mv_max"] = max(droop) * 1e3
+    fig["y_excursion_mv_max"] = max(excursion) * 1e3
+    check("y_droop", max(droop) <= 0.1 * vdd)
+    check("y_excursion", max(excursion) <= 0.1 * vdd)
+
     # --- start from every state of the divider: after 3 edges, load 1 in 5, wclk 3 in 5, wclk 2 periods after
     start_bad = 0
     for n in range(8):
@@ -312,10 +344,89 @@ def main():
         print(f"{k_} = {x:.4g}")
     print(f"checks = {checks[0]}")
     print(f"failures = {len(fails)}")
+    print(f"cpu_s = {cpu_s():.1f}")
     if fails:
         print("failed: " + ", ".join(fails[:20]), file=sys.stderr)
     return 0
 
 
+def cpu_s():
+    """CPU seconds of this script and its ngspice runs (user + system, children included)."""
+    a, b = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return a.ru_utime + a.ru_stime + b.ru_utime + b.ru_stime
+
+
+COST_CELLS = ["fogrx_alex", "fogrx_div5", "fogrx_demux"]
+COST_TSTOP = 100e-9
+
+
+def cost(rev=None):
+    """Simulation cost of the digital blocks alone: alex, div5 and four demuxes wired as in cells/fogrx_lane.spice,
+    on ideal clocks (ck0..ck270 and ckw, 50 ps edges) and four seeded PRBS7 sampler outputs (changing 0.3 ns after
+    their clocks), pd_en high, the lane's wire loads; the lane's simulator settings (spice.LANE_OPTIONS, maximum
+    step spice.LANE_TSTEP), 100 ns, one thread. The cells are read from git at `rev` (the committed cells before a
+    change) or from cells/ when rev is None. Prints the cells' transistor count, ngspice's CPU seconds for the
+    run (expansion, operating point and transient) and the transient's time points."""
+    corner = spice.corner()
+    vdd = spice.vdd()
+    tag = rev[:7] if rev else "work"
+    wd = spice.workdir(f"check_demux_cost/{tag}")
+    hdr = spice.header(wd)
+    if rev:
+        texts = [subprocess.run(["git", "show", f"{rev}:cells/{c}.spice"], cwd=spice.ROOT, check=True,
+                                capture_output=True, text=True).stdout for c in COST_CELLS]
+    else:
+        texts = [(spice.ROOT / "cells" / f"{c}.spice").read_text() for c in COST_CELLS]
+    ntr = sum(1 for t_ in texts for l in t_.splitlines() if l[:1] in "Xx" and "sky130_fd_pr__" in l)
+    net = wd / "cells.spice"
+    net.write_text(f"* cells {COST_CELLS} from {'git ' + rev if rev else 'cells/'} ({corner})\n" + "\n".join(texts))
+    per, tr, tsa = T, TR, 0.3e-9
+    offs = {"ck0": 0.0, "ck90": per / 4, "ck180": per / 2, "ck270": 3 * per / 4}
+    lines = [f"* check_demux --cost ({corner}): alex, div5 and four demuxes on ideal clocks and data",
+             f".include {hdr}", f".include {net}", spice.LANE_OPTIONS, "Vdd vdd 0 {vdd}", f"Vpd pd_en 0 {vdd}"]
+    for ph, off in offs.items():
+        lines.append(f"V{ph} {ph} 0 PULSE(0 {vdd} {TD + off:.4e} {tr:.4e} {tr:.4e} {per / 2 - tr:.4e} {per:.4e})")
+    lines.append(f"Vckw ckw 0 PULSE(0 {vdd} {TD:.4e} {tr:.4e} {tr:.4e} {per / 2 - tr:.4e} {per:.4e})")
+    nb = int(COST_TSTOP / per) + 3
+    for (name, ph), seed in zip((("sd0", "ck0"), ("se0", "ck90"), ("sd1", "ck180"), ("se1", "ck270")),
+                                (0x7F, 0x35, 0x4B, 0x1C)):
+        bits = prbs7(nb, seed)
+        pts, lvl = [(0.0, bits[0] * vdd)], bits[0]
+        for k in range(1, nb):
+            if bits[k] != lvl:
+                t0 = TD + offs[ph] + (k - 1) * per + tsa
+                pts += [(t0, lvl * vdd), (t0 + 60e-12, bits[k] * vdd)]
+                lvl = bits[k]
+        lines.append(f"V{name} {name} 0 PWL(" + " ".join(f"{a:.4e} {b:.4f}" for a, b in pts) + ")")
+    lines += ["xalex sd0 se0 sd1 se1 ck0 ck90 ck180 ck270 pd_en up dn rd0 re0 rd1 re1 vdd 0 fogrx_alex",
+              "xdiv ckw wclk load vdd 0 fogrx_div5",
+              "xdmd0 rd0 ckw load d0 d2 d4 d6 d8 vdd 0 fogrx_demux",
+              "xdmd1 rd1 ckw load d1 d3 d5 d7 d9 vdd 0 fogrx_demux",
+              "xdme0 re0 ckw load e0 e2 e4 e6 e8 vdd 0 fogrx_demux",
+              "xdme1 re1 ckw load e1 e3 e5 e7 e9 vdd 0 fogrx_demux"]
+    for n in ["up", "dn", "rd0", "re0", "rd1", "re1", "wclk", "load"] + [f"{x}{i}" for x in "de" for i in range(10)]:
+        lines.append(f"Cw_{n} {n} 0 10f $ wire load (lane)")
+    lines += [".control", "set num_threads=1", "set filetype=binary", "save v(wclk) v(d0) v(up)",
+              f"tran {spice.LANE_TSTEP} {COST_TSTOP:.4e} 0 {spice.LANE_TSTEP}",
+              "let npts = length(time)", "print npts", "write cost.raw", ".endc", ".end"]
+    ru0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    out = spice.run("\n".join(lines) + "\n", wd, "cost")
+    ru1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    f = spice.figures(out)
+    if "npts" not in f:
+        raise SystemExit("the cost run printed no time-point count")
+    r = spice.read_raw(wd / "cost.raw")
+    if np.ptp(r["v(wclk)"]) < 0.5 * vdd or np.ptp(r["v(d0)"]) < 0.5 * vdd:
+        raise SystemExit("the cost run's word clock or word does not toggle: not a valid run")
+    print(f"# cells from {'git ' + rev if rev else 'cells/'}: {', '.join(COST_CELLS)} (alex, div5, 4 demuxes)")
+    print(f"cost_transistors = {ntr + 3 * sum(1 for l in texts[2].splitlines() if l[:1] in 'Xx' and 'sky130_fd_pr__' in l)}")
+    print(f"cost_cpu_s = {ru1.ru_utime + ru1.ru_stime - ru0.ru_utime - ru0.ru_stime:.1f}")
+    print(f"cost_timepoints = {int(f['npts'])}")
+    print(f"cpu_s = {cpu_s():.1f}")
+    return 0
+
+
 if __name__ == "__main__":
+    if len(sys.argv) > 1 and sys.argv[1] == "--cost":
+        sys.exit(cost(sys.argv[2] if len(sys.argv) > 2 else None))
     sys.exit(main())

@@ -3,144 +3,127 @@
 * Cycle (abc after successive ck rising edges): 001 -> 011 -> 111 -> 110 -> 100 -> 001 (c runs 0 0 1 1 1).
 * Self-starting, no reset pin, no lock-up state: the three states off the cycle enter it in one clock:
 *   000 -> 001, 010 -> 100, 101 -> 011.
-* Any power-up content of the masters becomes one of these eight states at the first clock, so the divider is on its
-* cycle after at most two ck edges; the load flop is a function of the state and is right one edge later.
-* load <= !a & b (true only in state 011): load is high for exactly one ck period in five, set just after the edge
-* that enters 111 and cleared just after the next edge, the edge at which the demuxes take the word (load = 1).
-* wclk = c (driven from the c flop's slave node by its own inverter): it rises on the edge that enters 001, two ck
-* periods after that word edge, so the words are stable across the wclk rising edge by ~2 ck periods either side.
-* Four static transmission-gate master-slave flops; ck drives one inverter (ckn), a second makes ckp.
-* Ports: ck (ckw), wclk (logic clock tree ~20 fF + 10 fF wire), load (four demuxes + 10 fF), vdd, vss.
+* Any power-up content of the latches becomes one of these eight states at the first clock, so the divider is on
+* its cycle after at most two ck edges.
+* load = a & b & c (state 111 only): high for exactly one ck period in five, set just after the edge that enters
+* 111 and cleared just after the next edge, the edge at which the demuxes take the word. Decoded, not registered,
+* as load = !(!a | !(b & c)): on the cycle no edge moves two of its inputs in opposite directions while the third
+* is high (100 -> 001 moves a and c, but b = 0 holds it), so it cannot glitch. Width at tt: one period + 160 ps
+* with a 0.84 um pull-down from bcn (load falls two gates after c), hence the wider one.
+* wclk = c: it rises on the edge that enters 001, two ck periods after that word edge, so the words are stable
+* across the wclk rising edge by ~2 ck periods either side.
+* Second cut, for simulation cost (54 transistors against 84): clocked-CMOS (C2MOS) master-slave flops (clock
+* devices next to the output; every node rewritten each ck half-period, 0.8 ns hold). A C2MOS slave's node rises
+* only after ckb falls (its pull-up is gated by ckb) but falls on ck itself: the two outputs that must follow the
+* ck edge fast (wclk rising as c rises, load rising as a rises) are taken from second slaves that hold the
+* complements, cs = !c and as = !a, and fall on ck. A first cut with wclk and load from the true slaves moved them
+* 449 and 379 ps after ck at tt (design notes).
+* ck is the true clock rail, one inverter makes ckb.
+* Ports: ck (ckw), wclk (logic clock tree ~20 fF + 10 fF wire), load (four demuxes, one min inverter each, + 10 fF),
+* vdd, vss.
 .subckt fogrx_div5 ck wclk load vdd vss
 
-* local clock rails: ckn = !ck, ckp = ck; each drives the 16 gates of four flops (~12 fF)
-XMcknn ckn ck vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ clock input inverter, the only ck load of this cell: ~60 ps edges into the ~20 fF rail (pull-down)
-XMcknp ckn ck vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ clock input inverter, the only ck load of this cell: ~60 ps edges into the ~20 fF rail (pull-up, 2x: pfet mobility)
-XMckpn ckp ckn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ true clock rail driver, same rail load as ckn (pull-down)
-XMckpp ckp ckn vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ true clock rail driver, same rail load as ckn (pull-up, 2x: pfet mobility)
+* clock complement: ckb drives eight clock gates (~8 fF with its wire)
+XMckbn ckb ck vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ ckb driver: ~40 ps edges into ~8 fF (pull-down)
+XMckbp ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ ckb driver (pull-up, 2x: pfet mobility)
 
-* next state f = !(b & (a | cb)), cb = !c; load next state ldd = !(a | bb) = !a & b, bb = !b
-XMcbin cb c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ cb = !c, min size: 1.6 ns budget (pull-down)
-XMcbip cb c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ cb = !c, min size: 1.6 ns budget (pull-up, 2x: pfet mobility)
-XMbbin bb b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ bb = !b, min size (pull-down)
-XMbbip bb b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ bb = !b, min size (pull-up, 2x: pfet mobility)
-XMfnb f b fx vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ OAI21 pull-down, b in series: 2x width for the two-high stack
-XMfna fx a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ OAI21 pull-down, a branch of (a | cb): stack partner of b
-XMfnc fx cb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ OAI21 pull-down, cb branch of (a | cb)
-XMfpb f b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ OAI21 pull-up, b alone: single pfet
-XMfpa fy a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ OAI21 pull-up, a in series with cb: 2x for the stack
-XMfpc f cb fy vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ OAI21 pull-up, cb in series with a
-XMlna ldd a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ NOR2 pull-down a, min size
-XMlnb ldd bb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ NOR2 pull-down bb, min size
-XMlpa ly a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ NOR2 pull-up a, series pair: 2x of min
-XMlpb ldd bb ly vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ NOR2 pull-up bb, series with a
+* next state f = !(b & (a | cs)), cs = !c
+XMfnb f b fx vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ OAI21 pull-down, b in series: 2x width for the two-high stack
+XMfna fx a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ OAI21 pull-down, a branch of (a | cs): stack partner of b
+XMfnc fx cs vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ OAI21 pull-down, cs branch of (a | cs)
+XMfpb f b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ OAI21 pull-up, b alone: single pfet
+XMfpa fy a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ OAI21 pull-up, a in series with cs: 2x for the stack
+XMfpc f cs fy vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ OAI21 pull-up, cs in series with a
 
-* state register
-* flop fc: c <= f (newest state bit; wclk)
-XMfct1n f ckn fc_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ master input gate, open while ck low; min size: loads only the master node (nfet half)
-XMfct1p f ckp fc_m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ master input gate, open while ck low; min size: loads only the master node (pfet half)
-XMfci1n fc_mb fc_m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ master inverter, 2x: its slave node also carries the wclk driver's ~6 fF gate (pull-down)
-XMfci1p fc_mb fc_m vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ master inverter, 2x: its slave node also carries the wclk driver's ~6 fF gate (pull-up, 2x: pfet mobility)
-XMfck1n fc_fm fc_mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ master keeper inverter; min size, only restores the node while closed (pull-down)
-XMfck1p fc_fm fc_mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ master keeper inverter; min size, only restores the node while closed (pull-up, equal: weak keeper)
-XMfcf1n fc_fm ckp fc_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ master keeper gate, closed loop while ck high; min size (nfet half)
-XMfcf1p fc_fm ckn fc_m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ master keeper gate, closed loop while ck high; min size (pfet half)
-XMfct2n fc_mb ckp fc_s vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ slave input gate, open while ck high (nfet half)
-XMfct2p fc_mb ckn fc_s vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ slave input gate, open while ck high (pfet half)
-XMfci2n c fc_s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slave output inverter, min size: drives the next stage, the next-state gates and the keeper (~6 fF) (pull-down)
-XMfci2p c fc_s vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ slave output inverter, min size: drives the next stage, the next-state gates and the keeper (~6 fF) (pull-up, 2x: pfet mobility)
-XMfck2n fc_fs c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slave keeper inverter; min size (pull-down)
-XMfck2p fc_fs c vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slave keeper inverter; min size (pull-up, equal: weak keeper)
-XMfcf2n fc_fs ckn fc_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slave keeper gate, closed loop while ck low; min size (nfet half)
-XMfcf2p fc_fs ckp fc_s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slave keeper gate, closed loop while ck low; min size (pfet half)
-* flop fb: b <= c
-XMfbt1n c ckn fb_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ master input gate, open while ck low; min size: loads only the master node (nfet half)
-XMfbt1p c ckp fb_m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ master input gate, open while ck low; min size: loads only the master node (pfet half)
-XMfbi1n fb_mb fb_m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ master inverter, min size: drives the slave gate and node (~6 fF) (pull-down)
-XMfbi1p fb_mb fb_m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ master inverter, min size: drives the slave gate and node (~6 fF) (pull-up, 2x: pfet mobility)
-XMfbk1n fb_fm fb_mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ master keeper inverter; min size, only restores the node while closed (pull-down)
-XMfbk1p fb_fm fb_mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ master keeper inverter; min size, only restores the node while closed (pull-up, equal: weak keeper)
-XMfbf1n fb_fm ckp fb_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ master keeper gate, closed loop while ck high; min size (nfet half)
-XMfbf1p fb_fm ckn fb_m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ master keeper gate, closed loop while ck high; min size (pfet half)
-XMfbt2n fb_mb ckp fb_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slave input gate, open while ck high (nfet half)
-XMfbt2p fb_mb ckn fb_s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slave input gate, open while ck high (pfet half)
-XMfbi2n b fb_s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slave output inverter, min size: drives the next stage, the next-state gates and the keeper (~6 fF) (pull-down)
-XMfbi2p b fb_s vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ slave output inverter, min size: drives the next stage, the next-state gates and the keeper (~6 fF) (pull-up, 2x: pfet mobility)
-XMfbk2n fb_fs b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slave keeper inverter; min size (pull-down)
-XMfbk2p fb_fs b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slave keeper inverter; min size (pull-up, equal: weak keeper)
-XMfbf2n fb_fs ckn fb_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slave keeper gate, closed loop while ck low; min size (nfet half)
-XMfbf2p fb_fs ckp fb_s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slave keeper gate, closed loop while ck low; min size (pfet half)
-* flop fa: a <= b (oldest state bit)
-XMfat1n b ckn fa_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ master input gate, open while ck low; min size: loads only the master node (nfet half)
-XMfat1p b ckp fa_m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ master input gate, open while ck low; min size: loads only the master node (pfet half)
-XMfai1n fa_mb fa_m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ master inverter, min size: drives the slave gate and node (~6 fF) (pull-down)
-XMfai1p fa_mb fa_m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ master inverter, min size: drives the slave gate and node (~6 fF) (pull-up, 2x: pfet mobility)
-XMfak1n fa_fm fa_mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ master keeper inverter; min size, only restores the node while closed (pull-down)
-XMfak1p fa_fm fa_mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ master keeper inverter; min size, only restores the node while closed (pull-up, equal: weak keeper)
-XMfaf1n fa_fm ckp fa_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ master keeper gate, closed loop while ck high; min size (nfet half)
-XMfaf1p fa_fm ckn fa_m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ master keeper gate, closed loop while ck high; min size (pfet half)
-XMfat2n fa_mb ckp fa_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slave input gate, open while ck high (nfet half)
-XMfat2p fa_mb ckn fa_s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slave input gate, open while ck high (pfet half)
-XMfai2n a fa_s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slave output inverter, min size: drives the next stage, the next-state gates and the keeper (~6 fF) (pull-down)
-XMfai2p a fa_s vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ slave output inverter, min size: drives the next stage, the next-state gates and the keeper (~6 fF) (pull-up, 2x: pfet mobility)
-XMfak2n fa_fs a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slave keeper inverter; min size (pull-down)
-XMfak2p fa_fs a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slave keeper inverter; min size (pull-up, equal: weak keeper)
-XMfaf2n fa_fs ckn fa_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slave keeper gate, closed loop while ck low; min size (nfet half)
-XMfaf2p fa_fs ckp fa_s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slave keeper gate, closed loop while ck low; min size (pfet half)
-* wclk output: from the c slave node, so wclk is c with one inverter of delay and no extra stage
-XMwckn wclk fc_s vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ wclk driver: 30 fF in ~60 ps (pull-down)
-XMwckp wclk fc_s vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ wclk driver: 30 fF in ~60 ps (pull-up, 2x: pfet mobility)
+* state register: masters (ck low) then slaves (ck high); nfets 0.42, pfets 0.84 (two in series): each node drives
+* at most four gates and 2 fF in < 200 ps against a 800 ps half-period
+* flop c: f -> mc (= !f) -> c; and mcn = !mc -> cs = !c (second slave, falls on ck)
+XMmcpd mc_p f vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ master data pfet: two-high pull-up stack
+XMmcpc mc ck mc_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ master clock pfet (on while ck low), at the output
+XMmcnc mc ckb mc_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master clock nfet (on while ck low), at the output
+XMmcnd mc_n f vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master data nfet
+XMscpd sc_p mc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ slave data pfet: two-high pull-up stack
+XMscpc c ckb sc_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ slave clock pfet (on while ck high), at the output
+XMscnc c ck sc_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave clock nfet (on while ck high), at the output
+XMscnd sc_n mc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave data nfet
+XMmcin mcn mc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mcn = !mc, min size: one slave's data gates (pull-down)
+XMmcip mcn mc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ mcn = !mc (pull-up, 2x: pfet mobility)
+XMscspd scs_p mcn vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ second slave (cs falls on ck, rises 1.68 um pfets later: wclk duty): data pfet: two-high pull-up stack
+XMscspc cs ckb scs_p vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ second slave (cs falls on ck, rises 1.68 um pfets later: wclk duty): clock pfet (on while ck high), at the output
+XMscsnc cs ck scs_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ second slave (cs falls on ck, rises 1.68 um pfets later: wclk duty): clock nfet (on while ck high), at the output
+XMscsnd scs_n mcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ second slave (cs falls on ck, rises 1.68 um pfets later: wclk duty): data nfet
+* flop b: c -> mb -> b
+XMmbpd mb_p c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ master data pfet: two-high pull-up stack
+XMmbpc mb ck mb_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ master clock pfet (on while ck low), at the output
+XMmbnc mb ckb mb_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master clock nfet (on while ck low), at the output
+XMmbnd mb_n c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master data nfet
+XMsbpd sb_p mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ slave data pfet: two-high pull-up stack
+XMsbpc b ckb sb_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ slave clock pfet (on while ck high), at the output
+XMsbnc b ck sb_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave clock nfet (on while ck high), at the output
+XMsbnd sb_n mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave data nfet
+* flop a: b -> ma -> a; and man = !ma -> as = !a (second slave, falls on ck)
+XMmapd ma_p b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ master data pfet: two-high pull-up stack
+XMmapc ma ck ma_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ master clock pfet (on while ck low), at the output
+XMmanc ma ckb ma_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master clock nfet (on while ck low), at the output
+XMmand ma_n b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master data nfet
+XMsapd sa_p ma vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ slave data pfet: two-high pull-up stack
+XMsapc a ckb sa_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ slave clock pfet (on while ck high), at the output
+XMsanc a ck sa_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave clock nfet (on while ck high), at the output
+XMsand sa_n ma vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave data nfet
+XMmain man ma vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ man = !ma, min size (pull-down)
+XMmaip man ma vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ man = !ma (pull-up, 2x: pfet mobility)
+XMsaspd sas_p man vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ second slave (as falls on ck into the load gate, ~5 fF): data pfet: two-high pull-up stack
+XMsaspc as ckb sas_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ second slave (as falls on ck into the load gate, ~5 fF): clock pfet (on while ck high), at the output
+XMsasnc as ck sas_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ second slave (as falls on ck into the load gate, ~5 fF): clock nfet (on while ck high), at the output
+XMsasnd sas_n man vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ second slave (as falls on ck into the load gate, ~5 fF): data nfet
 
-* load register: load <= ldd
-* flop fl: load <= !a & b (output)
-XMflt1n ldd ckn fl_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ master input gate, open while ck low; min size: loads only the master node (nfet half)
-XMflt1p ldd ckp fl_m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ master input gate, open while ck low; min size: loads only the master node (pfet half)
-XMfli1n fl_mb fl_m vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ master inverter, 1.5x: drives the wider slave gate and the 2x output inverter (pull-down)
-XMfli1p fl_mb fl_m vdd vdd sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 ad=0.371 as=0.371 pd=3.14 ps=3.14 $ master inverter, 1.5x: drives the wider slave gate and the 2x output inverter (pull-up, 2x: pfet mobility)
-XMflk1n fl_fm fl_mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ master keeper inverter; min size, only restores the node while closed (pull-down)
-XMflk1p fl_fm fl_mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ master keeper inverter; min size, only restores the node while closed (pull-up, equal: weak keeper)
-XMflf1n fl_fm ckp fl_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ master keeper gate, closed loop while ck high; min size (nfet half)
-XMflf1p fl_fm ckn fl_m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ master keeper gate, closed loop while ck high; min size (pfet half)
-XMflt2n fl_mb ckp fl_s vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ slave input gate, open while ck high (nfet half)
-XMflt2p fl_mb ckn fl_s vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ slave input gate, open while ck high (pfet half)
-XMfli2n load fl_s vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ slave output inverter, 2x: four demux load inputs (~8 fF) + 10 fF wire in ~80 ps (pull-down)
-XMfli2p load fl_s vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ slave output inverter, 2x: four demux load inputs (~8 fF) + 10 fF wire in ~80 ps (pull-up, 2x: pfet mobility)
-XMflk2n fl_fs load vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slave keeper inverter; min size (pull-down)
-XMflk2p fl_fs load vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slave keeper inverter; min size (pull-up, equal: weak keeper)
-XMflf2n fl_fs ckn fl_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slave keeper gate, closed loop while ck low; min size (nfet half)
-XMflf2p fl_fs ckp fl_s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slave keeper gate, closed loop while ck low; min size (pfet half)
+* load = !(as | bcn), bcn = !(b & c): bcn is steady at the edge that sets load (b = c = 1 before and after), so load
+* rises one gate after as falls; it falls two gates after c falls
+XMbcn1 bcn b bc_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND2 pull-down, two-high stack: 2x of min
+XMbcn2 bc_x c vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND2 pull-down
+XMbcp1 bcn b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ NAND2 pull-up, parallel, 1.26: bcn rises (load falls) soon after c falls
+XMbcp2 bcn c vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ NAND2 pull-up, parallel, 1.26: bcn rises (load falls) soon after c falls
+XMldn1 load as vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ load NOR2 pull-down: four demux load inverters (~4 fF) + 10 fF wire in ~60 ps
+XMldn2 load bcn vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ load NOR2 pull-down from bcn, 1.68: the falling edge, so load's width stays near one period
+XMldp1 ld_y bcn vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ load NOR2 pull-up, two-high stack: 2.52 um each, ~14 fF in ~80 ps
+XMldp2 load as ld_y vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ load NOR2 pull-up, as at the output (the switching input)
+
+* wclk driver from cs: wclk = c
+XMwcn wclk cs vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ wclk driver: 30 fF in ~50 ps (pull-down)
+XMwcp wclk cs vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ wclk driver (pull-up, 2x: pfet mobility)
 
 * wire loads: 2 fF on each internal net
-Cw_ckn ckn vss 2f $ wire load
-Cw_ckp ckp vss 2f $ wire load
-Cw_cb cb vss 2f $ wire load
-Cw_bb bb vss 2f $ wire load
+Cw_ckb ckb vss 2f $ wire load
 Cw_f f vss 2f $ wire load
 Cw_fx fx vss 2f $ wire load
 Cw_fy fy vss 2f $ wire load
-Cw_ldd ldd vss 2f $ wire load
-Cw_ly ly vss 2f $ wire load
-Cw_fc_m fc_m vss 2f $ wire load
-Cw_fc_mb fc_mb vss 2f $ wire load
-Cw_fc_fm fc_fm vss 2f $ wire load
-Cw_fc_s fc_s vss 2f $ wire load
-Cw_fc_fs fc_fs vss 2f $ wire load
+Cw_mc mc vss 2f $ wire load
+Cw_mc_p mc_p vss 2f $ wire load
+Cw_mc_n mc_n vss 2f $ wire load
 Cw_c c vss 2f $ wire load
-Cw_fb_m fb_m vss 2f $ wire load
-Cw_fb_mb fb_mb vss 2f $ wire load
-Cw_fb_fm fb_fm vss 2f $ wire load
-Cw_fb_s fb_s vss 2f $ wire load
-Cw_fb_fs fb_fs vss 2f $ wire load
+Cw_sc_p sc_p vss 2f $ wire load
+Cw_sc_n sc_n vss 2f $ wire load
+Cw_mcn mcn vss 2f $ wire load
+Cw_cs cs vss 2f $ wire load
+Cw_scs_p scs_p vss 2f $ wire load
+Cw_scs_n scs_n vss 2f $ wire load
+Cw_mb mb vss 2f $ wire load
+Cw_mb_p mb_p vss 2f $ wire load
+Cw_mb_n mb_n vss 2f $ wire load
 Cw_b b vss 2f $ wire load
-Cw_fa_m fa_m vss 2f $ wire load
-Cw_fa_mb fa_mb vss 2f $ wire load
-Cw_fa_fm fa_fm vss 2f $ wire load
-Cw_fa_s fa_s vss 2f $ wire load
-Cw_fa_fs fa_fs vss 2f $ wire load
+Cw_sb_p sb_p vss 2f $ wire load
+Cw_sb_n sb_n vss 2f $ wire load
+Cw_ma ma vss 2f $ wire load
+Cw_ma_p ma_p vss 2f $ wire load
+Cw_ma_n ma_n vss 2f $ wire load
 Cw_a a vss 2f $ wire load
-Cw_fl_m fl_m vss 2f $ wire load
-Cw_fl_mb fl_mb vss 2f $ wire load
-Cw_fl_fm fl_fm vss 2f $ wire load
-Cw_fl_s fl_s vss 2f $ wire load
-Cw_fl_fs fl_fs vss 2f $ wire load
+Cw_sa_p sa_p vss 2f $ wire load
+Cw_sa_n sa_n vss 2f $ wire load
+Cw_man man vss 2f $ wire load
+Cw_as as vss 2f $ wire load
+Cw_sas_p sas_p vss 2f $ wire load
+Cw_sas_n sas_n vss 2f $ wire load
+Cw_bcn bcn vss 2f $ wire load
+Cw_bc_x bc_x vss 2f $ wire load
+Cw_ld_y ld_y vss 2f $ wire load
 .ends fogrx_div5
