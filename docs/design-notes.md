@@ -434,6 +434,22 @@ Failures met while designing, each with its cause, its fix and the run that show
 5. **Bench: pd_en check instant off by one period** (the bench's own error, same command): pd_en is sampled 1.2 ns
    after it switches, so the expected gating is that of period k + 1 at the check of period k.
 
+### fogrx_alex, second cut (clocked CMOS, for simulation cost; 130 transistors against 230)
+
+Design review L5: the digital blocks held 1066 of the lane's ~1500 transistors. The flops became clocked-CMOS
+(C2MOS) latches clocked by ck0 and ck180 as each other's complement (no clock inverters, no keepers); ck90 and ck270
+carry dummies only. The retiming keeps the first cut's sampling instants and output edge (ck180).
+
+6. **Clock loads unequal: ck180 7.73 fF, ck0 6.20, ck90/ck270 6.54** (`CORNER=tt python3 benches/check_alex.py`,
+   every latch with equal clock nfet and pfet widths, so each phase had the same gate width). Cause: the output
+   latches, which all switch just after ck180 rises, draw charge through their clock nfets' drains on that edge.
+   Fix: a 0.78 um dummy pair on ck0 and 4.55 um pairs on ck90 and ck270 (spread 0.34 % at tt, same command).
+7. **ss, slow sampler instance: do0 and the votes that use it wrong in 4 periods (6 failures)**
+   (`CORNER=ss python3 benches/check_alex.py`, clock devices 0.42 um). Cause: d0 settles 0.35 ns before its first
+   latch shuts (sampler output 450 ps after ck0), and a pull-up through a 0.42 um clock pfet and a 0.84 um data pfet
+   did not swing the latch node in that time at ss. Fix: clock devices 0.84 um in every latch, first-latch data
+   pfets 1.26 um: 0 failures at ss (same command).
+
 ## fogrx_vco and fogrx_ckbuf: design notes
 
 Runs are `CORNER=<c> python3 benches/vco.py` unless said otherwise; early trials used a scratch deck of the ring
@@ -548,6 +564,36 @@ Not a failure, for the record: the lane's ckw comes from fogrx_ckbuf with slower
 of the bench with 150 ps clock and data edges (run once from /tmp, not kept) passed every check at ff (the corner of
 the shortest race paths: d hold 50 ps, shift-stage hold margin 150 ps) and at ss (d setup 50 ps, hold 70 ps; demux
 q 335 to 358 ps after the word edge).
+
+### Second cut: clocked CMOS for simulation cost (demux 130 transistors against 188, div5 54 against 84)
+
+Design review L5: the four demuxes, alex and div5 held 1066 of the lane's ~1500 transistors. Every flop became a
+clocked-CMOS (C2MOS) master-slave pair (clocked inverters, clock devices next to the output, ck as the true rail and
+one shared inverter for ckb; no keepers). Failures met on the way, each from `CORNER=<c> python3
+benches/check_demux.py`:
+
+5. **The first master did not switch in the window sweep** (tt: "the window deck's first shift stage does not
+   switch"). Cause: a pull-up of two 0.42 um pfets in series took ~0.4 ns to swing a master node (m4 0.29 to 1.78 V
+   in 500 ps), so d arriving 200 ps before the edge was missed. Fix: 0.84 um pfets (1.26 in the first master).
+6. **y droop 329 mV with an enable-gated dynamic parallel latch** (tt). The first parallel register held each bit
+   on a dynamic node y for the whole word, written through a stack clock, enable, data while ck & en. Cause: at the
+   ck falling edge the shift master on the data gate changed at once while en fell one gate later, so the stack's
+   inner node was discharged, and it shared into y at the next ck high (1.97 to 1.57 V). Any enable-gated dynamic
+   latch has such an inner node. Fix: recirculating flops (q <= load ? s : q), every node rewritten each period.
+7. **y droop 319 mV with a transmission-gate mux from the slaves** (tt). Cause: load stays high ~0.25 to 0.4 ns
+   after the word edge, so the mux kept the already shifted slave on its output, then shared that node into y when
+   it switched back. Fix: the mux inside the master's stack (a clocked mux-inverter: inputs are gates only), fed by
+   the shift masters m[k-1] (plus one extra master on s0), which hold the word's bits across the edge: y droop
+   20 mV, excursion 116 mV at tt.
+8. **div5's wclk and load 449 and 379 ps after ck** (tt; 594 and 523 ps with 0.42 um pfets). Cause: a C2MOS
+   slave's node rises only after ckb falls (its pull-up is gated by ckb); wclk and load were taken from rising
+   slaves. Fix: second slaves holding !c and !a, which fall on ck itself; wclk = !cs, load = !(as | !(b & c)):
+   165 and 150 ps at tt. The widths then set wclk's duty (the slow edge of cs: 1.68 um pfets) and load's width (its
+   falling edge two gates after c: a 1.68 um NOR pull-down).
+9. **shift_hold_margin 26 ps against 50 at ff** (ff). Cause: a shift slave's falling edge comes on ck itself
+   through two 0.42 um nfets, 36 ps after the edge at ff, against a master hold of 10 ps. (C2MOS cannot race between
+   its own stages at a single clock overlap, but the check's margin is the right guard for the pin d and a slow
+   clock edge.) Fix: the shift slaves' two nfets at L = 0.35 um: 68 ps and 58 ps of margin at ff.
 
 ## The real-number model and training: design notes
 
