@@ -39,10 +39,10 @@ XMldpp ldp ldn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 * nfets min size, pfets 0.84: each node drives two to four gates and 2 fF of wire in < 200 ps against a 800 ps
 * half-period.
 * stage 4: d -> m4 -> s4
-XMm4pd m4_p d vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ master (1.26: d arrives ~0.45 ns before the edge) data pfet: two-high pull-up stack
-XMm4pc m4 ck m4_p vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ master (1.26: d arrives ~0.45 ns before the edge) clock pfet (on while ck low), at the output
-XMm4nc m4 ckb m4_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master (1.26: d arrives ~0.45 ns before the edge) clock nfet (on while ck low), at the output
-XMm4nd m4_n d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master (1.26: d arrives ~0.45 ns before the edge) data nfet, min size
+XMm4pd m4_p d vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ master data pfet, 1.26: d arrives only ~0.45 ns before the edge (two-high pull-up stack)
+XMm4pc m4 ck m4_p vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ master clock pfet (on while ck low), at the output, 1.26 as the data pfet
+XMm4nc m4 ckb m4_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master clock nfet (on while ck low), at the output
+XMm4nd m4_n d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master data nfet, min size
 XMs4pd s4_p m4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ slave data pfet: two-high pull-up stack
 XMs4pc s4 ckb s4_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ slave clock pfet (on while ck high), at the output
 XMs4nc s4 ck s4_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave clock nfet (on while ck high), at the output; L = 0.35: the falling edge (on ck itself) must come >= 50 ps after the next master's hold (36 ps at ff with L = 0.15)

@@ -48,10 +48,10 @@ XMscnc c ck sc_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 XMscnd sc_n mc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave data nfet
 XMmcin mcn mc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mcn = !mc, min size: one slave's data gates (pull-down)
 XMmcip mcn mc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ mcn = !mc (pull-up, 2x: pfet mobility)
-XMscspd scs_p mcn vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ second slave (cs falls on ck, rises 1.68 um pfets later: wclk duty): data pfet: two-high pull-up stack
-XMscspc cs ckb scs_p vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ second slave (cs falls on ck, rises 1.68 um pfets later: wclk duty): clock pfet (on while ck high), at the output
-XMscsnc cs ck scs_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ second slave (cs falls on ck, rises 1.68 um pfets later: wclk duty): clock nfet (on while ck high), at the output
-XMscsnd scs_n mcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ second slave (cs falls on ck, rises 1.68 um pfets later: wclk duty): data nfet
+XMscspd scs_p mcn vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ second slave data pfet, 1.68: cs's rise (wclk's fall) sets wclk's duty
+XMscspc cs ckb scs_p vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ second slave clock pfet (on while ck high), at the output, 1.68
+XMscsnc cs ck scs_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ second slave clock nfet (on while ck high), at the output, 0.84: cs falls on ck into the wclk driver and the OAI (~8 fF)
+XMscsnd scs_n mcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ second slave data nfet, 0.84
 * flop b: c -> mb -> b
 XMmbpd mb_p c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ master data pfet: two-high pull-up stack
 XMmbpc mb ck mb_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ master clock pfet (on while ck low), at the output
@@ -72,10 +72,10 @@ XMsanc a ck sa_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 XMsand sa_n ma vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave data nfet
 XMmain man ma vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ man = !ma, min size (pull-down)
 XMmaip man ma vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ man = !ma (pull-up, 2x: pfet mobility)
-XMsaspd sas_p man vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ second slave (as falls on ck into the load gate, ~5 fF): data pfet: two-high pull-up stack
-XMsaspc as ckb sas_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ second slave (as falls on ck into the load gate, ~5 fF): clock pfet (on while ck high), at the output
-XMsasnc as ck sas_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ second slave (as falls on ck into the load gate, ~5 fF): clock nfet (on while ck high), at the output
-XMsasnd sas_n man vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ second slave (as falls on ck into the load gate, ~5 fF): data nfet
+XMsaspd sas_p man vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ second slave data pfet, two-high pull-up stack
+XMsaspc as ckb sas_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ second slave clock pfet (on while ck high), at the output
+XMsasnc as ck sas_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ second slave clock nfet (on while ck high), at the output, 0.84: as falls on ck into the load gate (~5 fF)
+XMsasnd sas_n man vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ second slave data nfet, 0.84
 
 * load = !(as | bcn), bcn = !(b & c): bcn is steady at the edge that sets load (b = c = 1 before and after), so load
 * rises one gate after as falls; it falls two gates after c falls
