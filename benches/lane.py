@@ -21,9 +21,13 @@ Steps, each simulated in this call (benches share no results):
      proportional path on from the start, 40 UI of settling, then at least 127 checked bits in whole words.
   5. The words (words.csv) replayed through the logic's fogrx_cdr and fogrx_prbs (tb/), when the replay exists.
 Figures: bits_checked, errors, eye_height_mv, eye_width_ui (equaliser output), latency_ui, energy_pj_per_bit,
-start_phase_ui, f_residual_pct, word_setup_ps, word_hold_ps, votes, edge_pairing_errors, the codes used, the
-model-against-transistor eye errors (when the model exists), the replay's counts (when it exists), and cpu_s
-(the whole bench's CPU seconds, ngspice children included).
+start_phase_ui, f_residual_pct (the ring in the lane before the data reaches it, against 625 MHz), word_setup_ps,
+word_hold_ps, votes_up/dn, edge_pairing_errors, the codes used and codes_trained (0 = stand-in), fe_loop_drift_mv
+(the front end's loops over its last PRBS period), model_eye_height_err_pct and model_eye_width_err_pct, the
+replay's replay_vote_sign_errors and replay_prbs_errors, and cpu_s (the whole bench's CPU seconds, ngspice and
+every other child included) with its parts cpu_codes_s, cpu_fe_s, cpu_ring_s, cpu_lane_s.
+The bench exits non-zero when a simulation fails or a figure cannot be measured (the model eye while the codes
+are a stand-in, the replay while tb/replay.py is missing): it prints every figure it has first.
 """
 import os
 import resource
@@ -376,6 +380,16 @@ class Lane:
         t = r["time"]
         last = t > t[-1] - 20e-9
         self.ic = {n: float(np.mean(r[f"v(xfe.{n})"][last])) for n in self.slow()}
+        # how settled the loops are: each hold or loop node's mean over the last PRBS period against the one before
+        per = 127 * UI
+
+        def mean(y, a, b):
+            k = (t >= a) & (t < b)
+            return float(np.mean(y[k]))
+        if self.slow():
+            drift = max(abs(mean(r[f"v(xfe.{n})"], t[-1] - per, t[-1]) -
+                            mean(r[f"v(xfe.{n})"], t[-1] - 2 * per, t[-1] - per)) for n in self.slow())
+            print(f"fe_loop_drift_mv = {drift * 1e3:.2f}")
         vla = r["v(lop)"] - r["v(lon)"]
         c_fe, _ = self.crossing_phase(t, vla, 0.0, t[-1] - 100 * UI, t[-1])
         amp = np.percentile(np.abs(vla[last]), 95) * 2
