@@ -39,6 +39,36 @@ and its bench come first; each block's own notes follow, written beside the bloc
 6. **Local runs and signoff's differed** (found on the eq bench: boost at code 7 17.78 dB under signoff, 18.23 dB
    locally, tt). Cause: signoff starts ngspice with `ngbehavior=hsa`; the benches run outside it did not. Fix:
    benches started outside signoff take the same start-up settings (`benches/ngspice/.spiceinit`).
+7. **The lane cost 1328 / 1435 / 1816 CPU-s at tt / ss / ff** (review L5). Causes: three ngspice runs a corner
+   (front-end settling, a whole-lane start run for the ring, the lane), the default sparse solver, and the
+   whole lane's time points. Fix (commit 5b42dda): one whole-lane transient a corner. The start run is gone: the
+   ring starts from its running state by `.ic` (the vco bench's start-up run shows it runs from a supply ramp,
+   L1), and the launch is set from characterised delays: ck0's rising edges from a 10 ns run of the ring and its
+   eleven buffers alone at lane loads and the lane's settings (`ring`, 5 CPU-s), and the limiter output's mean
+   crossing from the front-end settling run. Every deck takes `spice.LANE_OPTIONS` (Gear, KLU) and
+   `spice.LANE_TSTEP`; the lane runs 197 UI from the first bit's centre at the pad (40 settling, up to 9 to the
+   first whole word, 13 words, the last word's latency at its 24 UI limit and the word-clock edge after it)
+   instead of 211. Run 1 (`CORNER=tt python3 benches/lane.py` on a snapshot of commit 790f0f2's cells, stand-in
+   codes, machine load 10 on 8 cores): 0 errors in 130 bits, eye 181 mVppd / 0.78 UI, start_phase_ui 0.044,
+   `cpu_s = 846.6` (codes 66, front end 203, ring 5, lane 572), against 1328.
+   What is left, and why: the lane transient is 9763 time points in 170 ns, almost all at the 20 ps maximum step,
+   at ~59 ms a point. ngspice's `rusage all` on the same deck stopped at 2 ns: expansion 6.6 s, parsing 2.6 s,
+   analysis 19.2 s of which matrix load (the kit's BSIM4 evaluations) 15.8 s and factor + solve 2.0 s. KLU has
+   done what a solver can; the rest scales with the transistor count (the digital cells, being made cheaper by
+   their worker) and the simulated time, which the settling, checking and latency rows fix. Not yet within the
+   10 CPU-minute target for the whole bench; see the figures below for each corner.
+8. **A front-end settling run without its samplers stopped on "timestep too small"** (the run 1 `fe.sp` with the
+   four fogrx_sa and their ideal clocks replaced by 5 fF a side, tt, `ngspice -b`): at 101 ns, on
+   `xfe.xffe.xm3`'s body node (an lvt device). It was tried because the samplers cost most of that run (203 CPU-s
+   with them; without them 14 CPU-s for the first 101 ns). Cause not found within the time; the samplers stay
+   (they also give the limiter's output its real kickback, which its own peak detector sees). The run cannot be
+   shortened either: at 450 UI the limiter's `vctl` still moved 10 mV and its `pk` 9 mV between the last two
+   PRBS periods (run 1's `fe.raw`), so the bench now prints that drift as `fe_loop_drift_mv`.
+9. **The ring in the lane runs off the stand-in's characterisation** (run 1, tt): `f_residual_pct = 0.216`
+   (626.35 MHz before the data arrives, with the stand-in's band 6 / icode 100 from the vco bench's table at its
+   own settings, 624.94 MHz there). This is review L8's error, now printed and not corrected in the lane: the
+   fix is the model's table taken at the lane's loads and settings (model/characterise.py), whose codes the
+   lane takes unchanged once training exists.
 
 ## Channel budget and measurement code: design notes
 
