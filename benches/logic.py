@@ -18,13 +18,16 @@ Cases (each a Verilator run):
                override, the checker's loopback, a register restart and the re-lock)
   train_m200   -200 ppm
   track_p3000, track_m3000   +-3000 ppm: the integral path's sign (icode moves with the data rate)
-  boost_unmet  a channel beyond code 7: chan_fir low-passed by two more 0.5 ns poles
+  boost_unmet  beyond code 7: the equaliser's power reaches the comparison x 0.1 (sqr.path_mismatch -0.9)
+  pullin_p5000, pullin_m5000   +-5000 ppm: a frequency error above VERIFY's worst residual (about 0.45 %)
+               that phase lock and the integral path take without a restart
   band_fail    a ring that cannot reach 625 MHz: every table frequency scaled to 600 MHz at most
   rail_hi, rail_lo   a ring whose chosen band stops short of 625 MHz above (below) mid-range: one band step
   rail_bound   a ring whose bands are 20 % apart with 625 MHz between two: two band steps, then band_fail
   dead_lane    all-zero words (samplers stuck low, design review R6)
   dead_ring    no word clock: the state time-outs
-  phase_0..7   the reference started 0..7 ns late: the count phase against the ring (design review R4)
+  phase_0..7   the reference started 0..7 ns late and the ring moved by 0.07 % a step: the count phase and the
+               counts' boundaries against the search (design review R4)
 
 Prints each check as `check NAME = 1|0` with what it judged, the figures as `name = number`, then `checks`,
 `failures` and `cpu_s` (this process and every child). Exits non-zero when a build or run fails or a figure
@@ -93,10 +96,14 @@ def read_table(path):
     return rows
 
 
-def write_lane(dst, base, note, table=None, fir=None):
-    """A copy of the base lane in dst, with a replaced vco table (rows) or channel response (values)."""
+def write_lane(dst, base, note, table=None, fir=None, params=None):
+    """A copy of the base lane in dst, with a replaced vco table (rows), channel response (values) or parameters."""
     dst.mkdir(parents=True, exist_ok=True)
     text = (base / "model_params.txt").read_text()
+    for name, value in (params or {}).items():
+        text, n = re.subn(rf"^{re.escape(name)} \S+$", f"{name} {value:.6e}", text, flags=re.M)
+        if n != 1:
+            raise RuntimeError(f"logic: {base / 'model_params.txt'} has {n} lines of {name}")
     (dst / "model_params.txt").write_text(f"# logic bench lane copy ({note}), from {base}\n" + text)
     if table is None:
         shutil.copy(base / "vco_table.txt", dst / "vco_table.txt")
@@ -127,20 +134,11 @@ def make_lanes(wd, base):
     k = 600e6 / fmax
     lanes["slow"] = write_lane(wd / "lane_slow", base, f"every ring frequency x {k:.4f}: 600 MHz at most",
                                table=[(b, ic, f * k) for b, ic, f in tab])
-    fir = np.array([float(x.split()[-1]) for x in (base / "chan_fir.txt").read_text().splitlines()
-                    if x.strip() and not x.startswith("#")])
-    dt, tau = 800e-12 / 32, 0.5e-9
-    a = 1 - np.exp(-dt / tau)
-    y = fir.copy()
-    for _ in range(2):  # two more poles at 318 MHz: about 9 dB more loss at 625 MHz, little at DC
-        z = np.empty_like(y)
-        acc = 0.0
-        for i, v in enumerate(y):
-            acc += a * (v - acc)
-            z[i] = acc
-        y = z
-    lanes["lossy"] = write_lane(wd / "lane_lossy", base, "channel low-passed by two 0.5 ns poles: beyond code 7",
-                                fir=y)
+    # Beyond code 7: on the tt model a lossier channel alone does not get there (three more 1 ns poles still hold
+    # at code 1, docs/design-notes.md, logic, 10), so the equaliser's power reaches the comparison x 0.1
+    # (sqr.path_mismatch = -0.9): at no code does it beat the limiter's, as for a channel beyond code 7.
+    lanes["weak_eq"] = write_lane(wd / "lane_weak_eq", base, "equaliser power x 0.1 at the comparison: beyond code 7",
+                                  params={"sqr.path_mismatch": -0.9})
     step, lsb = 1.05, 0.00055
     lanes["rail_hi"] = write_lane(
         wd / "lane_rail_hi", base, "band 6 runs 610 to 614 MHz: short of 625 MHz at its top",
@@ -151,6 +149,11 @@ def make_lanes(wd, base):
     lanes["rail_bound"] = write_lane(
         wd / "lane_rail_bound", base, "bands 20 % apart, 625 MHz half-way between bands 6 and 7",
         table=synth_table(lambda b: 625e6 * 1.2 ** (b - 6.5), lsb))
+    # the count phase: each phase run also moves the whole ring by 0.07 % (about 1.2 LSB), so over the eight runs
+    # the counts' +-1 boundaries fall at every place in the search's windows
+    for k in range(8):
+        lanes[f"phase_{k}"] = write_lane(wd / f"lane_phase_{k}", base, f"ring x (1 + {0.0007 * k:.4f})",
+                                         table=[(b, ic, f * (1 + 0.0007 * k)) for b, ic, f in tab])
     return lanes, fmax
 
 
@@ -231,9 +234,11 @@ def main():
     cases = {
         "train_p200": p("base", "+ppm=200", "+regs_test=1"),
         "train_m200": p("base", "+ppm=-200"),
-        "track_p3000": p("base", "+ppm=3000", "+hold_cycles=1500", "+max_cycles=5000"),
-        "track_m3000": p("base", "+ppm=-3000", "+hold_cycles=1500", "+max_cycles=5000"),
-        "boost_unmet": p("lossy", "+ppm=200", "+hold_cycles=100", "+max_cycles=12000"),
+        "track_p3000": p("base", "+ppm=3000", "+hold_cycles=1000"),
+        "track_m3000": p("base", "+ppm=-3000", "+hold_cycles=1000"),
+        "boost_unmet": p("weak_eq", "+ppm=200", "+hold_cycles=100"),
+        "pullin_p5000": p("base", "+ppm=5000", "+hold_cycles=100"),
+        "pullin_m5000": p("base", "+ppm=-5000", "+hold_cycles=100"),
         "band_fail": p("slow", "+ppm=200"),
         "rail_hi": p("rail_hi", "+ppm=200", "+hold_cycles=100"),
         "rail_lo": p("rail_lo", "+ppm=200", "+hold_cycles=100"),
@@ -242,7 +247,7 @@ def main():
         "dead_ring": p("base", "+ppm=200", "+dead_ring=1", "+max_cycles=12000"),
     }
     for k in range(8):
-        cases[f"phase_{k}"] = p("base", "+ppm=0", f"+ref_delay_ps={1000 * k}", "+hold_cycles=50")
+        cases[f"phase_{k}"] = p(f"phase_{k}", "+ppm=0", f"+ref_delay_ps={1000 * k}", "+hold_cycles=50")
     res = run_cases(exe, wd, cases)
 
     def g(case, name):
@@ -288,10 +293,16 @@ def main():
     check("cdr_integral_tracks", g("track_p3000", "lock") == 1 and g("track_m3000", "lock") == 1
           and g("track_p3000", "unlocks") == 0 and g("track_m3000", "unlocks") == 0 and di >= 4,
           f"icode follows the data rate: +3000 ppm minus -3000 ppm = {di:+.0f} codes (0.6 % / LSB ~ +11)")
+    # pull-in beyond VERIFY's residual
+    pl = ["pullin_p5000", "pullin_m5000"]
+    check("pullin_5000ppm", all(g(c, "lock") == 1 and g(c, "restarts") == 0 and g(c, "err_count") == 0
+                                and g(c, "lock_time_us") <= LOCK_LIMIT_US for c in pl),
+          "+-5000 ppm between data and a verified ring: locks without a restart (lock "
+          + ", ".join(f"{g(c, 'lock_time_us'):.2f}" for c in pl) + " us)")
     # boost
     check("boost_unmet", g("boost_unmet", "boost_unmet") == 1 and g("boost_unmet", "boost") == 7
           and g("boost_unmet", "watchdog") == 0,
-          f"a channel beyond code 7 raises boost_unmet and holds code 7 (boost = {g('boost_unmet', 'boost'):.0f}, "
+          f"no code meets the comparison: boost_unmet, code 7 held (boost = {g('boost_unmet', 'boost'):.0f}, "
           f"lock = {g('boost_unmet', 'lock'):.0f})")
     # bands
     check("band_fail", g("band_fail", "band_fail") == 1 and g("band_fail", "state") == 8
@@ -313,8 +324,10 @@ def main():
     lts = [g(c, "lock_time_us") for c in ph]
     check("count_phase_sweep", all(g(c, "lock") == 1 for c in ph) and max(abs(x) for x in ferr) <= F_VERIFY_PCT
           and max(lts) <= LOCK_LIMIT_US,
-          f"8 reference phases: all lock, verified f within {F_VERIFY_PCT} % (worst {max(ferr, key=abs):+.3f} %), "
-          f"lock {min(lts):.2f} to {max(lts):.2f} us")
+          f"reference 0..7 ns late, ring +0..0.49 %: all lock, verified f within {F_VERIFY_PCT} % (worst "
+          f"{max(ferr, key=abs):+.3f} %; icodes " + " ".join(f"{g(c, 'icode'):.0f}" for c in ph)
+          + f"; verify counts " + " ".join(f"{g(c, 'verify_delta'):+.0f}" for c in ph)
+          + f"), lock {min(lts):.2f} to {max(lts):.2f} us")
     # R5: pd_en low while counting, every run
     pdv = sum(g(c, "pd_en_count_violations") + g(c, "pd_en_state_violations") for c in res)
     cnt = sum(g(c, "counting_cycles") for c in res)

@@ -16,16 +16,17 @@
 // this word and period 4 of the previous one, whose edge e[9] needs this word's d[0]).
 //
 // Integral: acc (8 + FRAC bits) += n_up - n_dn per word while the integral path is on; icode = acc's top 8 bits.
-// FRAC = 6: at most 5/64 of a code a word, so icode moves by one code a word at most (its Gray copy can cross
-// to refclk) and the integral step stays < 1 % of Kp's frequency step (bang-bang loop stable, dither from the
-// integral path well under the proportional path's).
+// FRAC = 3: at most 5/8 of a code a word, so icode moves by one code a word at most (its Gray copy can cross to
+// refclk), and the integral step (5/8 x 0.06 % = 0.04 % a word) stays 2 % of Kp's step: the bang-bang loop is
+// stable and icode dithers by a code or two. FRAC = 6 was too slow to take a frequency error the proportional
+// path cannot hold alone (docs/design-notes.md, logic, 9).
 //
 // Preset: the sequencer (refclk) sets preset_a, then toggles preset_tgl_a; two wclk flops see the toggle, the
 // accumulator loads {preset, half an LSB} and preset_ack takes the toggle's value (the sequencer waits for
 // ack == tgl). preset_a is stable from before the toggle until the ack returns, so it is sampled without a
 // synchroniser (a max-delay path for the flow).
 module fogrx_cdr #(
-    parameter int FRAC = 6
+    parameter int FRAC = 3
 ) (
     input  logic       wclk,
     input  logic       wrst_n,

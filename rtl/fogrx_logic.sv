@@ -41,7 +41,7 @@ module fogrx_logic (
     logic [7:0]  preset, icode_gray, icode_seq;
     logic        preset_tgl, preset_ack, int_en, chk_en, synced, err_any, snap_req, snap_ack;
     logic [15:0] snap_cnt;
-    logic [3:0]  n_up, n_dn;
+    logic [3:0]  n_up, n_dn, e_up, e_dn;  // votes: visible to benches, unused here
     logic [9:0]  gen;
     logic        ovr_band, ovr_boost, ovr_icode, hold, skip_prbs, lpbk, restart;
     logic [3:0]  band_ovr;
@@ -54,7 +54,7 @@ module fogrx_logic (
     fogrx_cdr u_cdr (
         .wclk(wclk), .wrst_n(wrst_n), .d(d), .e(e), .int_en_a(int_en), .preset_tgl_a(preset_tgl),
         .preset_a(preset), .preset_ack(preset_ack), .icode(icode), .icode_gray(icode_gray),
-.n_up(n_up), .n_dn(n_dn), .e_up(), .e_dn());
+.n_up(n_up), .n_dn(n_dn), .e_up(e_up), .e_dn(e_dn));
 
     fogrx_prbs u_prbs (
         .wclk(wclk), .wrst_n(wrst_n), .din(d), .lpbk_a(lpbk), .chk_en_a(chk_en), .snap_req_a(snap_req),

@@ -14,11 +14,12 @@
 //           are all ones (all zeros) steps the band up (down) and redoes the search, twice at most, then
 //           band_fail. Beside it, the boost search (from code 0, one code a 62-cycle window, hold at the first
 //           code with pcmp_q = 1, boost_unmet at code 7 unmet).
-//   VERIFY  a 256-cycle count of the final frequency: pass at |count - 256| <= 1 (|df| < 0.8 %, inside the
-//           proportional path's pull of about rho * Kp = 1 %); otherwise correct and count again, three counts
-//           at most (a correction into a rail is a rail, as in INT).
+//   VERIFY  a 256-cycle count of the final frequency: pass at |count - 256| <= 1 (|df| < 0.8 %), and a count
+//           one off still moves icode by 7 codes (half the window: |df| < about 0.45 % after it); otherwise
+//           correct and count again, three counts at most (a correction into a rail is a rail, as in INT).
 //   PLOCK   pd_en high, the integral path on (the preset is already loaded by req/ack), 160 cycles
-//   PRBS    the checker in sync, then 128 cycles with no error and no loss of sync
+//   PRBS    the checker in sync, then 128 cycles with no error and no loss of sync; a failed check goes back
+//           to PLOCK (the integral path may still be taking a frequency error), three checks, then prbs_fail
 //   LOCK    lock = 1; a loss of sync after lock restarts
 //   FAIL    training stopped (band_fail, or the restarts used up); leaves on reset or a register restart
 //
@@ -30,7 +31,8 @@ module fogrx_seq #(
     parameter int SETTLE      = 8,    // cycles after a code change before counting: ring code settling
                                       // (vco t_code, DAC tail ~25 ns) plus the fcount synchroniser (3 cycles)
     parameter int PLOCK_CYC   = 160,  // phase lock: 1.3 us (budget 2 us); the CDR acquires in < 100 UI
-    parameter int CHK_CYC     = 128   // PRBS check: 1280 bits, ten PRBS7 periods
+    parameter int CHK_CYC     = 128,  // PRBS check: 1280 bits, ten PRBS7 periods
+    parameter int PRBS_TRY    = 3     // PRBS checks (each after another PLOCK) before prbs_fail and a restart
 ) (
     input  logic        clk,          // refclk
     input  logic        rst_n,        // synchronised reset
@@ -145,6 +147,7 @@ module fogrx_seq #(
     logic [1:0]  vtry;
     logic [7:0]  ptmr;        // PLOCK / PRBS timer
     logic        pp;          // PRBS: 0 waiting for sync, 1 in the window
+    logic [1:0]  prtry;       // PRBS checks failed since VERIFY
     logic        boost_go;    // INT reached: the boost search may start
     // comparison window engine
     localparam logic [1:0] W_IDLE = 2'd0, W_TRIM = 2'd1, W_BOOST = 2'd2;
@@ -214,6 +217,7 @@ module fogrx_seq #(
             vtry      <= '0;
             ptmr      <= '0;
             pp        <= 1'b0;
+            prtry     <= '0;
             boost_go  <= 1'b0;
             preset    <= 8'd128;
             preset_tgl<= 1'b0;
@@ -369,10 +373,13 @@ module fogrx_seq #(
                 end
                 S_VERIFY: if (tp == TP_DONE) begin
                     if (abs11(delta) <= 11'd1) begin
-                        st <= S_PLOCK; stmr <= '0; ptmr <= '0;
+                        // pass; a count one off still moves icode half the window's width (7 codes, 0.4 %)
+                        st <= S_PLOCK; stmr <= '0; ptmr <= '0; prtry <= '0;
                         pd_en <= 1'b1;
                         if (ovr_icode) begin
                             preset <= icode_ovr; preset_tgl <= ~preset_tgl; icode_r <= icode_ovr;
+                        end else if (delta != 0) begin
+                            preset <= ni; preset_tgl <= ~preset_tgl; icode_r <= ni;
                         end
                     end else if (vtry == 2'd2) begin
                         flags[F_VERIFY_FAIL] <= 1'b1;
@@ -400,16 +407,17 @@ module fogrx_seq #(
                         if (syn_s) begin pp <= 1'b1; ptmr <= '0; end
                     end else begin
                         ptmr <= ptmr + 8'd1;
-                        if (!syn_s) begin
-                            flags[F_PRBS_FAIL] <= 1'b1;
-                            fail_flag_set(F_PRBS_FAIL);
-                        end else if (ptmr == 8'(CHK_CYC + 6)) begin  // + the err_any crossing's latency
-                            if (err_s) begin
+                        // + 6 cycles: err_any's crossing
+                        if (!syn_s || (ptmr == 8'(CHK_CYC + 6) && err_s)) begin
+                            if (prtry == 2'(PRBS_TRY - 1)) begin
                                 flags[F_PRBS_FAIL] <= 1'b1;
                                 fail_flag_set(F_PRBS_FAIL);
-                            end else begin
-                                st <= S_LOCK; stmr <= '0;
+                            end else begin  // the integral path may still be taking a frequency error
+                                prtry <= prtry + 2'd1;
+                                st <= S_PLOCK; stmr <= '0; ptmr <= '0; chk_en <= 1'b0;
                             end
+                        end else if (ptmr == 8'(CHK_CYC + 6)) begin
+                            st <= S_LOCK; stmr <= '0;
                         end
                     end
                 end

@@ -1,19 +1,74 @@
-# fogrx logic: what is to be built here, and the rules it must keep
+# fogrx logic (rtl/)
 
-The logic (SystemVerilog, sky130hd, 125 MHz) is not built yet; the architecture gives its modules (fogrx_seq,
-fogrx_fcount, fogrx_cdr, fogrx_prbs, fogrx_regs). Besides the architecture, these rules come from the second review
-of the plan, each with the check that must come with it (each stands on `signoff/pending` until built).
+Synthesisable SystemVerilog for sky130_fd_sc_hd at 125 MHz: no initial blocks, no delays, no latches, one clock a
+module except fogrx_fcount (the synchroniser's own crossing). Bench: `make logic` (`benches/logic.py`).
 
-- **Word order** (fogrx cell interfaces): d[0] is the oldest bit of a word and d[9] the newest; e[i] is the edge
-  sample between d[i] and d[i+1], e[9] the one between d[9] and the next word's d[0]. fogrx_cdr's votes: at
-  d[i] != d[i+1], e[i] = d[i+1] is late (up), e[i] = d[i] early (down). Check: replay the words the transistor lane
-  captured (`build/lane/CORNER/words.csv`, written by `benches/lane.py`) through fogrx_cdr and fogrx_prbs; the vote
-  sign must drive icode toward lock and the checker must count the lane's errors (0 at tt).
-- **Band retry at either rail:** the integral search resolves only its top bits; retry the band when that result is
-  all ones or all zeros, whatever the lower bits are preset to, stepping the band toward the rail (twice at most,
-  then `band_fail`). Check: one logic case at each end.
-- **Redundant integral search:** later trials may move icode either way by more than an earlier count's error (one
-  count in 64 is 1.6 %), and the final frequency is verified over 256 cycles before phase lock. Check: the logic
-  bench sweeps the count phase against the reference.
-- **Band for drift:** of the bands that hold 625 MHz, take the one that puts icode nearest mid-range, so the
-  locked lane keeps integral range for temperature and supply drift (the vco bench prints `drift_pct`).
+| file | clock | does |
+|---|---|---|
+| `fogrx_logic.sv` | both | the top: the lane's nets (docs/interfaces.md, "The logic and the model"), a register port, status |
+| `fogrx_seq.sv` | refclk | training sequencer: band, trim, integral code, boost, verify, phase lock, PRBS check, lock |
+| `fogrx_fcount.sv` | wclk → refclk | Gray-coded word-clock counter read through two flops |
+| `fogrx_cdr.sv` | wclk | early/late votes from the word, integral accumulator → `icode`, preset by a toggle handshake |
+| `fogrx_prbs.sv` | wclk | PRBS7 generator, self-synchronising checker with loss of sync, error counter and its snapshot |
+| `fogrx_regs.sv` | refclk | overrides, controls, read-back (map in its header) |
+| `fogrx_rsync.sv` | one each | reset synchroniser (asynchronous assert, synchronous release) for refclk and wclk |
+
+## Training (fogrx_seq), cycles of the 125 MHz reference
+
+| state | what | cycles (normal) | limit, flag |
+|---|---|---|---|
+| START | `vco_start` high through reset and 16 cycles after, `pd_en` low | 16 | 64, `to_start` |
+| RING | the ring runs | 32 | 64, `to_ring` |
+| BAND | binary search on the 16 bands at icode 128: 64-cycle counts of wclk (target 64), ring slow keeps the bit; then the result and its neighbour on the error's side counted over 256 cycles, the nearer kept. Beside it: the comparison's trim search (`pc_cal` = 1, boost 0, 5 windows MSB first) | ~830 | 1024, `to_band` |
+| INT | redundant integral search: a trial moves icode by −(count − N) × (codes a count is worth: 14 at N = 128, 7 at N = 256, nominal LSB 0.055 %), count error clamped to ±15; trials: the band pick's 256-cycle count, then 128, then 256. Beside it: the boost search (code 0 up, one code a 62-cycle window, hold at `pcmp_q` = 1, `boost_unmet` at code 7 unmet) | ~420 | 2047, `to_int` |
+| VERIFY | 256-cycle count: pass at \|count − 256\| ≤ 1 (within 0.8 %); else correct and count again, 3 counts, then `verify_fail` | ~266 | 1024, `to_verify` |
+| PLOCK | `pd_en` high, integral path on (preset already loaded) | 160 | 1024, `to_plock` |
+| PRBS | checker in sync, then 128 cycles without loss of sync, then no error | ~135 | 512, `to_prbs` |
+| LOCK | `lock` = 1; loss of sync restarts (`lock_lost`) | — | — |
+| FAIL | stopped: `band_fail`, or `restart_limit` | — | — |
+
+Normal training is about 1860 cycles, 14.9 µs (limit 20 µs). An integral result whose top four bits are all ones
+(zeros), after INT or after a VERIFY correction, steps the band up (down) and searches again from icode 128 (a
+128-cycle first trial), twice at most; a third rail, a rail at band 0 or 15, or a rail under a band override is
+`band_fail` with no restart. A time-out, `verify_fail`, a failed PRBS check or `lock_lost` restarts from RING, twice
+at most (`restart_limit`, then FAIL).
+
+The power comparison's window is docs/interfaces.md's: W = 62 cycles, the code changes at cycle 0, `pc_sel` = 1 in
+cycles 31 to 61, `pcmp_ck` high in cycle 61, `pcmp_q` read at the edge that starts the next window's cycle 0. `pc_sel`
+and `pcmp_ck` are flops (the comparator's clock must not glitch).
+
+## The second review's rules, and where each is shown
+
+- **Word order** (d[0] oldest, e[i] between d[i] and d[i+1], e[9] before the next word's d[0]): fogrx_cdr's edge
+  votes, late (e[i] = d[i+1]) up, early (e[i] = d[i]) down. The integral path adds half-rate period votes, as
+  fogrx_alex acts on the ring: a period (d[2j] e[2j] d[2j+1] e[2j+1]) votes up when either edge is late and neither
+  early. Shown by the word replay (`tb/replay.py`; known answers on `tests/cases/replay_words.csv`, and the lane's
+  own words from `build/lane/CORNER/words.csv`) and by the logic bench's `cdr_integral_tracks` and
+  `integral_centres`.
+- **Band retry at either rail**: logic bench cases `rail_hi`, `rail_lo` (one step, then lock) and `rail_bound`
+  (two steps, then `band_fail`, no livelock).
+- **Redundant integral search**, closed by the 256-cycle VERIFY: logic bench `count_phase_sweep` (the reference
+  started 0 to 7 ns late; every run locks with the ring verified within 0.8 % of 625 MHz on the model's own
+  frequency).
+- **Band for drift**: the band pick keeps the band whose 256-cycle count at mid icode is nearer 625 MHz, so the
+  integral code ends nearest mid-range. Drift tracking by band steps after lock is not built (see the design notes).
+- **pd_en low while counting** (R5): every bench run counts cycles where a count runs with `pd_en` high, or where
+  `pd_en` is high in START to VERIFY (`pd_en_low_counting`).
+- **A dead lane never checks clean** (R6): fogrx_prbs drops sync on a run of more than 7 equal bits (PRBS7's longest
+  is 7), so all-zero words never sync and count as errors: `tb/fogrx_prbs_tb.sv` known answers and the logic
+  bench's `dead_lane` case. `tests/faults/logic_prbs_sync.patch` removes the rule.
+
+## Clock-domain crossings
+
+| signal | from → to | how |
+|---|---|---|
+| wclk edge count | wclk → refclk | 10-bit Gray counter (flop), two flops, Gray to binary (fogrx_fcount) |
+| icode preset | refclk → wclk | data held, toggle through two flops; the ack toggle back through two flops |
+| `int_en`, `chk_en`, `lpbk` | refclk → wclk | two flops |
+| PRBS `synced`, `err_any` | wclk → refclk | two flops (levels) |
+| PRBS error count | wclk → refclk | snapshot on a request toggle, ack toggle back; read when ack = request |
+| live icode (read-back) | wclk → refclk | Gray copy (icode moves one code a word at most while tracking), two flops |
+| `rst_n` | → each | fogrx_rsync in each domain |
+
+The flow's constraints need: the two clocks asynchronous, max-delay (one refclk period) on the preset data and the
+snapshot data, and the words' input delays from the demux clock-to-q after the load strobe (design review R7).
