@@ -341,6 +341,18 @@ same header and cells.
   its diode's 0.75 V, near the edge of saturation. Fix: PMOS mirror widened to w=80 (Vdsat 0.13 V, gate 0.68 V),
   NMOS mirror at L = 4 um for output resistance: 49.0 uA at tt, 48.8 at ss, 49.1 at ff, flat to 0.1% over pin
   0.3 to 1.2 V (check_sqr, bias deck, all three corners).
+- **Outputs 46.4 uA (-7 %) at ss, -40 C, 1.71 V** (crossed corners, issue 5; scratch deck `build/crossed/bc/bc.py
+  ss_cold`: the six outputs into 0.3, 0.75 and 1.2 V, iref 100 uA ideal; 48.9 to 49.5 uA at the other three
+  crossings). Cause: cold and slow, the PMOS reference's gate fell to 0.48 V, XR1's 0.32 V drop left na at 0.16 V,
+  and XMN1 (Vdsat 0.145 V) sat at the edge of saturation 0.6 V below its diode's Vds. Fix: NMOS mirror at twice the
+  width (Vdsat 0.10 V there), XR1 5.2 -> 4.4 kOhm, and the diode's drain put 0.23 V below its gate by XR0 (2.3 kOhm)
+  so XMN0 and XMN1 see similar Vds: 48.8 to 50.7 uA over pin 0.3 to 1.2 V at tt, ss, ff and the four crossings
+  (same deck). A 4 kOhm XR0 was tried first: it drove XMN0 into triode at ss (71.6 uA).
+- fogrx_ckbuf (the VCO worker's cell, measured only, same scratch deck: ring-like 0-to-vdd trapezoids with 250 ps
+  edges at 625 MHz, 95 fF load for a sampler phase, 140 fF for ckw): delay in-crossing to out 50 % / duty of a
+  sampler phase 268 ps / 48.4 % (tt), 352 / 46.4 (ss_cold), 240 / 49.7 (ff_hot_lv), 311 / 50.2 (ss_rclow), 228 /
+  47.8 (ff_rchigh); ckw 307 / 47.8 (tt) to 406 / 44.9 (ss_cold). The four phases are equal buffers, so the delay
+  spread moves all phases alike; the duty at ss_cold is 3.6 points from 50 %.
 
 ### fogrx_sqr
 
@@ -441,6 +453,13 @@ Failures met while designing, each with its cause, its fix and the run that show
    short devices (x1.5 for 6/0.15, x1.8 for 2/0.15), and the latch nfets reach the input at 0.6x (a 10 mV gate
    shift moved the trip point 6 mV: the integration phase is short). Fix: 4 um latch nfets (0.5x, less mismatch),
    which also regenerate faster: 9.8 mV sigma (same command), 10 mV in 275 ps at ss.
+8. **10 mV in 300.1 ps at ss, -40 C** (crossed corners, issue 5: `CORNER=ss_cold python3 benches/check_sa.py`;
+   223.6 ps at 100 mV). Cause: the bench, not the cell: it drove every sampler at 1.45 V CM, while the la's output CM
+   follows vdd and its load resistors (1.29 V at ss, 1.31 V at ss_cold, 1.45 V at tt). Fix: check_sa takes the CM
+   from an operating point of fogrx_la at the corner: 290.9 ps at ss_cold, 274.1 ps at ss; the other crossings, from
+   the first runs at 1.45 V: 214.4 ps (ff_hot_lv), 274.6 (ss_rclow), 174.4 (ff_rchigh). No change to the cell.
+   Hysteresis and offset as the model takes them (model/characterise.py, tt, nominal): trip points +1.5 mV after
+   zeros, -1.5 mV after ones (0.25 mV staircase): 3 mV wide, offset 0.
 
 ### fogrx_alex
 
@@ -664,3 +683,92 @@ build ~35 CPU-s a run folder.
    `python3 model/train.py --params build/model/est_slow/model_params.txt --ppm 200`) ends in `band_fail`
    (flags 0x0001, state FAIL, icode 255 at band 15) after 8.3 us, and the model bench prints lock_time_us as the
    run's length (a lower bound) with locked = 0: a failing figure, not a crash.
+
+## Model characterisation (`model/characterise.py`): design notes
+
+Runs: `CORNER=tt python3 model/characterise.py` (its run folder build/model/tt/), one step at a time while it was
+built. Figures named here come from those runs.
+
+1. **alex: "up does not follow the Alexander rule at any pipeline depth"** (first run, tt). Cause: the deck's data
+   came late against the edge clock in the first half (the edge sample sees the old bit: the clock is early, a dn
+   vote), and the vote table called that up. Fix: late data counts as dn; up and dn each then match the rule at a
+   pipeline depth of two periods, and t_updn (from the ck0 edge that samples the vote's last bit) is 1.13 to 1.29 ns
+   at tt.
+2. **Squarer gain 11.5 V/V^2 against the cell's ~6.8** (tt, the window deck). Cause: the sine sources started at
+   90 degrees, a step of half the amplitude a side at switch-on; through the 2.9 pF / 600 kOhm input coupling that
+   step stays on the gates as a differential DC for microseconds and is squared with the signal. Fix: the sines
+   start at 0 degrees: 6.99 V/V^2, tau 56 ns.
+3. **Path mismatch -14 % with a 8 mV pedestal difference between the holds** (tt, same deck). Cause: hold B's
+   operating point floats (pc_sel = 0 at t = 0) at 1.56 V; one 200 ns phase (3.6 tau) left it 8 mV high, which read
+   as pedestal. Fix: two input-free windows before the measured one: pedestals 1.248 / 1.250 V, path mismatch
+   -2.4 %.
+4. **The window deck alone cost 290 CPU-s** (four squarer + pcmp instances over a whole 496 ns window with the
+   sine on every input, 20 ps steps, tt). Fix: one instance carries the sine (both paths), the trim and offset come
+   from a second, input-free deck at a 1 ns step (the trim is a DC shift), and the sine deck runs at a 50 ps step
+   (32 points a period; the output is low-passed at 56 ns): 43 CPU-s for both decks.
+
+## The logic (rtl/): design notes
+
+The logic bench is `python3 benches/logic.py` (`make logic`): fogrx_logic around fogrx_model_top on
+`tests/cases/logic_lane/` (model/characterise.py at tt), one Verilator run a case. "est lane" below is
+`model/train.py`'s hand estimates (`write_estimates('build/logic/est')`), used before the tt characterisation existed.
+
+1. **Verilator: "syntax error, unexpected before"** (`verilator --lint-only rtl/fogrx_cdr.sv`). Cause: `before` and
+   `after` are SystemVerilog keywords. Fix: `b_old`, `b_new`.
+2. **Yosys: "asynchronous load value missing for variable nb / dk / bk / ni"** (`yosys -p "read_slang rtl/*.sv
+   --top fogrx_logic; synth"`). Cause: block-local variables inside the sequencer's asynchronous-reset always_ff.
+   Fix: the SAR band, the band pick and the icode step computed in an always_comb from registers.
+3. **Checker test: a clean PRBS7 stream out of sync with 7 errors** (`vvp build/logic/ivl/prbs.vvp`). Cause: the
+   bench read the checker after it stopped the stream, so the last word repeated. Fix: the bench reads at word 40
+   while the stream still runs.
+4. **Band pick: band 5 with icode 185 where band 6 needs icode 100** (est lane, +200 ppm, `tb +trials=1`). Cause: the
+   pick compared band 5 (−3.0 %) and band 6 (+1.6 %) on 128-cycle counts; ±1 count (0.8 %) made them a tie, kept as
+   the lower band. Fix: the pick counts 256 cycles (0.4 %): band 6, icode 100. Costs 2 µs of BAND; normal lock
+   14.9 µs.
+5. **Bench: the rail_hi ring (band 6 at 620 to 622 MHz) locked in band 6 at icode 177** (est lane). Cause: 622 MHz is
+   −0.5 %, inside VERIFY's ±1 count, and the proportional path pulled the rest: not a rail. Fix (bench): the rail
+   rings stop 1.8 % short (610 to 614 MHz; 636 to 640 MHz for rail_lo).
+6. **rail_bound ended by the watchdog, not band_fail** (est lane, flags 4 = verify_fail, restarts 2). Cause: the rail
+   test ran only after INT's last trial; VERIFY's corrections walked toward a rail, failed three counts and
+   restarted the whole training. Fix: a VERIFY correction into a rail is a rail (task `rail_step`): band step, or
+   band_fail after two.
+7. **Register test: the loopback dropped lock** (est lane, train_p200). Cause: switching the checker's input from the
+   lane's words to its generator breaks the sequence, so it loses sync, and a loss of sync after lock restarts
+   training (by design). Fix (bench): the test holds lock with `skip_prbs` while it switches, then judges that the
+   error count stops growing in loopback.
+8. **In lock the ring's code frequency sat 0.19 % above the data rate** (est lane, ±200 ppm, 3000-cycle hold:
+   f_lock_err_ppm +1550 / +1950; fogrx_alex up-only periods 0.25, dn-only 0.36, the logic's edge votes 3782 / 3779).
+   Cause: fogrx_alex acts once a half-rate period, up when either edge is late, nothing when both edges disagree; the
+   integral path balanced per-edge votes, which is not the same equilibrium, so the proportional path pushed down
+   all the time (less range for jitter, and a trained icode 0.19 % off for the transistor lane). Fix: fogrx_cdr
+   counts period votes as fogrx_alex does (edge votes kept for the replay). tt lane: −254 / −252 ppm (the residual is
+   Kp_up − Kp_dn = 0.14 % times the dither's 0.31 activity), up / dn periods 0.315 / 0.313.
+9. **+3000 ppm failed the PRBS check three times and never locked** (tt lane, FRAC 6, `tb +ppm=3000 +word_file=...`).
+   Cause: the ring slipped a UI every ~200 ns for 2 µs after phase lock (3 checker flags every 25 words) until the
+   integral path, at 5/64 code a word, caught up; the proportional path alone did not hold 0.3 %. VERIFY leaves up to
+   0.8 %. Tries: FRAC 4: +5000 ppm needed a restart; FRAC 2: +8000 ppm locked, but icode can move more than a code a
+   word, which its Gray read-back assumes it cannot. Fix: FRAC 3; a failed PRBS check goes back to PLOCK (three
+   checks, then prbs_fail and a restart); VERIFY moves icode 7 codes when its count is one off (worst residual about
+   0.45 %). tt lane: ±3000 and ±5000 ppm lock at 14.9 µs with no restart, +8000 too; −8000 ppm locks only after two
+   restarts (47.6 µs): the margin beyond VERIFY's residual is on the + side.
+10. **No lossier channel gave boost_unmet on the tt lane** (`tb +pwr_file=...`): the first boost window decides
+    pcmp_q = 1 at code 0 (hold A 0.0355 against hold B 0.0211), and chan_fir low-passed by two more 0.5 ns poles, by
+    three 1 ns poles or by four 3 ns poles still holds at code 0 or 1, where the architecture's power ratios put the
+    tt channel between codes 4 and 5. That is the model's or the comparison's characterisation (pcmp trim, offset and
+    residual are written as 0, marked), not the logic: reported to the model's owner. The bench's boost_unmet case
+    scales the equaliser's power into the comparison by 0.1 (`sqr.path_mismatch = -0.9`) instead.
+
+### Figures (`python3 benches/logic.py`, tt lane, on commit f7045f4)
+
+26 checks, 0 failures, cpu_s 372 (21 Verilator runs two at a time, ~45 s of Verilator build, Icarus, Yosys).
+Lock 14.90 µs at +200 and −200 ppm (limit 20); 17.06 µs with one rail step (est lane); band 6, icode 100, boost 0
+(see 10), verified ring −0.006 % from 625 MHz; locked ring −254 ppm from the data rate. Yosys on sky130_fd_sc_hd tt:
+2009 cells, no latch, none unmapped.
+
+### Open
+
+- Drift after lock (L4): the CDR does not step the band when icode nears a rail; the ring's −27 / +24 % drift at
+  fixed codes is beyond any one band's integral range, so a lane trained cold and heated loses lock (then, after the
+  PRBS checker loses sync, the sequencer restarts: bounded, but not a tracking design).
+- The trim search runs by the contract, but on the present model (pcmp.trim_lsb = 0, marked) its result is noise:
+  trim 1 or 16 in two runs.
