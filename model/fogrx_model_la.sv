@@ -3,9 +3,10 @@
 //     a3 = LPF(alpha * L / kappa, tau_sw)   (the swing loop, L from fogrx_model_bdet on the equaliser output)
 // The cell closes its loop on the same detector chain driven by its own output (cells/fogrx_bdet.spice header):
 // it makes the detector's readings of both outputs equal (by the chains' dividers, alpha), not the la's amplitude
-// and the ffe's long-run level. kappa is that chain's reading of the la output at unit amplitude (a second
-// fogrx_model_bdet on v_la / a3, ~1 for long runs, less for PRBS), so alpha * L / kappa is the amplitude at which the
-// two readings agree. kappa is held in [0.5, 1.5] while the copy starts.
+// and the ffe's long-run level. kappa is that chain's reading of the la output per volt of swing (a second
+// fogrx_model_bdet on v_la, divided by a3: ~1 for long runs, less for PRBS and at small swings, where the hold's
+// fixed slew droops more), so alpha * L / kappa is the amplitude at which the two readings agree. kappa is held in
+// [0.5, 1.5] while the copy starts.
 // Outputs the present and the previous step's value, so a sampler can interpolate at its clock's exact time.
 `timescale 1ps/1fs
 module fogrx_model_la import fogrx_model_pkg::*; (

@@ -81,9 +81,9 @@ module fogrx_model_top import fogrx_model_pkg::*; (
   fogrx_model_channel u_ch  (.tick, .bit_new, .bit_t, .bit_val, .scale(chan_scale), .vpad);
   fogrx_model_ffe     u_ffe (.tick, .vpad, .boost, .vffe);
   fogrx_model_bdet    u_bd  (.tick, .vffe, .level);
-  real vla_unit, kappa;
-  assign vla_unit = (swing > 1e-6) ? vla / swing : 0.0;
-  fogrx_model_bdet #(.INIT(1.0)) u_bdl (.tick, .vffe(vla_unit), .level(kappa));   // the la's own detector copy
+  real level_la, kappa;
+  fogrx_model_bdet    u_bdl (.tick, .vffe(vla), .level(level_la));   // the la's own detector copy, on its output
+  assign kappa = (swing > 1e-4) ? level_la / swing : 0.0;           // that copy's reading per volt of swing
   fogrx_model_la      u_la  (.tick, .vffe, .level, .kappa, .vla, .vla_prev, .swing);
   fogrx_model_pcmp    u_pc  (.tick, .vffe, .vla, .pc_sel, .pc_cal, .trim, .pcmp_ck, .pcmp_q, .hold_a, .hold_b, .pwr);
 

@@ -679,6 +679,10 @@ build ~35 CPU-s a run folder.
    readings agree, so the droop cancels. Fix: a second fogrx_model_bdet on the limiter output at unit amplitude
    (kappa) and the swing alpha × L / kappa: code 0 now holds (A 111 mV, B 111.5 mV), code 1 wins, and training
    holds boost 1 on the estimates at both offsets.
+   **Then, on the first characterised parameters** (`make train` at tt: hold A 11.6 mV against hold B 6.3 mV at
+   code 0, the limiter at ~50 mVppd): the unit-amplitude copy hid the hold's fixed slew (4.7 mV/ns of level from
+   t_release − t_attack), which droops a small signal far more than a 1 V one. Fix: the copy runs on the limiter's
+   actual output and kappa is its reading per volt of swing: hold B 11.5 mV at code 0.
 6. A ring whose table cannot reach 625 MHz (the estimates' table × 0.6, top 620 MHz;
    `python3 model/train.py --params build/model/est_slow/model_params.txt --ppm 200`) ends in `band_fail`
    (flags 0x0001, state FAIL, icode 255 at band 15) after 8.3 us, and the model bench prints lock_time_us as the
