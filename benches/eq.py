@@ -45,7 +45,7 @@ VPAD_LS = 0.4         # +-0.4 V at the pads = 800 mVppd
 T_HF = 1 / F_NYQ     # the 625 MHz large-signal sine: the pads at 800 mVppd, where the boost branch carries it
 N_HF = 12            # periods run; the last N_FOLD are measured (the high-pass RC and output poles settle in < 2)
 N_FOLD = 4
-TSTEP_HF = "5p"
+TSTEP_HF = "10p"      # 160 points a period: the same compression as 5 ps to 0.001 dB (code 7, tt), at half the cost
 AC_PER_DEC, AC_F0, AC_F1 = 20, 1e7, 1e10   # the ac sweep that the model's linear part is fitted to
 
 

@@ -1,6 +1,6 @@
 * fogrx_ffe: digitally controlled feed-forward equaliser (the design's technique), 8 boost codes b2 b1 b0.
 * Two branches share one resistor load:
-*   flat pair XM1/XM2 on an attenuating tap (a = 0.16) of the input: linear at the full 800 mVppd pad swing, and its
+*   flat pair XM1/XM2 on an attenuating tap (a = 0.20) of the input: linear at the full 800 mVppd pad swing, and its
 *   low gain sets the DC level under the boost;
 *   boost branch on a cap_mim_m3_1 / res_high_po high-pass copy of the input (corner ~0.6 GHz at tt, +-27 % over
 *   corners), which adds the boost at 625 MHz and nothing at DC. It is three binary-weighted, source-degenerated
@@ -8,30 +8,32 @@
 *   is on runs at the same current density and degeneration, so its input range, about 0.5 V differential, does
 *   not shrink at the low codes, and the boost branch stays within 1 dB of linear with the full 800 mVppd at the
 *   pads at 625 MHz, where the high-pass passes ~0.9 of it.
-* Bias DAC: ib (50 uA sourced into the pin) -> NMOS diode XMB -> a fixed 250 uA flat tail plus three
+* Bias DAC: ib (50 uA sourced into the pin) -> NMOS diode XMB -> a fixed 150 uA flat tail plus three
 * binary-weighted units (100, 200, 400 uA). Each unit is steered by a cascode switch pair either to its own boost
 * sub-pair's tail (bit = 1) or to the flat tail (bit = 0): code n puts n x 100 uA in the boost sub-pairs and
-* 250 + (7 - n) x 100 uA in the flat pair, so the total (0.95 mA) and with it the supply current and the output
+* 150 + (7 - n) x 100 uA in the flat pair, so the total (0.85 mA) and with it the supply current and the output
 * common mode do not move with the code. The boost branch's gm rises in proportion to n.
 * The switches' on-level is vcas (~1.0 V), not vdd, so the on switch is the unit's cascode: every unit source
 * sees the same Vds whatever the tail voltage, and the supply current stays within 0.6 % over the codes.
-* Output: 800 ohm res_high_po loads, CM = vdd - 0.38 V (1.44 V at tt, 1.29 V at ss, 1.58 V at ff).
-* Supply: 0.95 mA of tails + ~42 uA for vcas, 0.94 mA measured at tt (ib comes from fogrx_bias, not this vdd).
-* Linearity is bought with gain: with the output's swing bounded by its CM (I x R_L = 2 (vdd - CM)), 1 dB at
-* 625 MHz and code 7 allows about 1.2 of gain there, so the DC gain at code 7 is that over the boost: -17 dB.
+* Output: 894 ohm res_high_po loads, CM = vdd - 0.38 V (1.43 V at tt, 1.29 V at ss, 1.58 V at ff).
+* Supply: 0.85 mA of tails + ~42 uA for vcas, 0.87 mA measured at tt (ib comes from fogrx_bias, not this vdd).
+* Linearity is bought with gain: the output's swing is bounded by its CM (I x R_L = 2 (vdd - CM)) and each boost
+* sub-pair's gain by its input range (Gm <= I / 0.5 V), so 1 dB at 625 MHz and code 7 allows about 1.2 of gain
+* there, and the DC gain at code 7 is that over the boost: -17 dB (-9.7 dB at code 0). The small fixed flat tail
+* gives the boost branch 700 of the 850 uA at code 7, so the most of that swing.
 * Digital inputs: each of b2 b1 b0 drives one inverter (two gates).
 .subckt fogrx_ffe inp inn outp outn b2 b1 b0 ib vdd vss
 * ---- input network: attenuating tap for the flat pair, high-pass copy for the boost pair ----
-XRAP inp tp vss sky130_fd_pr__res_high_po_0p35 l=9.07     ; 9.99 kohm pad -> tap (heads included): with XRBP sets a = 0.16
-XRBP tp cmi vss sky130_fd_pr__res_high_po_0p35 l=0.95     ; 1.91 kohm tap -> centre; ladder 23.8 kohm across the pads (0.4 % off 100 ohm)
-XRBN cmi tn vss sky130_fd_pr__res_high_po_0p35 l=0.95     ; = XRBP
-XRAN tn inn vss sky130_fd_pr__res_high_po_0p35 l=9.07     ; = XRAP
+XRAP inp tp vss sky130_fd_pr__res_high_po_0p35 l=8.59     ; 9.51 kohm pad -> tap (heads included): with XRBP sets a = 0.20
+XRBP tp cmi vss sky130_fd_pr__res_high_po_0p35 l=1.43     ; 2.39 kohm tap -> centre; ladder 23.8 kohm across the pads (0.4 % off 100 ohm)
+XRBN cmi tn vss sky130_fd_pr__res_high_po_0p35 l=1.43     ; = XRBP
+XRAN tn inn vss sky130_fd_pr__res_high_po_0p35 l=8.59     ; = XRAP
 XCHP inp hp sky130_fd_pr__cap_mim_m3_1 w=10 l=10         ; 206 fF: ~8x the boost sub-pairs' (degenerated) gates, so the high-pass passes ~0.9 of the edge
 XCHN inn hn sky130_fd_pr__cap_mim_m3_1 w=10 l=10         ; = XCHP
 XRHP hp cmi vss sky130_fd_pr__res_high_po_1p41 l=3.5     ; 1.08 kohm to the ladder centre (the input CM): corner 1/(2 pi R (C + Cg)) ~ 0.6 GHz
 XRHN hn cmi vss sky130_fd_pr__res_high_po_1p41 l=3.5     ; = XRHP
 * ---- the two pairs and the shared load ----
-XM1 outn tp tf vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1   ; flat: narrow for Vov ~0.2 V at its 250 uA minimum (code 7): linear range; wide enough, and lvt, for tail headroom at 0.95 mA (code 0)
+XM1 outn tp tf vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1   ; flat: narrow for Vov ~0.15 V at its 150 uA minimum (code 7), against +-80 mV from the tap; wide enough, and lvt, for tail headroom at 0.85 mA (code 0)
 XM2 outp tn tf vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1   ; = XM1
 * boost branch: three binary-weighted sub-pairs, each degenerated and fed by one DAC bit (unit = 100 uA, 5 um a side,
 * 902 ohm a side): each clips at ~I x (Rs + 1/gm) ~ 0.5 V differential whatever the code
@@ -55,13 +57,13 @@ XR32NA s32n th2 vss sky130_fd_pr__res_high_po_0p69 l=0.8              ; unit
 XR32NB s32n th2 vss sky130_fd_pr__res_high_po_0p69 l=0.8              ; unit
 XR32NC s32n th2 vss sky130_fd_pr__res_high_po_0p69 l=0.8              ; unit
 XR32ND s32n th2 vss sky130_fd_pr__res_high_po_0p69 l=0.8              ; unit
-XRLP vdd outp vss sky130_fd_pr__res_high_po_1p41 l=2.27  ; 800 ohm: 0.38 V drop at 475 uA (0.43 V at ss, res +14 %) keeps CM at 1.29 V at ss; output pole ~2 GHz
-XRLN vdd outn vss sky130_fd_pr__res_high_po_1p41 l=2.27  ; = XRLP
+XRLP vdd outp vss sky130_fd_pr__res_high_po_1p41 l=2.68  ; 894 ohm: 0.38 V drop at 425 uA (0.42 V at ss, res +14 %) keeps CM at 1.29 V at ss; output pole ~2 GHz
+XRLN vdd outn vss sky130_fd_pr__res_high_po_1p41 l=2.68  ; = XRLP
 * ---- bias: reference diode, cascode level, fixed flat tail ----
 XMB ib ib vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=8           ; 50 uA reference: W/L = 20 for Vdsat ~0.14 V; L = 2 for ro and matching (5 um fingers as in the units)
 XRC vdd vcas vss sky130_fd_pr__res_high_po_0p35 l=18              ; 18.9 kohm: ~42 uA into XMC
 XMC vcas vcas vss vss sky130_fd_pr__nfet_01v8 w=2 l=1             ; vcas ~1.0 V = Vt + ~0.45 V: the on switches' gate, holding the unit drains at ~0.25 V (> Vdsat 0.14 V)
-XMF uf ib vss vss sky130_fd_pr__nfet_01v8 w=200 l=2 nf=40         ; fixed flat tail 250 uA (5 x XMB): keeps the flat pair linear at code 7
+XMF uf ib vss vss sky130_fd_pr__nfet_01v8 w=120 l=2 nf=24         ; fixed flat tail 150 uA (3 x XMB): the DC gain at code 7, and the flat pair biased there
 XCF tf vcas uf vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4   ; its cascode, sized as the 200 uA switches, so uf sits with the unit drains
 * ---- DAC bit 0: 100 uA ----
 XMU0 u0 ib vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=16         ; 100 uA (2 x XMB)
