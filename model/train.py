@@ -432,8 +432,10 @@ def plot_trace(runs, corner, path):
         t = np.append(tr["t"], r.get("t_stop", T_TRAIN)) * 1e6
         for a, n in zip(ax, names):
             a.step(t, np.append(tr[n], tr[n][-1]), where="post", label=f"{ppm:+g} ppm")
+    top = {"band": 15, "boost": 7, "icode": 255, "trim": 31, "lock": 1}
     for a, n in zip(ax, names):
         a.set_ylabel(n)
+        a.set_ylim(-0.05 * top[n], 1.05 * top[n])
         a.grid(alpha=0.3)
     ax[0].legend(loc="lower right", fontsize=8)
     ax[-1].set_xlabel("time from reset (us)")
