@@ -452,6 +452,7 @@ def main():
     ap.add_argument("--estimates", metavar="DIR", help="write the development estimates into DIR and stop")
     ap.add_argument("--ppm", type=float, action="append", help="TX offset(s); default +200 and -200")
     ap.add_argument("--no-plot", action="store_true")
+    ap.add_argument("--plot", action="store_true", help="with --params: write the trace plot all the same")
     a = ap.parse_args()
     if a.estimates:
         print(write_estimates(a.estimates))
@@ -486,7 +487,7 @@ def main():
     if corner == "tt" and not a.params:
         case = write_case(params, ROOT / "tests" / "cases" / "model_params_tt.txt")
         print(f"# self-contained parameters: {case}")
-    if not a.no_plot and not a.params:
+    if not a.no_plot and (not a.params or a.plot):
         path = ROOT / "docs" / "plots" / f"training_{corner}.png"
         plot_trace(runs, corner, path)
         print(f"# trace: {path}")
