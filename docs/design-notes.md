@@ -643,6 +643,10 @@ benches/check_demux.py`:
    through two 0.42 um nfets, 36 ps after the edge at ff, against a master hold of 10 ps. (C2MOS cannot race between
    its own stages at a single clock overlap, but the check's margin is the right guard for the pin d and a slow
    clock edge.) Fix: the shift slaves' two nfets at L = 0.35 um: 68 ps and 58 ps of margin at ff.
+10. **ss_cold: the window sweep's reference toggles missed** (ss_cold, "the window deck's first shift stage does not
+   switch"; ss at 125 C had passed with 150 ps setup). Cause: at -40 C and 1.71 V the first master's pull-up, two
+   1.26 um pfets in series, brought m4 only to 0.83 V when d fell 150 ps before the edge, and the latch held it
+   there. Fix: 2.52 um pfets in the first master (the others have a whole half-period).
 
 ## The real-number model and training: design notes
 
