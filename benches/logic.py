@@ -202,7 +202,7 @@ def synth(wd):
     gen = (wd / "synth_generic.txt").read_text()
     st = (wd / "synth_stat.txt").read_text()
     latches = sum(int(m.group(1)) for m in re.finditer(r"^\s+(\d+)\s+\$_?DLATCH\w*", gen, re.M))
-    cells = re.findall(r"^\s+(\d+)\s+(?:[\d.]+\s+)?(\S+)$", st, re.M)
+    cells = re.findall(r"^\s+(\d+)\s+(?:[\d.Ee+-]+\s+)?(\S+)$", st, re.M)
     lib_cells = sum(int(n) for n, c in cells if c.startswith("sky130_fd_sc_hd__"))
     unmapped = sum(int(n) for n, c in cells if c.startswith("$"))
     m = re.search(r"Chip area for (?:top )?module.*?:\s*([\d.]+)", st)
@@ -309,12 +309,11 @@ def main():
           and g("band_fail", "lock_time_us") < 0 and res["band_fail"]["case_end"] == "fail"
           and g("band_fail", "restarts") == 0,
           "a ring that can't reach 625 MHz: band_fail, FAIL without a restart, never locked")
-    check("rail_hi", g("rail_hi", "rails") == 1 and g("rail_hi", "band") == 7 and g("rail_hi", "lock") == 1,
-          f"integral result at the top rail steps the band up and locks (band {g('rail_hi', 'band'):.0f}, "
-          f"icode {g('rail_hi', 'icode'):.0f})")
-    check("rail_lo", g("rail_lo", "rails") == 1 and g("rail_lo", "band") == 5 and g("rail_lo", "lock") == 1,
-          f"integral result at the bottom rail steps the band down and locks (band {g('rail_lo', 'band'):.0f}, "
-          f"icode {g('rail_lo', 'icode'):.0f})")
+    for c, bd, side in (("rail_hi", 7, "top"), ("rail_lo", 5, "bottom")):
+        check(c, g(c, "rails") == 1 and g(c, "band") == bd and g(c, "lock") == 1
+              and g(c, "lock_time_us") <= LOCK_LIMIT_US,
+              f"integral result at the {side} rail steps the band and locks within {LOCK_LIMIT_US} us (band "
+              f"{g(c, 'band'):.0f}, icode {g(c, 'icode'):.0f}, lock {g(c, 'lock_time_us'):.2f} us)")
     check("rail_bound", g("rail_bound", "rails") == 2 and g("rail_bound", "band_fail") == 1
           and res["rail_bound"]["case_end"] == "fail" and g("rail_bound", "lock_time_us") < 0,
           "no band holds 625 MHz: two band steps, then band_fail and FAIL (no livelock)")
@@ -390,7 +389,7 @@ def main():
     print(f"lock_time_p200_us = {g('train_p200', 'lock_time_us'):.3f}")
     print(f"lock_time_m200_us = {g('train_m200', 'lock_time_us'):.3f}")
     print(f"lock_time_max_us = {max([g('train_p200', 'lock_time_us'), g('train_m200', 'lock_time_us')] + lts):.3f}")
-    print(f"lock_time_rail_retry_us = {g('rail_hi', 'lock_time_us'):.3f}")
+    print(f"lock_time_rail_retry_us = {max(g('rail_hi', 'lock_time_us'), g('rail_lo', 'lock_time_us')):.3f}")
     print(f"band = {g('train_p200', 'band'):.0f}")
     print(f"icode = {g('train_p200', 'icode'):.0f}")
     print(f"boost = {g('train_p200', 'boost'):.0f}")

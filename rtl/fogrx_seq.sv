@@ -142,6 +142,9 @@ module fogrx_seq #(
     logic [1:0]  bbit;
     logic [1:0]  bph;         // 0 SAR, 1 pick: measure b, 2 pick: measure the neighbour
     logic signed [10:0] d_a;  // the pick's first count error
+    logic        nb_v;        // the pick measured a second band: nb_b, its count error nb_d at icode 128
+    logic [3:0]  nb_b;
+    logic signed [10:0] nb_d;
     logic [1:0]  iph;         // integral trial index: 0 = I1 (128), 1 = I2 (128), 2 = I3 (256)
     logic [1:0]  rails;       // band retries used
     logic [1:0]  vtry;
@@ -181,8 +184,9 @@ module fogrx_seq #(
     assign wcnt_n = (wcnt == 6'd61) ? 6'd0 : wcnt + 6'd1;
 
     // search arithmetic on the finished trial (delta): SAR band, the pick between two bands, the icode step
-    logic [3:0] sar_nb, pick_b;
-    logic [7:0] pick_i, ni;
+    logic [3:0] sar_nb, pick_b, other_b;
+    logic [7:0] pick_i, ni, other_i;
+    logic signed [10:0] other_d;
     always_comb begin
         sar_nb = band_r;
         if (delta >= 0) sar_nb[bbit] = 1'b0;
@@ -193,7 +197,16 @@ module fogrx_seq #(
             pick_b = (d_a < 0) ? band_r - 4'd1 : band_r + 4'd1;
             pick_i = step_icode(8'd128, d_a, 5'd7);
         end
+        // the pick's other band and its count, for a rail step into it
+        if (abs11(delta) < abs11(d_a)) begin
+            other_b = (d_a < 0) ? band_r - 4'd1 : band_r + 4'd1;
+            other_d = d_a;
+        end else begin
+            other_b = band_r;
+            other_d = delta;
+        end
         ni = step_icode(icode_r, delta, (twin == 9'd256) ? 5'd7 : 5'd14);
+        other_i = step_icode(8'd128, nb_d, 5'd7);
     end
 
     // ---------------------------------------------------------------- main FSM, trial engine, window engine
@@ -212,6 +225,9 @@ module fogrx_seq #(
             bbit      <= 2'd3;
             bph       <= '0;
             d_a       <= '0;
+            nb_v      <= 1'b0;
+            nb_b      <= '0;
+            nb_d      <= '0;
             iph       <= '0;
             rails     <= '0;
             vtry      <= '0;
@@ -306,7 +322,7 @@ module fogrx_seq #(
                         wm <= W_TRIM; wcnt <= '0; wtmr <= '0; tbit <= 3'd4; trim_r <= 5'b10000;
                         trim_done <= 1'b0; boost_done <= 1'b0; boost_r <= '0; boost_go <= 1'b0;
                         pc_sel <= 1'b0; pcmp_ck <= 1'b0;
-                        icode_r <= 8'd128; rails <= '0;
+                        icode_r <= 8'd128; rails <= '0; nb_v <= 1'b0;
                         if (ovr_band) begin
                             band_r <= band_ovr; bph <= 2'd1;  // the override's count at mid icode
                             twin <= 9'd256;
@@ -348,6 +364,7 @@ module fogrx_seq #(
                         default: begin  // keep the neighbour when its count is nearer the target
                             band_r <= pick_b;
                             icode_r <= pick_i;
+                            nb_v <= 1'b1; nb_b <= other_b; nb_d <= other_d;
                             st <= S_INT; stmr <= '0; iph <= 2'd1; boost_go <= 1'b1;
                             twin <= 9'd128;
                             preset <= pick_i;
@@ -456,7 +473,8 @@ module fogrx_seq #(
     end
 
     // An integral result in a rail (top four bits all ones: hi = 1, all zeros: hi = 0): step the band toward that
-    // rail and search again from mid icode (INT), twice at most; a third rail, a rail at band 0 or 15 or an
+    // rail and search again from mid icode (INT; when the band pick counted that band, its count is the first
+    // trial), twice at most; a third rail, a rail at band 0 or 15 or an
     // overridden band is band_fail (FAIL, no restart: the same search would repeat, design review R4).
     task automatic rail_step(input logic hi);
         if (rails == 2'd2 || ovr_band || (hi ? band_r == 4'd15 : band_r == 4'd0)) begin
@@ -465,9 +483,15 @@ module fogrx_seq #(
         end else begin
             rails <= rails + 2'd1;
             band_r <= hi ? band_r + 4'd1 : band_r - 4'd1;
-            icode_r <= 8'd128; iph <= 2'd0; twin <= 9'd128;
-            preset <= 8'd128; preset_tgl <= ~preset_tgl; tp <= TP_LOAD;
+            preset_tgl <= ~preset_tgl; tp <= TP_LOAD;
             st <= S_INT; stmr <= '0;
+            if (nb_v && nb_b == (hi ? band_r + 4'd1 : band_r - 4'd1)) begin
+                // the pick counted this band at icode 128 over 256 cycles already: that count stands for the
+                // first two trials, the 256-cycle trial comes next (one band retry costs ~4.4 us, not 6.6)
+                icode_r <= other_i; preset <= other_i; iph <= 2'd2; twin <= 9'd256; nb_v <= 1'b0;
+            end else begin
+                icode_r <= 8'd128; preset <= 8'd128; iph <= 2'd0; twin <= 9'd128;
+            end
         end
     endtask
 

@@ -29,7 +29,8 @@ module except fogrx_fcount (the synchroniser's own crossing). Bench: `make logic
 
 Normal training is about 1860 cycles, 14.9 µs (limit 20 µs). An integral result whose top four bits are all ones
 (zeros), after INT or after a VERIFY correction, steps the band up (down) and searches again from icode 128 (a
-128-cycle first trial), twice at most; a third rail, a rail at band 0 or 15, or a rail under a band override is
+128-cycle first trial; when the band pick already counted that band, its count stands for the first two trials),
+twice at most; a third rail, a rail at band 0 or 15, or a rail under a band override is
 `band_fail` with no restart. A time-out, `verify_fail`, a failed PRBS check or `lock_lost` restarts from RING, twice
 at most (`restart_limit`, then FAIL).
 
