@@ -299,6 +299,25 @@ level), and the samplers must resolve down to 85 mVppd (they are specified for 1
 The runs: `CORNER=tt|ss|ff python3 benches/check_la.py` (figures in the report); scratch decks under build/ for
 1 to 4 and for the threshold sweeps.
 
+Crossed corners (issue 5), `CORNER=<crossing> python3 benches/check_la.py`, cells as they stood above:
+
+10. **Gain 15.6 dB at ff, 125 C, 1.71 V, res low** (`ff_hot_lv`; 19.7 dB at `ss_rclow`, against >= 20 dB): stages 1
+    and 2 9.4 dB each, stage 3 -3.1 dB; every stage still >= 1.5 GHz (3.4 GHz). Causes, from an operating point of
+    stage 1 at each corner (scratch deck, build/laexp): the L = 0.15 pair's output resistance is 3.0 to 3.6 kohm at
+    ff (8.7 kohm at ss), in parallel with a load that is 1.2 kohm at the low res corner, and hot its gm/Id falls
+    from 13 to 11 /V. Fix: pairs at L = 0.17 (the 0.15 bin's ro was the loss) and 1.57 kohm loads (was 1.4):
+    20.4 dB at ff_hot_lv, 21.3 dB at ss_rclow, 26.4 at tt; the price is bandwidth, stage 1 now 1.55 GHz at ss and
+    1.56 at ss_cold (was 2.1), 1.83 at tt (was 2.74). Tried on the way (same scratch decks, op + ac, all seven
+    corners): L = 0.18 (stage 1 1.45 GHz at ff_rchigh); wider pairs, w = 24 to 30 (1.3 GHz at ss); 1.75 kohm loads
+    at L = 0.15 (+1 dB only: ro again); a constant-gm bias for the stage 1/2 tails (a beta multiplier on
+    res_high_po at L = 0.15 moved its current only 17 % between ss and ff_hot_lv: 8.3 against 10.8 dB a stage).
+11. **alpha 0.79 at 100 mVppd at ff_hot_lv, 0.82 at ss_rclow** (the first segment, from no data; same runs). The
+    later 100 mVppd segment (after 300 mVppd) reads 0.83 / 0.83, so most of it is the loop not yet settled 700 ns
+    after a start from the clamp; what remains (0.83 against 0.85 at 100 and 200 mVppd, hot and res low) is the
+    error amplifier's ~1.5 mV offset (held peak against vsw over the last 64 UI) against a detector slope of only
+    0.34 mV per mVppd at 100 mVppd. Not fixed: at the trained codes (200 to 300 mVppd into the la) alpha is 0.83 to
+    0.85 at every corner and crossing.
+
 ### Figures (final cells, `CORNER=... python3 benches/check_la.py`)
 
 | figure | tt | ss | ff |
@@ -708,12 +727,14 @@ built. Figures named here come from those runs.
    start at 0 degrees: 6.99 V/V^2, tau 56 ns.
 3. **Path mismatch -14 % with a 8 mV pedestal difference between the holds** (tt, same deck). Cause: hold B's
    operating point floats (pc_sel = 0 at t = 0) at 1.56 V; one 200 ns phase (3.6 tau) left it 8 mV high, which read
-   as pedestal. Fix: two input-free windows before the measured one: pedestals 1.248 / 1.250 V, path mismatch
-   -2.4 %.
+   as pedestal. Fix: the operating point with pc_sel = 0 (hold A exact), then an input-free phase B of 400 ns
+   before the measured window: pedestals 1.248 / 1.250 V, path mismatch +2.5 % (equaliser path over limiter
+   path, less 1). The 2 mV between the two paths' pedestals is a path offset the trim search (pc_cal = 1, the
+   limiter path in both phases) does not see; the model has no name for it (reported).
 4. **The window deck alone cost 290 CPU-s** (four squarer + pcmp instances over a whole 496 ns window with the
    sine on every input, 20 ps steps, tt). Fix: one instance carries the sine (both paths), the trim and offset come
    from a second, input-free deck at a 1 ns step (the trim is a DC shift), and the sine deck runs at a 50 ps step
-   (32 points a period; the output is low-passed at 56 ns): 43 CPU-s for both decks.
+   (32 points a period; the output is low-passed at 56 ns), four phases of 200 ns in place of six.
 
 ## The logic (rtl/): design notes
 
@@ -766,12 +787,25 @@ The logic bench is `python3 benches/logic.py` (`make logic`): fogrx_logic around
     residual are written as 0, marked), not the logic: reported to the model's owner. The bench's boost_unmet case
     scales the equaliser's power into the comparison by 0.1 (`sqr.path_mismatch = -0.9`) instead.
 
-### Figures (`python3 benches/logic.py`, tt lane, on commit f7045f4)
+11. **One band retry took the lock to 21.5 µs** (tt lane, rail_hi: band 6 flat at 610 to 614 MHz). Cause: the
+    search walked icode up to 233 without reaching the rail in INT, VERIFY's correction then hit it, and the retry
+    searched band 7 from scratch (128, 128, 256 and the 256 verify). Fix: the band pick has already counted the
+    neighbour over 256 cycles at icode 128; a rail step into that band starts from that count and goes to the
+    256-cycle trial: 19.2 µs (rail_hi and rail_lo).
+12. **Bench: Yosys cell count read as 1216** (on the same design, 2569 cells). Cause: the bench's pattern for
+    `stat -liberty` lines took the area column as plain decimals; rows printed as 1.1E+04 were skipped. Fix: the
+    pattern takes exponents too.
 
-26 checks, 0 failures, cpu_s 372 (21 Verilator runs two at a time, ~45 s of Verilator build, Icarus, Yosys).
-Lock 14.90 µs at +200 and −200 ppm (limit 20); 17.06 µs with one rail step (est lane); band 6, icode 100, boost 0
-(see 10), verified ring −0.006 % from 625 MHz; locked ring −254 ppm from the data rate. Yosys on sky130_fd_sc_hd tt:
-2009 cells, no latch, none unmapped.
+### Figures (`python3 benches/logic.py`, tt lane, on commit b044da3)
+
+26 checks, 0 failures, cpu_s 375 (21 Verilator runs two at a time, ~45 s of Verilator build, Icarus, Yosys).
+Lock 14.90 µs at +200 and −200 ppm (limit 20), 19.23 µs with one rail step; band 6, icode 100, boost 0 (see 10),
+verified ring −0.006 % from 625 MHz; locked ring −263 / −274 ppm from the data rate. Count-phase sweep (reference
+0 to 7 ns late, ring +0 to 0.49 %): VERIFY's counts −1 to +1, worst verified ring +0.34 %. Yosys on
+sky130_fd_sc_hd tt: 2569 cells (464 flops), 24355 µm², no latch, none unmapped. The fault
+`tests/faults/logic_prbs_sync.patch` on a copy: failures = 2 (dead_lane, prbs_known_answers). Replay of the
+transistor lane's words of an earlier tt run (`build/lane/src/build/lane/tt/words.csv`, 21 words): RTL votes equal
+the bench's (43 / 46 edge, 32 / 24 period), checker in sync at word 9, 0 errors after.
 
 ### Open
 
