@@ -41,8 +41,10 @@ module fogrx_logic (
     logic [7:0]  preset, icode_gray, icode_seq;
     logic        preset_tgl, preset_ack, int_en, chk_en, synced, err_any, snap_req, snap_ack;
     logic [15:0] snap_cnt;
-    logic [3:0]  n_up, n_dn, e_up, e_dn;  // votes: visible to benches, unused here
-    logic [9:0]  gen;
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [3:0]  n_up, n_dn, e_up, e_dn;  // votes: for the benches (hierarchical), not used here
+    logic [9:0]  gen;                     // the generator's words: fogrx_prbs checks them itself in loopback
+    /* verilator lint_on UNUSEDSIGNAL */
     logic        ovr_band, ovr_boost, ovr_icode, hold, skip_prbs, lpbk, restart;
     logic [3:0]  band_ovr;
     logic [2:0]  boost_ovr;
