@@ -1,5 +1,5 @@
 * fogrx_la: three-stage CML limiting amplifier between the ffe and the samplers. Stages 1 and 2 are fixed
-* resistor-loaded NMOS pairs (about 11.5 dB each); stage 3 is a pair whose tail current is steered, at constant
+* resistor-loaded NMOS pairs (about 14 dB each at tt, >= 11.8 dB at every corner and crossing); stage 3 is a pair whose tail current is steered, at constant
 * total current, between the switching pair and two equal current sinks on its own outputs: its differential
 * swing (2 x It x R3) changes while its output CM (vdd - I0 x R3 / 2, about 1.45 V) does not. A loop sets the
 * steering so that a detector on the la's own output, a copy of the bottom detector's, equals vsw.
@@ -28,7 +28,7 @@
 
 * ---- bias: ib (50 uA from fogrx_bias) into a diode; 5 um fingers everywhere so the ratios hold
 XMB0 ib ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 $ 50 uA diode, Vgs ~0.75 V, inside the 0.3..1.4 V compliance
-XMT1 s1 ib vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=24 $ stage-1 tail 0.6 mA (x12): gm of the pair for ~11.5 dB into 1.4 kohm
+XMT1 s1 ib vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=24 $ stage-1 tail 0.6 mA (x12): gm of the pair for ~14 dB into 1.57 kohm
 XMT2 s2 ib vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=24 $ stage-2 tail 0.6 mA (x12), same as stage 1
 XMT3 st ib vss vss sky130_fd_pr__nfet_01v8 w=260 l=0.5 nf=52 $ stage-3 total I0 = 1.2 mA (x26 at its lower Vds): I0 x R3 / 2 = 0.35 V sets CM 1.45 V
 XMK s3 ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 $ 20 uA keep-alive in the stage-3 pair: s3 never floats (23 mVppd floor), constant, so CM unchanged
@@ -36,19 +36,19 @@ XMB1 pk ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1.7 nf=1 $ Irel = 4 uA (long L)
 XMB2 pb ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 $ 10 uA for the error amplifier's PMOS bias
 
 * ---- stage 1: input from the ffe (CM 1.2 to 1.4 V); non-inverting (inp's drain is o1n)
-XM11 o1n inp s1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 $ gm ~3 mS at 0.3 mA, Cgg 15 fF (the ffe's load); s1 ~0.5 V at input CM 1.2 V
-XM12 o1p inn s1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 $ matched to XM11
-XR11 vdd o1p vss sky130_fd_pr__res_high_po_1p41 l=4.872 $ 1.4 kohm: gain ~3.9 (11.8 dB), CM 1.38 V, pole ~2.7 GHz with stage 2's input
-XR12 vdd o1n vss sky130_fd_pr__res_high_po_1p41 l=4.872 $ 1.4 kohm, matched to XR11
+XM11 o1n inp s1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.17 nf=4 $ gm ~3 mS at 0.3 mA, Cgg ~17 fF (the ffe's load); L 0.17 not 0.15: the 0.15 bin's ro (3 kohm at ff) cost 2 dB a stage hot at ff
+XM12 o1p inn s1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.17 nf=4 $ matched to XM11
+XR11 vdd o1p vss sky130_fd_pr__res_high_po_1p41 l=5.6 $ 1.57 kohm: gain ~5 (13.9 dB) at tt, >= 11.8 dB at the hot low-R crossings; CM 1.34 V (1.17 V at ss); pole >= 1.6 GHz at ss with stage 2's input
+XR12 vdd o1n vss sky130_fd_pr__res_high_po_1p41 l=5.6 $ 1.57 kohm, matched to XR11
 
 * ---- stage 2: same as stage 1 (input CM 1.38 V)
-XM21 o2n o1p s2 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 $ same pair as stage 1: gain ~3.9, loads stage 1 with ~25 fF
-XM22 o2p o1n s2 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 $ matched to XM21
-XR21 vdd o2p vss sky130_fd_pr__res_high_po_1p41 l=4.872 $ 1.4 kohm: gain ~3.9; 0.84 V limited swing a side fully switches stage 3
-XR22 vdd o2n vss sky130_fd_pr__res_high_po_1p41 l=4.872 $ 1.4 kohm, matched to XR21
+XM21 o2n o1p s2 vss sky130_fd_pr__nfet_01v8 w=20 l=0.17 nf=4 $ same pair as stage 1: gain ~5, loads stage 1 with ~28 fF; s2 >= 0.3 V at ss keeps its tail saturated
+XM22 o2p o1n s2 vss sky130_fd_pr__nfet_01v8 w=20 l=0.17 nf=4 $ matched to XM21
+XR21 vdd o2p vss sky130_fd_pr__res_high_po_1p41 l=5.6 $ 1.57 kohm: gain ~5; 0.94 V limited swing fully switches stage 3
+XR22 vdd o2n vss sky130_fd_pr__res_high_po_1p41 l=5.6 $ 1.57 kohm, matched to XR21
 
 * ---- stage 3: switching pair on the steered current It; CM sinks carry I0 - It, half on each output
-XM31 outn o2p s3 vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 $ wide: its gain at the small It of a 300 mVppd output (~0.25 mA) is ~0 dB; switches fully on 0.84 V
+XM31 outn o2p s3 vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 $ wide: its gain at the small It of a 300 mVppd output (~0.25 mA) is ~0 dB; switches fully on 0.94 V
 XM32 outp o2n s3 vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 $ matched to XM31
 XMC1 s3 vctl st vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 $ lvt keeps st ~0.3 V above the tail with vb = 1 V; steering: It to the pair as vctl rises above vb (gm ~8 mS, 0.2 V steers all)
 XMC2 outp vb st vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 $ CM sink: half of XMC1, so It + Ic = I0 and the CM stays put
