@@ -4,8 +4,9 @@
 //   START   vco_start high (through reset and 16 cycles after), pd_en low
 //   RING    32 cycles for the ring to run
 //   BAND    binary search on the 16 bands at mid icode (64-cycle counts of wclk, target 64; ring slow -> keep
-//           the bit), then the nearer of the result and its neighbour on a 256-cycle count (of the bands that
-//           hold 625 MHz, the one whose mid icode is nearest: the integral range left for drift). Beside it, the
+//           the bit) for bits 3 to 1; then the pick: band b | 1 counted over 256 cycles, then its neighbour on
+//           the side of its error, the nearer kept (bit 0 and the band for drift: of the bands that hold 625 MHz,
+//           the one whose mid icode is nearest, leaving the integral range for drift). Beside it, the
 //           power comparison's trim search (pc_cal = 1, boost 0, 5 windows MSB first, keep a bit at pcmp_q = 1).
 //   INT     the integral code by a redundant search: each trial moves icode by its count error times the codes
 //           one count is worth (nominal LSB 0.055 %: 14 codes a count at 128 cycles, 7 at 256), either way and by
@@ -87,7 +88,7 @@ module fogrx_seq #(
         case (s)
             S_START:  return 12'd64;    // 16
             S_RING:   return 12'd64;    // 32
-            S_BAND:   return 12'd1024;  // 4 x (64 + 10) + 2 x (256 + 10) = 828, + handshakes
+            S_BAND:   return 12'd1024;  // 3 x (64 + 10) + 2 x (256 + 10) = 754, + handshakes
             S_INT:    return 12'd2047;  // 3 band attempts x (128 + 128 + 256 + 3 x 14) = 1662
             S_VERIFY: return 12'd1024;  // 3 x (256 + 14) = 810
             S_PLOCK:  return 12'd1024;  // 160, and the boost search's end (8 windows from INT's start)
@@ -340,8 +341,8 @@ module fogrx_seq #(
                 S_BAND: if (tp == TP_DONE) begin
                     case (bph)
                         2'd0: begin  // SAR: ring slow (count < target) keeps the bit
-                            if (bbit == 2'd0) begin
-                                band_r <= sar_nb; bph <= 2'd1; twin <= 9'd256;
+                            if (bbit == 2'd1) begin  // bit 0 is the pick's: it counts b | 1, then a neighbour
+                                band_r <= sar_nb | 4'd1; bph <= 2'd1; twin <= 9'd256;
                             end else begin
                                 band_r <= sar_nb | (4'd1 << (bbit - 2'd1)); bbit <= bbit - 2'd1; twin <= 9'd64;
                             end

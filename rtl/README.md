@@ -19,7 +19,7 @@ module except fogrx_fcount (the synchroniser's own crossing). Bench: `make logic
 |---|---|---|---|
 | START | `vco_start` high through reset and 16 cycles after, `pd_en` low | 16 | 64, `to_start` |
 | RING | the ring runs | 32 | 64, `to_ring` |
-| BAND | binary search on the 16 bands at icode 128: 64-cycle counts of wclk (target 64), ring slow keeps the bit; then the result and its neighbour on the error's side counted over 256 cycles, the nearer kept. Beside it: the comparison's trim search (`pc_cal` = 1, boost 0, 5 windows MSB first) | ~830 | 1024, `to_band` |
+| BAND | binary search on the 16 bands at icode 128 for bits 3 to 1: 64-cycle counts of wclk (target 64), ring slow keeps the bit; then the pick: band b \| 1 and its neighbour on the error's side counted over 256 cycles, the nearer kept. Beside it: the comparison's trim search (`pc_cal` = 1, boost 0, 5 windows MSB first) | ~760 | 1024, `to_band` |
 | INT | redundant integral search: a trial moves icode by −(count − N) × (codes a count is worth: 14 at N = 128, 7 at N = 256, nominal LSB 0.055 %), count error clamped to ±15; trials: the band pick's 256-cycle count, then 128, then 256. Beside it: the boost search (code 0 up, one code a 62-cycle window, hold at `pcmp_q` = 1, `boost_unmet` at code 7 unmet) | ~420 | 2047, `to_int` |
 | VERIFY | 256-cycle count: pass at \|count − 256\| ≤ 1 (within 0.8 %); else correct and count again, 3 counts, then `verify_fail` | ~266 | 1024, `to_verify` |
 | PLOCK | `pd_en` high, integral path on (preset already loaded) | 160 | 1024, `to_plock` |
