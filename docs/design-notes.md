@@ -336,6 +336,25 @@ Crossed corners (issue 5), `CORNER=<crossing> python3 benches/check_la.py`, cell
 
 Input CM 1.2 and 1.4 V (scratch copies of the bench, tt; 1.2 V also at ss): alpha and vsw unchanged to 0.1 %.
 
+### Figures after the crossed-corner mend (L = 0.17 pairs, 1.57 kohm loads; `CORNER=<c> python3 benches/check_la.py`)
+
+| figure | tt | ss | ff | ss_cold | ff_hot_lv | ss_rclow | ff_rchigh |
+|---|---|---|---|---|---|---|---|
+| gain (dB), at the loop's 300 mVppd point | 26.4 | 24.9 | 26.4 | 30.9 | 20.4 | 21.3 | 29.3 |
+| -3 dB bandwidth total / stage 1 / 2 / 3 (GHz) | 1.14 / 1.83 / 2.35 / 6.1 | 0.95 / 1.54 / 1.97 / 5.1 | 1.42 / 2.34 / 2.86 / 7.3 | 0.98 / 1.56 / 2.07 / 5.3 | 1.35 / 2.25 / 2.68 / 7.1 | 1.29 / 2.22 / 2.53 / 6.4 | 1.07 / 1.66 / 2.31 / 5.9 |
+| stage gains 1 / 2 / 3 (dB) | 13.9 / 13.9 / -1.5 | 13.9 / 13.9 / -3.0 | 13.1 / 13.0 / 0.3 | 15.6 / 15.6 / -0.3 | 11.8 / 11.8 / -3.3 | 11.9 / 11.9 / -2.5 | 14.9 / 14.8 / -0.4 |
+| alpha at 100 (from no data) / 100 / 200 / 300 / 700 mVppd | 0.844 / 0.845 / 0.848 / 0.849 / 0.848 | 0.808 / 0.859 / 0.843 / 0.846 / 0.841 | 0.851 / 0.851 / 0.850 / 0.849 / 0.847 | 0.857 / 0.858 / 0.852 / 0.851 / 0.848 | 0.791 / 0.827 / 0.828 / 0.839 / 0.846 | 0.819 / 0.834 / 0.842 / 0.846 / 0.847 | 0.850 / 0.852 / 0.850 / 0.849 / 0.847 |
+| alpha on PRBS7, 300 mVppd; overshoot ratio | 0.857; 1.051 | 0.863; 1.035 | 0.847; 1.067 | 0.872; 1.033 | 0.832; 1.069 | 0.844; 1.072 | 0.873; 1.027 |
+| out CM at 300 mVppd (V), spread (mV) | 1.445, 4 | 1.309, 13 | 1.587, 3 | 1.336, 10 | 1.389, 5 | 1.403, 12 | 1.492, 3 |
+| bdet attack / release, 90 % (ns) | 52 / 64 | 72 / 83 | 38 / 49 | 59 / 72 | 49 / 59 | 47 / 57 | 60 / 74 |
+| swing settling after the steps (ns) | 64 to 166 | 128 to 282 | 51 to 115 | 77 to 154 | 77 to 282 | 64 to 230 | 77 to 154 |
+| la supply (mA) | 2.54 | 2.49 | 2.54 | 2.46 | 2.55 | 2.52 | 2.53 |
+| bench cpu_s | 264 | 209 | 295 | 236 | 170 | 228 | 302 |
+
+The table above this one is the first cut's. Budgets: gain >= 20 dB and each stage >= 1.5 GHz hold at all seven;
+bdet release (90 %) 49 to 83 ns, inside 20 UI .. 100 ns. The total bandwidth is now 0.95 to 1.42 GHz (was 1.19 to
+1.85): the price of the gain at the hot, res-low crossings.
+
 ### Open points
 
 - From no data, the loop starts from the clamp (50 to 90 mVppd out) and reaches 90 % of its swing in 100 to
@@ -796,16 +815,20 @@ The logic bench is `python3 benches/logic.py` (`make logic`): fogrx_logic around
     `stat -liberty` lines took the area column as plain decimals; rows printed as 1.1E+04 were skipped. Fix: the
     pattern takes exponents too.
 
-### Figures (`python3 benches/logic.py`, tt lane, on commit b044da3)
+### Figures (`python3 benches/logic.py`, tt lane, on commit 4f88554)
 
-26 checks, 0 failures, cpu_s 375 (21 Verilator runs two at a time, ~45 s of Verilator build, Icarus, Yosys).
-Lock 14.90 µs at +200 and −200 ppm (limit 20), 19.23 µs with one rail step; band 6, icode 100, boost 0 (see 10),
-verified ring −0.006 % from 625 MHz; locked ring −263 / −274 ppm from the data rate. Count-phase sweep (reference
-0 to 7 ns late, ring +0 to 0.49 %): VERIFY's counts −1 to +1, worst verified ring +0.34 %. Yosys on
-sky130_fd_sc_hd tt: 2569 cells (464 flops), 24355 µm², no latch, none unmapped. The fault
-`tests/faults/logic_prbs_sync.patch` on a copy: failures = 2 (dead_lane, prbs_known_answers). Replay of the
-transistor lane's words of an earlier tt run (`build/lane/src/build/lane/tt/words.csv`, 21 words): RTL votes equal
-the bench's (43 / 46 edge, 32 / 24 period), checker in sync at word 9, 0 errors after.
+26 checks, 0 failures, cpu_s 360 (21 Verilator runs two at a time, ~45 s of Verilator build, Icarus, Yosys).
+Lock 14.32 µs at +200 and −200 ppm (limit 20), 16.48 / 18.64 µs with one rail step (rail_hi / rail_lo); band 6,
+icode 100, boost 0 (see 10), verified ring −0.006 % from 625 MHz; locked ring −263 / −266 ppm from the data rate.
+The binary search decides band bits 3 to 1 and the 256-cycle pick bit 0 with the neighbour (the search's fourth
+64-cycle count was superseded by the pick's anyway: −0.6 µs). Count-phase sweep (reference 0 to 7 ns late, ring +0
+to 0.49 %): VERIFY's counts −1 to +1, worst verified ring −0.34 %. Yosys on sky130_fd_sc_hd tt: 2620 cells,
+24579 µm², no latch, none unmapped. Time against the plan's lock budget (band 2.5, integral 4.5, phase lock 2, PRBS
+1): BAND 6.0 µs (the 256-cycle pick is 4.3 of it), INT 3.1, VERIFY 2.1, PLOCK 1.3, PRBS 1.1, START and RING 0.4.
+The fault `tests/faults/logic_prbs_sync.patch` on a copy (commit f7045f4's bench): failures = 2 (dead_lane,
+prbs_known_answers). Replay of the transistor lane's words of an earlier tt run
+(`build/lane/src/build/lane/tt/words.csv`, 21 words): RTL votes equal the bench's (43 / 46 edge, 32 / 24 period),
+checker in sync at word 9, 0 errors after.
 
 ### Open
 
