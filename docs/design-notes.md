@@ -825,7 +825,7 @@ The binary search decides band bits 3 to 1 and the 256-cycle pick bit 0 with the
 to 0.49 %): VERIFY's counts −1 to +1, worst verified ring −0.34 %. Yosys on sky130_fd_sc_hd tt: 2620 cells,
 24579 µm², no latch, none unmapped. Time against the plan's lock budget (band 2.5, integral 4.5, phase lock 2, PRBS
 1): BAND 6.0 µs (the 256-cycle pick is 4.3 of it), INT 3.1, VERIFY 2.1, PLOCK 1.3, PRBS 1.1, START and RING 0.4.
-The fault `tests/faults/logic_prbs_sync.patch` on a copy (commit f7045f4's bench): failures = 2 (dead_lane,
+The fault `tests/faults/logic_prbs_sync.patch` on a copy of 4f88554: failures = 2 (dead_lane,
 prbs_known_answers). Replay of the transistor lane's words of an earlier tt run
 (`build/lane/src/build/lane/tt/words.csv`, 21 words): RTL votes equal the bench's (43 / 46 edge, 32 / 24 period),
 checker in sync at word 9, 0 errors after.
