@@ -2,6 +2,7 @@
 """pdet bench: the boost search's power comparison on transistors, over the channel, against the model.
 
     python3 benches/pdet.py            (CORNER=tt by default; under signoff: $SIGNOFF_HEADER / $SIGNOFF_NETLIST)
+    python3 benches/pdet.py --plot build/pdet/tt    (the holds and decisions of a finished run, docs/plots/pdet_<corner>.png)
 
 One transient (spice.LANE_OPTIONS, one thread): TX PRBS7 (benches/lane.py's transmitter, channel and pads) into
 fogrx_rxfe (bias, term, ffe, bdet, la, and the power comparison: fogrx_sqr, fogrx_pcmp); no VCO, samplers or demux
@@ -235,6 +236,8 @@ def main():
     trained, powers, why = model_reference(wd)
     codes = list(range(0, min(trained + 2, 8))) if trained is not None else list(range(8))
     seq, r, (ped_a0, ped_b) = run_search(wd, codes)
+    (Path(wd) / "pdet_seq.txt").write_text(f"# written by benches/pdet.py: t0 n_trim codes\n{seq.t0} {seq.n_trim} "
+                                          + ",".join(map(str, codes)) + "\n")
     lsb = (ped_a0 - ped_b) / 15.0
     trim = trim_code(r, seq, vdd)
     print(f"trim = {trim}")
@@ -277,5 +280,38 @@ def main():
     print(f"disagreements = {dis}")
 
 
+def plot(folder, png):
+    """Hold A and hold B through the trim search and the boost search of a finished run, each decision marked."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    folder = Path(folder)
+    t0, n_trim, codes = (folder / "pdet_seq.txt").read_text().splitlines()[1].split()
+    seq = Sequence(float(t0), int(n_trim), [int(c) for c in codes.split(",")])
+    r = {k.lower(): v for k, v in spice.read_raw(folder / "pdet.raw").items()}
+    t = r["time"]
+    vdd = float(np.max(r["v(pc_sel)"]))
+    fig, ax = plt.subplots(figsize=(6.4, 3.4), dpi=100)
+    ax.plot(t * 1e6, r[f"v({PCMP}.ha)"] * 1e3, lw=0.7, label="hold A (equaliser)")
+    ax.plot(t * 1e6, r[f"v({PCMP}.hb)"] * 1e3, lw=0.7, label="hold B (limiter)")
+    for n in range(seq.n):
+        q, ha, hb = read_window(r, seq, n, vdd)
+        x = seq.t_decide(n) * 1e6
+        tag = "cal" if n < seq.n_trim else f"{seq.code(n)}"
+        ax.annotate(f"{tag}:{q}", (x, max(ha, hb) * 1e3), fontsize=6, ha="right", va="bottom")
+        ax.axvline(seq.start(n) * 1e6, color="0.85", lw=0.5)
+    ax.set_xlabel("time (us)")
+    ax.set_ylabel("mV")
+    ax.set_title(f"pdet {folder.name}: trim search (cal:q), then boost code:q (q = 1: hold)", fontsize=8)
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(png)
+    print(f"pdet plot written: {png}")
+
+
 if __name__ == "__main__":
-    main()
+    if "--plot" in sys.argv:
+        d = Path(sys.argv[sys.argv.index("--plot") + 1])
+        plot(d, ROOT / "docs" / "plots" / f"pdet_{d.name}.png")
+    else:
+        main()

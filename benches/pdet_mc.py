@@ -5,12 +5,20 @@
     under signoff: a `samples = 8` row sets the seed in $SIGNOFF_HEADER
 
 A short deck: fogrx_bias, fogrx_sqr and fogrx_pcmp (with its fogrx_sa) driven by ideal sources (no channel, no
-equaliser or limiter). One PRBS7 wave d(t) (1.25 Gb/s, the TX's edges) feeds both paths: the limiter path (b) at
-A_B Vppd on the limiter's common mode, the equaliser path (a) at A_B * sqrt(1 + delta) on the equaliser's.
-Why this shows the same error as the channel: the residual after the trim is what differs between the two phases
-other than the input power: the two paths' coupling and switches, the holds, the comparator and the trim's step.
-These are static and linear in the (small) difference; the squarer's own pedestal, gain and law are common to both
-phases (one squarer) and cancel whatever the waveform. The same windows as pdet (fogrx cell interfaces):
+equaliser or limiter). One 125 MHz sine d(t) feeds both paths: the limiter path (b) at A_B Vppd on the limiter's
+common mode, the equaliser path (a) at A_B * sqrt(1 + delta) on the equaliser's; A_B has the mean square of a
+350 mVppd NRZ wave (the limiter's output at the trained code), so pwr sits where it sits in the lane.
+Why this shows the same error as the channel at a fraction of its cost: the residual after the trim is what differs
+between the two phases other than the input power: the two paths' coupling and switches, the holds, the comparator
+and the trim's step. These are static and linear in the (small) difference; the squarer's own pedestal, gain and
+law are common to both phases (one squarer) and cancel whatever the waveform. The PRBS pattern's own ripple on the
+holds is not mismatch: the pdet bench (channel, PRBS7) carries it. The sine has no pattern ripple, so what this deck
+finds is the comparison's own error. 125 MHz, not 625: the paths' only frequency-dependent part is the switches'
+~25 ps pole (1 % of power at 625 MHz, equal on both paths), and the squarer's ripple at 2f (250 MHz, ~1 % of pwr
+through its ~55 ns low-pass) is sampled at the same phase at both hold instants (hold A opens 31 refclk cycles after
+the window's start, the comparator fires 30 cycles after that: whole periods of 8 ns), so it cancels like the
+offsets; the step grows to 100 ps. Seed 1 at tt gave the same trim (15) and the same residual (0.25 %) with a 625 MHz
+sine at a 50 ps step (377 CPU-s). The same windows as pdet (fogrx cell interfaces):
   1. lead-in T_LEAD (pc_sel = 0, pc_cal = 1), then the trim search: 5 windows, pc_cal = 1, MSB first, bit kept when
      pcmp_q = 1 (as the sequencer does);
   2. a search of the power ratio at the found trim: 5 windows, pc_cal = 0, delta = -8 % + 8, 4, 2, 1, 0.5 % bits,
@@ -31,12 +39,13 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import spice      # noqa: E402
-import measure    # noqa: E402
-import lane       # noqa: E402
 import pdet       # noqa: E402
 
 ROOT = spice.ROOT
-A_B = 0.35            # Vppd on the limiter path: the limiter's output at the trained code (300 to 450 mVppd)
+A_B = 0.35 * 2 ** 0.5  # Vppd of the sine on the limiter path: the mean square of 350 mVppd NRZ (the limiter's output
+                       # at the trained code, 300 to 450 mVppd)
+F_SIN = 125e6           # refclk: the holds sample it at the same phase (whole 8 ns periods apart)
+T_MAX = "100p"          # 80 steps a sine period; no PWL data edges here
 CM_B = 1.45           # the limiter's output common mode (tt)
 CM_A = 1.25           # the equaliser's output common mode
 T_LEAD = 150e-9       # the squarer's bias settles in ~50 ns; the holds start from their operating point
@@ -64,14 +73,12 @@ def ratio_lines(seq, vdd, sw_model="swq"):
 
 def deck(wd, seq):
     vdd = spice.vdd()
-    bits = measure.prbs7(int(seq.t_end / lane.UI) + 8)
-    pts = lane.tx_pwl(bits, 0.0, 0.5)
     L = [f"* pdet_mc, {spice.corner()}", f".include {spice.header(wd)}",
          f".include {spice.netlist(wd, ['fogrx_bias', 'fogrx_sqr', 'fogrx_pcmp', 'fogrx_sa'])}",
          "vvdd vdd 0 {vdd}", "iref vdd iref 100u", pdet.OPTIONS,
          "xbias iref ib1 ib2 ib3 ib_sqr ib_pcmp ib6 vdd 0 fogrx_bias"]
     L += [f"vsink{k} ib{k} 0 0.7   $ the other blocks' ib diodes" for k in (1, 2, 3, 6)]
-    L += ["vd d 0 pwl(" + " ".join(f"{t:.5e} {v:.4f}" for t, v in pts) + ")   $ unit PRBS7 wave, +-0.5"]
+    L += [f"vd d 0 sin(0 0.5 {F_SIN:g})   $ unit sine, +-0.5"]
     L += seq.lines(vdd) + ratio_lines(seq, vdd)
     L += [f"bbp bp 0 v = {CM_B} + {A_B / 2} * v(d)", f"bbn bn 0 v = {CM_B} - {A_B / 2} * v(d)",
           f"bap ap 0 v = {CM_A} + {A_B / 2} * sqrt(1 + v(delta)) * v(d)",
@@ -86,7 +93,7 @@ def deck(wd, seq):
           "op", "let pwr_op = v(pwr)", "print pwr_op",
           f"alter vpsdc dc={vdd}", "op", "let pwr_op = v(pwr)", "print pwr_op", "alter vpsdc dc=0",
           "save " + " ".join(saves),
-          f"tran {pdet.T_MAX} {seq.t_end:.6e} 0 {pdet.T_MAX}", "write pdet_mc.raw", ".endc", ".end"]
+          f"tran {T_MAX} {seq.t_end:.6e} 0 {T_MAX}", "write pdet_mc.raw", ".endc", ".end"]
     return "\n".join(L) + "\n"
 
 
@@ -105,9 +112,8 @@ def model_step(wd):
     return (min(steps), "") if steps else (None, "no adjacent codes around the model's trained code")
 
 
-def main():
-    t0 = pdet.cpu_s()
-    wd = spice.workdir("pdet_mc" + (f"_s{os.environ['MISMATCH_SEED']}" if os.environ.get("MISMATCH_SEED") else ""))
+def residual(wd):
+    """Run the short deck in wd and print its figures; return (|delta_trip|, hold B's power in V)."""
     vdd = spice.vdd()
     seq = pdet.Sequence(T_LEAD, pdet.N_TRIM, [0] * N_RATIO)
     pdet.PCMP = "xpcmp"
@@ -133,13 +139,21 @@ def main():
     print(f"pwr_b_mv = {p_b * 1e3:.3f}")
     print(f"resid_pct = {abs(d_trip) * 100:.3f}")
     print(f"resid_mv = {abs(d_trip) * p_b * 1e3:.3f}")
+    return abs(d_trip), p_b
+
+
+def main():
+    t0 = pdet.cpu_s()
+    wd = spice.workdir("pdet_mc" + (f"_s{os.environ['MISMATCH_SEED']}" if os.environ.get("MISMATCH_SEED") else ""))
+    resid, _ = residual(wd)
+    print(f"cpu_s_transistors = {pdet.cpu_s() - t0:.1f}")
     step, why = model_step(wd)
     print(f"cpu_s = {pdet.cpu_s() - t0:.1f}")
     if step is None:
         print(f"pdet_mc: cannot give resid_ratio: {why}", file=sys.stderr)
         sys.exit(2)
     print(f"step_pct = {step * 100:.3f}")
-    print(f"resid_ratio = {abs(d_trip) / step:.4f}")
+    print(f"resid_ratio = {resid / step:.4f}")
 
 
 if __name__ == "__main__":
