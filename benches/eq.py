@@ -1,26 +1,38 @@
-"""eq bench: fogrx_term + fogrx_ffe at each of the 8 boost codes, loaded as in the lane.
+"""eq bench: fogrx_term + fogrx_ffe at each of the 8 boost codes, loaded as in the lane; and the model's ffe fitted.
 
     CORNER=tt python3 benches/eq.py        (signoff: `signoff sim signoff/fogrx.toml eq --corner tt`)
+    eq.model_params(wd) -> {'ffe.a_flat.0': ..., 'ffe.tau_hp': ...}   (model/characterise.py imports it)
 
 One deck per code (b2 b1 b0 tied to the code), the front end driven differentially
 through 50 ohm a side with 200 fF at each pad (as the channel's far end in the lane), term at the pads, the ffe
 on its own supply source (so its idd is the ffe's alone), and its output loaded as in the lane: fogrx_la,
 fogrx_bdet and fogrx_sqr when those cells are in the netlist (else their estimated input capacitance: 15, 10
-and 10 fF a side), plus 20 fF of wire. ib comes from fogrx_bias when it is in the netlist, else an ideal 50 uA.
+and 10 fF a side), plus 20 fF of wire. The time-shared squarer (ports ap an bp bn pc_sel pc_cal pwr rlo ...) sits
+with its a inputs on the ffe output, selected (pc_sel = pc_cal = 0), its b inputs on the la output, rlo at 0.1 V.
+ib comes from fogrx_bias when it is in the netlist, else an ideal 50 uA.
 
-Analyses, all run in this call:
+Analyses, all in one ngspice run a code:
   op   idd of each ffe, output common mode of each ffe
   ac   at 1 MHz (DC: the cells couple nothing in AC) and 625 MHz:
        boost = |H(625 MHz)| / |H(1 MHz)|, H from the source's open-circuit EMF to the ffe output
        dcgain = |v(outp, outn) / v(padp, padn)| at 1 MHz (the ffe's own flat gain, pad to output)
-  tran a 200 kHz sine whose falling half sweeps the pads over +-0.5 V differential (a DC sweep of the loaded
-       front end needed gmin stepping at every point under signoff's ngbehavior=hsa: minutes, not seconds);
-       compression at 800 mVppd = 20 log10( slope at 0 * 0.8 V / (vout(+0.4 V) - vout(-0.4 V)) ), with the pad
-       differential voltage on the x axis
-Figures: boost_min_db boost_max_db boost_step_min_db idd_spread_pct vocm_spread_mv compression_max_db and per
-code boost_codeK_db dcgain_codeK_db idd_codeK_ma vocm_codeK_v compression_codeK_db; idd_ma and vocm_v (means),
-dcgain_min_db, cin_ffe_ff and cin_pad_ff (capacitance the ffe, and term + ffe, present at each pad at 625 MHz,
-code 7; the 200 fF pad capacitance excluded).
+       and a sweep, 20 points a decade from 10 MHz to 10 GHz, of v(out) / v(pad) for the model's fit
+  tran a 625 MHz sine whose EMF is set from the 625 MHz ac point so the pads carry 800 mVppd (design review L6:
+       where the boost branch carries the signal); 12 periods at a 10 ps step, the last 4 measured:
+       compression = 20 log10( |H_ac(625 MHz)| / |Y1 / X1| ), X1 and Y1 the fundamentals of the pad and output
+       differential voltages (the run stops when the pads are more than 2 % off 800 mVppd)
+  tran a 200 kHz sine whose falling half sweeps the pads over +-0.5 V differential (the flat branch alone; a DC
+       sweep needed gmin stepping at every point under signoff's ngbehavior=hsa):
+       compression_lf at 800 mVppd = 20 log10( slope at 0 * 0.8 V / (vout(+0.4 V) - vout(-0.4 V)) )
+Fit (fit() below; model/params.md's form at the model's step): ffe.* per code, printed as ffe_a_flat_K,
+ffe_v_flat_K, ffe_a_hp_K, ffe_v_hp_K, ffe_tau_hp, ffe_tau_out; fit_err_codeK_pct and fit_err_max_pct (the largest
+|model - simulation| on the 625 MHz waveform over its measured periods, as a share of the output's peak),
+fit_err_lf_max_pct (the same on the 200 kHz sweep), fit_ac_err_pct (rms relative ac error up to 1.5 GHz, worst code).
+Figures: boost_min_db boost_max_db boost_step_min_db idd_spread_pct vocm_spread_mv compression_max_db
+compression_lf_max_db and per code boost_codeK_db dcgain_codeK_db idd_codeK_ma vocm_codeK_v compression_codeK_db
+compression_lf_codeK_db vpad_hf_codeK_mvppd vout_hf_codeK_mvppd; idd_ma and vocm_v (means), dcgain_min_db,
+cin_ffe_ff and cin_pad_ff (capacitance the ffe, and term + ffe, present at each pad at 625 MHz, code 7; the 200 fF
+pad capacitance excluded); the fit's figures; cpu_s (this process and its ngspice runs).
 Exit non-zero when a run fails or a figure cannot be measured.
 """
 import re
@@ -395,7 +407,11 @@ def cells_and_netlist(wd):
     if "SIGNOFF_NETLIST" in os.environ:
         net = spice.netlist(wd)
     else:
-        net = spice.netlist(wd, [c for c in names if (spice.ROOT / "cells" / f"{c}.spice").exists()])
+        # the front end's cells from cells/, in a file of this bench's own (a caller's cells.spice is left alone)
+        net = Path(wd) / "eq_cells.spice"
+        net.write_text(f"* cells read from cells/ by benches/eq.py ({spice.corner()})\n" + "\n".join(
+            (spice.ROOT / "cells" / f"{c}.spice").read_text() for c in names
+            if (spice.ROOT / "cells" / f"{c}.spice").exists()) + "\n")
     cells = cell_kinds(Path(net).read_text(), names)
     for c in ("fogrx_term", "fogrx_ffe"):
         if not cells[c]:
@@ -411,7 +427,7 @@ def run_decks(wd, hdr, net, cells):
 def model_params(wd):
     """The model's ffe parameters at this corner (model/params.md names: 'ffe.a_flat.3', 'ffe.tau_hp', ...),
     from this bench's own decks run afresh in wd (under signoff through $SIGNOFF_HEADER / $SIGNOFF_NETLIST)."""
-    wd = Path(wd)
+    wd = Path(wd).resolve()     # the decks run with wd as ngspice's working folder: absolute include paths
     wd.mkdir(parents=True, exist_ok=True)
     hdr, net, cells = cells_and_netlist(wd)
     run_decks(wd, hdr, net, cells)
