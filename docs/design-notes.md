@@ -235,6 +235,64 @@ as capacitors (la 15 fF, bdet 10 fF, sqr 10 fF, wire 20 fF a side) and an ideal 
    hsa also moves the figures a little (boost at code 7, tt: 18.23 dB locally, 17.78 dB under signoff), so the
    figures of record are signoff's.
 
+8. **Compression 2.1 to 3.1 dB at 625 MHz** (design review L6; the eq bench with a 625 MHz sine at 800 mVppd at the
+   pads, `CORNER=tt python3 benches/eq.py` at commit 596bb44's bench on the cell before it: worst at code 3, 0.0 dB
+   at code 0; the 200 kHz figure of the same cell was 0.61 dB). Cause: the boost pair was one 30 um lvt pair whose
+   tail the DAC set from 100 to 700 uA. At low codes it runs near weak inversion, linear over about +-60 mV, while
+   the high-pass hands it ~0.34 V peak; at code 7 its linear output (1.45 Vppd) also exceeds what the load can
+   swing (I x R_L = 2 (vdd - CM), ~0.76 V peak). Fix: the boost branch as three binary-weighted sub-pairs (1, 2, 4
+   units of 100 uA, 5 um and 902 ohm a side per unit), each source-degenerated and fed only by its own DAC bit's
+   leg, so every sub-pair that is on has the same density and an input range of ~0.5 V differential at every
+   code; the gain at 625 MHz is then bounded (~1.2 at code 7), so the flat gain comes down with it to keep the boost.
+9. **The first degenerated cut: boost 4.9 dB at code 7, not monotonic (code 4 below code 3), idd spread 3.9 %**
+   (scratch copy of the eq deck on a parametric cell, tt). Cause: `mult=4` on the kit's res_high_po subcircuit
+   left the resistor at about its unit value, so the 400 uA sub-pair had ~2.6 kohm a side: its tail sat at 0.15 V
+   and its DAC unit's source starved. Fix: explicit unit resistors in parallel (2 and 4 a side), as drawn.
+10. **Boost 10.2 dB, then 14.7 dB at code 7** (scratch, tt: ~2 kohm, then ~1.45 kohm 0.35 um resistors, 2 and
+    4 um units; compression 0.13 and 0.28 dB). Cause: more degeneration than the 0.5 V range needs, and the 0.35 um
+    resistor's heads (~0.95 kohm) set a floor. Fix: 0.69 um unit resistors of 902 ohm, 5 um units, flat tap 0.16:
+    18.35 / 19.46 / 16.89 dB at code 7 and compression 0.71 / 0.61 / 0.63 dB (tt / ss / ff, scratch).
+11. **The eye at the ffe output fell ~4.5 dB with it** (`CORNER=tt|ff|ss_rclow python3 benches/check_ffe.py 5`:
+    103.5, 87.2 and 74.1 mV at code 5; DC gain -12.3 dB at code 0, -17.1 at code 7, tt, against -7.2 and -12.7
+    before). Cause: the output swing and the sub-pairs' range bound the gain at 625 MHz; at a fixed boost the DC gain
+    follows. Fix (2 dB back): fixed flat tail 250 -> 150 uA so the boost branch has 700 of the 850 uA at code 7,
+    loads 800 -> 894 ohm at the same CM (vdd - 0.38 V), flat tap 0.20: DC gain -9.7 / -16.7 dB (code 0 / 7, tt),
+    compression 0.58 dB. Eye at the ffe output over the channel: 126.7 mV at code 5 (tt), 152.2 at code 4 (ss),
+    105.4 at code 5 (ff), 92.1 at code 5 (ff_hot_lv) (`CORNER=... python3 benches/check_ffe.py 4,5` or `5,6`).
+12. **The eq bench failed once fogrx_sqr took the time-shared port list** (`Too few parameters for subcircuit type
+    "fogrx_sqr"`, any corner). Cause: the deck instanced the one-input squarer. Fix: the bench reads the squarer's
+    ports and instances the time-shared one on the ffe output, selected, as in the window's first half.
+13. **The fit's waveform error reached 8.1 % (tt) with the ac fitted up to 2.5 GHz, 17 % up to 4 GHz** (fit() on
+    the tt runs). Cause: the form has two poles; above the NRZ main lobe the cell's response falls slower than they
+    do, and a fit that follows it there misses the phase at 625 MHz. Fix: ac fitted up to 1.5 GHz: 5.8 % at tt;
+    ss stays at 9.0 % (about 5 degrees of phase at 625 MHz at code 7).
+14. **model_params(wd) failed from a relative folder** (`Could not find include file build/eq/mp_tt/header.spice`).
+    Cause: ngspice runs with the folder as its working directory. Fix: the folder is made absolute first; the bench
+    also writes its netlist as `eq_cells.spice`, so a caller's `cells.spice` in the same folder is not replaced.
+
+Figures of the final cell, `CORNER=<corner> python3 benches/eq.py` (tt also under `signoff sim signoff/fogrx.toml eq
+--corner tt`: the same figures, cpu_s 72.6 there):
+
+| figure | tt | ss | ff | ss_cold | ff_hot_lv | ss_rclow | ff_rchigh |
+|---|---|---|---|---|---|---|---|
+| boost code 0 (dB; row <= 4, design <= 2 at ss) | -0.72 | -1.01 | -0.48 | -1.04 | -0.44 | -0.46 | -0.94 |
+| boost code 7 (dB; row >= 14, design >= 16 at ff) | 18.49 | 19.50 | 17.23 | 18.43 | 18.39 | 18.51 | 18.27 |
+| smallest step (dB; row >= 0.3) | 2.22 | 2.26 | 2.17 | 2.19 | 2.25 | 2.22 | 2.22 |
+| idd spread (%; row <= 3) | 0.14 | 0.45 | 0.14 | 0.16 | 0.31 | 0.52 | 0.15 |
+| output CM spread (mV; row <= 20) | 0.55 | 2.02 | 0.47 | 0.66 | 0.95 | 1.79 | 0.63 |
+| compression at 625 MHz, 800 mVppd, worst code (dB; <= 1) | 0.58 | 0.51 | 0.53 | 0.72 | 0.41 | 0.46 | 0.65 |
+| compression at 200 kHz, worst code (dB) | 0.51 | 0.35 | 0.70 | 0.65 | 0.39 | 0.37 | 0.66 |
+| DC gain pad to output, code 0 / 7 (dB) | -9.7 / -16.7 | -10.1 / -16.8 | -9.6 / -17.0 | -8.3 / -15.0 | -11.4 / -18.9 | -12.1 / -18.9 | -7.8 / -15.1 |
+| output CM (V), ffe supply (mA) | 1.43, 0.87 | 1.27, 0.87 | 1.58, 0.88 | 1.32, 0.82 | 1.37, 0.88 | 1.38, 0.87 | 1.48, 0.86 |
+| model fit error on the 625 MHz waveform, worst code (%) | 5.8 | 9.0 | 5.2 | 7.6 | 7.2 | 7.0 | 6.1 |
+| cpu_s | 85 | 103 | 98 | 100 | 94 | 100 | 81 |
+
+No row misses at the crossings, so the cell was not changed for them. The closest to a limit: compression 0.72 dB
+at ss_cold (code 3), the boost at code 7 at ff (17.23 dB against the 16 dB design budget), and the DC gain at
+ff_hot_lv and ss_rclow (2 dB below tt: the low-resistance corner's 770 ohm loads), which sets the lowest eye.
+The fault `tests/faults/ffe_dac_leg.patch` (bit 1's switches on bit 0's gate lines) gives boost_step_min_db
+-8.80 / -9.87 / -8.16 dB at tt / ss / ff (a patched copy of benches/ and cells/ under build/eq/fault).
+
 ## fogrx_la and fogrx_bdet: design notes
 
 ### What was built
