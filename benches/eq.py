@@ -457,9 +457,44 @@ def main():
     print(f"cpu_s = {sum(r.ru_utime + r.ru_stime for r in ru):.1f}")
 
 
+def plot(folder, png):
+    """docs/plots/eq_CORNER.png from a finished run folder: boost and compression per code, and the 625 MHz
+    waveform at code 7 with the fitted model on the same pad samples."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    folder = Path(folder)
+    fig_, P = measure(folder), fit(folder)[0]
+    f, (a1, a2) = plt.subplots(1, 2, figsize=(8, 3), dpi=90)
+    a1.plot(list(CODES), [fig_[f"boost_code{k}_db"] for k in CODES], "o-", label="boost at 625 MHz (dB)")
+    a1.plot(list(CODES), [10 * fig_[f"compression_code{k}_db"] for k in CODES], "s-",
+            label="compression at 800 mVppd, 625 MHz (0.1 dB)")
+    a1.axhline(10, color="gray", lw=0.6, ls=":", label="compression limit, 1 dB")
+    a1.set_xlabel("boost code"), a1.legend(fontsize=7), a1.grid(alpha=0.3)
+    k = max(CODES)
+    hf = spice.read_raw(folder / f"eq{k}_hf.raw")
+    t = np.real(hf["time"])
+    tm = np.arange(0.0, t[-1], DT)
+    xm = np.interp(tm, t, np.real(get(hf, f"ip{k}") - get(hf, f"in{k}")))
+    ym = np.interp(tm, t, np.real(get(hf, f"op{k}") - get(hf, f"on{k}")))
+    win = tm >= t[-1] - 2 * T_HF
+    tw = (tm[win] - tm[win][0]) * 1e9
+    a2.plot(tw, xm[win] * 1e3, color="gray", lw=0.8, label="pad")
+    a2.plot(tw, ym[win] * 1e3, lw=1.2, label=f"ffe output, code {k}")
+    a2.plot(tw, model_run(xm, P, k)[win] * 1e3, "--", lw=1.2, label="model fit")
+    a2.set_xlabel("ns"), a2.set_ylabel("mV differential"), a2.legend(fontsize=7), a2.grid(alpha=0.3)
+    f.suptitle(f"fogrx_ffe, eq bench at {spice.corner()}", fontsize=9)
+    f.tight_layout()
+    f.savefig(png)
+    print(f"eq plot written: {png}")
+
+
 if __name__ == "__main__":
     try:
-        main()
+        if "--plot" in sys.argv:    # python3 benches/eq.py --plot build/eq/tt  (a finished run at CORNER)
+            plot(sys.argv[sys.argv.index("--plot") + 1], spice.ROOT / "docs" / "plots" / f"eq_{spice.corner()}.png")
+        else:
+            main()
     except Exception as e:  # a failed run or an unparsed figure: no figure printed, exit non-zero
         print(f"eq: FAILED: {e}", file=sys.stderr)
         sys.exit(1)

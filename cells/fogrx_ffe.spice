@@ -22,6 +22,11 @@
 * there, and the DC gain at code 7 is that over the boost: -17 dB (-9.7 dB at code 0). The small fixed flat tail
 * gives the boost branch 700 of the 850 uA at code 7, so the most of that swing.
 * Digital inputs: each of b2 b1 b0 drives one inverter (two gates).
+* eq bench (`CORNER=tt|ss|ff python3 benches/eq.py`; tt the same under signoff): boost -0.7..18.5 / -1.0..19.5 /
+* -0.5..17.2 dB, steps >= 2.17 dB, compression at 625 MHz and 800 mVppd <= 0.58 / 0.51 / 0.53 dB, DC gain pad to
+* output -9.7..-16.7 / -10.1..-16.8 / -9.6..-17.0 dB (code 0..7), idd spread 0.14 / 0.45 / 0.14 %, CM spread
+* 0.5 / 2.0 / 0.5 mV; at the crossed corners compression <= 0.72 dB (ss_cold). Eye at this output over the channel
+* (benches/check_ffe.py): 127 / 152 / 105 mV at codes 5 / 4 / 5 (tt / ss / ff).
 .subckt fogrx_ffe inp inn outp outn b2 b1 b0 ib vdd vss
 * ---- input network: attenuating tap for the flat pair, high-pass copy for the boost pair ----
 XRAP inp tp vss sky130_fd_pr__res_high_po_0p35 l=8.59     ; 9.51 kohm pad -> tap (heads included): with XRBP sets a = 0.20
