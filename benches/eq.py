@@ -27,7 +27,7 @@ Analyses, all in one ngspice run a code:
 Fit (fit() below; model/params.md's form at the model's step): ffe.* per code, printed as ffe_a_flat_K,
 ffe_v_flat_K, ffe_a_hp_K, ffe_v_hp_K, ffe_tau_hp, ffe_tau_out; fit_err_codeK_pct and fit_err_max_pct (the largest
 |model - simulation| on the 625 MHz waveform over its measured periods, as a share of the output's peak),
-fit_err_lf_max_pct (the same on the 200 kHz sweep), fit_ac_err_pct (rms relative ac error up to 1.5 GHz, worst code).
+fit_err_lf_max_pct (the same on the 200 kHz sweep), fit_ac_err_pct (rms relative ac error up to 1.25 GHz, worst code).
 Figures: boost_min_db boost_max_db boost_step_min_db idd_spread_pct vocm_spread_mv compression_max_db
 compression_lf_max_db and per code boost_codeK_db dcgain_codeK_db idd_codeK_ma vocm_codeK_v compression_codeK_db
 compression_lf_codeK_db vpad_hf_codeK_mvppd vout_hf_codeK_mvppd; idd_ma and vocm_v (means), dcgain_min_db,
@@ -55,7 +55,8 @@ F_LS = 200e3         # large-signal sine: low enough that the high-pass branch a
 A_LS = 1.0           # source EMF amplitude: pads see about +-0.5 V differential
 VPAD_LS = 0.4         # +-0.4 V at the pads = 800 mVppd
 T_HF = 1 / F_NYQ     # the 625 MHz large-signal sine: the pads at 800 mVppd, where the boost branch carries it
-N_HF = 12            # periods run; the last N_FOLD are measured (the high-pass RC and output poles settle in < 2)
+N_HF = 8             # periods run; the last N_FOLD are measured (the high-pass RC and output poles settle in < 2;
+                     # 8 against 12 periods: 0.0003 dB at code 3, tt)
 N_FOLD = 4
 TSTEP_HF = "10p"      # 160 points a period: the same compression as 5 ps to 0.001 dB (code 7, tt), at half the cost
 AC_PER_DEC, AC_F0, AC_F1 = 20, 1e7, 1e10   # the ac sweep that the model's linear part is fitted to
@@ -278,7 +279,7 @@ def measure(wd):
 #    high-frequency lift, not a branch with current).
 # fit_err_pct: the largest |model - simulation| over the measured periods, as a share of the simulation's peak.
 DT = 800e-12 / 32
-FIT_F_MAX = 1.5e9     # the NRZ spectrum's main lobe (1.25 GHz) and a little more: above it the two poles cannot follow
+FIT_F_MAX = 1.25e9    # the NRZ spectrum's main lobe (to the bit rate): above it the form's two poles cannot follow
 V_SCALE_MAX = 20.0    # an input scale this large is a linear branch: the fit stops there
 
 

@@ -743,6 +743,9 @@ benches/check_demux.py`:
    switch"; ss at 125 C had passed with 150 ps setup). Cause: at -40 C and 1.71 V the first master's pull-up, two
    1.26 um pfets in series, brought m4 only to 0.83 V when d fell 150 ps before the edge, and the latch held it
    there. Fix: 2.52 um pfets in the first master (the others have a whole half-period).
+11. **ss: the same toggles missed after that fix** (ss). Cause: the 2.52 um pfets' drains loaded m4, and its
+   pull-down, two 0.42 um nfets, brought it only to 1.03 V when d rose 200 ps before the edge (hot slows the
+   nfets as cold slows the pfets). Fix: 0.84 um nfets in the first master too: setup 120 ps at ss.
 
 ## The real-number model and training: design notes
 
