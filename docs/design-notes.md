@@ -790,6 +790,17 @@ build ~35 CPU-s a run folder.
    `python3 model/train.py --params build/model/est_slow/model_params.txt --ppm 200`) ends in `band_fail`
    (flags 0x0001, state FAIL, icode 255 at band 15) after 8.3 us, and the model bench prints lock_time_us as the
    run's length (a lower bound) with locked = 0: a failing figure, not a crash.
+7. **ss: training holds boost 0 and the lane never locks** (`CORNER=ss python3 benches/model.py`, 04:35: locked = 0,
+   lock_time_us = 26 (the run's length), flags 0x0008 (PRBS check failed, restart), 1204 errors in 2620 bits, the
+   model's eye 6.2 mV / 0.23 UI). Not a model error: the comparison the model was characterised from decides code 0
+   on a closed eye. `train.model_power` on those parameters (hold A − hold B, equaliser minus limiter power, before
+   the offset): +0.66, +0.43, +1.48, +4.9 mV at codes 0 to 3, the pwr levels only ~8 mV at code 0 (sqr.gain 3.1
+   V/V² at ss against 6.8 at tt), path mismatch +7.7 % (~0.6 mV of it), and the trim's LSB 1.86 mV leaves up to
+   one LSB: +1.4 mV toward the equaliser at the trim found (14). The eyes of the same model by code
+   (`train.model_eye`): 6.2, 58, 113, 149, 151, 144, 127, 101 mV at codes 0 to 7. So at ss the adjacent-code step
+   at the bottom (−0.2 mV from code 0 to 1) is far below the trim's resolution, the case of review L2. Cause and fix
+   belong to the comparison (fogrx_sqr, fogrx_pcmp, the bdet/la level at small signals), not to the model; the
+   model keeps them as characterised and reports the failure.
 
 ## Model characterisation (`model/characterise.py`): design notes
 
