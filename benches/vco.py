@@ -2,28 +2,39 @@
 """vco bench: fogrx_vco with its five fogrx_ckbuf at lane loads, at one corner.
 
 Prints (name = number): fmin_mhz, fmax_mhz, overlap_min_pct, kp_up_pct, kp_dn_pct, lsb_pct, icode_span_min_pct,
-phase_err_max_ui, idd_ma, band_625, icode_625, f_625_mhz, and beside them the band step, the LSB range over the
-bands, the MSB carry step, the interpolation check, the ckbuf current and delay, the duty of ck0/ckw, the start-up
-time and (tt only) drift_pct over -40..125 C and 1.71..1.89 V with the integral range left around 625 MHz.
-Writes f(band, icode), 16 bands x 9 icodes, to vco_table.csv in its run folder. `--plot` draws
-docs/plots/vco_bands.png from the tables of the corners run so far.
+phase_err_max_ui, idd_ma, band_625, icode_625, f_625_mhz, startup_ns, stuck_state_left, carry_kick_pct,
+carry_settle_ns, and beside them the band step, the LSB range over the bands, the interpolation check, the ckbuf
+current and delay, the duty of ck0/ckw, the model's figures (kp_up, kp_dn, drift_per_c, drift_per_v, t_code) and
+cpu_s. Writes f(band, icode), 16 bands x 9 icodes, to vco_table.txt (`band icode f_hz`) and vco_table.csv in its
+run folder. `--plot` draws docs/plots/vco_bands.png from the tables of the corners run so far.
 
-Method. The ring starts from the same .ic the lane uses (cells/fogrx_vco.spice header). Every frequency is one
-whole period from the last three crossings (rising and falling) of o0 - ob0 after >= 2.5 periods, each point a
-fresh transient from its own operating point; the half period before gives the settling check (< 0.02 %).
-The ring carries the lane's loads: the five clock buffers and six dummy buffers of cells/fogrx_lane.spice, each
-clock loaded by a capacitor (sampler phase 15 fF + 40 fF wire, ckw 60 fF + 40 fF) for the table, because the
-buffers isolate the ring from what they drive; the clock run at the 625 MHz point uses the real cells
-(fogrx_sa at 1.45 V CM, fogrx_alex with static data, four fogrx_demux and fogrx_div5 running) when they are in
-the netlist and prints how far f moved (f_realload_err_pct).
-The 144-point table is built in two steps to keep to a few CPU-minutes: band and icode act only through the one
-current I_sum they add into the summing diode, so I_sum of every point comes from an operating point, and f(I_sum)
-from transients at 11 points spanning the whole range (SAMPLES); each point reads f off that curve (log-log
-linear). band_625's row is then re-run point by point as transients and interp_err_pct prints the largest
-difference. The lane bench imports `characterise(wd, bands, icodes)`: up to 24 points it runs each as a transient.
+Every run uses the lane's simulator settings (spice.LANE_OPTIONS, spice.LANE_TSTEP), so the table is the ring the
+lane simulates (design review L8).
+
+Method.
+- Frequency points (run_restart): each point a fresh transient from its own operating point, the ring started
+  from the lane's `.ic` snapshot (IC). f is the mean of the last four whole periods (rising crossings of o0 - ob0),
+  after >= 2.5 periods; the two periods before give the settling check. Each run is sized from a guess of f and
+  re-run, longer, from the period it measured when it was too short (at most two re-runs: L3).
+- The 144-point table: band and icode act only through the one current I_sum in the summing diode, so I_sum of
+  every point comes from an operating point, and f(I_sum) from transients at SAMPLES (log-log interpolation).
+  band_625's row is re-run point by point as transients and interp_err_pct prints the largest difference.
+- Start-up (L1): a supply ramp 0 -> vdd in 100 ns (supplies, bias reference and the code levels together), no
+  `.ic`, band 8 and band_625 at icode 128, nominal and with mismatch seeds 1..4 (MISMATCH_SEED, or signoff's seed
+  offset by 1..4 under signoff). startup_ns is the worst time from vdd at 90 % to the first o0 - ob0 period after
+  which the ring swings > 80 % of vdd and every period is within 1 % of the run's last period. A further run starts
+  from the first cut's stuck state (o_k = ob_k, high for even k) forced by `.ic`: stuck_state_left = 1 when the ring
+  runs from it.
+- Carry (L7): one transient stepping icode 127 -> 128 -> 127 -> 191 at band_625; carry_kick_pct is how far the
+  per-period f goes beyond the span of the step (relative to 625 MHz), carry_settle_ns the time from each carry
+  to f within 1 LSB of its final value; t_code is the 1/e time of the 64-LSB step.
+- The clock run at the 625 MHz point uses the real clock loads (fogrx_sa, fogrx_alex, fogrx_demux, fogrx_div5) when
+  they are in the netlist: phase spacing, currents, duty, buffer delay.
 """
 import csv
+import os
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -35,14 +46,20 @@ BANDS = list(range(16))
 ICODES = [0, 32, 64, 96, 128, 160, 192, 224, 255]
 ROW = [0, 64, 128, 192, 255]   # band_625 icodes re-run as transients (check of the interpolated table)
 RING = ["o0", "o1", "o2", "o3", "ob0", "ob1", "ob2", "ob3"]
-# The start-up state of the ring (a snapshot just after o0 rises): 1 = vdd, 0 = vss.
+# The start-up state the lane uses (a snapshot just after o0 rises): 1 = vdd, 0 = vss.
 IC = {"o0": 1, "ob0": 0, "o1": 0, "ob1": 1, "o2": 0, "ob2": 1, "o3": 0, "ob3": 1}
+# The first cut's stable non-oscillating state (design review L1): each pair equal, high on even stages.
+STUCK = {"o0": 1, "ob0": 1, "o1": 0, "ob1": 0, "o2": 1, "ob2": 1, "o3": 0, "ob3": 0}
 F_TARGET = 625e6
 UI = 800e-12
 CAP_SAMPLER = "55f"   # fogrx_sa clock input 15 fF + 40 fF wire (estimate)
 CAP_CKW = "100f"      # fogrx_div5 + 4 fogrx_demux clock inputs 60 fF + 40 fF wire (estimate)
-TSTEP = "20p"         # maximum time step, with trtol=1: the period agrees with a 2 ps run to 0.01 %
+TSTEP = spice.LANE_TSTEP
+OPTIONS = spice.LANE_OPTIONS
 CELLS = ["fogrx_bias", "fogrx_vco", "fogrx_ckbuf", "fogrx_sa", "fogrx_alex", "fogrx_demux", "fogrx_div5"]
+SEEDS = [1, 2, 3, 4]
+RAMP = 100e-9          # supply ramp 0 -> vdd
+T90 = 0.9 * RAMP       # supply at 90 %
 
 
 def code_sources(band, icode, up=0, dn=0):
@@ -57,23 +74,32 @@ def in_netlist(netlist_path, cell):
     return f".subckt {cell} " in Path(netlist_path).read_text()
 
 
-def deck_head(wd, band, icode, real_loads):
-    """Supplies, bias, codes, the ring, the eleven buffers of the lane and their loads, and the start-up .ic."""
-    h = spice.header(wd)
+def deck_head(wd, band, icode, real_loads, ic=IC, ramp=False, header=None):
+    """Supplies, bias, codes, the ring, the eleven buffers of the lane and their loads, the lane's options, and
+    the start-up .ic (ic=None: none). ramp=True: every supply and code level ramps 0 -> its value in RAMP.
+    header: a corner header to use instead of the run's own (the start-up runs' mismatch seeds)."""
+    h = header or spice.header(wd)
     have = [c for c in CELLS if (spice.ROOT / "cells" / f"{c}.spice").exists()]
     n = spice.netlist(wd, have)
-    L = [f"* vco bench deck ({spice.corner()})", f".include {h}", f".include {n}",
-         "Vdd vdd 0 {vdd}", "Vddv vddv 0 {vdd}   $ the VCO alone (idd_ma)",
-         "Vddk vddk 0 {vdd}   $ buffer ck0 alone (ckbuf_idd_ma)", "Vddw vddw 0 {vdd}   $ buffer ckw alone"]
+    v = spice.vdd()
+    sup = f"PWL(0 0 {RAMP:.3e} {v:g})" if ramp else "{vdd}"
+    L = [f"* vco bench deck ({spice.corner()})", f".include {h}", f".include {n}", OPTIONS,
+         f"Vdd vdd 0 {sup}", f"Vddv vddv 0 {sup}   $ the VCO alone (idd_ma)",
+         f"Vddk vddk 0 {sup}   $ buffer ck0 alone (ckbuf_idd_ma)", f"Vddw vddw 0 {sup}   $ buffer ckw alone"]
     if in_netlist(n, "fogrx_bias"):
-        L += ["Iref vdd iref 100u",
+        iref = f"PWL(0 0 {RAMP:.3e} 100u)" if ramp else "100u"
+        L += [f"Iref vdd iref {iref}",
               "xbias iref ib_ffe ib_la ib_bdet ib_sqr0 ib_sqr1 ib_vco vdd 0 fogrx_bias",
               "* the other outputs into diode-like 0.7 V sinks, as their blocks would take them"]
         L += [f"Vsink_{x} {x} 0 0.7" for x in ("ib_ffe", "ib_la", "ib_bdet", "ib_sqr0", "ib_sqr1")]
     else:
         L += ["Iib vdd ib_vco 50u   $ ideal 50 uA sourced into ib (no fogrx_bias in the netlist)"]
     L += ["cw_ib6 ib_vco 0 10f $ wire load (lane)"]
-    L += code_sources(band, icode)
+    for s in code_sources(band, icode):
+        name, node, gnd, val = s.split()
+        if ramp and float(val) > 0:
+            s = f"{name} {node} {gnd} PWL(0 0 {RAMP:.3e} {val})"
+        L.append(s)
     L += ["cw_up up 0 10f $ wire load (lane)", "cw_dn dn 0 10f $ wire load (lane)",
           "xvco band3 band2 band1 band0 icode7 icode6 icode5 icode4 icode3 icode2 icode1 icode0 up dn ib_vco",
           "+ o0 o1 o2 o3 ob0 ob1 ob2 ob3 vddv 0 fogrx_vco",
@@ -101,8 +127,8 @@ def deck_head(wd, band, icode, real_loads):
         L += [f"cl_{ck} {ck} 0 {CAP_SAMPLER} $ sampler + alex clock input (estimate)"
               for ck in ("ck0", "ck90", "ck180", "ck270")]
         L += [f"cl_ckw ckw 0 {CAP_CKW} $ div5 + 4 demux clock inputs (estimate)"]
-    v = spice.vdd()
-    L.append(".ic " + " ".join(f"v({x})={v * IC[x]:g}" for x in RING))
+    if ic is not None:
+        L.append(".ic " + " ".join(f"v({x})={v * ic[x]:g}" for x in RING))
     return L, n
 
 
@@ -117,23 +143,36 @@ def falling(t, y, level=0.0):
     return t[i] + (level - y[i]) * (t[i + 1] - t[i]) / (y[i + 1] - y[i])
 
 
-CAL = {"scale": 0.8}   # f_pred's factor: 0.8 (a low guess at any corner) until the first run measures this corner
+CAL = {"scale": 0.8}   # f_pred's factor: a low guess until the first run measures this corner
 
 
 def f_pred(band, icode):
-    """A low guess of f, only to size each transient: I_sum^0.73 from 440 MHz at band 0 (tt), times CAL."""
-    return CAL["scale"] * 440e6 * ((10 + band + icode / 80) / 10) ** 0.73
+    """A guess of f, only to size a transient (a too-short run is re-run from its measured period)."""
+    return CAL["scale"] * 430e6 * ((12 + 1.0 * band + 2.55 * icode / 255) / 12) ** 0.95
 
 
-def run_restart(wd, points, name, periods=4.0, conds=None):
-    """One ngspice run over a list of (band, icode, up, dn): for each, `alter` the code sources and run a fresh
-    transient from the .ic (its own operating point, so every bias node starts exact). f is one whole period
-    from the last three crossings of o0 - ob0 (rising and falling), after >= 2.5 periods; the half-period
-    before it gives the settling check. Returns (f in Hz per point, worst settling error in %)."""
+N_AVG = 4        # periods averaged for f
+N_BEFORE = 2.5   # periods before the measured ones (settling)
+
+
+def measure(t, y):
+    """(f, settling error in %, periods available) from o0 - ob0: f from the mean of the last N_AVG periods;
+    the settling error compares the mean of the last two periods with the two before them."""
+    c = crossings(t, y)
+    if len(c) < N_AVG + 3:
+        return None, None, len(c)
+    per = np.diff(c)
+    p = per[-N_AVG:].mean()
+    if c[-N_AVG - 1] < N_BEFORE * p:
+        return None, None, len(c)
+    err = abs(per[-2:].mean() / per[-4:-2].mean() - 1) * 100
+    return 1 / p, err, len(c)
+
+
+def _restart_deck(wd, points, name, tstops, conds):
     v = spice.vdd()
     L, _ = deck_head(wd, points[0][0], points[0][1], False)
-    L += [".save v(o0) v(ob0)", ".options trtol=1", ".control", "set num_threads=1", "set wr_singlescale",
-          "set wr_vecnames"]
+    L += [".save v(o0) v(ob0)", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     prev = (points[0][0], points[0][1], 0, 0)
     pc = (None, v)
     for k, p in enumerate(points):
@@ -157,27 +196,48 @@ def run_restart(wd, points, name, periods=4.0, conds=None):
             if old != new:
                 L.append(f"alter {src} dc = {v * new:g}")
         prev = p
-        L += [f"tran {TSTEP} {periods / f_pred(p[0], p[1]) * 1e9:.3f}n", f"wrdata {name}_{k}.txt v(o0) v(ob0)",
-              "destroy all"]
+        L += [f"tran {TSTEP} {tstops[k] * 1e9:.3f}n", f"wrdata {name}_{k}.txt v(o0) v(ob0)", "destroy all"]
     L += ["quit", ".endc", ".end"]
     spice.run("\n".join(L) + "\n", wd, name)
-    fs, errs = [], []
-    for k, p in enumerate(points):
-        d = np.loadtxt(Path(wd) / f"{name}_{k}.txt", skiprows=1)
-        t, y = d[:, 0], d[:, 1] - d[:, 2]
-        c = np.sort(np.concatenate([crossings(t, y), falling(t, y)]))
-        if len(c) < 5:
-            raise RuntimeError(f"{name}: point {p}: {len(c)} crossings, the ring did not run")
-        per = c[-1] - c[-3]
-        if c[-3] < 2.5 * per:
-            raise RuntimeError(f"{name}: point {p}: less than 2.5 periods before the measured one")
-        fs.append(1 / per)
-        errs.append(abs((c[-2] - c[-4]) / per - 1))
-    err = max(errs) * 100
+
+
+def run_restart(wd, points, name, periods=None, conds=None):
+    """One ngspice run over a list of (band, icode, up, dn): for each, `alter` the code sources and run a fresh
+    transient from the .ic (its own operating point, so every bias node starts exact). A point that ran too
+    few periods is run again (at most twice), sized from the period it measured. Returns (f in Hz per point,
+    worst settling error in %). conds: a (temperature, supply) for each point."""
+    need = N_AVG + N_BEFORE + 1.5
+    tst = [need / f_pred(p[0], p[1]) for p in points]
+    fs = [None] * len(points)
+    errs = [None] * len(points)
+    todo = list(range(len(points)))
+    for attempt in range(3):
+        sub = [points[k] for k in todo]
+        _restart_deck(wd, sub, f"{name}{'_r%d' % attempt if attempt else ''}", [tst[k] for k in todo],
+                      None if conds is None else [conds[k] for k in todo])
+        again = []
+        for j, k in enumerate(todo):
+            d = np.loadtxt(Path(wd) / f"{name}{'_r%d' % attempt if attempt else ''}_{j}.txt", skiprows=1)
+            f, e, nc = measure(d[:, 0], d[:, 1] - d[:, 2])
+            if f is None:
+                if nc >= 3:              # it runs: size the next run from the period it showed
+                    c = crossings(d[:, 0], d[:, 1] - d[:, 2])
+                    tst[k] = (need + 1) * (c[-1] - c[-2]) * 1.1
+                else:
+                    tst[k] *= 2.5
+                again.append(k)
+            else:
+                fs[k], errs[k] = f, e
+        todo = again
+        if not todo:
+            break
+    if todo:
+        raise RuntimeError(f"{name}: points {[points[k] for k in todo]}: too few periods after two re-runs")
     if conds is None:                             # next runs sized on what this corner measured
-        CAL["scale"] = 0.95 * min(f / (f_pred(p[0], p[1]) / CAL["scale"]) for f, p in zip(fs, points))
-    if err > 0.02:
-        raise RuntimeError(f"{name}: not settled ({err:.3f} % between successive periods)")
+        CAL["scale"] = 0.97 * min(f / (f_pred(p[0], p[1]) / CAL["scale"]) for f, p in zip(fs, points))
+    err = max(errs)
+    if err > 0.05:
+        raise RuntimeError(f"{name}: not settled ({err:.3f} % between successive period pairs)")
     return fs, err
 
 
@@ -209,7 +269,8 @@ INFO = {}
 
 
 def characterise(wd, bands=BANDS, icodes=ICODES, direct=None):
-    """f(band, icode) in Hz at the run's corner, the ring at lane loads: {(band, icode): f}.
+    """f(band, icode) in Hz at the run's corner, the ring at lane loads and the lane's settings:
+    {(band, icode): f}.
 
     Up to 24 points (the lane's smaller table) every point is its own transient. A larger table is built in two
     steps, because band and icode act only through the one current I_sum they add into the summing diode: I_sum
@@ -271,11 +332,16 @@ def write_table(wd, table):
         w.writerow(["band", "icode", "f_mhz"])
         for (b, i), f in sorted(table.items()):
             w.writerow([b, i, f"{f / 1e6:.4f}"])
+    with open(Path(wd) / "vco_table.txt", "w") as fh:
+        fh.write(f"# generated by benches/vco.py ({spice.corner()}): band icode f_hz, the ring at lane loads and "
+                 "the lane's simulator settings\n")
+        for (b, i), f in sorted(table.items()):
+            fh.write(f"{b} {i} {f:.6e}\n")
 
 
 def full_run(wd, band, icode, real_loads):
-    """At the 625 MHz point: clocks, currents, start-up; returns the measured figures."""
-    tstop = 6.5 / f_pred(band, icode)
+    """At the 625 MHz point: clocks, currents; returns the measured figures."""
+    tstop = 7.5 / f_pred(band, icode)
     L, _ = deck_head(wd, band, icode, real_loads)
     L += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
           f"tran {TSTEP} {tstop * 1e9:.3f}n",
@@ -290,10 +356,6 @@ def full_run(wd, band, icode, real_loads):
     tc = crossings(t, o0 - ob0)
     if len(tc) < 5:
         raise RuntimeError(f"full run: {len(tc)} rising crossings of o0 - ob0 (the ring did not run long enough)")
-    per = np.diff(tc)
-    p_end = per[-1]
-    settled = np.where(np.abs(per / p_end - 1) > 0.001)[0]
-    startup = tc[settled[-1] + 1] if len(settled) else tc[0]
     t_a, t_b = tc[-4], tc[-1]                       # three whole periods at the end
     T = (t_b - t_a) / 3
     sel = (t >= t_a) & (t <= t_b)
@@ -301,8 +363,7 @@ def full_run(wd, band, icode, real_loads):
     def mean(i):
         return np.trapezoid(i[sel], t[sel]) / (t_b - t_a)
     r = {"f": 1 / T, "idd_ma": mean(ivco) * 1e3, "ckbuf_idd_ma": mean(ick0) * 1e3,
-         "ckw_idd_ma": mean(ickw) * 1e3, "startup_ns": startup * 1e9}
-    # clock edges in the last three periods
+         "ckw_idd_ma": mean(ickw) * 1e3}
     edges = {}
     for name, y in (("ck0", ck0), ("ck90", ck90), ("ck180", ck180), ("ck270", ck270), ("ckw", ckw)):
         e = crossings(t, y, v / 2)
@@ -322,10 +383,8 @@ def full_run(wd, band, icode, real_loads):
         errs.append((b - a) - T / 4)
     r["phase_err_max_ui"] = max(abs(e) for e in errs) / (T / 2)
     r["spacing_ps"] = [(b - a) * 1e12 for a, b in zip(seq[:-1], seq[1:])]
-    # delay from the o0 crossing to ck0 rising (the nearest ck0 edge after the crossing)
     c = tc[tc > t_a - T][0]
     r["delay_ck0_ps"] = (edges["ck0"][edges["ck0"] > c][0] - c) * 1e12
-    # duty of ck0 and ckw
     for name, y in (("ck0", ck0), ("ckw", ckw)):
         ru = crossings(t, y, v / 2)
         fa = falling(t, y, v / 2)
@@ -335,93 +394,261 @@ def full_run(wd, band, icode, real_loads):
     return r
 
 
-def drift(wd, band, icode):
-    """f at fixed codes over temperature (-40 .. 125 C) and vdd (1.71 .. 1.89 V), this corner's process:
-    nominal, then the four corners of the box (f is monotonic in each)."""
-    cases = [(spice.temp(), spice.vdd()), (-40, 1.71), (-40, 1.89), (125, 1.71), (125, 1.89)]
+# ---------------------------------------------------------------- start-up (L1)
+def startup_time(t, o0, ob0, v, t0):
+    """Time from t0 to the first rising crossing of o0 - ob0 after which every period is within 1 % of the
+    run's last period and the swing of o0 over each period is > 80 % of vdd. None when that never happens
+    (with at least three periods left to judge)."""
+    c = crossings(t, o0 - ob0)
+    if len(c) < 6:
+        return None
+    per = np.diff(c)
+    p_end = per[-2:].mean()
+    ok = []
+    for k in range(len(per)):
+        s = (t >= c[k]) & (t <= c[k + 1])
+        swing = o0[s].max() - o0[s].min() if s.any() else 0.0
+        ok.append(abs(per[k] / p_end - 1) <= 0.01 and swing >= 0.8 * v)
+    bad = [k for k, g in enumerate(ok) if not g]
+    first = bad[-1] + 1 if bad else 0
+    if first > len(per) - 3:
+        return None
+    return max(c[first] - t0, 0.0)
+
+
+def seeded_header(sub, seed):
+    """This corner's header with the kit's mismatch on at a fixed seed: benches/spice.py's own (MISMATCH_SEED),
+    or, under signoff, a copy of $SIGNOFF_HEADER with the mismatch switch on and the seed set."""
+    import re
+    h = os.environ.get("SIGNOFF_HEADER")
+    if not h:
+        old = os.environ.get("MISMATCH_SEED")
+        os.environ["MISMATCH_SEED"] = str(seed)
+        try:
+            return spice.header(sub)
+        finally:
+            if old is None:
+                os.environ.pop("MISMATCH_SEED", None)
+            else:
+                os.environ["MISMATCH_SEED"] = old
+    text = Path(h).read_text()
+    text, n1 = re.subn(r"(?im)^\.param\s+mc_mm_switch\s*=\s*\S+", ".param MC_MM_SWITCH=1", text)
+    text, n2 = re.subn(r"(?im)^\.option\s+seed\s*=\s*\S+", f".option seed={seed}", text)
+    if not n1:
+        text = ".param MC_MM_SWITCH=1\n" + text
+    if not n2:
+        text += f"\n.option seed={seed}\n"
+    p = Path(sub) / "header_seed.spice"
+    p.write_text(text)
+    return p
+
+
+def _startup_deck(wd, band, icode, name, tstop, ic=None, ramp=True, seed=None):
+    """One start-up transient; the header is this corner's, with mismatch on at `seed` when given."""
+    sub = Path(wd) / (f"seed{seed}" if seed is not None else "nom")
+    sub.mkdir(exist_ok=True)
+    hdr = seeded_header(sub, seed) if seed is not None else None
+    L, _ = deck_head(sub, band, icode, False, ic=ic, ramp=ramp, header=hdr)
+    L += [".save v(o0) v(ob0)", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+          f"tran 50p {tstop * 1e9:.2f}n", f"wrdata {name}.txt v(o0) v(ob0)", "quit", ".endc", ".end"]
+    spice.run("\n".join(L) + "\n", sub, name)
+    d = np.loadtxt(sub / f"{name}.txt", skiprows=1)
+    return d[:, 0], d[:, 1], d[:, 2]
+
+
+def startup(wd, band_625, seed_base):
+    """Worst start-up time over band 8 and band_625 at icode 128, nominal and seeds; the stuck-state check.
+    Under signoff, mismatch comes from its header; the seeds are then offset from its own seed."""
+    v = spice.vdd()
+    worst = 0.0
+    runs = []
+    for seed in [None] + [seed_base + s for s in SEEDS]:
+        for band in sorted({8, band_625}):
+            tstop = T90 + 45e-9
+            got = None
+            for attempt in range(2):           # one longer re-run when the ring was still starting
+                t, a, b = _startup_deck(wd, band, 128, f"start_b{band}_{attempt}", tstop, seed=seed)
+                got = startup_time(t, a, b, v, T90)
+                if got is not None:
+                    break
+                tstop = T90 + 230e-9
+            if got is None:
+                raise RuntimeError(f"start-up: band {band}, seed {seed}: the ring did not reach its steady "
+                                   f"period with full swing within {(tstop - T90) * 1e9:.0f} ns of 90 % supply")
+            runs.append((seed, band, got))
+            worst = max(worst, got)
+    # the first cut's stuck state forced at full supply
+    t, a, b = _startup_deck(wd, band_625, 128, "stuck", 30e-9, ic=STUCK, ramp=False)
+    left = startup_time(t, a, b, v, 0.0)
+    return worst, runs, (1 if left is not None else 0), left
+
+
+# ---------------------------------------------------------------- carry (L7) and code settling
+def code_steps(wd, band):
+    """icode 127 -> 128 (t1) -> 127 (t2) -> 191 (t3) in one transient at band: per-period f. Returns the
+    carry kick (% of 625 MHz beyond the step's span), the carry settling time (ns, worst of the two carries) and
+    t_code (s, 1/e time of the 64-LSB step)."""
+    v = spice.vdd()
+    t1, t2, t3 = 15e-9, 40e-9, 60e-9
+    tstop = t3 + 25e-9
+    seq = [(0.0, 127), (t1, 128), (t2, 127), (t3, 191)]
+    L, _ = deck_head(wd, band, 127, False)
+    L = [x for x in L if not x.startswith("Vicode")]
+    for j in range(8):
+        pts = []
+        for k, (ts, code) in enumerate(seq):
+            lev = v * ((code >> j) & 1)
+            if k == 0:
+                pts.append(f"0 {lev:g}")
+            else:
+                prev = v * ((seq[k - 1][1] >> j) & 1)
+                pts.append(f"{ts:.4e} {prev:g} {ts + 50e-12:.4e} {lev:g}")
+        L.append(f"Vicode{j} icode{j} 0 PWL({' '.join(pts)})")
+    L += [".save v(o0) v(ob0)", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+          f"tran {TSTEP} {tstop * 1e9:.2f}n", "wrdata steps.txt v(o0) v(ob0)", "quit", ".endc", ".end"]
+    spice.run("\n".join(L) + "\n", wd, "steps")
+    d = np.loadtxt(Path(wd) / "steps.txt", skiprows=1)
+    c = crossings(d[:, 0], d[:, 1] - d[:, 2])
+    per = np.diff(c)
+    tm = c[1:]
+    f = 1 / per
+
+    def level(a, b):
+        s = (tm > a) & (tm <= b)
+        if s.sum() < 3:
+            raise RuntimeError("code steps: too few periods in a window")
+        return f[s].mean()
+    f127a = level(t1 - 6e-9, t1)
+    f128 = level(t2 - 8e-9, t2)
+    f127b = level(t3 - 8e-9, t3)
+    f191 = level(tstop - 8e-9, tstop)
+    lsb = abs(f191 - f127b) / 64
+    kick, settle = 0.0, 0.0
+    for ta, tb, fa, fb in ((t1, t2, f127a, f128), (t2, t3, f128, f127b)):
+        s = (tm > ta) & (tm <= tb)
+        lo, hi = min(fa, fb), max(fa, fb)
+        ex = np.maximum(f[s] - hi, lo - f[s])
+        kick = max(kick, max(ex.max(), 0.0) / F_TARGET * 100)
+        off = np.abs(f[s] - fb) > lsb
+        idx = np.where(off)[0]
+        settle = max(settle, (tm[s][idx[-1]] - ta) if len(idx) else 0.0)
+    s = tm > t3
+    e = np.abs(f[s] - f191) / abs(f191 - f127b)
+    idx = np.where(e > np.exp(-1))[0]
+    t_code = (tm[s][idx[-1]] - t3) if len(idx) else per[s][0]
+    return kick, settle * 1e9, t_code, {"f127": f127a, "f128": f128, "lsb_hz": lsb}
+
+
+# ---------------------------------------------------------------- the model's figures
+def kp_drift(wd, band, icode):
+    """Kp up/dn at (band, icode) and the drift per degree and per volt (+10 C, +30 mV) at fixed codes."""
+    T0, V0 = spice.temp(), spice.vdd()
+    pts = [(band, icode, 0, 0), (band, icode, 1, 0), (band, icode, 0, 1), (band, icode, 1, 1)]
+    fs, err = run_restart(wd, pts, "kp")
     cal = CAL["scale"]
-    CAL["scale"] = cal * 0.6                      # room for the slowest case (cold, low supply: -30 %)
-    fs, _ = run_restart(wd, [(band, icode, 0, 0)] * len(cases), "drift", conds=cases)
+    CAL["scale"] = cal * 0.9
+    fd, _ = run_restart(wd, [(band, icode, 0, 0)] * 3, "drift", conds=[(T0, V0), (T0 + 10, V0), (T0, V0 + 0.03)])
     CAL["scale"] = cal
     log = (Path(wd) / "drift.log").read_text()
-    for temp, _ in cases:
-        if f"TEMP = {temp:.6f}" not in log:
-            raise RuntimeError(f"drift: no run at {temp} C")
-    return cases, fs
+    if f"TEMP = {T0 + 10:.6f}" not in log:
+        raise RuntimeError(f"drift: no run at {T0 + 10} C")
+    return {"f0": fs[0], "kp_up": fs[1] / fs[0] - 1, "kp_dn": 1 - fs[2] / fs[0], "kp_both": fs[3] / fs[0] - 1,
+            "drift_per_c": (fd[1] / fd[0] - 1) / 10, "drift_per_v": (fd[2] / fd[0] - 1) / 0.03,
+            "settle_err_pct": err}
+
+
+def model_table(wd):
+    """What model/characterise.py takes for the real-number model at this corner (model/params.md): the table
+    f(band, icode) (16 bands x 9 icodes, Hz) at the lane's loads and settings, also written to vco_table.txt in
+    wd, and Kp, drift and code settling at the band and icode nearest 625 MHz. Keys both plain (kp_up ...) and
+    as the model's names (vco.kp_up ...)."""
+    wd = Path(wd)
+    table = characterise(wd)
+    band, icode = nearest_625(table)
+    write_table(wd, table)
+    k = kp_drift(wd, band, icode)
+    _, _, t_code, _ = code_steps(wd, band)
+    out = {"table": table, "kp_up": k["kp_up"], "kp_dn": k["kp_dn"], "drift_per_c": k["drift_per_c"],
+           "drift_per_v": k["drift_per_v"], "t_code": t_code}
+    for n in ("kp_up", "kp_dn", "drift_per_c", "drift_per_v", "t_code"):
+        out[f"vco.{n}"] = out[n]
+    return out
+
+
+def seed_base():
+    """0 outside signoff (seeds 1..4); under signoff its own seed, so the four runs differ from its samples."""
+    s = os.environ.get("SIGNOFF_SEED")
+    return int(s) * 10 if s and s.isdigit() else 0
 
 
 def main():
     wd = spice.workdir("vco")
-    table = characterise(wd)
-    write_table(wd, table)
     fig = {}
+    table = characterise(wd)
     f = {k: v / 1e6 for k, v in table.items()}
+    band, icode = nearest_625(table)
+    # band_625's row as transients (they replace the interpolated row)
+    fp, fig["settle_err_pct"] = run_restart(wd, [(band, i, 0, 0) for i in ROW], "row")
+    fig["interp_err_pct"] = max(max(abs(fp[k] / table[(band, i)] - 1) * 100 for k, i in enumerate(ROW)),
+                                INFO.get("interp_err_pct", 0.0))
+    for k, i in enumerate(ROW):
+        table[(band, i)] = fp[k]
+        f[(band, i)] = fp[k] / 1e6
+    write_table(wd, table)
     fig["fmin_mhz"] = min(f[(b, 0)] for b in BANDS)
     fig["fmax_mhz"] = max(f[(b, 255)] for b in BANDS)
     fig["overlap_min_pct"] = min(f[(b, 255)] - f[(b + 1, 0)] for b in BANDS[:-1]) / 625 * 100
     fig["band_step_max_pct"] = max(f[(b + 1, 128)] - f[(b, 128)] for b in BANDS[:-1]) / 625 * 100
     fig["icode_span_min_pct"] = min(f[(b, 255)] - f[(b, 0)] for b in BANDS) / 625 * 100
     fig["icode_span_max_pct"] = max(f[(b, 255)] - f[(b, 0)] for b in BANDS) / 625 * 100
-    nonmono = sum(1 for b in BANDS for a, c in zip(ICODES[:-1], ICODES[1:]) if f[(b, c)] <= f[(b, a)])
-    fig["nonmonotonic_steps"] = nonmono
-    band, icode = nearest_625(table)
+    fig["nonmonotonic_steps"] = sum(1 for b in BANDS for a, c in zip(ICODES[:-1], ICODES[1:])
+                                    if f[(b, c)] <= f[(b, a)])
+    fig["band_nonmonotonic"] = sum(1 for b in BANDS[:-1] if f[(b + 1, 128)] <= f[(b, 128)])
     fig["band_625"] = band
     fig["icode_625"] = icode
-    # band_625 at its 9 icodes as transients (they replace the interpolated row), the 625 MHz point with up,
-    # dn and both, and the integral DAC's major carry 127 -> 128, in one run
-    row = [(band, i, 0, 0) for i in ROW]
-    pts = row + [(band, icode, 0, 0), (band, icode, 1, 0), (band, icode, 0, 1), (band, icode, 1, 1),
-                 (band, 127, 0, 0), (band, 128, 0, 0)]
-    fp, fig["settle_err_pct"] = run_restart(wd, pts, "kp")
-    fig["interp_err_pct"] = max(abs(fp[k] / table[(band, i)] - 1) * 100 for k, i in enumerate(ROW))
-    for k, i in enumerate(ROW):
-        table[(band, i)] = fp[k]
-        f[(band, i)] = fp[k] / 1e6
-    write_table(wd, table)
-    fig["interp_err_pct"] = max(fig["interp_err_pct"], INFO.get("interp_err_pct", 0.0))
-    f0, fup, fdn, fboth, f127, f128 = fp[len(row):]
-    fig["f_625_mhz"] = f0 / 1e6
-    fig["kp_up_pct"] = (fup / f0 - 1) * 100
-    fig["kp_dn_pct"] = (1 - fdn / f0) * 100
-    fig["kp_both_pct"] = (fboth / f0 - 1) * 100
     span = (table[(band, 255)] - table[(band, 0)]) / 255
     fig["lsb_pct"] = span / F_TARGET * 100
     fig["lsb_min_pct"] = min(f[(b, 255)] - f[(b, 0)] for b in BANDS) / 255 / 625 * 100
     fig["lsb_max_pct"] = max(f[(b, 255)] - f[(b, 0)] for b in BANDS) / 255 / 625 * 100
-    fig["carry_step_lsb"] = (f128 - f127) / span     # the MSB carry, in average LSBs of the band (1 = ideal)
-    fig["row_monotonic"] = int(all(b > a for a, b in zip(fp[:len(row)], fp[1:len(row)])))
-    # clocks at lane loads: capacitor estimates always; the real cells when all are in the netlist
+    # Kp and drift at the 625 MHz point (the model's figures)
+    k = kp_drift(wd, band, icode)
+    fig["f_625_mhz"] = k["f0"] / 1e6
+    fig["kp_up_pct"] = k["kp_up"] * 100
+    fig["kp_dn_pct"] = k["kp_dn"] * 100
+    fig["kp_both_pct"] = k["kp_both"] * 100
+    fig["settle_err_pct"] = max(fig["settle_err_pct"], k["settle_err_pct"])
+    # the MSB carry in one transient, and the code settling
+    kick, settle, t_code, st = code_steps(wd, band)
+    fig["carry_kick_pct"] = kick
+    fig["carry_settle_ns"] = settle
+    fig["carry_step_lsb"] = (st["f128"] - st["f127"]) / st["lsb_hz"]
+    # clocks at lane loads: the real cells when all are in the netlist
     n = spice.netlist(wd, [c for c in CELLS if (spice.ROOT / "cells" / f"{c}.spice").exists()])
     real_ok = all(in_netlist(n, c) for c in ("fogrx_sa", "fogrx_alex", "fogrx_demux", "fogrx_div5"))
     r = full_run(wd, band, icode, real_ok)
     fig["real_loads"] = 1 if real_ok else 0
-    # the table's capacitor loads against the real cells, same codes
-    fig["f_realload_err_pct"] = (r["f"] / f0 - 1) * 100
+    fig["f_realload_err_pct"] = (r["f"] / k["f0"] - 1) * 100
     fig["phase_err_max_ui"] = r["phase_err_max_ui"]
-    for k, s in zip(("ck0_ck90", "ck90_ck180", "ck180_ck270", "ck270_ck0"), r["spacing_ps"]):
-        fig[f"spacing_{k}_ps"] = s
-    for k in ("idd_ma", "ckbuf_idd_ma", "ckw_idd_ma", "delay_ck0_ps", "duty_ck0_pct", "duty_ckw_pct",
-              "startup_ns"):
-        fig[k] = r[k]
-    fig["f_clockrun_mhz"] = r["f"] / 1e6
-    if spice.corner() == "tt":
-        cases, fs = drift(wd, band, icode)
-        fn = fs[0]
-        fig["drift_up_pct"] = (max(fs) / fn - 1) * 100
-        fig["drift_dn_pct"] = (1 - min(fs) / fn) * 100
-        fig["drift_pct"] = (max(fs) - min(fs)) / fn * 100
-        room_up = (table[(band, 255)] - F_TARGET) / F_TARGET * 100
-        room_dn = (F_TARGET - table[(band, 0)]) / F_TARGET * 100
-        fig["icode_room_up_pct"] = room_up
-        fig["icode_room_dn_pct"] = room_dn
-        # the locked lane holds f: a rise of the free-running f is taken out by lowering icode, and so on
-        fig["drift_covered"] = 1 if (fig["drift_up_pct"] <= room_dn and fig["drift_dn_pct"] <= room_up) else 0
-        with open(wd / "vco_drift.csv", "w") as fh:
-            fh.write("temp_c,vdd_v,f_mhz\n")
-            for (tc_, v), fq in zip(cases, fs):
-                fh.write(f"{tc_},{v},{fq / 1e6:.4f}\n")
-    for k, v in fig.items():
-        print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
+    for name, s in zip(("ck0_ck90", "ck90_ck180", "ck180_ck270", "ck270_ck0"), r["spacing_ps"]):
+        fig[f"spacing_{name}_ps"] = s
+    for name in ("idd_ma", "ckbuf_idd_ma", "ckw_idd_ma", "delay_ck0_ps", "duty_ck0_pct", "duty_ckw_pct"):
+        fig[name] = r[name]
+    # start-up from a supply ramp, nominal and with mismatch; the old stuck state
+    worst, runs, left, t_left = startup(wd, band, seed_base())
+    fig["startup_ns"] = worst * 1e9
+    fig["stuck_state_left"] = left
+    fig["stuck_leave_ns"] = t_left * 1e9 if t_left is not None else float("nan")
+    # the model's figures under model/params.md's names
+    fig["kp_up"] = k["kp_up"]
+    fig["kp_dn"] = k["kp_dn"]
+    fig["drift_per_c"] = k["drift_per_c"]
+    fig["drift_per_v"] = k["drift_per_v"]
+    fig["t_code"] = t_code
+    fig["cpu_s"] = os.times().children_user + os.times().children_system + time.process_time()
+    for key, val in fig.items():
+        print(f"{key} = {val:.6g}" if isinstance(val, float) else f"{key} = {val}")
+    for seed, b, t in runs:
+        print(f"# start-up: band {b:2d}, {'nominal' if seed is None else 'seed %d' % seed}: {t * 1e9:.1f} ns")
     for b in BANDS:
         print(f"# band {b:2d}: {f[(b, 0)]:7.2f} .. {f[(b, 255)]:7.2f} MHz")
 

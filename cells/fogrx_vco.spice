@@ -1,82 +1,162 @@
-* fogrx_vco: four-stage pseudo-differential current-starved ring VCO, 625 MHz at mid band.
-* Each of the eight ring nodes is driven by a CMOS inverter whose pull-up and pull-down are starved by mirror
-* copies of one control current, and held complementary to its partner by a weak starved latch inverter;
-* outputs swing rail to rail. f is set by the control current I_sum that the two DACs sum into one diode:
-*   I_sum = (ib / 12) * (10 + band + icode / 80)      (ib = 50 uA: 41.7 uA base, 4.17 uA a band, 52 nA an LSB)
-* f rises as about I_sum^0.73, so the linear band steps are ~4.7% of 625 MHz at the bottom and ~4% at the top, and
-* the integral span (3.2 band steps) is 13 to 16% of 625 MHz at tt. vco bench, tt: bands 412..908 MHz, adjacent
-* overlap >= 9.2%, LSB 0.058% at the band nearest 625 MHz (band 6), MSB carry +1.07 LSB.
-* The core current is 2 x I_sum in every starving device. The proportional path acts in the ring itself: the
-* pull-up sources of stages 1 and 3 (o1, ob1, o3, ob3) each have two small switched units, one switched in by
-* up and one switched out by dn, so f moves by ~+/-2% within one stage delay of the up/dn edge (no filter, no
-* bias node in between). The rising (pull-up) edges set most of the period, and the step is mostly the charge
-* the switched unit's node adds to sp_x each edge, so Kp tracks the ring across corners (1.8 to 2.3%).
-* Stages 0 and 2 carry none: each quarter period (o0->o2, o2->ob0) spans one stage of each kind, so the phase
-* spacing stays equal whatever up/dn do. The step is complete one half period after the up/dn edge.
-* Supply: 0.41 mA at 625 MHz, tt (budget 3 mA). Frequency at fixed codes drifts -27/+24% over -40..125 C and
-* 1.71..1.89 V (tt process): more than the integral range; see the fogrx design notes, VCO section.
+* fogrx_vco: four-stage pseudo-differential current-starved ring VCO, 625 MHz near mid band; starts by itself.
+* Each of the eight ring nodes is driven by a CMOS inverter whose pull-up is starved by a copy of the control
+* current I_sum (gate ps) and whose pull-down by a sink of 1.5 times that (gate ns). The pair o_k / ob_k is kept
+* complementary by two cross-coupled NMOS latch devices, each pulling its node low through the node's own sink.
+* Start-up (design review L1): the eight main inverters are one loop of eight inversions, which has a latched
+* state with o_k = ob_k. Here a pair can't rest both high: the latch devices then both conduct, and each node's
+* sink (3 x I_sum) out-pulls its starved pull-up (2 x I_sum), so the pair falls to mid-rail where the
+* cross-coupled pair resolves it into a differential state; a pair both low drives the next pair both high.
+* So the only stable pattern is differential, and with one inversion round the differential loop the ring runs.
+* A flip is not held up by the latch: the falling node has no pull-up against it, and the rising node is
+* released as its partner falls.
+* f is set by I_sum, the current the DACs sum into the diode ps:
+*   I_sum = (ib / 15) * (12 + band) + I_int(icode) + Kp leg     (ib = 50 uA: 40 uA base, 3.33 uA a band)
+*   I_int = icode * (2.5 uA + ~I_sum/13) / 183                 (~40 nA an LSB at 625 MHz)
+* The integral legs steer current (each leg's current always flows, into ps or into a dump diode) behind a cascode, so a
+* carry moves neither the legs nor their gate line nir (review L7). Two thirds of the LSB grow with I_sum, so
+* the LSB at the band nearest 625 MHz is about even over the corners (that band's I_sum differs by corner).
+* Proportional path (review L3): two legs, each I_sum/59 (a finger of a copy of I_sum), sink from ps: the dn leg
+* is on unless dn, the up leg on when up; Kp is the ring's response to a 1/59 step of its starving current,
+* within ps's time constant (~0.3 ns).
+* Figures: see the fogrx design notes, VCO section (vco bench runs named there).
 * Phases: o1, o2, o3 lag o0 by 45, 90, 135 deg; ob* are the complements. o_k is driven from ob_(k-1), and o0
-* from o3 (the crossing that closes the loop).
-* Start-up: .ic v(o0)=vdd v(ob0)=0 v(o1)=0 v(ob1)=vdd v(o2)=0 v(ob2)=vdd v(o3)=0 v(ob3)=vdd is a snapshot of
-* the running ring just after o0 rises (one edge in flight, at o1); it starts in phase 0 at once, and the period
-* is within 0.1% of its final value after 1.55 ns at tt (3.2 ns at ss, 1.5 ns at ff); the bias lines start at
-* their operating point.
+* from o3 (the crossing that closes the loop). The lane and the benches may still start the ring from the
+* snapshot .ic v(o0)=vdd v(ob0)=0 v(o1)=0 v(ob1)=vdd v(o2)=0 v(ob2)=vdd v(o3)=0 v(ob3)=vdd to save time.
 .subckt fogrx_vco band3 band2 band1 band0 icode7 icode6 icode5 icode4 icode3 icode2 icode1 icode0 up dn
 + ib o0 o1 o2 o3 ob0 ob1 ob2 ob3 vdd vss
 
-* ---- band DAC: binary NMOS mirror legs of ib, summed into the PMOS diode ps ----
-XNB0 ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=12      ; ib diode: 12 units of 1/1 at 4.17 uA, Vgs ~0.7 V inside the bias compliance
-XNBB ps ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=10      ; base current 10 units = 41.7 uA: band 0 at icode 0 ~ 412 MHz (tt)
-XNB_0 db0 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=1      ; band bit 0: 1 unit = 4.17 uA, ~5% of 625 MHz
-XNB_1 db1 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2      ; band bit 1: 2 units
-XNB_2 db2 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=4      ; band bit 2: 4 units
-XNB_3 db3 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=8      ; band bit 3: 8 units
+* ---- band DAC: binary NMOS mirror legs of ib, sinking from the summing diode ps (static during a run) ----
+XNB0 ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=15      ; ib diode: 15 units of 1/1, 3.33 uA a unit (the band LSB), Vgs ~0.7 V inside the bias compliance
+XNBB ps ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=12      ; base current 12 units = 40 uA: band 0 at icode 0 well below 562.5 MHz at the fastest corner
+XNB_0 db0 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=1      ; band bit 0: 1 unit (one unit ~ 27 MHz, 4.5 % of 625 MHz at tt)
+XNB_1 db1 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2      ; band bit 1: 2 units (one unit ~ 27 MHz, 4.5 % of 625 MHz at tt)
+XNB_2 db2 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=4      ; band bit 2: 4 units (one unit ~ 27 MHz, 4.5 % of 625 MHz at tt)
+XNB_3 db3 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=8      ; band bit 3: 8 units (one unit ~ 27 MHz, 4.5 % of 625 MHz at tt)
 XSB_0 ps band0 db0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15      ; band switch: width ~ bit current, equal drop on every leg
 XSB_1 ps band1 db1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15      ; band switch: width ~ bit current, equal drop on every leg
 XSB_2 ps band2 db2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15      ; band switch: width ~ bit current, equal drop on every leg
 XSB_3 ps band3 db3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15      ; band switch: width ~ bit current, equal drop on every leg
 
-* ---- integral DAC: ib/12 mirrored into an 80-unit diode, so one unit (the LSB) is 52 nA ----
-XNI0 pir ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=1       ; 1 unit of ib: 4.17 uA reference for the integral DAC
+* ---- integral DAC: current-steering legs. Every leg's current always flows, into ps (icode bit 1) or into the dump
+* diode pd (bit 0), through two equal NMOS switches; a cascode holds each leg's drain, so a code change moves neither the leg nor the gate line nir ----
+XNI0 pir ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=1       ; 1 unit of ib: 3.33 uA reference for the integral DAC
 XPI0 pir pir vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1      ; PMOS diode turning the reference round
-XPI1 nir pir vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1      ; 1:1 copy into the integral diode
-XNID nir nir vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=80    ; 80 units of 0.5/2: 52 nA each (full scale 3.2 band units); long L for matching
-XNI_0 di0 nir vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2   ; icode bit 0: 1 unit = LSB ~0.055% of 625 MHz
-XNI_1 di1 nir vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=2     ; bit 1: 2 units
-XNI_2 di2 nir vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=4     ; bit 2: 4 units
-XNI_3 di3 nir vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=8     ; bit 3: 8 units
-XNI_4 di4 nir vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=16    ; bit 4: 16 units
-XNI_5 di5 nir vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=32   ; bit 5: 32 units
-XNI_6 di6 nir vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=64   ; bit 6: 64 units
-XNI_7 di7 nir vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=128  ; bit 7: 128 units (full scale 255 units ~14% of 625 MHz)
-XSI_0 ps icode0 di0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15  ; icode switch: width ~ bit current (<= 1 uA/um), equal small drop on every leg
-XSI_1 ps icode1 di1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15  ; icode switch: width ~ bit current (<= 1 uA/um), equal small drop on every leg
-XSI_2 ps icode2 di2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15  ; icode switch: width ~ bit current (<= 1 uA/um), equal small drop on every leg
-XSI_3 ps icode3 di3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15  ; icode switch: width ~ bit current (<= 1 uA/um), equal small drop on every leg
-XSI_4 ps icode4 di4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15  ; icode switch: width ~ bit current (<= 1 uA/um), equal small drop on every leg
-XSI_5 ps icode5 di5 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15  ; icode switch: width ~ bit current (<= 1 uA/um), equal small drop on every leg
-XSI_6 ps icode6 di6 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15  ; icode switch: width ~ bit current (<= 1 uA/um), equal small drop on every leg
-XSI_7 ps icode7 di7 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15  ; icode switch: width ~ bit current (<= 1 uA/um), equal small drop on every leg
+XPI1 nir pir vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1    ; 0.75 copy (2.5 uA) into the integral diode: the fixed part of the LSB
+XPIP nir ps vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15   ; one XPS finger: ~I_sum/13 into the integral diode, ~2/3 of the LSB near 625 MHz grows with I_sum (evens the LSB over corners)
+XNID nir nir vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=183    ; 183 units of 0.5/2: ~40 nA each at 625 MHz, the LSB (~0.055 % of 625 MHz); long L for matching
+XNI_0 di0 nir vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2   ; icode bit 0: 1 unit of the LSB
+XNC_0 dc0 ib di0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5   ; cascode, gate on ib (~0.7 V): holds di0 whichever way the leg is steered; 1 finger, ~160 nA each, so every leg's drain sits at the same ~0.25 V (equal DIBL: no carry error)
+XSI_0 ps ict0 dc0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15   ; steers the leg into ps when icode0 = 1: minimum size, little charge on ps
+XSJ_0 pd icb0 dc0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15   ; steers it into the dump diode pd when icode0 = 0: same switch, so dc0 barely moves
+XVP_0 icb0 icode0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15   ; icode0 inverter (the only two gates on icode0)
+XVN_0 icb0 icode0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15   ; icode0 inverter
+XWP_0 ict0 icb0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15   ; second inverter: ict0 = icode0
+XWN_0 ict0 icb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15   ; second inverter
+C_icb0 icb0 vss 2f   ; wire load
+C_ict0 ict0 vss 2f   ; wire load
+XNI_1 di1 nir vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=2   ; icode bit 1: 2 units of the LSB
+XNC_1 dc1 ib di1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5   ; cascode, gate on ib (~0.7 V): holds di1 whichever way the leg is steered; 1 finger, ~160 nA each, so every leg's drain sits at the same ~0.25 V (equal DIBL: no carry error)
+XSI_1 ps ict1 dc1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15   ; steers the leg into ps when icode1 = 1: minimum size, little charge on ps
+XSJ_1 pd icb1 dc1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15   ; steers it into the dump diode pd when icode1 = 0: same switch, so dc1 barely moves
+XVP_1 icb1 icode1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15   ; icode1 inverter (the only two gates on icode1)
+XVN_1 icb1 icode1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15   ; icode1 inverter
+XWP_1 ict1 icb1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15   ; second inverter: ict1 = icode1
+XWN_1 ict1 icb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15   ; second inverter
+C_icb1 icb1 vss 2f   ; wire load
+C_ict1 ict1 vss 2f   ; wire load
+XNI_2 di2 nir vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=4   ; icode bit 2: 4 units of the LSB
+XNC_2 dc2 ib di2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5   ; cascode, gate on ib (~0.7 V): holds di2 whichever way the leg is steered; 1 finger, ~160 nA each, so every leg's drain sits at the same ~0.25 V (equal DIBL: no carry error)
+XSI_2 ps ict2 dc2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15   ; steers the leg into ps when icode2 = 1: minimum size, little charge on ps
+XSJ_2 pd icb2 dc2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15   ; steers it into the dump diode pd when icode2 = 0: same switch, so dc2 barely moves
+XVP_2 icb2 icode2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15   ; icode2 inverter (the only two gates on icode2)
+XVN_2 icb2 icode2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15   ; icode2 inverter
+XWP_2 ict2 icb2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15   ; second inverter: ict2 = icode2
+XWN_2 ict2 icb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15   ; second inverter
+C_icb2 icb2 vss 2f   ; wire load
+C_ict2 ict2 vss 2f   ; wire load
+XNI_3 di3 nir vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=8   ; icode bit 3: 8 units of the LSB
+XNC_3 dc3 ib di3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=2   ; cascode, gate on ib (~0.7 V): holds di3 whichever way the leg is steered; 2 fingers, ~160 nA each, so every leg's drain sits at the same ~0.25 V (equal DIBL: no carry error)
+XSI_3 ps ict3 dc3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15   ; steers the leg into ps when icode3 = 1: minimum size, little charge on ps
+XSJ_3 pd icb3 dc3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15   ; steers it into the dump diode pd when icode3 = 0: same switch, so dc3 barely moves
+XVP_3 icb3 icode3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15   ; icode3 inverter (the only two gates on icode3)
+XVN_3 icb3 icode3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15   ; icode3 inverter
+XWP_3 ict3 icb3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15   ; second inverter: ict3 = icode3
+XWN_3 ict3 icb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15   ; second inverter
+C_icb3 icb3 vss 2f   ; wire load
+C_ict3 ict3 vss 2f   ; wire load
+XNI_4 di4 nir vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=16   ; icode bit 4: 16 units of the LSB
+XNC_4 dc4 ib di4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=4   ; cascode, gate on ib (~0.7 V): holds di4 whichever way the leg is steered; 4 fingers, ~160 nA each, so every leg's drain sits at the same ~0.25 V (equal DIBL: no carry error)
+XSI_4 ps ict4 dc4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15   ; steers the leg into ps when icode4 = 1: minimum size, little charge on ps
+XSJ_4 pd icb4 dc4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15   ; steers it into the dump diode pd when icode4 = 0: same switch, so dc4 barely moves
+XVP_4 icb4 icode4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15   ; icode4 inverter (the only two gates on icode4)
+XVN_4 icb4 icode4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15   ; icode4 inverter
+XWP_4 ict4 icb4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15   ; second inverter: ict4 = icode4
+XWN_4 ict4 icb4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15   ; second inverter
+C_icb4 icb4 vss 2f   ; wire load
+C_ict4 ict4 vss 2f   ; wire load
+XNI_5 di5 nir vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=32   ; icode bit 5: 32 units of the LSB
+XNC_5 dc5 ib di5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=8   ; cascode, gate on ib (~0.7 V): holds di5 whichever way the leg is steered; 8 fingers, ~160 nA each, so every leg's drain sits at the same ~0.25 V (equal DIBL: no carry error)
+XSI_5 ps ict5 dc5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15   ; steers the leg into ps when icode5 = 1: minimum size, little charge on ps
+XSJ_5 pd icb5 dc5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15   ; steers it into the dump diode pd when icode5 = 0: same switch, so dc5 barely moves
+XVP_5 icb5 icode5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15   ; icode5 inverter (the only two gates on icode5)
+XVN_5 icb5 icode5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15   ; icode5 inverter
+XWP_5 ict5 icb5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15   ; second inverter: ict5 = icode5
+XWN_5 ict5 icb5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15   ; second inverter
+C_icb5 icb5 vss 2f   ; wire load
+C_ict5 ict5 vss 2f   ; wire load
+XNI_6 di6 nir vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=64   ; icode bit 6: 64 units of the LSB
+XNC_6 dc6 ib di6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=16   ; cascode, gate on ib (~0.7 V): holds di6 whichever way the leg is steered; 16 fingers, ~160 nA each, so every leg's drain sits at the same ~0.25 V (equal DIBL: no carry error)
+XSI_6 ps ict6 dc6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2   ; steers the leg into ps when icode6 = 1: minimum size, little charge on ps
+XSJ_6 pd icb6 dc6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2   ; steers it into the dump diode pd when icode6 = 0: same switch, so dc6 barely moves
+XVP_6 icb6 icode6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15   ; icode6 inverter (the only two gates on icode6)
+XVN_6 icb6 icode6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15   ; icode6 inverter
+XWP_6 ict6 icb6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15   ; second inverter: ict6 = icode6
+XWN_6 ict6 icb6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15   ; second inverter
+C_icb6 icb6 vss 2f   ; wire load
+C_ict6 ict6 vss 2f   ; wire load
+XNI_7 di7 nir vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=128   ; icode bit 7: 128 units of the LSB
+XNC_7 dc7 ib di7 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=32   ; cascode, gate on ib (~0.7 V): holds di7 whichever way the leg is steered; 32 fingers, ~160 nA each, so every leg's drain sits at the same ~0.25 V (equal DIBL: no carry error)
+XSI_7 ps ict7 dc7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4   ; steers the leg into ps when icode7 = 1: minimum size, little charge on ps
+XSJ_7 pd icb7 dc7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4   ; steers it into the dump diode pd when icode7 = 0: same switch, so dc7 barely moves
+XVP_7 icb7 icode7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15   ; icode7 inverter (the only two gates on icode7)
+XVN_7 icb7 icode7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15   ; icode7 inverter
+XWP_7 ict7 icb7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15   ; second inverter: ict7 = icode7
+XWN_7 ict7 icb7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15   ; second inverter
+C_icb7 icb7 vss 2f   ; wire load
+C_ict7 ict7 vss 2f   ; wire load
+XPD pd pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 m=2   ; dump diode, same finger as XPS: at the steered-off current (0..11 uA) its finger density is near XPS's, so pd ~ ps and a code edge moves the switches' common node dc_k by ~0.1 V
+C_pd pd vss 2f   ; wire load
 
-* ---- control current to the ring's bias lines ----
-XPS ps ps vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=2       ; I_sum diode; ps gates every pull-up starving source (x2) and Kp unit; short L: fast node
-XPN ns ps vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=2       ; 1:1 copy of I_sum into the NMOS diode
-XNS ns ns vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2  ; I_sum diode; ns is the gate of every pull-down starving sink (x2)
-* No decoupling on ps/ns: their own gate load (~0.35 pF) settles in < 2 ring periods after a code change,
-* and the ripple the ring couples onto them is periodic (no added jitter in the lane's deterministic run).
+* ---- control current: the summing diode ps gates every pull-up starving source; ns every pull-down sink ----
+XPS ps ps vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 m=16       ; I_sum diode: 16 fingers of 0.5/0.15, the same finger as every XPM_x (exact 1:2 copies)
+XPN ns ps vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 m=16       ; 1:1 copy of I_sum into the NMOS diode
+XNS ns ns vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=16       ; ns diode: XNM_x are 1.5 x 2 copies of it (w 0.75 fingers)
+* No decoupling on ps/ns: they settle in < 1 ns after a code or up/dn change; the ring's ripple on them is periodic.
 
-* ---- up/dn drivers (CMOS levels, once per 1600 ps) ----
-XPU1 upb up vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15       ; up inverter: upb (low = up) drives the four PMOS up switches, ~20 ps edges
-XNU1 upb up vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15       ; up inverter
-XPD1 dnb dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15     ; dn buffer, first inverter (small: drives XPD2 only)
-XND1 dnb dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15     ; dn buffer, first inverter
-XPD2 dni dnb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15       ; dn buffer: dni (high = dn) drives the four PMOS dn switches, ~20 ps edges
-XND2 dni dnb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15       ; dn buffer
+* ---- proportional path: two legs, each a 1/40 fraction of I_sum, sinking from ps. The dn leg is on unless dn,
+* the up leg on when up; up adds 1/40 of I_sum, dn removes it, both leave it. Kp is a ratio of the starving
+* current (through ps) and acts within ~0.3 ns (ps's time constant). Source-switched, so the legs' drains stay
+* on ps and a switching edge moves no charge into it but the switch's own overlap. ----
+XPK nk ps vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 m=16       ; copy of I_sum for the Kp legs' gate line (same finger as XPS)
+XNKD nk nk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=59   ; 59-finger diode: each Kp leg (1 finger) carries I_sum/59
+XKU ps nk ku vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15       ; up leg: one finger of XNKD
+XSKU ku upi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15      ; up leg switch (source side): on when up; 2x the leg's width, ~10 mV drop
+XKD ps nk kd vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15       ; dn leg: one finger of XNKD
+XSKD kd dnb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15      ; dn leg switch (source side): off when dn
+XPU1 upb up vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15    ; up buffer, first inverter (up drives two gates)
+XNU1 upb up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15    ; up buffer
+XPU2 upi upb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15   ; up buffer, second inverter: upi high = up
+XNU2 upi upb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15   ; up buffer
+XPD1 dnb dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15    ; dn inverter: dnb low = dn
+XND1 dnb dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15    ; dn inverter
 C_upb upb vss 2f   ; wire load
+C_upi upi vss 2f   ; wire load
 C_dnb dnb vss 2f   ; wire load
-C_dni dni vss 2f   ; wire load
-C_ps ps vss 2f     ; wire load
-C_ns ns vss 2f     ; wire load
+C_ku ku vss 2f   ; wire load
+C_kd kd vss 2f   ; wire load
+C_nk nk vss 2f   ; wire load
+C_ps ps vss 2f   ; wire load
+C_ns ns vss 2f   ; wire load
 C_pir pir vss 2f   ; wire load
 C_nir nir vss 2f   ; wire load
 C_db0 db0 vss 2f   ; wire load
@@ -91,158 +171,86 @@ C_di4 di4 vss 2f   ; wire load
 C_di5 di5 vss 2f   ; wire load
 C_di6 di6 vss 2f   ; wire load
 C_di7 di7 vss 2f   ; wire load
+C_dc0 dc0 vss 2f   ; wire load
+C_dc1 dc1 vss 2f   ; wire load
+C_dc2 dc2 vss 2f   ; wire load
+C_dc3 dc3 vss 2f   ; wire load
+C_dc4 dc4 vss 2f   ; wire load
+C_dc5 dc5 vss 2f   ; wire load
+C_dc6 dc6 vss 2f   ; wire load
+C_dc7 dc7 vss 2f   ; wire load
 
 * ---- the ring: eight starved nodes ----
-* node o0: driven by the inverter on o3, held by the latch inverter on ob0
-XPM_o0 sp_o0 ps vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=4   ; pull-up starving source: 2 x XPS, sets the rise current
-XPI_o0 o0 o3 sp_o0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2   ; switch of the main inverter: far stronger than its starving source
-XNI_o0 o0 o3 sn_o0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15      ; switch of the main inverter: far stronger than its starving sink
-XNM_o0 sn_o0 ns vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4  ; pull-down starving sink: 2 x XNS; 16 um so a 0.64 um unit is ~2.6% of it
-XPL_o0 sl_o0 ps vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 m=2  ; latch starving source: 1/3 of XPM_o0, so the latch scales with f
-XPLI_o0 o0 ob0 sl_o0 vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15   ; latch inverter: keeps o0 and ob0 complementary
-XNLI_o0 o0 ob0 tl_o0 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15   ; latch inverter
-XNL_o0 tl_o0 ns vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 m=2  ; latch starving sink: 1/3 of XNM_o0
+* node o0: driven by the inverter on o3; pulled low by the latch device on ob0
+XPM_o0 sp_o0 ps vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 m=32   ; pull-up starving source: 2 x XPS (same finger)
+XPI_o0 o0 o3 sp_o0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2   ; main inverter switch: far stronger than its starving source
+XNI_o0 o0 o3 sn_o0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15   ; main inverter switch
+XNL_o0 o0 ob0 sn_o0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15   ; latch device: pulls o0 low while ob0 is high, through the node's own sink
+XNM_o0 sn_o0 ns vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 m=32   ; pull-down sink, shared by XNI and XNL: 3 x I_sum, 1.5 x the pull-up, so a node pair can't rest both high
 C_sp_o0 sp_o0 vss 2f   ; wire load
 C_sn_o0 sn_o0 vss 2f   ; wire load
-C_sl_o0 sl_o0 vss 2f   ; wire load
-C_tl_o0 tl_o0 vss 2f   ; wire load
 C_o0 o0 vss 2f   ; wire load
-* node ob0: driven by the inverter on ob3, held by the latch inverter on o0
-XPM_ob0 sp_ob0 ps vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=4   ; pull-up starving source: 2 x XPS, sets the rise current
-XPI_ob0 ob0 ob3 sp_ob0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2   ; switch of the main inverter: far stronger than its starving source
-XNI_ob0 ob0 ob3 sn_ob0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15      ; switch of the main inverter: far stronger than its starving sink
-XNM_ob0 sn_ob0 ns vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4  ; pull-down starving sink: 2 x XNS, sets the fall current
-XPL_ob0 sl_ob0 ps vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 m=2  ; latch starving source: 1/3 of XPM_ob0, so the latch scales with f
-XPLI_ob0 ob0 o0 sl_ob0 vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15   ; latch inverter: keeps ob0 and o0 complementary
-XNLI_ob0 ob0 o0 tl_ob0 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15   ; latch inverter
-XNL_ob0 tl_ob0 ns vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 m=2  ; latch starving sink: 1/3 of XNM_ob0
+* node ob0: driven by the inverter on ob3; pulled low by the latch device on o0
+XPM_ob0 sp_ob0 ps vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 m=32   ; = XPM_o0
+XPI_ob0 ob0 ob3 sp_ob0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2   ; = XPI_o0
+XNI_ob0 ob0 ob3 sn_ob0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15   ; = XNI_o0
+XNL_ob0 ob0 o0 sn_ob0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15   ; = XNL_o0
+XNM_ob0 sn_ob0 ns vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 m=32   ; = XNM_o0
 C_sp_ob0 sp_ob0 vss 2f   ; wire load
 C_sn_ob0 sn_ob0 vss 2f   ; wire load
-C_sl_ob0 sl_ob0 vss 2f   ; wire load
-C_tl_ob0 tl_ob0 vss 2f   ; wire load
 C_ob0 ob0 vss 2f   ; wire load
-* node o1: driven by the inverter on ob0, held by the latch inverter on ob1
-XPM_o1 sp_o1 ps vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=4   ; pull-up starving source: 2 x XPS, sets the rise current
-XPI_o1 o1 ob0 sp_o1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2   ; switch of the main inverter: far stronger than its starving source
-XPKD_o1 pkd_o1 ps pjd_o1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ; dn unit (pull-up side), on unless dn; stages 1 and 3 only: two minimum devices in series, a small fraction of XPM_o1's current
-XPJD_o1 pjd_o1 ps vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ; upper half of the unit stack
-C_pjd_o1 pjd_o1 vss 2f   ; wire load
-XQKD_o1 sp_o1 dni pkd_o1 vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15   ; dn switch, opens when dn = 1: its drain capacitance on sp_x sets most of the step, so sized for Kp
-XPKU_o1 pku_o1 ps pju_o1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ; up unit (pull-up side), equal to the dn unit: two minimum devices in series, a small fraction of XPM_o1's current
-XPJU_o1 pju_o1 ps vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ; upper half of the unit stack
-C_pju_o1 pju_o1 vss 2f   ; wire load
-XQKU_o1 sp_o1 upb pku_o1 vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15   ; up switch, closes when up = 1: equal to the dn switch
-C_pkd_o1 pkd_o1 vss 2f   ; wire load
-C_pku_o1 pku_o1 vss 2f   ; wire load
-XNI_o1 o1 ob0 sn_o1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15      ; switch of the main inverter: far stronger than its starving sink
-XNM_o1 sn_o1 ns vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4  ; pull-down starving sink: 2 x XNS, sets the fall current
-XPL_o1 sl_o1 ps vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 m=2  ; latch starving source: 1/3 of XPM_o1, so the latch scales with f
-XPLI_o1 o1 ob1 sl_o1 vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15   ; latch inverter: keeps o1 and ob1 complementary
-XNLI_o1 o1 ob1 tl_o1 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15   ; latch inverter
-XNL_o1 tl_o1 ns vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 m=2  ; latch starving sink: 1/3 of XNM_o1
+* node o1: driven by the inverter on ob0; pulled low by the latch device on ob1
+XPM_o1 sp_o1 ps vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 m=32   ; = XPM_o0
+XPI_o1 o1 ob0 sp_o1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2   ; = XPI_o0
+XNI_o1 o1 ob0 sn_o1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15   ; = XNI_o0
+XNL_o1 o1 ob1 sn_o1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15   ; = XNL_o0
+XNM_o1 sn_o1 ns vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 m=32   ; = XNM_o0
 C_sp_o1 sp_o1 vss 2f   ; wire load
 C_sn_o1 sn_o1 vss 2f   ; wire load
-C_sl_o1 sl_o1 vss 2f   ; wire load
-C_tl_o1 tl_o1 vss 2f   ; wire load
 C_o1 o1 vss 2f   ; wire load
-* node ob1: driven by the inverter on o0, held by the latch inverter on o1
-XPM_ob1 sp_ob1 ps vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=4   ; pull-up starving source: 2 x XPS, sets the rise current
-XPI_ob1 ob1 o0 sp_ob1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2   ; switch of the main inverter: far stronger than its starving source
-XPKD_ob1 pkd_ob1 ps pjd_ob1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ; dn unit (pull-up side), on unless dn; stages 1 and 3 only: two minimum devices in series, a small fraction of XPM_ob1's current
-XPJD_ob1 pjd_ob1 ps vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ; upper half of the unit stack
-C_pjd_ob1 pjd_ob1 vss 2f   ; wire load
-XQKD_ob1 sp_ob1 dni pkd_ob1 vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15   ; dn switch, opens when dn = 1: its drain capacitance on sp_x sets most of the step, so sized for Kp
-XPKU_ob1 pku_ob1 ps pju_ob1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ; up unit (pull-up side), equal to the dn unit: two minimum devices in series, a small fraction of XPM_ob1's current
-XPJU_ob1 pju_ob1 ps vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ; upper half of the unit stack
-C_pju_ob1 pju_ob1 vss 2f   ; wire load
-XQKU_ob1 sp_ob1 upb pku_ob1 vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15   ; up switch, closes when up = 1: equal to the dn switch
-C_pkd_ob1 pkd_ob1 vss 2f   ; wire load
-C_pku_ob1 pku_ob1 vss 2f   ; wire load
-XNI_ob1 ob1 o0 sn_ob1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15      ; switch of the main inverter: far stronger than its starving sink
-XNM_ob1 sn_ob1 ns vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4  ; pull-down starving sink: 2 x XNS, sets the fall current
-XPL_ob1 sl_ob1 ps vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 m=2  ; latch starving source: 1/3 of XPM_ob1, so the latch scales with f
-XPLI_ob1 ob1 o1 sl_ob1 vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15   ; latch inverter: keeps ob1 and o1 complementary
-XNLI_ob1 ob1 o1 tl_ob1 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15   ; latch inverter
-XNL_ob1 tl_ob1 ns vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 m=2  ; latch starving sink: 1/3 of XNM_ob1
+* node ob1: driven by the inverter on o0; pulled low by the latch device on o1
+XPM_ob1 sp_ob1 ps vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 m=32   ; = XPM_o0
+XPI_ob1 ob1 o0 sp_ob1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2   ; = XPI_o0
+XNI_ob1 ob1 o0 sn_ob1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15   ; = XNI_o0
+XNL_ob1 ob1 o1 sn_ob1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15   ; = XNL_o0
+XNM_ob1 sn_ob1 ns vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 m=32   ; = XNM_o0
 C_sp_ob1 sp_ob1 vss 2f   ; wire load
 C_sn_ob1 sn_ob1 vss 2f   ; wire load
-C_sl_ob1 sl_ob1 vss 2f   ; wire load
-C_tl_ob1 tl_ob1 vss 2f   ; wire load
 C_ob1 ob1 vss 2f   ; wire load
-* node o2: driven by the inverter on ob1, held by the latch inverter on ob2
-XPM_o2 sp_o2 ps vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=4   ; pull-up starving source: 2 x XPS, sets the rise current
-XPI_o2 o2 ob1 sp_o2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2   ; switch of the main inverter: far stronger than its starving source
-XNI_o2 o2 ob1 sn_o2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15      ; switch of the main inverter: far stronger than its starving sink
-XNM_o2 sn_o2 ns vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4  ; pull-down starving sink: 2 x XNS, sets the fall current
-XPL_o2 sl_o2 ps vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 m=2  ; latch starving source: 1/3 of XPM_o2, so the latch scales with f
-XPLI_o2 o2 ob2 sl_o2 vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15   ; latch inverter: keeps o2 and ob2 complementary
-XNLI_o2 o2 ob2 tl_o2 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15   ; latch inverter
-XNL_o2 tl_o2 ns vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 m=2  ; latch starving sink: 1/3 of XNM_o2
+* node o2: driven by the inverter on ob1; pulled low by the latch device on ob2
+XPM_o2 sp_o2 ps vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 m=32   ; = XPM_o0
+XPI_o2 o2 ob1 sp_o2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2   ; = XPI_o0
+XNI_o2 o2 ob1 sn_o2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15   ; = XNI_o0
+XNL_o2 o2 ob2 sn_o2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15   ; = XNL_o0
+XNM_o2 sn_o2 ns vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 m=32   ; = XNM_o0
 C_sp_o2 sp_o2 vss 2f   ; wire load
 C_sn_o2 sn_o2 vss 2f   ; wire load
-C_sl_o2 sl_o2 vss 2f   ; wire load
-C_tl_o2 tl_o2 vss 2f   ; wire load
 C_o2 o2 vss 2f   ; wire load
-* node ob2: driven by the inverter on o1, held by the latch inverter on o2
-XPM_ob2 sp_ob2 ps vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=4   ; pull-up starving source: 2 x XPS, sets the rise current
-XPI_ob2 ob2 o1 sp_ob2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2   ; switch of the main inverter: far stronger than its starving source
-XNI_ob2 ob2 o1 sn_ob2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15      ; switch of the main inverter: far stronger than its starving sink
-XNM_ob2 sn_ob2 ns vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4  ; pull-down starving sink: 2 x XNS, sets the fall current
-XPL_ob2 sl_ob2 ps vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 m=2  ; latch starving source: 1/3 of XPM_ob2, so the latch scales with f
-XPLI_ob2 ob2 o2 sl_ob2 vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15   ; latch inverter: keeps ob2 and o2 complementary
-XNLI_ob2 ob2 o2 tl_ob2 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15   ; latch inverter
-XNL_ob2 tl_ob2 ns vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 m=2  ; latch starving sink: 1/3 of XNM_ob2
+* node ob2: driven by the inverter on o1; pulled low by the latch device on o2
+XPM_ob2 sp_ob2 ps vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 m=32   ; = XPM_o0
+XPI_ob2 ob2 o1 sp_ob2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2   ; = XPI_o0
+XNI_ob2 ob2 o1 sn_ob2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15   ; = XNI_o0
+XNL_ob2 ob2 o2 sn_ob2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15   ; = XNL_o0
+XNM_ob2 sn_ob2 ns vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 m=32   ; = XNM_o0
 C_sp_ob2 sp_ob2 vss 2f   ; wire load
 C_sn_ob2 sn_ob2 vss 2f   ; wire load
-C_sl_ob2 sl_ob2 vss 2f   ; wire load
-C_tl_ob2 tl_ob2 vss 2f   ; wire load
 C_ob2 ob2 vss 2f   ; wire load
-* node o3: driven by the inverter on ob2, held by the latch inverter on ob3
-XPM_o3 sp_o3 ps vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=4   ; pull-up starving source: 2 x XPS, sets the rise current
-XPI_o3 o3 ob2 sp_o3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2   ; switch of the main inverter: far stronger than its starving source
-XPKD_o3 pkd_o3 ps pjd_o3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ; dn unit (pull-up side), on unless dn; stages 1 and 3 only: two minimum devices in series, a small fraction of XPM_o3's current
-XPJD_o3 pjd_o3 ps vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ; upper half of the unit stack
-C_pjd_o3 pjd_o3 vss 2f   ; wire load
-XQKD_o3 sp_o3 dni pkd_o3 vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15   ; dn switch, opens when dn = 1: its drain capacitance on sp_x sets most of the step, so sized for Kp
-XPKU_o3 pku_o3 ps pju_o3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ; up unit (pull-up side), equal to the dn unit: two minimum devices in series, a small fraction of XPM_o3's current
-XPJU_o3 pju_o3 ps vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ; upper half of the unit stack
-C_pju_o3 pju_o3 vss 2f   ; wire load
-XQKU_o3 sp_o3 upb pku_o3 vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15   ; up switch, closes when up = 1: equal to the dn switch
-C_pkd_o3 pkd_o3 vss 2f   ; wire load
-C_pku_o3 pku_o3 vss 2f   ; wire load
-XNI_o3 o3 ob2 sn_o3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15      ; switch of the main inverter: far stronger than its starving sink
-XNM_o3 sn_o3 ns vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4  ; pull-down starving sink: 2 x XNS, sets the fall current
-XPL_o3 sl_o3 ps vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 m=2  ; latch starving source: 1/3 of XPM_o3, so the latch scales with f
-XPLI_o3 o3 ob3 sl_o3 vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15   ; latch inverter: keeps o3 and ob3 complementary
-XNLI_o3 o3 ob3 tl_o3 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15   ; latch inverter
-XNL_o3 tl_o3 ns vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 m=2  ; latch starving sink: 1/3 of XNM_o3
+* node o3: driven by the inverter on ob2; pulled low by the latch device on ob3
+XPM_o3 sp_o3 ps vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 m=32   ; = XPM_o0
+XPI_o3 o3 ob2 sp_o3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2   ; = XPI_o0
+XNI_o3 o3 ob2 sn_o3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15   ; = XNI_o0
+XNL_o3 o3 ob3 sn_o3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15   ; = XNL_o0
+XNM_o3 sn_o3 ns vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 m=32   ; = XNM_o0
 C_sp_o3 sp_o3 vss 2f   ; wire load
 C_sn_o3 sn_o3 vss 2f   ; wire load
-C_sl_o3 sl_o3 vss 2f   ; wire load
-C_tl_o3 tl_o3 vss 2f   ; wire load
 C_o3 o3 vss 2f   ; wire load
-* node ob3: driven by the inverter on o2, held by the latch inverter on o3
-XPM_ob3 sp_ob3 ps vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=4   ; pull-up starving source: 2 x XPS, sets the rise current
-XPI_ob3 ob3 o2 sp_ob3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2   ; switch of the main inverter: far stronger than its starving source
-XPKD_ob3 pkd_ob3 ps pjd_ob3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ; dn unit (pull-up side), on unless dn; stages 1 and 3 only: two minimum devices in series, a small fraction of XPM_ob3's current
-XPJD_ob3 pjd_ob3 ps vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ; upper half of the unit stack
-C_pjd_ob3 pjd_ob3 vss 2f   ; wire load
-XQKD_ob3 sp_ob3 dni pkd_ob3 vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15   ; dn switch, opens when dn = 1: its drain capacitance on sp_x sets most of the step, so sized for Kp
-XPKU_ob3 pku_ob3 ps pju_ob3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ; up unit (pull-up side), equal to the dn unit: two minimum devices in series, a small fraction of XPM_ob3's current
-XPJU_ob3 pju_ob3 ps vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ; upper half of the unit stack
-C_pju_ob3 pju_ob3 vss 2f   ; wire load
-XQKU_ob3 sp_ob3 upb pku_ob3 vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15   ; up switch, closes when up = 1: equal to the dn switch
-C_pkd_ob3 pkd_ob3 vss 2f   ; wire load
-C_pku_ob3 pku_ob3 vss 2f   ; wire load
-XNI_ob3 ob3 o2 sn_ob3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15      ; switch of the main inverter: far stronger than its starving sink
-XNM_ob3 sn_ob3 ns vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4  ; pull-down starving sink: 2 x XNS, sets the fall current
-XPL_ob3 sl_ob3 ps vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 m=2  ; latch starving source: 1/3 of XPM_ob3, so the latch scales with f
-XPLI_ob3 ob3 o3 sl_ob3 vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15   ; latch inverter: keeps ob3 and o3 complementary
-XNLI_ob3 ob3 o3 tl_ob3 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15   ; latch inverter
-XNL_ob3 tl_ob3 ns vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 m=2  ; latch starving sink: 1/3 of XNM_ob3
+* node ob3: driven by the inverter on o2; pulled low by the latch device on o3
+XPM_ob3 sp_ob3 ps vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 m=32   ; = XPM_o0
+XPI_ob3 ob3 o2 sp_ob3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2   ; = XPI_o0
+XNI_ob3 ob3 o2 sn_ob3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15   ; = XNI_o0
+XNL_ob3 ob3 o3 sn_ob3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15   ; = XNL_o0
+XNM_ob3 sn_ob3 ns vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 m=32   ; = XNM_o0
 C_sp_ob3 sp_ob3 vss 2f   ; wire load
 C_sn_ob3 sn_ob3 vss 2f   ; wire load
-C_sl_ob3 sl_ob3 vss 2f   ; wire load
-C_tl_ob3 tl_ob3 vss 2f   ; wire load
 C_ob3 ob3 vss 2f   ; wire load
 .ends fogrx_vco
