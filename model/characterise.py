@@ -19,14 +19,15 @@ $SIGNOFF_NETLIST), each with the lane's simulator settings (spice.LANE_OPTIONS, 
          fitted to its steps), tau_sw (the swing loop's pole, fitted to the la swing's envelope behind the
          fitted bdet response); (b) la alone with vctl held where the loop held it at 300 mVppd: ac per stage
          (gain, tau = 1 / (2 pi f_-3dB)) and a dc sweep of the input, each stage fitted as a * tanh(x / v).
-  sqr    the present fogrx_sqr: a 625 MHz sine burst at two amplitudes; gain (pwr change per mean-square
-         differential input) and tau (one-pole fit of pwr's rise).
-  pcmp   the power comparison's trim LSB and offset: the present cells have no time-shared comparison yet
-         (marked in the file; see the comment lines it writes).
+  pcmp   fogrx_sqr with fogrx_pcmp over one window of the logic (phase A: the ffe input, phase B: the la input),
+         a 625 MHz sine of 250 mVppd: sqr.gain (hold step per mean square), sqr.tau (one-pole fit of hold A's rise),
+         sqr.path_mismatch (phase A's step over phase B's, less 1, same sine on both inputs); with pc_cal = 1 at
+         trim codes 8 and 24: pcmp.trim_lsb and pcmp.offset (hold A - hold B at trim 0). pcmp.resid is the pdet
+         bench's mismatch run, not a block deck: written 0 and marked.
   sa     fogrx_sa at the limiter's output CM, ideal clock (625 MHz, 50 ps edges), q loaded as in the lane:
          clock-to-q at 100 mV (t_clkq) and 10 mV; a slow staircase up and down (0.25 mV steps) for the trip points
          after a 0 and after a 1: hyst = up-trip - down-trip, offset = their mean.
-  alex   four fogrx_sa and fogrx_alex on ideal clocks, 200 mVppd PRBS7 at the limiter's CM, the data late by
+  alex   four fogrx_sa and fogrx_alex on ideal clocks, 40 bits of 200 mVppd PRBS7 at the limiter's CM, the data late by
          0.15 UI for half the run (up votes) then early (dn votes): t_updn from the ck0 rising edge that samples
          the last data bit a vote uses to the up/dn change (sampler included), each change checked against the
          Alexander rule.
@@ -61,7 +62,8 @@ TX_SWING = 0.4                    # V a side, open circuit (800 mVppd matched)
 TX_EDGE = 250e-12                 # 0-100 % linear edge (150 ps 20-80 %), as benches/lane.py
 C_PAD = "200f"
 FIR_TAIL_UI = 160                 # chan_fir.txt runs to this many UI after the pulse's peak
-LA_LEVELS = [(0.300, 600e-9), (0.150, 400e-9), (0.300, 400e-9)]   # la + bdet tran: level (Vppd), duration
+LA_LEVELS = [(0.300, 400e-9), (0.150, 300e-9), (0.300, 300e-9)]   # la + bdet tran: level (Vppd), duration
+LA_STEP = "40p"   # the 8/8 wave is flat for 6.4 ns between edges: the maximum step sets the cost, the edges are refined
 LA_LOADS = ("CLP outp 0 40f $ 4 x fogrx_sa + fogrx_sqr + 10 fF wire (as check_la)\nCLN outn 0 40f\n"
             "CFP inp 0 30f $ ffe output: 20 fF wire + fogrx_sqr\nCFN inn 0 30f\n")
 CLK_PER = 2 * UI
@@ -273,7 +275,7 @@ def la(wd, P, C):
         f"vinn inn 0 {pwl([(a, b / 2) for a, b in pts], cm, -1)}",
         "xla inp inn outp outn vsw ibla vdla 0 fogrx_la", "xbd inp inn vsw ibbd vdbd 0 fogrx_bdet",
         "cwv vsw 0 10f $ wire load (lane)", LA_LOADS]
-    r = run(wd, "la_tran", control(L, "la_tran.raw", ["v(outp)", "v(outn)", "v(vsw)", "v(xla.vctl)"], tstop))
+    r = run(wd, "la_tran", control(L, "la_tran.raw", ["v(outp)", "v(outn)", "v(vsw)", "v(xla.vctl)"], tstop, LA_STEP))
     t = r["time"]
     vd = r["v(outp)"] - r["v(outn)"]
     per = 16 * UI
@@ -393,50 +395,86 @@ def subckt_ports(name):
     return m.group(1).split()
 
 
-def sqr(wd, P, C):
+PH = 200e-9          # each measured phase (the logic's are 248 ns): 3.6 tau at tt; a 150 ns phase fitted a 13 % shorter tau
+PH_WARM = 400e-9     # hold B's first, input-free phase: from its floating operating point (~0.3 V off) to < 1 mV
+A_SQR = 0.25          # Vppd of the 625 MHz sine on the squarer's inputs (the la's output level at the trained codes)
+SQR_STEP = "80p"      # the squarer's output is low-passed: 20 points a sine period are enough for its mean square
+
+
+def sqr_pcmp(wd, P, C):
+    """fogrx_sqr time-shared between two inputs, with fogrx_pcmp's holds and trim (phase A on the ffe input a, phase B
+    on the la input b, PH each). Hold A starts at its pedestal (the operating point has pc_sel = 0); hold B floats
+    there, so a first, input-free phase B of PH_WARM settles it to its own pedestal; then the measured window.
+      deck 1, the same sine on a and b from 10 ns into the measured window: gain (hold step per mean square against
+         each hold's pedestal), tau (one-pole fit of hold A's rise), path mismatch (step A / step B - 1: the
+         equaliser path's gain over the limiter path's, less 1);
+      deck 2, no input, pc_cal = 1, trim codes 8 and 24: hold A - hold B = offset + (15 - trim) lsb."""
     ports = subckt_ports("fogrx_sqr")
-    if ports != ["inp", "inn", "pwr", "ib", "vdd", "vss"]:
-        raise Fail(f"fogrx_sqr ports {ports}: characterise.py knows the first cut's (inp inn pwr ib vdd vss) only")
+    want = ["ap", "an", "bp", "bn", "pc_sel", "pc_cal", "pwr", "rlo", "ib", "vdd", "vss"]
+    if ports != want or subckt_ports("fogrx_pcmp") is None:
+        raise Fail(f"fogrx_sqr ports {ports} or no fogrx_pcmp: characterise.py knows the time-shared comparison "
+                   "(fogrx_sqr " + " ".join(want) + " and fogrx_pcmp)")
     vdd = spice.vdd()
-    cm = vdd - 0.38
-    t_on, tstop = 20e-9, 520e-9
-    amps = (0.2, 0.3)
-    L = head(wd, "sqr bursts", ["fogrx_sqr"]) + ["vdd vdd 0 {vdd}"]
-    for i, a in enumerate(amps):
-        L += [f"vp{i} p{i} 0 sin({cm:.4f} {a / 4:.5f} 625meg {t_on:.3e} 0 90)",
-              f"vn{i} n{i} 0 sin({cm:.4f} {-a / 4:.5f} 625meg {t_on:.3e} 0 90)",
-              f"iib{i} vdd ib{i} 50u", f"xs{i} p{i} n{i} pwr{i} ib{i} vdd 0 fogrx_sqr", f"cw{i} pwr{i} 0 10f"]
-    r = run(wd, "sqr", control(L, "sqr.raw", ["v(pwr0)", "v(pwr1)"], tstop, "50p"))
+    cma, cmb = vdd - 0.38, INFO["la_cm_v"]
+    t0 = PH_WARM                      # the measured window starts here
+    t_on = t0 + 10e-9
+
+    def deck(inst, amp):
+        L = head(wd, "power comparison, one window", ["fogrx_sqr", "fogrx_pcmp", "fogrx_sa"]) + [
+            "vdd vdd 0 {vdd}", "vlo vlo 0 0", "vhi vhi 0 {vdd}", "vck ck 0 0",
+            f"vsel sel 0 pwl(0 0 100p {vdd} {t0:.4e} {vdd} {t0 + 100e-12:.4e} 0 {t0 + PH:.4e} 0 "
+            f"{t0 + PH + 100e-12:.4e} {vdd})"]
+        for side, cm in (("a", cma), ("b", cmb)):
+            if amp:
+                L += [f"v{side}p {side}p 0 sin({cm:.4f} {amp / 4:.5f} 625meg {t_on:.3e} 0 0)",
+                      f"v{side}n {side}n 0 sin({cm:.4f} {-amp / 4:.5f} 625meg {t_on:.3e} 0 0)"]
+            else:
+                L += [f"v{side}p {side}p 0 {cm:.4f}", f"v{side}n {side}n 0 {cm:.4f}"]
+        for n, (cal, trim) in inst.items():
+            tb = " ".join("vhi" if (trim >> k) & 1 else "vlo" for k in (4, 3, 2, 1, 0))
+            L += [f"ibs{n} vdd ibs{n} 50u", f"ibp{n} vdd ibp{n} 50u",
+                  f"xs{n} ap an bp bn sel {cal} pwr{n} rlo{n} ibs{n} vdd 0 fogrx_sqr",
+                  f"cwp{n} pwr{n} 0 10f $ wire load", f"cwr{n} rlo{n} 0 10f $ wire load",
+                  f"xp{n} pwr{n} rlo{n} sel {tb} ck q{n} ibp{n} vdd 0 fogrx_pcmp", f"cq{n} q{n} 0 10f"]
+        return L, [f"v(xp{n}.ha)" for n in inst] + [f"v(xp{n}.hb)" for n in inst]
+    L, vec = deck({"s": ("vlo", 15)}, A_SQR)
+    r = run(wd, "sqr", control(L, "sqr.raw", vec, t0 + 2 * PH, SQR_STEP))
     t = r["time"]
-    gains, taus = [], []
-    for i, a in enumerate(amps):
-        # average over each 1.6 ns (ripple at 1.25 GHz), then the one-pole fit
-        tg = np.arange(0, tstop, 1.6e-9)
-        y = np.array([np.mean(np.interp(np.linspace(x, x + 1.6e-9, 33)[:-1], t, r[f"v(pwr{i})"])) for x in tg])
-        tau = fit_pole(tg, y, t_on, tstop - 1.6e-9)
-        p0 = float(np.mean(y[(tg > t_on - 10e-9) & (tg < t_on)]))
-        p1 = float(np.mean(y[tg > tstop - 30e-9]))
-        # the last 30 ns sit (tstop - t_on) / tau time constants in: correct the final value for what is left
-        left = math.exp(-(tstop - 15e-9 - t_on) / tau)
-        dp = (p1 - p0) / (1 - left)
-        gains.append(dp / (a * a / 8))
-        taus.append(tau)
-    P["sqr.gain"] = float(np.mean(gains))
-    P["sqr.tau"] = float(np.mean(taus))
-    P["sqr.path_mismatch"] = 0.0
-    C["sqr.gain"] = (f"the present fogrx_sqr (two-squarer first cut), 625 MHz sine bursts of {amps[0]} and {amps[1]} "
-                     f"Vppd: gain {gains[0]:.3f}, {gains[1]:.3f} V/V^2")
-    C["sqr.path_mismatch"] = ("MARKED: the first cut has one input path (0 by construction); the time-shared "
-                              "squarer's two paths are measured once cells/fogrx_pcmp.spice exists")
-
-
-def pcmp(wd, P, C):
-    P["pcmp.trim_lsb"] = 0.0
-    P["pcmp.offset"] = 0.0
+    ha, hb = r["v(xps.ha)"], r["v(xps.hb)"]
+    tg = np.arange(t0, t0 + PH - 1.6e-9, 1.6e-9)            # ripple averaged over each 1.6 ns
+    ya = np.array([np.mean(np.interp(np.linspace(x, x + 1.6e-9, 33)[:-1], t, ha)) for x in tg])
+    tau = fit_pole(tg, ya, t_on, tg[-1], min_step=1e-3)
+    ped_a = float(np.interp(t_on, t, ha))            # hold A before the sine: its pedestal
+    ped_b = float(np.interp(t0 + PH, t, hb))         # hold B before its measured phase: its pedestal
+    step_a = (float(np.interp(t0 + PH, t, ha)) - ped_a) / (1 - math.exp(-(t0 + PH - t_on) / tau))
+    # hold B joins pwr (left at A's level) at t0 + PH and shares charge with it, then settles with the same tau:
+    # its final value from its value 2 ns after the switch
+    tb0 = t0 + PH + 2e-9
+    e = math.exp(-(t0 + 2 * PH - tb0) / tau)
+    step_b = (float(np.interp(t0 + 2 * PH, t, hb)) - e * float(np.interp(tb0, t, hb))) / (1 - e) - ped_b
+    ms = A_SQR ** 2 / 8
+    P["sqr.gain"] = step_b / ms                      # the limiter path (params.md: the equaliser path is x (1 + mismatch))
+    P["sqr.tau"] = tau
+    P["sqr.path_mismatch"] = step_a / step_b - 1     # equaliser path gain / limiter path gain - 1 (params.md)
+    C["sqr.gain"] = (f"fogrx_sqr + fogrx_pcmp (holds connected), a 625 MHz sine of {A_SQR} Vppd on a in phase A and b "
+                     f"in phase B ({PH * 1e9:.0f} ns each): steps {step_a * 1e3:.1f} / {step_b * 1e3:.1f} mV over the "
+                     f"pedestal ({ped_a:.3f} / {ped_b:.3f} V); tau fitted to hold A's rise")
+    L, vec = deck({"t8": ("vhi", 8), "t24": ("vhi", 24)}, 0.0)
+    r = run(wd, "trim", control(L, "trim.raw", vec, t0 + 2 * PH, "1n"))
+    t = r["time"]
+    d8 = float(np.interp(t0 + PH, t, r["v(xpt8.ha)"]) - np.interp(t0 + 2 * PH, t, r["v(xpt8.hb)"]))
+    d24 = float(np.interp(t0 + PH, t, r["v(xpt24.ha)"]) - np.interp(t0 + 2 * PH, t, r["v(xpt24.hb)"]))
+    lsb = (d8 - d24) / 16
+    P["pcmp.trim_lsb"] = lsb
+    P["pcmp.offset"] = d8 + 8 * lsb
+    C["pcmp.trim_lsb"] = (f"pc_cal = 1, no input: hold A - hold B = {d8 * 1e3:.2f} mV at trim 8, {d24 * 1e3:.2f} mV at "
+                          "trim 24, linear in the code: the model's A - B + offset - trim x trim_lsb, so offset is hold "
+                          f"A - hold B at trim 0 (at the DAC's centre, trim 15: {(d8 - 7 * lsb) * 1e3:.2f} mV); the "
+                          "comparator's own offset (0 nominal) is not in it")
     P["pcmp.resid"] = 0.0
-    C["pcmp.trim_lsb"] = ("MARKED: the present cells have no trim (first cut: two squarers into a fogrx_sa); "
-                          "trim_lsb, offset and resid are written as 0 until the time-shared comparison exists")
-    INFO["pcmp_placeholder"] = 1
+    C["pcmp.resid"] = ("MARKED: the residual after the trim search is the pdet bench's fixed-seed mismatch run, not a "
+                       "block deck here: written as 0 until the lane and model benches take it from there")
+    INFO["pcmp_resid_placeholder"] = 1
 
 
 # ---------------------------------------------------------------- sampler
@@ -506,7 +544,7 @@ def sa(wd, P, C):
 def alex(wd, P, C):
     vdd = spice.vdd()
     cm = INFO["la_cm_v"]
-    nb = 64
+    nb = 40
     bits = [int(b) for b in measure.prbs7(nb + 4)]
     t_first = 1.0e-9
     # data bit n is centred on the ck0/ck180 edge n; transitions 0.15 UI late for the first half (the edge sample
@@ -579,7 +617,7 @@ def demux(wd, P, C):
     vdd = spice.vdd()
     tr = 100e-12
     t0 = 1.0e-9
-    n = 40
+    n = 22
     bits = [int(b) for b in measure.prbs7(n + 2)]
     pts = [(0.0, vdd * bits[0])]
     for k in range(1, n):
@@ -623,13 +661,19 @@ def demux(wd, P, C):
 def vco(wd, P, C):
     import vco as V
     if hasattr(V, "model_table"):
+        # benches/vco.py's own characterisation: a dict with the vco.* names and the table (a dict (band, icode) -> f
+        # under "table", or vco_table.txt written in wd), or a tuple (table, names)
         got = V.model_table(wd)
-        table = got["table"] if isinstance(got, dict) and "table" in got else None
-        params = got.get("params", got) if isinstance(got, dict) else {}
+        table, params = None, {}
+        if isinstance(got, tuple) and len(got) == 2:
+            table, params = got
+        elif isinstance(got, dict):
+            table = got.get("table")
+            params = got.get("params", got)
         for k, v in params.items():
             if isinstance(k, str) and k.startswith("vco."):
                 P[k] = float(v)
-        if table is not None:
+        if isinstance(table, dict) and table:
             write_vco_table(wd, table)
         if not (Path(wd) / "vco_table.txt").exists():
             raise Fail("vco.model_table wrote no vco_table.txt")
@@ -700,7 +744,7 @@ def write_vco_table(wd, table):
 # ---------------------------------------------------------------- driver
 INFO = {}
 LAST = {}     # the parameters of the last characterise() call, by name
-STEPS = [("chan", chan), ("ffe", ffe), ("la", la), ("sqr", sqr), ("pcmp", pcmp), ("sa", sa), ("alex", alex),
+STEPS = [("chan", chan), ("ffe", ffe), ("la", la), ("sa", sa), ("pcmp", sqr_pcmp), ("alex", alex),
          ("demux", demux), ("vco", vco)]
 ORDER = ["chan.n"] + [f"ffe.{n}.{c}" for n in ("a_flat", "v_flat", "a_hp", "v_hp") for c in range(8)] + \
     ["ffe.tau_hp", "ffe.tau_out", "la.a1", "la.v1", "la.tau1", "la.a2", "la.v2", "la.tau2", "la.v3", "la.tau3",
