@@ -47,6 +47,9 @@ UI = 800e-12
 RATE = 1.0 / UI
 SETTLE_UI = 40
 FE_SETTLE_UI = 450     # the front end's settling run: the limiter's swing loop settles in 100 to 280 ns
+FE_DRIFT_MV = 5        # the loops count as settled when no hold or loop node moves more between two PRBS periods
+FE_MORE_UI = 300       # a continuing run: the restart's own transient, then two PRBS periods to judge the drift
+FE_MORE_RUNS = 1       # at most one continuing run (its cost, about 0.5 CPU-s a UI, is the bench's second largest)
 CHECK_BITS = 127
 # The lane's run from the first bit's centre at the pad: 40 UI of settling, up to 9 bits to the first whole word,
 # then 13 words (130 bits >= 127), so the 13th word's first bit is at most bit 40 + 9 + 120; that word is valid
@@ -306,8 +309,19 @@ class Lane:
                 "xch tx1p tx1n rx1p rx1n fogrx_channel", f"cacp rx1p padp {C_AC}", f"cacn rx1n padn {C_AC}",
                 f"cpadp padp 0 {C_PAD}", f"cpadn padn 0 {C_PAD}"]
 
-    def front_end(self, bits, t_stop):
-        """TX, channel and fogrx_rxfe with four fogrx_sa on the limiter (ideal clocks), launch at 0."""
+    def loop_drift(self, r):
+        """The largest change of a hold or loop node's mean from the PRBS period before the last to the last."""
+        t, per = r["time"], 127 * UI
+
+        def mean(y, a, b):
+            k = (t >= a) & (t < b)
+            return float(np.mean(y[k]))
+        return max(abs(mean(r[f"v(xfe.{n})"], t[-1] - per, t[-1]) - mean(r[f"v(xfe.{n})"], t[-1] - 2 * per,
+                                                                           t[-1] - per)) for n in self.slow())
+
+    def front_end(self, bits, t_stop, name="fe"):
+        """TX, channel and fogrx_rxfe with four fogrx_sa on the limiter (ideal clocks), launch at 0; the loops
+        start from self.ic when it holds a previous run's state."""
         v = self.vdd
         lines = [f"* fogrx lane bench, {self.corner}, front end settling run",
                  f".include {self.hdr}", f".include {self.cells}",
@@ -324,11 +338,13 @@ class Lane:
             d = ph / 360 * 2 * UI
             lines += [f"vc{k} c{k} 0 pulse(0 {v} {d:.4e} 50p 50p {UI - 50e-12:.4e} {2 * UI:.4e})",
                       f"xs{k} lop lon c{k} q{k} qb{k} vdd 0 fogrx_sa", f"cq{k} q{k} 0 10f"]
+        if self.ic:
+            lines.append(".ic " + " ".join(f"v(xfe.{n})={v:.5f}" for n, v in self.ic.items()))
         saves = ["v(fop)", "v(fon)", "v(lop)", "v(lon)"] + [f"v(xfe.{n})" for n in self.slow()]
         lines += [".control", "set num_threads=1", "save " + " ".join(saves),
-                  f"tran {TSTEP} {t_stop:.4e} 0 {TSTEP}", "write fe.raw", ".endc", ".end"]
-        spice.run("\n".join(lines) + "\n", self.wd, "fe")
-        r = spice.read_raw(self.wd / "fe.raw")
+                  f"tran {TSTEP} {t_stop:.4e} 0 {TSTEP}", f"write {name}.raw", ".endc", ".end"]
+        spice.run("\n".join(lines) + "\n", self.wd, name)
+        r = spice.read_raw(self.wd / f"{name}.raw")
         return {k.lower(): v for k, v in r.items()}
 
     # ---- step 3: the ring's start, characterised alone at lane loads and settings ----
@@ -375,20 +391,22 @@ class Lane:
         tx = measure.prbs7(127 * 4)
         import budget
         t_chan = budget.pulse_peak_delay()   # TX bit centre to the received pulse peak at the pad
-        # ---- step 2: the front end settled on the data ----
-        r = self.front_end(tx, t_chan + FE_SETTLE_UI * UI)
-        t = r["time"]
-        last = t > t[-1] - 20e-9
-        self.ic = {n: float(np.mean(r[f"v(xfe.{n})"][last])) for n in self.slow()}
-        # how settled the loops are: each hold or loop node's mean over the last PRBS period against the one before
-        per = 127 * UI
-
-        def mean(y, a, b):
-            k = (t >= a) & (t < b)
-            return float(np.mean(y[k]))
+        # ---- step 2: the front end settled on the data; while its loops still move by more than FE_DRIFT_MV
+        # between its last two PRBS periods, one more run continues from their state (at most FE_MORE_RUNS) ----
+        self.ic = {}
+        for k in range(1 + FE_MORE_RUNS):
+            n_ui = FE_SETTLE_UI if k == 0 else FE_MORE_UI
+            r = self.front_end(tx, t_chan + n_ui * UI, name="fe" if k == 0 else f"fe{k}")
+            t = r["time"]
+            last = t > t[-1] - 20e-9
+            self.ic = {n: float(np.mean(r[f"v(xfe.{n})"][last])) for n in self.slow()}
+            if not self.slow():
+                break
+            drift = self.loop_drift(r)
+            if drift < FE_DRIFT_MV * 1e-3:
+                break
         if self.slow():
-            drift = max(abs(mean(r[f"v(xfe.{n})"], t[-1] - per, t[-1]) -
-                            mean(r[f"v(xfe.{n})"], t[-1] - 2 * per, t[-1] - per)) for n in self.slow())
+            print(f"fe_runs = {k + 1}")
             print(f"fe_loop_drift_mv = {drift * 1e3:.2f}")
         vla = r["v(lop)"] - r["v(lon)"]
         c_fe, _ = self.crossing_phase(t, vla, 0.0, t[-1] - 100 * UI, t[-1])
