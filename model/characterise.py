@@ -408,7 +408,8 @@ def sqr_pcmp(wd, P, C):
       deck 1, the same sine on a and b from 10 ns into the measured window: gain (hold step per mean square against
          each hold's pedestal), tau (one-pole fit of hold A's rise), path mismatch (step A / step B - 1: the
          equaliser path's gain over the limiter path's, less 1);
-      deck 2, no input, pc_cal = 1, trim codes 8 and 24: hold A - hold B = offset + (15 - trim) lsb."""
+      deck 2, no input, pc_cal = 1, trim codes 8 and 24: hold A (held) - hold B (tracking, as at the decision) =
+         offset + (15 - trim) lsb."""
     ports = subckt_ports("fogrx_sqr")
     want = ["ap", "an", "bp", "bn", "pc_sel", "pc_cal", "pwr", "rlo", "ib", "vdd", "vss"]
     if ports != want or subckt_ports("fogrx_pcmp") is None:
@@ -444,9 +445,11 @@ def sqr_pcmp(wd, P, C):
     tg = np.arange(t0, t0 + PH - 1.6e-9, 1.6e-9)            # ripple averaged over each 1.6 ns
     ya = np.array([np.mean(np.interp(np.linspace(x, x + 1.6e-9, 33)[:-1], t, ha)) for x in tg])
     tau = fit_pole(tg, ya, t_on, tg[-1], min_step=1e-3)
-    ped_a = float(np.interp(t_on, t, ha))            # hold A before the sine: its pedestal
-    ped_b = float(np.interp(t0 + PH, t, hb))         # hold B before its measured phase: its pedestal
-    step_a = (float(np.interp(t0 + PH, t, ha)) - ped_a) / (1 - math.exp(-(t0 + PH - t_on) / tau))
+    # each hold is read while it tracks (a hold jumps ~2 mV when its switch opens: charge injection, which is
+    # part of the comparison's offset below, not of either path's gain)
+    ped_a = float(np.interp(t_on, t, ha))            # hold A tracking path a before the sine: its pedestal
+    ped_b = float(np.interp(t0 - 1e-9, t, hb))       # hold B tracking path b at the end of the warm-up
+    step_a = (float(np.interp(t0 + PH - 1e-9, t, ha)) - ped_a) / (1 - math.exp(-(t0 + PH - 1e-9 - t_on) / tau))
     # hold B joins pwr (left at A's level) at t0 + PH and shares charge with it, then settles with the same tau:
     # its final value from its value 2 ns after the switch
     tb0 = t0 + PH + 2e-9
@@ -462,8 +465,9 @@ def sqr_pcmp(wd, P, C):
     L, vec = deck({"t8": ("vhi", 8), "t24": ("vhi", 24)}, 0.0)
     r = run(wd, "trim", control(L, "trim.raw", vec, t0 + 2 * PH, "1n"))
     t = r["time"]
-    d8 = float(np.interp(t0 + PH, t, r["v(xpt8.ha)"]) - np.interp(t0 + 2 * PH, t, r["v(xpt8.hb)"]))
-    d24 = float(np.interp(t0 + PH, t, r["v(xpt24.ha)"]) - np.interp(t0 + 2 * PH, t, r["v(xpt24.hb)"]))
+    # as the comparator sees them at the window's end: hold A held (after its switch opened), hold B tracking
+    d8 = float(np.interp(t0 + PH + 5e-9, t, r["v(xpt8.ha)"]) - np.interp(t0 + 2 * PH, t, r["v(xpt8.hb)"]))
+    d24 = float(np.interp(t0 + PH + 5e-9, t, r["v(xpt24.ha)"]) - np.interp(t0 + 2 * PH, t, r["v(xpt24.hb)"]))
     lsb = (d8 - d24) / 16
     P["pcmp.trim_lsb"] = lsb
     P["pcmp.offset"] = d8 + 8 * lsb
