@@ -81,6 +81,8 @@ def main():
         for row in j["rows"]:
             print(f"# jtol {row['amp_uipp']:g} UIpp: smallest margin {row['margin_min_ui']:.3f} UI against "
                   f"7.03 x {row['sigma_ui']:.4f} UI, {row['errors']} errors: {'pass' if row['ok'] else 'fail'}")
+        if j["bound"]:
+            print(f"# every amplitude tried passed: jtol_1mhz_uipp is a lower bound")
         print(f"jtol_1mhz_uipp = {j['jtol_uipp']:g}")
         print(f"jtol_rj_ui = {j['rj_ui']:g}")
         print(f"jtol_noise_mv = {j['noise_mv']:g}")

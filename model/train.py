@@ -355,7 +355,7 @@ JTOL_RJ_UI = 0.015           # UI rms of random jitter assumed at the sampler: T
 JTOL_NOISE_V = 1.0e-3        # V rms of noise at the samplers' input (la output), converted to time by the
                              # limiter output's crossing slope
 Q_1E12 = 7.034               # Q(7.034) = 1e-12
-JTOL_AMPS = (0.1, 0.2, 0.3, 0.4, 0.6, 0.8, 1.2, 1.6, 2.4, 3.2, 4.8)   # UIpp tried, in order (a fixed count)
+JTOL_AMPS = (0.1, 0.2, 0.3, 0.4, 0.6, 0.8, 1.2, 1.6, 2.4, 3.2, 4.8, 6.4, 9.6)   # UIpp tried, in order
 
 
 def sample_margins(eye_path):
@@ -388,7 +388,8 @@ def jtol(wd, params_path, ppm, t_sj=21e-6, t_meas=2e-6, amps=JTOL_AMPS, f_sj=JTO
     passes when the lane is locked with no PRBS error in that window and the smallest margin is at least
     Q(1e-12) = 7.03 sigma, sigma^2 = (JTOL_RJ_UI UI)^2 + (JTOL_NOISE_V / crossing slope)^2. amps are tried in
     order; the result is the largest that passes before the first that fails. Returns dict jtol_uipp (0 when the
-    first fails), per-amplitude margins, rj_ui, noise_mv, cpu_s."""
+    first fails), bound (True when every amplitude passed: jtol_uipp is then a lower bound), per-amplitude margins,
+    rj_ui, noise_mv, cpu_s."""
     wd = Path(wd).resolve()
     exe = build(wd, "fogrx_train_tb")
     t0, t1 = t_sj + 1.0 / f_sj, t_sj + 1.0 / f_sj + t_meas
@@ -411,7 +412,8 @@ def jtol(wd, params_path, ppm, t_sj=21e-6, t_meas=2e-6, amps=JTOL_AMPS, f_sj=JTO
             break
         best = a
         eye.unlink()
-    return dict(jtol_uipp=best, rows=rows, rj_ui=JTOL_RJ_UI, noise_mv=JTOL_NOISE_V * 1e3, cpu_s=cpu)
+    return dict(jtol_uipp=best, bound=bool(rows and rows[-1]["ok"]), rows=rows, rj_ui=JTOL_RJ_UI,
+                noise_mv=JTOL_NOISE_V * 1e3, cpu_s=cpu)
 
 
 # ---- make train -------------------------------------------------------------------------------------------------
