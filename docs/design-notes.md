@@ -802,6 +802,24 @@ build ~35 CPU-s a run folder.
    belong to the comparison (fogrx_sqr, fogrx_pcmp, the bdet/la level at small signals), not to the model; the
    model keeps them as characterised and reports the failure.
 
+### Figures (model bench and make train; cells and characterisation of the working tree at the time of each run)
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| band / boost / icode / trim, +200 ppm | 5 / 3 / 162 / 15 | 3 / 0 / 128 / 14 (no lock) | not run: characterisation failed |
+| lock_time_us (larger of ±200 ppm) | 14.32 | 26 (run length, not locked; flags 0x0008) | - |
+| errors (both offsets) / bits checked | 0 / 29180 | 1204 / 2620 | - |
+| model eye at the ffe output after lock | 125.8 mV / 0.906 UI | 6.2 mV / 0.234 UI | - |
+| jtol_1mhz_uipp (RJ 0.015 UI rms, 1 mV rms noise) | 4.8 (every amplitude to 4.8 passed; 6.4 passed and 9.6 failed in `train.jtol` on make train's tt parameters) | left out (no lock) | - |
+| cpu_s (characterisation included) | 726 | 530 | - |
+
+Runs: `CORNER=tt python3 benches/model.py` (04:36 to 04:57), `CORNER=ss python3 benches/model.py` (04:13 to 04:35),
+`CORNER=ff python3 benches/model.py` (04:36: model/characterise.py stopped, "char: not settled (0.054 % between
+successive period pairs)" in the ring's table). `make train` at tt (04:13 to 04:35): band 5, boost 3 (decisions
+0:0 1:0 2:0 3:1), icode 148 / 147, trim 15, lock 14.32 us at both offsets, 0 errors in 14600 / 14590 bits, eye
+125.8 mV / 0.906 UI; docs/plots/training_tt.png. A training run costs ~18 CPU-s (26 us of lane time; the 5607-tap
+channel pulse dominates), the Verilator build ~35 CPU-s once a run folder.
+
 ## Model characterisation (`model/characterise.py`): design notes
 
 Runs: `CORNER=tt python3 model/characterise.py` (its run folder build/model/tt/), one step at a time while it was
@@ -819,10 +837,16 @@ built. Figures named here come from those runs.
 3. **Path mismatch -14 % with a 8 mV pedestal difference between the holds** (tt, same deck). Cause: hold B's
    operating point floats (pc_sel = 0 at t = 0) at 1.56 V; one 200 ns phase (3.6 tau) left it 8 mV high, which read
    as pedestal. Fix: the operating point with pc_sel = 0 (hold A exact), then an input-free phase B of 400 ns
-   before the measured window: pedestals 1.248 / 1.250 V, path mismatch +2.5 % (equaliser path over limiter
-   path, less 1). The 2 mV between the two paths' pedestals is a path offset the trim search (pc_cal = 1, the
-   limiter path in both phases) does not see; the model has no name for it (reported).
-4. **The window deck alone cost 290 CPU-s** (four squarer + pcmp instances over a whole 496 ns window with the
+   before the measured window.
+4. **Path mismatch +3.1 % at tt, +8.0 % at ss** (`CORNER=tt|ss python3 model/characterise.py`, after 3). Cause: a
+   hold jumps by ~1.7 mV (tt) to ~1.9 mV (ss) when its switch opens (charge injection), and hold B's pedestal was
+   read held while its step was read tracking; against steps of 54 mV (tt) and 25 mV (ss) that was the whole
+   "mismatch" (a probe of the squarer's gates at ss: 0.239 and 0.240 Vpp in the two phases). Fix: both paths read
+   while tracking: -0.15 % (tt), +0.16 % (ss). The injection belongs to the comparison's offset (hold A held against
+   hold B tracking at the decision), which the trim deck now reads that way: offset at trim 0 36.5 mV (tt), 29.3 mV
+   (ss), i.e. +1.5 mV at the DAC's centre at tt. The squarer's gain is 7.0 V/V^2 at tt but 3.3 at ss (reported to
+   the power-comparison worker).
+5. **The window deck alone cost 290 CPU-s** (four squarer + pcmp instances over a whole 496 ns window with the
    sine on every input, 20 ps steps, tt). Fix: one instance carries the sine (both paths), the trim and offset come
    from a second, input-free deck at a 1 ns step (the trim is a DC shift), and the sine deck runs at a 50 ps step
    (32 points a period; the output is low-passed at 56 ns), four phases of 200 ns in place of six.
