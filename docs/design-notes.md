@@ -264,14 +264,16 @@ as capacitors (la 15 fF, bdet 10 fF, sqr 10 fF, wire 20 fF a side) and an ideal 
     ports and instances the time-shared one on the ffe output, selected, as in the window's first half.
 13. **The fit's waveform error reached 8.1 % (tt) with the ac fitted up to 2.5 GHz, 17 % up to 4 GHz** (fit() on
     the tt runs). Cause: the form has two poles; above the NRZ main lobe the cell's response falls slower than they
-    do, and a fit that follows it there misses the phase at 625 MHz. Fix: ac fitted up to 1.5 GHz: 5.8 % at tt;
-    ss stays at 9.0 % (about 5 degrees of phase at 625 MHz at code 7).
+    do, and a fit that follows it there misses the phase at 625 MHz. Fix: ac fitted up to the bit rate, 1.25 GHz
+    (the NRZ main lobe): 5.3 / 6.8 / 4.4 % at tt / ss / ff, 8.4 % at ss_cold (the phase at 625 MHz a few degrees
+    off at code 7).
 14. **model_params(wd) failed from a relative folder** (`Could not find include file build/eq/mp_tt/header.spice`).
     Cause: ngspice runs with the folder as its working directory. Fix: the folder is made absolute first; the bench
     also writes its netlist as `eq_cells.spice`, so a caller's `cells.spice` in the same folder is not replaced.
 
-Figures of the final cell, `CORNER=<corner> python3 benches/eq.py` (tt also under `signoff sim signoff/fogrx.toml eq
---corner tt`: the same figures, cpu_s 72.6 there):
+Figures of the final cell, `CORNER=<corner> python3 benches/eq.py` at commit 5054ca5 of the bench (8 periods at
+625 MHz, fit to 1.25 GHz); tt also under `signoff sim signoff/fogrx.toml eq --corner tt` with 12 periods: the same
+row figures, cpu_s 72.6 there:
 
 | figure | tt | ss | ff | ss_cold | ff_hot_lv | ss_rclow | ff_rchigh |
 |---|---|---|---|---|---|---|---|
@@ -284,8 +286,8 @@ Figures of the final cell, `CORNER=<corner> python3 benches/eq.py` (tt also unde
 | compression at 200 kHz, worst code (dB) | 0.51 | 0.35 | 0.70 | 0.65 | 0.39 | 0.37 | 0.66 |
 | DC gain pad to output, code 0 / 7 (dB) | -9.7 / -16.7 | -10.1 / -16.8 | -9.6 / -17.0 | -8.3 / -15.0 | -11.4 / -18.9 | -12.1 / -18.9 | -7.8 / -15.1 |
 | output CM (V), ffe supply (mA) | 1.43, 0.87 | 1.27, 0.87 | 1.58, 0.88 | 1.32, 0.82 | 1.37, 0.88 | 1.38, 0.87 | 1.48, 0.86 |
-| model fit error on the 625 MHz waveform, worst code (%) | 5.8 | 9.0 | 5.2 | 7.6 | 7.2 | 7.0 | 6.1 |
-| cpu_s | 85 | 103 | 98 | 100 | 94 | 100 | 81 |
+| model fit error on the 625 MHz waveform, worst code (%) | 5.3 | 6.8 | 4.4 | 8.4 | 6.4 | 6.0 | 7.5 |
+| cpu_s | 87 | 92 | 73 | 81 | 58 | 60 | 61 |
 
 No row misses at the crossings, so the cell was not changed for them. The closest to a limit: compression 0.72 dB
 at ss_cold (code 3), the boost at code 7 at ff (17.23 dB against the 16 dB design budget), and the DC gain at
