@@ -822,6 +822,13 @@ successive period pairs)" in the ring's table). `make train` at tt (04:13 to 04:
 125.8 mV / 0.906 UI; docs/plots/training_tt.png. A training run costs ~18 CPU-s (26 us of lane time; the 5607-tap
 channel pulse dominates), the Verilator build ~35 CPU-s once a run folder.
 
+Drift (review L4), the model at make train's tt parameters, +200 ppm, drift from 16 us (after lock), through
+`train.train(..., extra=[...])`: a temperature ramp of 1 °C/us for 20 us (+20 °C; vco.drift_per_c 0.26 %/°C) holds
+lock with 0 errors in 27100 bits, icode 148 → 67; supply steps of +10 mV and −30 mV (drift_per_v 0.55 /V) hold
+lock, icode 138 and 176. A ramp of 3 °C/us for 20 us (+60 °C) runs icode to 0, loses lock (flags 0x0010) and the
+retraining does not finish in the run: the integral range left above the trained icode covers about +31 °C, so a
+lane trained at 27 °C loses lock before 60 °C without band tracking (the logic's and the ring's open point, L4).
+
 ## Model characterisation (`model/characterise.py`): design notes
 
 Runs: `CORNER=tt python3 model/characterise.py` (its run folder build/model/tt/), one step at a time while it was
