@@ -272,8 +272,8 @@ as capacitors (la 15 fF, bdet 10 fF, sqr 10 fF, wire 20 fF a side) and an ideal 
     also writes its netlist as `eq_cells.spice`, so a caller's `cells.spice` in the same folder is not replaced.
 
 Figures of the final cell, `CORNER=<corner> python3 benches/eq.py` at commit 5054ca5 of the bench (8 periods at
-625 MHz, fit to 1.25 GHz); tt also under `signoff sim signoff/fogrx.toml eq --corner tt` with 12 periods: the same
-row figures, cpu_s 72.6 there:
+625 MHz, fit to 1.25 GHz); tt also under `signoff sim signoff/fogrx.toml eq --corner tt`: the same figures,
+cpu_s 69.6 there:
 
 | figure | tt | ss | ff | ss_cold | ff_hot_lv | ss_rclow | ff_rchigh |
 |---|---|---|---|---|---|---|---|
