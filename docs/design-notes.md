@@ -748,6 +748,10 @@ benches/check_demux.py`:
 11. **ss: the same toggles missed after that fix** (ss). Cause: the 2.52 um pfets' drains loaded m4, and its
    pull-down, two 0.42 um nfets, brought it only to 1.03 V when d rose 200 ps before the edge (hot slows the
    nfets as cold slows the pfets). Fix: 0.84 um nfets in the first master too: setup 120 ps at ss.
+12. **ff: "the d window sweep found no passing offset"** (ff, after 11). Cause: with 0.84 um nfets the first master
+   still pulled m4 down for the ~40 ps that the shared ckb (21 gates) lags ck when d rose just after the edge,
+   which slowed s4's fall from 58 to 67 ps, past the sweep's 10 % clock-to-q tolerance, at every hold offset. Fix:
+   a private min inverter makes the first master's ckb (one gate), so its pull-down shuts ~15 ps after ck.
 
 ## The real-number model and training: design notes
 
