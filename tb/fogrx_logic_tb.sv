@@ -72,6 +72,10 @@ module fogrx_logic_tb;
       f_sum <= f_sum + u_lane.u_vco.f_code;
       f_n   <= f_n + 1;
     end
+    if (trials != 0 && state != st_q)
+      $display("state t_us = %.3f %0d -> %0d icode = %0d preset = %0d prbs_synced = %0d err_any = %0d",
+               $realtime * 1e-6, st_q, state, icode, u_logic.u_seq.preset, u_logic.u_prbs.synced,
+               u_logic.u_prbs.err_any);
     if (trials != 0 && u_logic.u_seq.tp == 3'd4)
       $display("trial t_us = %.3f state = %0d band = %0d icode = %0d win = %0d delta = %0d f_mhz = %.3f",
                $realtime * 1e-6, state, u_logic.u_seq.band_r, icode, u_logic.u_seq.twin,
