@@ -866,9 +866,10 @@ built. Figures named here come from those runs.
 
 ## The logic (rtl/): design notes
 
-The logic bench is `python3 benches/logic.py` (`make logic`): fogrx_logic around fogrx_model_top on
-`tests/cases/logic_lane/` (model/characterise.py at tt), one Verilator run a case. "est lane" below is
-`model/train.py`'s hand estimates (`write_estimates('build/logic/est')`), used before the tt characterisation existed.
+The logic bench is `python3 benches/logic.py` (`make logic`): fogrx_logic around fogrx_model_top on the project's tt
+case `tests/cases/model_params_tt.txt` (from commit 2f2a376 on; before it, a copy of an earlier tt characterisation,
+"first tt lane" below), one Verilator run a case. "est lane" is `model/train.py`'s hand estimates
+(`write_estimates('build/logic/est')`), used before any characterisation existed.
 
 1. **Verilator: "syntax error, unexpected before"** (`verilator --lint-only rtl/fogrx_cdr.sv`). Cause: `before` and
    `after` are SystemVerilog keywords. Fix: `b_old`, `b_new`.
@@ -908,12 +909,14 @@ The logic bench is `python3 benches/logic.py` (`make logic`): fogrx_logic around
    checks, then prbs_fail and a restart); VERIFY moves icode 7 codes when its count is one off (worst residual about
    0.45 %). tt lane: ±3000 and ±5000 ppm lock at 14.9 µs with no restart, +8000 too; −8000 ppm locks only after two
    restarts (47.6 µs): the margin beyond VERIFY's residual is on the + side.
-10. **No lossier channel gave boost_unmet on the tt lane** (`tb +pwr_file=...`): the first boost window decides
-    pcmp_q = 1 at code 0 (hold A 0.0355 against hold B 0.0211), and chan_fir low-passed by two more 0.5 ns poles, by
-    three 1 ns poles or by four 3 ns poles still holds at code 0 or 1, where the architecture's power ratios put the
-    tt channel between codes 4 and 5. That is the model's or the comparison's characterisation (pcmp trim, offset and
-    residual are written as 0, marked), not the logic: reported to the model's owner. The bench's boost_unmet case
-    scales the equaliser's power into the comparison by 0.1 (`sqr.path_mismatch = -0.9`) instead.
+10. **No lossier channel gave boost_unmet** (`tb +pwr_file=...`). On the first tt lane the first boost window
+    decided pcmp_q = 1 at code 0 (hold A 0.0355 against hold B 0.0211; pcmp trim, offset and residual written as 0,
+    marked), and chan_fir low-passed by two more 0.5 ns poles, three 1 ns poles or four 3 ns poles held at code 0
+    or 1. On tests/cases/model_params_tt.txt the channel holds at code 3 (trim 15), but the same channel with two
+    more 0.5 ns poles, or three 1 ns poles, holds at code 1: in the model more loss asks for less boost (the
+    limiter's level follows the bottom detector, which PRBS7's short runs pull down as the channel slows).
+    Reported to the model's owner; not the logic's. The bench's boost_unmet case scales the equaliser's power into
+    the comparison by 0.1 (`sqr.path_mismatch = -0.9`) instead.
 
 11. **One band retry took the lock to 21.5 µs** (tt lane, rail_hi: band 6 flat at 610 to 614 MHz). Cause: the
     search walked icode up to 233 without reaching the rail in INT, VERIFY's correction then hit it, and the retry
@@ -924,7 +927,22 @@ The logic bench is `python3 benches/logic.py` (`make logic`): fogrx_logic around
     `stat -liberty` lines took the area column as plain decimals; rows printed as 1.1E+04 were skipped. Fix: the
     pattern takes exponents too.
 
-### Figures (`python3 benches/logic.py`, tt lane, on commit 4f88554)
+13. **+4000 and +5000 ppm failed the PRBS check three times** (tests/cases/model_params_tt.txt; the first tt lane
+    locked at +5000 ppm; `tb +ppm=4000 +trials=1 +word_file=...`). Seen: in PLOCK the integral path takes icode
+    149 → 154 and the checker is in sync, but a bit error every ~250 bits stays (3 flags every 25 words for 6 µs).
+    Tried: a second and third PLOCK from the verified icode ± 6 codes: no change (the CDR returns to 154 in
+    either), so not kept. Cause not found; +3000 and −5000 ppm are clean. The bench's pull-in check is at ±3000
+    ppm, below VERIFY's worst residual (about 0.45 %; 0.34 % the worst met in the phase sweep): open.
+
+### Figures (`python3 benches/logic.py`, on commit 2f2a376, lane tests/cases/model_params_tt.txt)
+
+28 checks, 0 failures, cpu_s 325 (19 Verilator runs two at a time, ~45 s of Verilator build, Icarus, Yosys).
+Lock 14.32 µs at +200 and −200 ppm (limit 20), 16.48 / 18.64 µs with one rail step (rail_hi / rail_lo); band 5,
+icode ~147, trim 15 (the lane's offset / LSB 14.9), boost 3 after 4 windows; verified ring +0.056 % from 625 MHz;
+locked ring −226 / −232 ppm from the data rate. Count-phase sweep: VERIFY's counts −1 to +1, worst verified ring
+−0.28 %. Yosys on sky130_fd_sc_hd tt: 2620 cells, 24579 µm², no latch, none unmapped.
+
+### Figures (`python3 benches/logic.py`, first tt lane, on commit 4f88554)
 
 26 checks, 0 failures, cpu_s 360 (21 Verilator runs two at a time, ~45 s of Verilator build, Icarus, Yosys).
 Lock 14.32 µs at +200 and −200 ppm (limit 20), 16.48 / 18.64 µs with one rail step (rail_hi / rail_lo); band 6,
