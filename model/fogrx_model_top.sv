@@ -1,14 +1,16 @@
 // fogrx_model_top: the fogrx lane as a real-number model, pad to word, on the nets of docs/interfaces.md
 // (the logic's top fogrx_logic closes around it unchanged). Every block updates once a step, dt = UI/32 = 25 ps:
-//   tx -> channel -> ffe(boost) -> la(bdet level, its own detector copy) -> 4 samplers (ck0, ck90, ck180, ck270 of the vco)
-//   -> alex (up/dn to the vco, retimed samples) -> 4 demuxes (load from div5 on ckw = ck0) -> d[9:0], e[9:0] at wclk;
+//   tx -> channel -> ffe(boost) -> la(bdet level, its own detector copy) -> 4 samplers (ck0, ck90, ck180, ck270
+//   of the vco) -> alex (up/dn to the vco, retimed samples) -> 4 demuxes (load from div5 on ckw = ck0)
+//   -> d[9:0], e[9:0] at wclk;
 //   ffe, la -> pcmp (pc_sel, pc_cal, trim, pcmp_ck) -> pcmp_q.
 // Word: d[2k] from the d0 demux's q[k], d[2k+1] from d1's; e[2k] from e0's, e[2k+1] from e1's (d[0] oldest).
 // Bench parameters (plusargs): +params=PATH (model_params.txt, required), +ppm=X (TX offset, default 0),
-// +chan_scale=X (default 1), +sj_amp=UIpk +sj_freq=Hz +sj_t0=s +rj=UIrms (TX jitter, default 0, SJ from sj_t0), +dtemp=degC +dvdd=V (ring
-// drift inputs, default 0; +dtemp_rate=degC/s from +drift_t0=s ramps the temperature, +dvdd_step=V steps the supply
-// at drift_t0), +eye_file=PATH +eye_t0=s +eye_t1=s (equaliser and limiter output each step and the TX
-// bits and the d samplers' exact sampling times over [t0, t1]), +word_file=PATH (every word at wclk), +pwr_file=PATH (the comparison at each decision).
+// +chan_scale=X (default 1), +sj_amp=UIpk +sj_freq=Hz +sj_t0=s +rj=UIrms (TX jitter, default 0, SJ from sj_t0),
+// +dtemp=degC +dvdd=V (ring drift inputs, default 0; +dtemp_rate=degC/s from +drift_t0=s ramps the temperature,
+// +dvdd_step=V steps the supply at drift_t0), +eye_file=PATH +eye_t0=s +eye_t1=s (equaliser and limiter outputs each
+// step, the TX bits and the d samplers' exact sampling times over [t0, t1]), +word_file=PATH (every word at wclk),
+// +pwr_file=PATH (the comparison at each decision).
 // vco_start: the model's ring runs from time 0 (the ring's start is proven on transistors); the pin is accepted.
 `timescale 1ps/1fs
 module fogrx_model_top import fogrx_model_pkg::*; (
@@ -52,7 +54,8 @@ module fogrx_model_top import fogrx_model_pkg::*; (
         $fatal(1, "fogrx_model_top: +eye_file needs +eye_t0 and +eye_t1");
       eye_fd = $fopen(eye_path, "w");
       if (eye_fd == 0) $fatal(1, "fogrx_model_top: cannot write %s", eye_path);
-      $fdisplay(eye_fd, "# fogrx_model_top eye dump: `v t vffe vla level` each step, `b k t bit` each TX bit, `s t` each d sample; ppm %g", ppm);
+      $fdisplay(eye_fd, {"# fogrx_model_top eye dump: `v t vffe vla level` each step, `b k t bit` each TX bit, ",
+                         "`s t` each d sample; ppm %g"}, ppm);
     end
     if ($value$plusargs("word_file=%s", word_path)) begin
       word_fd = $fopen(word_path, "w");
@@ -77,7 +80,8 @@ module fogrx_model_top import fogrx_model_pkg::*; (
   logic bit_new, bit_val;
   real  bit_t, vpad, vffe, level, vla, vla_prev, swing, hold_a, hold_b, pwr, f_now;
   longint bit_k;
-  fogrx_model_tx      u_tx  (.tick, .ppm, .sj_amp_ui(sj_amp), .sj_freq, .sj_t0, .rj_ui(rj), .bit_new, .bit_t, .bit_val, .bit_k);
+  fogrx_model_tx      u_tx  (.tick, .ppm, .sj_amp_ui(sj_amp), .sj_freq, .sj_t0, .rj_ui(rj), .bit_new, .bit_t,
+                             .bit_val, .bit_k);
   fogrx_model_channel u_ch  (.tick, .bit_new, .bit_t, .bit_val, .scale(chan_scale), .vpad);
   fogrx_model_ffe     u_ffe (.tick, .vpad, .boost, .vffe);
   fogrx_model_bdet    u_bd  (.tick, .vffe, .level);
@@ -130,7 +134,7 @@ module fogrx_model_top import fogrx_model_pkg::*; (
     if (word_fd != 0) $fdisplay(word_fd, "%.6e %03x %03x", now_s(), d, e);
   always @(posedge pcmp_ck)
     if (pwr_fd != 0) $fdisplay(pwr_fd, "%.6e %0d %0d %0d %.6e %.6e %0d", now_s(), boost, pc_cal, trim, hold_a, hold_b,
-                              (hold_a - hold_b + u_pc.off - real'(trim) * u_pc.lsb + (pc_cal ? 0.0 : u_pc.resid)) > 0.0);
+                       (hold_a - hold_b + u_pc.off - real'(trim) * u_pc.lsb + (pc_cal ? 0.0 : u_pc.resid)) > 0.0);
   final begin
     if (eye_fd != 0) $fclose(eye_fd);
     if (word_fd != 0) $fclose(word_fd);

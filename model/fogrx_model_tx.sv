@@ -1,8 +1,9 @@
 // fogrx_model_tx: the far-end transmitter, PRBS7 (x^7 + x^6 + 1, seed 0x7F, as benches/measure.py's prbs7) at
 // 1.25 Gb/s x (1 + ppm). Bit k leaves at
 //     t_k = k * UI_tx + A_sj * UI * sin(2 pi f_sj k UI_tx) + RJ_k,   UI_tx = UI / (1 + ppm)
-// (A_sj in UIpk from sj_t0 on, zero before; RJ_k Gaussian with rms rj_ui * UI from a fixed-seed generator). One bit at most a step
-// (UI = 32 steps): at the step where t_k has passed, bit_new = 1 with bit_t = t_k and bit_val = b_k.
+// (A_sj in UIpk from sj_t0 on, zero before; RJ_k Gaussian with rms rj_ui * UI from a fixed-seed generator).
+// One bit at most a step (UI = 32 steps): at the step where t_k has passed, bit_new = 1 with bit_t = t_k and
+// bit_val = b_k.
 `timescale 1ps/1fs
 module fogrx_model_tx import fogrx_model_pkg::*; (
   input  logic tick,
