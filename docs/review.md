@@ -29,3 +29,16 @@ run named shows it), **in part** (what is shown and what is not), **open** (on `
 | 3 | the band retry cannot see the upper rail of the integral search | rule written into the logic's description | not built yet (listed) |
 | 4 | an early count error in the integral search is never recovered | rule written into the logic's description | not built yet (listed) |
 | 5 | a locked lane may have no VCO range left for drift | vco bench: `drift_pct` 51.3 (-27 % / +24 % over -40 to 125 °C and 1.71 to 1.89 V at tt process, fixed codes) against an integral range of -6 % / +9 % about 625 MHz: `drift_covered = 0` (`bash .ci/run`, signoff run, vco, tt); the band nearest mid icode is chosen | still open (listed) |
+
+## Review of the first lane (L1 to L8)
+
+| id | finding | answered by | status |
+|---|---|---|---|
+| L1 | the ring has a stable state in which it does not oscillate | (filled in as the parts land) | open |
+| L2 | the power comparison cannot resolve adjacent codes | | open |
+| L3 | Kp falls to 1.2 % at slow transistors, cold and low supply | | open |
+| L4 | drift and supply sensitivity exceed the integral range | | open |
+| L5 | the lane costs six times its budget | | open |
+| L6 | the equaliser's compression is measured where the boost branch is off | | open |
+| L7 | an integral-code carry kicks the DAC's gate line | | open |
+| L8 | the lane starts locked by the bench's own corrections | | open |
