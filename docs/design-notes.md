@@ -751,7 +751,16 @@ benches/check_demux.py`:
 12. **ff: "the d window sweep found no passing offset"** (ff, after 11). Cause: with 0.84 um nfets the first master
    still pulled m4 down for the ~40 ps that the shared ckb (21 gates) lags ck when d rose just after the edge,
    which slowed s4's fall from 58 to 67 ps, past the sweep's 10 % clock-to-q tolerance, at every hold offset. Fix:
-   a private min inverter makes the first master's ckb (one gate), so its pull-down shuts ~15 ps after ck.
+   a private min inverter makes the first master's ckb (one gate), so its pull-down shuts ~15 ps after ck. Not the
+   cause: the same failure remained (13).
+13. **Bench: the sweep's clock-to-q references came from inside the new master's aperture** (ff, same failure
+   after 12). s4, a floating slave node, sits above vdd by the clock's feedthrough, by an amount that depends on
+   what m4 did in the half-period before: 2.01 V when d fell 150 ps before the edge (a reference toggle), 2.09 V with
+   d quiet, so s4 fell in 59 ps on the reference and 67 to 68 ps at every other offset, past the 10 % tolerance
+   (59 x 1.1 = 65 ps). The references (d 200 and 150 ps before the edge) were far from the static flop's 20 to 50
+   ps setup but lie inside this master's ~120 ps aperture. Fix (bench): the references are the two toggles 150 and
+   200 ps after the edge, where d is quiet through the whole clock-to-q; the 10 % tolerance and the setup, hold and
+   shift-hold margins are unchanged.
 
 ## The real-number model and training: design notes
 
