@@ -949,7 +949,8 @@ case `tests/cases/model_params_tt.txt` (from commit 2f2a376 on; before it, a cop
 Lock 14.32 µs at +200 and −200 ppm (limit 20), 16.48 / 18.64 µs with one rail step (rail_hi / rail_lo); band 5,
 icode ~147, trim 15 (the lane's offset / LSB 14.9), boost 3 after 4 windows; verified ring +0.056 % from 625 MHz;
 locked ring −226 / −232 ppm from the data rate. Count-phase sweep: VERIFY's counts −1 to +1, worst verified ring
-−0.28 %. Yosys on sky130_fd_sc_hd tt: 2620 cells, 24579 µm², no latch, none unmapped.
+−0.28 %. Yosys on sky130_fd_sc_hd tt: 2620 cells, 24579 µm², no latch, none unmapped. The fault
+`tests/faults/logic_prbs_sync.patch` on a copy of 568acb4: failures = 2 of 28 (dead_lane, prbs_known_answers).
 
 ### Figures (`python3 benches/logic.py`, first tt lane, on commit 4f88554)
 
