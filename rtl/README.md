@@ -27,7 +27,7 @@ module except fogrx_fcount (the synchroniser's own crossing). Bench: `make logic
 | LOCK | `lock` = 1; loss of sync restarts (`lock_lost`) | — | — |
 | FAIL | stopped: `band_fail`, or `restart_limit` | — | — |
 
-Normal training is about 1860 cycles, 14.9 µs (limit 20 µs). An integral result whose top four bits are all ones
+Normal training is about 1790 cycles, 14.3 µs (limit 20 µs; logic bench on the tt model); one band retry 16.5 to 18.6 µs. An integral result whose top four bits are all ones
 (zeros), after INT or after a VERIFY correction, steps the band up (down) and searches again from icode 128 (a
 128-cycle first trial; when the band pick already counted that band, its count stands for the first two trials),
 twice at most; a third rail, a rail at band 0 or 15, or a rail under a band override is
