@@ -290,8 +290,11 @@ def main():
     # period, so s4 moves once after every edge); hold time: the smallest -o (o <= 0) from which on the same holds. Margins against the lane's d,
     # which changes 0.30 to 0.40 ns after ck falls: 0.40 ns before the edge at the latest, 1.10 ns after it at the
     # earliest.
+    # References: the last two toggles (d 150 and 200 ps after the edge, one each way), where d is quiet through the
+    # whole clock-to-q. (The first two, 200 and 150 ps before the edge, were the references while the first latch
+    # was a static flop with a 20 to 50 ps setup; they lie inside a clocked-CMOS master's ~120 ps aperture.)
     tw_, d_, s4 = rw["time"], rw["v(d)"], rw["v(xdm.s4)"]
-    c2q_ref, rows = {}, []
+    c2q_ref, meas = {}, []
     for k, o in enumerate(WIN_OFF):
         te = t_edge(WIN_K0 + k)
         want = int(value_at(tw_, d_, te) > half)
@@ -299,13 +302,17 @@ def main():
         m = (tw_ > te) & (tw_ < te + T / 2)
         xs = crossings(tw_[m], s4[m], half)
         c2q_k = xs[-1] - te if len(xs) else None
-        if k < 2:  # references: s4 rising (first toggle) and falling (second), d far from the edge
-            if c2q_k is None:
+        if k >= len(WIN_OFF) - 2:
+            if c2q_k is None or got != want:
                 raise SystemExit("the window deck's first shift stage does not switch: cannot measure")
             c2q_ref[want] = c2q_k
-        ok_setup = got == want and c2q_k is not None and c2q_k <= 1.1 * c2q_ref[want] and len(xs) == 1
-        ok_hold = ok_setup
-        rows.append((o, ok_setup, ok_hold))
+        meas.append((o, want, got, c2q_k, len(xs)))
+    if len(c2q_ref) != 2:
+        raise SystemExit("the window deck's references are not one rising and one falling move: cannot measure")
+    rows = []
+    for o, want, got, c2q_k, nx in meas:
+        ok_setup = got == want and c2q_k is not None and c2q_k <= 1.1 * c2q_ref[want] and nx == 1
+        rows.append((o, ok_setup, ok_setup))
     su = [o for o, ok, _ in rows if o > 0]
     su_ok = [o for o in su if all(ok for o2, ok, _ in rows if o2 > 0 and o2 >= o)]
     ho_ok = [-o for o, _, ok in rows if o <= 0 and all(ok2 for o2, _, ok2 in rows if o2 <= 0 and o2 <= o)]

@@ -2,7 +2,7 @@
 * A 5-bit shift register on ck rising (d enters at stage 4; after five clocks stage 0 holds the oldest bit) and a
 * 5-bit parallel register q0..q4 that takes the shift register's content on the ck rising edge where load = 1
 * (q[k] <= load ? s[k] : q[k]), so q changes only once a word, just after that edge (fogrx cell interfaces).
-* Second cut, for simulation cost (130 transistors against 188): clocked-CMOS (C2MOS) master-slave flops in place
+* Second cut, for simulation cost (132 transistors against 188): clocked-CMOS (C2MOS) master-slave flops in place
 * of static transmission-gate flops with keepers and a transmission-gate mux.
 *  - Each latch is a clocked inverter with its clock devices next to the output, so a shut latch's output sees no
 *    data-gate switching. Master (transparent while ck is low: pfet gate ck, nfet gate ckb), then slave
@@ -17,7 +17,7 @@
 *    transmission-gate mux from the slaves shared the shifted bit into y when load fell).
 *  - Dynamic nodes: every latch node is rewritten each ck period and floats for one half-period (0.8 ns) at most;
 *    benches/check_demux.py measures the word's node y against leakage and clock coupling.
-*  - Clock: ck itself is the true rail; one shared inverter makes ckb. Pull-ups: pfets of 0.84 um (1.26 in the
+*  - Clock: ck itself is the true rail; one shared inverter makes ckb. Pull-ups: pfets of 0.84 um (2.52 in the
 *    first master, which takes d ~0.45 ns before the edge); 0.42 um pfets took ~0.4 ns to swing a master at tt.
 * Ports: d (CMOS, changes ~0.35 ns after ck falls), ck (ckw, 625 MHz), load (from fogrx_div5, high for the ck
 * period before the word edge), q0..q4 (q0 oldest; each drives a sky130hd flop D, ~2 fF, and 10 fF of wire),
@@ -27,6 +27,11 @@
 * clock complement: one inverter for the whole cell; ckb drives 21 clock gates (~15 fF with its wire)
 XMckbn ckb ck vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ ckb driver: ~40 ps edges, so the ck/ckb overlap stays short of a gate delay (pull-down)
 XMckbp ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ ckb driver (pull-up, 2x: pfet mobility)
+
+* the first master's own ckb: its clock nfet shuts ~15 ps after ck rises, where the shared ckb (21 gates) took
+* ~40 ps, during which d rising after the edge still pulled m4 down and slowed the slave (design notes)
+XMck4n ckb4 ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ private ckb for the first master, min size: one 0.84 um gate (pull-down)
+XMck4p ckb4 ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ private ckb (pull-up, 2x: pfet mobility)
 
 * load buffer: ldn = !load, ldp = load; each drives five mux gates (~4 fF); load sees one min inverter. load
 * changes only while ck is high (~0.25 ns after it rises), when every master is shut.
@@ -39,10 +44,10 @@ XMldpp ldp ldn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 * nfets min size, pfets 0.84: each node drives two to four gates and 2 fF of wire in < 200 ps against a 800 ps
 * half-period.
 * stage 4: d -> m4 -> s4
-XMm4pd m4_p d vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ master data pfet, 1.26: d arrives only ~0.45 ns before the edge (two-high pull-up stack)
-XMm4pc m4 ck m4_p vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ master clock pfet (on while ck low), at the output, 1.26 as the data pfet
-XMm4nc m4 ckb m4_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master clock nfet (on while ck low), at the output
-XMm4nd m4_n d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master data nfet, min size
+XMm4pd m4_p d vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ master data pfet, 2.52: d may settle only ~0.45 ns before the edge; 1.26 um missed d 150 ps before it at ss_cold (two-high pull-up stack)
+XMm4pc m4 ck m4_p vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ master clock pfet (on while ck low), at the output, 2.52 as the data pfet
+XMm4nc m4 ckb4 m4_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ master clock nfet (on while ck low), at the output, 0.84: m4 carries the 2.52 um pfets' drains; 0.42 um nfets missed d 200 ps before the edge at ss
+XMm4nd m4_n d vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ master data nfet, 0.84 as the clock nfet
 XMs4pd s4_p m4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ slave data pfet: two-high pull-up stack
 XMs4pc s4 ckb s4_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ slave clock pfet (on while ck high), at the output
 XMs4nc s4 ck s4_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave clock nfet (on while ck high), at the output; L = 0.35: the falling edge (on ck itself) must come >= 50 ps after the next master's hold (36 ps at ff with L = 0.15)
@@ -179,6 +184,7 @@ XMq0p q0 y0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd
 
 * wire loads: 2 fF on each internal net
 Cw_ckb ckb vss 2f $ wire load
+Cw_ckb4 ckb4 vss 2f $ wire load
 Cw_ldn ldn vss 2f $ wire load
 Cw_ldp ldp vss 2f $ wire load
 Cw_m4 m4 vss 2f $ wire load
