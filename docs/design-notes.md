@@ -816,6 +816,17 @@ build ~35 CPU-s a run folder.
    at the bottom (−0.2 mV from code 0 to 1) is far below the trim's resolution, the case of review L2. Cause and fix
    belong to the comparison (fogrx_sqr, fogrx_pcmp, the bdet/la level at small signals), not to the model; the
    model keeps them as characterised and reports the failure.
+   Rerun on the later cells (05:02 to 05:20, `CORNER=ss|ff python3 benches/model.py`): ss again holds boost 0 and
+   does not lock (704 errors in 2490 bits, eye 4.5 mV / 0.20 UI); ff locks in 14.32 us with 0 errors but holds
+   boost 0 too (eye 8.6 mV / 0.27 UI, jtol 0). At ff (`train.model_power` on those parameters) hold A − hold B is
+   +1.6, +1.6, +0.3, +2.5 mV at codes 0 to 3 against a trim LSB of 2.2 mV, while the eyes by code are 8.6, 31.5,
+   57.9, 86, 108, 105, 94, 75 mV. The model shows a second cause beside the LSB: at small levels the bottom
+   detector's hold droops between PRBS7's long runs (its slew, from t_release − t_attack, is absolute), the swing
+   loop (tau_sw 9 to 30 ns) follows that droop, and the limiter's rms over 20 ns moves 36 to 58 mV at code 0 over
+   the 102 ns pattern; sqr.tau (24 to 55 ns) passes it, so hold A and hold B, taken 248 ns (2.44 patterns) apart,
+   see different parts of the pattern: in calibration they differ by −7 to +1.6 mV from one window to the next.
+   A comparison that averages each phase over whole pattern periods, or a slower swing loop, would remove it; the
+   pdet bench on transistors decides whether the cells do what the model predicts here.
 
 ### Figures (model bench and make train; cells and characterisation of the working tree at the time of each run)
 
@@ -872,6 +883,31 @@ built. Figures named here come from those runs.
    sine on every input, 20 ps steps, tt). Fix: one instance carries the sine (both paths), the trim and offset come
    from a second, input-free deck at a 1 ns step (the trim is a DC shift), and the sine deck runs at a 50 ps step
    (32 points a period; the output is low-passed at 56 ns), four phases of 200 ns in place of six.
+
+### Figures (`CORNER=tt|ss|ff python3 model/characterise.py`, commit 22bff7c's characterise on the cells of
+that time, benches/vco.py's model_table from the VCO worker's working copy; a loaded machine, load 13 to 17 on 8
+cores)
+
+| parameter | tt | ss | ff |
+|---|---|---|---|
+| chan pulse peak (mV) at (ns) | 148.6 at 12.20 | 160.7 at 12.20 | 136.1 at 12.20 |
+| la.a1 / la.v1 (V); la.tau1 (ps) | 0.966 / 0.183; 86 | 1.120 / 0.218; 103 | 0.812 / 0.168; 66 |
+| la.tau2 / la.tau3 (ps) | 68 / 26 | 81 / 31 | 56 / 22 |
+| la.alpha; la.tau_sw (ns) | 0.8475; 14.2 | 0.8491; 30.2 | 0.8462; 9.1 |
+| bdet.t_attack / t_release (ns) | 25.9 / 33.7 | 35.8 / 43.7 | 19.2 / 25.9 |
+| sqr.gain (V/V^2); sqr.tau (ns); path_mismatch (%) | 7.00; 55.8; -0.15 | 3.32; 51.7; +0.16 | 10.36; 48.9; -0.08 |
+| pcmp.trim_lsb (mV); pcmp.offset at trim 0 (mV) | 2.33; 36.5 | 1.86; 29.3 | 2.21; 34.8 |
+| sa.t_clkq at 100 mV (ps); 10 mV worst (ps); sa.hyst (mV) | 167; 214; 3.0 | 217; 266; 3.0 | 130; 169; 4.0 |
+| alex.t_updn (ns) | 1.292 | 1.435 | 1.191 |
+| div5.t_wclk / demux.t_clkq (ps) | 184 / 288 | 242 / 359 | 146 / 229 |
+| vco.kp_up / kp_dn (%) | 2.16 / 2.13 | 2.11 / 2.04 | 2.35 / 2.31 |
+| cpu_s: total (chan, ffe, la, sa, pcmp, alex, demux, vco) | 360 (6, 59, 22, 10, 26, 19, 13, 206) | 322 (6, 76, 22, 6, 15, 13, 10, 174) | 410 (6, 53, 24, 12, 26, 21, 11, 254) |
+
+The whole characterisation costs 322 to 410 CPU-s a corner against 300: the ring's table (benches/vco.py
+model_table, 174 to 254 CPU-s) and the ffe's (benches/eq.py model_params, 53 to 76) are 70 to 80 % of it; the block
+decks of this file take 92 to 101 CPU-s. sa.hyst is the trip points' distance on a 0.25 mV staircase (nominal, no
+mismatch); pcmp.resid is written 0 and marked in the file (the pdet bench's mismatch run measures it).
+
 
 ## The logic (rtl/): design notes
 
