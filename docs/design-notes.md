@@ -513,6 +513,25 @@ from the other phase's), a 5-bit current DAC into the squarer's load return rlo 
 11. **Others' cells mid-edit.** The first pdet deck stopped on 'Undefined parameter [rsl]' from the working tree's
    fogrx_ffe.spice while its owner edited it. While designing, the benches ran on a netlist of the others' committed
    cells and this block's working cells (`SIGNOFF_NETLIST=build/pdet/net/cells.spice`); the figures below name it.
+12. **The transistors hold at code 0 at tt: the limiter's power is no larger than the equaliser's.**
+   `CORNER=tt SIGNOFF_NETLIST=build/pdet/net/cells.spice python3 benches/pdet.py` (2785 CPU-s, codes 0 to 7 as the
+   model failed): every decision is 'hold'; pwr_a / pwr_b = 32.5 / 30.6 mV at code 0 rising to 119.9 / 78.9 mV at
+   code 7. The comparison reads what it is given: the held ratio follows the mean squares of the saved ffe and la
+   outputs over each phase (1.01 to 1.12 at code 0, 1.52 at code 7; scratch read of the run's waveforms). What
+   differs from the architecture's plan is the powers themselves: the la output is ~170 mVppd (alpha times the ffe
+   output's long-run level) but its mean square is ~58 % of a square wave's of that swing (4.2 mV^2), and the ffe's at
+   code 0 is ~0.47 L^2, not 0.20: the two meet at code 0, not between codes 4 and 5. Both powers rise with the code
+   (the la follows the ffe's long-run level), so the decision's step between codes 0 and 1 is 0.54 mV, 6 to 11 mV
+   between codes 4 and 6. Not fixed here (the la's swing and shape, or alpha, set the threshold): reported.
+13. **Residual after the trim, fixed-seed mismatch** (`MISMATCH_SEED=N CORNER=tt python3 benches/pdet_mc.py`, its
+   transistor part, dev netlist): trim and residual, seeds 1..6: 15 / 0.55 mV, 15 / 0.56, 25 / 1.54, 17 / 3.50,
+   15 / 0.53, 25 / 0.49 (residual = |delta_trip| x hold B's power of ~200 mV, 0.25 to 1.75 % of it; the search's own
+   resolution is 0.5 %). LSB 2.29 to 2.49 mV. Against the step near code 0 (0.54 mV) every seed fails the 1/3 rule;
+   against 6.4 mV (codes 4 to 5) seeds 3 and 4 fail it. Cause: the trim's 2.4 mV step (a 5-bit range sized for
+   fogrx_sa's 9.8 mV offset sigma) plus ~1 to 2 mV that moves the comparator's trip from window to window (seed 4:
+   cal windows trip between -3.3 and -1.6 mV of hold difference, the ratio windows between -4.7 and -3.9 mV).
+   Next step (not done in this session): a comparator of its own with a larger input pair (offset sigma ~2 to 3 mV)
+   so the same 5 bits span +-12 mV at ~0.8 mV a code, and a reset of its latch before each decision (hysteresis).
 
 ## Design notes: fogrx_sa and fogrx_alex
 
