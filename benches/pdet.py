@@ -185,6 +185,8 @@ def model_reference(wd):
     code = res.get("boost")
     if code is None:
         return None, None, "model/train.py's train() returned no 'boost'"
+    if res.get("boost_unmet"):
+        code = 8        # the model steps up at every code: no hold expected
     powers = None
     for key in ("power_per_code", "pwr_per_code", "powers", "power"):
         if key in res:
@@ -260,7 +262,7 @@ def main():
     print(f"tr_trained_code = {tr}")
     print(f"tr_unmet = {0 if held else 1}")
     # the smallest change of (hold A - hold B) between adjacent codes next to the trained code
-    ref = trained if trained is not None else tr
+    ref = min(trained if trained is not None else tr, codes[-1])
     steps = [abs(diff[k + 1] - diff[k]) for k in (ref - 1, ref) if k in diff and k + 1 in diff]
     if not steps:
         raise SystemExit("pdet: no adjacent codes around the trained code to measure the power step")
@@ -271,7 +273,7 @@ def main():
         sys.exit(2)
     # the model's decision per code: step up below the trained code, hold at it; past it, hold where the model's
     # powers say so (equaliser power over limiter power), else not judged
-    expect = {k: (1 if k == trained else 0) for k in codes if k <= trained}
+    expect = {k: (1 if k == trained else 0) for k in codes if k <= trained}    # trained = 8: unmet, all 0
     if trained + 1 in codes and powers is not None:
         p = powers[trained + 1]
         expect[trained + 1] = int(p[0] > p[1]) if isinstance(p, (list, tuple)) else 1
