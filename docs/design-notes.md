@@ -616,6 +616,25 @@ carry dummies only. The retiming keeps the first cut's sampling instants and out
    did not swing the latch node in that time at ss. Fix: clock devices 0.84 um in every latch, first-latch data
    pfets 1.26 um: 0 failures at ss (same command).
 
+Figures of the final cell (commit 16564eb), `CORNER=<c> python3 benches/check_alex.py`, one run a corner (412
+checks each: the retimed samples and votes at every check instant for three sampler delays, 120 / 300 / 450 ps;
+do/eo within 400 ps and up/dn within 800 ps of ck180; latch hold <= vdd/10). Tightest: pd_delay_max_ps at
+ss_cold, 775.5 ps against 800 (the votes' three-high stacks, slow and cold); first cut at ss: 667 ps.
+
+| figure | tt | ss | ff | ss_cold | ff_hot_lv | ss_rclow | ff_rchigh |
+|---|---|---|---|---|---|---|---|
+| failures | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| retime_delay_max_ps | 247 | 307.7 | 200.6 | 332.7 | 225.4 | 307.7 | 200.6 |
+| pd_delay_max_ps | 567 | 719.6 | 452.4 | 775.5 | 515.1 | 719.6 | 452.4 |
+| clk_cap_ck0_ff | 10.66 | 10.55 | 10.85 | 10.21 | 11.11 | 10.55 | 10.85 |
+| clk_cap_ck90_ff | 10.64 | 10.69 | 10.72 | 9.941 | 11.25 | 10.69 | 10.72 |
+| clk_cap_ck180_ff | 10.67 | 10.6 | 10.84 | 10.21 | 11.09 | 10.6 | 10.84 |
+| clk_cap_ck270_ff | 10.64 | 10.69 | 10.72 | 9.946 | 11.25 | 10.69 | 10.72 |
+| clk_cap_spread_pct | 0.3381 | 1.317 | 1.232 | 2.714 | 1.503 | 1.317 | 1.232 |
+| latch_hold_excursion_mv | 22.62 | 24.92 | 21.7 | 20.74 | 22.45 | 24.92 | 21.7 |
+| idd_ua | 95.74 | 94.52 | 98.77 | 85.34 | 99.41 | 94.52 | 98.77 |
+| cpu_s | 93.1 | 88 | 95 | 94.3 | 96 | 94.8 | 97.8 |
+
 ## fogrx_vco and fogrx_ckbuf: design notes
 
 Runs are `CORNER=<c> python3 benches/vco.py` unless said otherwise; early trials used a scratch deck of the ring
@@ -780,6 +799,37 @@ benches/check_demux.py`:
    ps setup but lie inside this master's ~120 ps aperture. Fix (bench): the references are the two toggles 150 and
    200 ps after the edge, where d is quiet through the whole clock-to-q; the 10 % tolerance and the setup, hold and
    shift-hold margins are unchanged.
+
+Figures of the final cells (commit d725223), `CORNER=<c> python3 benches/check_demux.py`, one run a corner
+(51 checks each; limits in the bench: load width 1.6 +/- 0.24 ns and within 0.48 ns of the edge, wclk 2T..2.3T
+after the word edge and 60 +/- 3 % duty, q settled >= 1.6 ns either side of wclk, y droop and excursion <= vdd/10,
+d setup and hold margins >= 200 ps, shift hold margin >= 50 ps, currents 0.25 / 0.2 mA). cpu_s on a machine
+shared with other runs (load 12 to 15 on 8 cores). Tightest: d_setup_margin_ps at ss_cold, 200 ps against
+>= 200 (the first master's falling-d pull-up, two 2.52 um pfets, at -40 C and 1.71 V).
+
+| figure | tt | ss | ff | ss_cold | ff_hot_lv | ss_rclow | ff_rchigh |
+|---|---|---|---|---|---|---|---|
+| failures | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| word_errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| q_stray_changes | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| load_delay_ps | 152.7 | 192.5 | 122.8 | 200.9 | 144.9 | 192.5 | 122.8 |
+| load_width_ns | 1.7 | 1.771 | 1.668 | 1.719 | 1.698 | 1.771 | 1.668 |
+| wclk_delay_after_ck_ps | 173.5 | 232.2 | 135.5 | 213.9 | 173.3 | 232.2 | 135.5 |
+| wclk_duty_pct | 61.03 | 61.22 | 60.84 | 61.42 | 60.88 | 61.22 | 60.84 |
+| demux_clk_to_q_ps_max | 275.7 | 350 | 220.4 | 369.2 | 253.2 | 350 | 220.4 |
+| q_setup_to_wclk_ns | 3.059 | 3.017 | 3.08 | 2.999 | 3.078 | 3.017 | 3.08 |
+| q_hold_after_wclk_ns | 4.761 | 4.763 | 4.76 | 4.761 | 4.742 | 4.763 | 4.76 |
+| y_droop_mv_max | 19.99 | 21.9 | 20.14 | 15.96 | 25.02 | 21.9 | 20.14 |
+| y_excursion_mv_max | 116.2 | 117.5 | 119.1 | 88.4 | 122.2 | 117.5 | 119.1 |
+| d_setup_ps | 120 | 120 | 100 | 200 | 100 | 120 | 100 |
+| d_setup_margin_ps | 280 | 280 | 300 | 200 | 300 | 280 | 300 |
+| d_hold_ps | 10 | 10 | 10 | 10 | 10 | 10 | 10 |
+| shift_hold_margin_ps | 97.87 | 160.3 | 57.25 | 90.32 | 114.5 | 160.3 | 57.25 |
+| idd_demux_ma | 0.07196 | 0.07025 | 0.07442 | 0.06396 | 0.0735 | 0.07025 | 0.07442 |
+| idd_div5_ma | 0.05178 | 0.05054 | 0.05354 | 0.04667 | 0.05227 | 0.05054 | 0.05354 |
+| ck_cap_demux_ff | 21.36 | 21.28 | 21.59 | 20.22 | 22.41 | 21.28 | 21.59 |
+| ck_cap_div5_ff | 7.37 | 7.343 | 7.475 | 7.05 | 7.687 | 7.343 | 7.475 |
+| cpu_s | 161.2 | 157.8 | 158.5 | 163.6 | 179.8 | 169.9 | 145.9 |
 
 ## The real-number model and training: design notes
 
