@@ -17,14 +17,16 @@
 *    transmission-gate mux from the slaves shared the shifted bit into y when load fell).
 *  - Dynamic nodes: every latch node is rewritten each ck period and floats for one half-period (0.8 ns) at most;
 *    benches/check_demux.py measures the word's node y against leakage and clock coupling.
-*  - Clock: ck itself is the true rail; one shared inverter makes ckb. Pull-ups: pfets of 0.84 um (2.52 in the
-*    first master, which takes d ~0.45 ns before the edge); 0.42 um pfets took ~0.4 ns to swing a master at tt.
+*  - Clock: ck itself is the true rail; one shared inverter makes ckb (the first master has its own, so its pull-down
+*    shuts ~15 ps after ck). Pull-ups: pfets of 0.84 um (the first master, which takes d ~0.45 ns before the edge:
+*    2.52 um pfets and 0.84 um nfets, for ss_cold and ss); 0.42 um pfets took ~0.4 ns to swing a master at tt.
+*    The shift slaves' nfets are L = 0.35 um, so a slave falls >= 50 ps after the next master's hold (ff).
 * Ports: d (CMOS, changes ~0.35 ns after ck falls), ck (ckw, 625 MHz), load (from fogrx_div5, high for the ck
 * period before the word edge), q0..q4 (q0 oldest; each drives a sky130hd flop D, ~2 fF, and 10 fF of wire),
 * vdd, vss.
 .subckt fogrx_demux d ck load q0 q1 q2 q3 q4 vdd vss
 
-* clock complement: one inverter for the whole cell; ckb drives 21 clock gates (~15 fF with its wire)
+* clock complement: one inverter for the whole cell; ckb drives 20 clock gates (~15 fF with its wire)
 XMckbn ckb ck vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ ckb driver: ~40 ps edges, so the ck/ckb overlap stays short of a gate delay (pull-down)
 XMckbp ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ ckb driver (pull-up, 2x: pfet mobility)
 
