@@ -15,7 +15,7 @@
 * common mode do not move with the code. The boost branch's gm rises in proportion to n.
 * The switches' on-level is vcas (~1.0 V), not vdd, so the on switch is the unit's cascode: every unit source
 * sees the same Vds whatever the tail voltage, and the supply current stays within 0.6 % over the codes.
-* Output: 894 ohm res_high_po loads, CM = vdd - 0.38 V (1.43 V at tt, 1.29 V at ss, 1.58 V at ff).
+* Output: 895 ohm res_high_po loads, CM = vdd - 0.38 V (1.43 V at tt, 1.29 V at ss, 1.58 V at ff).
 * Supply: 0.85 mA of tails + ~42 uA for vcas, 0.87 mA measured at tt (ib comes from fogrx_bias, not this vdd).
 * Linearity is bought with gain: the output's swing is bounded by its CM (I x R_L = 2 (vdd - CM)) and each boost
 * sub-pair's gain by its input range (Gm <= I / 0.5 V), so 1 dB at 625 MHz and code 7 allows about 1.2 of gain
@@ -33,13 +33,15 @@ XRAP inp tp vss sky130_fd_pr__res_high_po_0p35 l=8.59     ; 9.51 kohm pad -> tap
 XRBP tp cmi vss sky130_fd_pr__res_high_po_0p35 l=1.43     ; 2.39 kohm tap -> centre; ladder 23.8 kohm across the pads (0.4 % off 100 ohm)
 XRBN cmi tn vss sky130_fd_pr__res_high_po_0p35 l=1.43     ; = XRBP
 XRAN tn inn vss sky130_fd_pr__res_high_po_0p35 l=8.59     ; = XRAP
+XCAP inp tp sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4       ; 13 fF across XRAP: a compensated tap (C_A R_A ~ C_B R_B, C_B the flat pair's ~50 fF of gate and wire), flat to 1.25 GHz
+XCAN inn tn sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4       ; = XCAP
 XCHP inp hp sky130_fd_pr__cap_mim_m3_1 w=10 l=10         ; 206 fF: ~8x the boost sub-pairs' (degenerated) gates, so the high-pass passes ~0.9 of the edge
 XCHN inn hn sky130_fd_pr__cap_mim_m3_1 w=10 l=10         ; = XCHP
 XRHP hp cmi vss sky130_fd_pr__res_high_po_1p41 l=3.5     ; 1.08 kohm to the ladder centre (the input CM): corner 1/(2 pi R (C + Cg)) ~ 0.6 GHz
 XRHN hn cmi vss sky130_fd_pr__res_high_po_1p41 l=3.5     ; = XRHP
 * ---- the two pairs and the shared load ----
-XM1 outn tp tf vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1   ; flat: narrow for Vov ~0.15 V at its 150 uA minimum (code 7), against +-80 mV from the tap; wide enough, and lvt, for tail headroom at 0.85 mA (code 0)
-XM2 outp tn tf vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1   ; = XM1
+XM1 outn tp tf vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.3 nf=1   ; flat: W/L 33 for Vov ~0.15 V at its 150 uA minimum (code 7), against +-80 mV from the tap; lvt for tail headroom at 0.85 mA (code 0); 3 um^2: its Vt mismatch, gained 5x against the tapped signal, sets the output offset
+XM2 outp tn tf vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.3 nf=1   ; = XM1
 * boost branch: three binary-weighted sub-pairs, each degenerated and fed by one DAC bit (unit = 100 uA, 5 um a side,
 * 902 ohm a side): each clips at ~I x (Rs + 1/gm) ~ 0.5 V differential whatever the code
 XM30 outn hp s30p vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1   ; unit: 10 uA/um, Vov ~0.15 V; lvt for the tail's headroom under 1.37 V of gate CM at ss
@@ -62,8 +64,8 @@ XR32NA s32n th2 vss sky130_fd_pr__res_high_po_0p69 l=0.8              ; unit
 XR32NB s32n th2 vss sky130_fd_pr__res_high_po_0p69 l=0.8              ; unit
 XR32NC s32n th2 vss sky130_fd_pr__res_high_po_0p69 l=0.8              ; unit
 XR32ND s32n th2 vss sky130_fd_pr__res_high_po_0p69 l=0.8              ; unit
-XRLP vdd outp vss sky130_fd_pr__res_high_po_1p41 l=2.68  ; 894 ohm: 0.38 V drop at 425 uA (0.42 V at ss, res +14 %) keeps CM at 1.29 V at ss; output pole ~2 GHz
-XRLN vdd outn vss sky130_fd_pr__res_high_po_1p41 l=2.68  ; = XRLP
+XRLP vdd outp vss sky130_fd_pr__res_high_po_2p85 l=6.6   ; 895 ohm: 0.38 V drop at 425 uA (0.42 V at ss, res +14 %) keeps CM at 1.27 V at ss; 2.85 um wide for matching (output offset)
+XRLN vdd outn vss sky130_fd_pr__res_high_po_2p85 l=6.6   ; = XRLP
 * ---- bias: reference diode, cascode level, fixed flat tail ----
 XMB ib ib vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=8           ; 50 uA reference: W/L = 20 for Vdsat ~0.14 V; L = 2 for ro and matching (5 um fingers as in the units)
 XRC vdd vcas vss sky130_fd_pr__res_high_po_0p35 l=18              ; 18.9 kohm: ~42 uA into XMC
