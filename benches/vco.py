@@ -6,7 +6,8 @@ phase_err_max_ui, idd_ma, band_625, icode_625, f_625_mhz, startup_ns, stuck_stat
 carry_settle_ns, and beside them the band step, the LSB range over the bands, the interpolation check, the ckbuf
 current and delay, the duty of ck0/ckw, the model's figures (kp_up, kp_dn, drift_per_c, drift_per_v, t_code) and
 cpu_s. Writes f(band, icode), 16 bands x 9 icodes, to vco_table.txt (`band icode f_hz`) and vco_table.csv in its
-run folder. `--plot` draws docs/plots/vco_bands.png from the tables of the corners run so far.
+run folder. `--plot [PATTERN]` draws docs/plots/vco_bands.png from the tables of the corners run so far (run
+folders PATTERN, default build/vco/{corner}).
 
 Every run uses the lane's simulator settings (spice.LANE_OPTIONS, spice.LANE_TSTEP), so the table is the ring the
 lane simulates (design review L8).
@@ -97,7 +98,7 @@ def deck_head(wd, band, icode, real_loads, ic=IC, ramp=False, header=None):
     L += ["cw_ib6 ib_vco 0 10f $ wire load (lane)"]
     for s in code_sources(band, icode):
         name, node, gnd, val = s.split()
-        if ramp and float(val) > 0:
+        if ramp and (float(val) > 0 or name.startswith("Vband")):   # bands: PWL, so alter can re-set them
             s = f"{name} {node} {gnd} PWL(0 0 {RAMP:.3e} {val})"
         L.append(s)
     L += ["cw_up up 0 10f $ wire load (lane)", "cw_dn dn 0 10f $ wire load (lane)",
@@ -443,42 +444,55 @@ def seeded_header(sub, seed):
     return p
 
 
-def _startup_deck(wd, band, icode, name, tstop, ic=None, ramp=True, seed=None):
-    """One start-up transient; the header is this corner's, with mismatch on at `seed` when given."""
+def _startup_deck(wd, bands, icode, name, tstop, ic=None, ramp=True, seed=None):
+    """Start-up transients, one per band, in one ngspice run (the codes' ramps re-set by `alter` between them);
+    the header is this corner's, with mismatch on at `seed` when given. Returns [(t, o0, ob0)] per band."""
     sub = Path(wd) / (f"seed{seed}" if seed is not None else "nom")
     sub.mkdir(exist_ok=True)
     hdr = seeded_header(sub, seed) if seed is not None else None
-    L, _ = deck_head(sub, band, icode, False, ic=ic, ramp=ramp, header=hdr)
-    L += [".save v(o0) v(ob0)", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-          f"tran 50p {tstop * 1e9:.2f}n", f"wrdata {name}.txt v(o0) v(ob0)", "quit", ".endc", ".end"]
+    v = spice.vdd()
+    L, _ = deck_head(sub, bands[0], icode, False, ic=ic, ramp=ramp, header=hdr)
+    L += [".save v(o0) v(ob0)", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for k, band in enumerate(bands):
+        if k:
+            for j in range(4):
+                lev = v * ((band >> j) & 1)
+                L.append(f"alter @vband{j}[pwl] = [ 0 0 {RAMP:.4e} {lev:g} ]" if ramp else
+                         f"alter vband{j} dc = {lev:g}")
+        L += [f"tran 50p {tstop * 1e9:.2f}n", f"wrdata {name}_b{band}.txt v(o0) v(ob0)", "destroy all"]
+    L += ["quit", ".endc", ".end"]
     spice.run("\n".join(L) + "\n", sub, name)
-    d = np.loadtxt(sub / f"{name}.txt", skiprows=1)
-    return d[:, 0], d[:, 1], d[:, 2]
+    out = []
+    for band in bands:
+        d = np.loadtxt(sub / f"{name}_b{band}.txt", skiprows=1)
+        out.append((d[:, 0], d[:, 1], d[:, 2]))
+    return out
 
 
 def startup(wd, band_625, seed_base):
     """Worst start-up time over band 8 and band_625 at icode 128, nominal and seeds; the stuck-state check.
-    Under signoff, mismatch comes from its header; the seeds are then offset from its own seed."""
+    Under signoff, mismatch comes from a copy of its header with the seed set (seeds offset from its own)."""
     v = spice.vdd()
     worst = 0.0
     runs = []
+    bands = sorted({8, band_625})
     for seed in [None] + [seed_base + s for s in SEEDS]:
-        for band in sorted({8, band_625}):
-            tstop = T90 + 45e-9
-            got = None
-            for attempt in range(2):           # one longer re-run when the ring was still starting
-                t, a, b = _startup_deck(wd, band, 128, f"start_b{band}_{attempt}", tstop, seed=seed)
-                got = startup_time(t, a, b, v, T90)
-                if got is not None:
-                    break
-                tstop = T90 + 230e-9
-            if got is None:
+        tstop = T90 + 45e-9
+        got = [None] * len(bands)
+        for attempt in range(2):           # one longer re-run when a ring was still starting
+            res = _startup_deck(wd, bands, 128, f"start_{attempt}", tstop, seed=seed)
+            got = [startup_time(t, a, b, v, T90) for t, a, b in res]
+            if all(g is not None for g in got):
+                break
+            tstop = T90 + 230e-9
+        for band, g in zip(bands, got):
+            if g is None:
                 raise RuntimeError(f"start-up: band {band}, seed {seed}: the ring did not reach its steady "
                                    f"period with full swing within {(tstop - T90) * 1e9:.0f} ns of 90 % supply")
-            runs.append((seed, band, got))
-            worst = max(worst, got)
+            runs.append((seed, band, g))
+            worst = max(worst, g)
     # the first cut's stuck state forced at full supply
-    t, a, b = _startup_deck(wd, band_625, 128, "stuck", 30e-9, ic=STUCK, ramp=False)
+    (t, a, b), = _startup_deck(wd, [band_625], 128, "stuck", 30e-9, ic=STUCK, ramp=False)
     left = startup_time(t, a, b, v, 0.0)
     return worst, runs, (1 if left is not None else 0), left
 
@@ -653,14 +667,15 @@ def main():
         print(f"# band {b:2d}: {f[(b, 0)]:7.2f} .. {f[(b, 255)]:7.2f} MHz")
 
 
-def plot(out=spice.ROOT / "docs" / "plots" / "vco_bands.png"):
-    """docs/plots/vco_bands.png from the vco_table.csv of the corners run so far (build/vco/<corner>/)."""
+def plot(pattern="build/vco/{corner}", out=spice.ROOT / "docs" / "plots" / "vco_bands.png"):
+    """docs/plots/vco_bands.png from the vco_table.csv of the corners run so far (run folders `pattern`, relative
+    to the project root, {corner} replaced by tt, ss, ff)."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     fig, ax = plt.subplots(figsize=(6.4, 3.6), dpi=100)
     for corner, colour in (("ss", "tab:red"), ("tt", "tab:green"), ("ff", "tab:blue")):
-        p = spice.ROOT / "build" / "vco" / corner / "vco_table.csv"
+        p = spice.ROOT / pattern.format(corner=corner) / "vco_table.csv"
         if not p.exists():
             continue
         rows = list(csv.DictReader(open(p)))
@@ -679,7 +694,8 @@ def plot(out=spice.ROOT / "docs" / "plots" / "vco_bands.png"):
 
 if __name__ == "__main__":
     if "--plot" in sys.argv:
-        plot()
+        i = sys.argv.index("--plot")
+        plot(*sys.argv[i + 1:i + 2])
         sys.exit(0)
     try:
         main()

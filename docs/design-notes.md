@@ -640,7 +640,67 @@ ss_cold, 775.5 ps against 800 (the votes' three-high stacks, slow and cold); fir
 Runs are `CORNER=<c> python3 benches/vco.py` unless said otherwise; early trials used a scratch deck of the ring
 alone with 10 fF on each node (`build/vco_try/tt`, not kept).
 
-### Failures met, cause and fix
+### Second cut (design review L1, L3, L7, L8): what changed
+
+- **Start-up (L1).** The main inverters still form one loop of eight inversions, but the pair latch is now two
+  cross-coupled NMOS devices that pull their node low through the node's own sink, and the sink (3 x I_sum) is
+  1.5 times the starved pull-up (2 x I_sum). A pair resting both high is pulled down to mid-rail, where the
+  cross-coupled pair resolves it; a pair both low makes the next pair both high. So the first cut's state
+  (o_k = ob_k) cannot rest, and the ring starts from a supply ramp with no `.ic`. The PMOS half of the old latch
+  is gone (with a PMOS pull-up latch as strong as the NMOS one, a flip would be blocked on both edges).
+- **Kp (L3).** Two legs, each one finger of a 59-finger copy of I_sum, sink from the summing diode ps (dn leg on
+  unless dn, up leg on when up): the step is a fixed fraction of the control current, not a switch's charge.
+- **Integral DAC (L7).** Each leg's current always flows, steered by two equal NMOS switches into ps or into a
+  dump diode pd that sits near ps, behind a cascode gated by ib: a carry moves neither a leg's drain nor the gate
+  line nir. Two thirds of the LSB current near 625 MHz is a copy of I_sum (XPIP), so the LSB at the band
+  nearest 625 MHz is about even over the corners (that band's I_sum differs by corner).
+- **Bench (L3, L8).** Every run at the lane's settings (`spice.LANE_OPTIONS`, `spice.LANE_TSTEP`); f is the mean
+  of four periods; a run that shows too few periods is re-run from the period it measured (at most twice). New
+  figures: startup_ns, stuck_state_left, carry_kick_pct, carry_settle_ns, and the model's kp_up, kp_dn,
+  drift_per_c, drift_per_v, t_code; `model_table(wd)` for model/characterise.py.
+
+### Second cut: failures met, cause and fix
+
+Scratch runs are in `build/vco_try` (not kept): a harness that puts a candidate cell into the vco bench's deck.
+
+1. **Kp 0.77 % for a 3 % current step, tt** (first try: per-node Kp fingers beside each starving source, their
+   sources on switched rails; 0.89 % at ff). The ring's edges are mostly charge sharing: each pull-up starving
+   source's drain node sp_x (~17 fF: a 16 um device and the switch's source) sits near vdd between edges and
+   dumps into the output (~20 fF) when the switch closes; a unit that adds only current barely moves f (adding
+   fingers to XPM, which adds both current and sp_x charge, moved f 0.92 % per 1 % at tt). Fix: the Kp legs
+   act on ps itself, as a band or icode step does.
+2. **Kp through ps does not track the corners.** With a 1/40 leg: 1.78 % (ss_cold), 2.35 % (ss), 2.63 % (tt),
+   3.1 % (ff): f's exponent in I_sum runs 0.71 to 1.24 over the corners. Tried, each at ss_cold and ff
+   (`build/vco_try`, one band, icode 128): (a) the legs on ns only: 0.03 % (the pull-down barely sets f);
+   (b) the starving device at the output and the switch at the rail: 180 / 267 MHz at band 6 and Kp 1.1 / 1.75 %
+   (slower, and no better: the rising node now waits for the latch to release); (c) starving devices 2 and 4
+   times smaller to cut the charge sharing: the rising edge jumps less, the latch pulls it back, and o0 - ob0
+   crosses zero more than twice a period. Kept: the ps legs, at 1/59, centred on the locked corners. Open: Kp at
+   ss_cold (figures below). A ring whose edges are set by the starved current alone (a latch that does not
+   fight the rising edge, or output-side starving with a weaker latch) is the next step.
+3. **Integral span against LSB over the corners.** With a fixed LSB current (from ib) the span at the band
+   nearest 625 MHz is ~16 % at ss (band 2, hot: fast) and ~11 % at ff (band 8, cold: slow), a ratio of 1.44
+   against the 1.28 that the window (span >= 12 % in every band, LSB <= 0.06 %) allows. A part proportional to
+   I_sum raises the LSB where I_sum is large (ff's band), and evens the two: one XPS finger (XPIP, ~I_sum/13) gave
+   ss band 3 20.8 %, ff band 8 19.1 % at D = 137 (ratio 1.09), but ff band 0 then had the smallest span (16.0 %):
+   the worst ratio over bands and corners was 1.30. A weaker copy (w 0.42, L 1) gave 30 nA, no proportional part
+   at all (the long PMOS is below threshold at ps's Vsg): span 8.7 % at tt band 6. Kept XPIP at one finger and
+   D = 183 (figures below).
+4. **Settling check failed on numerical noise** ("not settled (0.027 % between successive periods)", tt, scratch
+   harness): single periods scatter by +-0.2 ps at a 20 ps step. Fix: f is the mean of four periods and the
+   check compares the mean of the last two periods with the two before (limit 0.05 %).
+5. **A code step kicked f by -30 % for a period, then took 20 ns to settle** (tt, band 6, icode 127 -> 128 in one
+   transient): the steering switches were sized m = 2^k (54 um for the MSB), and their common node dc_k swung
+   1.3 V between ps's level and vdd (the first dump), so each edge moved ~100 fC into ps. Fix: minimum switches,
+   a dump diode pd at ps's level reached through an NMOS switch like the ps one (icode inverted twice in the
+   cell, so icode still drives two gates): kick -0.9 % for one period. **Then the carry was -3.8 LSB**: the MSB
+   cascode (4 fingers at 5 uA) held its leg's drain lower than the small bits' (DIBL in the L = 2 legs). Fix:
+   cascode fingers in proportion to the bit current from bit 2 up (equal drain voltage): carry +1.2 LSB, kick
+   +0.5 % / -1.4 % for one period (tt, band 5). The rest of the kick is the switches' channel charge on ps.
+6. **Another run wrote into `build/vco/tt` while the vco bench ran there** (a model characterisation importing
+   vco.py at the same time): my runs now use `SIGNOFF_DIR=build/vco_try/run_<corner>`.
+
+### First cut: failures met, cause and fix
 
 1. **`Fatal: Dsub = -1.61 is negative` (BSIM4 parameter check), tt, scratch deck.** `XNB_2 w=4 l=1 nf=4`: with
    `nf` the kit's model is binned on the total width but evaluated per finger (1 um), outside its bin. Fix: unit
@@ -674,7 +734,7 @@ alone with 10 fF on each node (`build/vco_try/tt`, not kept).
 8. **Drift run too short at -40 C and 1.71 V, tt**: that case is 28 % slow. Fix: the drift transients are sized
    for -40 %.
 
-### What does not meet its target, and why
+### First cut: what did not meet its target, and why
 
 - **Drift (tt process): f at fixed codes moves -27 % / +24 % over -40..125 C and 1.71..1.89 V**, against an
   integral range of -6 / +9 % around 625 MHz: not covered (`drift_covered = 0`). The starved stage switches when
@@ -693,7 +753,7 @@ alone with 10 fF on each node (`build/vco_try/tt`, not kept).
   0.06 % (a ratio of 1.33) cannot hold a spread of 1.48; the scale was left where tt and ff keep the LSB window
   and tt, ss keep the 12 % span.
 
-### Figures (vco bench on commit 65db038: `CORNER=tt|ss|ff python3 benches/vco.py`)
+### First cut figures (vco bench on commit 65db038: `CORNER=tt|ss|ff python3 benches/vco.py`)
 
 | figure | tt | ss | ff | target |
 |---|---|---|---|---|
