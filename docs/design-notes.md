@@ -1037,6 +1037,15 @@ model_table, 174 to 254 CPU-s) and the ffe's (benches/eq.py model_params, 53 to 
 decks of this file take 92 to 101 CPU-s. sa.hyst is the trip points' distance on a 0.25 mV staircase (nominal, no
 mismatch); pcmp.resid is written 0 and marked in the file (the pdet bench's mismatch run measures it).
 
+Open: the tt case regenerated from this characterisation (model/train.py's write_case on build/model/tt) fails 13
+of the logic bench's 28 checks (`python3 benches/logic.py --lane <case>`); the case on the tree passes all 28.
+Swapping in only this file's block figures (la, bdet, sqr, pcmp, sa, alex, demux, div5) gives the same 13: the
+trim search ends at 15 with offset / LSB = 15.7, so +1.5 mV is left favouring the equaliser, and the boost search
+then holds at code 0 after one window (boost 3 with the old case, whose offset sat at 14.95 LSB: -0.1 mV left).
+Two causes, both outside this file: the search keeps a bit on pcmp_q = 1, so its residual is always 0 to +1 LSB
+(2.3 mV) towards the equaliser, never centred; and in the model the two powers at code 0 are within ~1.5 mV of
+each other. The case was not replaced (reported to the lead).
+
 
 ## The logic (rtl/): design notes
 
