@@ -271,29 +271,45 @@ as capacitors (la 15 fF, bdet 10 fF, sqr 10 fF, wire 20 fF a side) and an ideal 
     Cause: ngspice runs with the folder as its working directory. Fix: the folder is made absolute first; the bench
     also writes its netlist as `eq_cells.spice`, so a caller's `cells.spice` in the same folder is not replaced.
 
-Figures of the final cell, `CORNER=<corner> python3 benches/eq.py` at commit 5054ca5 of the bench (8 periods at
-625 MHz, fit to 1.25 GHz); tt also under `signoff sim signoff/fogrx.toml eq --corner tt`: the same figures,
-cpu_s 69.6 there:
+15. **Output offset of ~15 mV rms under mismatch** (op of the eq deck with `MISMATCH_SEED=1..8`, tt, codes 0 and
+    7: 16.7 / 12.3 mV rms; the eye at this output is ~100 to 150 mV). Cause: the flat pair sits on a 0.2 tap, so
+    its own Vt mismatch (5 x 0.15 um) is gained about 5 times more than the signal it passes, and the 1.41 um loads
+    add theirs. Fix (part): flat pair 10 / 0.3 um (same W/L, 4x area) and 2.85 um wide loads of the same 895 ohm:
+    8.5 / 7.2 mV rms on the final cell (8 seeds: the rms moves by a third between draws). Not fixed: the tap's
+    gain on the pair's offset; a degenerated, segmented flat branch with no tap would cut it about 5x.
+16. **The fit's waveform error rose to 13.7 % (tt), 17.7 % (ss) with that flat pair** (`CORNER=tt|ss python3
+    benches/eq.py`). Cause: its ~50 fF of gate against the tap's 1.9 kohm made a pole near 1.6 GHz in the flat branch
+    alone, which the model's form (one output pole for both branches) cannot hold. Fix: 13 fF of MIM across the
+    tap's upper resistor, a compensated divider (C_A R_A ~ C_B R_B): fit error 2.1 to 2.8 % at every corner, ac
+    error <= 1.6 %, and compression fell to <= 0.60 dB (2.0 x 2.0 um gave 4.0 %, 2.8 x 2.8 um 2.2 % at tt with code
+    0 at 0.0 dB; 2.4 x 2.4 um chosen).
+
+Figures of the final cell, `CORNER=<corner> python3 benches/eq.py` at commit 2615c56 of the cell; tt also under `signoff sim
+signoff/fogrx.toml eq --corner tt`: the same figures, cpu_s 41.5 there:
 
 | figure | tt | ss | ff | ss_cold | ff_hot_lv | ss_rclow | ff_rchigh |
 |---|---|---|---|---|---|---|---|
-| boost code 0 (dB; row <= 4, design <= 2 at ss) | -0.72 | -1.01 | -0.48 | -1.04 | -0.44 | -0.46 | -0.94 |
-| boost code 7 (dB; row >= 14, design >= 16 at ff) | 18.49 | 19.50 | 17.23 | 18.43 | 18.39 | 18.51 | 18.27 |
-| smallest step (dB; row >= 0.3) | 2.22 | 2.26 | 2.17 | 2.19 | 2.25 | 2.22 | 2.22 |
-| idd spread (%; row <= 3) | 0.14 | 0.45 | 0.14 | 0.16 | 0.31 | 0.52 | 0.15 |
-| output CM spread (mV; row <= 20) | 0.55 | 2.02 | 0.47 | 0.66 | 0.95 | 1.79 | 0.63 |
-| compression at 625 MHz, 800 mVppd, worst code (dB; <= 1) | 0.58 | 0.51 | 0.53 | 0.72 | 0.41 | 0.46 | 0.65 |
-| compression at 200 kHz, worst code (dB) | 0.51 | 0.35 | 0.70 | 0.65 | 0.39 | 0.37 | 0.66 |
-| DC gain pad to output, code 0 / 7 (dB) | -9.7 / -16.7 | -10.1 / -16.8 | -9.6 / -17.0 | -8.3 / -15.0 | -11.4 / -18.9 | -12.1 / -18.9 | -7.8 / -15.1 |
-| output CM (V), ffe supply (mA) | 1.43, 0.87 | 1.27, 0.87 | 1.58, 0.88 | 1.32, 0.82 | 1.37, 0.88 | 1.38, 0.87 | 1.48, 0.86 |
-| model fit error on the 625 MHz waveform, worst code (%) | 5.3 | 6.8 | 4.4 | 8.4 | 6.4 | 6.0 | 7.5 |
-| cpu_s | 87 | 92 | 73 | 81 | 58 | 60 | 61 |
+| boost code 0 (dB; row <= 4, design <= 2 at ss) | -0.48 | -0.37 | -0.48 | -0.51 | -0.38 | -0.39 | -0.42 |
+| boost code 7 (dB; row >= 14, design >= 16 at ff) | 18.58 | 19.57 | 17.17 | 18.38 | 18.48 | 18.56 | 18.21 |
+| smallest step (dB; row >= 0.3) | 2.25 | 2.26 | 2.16 | 2.21 | 2.26 | 2.26 | 2.18 |
+| idd spread (%; row <= 3) | 0.13 | 0.27 | 0.16 | 0.11 | 0.36 | 0.31 | 0.16 |
+| output CM spread (mV; row <= 20) | 0.50 | 1.21 | 0.51 | 0.43 | 1.12 | 1.09 | 0.68 |
+| compression at 625 MHz, 800 mVppd, worst code (dB; <= 1) | 0.50 | 0.49 | 0.49 | 0.60 | 0.40 | 0.44 | 0.50 |
+| compression at 200 kHz, worst code (dB) | 0.56 | 0.36 | 0.83 | 0.77 | 0.40 | 0.38 | 0.80 |
+| DC gain pad to output, code 0 / 5 / 7 (dB) | -8.0 / -12.0 / -16.4 | -8.7 / -12.3 / -16.5 | -7.7 / -11.9 / -16.6 | -6.1 / -10.1 / -14.6 | -10.3 / -14.2 / -18.7 | -10.9 / -14.4 / -18.6 | -5.5 / -9.8 / -14.5 |
+| output CM (V), ffe supply (mA) | 1.43, 0.87 | 1.26, 0.87 | 1.58, 0.88 | 1.32, 0.82 | 1.37, 0.89 | 1.38, 0.87 | 1.48, 0.86 |
+| model fit error on the 625 MHz waveform, worst code (%) | 2.6 | 2.1 | 2.8 | 2.7 | 2.6 | 2.2 | 2.3 |
+| cpu_s | 66 | 65 | 59 | 63 | 58 | 55 | 51 |
 
-No row misses at the crossings, so the cell was not changed for them. The closest to a limit: compression 0.72 dB
-at ss_cold (code 3), the boost at code 7 at ff (17.23 dB against the 16 dB design budget), and the DC gain at
-ff_hot_lv and ss_rclow (2 dB below tt: the low-resistance corner's 770 ohm loads), which sets the lowest eye.
+Eye at this output over the channel, `CORNER=... python3 benches/check_ffe.py 5,6` (ss: `4,5`), height / width:
+tt 137.9 mV / 0.86 UI at code 5, ss 166.2 / 0.84 at code 4 (154.7 / 0.78 at 5), ff 117.3 / 0.92 at code 5,
+ff_hot_lv 97.4 / 0.89 at code 5 (the lowest: that crossing's 770 ohm loads give 2 dB less gain).
+
+No row misses at the crossings, so the cell was not changed for them. The closest to a limit: compression 0.60 dB
+at ss_cold (code 7), the boost at code 7 at ff (17.17 dB against the 16 dB design budget), the 200 kHz
+compression at ff (0.83 dB: the flat pair at its 150 uA minimum, cold), and the eye at ff_hot_lv.
 The fault `tests/faults/ffe_dac_leg.patch` (bit 1's switches on bit 0's gate lines) gives boost_step_min_db
--8.80 / -9.87 / -8.16 dB at tt / ss / ff (a patched copy of benches/ and cells/ under build/eq/fault).
+-8.51 / -9.38 / -8.37 dB at tt / ss / ff (a patched copy of benches/ and cells/ under build/eq/fault).
 
 ## fogrx_la and fogrx_bdet: design notes
 
