@@ -30,7 +30,8 @@ ffe_v_flat_K, ffe_a_hp_K, ffe_v_hp_K, ffe_tau_hp, ffe_tau_out; fit_err_codeK_pct
 fit_err_lf_max_pct (the same on the 200 kHz sweep), fit_ac_err_pct (rms relative ac error up to 1.25 GHz, worst code).
 Figures: boost_min_db boost_max_db boost_step_min_db idd_spread_pct vocm_spread_mv compression_max_db
 compression_lf_max_db and per code boost_codeK_db dcgain_codeK_db idd_codeK_ma vocm_codeK_v compression_codeK_db
-compression_lf_codeK_db vpad_hf_codeK_mvppd vout_hf_codeK_mvppd; idd_ma and vocm_v (means), dcgain_min_db,
+compression_lf_codeK_db vpad_hf_codeK_mvppd vout_hf_codeK_mvppd vout_offset_codeK_mv (op, outp - outn: device
+mismatch with MISMATCH_SEED); vout_offset_max_mv; idd_ma and vocm_v (means), dcgain_min_db,
 cin_ffe_ff and cin_pad_ff (capacitance the ffe, and term + ffe, present at each pad at 625 MHz, code 7; the 200 fF
 pad capacitance excluded); the fit's figures; cpu_s (this process and its ngspice runs).
 Exit non-zero when a run fails or a figure cannot be measured.
@@ -194,7 +195,7 @@ def fundamental(t, v, f, n_periods):
 
 def measure(wd):
     fig = {}
-    boost, idd, vocm, comp, gdc, comp_lf = [], [], [], [], [], []
+    boost, idd, vocm, comp, gdc, comp_lf, offs = [], [], [], [], [], [], []
     for k in CODES:
         op = spice.read_raw(wd / f"eq{k}_op.raw")
         acd = spice.read_raw(wd / f"eq{k}_acdc.raw")
@@ -202,6 +203,9 @@ def measure(wd):
         ls = spice.read_raw(wd / f"eq{k}_ls.raw")
         i_dd = -float(np.real(get(op, f"i(vddf{k})")[0]))
         cm = 0.5 * float(np.real(get(op, f"op{k}")[0] + get(op, f"on{k}")[0]))
+        vos = float(np.real(get(op, f"op{k}")[0] - get(op, f"on{k}")[0]))
+        fig[f"vout_offset_code{k}_mv"] = vos * 1e3
+        offs.append(abs(vos))
         hd = complex(get(acd, f"op{k}")[0] - get(acd, f"on{k}")[0])
         hn = complex(get(acn, f"op{k}")[0] - get(acn, f"on{k}")[0])
         pd = complex(get(acd, f"ip{k}")[0] - get(acd, f"in{k}")[0])
@@ -254,6 +258,7 @@ def measure(wd):
     fig["vocm_spread_mv"] = (max(vocm) - min(vocm)) * 1e3
     fig["compression_max_db"] = max(comp)
     fig["compression_lf_max_db"] = max(comp_lf)
+    fig["vout_offset_max_mv"] = max(offs) * 1e3
     fig["dcgain_min_db"] = min(gdc)
     fig["cin_ffe_ff"] = cin_ffe * 1e15
     fig["cin_pad_ff"] = cin_pad * 1e15
