@@ -4,12 +4,17 @@
 * phase. Each hold capacitor is the squarer's low-pass capacitor while it tracks, and it starts each phase from its
 * own phase's value of the window before (adjacent codes: a few mV apart), so a 248 ns phase settles to ~1 % of
 * that small change rather than of the step between the two powers.
-* Comparator: fogrx_sa on the two holds, clocked by pcmp_ck through two inverters; q = 1 when ha > hb
-* (equaliser power wins), held by its SR latch until the next decision.
-* Trim: a current DAC into rlo, a low-impedance node (R_rlo ~ 8.6 kOhm) under the squarer's load, so it moves pwr
+* Comparator: a StrongARM of its own on the two holds, clocked by pcmp_ck through two inverters; q = 1 when
+* ha > hb (equaliser power wins), held by a NOR SR latch behind two inverters until the next decision. Not fogrx_sa:
+* its 6/0.15 pair (9.8 mV offset sigma) needs a 2.4 mV trim step for its range, and its SR latch loads its
+* outputs by state (1 to 3 mV of hysteresis); with fogrx_sa the trimmed comparison kept 0.5 to 3.5 mV of residual
+* (fogrx design notes, squarer section). Here a 6/0.5 pair (~2.7 mV sigma) and 3/0.5 latch nfets (~1.9 mV at the
+* input), and inverters (state-independent loads) between the regenerating nodes and the SR latch. It has 8 ns to
+* decide, so speed was not sized for.
+* Trim: a current DAC into rlo, a low-impedance node (R_rlo ~ 4.3 kOhm) under the squarer's load, so it moves pwr
 * (by 0.7 of rlo's step: R_L against the mirrors' ro at pwr) in the phase it flows in. Phase A (pc_sel = 0): (31 - trim) units, bit k's 2^k units steered into rlo when
 * trim_k = 0; phase B: a fixed 16 units. Hold A - hold B = signal + offsets + (15 - trim) * u * R_rlo:
-* lsb ~ 0.7 u R_rlo ~ 2.4 mV at pwr (tt), range -16 to +15 lsb (~ +-40 mV: 4 sigma of fogrx_sa's 9.8 mV offset). A higher code
+* lsb ~ 0.7 u R_rlo ~ 1.2 mV at pwr (tt), range -16 to +15 lsb (~ +-19 mV: ~5 sigma of the comparator's offset). A higher code
 * lowers hold A against hold B. Every fixed asymmetry of the hold-and-compare path (comparator offset, switch charge,
 * the DAC's centre) is inside what the trim search (pc_cal = 1: the same signal in both phases) cancels.
 * Steering, not switching: each source always flows (into rlo or into vss), so the mirror's gate line never kicks.
@@ -29,9 +34,33 @@ XCHB hb vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17                  ; = XCHA: equa
 * --- comparator, its clock buffered (pcmp_ck drives two gates here)
 XPC1 ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15         ; clock buffer, first stage
 XNC1 ckb ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15         ; clock buffer, first stage
-XPC2 cki ckb vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15        ; second stage: drives the sa's tail and precharge (~8 fF)
+XPC2 cki ckb vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15        ; second stage: drives the tail and four precharge gates (~10 fF)
 XNC2 cki ckb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15        ; second stage
-xsa ha hb cki q qb vdd vss fogrx_sa                               ; q = 1 when hold A > hold B; qb spare
+XCT ctail cki vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15          ; tail switch: on while pcmp_ck is high
+XC1 csp ha ctail vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2       ; input pair, ha side: 3 um^2 (~1.9 mV a device, 2.7 mV a pair); 3 um fingers
+XC2 csn hb ctail vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2       ; input pair, hb side, = XC1
+XC3 com cop csp vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1        ; latch nfet: 1.5 um^2, reaches the input at ~0.5x (~1.9 mV)
+XC4 cop com csn vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1        ; = XC3
+XC5 com cop vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3             ; latch pfet: pulls the losing side back to vdd
+XC6 cop com vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3             ; = XC5
+XC7 com cki vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15         ; output precharge while pcmp_ck is low (488 ns)
+XC8 cop cki vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15         ; = XC7
+XC9 csp cki vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15         ; internal precharge: clears the last decision
+XC10 csn cki vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15        ; = XC9
+* com falls when ha > hb. Inverters with a low threshold (weak pfet) so only the side that falls all the way sets:
+XIS1 cs com vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15         ; cs = !com; pfet 0.42 against nfet 1: threshold ~0.6 V
+XIS2 cs com vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15            ; cs = !com
+XIR1 cr cop vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15         ; cr = !cop, = XIS1: equal loads on com and cop
+XIR2 cr cop vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15            ; = XIS2
+* NOR SR latch: cs = 1 sets q, cr = 1 resets it; both 0 (precharge) holds
+XLQ1 lq1 cr vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15         ; q = NOR(cr, qb): series pfets 4x the nfets
+XLQ2 q qb lq1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15           ; q = NOR(cr, qb)
+XLQ3 q cr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15           ; q = NOR(cr, qb)
+XLQ4 q qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15           ; q = NOR(cr, qb)
+XLB1 lb1 cs vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15         ; qb = NOR(cs, q), = the q side
+XLB2 qb q lb1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15           ; qb = NOR(cs, q)
+XLB3 qb cs vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15          ; qb = NOR(cs, q)
+XLB4 qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15           ; qb = NOR(cs, q)
 * --- trim DAC bias: 50 uA -> 1/8 -> PMOS unit diode (16 fingers, 0.39 uA each)
 XMB ib ib vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=8           ; 50 uA diode, 5 um fingers (as in fogrx_sqr)
 XMN pd ib vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 nf=1            ; one finger of XMB: 6.25 uA into the PMOS diode
@@ -88,7 +117,7 @@ XGN4b g4 ps vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15         ; as bit 0
 XGI4p gb4 g4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15        ; as bit 0
 XGI4n gb4 g4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15        ; as bit 0
 * --- rlo: the squarer's load return, the trim's resistor
-XRLO rlo vss vss sky130_fd_pr__res_high_po_0p35 l=9.3             ; ~8.6 kOhm: 3.4 mV a unit at rlo, 2.4 mV at pwr (R_L || ro: 0.7); rlo ~0.2 V
+XRLO rlo vss vss sky130_fd_pr__res_high_po_0p35 l=4.65            ; ~4.3 kOhm: 1.7 mV a unit at rlo, 1.2 mV at pwr (R_L || ro: 0.7); rlo ~0.1 V
 * wire loads
 C_ps ps vss 2f      ; wire load
 C_psb psb vss 2f    ; wire load
@@ -97,6 +126,15 @@ C_hb hb vss 2f      ; wire load
 C_ckb ckb vss 2f    ; wire load
 C_cki cki vss 2f    ; wire load
 C_qb qb vss 2f      ; wire load
+C_ctail ctail vss 2f ; wire load
+C_csp csp vss 2f    ; wire load
+C_csn csn vss 2f    ; wire load
+C_com com vss 2f    ; wire load
+C_cop cop vss 2f    ; wire load
+C_cs cs vss 2f      ; wire load
+C_cr cr vss 2f      ; wire load
+C_lq1 lq1 vss 2f    ; wire load
+C_lb1 lb1 vss 2f    ; wire load
 C_pd pd vss 2f      ; wire load
 C_rlo rlo vss 2f    ; wire load
 C_n0 n0 vss 2f      ; wire load
