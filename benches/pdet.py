@@ -198,7 +198,7 @@ def model_reference(wd):
 def deck(wd, seq, bits):
     hdr = spice.header(wd)
     cells = spice.netlist(wd, ["fogrx_bias", "fogrx_term", "fogrx_ffe", "fogrx_la", "fogrx_bdet", "fogrx_sqr",
-                               "fogrx_pcmp", "fogrx_sa"])
+                               "fogrx_pcmp"])
     vdd = spice.vdd()
     L = [f"* pdet bench, {spice.corner()}", f".include {hdr}", f".include {cells}",
          f".include {ROOT / 'cells' / 'fogrx_rxfe.spice'}", f".include {ROOT / 'model' / 'channel.spice'}",

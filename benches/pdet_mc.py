@@ -4,7 +4,7 @@
     MISMATCH_SEED=3 CORNER=tt python3 benches/pdet_mc.py      (one sample a run, fixed seed)
     under signoff: a `samples = 8` row sets the seed in $SIGNOFF_HEADER
 
-A short deck: fogrx_bias, fogrx_sqr and fogrx_pcmp (with its fogrx_sa) driven by ideal sources (no channel, no
+A short deck: fogrx_bias, fogrx_sqr and fogrx_pcmp (its own comparator) driven by ideal sources (no channel, no
 equaliser or limiter). One 125 MHz sine d(t) feeds both paths: the limiter path (b) at A_B Vppd on the limiter's
 common mode, the equaliser path (a) at A_B * sqrt(1 + delta) on the equaliser's; A_B has the mean square of a
 350 mVppd NRZ wave (the limiter's output at the trained code), so pwr sits where it sits in the lane.
@@ -74,7 +74,7 @@ def ratio_lines(seq, vdd, sw_model="swq"):
 def deck(wd, seq):
     vdd = spice.vdd()
     L = [f"* pdet_mc, {spice.corner()}", f".include {spice.header(wd)}",
-         f".include {spice.netlist(wd, ['fogrx_bias', 'fogrx_sqr', 'fogrx_pcmp', 'fogrx_sa'])}",
+         f".include {spice.netlist(wd, ['fogrx_bias', 'fogrx_sqr', 'fogrx_pcmp'])}",
          "vvdd vdd 0 {vdd}", "iref vdd iref 100u", pdet.OPTIONS,
          "xbias iref ib1 ib2 ib3 ib_sqr ib_pcmp ib6 vdd 0 fogrx_bias"]
     L += [f"vsink{k} ib{k} 0 0.7   $ the other blocks' ib diodes" for k in (1, 2, 3, 6)]
