@@ -13,6 +13,8 @@ ffe output: 20 fF wire + 10 fF squarer a side):
      ratio of the two swings (overshoot / plain: 1.0 means the bottom detector ignores the overshoot).
   2. dc: la alone with vsw fixed, swept finely to find the vsw that puts vctl where the loop held it at 300 mVppd.
   3. ac at that operating point: total and per-stage gain and -3 dB bandwidth; input capacitance of la and bdet.
+  4. op: fogrx_bias (which feeds ib_la and ib_bdet in the lane; 100 uA ideal into iref), its six outputs held at 0.3,
+     0.75 and 1.2 V: the smallest and largest output current (bias_ib_min_ua, bias_ib_max_ua).
 Prints `name = number`; exits non-zero when a run fails or a figure cannot be measured.
 """
 import resource
@@ -357,6 +359,23 @@ write ac.raw v(inp) v(inn) v(xla.o1p) v(xla.o1n) v(xla.o2p) v(xla.o2n) v(outp) v
     return fig
 
 
+def run_bias(wd):
+    outs = ["ib_ffe", "ib_la", "ib_bdet", "ib_sqr0", "ib_sqr1", "ib_vco"]
+    L = [f"* check_la bias: fogrx_bias outputs ({spice.corner()})", f".include {spice.header(wd)}",
+         f".include {spice.netlist(wd, ['fogrx_bias'])}", "vdd vdd 0 {vdd}", "iref vdd iref 100u",
+         "xb iref " + " ".join(outs) + " vdd 0 fogrx_bias"] + [f"v{o} {o} 0 0.75" for o in outs]
+    L += [".control", "set num_threads=1"]
+    for pin in (0.3, 0.75, 1.2):
+        L += [f"alter v{o} dc = {pin}" for o in outs] + ["op"]
+        L += [f'echo "ib_{o}_{int(pin * 100)} = $&i(v{o})"' for o in outs]
+    L += [".endc", ".end"]
+    f = spice.figures(spice.run("\n".join(L) + "\n", wd, "bias"))
+    ii = [v for k, v in f.items() if k.startswith("ib_")]
+    if len(ii) != 18:
+        fail("bias: not every output current was measured")
+    return {"bias_ib_min_ua": min(ii) * 1e6, "bias_ib_max_ua": max(ii) * 1e6}
+
+
 def main():
     wd = spice.workdir("check_la")
     fig, vctl300 = run_tran(wd)
@@ -364,6 +383,7 @@ def main():
     vsw = run_dc(wd, vctl300)
     fig["la_vctl_300_v"] = vctl300
     fig.update(run_ac(wd, vsw))
+    fig.update(run_bias(wd))
     for k, v in fig.items():
         if not np.isfinite(v):
             fail(f"{k} not measured")

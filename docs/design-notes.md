@@ -461,7 +461,9 @@ same header and cells.
   and XMN1 (Vdsat 0.145 V) sat at the edge of saturation 0.6 V below its diode's Vds. Fix: NMOS mirror at twice the
   width (Vdsat 0.10 V there), XR1 5.2 -> 4.4 kOhm, and the diode's drain put 0.23 V below its gate by XR0 (2.3 kOhm)
   so XMN0 and XMN1 see similar Vds: 48.8 to 50.7 uA over pin 0.3 to 1.2 V at tt, ss, ff and the four crossings
-  (same deck). A 4 kOhm XR0 was tried first: it drove XMN0 into triode at ss (71.6 uA).
+  (same deck; the deck is now check_la's fourth, `bias_ib_min_ua` / `bias_ib_max_ua`: tt 50.10 / 50.24, ss 50.55 /
+  50.72, ff 50.05 / 50.20, ss_cold 48.83 / 48.92, ff_hot_lv 50.43 / 50.74, ss_rclow 50.01 / 50.49, ff_rchigh
+  50.19 / 50.26). A 4 kOhm XR0 was tried first: it drove XMN0 into triode at ss (71.6 uA).
 - fogrx_ckbuf (the VCO worker's cell, measured only, same scratch deck: ring-like 0-to-vdd trapezoids with 250 ps
   edges at 625 MHz, 95 fF load for a sampler phase, 140 fF for ckw): delay in-crossing to out 50 % / duty of a
   sampler phase 268 ps / 48.4 % (tt), 352 / 46.4 (ss_cold), 240 / 49.7 (ff_hot_lv), 311 / 50.2 (ss_rclow), 228 /
@@ -875,6 +877,12 @@ benches/check_demux.py`:
    ps setup but lie inside this master's ~120 ps aperture. Fix (bench): the references are the two toggles 150 and
    200 ps after the edge, where d is quiet through the whole clock-to-q; the 10 % tolerance and the setup, hold and
    shift-hold margins are unchanged.
+14. **ss_cold: setup 200 ps, the setup margin exactly at its 200 ps limit** (ss_cold, with 2 to 13 in). Cause: the
+   first master's falling-d pull-up, two 2.52 um pfets in series into m4 and its own drains, cold. Fix: the first
+   master is a transmission gate (1.26 um pfet, 0.84 um nfet on the private ckb) into x4, which carries only an
+   inverter's gate, and a static inverter to m4: setup 120 ps at ss_cold, 60 ps at ff
+   (`CORNER=ss_cold|ff python3 benches/check_demux.py`, build/digital/try). m4 then drove the slave harder and
+   s4 fell in 62 ps at ff, leaving 52 ps of shift hold margin; the shift slaves' nfets went from L = 0.35 to 0.4 um.
 
 Figures of the final cells (commit d725223), `CORNER=<c> python3 benches/check_demux.py`, one run a corner
 (51 checks each; limits in the bench: load width 1.6 +/- 0.24 ns and within 0.48 ns of the edge, wclk 2T..2.3T
