@@ -985,19 +985,19 @@ build ~35 CPU-s a run folder.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| band / boost / icode / trim, +200 ppm | 5 / 3 / 162 / 15 | 3 / 0 / 128 / 14 (no lock) | not run: characterisation failed |
-| lock_time_us (larger of ±200 ppm) | 14.32 | 26 (run length, not locked; flags 0x0008) | - |
-| errors (both offsets) / bits checked | 0 / 29180 | 1204 / 2620 | - |
-| model eye at the ffe output after lock | 125.8 mV / 0.906 UI | 6.2 mV / 0.234 UI | - |
-| jtol_1mhz_uipp (RJ 0.015 UI rms, 1 mV rms noise) | 4.8 (every amplitude to 4.8 passed; 6.4 passed and 9.6 failed in `train.jtol` on make train's tt parameters) | left out (no lock) | - |
-| cpu_s (characterisation included) | 726 | 530 | - |
+| band / boost / icode / trim, +200 ppm | 5 / 3 / 135 / 15 | 3 / 0 / 107 / 15 | 7 / 0 / 90 / 15 |
+| lock_time_us (larger of ±200 ppm) | 14.32 | 26 (the run's length: no lock, flags 0x0008) | 14.32 |
+| errors (both offsets) / bits checked | 0 / 29200 | 704 / 2490 | 0 / 29190 |
+| model eye at the ffe output after lock | 128.1 mV / 0.906 UI | 4.5 mV / 0.203 UI | 8.6 mV / 0.266 UI |
+| jtol_1mhz_uipp (RJ 0.015 UI rms, 1 mV rms noise) | 4.8 (6.4 fails: margin 0.095 UI) | left out (no lock) | 0 (0.1 UIpp: margin 0.029 UI) |
+| cpu_s (characterisation included) | 523 | 413 | 489 |
 
-Runs: `CORNER=tt python3 benches/model.py` (04:36 to 04:57), `CORNER=ss python3 benches/model.py` (04:13 to 04:35),
-`CORNER=ff python3 benches/model.py` (04:36: model/characterise.py stopped, "char: not settled (0.054 % between
-successive period pairs)" in the ring's table). `make train` at tt (04:13 to 04:35): band 5, boost 3 (decisions
-0:0 1:0 2:0 3:1), icode 148 / 147, trim 15, lock 14.32 us at both offsets, 0 errors in 14600 / 14590 bits, eye
-125.8 mV / 0.906 UI; docs/plots/training_tt.png. A training run costs ~18 CPU-s (26 us of lane time; the 5607-tap
-channel pulse dominates), the Verilator build ~35 CPU-s once a run folder.
+Runs: `CORNER=tt python3 benches/model.py` (05:20 to 05:36), `CORNER=ss` and `CORNER=ff` (05:02 to 05:20).
+`make train` at tt (05:20 to 05:33): band 5, boost 3 (decisions 0:0 1:0 2:0 3:1), icode 135 / 134, trim 15, lock
+14.32 us at both offsets, 0 errors in 14600 bits each, eye 128.1 mV / 0.906 UI; docs/plots/training_tt.png and
+tests/cases/model_params_tt.txt from that run. An earlier ff run (04:36) stopped in the characterisation ("char:
+not settled (0.054 % between successive period pairs)", benches/vco.py's ring table). A training run costs 13 to
+18 CPU-s (26 us of lane time; the 5607-tap channel pulse dominates), the Verilator build ~35 CPU-s once a run folder.
 
 Drift (review L4), the model at make train's tt parameters, +200 ppm, drift from 16 us (after lock), through
 `train.train(..., extra=[...])`: a temperature ramp of 1 °C/us for 20 us (+20 °C; vco.drift_per_c 0.26 %/°C) holds
