@@ -1,6 +1,7 @@
 * fogrx_la: three-stage CML limiting amplifier between the ffe and the samplers. Stages 1 and 2 are fixed
-* resistor-loaded NMOS pairs (about 14 dB each at tt, >= 11.8 dB at every corner and crossing); stage 3 is a pair whose tail current is steered, at constant
-* total current, between the switching pair and two equal current sinks on its own outputs: its differential
+* resistor-loaded NMOS pairs (about 14 dB each at tt, >= 11.8 dB at every corner and crossing); stage 3 is a pair
+* whose tail current is steered, at constant total current, between the switching pair and two equal current
+* sinks on its own outputs: its differential
 * swing (2 x It x R3) changes while its output CM (vdd - I0 x R3 / 2, about 1.45 V) does not. A loop sets the
 * steering so that a detector on the la's own output, a copy of the bottom detector's, equals vsw.
 *
