@@ -550,6 +550,16 @@ from the other phase's), a 5-bit current DAC into the squarer's load return rlo 
    cal windows trip between -3.3 and -1.6 mV of hold difference, the ratio windows between -4.7 and -3.9 mV).
    Next step (not done in this session): a comparator of its own with a larger input pair (offset sigma ~2 to 3 mV)
    so the same 5 bits span +-12 mV at ~0.8 mV a code, and a reset of its latch before each decision (hysteresis).
+14. **Second comparator (fix of item 13).** fogrx_pcmp now has a StrongARM of its own: a 6/0.5 input pair (3 um
+   fingers), 3/0.5 latch nfets, and its regenerating nodes buffered by two inverters (state-independent loads) before
+   a NOR SR latch; R_rlo 8.6 -> 4.3 kOhm for a trim step of 1.1 to 1.4 mV. Same command (transistor part of
+   pdet_mc, dev netlist `build/pdet/net/cells2.spice`), seeds 1..8 at tt: trim 15, 27, 10, 17, 11, 13, 28, 22;
+   |delta_trip| 0.25, 0.25, 0.75, 0.75, 0.25, 0.25, 0.25, 0.25 % of hold B's ~210 mV: residual 0.54, 0.43, 1.66,
+   1.59, 0.52, 0.48, 0.37, 0.50 mV (74 to 105 CPU-s a seed). The trip now agrees between the trim windows and the
+   ratio windows to within a trim step (seed 5: between 5.4 and 6.4 mV of hold difference in both). Open: the offsets
+   spread wider than the pair alone explains (code 28 of 31 at seed 7: ~3 codes of margin left); the pdet channel run
+   of item 12 was made with the first comparator (the held powers and decisions come from the squarer and holds,
+   which did not change).
 
 ## Design notes: fogrx_sa and fogrx_alex
 
