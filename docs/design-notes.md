@@ -69,6 +69,25 @@ and its bench come first; each block's own notes follow, written beside the bloc
    own settings, 624.94 MHz there). This is review L8's error, now printed and not corrected in the lane: the
    fix is the model's table taken at the lane's loads and settings (model/characterise.py), whose codes the
    lane takes unchanged once training exists.
+10. **The limiter's swing loop was still slewing when the front-end run ended** (run 3, `CORNER=tt python3
+    benches/lane.py` on commit 9dda76d, stand-in codes): `vctl` 0.784, 0.846, 0.879 V over the run's last three
+    PRBS periods, the limiter's output 0.05 Vppd for the first 100 ns and 0.145 Vppd at the end,
+    `fe_loop_drift_mv = 32.2` (run 1, on the 03:32 cells: 10 mV). Cause: the swing loop starts from its no-data
+    clamp and slews (~0.5 mV/ns on `vctl`), so 450 UI no longer reach its trained state; the lane then started
+    from loops that were still moving. Fix in the bench (commit 97105e4): while any hold or loop node moves more
+    than 5 mV between the last two PRBS periods, one more run of 300 UI continues from their state (at most one:
+    about 0.5 CPU-s a UI); `fe_runs` and the drift are printed. The loop's own settling time is the limiter's
+    (told to the lead).
+11. **First lane on trained codes** (`CORNER=tt python3 benches/lane.py` on commit 9dda76d with the model
+    worker's model/characterise.py of 05:00, committed since as 435fe6c/22bff7c; before the change of item 10):
+    training locked in 14.3 us (flags 0) at band 5, icode 148, boost 3, trim 15; the lane took them unchanged:
+    0 errors in 140 bits, eye 123.8 mVppd / 0.906 UI, model eye 125.8 mVppd / 0.906 UI
+    (`model_eye_height_err_pct = 1.62`, `model_eye_width_err_pct = 0.00`), `f_residual_pct = -0.187`,
+    `start_phase_ui = 0.008`, latency 14.63 UI, 8.65 pJ/bit; replay through fogrx_cdr and fogrx_prbs: 0 PRBS
+    errors, 0 vote-sign errors, 14 of 14 words with the RTL's period votes equal to the transistor alex's;
+    `cpu_s = 1434.4` (characterisation and training 495, front end 315, lane 585) at a machine load of 13 to 15
+    on 8 cores. Over the 10 CPU-minute target: see item 7 for where the lane's time goes; the characterisation
+    and training, run afresh in this bench as the architecture asks, now cost as much as the lane.
 
 ## Channel budget and measurement code: design notes
 
