@@ -1009,6 +1009,17 @@ build ~35 CPU-s a run folder.
    see different parts of the pattern: in calibration they differ by −7 to +1.6 mV from one window to the next.
    A comparison that averages each phase over whole pattern periods, or a slower swing loop, would remove it; the
    pdet bench on transistors decides whether the cells do what the model predicts here.
+8. **Model against the pdet bench's transistors at tt** (their item 12: every decision 'hold', pwr_a / pwr_b =
+   32.5 / 30.6 mV at code 0, la mean square ~58 % of a square wave's at ~170 mVppd). The model at make train's
+   05:20 tt parameters (`train.model_eye` dumps, code 0): la ~160 mVppd, mean square 0.54 of its amplitude squared,
+   la / ffe mean-square ratio 0.95 (the transistors' 32.5 / 30.6 gives 0.94): the powers agree. The decision at
+   code 0 does not: `train.model_power` (settle 1 us) holds at code 0 like the transistors (A − B −0.5 mV, +1.6 mV
+   of offset left by trim 15), while the training run stepped past codes 0 to 2 and held 3. Cause: in the model the
+   hold difference moves −5.8 to +4.7 mV from one calibration window to the next with the PRBS7 phase at which each
+   hold is taken (item 7), more than the code-0 margin, so a decision near code 0 follows the pattern's phase
+   against the window, not the code. A pdet comparison decision by decision needs the model's TX pattern and the
+   windows in the same phase as the transistor deck's (`model_power(..., t_settle=)` sets the first window's
+   start); the product needs a comparison that averages whole patterns (item 7).
 
 ### Figures (model bench and make train; cells and characterisation of the working tree at the time of each run)
 
