@@ -6,11 +6,11 @@
 //   ffe, la -> pcmp (pc_sel, pc_cal, trim, pcmp_ck) -> pcmp_q.
 // Word: d[2k] from the d0 demux's q[k], d[2k+1] from d1's; e[2k] from e0's, e[2k+1] from e1's (d[0] oldest).
 // Bench parameters (plusargs): +params=PATH (model_params.txt, required), +ppm=X (TX offset, default 0),
-// +chan_scale=X (default 1), +sj_amp=UIpk +sj_freq=Hz +sj_t0=s +rj=UIrms (TX jitter, default 0, SJ from sj_t0),
-// +dtemp=degC +dvdd=V (ring drift inputs, default 0; +dtemp_rate=degC/s from +drift_t0=s ramps the temperature,
-// +dvdd_step=V steps the supply at drift_t0), +eye_file=PATH +eye_t0=s +eye_t1=s (equaliser and limiter outputs each
-// step, the TX bits and the d samplers' exact sampling times over [t0, t1]), +word_file=PATH (every word at wclk),
-// +pwr_file=PATH (the comparison at each decision).
+// +tx_t0=s (when bit 0 leaves, default 0), +chan_scale=X (default 1), +sj_amp=UIpk +sj_freq=Hz +sj_t0=s +rj=UIrms
+// (TX jitter, default 0, SJ from sj_t0), +dtemp=degC +dvdd=V (ring drift inputs, default 0; +dtemp_rate=degC/s from
+// +drift_t0=s ramps the temperature, +dvdd_step=V steps the supply at drift_t0), +eye_file=PATH +eye_t0=s
+// +eye_t1=s (equaliser and limiter outputs each step, the TX bits and the d samplers' exact sampling times over
+// [t0, t1]), +word_file=PATH (every word at wclk), +pwr_file=PATH (the comparison at each decision).
 // vco_start: the model's ring runs from time 0 (the ring's start is proven on transistors); the pin is accepted.
 `timescale 1ps/1fs
 module fogrx_model_top import fogrx_model_pkg::*; (
@@ -32,7 +32,8 @@ module fogrx_model_top import fogrx_model_pkg::*; (
   logic tick = 1'b0;
   always #(DT_PS / 2.0) tick = ~tick;
 
-  real ppm = 0.0, chan_scale = 1.0, sj_amp = 0.0, sj_freq = 1e6, sj_t0 = 0.0, rj = 0.0, dtemp0 = 0.0, dvdd0 = 0.0;
+  real ppm = 0.0, tx_t0 = 0.0, chan_scale = 1.0, sj_amp = 0.0, sj_freq = 1e6, sj_t0 = 0.0, rj = 0.0;
+  real dtemp0 = 0.0, dvdd0 = 0.0;
   real dtemp_rate = 0.0, dvdd_step = 0.0, drift_t0 = 0.0, dtemp, dvdd;
   real eye_t0 = -1.0, eye_t1 = -1.0;
   string eye_path, word_path, pwr_path;
@@ -40,6 +41,7 @@ module fogrx_model_top import fogrx_model_pkg::*; (
   initial begin
     void'($value$plusargs("ppm=%f", ppm));
     void'($value$plusargs("chan_scale=%f", chan_scale));
+    void'($value$plusargs("tx_t0=%f", tx_t0));
     void'($value$plusargs("sj_amp=%f", sj_amp));
     void'($value$plusargs("sj_freq=%f", sj_freq));
     void'($value$plusargs("sj_t0=%f", sj_t0));
@@ -80,8 +82,8 @@ module fogrx_model_top import fogrx_model_pkg::*; (
   logic bit_new, bit_val;
   real  bit_t, vpad, vffe, level, vla, vla_prev, swing, hold_a, hold_b, pwr, f_now;
   longint bit_k;
-  fogrx_model_tx      u_tx  (.tick, .ppm, .sj_amp_ui(sj_amp), .sj_freq, .sj_t0, .rj_ui(rj), .bit_new, .bit_t,
-                             .bit_val, .bit_k);
+  fogrx_model_tx      u_tx  (.tick, .ppm, .sj_amp_ui(sj_amp), .sj_freq, .sj_t0, .rj_ui(rj), .t_tx0(tx_t0),
+                             .bit_new, .bit_t, .bit_val, .bit_k);
   fogrx_model_channel u_ch  (.tick, .bit_new, .bit_t, .bit_val, .scale(chan_scale), .vpad);
   fogrx_model_ffe     u_ffe (.tick, .vpad, .boost, .vffe);
   fogrx_model_bdet    u_bd  (.tick, .vffe, .level);

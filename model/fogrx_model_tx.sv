@@ -1,6 +1,6 @@
 // fogrx_model_tx: the far-end transmitter, PRBS7 (x^7 + x^6 + 1, seed 0x7F, as benches/measure.py's prbs7) at
 // 1.25 Gb/s x (1 + ppm). Bit k leaves at
-//     t_k = k * UI_tx + A_sj * UI * sin(2 pi f_sj k UI_tx) + RJ_k,   UI_tx = UI / (1 + ppm)
+//     t_k = t_tx0 + k * UI_tx + A_sj * UI * sin(2 pi f_sj k UI_tx) + RJ_k,   UI_tx = UI / (1 + ppm)
 // (A_sj in UIpk from sj_t0 on, zero before; RJ_k Gaussian with rms rj_ui * UI from a fixed-seed generator).
 // One bit at most a step (UI = 32 steps): at the step where t_k has passed, bit_new = 1 with bit_t = t_k and
 // bit_val = b_k.
@@ -12,6 +12,7 @@ module fogrx_model_tx import fogrx_model_pkg::*; (
   input  real  sj_freq,     // Hz
   input  real  sj_t0,       // s, the sinusoidal jitter starts here (e.g. after lock)
   input  real  rj_ui,       // random jitter rms, UI
+  input  real  t_tx0,       // s, when bit 0 leaves (a bench aligns the pattern with its own windows)
   output logic bit_new,
   output real  bit_t,
   output logic bit_val,
@@ -37,11 +38,11 @@ module fogrx_model_tx import fogrx_model_pkg::*; (
     real ui_tx, tn;
     ui_tx = UI / (1.0 + ppm * 1e-6);
     tn = real'(kk) * ui_tx;
-    return tn + ((tn >= sj_t0) ? sj_amp_ui * UI * $sin(6.283185307179586 * sj_freq * (tn - sj_t0)) : 0.0);
+    return t_tx0 + tn + ((tn >= sj_t0) ? sj_amp_ui * UI * $sin(6.283185307179586 * sj_freq * (tn - sj_t0)) : 0.0);
   endfunction
 
   real t_next;
-  initial t_next = 0.0;
+  initial t_next = t_tx0;
 
   always @(posedge tick) begin
     logic b;

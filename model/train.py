@@ -328,16 +328,19 @@ def model_eye(wd, params_path, boost, ppm=0.0, chan_scale=1.0, t_settle=1.5e-6, 
 
 
 
-def model_power(wd, params_path, ppm=0.0, t_settle=1e-6):
+def model_power(wd, params_path, ppm=0.0, t_settle=1e-6, tx_t0=0.0):
     """The model's power comparison over the whole boost search (fogrx_model_pdet, the window of docs/interfaces.md):
     the trim search, then one window per code 0..7. Returns dict trim, decisions (q per code 0..7), windows (each
     decision as read_pwr gives it: t, boost, pc_cal, trim, hold_a, hold_b, q; hold A = equaliser power, hold B =
-    limiter power, V of pwr), trained (the first code with q = 1, 8 when none), cpu_s."""
+    limiter power, V of pwr), trained (the first code with q = 1, 8 when none), cpu_s. The first window starts at the
+    first refclk edge (8 ns grid) after t_settle; tx_t0 is when the TX's bit 0 leaves (PRBS7 seed 0x7F, as
+    benches/measure.py's prbs7), so a bench can put the pattern and the windows in its own deck's phase."""
     wd = Path(wd).resolve()
     wd.mkdir(parents=True, exist_ok=True)
     exe = build(wd, "fogrx_model_pdet")
     pwr = wd / "pdet_pwr.txt"
     out, cpu = _run(exe, [f"+params={Path(params_path).resolve()}", f"+ppm={ppm:g}", f"+t_settle={t_settle:g}",
+                          f"+tx_t0={tx_t0:g}",
                           f"+pwr_file={pwr}"], wd, "pdet.log")
     f = _figures(out)
     dec = [int(f[f"decision_{k}"]) if f"decision_{k}" in f else None for k in range(8)]
