@@ -1020,6 +1020,8 @@ build ~35 CPU-s a run folder.
    against the window, not the code. A pdet comparison decision by decision needs the model's TX pattern and the
    windows in the same phase as the transistor deck's (`model_power(..., t_settle=)` sets the first window's
    start); the product needs a comparison that averages whole patterns (item 7).
+   Shown with `train.model_power` on the same parameters: decisions at codes 0..7 are 1 0 0 1 1 1 1 1 with the
+   TX's bit 0 at 0 ns, 0 0 0 1 1 1 1 1 with it at 20 ns or 50 ns (`tx_t0=`, added for this).
 
 ### Figures (model bench and make train; cells and characterisation of the working tree at the time of each run)
 
