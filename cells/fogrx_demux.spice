@@ -17,10 +17,10 @@
 *    transmission-gate mux from the slaves shared the shifted bit into y when load fell).
 *  - Dynamic nodes: every latch node is rewritten each ck period and floats for one half-period (0.8 ns) at most;
 *    benches/check_demux.py measures the word's node y against leakage and clock coupling.
-*  - Clock: ck itself is the true rail; one shared inverter makes ckb (the first master has its own, so its pull-down
-*    shuts ~15 ps after ck). Pull-ups: pfets of 0.84 um (the first master, which takes d ~0.45 ns before the edge:
-*    2.52 um pfets and 0.84 um nfets, for ss_cold and ss); 0.42 um pfets took ~0.4 ns to swing a master at tt.
-*    The shift slaves' nfets are L = 0.35 um, so a slave falls >= 50 ps after the next master's hold (ff).
+*  - Clock: ck itself is the true rail; one shared inverter makes ckb (the first master has its own, so its nfet
+*    shuts ~15 ps after ck). Pull-ups: pfets of 0.84 um; 0.42 um pfets took ~0.4 ns to swing a master at tt. The
+*    first master, which takes d ~0.45 ns before the edge, is a transmission gate and an inverter instead (ss_cold).
+*    The shift slaves' nfets are L = 0.4 um, so a slave falls >= 50 ps after the next master's hold (ff).
 * Ports: d (CMOS, changes ~0.35 ns after ck falls), ck (ckw, 625 MHz), load (from fogrx_div5, high for the ck
 * period before the word edge), q0..q4 (q0 oldest; each drives a sky130hd flop D, ~2 fF, and 10 fF of wire),
 * vdd, vss.
@@ -45,15 +45,18 @@ XMldpp ldp ldn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 * shift register: stage k = master m[k] (ck low) + slave s[k] (ck high); stage 4 takes d, stage k takes s[k+1].
 * nfets min size, pfets 0.84: each node drives two to four gates and 2 fF of wire in < 200 ps against a 800 ps
 * half-period.
-* stage 4: d -> m4 -> s4
-XMm4pd m4_p d vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ master data pfet, 2.52: d may settle only ~0.45 ns before the edge; 1.26 um missed d 150 ps before it at ss_cold (two-high pull-up stack)
-XMm4pc m4 ck m4_p vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ master clock pfet (on while ck low), at the output, 2.52 as the data pfet
-XMm4nc m4 ckb4 m4_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ master clock nfet (on while ck low), at the output, 0.84: m4 carries the 2.52 um pfets' drains; 0.42 um nfets missed d 200 ps before the edge at ss
-XMm4nd m4_n d vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ master data nfet, 0.84 as the clock nfet
+* stage 4: d -> m4 -> s4. The first master is a transmission gate into x4 (dynamic, the inverter's gate only) and a
+* static inverter to m4 = !d: a pfet alone charges x4, where the clocked-CMOS master's two 2.52 um pfets in series
+* charged m4 with its drains (setup 200 ps at ss_cold, design notes). Open while ck is low: pfet gate ck (shuts as
+* ck rises), nfet gate ckb4 (the private ckb: shuts ~15 ps later).
+XMm4tn d ckb4 x4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ first master gate, nfet half (passes d low): 0.84, into x4 (~5 fF) in ~40 ps at ss
+XMm4tp d ck x4 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ first master gate, pfet half (passes d high): 1.26, cold pfets are the slow side
+XMm4in m4 x4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ first master inverter: m4 = !x4, drives the slave's data gates + 2 fF in ~40 ps (pull-down)
+XMm4ip m4 x4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ first master inverter (pull-up, 2x: pfet mobility)
 XMs4pd s4_p m4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ slave data pfet: two-high pull-up stack
 XMs4pc s4 ckb s4_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ slave clock pfet (on while ck high), at the output
-XMs4nc s4 ck s4_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave clock nfet (on while ck high), at the output; L = 0.35: the falling edge (on ck itself) must come >= 50 ps after the next master's hold (36 ps at ff with L = 0.15)
-XMs4nd s4_n m4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave data nfet, L = 0.35 (as the clock nfet)
+XMs4nc s4 ck s4_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave clock nfet (on while ck high), at the output; L = 0.4: the falling edge (on ck itself) must come >= 50 ps after the next master's hold (36 ps at ff with L = 0.15)
+XMs4nd s4_n m4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave data nfet, L = 0.4 (as the clock nfet)
 * stage 3: s4 -> m3 -> s3
 XMm3pd m3_p s4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ master data pfet: two-high pull-up stack
 XMm3pc m3 ck m3_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ master clock pfet (on while ck low), at the output
@@ -61,8 +64,8 @@ XMm3nc m3 ckb m3_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 XMm3nd m3_n s4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master data nfet, min size
 XMs3pd s3_p m3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ slave data pfet: two-high pull-up stack
 XMs3pc s3 ckb s3_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ slave clock pfet (on while ck high), at the output
-XMs3nc s3 ck s3_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave clock nfet (on while ck high), at the output; L = 0.35: the falling edge (on ck itself) must come >= 50 ps after the next master's hold (36 ps at ff with L = 0.15)
-XMs3nd s3_n m3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave data nfet, L = 0.35 (as the clock nfet)
+XMs3nc s3 ck s3_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave clock nfet (on while ck high), at the output; L = 0.4: the falling edge (on ck itself) must come >= 50 ps after the next master's hold (36 ps at ff with L = 0.15)
+XMs3nd s3_n m3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave data nfet, L = 0.4 (as the clock nfet)
 * stage 2: s3 -> m2 -> s2
 XMm2pd m2_p s3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ master data pfet: two-high pull-up stack
 XMm2pc m2 ck m2_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ master clock pfet (on while ck low), at the output
@@ -70,8 +73,8 @@ XMm2nc m2 ckb m2_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 XMm2nd m2_n s3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master data nfet, min size
 XMs2pd s2_p m2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ slave data pfet: two-high pull-up stack
 XMs2pc s2 ckb s2_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ slave clock pfet (on while ck high), at the output
-XMs2nc s2 ck s2_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave clock nfet (on while ck high), at the output; L = 0.35: the falling edge (on ck itself) must come >= 50 ps after the next master's hold (36 ps at ff with L = 0.15)
-XMs2nd s2_n m2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave data nfet, L = 0.35 (as the clock nfet)
+XMs2nc s2 ck s2_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave clock nfet (on while ck high), at the output; L = 0.4: the falling edge (on ck itself) must come >= 50 ps after the next master's hold (36 ps at ff with L = 0.15)
+XMs2nd s2_n m2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave data nfet, L = 0.4 (as the clock nfet)
 * stage 1: s2 -> m1 -> s1
 XMm1pd m1_p s2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ master data pfet: two-high pull-up stack
 XMm1pc m1 ck m1_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ master clock pfet (on while ck low), at the output
@@ -79,8 +82,8 @@ XMm1nc m1 ckb m1_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 XMm1nd m1_n s2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master data nfet, min size
 XMs1pd s1_p m1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ slave data pfet: two-high pull-up stack
 XMs1pc s1 ckb s1_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ slave clock pfet (on while ck high), at the output
-XMs1nc s1 ck s1_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave clock nfet (on while ck high), at the output; L = 0.35: the falling edge (on ck itself) must come >= 50 ps after the next master's hold (36 ps at ff with L = 0.15)
-XMs1nd s1_n m1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave data nfet, L = 0.35 (as the clock nfet)
+XMs1nc s1 ck s1_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave clock nfet (on while ck high), at the output; L = 0.4: the falling edge (on ck itself) must come >= 50 ps after the next master's hold (36 ps at ff with L = 0.15)
+XMs1nd s1_n m1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave data nfet, L = 0.4 (as the clock nfet)
 * stage 0: s1 -> m0 -> s0
 XMm0pd m0_p s1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ master data pfet: two-high pull-up stack
 XMm0pc m0 ck m0_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ master clock pfet (on while ck low), at the output
@@ -88,8 +91,8 @@ XMm0nc m0 ckb m0_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 XMm0nd m0_n s1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master data nfet, min size
 XMs0pd s0_p m0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ slave data pfet: two-high pull-up stack
 XMs0pc s0 ckb s0_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ slave clock pfet (on while ck high), at the output
-XMs0nc s0 ck s0_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave clock nfet (on while ck high), at the output; L = 0.35: the falling edge (on ck itself) must come >= 50 ps after the next master's hold (36 ps at ff with L = 0.15)
-XMs0nd s0_n m0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave data nfet, L = 0.35 (as the clock nfet)
+XMs0nc s0 ck s0_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave clock nfet (on while ck high), at the output; L = 0.4: the falling edge (on ck itself) must come >= 50 ps after the next master's hold (36 ps at ff with L = 0.15)
+XMs0nd s0_n m0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave data nfet, L = 0.4 (as the clock nfet)
 * extra master on s0: holds !s0 (the oldest bit) through the ck high half-period after the edge
 XMmxpd mx_p s0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ master data pfet: two-high pull-up stack
 XMmxpc mx ck mx_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ master clock pfet (on while ck low), at the output
@@ -190,8 +193,7 @@ Cw_ckb4 ckb4 vss 2f $ wire load
 Cw_ldn ldn vss 2f $ wire load
 Cw_ldp ldp vss 2f $ wire load
 Cw_m4 m4 vss 2f $ wire load
-Cw_m4_p m4_p vss 2f $ wire load
-Cw_m4_n m4_n vss 2f $ wire load
+Cw_x4 x4 vss 2f $ wire load
 Cw_s4 s4 vss 2f $ wire load
 Cw_s4_p s4_p vss 2f $ wire load
 Cw_s4_n s4_n vss 2f $ wire load
