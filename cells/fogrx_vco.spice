@@ -18,7 +18,13 @@
 * Proportional path (review L3): two legs, each I_sum/59 (a finger of a copy of I_sum), sink from ps: the dn leg
 * is on unless dn, the up leg on when up; Kp is the ring's response to a 1/59 step of its starving current,
 * within ps's time constant (~0.3 ns).
-* Figures: see the fogrx design notes, VCO section (vco bench runs named there).
+* Figures (vco bench, `SIGNOFF_DIR=build/vco_try/run_<c> CORNER=<c> python3 benches/vco.py`, tt / ss / ff):
+* bands 429..974 / 480..1077 / 410..899 MHz, overlap >= 7.0 / 8.1 / 6.9 %; band nearest 625 MHz 5 / 3 / 7 with
+* LSB 0.054 / 0.059 / 0.052 %; smallest integral span 11.98 / 13.87 / 11.38 % (short of 12 % at tt and ff, see
+* the design notes); Kp up/dn 2.16/2.13, 2.11/2.04, 2.35/2.31 %; MSB carry +1.19 / +0.89 / +0.92 LSB with a
+* one-period kick of 1.3 / 0.7 / 1.1 %; start-up from a 100 ns supply ramp, no .ic, nominal and seeds 1..4:
+* <= 40 / 38 / 134 ns after 90 % supply; the first cut's stuck state is left in < 4 ns; VCO supply 0.48 / 0.44 /
+* 0.53 mA. At ss_cold Kp is 1.31 / 1.25 % (open: the ring's f sensitivity to I_sum falls when slow and cold).
 * Phases: o1, o2, o3 lag o0 by 45, 90, 135 deg; ob* are the complements. o_k is driven from ob_(k-1), and o0
 * from o3 (the crossing that closes the loop). The lane and the benches may still start the ring from the
 * snapshot .ic v(o0)=vdd v(ob0)=0 v(o1)=0 v(ob1)=vdd v(o2)=0 v(ob2)=vdd v(o3)=0 v(ob3)=vdd to save time.
