@@ -747,6 +747,69 @@ Scratch runs are in `build/vco_try` (not kept): a harness that puts a candidate 
 6. **Another run wrote into `build/vco/tt` while the vco bench ran there** (a model characterisation importing
    vco.py at the same time): my runs now use `SIGNOFF_DIR=build/vco_try/run_<corner>`.
 
+### Second cut figures
+
+Runs: `SIGNOFF_DIR=build/vco_try/run_<c> CORNER=<c> python3 benches/vco.py` on the cell of commit 77a85d1 (the
+same devices as 1e69c27); tt and ss ran the bench of 1e69c27 (start-up: one ngspice run per band and seed),
+ff and the crossed corners the bench of 0a26f41 (one run per seed). cpu_s is on a machine at load 14 to 15 on 8
+cores; ff and ss_cold include the longer start-up re-runs (below).
+
+| figure | tt | ss | ff | ss_cold | target |
+|---|---|---|---|---|---|
+| fmin_mhz (band 0, icode 0) | 429.2 | 480.1 | 409.7 | 352.8 | <= 562.5 |
+| fmax_mhz (band 15, icode 255) | 974.3 | 1077.2 | 899.3 | 828.1 | >= 687.5 |
+| overlap_min_pct | 7.02 | 8.14 | 6.94 | 3.97 | >= 1 (locked), 2 (plan) |
+| band_step_max_pct | 5.11 | 5.94 | 4.56 | 4.54 | <= 6 |
+| icode_span_min_pct | 11.98 | 13.87 | 11.38 | 8.38 | >= 12 |
+| lsb_pct at band_625 | 0.0539 | 0.0589 | 0.0517 | 0.0421 | 0.045..0.06 |
+| band_625 / icode_625 | 5 / 134 | 3 / 108 | 7 / 89 | 9 / 111 |  |
+| kp_up_pct | 2.16 | 2.11 | 2.35 | 1.31 | 1.8..2.4 |
+| kp_dn_pct | 2.13 | 2.04 | 2.31 | 1.25 | 1.8..2.4 |
+| MSB carry step (LSB) | 1.19 | 0.89 | 0.92 | 0.47 | > 0 |
+| carry_kick_pct (one period) | 1.28 | 0.68 | 1.08 | 2.25 |  |
+| carry_settle_ns (to 1 LSB) | 2.55 | 2.59 | 2.29 | 2.82 |  |
+| t_code (ns, 1/e of a 64-LSB step) | 0.93 | 1.55 | 1.12 | 1.88 |  |
+| startup_ns (worst of 10 runs) | 39.9 | 38.0 | 134.1 | 176.5 | <= 200 |
+| stuck_state_left | 1 | 1 | 1 | 1 | 1 |
+| phase_err_max_ui (real loads) | 0.0030 | 0.0021 | 0.0018 | 0.0033 | <= 0.03 |
+| idd_ma (vco) | 0.475 | 0.437 | 0.527 | 0.432 | <= 3 |
+| ck0 duty (%) | 57.6 | 59.8 | 56.9 | 57.3 | ~50 |
+| drift_per_c (%/C, +10 C) | 0.168 | 0.117 | 0.202 | 0.260 |  |
+| drift_per_v (%/V, +30 mV) | 4.30 | -12.40 | 28.88 | 32.05 |  |
+| interp_err_pct | 0.013 | 0.021 | 0.081 | 0.038 |  |
+| cpu_s | 561 | 566 | 1218 | 1062 | ~360 |
+
+What the crossed corners showed, and what was done:
+- **ss_cold (ss, -40 C, 1.71 V, rc high): Kp 1.31 / 1.25 %**, against 1.8 to 2.4 %. The legs are a fixed
+  fraction (1/59) of I_sum, but f's exponent in I_sum is ~0.75 here against ~1.3 at ff: the rising edges are
+  mostly charge sharing from the starving sources' drain nodes (failure 2 above). Not mended: no ratio of the
+  control current tracks a ring whose f is not proportional to it. Best over the seven corners with one
+  fraction: 1/59 holds tt, ss, ff (2.04 to 2.35 %); a fraction that lifted ss_cold to 1.8 % would put ff at ~3.2 %.
+- **ss_cold and ff: start-up 177 / 134 ns**, after the first 45 ns window showed the ring still changing its
+  period, so the bench re-ran those seeds to 320 ns (its one bounded re-run). Cause: in a run without mismatch
+  (and with some seeds) the ring waits at the common-mode point (o_k = ob_k ~ 0.75 V at ss_cold) until ~115 ns
+  (the symmetric state is a saddle: the pair resolves only as fast as its small asymmetry grows), then runs
+  1 to 10 % slow for tens of ns before it settles to the final period. Within the 200 ns the sequencer waits
+  (256 ns after reset), with 23 ns to spare at ss_cold. Open: a start pin driven by `vco_start` that forces one
+  pair apart during reset would take the wait out.
+- **Integral span short of 12 % in the lowest band: 11.98 % (tt), 11.38 % (ff), 8.38 % (ss_cold)**; LSB at
+  band_625 inside 0.045 to 0.06 % at tt, ss, ff (0.052 to 0.059 %). Three scalings were run (failure 3): fixed
+  LSB (ss/ff span ratio 1.44), I_sum-proportional LSB (worst ratio 1.30), and the mix kept (ss band_625 15.0 %,
+  ff band 0 11.38 %: ratio 1.32). The window allows 1.28: with span >= 12 % everywhere the LSB at ss would be
+  0.062 %. Cause: the ring's f per uA at the band nearest 625 MHz differs by corner (hot ss is fast, cold ff
+  slow), the same cause as the drift (L4). Mended only by a control current that tracks temperature (part 7,
+  not started).
+- **MSB carry and kick at ss_cold: +0.47 LSB, 2.25 % for one period**: monotonic, the kick is the steering
+  switches' channel charge on ps (failure 5), larger where ps's overdrive is smallest.
+- **ck0 duty 57 to 60 %** (first cut 52 to 53 %): the new ring's falls are faster than its rises (the sink is
+  1.5 x the pull-up), and the buffers take their edges from the falling inb. Every sampler phase still comes from
+  the same edge type, so the phase spacing holds (<= 0.0033 UI); only the duty moved.
+- **Drift (L4), not worked on (part 7 was conditional on 1 to 6 by 05:45 UTC)**: +0.12 to +0.26 %/C at fixed codes
+  (about +20 to +40 % over -40..125 C), and +4 to +32 %/V of supply (ss: -12 %/V), from the kp_drift runs
+  (+10 C, +30 mV at the 625 MHz point).
+- **Bench cost: 561 to 1218 CPU-s a corner** against about 360: the ten start-up transients (L1) and their
+  re-runs are half of it. Not mended.
+
 ### First cut: failures met, cause and fix
 
 1. **`Fatal: Dsub = -1.61 is negative` (BSIM4 parameter check), tt, scratch deck.** `XNB_2 w=4 l=1 nf=4`: with
