@@ -976,12 +976,12 @@ benches/check_demux.py`:
    (`CORNER=ss_cold|ff python3 benches/check_demux.py`, build/digital/try). m4 then drove the slave harder and
    s4 fell in 62 ps at ff, leaving 52 ps of shift hold margin; the shift slaves' nfets went from L = 0.35 to 0.4 um.
 
-Figures of the final cells (commit d725223), `CORNER=<c> python3 benches/check_demux.py`, one run a corner
+Figures of the final cells (commit 70930ca), `CORNER=<c> python3 benches/check_demux.py`, one run a corner
 (51 checks each; limits in the bench: load width 1.6 +/- 0.24 ns and within 0.48 ns of the edge, wclk 2T..2.3T
 after the word edge and 60 +/- 3 % duty, q settled >= 1.6 ns either side of wclk, y droop and excursion <= vdd/10,
 d setup and hold margins >= 200 ps, shift hold margin >= 50 ps, currents 0.25 / 0.2 mA). cpu_s on a machine
-shared with other runs (load 12 to 15 on 8 cores). Tightest: d_setup_margin_ps at ss_cold, 200 ps against
->= 200 (the first master's falling-d pull-up, two 2.52 um pfets, at -40 C and 1.71 V).
+shared with other runs (load 12 to 15 on 8 cores). Tightest: shift_hold_margin_ps at ff, 63.6 ps against >= 50;
+d_setup_margin_ps is 280 ps at ss_cold (200 before note 14).
 
 | figure | tt | ss | ff | ss_cold | ff_hot_lv | ss_rclow | ff_rchigh |
 |---|---|---|---|---|---|---|---|
@@ -992,20 +992,20 @@ shared with other runs (load 12 to 15 on 8 cores). Tightest: d_setup_margin_ps a
 | load_width_ns | 1.7 | 1.771 | 1.668 | 1.719 | 1.698 | 1.771 | 1.668 |
 | wclk_delay_after_ck_ps | 173.5 | 232.2 | 135.5 | 213.9 | 173.3 | 232.2 | 135.5 |
 | wclk_duty_pct | 61.03 | 61.22 | 60.84 | 61.42 | 60.88 | 61.22 | 60.84 |
-| demux_clk_to_q_ps_max | 275.7 | 350 | 220.4 | 369.2 | 253.2 | 350 | 220.4 |
+| demux_clk_to_q_ps_max | 275.7 | 350.1 | 220.4 | 369.2 | 253.2 | 350.1 | 220.4 |
 | q_setup_to_wclk_ns | 3.059 | 3.017 | 3.08 | 2.999 | 3.078 | 3.017 | 3.08 |
 | q_hold_after_wclk_ns | 4.761 | 4.763 | 4.76 | 4.761 | 4.742 | 4.763 | 4.76 |
-| y_droop_mv_max | 19.99 | 21.9 | 20.14 | 15.96 | 25.02 | 21.9 | 20.14 |
-| y_excursion_mv_max | 116.2 | 117.5 | 119.1 | 88.4 | 122.2 | 117.5 | 119.1 |
-| d_setup_ps | 120 | 120 | 100 | 200 | 100 | 120 | 100 |
-| d_setup_margin_ps | 280 | 280 | 300 | 200 | 300 | 280 | 300 |
+| y_droop_mv_max | 19.99 | 21.9 | 20.15 | 15.96 | 25.03 | 21.9 | 20.15 |
+| y_excursion_mv_max | 116.1 | 117.5 | 119.1 | 88.33 | 122.1 | 117.5 | 119.1 |
+| d_setup_ps | 80 | 120 | 60 | 120 | 80 | 120 | 60 |
+| d_setup_margin_ps | 320 | 280 | 340 | 280 | 320 | 280 | 340 |
 | d_hold_ps | 10 | 10 | 10 | 10 | 10 | 10 | 10 |
-| shift_hold_margin_ps | 97.87 | 160.3 | 57.25 | 90.32 | 114.5 | 160.3 | 57.25 |
-| idd_demux_ma | 0.07196 | 0.07025 | 0.07442 | 0.06396 | 0.0735 | 0.07025 | 0.07442 |
+| shift_hold_margin_ps | 109.8 | 165.9 | 63.6 | 103.4 | 118.5 | 165.9 | 63.6 |
+| idd_demux_ma | 0.0699 | 0.0681 | 0.07235 | 0.06228 | 0.07134 | 0.0681 | 0.07235 |
 | idd_div5_ma | 0.05178 | 0.05054 | 0.05354 | 0.04667 | 0.05227 | 0.05054 | 0.05354 |
-| ck_cap_demux_ff | 21.36 | 21.28 | 21.59 | 20.22 | 22.41 | 21.28 | 21.59 |
+| ck_cap_demux_ff | 20.71 | 20.56 | 20.94 | 19.65 | 21.65 | 20.56 | 20.94 |
 | ck_cap_div5_ff | 7.37 | 7.343 | 7.475 | 7.05 | 7.687 | 7.343 | 7.475 |
-| cpu_s | 161.2 | 157.8 | 158.5 | 163.6 | 179.8 | 169.9 | 145.9 |
+| cpu_s | 133.2 | 133.7 | 126.3 | 119 | 122.1 | 139 | 97.9 |
 
 ## The real-number model and training: design notes
 
