@@ -580,6 +580,26 @@ from the other phase's), a 5-bit current DAC into the squarer's load return rlo 
    of item 12 was made with the first comparator (the held powers and decisions come from the squarer and holds,
    which did not change).
 
+### Figures of the time-shared comparison (dev netlist `build/pdet/net/cells2.spice`: others' committed cells)
+
+| figure | value | run |
+|---|---|---|
+| gain (sine / PRBS7), V/V^2 | 6.94 / 6.04 | `CORNER=tt python3 benches/check_sqr.py` |
+| path mismatch a against b, nominal / mismatch sigma (12 instances) | -0.02 % / 0.05 % | same |
+| CM: steady state / 100 mV step peak / 500 ns after | 0 / -9.0 mV / 0.3 mV | same |
+| low-pass tau / 1 % settling from zero signal | 60.7 ns / 267 ns | same |
+| PRBS7 ripple at 450 mVppd | 2.2 mVpp | same |
+| input load a side, selected / deselected path, 625 MHz | 37.8 / 13.8 fF | same |
+| squarer supply (ib included) | 223 uA | same |
+| trim step / residual after trim, seeds 1..8 | 1.14 to 1.41 mV / 0.37 to 1.66 mV | `MISMATCH_SEED=N CORNER=tt` pdet_mc (transistor part) |
+| crossed corners, nominal: trim, residual | ss_cold 15, 1.83 mV; ff_hot_lv 18, 0.33 mV; ss_rclow 16, 0.96 mV; ff_rchigh 17, 0.72 mV | `CORNER=...` pdet_mc (transistor part) |
+| pdet at tt (first comparator): decisions codes 0..7 / step 0->1 / cost | all hold / 0.54 mV / 2785 CPU-s | `CORNER=tt python3 benches/pdet.py` |
+
+Open: the input load steps by 24 fF a side between phases (the ffe output is loaded more in phase A than in data
+operation when pc_sel rests at 1, and the la output in phase B): a dummy gate on the deselected path would hold it.
+The 1 % settling from zero (267 ns) is longer than a phase; in the windows each hold starts from its own previous
+value, so only the change between codes settles (the trim windows' first decision starts from the operating point).
+
 ## Design notes: fogrx_sa and fogrx_alex
 
 Failures met while designing, each with its cause, its fix and the run that showed it.
