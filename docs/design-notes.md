@@ -88,6 +88,17 @@ and its bench come first; each block's own notes follow, written beside the bloc
     `cpu_s = 1434.4` (characterisation and training 495, front end 315, lane 585) at a machine load of 13 to 15
     on 8 cores. Over the 10 CPU-minute target: see item 7 for where the lane's time goes; the characterisation
     and training, run afresh in this bench as the architecture asks, now cost as much as the lane.
+12. **On commit d725223 the training does not lock, and the lane's eye on its codes is below the row**
+    (`CORNER=tt python3 benches/lane.py` on a snapshot of d725223, this bench at 97105e4): `train_lock = 0`,
+    `train_flags = 8` (the sequencer's PRBS-check failure), 317 model errors, boost code 1 (item 11's run held
+    at 3), icode 135. The lane took the codes unchanged: 0 errors in 140 bits, but eye 44.2 mVppd / 0.609 UI
+    against 60 mVppd, and `f_residual_pct = 0.578` (the ring 628.6 MHz before the data); the model agrees with
+    it (43.3 mVppd / 0.609 UI: errors 2.10 % and 0.00 %); `fe_runs = 2`, `fe_loop_drift_mv = 2.19`;
+    `start_phase_ui = 0.059`; replay 0 PRBS errors, 0 vote-sign errors, 14 of 14 words equal; 8.76 pJ/bit,
+    latency 14.70 UI; `cpu_s = 1310.5` (characterisation and training 422, front end with its continuing run
+    333, lane 523). Cause: upstream of the lane, in the characterisation or training of that commit (the boost
+    search holds too early); the same at ss (boost 0, 324 model errors). Not fixed here: the lane must not
+    correct the trained codes (review L8); the lead has it in the report.
 
 ## Channel budget and measurement code: design notes
 
