@@ -1038,6 +1038,22 @@ d_setup_margin_ps is 280 ps at ss_cold (200 before note 14).
 | ck_cap_div5_ff | 7.37 | 7.343 | 7.475 | 7.05 | 7.687 | 7.343 | 7.475 |
 | cpu_s | 133.2 | 133.7 | 126.3 | 119 | 122.1 | 139 | 97.9 |
 
+Simulation cost of the digital blocks alone (design review L5): `CORNER=tt python3 benches/check_demux.py --cost
+a7c220d` (the committed cells before this cut) and `... --cost` (cells/): alex, div5 and four demuxes wired as in
+the lane on ideal clocks and sampler data, spice.LANE_OPTIONS, 20 ps maximum step, 100 ns, one thread, ngspice's
+CPU seconds (expansion, operating point, transient). Three pairs on a shared machine:
+
+| run | transistors | CPU-s before | CPU-s after | saving | time points before / after |
+|---|---|---|---|---|---|
+| one after the other (load ~14), cells of 16564eb..d725223 | 1066 / 712 | 296.2 | 198.9 | 33 % | 7465 / 7246 |
+| side by side (load ~13), cells of d725223 | 1066 / 712 | 236.2 | 146.8 | 38 % | 7465 / 7246 |
+| side by side (load ~6), final cells (70930ca) | 1066 / 712 | 198.2 | 129.8 | 35 % | 7465 / 7246 |
+
+The CPU time falls with the device count (both the expansion and each time point's device evaluations scale with
+it). The time points hardly move (-3 %): the lane's 20 ps maximum step alone sets 5000 of the 7246 in 100 ns, and
+the clock edges the rest. The block checks' own cpu_s at tt: check_demux 225 before (lightly loaded machine),
+98 to 180 after depending on the machine's load; check_alex 157 before, 69 to 93 after.
+
 ## The real-number model and training: design notes
 
 The model (`model/fogrx_model_*.sv`, Verilator `--binary --timing`, dt = 25 ps) and training (`tb/fogrx_train_tb.sv`,
