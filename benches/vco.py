@@ -295,6 +295,11 @@ def characterise(wd, bands=BANDS, icodes=ICODES, direct=None):
     ys = np.log([fsim[p] for p in SAMPLES])
     o = np.argsort(xs)
     xs, ys = xs[o], ys[o]
+    # samples at the same I_sum (a band DAC fault can make two bands equal) are one point: their mean
+    keep = np.concatenate([[True], np.diff(xs) > 2e-3])
+    grp = np.cumsum(keep) - 1
+    xs = np.array([xs[grp == g].mean() for g in range(grp[-1] + 1)])
+    ys = np.array([ys[grp == g].mean() for g in range(grp[-1] + 1)])
     if not np.all(np.diff(ys) > 0):
         raise RuntimeError("f(I_sum) is not monotonic over the samples")
 
