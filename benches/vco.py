@@ -587,8 +587,8 @@ def model_table(wd):
     write_table(wd, table)
     k = kp_drift(wd, band, icode)
     _, _, t_code, _ = code_steps(wd, band)
-    out = {"table": table, "kp_up": k["kp_up"], "kp_dn": k["kp_dn"], "drift_per_c": k["drift_per_c"],
-           "drift_per_v": k["drift_per_v"], "t_code": t_code}
+    out = {"table": table, "kp_up": float(k["kp_up"]), "kp_dn": float(k["kp_dn"]),
+           "drift_per_c": float(k["drift_per_c"]), "drift_per_v": float(k["drift_per_v"]), "t_code": float(t_code)}
     for n in ("kp_up", "kp_dn", "drift_per_c", "drift_per_v", "t_code"):
         out[f"vco.{n}"] = out[n]
     return out
