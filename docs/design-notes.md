@@ -99,6 +99,15 @@ and its bench come first; each block's own notes follow, written beside the bloc
     333, lane 523). Cause: upstream of the lane, in the characterisation or training of that commit (the boost
     search holds too early); the same at ss (boost 0, 324 model errors). Not fixed here: the lane must not
     correct the trained codes (review L8); the lead has it in the report.
+    At ss (`CORNER=ss`, same snapshot): boost 0, band 3, icode 107, trim 15 (training unlocked, flags 8);
+    59 errors in 140 bits, eye 7.6 mVppd / 0.234 UI, model eye 4.5 mVppd / 0.203 UI (errors 40.2 % and
+    13.3 %: both eyes nearly closed), 7 edge-pairing errors, the replay's checker never synchronised (the bench
+    exits non-zero), 3 vote-sign errors in 14 words; `f_residual_pct = -0.239`, `start_phase_ui = 0.008`,
+    `fe_runs = 2`, `fe_loop_drift_mv = 4.85`, 8.08 pJ/bit; `cpu_s = 1064.9`. The ss and ff lanes on
+    stand-in codes (same bench before item 10, commit f48322a's cells) had 0 errors: ss boost 4, eye
+    120.1 mVppd / 0.781 UI, `f_residual_pct = -0.173`, `start_phase_ui = 0.014`, `cpu_s = 1168.5`; ff boost 5,
+    eye 86.7 mVppd / 0.891 UI, `f_residual_pct = 0.240`, `start_phase_ui = 0.102`, `cpu_s = 1523.4`; replay 0
+    errors, 0 vote-sign errors at both.
 
 ## Channel budget and measurement code: design notes
 
