@@ -614,6 +614,13 @@ from the other phase's), a 5-bit current DAC into the squarer's load return rlo 
 | trim step / residual after trim, seeds 1..8 | 1.14 to 1.41 mV / 0.37 to 1.66 mV | `MISMATCH_SEED=N CORNER=tt` pdet_mc (transistor part) |
 | crossed corners, nominal: trim, residual | ss_cold 15, 1.83 mV; ff_hot_lv 18, 0.33 mV; ss_rclow 16, 0.96 mV; ff_rchigh 17, 0.72 mV | `CORNER=...` pdet_mc (transistor part) |
 | pdet at tt (first comparator): decisions codes 0..7 / step 0->1 / cost | all hold / 0.54 mV / 2785 CPU-s | `CORNER=tt python3 benches/pdet.py` |
+| check_sqr at ss / ff: gain (sine), V/V^2 | 3.39 / 10.17 | `CORNER=ss|ff python3 benches/check_sqr.py` |
+| ss / ff: path mismatch nominal, mismatch sigma | 0.58 %, 0.05 % / -0.03 %, 0.04 % | same |
+| ss / ff: CM step peak, tau, 1 % settling, PRBS ripple | -8.4 mV, 51.9 ns, 221 ns, 4.0 mVpp / -9.3 mV, 54.6 ns, 243 ns, 3.0 mVpp | same |
+| ss / ff: input load selected / deselected; squarer supply | 41.1 / 16.5 fF, 221 uA / 34.8 / 11.4 fF, 225 uA | same |
+
+The gain halves at ss (125 C): the held powers, and the steps between codes, halve with it against a trim step
+that does not (1.1 to 1.4 mV): the ratio the 1/3 rule reads is worst at ss.
 
 Open: the input load steps by 24 fF a side between phases (the ffe output is loaded more in phase A than in data
 operation when pc_sel rests at 1, and the la output in phase B): a dummy gate on the deselected path would hold it.
