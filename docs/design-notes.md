@@ -801,47 +801,48 @@ same devices as 1e69c27); tt and ss ran the bench of 1e69c27 (start-up: one ngsp
 ff and the crossed corners the bench of 0a26f41 (one run per seed). cpu_s is on a machine at load 14 to 15 on 8
 cores; ff and ss_cold include the longer start-up re-runs (below).
 
-| figure | tt | ss | ff | ss_cold | ff_hot_lv | ss_rclow | target |
-|---|---|---|---|---|---|---|---|
-| fmin_mhz (band 0, icode 0) | 429.2 | 480.1 | 409.7 | 352.8 | 505.6 | 477.2 | <= 562.5 |
-| fmax_mhz (band 15, icode 255) | 974.3 | 1077.2 | 899.3 | 828.1 | 1103.2 | 1071.9 | >= 687.5 |
-| overlap_min_pct | 7.02 | 8.14 | 6.94 | 3.97 | 10.72 | 8.10 | >= 1 (locked), 2 (plan) |
-| band_step_max_pct | 5.11 | 5.94 | 4.56 | 4.54 | 5.62 | 5.90 | <= 6 |
-| icode_span_min_pct | 11.98 | 13.87 | 11.38 | 8.38 | 16.16 | 13.80 | >= 12 |
-| lsb_pct at band_625 | 0.0539 | 0.0589 | 0.0517 | 0.0421 | 0.0663 | 0.0586 | 0.045..0.06 |
-| band_625 / icode_625 | 5 / 134 | 3 / 108 | 7 / 89 | 9 / 111 | 2 / 130 | 3 / 118 |  |
-| kp_up_pct | 2.16 | 2.11 | 2.35 | 1.31 | 3.35 | 2.12 | 1.8..2.4 |
-| kp_dn_pct | 2.13 | 2.04 | 2.31 | 1.25 | 3.21 | 2.05 | 1.8..2.4 |
-| MSB carry step (LSB) | 1.19 | 0.89 | 0.92 | 0.47 | 0.86 | 0.89 | > 0 |
-| carry_kick_pct (one period) | 1.28 | 0.68 | 1.08 | 2.25 | 0.66 | 0.70 |  |
-| carry_settle_ns (to 1 LSB) | 2.55 | 2.59 | 2.29 | 2.82 | 2.52 | 2.85 |  |
-| t_code (ns, 1/e of a 64-LSB step) | 0.93 | 1.55 | 1.12 | 1.88 | 0.80 | 0.36 |  |
-| startup_ns (worst of 10 runs) | 39.9 | 38.0 | 134.1 | 176.5 | 36.2 | 38.0 | <= 200 |
-| stuck_state_left | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| phase_err_max_ui (real loads) | 0.0030 | 0.0021 | 0.0018 | 0.0033 | 0.0031 | 0.0020 | <= 0.03 |
-| idd_ma (vco) | 0.475 | 0.437 | 0.527 | 0.432 | 0.496 | 0.436 | <= 3 |
-| ck0 duty (%) | 57.6 | 59.8 | 56.9 | 57.3 | 56.2 | 59.8 | ~50 |
-| drift_per_c (%/C, +10 C) | 0.168 | 0.117 | 0.202 | 0.260 | 0.097 | 0.107 |  |
-| drift_per_v (%/V, +30 mV) | 4.30 | -12.40 | 28.88 | 32.05 | -4.31 | -12.78 |  |
-| interp_err_pct | 0.013 | 0.021 | 0.081 | 0.038 | 0.018 | 0.032 |  |
-| cpu_s | 561 | 566 | 1218 | 1062 | 264 | 262 | ~360 |
+| figure | tt | ss | ff | ss_cold | ff_hot_lv | ss_rclow | ff_rchigh | target |
+|---|---|---|---|---|---|---|---|---|
+| fmin_mhz (band 0, icode 0) | 429.2 | 480.1 | 409.7 | 352.8 | 505.6 | 477.2 | 410.3 | <= 562.5 |
+| fmax_mhz (band 15, icode 255) | 974.3 | 1077.2 | 899.3 | 828.1 | 1103.2 | 1071.9 | 900.3 | >= 687.5 |
+| overlap_min_pct | 7.02 | 8.14 | 6.94 | 3.97 | 10.72 | 8.10 | 6.95 | >= 1 (locked), 2 (plan) |
+| band_step_max_pct | 5.11 | 5.94 | 4.56 | 4.54 | 5.62 | 5.90 | 4.57 | <= 6 |
+| icode_span_min_pct | 11.98 | 13.87 | 11.38 | 8.38 | 16.16 | 13.80 | 11.39 | >= 12 |
+| lsb_pct at band_625 | 0.0539 | 0.0589 | 0.0517 | 0.0421 | 0.0663 | 0.0586 | 0.0517 | 0.045..0.06 |
+| band_625 / icode_625 | 5 / 134 | 3 / 108 | 7 / 89 | 9 / 111 | 2 / 130 | 3 / 118 | 7 / 86 |  |
+| kp_up_pct | 2.16 | 2.11 | 2.35 | 1.31 | 3.35 | 2.12 | 2.35 | 1.8..2.4 |
+| kp_dn_pct | 2.13 | 2.04 | 2.31 | 1.25 | 3.21 | 2.05 | 2.30 | 1.8..2.4 |
+| MSB carry step (LSB) | 1.19 | 0.89 | 0.92 | 0.47 | 0.86 | 0.89 | 0.75 | > 0 |
+| carry_kick_pct (one period) | 1.28 | 0.68 | 1.08 | 2.25 | 0.66 | 0.70 | 0.96 |  |
+| carry_settle_ns (to 1 LSB) | 2.55 | 2.59 | 2.29 | 2.82 | 2.52 | 2.85 | 2.23 |  |
+| t_code (ns, 1/e of a 64-LSB step) | 0.93 | 1.55 | 1.12 | 1.88 | 0.80 | 0.36 | 1.03 |  |
+| startup_ns (worst of 10 runs) | 39.9 | 38.0 | 134.1 | 176.5 | 36.2 | 38.0 | 134.1 | <= 200 |
+| stuck_state_left | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| phase_err_max_ui (real loads) | 0.0030 | 0.0021 | 0.0018 | 0.0033 | 0.0031 | 0.0020 | 0.0029 | <= 0.03 |
+| idd_ma (vco) | 0.475 | 0.437 | 0.527 | 0.432 | 0.496 | 0.436 | 0.526 | <= 3 |
+| ck0 duty (%) | 57.6 | 59.8 | 56.9 | 57.3 | 56.2 | 59.8 | 56.9 | ~50 |
+| drift_per_c (%/C, +10 C) | 0.168 | 0.117 | 0.202 | 0.260 | 0.097 | 0.107 | 0.203 |  |
+| drift_per_v (%/V, +30 mV) | 4.30 | -12.40 | 28.88 | 32.05 | -4.31 | -12.78 | 29.29 |  |
+| interp_err_pct | 0.013 | 0.021 | 0.081 | 0.038 | 0.018 | 0.032 | 0.026 |  |
+| cpu_s | 561 | 566 | 1218 | 1062 | 264 | 262 | 873 | ~360 |
 
 What the crossed corners showed, and what was done:
 - **Kp at the crossed corners: 1.31 / 1.25 % at ss_cold (ss, -40 C, 1.71 V) and 3.35 / 3.21 % at ff_hot_lv
-  (ff, 125 C, 1.71 V)**, against 1.8 to 2.4 % (ss_rclow 2.12 / 2.05 %). The legs are a fixed fraction (1/59) of
+  (ff, 125 C, 1.71 V)**, against 1.8 to 2.4 % (ss_rclow 2.12 / 2.05 %, ff_rchigh 2.35 / 2.30 %). The legs are a fixed fraction (1/59) of
   I_sum, but f's exponent in I_sum runs from ~0.75 (ss_cold) to ~1.9 (ff_hot_lv): the rising edges are mostly
   charge sharing from the starving sources' drain nodes (failure 2 above), whose share of the edge depends on
   the devices' overdrive. Not mended: no fixed ratio of the control current tracks a ring whose f is not
   proportional to it. With one fraction, 1/59 holds tt, ss, ff and ss_rclow (2.04 to 2.35 %); the spread over
   the seven corners (2.7 x) is wider than the window (1.33 x) at any fraction.
-- **ss_cold and ff: start-up 177 / 134 ns**, after the first 45 ns window showed the ring still changing its
+- **ss_cold, ff and ff_rchigh: start-up 177 / 134 / 134 ns**, after the first 45 ns window showed the ring still changing its
   period, so the bench re-ran those seeds to 320 ns (its one bounded re-run). Cause: in a run without mismatch
   (and with some seeds) the ring waits at the common-mode point (o_k = ob_k ~ 0.75 V at ss_cold) until ~115 ns
   (the symmetric state is a saddle: the pair resolves only as fast as its small asymmetry grows), then runs
   1 to 10 % slow for tens of ns before it settles to the final period. Within the 200 ns the sequencer waits
   (256 ns after reset), with 23 ns to spare at ss_cold. Open: a start pin driven by `vco_start` that forces one
   pair apart during reset would take the wait out.
-- **Integral span short of 12 % in the lowest band: 11.98 % (tt), 11.38 % (ff), 8.38 % (ss_cold)**; LSB at
+- **Integral span short of 12 % in the lowest band: 11.98 % (tt), 11.38 % (ff, ff_rchigh 11.39 %), 8.38 %
+  (ss_cold)**; LSB at
   band_625 inside 0.045 to 0.06 % at tt, ss, ff (0.052 to 0.059 %). Three scalings were run (failure 3): fixed
   LSB (ss/ff span ratio 1.44), I_sum-proportional LSB (worst ratio 1.30), and the mix kept (ss band_625 15.0 %,
   ff band 0 11.38 %: ratio 1.32). The window allows 1.28: with span >= 12 % everywhere the LSB at ss would be
@@ -858,7 +859,7 @@ What the crossed corners showed, and what was done:
   (+10 C, +30 mV at the 625 MHz point).
 - **Bench cost: 262 to 1218 CPU-s a corner** against about 360: 262 at ff_hot_lv and ss_rclow (one ngspice run
   per seed, no re-run), 561 / 566 at tt / ss (one run per band and seed), 1062 / 1218 at ss_cold / ff (with the
-  320 ns start-up re-runs). The start-up transients (L1) are half of it. Not mended.
+  320 ns start-up re-runs; ff_rchigh 873). The start-up transients (L1) are half of it. Not mended.
 - **Fault `tests/faults/vco_band_leg.patch`** (band MSB switch on band2): checked at tt with the bench's table
   (`characterise`, the patched cell in a copy; build/vco_try/fault_tt): the patch applies; bands 4..7 equal
   bands 12..15 and bands 8..11 equal 0..3, so overlap_min_pct falls from 7.02 to -29.6 % (locked row
