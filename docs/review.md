@@ -12,9 +12,9 @@ run named shows it), **in part** (what is shown and what is not), **open** (on `
 | R1 | CDR acquisition within the lane's 40 UI | lane bench: the ring started by `.ic`, icode corrected from the ring's period in the lane (`f_residual_pct`), the loops of bdet and la started from a front-end settling run, the launch aimed from the characterised delays: `start_phase_ui` 0.096 / 0.044 / 0.118 at tt / ss / ff (`bash .ci/run`, signoff run, lane); vco bench: f(icode) at 9 points a band, Kp 2.13 / 1.99 % at tt (`bash .ci/run`, signoff run, vco) | in part: acquisition from any phase (model lock_time, `make sweeps`) is not built yet |
 | R2 | power comparison decided by common mode; bottom detector's meaning | fogrx_sqr AC-coupled (626 kHz at tt) onto a bias made alike in both instances, steady-state CM sensitivity nil, transient -7 mV per 100 mV CM step (`python3 benches/check_sqr.py`, tt); bdet on the long-run level, release 65 ns (`python3 benches/check_la.py`, tt); la stage 3 at α = 0.84 to 0.86 of that level at tt, ss, ff | in part: the pdet bench is not built; found here: squarer mismatch (24 to 47 % of the limiter's power per σ) and the comparator's 10 mV offset σ are far above the error budget (pending) |
 | R3 | equaliser large-signal | eq bench: compression at 800 mVppd ≤ 0.61 / 0.43 / 0.85 dB (tt / ss / ff, worst code 7), loaded as in the lane; boost rows met at every corner (`bash .ci/run`, signoff run, eq) | in part: the model fitted to the sweep is not built |
-| R4 | band search and integral range | vco bench: integral span ≥ 13.0 / 12.9 / 11.2 % (tt / ss / ff), LSB 0.058 / 0.069 / 0.046 %; the rules of the band retry and redundant search are written into the logic's description | open: span below 12 % at ff and LSB above 0.06 % at ss (pending); logic not built |
-| R5 | proportional path on while counting | fogrx_alex gates up/dn with `pd_en` in its last gate: `python3 benches/check_alex.py` (411 checks, tt / ss / ff, pd_en low forces both low) | in part: the sequencer's check is not built |
-| R6 | PRBS checker passes a dead lane | measurement module: alignment to the transmitted sequence counting only compared bits, with known-answer cases all zeros, all ones, deleted and repeated bit, inverted data, one flipped bit (`python3 -m pytest tests/test_measure.py`) | in part: the logic's checker is not built |
+| R4 | band search and integral range | vco bench: integral span ≥ 13.0 / 12.9 / 11.2 % (tt / ss / ff), LSB 0.058 / 0.069 / 0.046 %; the rules of the band retry and redundant search are written into the logic's description | in part: the logic bench's `rail_hi`, `rail_lo`, `rail_bound` (one band step at either rail, then lock; two steps, then band_fail) and `band_fail`; LSB 0.054 / 0.059 / 0.052 % (tt / ss / ff, vco bench) now within 0.045 to 0.06; integral span 11.98 / 13.87 / 11.38 % still below 12 % at tt and ff (pending `vco_integral_span`) |
+| R5 | proportional path on while counting | fogrx_alex gates up/dn with `pd_en` in its last gate: `python3 benches/check_alex.py` (411 checks, tt / ss / ff, pd_en low forces both low) | answered: the logic bench's check `pd_en_low_counting` (pd_en low while any count runs, in every run; `python3 benches/logic.py`) |
+| R6 | PRBS checker passes a dead lane | measurement module: alignment to the transmitted sequence counting only compared bits, with known-answer cases all zeros, all ones, deleted and repeated bit, inverted data, one flipped bit (`python3 -m pytest tests/test_measure.py`) | answered: fogrx_prbs drops sync on more than 7 equal bits; the logic bench's `dead_lane` (all-zero words never lock) and `prbs_known_answers` (zeros, ones, inverted, 1010 never in sync) (`python3 benches/logic.py`) |
 | R7 | demux-to-logic word hand-off | div5 `load` two ck periods before `wclk` (3.48 ns at tt, `python3 benches/check_demux.py`); lane: latency measured at the demux outputs and the words' margin about the wclk edge, `word_setup_ps` ≥ 3101 and `word_hold_ps` ≥ 4698 at tt, ss, ff (`bash .ci/run`, signoff run, lane) | in part: the flow's input constraints are not built |
 | R8 | ck0 carrying every clock load | fifth buffer `ckw` for div5 and demuxes; vco bench phase spacing at the lane's real loads 0.0083 / 0.0104 / 0.0056 UI (tt / ss / ff) | answered |
 | R9 | budget arithmetic | lane: energy 9.36 pJ/bit at tt (8.66 ss, 10.08 ff) and latency 14.34 / 14.50 / 14.18 UI (`bash .ci/run`, signoff run, lane); the blocks draw 6.5 mA at tt against the plan's 18.4 | answered |
@@ -25,9 +25,9 @@ run named shows it), **in part** (what is shown and what is not), **open** (on `
 | case | finding (in brief) | answered by | status |
 |---|---|---|---|
 | 1 | the limiter's swing range can hold the boost search at code 0; pdet tests only two codes | fogrx_la follows α·level from about 50 mVppd to 1.1 Vppd (α 0.84 to 0.86; 0.82 at ss at 1.3 Vppd; `python3 benches/check_la.py`); the ffe's DC gain falls only from -7.2 to -12.7 dB over the codes (1.9 times, `signoff run`, eq, tt), so α·level at code 0 is about 0.25 Vppd, inside that range; the pdet rule (the whole search from code 0, every wrong decision counted) is written into the bench descriptions | la: already handled; pdet: not built yet (listed) |
-| 2 | bit order and edge pairing between demux and logic undefined | the word's time order is defined (fogrx cell interfaces: sampling, bit order and the word); the lane bench reads the e words and counts `edge_pairing_errors` (an edge sample that differs from two equal neighbours) and the votes: 0 pairing errors at tt, ss and ff (`bash .ci/run`, signoff run, lane; a row of the project's configuration, `edge_pairing`), 33 up and 40 down at tt; it writes the words for the logic's replay | fixed (order and pairing); the replay through fogrx_cdr and fogrx_prbs: not built yet (listed) |
-| 3 | the band retry cannot see the upper rail of the integral search | rule written into the logic's description | not built yet (listed) |
-| 4 | an early count error in the integral search is never recovered | rule written into the logic's description | not built yet (listed) |
+| 2 | bit order and edge pairing between demux and logic undefined | the word's time order is defined (fogrx cell interfaces: sampling, bit order and the word); the lane bench reads the e words and counts `edge_pairing_errors` (an edge sample that differs from two equal neighbours) and the votes: 0 pairing errors at tt, ss and ff (`bash .ci/run`, signoff run, lane; a row of the project's configuration, `edge_pairing`), 33 up and 40 down at tt; it writes the words for the logic's replay | fixed (order and pairing); the lane's words now go through fogrx_cdr and fogrx_prbs (`tb/replay.py`, called by the lane bench: rows `replay_vote_sign`, `replay_prbs`); 0 / 0 at tt on trained codes, failing at ss where training did not lock (pending) |
+| 3 | the band retry cannot see the upper rail of the integral search | fogrx_seq retries the band when the integral result's top four bits are all ones or all zeros; logic bench `rail_hi`, `rail_lo`, `rail_bound` (`python3 benches/logic.py`) | answered |
+| 4 | an early count error in the integral search is never recovered | fogrx_seq's trials move icode either way by the count error, closed by a 256-cycle check; logic bench `count_phase_sweep` (reference 0 to 7 ns late, ring +0 to 0.49 %: final-check counts −1 to +1) | answered |
 | 5 | a locked lane may have no VCO range left for drift | vco bench: `drift_pct` 51.3 (-27 % / +24 % over -40 to 125 °C and 1.71 to 1.89 V at tt process, fixed codes) against an integral range of -6 % / +9 % about 625 MHz: `drift_covered = 0` (`bash .ci/run`, signoff run, vco, tt); the band nearest mid icode is chosen | still open (listed) |
 
 ## Review of the first lane (L1 to L8)
