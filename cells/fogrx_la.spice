@@ -14,15 +14,19 @@
 *             above ~0.5 Vppd of x; the chain is the same, device for device, in both cells;
 *     Vb    = vdd x 50/90 (1.00 V at 1.8 V), Vg = vdd x 65/90, from resistor chains of the same ratios in both cells;
 *     Vgs_f = gate-source voltage of the max followers at Irel = 4 uA (same devices and current in both cells).
-*   The la drives the same chain on its own output, divider 0.90, to vsw: D(0.90 A) = D(0.765 Lrun), so its
-*   output swing A = (0.765/0.90) Lrun = 0.85 Lrun whatever the shape of D, and neither cell's CM enters.
+*   The la drives the same chain on its own output, divider 0.8466, to vsw: D(0.8466 A) = D(0.765 Lrun), so its
+*   output swing A = (0.765/0.8466) Lrun = 0.904 Lrun whatever the shape of D, and neither cell's CM enters.
+*   alpha = 0.904 (was 0.85 with a 0.90 divider) is chosen by the model's eye sweep over boost codes (design
+*   review L2; docs/design-notes.md, "alpha chosen by the model's eye sweep"): the boost search then holds at
+*   code 3 at tt and ss and code 4 at ff, each corner's widest eye or within 2 % of it.
 *   vsw rises with the level: ~0.31 V with no data, 0.33 V at 100 mVppd, 0.41 V at 300, 0.58 V at 700 (tt).
 *
 * The loop is referenced to the output's own CM: the copy detector is AC-coupled, so neither the la's CM (1.45 V)
 * nor the ffe's (1.2 to 1.4 V) enters the comparison. A two-stage error amplifier integrates pk - vsw on its
 * Miller capacitor into vctl; the steering pair moves It from 20 uA (keep-alive) to ~I0: the output follows
-* alpha x Lrun from ~50 mVppd (clamp) to ~1.1 Vppd: alpha 0.84..0.86 for 85 to 600 mVppd out at tt/ss/ff,
-* >= 0.82 at 0.9 to 1.1 Vppd out (ss).
+* alpha x Lrun from ~50 mVppd (clamp) to ~1.1 Vppd. Figures measured with the 0.90 divider (alpha 0.85), not
+* re-measured at 0.8466 except where docs/design-notes.md says so: alpha 0.84..0.86 for 85 to 600 mVppd out at
+* tt/ss/ff, >= 0.82 at 0.9 to 1.1 Vppd out (ss).
 * Current at tt: 0.6 + 0.6 + 1.2 mA stages, 50 uA ib diode, 40 uA preamp, 40 uA error amp, 30 uA references:
 * 2.54 mA (budget 4.5 mA).
 .subckt fogrx_la inp inn outp outn vsw ib vdd vss
@@ -57,11 +61,12 @@ XMC3 outn vb st vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 $ CM sink, matc
 XR31 vdd outp vss sky130_fd_pr__res_high_po_1p41 l=1.324 $ R3 583 ohm: CM = vdd - 0.35 V; pole with 50 fF load ~5.5 GHz
 XR32 vdd outn vss sky130_fd_pr__res_high_po_1p41 l=1.324 $ R3, matched to XR31
 
-* ---- copy of the bottom detector on the output: the same chain, device for device, but Rs, Rsh (divider 0.90,
-* same 8 kohm Thevenin as the bottom detector's 0.765)
-XRS1 outp dxp vss sky130_fd_pr__res_high_po_0p35 l=7.968 $ Rs 8.89 kohm: with Rsh gives 0.90 and 8 kohm Thevenin
-XRS2 outn dxn vss sky130_fd_pr__res_high_po_0p35 l=7.968 $ Rs 8.89 kohm, matched to XRS1
-XRSH dxp dxn vss sky130_fd_pr__res_high_po_0p35 l=159.85 $ Rsh 160 kohm across: 80k/(80k+8.89k) = 0.90, no CM current
+* ---- copy of the bottom detector on the output: the same chain, device for device, but Rs, Rsh (divider 0.8466,
+* same 8 kohm Thevenin as the bottom detector's 0.765). R = 994.9 ohm/um x l + 963 ohm (0p35, from this kit's
+* lengths used in both cells); divider r = (Rsh/2)/(Rsh/2 + Rs), Thevenin Rs r = 8 kohm, so Rs = 8k/r, Rsh = 16k/(1-r)
+XRS1 outp dxp vss sky130_fd_pr__res_high_po_0p35 l=8.529 $ Rs 9.45 kohm = 8k/0.8466: divider 0.8466 (alpha 0.765/0.8466 = 0.904, k = 1.13 on the limiter's power: code 3 tt/ss, 4 ff) at 8 kohm Thevenin
+XRS2 outn dxn vss sky130_fd_pr__res_high_po_0p35 l=8.529 $ Rs 9.45 kohm, matched to XRS1
+XRSH dxp dxn vss sky130_fd_pr__res_high_po_0p35 l=103.90 $ Rsh 104.3 kohm = 16k/(1-0.8466) across: 52.2k/(52.2k+9.45k) = 0.8466, no CM current
 XCI1 dxp dgp sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1 $ 400 fF input AC coupling, same as the bottom detector's
 XCI2 dxn dgn sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1 $ 400 fF, matched to XCI1
 XRG1 dgp vg vss sky130_fd_pr__res_high_po_0p35 l=501.6 $ 500 kohm to Vg, same as the bottom detector's
