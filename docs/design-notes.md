@@ -482,6 +482,78 @@ bdet release (90 %) 49 to 83 ns, inside 20 UI .. 100 ns. The total bandwidth is 
 - Loop speed at the low end (100 mVppd, ss) is set by the steering pair in weak inversion and the detector's soft
   region; 280 ns there, well inside 500 ns, but most of the window.
 
+### alpha chosen by the model's eye sweep (design review L2, attempt 3)
+
+Seen: with the 0.90 copy-detector divider (alpha 0.85) the boost search held at code 0 at ss and ff. The model
+agrees (`model_power` on each corner's characterisation, scratch `build/alpha/sweep.py`, `CORNER=tt|ss|ff`, 06:05
+to 06:18): trained code 3 at tt, 0 at ss and 0 at ff. Cause: at codes 0 to 2 the equaliser's power over the
+limiter's is flat (0.97 to 1.07), so a threshold at 1.00 sits inside that flat run; which code wins there is set
+by the comparator's residual offset after trim (+1.5, +1.6, +0.25 mV at tt, ss, ff), not by the eye.
+
+The sweep, per corner: the model's eye at the ffe output at each fixed code (`train.model_eye`, 127 bits) and the
+comparison per code (`train.model_power`; equaliser side = hold A + pcmp.offset - trim x trim_lsb + resid, as
+train.py's power_per_code; limiter side = hold B), at alpha as characterised (0.8475 / 0.8491 / 0.8462):
+
+| code | tt eye mV / UI | tt A / B mV (ratio) | ss eye mV / UI | ss A / B mV (ratio) | ff eye mV / UI | ff A / B mV (ratio) |
+|---|---|---|---|---|---|---|
+| 0 | 13.7 / 0.297 | 26.2 / 26.7 (0.981) | 15.9 / 0.328 | 14.7 / 14.6 (1.007) | 12.7 / 0.281 | 32.4 / 31.9 (1.016) |
+| 1 | 54.6 / 0.625 | 29.8 / 30.7 (0.971) | 72.6 / 0.719 | 18.4 / 18.1 (1.015) | 38.2 / 0.531 | 34.3 / 32.8 (1.048) |
+| 2 | 98.4 / 0.828 | 32.7 / 33.2 (0.984) | 128.7 / 0.922 | 22.3 / 20.7 (1.074) | 66.7 / 0.734 | 33.9 / 33.8 (1.002) |
+| 3 | 139.7 / 0.922 | 38.9 / 34.2 (1.138) | 163.6 / 0.906 | 28.7 / 22.8 (1.256) | 96.2 / 0.859 | 37.6 / 34.6 (1.085) |
+| 4 | 148.9 / 0.875 | 44.1 / 33.8 (1.305) | 167.0 / 0.828 | 34.6 / 24.8 (1.395) | 122.7 / 0.922 | 39.4 / 33.9 (1.164) |
+| 5 | 138.6 / 0.766 | 50.2 / 33.1 (1.515) | 155.6 / 0.766 | 41.8 / 26.8 (1.560) | 117.4 / 0.812 | 41.0 / 30.3 (1.351) |
+| 6 | 121.3 / 0.688 | 59.3 / 34.2 (1.735) | 135.6 / 0.703 | 51.6 / 29.4 (1.758) | 102.5 / 0.703 | 45.4 / 27.0 (1.683) |
+| 7 | 92.6 / 0.625 | 65.4 / 34.7 (1.884) | 107.1 / 0.641 | 58.6 / 32.1 (1.827) | 78.4 / 0.641 | 48.3 / 24.8 (1.949) |
+
+Widest eye: code 3 at tt (0.922 UI), 2 at ss (0.922 UI; code 3 0.906 UI with 27 % more height), 4 at ff (0.922 UI,
+also the tallest). The factor k on the limiter's power that puts the threshold between (best - 1) and best is, from
+the ratios: tt 0.984 to 1.138, ss 1.015 to 1.074, ff 1.085 to 1.164. ss's window and ff's do not overlap, so no
+single alpha gives every corner its widest code. The model's hold B does not scale as alpha squared: scaling
+la.alpha by sqrt(k) in a copy of the parameters (scratch `build/alpha/kscan.py`, model_power only) moved hold B by
+k^0.85 (the squarer and the limiter's shape), so in k of alpha squared the windows are tt up to 1.162 (code 4
+above), ss 1.088 to 1.307 for code 3, ff 1.100 to 1.194 for code 4. Chosen: the k that holds code 3 at tt and ss and
+code 4 at ff (each corner's widest eye or, at ss, within 2 % of it in width and taller), at the geometric middle
+of the common window 1.100 to 1.162: k = 1.13, alpha_new = 0.85 x sqrt(1.13) = 0.904, copy-detector divider
+0.765 / 0.904 = 0.8466 (margin about 2.7 % of k either side). The scan confirmed: k = 1.09, 1.11, 1.13, 1.15 (ff),
+1.0 to 1.13 (tt: code 3; 1.20: code 4), 1.09 to 1.20 (ss: code 3); ff code 3 at 1.09, code 4 from 1.11.
+
+Fix: XRS1/XRS2 8.89 -> 9.45 kohm (l 7.968 -> 8.529), XRSH 160 -> 104.3 kohm (l 159.85 -> 103.90): divider 0.8466,
+Thevenin still 8 kohm (Rs = 8k / r, Rsh = 16k / (1 - r); R = 994.9 ohm/um x l + 963 ohm from the lengths already in
+both cells).
+
+Checks on the changed cell (runs folders under build/alpha, SIGNOFF_DIR set only for the folder):
+`CORNER=tt python3 benches/check_la.py` (06:26 to 06:30): alpha 0.896 / 0.901 / 0.898 / 0.901 / 0.901 at 100 /
+300 / 100 (after 300) / 200 / 700 mVppd (8/8 pattern), 0.909 on PRBS7 at 300 mVppd; output 89.6 to 630.8 mVppd for
+100 to 700 mVppd in; gain 26.85 dB at the loop's 300 mVppd point (vctl 0.944 V), stage 3 -1.0 dB, bandwidth 1.14 GHz
+total; CM 1.445 V, spread 4.8 mV; la 2.54 mA; bdet attack / release 51.8 / 63.8 ns. These are the header's re-measured
+figures at tt; ss and ff and the crossed corners were not re-run with check_la.
+
+`CORNER=X python3 benches/model.py` on the changed cell:
+
+| figure | tt (06:26 to 06:35) | ss (06:31 to 06:40) | ff (06:36 to 06:44) |
+|---|---|---|---|
+| locked; lock_time_us (larger of ±200 ppm) | 1; 14.32 | 1; 14.32 | 1; 14.32 |
+| errors / bits_checked | 0 / 29200 | 0 / 29190 | 0 / 29190 |
+| trained band, boost, icode (+200 / -200), trim | 5, 3, 135 / 134, 15 | 3, 3, 108 / 108, 15 | 7, **0**, 90 / 89, **7** |
+| model eye at the ffe output after lock | 139.6 mV / 0.922 UI | 163.7 mV / 0.906 UI | 12.6 mV / 0.281 UI (code 0: closed) |
+| jtol_1mhz_uipp | 6.4 (was 4.8) | 4.8 | (running at commit time) |
+
+Before (0.90 divider, this section's runs above and the model notes): locks with 0 errors and an open eye at tt
+only (ss no lock; ff locked at code 0 with an 8.6 mV / 0.27 UI eye). Now tt and ss lock with 0 errors at code 3,
+each on its widest or near-widest eye: kept (commit b03124a).
+
+Still failing, ff: training holds boost 0 because the trim search lands at 7, not at the 16 that model_power finds
+on the same parameters. Seen in build/alpha/model_ff/pwr_p200.txt (and m200): in the five calibration windows
+(pc_cal = 1, both phases on the la output) hold B exceeds hold A by 3.2, 11.9, 13.7, 6.7 mV and then falls 2.4 mV
+below it, so the search reads a drift as offset and keeps trim 7, leaving +11.4 mV on the equaliser side (about
+1/3 of the power): code 0 wins whatever alpha is. Cause: in the training bench the trim search starts at 0.49 us,
+while the limiter's power is still moving (the held powers go 42 -> 35 -> 40 mV over the search); model_power
+starts it after 1 us of settling and finds 16. The pre-change ff run (build/model/bench/ff, 05:16, earlier cells)
+shows the same drift at half the power level (2 to 7 mV) and still landed at 15. Not in this block: the fix is in
+the sequencer (trim search after the la's swing loop and the bottom detector have settled, or repeated once
+after the band search), for the logic's owner; alpha 0.904 gives ff its widest code (4) once the trim is right
+(model_power, scratch kscan at k = 1.13).
+
 ## fogrx_sqr and fogrx_bias: design notes
 
 Runs: `CORNER=tt python3 benches/check_sqr.py` (and ss, ff); scratch studies named below were one-off decks on the
