@@ -536,7 +536,7 @@ figures at tt; ss and ff and the crossed corners were not re-run with check_la.
 | errors / bits_checked | 0 / 29200 | 0 / 29190 | 0 / 29190 |
 | trained band, boost, icode (+200 / -200), trim | 5, 3, 135 / 134, 15 | 3, 3, 108 / 108, 15 | 7, **0**, 90 / 89, **7** |
 | model eye at the ffe output after lock | 139.6 mV / 0.922 UI | 163.7 mV / 0.906 UI | 12.6 mV / 0.281 UI (code 0: closed) |
-| jtol_1mhz_uipp | 6.4 (was 4.8) | 4.8 | (running at commit time) |
+| jtol_1mhz_uipp | 6.4 (was 4.8) | 4.8 | 0 (0.1 UIpp: margin 0.008 UI) |
 
 Before (0.90 divider, this section's runs above and the model notes): locks with 0 errors and an open eye at tt
 only (ss no lock; ff locked at code 0 with an 8.6 mV / 0.27 UI eye). Now tt and ss lock with 0 errors at code 3,
