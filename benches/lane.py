@@ -595,15 +595,18 @@ class Lane:
         match, sign_err, n, q, off = best
         print(f"replay_words = {fig['replay_words']}")
         print(f"replay_prbs_synced = {fig['replay_prbs_synced']}")
-        print(f"replay_prbs_errors = {fig['replay_prbs_errors']}")
+        if fig["replay_prbs_synced"]:
+            print(f"replay_prbs_errors = {fig['replay_prbs_errors']}")
+        else:
+            # a checker that never synchronised verified nothing: every replayed bit counts as an error
+            print("# replay: fogrx_prbs never synchronised on the lane's words: every replayed bit counted as an error")
+            print(f"replay_prbs_errors = {10 * fig['replay_words']}")
         print(f"replay_vote_mismatch_words = {fig['replay_vote_mismatch_words']}")
         print(f"replay_vote_words = {n}")
         print(f"replay_vote_count_match_words = {match}")
         print(f"replay_vote_sign_errors = {int(sign_err)}")
         print(f"# replay: alex's up/dn sampled {q}/8 of a period after ck0, five periods from {off} ck0 edges "
               "after each word's capture edge")
-        if not fig["replay_prbs_synced"]:
-            self.failed.append("replay_prbs_errors (the checker never synchronised)")
 
     def latency(self, r, words, tx_index, t_pad0):
         """Word valid = the last demux output change after the load edge; setup/hold about the wclk edge."""

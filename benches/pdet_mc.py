@@ -97,9 +97,33 @@ def deck(wd, seq):
     return "\n".join(L) + "\n"
 
 
+def nominal_header(wd):
+    """The corner's header with the kit's mismatch switched off: the model's steps between codes are the nominal
+    design's (its characterisation is of the nominal blocks; only the comparison's residual is this sample's)."""
+    h = spice.header(wd)
+    text = Path(h).read_text()
+    if ".param MC_MM_SWITCH=1" not in text:
+        return h
+    p = Path(wd) / "header_nominal.spice"
+    p.write_text("* the corner's header with mismatch off (benches/pdet_mc.py, for the model's reference)\n"
+                 + text.replace(".param MC_MM_SWITCH=1", ".param MC_MM_SWITCH=0"))
+    return p
+
+
 def model_step(wd):
     """The smallest adjacent-code power step next to the model's trained code, over the limiter's power."""
-    trained, powers, why = pdet.model_reference(wd)
+    saved = os.environ.get("SIGNOFF_HEADER")
+    os.environ["SIGNOFF_HEADER"] = str(Path(nominal_header(wd)).resolve())
+    seed = os.environ.pop("MISMATCH_SEED", None)
+    try:
+        trained, powers, why = pdet.model_reference(wd)
+    finally:
+        if saved is None:
+            os.environ.pop("SIGNOFF_HEADER", None)
+        else:
+            os.environ["SIGNOFF_HEADER"] = saved
+        if seed is not None:
+            os.environ["MISMATCH_SEED"] = seed
     if trained is None:
         return None, why
     if powers is None:
