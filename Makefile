@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 export CORNER
 
-.PHONY: help budget lane lane-behav eq vco checks test kat signoff pending plots clean train logic
+.PHONY: help budget lane lane-behav eq vco checks test kat signoff pending plots clean train logic model pdet pdet-mc
 
 help:
 	@echo "make budget              channel loss at 625 MHz, boost needed, eye estimate"
@@ -12,6 +12,8 @@ help:
 	@echo "make eq | make vco       the equaliser and VCO benches at CORNER"
 	@echo "make train [CORNER=ss]   characterise, train the logic on the model at +-200 ppm, plot the trace"
 	@echo "make logic               the logic bench: rtl/ around the model, reset test, replay, synthesis"
+	@echo "make model | make pdet   the model bench (lock at +-200 ppm) and the boost decision on transistors at CORNER"
+	@echo "make pdet-mc SEED=N      the power comparison's residual after its trim, kit mismatch with seed N"
 	@echo "make checks              each block's own short check at CORNER"
 	@echo "make test                known-answer tests, then signoff run, then the pending list"
 
@@ -35,6 +37,16 @@ logic:
 
 train:
 	$(PYTHON) model/train.py
+
+model:
+	$(PYTHON) benches/model.py
+
+pdet:
+	$(PYTHON) benches/pdet.py
+
+SEED ?= 1
+pdet-mc:
+	MISMATCH_SEED=$(SEED) $(PYTHON) benches/pdet_mc.py
 
 checks:
 	$(PYTHON) benches/check_ffe.py
