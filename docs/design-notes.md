@@ -545,14 +545,17 @@ each on its widest or near-widest eye: kept (commit b03124a).
 Still failing, ff: training holds boost 0 because the trim search lands at 7, not at the 16 that model_power finds
 on the same parameters. Seen in build/alpha/model_ff/pwr_p200.txt (and m200): in the five calibration windows
 (pc_cal = 1, both phases on the la output) hold B exceeds hold A by 3.2, 11.9, 13.7, 6.7 mV and then falls 2.4 mV
-below it, so the search reads a drift as offset and keeps trim 7, leaving +11.4 mV on the equaliser side (about
-1/3 of the power): code 0 wins whatever alpha is. Cause: in the training bench the trim search starts at 0.49 us,
-while the limiter's power is still moving (the held powers go 42 -> 35 -> 40 mV over the search); model_power
-starts it after 1 us of settling and finds 16. The pre-change ff run (build/model/bench/ff, 05:16, earlier cells)
-shows the same drift at half the power level (2 to 7 mV) and still landed at 15. Not in this block: the fix is in
-the sequencer (trim search after the la's swing loop and the bottom detector have settled, or repeated once
-after the band search), for the logic's owner; alpha 0.904 gives ff its widest code (4) once the trim is right
-(model_power, scratch kscan at k = 1.13).
+below it, so the search keeps trim 7, leaving +11.4 mV on the equaliser side (about
+1/3 of the power): code 0 wins whatever alpha is. Cause: the held powers of one calibration window differ by
+up to 14 mV even though both phases see the same la output, and not only while the lane starts: model_power on
+the same parameters (scratch, `build/alpha/ffts`) shows A / B of 44.9 / 44.2, 38.5 / 47.9, 35.3 / 49.6,
+35.9 / 45.5 mV with 1 us of settling, yet lands at trim 16 (t_settle 1 us) and 15 (0.45 us) and trains code 4.
+So the search reads the held power's pattern-dependent ripple (PRBS7 repeats every 102 ns against sqr.tau 48 ns
+at ff) as offset, and where it lands depends on the pattern's phase against the windows. The pre-change ff run
+(build/model/bench/ff, 05:16, earlier cells) shows the same spread at half the power level (2 to 7 mV) and landed
+at 15. Not in this block: the fix belongs to the comparison and its search (ripple under 1 trim LSB in the cal
+windows, or an average over more windows), for their owners; alpha 0.904 gives ff its widest code (4) once the
+trim is right (model_power on the model bench's ff parameters, and scratch kscan at k = 1.13).
 
 ## fogrx_sqr and fogrx_bias: design notes
 
