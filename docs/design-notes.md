@@ -109,6 +109,20 @@ and its bench come first; each block's own notes follow, written beside the bloc
     eye 86.7 mVppd / 0.891 UI, `f_residual_pct = 0.240`, `start_phase_ui = 0.102`, `cpu_s = 1523.4`; replay 0
     errors, 0 vote-sign errors at both.
 
+13. **Training held the boost at code 0 at ss and ff** (second cut, first whole signoff run of this issue on a clean
+   clone: model bench boost 0 at ss and ff, lane eye 13 mVppd at ff and 59 errors at ss on those codes; pdet at tt:
+   held powers A / B 32.5 / 30.6 mV at code 0). Cause, across blocks: the limiter's output carries only about 58 %
+   of a square wave's mean square, so at the plan's α = 0.85 its power equals the equaliser's already at code 0
+   (the architecture's budget assumed a limited square wave, power α² × level²), and the decisions at codes 0 to 2
+   sit inside the trim's one-sided residual and the pattern ripple of the swing loop. Fix, in part: α chosen by the
+   model's eye sweep over codes, 0.904 (fogrx_la, la/bdet notes): the model trains code 3 at tt and ss; ff still
+   holds code 0, where the trim search lands at 7 instead of about 16 (held-power ripple of up to 14 mV in the
+   calibration windows). Open on the pending list (review L2).
+14. **The lane voided every figure of a corner when the replayed checker never synchronised** (signoff run, ss:
+   every lane row "gave no value"). Cause: the bench exited non-zero for a figure it could state. Fix: a checker
+   that never synchronised counts every replayed bit as an error (`replay_prbs_errors`), and the run's other
+   figures stand.
+
 ## Channel budget and measurement code: design notes
 
 Files: `model/budget.py` (generator of `model/channel.spice` and `model/channel_ladder.spice`, plot
