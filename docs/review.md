@@ -38,10 +38,10 @@ second cut (design notes, each block's section); the signoff run of this issue i
 | id | finding | answered by | status |
 |---|---|---|---|
 | L1 | the ring has a stable state in which it does not oscillate | fogrx_vco second cut: each node pair held apart by cross-coupled NMOS pulling low through the node's own sink, so no pair can rest both high; vco bench starts the ring from a 100 ns supply ramp with no `.ic` (nominal and mismatch seeds 1 to 4, band 8 and the band nearest 625 MHz): `startup_ns` 39.9 / 38.0 / 134.1 (tt / ss / ff), 176.5 at ss_cold; the first cut's stuck state forced by `.ic` is left at all seven corners (`stuck_state_left` = 1); rows `vco_startup` (≤ 200 ns) and `vco_leaves_stuck_state` | answered; the lane still starts from the running ring by `.ic`, which this run justifies |
-| L2 | the power comparison cannot resolve adjacent codes | one squarer time-shared within each window (fogrx_sqr), two holds, a 5-bit trim and a StrongARM (fogrx_pcmp); the squarer's pedestal and gain cancel (path mismatch −0.02 % at tt, σ 0.05 %), the residual after the trim is 0.37 to 1.66 mV (`MISMATCH_SEED=1..8 CORNER=tt python3 benches/pdet_mc.py`); the pdet bench runs the trim search and the whole boost search from code 0 (`benches/pdet.py`) | **open**: the limiter output carries only ~58 % of a square wave's mean square, so at α = 0.85 its power equals the equaliser's already at code 0 (held powers 32.5 / 30.6 mV at tt) and the search holds at code 0; the adjacent-code step near code 0 (0.54 mV) is below the residual; the model also shows the decision at code 0 moving with the pattern's phase (the limiter's swing follows the bottom detector's droop over each 102 ns PRBS7 period). Rows `pdet_agrees`, `pdet_resid`, `lock_time`, `model_errors` pending |
+| L2 | the power comparison cannot resolve adjacent codes | one squarer time-shared within each window (fogrx_sqr), two holds, a 5-bit trim and a StrongARM (fogrx_pcmp): the squarer's pedestal and gain cancel (path mismatch −0.02 % at tt, σ 0.05 %); residual after the trim over the step near the trained code 0.018 to 0.054 for 8 seeds at tt (row `pdet_resid`, met); α chosen by the model's eye sweep, 0.904 (fogrx_la); the pdet bench runs the trim search and the whole boost search from code 0: 0 disagreements at tt (both hold code 3) (signoff run C, README) | **open** at ss (transistors hold 0, model 3) and ff (model's trim search lands at 7, training holds 0): rows `pdet_agrees`, `eye_height`, `eye_width` at ff pending; near codes 0 to 2 the powers differ by less than the trim's one-sided residual and the swing loop's pattern ripple |
 | L3 | Kp falls to 1.2 % at slow transistors, cold and low supply | Kp as a switched fraction (1/59) of a copy of the control current, runs sized from a measured period (vco bench): 2.16 / 2.13, 2.11 / 2.04, 2.35 / 2.31 % up / dn at tt / ss / ff; rows `kp_up`, `kp_dn` | in part: 1.31 / 1.25 % at ss_cold and 3.35 / 3.21 % at ff_hot_lv (pending `vco_kp_crossed`): the ring's f goes as I_sum^0.75 to I_sum^1.9 over the crossings |
 | L4 | drift and supply sensitivity exceed the integral range | the model holds lock through +20 °C at 1 °C/µs and +10 / −30 mV supply steps, and loses it after about +31 °C (`make train` drift runs, model section of the design notes) | open (pending `review_case5_vco_drift`): no regulated ring supply, compensated current or band tracking yet |
-| L5 | the lane costs six times its budget | one lane transient a corner (no ring start run), KLU and the lane's step (`spice.LANE_OPTIONS`); digital cells in clocked CMOS, 1066 → 712 transistors (digital-only deck 198 → 130 CPU-s, `python3 benches/check_demux.py --cost`); each bench prints `cpu_s`, recorded as goals | open: the lane bench costs 1065 to 1523 CPU-s a corner (most of it device evaluation), the pdet bench about 46 CPU-minutes at tt; CI over 30 minutes (pending `lane_cost`, `ci_wall_time`) |
+| L5 | the lane costs six times its budget | one lane transient a corner (no ring start run), KLU and the lane's step (`spice.LANE_OPTIONS`); digital cells in clocked CMOS, 1066 → 712 transistors (digital-only deck 198 → 130 CPU-s, `python3 benches/check_demux.py --cost`); each bench prints `cpu_s` | open: lane 1215 to 1347 CPU-s a corner, pdet 1134 to 1447, vco up to 998 (run C); CI over 30 minutes (pending `lane_cost`, `ci_wall_time`) |
 | L6 | the equaliser's compression is measured where the boost branch is off | eq bench: compression per code from a 625 MHz sine at 800 mVppd at the pads, loaded as in the lane; the boost branch redrawn as three degenerated sub-pairs, each on its own DAC bit: `compression_max_db` 0.50 / 0.49 / 0.49 (tt / ss / ff), ≤ 0.60 at the crossings; the model's ffe fitted per code to the ac and large-signal runs (fit error 2.1 to 2.8 %); row `ffe_compression` | answered |
 | L7 | an integral-code carry kicks the DAC's gate line | current-steering integral legs (each leg's current always flows, into the summing node or a dump); the vco bench steps icode 127 → 128 → 127 → 191 in one transient: the carry settles within 2.85 ns | in part: a one-period kick of 0.7 to 2.3 % remains from the switches' charge (pending `vco_carry_kick`) |
-| L8 | the lane starts locked by the bench's own corrections | the lane takes the logic's codes from the model at its corner unchanged (`codes_trained`), no icode correction; the VCO table for the model is taken at the lane's loads and settings (`spice.LANE_OPTIONS`); `f_residual_pct` is printed and held to ±0.1 % by the row `f_residual` | open: −0.19 to +0.58 % measured (lane bench, tt and ss), pending `f_residual` |
+| L8 | the lane starts locked by the bench's own corrections | the lane takes the logic's codes from the model at its corner unchanged (`codes_trained` = 1 at every corner), no icode correction; the VCO table for the model is taken at the lane's loads and settings (`spice.LANE_OPTIONS`); `f_residual_pct` printed and held to ±0.1 % by the row `f_residual`; model eye against the transistors' within 4.1 % at every corner (run C) | open: +0.192 / +0.216 / −0.036 % at tt / ss / ff (run C), pending `f_residual` |
