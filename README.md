@@ -24,7 +24,8 @@ Links" (Lee and Choi): the boost is trained by comparing the equaliser's power w
 Figures on the schematic (every cell on the kit's transistors with the architecture's wire loads; nothing is drawn
 yet) and on the model. Run **C**: the signoff run inside `bash .ci/run` on a clean clone of commit c1370d7 (the cells,
 benches and configuration of this README; only docs and the pending list changed after it): `signoff run
-signoff/fogrx.toml`, three corners side by side on 8 cores, the spec part 34 minutes wall. The codes in the lane
+signoff/fogrx.toml`, three corners side by side on 8 cores: the spec part 34 minutes wall, with the four faults 54
+minutes (its verdict was FAIL only on three pending rows that no longer failed; they are removed). The codes in the lane
 are the ones the logic found on the model at that corner (`lane.codes_trained` = 1 at every corner); the row
 'energy' is judged at tt only, as the specification states it. **Bold**: missed, on `signoff/pending`.
 
