@@ -104,36 +104,4 @@ XBN2 b2p b2n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15        ; as bit 0
 XBP2 b2p b2n vcas vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15          ; as bit 0
 XQN2 b2q b2p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15        ; as bit 0
 XQP2 b2q b2p vcas vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15          ; as bit 0
-* ---- wire loads ----
-cw_tp tp vss 2f        ; wire load
-cw_tn tn vss 2f        ; wire load
-cw_cmi cmi vss 2f      ; wire load
-cw_hp hp vss 2f        ; wire load
-cw_hn hn vss 2f        ; wire load
-cw_outp outp vss 2f    ; wire load
-cw_outn outn vss 2f    ; wire load
-cw_tf tf vss 2f        ; wire load
-cw_th0 th0 vss 2f      ; wire load
-cw_th1 th1 vss 2f      ; wire load
-cw_th2 th2 vss 2f      ; wire load
-cw_s30p s30p vss 2f    ; wire load
-cw_s30n s30n vss 2f    ; wire load
-cw_s31p s31p vss 2f    ; wire load
-cw_s31n s31n vss 2f    ; wire load
-cw_s32p s32p vss 2f    ; wire load
-cw_s32n s32n vss 2f    ; wire load
-cw_uf uf vss 2f        ; wire load
-cw_u0 u0 vss 2f        ; wire load
-cw_u1 u1 vss 2f        ; wire load
-cw_u2 u2 vss 2f        ; wire load
-cw_vcas vcas vss 2f    ; wire load
-cw_b0n b0n vss 2f      ; wire load
-cw_b0p b0p vss 2f      ; wire load
-cw_b0q b0q vss 2f      ; wire load
-cw_b1n b1n vss 2f      ; wire load
-cw_b1p b1p vss 2f      ; wire load
-cw_b1q b1q vss 2f      ; wire load
-cw_b2n b2n vss 2f      ; wire load
-cw_b2p b2p vss 2f      ; wire load
-cw_b2q b2q vss 2f      ; wire load
 .ends fogrx_ffe

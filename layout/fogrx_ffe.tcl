@@ -1,0 +1,397 @@
+# fogrx_ffe layout: the feed-forward equaliser of cells/fogrx_ffe.spice, drawn with the kit's device generators
+# (sky130A.tcl) and hand-written wires.  Run: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/
+# sky130A.magicrc layout/fogrx_ffe.tcl ; it writes build/layout/fogrx_ffe.gds (env FFE_GDS overrides the path).
+#
+# Floorplan (x to the right, y up, um; the signal path is mirror-symmetric about x = 0):
+#   y   0 .. 45   bias DAC: 144 unit fingers (5/2 um) of XMB, XMF, XMU0..2 in one common-centroid array of 6 rows
+#   y  45 .. 55   tail switches XSH*, XSF* and the flat tail's cascode XCF, one row; XMC (vcas diode) at its right
+#   y  55 .. 60   channel: the switch gates b*p, b*q and vcas, m2 tracks
+#   y  60 .. 66   degeneration resistors, all 14 units in one row
+#   y  66 .. 78   the pairs: boost sub-pairs at the centre, the flat pair outside them
+#   y  79 .. 105  input network (ladder, high-pass R, tap caps) and the loads; the high-pass caps on top
+#   x -32 .. -21  the three bit inverter chains (b -> bn -> bp -> bq) beside the signal rows
+# Routing: m1 in the devices, m2 horizontal tracks (over the devices), m3 vertical, m4 for the MIM top plates.
+
+set gds [expr {[info exists env(FFE_GDS)] ? $env(FFE_GDS) : "build/layout/fogrx_ffe.gds"}]
+drc off
+load fogrx_ffe
+snap internal
+
+# ---- primitives (um) ----
+proc q {v} { return [expr {round($v * 200.0) / 200.0}] }
+proc R {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { set t $x1; set x1 $x2; set x2 $t }
+    if {$y1 > $y2} { set t $y1; set y1 $y2; set y2 $t }
+    box [q $x1]um [q $y1]um [q $x2]um [q $y2]um
+    paint $layer
+}
+proc H {layer y x1 x2 {w 0.3}} { R $layer $x1 [expr {$y - $w/2}] $x2 [expr {$y + $w/2}] }
+proc V {layer x y1 y2 {w 0.4}} { R $layer [expr {$x - $w/2}] $y1 [expr {$x + $w/2}] $y2 }
+proc pad {layer x y wx wy} { R $layer [expr {$x - $wx/2}] [expr {$y - $wy/2}] [expr {$x + $wx/2}] [expr {$y + $wy/2}] }
+# via1: m1 enclosure 0.055 (+0.03 along y), m2 0.055 (+0.03 along x)
+proc V1 {x y} { pad m1 $x $y 0.26 0.32; pad m2 $x $y 0.32 0.26; pad via1 $x $y 0.26 0.26 }
+proc V2 {x y} { pad m2 $x $y 0.4 0.4; pad m3 $x $y 0.4 0.4; pad via2 $x $y 0.28 0.28 }
+proc V3 {x y} { pad m3 $x $y 0.5 0.5; pad m4 $x $y 0.5 0.5; pad via3 $x $y 0.32 0.32 }
+proc V12 {x y} { V1 $x $y; V2 $x $y }
+proc V123 {x y} { V1 $x $y; V2 $x $y; V3 $x $y }
+# substrate tap strip (p+ diffusion, licon, li, mcon, m1), tied to vss
+proc T {x1 x2 y} {
+    R psd $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    R psc [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
+    R li $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
+    R mcon [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+    H m1 $y $x1 $x2 0.3
+}
+proc L {name layer x y} { box [q $x]um [q $y]um [q $x]um [q $y]um; label $name c $layer }
+
+# ---- devices: one generated cell per size, placed by its origin (the generator centres the device on it) ----
+proc mk {gen cell params} {
+    set p [dict merge [sky130::${gen}_defaults] $params]
+    catch {set p [sky130::${gen}_check $p]}
+    cellname create $cell
+    pushstack $cell
+    sky130::${gen}_draw $p
+    popstack
+}
+proc place {cell inst x y {orient 0}} {
+    box position [q $x]um [q $y]um
+    getcell $cell $orient child 0 0
+    identify $inst
+}
+# S/D strip k (0..nf) of a device centred at x0: pitch l + 0.29, or 0.48 where the generator interleaves the
+# gate contacts of short fingers (l < 0.26, nf > 1)
+proc sx {x0 nf l k} {
+    set p [expr {($nf > 1 && $l < 0.26) ? 0.48 : $l + 0.29}]
+    return [expr {$x0 + ($k - $nf / 2.0) * $p}]
+}
+
+# Cells (w per finger).  guard 0: taps are drawn as strips between rows, and the array shares one diffusion.
+mk sky130_fd_pr__nfet_01v8 dac_row {w 5 l 2 nf 24 guard 0}            ;# one DAC row: 24 unit fingers, 12 drains
+mk sky130_fd_pr__nfet_01v8_lvt sw_2 {w 8 l 0.15 nf 2 guard 0}         ;# XSH0/XSF0 (16 um)
+mk sky130_fd_pr__nfet_01v8_lvt sw_4 {w 8 l 0.15 nf 4 guard 0}         ;# XSH1/XSF1/XCF (32 um)
+mk sky130_fd_pr__nfet_01v8_lvt sw_8 {w 8 l 0.15 nf 8 guard 0}         ;# XSH2/XSF2 (64 um)
+mk sky130_fd_pr__nfet_01v8_lvt bp_1 {w 5 l 0.15 nf 1 guard 0}         ;# XM30/XM40
+mk sky130_fd_pr__nfet_01v8_lvt bp_2 {w 5 l 0.15 nf 2 guard 0}         ;# XM31/XM41
+mk sky130_fd_pr__nfet_01v8_lvt bp_4 {w 5 l 0.15 nf 4 guard 0}         ;# XM32/XM42
+mk sky130_fd_pr__nfet_01v8_lvt fp_1 {w 10 l 0.3 nf 1 guard 0}         ;# XM1/XM2
+mk sky130_fd_pr__nfet_01v8 mc_1 {w 2 l 1 nf 1 guard 0 botc 0}         ;# XMC (gate contact on top only)
+mk sky130_fd_pr__nfet_01v8 inv_n {w 0.42 l 0.15 nf 1 guard 0 botc 0}  ;# logic NMOS, gate contact on top
+mk sky130_fd_pr__pfet_01v8 inv_p {w 1 l 0.15 nf 1 guard 1 topc 0 viagt 100 viagb 0 viagl 0 viagr 0} ;# logic PMOS in its n-tap ring, m1 on the ring's top
+mk sky130_fd_pr__res_high_po_0p69 rs_row {l 0.8 guard 0 nx 14}        ;# the 14 degeneration units, one row
+mk sky130_fd_pr__res_high_po_0p35 r_a {l 8.59 guard 0}                ;# XRAP/XRAN
+mk sky130_fd_pr__res_high_po_0p35 r_b {l 1.43 guard 0}                ;# XRBP/XRBN
+mk sky130_fd_pr__res_high_po_1p41 r_h {l 3.5 guard 0}                 ;# XRHP/XRHN
+mk sky130_fd_pr__res_high_po_2p85 r_l {l 6.6 guard 0}                 ;# XRLP/XRLN
+mk sky130_fd_pr__res_high_po_0p35 r_c {l 18 guard 0}                  ;# XRC
+mk sky130_fd_pr__cap_mim_m3_1 c_a {w 2.4 l 2.4}                       ;# XCAP/XCAN
+mk sky130_fd_pr__cap_mim_m3_1 c_h {w 10 l 10}                         ;# XCHP/XCHN
+
+load fogrx_ffe
+box values 0 0 0 0
+
+# =====================================================================================================
+# Bias DAC: 6 rows x 24 fingers (w 5, l 2).  Fingers 2c and 2c+1 share drain strip 2c+1 = unit column c; even
+# strips are vss.  Each row's drains are assigned by the pattern below: every row is a palindrome and rows r and
+# 5-r are equal, so XMB, XMF, XMU0, XMU1 and XMU2 (4, 12, 8, 16, 32 drains) share one centroid at the array's
+# centre and see the same gradients; the unit currents then ratio 1 : 2 : 4 : 3 : 1/2 as drawn.
+# =====================================================================================================
+set dac_pat {
+    {u2 u1 uf u2 u0 u2 u2 u0 u2 uf u1 u2}
+    {u2 uf u1 u2 ib u2 u2 ib u2 u1 uf u2}
+    {u1 u2 u0 u2 uf u1 u1 uf u2 u0 u2 u1}
+    {u1 u2 u0 u2 uf u1 u1 uf u2 u0 u2 u1}
+    {u2 uf u1 u2 ib u2 u2 ib u2 u1 uf u2}
+    {u2 u1 uf u2 u0 u2 u2 u0 u2 uf u1 u2}
+}
+# m2 tracks over each row (offset from the row's centre): sources, the diode's drain and the four unit drains
+set dac_trk {vss -2.0 ib -1.2 uf -0.4 u0 0.4 u1 1.2 u2 2.0}
+# m3 spines right of the array carry the unit drains up to the switch row, and ib to its pin
+set spine {ib 29.4 uf 30.2 u0 31.0 u1 31.8 u2 32.6}
+set dac_y0 4.0 ;# centre of row 0
+set dac_dy 7.4 ;# row pitch: the finger (5.9 um with its gate contacts) and a substrate tap strip between rows
+set xj -28.05  ;# m1 joiner of the two gate-contact bars at the left end of each row
+for {set r 0} {$r < 6} {incr r} {
+    set y [expr {$dac_y0 + $r * $dac_dy}]
+    place dac_row XDAC$r 0 $y
+    # gate contact bars (ib) over the fingers' top and bottom heads, joined at the left end
+    H m1 [expr {$y + 2.775}] $xj 27.315 0.23
+    H m1 [expr {$y - 2.775}] $xj 27.315 0.23
+    V m1 $xj [expr {$y - 2.89}] [expr {$y + 2.89}] 0.3
+    V1 $xj [expr {$y - 1.2}]
+    foreach {net dy} $dac_trk {
+        set x2 [expr {$net eq "vss" ? 28.6 : [dict get $spine $net] + 0.2}]
+        H m2 [expr {$y + $dy}] [expr {$net eq "ib" ? $xj - 0.16 : -27.64}] $x2 0.3
+        if {$net ne "vss"} { V2 [dict get $spine $net] [expr {$y + $dy}] }
+    }
+    V1 28.4 [expr {$y - 2.0}]
+    for {set k 0} {$k <= 24} {incr k} {
+        set x [sx 0 24 2 $k]
+        if {$k % 2 == 0} {
+            V1 $x [expr {$y - 2.0}]
+        } else {
+            set net [lindex $dac_pat $r [expr {($k - 1) / 2}]]
+            V1 $x [expr {$y + [dict get $dac_trk $net]}]
+        }
+    }
+}
+# substrate taps between the rows and at both ends, joined by an m1 vss rail at the right
+for {set r 0} {$r <= 6} {incr r} { T -28.6 28.6 [expr {$dac_y0 - 3.7 + $r * $dac_dy}] }
+set y_tap_top [expr {$dac_y0 - 3.7 + 6 * $dac_dy}]
+V m1 28.4 [expr {$dac_y0 - 3.85}] [expr {$y_tap_top + 0.15}] 0.4
+foreach {net x} $spine {
+    V m3 $x [expr {$dac_y0 + [dict get $dac_trk $net] - 0.2}] \
+        [expr {$net eq "ib" ? $dac_y0 + 5 * $dac_dy + [dict get $dac_trk ib] + 0.2 : 49.7 + [dict get {u2 -2.8 u1 -2.0 u0 -1.2 uf -0.4} $net] + 0.2}]
+}
+
+# =====================================================================================================
+# Tail switches, one row (w 8 per finger, l 0.15): sources on the unit drains, drains on the boost tails th0..2
+# or the flat tail tf.  XSH* and XSF* of one bit sit mirrored about XCF so tf's and th's taps are balanced.
+# =====================================================================================================
+set ys 49.7
+set sw_trk {u2 -2.8 u1 -2.0 u0 -1.2 uf -0.4 tf 0.4 th0 1.2 th1 2.0 th2 2.8}
+set ch_trk {b2p 0 b1p 1 b0p 2 vcas 3 b0q 4 b1q 5 b2q 6}  ;# gate channel above the row, index -> y
+proc chy {net} { global ys ch_trk; return [expr {$ys + 5.2 + 0.8 * [dict get $ch_trk $net]}] }
+set sw_dev {
+    XSH2 sw_8 8 u2 th2 b2p
+    XSH1 sw_4 4 u1 th1 b1p
+    XSH0 sw_2 2 u0 th0 b0p
+    XCF  sw_4 4 uf tf  vcas
+    XSF0 sw_2 2 u0 tf  b0q
+    XSF1 sw_4 4 u1 tf  b1q
+    XSF2 sw_8 8 u2 tf  b2q
+}
+set cur -14.0
+foreach {inst cell nf src drn gate} $sw_dev {
+    set hw [expr {$nf * 0.24 + 0.145}]
+    set x0 [expr {$cur + $hw}]
+    place $cell $inst $x0 $ys
+    for {set k 0} {$k <= $nf} {incr k} {
+        set net [expr {$k % 2 == 0 ? $src : $drn}]
+        V1 [sx $x0 $nf 0.15 $k] [expr {$ys + [dict get $sw_trk $net]}]
+    }
+    # interleaved gate contacts: even fingers at the bottom, odd at the top; two bars and a joiner at the left
+    set xg [expr {[sx $x0 $nf 0.15 0] - 0.45}]
+    H m1 [expr {$ys + 4.275}] $xg [expr {[sx $x0 $nf 0.15 $nf] - 0.335}] 0.23
+    H m1 [expr {$ys - 4.275}] $xg [expr {[sx $x0 $nf 0.15 $nf] - 0.335}] 0.23
+    V m1 $xg [expr {$ys - 4.39}] [chy $gate] 0.23
+    V1 $xg [chy $gate]
+    lappend ch_x($gate) $xg
+    set cur [expr {$cur + 2 * $hw + 1.6}]
+}
+foreach {net dy} $sw_trk {
+    set x2 [expr {[string index $net 0] eq "u" ? [dict get $spine $net] + 0.2 : 13.2}]
+    H m2 [expr {$ys + $dy}] -14.2 $x2 0.3
+    if {[string index $net 0] eq "u"} { V2 [dict get $spine $net] [expr {$ys + $dy}] }
+}
+
+# XMC: vcas diode (gate contact on top; the generator then centres its diffusion 0.155 um low)
+set xmc 24.0 ; set ymc 52.0
+place mc_1 XMC $xmc $ymc
+R m1 [expr {$xmc + 0.4}] [expr {$ymc + 0.6}] [expr {$xmc + 0.76}] [expr {$ymc + 1.235}]  ;# gate to drain
+V12 $xmc [expr {$ymc + 1.12}]
+V m1 [expr {$xmc - 0.645}] $y_tap_top [expr {$ymc + 0.5}] 0.23                            ;# source to the tap
+V m3 $xmc [expr {$ymc + 1.12}] 69.0
+lappend ch_x(vcas) $xmc
+V2 $xmc [chy vcas]
+
+# =====================================================================================================
+# Degeneration resistors: the 14 units in one row (pitch 1.17), P side left, N side mirrored right:
+# 32P x4 | 31P x2 | 30P | 30N | 31N x2 | 32N x4.  Top heads: the sub-pairs' sources; bottom heads: th0..2.
+# =====================================================================================================
+set yrs [expr {$ys + 13.2}]
+place rs_row XRS 0 $yrs
+set rs_s {s32p s32p s32p s32p s31p s31p s30p s30n s31n s31n s32n s32n s32n s32n}
+set rs_t {th2 th2 th2 th2 th1 th1 th0 th0 th1 th1 th2 th2 th2 th2}
+set rs_trk {th2 -2.05 th1 -1.4 th0 -0.75}
+set th_x {th0 10.0 th1 10.8 th2 11.6}
+for {set i 0} {$i < 14} {incr i} {
+    set x [expr {($i - 6.5) * 1.17}]
+    V1 $x [expr {$yrs + 1.4}]
+    V1 $x [expr {$yrs + [dict get $rs_trk [lindex $rs_t $i]]}]
+    lappend rsx([lindex $rs_s $i]) $x
+    lappend rsx([lindex $rs_t $i]) $x
+}
+foreach net {s32p s31p s30p s30n s31n s32n} {
+    H m2 [expr {$yrs + 1.4}] [expr {[lindex $rsx($net) 0] - 0.295}] [expr {[lindex $rsx($net) end] + 0.295}] 0.3
+}
+foreach {net dy} $rs_trk {
+    set xt [dict get $th_x $net]
+    H m2 [expr {$yrs + $dy}] [expr {[lindex $rsx($net) 0] - 0.16}] [expr {$xt + 0.2}] 0.3
+    V2 $xt [expr {$yrs + $dy}]
+    V2 $xt [expr {$ys + [dict get $sw_trk $net]}]
+    V m3 $xt [expr {$ys + [dict get $sw_trk $net]}] [expr {$yrs + $dy}]
+}
+
+# =====================================================================================================
+# The pairs (one row): XM30|XM40 at the centre, XM31|XM41, XM32|XM42 outside them, the flat pair XM1|XM2 at the
+# ends; every P device mirrored by its N device about x = 0, each sub-pair over its own degeneration resistors.
+# Tracks: drains (outn left, outp right) at +1.6, sources at -1.6.
+# =====================================================================================================
+set yp [expr {$yrs + 9.2}]
+#        inst cell nf   l    x     sources(k)  drains(k)  source net
+set pr_dev {
+    XM32 bp_4 4 0.15 -5.5  {0 2 4} {1 3} s32p
+    XM31 bp_2 2 0.15 -2.6  {0 2}   {1}   s31p
+    XM30 bp_1 1 0.15 -0.75 {1}     {0}   s30p
+    XM40 bp_1 1 0.15  0.75 {0}     {1}   s30n
+    XM41 bp_2 2 0.15  2.6  {0 2}   {1}   s31n
+    XM42 bp_4 4 0.15  5.5  {0 2 4} {1 3} s32n
+    XM1  fp_1 1 0.3  -8.5  {1}     {0}   tf
+    XM2  fp_1 1 0.3   8.5  {0}     {1}   tf
+}
+foreach {inst cell nf l x0 srcs drns snet} $pr_dev {
+    place $cell $inst $x0 $yp
+    foreach k $srcs { V1 [sx $x0 $nf $l $k] [expr {$yp - 1.6}] ; lappend sk($inst) [sx $x0 $nf $l $k] }
+    foreach k $drns { V1 [sx $x0 $nf $l $k] [expr {$yp + 1.6}] }
+    H m2 [expr {$yp - 1.6}] [expr {[lindex $sk($inst) 0] - 0.16}] [expr {[lindex $sk($inst) end] + 0.16}] 0.3
+}
+H m2 [expr {$yp + 1.6}] -15.7 -0.81 0.3   ;# outn
+H m2 [expr {$yp + 1.6}] 0.81 15.7 0.3     ;# outp
+# sources down to the degeneration row (m3), tf down to the switch row
+foreach {net x} {s32p -5.8 s31p -2.4 s30p -0.55 s30n 0.55 s31n 2.4 s32n 5.8} {
+    V2 $x [expr {$yp - 1.6}] ; V2 $x [expr {$yrs + 1.4}]
+    V m3 $x [expr {$yrs + 1.4}] [expr {$yp - 1.6}]
+}
+foreach x {-8.5 8.5} { R m1 [expr {$x - 0.25}] [expr {$yp - 5.39}] [expr {$x + 0.25}] [expr {$yp - 5.16}] }  ;# unused lower gate contact: m1 to min area
+foreach x {-8.205 8.205} {
+    V2 $x [expr {$yp - 1.6}] ; V2 $x [expr {$ys + 0.4}]
+    V m3 $x [expr {$ys + 0.4}] [expr {$yp - 1.6}]
+}
+# boost gates: bars over the top and bottom gate contacts of XM32..XM30 (hp) and XM40..XM42 (hn), joined outside
+foreach s {-1 1} {
+    set xj [expr {$s * 6.91}]
+    H m1 [expr {$yp + 2.775}] $xj [expr {$s * 0.605}] 0.23
+    H m1 [expr {$yp - 2.775}] $xj [expr {$s * 0.605}] 0.23
+    V m1 $xj [expr {$yp - 2.89}] [expr {$yp + 2.89}] 0.3
+    V12 $xj [expr {$yp + 2.2}]
+}
+
+# substrate taps beside the pair row (latch-up: every n-diffusion within 15 um of a p-tap): left on the bit-1 logic
+# tap strip, right on an m3 vss riser from the DAC's top tap strip
+T -21.2 -10.0 69.5
+T 10.0 20.5 69.5
+V12 20.0 $y_tap_top ; V12 20.0 69.5
+V m3 20.0 $y_tap_top 69.5
+
+# =====================================================================================================
+# Input network, mirrored about x = 0 (P side shown; N side at -x): ladder XRBP|XRBN at the centre on cmi,
+# XRHP next to it, XRAP outside, the tap cap XCAP beside XM1's gate, the load XRLN over outn, the high-pass cap
+# XCHP on top over its own gate net hp.  All resistors stand on one bottom line (yb) so cmi is one straight track.
+# =====================================================================================================
+set yb [expr {$yp + 7.0}]
+foreach s {-1 1} sfx {P N} osfx {N P} o {0 h} {
+    place r_b XRB$sfx [expr {$s * 1.2}] [expr {$yb + 2.995}]
+    place r_h XRH$sfx [expr {$s * 3.4}] [expr {$yb + 4.03}]
+    place r_a XRA$sfx [expr {$s * 5.6}] [expr {$yb + 6.575}]
+    place c_a XCA$sfx [expr {$s * 9.8}] [expr {$yb + 4.0}] $o   ;# N side mirrored: plates and contacts symmetric
+    place r_l XRL$osfx [expr {$s * 15.5}] [expr {$yb + 5.58}]
+    place c_h XCH$sfx [expr {$s * 7.5}] [expr {$yb + 20.0}] $o
+    # cmi: bottom heads of the ladder's inner resistors and the high-pass resistors
+    V1 [expr {$s * 1.2}] [expr {$yb + 1.0}]
+    V1 [expr {$s * 3.4}] [expr {$yb + 1.0}]
+    # tap node (tp/tn): XM1's gate, XRAP's bottom head, XCAP's bottom plate, XRBP's top head
+    V m1 [expr {$s * 8.5}] [expr {$yp + 5.16}] [expr {$yb + 1.8}] 0.29
+    V12 [expr {$s * 8.5}] [expr {$yb + 1.8}]
+    V m3 [expr {$s * 8.5}] [expr {$yb + 1.8}] [expr {$yb + 3.0}]
+    V1 [expr {$s * 5.6}] [expr {$yb + 1.8}]
+    H m2 [expr {$yb + 1.8}] [expr {$s * 8.7}] [expr {$s * 1.0}] 0.3
+    V2 [expr {$s * 1.2}] [expr {$yb + 1.8}]
+    V m3 [expr {$s * 1.2}] [expr {$yb + 1.8}] [expr {$yb + 3.8}]
+    V12 [expr {$s * 1.2}] [expr {$yb + 3.8}]
+    # high-pass node (hp/hn): the gate bars' joiner up to XCHP's bottom plate, XRHP's top head on the way
+    V m3 [expr {$s * 6.91}] [expr {$yp + 2.2}] [expr {$yb + 15.2}]
+    V12 [expr {$s * 3.4}] [expr {$yb + 5.9}]
+    H m3 [expr {$yb + 5.9}] [expr {$s * 3.4}] [expr {$s * 6.91}] 0.4
+    # input (inp/inn): XRAP's top head and XCAP's top plate up to XCHP's top plate, on m4
+    V123 [expr {$s * 5.6}] [expr {$yb + 11.9}]
+    V m4 [expr {$s * 5.6}] [expr {$yb + 11.9}] [expr {$yb + 15.6}] 0.6
+    V m4 [expr {$s * 10.53}] [expr {$yb + 4.0}] [expr {$yb + 15.6}] 1.0   ;# over XCAP's top plate (the generator puts it 0.73 um off centre, outward here)
+    # output: the pair row's drain track out to the load's bottom head
+    V2 [expr {$s * 15.5}] [expr {$yp + 1.6}]
+    V m3 [expr {$s * 15.5}] [expr {$yp + 1.6}] [expr {$yb + 1.2}]
+    V12 [expr {$s * 15.5}] [expr {$yb + 1.2}]
+    # vdd: the load's top head
+    V1 [expr {$s * 15.5}] [expr {$yb + 9.9}]
+}
+H m2 [expr {$yb + 1.0}] -3.56 3.56 0.3        ;# cmi
+H m2 [expr {$yb + 9.9}] -31.4 24.2 0.6        ;# vdd rail
+
+# XRC: vcas bias resistor, top head on the vdd rail, bottom head on the vcas spine (x = 24)
+place r_c XRC $xmc [expr {$yb + 9.9 - 10.0}]
+V1 $xmc [expr {$yb + 9.9}]
+V12 $xmc 69.0
+
+# =====================================================================================================
+# Bit logic: per bit i a row of three inverters I (b -> bn), B (bn -> bp, from vcas), Q (bp -> bq, from vcas);
+# NMOS over a tap strip, PMOS in its own n-tap ring above, vdd rail on top.  bp and bq drop on m3 to the channel.
+# =====================================================================================================
+set xI -29.5 ; set xB -26.0 ; set xQ -22.5
+foreach i {0 1 2} {
+    set yl [expr {62.0 + 7.5 * $i}]
+    set yn [expr {$yl + 1.355}]    ;# NMOS cell origin: diffusion centre at yl + 1.2
+    set yq [expr {$yl + 4.32}]     ;# PMOS cell origin: diffusion centre at yl + 4.5
+    T -32.4 -21.2 $yl
+    H m1 [expr {$yl + 6.75}] -31.4 -21.2 0.3
+    foreach c {I B Q} x [list $xI $xB $xQ] {
+        place inv_n X${c}N$i $x $yn
+        place inv_p X${c}P$i $x $yq
+        V m1 [expr {$x - 0.22}] $yl [expr {$yn - 0.1}] 0.23                    ;# NMOS source to the tap
+        V m1 $x [expr {$yn + 0.33}] [expr {$yq - 0.64}] 0.29                   ;# gates joined
+        V m1 [expr {$x + 0.6}] [expr {$yq + 1.04}] [expr {$yl + 6.75}] 0.3      ;# n-tap ring to vdd
+        V1 [expr {$x + 0.22}] [expr {$yl + 1.2}]                                ;# drains joined on m2
+        V1 [expr {$x + 0.22}] [expr {$yl + 4.2}]
+        V m2 [expr {$x + 0.22}] [expr {$yl + 1.2}] [expr {$yl + 4.2}] 0.26
+    }
+    V m1 [expr {$xI - 0.22}] [expr {$yq + 0.5}] [expr {$yl + 6.75}] 0.23       ;# XIP's source to vdd
+    foreach x [list $xB $xQ] { V1 [expr {$x - 0.22}] [expr {$yl + 4.8}] }       ;# XBP, XQP sources on vcas
+    H m2 [expr {$yl + 4.8}] -28.0 [expr {$xQ - 0.09}] 0.26
+    V2 -27.8 [expr {$yl + 4.8}]
+    # bn: I's drains to B's gate; bp: B's drains to Q's gate; gate vias on a stub left of the gate line
+    foreach {xd xg y} [list $xI $xB 2.4 $xB $xQ 3.2] {
+        R m1 [expr {$xg - 0.63}] [expr {$yl + $y - 0.16}] $xg [expr {$yl + $y + 0.16}]
+        V1 [expr {$xg - 0.5}] [expr {$yl + $y}]
+        H m2 [expr {$yl + $y}] [expr {$xd + 0.22}] [expr {$xg - 0.5}] 0.26
+    }
+    set xbp [expr {$xB + 1.0 + 0.8 * $i}]
+    set xbq [expr {$xQ + 1.0 + 0.8 * $i}]
+    V2 $xbp [expr {$yl + 3.2}]
+    H m2 [expr {$yl + 2.0}] [expr {$xQ + 0.22}] [expr {$xbq + 0.2}] 0.26
+    V2 $xbq [expr {$yl + 2.0}]
+    V m3 $xbp [chy b${i}p] [expr {$yl + 3.2}]
+    V m3 $xbq [chy b${i}q] [expr {$yl + 2.0}]
+    V2 $xbp [chy b${i}p] ; lappend ch_x(b${i}p) $xbp
+    V2 $xbq [chy b${i}q] ; lappend ch_x(b${i}q) $xbq
+    V12 -31.2 [expr {$yl + 6.75}]
+    V12 -32.2 $yl
+    L b$i m1 $xI [expr {$yl + 2.6}]
+}
+lappend ch_x(vcas) -27.8
+V2 -27.8 [chy vcas]
+V m3 -27.8 [chy vcas] [expr {62.0 + 15.0 + 4.8}]
+V m3 -31.2 [expr {62.0 + 6.75}] [expr {$yb + 9.9}]
+V2 -31.2 [expr {$yb + 9.9}]
+H m1 $y_tap_top -32.4 -28.6 0.3
+V12 -32.2 $y_tap_top
+V m3 -32.2 $y_tap_top [expr {62.0 + 15.0}]
+# the channel's tracks, each from its leftmost to its rightmost via
+foreach {net idx} $ch_trk {
+    set xs [lsort -real $ch_x($net)]
+    H m2 [chy $net] [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}] 0.3
+}
+
+# =====================================================================================================
+# Ports, labelled on metal
+# =====================================================================================================
+L inp m4 -10.53 [expr {$yb + 10.0}]
+L inn m4 10.53 [expr {$yb + 10.0}]
+L outn m3 -15.5 [expr {$yp + 4.0}]
+L outp m3 15.5 [expr {$yp + 4.0}]
+L ib m3 29.4 [expr {$dac_y0 + 2 * $dac_dy}]
+L vdd m2 0.0 [expr {$yb + 9.9}]
+L vss m1 28.4 [expr {$dac_y0 + 2 * $dac_dy + 3.7}]
+
+select top cell
+puts "FFE_BBOX [box values]"
+file mkdir [file dirname $gds]
+gds write $gds
+quit -noprompt
