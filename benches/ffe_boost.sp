@@ -20,11 +20,12 @@ cp0 op0 0 35f
 cn0 on0 0 35f
 .control
 set num_threads=1
-ac lin 2 1meg 625meg
-let h7 = mag(v(op7) - v(on7))
-let h0 = mag(v(op0) - v(on0))
-let b7 = 20 * log10(h7[1] / h7[0])
-let b0 = 20 * log10(h0[1] / h0[0])
+ac lin 1 1meg 1meg
+let dc7 = mag(v(op7) - v(on7))
+let dc0 = mag(v(op0) - v(on0))
+ac lin 1 625meg 625meg
+let b7 = 20 * log10(mag(v(op7) - v(on7)) / ac1.dc7)
+let b0 = 20 * log10(mag(v(op0) - v(on0)) / ac1.dc0)
 echo boost_code7_db = $&b7
 echo boost_code0_db = $&b0
 .endc
