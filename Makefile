@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 export CORNER
 
-.PHONY: help budget lane lane-behav eq vco checks test kat signoff pending plots clean train logic model pdet pdet-mc
+.PHONY: help budget lane lane-behav eq vco checks test kat signoff pending plots clean train logic model pdet pdet-mc layout
 
 help:
 	@echo "make budget              channel loss at 625 MHz, boost needed, eye estimate"
@@ -15,6 +15,7 @@ help:
 	@echo "make model | make pdet   the model bench (lock at +-200 ppm) and the boost decision on transistors at CORNER"
 	@echo "make pdet-mc SEED=N      the power comparison's residual after its trim, kit mismatch with seed N"
 	@echo "make checks              each block's own short check at CORNER"
+	@echo "make layout [CORNER=ss]  draw fogrx_ffe, DRC, LVS, extract, then eq and lane on it (LAYOUT=check: no benches)"
 	@echo "make test                known-answer tests, then signoff run, then the pending list"
 
 budget:
@@ -47,6 +48,10 @@ pdet:
 SEED ?= 1
 pdet-mc:
 	MISMATCH_SEED=$(SEED) $(PYTHON) benches/pdet_mc.py
+
+LAYOUT ?= all
+layout:
+	sh layout/build.sh $(LAYOUT)
 
 checks:
 	$(PYTHON) benches/check_ffe.py
