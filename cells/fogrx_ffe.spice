@@ -42,8 +42,8 @@ XCHN inn hn sky130_fd_pr__cap_mim_m3_1 w=10 l=10         ; = XCHP
 XRHP hp cmi vss sky130_fd_pr__res_high_po_1p41 l=3.5     ; 1.08 kohm to the ladder centre (the input CM): corner 1/(2 pi R (C + Cg)) ~ 0.6 GHz
 XRHN hn cmi vss sky130_fd_pr__res_high_po_1p41 l=3.5     ; = XRHP
 * ---- the two pairs and the shared load ----
-XM1 outn tp tf vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.3 nf=1   ; flat: W/L 33 for Vov ~0.15 V at its 150 uA minimum (code 7), against +-80 mV from the tap; lvt for tail headroom at 0.85 mA (code 0); 3 um^2: its Vt mismatch, gained 5x against the tapped signal, sets the output offset
-XM2 outp tn tf vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.3 nf=1   ; = XM1
+XM1 outn tp tf vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.3 nf=2   ; nf 2 (was 1): drawn as two 5 um fingers, common centroid A B B A with XM2 (layout/fogrx_ffe.tcl); flat: W/L 33 for Vov ~0.15 V at its 150 uA minimum (code 7), against +-80 mV from the tap; lvt for tail headroom at 0.85 mA (code 0); 3 um^2: its Vt mismatch, gained 5x against the tapped signal, sets the output offset
+XM2 outp tn tf vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.3 nf=2   ; = XM1
 * boost branch: three binary-weighted sub-pairs, each degenerated and fed by one DAC bit (unit = 100 uA, 5 um a side,
 * 902 ohm a side): each clips at ~I x (Rs + 1/gm) ~ 0.5 V differential whatever the code
 XM30 outn hp s30p vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1   ; unit: 10 uA/um, Vov ~0.15 V; lvt for the tail's headroom under 1.37 V of gate CM at ss

@@ -6,8 +6,8 @@
 #   y   0 .. 45   bias DAC: 144 unit fingers (5/2 um) of XMB, XMF, XMU0..2 in one common-centroid array of 6 rows
 #   y  45 .. 55   tail switches XSH*, XSF* and the flat tail's cascode XCF, one row; XMC (vcas diode) at its right
 #   y  55 .. 60   channel: the switch gates b*p, b*q and vcas, m2 tracks
-#   y  60 .. 66   degeneration resistors, all 14 units in one row
-#   y  66 .. 78   the pairs: boost sub-pairs at the centre, the flat pair outside them
+#   y  60 .. 66   degeneration resistors, 7 units a side, each group under its sub-pair
+#   y  66 .. 78   the pairs: the flat pair at the centre (common centroid A B B A), boost sub-pairs outside
 #   y  79 .. 105  input network (ladder, high-pass R, tap caps) and the loads; the high-pass caps on top
 #   x -32 .. -21  the three bit inverter chains (b -> bn -> bp -> bq) beside the signal rows
 # Routing: m1 in the devices, m2 horizontal tracks (over the devices), m3 vertical, m4 for the MIM top plates.
@@ -32,6 +32,8 @@ proc pad {layer x y wx wy} { R $layer [expr {$x - $wx/2}] [expr {$y - $wy/2}] [e
 proc V1 {x y} { pad m1 $x $y 0.26 0.32; pad m2 $x $y 0.32 0.26; pad via1 $x $y 0.26 0.26 }
 proc V2 {x y} { pad m2 $x $y 0.4 0.4; pad m3 $x $y 0.4 0.4; pad via2 $x $y 0.28 0.28 }
 proc V3 {x y} { pad m3 $x $y 0.5 0.5; pad m4 $x $y 0.5 0.5; pad via3 $x $y 0.32 0.32 }
+# via1 on a gate contact between strip ends: the m1 enclosure's extra along x, to keep 0.14 um from the strips
+proc V1x {x y} { pad m1 $x $y 0.32 0.26; pad m2 $x $y 0.26 0.32; pad via1 $x $y 0.26 0.26 }
 proc V12 {x y} { V1 $x $y; V2 $x $y }
 proc V123 {x y} { V1 $x $y; V2 $x $y; V3 $x $y }
 # substrate tap strip (p+ diffusion, licon, li, mcon, m1), tied to vss
@@ -73,11 +75,11 @@ mk sky130_fd_pr__nfet_01v8_lvt sw_8 {w 8 l 0.15 nf 8 guard 0}         ;# XSH2/XS
 mk sky130_fd_pr__nfet_01v8_lvt bp_1 {w 5 l 0.15 nf 1 guard 0}         ;# XM30/XM40
 mk sky130_fd_pr__nfet_01v8_lvt bp_2 {w 5 l 0.15 nf 2 guard 0}         ;# XM31/XM41
 mk sky130_fd_pr__nfet_01v8_lvt bp_4 {w 5 l 0.15 nf 4 guard 0}         ;# XM32/XM42
-mk sky130_fd_pr__nfet_01v8_lvt fp_1 {w 10 l 0.3 nf 1 guard 0}         ;# XM1/XM2
+mk sky130_fd_pr__nfet_01v8_lvt fp_4 {w 5 l 0.3 nf 4 guard 0}          ;# XM1 and XM2 in one diffusion, 2 fingers each
 mk sky130_fd_pr__nfet_01v8 mc_1 {w 2 l 1 nf 1 guard 0 botc 0}         ;# XMC (gate contact on top only)
 mk sky130_fd_pr__nfet_01v8 inv_n {w 0.42 l 0.15 nf 1 guard 0 botc 0}  ;# logic NMOS, gate contact on top
 mk sky130_fd_pr__pfet_01v8 inv_p {w 1 l 0.15 nf 1 guard 1 topc 0 viagt 100 viagb 0 viagl 0 viagr 0} ;# logic PMOS in its n-tap ring, m1 on the ring's top
-mk sky130_fd_pr__res_high_po_0p69 rs_row {l 0.8 guard 0 nx 14}        ;# the 14 degeneration units, one row
+mk sky130_fd_pr__res_high_po_0p69 rs_7 {l 0.8 guard 0 nx 7}           ;# 7 degeneration units a side, one row
 mk sky130_fd_pr__res_high_po_0p35 r_a {l 8.59 guard 0}                ;# XRAP/XRAN
 mk sky130_fd_pr__res_high_po_0p35 r_b {l 1.43 guard 0}                ;# XRBP/XRBN
 mk sky130_fd_pr__res_high_po_1p41 r_h {l 3.5 guard 0}                 ;# XRHP/XRHN
@@ -195,17 +197,19 @@ lappend ch_x(vcas) $xmc
 V2 $xmc [chy vcas]
 
 # =====================================================================================================
-# Degeneration resistors: the 14 units in one row (pitch 1.17), P side left, N side mirrored right:
-# 32P x4 | 31P x2 | 30P | 30N | 31N x2 | 32N x4.  Top heads: the sub-pairs' sources; bottom heads: th0..2.
+# Degeneration resistors: the 14 units in two rows of 7 (pitch 1.17) mirrored about x = 0, each group under its own
+# sub-pair: 32P x4 | 31P x2 | 30P  (gap for tf)  30N | 31N x2 | 32N x4.  Top heads: the sub-pairs' sources (s3*),
+# bottom heads: the tails th0..2.
 # =====================================================================================================
 set yrs [expr {$ys + 13.2}]
-place rs_row XRS 0 $yrs
+place rs_7 XRSP -6.11 $yrs
+place rs_7 XRSN 6.11 $yrs
 set rs_s {s32p s32p s32p s32p s31p s31p s30p s30n s31n s31n s32n s32n s32n s32n}
 set rs_t {th2 th2 th2 th2 th1 th1 th0 th0 th1 th1 th2 th2 th2 th2}
 set rs_trk {th2 -2.05 th1 -1.4 th0 -0.75}
-set th_x {th0 10.0 th1 10.8 th2 11.6}
+set th_x {th0 11.0 th1 11.8 th2 12.6}
 for {set i 0} {$i < 14} {incr i} {
-    set x [expr {($i - 6.5) * 1.17}]
+    set x [expr {$i < 7 ? -6.11 + ($i - 3) * 1.17 : 6.11 + ($i - 10) * 1.17}]
     V1 $x [expr {$yrs + 1.4}]
     V1 $x [expr {$yrs + [dict get $rs_trk [lindex $rs_t $i]]}]
     lappend rsx([lindex $rs_s $i]) $x
@@ -223,45 +227,60 @@ foreach {net dy} $rs_trk {
 }
 
 # =====================================================================================================
-# The pairs (one row): XM30|XM40 at the centre, XM31|XM41, XM32|XM42 outside them, the flat pair XM1|XM2 at the
-# ends; every P device mirrored by its N device about x = 0, each sub-pair over its own degeneration resistors.
-# Tracks: drains (outn left, outp right) at +1.6, sources at -1.6.
+# The pairs (one row, mirrored about x = 0).  The flat pair at the centre in one diffusion, common centroid
+# A B B A (A = XM1, gate tp, drains outn on the outer strips; B = XM2, gate tn, drain outp on the middle strip;
+# tf on the two strips between): its offset, gained 5x against the tapped signal, sets the output's, so its two
+# halves share one centroid.  The boost sub-pairs outside it: XM30|XM40, XM31|XM41, XM32|XM42, each over its own
+# degeneration resistors.  Tracks: outn at +1.6 (left), outp at +1.0 (right), sources at -1.6.
 # =====================================================================================================
 set yp [expr {$yrs + 9.2}]
-#        inst cell nf   l    x     sources(k)  drains(k)  source net
+#        inst cell nf   l    x     sources(k)  drains(k)  drain track
 set pr_dev {
-    XM32 bp_4 4 0.15 -5.5  {0 2 4} {1 3} s32p
-    XM31 bp_2 2 0.15 -2.6  {0 2}   {1}   s31p
-    XM30 bp_1 1 0.15 -0.75 {1}     {0}   s30p
-    XM40 bp_1 1 0.15  0.75 {0}     {1}   s30n
-    XM41 bp_2 2 0.15  2.6  {0 2}   {1}   s31n
-    XM42 bp_4 4 0.15  5.5  {0 2 4} {1 3} s32n
-    XM1  fp_1 1 0.3  -8.5  {1}     {0}   tf
-    XM2  fp_1 1 0.3   8.5  {0}     {1}   tf
+    XM32 bp_4 4 0.15 -7.0  {0 2 4} {1 3} 1.6
+    XM31 bp_2 2 0.15 -4.4  {0 2}   {1}   1.6
+    XM30 bp_1 1 0.15 -2.6  {1}     {0}   1.6
+    XM40 bp_1 1 0.15  2.6  {0}     {1}   1.0
+    XM41 bp_2 2 0.15  4.4  {0 2}   {1}   1.0
+    XM42 bp_4 4 0.15  7.0  {0 2 4} {1 3} 1.0
 }
-foreach {inst cell nf l x0 srcs drns snet} $pr_dev {
+foreach {inst cell nf l x0 srcs drns dy} $pr_dev {
     place $cell $inst $x0 $yp
     foreach k $srcs { V1 [sx $x0 $nf $l $k] [expr {$yp - 1.6}] ; lappend sk($inst) [sx $x0 $nf $l $k] }
-    foreach k $drns { V1 [sx $x0 $nf $l $k] [expr {$yp + 1.6}] }
+    foreach k $drns { V1 [sx $x0 $nf $l $k] [expr {$yp + $dy}] }
     H m2 [expr {$yp - 1.6}] [expr {[lindex $sk($inst) 0] - 0.16}] [expr {[lindex $sk($inst) end] + 0.16}] 0.3
 }
-H m2 [expr {$yp + 1.6}] -15.7 -0.81 0.3   ;# outn
-H m2 [expr {$yp + 1.6}] 0.81 15.7 0.3     ;# outp
-# sources down to the degeneration row (m3), tf down to the switch row
-foreach {net x} {s32p -5.8 s31p -2.4 s30p -0.55 s30n 0.55 s31n 2.4 s32n 5.8} {
+# flat pair, strips at -1.18 (outn) -0.59 (tf) 0 (outp) 0.59 (tf) 1.18 (outn); fingers A B B A
+place fp_4 XM1M2 0 $yp
+V1 -1.18 [expr {$yp + 1.6}] ; V1 1.18 [expr {$yp + 1.6}] ; V1 0 [expr {$yp + 1.0}]
+V1 -0.59 [expr {$yp - 1.6}] ; V1 0.59 [expr {$yp - 1.6}]
+H m2 [expr {$yp - 1.6}] -0.75 0.75 0.3
+H m1 [expr {$yp + 2.775}] -0.44 0.44 0.23                  ;# B's gate contacts (tn), joined on m1 ...
+H m1 [expr {$yp - 2.775}] -0.44 0.44 0.23
+V m1 0 [expr {$yp + 2.775}] [expr {$yp + 3.4}] 0.23         ;# ... and up to m2, then right to the tn riser
+V1 0 [expr {$yp + 3.4}]
+H m2 [expr {$yp + 3.4}] 0 1.2 0.26
+foreach x {-0.885 0.885} {
+    V1x $x [expr {$yp + 2.775}]                            ;# A's gate contacts (tp), joined on m2 over B's
+    pad m1 $x [expr {$yp - 2.775}] 0.36 0.26               ;# unused lower contact: m1 to min area
+}
+H m2 [expr {$yp + 2.775}] -0.885 0.885 0.26
+V m2 -0.885 [expr {$yp + 2.775}] [expr {$yp + 3.4}] 0.26
+H m2 [expr {$yp + 3.4}] -1.2 -0.885 0.26
+foreach x {-1.2 1.2} { V2 $x [expr {$yp + 3.4}] }
+H m2 [expr {$yp + 1.6}] -15.7 1.34 0.3    ;# outn
+H m2 [expr {$yp + 1.0}] -0.16 15.7 0.3    ;# outp
+# sources down to the degeneration row (m3), tf down to the switch row at the centre
+foreach {net x} {s32p -7.0 s31p -4.4 s30p -2.5 s30n 2.5 s31n 4.4 s32n 7.0} {
     V2 $x [expr {$yp - 1.6}] ; V2 $x [expr {$yrs + 1.4}]
     V m3 $x [expr {$yrs + 1.4}] [expr {$yp - 1.6}]
 }
-foreach x {-8.5 8.5} { R m1 [expr {$x - 0.25}] [expr {$yp - 5.39}] [expr {$x + 0.25}] [expr {$yp - 5.16}] }  ;# unused lower gate contact: m1 to min area
-foreach x {-8.205 8.205} {
-    V2 $x [expr {$yp - 1.6}] ; V2 $x [expr {$ys + 0.4}]
-    V m3 $x [expr {$ys + 0.4}] [expr {$yp - 1.6}]
-}
+V2 0 [expr {$yp - 1.6}] ; V2 0 [expr {$ys + 0.4}]
+V m3 0 [expr {$ys + 0.4}] [expr {$yp - 1.6}]
 # boost gates: bars over the top and bottom gate contacts of XM32..XM30 (hp) and XM40..XM42 (hn), joined outside
 foreach s {-1 1} {
-    set xj [expr {$s * 6.91}]
-    H m1 [expr {$yp + 2.775}] $xj [expr {$s * 0.605}] 0.23
-    H m1 [expr {$yp - 2.775}] $xj [expr {$s * 0.605}] 0.23
+    set xj [expr {$s * 8.41}]
+    H m1 [expr {$yp + 2.775}] $xj [expr {$s * 2.455}] 0.23
+    H m1 [expr {$yp - 2.775}] $xj [expr {$s * 2.455}] 0.23
     V m1 $xj [expr {$yp - 2.89}] [expr {$yp + 2.89}] 0.3
     V12 $xj [expr {$yp + 2.2}]
 }
@@ -274,41 +293,42 @@ V12 20.0 $y_tap_top ; V12 20.0 69.5
 V m3 20.0 $y_tap_top 69.5
 
 # =====================================================================================================
-# Input network, mirrored about x = 0 (P side shown; N side at -x): ladder XRBP|XRBN at the centre on cmi,
-# XRHP next to it, XRAP outside, the tap cap XCAP beside XM1's gate, the load XRLN over outn, the high-pass cap
-# XCHP on top over its own gate net hp.  All resistors stand on one bottom line (yb) so cmi is one straight track.
+# Input network, mirrored about x = 0 (P side shown; N side at -x, caps flipped): ladder XRBP|XRBN at the centre
+# on cmi, XRHP next to it, XRAP outside, the tap cap XCAP and the load XRLN outside, the high-pass cap XCHP on top
+# over its own riser hp.  All resistors stand on one bottom line (yb) so cmi is one straight track.
 # =====================================================================================================
 set yb [expr {$yp + 7.0}]
 foreach s {-1 1} sfx {P N} osfx {N P} o {0 h} {
     place r_b XRB$sfx [expr {$s * 1.2}] [expr {$yb + 2.995}]
     place r_h XRH$sfx [expr {$s * 3.4}] [expr {$yb + 4.03}]
     place r_a XRA$sfx [expr {$s * 5.6}] [expr {$yb + 6.575}]
-    place c_a XCA$sfx [expr {$s * 9.8}] [expr {$yb + 4.0}] $o   ;# N side mirrored: plates and contacts symmetric
+    place c_a XCA$sfx [expr {$s * 12.5}] [expr {$yb + 4.0}] $o   ;# N side mirrored: plates and contacts symmetric
     place r_l XRL$osfx [expr {$s * 15.5}] [expr {$yb + 5.58}]
-    place c_h XCH$sfx [expr {$s * 7.5}] [expr {$yb + 20.0}] $o
+    place c_h XCH$sfx [expr {$s * 8.0}] [expr {$yb + 20.0}] $o
     # cmi: bottom heads of the ladder's inner resistors and the high-pass resistors
     V1 [expr {$s * 1.2}] [expr {$yb + 1.0}]
     V1 [expr {$s * 3.4}] [expr {$yb + 1.0}]
-    # tap node (tp/tn): XM1's gate, XRAP's bottom head, XCAP's bottom plate, XRBP's top head
-    V m1 [expr {$s * 8.5}] [expr {$yp + 5.16}] [expr {$yb + 1.8}] 0.29
-    V12 [expr {$s * 8.5}] [expr {$yb + 1.8}]
-    V m3 [expr {$s * 8.5}] [expr {$yb + 1.8}] [expr {$yb + 3.0}]
-    V1 [expr {$s * 5.6}] [expr {$yb + 1.8}]
-    H m2 [expr {$yb + 1.8}] [expr {$s * 8.7}] [expr {$s * 1.0}] 0.3
-    V2 [expr {$s * 1.2}] [expr {$yb + 1.8}]
-    V m3 [expr {$s * 1.2}] [expr {$yb + 1.8}] [expr {$yb + 3.8}]
+    # tap node (tp/tn): the flat pair's riser, XRBP's top head, XRAP's bottom head, XCAP's bottom plate (entered
+    # beside its MIM, which keeps unrelated m3 1.34 um away)
+    V m3 [expr {$s * 1.2}] [expr {$yp + 3.4}] [expr {$yb + 3.8}]
     V12 [expr {$s * 1.2}] [expr {$yb + 3.8}]
+    V2 [expr {$s * 1.2}] [expr {$yb + 1.8}]
+    V1 [expr {$s * 5.6}] [expr {$yb + 1.8}]
+    H m2 [expr {$yb + 1.8}] [expr {$s * 10.96}] [expr {$s * 1.0}] 0.3
+    V2 [expr {$s * 10.8}] [expr {$yb + 1.8}]
+    V m3 [expr {$s * 10.8}] [expr {$yb + 1.8}] [expr {$yb + 3.0}]
     # high-pass node (hp/hn): the gate bars' joiner up to XCHP's bottom plate, XRHP's top head on the way
-    V m3 [expr {$s * 6.91}] [expr {$yp + 2.2}] [expr {$yb + 15.2}]
+    V m3 [expr {$s * 8.41}] [expr {$yp + 2.2}] [expr {$yb + 15.2}]
     V12 [expr {$s * 3.4}] [expr {$yb + 5.9}]
-    H m3 [expr {$yb + 5.9}] [expr {$s * 3.4}] [expr {$s * 6.91}] 0.4
+    H m3 [expr {$yb + 5.9}] [expr {$s * 3.4}] [expr {$s * 8.41}] 0.4
     # input (inp/inn): XRAP's top head and XCAP's top plate up to XCHP's top plate, on m4
     V123 [expr {$s * 5.6}] [expr {$yb + 11.9}]
     V m4 [expr {$s * 5.6}] [expr {$yb + 11.9}] [expr {$yb + 15.6}] 0.6
-    V m4 [expr {$s * 10.53}] [expr {$yb + 4.0}] [expr {$yb + 15.6}] 1.0   ;# over XCAP's top plate (the generator puts it 0.73 um off centre, outward here)
+    V m4 [expr {$s * 13.23}] [expr {$yb + 4.0}] [expr {$yb + 15.6}] 1.0   ;# over XCAP's top plate (the generator puts it 0.73 um off centre, outward here)
     # output: the pair row's drain track out to the load's bottom head
-    V2 [expr {$s * 15.5}] [expr {$yp + 1.6}]
-    V m3 [expr {$s * 15.5}] [expr {$yp + 1.6}] [expr {$yb + 1.2}]
+    set yo [expr {$s < 0 ? $yp + 1.6 : $yp + 1.0}]
+    V2 [expr {$s * 15.5}] $yo
+    V m3 [expr {$s * 15.5}] $yo [expr {$yb + 1.2}]
     V12 [expr {$s * 15.5}] [expr {$yb + 1.2}]
     # vdd: the load's top head
     V1 [expr {$s * 15.5}] [expr {$yb + 9.9}]
@@ -382,8 +402,8 @@ foreach {net idx} $ch_trk {
 # =====================================================================================================
 # Ports, labelled on metal
 # =====================================================================================================
-L inp m4 -10.53 [expr {$yb + 10.0}]
-L inn m4 10.53 [expr {$yb + 10.0}]
+L inp m4 -13.23 [expr {$yb + 10.0}]
+L inn m4 13.23 [expr {$yb + 10.0}]
 L outn m3 -15.5 [expr {$yp + 4.0}]
 L outp m3 15.5 [expr {$yp + 4.0}]
 L ib m3 29.4 [expr {$dac_y0 + 2 * $dac_dy}]
