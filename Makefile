@@ -16,7 +16,7 @@ help:
 	@echo "make pdet-mc SEED=N      the power comparison's residual after its trim, kit mismatch with seed N"
 	@echo "make checks              each block's own short check at CORNER"
 	@echo "make layout [CORNER=ss]  draw fogrx_ffe, DRC, LVS, extract, then eq and lane on it (LAYOUT=check: no benches)"
-	@echo "make test                known-answer tests, then signoff run, then the pending list"
+	@echo "make test                known-answer tests, the layout built, signoff run on each configuration, the pending list"
 
 budget:
 	$(PYTHON) model/budget.py
@@ -64,14 +64,19 @@ checks:
 kat:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration in signoff/: the drawn equaliser's own (DRC, LVS, extraction, its boost rows, its layout
+# fault) on a layout built from source, then the lane's (every row on the extracted equaliser).
 signoff:
-	signoff run signoff/fogrx.toml
+	sh layout/build.sh check
+	rc=0; signoff run signoff/fogrx_ffe.toml || rc=1; signoff run signoff/fogrx.toml || rc=1; exit $$rc
 
 pending:
 	@echo "---- signoff/pending: what is not met yet ----"
 	@cat signoff/pending
 
-test: kat signoff pending
+# The pending list is printed whatever the verdicts; a failed configuration still fails the target.
+test: kat
+	rc=0; $(MAKE) --no-print-directory signoff || rc=1; $(MAKE) --no-print-directory pending; exit $$rc
 
 clean:
 	rm -rf build
