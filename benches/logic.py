@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """logic bench: fogrx_logic (rtl/) judged closed around the real-number lane, plus its Icarus and Yosys checks.
 
-    python3 benches/logic.py [--lane PATH]       (`make logic`; a command bench, no corners)
+    python3 benches/logic.py [--lane PATH] [--jobs 1|2]      (`make logic`; a command bench, no corners)
 
 The lane is the model (model/fogrx_model_top) on the project's tt case, tests/cases/model_params_tt.txt (a
 self-contained parameter file: model/characterise.py at tt with the channel response and the ring's table folded
@@ -9,8 +9,9 @@ in as names), or --lane: such a file, or a folder with model_params.txt, chan_fi
 unfolded into the run folder (lane_base/); cases that need another channel or ring use copies of it, changed here
 (below). Steps:
 
-  1. Verilator build of tb/fogrx_logic_tb.sv (fogrx_logic around fogrx_model_top); one run a case, two at a time,
-     each bounded by the bench's watchdog (+max_cycles, a count of reference cycles).
+  1. One Verilator build of tb/fogrx_logic_tb.sv (fogrx_logic around fogrx_model_top; model/train.py's
+     verilate); one run a case, two at a time (--jobs), each bounded by the bench's watchdog (+max_cycles, a count
+     of reference cycles).
   2. Icarus: the reset test (tb/fogrx_reset_tb.sv), the checker's known answers (tb/fogrx_prbs_tb.sv), the word
      replay on tests/cases/replay_words.csv (tb/replay.py).
   3. Yosys (read_slang, synth, mapped to sky130_fd_sc_hd tt): cells, latches, cells left unmapped.
@@ -19,12 +20,13 @@ Cases (each a Verilator run):
   train_p200   +200 ppm: training to lock, then 500 cycles held, then the register test (reads, a boost
                override, the checker's loopback, a register restart and the re-lock)
   train_m200   -200 ppm
-  track_p3000, track_m3000   +-3000 ppm: the integral path's sign (icode moves with the data rate), and a
-               frequency error between data and the verified ring that phase lock takes without a restart
-               (VERIFY's residuals over the phase sweep are up to 0.34 %; its worst case, about 0.45 %, is
+  track_p3000, track_m3000   +-3000 ppm, 400 cycles held: the integral path's sign (icode moves with the data
+               rate), and a frequency error between data and the verified ring that phase lock takes without a
+               restart (VERIFY's residuals over the phase sweep are up to 0.34 %; its worst case, about 0.45 %, is
                beyond what this shows)
   boost_unmet  beyond code 7: the equaliser's power reaches the comparison x 0.1 (sqr.path_mismatch -0.9)
-  band_fail    a ring that cannot reach 625 MHz: every table frequency scaled to 600 MHz at most
+  band_fail    a ring that cannot reach 625 MHz: every table frequency scaled to 600 MHz at most (channel pulse
+               cut after 24 UI, as for rail_bound, dead_lane and dead_ring: see N_SHORT_UI)
   rail_hi, rail_lo   a ring whose chosen band stops short of 625 MHz above (below) mid-range: one band step
   rail_bound   a ring whose bands are 20 % apart with 625 MHz between two: two band steps, then band_fail
   dead_lane    all-zero words (samplers stuck low, design review R6)
@@ -50,10 +52,11 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tb"))
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
 import replay  # noqa: E402
 import measure  # noqa: E402
+import train  # noqa: E402  (model/train.py: the Verilator build)
 
-VERILATOR = os.environ.get("VERILATOR", "verilator")
 IVERILOG = os.environ.get("IVERILOG", "iverilog")
 VVP = os.environ.get("VVP", "vvp")
 YOSYS = os.environ.get("YOSYS", "yosys")
@@ -162,13 +165,35 @@ def unfold(src, dst):
     return dst
 
 
+# Cases that must never lock and whose words never reach a phase lock (dead_ring: no word clock; dead_lane: words
+# forced to zero; band_fail, rail_bound: FAIL in the band or integral search, before PLOCK) use the lane's data path
+# only through the power comparison, whose decisions those checks do not read. They run on the lane with its
+# channel pulse cut after N_SHORT_UI: the model's channel sums every bit still within its pulse at each 25 ps step,
+# 188 bits on the tt lane's 175 UI pulse, which is most of a run's cost; 24 UI keep the pulse's peak (at 15 UI on
+# the tt lane) and its first 9 UI of tail, 30 bits. A shorter pulse has less ISI, so it never makes "never locks"
+# easier to meet.
+N_SHORT_UI = 24
+
+
+def short_channel(base, note):
+    """(fir, params) for write_lane: the base lane's channel pulse cut after N_SHORT_UI."""
+    fir = [float(x.split()[-1]) for x in (base / "chan_fir.txt").read_text().splitlines()
+           if x.strip() and not x.startswith("#")]
+    fir = fir[:N_SHORT_UI * 32]
+    has_n = re.search(r"^chan\.n \S+$", (base / "model_params.txt").read_text(), re.M)
+    return dict(fir=fir, params={"chan.n": len(fir)} if has_n else {}), f"{note}; channel pulse cut after " \
+        f"{N_SHORT_UI} UI (no word of this case reaches a checked phase lock)"
+
+
 def make_lanes(wd, base):
     lanes = {"base": base / "model_params.txt"}
     tab = read_table(base / "vco_table.txt")
     fmax = max(f for _, _, f in tab)
     k = 600e6 / fmax
-    lanes["slow"] = write_lane(wd / "lane_slow", base, f"every ring frequency x {k:.4f}: 600 MHz at most",
-                               table=[(b, ic, f * k) for b, ic, f in tab])
+    kw, note = short_channel(base, "the lane")
+    lanes["base_short"] = write_lane(wd / "lane_base_short", base, note, **kw)
+    kw, note = short_channel(base, f"every ring frequency x {k:.4f}: 600 MHz at most")
+    lanes["slow"] = write_lane(wd / "lane_slow", base, note, table=[(b, ic, f * k) for b, ic, f in tab], **kw)
     # Beyond code 7: on the tt model a lossier channel alone does not get there (three more 1 ns poles still hold
     # at code 1, docs/design-notes.md, logic, 10), so the equaliser's power reaches the comparison x 0.1
     # (sqr.path_mismatch = -0.9): at no code does it beat the limiter's, as for a channel beyond code 7.
@@ -181,9 +206,9 @@ def make_lanes(wd, base):
     lanes["rail_lo"] = write_lane(
         wd / "lane_rail_lo", base, "band 6 runs 636 to 640 MHz: above 625 MHz at its bottom",
         table=synth_table(lambda b: 625e6 * step ** (b - 6), lsb, {6: lambda ic: 636e6 + 4e6 * ic / 255}))
-    lanes["rail_bound"] = write_lane(
-        wd / "lane_rail_bound", base, "bands 20 % apart, 625 MHz half-way between bands 6 and 7",
-        table=synth_table(lambda b: 625e6 * 1.2 ** (b - 6.5), lsb))
+    kw, note = short_channel(base, "bands 20 % apart, 625 MHz half-way between bands 6 and 7")
+    lanes["rail_bound"] = write_lane(wd / "lane_rail_bound", base, note,
+                                     table=synth_table(lambda b: 625e6 * 1.2 ** (b - 6.5), lsb), **kw)
     # the count phase: each phase run also moves the whole ring by 0.07 % (about 1.2 LSB), so over the eight runs
     # the counts' +-1 boundaries fall at every place in the search's windows
     for k in range(8):
@@ -194,14 +219,9 @@ def make_lanes(wd, base):
 
 # ---------------------------------------------------------------- builds
 def build_verilator(wd):
-    obj = wd / "obj_tb"
-    if obj.exists():
-        shutil.rmtree(obj)
+    """The one Verilator build of the run (model/train.py's verilate: its compiler settings and their cost)."""
     src = [ROOT / "model" / f"fogrx_model_{m}.sv" for m in MODEL] + rtl_sources() + [ROOT / "tb" / "fogrx_logic_tb.sv"]
-    cmd = [VERILATOR, "--binary", "--timing", "-O2", "-Wno-fatal", "-Wno-lint", "-Wno-style", "-Wno-ZERODLY",
-           "--top-module", "fogrx_logic_tb", "-Mdir", obj, "-o", "tb", "-j", "1"] + src
-    run(cmd, wd, "Verilator build of tb/fogrx_logic_tb.sv", env=dict(os.environ, TMPDIR="/tmp"))
-    return obj / "tb"
+    return train.verilate(wd / "obj_tb", "fogrx_logic_tb", src, "tb", "logic")
 
 
 def run_cases(exe, wd, cases, jobs=2):
@@ -215,12 +235,14 @@ def run_cases(exe, wd, cases, jobs=2):
             p = subprocess.Popen([str(exe)] + args, cwd=wd, stdout=log, stderr=subprocess.STDOUT)
             active.append((name, p, log))
         name, p, log = active.pop(0)
-        p.wait()
+        _, status, ru = os.wait4(p.pid, 0)
+        p.returncode = os.waitstatus_to_exitcode(status)
         log.close()
         text = (wd / f"case_{name}.log").read_text()
         if p.returncode != 0 or "case_end" not in text:
             raise RuntimeError(f"logic: case {name} failed ({p.returncode}):\n" + text[-3000:])
         out[name] = figures(text)
+        out[name]["cpu_s"] = f"{ru.ru_utime + ru.ru_stime:.1f}"
     return out
 
 
@@ -253,13 +275,23 @@ def main():
     ap.add_argument("--lane", default=str(LANE),
                     help="a self-contained parameter file, or a folder with model_params.txt, chan_fir.txt, vco_table.txt")
     ap.add_argument("--wd", default=os.environ.get("SIGNOFF_DIR") or str(ROOT / "build" / "logic" / "run"))
+    ap.add_argument("--jobs", type=int, default=int(os.environ.get("LOGIC_JOBS", "2")), choices=(1, 2),
+                    help="Verilator runs at a time (default 2, or $LOGIC_JOBS); the CPU seconds are the same")
     a = ap.parse_args()
     wd = Path(a.wd).resolve()
     wd.mkdir(parents=True, exist_ok=True)
     base = unfold(Path(a.lane).resolve(), wd / "lane_base")
 
     lanes, _ = make_lanes(wd, base)
+    cost = {}
+
+    def cpu():
+        t = os.times()
+        return t.user + t.system + t.children_user + t.children_system
+
+    c0 = cpu()
     exe = build_verilator(wd)
+    cost["verilator_build"] = cpu() - c0
 
     def p(lane, *extra):
         return [f"+params={lanes[lane]}"] + list(extra)
@@ -267,19 +299,23 @@ def main():
     cases = {
         "train_p200": p("base", "+ppm=200", "+regs_test=1"),
         "train_m200": p("base", "+ppm=-200", f"+pwr_file={wd / 'pwr_train_m200.txt'}"),
-        "track_p3000": p("base", "+ppm=3000", "+hold_cycles=1000"),
-        "track_m3000": p("base", "+ppm=-3000", "+hold_cycles=1000"),
+        # 400 cycles held (4000 bits): the integral path has settled by lock; icode at +3000 / -3000 ppm after
+        # 50, 200, 400 and 1000 cycles held: 140 / 129, 140 / 130, 140 / 129, 140 / 129 (design notes, logic, 14)
+        "track_p3000": p("base", "+ppm=3000", "+hold_cycles=400"),
+        "track_m3000": p("base", "+ppm=-3000", "+hold_cycles=400"),
         "boost_unmet": p("weak_eq", "+ppm=200", "+hold_cycles=100"),
         "band_fail": p("slow", "+ppm=200"),
         "rail_hi": p("rail_hi", "+ppm=200", "+hold_cycles=100"),
         "rail_lo": p("rail_lo", "+ppm=200", "+hold_cycles=100"),
         "rail_bound": p("rail_bound", "+ppm=200", "+max_cycles=5000"),
-        "dead_lane": p("base", "+ppm=200", "+dead_lane=1", "+max_cycles=12000"),
-        "dead_ring": p("base", "+ppm=200", "+dead_ring=1", "+max_cycles=12000"),
+        "dead_lane": p("base_short", "+ppm=200", "+dead_lane=1", "+max_cycles=12000"),
+        "dead_ring": p("base_short", "+ppm=200", "+dead_ring=1", "+max_cycles=12000"),
     }
     for k in range(8):
         cases[f"phase_{k}"] = p(f"phase_{k}", "+ppm=0", f"+ref_delay_ps={1000 * k}", "+hold_cycles=50")
-    res = run_cases(exe, wd, cases)
+    c0 = cpu()
+    res = run_cases(exe, wd, cases, jobs=a.jobs)
+    cost["verilator_runs"] = cpu() - c0
 
     def g(case, name):
         v = res[case].get(name)
@@ -401,6 +437,7 @@ def main():
           "every run ended by lock and hold or by FAIL, none by the bench's watchdog")
 
     # Icarus: reset, checker known answers, replay
+    c0 = cpu()
     ivl = wd / "ivl"
     ivl.mkdir(exist_ok=True)
     run([IVERILOG, "-g2012", "-o", ivl / "reset.vvp"] + rtl_sources() + [ROOT / "tb" / "fogrx_reset_tb.sv"], wd,
@@ -435,7 +472,10 @@ def main():
           f"against {up_known} / {dn_known}, period votes {fw['replay_period_up']} / {fw['replay_period_dn']} "
           f"against {pu_known} / {pd_known}; checker in sync, 0 errors")
 
+    cost["icarus_and_replay"] = cpu() - c0
+    c0 = cpu()
     fs = synth(wd)
+    cost["yosys"] = cpu() - c0
     check("synth_clean", fs["synth_latches"] == 0 and fs["synth_unmapped"] == 0,
           f"Yosys on sky130_fd_sc_hd: no latch, no unmapped cell ({fs['synth_cells']} cells)")
 
@@ -454,6 +494,9 @@ def main():
         print(f"{k} = {v}")
     for k, v in fs.items():
         print(f"{k} = {v}")
+    # where the CPU seconds went (comments): each step, and each case with its length in reference cycles
+    print("# cpu_s by step: " + ", ".join(f"{k} {v:.1f}" for k, v in cost.items()))
+    print("# cpu_s by case (cycles): " + ", ".join(f"{c} {res[c]['cpu_s']} ({res[c]['cycles']})" for c in res))
     fails = sum(1 for _, ok in checks if not ok)
     print(f"checks = {len(checks)}")
     print(f"failures = {fails}")

@@ -6,7 +6,9 @@ model/characterise.py writes the model's parameters into this bench's run folder
 bench); model/train.py then closes fogrx_logic around fogrx_model_top and trains at +200 and -200 ppm of TX offset.
 Figures (`name = number`):
   lock_time_us       the larger of the two reset-to-lock times (limit 20). A run that does not lock within its
-                     length prints that length, a lower bound, with `locked = 0` beside it
+                     length (26 us) prints that length, a lower bound, with `locked = 0` beside it; a run whose
+                     sequencer entered FAIL, which it leaves only on a reset or a register restart (never given
+                     here), ends 200 UI later and prints the same bound, with the time it failed in a comment
   errors             PRBS7 errors summed over both runs, measured on the words by benches/measure.py's alignment
                      from lock on (>= 1000 bits each; the last 1270 bits of a run that did not lock)
   bits_checked       the bits those errors were counted over
@@ -17,7 +19,8 @@ Figures (`name = number`):
   jtol_1mhz_uipp     (stretch) sinusoidal jitter at 1 MHz tolerated at a BER of 1e-12 (model/train.py jtol()), at
                      +200 ppm, with the random jitter (jtol_rj_ui) and noise (jtol_noise_mv) it assumes printed beside
                      it; only when both runs locked with no error (otherwise left out, said in a comment line)
-  cpu_s              this bench's CPU seconds, ngspice and the Verilator build and runs included
+  cpu_s              this bench's CPU seconds, ngspice and the Verilator build and runs included (the split in a
+                     comment: characterisation, then the build, training and jitter tolerance)
 Exits non-zero when a simulation, the build or a measurement fails.
 """
 import resource
@@ -46,6 +49,7 @@ def main():
     except Exception as e:  # noqa: BLE001  (the characterisation's own failure, named)
         print(f"model bench: characterisation at {corner} failed: {e}", file=sys.stderr)
         return 1
+    cpu_char = cpu_s()
     runs = {}
     for ppm in train.PPMS:
         try:
@@ -58,6 +62,10 @@ def main():
     if lock_t == float("inf"):
         lock_t = train.T_TRAIN * 1e6
         print(f"# a run did not lock within {lock_t:g} us: lock_time_us is that length, a lower bound")
+    for ppm, r in runs.items():
+        if "failed_at_us" in r and r["lock_time_us"] == float("inf"):
+            print(f"# {ppm:+g} ppm: the sequencer entered FAIL at {r['failed_at_us']:.2f} us (flags {r['flags']}) "
+                  f"and the run ended at {r['t_end_us']:.2f} us: it cannot lock after FAIL")
     for ppm, r in runs.items():
         tag = f"{'p' if ppm >= 0 else 'm'}{abs(ppm):g}"
         for n in ("band", "boost", "icode", "trim", "flags"):
@@ -79,8 +87,9 @@ def main():
             print(f"model bench: jitter tolerance failed: {e}", file=sys.stderr)
             return 1
         for row in j["rows"]:
+            held = "" if row.get("lock_held", True) else ", lock lost by the end of its step"
             print(f"# jtol {row['amp_uipp']:g} UIpp: smallest margin {row['margin_min_ui']:.3f} UI against "
-                  f"7.03 x {row['sigma_ui']:.4f} UI, {row['errors']} errors: {'pass' if row['ok'] else 'fail'}")
+                  f"7.03 x {row['sigma_ui']:.4f} UI, {row['errors']} errors{held}: {'pass' if row['ok'] else 'fail'}")
         if j["bound"]:
             print(f"# every amplitude tried passed: jtol_1mhz_uipp is a lower bound")
         print(f"jtol_1mhz_uipp = {j['jtol_uipp']:g}")
@@ -88,6 +97,7 @@ def main():
         print(f"jtol_noise_mv = {j['noise_mv']:g}")
     else:
         print("# jitter tolerance left out: the lane did not lock within 20 us with no error at both offsets")
+    print(f"# cpu_s: characterisation {cpu_char:.1f}, training and jitter tolerance {cpu_s() - cpu_char:.1f}")
     print(f"cpu_s = {cpu_s():.1f}")
     return 0
 

@@ -53,24 +53,46 @@ def _sources(top):
     return src
 
 
+# The C++ Verilator writes is compiled at -O1 with small functions inlined, the runtime library at -O1 (Verilator's
+# default is -Os for both). A model run is ~80 % the channel's FIR loop (fogrx_model_channel: a queue read twice a bit
+# a step), whose accessors -Os leaves as calls. Measured on the logic bench's phase_0 case (14.7 us of lane time,
+# fogrx_logic_tb, CPU-s, docs/design-notes.md "The logic"): -Os build 42, run 8.9; -O1 -finline-small-functions
+# build 30, run 4.9; -O2 build 41, run 4.5; the runtime library at -O0 saves 2 s of build and costs 1.4 s a run.
+CXX_OPT = ["OPT_FAST=-O1 -finline-small-functions", "OPT_GLOBAL=-O1"]
+
+
+def verilate(obj, top, src, exe_name, what):
+    """Verilator (--cc --exe --main --timing) of `top` from src into the folder obj, then make with CXX_OPT;
+    returns the binary obj/exe_name. One build serves every run of a bench; nothing is shared between benches."""
+    obj = Path(obj).resolve()
+    if obj.exists():
+        shutil.rmtree(obj)
+    env = dict(os.environ, TMPDIR="/tmp")
+    cmd = [VERILATOR, "--cc", "--exe", "--main", "--timing", "-O2", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+           "-Wno-ZERODLY", "-j", "1", "--top-module", top, "-Mdir", str(obj), "-o", exe_name]
+    cmd += [str(s) for s in src]
+    logs = []
+    for c in (cmd, ["make", "-s", "-C", str(obj), "-f", f"V{top}.mk"] + CXX_OPT):
+        r = subprocess.run(c, cwd=obj.parent, capture_output=True, text=True, env=env)
+        logs.append(r.stdout + r.stderr)
+        if r.returncode != 0:
+            (obj.parent / f"build_{top}.log").write_text("\n".join(logs))
+            raise RuntimeError(f"{what}: Verilator build of {top} failed:\n" + logs[-1][-3000:])
+    exe = obj / exe_name
+    if not exe.exists():
+        raise RuntimeError(f"{what}: Verilator build of {top} wrote no {exe}")
+    return exe
+
+
 def build(wd, top):
-    """Verilator --binary --timing of `top` in wd/obj_<top>; rebuilt when a source is newer. Returns the binary."""
+    """The binary of `top` in wd/obj_<top> (verilate); rebuilt when a source is newer. Returns the binary."""
     wd = Path(wd).resolve()
     obj = wd / f"obj_{top}"
     exe = obj / top
     src = _sources(top)
     if exe.exists() and all(exe.stat().st_mtime > s.stat().st_mtime for s in src):
         return exe
-    if obj.exists():
-        shutil.rmtree(obj)
-    cmd = [VERILATOR, "--binary", "--timing", "-O2", "-Wno-fatal", "-Wno-lint", "-Wno-style", "-Wno-ZERODLY",
-           "--top-module", top, "-Mdir", str(obj), "-o", top, "-j", "1"] + [str(s) for s in src]
-    env = dict(os.environ, TMPDIR="/tmp")
-    r = subprocess.run(cmd, cwd=wd, capture_output=True, text=True, env=env)
-    if r.returncode != 0 or not exe.exists():
-        (wd / f"build_{top}.log").write_text(r.stdout + r.stderr)
-        raise RuntimeError(f"train: Verilator build of {top} failed:\n" + (r.stdout + r.stderr)[-3000:])
-    return exe
+    return verilate(obj, top, src, top, "train")
 
 
 def _run(exe, args, wd, log):
@@ -207,11 +229,11 @@ def read_words(path):
     return t, [int(r[1], 16) for r in rows], [int(r[2], 16) for r in rows]
 
 
-def prbs_errors(word_path, t_from, min_bits=1000):
-    """PRBS7 errors in the received words from t_from on, aligned to the transmitted sequence by measure.align (the
-    lane's own measurement: only compared bits count). Returns (bits compared, errors)."""
+def prbs_errors(word_path, t_from, min_bits=1000, t_to=float("inf")):
+    """PRBS7 errors in the received words from t_from on (to t_to), aligned to the transmitted sequence by
+    measure.align (the lane's own measurement: only compared bits count). Returns (bits compared, errors)."""
     t, d, _ = read_words(word_path)
-    w = [x for tt, x in zip(t, d) if tt >= t_from]
+    w = [x for tt, x in zip(t, d) if t_from <= tt <= t_to]
     rx = measure.word_bits(w)
     if len(rx) < min_bits:
         raise ValueError(f"train: {len(rx)} bits after {t_from * 1e6:.2f} us, fewer than {min_bits}")
@@ -265,7 +287,9 @@ def train(wd, params_path, ppm, t_stop=T_TRAIN, extra=(), with_powers=True):
     did not lock), unlocked_after (1 when lock fell after it rose), flags, band_fail, boost_unmet, state,
     err_count (the logic's checker), bits / errors (measure.align on the words from lock on, or on the last
     1270 bits when unlocked), eye_height_mv / eye_width_ui (the model's eye at the equaliser output over 127 bits
-    at the run's end, after lock), eye_phase_ps, power (the comparison at each decision of the training, read_pwr),
+    at the run's end, after lock), eye_phase_ps, t_end_us (when the run ended: t_stop, or 200 UI after the
+    sequencer entered FAIL, which it never leaves in this bench, so the lane cannot lock after it), failed_at_us
+    (when it entered FAIL; only when it did), power (the comparison at each decision of the training, read_pwr),
     trace (the training trace, read_trace), cpu_s; with with_powers also power_search (model_power: the whole
     search, codes 0..7) and power_per_code (8 pairs (equaliser side, limiter side) of the comparison, offset,
     trim and residual on the equaliser side, so the model decides q = [p[0] > p[1]]). `extra`: more plusargs."""
@@ -276,11 +300,12 @@ def train(wd, params_path, ppm, t_stop=T_TRAIN, extra=(), with_powers=True):
     files = {k: wd / f"{k}_{tag}.txt" for k in ("trace", "words", "pwr", "eye")}
     args = [f"+params={Path(params_path).resolve()}", f"+ppm={ppm:g}", f"+t_stop={t_stop:g}",
             f"+trace_file={files['trace']}", f"+word_file={files['words']}", f"+pwr_file={files['pwr']}",
-            f"+eye_file={files['eye']}", f"+eye_t0={t_stop - 200 * UI:g}", f"+eye_t1={t_stop:g}"] + list(extra)
+            f"+eye_file={files['eye']}", f"+eye_t0={t_stop - 200 * UI:g}", f"+eye_t1={t_stop:g}",
+            "+stop_on_fail=1"] + list(extra)
     out, cpu = _run(exe, args, wd, f"train_{tag}.log")
     f = _figures(out)
     need = ["band", "boost", "icode", "trim", "lock", "lock_time_s", "unlock_time_s", "flags", "band_fail",
-            "boost_unmet", "state", "err_count"]
+            "boost_unmet", "state", "err_count", "t_end_s"]
     miss = [n for n in need if n not in f]
     if miss:
         raise RuntimeError("train: the bench printed no " + ", ".join(miss))
@@ -288,7 +313,12 @@ def train(wd, params_path, ppm, t_stop=T_TRAIN, extra=(), with_powers=True):
     locked_at = f["lock_time_s"]
     r["lock_time_us"] = locked_at * 1e6 if locked_at >= 0 else float("inf")
     r["unlocked_after"] = int(f["unlock_time_s"] >= 0)
-    t_from = locked_at if locked_at >= 0 else t_stop - 1270 * UI
+    t_end = f["t_end_s"]
+    r["t_stop"] = t_end
+    r["t_end_us"] = t_end * 1e6
+    if f.get("fail_time_s", -1.0) >= 0:
+        r["failed_at_us"] = f["fail_time_s"] * 1e6
+    t_from = locked_at if locked_at >= 0 else t_end - 1270 * UI
     r["bits"], r["errors"] = prbs_errors(files["words"], t_from)
     e = eye_of(files["eye"], params_path, ppm)
     r["eye_height_mv"], r["eye_width_ui"], r["eye_phase_ps"] = e.height * 1e3, e.width, e.phase * 1e12
@@ -361,9 +391,8 @@ Q_1E12 = 7.034               # Q(7.034) = 1e-12
 JTOL_AMPS = (0.1, 0.2, 0.3, 0.4, 0.6, 0.8, 1.2, 1.6, 2.4, 3.2, 4.8, 6.4, 9.6)   # UIpp tried, in order
 
 
-def sample_margins(eye_path):
-    """Timing margin of every d sample in an eye dump: the time from the sample to the nearest zero crossing of the
-    limiter output before and after it, min(t_s - t_a, t_b - t_s) (s), and the median crossing slope (V/s)."""
+def read_margin_dump(eye_path):
+    """From an eye dump: the limiter output's (t, v) each step and the d samplers' sampling times ts (arrays)."""
     t, v, ts = [], [], []
     with open(eye_path) as fh:
         for line in fh:
@@ -373,7 +402,17 @@ def sample_margins(eye_path):
                 v.append(float(f[3]))
             elif line.startswith("s "):
                 ts.append(float(line.split()[1]))
-    t, v, ts = np.array(t), np.array(v), np.array(ts)
+    return np.array(t), np.array(v), np.array(ts)
+
+
+def sample_margins(eye_path, t0=None, t1=None, dump=None):
+    """Timing margin of every d sample in an eye dump (or in its window [t0, t1]): the time from the sample to the
+    nearest zero crossing of the limiter output before and after it, min(t_s - t_a, t_b - t_s) (s), and the median
+    crossing slope (V/s). dump: read_margin_dump's arrays, read once for several windows."""
+    t, v, ts = dump if dump is not None else read_margin_dump(eye_path)
+    if t0 is not None:
+        k, j = (t >= t0) & (t <= t1), (ts >= t0) & (ts <= t1)
+        t, v, ts = t[k], v[k], ts[j]
     i = np.nonzero(np.sign(v[1:]) != np.sign(v[:-1]))[0]
     if len(i) < 100 or len(ts) < 100:
         raise ValueError(f"train: {eye_path} has {len(i)} crossings and {len(ts)} samples")
@@ -385,36 +424,54 @@ def sample_margins(eye_path):
 
 
 def jtol(wd, params_path, ppm, t_sj=21e-6, t_meas=2e-6, amps=JTOL_AMPS, f_sj=JTOL_F):
-    """Sinusoidal jitter tolerance at f_sj, estimated at a BER of 1e-12: the logic trains on the model with no jitter,
-    the TX's jitter starts at t_sj (after the 20 us lock limit), and over t_meas from t_sj + 1 us (one period at
-    1 MHz to settle) every d sample's timing margin to the limiter output's crossings is measured. An amplitude
-    passes when the lane is locked with no PRBS error in that window and the smallest margin is at least
-    Q(1e-12) = 7.03 sigma, sigma^2 = (JTOL_RJ_UI UI)^2 + (JTOL_NOISE_V / crossing slope)^2. amps are tried in
-    order; the result is the largest that passes before the first that fails. Returns dict jtol_uipp (0 when the
-    first fails), bound (True when every amplitude passed: jtol_uipp is then a lower bound), per-amplitude margins,
-    rj_ui, noise_mv, cpu_s."""
+    """Sinusoidal jitter tolerance at f_sj, estimated at a BER of 1e-12, in one run: the logic trains on the model
+    with no jitter, and from t_sj (after the 20 us lock limit) the TX's jitter steps through amps in order, each
+    held for one period of f_sj to settle (1 us at 1 MHz) and then t_meas (rounded up to whole periods, so every
+    step starts at the jitter's zero phase), over which every d sample's timing margin to the limiter output's
+    crossings is measured. An amplitude passes when the lane locked before its step and has not lost lock by the
+    end of it, with no PRBS error in its window and a smallest margin of at least Q(1e-12) = 7.03 sigma,
+    sigma^2 = (JTOL_RJ_UI UI)^2 + (JTOL_NOISE_V / crossing slope)^2. The run ends at the last step or when lock
+    falls. The result is the largest amplitude that passes before the first that fails. Returns dict jtol_uipp
+    (0 when the first fails), bound (True when every amplitude passed: jtol_uipp is then a lower bound),
+    per-amplitude rows, rj_ui, noise_mv, cpu_s.
+    (Until this issue each amplitude was its own run that trained again from reset: 13 runs of 24 us at tt against
+    one of 60 us, with the same result on tests/cases/model_params_tt.txt; docs/design-notes.md, model, 9.)"""
     wd = Path(wd).resolve()
     exe = build(wd, "fogrx_train_tb")
-    t0, t1 = t_sj + 1.0 / f_sj, t_sj + 1.0 / f_sj + t_meas
-    cpu, best, rows = 0.0, 0.0, []
-    for a in amps:
-        tag = f"jtol_{a:g}"
-        eye, words = wd / f"{tag}_eye.txt", wd / f"{tag}_words.txt"
-        args = [f"+params={Path(params_path).resolve()}", f"+ppm={ppm:g}", f"+t_stop={t1:g}",
-                f"+sj_amp={a / 2:g}", f"+sj_freq={f_sj:g}", f"+sj_t0={t_sj:g}", f"+word_file={words}",
-                f"+eye_file={eye}", f"+eye_t0={t0:g}", f"+eye_t1={t1:g}"]
-        out, c = _run(exe, args, wd, f"{tag}.log")
-        cpu += c
-        f = _figures(out)
-        m, slope = sample_margins(eye)
-        sigma = float(np.hypot(JTOL_RJ_UI * UI, JTOL_NOISE_V / slope))
-        bits, err = prbs_errors(words, t0)
-        ok = bool(f.get("lock", 0) == 1 and err == 0 and m.min() >= Q_1E12 * sigma)
-        rows.append(dict(amp_uipp=a, margin_min_ui=float(m.min() / UI), sigma_ui=sigma / UI, errors=err, ok=ok))
-        if not ok:
+    per = 1.0 / f_sj
+    step = per * (1 + int(np.ceil(t_meas / per - 1e-9)))
+    steps = [(t_sj + k * step, a) for k, a in enumerate(amps)]
+    win = [(tk + per, tk + step) for tk, _ in steps]
+    t_stop = steps[-1][0] + step
+    sj, eye, words = wd / "jtol_steps.txt", wd / "jtol_eye.txt", wd / "jtol_words.txt"
+    sj.write_text("".join(f"{tk:.9e} {a / 2:.9e} {w0:.9e} {w1:.9e}\n" for (tk, a), (w0, w1) in zip(steps, win)))
+    args = [f"+params={Path(params_path).resolve()}", f"+ppm={ppm:g}", f"+t_stop={t_stop:g}",
+            f"+sj_freq={f_sj:g}", f"+sj_t0={t_sj:g}", f"+sj_file={sj}", f"+word_file={words}",
+            f"+eye_file={eye}", f"+eye_t0={win[0][0]:g}", f"+eye_t1={win[0][1]:g}", "+stop_on_unlock=1",
+            "+stop_on_fail=1"]
+    out, cpu = _run(exe, args, wd, "jtol.log")
+    f = _figures(out)
+    t_lock, t_unlock = f.get("lock_time_s", -1.0), f.get("unlock_time_s", -1.0)
+    dump = read_margin_dump(eye)
+    best, rows = 0.0, []
+    for (tk, a), (t0, t1) in zip(steps, win):
+        held = 0 <= t_lock < tk and (t_unlock < 0 or t_unlock > t1) and f.get("t_end_s", 0.0) >= t1 * (1 - 1e-9)
+        try:
+            m, slope = sample_margins(eye, t0, t1, dump)
+            sigma = float(np.hypot(JTOL_RJ_UI * UI, JTOL_NOISE_V / slope))
+            bits, err = prbs_errors(words, t0, t_to=t1)
+            ok = bool(held and err == 0 and m.min() >= Q_1E12 * sigma)
+            row = dict(amp_uipp=a, margin_min_ui=float(m.min() / UI), sigma_ui=sigma / UI, errors=err, ok=ok)
+        except ValueError:
+            if held:
+                raise
+            row = dict(amp_uipp=a, margin_min_ui=float("nan"), sigma_ui=float("nan"), errors=-1, ok=False)
+        row["lock_held"] = held
+        rows.append(row)
+        if not row["ok"]:
             break
         best = a
-        eye.unlink()
+    eye.unlink()
     return dict(jtol_uipp=best, bound=bool(rows and rows[-1]["ok"]), rows=rows, rj_ui=JTOL_RJ_UI,
                 noise_mv=JTOL_NOISE_V * 1e3, cpu_s=cpu)
 
