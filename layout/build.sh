@@ -53,9 +53,9 @@ print(f"extracted: build/extracted/fogrx_ffe.spice, wiring capacitance {tot * 1e
 PY
 [ "$MODE" = check ] && exit 0
 
-echo "eq bench on the extraction, $CORNER:"
-signoff sim signoff/fogrx.toml eq --corner "$CORNER" 2>&1 | tee "$OUT/eq_$CORNER.log" | grep -E "^eq |^row " \
-    || fail "eq bench ($OUT/eq_$CORNER.log)"
-echo "lane bench on the extraction, $CORNER:"
-signoff sim signoff/fogrx.toml lane --corner "$CORNER" 2>&1 | tee "$OUT/lane_$CORNER.log" | grep -E "^lane |^row " \
-    || fail "lane bench ($OUT/lane_$CORNER.log)"
+for bench in eq lane; do
+    echo "$bench bench on the extraction, $CORNER:"
+    # an unmet row still prints its figures (and the pending list names it); only a bench with no figures stops
+    signoff sim signoff/fogrx.toml $bench --corner "$CORNER" > "$OUT/${bench}_$CORNER.log" 2>&1
+    grep -E "^$bench |^row " "$OUT/${bench}_$CORNER.log" || fail "$bench bench: no figures ($OUT/${bench}_$CORNER.log)"
+done
