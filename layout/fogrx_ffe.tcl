@@ -114,7 +114,7 @@ set dac_dy 7.4 ;# row pitch: the finger (5.9 um with its gate contacts) and a su
 set xj -28.05  ;# m1 joiner of the two gate-contact bars at the left end of each row
 for {set r 0} {$r < 6} {incr r} {
     set y [expr {$dac_y0 + $r * $dac_dy}]
-    place dac_row XDAC$r 0 $y
+    place dac_row XDAC$r 0 $y                 ;# rows on one pitch, centred on x = 0 like the signal path
     # gate contact bars (ib) over the fingers' top and bottom heads, joined at the left end
     H m1 [expr {$y + 2.775}] $xj 27.315 0.23
     H m1 [expr {$y - 2.775}] $xj 27.315 0.23
@@ -166,7 +166,7 @@ set cur -14.0
 foreach {inst cell nf src drn gate} $sw_dev {
     set hw [expr {$nf * 0.24 + 0.145}]
     set x0 [expr {$cur + $hw}]
-    place $cell $inst $x0 $ys
+    place $cell $inst $x0 $ys                 ;# left to right in the table's order, 1.6 um between diffusions
     for {set k 0} {$k <= $nf} {incr k} {
         set net [expr {$k % 2 == 0 ? $src : $drn}]
         V1 [sx $x0 $nf 0.15 $k] [expr {$ys + [dict get $sw_trk $net]}]
@@ -188,7 +188,7 @@ foreach {net dy} $sw_trk {
 
 # XMC: vcas diode (gate contact on top; the generator then centres its diffusion 0.155 um low)
 set xmc 24.0 ; set ymc 52.0
-place mc_1 XMC $xmc $ymc
+place mc_1 XMC $xmc $ymc                      ;# right of the switch row, under XRC: vcas stays one m3 riser
 R m1 [expr {$xmc + 0.4}] [expr {$ymc + 0.6}] [expr {$xmc + 0.76}] [expr {$ymc + 1.235}]  ;# gate to drain
 V12 $xmc [expr {$ymc + 1.12}]
 V m1 [expr {$xmc - 0.645}] $y_tap_top [expr {$ymc + 0.5}] 0.23                            ;# source to the tap
@@ -202,8 +202,8 @@ V2 $xmc [chy vcas]
 # bottom heads: the tails th0..2.
 # =====================================================================================================
 set yrs [expr {$ys + 13.2}]
-place rs_7 XRSP -6.11 $yrs
-place rs_7 XRSN 6.11 $yrs
+place rs_7 XRSP -6.11 $yrs                    ;# P units under XM32..XM30
+place rs_7 XRSN 6.11 $yrs                     ;# N units under XM40..XM42, the mirror
 set rs_s {s32p s32p s32p s32p s31p s31p s30p s30n s31n s31n s32n s32n s32n s32n}
 set rs_t {th2 th2 th2 th2 th1 th1 th0 th0 th1 th1 th2 th2 th2 th2}
 set rs_trk {th2 -2.05 th1 -1.4 th0 -0.75}
@@ -244,13 +244,13 @@ set pr_dev {
     XM42 bp_4 4 0.15  7.0  {0 2 4} {1 3} 1.0
 }
 foreach {inst cell nf l x0 srcs drns dy} $pr_dev {
-    place $cell $inst $x0 $yp
+    place $cell $inst $x0 $yp                 ;# each sub-pair over its degeneration group, P and N mirrored
     foreach k $srcs { V1 [sx $x0 $nf $l $k] [expr {$yp - 1.6}] ; lappend sk($inst) [sx $x0 $nf $l $k] }
     foreach k $drns { V1 [sx $x0 $nf $l $k] [expr {$yp + $dy}] }
     H m2 [expr {$yp - 1.6}] [expr {[lindex $sk($inst) 0] - 0.16}] [expr {[lindex $sk($inst) end] + 0.16}] 0.3
 }
 # flat pair, strips at -1.18 (outn) -0.59 (tf) 0 (outp) 0.59 (tf) 1.18 (outn); fingers A B B A
-place fp_4 XM1M2 0 $yp
+place fp_4 XM1M2 0 $yp                        ;# at the centre: tp and tn come down from the ladder at +-1.2
 V1 -1.18 [expr {$yp + 1.6}] ; V1 1.18 [expr {$yp + 1.6}] ; V1 0 [expr {$yp + 1.0}]
 V1 -0.59 [expr {$yp - 1.6}] ; V1 0.59 [expr {$yp - 1.6}]
 H m2 [expr {$yp - 1.6}] -0.75 0.75 0.3
@@ -299,12 +299,12 @@ V m3 20.0 $y_tap_top 69.5
 # =====================================================================================================
 set yb [expr {$yp + 7.0}]
 foreach s {-1 1} sfx {P N} osfx {N P} o {0 h} {
-    place r_b XRB$sfx [expr {$s * 1.2}] [expr {$yb + 2.995}]
-    place r_h XRH$sfx [expr {$s * 3.4}] [expr {$yb + 4.03}]
-    place r_a XRA$sfx [expr {$s * 5.6}] [expr {$yb + 6.575}]
+    place r_b XRB$sfx [expr {$s * 1.2}] [expr {$yb + 2.995}]    ;# the ladder's centre pair side by side on cmi
+    place r_h XRH$sfx [expr {$s * 3.4}] [expr {$yb + 4.03}]     ;# next to cmi, its top head on the hp riser's branch
+    place r_a XRA$sfx [expr {$s * 5.6}] [expr {$yb + 6.575}]    ;# under the high-pass cap: inp straight up on m4
     place c_a XCA$sfx [expr {$s * 12.5}] [expr {$yb + 4.0}] $o   ;# N side mirrored: plates and contacts symmetric
-    place r_l XRL$osfx [expr {$s * 15.5}] [expr {$yb + 5.58}]
-    place c_h XCH$sfx [expr {$s * 8.0}] [expr {$yb + 20.0}] $o
+    place r_l XRL$osfx [expr {$s * 15.5}] [expr {$yb + 5.58}]   ;# loads at the row's ends, over their output tracks
+    place c_h XCH$sfx [expr {$s * 8.0}] [expr {$yb + 20.0}] $o  ;# over its hp riser: the high-pass node short
     # cmi: bottom heads of the ladder's inner resistors and the high-pass resistors
     V1 [expr {$s * 1.2}] [expr {$yb + 1.0}]
     V1 [expr {$s * 3.4}] [expr {$yb + 1.0}]
@@ -337,7 +337,7 @@ H m2 [expr {$yb + 1.0}] -3.56 3.56 0.3        ;# cmi
 H m2 [expr {$yb + 9.9}] -31.4 24.2 0.6        ;# vdd rail
 
 # XRC: vcas bias resistor, top head on the vdd rail, bottom head on the vcas spine (x = 24)
-place r_c XRC $xmc [expr {$yb + 9.9 - 10.0}]
+place r_c XRC $xmc [expr {$yb + 9.9 - 10.0}]  ;# top head on the vdd rail, bottom head over XMC
 V1 $xmc [expr {$yb + 9.9}]
 V12 $xmc 69.0
 
@@ -353,8 +353,8 @@ foreach i {0 1 2} {
     T -32.4 -21.2 $yl
     H m1 [expr {$yl + 6.75}] -31.4 -21.2 0.3
     foreach c {I B Q} x [list $xI $xB $xQ] {
-        place inv_n X${c}N$i $x $yn
-        place inv_p X${c}P$i $x $yq
+        place inv_n X${c}N$i $x $yn             ;# NMOS on the tap strip
+        place inv_p X${c}P$i $x $yq             ;# PMOS above it, gates joined on one m1 line
         V m1 [expr {$x - 0.22}] $yl [expr {$yn - 0.1}] 0.23                    ;# NMOS source to the tap
         V m1 $x [expr {$yn + 0.33}] [expr {$yq - 0.64}] 0.29                   ;# gates joined
         V m1 [expr {$x + 0.6}] [expr {$yq + 1.04}] [expr {$yl + 6.75}] 0.3      ;# n-tap ring to vdd
