@@ -1465,7 +1465,8 @@ outp / outn 12.1 / 13.0 (outn's track reaches over the flat pair's outer strips)
 13.4 / 13.4 fF, against the 2 fF a net of the schematic's former wire loads (removed: the extraction gives them).
 
 **Extracted against schematic** (eq bench, `signoff sim signoff/fogrx.toml eq --corner X` and the same with
-`--schematic`; the schematic now has no wire loads):
+`--schematic`, run 09:45 to 09:53 UTC on the working tree's benches/eq.py, which then held another helper's uncommitted
+cheaper form, one ngspice session a corner, the same file for all six runs; the schematic now has no wire loads):
 
 | corner | boost code 0..7, extracted (dB) | schematic (dB) | min step ext / sch | compression ext / sch | cpu_s ext / sch |
 |---|---|---|---|---|---|
