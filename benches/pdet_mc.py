@@ -60,7 +60,7 @@ def ratio_lines(seq, vdd, sw_model="swq"):
     terms = []
     L = []
     for j in range(N_RATIO):
-        w = seq.n_trim + j
+        w = seq.n_cal + j
         ts, tr = seq.start(w) + pdet.T_CQ, seq.t_read(w)
         L += [f"vdset{j} dset{j} 0 {pdet.level_pwl([(0.0, 0), (ts, 1), (tr + pdet.T_CQ, 0)], 1.0, te)}",
               f"vdkeep{j} dkeep{j} 0 {pdet.level_pwl([(0.0, 0), (tr + pdet.T_CQ, 1)], 1.0, te)}",
@@ -116,7 +116,7 @@ def model_step(wd):
     os.environ["SIGNOFF_HEADER"] = str(Path(nominal_header(wd)).resolve())
     seed = os.environ.pop("MISMATCH_SEED", None)
     try:
-        trained, powers, why = pdet.model_reference(wd)
+        ref, why = pdet.model_reference(wd)
     finally:
         if saved is None:
             os.environ.pop("SIGNOFF_HEADER", None)
@@ -124,10 +124,9 @@ def model_step(wd):
             os.environ["SIGNOFF_HEADER"] = saved
         if seed is not None:
             os.environ["MISMATCH_SEED"] = seed
-    if trained is None:
+    if ref is None:
         return None, why
-    if powers is None:
-        return None, "model/train.py reports no power per code"
+    trained, powers = ref["trained"], ref["powers"]
     # the decision's step: the change of (equaliser side - limiter side) between adjacent codes, over the limiter's
     # power at the trained code (model/train.py's power_per_code: pairs, q = [p[0] > p[1]])
     d = [p[0] - p[1] for p in powers]

@@ -1,12 +1,13 @@
 // fogrx_model_pdet: the model's power comparison over the whole boost search, for the pdet bench (model against
-// transistors, decision by decision). The window of docs/interfaces.md on a 125 MHz reference: W = 62 cycles, the
-// code changes at cycle 0, pc_sel = 0 in cycles 0..30 and 1 in 31..61, pcmp_ck high in cycle 61, pcmp_q read at the
-// next window's start. First the trim search (pc_cal = 1, boost 0, 5 windows MSB first, a bit kept at pcmp_q = 1),
-// then one window per boost code 0..7 in order (past the code training would hold: every decision is logged by
-// fogrx_model_top's +pwr_file). Ring, samplers and words run but are not used.
+// transistors, decision by decision). The window of docs/interfaces.md on a 125 MHz reference: W = 64 cycles, the
+// code changes at cycle 0, pc_sel = 0 in cycles 0..24 and 1 in 25..63, pcmp_ck high in cycle 63, pcmp_q read at the
+// next window's start (rtl/fogrx_seq.sv WIN_CYC, PB_CYC). First the trim search (pc_cal = 1, boost 0, a settling
+// window with no decision, then 5 windows MSB first, a bit kept at pcmp_q = 1), then one window per boost code
+// 0..7 in order (past the code training would hold: every decision is logged by fogrx_model_top's +pwr_file).
+// Ring, samplers and words run but are not used.
 `timescale 1ps/1fs
 module fogrx_model_pdet;
-  localparam int W = 62;
+  int   W = 64, PB = 25;             // the window and phase B's first cycle (+win=, +pb=: for studies only)
   real  t_settle = 1e-6;             // s before the first window: the bottom detector and swing loop settle
   logic refclk = 1'b0;
   always #4000 refclk = ~refclk;
@@ -15,10 +16,10 @@ module fogrx_model_pdet;
   logic pc_sel = 1'b0, pc_cal = 1'b0, pcmp_ck = 1'b0, pcmp_q, wclk;
   logic [9:0] d, e;
 
-  task automatic window();
+  task automatic window(input bit decide = 1'b1);
     for (int c = 0; c < W; c++) begin
-      pc_sel  <= (c >= 31);
-      pcmp_ck <= (c == W - 1);
+      pc_sel  <= (c >= PB);
+      pcmp_ck <= (c == W - 1) && decide;
       @(posedge refclk);
     end
     pcmp_ck <= 1'b0;
@@ -26,9 +27,13 @@ module fogrx_model_pdet;
 
   initial begin
     void'($value$plusargs("t_settle=%f", t_settle));
+    void'($value$plusargs("win=%d", W));
+    void'($value$plusargs("pb=%d", PB));
     pc_cal = 1'b1;
     #(t_settle * 1e12);
     @(posedge refclk);
+    trim[4] <= 1'b1;
+    window(1'b0);                      // the settling window: both phases, no decision (rtl/fogrx_seq.sv)
     for (int b = 4; b >= 0; b--) begin
       trim[b] <= 1'b1;                 // at cycle 0 of its window
       window();

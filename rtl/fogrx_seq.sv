@@ -7,13 +7,14 @@
 //           the bit) for bits 3 to 1; then the pick: band b | 1 counted over 256 cycles, then its neighbour on
 //           the side of its error, the nearer kept (bit 0 and the band for drift: of the bands that hold 625 MHz,
 //           the one whose mid icode is nearest, leaving the integral range for drift). Beside it, the
-//           power comparison's trim search (pc_cal = 1, boost 0, 5 windows MSB first, keep a bit at pcmp_q = 1).
+//           power comparison's trim search (pc_cal = 1, boost 0, one settling window with no decision while the
+//           front end's loops start, then 5 windows MSB first, keep a bit at pcmp_q = 1).
 //   INT     the integral code by a redundant search: each trial moves icode by its count error times the codes
 //           one count is worth (nominal LSB 0.055 %: 14 codes a count at 128 cycles, 7 at 256), either way and by
 //           more than an earlier count's error, so no early decision is final (design review R4). Trials: the
 //           pick's 256-cycle count at icode 128, then 128, then 256 cycles. A result whose top four bits are all
 //           ones (all zeros) steps the band up (down) and redoes the search (from the pick's count when it
-//           counted that band, else from a 128-cycle count at icode 128), twice at most, then band_fail. Beside it, the boost search (from code 0, one code a 62-cycle window, hold at the first
+//           counted that band, else from a 128-cycle count at icode 128), twice at most, then band_fail. Beside it, the boost search (from code 0, one code a 64-cycle window, hold at the first
 //           code with pcmp_q = 1, boost_unmet at code 7 unmet).
 //   VERIFY  a 256-cycle count of the final frequency: pass at |count - 256| <= 1 (|df| < 0.8 %), and a count
 //           one off still moves icode by 7 codes (half the window: |df| < about 0.45 % after it); otherwise
@@ -33,7 +34,13 @@ module fogrx_seq #(
                                       // (vco t_code, DAC tail ~25 ns) plus the fcount synchroniser (3 cycles)
     parameter int PLOCK_CYC   = 160,  // phase lock: 1.3 us (budget 2 us); the CDR acquires in < 100 UI
     parameter int CHK_CYC     = 128,  // PRBS check: 1280 bits, ten PRBS7 periods
-    parameter int PRBS_TRY    = 3     // PRBS checks (each after another PLOCK) before prbs_fail and a restart
+    parameter int PRBS_TRY    = 3,    // PRBS checks (each after another PLOCK) before prbs_fail and a restart
+    // the comparison's window (docs/interfaces.md, "The power comparison"): hold A is taken at the start of
+    // cycle PB_CYC and the comparator fires at the start of cycle WIN_CYC - 1, 38 cycles (380 UI) later: within
+    // one UI of three PRBS7 periods (381 UI), so both holds end at the same phase of the training pattern and its
+    // ripple on the held powers cancels in the comparison (design notes, the time-shared comparison)
+    parameter int WIN_CYC     = 64,   // 512 ns a window
+    parameter int PB_CYC      = 25    // phase A: cycles 0..24 (200 ns, about 4 squarer time constants)
 ) (
     input  logic        clk,          // refclk
     input  logic        rst_n,        // synchronised reset
@@ -156,8 +163,9 @@ module fogrx_seq #(
     // comparison window engine
     localparam logic [1:0] W_IDLE = 2'd0, W_TRIM = 2'd1, W_BOOST = 2'd2;
     logic [1:0]  wm;
-    logic [5:0]  wcnt;
+    logic [6:0]  wcnt;
     logic [2:0]  tbit;
+    logic        tlead;       // the trim search's settling window: no pcmp_ck, no decision
     logic [4:0]  trim_r;
     logic [2:0]  boost_r;
     logic        trim_done, boost_done;
@@ -181,8 +189,9 @@ module fogrx_seq #(
         end
 
     // window engine next values
-    logic [5:0] wcnt_n;
-    assign wcnt_n = (wcnt == 6'd61) ? 6'd0 : wcnt + 6'd1;
+    localparam logic [6:0] W_LAST = 7'(WIN_CYC - 1), W_PB = 7'(PB_CYC);
+    logic [6:0] wcnt_n;
+    assign wcnt_n = (wcnt == W_LAST) ? 7'd0 : wcnt + 7'd1;
 
     // search arithmetic on the finished trial (delta): SAR band, the pick between two bands, the icode step
     logic [3:0] sar_nb, pick_b, other_b;
@@ -247,6 +256,7 @@ module fogrx_seq #(
             wm        <= W_IDLE;
             wcnt      <= '0;
             tbit      <= 3'd4;
+            tlead     <= 1'b0;
             trim_r    <= '0;
             boost_r   <= '0;
             trim_done <= 1'b0;
@@ -272,14 +282,15 @@ module fogrx_seq #(
                 default:   ;
             endcase
 
-            // ---------------- comparison window engine (62-cycle windows; docs/interfaces.md)
+            // ---------------- comparison window engine (WIN_CYC-cycle windows; docs/interfaces.md)
             if (wm != W_IDLE) begin
                 wcnt    <= wcnt_n;
                 wtmr    <= wtmr + 10'd1;
-                pc_sel  <= (wcnt_n >= 6'd31);
-                pcmp_ck <= (wcnt_n == 6'd61);
-                if (wcnt == 6'd61) begin  // the window's end: read the decision, change the code for cycle 0
-                    if (wm == W_TRIM) begin
+                pc_sel  <= (wcnt_n >= W_PB);
+                pcmp_ck <= (wcnt_n == W_LAST) && !tlead;
+                if (wcnt == W_LAST) begin  // the window's end: read the decision, change the code for cycle 0
+                    if (wm == W_TRIM && tlead) tlead <= 1'b0;   // settled: the MSB's window follows
+                    else if (wm == W_TRIM) begin
                         if (!pcmp_q) trim_r[tbit] <= 1'b0;
                         if (tbit == 3'd0) begin
                             wm <= W_IDLE; trim_done <= 1'b1; pc_sel <= 1'b0; pcmp_ck <= 1'b0;
@@ -296,10 +307,10 @@ module fogrx_seq #(
                         end else boost_r <= boost_r + 3'd1;
                     end
                 end
-                if (wm == W_TRIM && wtmr == 10'd400) begin  // 5 x 62 = 310
+                if (wm == W_TRIM && wtmr == 10'd480) begin  // 6 x 64 = 384
                     flags[F_TO_TRIM] <= 1'b1; wm <= W_IDLE; trim_done <= 1'b1; pc_sel <= 1'b0; pcmp_ck <= 1'b0;
                 end
-                if (wm == W_BOOST && wtmr == 10'd600) begin  // 8 x 62 = 496
+                if (wm == W_BOOST && wtmr == 10'd600) begin  // 8 x 64 = 512
                     flags[F_TO_BOOST] <= 1'b1; wm <= W_IDLE; boost_done <= 1'b1; pc_sel <= 1'b0; pcmp_ck <= 1'b0;
                 end
             end else if (boost_go && trim_done && !boost_done) begin
@@ -320,7 +331,7 @@ module fogrx_seq #(
                     if (stt == 5'd31) begin
                         st <= S_BAND; stmr <= '0; stt <= '0;
                         // trim search beside the band search
-                        wm <= W_TRIM; wcnt <= '0; wtmr <= '0; tbit <= 3'd4; trim_r <= 5'b10000;
+                        wm <= W_TRIM; wcnt <= '0; wtmr <= '0; tbit <= 3'd4; trim_r <= 5'b10000; tlead <= 1'b1;
                         trim_done <= 1'b0; boost_done <= 1'b0; boost_r <= '0; boost_go <= 1'b0;
                         pc_sel <= 1'b0; pcmp_ck <= 1'b0;
                         icode_r <= 8'd128; rails <= '0; nb_v <= 1'b0;

@@ -70,9 +70,16 @@ compare path's offset by a trim found with the same signal in both phases (archi
   `pcmp_q = 1` less likely (it lowers hold A against hold B).
 - `pcmp_ck` (CMOS): the comparator decides on its rising edge; `pcmp_q` = 1 when hold A > hold B (equaliser power
   wins), held until the next decision.
-- The window (the logic's, on refclk at 125 MHz): W = 62 cycles (496 ns). The boost code changes at the start of
-  cycle 0; `pc_sel` = 0 in cycles 0 to 30 and 1 in cycles 31 to 61; `pcmp_ck` is high during cycle 61; the logic
+- The window (the logic's, on refclk at 125 MHz): W = 64 cycles (512 ns). The boost code changes at the start of
+  cycle 0; `pc_sel` = 0 in cycles 0 to 24 and 1 in cycles 25 to 63; `pcmp_ck` is high during cycle 63; the logic
   reads `pcmp_q` at the end of the window (the first refclk edge of the next window's cycle 0).
+- Why 25 and 38 cycles: hold A is taken at the start of cycle 25 and the comparator fires at the start of cycle 63,
+  38 cycles (380 UI) later, within one UI of three periods of the training pattern (PRBS7, 381 UI). Each hold is a
+  low-pass of the squarer's output (tau about 50 ns), which carries the pattern's ripple (the limiter's swing loop
+  follows the bottom detector's droop between long runs); taken at the same phase of the pattern, that ripple is the
+  same on both holds and cancels in the calibration windows. Phase A (200 ns) is about four time constants. The
+  alignment holds for PRBS7 at the data rate of the reference (±200 ppm moves it by 0.1 ps a window); other
+  training data leaves the ripple in, as before.
 - Trim search (`pc_cal` = 1, boost code 0, beside the band search): 5 windows, MSB first: set the bit, run a
   window, keep the bit when `pcmp_q` = 1, clear it when 0.
 
