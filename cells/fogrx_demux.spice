@@ -2,19 +2,23 @@
 * A 5-bit shift register on ck rising (d enters at stage 4; after five clocks stage 0 holds the oldest bit) and a
 * 5-bit parallel register q0..q4 that takes the shift register's content on the ck rising edge where load = 1
 * (q[k] <= load ? s[k] : q[k]), so q changes only once a word, just after that edge (fogrx cell interfaces).
-* Second cut, for simulation cost (132 transistors against 188): clocked-CMOS (C2MOS) master-slave flops in place
+* Second cut, for simulation cost (132 transistors against 188; third cut 138, the word register fed from the slaves): clocked-CMOS (C2MOS) master-slave flops in place
 * of static transmission-gate flops with keepers and a transmission-gate mux.
 *  - Each latch is a clocked inverter with its clock devices next to the output, so a shut latch's output sees no
 *    data-gate switching. Master (transparent while ck is low: pfet gate ck, nfet gate ckb), then slave
 *    (transparent while ck is high). C2MOS needs no non-overlapping clocks: while ck and ckb are both low only
 *    pull-ups conduct, both high only pull-downs, and a change through one inverting latch needs the other kind.
-*  - Shift register: masters m[k] = !s[k+1] (m4 = !d), slaves s[k]; mx, one more master on s0, holds !s0.
+*  - Shift register: masters m[k] = !s[k+1] (m4 = !d), slaves s[k].
 *  - Parallel register: a recirculating flop per bit whose master is a clocked mux-inverter,
-*    pm[k] = !(load ? a[k] : y[k]) while ck is low, with a[k] = m[k-1] (a[0] = mx); slave y[k] = !pm[k] while ck
-*    is high; q[k] = !y[k]. a[k] is !s[k] through the ck low half-period before the word edge and held at that value
-*    through the ck high half-period after it (when load falls), so the mux input never changes under a live
-*    master, and every input is a gate: no pass device shares a held node with another (design notes: a
-*    transmission-gate mux from the slaves shared the shifted bit into y when load fell).
+*    pm[k] = !(load ? a[k] : y[k]) while ck is low, with a[k] = sb[k] = !s[k] from a static inverter on the
+*    shift slave; slave y[k] = !pm[k] while ck is high; q[k] = !y[k]. s[k] settles just after the ck rising edge
+*    before the word edge, so a[k] is valid through the whole ck low half-period and pm has that half-period to
+*    settle alone (design notes, third cut: with a[k] = m[k-1], a shift master that itself only follows s[k] once
+*    ck falls, two latches had to settle in one low half-period, and at ss in the lane, on ckw's 59 % duty and
+*    300 ps edges, pm missed rising 1s). When a[k] changes after the word edge the master is shut (its clock
+*    devices sit at the output), and it opens again only after load has fallen; every input is a gate: no pass
+*    device shares a held node with another (design notes: a transmission-gate mux from the slaves shared the
+*    shifted bit into y when load fell).
 *  - Dynamic nodes: every latch node is rewritten each ck period and floats for one half-period (0.8 ns) at most;
 *    benches/check_demux.py measures the word's node y against leakage and clock coupling.
 *  - Clock: ck itself is the true rail; one shared inverter makes ckb (the first master has its own, so its nfet
@@ -93,23 +97,31 @@ XMs0pd s0_p m0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 XMs0pc s0 ckb s0_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ slave clock pfet (on while ck high), at the output
 XMs0nc s0 ck s0_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave clock nfet (on while ck high), at the output; L = 0.4: the falling edge (on ck itself) must come >= 50 ps after the next master's hold (36 ps at ff with L = 0.15)
 XMs0nd s0_n m0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave data nfet, L = 0.4 (as the clock nfet)
-* extra master on s0: holds !s0 (the oldest bit) through the ck high half-period after the edge
-XMmxpd mx_p s0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ master data pfet: two-high pull-up stack
-XMmxpc mx ck mx_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ master clock pfet (on while ck low), at the output
-XMmxnc mx ckb mx_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master clock nfet (on while ck low), at the output
-XMmxnd mx_n s0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master data nfet, min size
+
+* the word's bits for the parallel register: sb[k] = !s[k], static, valid from just after the ck rising edge before
+* the word edge through the whole low half-period (min inverters: each drives two gates of the mux + 2 fF)
+XMsb4n sb4 s4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sb4 = !s4, min size: two mux gates + 2 fF in ~40 ps (pull-down)
+XMsb4p sb4 s4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ sb4 = !s4 (pull-up, 2x: pfet mobility)
+XMsb3n sb3 s3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sb3 = !s3, min size: two mux gates + 2 fF in ~40 ps (pull-down)
+XMsb3p sb3 s3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ sb3 = !s3 (pull-up, 2x: pfet mobility)
+XMsb2n sb2 s2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sb2 = !s2, min size: two mux gates + 2 fF in ~40 ps (pull-down)
+XMsb2p sb2 s2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ sb2 = !s2 (pull-up, 2x: pfet mobility)
+XMsb1n sb1 s1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sb1 = !s1, min size: two mux gates + 2 fF in ~40 ps (pull-down)
+XMsb1p sb1 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ sb1 = !s1 (pull-up, 2x: pfet mobility)
+XMsb0n sb0 s0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sb0 = !s0, min size: two mux gates + 2 fF in ~40 ps (pull-down)
+XMsb0p sb0 s0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ sb0 = !s0 (pull-up, 2x: pfet mobility)
 
 * parallel register, bit k: pm[k] = !(load ? a[k] : y[k]) while ck low (three-high stacks, 0.42 n / 0.84 p: settles
 * in < 300 ps at ss, the half-period is 800 ps); y[k] = !pm[k] while ck high; q[k] = !y[k] (drives 12 fF)
-* bit 4: a = m3
+* bit 4: a = sb4 = !s4
 XMp4nc pm4 ckb p4_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master clock nfet (on while ck low), at the output
 XMp4nl p4_n ldp p4_a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mux branch 'load': select nfet
-XMp4na p4_a m3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mux branch 'load': data nfet (a gate only: no pass path)
+XMp4na p4_a sb4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mux branch 'load': data nfet (a gate only: no pass path)
 XMp4nh p4_n ldn p4_h vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mux branch 'hold': select nfet
 XMp4ny p4_h y4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mux branch 'hold': data nfet from the own slave
 XMp4pc pm4 ck p4_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ master clock pfet (on while ck low), at the output
 XMp4pl p4_p ldn p4_b vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ mux branch 'load': select pfet, 0.84 (three-high stack)
-XMp4pa p4_b m3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ mux branch 'load': data pfet
+XMp4pa p4_b sb4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ mux branch 'load': data pfet
 XMp4ph p4_p ldp p4_g vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ mux branch 'hold': select pfet
 XMp4py p4_g y4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ mux branch 'hold': data pfet
 XMy4pd y4_p pm4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ slave data pfet: two-high pull-up stack
@@ -118,15 +130,15 @@ XMy4nc y4 ck y4_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 XMy4nd y4_n pm4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave data nfet, min size
 XMq4n q4 y4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ q driver: 12 fF in ~80 ps (pull-down)
 XMq4p q4 y4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ q driver (pull-up, 2x: pfet mobility)
-* bit 3: a = m2
+* bit 3: a = sb3 = !s3
 XMp3nc pm3 ckb p3_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master clock nfet (on while ck low), at the output
 XMp3nl p3_n ldp p3_a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mux branch 'load': select nfet
-XMp3na p3_a m2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mux branch 'load': data nfet (a gate only: no pass path)
+XMp3na p3_a sb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mux branch 'load': data nfet (a gate only: no pass path)
 XMp3nh p3_n ldn p3_h vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mux branch 'hold': select nfet
 XMp3ny p3_h y3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mux branch 'hold': data nfet from the own slave
 XMp3pc pm3 ck p3_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ master clock pfet (on while ck low), at the output
 XMp3pl p3_p ldn p3_b vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ mux branch 'load': select pfet, 0.84 (three-high stack)
-XMp3pa p3_b m2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ mux branch 'load': data pfet
+XMp3pa p3_b sb3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ mux branch 'load': data pfet
 XMp3ph p3_p ldp p3_g vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ mux branch 'hold': select pfet
 XMp3py p3_g y3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ mux branch 'hold': data pfet
 XMy3pd y3_p pm3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ slave data pfet: two-high pull-up stack
@@ -135,15 +147,15 @@ XMy3nc y3 ck y3_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 XMy3nd y3_n pm3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave data nfet, min size
 XMq3n q3 y3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ q driver: 12 fF in ~80 ps (pull-down)
 XMq3p q3 y3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ q driver (pull-up, 2x: pfet mobility)
-* bit 2: a = m1
+* bit 2: a = sb2 = !s2
 XMp2nc pm2 ckb p2_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master clock nfet (on while ck low), at the output
 XMp2nl p2_n ldp p2_a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mux branch 'load': select nfet
-XMp2na p2_a m1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mux branch 'load': data nfet (a gate only: no pass path)
+XMp2na p2_a sb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mux branch 'load': data nfet (a gate only: no pass path)
 XMp2nh p2_n ldn p2_h vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mux branch 'hold': select nfet
 XMp2ny p2_h y2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mux branch 'hold': data nfet from the own slave
 XMp2pc pm2 ck p2_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ master clock pfet (on while ck low), at the output
 XMp2pl p2_p ldn p2_b vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ mux branch 'load': select pfet, 0.84 (three-high stack)
-XMp2pa p2_b m1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ mux branch 'load': data pfet
+XMp2pa p2_b sb2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ mux branch 'load': data pfet
 XMp2ph p2_p ldp p2_g vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ mux branch 'hold': select pfet
 XMp2py p2_g y2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ mux branch 'hold': data pfet
 XMy2pd y2_p pm2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ slave data pfet: two-high pull-up stack
@@ -152,15 +164,15 @@ XMy2nc y2 ck y2_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 XMy2nd y2_n pm2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave data nfet, min size
 XMq2n q2 y2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ q driver: 12 fF in ~80 ps (pull-down)
 XMq2p q2 y2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ q driver (pull-up, 2x: pfet mobility)
-* bit 1: a = m0
+* bit 1: a = sb1 = !s1
 XMp1nc pm1 ckb p1_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master clock nfet (on while ck low), at the output
 XMp1nl p1_n ldp p1_a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mux branch 'load': select nfet
-XMp1na p1_a m0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mux branch 'load': data nfet (a gate only: no pass path)
+XMp1na p1_a sb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mux branch 'load': data nfet (a gate only: no pass path)
 XMp1nh p1_n ldn p1_h vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mux branch 'hold': select nfet
 XMp1ny p1_h y1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mux branch 'hold': data nfet from the own slave
 XMp1pc pm1 ck p1_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ master clock pfet (on while ck low), at the output
 XMp1pl p1_p ldn p1_b vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ mux branch 'load': select pfet, 0.84 (three-high stack)
-XMp1pa p1_b m0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ mux branch 'load': data pfet
+XMp1pa p1_b sb1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ mux branch 'load': data pfet
 XMp1ph p1_p ldp p1_g vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ mux branch 'hold': select pfet
 XMp1py p1_g y1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ mux branch 'hold': data pfet
 XMy1pd y1_p pm1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ slave data pfet: two-high pull-up stack
@@ -169,15 +181,15 @@ XMy1nc y1 ck y1_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 XMy1nd y1_n pm1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave data nfet, min size
 XMq1n q1 y1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ q driver: 12 fF in ~80 ps (pull-down)
 XMq1p q1 y1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ q driver (pull-up, 2x: pfet mobility)
-* bit 0: a = mx
+* bit 0: a = sb0 = !s0
 XMp0nc pm0 ckb p0_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master clock nfet (on while ck low), at the output
 XMp0nl p0_n ldp p0_a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mux branch 'load': select nfet
-XMp0na p0_a mx vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mux branch 'load': data nfet (a gate only: no pass path)
+XMp0na p0_a sb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mux branch 'load': data nfet (a gate only: no pass path)
 XMp0nh p0_n ldn p0_h vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mux branch 'hold': select nfet
 XMp0ny p0_h y0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mux branch 'hold': data nfet from the own slave
 XMp0pc pm0 ck p0_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ master clock pfet (on while ck low), at the output
 XMp0pl p0_p ldn p0_b vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ mux branch 'load': select pfet, 0.84 (three-high stack)
-XMp0pa p0_b mx vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ mux branch 'load': data pfet
+XMp0pa p0_b sb0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ mux branch 'load': data pfet
 XMp0ph p0_p ldp p0_g vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ mux branch 'hold': select pfet
 XMp0py p0_g y0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ mux branch 'hold': data pfet
 XMy0pd y0_p pm0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ slave data pfet: two-high pull-up stack
@@ -221,9 +233,11 @@ Cw_m0_n m0_n vss 2f $ wire load
 Cw_s0 s0 vss 2f $ wire load
 Cw_s0_p s0_p vss 2f $ wire load
 Cw_s0_n s0_n vss 2f $ wire load
-Cw_mx mx vss 2f $ wire load
-Cw_mx_p mx_p vss 2f $ wire load
-Cw_mx_n mx_n vss 2f $ wire load
+Cw_sb0 sb0 vss 2f $ wire load
+Cw_sb1 sb1 vss 2f $ wire load
+Cw_sb2 sb2 vss 2f $ wire load
+Cw_sb3 sb3 vss 2f $ wire load
+Cw_sb4 sb4 vss 2f $ wire load
 Cw_pm4 pm4 vss 2f $ wire load
 Cw_p4_n p4_n vss 2f $ wire load
 Cw_p4_a p4_a vss 2f $ wire load
