@@ -9,9 +9,13 @@ Steps, each simulated in this call (benches share no results):
      they give, unchanged (design review L8). Until those two exist, a STAND-IN takes their place and says so
      (`codes_trained = 0`): the boost code whose boost (this call's own eq characterisation) is nearest the
      channel's need, and the band and icode nearest 625 MHz in this call's own vco characterisation.
-  2. The front end settled on the data: TX, channel and fogrx_rxfe with four samplers on ideal clocks, 450 UI.
+  2. The front end settled on the data: TX, channel and fogrx_rxfe, 450 UI (and at most one continuing run).
      It gives the bottom detector's and the limiter's loop capacitors their trained state (`.ic` in the lane)
-     and the limiter output's mean crossing against the transmit clock.
+     and the limiter output's mean crossing against the transmit clock. The four samplers load the limiter
+     there by their input gate capacitance only (C_SA_IN a side; their ideal clocks stay, on C_CK_DUMMY each):
+     with the transistor samplers the same ss run gave the loops' state within 0.1 mV and the crossing phase
+     within 0.001 UI at twice the cost (design notes, the lane, item 15). Should that run stop, it is re-run
+     with the transistor samplers (`fe_samplers = 1`).
   3. The ring's start: the ring and its eleven buffers alone, at lane loads and the lane's simulator settings,
      from the `.ic` the lane uses (the vco bench's start-up run shows the ring runs from a supply ramp, L1): the
      time of ck0's rising edges. The launch is then set from these characterised delays so that a ck0 edge
@@ -49,7 +53,10 @@ SETTLE_UI = 40
 FE_SETTLE_UI = 450     # the front end's settling run: the limiter's swing loop settles in 100 to 280 ns
 FE_DRIFT_MV = 5        # the loops count as settled when no hold or loop node moves more between two PRBS periods
 FE_MORE_UI = 300       # a continuing run: the restart's own transient, then two PRBS periods to judge the drift
-FE_MORE_RUNS = 1       # at most one continuing run (its cost, about 0.5 CPU-s a UI, is the bench's second largest)
+FE_MORE_RUNS = 1       # at most one continuing run (about 0.25 CPU-s a UI without the transistor samplers)
+C_SA_IN = "32f"        # four fogrx_sa inputs on each limiter output: 6/0.15 input pair gate, ~8 fF each (FE run only)
+C_CK_DUMMY = "10f"     # the FE run's ideal sampler clocks, kept on a dummy load: without them ngspice stopped on
+                       # 'timestep too small' at 101 ns (design notes, the lane, items 8 and 15)
 CHECK_BITS = 127
 # The lane's run from the first bit's centre at the pad: 40 UI of settling, up to 9 bits to the first whole word,
 # then 13 words (130 bits >= 127), so the 13th word's first bit is at most bit 40 + 9 + 120; that word is valid
@@ -319,9 +326,10 @@ class Lane:
         return max(abs(mean(r[f"v(xfe.{n})"], t[-1] - per, t[-1]) - mean(r[f"v(xfe.{n})"], t[-1] - 2 * per,
                                                                            t[-1] - per)) for n in self.slow())
 
-    def front_end(self, bits, t_stop, name="fe"):
-        """TX, channel and fogrx_rxfe with four fogrx_sa on the limiter (ideal clocks), launch at 0; the loops
-        start from self.ic when it holds a previous run's state."""
+    def front_end(self, bits, t_stop, name="fe", samplers=False):
+        """TX, channel and fogrx_rxfe, launch at 0, the limiter loaded by the four samplers' input capacitance
+        (samplers=True: four fogrx_sa on ideal clocks); the loops start from self.ic when it holds a previous
+        run's state."""
         v = self.vdd
         lines = [f"* fogrx lane bench, {self.corner}, front end settling run",
                  f".include {self.hdr}", f".include {self.cells}",
@@ -336,8 +344,14 @@ class Lane:
                   "cw_pq pcmp_q 0 10f", "rib ib_vco 0 15k   $ bench load in place of the vco's ib diode"]
         for k, ph in enumerate((0, 90, 180, 270)):
             d = ph / 360 * 2 * UI
-            lines += [f"vc{k} c{k} 0 pulse(0 {v} {d:.4e} 50p 50p {UI - 50e-12:.4e} {2 * UI:.4e})",
-                      f"xs{k} lop lon c{k} q{k} qb{k} vdd 0 fogrx_sa", f"cq{k} q{k} 0 10f"]
+            lines.append(f"vc{k} c{k} 0 pulse(0 {v} {d:.4e} 50p 50p {UI - 50e-12:.4e} {2 * UI:.4e})")
+            if samplers:
+                lines += [f"xs{k} lop lon c{k} q{k} qb{k} vdd 0 fogrx_sa", f"cq{k} q{k} 0 10f"]
+            else:
+                lines.append(f"cc{k} c{k} 0 {C_CK_DUMMY} $ dummy load of the ideal clock (see C_CK_DUMMY)")
+        if not samplers:
+            lines += [f"csa_p lop 0 {C_SA_IN} $ four sampler inputs (gate capacitance)",
+                      f"csa_n lon 0 {C_SA_IN} $ four sampler inputs (gate capacitance)"]
         if self.ic:
             lines.append(".ic " + " ".join(f"v(xfe.{n})={v:.5f}" for n, v in self.ic.items()))
         saves = ["v(fop)", "v(fon)", "v(lop)", "v(lon)"] + [f"v(xfe.{n})" for n in self.slow()]
@@ -394,9 +408,17 @@ class Lane:
         # ---- step 2: the front end settled on the data; while its loops still move by more than FE_DRIFT_MV
         # between its last two PRBS periods, one more run continues from their state (at most FE_MORE_RUNS) ----
         self.ic = {}
+        self.fe_samplers = self.behav         # the stand-in samplers are cheap: the behavioural lane keeps them
         for k in range(1 + FE_MORE_RUNS):
             n_ui = FE_SETTLE_UI if k == 0 else FE_MORE_UI
-            r = self.front_end(tx, t_chan + n_ui * UI, name="fe" if k == 0 else f"fe{k}")
+            name = "fe" if k == 0 else f"fe{k}"
+            try:
+                r = self.front_end(tx, t_chan + n_ui * UI, name=name, samplers=self.fe_samplers)
+            except RuntimeError:
+                if self.fe_samplers or self.behav:
+                    raise
+                self.fe_samplers = True       # the run without the samplers stopped: once more with them
+                r = self.front_end(tx, t_chan + n_ui * UI, name=name, samplers=True)
             t = r["time"]
             last = t > t[-1] - 20e-9
             self.ic = {n: float(np.mean(r[f"v(xfe.{n})"][last])) for n in self.slow()}
@@ -406,6 +428,7 @@ class Lane:
             if drift < FE_DRIFT_MV * 1e-3:
                 break
         if self.slow():
+            print(f"fe_samplers = {int(self.fe_samplers)}")
             print(f"fe_runs = {k + 1}")
             print(f"fe_loop_drift_mv = {drift * 1e3:.2f}")
         vla = r["v(lop)"] - r["v(lon)"]
