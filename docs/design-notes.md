@@ -689,6 +689,53 @@ from the other phase's), a 5-bit current DAC into the squarer's load return rlo 
    of item 12 was made with the first comparator (the held powers and decisions come from the squarer and holds,
    which did not change).
 
+15. **The model's trim search at ff read the pattern's ripple as offset (review L2, the trim landing at 7).**
+   The model's search (`train.model_power` through `fogrx_model_pdet`, scratch `build/pdetC/mstudy.py` on a
+   characterisation of this morning's cells, ff, first window 1000 to 1300 ns after the start in five steps, i.e.
+   five phases of the PRBS7 pattern against the window): with W = 62 and phase B from cycle 31, hold A - hold B in
+   the five calibration windows (same signal in both phases) moved between -14.3 and +11.6 mV and the trim landed
+   at 16, 16, 22, 7, 7 (offset / LSB 16.2), the trained code at 4, 3, 6, 0, 0. Cause: hold A is taken at the start
+   of cycle 31 and the comparator fires 30 cycles later, 2.36 pattern periods apart; each hold is a ~50 ns low-pass
+   of the squarer's output, which carries the limiter's swing ripple over the 101.6 ns pattern, so the two holds
+   sample it at different phases. Fix: hold A taken 38 cycles (380 UI) before the comparator fires, within one UI of
+   three pattern periods (381 UI): W = 64, phase A cycles 0 to 24 (200 ns, about four time constants), phase B 25 to
+   63 (rtl/fogrx_seq.sv WIN_CYC / PB_CYC, docs/interfaces.md, the model and the pdet bench together). Same study:
+   calibration differences within ±0.6 mV at ff and ±0.05 mV at ss, trim 16 at every phase, trained code 4 (ff) and
+   3 (ss) at every phase. Tried: W = 51 with 25 cycles apart (4 UI from two periods): ±2 mV, trim 15 to 17, trained
+   3 to 5; W = 77 with 38 apart: as W = 64 at 20 % more time.
+16. **Cost: the maximum step.** Scratch `build/pdetC/tstep.py` (the pdet deck, lead-in, a calibration window and a
+   boost window at code 3, tt): 19 ps 277 CPU-s, 97 ps 103 CPU-s (the truncation-error control still takes ~62 ps
+   a step on average); hold A - hold B -1.627 / +18.975 mV at 19 ps against -1.645 / +19.326 mV at 97 ps (0.02 mV
+   in calibration, 0.35 mV or 1.8 % at code 3: the equaliser's power reads 1.6 % high). 47 ps: 133 CPU-s on the
+   calibration part, within 0.01 mV. Kept 97 ps (not a multiple of the TX's 25 ps grid, see item 10).
+17. **ss: the transistors held code 0 because the first calibration window was not settled.** First run of the new
+   window (`CORNER=ss python3 benches/pdet.py`, run folder build/pdetC/ss/run1; the model failed there on another
+   helper's mid-edit of benches/vco.py, so the bench ran codes 0 to 7): trim 15, decisions 1 0 1 1 1 1 1 1. The
+   MSB window decided q = 0 at hold A - hold B = -1.53 mV where the later windows put the same comparison at about
+   +0.65 mV (+1.77 mV at trim 15 less one LSB of 1.12 mV). Cause: the limiter's mean square at ss rises from 0.63
+   to 3.85 mV^2 over the first ~900 ns after power-up (the swing loop through the bottom detector; scratch
+   `build/pdetC/look.py` on that run), so hold B (taken 300 ns after hold A) read 9 % more power than hold A. At
+   codes 0 to 2 the two powers differ by under 1 mV at ss, so a trim one code off decides code 0. Fix: the logic
+   runs one settling window (pc_cal = 1, trim 16, both phases, no pcmp_ck) before the trim search's MSB window
+   (rtl/fogrx_seq.sv `tlead`; the model and the bench do the same), and the bench's lead-in is the logic's START
+   and RING (48 cycles, 384 ns) instead of 300 ns: the first decision is taken 1.1 us after power-up.
+18. **Model against transistors, decision by decision.** The bench now takes the model's decisions from
+   `train.model_power` on the same windows with the TX pattern at the same phase against the first window as in the
+   deck (`tx_t0`), not from a training run at another phase: the boost decision's margin still moves with the
+   pattern's phase (model at ff: code 3 -0.1 to -5.3 mV, code 4 +1.3 to +3.7 mV over five phases; transistors at
+   ff code 3: +0.7 mV in run1's phase against -2.7 mV in run2's, referred to trim 16), because hold A carries the
+   equaliser's ripple and hold B the limiter's, which differ. The calibration is phase-free (item 15); the boost
+   decision is not. Open: integrate each phase over whole pattern periods (a switched integrator onto the hold)
+   rather than sample a low-pass.
+19. **Results** (`CORNER=ss|ff SIGNOFF_DIR=build/pdetC/<c>/run2 python3 benches/pdet.py`, on a snapshot of commit
+   9f85c69 with this change, 09:54 to 10:09): ss trim 16 (model 16), transistors hold at code 3 (model 3),
+   decisions 0 0 0 1 1 at codes 0 to 4 on both, 0 disagreements, 660 CPU-s; ff trim 16 (model 16), hold at code 4
+   (model 4), decisions 0 0 0 0 1 1 at codes 0 to 5 on both, 0 disagreements, 754 CPU-s (both with the
+   characterisation at its present ~300 CPU-s). Margins at the trained code and the one below (transistors hold A -
+   hold B at trim 16 / model's side difference): ss +1.39 / +1.50 mV and -0.93 / -2.75 mV; ff +0.92 / +3.12 mV and
+   -2.72 / -1.08 mV. `python3 benches/logic.py` (same snapshot): 28 checks, 0 failures, trim 16, boost 3, lock
+   14.32 us, 301 CPU-s.
+
 ### Figures of the time-shared comparison (dev netlist `build/pdet/net/cells2.spice`: others' committed cells)
 
 | figure | value | run |
@@ -1478,6 +1525,12 @@ The drawing costs up to 0.3 dB of boost at code 7 (ss): the high-pass node carri
 plate against the sub-pairs' ~25 fF of gate behind 206 fF of coupling. The block alone (`signoff sim
 signoff/fogrx_ffe.toml boost --corner X`, with and without `--schematic`): code 7 19.41 / 20.53 / 17.91 dB extracted
 against 19.52 / 20.77 / 17.87 schematic, code 0 0.41 / 0.84 / 0.16 against 0.59 / 1.06 / 0.30 dB (tt / ss / ff).
+
+**The lane on the extraction** (`signoff sim signoff/fogrx.toml lane --corner ss`, 09:49 to 10:17 UTC, the working tree's
+benches/lane.py then, layout of commit 472c63b, the same geometry as now): 0 errors in 140 bits, eye at the limiter
+input 163.2 mVppd and 0.906 UI (model 161.8 mVppd / 0.891 UI), trained boost code 3, band 3, latency 14.8 UI,
+8.19 pJ/bit; f_residual -0.11 % against +-0.1 % (the ring's, not the equaliser's). 1632.6 CPU-s (codes 379,
+front-end settling 656, lane 570). The lane was run once, at ss only; not at tt or ff.
 
 Failures met while drawing, each with its cause and fix:
 
