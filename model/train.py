@@ -102,6 +102,20 @@ def verilate(obj, top, src, exe_name, what):
             raise RuntimeError(f"{what}: Verilator build of {top} failed:\n" + logs[-1][-3000:])
 
     step(cmd)
+    # the runtime library (verilated*.o, 13 CPU-s) depends only on the kit and the settings below: a build of
+    # another top earlier in the same run folder (the lane and pdet benches build two) lends its objects
+    key = "\n".join([f"OPT_GLOBAL={OPT_GLOBAL}"]
+                    + [x for x in (obj / f"V{top}.mk").read_text().splitlines() if x.startswith("VERILATOR_ROOT")]
+                    + [x for x in (obj / f"V{top}_classes.mk").read_text().splitlines()
+                       if re.match(r"^VM_\w+ = \S*$", x)]) + "\n"
+    for other in sorted(obj.parent.glob("obj_*/fogrx_runtime.key")):
+        lib = sorted(other.parent.glob("verilated*.o"))
+        if other.read_text() == key and lib:
+            for o in lib:
+                for f in (o, o.with_suffix(".d")):
+                    if f.exists():
+                        shutil.copy(f, obj / f.name)        # copied now: newer than V<top>.mk, so make keeps it
+            break
     cls = _class_lists(obj / f"V{top}_classes.mk")
     fast = cls.get("VM_CLASSES_FAST", []) + cls.get("VM_SUPPORT_FAST", [])
     slow = cls.get("VM_CLASSES_SLOW", []) + cls.get("VM_SUPPORT_SLOW", [])
@@ -117,6 +131,7 @@ def verilate(obj, top, src, exe_name, what):
     exe = obj / exe_name
     if not exe.exists():
         raise RuntimeError(f"{what}: Verilator build of {top} wrote no {exe}")
+    (obj / "fogrx_runtime.key").write_text(key)
     return exe
 
 
