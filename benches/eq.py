@@ -3,7 +3,9 @@
     CORNER=tt python3 benches/eq.py        (signoff: `signoff sim signoff/fogrx.toml eq --corner tt`)
     eq.model_params(wd) -> {'ffe.a_flat.0': ..., 'ffe.tau_hp': ...}   (model/characterise.py imports it)
 
-One deck per code (b2 b1 b0 tied to the code), the front end driven differentially
+One front end whose code bits b2 b1 b0 come from sources, the eight codes run one after another in one ngspice
+session (the models and netlist read once; eight copies in one matrix ran 2.7 times slower than eight runs). The
+front end is driven differentially
 through 50 ohm a side with 200 fF at each pad (as the channel's far end in the lane), term at the pads, the ffe
 on its own supply source (so its idd is the ffe's alone), and its output loaded as in the lane: fogrx_la,
 fogrx_bdet and fogrx_sqr when those cells are in the netlist (else their estimated input capacitance: 15, 10
@@ -11,18 +13,19 @@ and 10 fF a side), plus 20 fF of wire. The time-shared squarer (ports ap an bp b
 with its a inputs on the ffe output, selected (pc_sel = pc_cal = 0), its b inputs on the la output, rlo at 0.1 V.
 ib comes from fogrx_bias when it is in the netlist, else an ideal 50 uA.
 
-Analyses, all in one ngspice run a code:
-  op   idd of each ffe, output common mode of each ffe
-  ac   at 1 MHz (DC: the cells couple nothing in AC) and 625 MHz:
+Analyses, for each code in turn:
+  op   idd of each ffe, output common mode of each ffe: the first point (t = 0) of the 625 MHz transient below
+  ac   at 625 MHz, and a sweep of 20 points a decade from 1 MHz to 10 GHz whose first point is the 1 MHz one
+       (DC: the cells couple nothing in AC):
        boost = |H(625 MHz)| / |H(1 MHz)|, H from the source's open-circuit EMF to the ffe output
        dcgain = |v(outp, outn) / v(padp, padn)| at 1 MHz (the ffe's own flat gain, pad to output)
-       and a sweep, 20 points a decade from 10 MHz to 10 GHz, of v(out) / v(pad) for the model's fit
+       the model's fit reads v(out) / v(pad) of the sweep from 10 MHz
   tran a 625 MHz sine whose EMF is set from the 625 MHz ac point so the pads carry 800 mVppd (design review L6:
-       where the boost branch carries the signal); 12 periods at a 10 ps step, the last 4 measured:
+       where the boost branch carries the signal); 6 periods at a 20 ps step, the last 4 measured:
        compression = 20 log10( |H_ac(625 MHz)| / |Y1 / X1| ), X1 and Y1 the fundamentals of the pad and output
        differential voltages (the run stops when the pads are more than 2 % off 800 mVppd)
-  tran a 200 kHz sine whose falling half sweeps the pads over +-0.5 V differential (the flat branch alone; a DC
-       sweep needed gmin stepping at every point under signoff's ngbehavior=hsa):
+  tran a 200 kHz sine whose falling half sweeps the pads over +-0.5 V differential at a 20 ns step (the flat
+       branch alone; a DC sweep needed gmin stepping at every point under signoff's ngbehavior=hsa):
        compression_lf at 800 mVppd = 20 log10( slope at 0 * 0.8 V / (vout(+0.4 V) - vout(-0.4 V)) )
 Fit (fit() below; model/params.md's form at the model's step): ffe.* per code, printed as ffe_a_flat_K,
 ffe_v_flat_K, ffe_a_hp_K, ffe_v_hp_K, ffe_tau_hp, ffe_tau_out; fit_err_codeK_pct and fit_err_max_pct (the largest
@@ -56,11 +59,13 @@ F_LS = 200e3         # large-signal sine: low enough that the high-pass branch a
 A_LS = 1.0           # source EMF amplitude: pads see about +-0.5 V differential
 VPAD_LS = 0.4         # +-0.4 V at the pads = 800 mVppd
 T_HF = 1 / F_NYQ     # the 625 MHz large-signal sine: the pads at 800 mVppd, where the boost branch carries it
-N_HF = 8             # periods run; the last N_FOLD are measured (the high-pass RC and output poles settle in < 2;
-                     # 8 against 12 periods: 0.0003 dB at code 3, tt)
+N_HF = 6             # periods run; the last N_FOLD are measured (the high-pass RC and output poles settle in < 2:
+                     # 6 against 8 periods, 20 ps steps: compression within 0.001 dB at every code, tt)
 N_FOLD = 4
-TSTEP_HF = "10p"      # 160 points a period: the same compression as 5 ps to 0.001 dB (code 7, tt), at half the cost
-AC_PER_DEC, AC_F0, AC_F1 = 20, 1e7, 1e10   # the ac sweep that the model's linear part is fitted to
+TSTEP_HF = "20p"     # 80 points a period: compression within 0.001 dB of 10 ps (every code, tt), at 40 % of its cost
+TSTEP_LS = "20n"     # 250 points over the measured half period: compression_lf within 0.001 dB of 10 ns (tt)
+S = "c"              # the deck's node suffix (one front end; the codes run in turn)
+AC_PER_DEC, AC_F0, AC_F1 = 20, 1e7, 1e10   # the ac sweep that the model's linear part is fitted to (from AC_F0)
 
 
 def has_cell(net_text, name):
@@ -85,14 +90,19 @@ def cell_kinds(text, names):
     return cells
 
 
-def front_end(k, cells):
-    """One copy of the lane's front end at code k; nodes end in _k."""
-    b = [(k >> i) & 1 for i in range(3)]
-    lvl = {1: "vdda", 0: "0"}
+def front_end(k, cells, tag=None):
+    """One copy of the lane's front end at code k; nodes end in k. With a tag, the nodes end in the tag instead and
+    the code bits b2 b1 b0 are the nodes cb2 cb1 cb0 (sources that the deck sets code by code)."""
+    if tag is None:
+        b = [(k >> i) & 1 for i in range(3)]
+        lvl = {1: "vdda", 0: "0"}
+    else:
+        b, lvl = [0, 1, 2], {2: "cb2", 1: "cb1", 0: "cb0"}
+        k = tag
     s = [f"* ---- code {k}",
          f"vddf{k} vddf{k} 0 {{vdd}}",
-         f"ep{k} sp{k} mid{k} dm 0 0.5",
-         f"en{k} sn{k} mid{k} dm 0 -0.5",
+         f"ep{k} sp{k} mid{k} dm{k} 0 0.5",
+         f"en{k} sn{k} mid{k} dm{k} 0 -0.5",
          f"rsp{k} sp{k} padp{k} {R_SRC}",
          f"rsn{k} sn{k} padn{k} {R_SRC}",
          f"cpp{k} padp{k} 0 {C_PAD}",
@@ -142,40 +152,48 @@ def front_end(k, cells):
     return "\n".join(s)
 
 
-def deck(hdr, net, cells, k):
-    vec = f"op{k} on{k} ip{k} in{k}"
+def deck(hdr, net, cells):
+    """One front end, its code bits from sources: the codes run one after another in one ngspice session (the models
+    and the netlist read once; eight copies in one matrix ran 2.7 times slower than eight runs, tt). The operating
+    point is the 625 MHz transient's first point (its sine is 0 at t = 0): no analysis of its own."""
     t_hf = N_HF * T_HF
-    return f"""* fogrx eq bench: term + ffe at code {k}, loaded as in the lane
-.include {hdr}
-.include {net}
-vdda vdda 0 {{vdd}}
-vdm dm 0 dc 0 ac 1 sin(0 {A_LS} {F_LS:g})
-{front_end(k, cells)}
-.control
-set num_threads=1
-set filetype=binary
-op
-write eq{k}_op.raw {vec} i(vddf{k})
-ac lin 1 {F_DC:g} {F_DC:g}
-write eq{k}_acdc.raw {vec}
-ac lin 1 {F_NYQ:g} {F_NYQ:g}
-write eq{k}_acnyq.raw {vec} i(vip{k}) i(vtp{k})
-* the 625 MHz sine's EMF for {VPAD_LS} V of pad differential amplitude (800 mVppd), from this ac point
-let gpad = mag(v(ip{k}) - v(in{k}))
-let sinpar = vector(3)
-let sinpar[1] = {VPAD_LS} / gpad
-let sinpar[2] = {F_NYQ:g}
-alter @vdm[sin] = sinpar
-ac dec {AC_PER_DEC} {AC_F0:g} {AC_F1:g}
-write eq{k}_acs.raw {vec}
-tran {TSTEP_HF} {t_hf:.4e} 0 {TSTEP_HF}
-write eq{k}_hf.raw {vec}
-alter @vdm[sin] = [ 0 {A_LS} {F_LS:g} ]
-tran 10n {0.75 / F_LS:.4e} {0.25 / F_LS:.4e} 10n
-write eq{k}_ls.raw {vec}
-.endc
-.end
-"""
+    vdd = spice.vdd()
+    vec = f"op{S} on{S} ip{S} in{S}"
+    L = ["* fogrx eq bench: term + ffe at codes 0 to 7 in turn, loaded as in the lane", f".include {hdr}",
+         f".include {net}", "vdda vdda 0 {vdd}", f"vdm{S} dm{S} 0 dc 0 ac 1 sin(0 {A_LS} {F_LS:g})",
+         "vcb2 cb2 0 0", "vcb1 cb1 0 0", "vcb0 cb0 0 0", front_end(0, cells, S),
+         ".control", "set num_threads=1", "set filetype=binary"]
+    for k in CODES:
+        L += [f"* -- code {k}"] + [f"alter vcb{i} = {vdd * ((k >> i) & 1):g}" for i in (2, 1, 0)]
+        L += [f"ac lin 1 {F_NYQ:g} {F_NYQ:g}", f"write eq{k}_acnyq.raw {vec} i(vip{S}) i(vtp{S})",
+              # the 625 MHz sine's EMF for VPAD_LS of pad differential amplitude (800 mVppd), from this ac point
+              "let sinpar = vector(3)", f"let sinpar[1] = {VPAD_LS} / mag(v(ip{S}) - v(in{S}))",
+              f"let sinpar[2] = {F_NYQ:g}", f"alter @vdm{S}[sin] = sinpar",
+              # the sweep from F_DC: its first point is the 1 MHz one (the grid from AC_F0 up is unchanged)
+              f"ac dec {AC_PER_DEC} {F_DC:g} {AC_F1:g}", f"write eq{k}_acs.raw {vec}",
+              f"tran {TSTEP_HF} {t_hf:.4e} 0 {TSTEP_HF}", f"write eq{k}_hf.raw {vec} i(vddf{S})",
+              f"alter @vdm{S}[sin] = [ 0 {A_LS} {F_LS:g} ]",
+              f"tran {TSTEP_LS} {0.75 / F_LS:.4e} {0.25 / F_LS:.4e} {TSTEP_LS}", f"write eq{k}_ls.raw {vec}",
+              "destroy all"]
+    L += [".endc", ".end"]
+    return "\n".join(L) + "\n"
+
+
+def op_point(wd, k):
+    """Code k's operating point: the first point of its 625 MHz transient (t = 0, the sine at 0)."""
+    hf = spice.read_raw(Path(wd) / f"eq{k}_hf.raw")
+    if float(np.real(hf["time"][0])) != 0.0:
+        raise RuntimeError(f"code {k}: the 625 MHz transient does not start at t = 0")
+    return {n: v[:1] for n, v in hf.items()}
+
+
+def ac_dc(wd, k):
+    """The 1 MHz point of code k's ac sweep (its first), as a one-point raw."""
+    acs = spice.read_raw(Path(wd) / f"eq{k}_acs.raw")
+    f0 = float(np.real(get(acs, "frequency")[0]))
+    if abs(f0 - F_DC) > 1e-6 * F_DC:
+        raise RuntimeError(f"code {k}: the ac sweep starts at {f0:g} Hz, not {F_DC:g}")
+    return {n: v[:1] for n, v in acs.items()}
 
 
 def get(raw, name):
@@ -197,23 +215,23 @@ def measure(wd):
     fig = {}
     boost, idd, vocm, comp, gdc, comp_lf, offs = [], [], [], [], [], [], []
     for k in CODES:
-        op = spice.read_raw(wd / f"eq{k}_op.raw")
-        acd = spice.read_raw(wd / f"eq{k}_acdc.raw")
+        op = op_point(wd, k)
+        acd = ac_dc(wd, k)
         acn = spice.read_raw(wd / f"eq{k}_acnyq.raw")
         ls = spice.read_raw(wd / f"eq{k}_ls.raw")
-        i_dd = -float(np.real(get(op, f"i(vddf{k})")[0]))
-        cm = 0.5 * float(np.real(get(op, f"op{k}")[0] + get(op, f"on{k}")[0]))
-        vos = float(np.real(get(op, f"op{k}")[0] - get(op, f"on{k}")[0]))
+        i_dd = -float(np.real(get(op, f"i(vddf{S})")[0]))
+        cm = 0.5 * float(np.real(get(op, f"op{S}")[0] + get(op, f"on{S}")[0]))
+        vos = float(np.real(get(op, f"op{S}")[0] - get(op, f"on{S}")[0]))
         fig[f"vout_offset_code{k}_mv"] = vos * 1e3
         offs.append(abs(vos))
-        hd = complex(get(acd, f"op{k}")[0] - get(acd, f"on{k}")[0])
-        hn = complex(get(acn, f"op{k}")[0] - get(acn, f"on{k}")[0])
-        pd = complex(get(acd, f"ip{k}")[0] - get(acd, f"in{k}")[0])
+        hd = complex(get(acd, f"op{S}")[0] - get(acd, f"on{S}")[0])
+        hn = complex(get(acn, f"op{S}")[0] - get(acn, f"on{S}")[0])
+        pd = complex(get(acd, f"ip{S}")[0] - get(acd, f"in{S}")[0])
         b_db = 20 * np.log10(abs(hn) / abs(hd))
         g_db = 20 * np.log10(abs(hd) / abs(pd))
         # large signal: output against the pad differential voltage over the sine's falling half (crest to trough)
-        x = np.real(get(ls, f"ip{k}") - get(ls, f"in{k}"))[::-1]
-        y = np.real(get(ls, f"op{k}") - get(ls, f"on{k}"))[::-1]
+        x = np.real(get(ls, f"ip{S}") - get(ls, f"in{S}"))[::-1]
+        y = np.real(get(ls, f"op{S}") - get(ls, f"on{S}"))[::-1]
         keep = np.concatenate([[True], np.diff(x) > 0])
         x, y = x[keep], y[keep]
         if x.min() > -VPAD_LS or x.max() < VPAD_LS or not np.all(np.diff(x) > 0):
@@ -226,9 +244,9 @@ def measure(wd):
         # 625 MHz: output over pad at the fundamental, against the ac's ratio at the same frequency
         hf = spice.read_raw(wd / f"eq{k}_hf.raw")
         th = np.real(hf["time"])
-        xh = fundamental(th, np.real(get(hf, f"ip{k}") - get(hf, f"in{k}")), F_NYQ, N_FOLD)
-        yh = fundamental(th, np.real(get(hf, f"op{k}") - get(hf, f"on{k}")), F_NYQ, N_FOLD)
-        pn = complex(get(acn, f"ip{k}")[0] - get(acn, f"in{k}")[0])
+        xh = fundamental(th, np.real(get(hf, f"ip{S}") - get(hf, f"in{S}")), F_NYQ, N_FOLD)
+        yh = fundamental(th, np.real(get(hf, f"op{S}") - get(hf, f"on{S}")), F_NYQ, N_FOLD)
+        pn = complex(get(acn, f"ip{S}")[0] - get(acn, f"in{S}")[0])
         if abs(abs(xh) - VPAD_LS) > 0.02 * VPAD_LS:
             raise RuntimeError(f"code {k}: the 625 MHz sine is {2 * abs(xh):.3f} Vppd at the pads, not {2 * VPAD_LS}")
         c_db = 20 * np.log10(abs(hn / pn) / abs(yh / xh))
@@ -244,9 +262,9 @@ def measure(wd):
         boost.append(b_db), idd.append(i_dd), vocm.append(cm), comp.append(c_db), gdc.append(g_db)
     # capacitance at each pad at 625 MHz (code 7): Im(Y) / w of the current into the ffe pin, and into ffe + term
     acn = spice.read_raw(wd / "eq7_acnyq.raw")
-    vp = complex(get(acn, "ip7")[0])
-    i_ffe = complex(get(acn, "i(vip7)")[0])
-    i_term = complex(get(acn, "i(vtp7)")[0])
+    vp = complex(get(acn, f"ip{S}")[0])
+    i_ffe = complex(get(acn, f"i(vip{S})")[0])
+    i_term = complex(get(acn, f"i(vtp{S})")[0])
     cin_ffe = (i_ffe / vp).imag / (2 * np.pi * F_NYQ)
     cin_pad = ((i_ffe + i_term) / vp).imag / (2 * np.pi * F_NYQ)
     fig["boost_min_db"] = min(boost)
@@ -300,14 +318,20 @@ def model_response(f, g_flat, g_hp, tau_hp, tau_out):
     return out * (g_flat + g_hp * (1 - z1 * lp))
 
 
+def _pole(x, k):
+    """y[n] = y[n-1] + k (x[n] - y[n-1]) from rest, as its impulse response k (1 - k)^n convolved with x (numpy alone:
+    importing scipy.signal cost 3.5 CPU-s a process)."""
+    n = len(x)
+    return np.convolve(x, k * (1 - k) ** np.arange(n))[:n]
+
+
 def model_run(x, p, k):
     """The model's ffe at code k on pad samples x (one a tick from rest); returns its output samples."""
-    from scipy.signal import lfilter
     kh, ko = _kpole(p["ffe.tau_hp"]), _kpole(p["ffe.tau_out"])
-    lp = lfilter([kh], [1, -(1 - kh)], x)
+    lp = _pole(x, kh)
     h = x - np.concatenate([[0.0], lp[:-1]])
     y = p[f"ffe.a_flat.{k}"] * np.tanh(x / p[f"ffe.v_flat.{k}"]) + p[f"ffe.a_hp.{k}"] * np.tanh(h / p[f"ffe.v_hp.{k}"])
-    return lfilter([ko], [1, -(1 - ko)], y)
+    return _pole(y, ko)
 
 
 def _golden(fun, lo, hi, n=40):
@@ -338,13 +362,13 @@ def fit(wd, codes=CODES):
     F, H, gf = {}, {}, {}
     for k in codes:
         acs = spice.read_raw(wd / f"eq{k}_acs.raw")
-        acd = spice.read_raw(wd / f"eq{k}_acdc.raw")
+        acd = ac_dc(wd, k)
         f = np.real(get(acs, "frequency"))
-        h = (get(acs, f"op{k}") - get(acs, f"on{k}")) / (get(acs, f"ip{k}") - get(acs, f"in{k}"))
-        keep = f <= FIT_F_MAX
+        h = (get(acs, f"op{S}") - get(acs, f"on{S}")) / (get(acs, f"ip{S}") - get(acs, f"in{S}"))
+        keep = (f >= AC_F0 * (1 - 1e-9)) & (f <= FIT_F_MAX)
         F[k], H[k] = f[keep], h[keep]
-        gf[k] = float(np.real((get(acd, f"op{k}")[0] - get(acd, f"on{k}")[0]) /
-                              (get(acd, f"ip{k}")[0] - get(acd, f"in{k}")[0])))
+        gf[k] = float(np.real((get(acd, f"op{S}")[0] - get(acd, f"on{S}")[0]) /
+                              (get(acd, f"ip{S}")[0] - get(acd, f"in{S}")[0])))
 
     def hp_gains(th, to):
         gh, err = {}, 0.0
@@ -379,8 +403,8 @@ def fit(wd, codes=CODES):
     for k in codes:
         # flat branch from the 200 kHz sweep (quasi-static)
         ls = spice.read_raw(wd / f"eq{k}_ls.raw")
-        x = np.real(get(ls, f"ip{k}") - get(ls, f"in{k}"))
-        y = np.real(get(ls, f"op{k}") - get(ls, f"on{k}"))
+        x = np.real(get(ls, f"ip{S}") - get(ls, f"in{S}"))
+        y = np.real(get(ls, f"op{S}") - get(ls, f"on{S}"))
         sel = np.abs(x) <= VPAD_LS * 1.1
         vf = _golden(lambda v: float(np.mean((y[sel] - gf[k] * v * np.tanh(x[sel] / v)) ** 2)), 0.05, V_SCALE_MAX)
         P[f"ffe.a_flat.{k}"], P[f"ffe.v_flat.{k}"] = gf[k] * vf, vf
@@ -389,8 +413,8 @@ def fit(wd, codes=CODES):
         hf = spice.read_raw(wd / f"eq{k}_hf.raw")
         t = np.real(hf["time"])
         tm = np.arange(0.0, t[-1], DT)
-        xm = np.interp(tm, t, np.real(get(hf, f"ip{k}") - get(hf, f"in{k}")))
-        ym = np.interp(tm, t, np.real(get(hf, f"op{k}") - get(hf, f"on{k}")))
+        xm = np.interp(tm, t, np.real(get(hf, f"ip{S}") - get(hf, f"in{S}")))
+        ym = np.interp(tm, t, np.real(get(hf, f"op{S}") - get(hf, f"on{S}")))
         win = tm >= t[-1] - N_FOLD * T_HF
 
         def cost(v, k=k):
@@ -426,8 +450,7 @@ def cells_and_netlist(wd):
 
 
 def run_decks(wd, hdr, net, cells):
-    for k in CODES:
-        spice.run(deck(hdr, net, cells, k), wd, f"eq{k}")
+    spice.run(deck(hdr, net, cells), wd, "eq")
 
 
 def model_params(wd):
@@ -481,8 +504,8 @@ def plot(folder, png):
     hf = spice.read_raw(folder / f"eq{k}_hf.raw")
     t = np.real(hf["time"])
     tm = np.arange(0.0, t[-1], DT)
-    xm = np.interp(tm, t, np.real(get(hf, f"ip{k}") - get(hf, f"in{k}")))
-    ym = np.interp(tm, t, np.real(get(hf, f"op{k}") - get(hf, f"on{k}")))
+    xm = np.interp(tm, t, np.real(get(hf, f"ip{S}") - get(hf, f"in{S}")))
+    ym = np.interp(tm, t, np.real(get(hf, f"op{S}") - get(hf, f"on{S}")))
     win = tm >= t[-1] - 2 * T_HF
     tw = (tm[win] - tm[win][0]) * 1e9
     a2.plot(tw, xm[win] * 1e3, color="gray", lw=0.8, label="pad")

@@ -19,7 +19,8 @@ unless a deck names its own step):
          300 mVppd: alpha (flat la swing / input level), bdet attack and release (one-pole time constants of vsw
          fitted to its steps), tau_sw (the swing loop's pole, fitted to the la swing's envelope behind the
          fitted bdet response); (b) la alone with vctl held where the loop held it at 300 mVppd: ac per stage
-         (gain, tau = 1 / (2 pi f_-3dB)) and a dc sweep of the input, each stage fitted as a * tanh(x / v).
+         (gain, tau = 1 / (2 pi f_-3dB)) and a slow ramp of the input (quasi-static: the dc transfer), each stage
+         fitted as a * tanh(x / v).
   pcmp   fogrx_sqr with fogrx_pcmp over a window (phase A: the ffe input, phase B: the la input, 200 ns each),
          a 625 MHz sine of 250 mVppd: sqr.gain (hold step per mean square), sqr.tau (one-pole fit of hold A's rise),
          sqr.path_mismatch (phase A's step over phase B's, less 1, same sine on both inputs); with pc_cal = 1 at
@@ -64,7 +65,9 @@ TX_EDGE = 250e-12                 # 0-100 % linear edge (150 ps 20-80 %), as ben
 C_PAD = "200f"
 FIR_TAIL_UI = 160                 # chan_fir.txt runs to this many UI after the pulse's peak
 LA_LEVELS = [(0.300, 400e-9), (0.150, 300e-9), (0.300, 300e-9)]   # la + bdet tran: level (Vppd), duration
-LA_STEP = "40p"   # the 8/8 wave is flat for 6.4 ns between edges: the maximum step sets the cost, the edges are refined
+LA_STEP = "80p"   # the 8/8 wave is flat for 6.4 ns between edges: the maximum step sets the cost, the edges are refined
+                  # (80 against 40 ps: alpha +0.03 %, the stage taus within 0.1 %, the bdet and loop fits unchanged; tt)
+LA_RAMP = "0 -0.4 600n -0.02 1000n 0.02 1600n 0.4"   # the la stages' transfer: a slow ramp (see la(), part b)
 LA_LOADS = ("CLP outp 0 40f $ 4 x fogrx_sa + fogrx_sqr + 10 fF wire (as check_la)\nCLN outn 0 40f\n"
             "CFP inp 0 30f $ ffe output: 20 fF wire + fogrx_sqr\nCFN inn 0 30f\n")
 CLK_PER = 2 * UI
@@ -285,8 +288,8 @@ def la(wd, P, C):
     edges = np.cumsum([0.0] + [d for _, d in LA_LEVELS])
 
     def swing(a, b):
-        m = (t >= a) & (t <= b)
-        v = vd[m]
+        # on a uniform 5 ps grid: the mean of the flat parts weighs time, not the solver's points (dense at edges)
+        v = np.interp(np.arange(a, b, 5e-12), t, vd)
         hi, lo = v[v > 0.5 * v.max()], v[v < 0.5 * v.min()]
         if len(hi) < 5 or len(lo) < 5:
             raise Fail("la: no square wave at the output")
@@ -335,17 +338,21 @@ def la(wd, P, C):
     vctl = float(np.mean(r["v(xla.vctl)"][m]))
     vsw300 = float(np.mean(vsw[m]))
     INFO["la_vctl_300_v"] = vctl
-    # (b) la alone, vctl held at the loop's 300 mVppd point: ac per stage and dc transfer per stage
+    # (b) la alone, vctl held at the loop's 300 mVppd point: ac per stage and dc transfer per stage. The dc transfer
+    # is a slow ramp in a transient (a dc sweep needs gmin stepping at every point under signoff's ngbehavior=hsa:
+    # 4.3 of the deck's 5.5 CPU-s at tt): -0.4 -> -20 mV in 600 ns, -20 -> +20 mV in 400 ns (stages 2 and 3 switch
+    # there), +20 mV -> 0.4 V in 600 ns, 4 ns steps; the stages' lag (< 0.2 ns) moves x by < 0.2 mV outside and
+    # 0.02 mV inside. The samples are read at the old sweep's 201 points (4 mV apart) for the fits.
     L = head(wd, "la stages at the 300 mVppd point", ["fogrx_la"]) + [
         "vdla vdla 0 {vdd}", "ibla vdla ibla 50u", f"vsw vsw 0 {vsw300:.5f}", f"vctl xla.vctl 0 {vctl:.5f}",
-        f"vcm icm 0 {cm:.5f}", "vd vd 0 dc 0 ac 1", "ep inp icm vd 0 0.5", "en inn icm vd 0 -0.5",
+        f"vcm icm 0 {cm:.5f}", f"vd vd 0 dc 0 ac 1 pwl({LA_RAMP})", "ep inp icm vd 0 0.5", "en inn icm vd 0 -0.5",
         "xla inp inn outp outn vsw ibla vdla 0 fogrx_la", LA_LOADS,
         ".control", "set num_threads=1", "set filetype=binary", "op",
         "echo \"la_cm_out = $&v(outp)\"", "echo \"la_cm_outn = $&v(outn)\"",
         "ac dec 40 1meg 40g",
         "write la_ac.raw v(xla.o1p) v(xla.o1n) v(xla.o2p) v(xla.o2n) v(outp) v(outn)",
-        "dc vd -0.4 0.4 0.004",
-        "write la_dc.raw v(xla.o1p) v(xla.o1n) v(xla.o2p) v(xla.o2n) v(outp) v(outn)", ".endc", ".end"]
+        "tran 4n 1.6u 0 4n",
+        "write la_dc.raw v(vd) v(xla.o1p) v(xla.o1n) v(xla.o2p) v(xla.o2n) v(outp) v(outn)", ".endc", ".end"]
     out = spice.run("\n".join(L) + "\n", wd, "la_stage")
     fo = spice.figures(out)
     if "la_cm_out" not in fo:
@@ -369,9 +376,12 @@ def la(wd, P, C):
     for i, h in enumerate((h1, h2 / h1, h3 / h2), 1):
         P[f"la.tau{i}"] = 1 / (2 * math.pi * bw(h))
     dc = {k.lower(): np.real(v) for k, v in spice.read_raw(Path(wd) / "la_dc.raw").items()}
-    x = list(dc.values())[0]            # the sweep (the raw file's scale)
-    if len(x) < 100 or abs(x[0] + 0.4) > 1e-6 or abs(x[-1] - 0.4) > 1e-6:
-        raise Fail("la: the dc sweep's scale is not the input sweep")
+    x = dc["v(vd)"]                     # the ramp
+    if len(x) < 300 or abs(x[0] + 0.4) > 1e-6 or abs(x[-1] - 0.4) > 1e-6 or np.any(np.diff(x) < 0):
+        raise Fail("la: the ramp is not the input sweep")
+    xs = np.linspace(-0.4, 0.4, 201)
+    dc = {k: np.interp(xs, x, v) for k, v in dc.items()}
+    x = xs
     y1 = dc["v(xla.o1p)"] - dc["v(xla.o1n)"]
     y2 = dc["v(xla.o2p)"] - dc["v(xla.o2n)"]
     y3 = dc["v(outp)"] - dc["v(outn)"]
@@ -382,7 +392,7 @@ def la(wd, P, C):
     P["la.a1"], P["la.v1"] = a1, v1
     P["la.a2"], P["la.v2"] = a2, v2
     P["la.v3"] = v3
-    C["la.a1"] = (f"stage k: out = a_k tanh(in / v_k) (differential peak volts), fitted to a dc sweep with vctl at "
+    C["la.a1"] = (f"stage k: out = a_k tanh(in / v_k) (differential peak volts), fitted to the dc transfer (slow ramp) with vctl at "
                   f"the loop's 300 mVppd point ({vctl:.3f} V); small-signal gains {gains[0]:.2f}, {gains[1]:.2f}, "
                   f"{gains[2]:.3f}; fit rms {e1 * 1e3:.1f}, {e2 * 1e3:.1f}, {e3 * 1e3:.1f} mV; stage 3's own a there "
                   f"{a3 * 1e3:.1f} mV (the model takes alpha x level / 2)")
@@ -403,7 +413,8 @@ def subckt_ports(name):
 PH = 200e-9          # each measured phase (the logic's: 248 ns): 3.6 tau at tt; 150 ns phases fitted a 13 % shorter tau
 PH_WARM = 400e-9     # hold B's first, input-free phase: from its floating operating point (~0.3 V off) to < 1 mV
 A_SQR = 0.25          # Vppd of the 625 MHz sine on the squarer's inputs (the la's output level at the trained codes)
-SQR_STEP = "80p"      # the squarer's output is low-passed: 20 points a sine period are enough for its mean square
+SQR_STEP = "100p"     # the squarer's output is low-passed: 16 points a sine period (against 80 ps: gain -0.2 %, the
+                      # same as 80 ps's own error against 40 ps, +0.2 %; tau unchanged; tt)
 
 
 def sqr_pcmp(wd, P, C):
@@ -468,7 +479,7 @@ def sqr_pcmp(wd, P, C):
                      f"in phase B ({PH * 1e9:.0f} ns each): steps {step_a * 1e3:.1f} / {step_b * 1e3:.1f} mV over the "
                      f"pedestal ({ped_a:.3f} / {ped_b:.3f} V); tau fitted to hold A's rise")
     L, vec = deck({"t8": ("vhi", 8), "t24": ("vhi", 24)}, 0.0)
-    r = run(wd, "trim", control(L, "trim.raw", vec, t0 + 2 * PH, "1n"))
+    r = run(wd, "trim", control(L, "trim.raw", vec, t0 + 2 * PH, "2n"))   # input-free: 2 against 1 ns, 0.002 %
     t = r["time"]
     # as the comparator sees them at the window's end: hold A held (after its switch opened), hold B tracking
     d8 = float(np.interp(t0 + PH + 5e-9, t, r["v(xpt8.ha)"]) - np.interp(t0 + 2 * PH, t, r["v(xpt8.hb)"]))
