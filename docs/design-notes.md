@@ -1296,6 +1296,41 @@ build ~35 CPU-s a run folder.
    Shown with `train.model_power` on the same parameters: decisions at codes 0..7 are 1 0 0 1 1 1 1 1 with the
    TX's bit 0 at 0 ns, 0 0 0 1 1 1 1 1 with it at 20 ns or 50 ns (`tx_t0=`, added for this).
 
+9. **The bench's time outside characterisation: 265 CPU-s at tt, 190 of them the jitter tolerance** (issue 8; the
+   model bench's training part on HEAD d9283f5's model/train.py, run on tests/cases/model_params_tt.txt in place of
+   a fresh characterisation: Verilator build 42.5, training 16.8 + 16.7, jitter tolerance 188.6, total 264.6).
+   Causes: (a) a model run is about 85 % the channel's FIR loop (perf on the logic bench's binary:
+   fogrx_model_channel sums 188 bits of its 175 UI pulse every 25 ps step, reading its pulse from a queue whose
+   accessors Verilator's default -Os leaves as calls); (b) jtol() trained again from reset for every amplitude:
+   13 runs of 24 us of lane time, 21 of them the same training each time. Fixes: (a) model/train.py's verilate
+   compiles Verilator's C++ at -O1 -finline-small-functions and the runtime library at -O1 (logic bench's
+   phase_0 case, CPU-s: -Os build 42, run 8.9; -O1 -finline-small-functions 30 / 4.9; -O2 41 / 4.5; the runtime
+   library at -O0 saves 2 s of build and costs 1.4 s a run); (b) jtol() is one run: training, then from 21 us the
+   amplitudes as a staircase of 3 us steps (1 us to settle, 2 us measured; steps start at the jitter's zero phase),
+   the run ending at the first loss of lock. A training run whose sequencer enters FAIL (left only on reset or a
+   register restart, neither given) now ends 200 UI later instead of at 26 us, with the model's eye dump moved
+   there; passing runs keep their 26 us.
+   After (same command on commit 78b251c's files): build 32.2, training 9.7 + 9.4, jitter tolerance 24.9, total
+   76.1 CPU-s. Codes and figures the same at both offsets: band 5, boost 3, icode 135 / 134, trim 15, lock
+   14.324 us, 0 errors in 14600 bits each, eye 139.6 / 139.6 mV, 0.922 UI. jtol_1mhz_uipp 6.4 both ways (9.6
+   fails: before, 1183 errors and a margin of 0.0001 UI; now lock lost in its step). The first step's margin is the
+   same (0.375 UI); later steps differ (4.8 UIpp: 0.244 against 0.208 UI; 6.4 UIpp: 0.128 against 0.206 UI)
+   because each step starts from the lock of the step before, not from a fresh training; no amplitude changes
+   between pass and fail.
+   The whole bench, `CORNER=tt python3 benches/model.py` on a copy of 78b251c (10:09 to 10:15, cells of that
+   commit): characterisation 258.6, training and jitter tolerance 77.2, cpu_s 335.8 (the last CI: 359 to 537 a
+   corner); band 5, boost 3, icode 135 / 135, trim 15, lock_time_us 14.324, errors 0 in 29200 bits, eye 140.73 mV /
+   0.922 UI, jtol_1mhz_uipp 6.4. Since then (bf991ce, ad248c6) the build compiles the initialisation classes at -O0
+   (26 CPU-s against 30, runs unchanged), and a second top built in the same run folder takes the first's runtime
+   library objects (the lane and pdet benches build fogrx_train_tb and fogrx_model_lane or _pdet: 10 CPU-s against
+   24 for the second).
+   The fault tests/faults/vco_band_leg.patch on a copy of 78b251c, `CORNER=tt python3 benches/model.py`: both
+   offsets enter FAIL at 16.38 us (band_fail, flags 1, band 11, icode 255) and end at 16.54 us; lock_time_us = 26
+   (the lower bound), locked 0, 1172 errors in 2440 bits; characterisation 247.8, training 36.1 CPU-s.
+   Open, for the model's owner (not this task's file): the channel loop is still about 80 % of a run. Its pulse
+   held in a fixed array instead of a queue ran phase_0 in 3.7 CPU-s against 4.9 (a copy under build/, not
+   committed); the loop's per-bit division and floor are most of the rest.
+
 ### Figures (model bench and make train; cells and characterisation of the working tree at the time of each run)
 
 | figure | tt | ss | ff |
@@ -1455,6 +1490,47 @@ case `tests/cases/model_params_tt.txt` (from commit 2f2a376 on; before it, a cop
     Tried: a second and third PLOCK from the verified icode ± 6 codes: no change (the CDR returns to 154 in
     either), so not kept. Cause not found; +3000 and −5000 ppm are clean. The bench's pull-in check is at ±3000
     ppm, below VERIFY's worst residual (about 0.45 %; 0.34 % the worst met in the phase sweep): open.
+
+14. **Bench: the ±3000 ppm cases held 1000 cycles where 400 show the same** (issue 8). icode at +3000 / −3000 ppm
+    after 50, 200, 400 and 1000 cycles held (`obj_tb/tb +ppm=±3000 +hold_cycles=N` on the tt lane): 140 / 129,
+    140 / 130, 140 / 129, 140 / 129: the integral path has settled by lock (PLOCK and PRBS come first). Fix: 400
+    cycles (4000 bits after lock, against the 1000 of the model's error count); cdr_integral_tracks still reads
+    +11 codes.
+15. **The bench cost 293 CPU-s, 241 of them in the 19 Verilator runs** (issue 8; HEAD d9283f5's bench driven case
+    by case, one at a time, by a profiling script: Verilator build 42.3, runs 241.4, Icarus and the replay 0.3,
+    Yosys 9.2). The Icarus reset test and the replay cost nothing; Yosys is 6 s of its own passes (abc twice 2 s;
+    `synth -noabc` saves 0.4 s and changes the cell count, so not taken). Causes: (a) each run is about 85 % the
+    model channel's FIR loop (perf: fogrx_model_channel sums 188 bits of its 175 UI pulse every 25 ps step, its
+    queue accessors left as calls at Verilator's default -Os); (b) dead_lane and dead_ring run 6515 and 7788
+    cycles (three trainings to the time-outs) on that channel, where no word of theirs ever reaches the checker in
+    phase lock; (c) the build compiled 500 kB of initialisation code at the same -Os as the model's loop. Fixes:
+    (a, c) model/train.py's verilate (model notes, 9): the fast path at -O1 -finline-small-functions, the
+    initialisation at -O0, the runtime library at -O1: build 26 CPU-s, runs 1.8× faster; (b) dead_lane,
+    dead_ring, band_fail and rail_bound run on the lane with its channel pulse cut after 24 UI (N_SHORT_UI in
+    benches/logic.py: those cases feed the data path only to the power comparison, whose decisions their checks
+    do not read, and a shorter pulse has less ISI, so it never makes "never locks" easier); (14) the ±3000 ppm
+    holds. Every case keeps its cycle count but the two tracks (same lock times, codes, flags and counts).
+    The bench prints its CPU by step and by case as comments.
+    Not reached: the ~90 CPU-s asked. 15 of the 19 runs are trainings on the full channel (1576 to 4016 cycles,
+    2.3 to 2.9 ms of CPU a cycle), 85 CPU-s together; below that needs a cheaper channel loop in
+    model/fogrx_model_channel.sv (not this task's file): its pulse in a fixed array instead of a queue ran phase_0
+    in 3.7 CPU-s against 4.9 (a copy under build/, not committed), and the loop's per-bit division and floor are
+    most of the rest.
+
+### Figures (issue 8: the bench's cost; lane tests/cases/model_params_tt.txt)
+
+`python3 benches/logic.py --jobs 1` on a copy of commit bf991ce's files (10:18): 28 checks, 0 failures,
+cpu_s 128.2: Verilator build 26.1, the 19 runs 92.4, Icarus and the replay 0.3, Yosys 8.2. By case, CPU-s
+(cycles): train_p200 11.6 (4016), train_m200 6.5 (2290), track_p3000 / track_m3000 6.1 / 6.1 (2190 each),
+boost_unmet 5.3 (1890), band_fail 0.6 (1022), rail_hi 5.2 (2160), rail_lo 5.3 (2430), rail_bound 1.5 (2113),
+dead_lane 4.6 (6515), dead_ring 5.2 (7788), phase_0..7 3.4 to 5.4 (1576 to 1841). Before (HEAD d9283f5, 09:10, the
+same cases one at a time at -Os): build 42.3, runs 241.4: train_p200 17.3, train_m200 8.4, track 11.9 / 12.4
+(2790 cycles each), boost_unmet 9.0, band_fail 4.1, rail_hi 11.1, rail_lo 12.9, rail_bound 12.1, dead_lane 34.4,
+dead_ring 39.7, phase_0..7 7.0 to 9.6; total with Icarus and Yosys 293. Figures unchanged: lock 14.32 µs at ±200
+ppm, 16.48 / 18.64 µs with a rail step, band 5, icode 135, boost 3, trim 15, f_verify_err_pct_max 0.314,
+f_lock_err_ppm_p200 +136, dead_lane flags 2080, dead_ring flags 33056, Yosys 2620 cells, 24579 µm², no latch.
+The fault tests/faults/logic_prbs_sync.patch on a copy of 78b251c (`patch -p1`, then the bench): failures = 2 of
+28 (dead_lane: flags 0, the lane locked on all-zero words; prbs_known_answers), cpu_s 136.5.
 
 ### Figures (`python3 benches/logic.py`, on commit 2f2a376, lane tests/cases/model_params_tt.txt)
 
