@@ -7,8 +7,8 @@
 #   y  45 .. 55   tail switches XSH*, XSF* and the flat tail's cascode XCF, one row; XMC (vcas diode) at its right
 #   y  55 .. 60   channel: the switch gates b*p, b*q and vcas, m2 tracks
 #   y  60 .. 66   degeneration resistors, 7 units a side, each group under its sub-pair
-#   y  66 .. 78   the pairs: the flat pair at the centre (common centroid A B B A), boost sub-pairs outside
-#   y  79 .. 105  input network (ladder, high-pass R, tap caps) and the loads; the high-pass caps on top
+#   y  66 .. 82   the boost sub-pairs (14 fingers, common centroid), the flat pair over them (A B B A)
+#   y  85 .. 111  input network (ladder, high-pass R, tap caps) and the loads; the high-pass caps on top
 #   x -32 .. -21  the three bit inverter chains (b -> bn -> bp -> bq) beside the signal rows
 # Routing: m1 in the devices, m2 horizontal tracks (over the devices), m3 vertical, m4 for the MIM top plates.
 
@@ -72,9 +72,8 @@ mk sky130_fd_pr__nfet_01v8 dac_row {w 5 l 2 nf 24 guard 0}            ;# one DAC
 mk sky130_fd_pr__nfet_01v8_lvt sw_2 {w 8 l 0.15 nf 2 guard 0}         ;# XSH0/XSF0 (16 um)
 mk sky130_fd_pr__nfet_01v8_lvt sw_4 {w 8 l 0.15 nf 4 guard 0}         ;# XSH1/XSF1/XCF (32 um)
 mk sky130_fd_pr__nfet_01v8_lvt sw_8 {w 8 l 0.15 nf 8 guard 0}         ;# XSH2/XSF2 (64 um)
-mk sky130_fd_pr__nfet_01v8_lvt bp_1 {w 5 l 0.15 nf 1 guard 0}         ;# XM30/XM40
-mk sky130_fd_pr__nfet_01v8_lvt bp_2 {w 5 l 0.15 nf 2 guard 0}         ;# XM31/XM41
-mk sky130_fd_pr__nfet_01v8_lvt bp_4 {w 5 l 0.15 nf 4 guard 0}         ;# XM32/XM42
+mk sky130_fd_pr__nfet_01v8_lvt bp_t {w 5 l 0.15 nf 1 guard 0 botc 0}  ;# boost finger, P side: gate contact on top
+mk sky130_fd_pr__nfet_01v8_lvt bp_b {w 5 l 0.15 nf 1 guard 0 topc 0}  ;# boost finger, N side: gate contact at the bottom
 mk sky130_fd_pr__nfet_01v8_lvt fp_4 {w 5 l 0.3 nf 4 guard 0}          ;# XM1 and XM2 in one diffusion, 2 fingers each
 mk sky130_fd_pr__nfet_01v8 mc_1 {w 2 l 1 nf 1 guard 0 botc 0}         ;# XMC (gate contact on top only)
 mk sky130_fd_pr__nfet_01v8 inv_n {w 0.42 l 0.15 nf 1 guard 0 botc 0}  ;# logic NMOS, gate contact on top
@@ -192,7 +191,6 @@ place mc_1 XMC $xmc $ymc                      ;# right of the switch row, under 
 R m1 [expr {$xmc + 0.4}] [expr {$ymc + 0.6}] [expr {$xmc + 0.76}] [expr {$ymc + 1.235}]  ;# gate to drain
 V12 $xmc [expr {$ymc + 1.12}]
 V m1 [expr {$xmc - 0.645}] $y_tap_top [expr {$ymc + 0.5}] 0.23                            ;# source to the tap
-V m3 $xmc [expr {$ymc + 1.12}] 69.0
 lappend ch_x(vcas) $xmc
 V2 $xmc [chy vcas]
 
@@ -227,77 +225,89 @@ foreach {net dy} $rs_trk {
 }
 
 # =====================================================================================================
-# The pairs (one row, mirrored about x = 0).  The flat pair at the centre in one diffusion, common centroid
-# A B B A (A = XM1, gate tp, drains outn on the outer strips; B = XM2, gate tn, drain outp on the middle strip;
-# tf on the two strips between): its offset, gained 5x against the tapped signal, sets the output's, so its two
-# halves share one centroid.  The boost sub-pairs outside it: XM30|XM40, XM31|XM41, XM32|XM42, each over its own
-# degeneration resistors.  Tracks: outn at +1.6 (left), outp at +1.0 (right), sources at -1.6.
+# The boost sub-pairs, one row of 14 single fingers (w 5, l 0.15) on one pitch and in one orientation (source left),
+# common centroid: every device's fingers sit mirror-symmetric about x = 0 (XM32, XM42: 4 each; XM31, XM41: 2 each),
+# and XM30|XM40, one finger each, share the two centre slots.  P fingers (gate hp) carry their gate contact on top,
+# N fingers (gate hn) at the bottom, so one m1 bar each runs the whole row.  Tracks over the row, one a net.
 # =====================================================================================================
 set yp [expr {$yrs + 9.2}]
-#        inst cell nf   l    x     sources(k)  drains(k)  drain track
-set pr_dev {
-    XM32 bp_4 4 0.15 -7.0  {0 2 4} {1 3} 1.6
-    XM31 bp_2 2 0.15 -4.4  {0 2}   {1}   1.6
-    XM30 bp_1 1 0.15 -2.6  {1}     {0}   1.6
-    XM40 bp_1 1 0.15  2.6  {0}     {1}   1.0
-    XM41 bp_2 2 0.15  4.4  {0 2}   {1}   1.0
-    XM42 bp_4 4 0.15  7.0  {0 2 4} {1 3} 1.0
+set bp_pat {XM32 XM42 XM31 XM41 XM42 XM32 XM30 XM40 XM32 XM42 XM41 XM31 XM42 XM32}
+set bp_net {XM32 {outn s32p} XM31 {outn s31p} XM30 {outn s30p} XM42 {outp s32n} XM41 {outp s31n} XM40 {outp s30n}}
+set bp_trk {outn 2.1 outp 1.5 s32p 0.9 s32n 0.3 s31p -0.3 s31n -0.9 s30p -1.5 s30n -2.1}
+# each source's m3 riser down to its degeneration group (x), and the outputs' to the loads
+set bp_rise {s32p -7.0 s31p -4.4 s30p -2.5 s30n 2.5 s31n 4.4 s32n 7.0 outn -15.5 outp 15.5}
+set i 0
+foreach inst $bp_pat {
+    set x [expr {($i - 6.5) * 1.05}]
+    set n [expr {[string index $inst 2] eq "3" ? "P" : "N"}]
+    # one-sided gate contact: the generator shifts the finger 0.155 um off its origin; the origin undoes it
+    if {$n eq "P"} { place bp_t ${inst}_$i $x [expr {$yp + 0.155}] } else { place bp_b ${inst}_$i $x [expr {$yp - 0.155}] }
+    lassign [dict get $bp_net $inst] dn sn
+    V1 [expr {$x - 0.22}] [expr {$yp + [dict get $bp_trk $sn]}] ; lappend bpx($sn) [expr {$x - 0.22}]
+    V1 [expr {$x + 0.22}] [expr {$yp + [dict get $bp_trk $dn]}] ; lappend bpx($dn) [expr {$x + 0.22}]
+    incr i
 }
-foreach {inst cell nf l x0 srcs drns dy} $pr_dev {
-    place $cell $inst $x0 $yp                 ;# each sub-pair over its degeneration group, P and N mirrored
-    foreach k $srcs { V1 [sx $x0 $nf $l $k] [expr {$yp - 1.6}] ; lappend sk($inst) [sx $x0 $nf $l $k] }
-    foreach k $drns { V1 [sx $x0 $nf $l $k] [expr {$yp + $dy}] }
-    H m2 [expr {$yp - 1.6}] [expr {[lindex $sk($inst) 0] - 0.16}] [expr {[lindex $sk($inst) end] + 0.16}] 0.3
+foreach {net dy} $bp_trk {
+    set xs [lsort -real [concat $bpx($net) [dict get $bp_rise $net]]]
+    H m2 [expr {$yp + $dy}] [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}] 0.26
 }
-# flat pair, strips at -1.18 (outn) -0.59 (tf) 0 (outp) 0.59 (tf) 1.18 (outn); fingers A B B A
-place fp_4 XM1M2 0 $yp                        ;# at the centre: tp and tn come down from the ladder at +-1.2
-V1 -1.18 [expr {$yp + 1.6}] ; V1 1.18 [expr {$yp + 1.6}] ; V1 0 [expr {$yp + 1.0}]
-V1 -0.59 [expr {$yp - 1.6}] ; V1 0.59 [expr {$yp - 1.6}]
-H m2 [expr {$yp - 1.6}] -0.75 0.75 0.3
-H m1 [expr {$yp + 2.775}] -0.44 0.44 0.23                  ;# B's gate contacts (tn), joined on m1 ...
-H m1 [expr {$yp - 2.775}] -0.44 0.44 0.23
-V m1 0 [expr {$yp + 2.775}] [expr {$yp + 3.4}] 0.23         ;# ... and up to m2, then right to the tn riser
-V1 0 [expr {$yp + 3.4}]
-H m2 [expr {$yp + 3.4}] 0 1.2 0.26
-foreach x {-0.885 0.885} {
-    V1x $x [expr {$yp + 2.775}]                            ;# A's gate contacts (tp), joined on m2 over B's
-    pad m1 $x [expr {$yp - 2.775}] 0.36 0.26               ;# unused lower contact: m1 to min area
+foreach net {s32p s31p s30p s30n s31n s32n} {
+    set x [dict get $bp_rise $net]
+    V2 $x [expr {$yp + [dict get $bp_trk $net]}] ; V2 $x [expr {$yrs + 1.4}]
+    V m3 $x [expr {$yrs + 1.4}] [expr {$yp + [dict get $bp_trk $net]}]
 }
-H m2 [expr {$yp + 2.775}] -0.885 0.885 0.26
-V m2 -0.885 [expr {$yp + 2.775}] [expr {$yp + 3.4}] 0.26
-H m2 [expr {$yp + 3.4}] -1.2 -0.885 0.26
-foreach x {-1.2 1.2} { V2 $x [expr {$yp + 3.4}] }
-H m2 [expr {$yp + 1.6}] -15.7 1.34 0.3    ;# outn
-H m2 [expr {$yp + 1.0}] -0.16 15.7 0.3    ;# outp
-# sources down to the degeneration row (m3), tf down to the switch row at the centre
-foreach {net x} {s32p -7.0 s31p -4.4 s30p -2.5 s30n 2.5 s31n 4.4 s32n 7.0} {
-    V2 $x [expr {$yp - 1.6}] ; V2 $x [expr {$yrs + 1.4}]
-    V m3 $x [expr {$yrs + 1.4}] [expr {$yp - 1.6}]
-}
-V2 0 [expr {$yp - 1.6}] ; V2 0 [expr {$ys + 0.4}]
-V m3 0 [expr {$ys + 0.4}] [expr {$yp - 1.6}]
-# boost gates: bars over the top and bottom gate contacts of XM32..XM30 (hp) and XM40..XM42 (hn), joined outside
-foreach s {-1 1} {
-    set xj [expr {$s * 8.41}]
-    H m1 [expr {$yp + 2.775}] $xj [expr {$s * 2.455}] 0.23
-    H m1 [expr {$yp - 2.775}] $xj [expr {$s * 2.455}] 0.23
-    V m1 $xj [expr {$yp - 2.89}] [expr {$yp + 2.89}] 0.3
-    V12 $xj [expr {$yp + 2.2}]
-}
+# gate bars: hp over the P fingers' top contacts, out to its riser on the left; hn under the N fingers', to the right
+H m1 [expr {$yp + 2.775}] -8.41 [expr {6.5 * 1.05 + 0.145}] 0.23
+H m1 [expr {$yp - 2.775}] [expr {-6.5 * 1.05 - 0.145}] 8.41 0.23
+V12 -8.41 [expr {$yp + 2.775}]
+V12 8.41 [expr {$yp - 2.775}]
 
-# substrate taps beside the pair row (latch-up: every n-diffusion within 15 um of a p-tap): left on the bit-1 logic
-# tap strip, right on an m3 vss riser from the DAC's top tap strip
+# =====================================================================================================
+# The flat pair, its own row over the boost row, in one diffusion, common centroid A B B A (A = XM1, gate tp,
+# drains outn on the outer strips; B = XM2, gate tn, drain outp on the middle strip; tf on the two strips between):
+# its offset, gained 5x against the tapped signal, sets the output's.  Strips at -1.18 (outn) -0.59 (tf) 0 (outp)
+# 0.59 (tf) 1.18 (outn).  Tracks: outn +1.6, outp +1.0, tf -1.6; tp and tn leave upward to the ladder at +-1.2.
+# =====================================================================================================
+set yf [expr {$yp + 6.6}]
+place fp_4 XM1M2 0 $yf                        ;# at the centre: tp and tn come down from the ladder at +-1.2
+V1 -1.18 [expr {$yf + 1.6}] ; V1 1.18 [expr {$yf + 1.6}] ; V1 0 [expr {$yf + 1.0}]
+V1 -0.59 [expr {$yf - 1.6}] ; V1 0.59 [expr {$yf - 1.6}]
+H m2 [expr {$yf - 1.6}] -0.75 0.75 0.3
+H m1 [expr {$yf + 2.775}] -0.44 0.44 0.23                  ;# B's gate contacts (tn), joined on m1 ...
+H m1 [expr {$yf - 2.775}] -0.44 0.44 0.23
+V m1 0 [expr {$yf + 2.775}] [expr {$yf + 3.4}] 0.23         ;# ... and up to m2, then right to the tn riser
+V1 0 [expr {$yf + 3.4}]
+H m2 [expr {$yf + 3.4}] 0 1.2 0.26
+foreach x {-0.885 0.885} {
+    V1x $x [expr {$yf + 2.775}]                            ;# A's gate contacts (tp), joined on m2 over B's
+    pad m1 $x [expr {$yf - 2.775}] 0.36 0.26               ;# unused lower contact: m1 to min area
+}
+H m2 [expr {$yf + 2.775}] -0.885 0.885 0.26
+V m2 -0.885 [expr {$yf + 2.775}] [expr {$yf + 3.4}] 0.26
+H m2 [expr {$yf + 3.4}] -1.2 -0.885 0.26
+foreach x {-1.2 1.2} { V2 $x [expr {$yf + 3.4}] }
+H m2 [expr {$yf + 1.6}] -15.7 1.34 0.3    ;# outn
+H m2 [expr {$yf + 1.0}] -0.16 15.7 0.3    ;# outp
+V2 -15.5 [expr {$yf + 1.6}] ; V2 15.5 [expr {$yf + 1.0}]
+# tf down to the switch row at the centre, between the boost row's centre fingers
+V2 0 [expr {$yf - 1.6}] ; V2 0 [expr {$ys + 0.4}]
+V m3 0 [expr {$ys + 0.4}] [expr {$yf - 1.6}]
+
+# substrate taps beside the pair rows (latch-up: every n-diffusion within 15 um of a p-tap): left on the logic's
+# bit-1 and bit-2 tap strips, right on an m3 vss riser from the DAC's top tap strip
 T -21.2 -10.0 69.5
 T 10.0 20.5 69.5
-V12 20.0 $y_tap_top ; V12 20.0 69.5
-V m3 20.0 $y_tap_top 69.5
+T -21.2 -10.0 77.0
+T 10.0 20.5 77.0
+V12 20.0 $y_tap_top ; V12 20.0 69.5 ; V12 20.0 77.0
+V m3 20.0 $y_tap_top 77.0
 
 # =====================================================================================================
 # Input network, mirrored about x = 0 (P side shown; N side at -x, caps flipped): ladder XRBP|XRBN at the centre
 # on cmi, XRHP next to it, XRAP outside, the tap cap XCAP and the load XRLN outside, the high-pass cap XCHP on top
 # over its own riser hp.  All resistors stand on one bottom line (yb) so cmi is one straight track.
 # =====================================================================================================
-set yb [expr {$yp + 7.0}]
+set yb [expr {$yf + 7.0}]
 foreach s {-1 1} sfx {P N} osfx {N P} o {0 h} {
     place r_b XRB$sfx [expr {$s * 1.2}] [expr {$yb + 2.995}]    ;# the ladder's centre pair side by side on cmi
     place r_h XRH$sfx [expr {$s * 3.4}] [expr {$yb + 4.03}]     ;# next to cmi, its top head on the hp riser's branch
@@ -310,7 +320,7 @@ foreach s {-1 1} sfx {P N} osfx {N P} o {0 h} {
     V1 [expr {$s * 3.4}] [expr {$yb + 1.0}]
     # tap node (tp/tn): the flat pair's riser, XRBP's top head, XRAP's bottom head, XCAP's bottom plate (entered
     # beside its MIM, which keeps unrelated m3 1.34 um away)
-    V m3 [expr {$s * 1.2}] [expr {$yp + 3.4}] [expr {$yb + 3.8}]
+    V m3 [expr {$s * 1.2}] [expr {$yf + 3.4}] [expr {$yb + 3.8}]
     V12 [expr {$s * 1.2}] [expr {$yb + 3.8}]
     V2 [expr {$s * 1.2}] [expr {$yb + 1.8}]
     V1 [expr {$s * 5.6}] [expr {$yb + 1.8}]
@@ -318,7 +328,7 @@ foreach s {-1 1} sfx {P N} osfx {N P} o {0 h} {
     V2 [expr {$s * 10.8}] [expr {$yb + 1.8}]
     V m3 [expr {$s * 10.8}] [expr {$yb + 1.8}] [expr {$yb + 3.0}]
     # high-pass node (hp/hn): the gate bars' joiner up to XCHP's bottom plate, XRHP's top head on the way
-    V m3 [expr {$s * 8.41}] [expr {$yp + 2.2}] [expr {$yb + 15.2}]
+    V m3 [expr {$s * 8.41}] [expr {$yp - $s * 2.775}] [expr {$yb + 15.2}]
     V12 [expr {$s * 3.4}] [expr {$yb + 5.9}]
     H m3 [expr {$yb + 5.9}] [expr {$s * 3.4}] [expr {$s * 8.41}] 0.4
     # input (inp/inn): XRAP's top head and XCAP's top plate up to XCHP's top plate, on m4
@@ -326,7 +336,7 @@ foreach s {-1 1} sfx {P N} osfx {N P} o {0 h} {
     V m4 [expr {$s * 5.6}] [expr {$yb + 11.9}] [expr {$yb + 15.6}] 0.6
     V m4 [expr {$s * 13.23}] [expr {$yb + 4.0}] [expr {$yb + 15.6}] 1.0   ;# over XCAP's top plate (the generator puts it 0.73 um off centre, outward here)
     # output: the pair row's drain track out to the load's bottom head
-    set yo [expr {$s < 0 ? $yp + 1.6 : $yp + 1.0}]
+    set yo [expr {$s < 0 ? $yp + 2.1 : $yp + 1.5}]
     V2 [expr {$s * 15.5}] $yo
     V m3 [expr {$s * 15.5}] $yo [expr {$yb + 1.2}]
     V12 [expr {$s * 15.5}] [expr {$yb + 1.2}]
@@ -339,7 +349,8 @@ H m2 [expr {$yb + 9.9}] -31.4 24.2 0.6        ;# vdd rail
 # XRC: vcas bias resistor, top head on the vdd rail, bottom head on the vcas spine (x = 24)
 place r_c XRC $xmc [expr {$yb + 9.9 - 10.0}]  ;# top head on the vdd rail, bottom head over XMC
 V1 $xmc [expr {$yb + 9.9}]
-V12 $xmc 69.0
+V12 $xmc [expr {$yb - 10.1}]
+V m3 $xmc [expr {$ymc + 1.12}] [expr {$yb - 10.1}]   ;# vcas: XMC up to XRC's bottom head
 
 # =====================================================================================================
 # Bit logic: per bit i a row of three inverters I (b -> bn), B (bn -> bp, from vcas), Q (bp -> bq, from vcas);
