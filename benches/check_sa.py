@@ -238,11 +238,7 @@ def main():
 
 def monte_carlo(n):
     wd = spice.workdir("check_sa_mc")
-    head = spice.header(wd).read_text()
-    if ".param MC_MM_SWITCH=0" not in head:
-        sys.exit("--mc needs the corner header in benches/spice.py's form")
-    hmc = wd / "header_mc.spice"
-    hmc.write_text(head.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1").replace(".option seed=1", ".option seed=7"))
+    hmc = spice.header_mismatch(wd, True, seed=7)
     v0, dv, nc = -60e-3, 3e-3, 41
     pts = [(0.0, v0)]
     for k in range(1, nc):

@@ -342,11 +342,7 @@ def main():
     figs["coupling_gain_at_100mhz"] = got["hmax"]
 
     # ---- random mismatch (the kit's MC mismatch switch on, fixed seed): N_MC instances through the path deck ----
-    hmc = wd / "header_mc.spice"
-    htxt = spice.header(wd).read_text()
-    if ".param MC_MM_SWITCH=0" not in htxt and ".param MC_MM_SWITCH=1" not in htxt:
-        fail("header has no MC_MM_SWITCH to turn on")
-    hmc.write_text(htxt.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1"))
+    hmc = spice.header_mismatch(wd, True)                    # the header's own seed (fixed)
     lines, nodes = [f".include {hmc}", f".include {spice.netlist(wd, ['fogrx_bias', 'fogrx_sqr'])}",
                     "Vdd vdd 0 {vdd}"], []
     for i in range(N_MC):
