@@ -320,9 +320,14 @@ def plot(folder, png):
         tag = "cal" if n < seq.n_cal else f"{seq.code(n)}"
         ax.annotate(f"{tag}:{q}", (x, max(ha, hb) * 1e3), fontsize=6, ha="right", va="bottom")
         ax.axvline(seq.start(n) * 1e6, color="0.85", lw=0.5)
+    k = t >= seq.start(seq.n_lead)          # hold B floats at its operating point until the settling window
+    lo = min(np.min(r[f"v({PCMP}.ha)"][k]), np.min(r[f"v({PCMP}.hb)"][k])) * 1e3
+    hi = max(np.max(r[f"v({PCMP}.ha)"][k]), np.max(r[f"v({PCMP}.hb)"][k])) * 1e3
+    ax.set_ylim(lo - 2, hi + 4)
     ax.set_xlabel("time (us)")
     ax.set_ylabel("mV")
-    ax.set_title(f"pdet {folder.name}: trim search (cal:q), then boost code:q (q = 1: hold)", fontsize=8)
+    ax.set_title(f"pdet {folder.name}: settling window, trim search (cal:q), then boost code:q (q = 1: hold)",
+                 fontsize=8)
     ax.legend(fontsize=7)
     fig.tight_layout()
     fig.savefig(png)

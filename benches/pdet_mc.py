@@ -15,19 +15,19 @@ law are common to both phases (one squarer) and cancel whatever the waveform. Th
 holds is not mismatch: the pdet bench (channel, PRBS7) carries it. The sine has no pattern ripple, so what this deck
 finds is the comparison's own error. 125 MHz, not 625: the paths' only frequency-dependent part is the switches'
 ~25 ps pole (1 % of power at 625 MHz, equal on both paths), and the squarer's ripple at 2f (250 MHz, ~1 % of pwr
-through its ~55 ns low-pass) is sampled at the same phase at both hold instants (hold A opens 31 refclk cycles after
-the window's start, the comparator fires 30 cycles after that: whole periods of 8 ns), so it cancels like the
-offsets; the step grows to 100 ps. Seed 1 at tt gave the same trim (15) and the same residual (0.25 %) with a 625 MHz
+through its ~55 ns low-pass) is sampled at the same phase at both hold instants (hold A opens 25 refclk cycles after
+the window's start, the comparator fires 38 cycles after that: whole periods of 8 ns), so it cancels like the
+offsets; the step grows to 197 ps. Seed 1 at tt gave the same trim (15) and the same residual (0.25 %) with a 625 MHz
 sine at a 50 ps step (377 CPU-s). The same windows as pdet (fogrx cell interfaces):
   1. lead-in T_LEAD (pc_sel = 0, pc_cal = 1), then the trim search: 5 windows, pc_cal = 1, MSB first, bit kept when
-     pcmp_q = 1 (as the sequencer does);
+     pcmp_q = 1 (as the sequencer does; its settling window is left out: ideal sources, no loops to settle);
   2. a search of the power ratio at the found trim: 5 windows, pc_cal = 0, delta = -8 % + 8, 4, 2, 1, 0.5 % bits,
      MSB first, a bit kept when pcmp_q = 0 (the equaliser's power still loses). The comparison trips at
      delta_trip = delta found + 0.25 % (half its last step); a perfect comparison trips at 0.
 resid_pct = |delta_trip| x 100 (the residual error, % of the limiter's power), resid_mv (the same in mV of pwr,
 from hold B less its zero-input level), and resid_ratio = resid / the smallest adjacent-code power step near the
-trained code, both relative to the limiter's power. That step is the model's (model/characterise.py and
-model/train.py's power per code at this corner); without the model this run prints the residual and fails, saying
+trained code, both relative to the limiter's power. That step is the model's (model/characterise.py and the
+model's search, model/train.py's model_power, as the pdet bench takes it: benches/pdet.py model_reference); without the model this run prints the residual and fails, saying
 so.
 """
 import os
@@ -45,7 +45,9 @@ ROOT = spice.ROOT
 A_B = 0.35 * 2 ** 0.5  # Vppd of the sine on the limiter path: the mean square of 350 mVppd NRZ (the limiter's output
                        # at the trained code, 300 to 450 mVppd)
 F_SIN = 125e6           # refclk: the holds sample it at the same phase (whole 8 ns periods apart)
-T_MAX = "100p"          # 80 steps a sine period; no PWL data edges here
+T_MAX = "197p"          # 40 steps a sine period; no PWL data edges here. Seed 1 at tt, transistor part: the same
+                        # decisions in all ten windows and hold differences within 0.03 mV of a 100 ps run, 58
+                        # against 86 CPU-s (design notes, the time-shared comparison)
 CM_B = 1.45           # the limiter's output common mode (tt)
 CM_A = 1.25           # the equaliser's output common mode
 T_LEAD = 150e-9       # the squarer's bias settles in ~50 ns; the holds start from their operating point
@@ -128,7 +130,7 @@ def model_step(wd):
         return None, why
     trained, powers = ref["trained"], ref["powers"]
     # the decision's step: the change of (equaliser side - limiter side) between adjacent codes, over the limiter's
-    # power at the trained code (model/train.py's power_per_code: pairs, q = [p[0] > p[1]])
+    # power at the trained code (pdet.model_reference: pairs, q = [p[0] > p[1]])
     d = [p[0] - p[1] for p in powers]
     pb = powers[min(trained, len(powers) - 1)][1]
     steps = [abs(d[k + 1] - d[k]) / pb for k in (trained - 1, trained) if 0 <= k and k + 1 < len(d)]

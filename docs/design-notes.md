@@ -736,6 +736,29 @@ from the other phase's), a 5-bit current DAC into the squarer's load return rlo 
    -2.72 / -1.08 mV. `python3 benches/logic.py` (same snapshot): 28 checks, 0 failures, trim 16, boost 3, lock
    14.32 us, 301 CPU-s.
 
+20. **tt: one disagreement, at the threshold code** (`CORNER=tt SIGNOFF_DIR=build/pdetC/tt/run2 python3
+   benches/pdet.py`, same snapshot, 10:11 to 10:22): trim 16 (model 16); the model holds at code 3 with +0.22 mV
+   of margin, the transistors step up there (hold A - hold B 1.74 mV below the calibration window's at the same
+   trim) and hold at 4 (+2.31 mV): decisions 0 0 0 0 1 against 0 0 0 1 1, disagreements 1, 629 CPU-s (model 285).
+   Both put the two powers equal within 0.2 mV (model) and 1.7 mV (transistors) at code 3, i.e. inside the boost
+   decision's pattern-phase spread of item 18 (the model's code-3 margin at tt moves from -1.7 to +1.2 mV over six
+   phases, scratch mstudy): which of 3 and 4 is held at tt is a coin toss that both sides toss with different
+   ripples. Not fixed: the cure is the same as item 18's (a phase-free boost decision).
+21. **The trim's residual is still one-sided** (0 to +1 LSB towards the equaliser; pending trim_one_sided): not
+   changed here. A half-LSB is possible without a new pin or a new DAC bit: in the boost windows the logic could
+   apply trim + 1 for the last 4 cycles of phase A, which reaches hold A as 1 - exp(-32 ns / tau) = 0.44 to 0.49
+   LSB over the corners (tau 48 to 56 ns); the model would need the trim inside hold A's low-pass rather than at the
+   comparator. Not done for lack of time; both sides would follow it, so it does not change the agreement.
+22. **make train at ff** (on the snapshot, `CORNER=ff make train`, 10:11 to 10:20): trim 16, boost 4 at +200 and
+   -200 ppm (decisions 0 0 0 0 1), band 7, icode 91 / 90, lock 14.32 us, 0 errors in 14600 / 14590 bits, the
+   model's eye at the equaliser output 123 mV / 0.922 UI (before: trim 7, boost 0, 13 mV / 0.281 UI).
+23. **pdet_mc at 197 ps** (`MISMATCH_SEED=1 CORNER=tt`, the transistor part alone, scratch `build/pdetC/mcres.py`):
+   100 ps 86 CPU-s, 197 ps 58 CPU-s (40 steps a sine period), trim 15 and resid 0.250 % at both, the ten windows'
+   hold differences within 0.03 mV. The whole bench at 100 ps, seed 1: resid_ratio 0.0167 (step 14.9 % of the
+   limiter's power between codes 3 and 4), 364 CPU-s of which the transistors 101 and the model's reference
+   (characterisation at ~250 and the model's search) the rest: at most ~120 CPU-s a seed is not met while each
+   seed characterises the nominal blocks again (benches share no results); the transistor part is 58 CPU-s.
+
 ### Figures of the time-shared comparison (dev netlist `build/pdet/net/cells2.spice`: others' committed cells)
 
 | figure | value | run |
