@@ -80,8 +80,10 @@ compare path's offset by a trim found with the same signal in both phases (archi
   same on both holds and cancels in the calibration windows. Phase A (200 ns) is about four time constants. The
   alignment holds for PRBS7 at the data rate of the reference (±200 ppm moves it by 0.1 ps a window); other
   training data leaves the ripple in, as before.
-- Trim search (`pc_cal` = 1, boost code 0, beside the band search): 5 windows, MSB first: set the bit, run a
-  window, keep the bit when `pcmp_q` = 1, clear it when 0.
+- Trim search (`pc_cal` = 1, boost code 0, beside the band search): first one settling window (trim 16, both
+  phases, `pcmp_ck` held low: the front end's loops start with the data; at ss the limiter's power takes ~800 ns
+  to come within 0.5 %), then 5 windows, MSB first: set the bit, run a window, keep the bit when `pcmp_q` = 1,
+  clear it when 0.
 
 ## The logic (`rtl/`, SystemVerilog) and the model (`model/`, SystemVerilog real numbers)
 
