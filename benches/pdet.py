@@ -50,7 +50,7 @@ T_REF = 8e-9            # refclk period (125 MHz)
 W = 64                  # cycles a window (rtl/fogrx_seq.sv WIN_CYC)
 PH_B = 25               # first cycle of phase B (PB_CYC): hold A is taken 38 cycles before the comparator fires
 P_PRBS = 127 * lane.UI  # the training pattern's period (101.6 ns)
-T_WIN = W * T_REF       # 496 ns
+T_WIN = W * T_REF       # 512 ns
 T_LEAD = 48 * T_REF     # the logic's START and RING states (16 + 32 refclk cycles) from reset to the trim search
 N_LEAD = 1              # the trim search's settling window (pc_cal = 1, no decision): at ss the limiter's swing
                         # loop takes ~800 ns from power-up to 0.5 % of its power
@@ -177,7 +177,7 @@ def op_levels(out):
     return vals[0], vals[1]          # phase A at trim 0, phase B
 
 
-T_SETTLE_MODEL = T_LEAD  # the model's lead-in before its first window (fogrx_model_pdet's t_settle): the deck's
+T_SETTLE_MODEL = T_LEAD  # the model's lead-in before its first window (fogrx_model_pdet's t_settle), as the deck's
 
 
 def model_window0(t_settle=T_SETTLE_MODEL):
