@@ -1444,6 +1444,108 @@ Two causes, both outside this file: the search keeps a bit on pcmp_q = 1, so its
 each other. The case was not replaced (reported to the lead).
 
 
+### Cost cut (issue 8: CI within 30 minutes)
+
+The block decks of this file and benches/eq.py's model_params, before (commit d9283f5) and after (commit 7c08e32),
+each run on the same netlist (the cells of d9283f5, schematic, concatenated into one file) under signoff's
+ngspice start-up (`set ngbehavior=hsa`, `ng_nomodcheck`, `numdgt=10`, as /opt/signoff writes it), with a scratch
+driver that runs characterise.py's steps except the ring's: `CORNER=<c> SPICE_USERINIT_DIR=<that folder>
+SIGNOFF_NETLIST=<that file>`, one corner at a time, a lightly loaded machine (load 1 to 3 on 8 cores).
+The eq bench (`CORNER=tt python3 benches/eq.py`) reproduces signoff's eq figures to 4 digits in this setting.
+
+What changed, and why each is still the same measurement:
+- eq (bench and model_params): one front end whose code bits come from sources, the eight codes in turn in one
+  ngspice session (models and netlist read once); the 625 MHz run 6 periods at 20 ps (was 8 at 10 ps; the last
+  4 measured, as before); the 200 kHz run at 20 ns (was 10 ns); the 1 MHz ac point is the first point of the
+  sweep, which now starts at 1 MHz (the fit still reads it from 10 MHz, the same grid); the operating point is the
+  625 MHz run's first point (its sine is 0 at t = 0), no op of its own; the model's one-pole filters in numpy
+  (importing scipy.signal cost 3.5 CPU-s a process). The boost, DC gain, idd, output CM and cin figures are
+  unchanged to 4 digits; compression moved by at most 0.001 dB.
+- la: the tran at 80 ps (was 40 ps), alpha read as a time-weighted mean (see 6 below); the stages' dc transfer as
+  a slow ramp in a transient in place of the dc sweep (see 7).
+- pcmp: the sine deck at 100 ps (was 80 ps), the input-free trim deck at 2 ns (was 1 ns).
+- chan, sa, alex, demux: unchanged (see 9, 10).
+
+| parameter: before -> after | tt | ss | ff |
+|---|---|---|---|
+| la.a1 / la.v1 (V) | 0.9658 / 0.1835 -> 0.9658 / 0.1835 | 1.1203 / 0.2183 -> 1.1203 / 0.2183 | 0.8121 / 0.1676 -> 0.8121 / 0.1676 |
+| la.v2 / la.v3 (V) | 0.1739 / 0.2114 -> 0.1739 / 0.2119 | 0.2075 / 0.2401 -> 0.2075 / 0.2407 | 0.1603 / 0.1763 -> 0.1607 / 0.1767 |
+| la.tau1 / tau2 / tau3 (ps) | 85.6 / 68.6 / 26.1 -> 85.6 / 68.5 / 26.0 | 102.4 / 81.6 / 31.5 -> 102.4 / 81.5 / 31.5 | 66.1 / 56.4 / 21.6 -> 66.1 / 56.3 / 21.6 |
+| la.alpha | 0.9000 -> 0.9018 | 0.9014 -> 0.9030 | 0.8990 -> 0.9027 |
+| la.tau_sw (ns) | 14.83 -> 14.83 | 30.24 -> 30.24 | 9.50 -> 9.50 |
+| bdet.t_attack / t_release (ns) | 25.94 / 33.67 -> 25.94 / 33.67 | 35.76 / 43.70 -> 36.48 / 43.70 | 19.20 / 25.94 -> 19.59 / 25.94 |
+| sqr.gain (V/V^2) | 7.035 -> 7.020 | 3.702 -> 3.694 | 10.173 -> 10.154 |
+| sqr.tau (ns) | 55.8 -> 55.8 | 55.8 -> 55.8 | 48.0 -> 48.0 |
+| sqr.path_mismatch (%) | -0.300 -> -0.284 | -0.457 -> -0.515 | -0.176 -> -0.186 |
+| pcmp.trim_lsb / offset (mV) | 1.326 / 21.398 -> 1.326 / 21.398 | 1.153 / 18.887 -> 1.153 / 18.887 | 1.235 / 20.016 -> 1.235 / 20.017 |
+| ffe.tau_hp / tau_out (ps) | 308.8 / 89.0 -> 308.8 / 89.0 | 424.2 / 99.0 -> 424.2 / 99.0 | 217.9 / 85.1 -> 217.9 / 85.1 |
+| ffe.a_hp.7 / v_hp.7 (V) | 1.0765 / 0.6922 -> 1.0750 / 0.6912 | 1.3171 / 0.8350 -> 1.3128 / 0.8323 | 0.8479 / 0.5592 -> 0.8480 / 0.5592 |
+| ffe.a_flat.7 / v_flat.7 (V) | 0.1415 / 0.9346 -> 0.1416 / 0.9355 | 0.1813 / 1.2120 -> 0.1817 / 1.2147 | 0.1104 / 0.7431 -> 0.1105 / 0.7436 |
+| ffe.v_flat.2 (V, near-linear branch) | 5.920 -> 5.840 | 20.000 -> 20.000 | 2.603 -> 2.609 |
+
+chan.n, chan_fir.txt, sa.*, alex.t_updn, div5.t_wclk and demux.t_clkq: unchanged (largest relative change 3e-5).
+Every ffe.* parameter moves by < 0.3 % except where the fit is ill-conditioned and the model's output does not
+see it: v_flat of a near-linear flat branch (code 2, 5.92 -> 5.84 V at tt: at 0.4 V the tanh differs from its
+line by 0.15 % either way, 0.007 % between them) and code 0's boost branch (a_hp.0 = 4.6 mV, the input network's
+own lift: a_hp.0 and v_hp.0 -3.7 %, g_hp.0 unchanged). bdet.t_attack at ss and ff moved by one step of fit_pole's
+grid (1.9 %).
+
+6. **alpha -0.5 % with the la tran at 80 ps** (tt). Cause: the flat swing was the mean of the solver's points
+   above half the peak; the points are dense at the square wave's edges, so a larger maximum step weighs the edges
+   more. The 40 ps value was itself 0.17 % low for the same reason (0.9000 against 0.9015 time-weighted). Fix:
+   the swing is read on a uniform 5 ps grid: 0.9015 at 40 ps, 0.9018 at 80 ps, 0.9010 at 160 ps (tt); alpha is
+   0.2 to 0.4 % above the old figures at every corner because of it (160 ps also cost a grid step of
+   t_release and saved little: the edges' refinement sets the cost there).
+7. **The la stages' dc sweep was 4.3 of its deck's 5.5 CPU-s** (tt, hsa: gmin stepping at every point, as the eq
+   bench's note 7). A uniform 1 us ramp in a transient moved v1 by -0.5 % and v3 by +1.4 to +3.5 %. Cause: the
+   fits weigh every point alike, and the solver's points were sparse where stages 2 and 3 switch (within +-8 mV of
+   the input's zero). Fix: the ramp slow within +-20 mV (400 ns) and fast outside (600 ns each side), 4 ns steps,
+   read at the old sweep's 201 points: every stage figure within 0.25 % (v3 +0.23 %, one step of fit_tanh's
+   grid); 0.8 to 1.1 CPU-s.
+8. **Eight codes in one eq deck ran 2.7 times slower** (133 against 49 CPU-s, tt; KLU: 71 s of analysis).
+   Cause: ngspice's device load time grew 23 times for 8 times the devices. Fix: one front end, codes in turn.
+9. **alex and demux at 40 ps saved nothing** (tt: 12.2 against 11.9 CPU-s; demux.t_clkq -1.1 %): their steps are
+    set by the clock edges' truncation error, not the maximum step. Kept at 20 ps. The sampler at 40 ps read the
+    hysteresis 2 staircase steps low (2.5 against 3.0 mV): kept.
+10. **chan at 40 ps: the pulse's peak -0.24 %, a tap 0.66 mV off**: kept at 20 ps.
+11. **The squarer deck with two instances from their own operating points** (no warm-up, 210 ns: half the cost)
+    gave path_mismatch exactly 0 and sqr.tau +3 % (tt). Cause: the two paths are the same circuit; the old -0.3 %
+    comes from the scheme (phase A's pedestal read 10 ns after pwr leaves B's level, with a 56 ns settling), and its
+    tau includes the holds' charge sharing at the phase switch, as in the lane. Not adopted: a change of meaning.
+    At 40 ps the old scheme reads gain +0.2 % and mismatch -0.77 % (against -0.30 % at 80 ps): mismatch's own
+    accuracy is about half a percentage point.
+12. **A deck failed with "Vsat at current temperature is not positive" in pcmp's pshort bin** (scratch runs):
+    the start-up folder was given as a relative path, so ngspice ran without signoff's `ng_nomodcheck` and hsa and
+    the model check stopped the run. A trap of the setup, not the cells.
+
+CPU-s a corner (the driver's cpu_s per part; the machine's load moves a part by up to 30 %, see alex and demux,
+whose decks did not change):
+
+| | tt | ss | ff |
+|---|---|---|---|
+| cpu_s: total (chan, ffe, la, sa, pcmp, alex, demux), before -> after | 127 (6, 51, 21, 8, 18, 14, 10) -> 68 (5, 19, 9, 6, 11, 11, 8) | 124 (6, 48, 21, 9, 18, 13, 9) -> 68 (4, 17, 9, 6, 13, 12, 7) | 127 (6, 49, 21, 7, 19, 16, 9) -> 79 (6, 18, 9, 6, 14, 16, 9) |
+
+The block decks and the ffe together: 124 to 127 CPU-s -> 68 to 79 (target 60, measured on a loaded machine where the
+same work read about 150). Not met: alex (11 to 16), demux (7 to 9) and sa (6) are set by their clock edges and were
+left as they are; the ffe's eight codes still cost 17 to 19. The eq bench itself (`CORNER=<c> python3 benches/eq.py`,
+same setup): 48.7 -> 24.3 CPU-s at tt (before: under `signoff sim`), 46.4 -> 20.9 at ss, 40.5 -> 21.5 at ff; boost,
+DC gain, idd, CM and cin unchanged to 4 digits, compression at 625 MHz within 0.001 dB and at 200 kHz within 0.0015
+dB, the fit's waveform error 2.56 -> 2.52 % (tt). Under signoff the ffe is now its extraction (commit 4cf3e44's
+layout key), which makes every eq run about 2.5 times dearer: the eq bench at tt on signoff's netlist of this day
+(build/signoff/fogrx.sim.eq/spec/eq/tt/cells.spice, hsa) cost 123.5 CPU-s before and 63.1 after, with every figure
+unchanged to 4 digits but compression (+0.001 dB); `signoff sim signoff/fogrx.toml eq --corner tt` on
+commit 7c08e32 (the extraction of 11:15 UTC): 64.4 CPU-s, all six rows met.
+
+Model eye check (not the lane bench, which was not run): model/train.py's model_eye on
+tests/cases/model_params_tt.txt with this file's block figures before and after substituted, each corner's figures,
+codes 3 and 5 (build/charB/eyecmp.py, a scratch script): at the equaliser output, the node the lane compares with its
+transistor eye, the height moves by at most 0.01 mV and the width not at all, at every corner and code; so the
+model's eye error against the transistor lane (<= 4.1 %) is not moved by this work (the lane itself not run). At the
+limiter output the height rises 0.2 to 0.6 % (alpha) and at ff the width falls by one phase step of the fold (1/32
+UI) at both codes.
+The ring's table (benches/vco.py model_table, another helper's) was not run here.
+
+
 ## The logic (rtl/): design notes
 
 The logic bench is `python3 benches/logic.py` (`make logic`): fogrx_logic around fogrx_model_top on the project's tt
