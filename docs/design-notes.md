@@ -1695,43 +1695,52 @@ The equaliser drawn in Magic from the kit's device generators, `layout/fogrx_ffe
 draws it into build/layout/, runs Magic's full DRC, the kit's KLayout deck (sky130A_mr.drc), netgen LVS against
 cells/fogrx_ffe.spice and the capacitance extraction (`signoff extract signoff/fogrx_ffe.toml fogrx_ffe`), then the
 eq bench and the lane on the extraction; `make layout LAYOUT=check` stops after the extraction (20 s wall).
+`signoff run signoff/fogrx_ffe.toml` (commit 051b301): drc, lvs (66 devices, 10 ports), pex, the two boost rows at
+tt, ss, ff and the layout fault all pass.
 
-**Floorplan.** 65.3 x 104.4 um, 6818 um^2 (signoff's fogrx_ffe.area_um2), plot docs/plots/layout_ffe.png. Bottom to
-top: the bias DAC (144 unit fingers, 5/2 um, of XMB, XMF, XMU0..2 in six rows of one diffusion each; the drain
-strips assigned by a pattern whose rows are palindromes and whose rows r and 5 - r are equal, so every device's
-centroid is the array's centre), the tail switch row, a gate channel (b*p, b*q, vcas), the degeneration resistors
-(7 a side, each group under its sub-pair), the pair row (the flat pair XM1/XM2 at the centre in one diffusion,
-A B B A; the boost sub-pairs mirrored outside it), the input network (ladder XRBP|XRBN at the centre on cmi, then
-XRHP, XRAP, the tap caps and the loads, mirrored; the N side's caps flipped so plates and contacts mirror), and the
-high-pass caps on top over their own risers. The bit inverters sit left of the signal rows. XM1 and XM2 are now
-written nf=2 in the schematic (two 5 um fingers each, as drawn for the A B B A centroid; W and L unchanged).
+**Floorplan** (commit 051b301). 65.3 x 111.0 um, 7249 um^2 (signoff's fogrx_ffe.area_um2), plot
+docs/plots/layout_ffe.png. Bottom to top: the bias DAC (144 unit fingers, 5/2 um, of XMB, XMF, XMU0..2 in six rows
+of one diffusion each; drain strips assigned by a pattern whose rows are palindromes and whose rows r and 5 - r are
+equal, so every device's centroid is the array's centre), the tail switch row, a gate channel (b*p, b*q, vcas), the
+degeneration resistors (7 a side, each group under its sub-pair's riser), the boost sub-pairs as one row of 14 single
+fingers in one orientation (XM32/XM42 and XM31/XM41 each mirror-symmetric about the centre, so each device's
+centroid is the row's; XM30|XM40, one finger each, share the two centre slots; hp's gate contacts on top, hn's at
+the bottom, one bar each), the flat pair XM1/XM2 in its own row in one diffusion, A B B A, then the input network
+(ladder XRBP|XRBN at the centre on cmi, XRHP, XRAP, the tap caps and the loads, mirrored; the N side's caps flipped
+so plates and contacts mirror) and the high-pass caps on top over their own risers. The bit inverters sit left of
+the signal rows. XM1 and XM2 are now written nf=2 in the schematic (two 5 um fingers each, as drawn for the A B B A
+centroid; W and L unchanged).
 
-**Extraction** (signoff run signoff/fogrx_ffe.toml, pex): wiring 776.0 fF in all (fogrx_ffe.wiring_fF), most of it
-on bias and tail nodes where the DAC's m2 tracks run over the whole array: vss 392, ib 342, u2 138, u1 117, uf 101,
-u0 100, tf 38.5 fF (a capacitor counts on both its nets). The signal nets stay balanced: hp / hn 20.9 / 20.9,
-outp / outn 12.1 / 13.0 (outn's track reaches over the flat pair's outer strips), tp / tn 6.5 / 6.4, inp / inn
-13.4 / 13.4 fF, against the 2 fF a net of the schematic's former wire loads (removed: the extraction gives them).
+**Extraction** (signoff run signoff/fogrx_ffe.toml, pex, 051b301): wiring 799.4 fF in all (fogrx_ffe.wiring_fF),
+most on bias and tail nodes where the DAC's m2 tracks run over the whole array: vss 398, ib 342, u2 138, u1 117, uf
+101, u0 100, tf 39.6 fF (a capacitor counts on both its nets). The signal nets stay balanced: hp / hn 21.4 / 22.0,
+outp / outn 21.6 / 21.8, tp / tn 6.6 / 6.4, inp / inn 13.4 / 13.4 fF, against the 2 fF a net of the schematic's
+former wire loads (removed: the extraction gives them). The outputs carried 12.1 / 13.0 fF in the mirrored drawing
+(472c63b); the common-centroid boost row runs both output tracks along all 14 fingers and the flat pair's row adds
+its own, which costs about 0.2 dB of boost at ss (below).
 
-**Extracted against schematic** (eq bench, `signoff sim signoff/fogrx.toml eq --corner X` and the same with
-`--schematic`, run 09:45 to 09:53 UTC on the working tree's benches/eq.py, which then held another helper's uncommitted
-cheaper form, one ngspice session a corner, the same file for all six runs; the schematic now has no wire loads):
+**Extracted against schematic** (eq bench, `signoff sim signoff/fogrx.toml eq --corner X --out ...` and the same
+with `--schematic`, 10:27 to 10:33 UTC, all six on benches/eq.py of commit 7c08e32; the schematic has no wire loads):
 
-| corner | boost code 0..7, extracted (dB) | schematic (dB) | min step ext / sch | compression ext / sch | cpu_s ext / sch |
+| corner | boost code 0 .. 7, extracted (dB) | schematic (dB) | min step ext / sch | compression ext / sch | cpu_s ext / sch |
 |---|---|---|---|---|---|
-| tt | -0.69 .. 18.51 | -0.43 .. 18.67 | 2.26 / 2.25 | 0.50 / 0.51 | 145 / 49 |
-| ss | -0.58 .. 19.31 | -0.31 .. 19.62 | 2.26 / 2.26 | 0.49 / 0.49 | 131 / 49 |
-| ff | -0.63 .. 17.27 | -0.44 .. 17.26 | 2.18 / 2.17 | 0.50 / 0.49 | 115 / 50 |
+| tt | -0.85 .. 18.35 | -0.43 .. 18.67 | 2.26 / 2.25 | 0.51 / 0.51 | 51.6 / 22.3 |
+| ss | -0.80 .. 19.10 | -0.31 .. 19.62 | 2.26 / 2.26 | 0.49 / 0.49 | 53.2 / 22.7 |
+| ff | -0.75 .. 17.15 | -0.44 .. 17.26 | 2.18 / 2.17 | 0.50 / 0.49 | 55.4 / 21.2 |
 
-The drawing costs up to 0.3 dB of boost at code 7 (ss): the high-pass node carries ~21 fF of wiring and MIM bottom
-plate against the sub-pairs' ~25 fF of gate behind 206 fF of coupling. The block alone (`signoff sim
-signoff/fogrx_ffe.toml boost --corner X`, with and without `--schematic`): code 7 19.41 / 20.53 / 17.91 dB extracted
-against 19.52 / 20.77 / 17.87 schematic, code 0 0.41 / 0.84 / 0.16 against 0.59 / 1.06 / 0.30 dB (tt / ss / ff).
+The drawing costs 0.1 to 0.5 dB of boost at code 7 (most at ss): the high-pass node carries ~22 fF of wiring and MIM
+bottom plate against the sub-pairs' ~25 fF of gate behind 206 fF of coupling, and the outputs ~22 fF. The specification's
+boost rows (code 7 >= 14 dB, code 0 <= 4 dB) hold with 3.1 dB and 4.8 dB to spare. The mirrored drawing of 472c63b
+gave 18.51 / 19.31 / 17.27 dB at code 7 (same commands, an earlier eq.py of the working tree). The block alone
+(`signoff run signoff/fogrx_ffe.toml`, boost bench, and `signoff sim signoff/fogrx_ffe.toml boost --corner X
+--schematic`): code 7 19.30 / 20.37 / 17.83 dB extracted against 19.52 / 20.77 / 17.87 schematic, code 0 0.29 /
+0.68 / 0.08 against 0.59 / 1.06 / 0.30 dB (tt / ss / ff).
 
-**The lane on the extraction** (`signoff sim signoff/fogrx.toml lane --corner ss`, 09:49 to 10:17 UTC, the working tree's
-benches/lane.py then, layout of commit 472c63b, the same geometry as now): 0 errors in 140 bits, eye at the limiter
-input 163.2 mVppd and 0.906 UI (model 161.8 mVppd / 0.891 UI), trained boost code 3, band 3, latency 14.8 UI,
-8.19 pJ/bit; f_residual -0.11 % against +-0.1 % (the ring's, not the equaliser's). 1632.6 CPU-s (codes 379,
-front-end settling 656, lane 570). The lane was run once, at ss only; not at tt or ff.
+**The lane on the extraction** (`signoff sim signoff/fogrx.toml lane --corner ss`, 09:49 to 10:17 UTC, the working
+tree's benches/lane.py then, on the mirrored drawing of 472c63b, not the common-centroid one): 0 errors in 140 bits,
+eye at the limiter input 163.2 mVppd and 0.906 UI (model 161.8 mVppd / 0.891 UI), trained boost code 3, band 3,
+latency 14.8 UI, 8.19 pJ/bit; f_residual -0.11 % against +-0.1 % (the ring's, not the equaliser's). 1632.6 CPU-s
+(codes 379, front-end settling 656, lane 570). The lane was run once, at ss only: not at tt or ff, and not on 051b301.
 
 Failures met while drawing, each with its cause and fix:
 
@@ -1739,26 +1748,25 @@ Failures met while drawing, each with its cause and fix:
    `getcell` after `load fogrx_ffe` still had its box in the last generated cell ("The box is in cell c_h, not in
    the edit cell"), so the instance went nowhere. Fix: `box values 0 0 0 0` after the load; layout/build.sh stops on
    that message.
-2. **met1.6, m1 minimum area** (Magic DRC, 6 places): the unused lower gate contacts of the flat pair's fingers, a
-   0.29 x 0.23 um m1 pad each. Fix: m1 pads of 0.36 x 0.26 um over them.
+2. **met1.6, m1 minimum area** (Magic DRC, 6 places): the flat pair's unused lower gate contacts, a 0.29 x 0.23 um
+   m1 pad each. Fix: m1 pads of 0.36 x 0.26 um over them.
 3. **capm.11, MIM cap to unrelated metal3 < 1.34 um** (Magic DRC, 10 places, XCAN only). Cause: the generator puts
    the MIM 0.73 um off the cell's centre, so the tap node's m3 stub that entered XCAP's bottom plate beside its MIM
    entered XCAN's under it. Fix: the N side's caps placed flipped; both stubs now enter beside the MIM.
 4. **LU.2, n-diffusion more than 15 um from a p-tap** (Magic DRC, 22 places: the pair row). Fix: tap strips beside
-   the pair row, the left one on the bit-1 logic's tap strip, the right one on an m3 vss riser from the DAC's top tap.
+   the pair rows, the left ones on the logic's tap strips, the right ones on an m3 vss riser from the DAC's top tap.
 5. **met1.2, m1 spacing 0.115 um** (Magic DRC, 32 places, after the flat pair went A B B A). Cause: via1 pads on the
    A fingers' gate contacts, 0.32 um tall, came within 0.115 um of the S/D strips' ends. Fix: those pads take their
    extra m1 enclosure along x (V1x).
 6. **The block-alone bench gave no value** (`signoff run signoff/fogrx_ffe.toml`: "indexing a scalar"). Cause:
    ngspice's `ac lin 2 1meg 625meg` gave one row, not two. Fix: two single-point ac runs.
-7. **The extracted eq bench costs ~3x the schematic's CPU** (145 against 49 s at tt, table). Cause: Magic's
-   netlist has one device a finger (238 against 66: the DAC alone is 144 fingers, one instance a device in the
-   schematic), and 270 capacitors. Not mended here: an own extraction with the fingers merged (`extracted =` in the
-   cell's stanza) would bring it back; the lane pays the same ~170 extra devices.
+7. **The extracted eq bench costs ~2.4x the schematic's CPU** (51.6 against 22.3 s at tt, table). Cause: Magic's
+   netlist has one device a finger (240 against 66; the DAC alone is 144 fingers, one instance a device in the
+   schematic) and ~290 capacitors. Not mended here: an own extraction with the parallel fingers merged
+   (`extracted =` in the cell's stanza) would bring it back; the lane pays the same ~175 extra devices.
 
-LVS matched at the first extraction (66 devices, 10 ports) and after the flat pair's change to nf 2; no
-mismatch was met. Matching not drawn: the boost sub-pairs are mirrored side by side, not interdigitated (their offset
-is a small part of the output's, which the flat pair sets); no dummy fingers at the ends of the DAC rows, the pairs
-or the resistor rows (the DAC pattern puts XMU2 and XMU1 at both ends, so the edge is shared symmetrically).
-The fault `tests/faults/ffe_layout_outp_label.patch` (outp's label on the outn riser) is caught by lvs: "the ports
-outp and outn are shorted" (signoff run signoff/fogrx_ffe.toml).
+LVS matched at every extraction (66 devices, 10 ports), so no LVS mismatch was met. Not drawn: dummy fingers at the
+ends of the DAC rows, the pair rows or the resistor rows (the DAC pattern puts XMU2 and XMU1 at both ends and the
+boost row XM32 at both, so the edges are shared symmetrically); the boost row's one-finger devices XM30|XM40 sit
+half a pitch either side of the centre. The fault `tests/faults/ffe_layout_outp_label.patch` (outp's label on the
+outn riser) is caught by lvs: "the ports outp and outn are shorted" (signoff run signoff/fogrx_ffe.toml).
