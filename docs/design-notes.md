@@ -1350,6 +1350,12 @@ build ~35 CPU-s a run folder.
    The fault tests/faults/vco_band_leg.patch on a copy of 78b251c, `CORNER=tt python3 benches/model.py`: both
    offsets enter FAIL at 16.38 us (band_fail, flags 1, band 11, icode 255) and end at 16.54 us; lock_time_us = 26
    (the lower bound), locked 0, 1172 errors in 2440 bits; characterisation 247.8, training 36.1 CPU-s.
+   Rerun on a copy of 5242dda (after ae83c11's comparison window in fogrx_seq, c489cdc's demux and 7c08e32's
+   characterisation), `CORNER=tt python3 benches/model.py`, 10:26 to 10:31: characterisation 199.0, training and
+   jitter tolerance 68.1, cpu_s 267.1; band 5, boost 4, icode 135 / 135, trim 16, lock_time_us 14.324, errors 0 in
+   29200 bits, eye 149.2 mV / 0.875 UI, jtol_1mhz_uipp 6.4 (9.6 loses lock). The fault on a copy of 5242dda at tt,
+   10:31 to 10:35: FAIL at 16.38 us at both offsets, lock_time_us = 26, locked 0, band_fail 1; characterisation
+   205.8, training 27.7 CPU-s. ss and ff were not run by this task.
    Open, for the model's owner (not this task's file): the channel loop is still about 80 % of a run. Its pulse
    held in a fixed array instead of a queue ran phase_0 in 3.7 CPU-s against 4.9 (a copy under build/, not
    committed); the loop's per-bit division and floor are most of the rest.
@@ -1655,7 +1661,9 @@ dead_ring 39.7, phase_0..7 7.0 to 9.6; total with Icarus and Yosys 293. Figures 
 ppm, 16.48 / 18.64 µs with a rail step, band 5, icode 135, boost 3, trim 15, f_verify_err_pct_max 0.314,
 f_lock_err_ppm_p200 +136, dead_lane flags 2080, dead_ring flags 33056, Yosys 2620 cells, 24579 µm², no latch.
 The fault tests/faults/logic_prbs_sync.patch on a copy of 78b251c (`patch -p1`, then the bench): failures = 2 of
-28 (dead_lane: flags 0, the lane locked on all-zero words; prbs_known_answers), cpu_s 136.5.
+28 (dead_lane: flags 0, the lane locked on all-zero words; prbs_known_answers), cpu_s 136.5; again on a copy of
+5242dda (after ae83c11's change to fogrx_seq): failures = 2, the same two, cpu_s 117.0 (build 25.0, runs 84.8, Yosys
+6.2). The ±3000 ppm, phase and other cases' figures above are from bf991ce's tree, which has ae83c11.
 
 ### Figures (`python3 benches/logic.py`, on commit 2f2a376, lane tests/cases/model_params_tt.txt)
 
