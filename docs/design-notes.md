@@ -1650,20 +1650,25 @@ case `tests/cases/model_params_tt.txt` (from commit 2f2a376 on; before it, a cop
 
 ### Figures (issue 8: the bench's cost; lane tests/cases/model_params_tt.txt)
 
-`python3 benches/logic.py --jobs 1` on a copy of commit bf991ce's files (10:18): 28 checks, 0 failures,
-cpu_s 128.2: Verilator build 26.1, the 19 runs 92.4, Icarus and the replay 0.3, Yosys 8.2. By case, CPU-s
-(cycles): train_p200 11.6 (4016), train_m200 6.5 (2290), track_p3000 / track_m3000 6.1 / 6.1 (2190 each),
+`python3 benches/logic.py --jobs 1` on a copy of bf991ce's tree (10:18; fogrx_seq as ae83c11 left it): 28 checks,
+0 failures, cpu_s 128.2: Verilator build 26.1, the 19 runs 92.4, Icarus and the replay 0.3, Yosys 8.2. By case,
+CPU-s (cycles): train_p200 11.6 (4016), train_m200 6.5 (2290), track_p3000 / track_m3000 6.1 / 6.1 (2190 each),
 boost_unmet 5.3 (1890), band_fail 0.6 (1022), rail_hi 5.2 (2160), rail_lo 5.3 (2430), rail_bound 1.5 (2113),
-dead_lane 4.6 (6515), dead_ring 5.2 (7788), phase_0..7 3.4 to 5.4 (1576 to 1841). Before (HEAD d9283f5, 09:10, the
-same cases one at a time at -Os): build 42.3, runs 241.4: train_p200 17.3, train_m200 8.4, track 11.9 / 12.4
-(2790 cycles each), boost_unmet 9.0, band_fail 4.1, rail_hi 11.1, rail_lo 12.9, rail_bound 12.1, dead_lane 34.4,
-dead_ring 39.7, phase_0..7 7.0 to 9.6; total with Icarus and Yosys 293. Figures unchanged: lock 14.32 µs at ±200
-ppm, 16.48 / 18.64 µs with a rail step, band 5, icode 135, boost 3, trim 15, f_verify_err_pct_max 0.314,
-f_lock_err_ppm_p200 +136, dead_lane flags 2080, dead_ring flags 33056, Yosys 2620 cells, 24579 µm², no latch.
+dead_lane 4.6 (6515), dead_ring 5.2 (7788), phase_0..7 3.4 to 5.4 (1576 to 1841). Lock 14.32 µs at ±200 ppm,
+18.64 µs with a rail step, band 5, icode 135, trim 16, boost 3 at +200 ppm and 4 at −200 ppm (after 5 windows),
+f_verify_err_pct_max 0.314, f_lock_err_ppm_p200 +145, dead_lane flags 2080, dead_ring flags 33056, Yosys 2562
+cells, 24417 µm², no latch.
+Before (HEAD d9283f5, 09:10, the same cases one at a time, one -Os build): build 42.3, runs 241.4: train_p200
+17.3, train_m200 8.4, track 11.9 / 12.4 (2790 cycles each), boost_unmet 9.0, band_fail 4.1, rail_hi 11.1, rail_lo
+12.9, rail_bound 12.1, dead_lane 34.4, dead_ring 39.7, phase_0..7 7.0 to 9.6; with Icarus and Yosys 293. The
+figures did not move with the cost work: on the same fogrx_seq (a copy of d9283f5 with this work's bench, 09:58,
+cpu_s 141.6) lock 14.32 µs, 16.48 / 18.64 µs with a rail step, band 5, icode 135, boost 3, trim 15,
+f_verify_err_pct_max 0.314, dead_lane flags 2080, dead_ring flags 33056, the same cycle counts case by case but the
+two tracks, and icodes 140 / 129 for them as with 1000 cycles held.
 The fault tests/faults/logic_prbs_sync.patch on a copy of 78b251c (`patch -p1`, then the bench): failures = 2 of
 28 (dead_lane: flags 0, the lane locked on all-zero words; prbs_known_answers), cpu_s 136.5; again on a copy of
 5242dda (after ae83c11's change to fogrx_seq): failures = 2, the same two, cpu_s 117.0 (build 25.0, runs 84.8, Yosys
-6.2). The ±3000 ppm, phase and other cases' figures above are from bf991ce's tree, which has ae83c11.
+6.2).
 
 ### Figures (`python3 benches/logic.py`, on commit 2f2a376, lane tests/cases/model_params_tt.txt)
 
