@@ -1664,7 +1664,7 @@ Before (HEAD d9283f5, 09:10, the same cases one at a time, one -Os build): build
 figures did not move with the cost work: on the same fogrx_seq (a copy of d9283f5 with this work's bench, 09:58,
 cpu_s 141.6) lock 14.32 µs, 16.48 / 18.64 µs with a rail step, band 5, icode 135, boost 3, trim 15,
 f_verify_err_pct_max 0.314, dead_lane flags 2080, dead_ring flags 33056, the same cycle counts case by case but the
-two tracks, and icodes 140 / 129 for them as with 1000 cycles held.
+two tracks (icodes 140 / 129 as with 1000 cycles held) and dead_lane on the cut channel (6514 against 6515).
 The fault tests/faults/logic_prbs_sync.patch on a copy of 78b251c (`patch -p1`, then the bench): failures = 2 of
 28 (dead_lane: flags 0, the lane locked on all-zero words; prbs_known_answers), cpu_s 136.5; again on a copy of
 5242dda (after ae83c11's change to fogrx_seq): failures = 2, the same two, cpu_s 117.0 (build 25.0, runs 84.8, Yosys
