@@ -13,27 +13,38 @@ Every run uses the lane's simulator settings (spice.LANE_OPTIONS, spice.LANE_TST
 lane simulates (design review L8).
 
 Method.
-- Frequency points (run_restart): each point a fresh transient from its own operating point, the ring started
-  from the lane's `.ic` snapshot (IC). f is the mean of the last four whole periods (rising crossings of o0 - ob0),
-  after >= 2.5 periods; the two periods before give the settling check. Each run is sized from a guess of f and
-  re-run, longer, from the period it measured when it was too short (at most two re-runs: L3).
-- The 144-point table: band and icode act only through the one current I_sum in the summing diode, so I_sum of
-  every point comes from an operating point, and f(I_sum) from transients at SAMPLES (log-log interpolation).
-  band_625's row is re-run point by point as transients and interp_err_pct prints the largest difference.
+- One ngspice session (`Session`: ngspice in pipe mode, fed a command at a time) runs the ring's figures: each
+  transient halts at a set time and resumes, so it runs only until what it measures has settled, and codes are
+  set by `alter` (the code pins from two index sources, Vbsel and Visel, through B sources).
+- Frequency points (`point`): each a fresh transient from its own operating point, the ring started from the
+  lane's `.ic` snapshot (IC). f is the mean of the last four whole periods (rising crossings of o0 - ob0, cubic
+  interpolation), after >= 1.5 periods; the last two periods against the two before give the settling check
+  (<= 0.05 %, else one period more, at most six). Runs are sized from the corner's f measured so far.
+- The 144-point table (`ring_figures`): band and icode act only through the one current I_sum in the summing
+  diode, so I_sum of every point comes from dc sweeps of the code indices, and f(I_sum) from transients at
+  FIT_POINTS (a natural cubic spline in log-log). The 625 MHz point is a transient of its own and band_625's row
+  is scaled to hold it; the bench re-runs band_625's row (ROW) as transients: interp_err_pct is the largest
+  difference, and they replace the row. `model_table(wd)` is the same session without the bench's checks.
+- Kp and drift: transients at the 625 MHz point with up, dn, both; at +30 mV and at +10 C.
+- Code steps, in a running ring: t_code is the 1/e time of a 64-LSB icode step from the 625 MHz point;
+  the carry (L7) steps icode 127 -> 128 -> 127 at band_625 (12 ns each): carry_kick_pct is how far the per-period
+  f goes beyond the span of the step (relative to 625 MHz), carry_settle_ns the time from each carry to f within
+  1 LSB (the table's slope at band_625) of the level after it.
 - Start-up (L1): a supply ramp 0 -> vdd in 100 ns (supplies, bias reference and the code levels together), no
-  `.ic`, band 8 and band_625 at icode 128, nominal and with mismatch seeds 1..4 (MISMATCH_SEED, or signoff's seed
-  offset by 1..4 under signoff). startup_ns is the worst time from vdd at 90 % to the first o0 - ob0 period after
-  which the ring swings > 80 % of vdd and every period is within 1 % of the run's last period. A further run starts
-  from the first cut's stuck state (o_k = ob_k, high for even k) forced by `.ic`: stuck_state_left = 1 when the ring
-  runs from it.
-- Carry (L7): one transient stepping icode 127 -> 128 -> 127 -> 191 at band_625; carry_kick_pct is how far the
-  per-period f goes beyond the span of the step (relative to 625 MHz), carry_settle_ns the time from each carry
-  to f within 1 LSB of its final value; t_code is the 1/e time of the 64-LSB step.
+  `.ic`, band 8 and band_625 at icode 128, nominal and with mismatch seeds 1..4 (spice.header_mismatch; under
+  signoff, its seed offset by 1..4). startup_ns is the worst time from vdd at 90 % to the first o0 - ob0 period
+  after which the ring swings > 80 % of vdd and every period is within 1 % of the run's last period. Each run goes
+  on until that start has held for 8 ns with the period no longer moving (<= 0.1 % between the last four periods
+  and the four before), or 230 ns after 90 % supply. A further run starts from the first cut's stuck state
+  (o_k = ob_k, high for even k) forced by `.ic`: stuck_state_left = 1 when the ring runs from it.
 - The clock run at the 625 MHz point uses the real clock loads (fogrx_sa, fogrx_alex, fogrx_demux, fogrx_div5) when
-  they are in the netlist: phase spacing, currents, duty, buffer delay.
+  they are in the netlist: phase spacing, currents, duty, buffer delay, and the ring's f against the capacitors
+  that stand for those loads elsewhere (CAP_SAMPLER, CAP_CKW: `--loads` measures them).
 """
 import csv
 import os
+import re
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -53,8 +64,12 @@ IC = {"o0": 1, "ob0": 0, "o1": 0, "ob1": 1, "o2": 0, "ob2": 1, "o3": 0, "ob3": 1
 STUCK = {"o0": 1, "ob0": 1, "o1": 0, "ob1": 0, "o2": 1, "ob2": 1, "o3": 0, "ob3": 0}
 F_TARGET = 625e6
 UI = 800e-12
-CAP_SAMPLER = "55f"   # fogrx_sa clock input 15 fF + 40 fF wire (estimate)
-CAP_CKW = "100f"      # fogrx_div5 + 4 fogrx_demux clock inputs 60 fF + 40 fF wire (estimate)
+# The lane's real clock loads, as capacitors at the buffers' outputs (the 40 fF wire loads are separate): the charge
+# each load takes from an ideal rail-to-rail clock (625 MHz, 50 ps edges) while it is high, over vdd
+# (`CORNER=<c> python3 benches/vco.py --loads`, tt / ss / ff: sampler + alex per phase 19.4 / 19.3 / 19.6 fF,
+# ckw's div5 + four demuxes 87.7 / 87.5 / 88.4 fF, the mean over 8 cycles; ckw's cycles 83 to 92 fF).
+CAP_SAMPLER = "19.4f"  # fogrx_sa clock input + its share of fogrx_alex (measured, --loads)
+CAP_CKW = "88f"        # fogrx_div5 + 4 fogrx_demux clock inputs (measured, --loads)
 TSTEP = spice.LANE_TSTEP
 OPTIONS = spice.LANE_OPTIONS
 CELLS = ["fogrx_bias", "fogrx_vco", "fogrx_ckbuf", "fogrx_sa", "fogrx_alex", "fogrx_demux", "fogrx_div5"]
@@ -75,10 +90,12 @@ def in_netlist(netlist_path, cell):
     return f".subckt {cell} " in Path(netlist_path).read_text()
 
 
-def deck_head(wd, band, icode, real_loads, ic=IC, ramp=False, header=None):
+def deck_head(wd, band, icode, real_loads, ic=IC, ramp=False, header=None, codes="v"):
     """Supplies, bias, codes, the ring, the eleven buffers of the lane and their loads, the lane's options, and
     the start-up .ic (ic=None: none). ramp=True: every supply and code level ramps 0 -> its value in RAMP.
-    header: a corner header to use instead of the run's own (the start-up runs' mismatch seeds)."""
+    header: a corner header to use instead of the run's own (the start-up runs' mismatch seeds).
+    codes="b": the code pins are driven by B sources from two index sources, Vbsel (band) and Visel (icode), each
+    bit at V(vdd) when set, so one `alter` sets a whole code and a dc sweep of the indices gives I_sum of a grid."""
     h = header or spice.header(wd)
     have = [c for c in CELLS if (spice.ROOT / "cells" / f"{c}.spice").exists()]
     n = spice.netlist(wd, have)
@@ -96,7 +113,15 @@ def deck_head(wd, band, icode, real_loads, ic=IC, ramp=False, header=None):
     else:
         L += ["Iib vdd ib_vco 50u   $ ideal 50 uA sourced into ib (no fogrx_bias in the netlist)"]
     L += ["cw_ib6 ib_vco 0 10f $ wire load (lane)"]
-    for s in code_sources(band, icode):
+    if codes == "b":
+        L += [f"Vbsel bsel 0 {band}   $ band index", f"Visel isel 0 {icode}   $ icode index"]
+        for k, (n, sel) in enumerate([(f"band{j}", ("bsel", j)) for j in range(4)]
+                                     + [(f"icode{j}", ("isel", j)) for j in range(8)]):
+            node, j = sel
+            L.append(f"B{n} {n} 0 V = V(vdd) * (floor(V({node}) / {2 ** j} + 1e-3) "
+                     f"- 2 * floor(V({node}) / {2 ** (j + 1)} + 5e-4))")
+        L += [f"Vup up 0 0", f"Vdn dn 0 0"]
+    for s in (code_sources(band, icode) if codes == "v" else []):
         name, node, gnd, val = s.split()
         if ramp and (float(val) > 0 or name.startswith("Vband")):   # bands: PWL, so alter can re-set them
             s = f"{name} {node} {gnd} PWL(0 0 {RAMP:.3e} {val})"
@@ -134,9 +159,19 @@ def deck_head(wd, band, icode, real_loads, ic=IC, ramp=False, header=None):
 
 
 def crossings(t, y, level=0.0):
-    """Times of the rising crossings of y through level, linearly interpolated."""
-    i = np.where((y[:-1] < level) & (y[1:] >= level))[0]
-    return t[i] + (level - y[i]) * (t[i + 1] - t[i]) / (y[i + 1] - y[i])
+    """Times of the rising crossings of y through level: inverse cubic interpolation through the two points
+    each side of a crossing where they rise monotonically (else linear between the two points around it)."""
+    y = np.asarray(y) - level
+    i = np.where((y[:-1] < 0) & (y[1:] >= 0))[0]
+    out = t[i] - y[i] * (t[i + 1] - t[i]) / (y[i + 1] - y[i])
+    for n, k in enumerate(i):
+        if k < 1 or k + 2 >= len(y):
+            continue
+        ys, ts = y[k - 1:k + 3], t[k - 1:k + 3]
+        if not np.all(np.diff(ys) > 0):
+            continue
+        out[n] = sum(ts[a] * np.prod([-ys[b] / (ys[a] - ys[b]) for b in range(4) if b != a]) for a in range(4))
+    return out
 
 
 def falling(t, y, level=0.0):
@@ -153,7 +188,7 @@ def f_pred(band, icode):
 
 
 N_AVG = 4        # periods averaged for f
-N_BEFORE = 2.5   # periods before the measured ones (settling)
+N_BEFORE = 1.5   # periods before the measured ones (settling: from the .ic, the ring's second period is steady)
 
 
 def measure(t, y):
@@ -242,81 +277,20 @@ def run_restart(wd, points, name, periods=None, conds=None):
     return fs, err
 
 
-def dac_currents(wd, points):
-    """I_sum (the current in the VCO's summing diode XPS) at each (band, icode), by an operating point each."""
-    v = spice.vdd()
-    L, _ = deck_head(wd, points[0][0], points[0][1], False)
-    L += [".control", "set num_threads=1"]
-    prev = points[0]
-    for k, p in enumerate(points):
-        for src, old, new in ([(f"vband{j}", (prev[0] >> j) & 1, (p[0] >> j) & 1) for j in range(4)]
-                              + [(f"vicode{j}", (prev[1] >> j) & 1, (p[1] >> j) & 1) for j in range(8)]):
-            if old != new:
-                L.append(f"alter {src} dc = {v * new:g}")
-        prev = p
-        L += ["op", f"let isum_{k} = -@m.xvco.xps.msky130_fd_pr__pfet_01v8[id]", f"print isum_{k}"]
-    L += ["quit", ".endc", ".end"]
-    fig = spice.figures(spice.run("\n".join(L) + "\n", wd, "dac"))
-    out = []
-    for k in range(len(points)):
-        if f"isum_{k}" not in fig:
-            raise RuntimeError(f"dac: no I_sum for {points[k]}")
-        out.append(abs(fig[f"isum_{k}"]))
-    return out
-
-
-SAMPLES = [(b, 0) for b in range(0, 16, 2)] + [(15, 0), (15, 128), (15, 255)]
 INFO = {}
 
 
-def characterise(wd, bands=BANDS, icodes=ICODES, direct=None):
+def characterise(wd, bands=BANDS, icodes=ICODES):
     """f(band, icode) in Hz at the run's corner, the ring at lane loads and the lane's settings:
-    {(band, icode): f}.
-
-    Up to 24 points (the lane's smaller table) every point is its own transient. A larger table is built in two
-    steps, because band and icode act only through the one current I_sum they add into the summing diode: I_sum
-    of every point from an operating point (exact, cheap), and f(I_sum) from transients at SAMPLES, which span
-    the whole current range; each point's f is then read off f(I_sum) (log-log linear between neighbouring
-    samples). `direct` lists further points to simulate as transients; they replace the interpolated values
-    and their difference from the interpolation is kept in INFO["interp_err_pct"]."""
+    {(band, icode): f}. Up to 24 points (the lane's stand-in search) every point is its own transient
+    (run_restart); a larger table is ring_figures()'s (I_sum from dc sweeps, f(I_sum) from transients)."""
     wd = Path(wd)
     pts = [(b, i) for b in bands for i in icodes]
     if len(pts) <= 24:
         fs, INFO["settle_err_pct"] = run_restart(wd, [(b, i, 0, 0) for b, i in pts], "char")
-        INFO["direct"] = set(pts)
         return dict(zip(pts, fs))
-    extra = [p for p in (direct or []) if p not in SAMPLES]
-    sim = SAMPLES + extra
-    fs, INFO["settle_err_pct"] = run_restart(wd, [(b, i, 0, 0) for b, i in sim], "char")
-    fsim = dict(zip(sim, fs))
-    allp = sorted(set(pts) | set(sim))
-    cur = dict(zip(allp, dac_currents(wd, allp)))
-    xs = np.log([cur[p] for p in SAMPLES])
-    ys = np.log([fsim[p] for p in SAMPLES])
-    o = np.argsort(xs)
-    xs, ys = xs[o], ys[o]
-    # samples at the same I_sum (a band DAC fault can make two bands equal) are one point: their mean
-    keep = np.concatenate([[True], np.diff(xs) > 2e-3])
-    grp = np.cumsum(keep) - 1
-    xs = np.array([xs[grp == g].mean() for g in range(grp[-1] + 1)])
-    ys = np.array([ys[grp == g].mean() for g in range(grp[-1] + 1)])
-    if not np.all(np.diff(ys) > 0):
-        raise RuntimeError("f(I_sum) is not monotonic over the samples")
-
-    def interp(p):
-        x = np.log(cur[p])
-        if x < xs[0] - 1e-9 or x > xs[-1] + 1e-9:
-            raise RuntimeError(f"{p}: I_sum outside the sampled range")
-        return float(np.exp(np.interp(x, xs, ys)))
-    table = {p: interp(p) for p in pts}
-    errs = [abs(fsim[p] / interp(p) - 1) * 100 for p in extra]
-    INFO["interp_err_pct"] = max(errs) if errs else float("nan")
-    INFO["direct"] = set(sim)
-    INFO["isum"] = cur
-    for p in sim:
-        if p in table:
-            table[p] = fsim[p]
-    return table
+    table = ring_figures(wd)["table"]
+    return {p: table[p] for p in pts}
 
 
 def nearest_625(table):
@@ -345,9 +319,13 @@ def write_table(wd, table):
             fh.write(f"{b} {i} {f:.6e}\n")
 
 
-def full_run(wd, band, icode, real_loads):
-    """At the 625 MHz point: clocks, currents; returns the measured figures."""
-    tstop = 7.5 / f_pred(band, icode)
+FULL_PERIODS = 6.3   # the clock run: ~2 periods for the buffers and loads to settle from the .ic, 3 measured
+
+
+def full_run(wd, band, icode, real_loads, f_guess=None):
+    """At the 625 MHz point: clocks, currents; returns the measured figures. The run is sized from f_guess (the
+    ring's measured f at this point) when given."""
+    tstop = FULL_PERIODS / f_guess if f_guess else 7.5 / f_pred(band, icode)
     L, _ = deck_head(wd, band, icode, real_loads)
     L += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
           f"tran {TSTEP} {tstop * 1e9:.3f}n",
@@ -400,6 +378,361 @@ def full_run(wd, band, icode, real_loads):
     return r
 
 
+# ---------------------------------------------------------------- a transient that runs in steps
+BAD = re.compile(r"(?i)\berror\b|could not find a valid modelname|singular matrix|timestep too small"
+                 r"|no such vector|simulation\(s\) aborted")
+T_END = "5u"     # a session's transient end: never reached, every run halts at its `stop` and resumes or restarts
+
+
+class Session:
+    """One ngspice in pipe mode (`ngspice -p`) on one deck, fed a command at a time: a transient halts at a set
+    time (`stop when time > t`) and resumes (`resume`), so a run goes on only until what it measures has settled,
+    and a new code is set by `alter` between runs (a fresh `tran`: its own operating point and the deck's .ic) or
+    between the steps of one run. The whole exchange is kept in <name>.log; an error line stops the bench."""
+
+    def __init__(self, wd, lines, name, tstep=None):
+        self.wd, self.name, self.tstep = Path(wd), name, tstep or TSTEP
+        (self.wd / f"{name}.sp").write_text("\n".join(lines) + "\n.end\n")
+        env = dict(os.environ)
+        env.setdefault("SPICE_USERINIT_DIR", str(spice.ROOT / "benches" / "ngspice"))
+        self.p = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=self.wd, stdin=subprocess.PIPE,
+                                  stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, env=env)
+        self.log = open(self.wd / f"{name}.log", "w")
+        self.k, self.t, self.ran = 0, 0.0, 0
+        self.cmd("set num_threads=1\nset wr_singlescale\nset wr_vecnames")
+
+    def cmd(self, text):
+        self.k += 1
+        tag = f"@@{self.k}"
+        self.p.stdin.write(f"{text}\necho {tag}\n")
+        self.p.stdin.flush()
+        out = []
+        while True:
+            line = self.p.stdout.readline()
+            if not line:
+                self.log.write("".join(out))
+                raise RuntimeError(f"{self.name}: ngspice ended ({''.join(out[-3:]).strip()})")
+            if line.strip() == tag:
+                break
+            out.append(line)
+        text_out = "".join(out)
+        self.log.write(text_out)
+        bad = [x for x in text_out.splitlines() if BAD.search(x)]
+        if bad:
+            self.log.flush()
+            raise RuntimeError(f"ngspice failed in {self.wd / self.name}.sp: " + "; ".join(bad[:3]))
+        return text_out
+
+    def _halt(self, t, go):
+        """Set a stop at t, run (`go`), and delete that stop once it has fired (by its number: `delete all` would
+        also drop the deck's .save list)."""
+        out = self.cmd(f"stop when time > {t:.6e}\n{go}")
+        n = re.findall(r"(\d+)\s*:\s*condition met", out)
+        if not n:
+            raise RuntimeError(f"{self.name}: the run did not halt at {t * 1e9:.2f} ns")
+        self.cmd(f"delete {n[-1]}")
+        self.t = t
+
+    def tran(self, t):
+        """A fresh transient (its own operating point and the deck's .ic), halted at t."""
+        self.cmd("destroy all\nsetplot new")
+        self._halt(t, f"tran {self.tstep} {T_END}")
+        self.ran += 1
+
+    def run_to(self, t):
+        if t > self.t:
+            self._halt(t, "resume")
+
+    def wave(self, vecs="v(o0) v(ob0)"):
+        self.cmd(f"wrdata {self.name}_w.txt {vecs}")
+        return np.loadtxt(self.wd / f"{self.name}_w.txt", skiprows=1, ndmin=2)
+
+    def close(self):
+        self.p.stdin.write("quit\n")
+        self.p.stdin.flush()
+        self.p.wait()
+        self.log.close()
+
+
+TOL = 0.05         # % between the last two periods and the two before: settled (the bench's settling limit)
+MORE = 6           # further periods, one at a time, before a point that has not settled stops the bench
+
+
+def settle_f(s, t0, f_guess, skip, lead=1.0):
+    """Run s on from t0 (a fresh start at 0, or a code change at t0) until f has settled, and return (f, err):
+    f is the mean of the last N_AVG whole periods of o0 - ob0, which start >= `skip` periods after t0; err (%)
+    compares the last two periods with the two before. The run is sized from f_guess (`lead`: periods from t0 to
+    the first crossing, at most), then from the periods it shows, one period at a time once it has enough."""
+    p = 1 / f_guess
+    s.run_to(t0 + (skip + N_AVG + lead) * p)
+    extra = 0
+    while True:
+        d = s.wave("v(o0)-v(ob0)")
+        sel = d[:, 0] >= t0
+        c = crossings(d[sel, 0], d[sel, 1])
+        if len(c) >= 2:
+            p = np.diff(c)[-1]
+        ok = c[c >= t0 + skip * p]
+        if len(ok) >= N_AVG + 1:
+            per = np.diff(c)
+            f = 1 / per[-N_AVG:].mean()
+            err = abs(per[-2:].mean() / per[-4:-2].mean() - 1) * 100
+            if err <= TOL:
+                return f, err
+            if extra >= MORE:
+                raise RuntimeError(f"{s.name}: not settled ({err:.3f} % between successive period pairs)")
+            extra += 1
+            s.run_to(max(c[-1] + 1.05 * p, s.t + 0.05 * p))
+        else:
+            last = c[-1] if len(c) else t0 + (skip - 1) * p
+            s.run_to(max(last + (N_AVG + 1 - len(ok) + 0.05) * p, s.t + 0.05 * p))
+        if s.t - t0 > 400 * p:
+            raise RuntimeError(f"{s.name}: no settled period after {(s.t - t0) * 1e9:.0f} ns")
+
+
+def set_code(s, band=None, icode=None, up=None, dn=None):
+    """alter the session's code sources (deck_head codes="b"); the supply of the code levels is V(vdd)."""
+    v = spice.vdd()
+    c = []
+    if band is not None:
+        c.append(f"alter vbsel dc = {band}")
+    if icode is not None:
+        c.append(f"alter visel dc = {icode}")
+    if up is not None:
+        c.append(f"alter vup dc = {v * up:g}")
+    if dn is not None:
+        c.append(f"alter vdn dc = {v * dn:g}")
+    s.cmd("\n".join(c))
+
+
+def point(s, band, icode, up=0, dn=0, guess=None):
+    """f at one code from a fresh transient (its own operating point, the ring from the .ic)."""
+    set_code(s, band, icode, up, dn)
+    f0 = guess or f_pred(band, icode)
+    s.tran((N_BEFORE + N_AVG + 0.6) / f0)       # the ring's first rising crossing comes ~1 period after the .ic
+    return settle_f(s, 0.0, f0, N_BEFORE, lead=0.6)
+
+
+def isum_grid(s, pts):
+    """I_sum (the current in the summing diode XPS) at each (band, icode): dc sweeps of the code indices, each
+    point solved from the one before (icodes of the table a sweep per icode step, the rest one op each)."""
+    pts = sorted(set(pts))
+    out = {}
+    grid = [i for i in range(0, 256, 32)]
+    if all(i in grid or i == 255 for _, i in pts):
+        s.cmd("dc visel 0 224 32 vbsel 0 15 1")
+        d = s.wave("@m.xvco.xps.msky130_fd_pr__pfet_01v8[id] v(bsel)")
+        for (ic, id_, b) in d:
+            out[(int(round(b)), int(round(ic)))] = abs(id_)
+        s.cmd("dc visel 255 255 1 vbsel 0 15 1")
+        d = s.wave("@m.xvco.xps.msky130_fd_pr__pfet_01v8[id] v(bsel)")
+        for (ic, id_, b) in d:
+            out[(int(round(b)), 255)] = abs(id_)
+    for p in pts:
+        if p not in out:          # one point a sweep (its last point is its only one)
+            s.cmd(f"dc visel {p[1]} {p[1]} 1 vbsel {p[0]} {p[0]} 1")
+            d = s.wave("@m.xvco.xps.msky130_fd_pr__pfet_01v8[id]")
+            out[p] = abs(d[-1, 1])
+    s.cmd("destroy all")
+    miss = [p for p in pts if p not in out]
+    if miss:
+        raise RuntimeError(f"dc: no I_sum for {miss[:3]}")
+    return out
+
+
+def spline(xs, ys):
+    """The natural cubic spline through (xs, ys), xs increasing: a callable."""
+    n = len(xs)
+    h = np.diff(xs)
+    A = np.zeros((n, n))
+    r = np.zeros(n)
+    A[0, 0] = A[-1, -1] = 1.0
+    for i in range(1, n - 1):
+        A[i, i - 1], A[i, i], A[i, i + 1] = h[i - 1], 2 * (h[i - 1] + h[i]), h[i]
+        r[i] = 3 * ((ys[i + 1] - ys[i]) / h[i] - (ys[i] - ys[i - 1]) / h[i - 1])
+    c = np.linalg.solve(A, r)
+
+    def f(x):
+        i = int(np.clip(np.searchsorted(xs, x) - 1, 0, n - 2))
+        dx = x - xs[i]
+        b = (ys[i + 1] - ys[i]) / h[i] - h[i] * (2 * c[i] + c[i + 1]) / 3
+        return ys[i] + b * dx + c[i] * dx ** 2 + (c[i + 1] - c[i]) / (3 * h[i]) * dx ** 3
+    return f
+
+
+# f(I_sum) samples: the bottom and top of I_sum's range and every fourth band between (a natural cubic spline in
+# log-log through them: within ~0.05 % of transients over the table, tt)
+FIT_POINTS = [(0, 0), (4, 0), (8, 0), (12, 0), (15, 0), (15, 255)]
+
+
+def ring_figures(wd, bench=False):
+    """The ring at lane loads and the lane's settings, in one ngspice session (the table, the model's figures and,
+    with bench=True, the vco bench's row check, kp_both and the carry steps). Returns a dict.
+
+    Table: band and icode act only through the one current I_sum they add into the summing diode, so I_sum of
+    every point comes from dc sweeps of the codes, and f(I_sum) from transients at FIT_POINTS; each point's f is
+    read off a natural cubic spline through the samples in log f against log I_sum. The 625 MHz point (band_625,
+    icode_625: the model's lock point and Kp's reference) is a transient of its own, and band_625's row is scaled
+    so that the table holds it exactly.
+    Every frequency is a fresh transient from its own operating point (`point`): a code changed in a running ring
+    leaves slow tails, ~0.07 % of f for tens of ns after a band step at icode 0 and ~0.15 % after a 64-LSB icode
+    step (tt; the integral gate line nir follows I_sum through XPIP), which a settling check over a few periods
+    does not see. Only the code-step figures (t_code, the carry) are taken in a running ring, as they are meant."""
+    wd = Path(wd)
+    T0, V0 = spice.temp(), spice.vdd()
+    L, _ = deck_head(wd, 0, 0, False, codes="b")
+    L += [".save v(o0) v(ob0) v(bsel) @m.xvco.xps.msky130_fd_pr__pfet_01v8[id]"]
+    s = Session(wd, L, "ring")
+    r = {}
+    CAL["scale"] = 1.0
+    try:
+        pts = [(b, i) for b in BANDS for i in ICODES]
+        cur = isum_grid(s, pts)
+        # f(I_sum): FIT_POINTS, each its own transient, sized from the corner's f measured so far
+        samp, errs = {}, []
+        for p in FIT_POINTS:
+            samp[p], e = point(s, p[0], p[1], guess=1.02 * f_pred(*p))
+            errs.append(e)
+            CAL["scale"] *= samp[p] / f_pred(*p)
+        xs = np.log([cur[p] for p in samp])
+        ys = np.log([samp[p] for p in samp])
+        o = np.argsort(xs)
+        xs, ys = xs[o], ys[o]
+        keep = np.concatenate([[True], np.diff(xs) > 2e-3])   # equal I_sum (a band DAC fault): one sample
+        grp = np.cumsum(keep) - 1
+        xs = np.array([xs[grp == g].mean() for g in range(grp[-1] + 1)])
+        ys = np.array([ys[grp == g].mean() for g in range(grp[-1] + 1)])
+        if not np.all(np.diff(ys) > 0):
+            raise RuntimeError("f(I_sum) is not monotonic over the samples")
+        fit = spline(xs, ys)
+
+        def interp(i_sum):
+            x = np.log(i_sum)
+            if x < xs[0] - 1e-9 or x > xs[-1] + 1e-9:
+                raise RuntimeError(f"I_sum {i_sum * 1e6:.2f} uA outside the sampled range")
+            return float(np.exp(fit(x)))
+        table = {p: interp(cur[p]) for p in pts}
+        band, icode = nearest_625(table)
+        # the 625 MHz point: its own transient; band_625's row scaled to hold it
+        c625 = isum_grid(s, [(band, icode)])[(band, icode)]
+        f0, e = point(s, band, icode, guess=625e6)
+        errs.append(e)
+        r["t_code"] = step_64(s, icode)
+        scale = f0 / interp(c625)
+        for i in ICODES:
+            table[(band, i)] *= scale
+        r.update(table=table, samples=samp, isum=cur, band=band, icode=icode, f0=f0, row_scale_pct=(scale - 1) * 100)
+        # Kp (proportional legs), drift (+30 mV, +10 C) at the 625 MHz point, each its own transient
+        fu, e1 = point(s, band, icode, 1, 0, guess=f0)
+        fd, e2 = point(s, band, icode, 0, 1, guess=f0)
+        errs += [e1, e2]
+        r.update(kp_up=fu / f0 - 1, kp_dn=1 - fd / f0)
+        if bench:
+            fb, e = point(s, band, icode, 1, 1, guess=f0)
+            errs.append(e)
+            r["kp_both"] = fb / f0 - 1
+        s.cmd("\n".join(f"alter {x} dc = {V0 + 0.03:g}" for x in ("vdd", "vddv", "vddk", "vddw")))
+        fv, e = point(s, band, icode, guess=f0)
+        s.cmd("\n".join(f"alter {x} dc = {V0:g}" for x in ("vdd", "vddv", "vddk", "vddw")))
+        s.cmd(f"option temp={T0 + 10:g}")
+        ft, e3 = point(s, band, icode, guess=f0)
+        s.cmd(f"option temp={T0:g}")
+        errs += [e, e3]
+        r.update(drift_per_c=(ft / f0 - 1) / 10, drift_per_v=(fv / f0 - 1) / 0.03)
+        if bench:      # the MSB carry at band_625 (one running transient from its own operating point)
+            r.update(carry_steps(s, band, (table[(band, 160)] - table[(band, 96)]) / 64))
+        if bench:
+            # band_625's row as transients: the table's check (they then replace it)
+            row = {}
+            for i in ROW:
+                row[i], e = point(s, band, i, guess=table[(band, i)])
+                errs.append(e)
+            r["row"] = row
+        r["settle_err_pct"] = max(errs)
+        r["transients"] = s.ran
+    finally:
+        s.close()
+    if f"TEMP = {T0 + 10:.6f}" not in (wd / "ring.log").read_text():
+        raise RuntimeError(f"drift: no run at {T0 + 10} C")
+    return r
+
+
+# ---------------------------------------------------------------- carry (L7) and code settling
+STEP_WIN = 12e-9     # after each code step: settling (~3 ns), then the level: the mean of the periods in its last 6 ns
+LEVEL_WIN = 6e-9
+
+
+def per_period(s):
+    d = s.wave("v(o0)-v(ob0)")
+    c = crossings(d[:, 0], d[:, 1])
+    return c[1:], 1 / np.diff(c)
+
+
+def level(tm, f, a, b):
+    sel = (tm > a) & (tm <= b)
+    if sel.sum() < 3:
+        raise RuntimeError("code steps: too few periods in a window")
+    return f[sel].mean()
+
+
+def step_64(s, icode):
+    """t_code: in the running transient of the 625 MHz point (settled at icode), a 64-LSB step of icode (up, or
+    down above 191) set by `alter`; the time from the step to the last period whose f is more than 1/e of the
+    step away from the level after it (the mean of the periods in the window's last 6 ns)."""
+    ta = s.t
+    set_code(s, icode=icode + 64 if icode <= 191 else icode - 64)
+    s.run_to(ta + STEP_WIN)
+    tm, f = per_period(s)
+    fa, fb = level(tm, f, ta - LEVEL_WIN, ta), level(tm, f, s.t - LEVEL_WIN, s.t)
+    sel = tm > ta
+    e = np.abs(f[sel] - fb) / abs(fb - fa)
+    idx = np.where(e > np.exp(-1))[0]
+    return (tm[sel][idx[-1]] - ta) if len(idx) else 1 / f[sel][0]
+
+
+def carry_steps(s, band, lsb):
+    """The MSB carry at band: from a fresh transient at icode 127 (settled), 127 -> 128 -> 127 set by `alter` in
+    the running ring, STEP_WIN each. lsb: f's step for one icode LSB here (Hz, from the table). Returns the carry
+    kick (% of 625 MHz beyond the step's span, per-period f), the carry settling time (ns, worst of the two
+    carries, to within 1 LSB of the level after it) and the carry step in LSB."""
+    point(s, band, 127, guess=625e6)
+    seq = [s.t]
+    for code in (128, 127):
+        t0 = s.t
+        set_code(s, icode=code)
+        s.run_to(t0 + STEP_WIN)
+        seq.append(t0)
+    tm, f = per_period(s)
+    t1, t2, tend = seq[1], seq[2], s.t
+    f127a, f128, f127b = (level(tm, f, e - LEVEL_WIN, e) for e in (t1, t2, tend))
+    kick, settle = 0.0, 0.0
+    for ta, tb, fa, fb in ((t1, t2, f127a, f128), (t2, tend, f128, f127b)):
+        sel = (tm > ta) & (tm <= tb)
+        lo, hi = min(fa, fb), max(fa, fb)
+        ex = np.maximum(f[sel] - hi, lo - f[sel])
+        kick = max(kick, max(ex.max(), 0.0) / F_TARGET * 100)
+        idx = np.where(np.abs(f[sel] - fb) > abs(lsb))[0]
+        settle = max(settle, (tm[sel][idx[-1]] - ta) if len(idx) else 0.0)
+    return {"carry_kick_pct": kick, "carry_settle_ns": settle * 1e9, "carry_step_lsb": (f128 - f127a) / abs(lsb),
+            "carry_back_lsb": (f128 - f127b) / abs(lsb)}
+
+
+# ---------------------------------------------------------------- the table for the model
+def model_table(wd):
+    """What model/characterise.py takes for the real-number model at this corner (model/params.md): the table
+    f(band, icode) (16 bands x 9 icodes, Hz) at the lane's loads and settings, also written to vco_table.txt in
+    wd, and Kp, drift and code settling at the band and icode nearest 625 MHz. Keys both plain (kp_up ...) and
+    as the model's names (vco.kp_up ...)."""
+    wd = Path(wd)
+    r = ring_figures(wd, bench=False)
+    write_table(wd, r["table"])
+    out = {"table": r["table"]}
+    for n in ("kp_up", "kp_dn", "drift_per_c", "drift_per_v", "t_code"):
+        out[n] = float(r[n])
+        out[f"vco.{n}"] = out[n]
+    return out
+
+
 # ---------------------------------------------------------------- start-up (L1)
 def startup_time(t, o0, ob0, v, t0):
     """Time from t0 to the first rising crossing of o0 - ob0 after which every period is within 1 % of the
@@ -422,39 +755,108 @@ def startup_time(t, o0, ob0, v, t0):
     return max(c[first] - t0, 0.0)
 
 
-def seeded_header(sub, seed):
-    """This corner's header with the kit's mismatch on at a fixed seed: benches/spice.py's own (MISMATCH_SEED),
-    or, under signoff, a copy of $SIGNOFF_HEADER with the mismatch switch on and the seed set."""
-    import re
-    h = os.environ.get("SIGNOFF_HEADER")
-    if not h:
-        old = os.environ.get("MISMATCH_SEED")
-        os.environ["MISMATCH_SEED"] = str(seed)
-        try:
-            return spice.header(sub)
-        finally:
-            if old is None:
-                os.environ.pop("MISMATCH_SEED", None)
-            else:
-                os.environ["MISMATCH_SEED"] = old
-    text = Path(h).read_text()
-    text, n1 = re.subn(r"(?im)^\.param\s+mc_mm_switch\s*=\s*\S+", ".param MC_MM_SWITCH=1", text)
-    text, n2 = re.subn(r"(?im)^\.option\s+seed\s*=\s*\S+", f".option seed={seed}", text)
-    if not n1:
-        text = ".param MC_MM_SWITCH=1\n" + text
-    if not n2:
-        text += f"\n.option seed={seed}\n"
-    p = Path(sub) / "header_seed.spice"
-    p.write_text(text)
-    return p
+START_TSTEP = "200p"  # the start-up runs' largest step: the edges are set by the truncation-error control (~18 ps
+                      # steps while the ring runs); 50 ps gave the same start-up times within a period (ff)
+START_MAX = 230e-9   # the longest a start-up run goes on after 90 % supply (the sequencer waits 256 ns)
+HOLD = 8e-9          # a run ends this long after the start it finds, once the ring runs in its own mode (its f
+MODE_TOL = 2.0       # within 2 % of the f it runs at from the running-state .ic: the ff ring first runs ~6 % slow
+HOLD_DRIFT = 0.1     # for ~70 ns) and its period no longer moves (% between the last four periods and the four before)
+
+
+def start_done(t, o0, ob0, v, f_ref):
+    """The start-up time of a run so far, once the run has shown it: the ring has met startup_time's test for
+    HOLD, runs within MODE_TOL of f_ref and its period no longer moves (so the run's last period, the test's
+    reference, is the final one)."""
+    g = startup_time(t, o0, ob0, v, T90)
+    if g is None:
+        return None
+    c = crossings(t, o0 - ob0)
+    per = np.diff(c)
+    if c[-1] - (T90 + g) < HOLD or len(per) < 8:
+        return None
+    if abs(1 / per[-4:].mean() / f_ref - 1) * 100 > MODE_TOL:
+        return None
+    if abs(per[-4:].mean() / per[-8:-4].mean() - 1) * 100 > HOLD_DRIFT:
+        return None
+    return g
+
+
+def start_refs(sub, bands, icode, hdr, guess):
+    """The f each band runs at with this header (a mismatch seed moves it by up to ~25 % at ff): a transient from
+    the running-state .ic at the lane's settings, each band its own (`point`)."""
+    L, _ = deck_head(sub, bands[0], icode, False, header=hdr, codes="b")
+    L += [".save v(o0) v(ob0)"]
+    s = Session(sub, L, "ref")
+    try:
+        return {b: point(s, b, icode, guess=guess[b])[0] for b in bands}
+    finally:
+        s.close()
+
+
+def _startup_session(wd, bands, icode, f_ref, seed=None):
+    """Start-up runs, one per band, in one ngspice session on this corner's header (mismatch on at `seed` when
+    given): a supply ramp with no .ic, each run going on until start_done() or START_MAX after 90 % supply.
+    f_ref: {band: f at icode} from the table (nominal); with a seed, measured under that seed (start_refs).
+    Returns [start-up time or None] per band."""
+    sub = Path(wd) / (f"seed{seed}" if seed is not None else "nom")
+    sub.mkdir(exist_ok=True)
+    hdr = spice.header_mismatch(sub, True, seed) if seed is not None else None
+    v = spice.vdd()
+    L, _ = deck_head(sub, bands[0], icode, False, ic=None, ramp=True, header=hdr)
+    L += [".save v(o0) v(ob0)"]
+    if seed is not None:
+        f_ref = start_refs(sub, bands, icode, hdr, f_ref)
+    s = Session(sub, L, "start", tstep=START_TSTEP)
+    got = []
+    try:
+        for k, band in enumerate(bands):
+            if k:
+                s.cmd("\n".join(f"alter @vband{j}[pwl] = [ 0 0 {RAMP:.4e} {v * ((band >> j) & 1):g} ]"
+                                for j in range(4)))
+            s.tran(T90 + 20e-9)
+            g = None
+            while True:
+                d = s.wave()
+                g = start_done(d[:, 0], d[:, 1], d[:, 2], v, f_ref[band])
+                if g is not None or s.t >= T90 + START_MAX:
+                    break
+                s.run_to(min(s.t + 5e-9, T90 + START_MAX))
+            if g is None:     # judged as the old fixed-length runs were: on the whole run
+                g = startup_time(d[:, 0], d[:, 1], d[:, 2], v, T90)
+            np.savetxt(sub / f"start_b{band}.txt", d[:, :3], header="time v(o0) v(ob0)", comments="")
+            got.append(g)
+    finally:
+        s.close()
+    return got
+
+
+def startup(wd, band_625, seed_base, table):
+    """Worst start-up time over band 8 and band_625 at icode 128, nominal and seeds; the stuck-state check.
+    Under signoff, mismatch comes from a copy of its header with the seed set (seeds offset from its own)."""
+    v = spice.vdd()
+    worst = 0.0
+    runs = []
+    bands = sorted({8, band_625})
+    for seed in [None] + [seed_base + s for s in SEEDS]:
+        got = _startup_session(wd, bands, 128, {b: table[(b, 128)] for b in bands}, seed)
+        for band, g in zip(bands, got):
+            if g is None:
+                raise RuntimeError(f"start-up: band {band}, seed {seed}: the ring did not reach its steady "
+                                   f"period with full swing within {START_MAX * 1e9:.0f} ns of 90 % supply")
+            runs.append((seed, band, g))
+            worst = max(worst, g)
+    # the first cut's stuck state forced at full supply
+    (t, a, b), = _startup_deck(wd, [band_625], 128, "stuck", 30e-9, ic=STUCK, ramp=False)
+    left = startup_time(t, a, b, v, 0.0)
+    return worst, runs, (1 if left is not None else 0), left
 
 
 def _startup_deck(wd, bands, icode, name, tstop, ic=None, ramp=True, seed=None):
-    """Start-up transients, one per band, in one ngspice run (the codes' ramps re-set by `alter` between them);
-    the header is this corner's, with mismatch on at `seed` when given. Returns [(t, o0, ob0)] per band."""
+    """Start-up transients of fixed length, one per band, in one ngspice run (the stuck-state run); the header is
+    this corner's, with mismatch on at `seed` when given. Returns [(t, o0, ob0)] per band."""
     sub = Path(wd) / (f"seed{seed}" if seed is not None else "nom")
     sub.mkdir(exist_ok=True)
-    hdr = seeded_header(sub, seed) if seed is not None else None
+    hdr = spice.header_mismatch(sub, True, seed) if seed is not None else None
     v = spice.vdd()
     L, _ = deck_head(sub, bands[0], icode, False, ic=ic, ramp=ramp, header=hdr)
     L += [".save v(o0) v(ob0)", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
@@ -474,126 +876,6 @@ def _startup_deck(wd, bands, icode, name, tstop, ic=None, ramp=True, seed=None):
     return out
 
 
-def startup(wd, band_625, seed_base):
-    """Worst start-up time over band 8 and band_625 at icode 128, nominal and seeds; the stuck-state check.
-    Under signoff, mismatch comes from a copy of its header with the seed set (seeds offset from its own)."""
-    v = spice.vdd()
-    worst = 0.0
-    runs = []
-    bands = sorted({8, band_625})
-    for seed in [None] + [seed_base + s for s in SEEDS]:
-        tstop = T90 + 45e-9
-        got = [None] * len(bands)
-        for attempt in range(2):           # one longer re-run when a ring was still starting
-            res = _startup_deck(wd, bands, 128, f"start_{attempt}", tstop, seed=seed)
-            got = [startup_time(t, a, b, v, T90) for t, a, b in res]
-            if all(g is not None for g in got):
-                break
-            tstop = T90 + 230e-9
-        for band, g in zip(bands, got):
-            if g is None:
-                raise RuntimeError(f"start-up: band {band}, seed {seed}: the ring did not reach its steady "
-                                   f"period with full swing within {(tstop - T90) * 1e9:.0f} ns of 90 % supply")
-            runs.append((seed, band, g))
-            worst = max(worst, g)
-    # the first cut's stuck state forced at full supply
-    (t, a, b), = _startup_deck(wd, [band_625], 128, "stuck", 30e-9, ic=STUCK, ramp=False)
-    left = startup_time(t, a, b, v, 0.0)
-    return worst, runs, (1 if left is not None else 0), left
-
-
-# ---------------------------------------------------------------- carry (L7) and code settling
-def code_steps(wd, band):
-    """icode 127 -> 128 (t1) -> 127 (t2) -> 191 (t3) in one transient at band: per-period f. Returns the
-    carry kick (% of 625 MHz beyond the step's span), the carry settling time (ns, worst of the two carries) and
-    t_code (s, 1/e time of the 64-LSB step)."""
-    v = spice.vdd()
-    t1, t2, t3 = 15e-9, 40e-9, 60e-9
-    tstop = t3 + 25e-9
-    seq = [(0.0, 127), (t1, 128), (t2, 127), (t3, 191)]
-    L, _ = deck_head(wd, band, 127, False)
-    L = [x for x in L if not x.startswith("Vicode")]
-    for j in range(8):
-        pts = []
-        for k, (ts, code) in enumerate(seq):
-            lev = v * ((code >> j) & 1)
-            if k == 0:
-                pts.append(f"0 {lev:g}")
-            else:
-                prev = v * ((seq[k - 1][1] >> j) & 1)
-                pts.append(f"{ts:.4e} {prev:g} {ts + 50e-12:.4e} {lev:g}")
-        L.append(f"Vicode{j} icode{j} 0 PWL({' '.join(pts)})")
-    L += [".save v(o0) v(ob0)", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-          f"tran {TSTEP} {tstop * 1e9:.2f}n", "wrdata steps.txt v(o0) v(ob0)", "quit", ".endc", ".end"]
-    spice.run("\n".join(L) + "\n", wd, "steps")
-    d = np.loadtxt(Path(wd) / "steps.txt", skiprows=1)
-    c = crossings(d[:, 0], d[:, 1] - d[:, 2])
-    per = np.diff(c)
-    tm = c[1:]
-    f = 1 / per
-
-    def level(a, b):
-        s = (tm > a) & (tm <= b)
-        if s.sum() < 3:
-            raise RuntimeError("code steps: too few periods in a window")
-        return f[s].mean()
-    f127a = level(t1 - 6e-9, t1)
-    f128 = level(t2 - 8e-9, t2)
-    f127b = level(t3 - 8e-9, t3)
-    f191 = level(tstop - 8e-9, tstop)
-    lsb = abs(f191 - f127b) / 64
-    kick, settle = 0.0, 0.0
-    for ta, tb, fa, fb in ((t1, t2, f127a, f128), (t2, t3, f128, f127b)):
-        s = (tm > ta) & (tm <= tb)
-        lo, hi = min(fa, fb), max(fa, fb)
-        ex = np.maximum(f[s] - hi, lo - f[s])
-        kick = max(kick, max(ex.max(), 0.0) / F_TARGET * 100)
-        off = np.abs(f[s] - fb) > lsb
-        idx = np.where(off)[0]
-        settle = max(settle, (tm[s][idx[-1]] - ta) if len(idx) else 0.0)
-    s = tm > t3
-    e = np.abs(f[s] - f191) / abs(f191 - f127b)
-    idx = np.where(e > np.exp(-1))[0]
-    t_code = (tm[s][idx[-1]] - t3) if len(idx) else per[s][0]
-    return kick, settle * 1e9, t_code, {"f127": f127a, "f128": f128, "lsb_hz": lsb}
-
-
-# ---------------------------------------------------------------- the model's figures
-def kp_drift(wd, band, icode):
-    """Kp up/dn at (band, icode) and the drift per degree and per volt (+10 C, +30 mV) at fixed codes."""
-    T0, V0 = spice.temp(), spice.vdd()
-    pts = [(band, icode, 0, 0), (band, icode, 1, 0), (band, icode, 0, 1), (band, icode, 1, 1)]
-    fs, err = run_restart(wd, pts, "kp")
-    cal = CAL["scale"]
-    CAL["scale"] = cal * 0.9
-    fd, _ = run_restart(wd, [(band, icode, 0, 0)] * 3, "drift", conds=[(T0, V0), (T0 + 10, V0), (T0, V0 + 0.03)])
-    CAL["scale"] = cal
-    log = (Path(wd) / "drift.log").read_text()
-    if f"TEMP = {T0 + 10:.6f}" not in log:
-        raise RuntimeError(f"drift: no run at {T0 + 10} C")
-    return {"f0": fs[0], "kp_up": fs[1] / fs[0] - 1, "kp_dn": 1 - fs[2] / fs[0], "kp_both": fs[3] / fs[0] - 1,
-            "drift_per_c": (fd[1] / fd[0] - 1) / 10, "drift_per_v": (fd[2] / fd[0] - 1) / 0.03,
-            "settle_err_pct": err}
-
-
-def model_table(wd):
-    """What model/characterise.py takes for the real-number model at this corner (model/params.md): the table
-    f(band, icode) (16 bands x 9 icodes, Hz) at the lane's loads and settings, also written to vco_table.txt in
-    wd, and Kp, drift and code settling at the band and icode nearest 625 MHz. Keys both plain (kp_up ...) and
-    as the model's names (vco.kp_up ...)."""
-    wd = Path(wd)
-    table = characterise(wd)
-    band, icode = nearest_625(table)
-    write_table(wd, table)
-    k = kp_drift(wd, band, icode)
-    _, _, t_code, _ = code_steps(wd, band)
-    out = {"table": table, "kp_up": float(k["kp_up"]), "kp_dn": float(k["kp_dn"]),
-           "drift_per_c": float(k["drift_per_c"]), "drift_per_v": float(k["drift_per_v"]), "t_code": float(t_code)}
-    for n in ("kp_up", "kp_dn", "drift_per_c", "drift_per_v", "t_code"):
-        out[f"vco.{n}"] = out[n]
-    return out
-
-
 def seed_base():
     """0 outside signoff (seeds 1..4); under signoff its own seed, so the four runs differ from its samples."""
     s = os.environ.get("SIGNOFF_SEED")
@@ -603,17 +885,16 @@ def seed_base():
 def main():
     wd = spice.workdir("vco")
     fig = {}
-    table = characterise(wd)
+    r = ring_figures(wd, bench=True)
+    table = dict(r["table"])
+    band, icode = r["band"], r["icode"]
+    # band_625's row as transients: they check the table, then replace its row
+    fig["interp_err_pct"] = max(abs(r["row"][i] / table[(band, i)] - 1) * 100 for i in ROW)
+    for i in ROW:
+        table[(band, i)] = r["row"][i]
     f = {k: v / 1e6 for k, v in table.items()}
-    band, icode = nearest_625(table)
-    # band_625's row as transients (they replace the interpolated row)
-    fp, fig["settle_err_pct"] = run_restart(wd, [(band, i, 0, 0) for i in ROW], "row")
-    fig["interp_err_pct"] = max(max(abs(fp[k] / table[(band, i)] - 1) * 100 for k, i in enumerate(ROW)),
-                                INFO.get("interp_err_pct", 0.0))
-    for k, i in enumerate(ROW):
-        table[(band, i)] = fp[k]
-        f[(band, i)] = fp[k] / 1e6
     write_table(wd, table)
+    fig["settle_err_pct"] = r["settle_err_pct"]
     fig["fmin_mhz"] = min(f[(b, 0)] for b in BANDS)
     fig["fmax_mhz"] = max(f[(b, 255)] for b in BANDS)
     fig["overlap_min_pct"] = min(f[(b, 255)] - f[(b + 1, 0)] for b in BANDS[:-1]) / 625 * 100
@@ -630,39 +911,36 @@ def main():
     fig["lsb_min_pct"] = min(f[(b, 255)] - f[(b, 0)] for b in BANDS) / 255 / 625 * 100
     fig["lsb_max_pct"] = max(f[(b, 255)] - f[(b, 0)] for b in BANDS) / 255 / 625 * 100
     # Kp and drift at the 625 MHz point (the model's figures)
-    k = kp_drift(wd, band, icode)
-    fig["f_625_mhz"] = k["f0"] / 1e6
-    fig["kp_up_pct"] = k["kp_up"] * 100
-    fig["kp_dn_pct"] = k["kp_dn"] * 100
-    fig["kp_both_pct"] = k["kp_both"] * 100
-    fig["settle_err_pct"] = max(fig["settle_err_pct"], k["settle_err_pct"])
+    fig["f_625_mhz"] = r["f0"] / 1e6
+    fig["kp_up_pct"] = r["kp_up"] * 100
+    fig["kp_dn_pct"] = r["kp_dn"] * 100
+    fig["kp_both_pct"] = r["kp_both"] * 100
     # the MSB carry in one transient, and the code settling
-    kick, settle, t_code, st = code_steps(wd, band)
-    fig["carry_kick_pct"] = kick
-    fig["carry_settle_ns"] = settle
-    fig["carry_step_lsb"] = (st["f128"] - st["f127"]) / st["lsb_hz"]
+    fig["carry_kick_pct"] = r["carry_kick_pct"]
+    fig["carry_settle_ns"] = r["carry_settle_ns"]
+    fig["carry_step_lsb"] = r["carry_step_lsb"]
     # clocks at lane loads: the real cells when all are in the netlist
     n = spice.netlist(wd, [c for c in CELLS if (spice.ROOT / "cells" / f"{c}.spice").exists()])
     real_ok = all(in_netlist(n, c) for c in ("fogrx_sa", "fogrx_alex", "fogrx_demux", "fogrx_div5"))
-    r = full_run(wd, band, icode, real_ok)
+    fr = full_run(wd, band, icode, real_ok, f_guess=r["f0"])
     fig["real_loads"] = 1 if real_ok else 0
-    fig["f_realload_err_pct"] = (r["f"] / k["f0"] - 1) * 100
-    fig["phase_err_max_ui"] = r["phase_err_max_ui"]
-    for name, s in zip(("ck0_ck90", "ck90_ck180", "ck180_ck270", "ck270_ck0"), r["spacing_ps"]):
-        fig[f"spacing_{name}_ps"] = s
+    fig["f_realload_err_pct"] = (fr["f"] / r["f0"] - 1) * 100
+    fig["phase_err_max_ui"] = fr["phase_err_max_ui"]
+    for name, sp in zip(("ck0_ck90", "ck90_ck180", "ck180_ck270", "ck270_ck0"), fr["spacing_ps"]):
+        fig[f"spacing_{name}_ps"] = sp
     for name in ("idd_ma", "ckbuf_idd_ma", "ckw_idd_ma", "delay_ck0_ps", "duty_ck0_pct", "duty_ckw_pct"):
-        fig[name] = r[name]
+        fig[name] = fr[name]
     # start-up from a supply ramp, nominal and with mismatch; the old stuck state
-    worst, runs, left, t_left = startup(wd, band, seed_base())
+    worst, runs, left, t_left = startup(wd, band, seed_base(), table)
     fig["startup_ns"] = worst * 1e9
     fig["stuck_state_left"] = left
     fig["stuck_leave_ns"] = t_left * 1e9 if t_left is not None else float("nan")
     # the model's figures under model/params.md's names
-    fig["kp_up"] = k["kp_up"]
-    fig["kp_dn"] = k["kp_dn"]
-    fig["drift_per_c"] = k["drift_per_c"]
-    fig["drift_per_v"] = k["drift_per_v"]
-    fig["t_code"] = t_code
+    fig["kp_up"] = r["kp_up"]
+    fig["kp_dn"] = r["kp_dn"]
+    fig["drift_per_c"] = r["drift_per_c"]
+    fig["drift_per_v"] = r["drift_per_v"]
+    fig["t_code"] = r["t_code"]
     fig["cpu_s"] = os.times().children_user + os.times().children_system + time.process_time()
     for key, val in fig.items():
         print(f"{key} = {val:.6g}" if isinstance(val, float) else f"{key} = {val}")
@@ -670,6 +948,42 @@ def main():
         print(f"# start-up: band {b:2d}, {'nominal' if seed is None else 'seed %d' % seed}: {t * 1e9:.1f} ns")
     for b in BANDS:
         print(f"# band {b:2d}: {f[(b, 0)]:7.2f} .. {f[(b, 255)]:7.2f} MHz")
+
+
+def load_caps():
+    """`--loads`: the clock-input charge of the lane's real clock loads (four fogrx_sa, fogrx_alex, fogrx_div5 and
+    four fogrx_demux, wired as in the bench's real-load run) driven by ideal rail-to-rail clocks (625 MHz, 50 ps
+    edges, the four phases and ckw with ck0): for each clock, the charge its source delivers while high, over
+    vdd, mean over cycles 3 to 10 (CAP_SAMPLER, CAP_CKW)."""
+    wd = spice.workdir("vco_loads")
+    T, TR, N = 1 / F_TARGET, 50e-12, 10
+    v = spice.vdd()
+    ph = (("ck0", 0.0), ("ck90", T / 4), ("ck180", T / 2), ("ck270", 3 * T / 4), ("ckw", 0.0))
+    n = spice.netlist(wd, ["fogrx_sa", "fogrx_alex", "fogrx_demux", "fogrx_div5"])
+    L = ["* vco bench --loads: the real clock loads on ideal clocks", f".include {spice.header(wd)}",
+         f".include {n}", OPTIONS, "Vdd vdd 0 {vdd}"]
+    L += [f"V{c} {c} 0 PULSE(0 {v:g} {dl:.4e} {TR:.1e} {TR:.1e} {T / 2 - TR:.4e} {T:.4e})" for c, dl in ph]
+    L += ["Vlop lop 0 1.475", "Vlon lon 0 1.425",
+          "xsd0 lop lon ck0 sd0 sd0b vdd 0 fogrx_sa", "xse0 lon lop ck90 se0 se0b vdd 0 fogrx_sa",
+          "xsd1 lop lon ck180 sd1 sd1b vdd 0 fogrx_sa", "xse1 lon lop ck270 se1 se1b vdd 0 fogrx_sa",
+          "Vpd pd_en 0 0",
+          "xalex sd0 se0 sd1 se1 ck0 ck90 ck180 ck270 pd_en aup adn do0 eo0 do1 eo1 vdd 0 fogrx_alex",
+          "xdiv ckw wclk load vdd 0 fogrx_div5"]
+    L += [f"xdm_{d} {d} ckw load q0_{d} q1_{d} q2_{d} q3_{d} q4_{d} vdd 0 fogrx_demux"
+          for d in ("do0", "eo0", "do1", "eo1")]
+    L += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"tran {TSTEP} {N * T * 1e9:.3f}n",
+          "wrdata loads.txt " + " ".join(f"i(V{c})" for c, _ in ph), "quit", ".endc", ".end"]
+    spice.run("\n".join(L) + "\n", wd, "loads")
+    d = np.loadtxt(wd / "loads.txt", skiprows=1)
+    t = d[:, 0]
+    for k, (c, dl) in enumerate(ph):
+        q = []
+        for m in range(2, N):
+            sel = (t >= m * T + dl - 5e-12) & (t <= m * T + dl + T / 2 - 5e-12)
+            q.append(np.trapezoid(-d[sel, k + 1], t[sel]) / v)
+        print(f"cload_{c}_ff = {np.mean(q) * 1e15:.2f}")
+        print(f"# {c}: cycles {min(q) * 1e15:.1f} .. {max(q) * 1e15:.1f} fF")
+    print(f"cpu_s = {os.times().children_user + os.times().children_system + time.process_time():.1f}")
 
 
 def plot(pattern="build/vco/{corner}", out=spice.ROOT / "docs" / "plots" / "vco_bands.png"):
@@ -698,6 +1012,9 @@ def plot(pattern="build/vco/{corner}", out=spice.ROOT / "docs" / "plots" / "vco_
 
 
 if __name__ == "__main__":
+    if "--loads" in sys.argv:
+        load_caps()
+        sys.exit(0)
     if "--plot" in sys.argv:
         i = sys.argv.index("--plot")
         plot(*sys.argv[i + 1:i + 2])
