@@ -1355,7 +1355,13 @@ build ~35 CPU-s a run folder.
    jitter tolerance 68.1, cpu_s 267.1; band 5, boost 4, icode 135 / 135, trim 16, lock_time_us 14.324, errors 0 in
    29200 bits, eye 149.2 mV / 0.875 UI, jtol_1mhz_uipp 6.4 (9.6 loses lock). The fault on a copy of 5242dda at tt,
    10:31 to 10:35: FAIL at 16.38 us at both offsets, lock_time_us = 26, locked 0, band_fail 1; characterisation
-   205.8, training 27.7 CPU-s. ss and ff were not run by this task.
+   205.8, training 27.7 CPU-s. The same copy at ss (10:37 to 10:41) and ff (10:41 to 10:46),
+   `CORNER=ss|ff python3 benches/model.py`: ss: characterisation 167.9, training and jitter tolerance 66.0,
+   cpu_s 233.9; band 3, boost 3, icode 108 / 108, trim 16, lock_time_us 14.324, errors 0 in 29190 bits, eye
+   165.9 mV / 0.891 UI, jtol_1mhz_uipp 4.8 (6.4: margin 0.054 UI against 7.03 x 0.015). ff: characterisation
+   247.7, training and jitter tolerance 61.3, cpu_s 309.0; band 7, boost 4, icode 91 / 90, trim 16, lock_time_us
+   14.324, errors 0 in 29190 bits, eye 123.1 mV / 0.922 UI, jtol_1mhz_uipp 6.4. The faults at ss and ff were not
+   run by this task.
    Open, for the model's owner (not this task's file): the channel loop is still about 80 % of a run. Its pulse
    held in a fixed array instead of a queue ran phase_0 in 3.7 CPU-s against 4.9 (a copy under build/, not
    committed); the loop's per-bit division and floor are most of the rest.
