@@ -1781,11 +1781,70 @@ Failures met while drawing, each with its cause and fix:
    ngspice's `ac lin 2 1meg 625meg` gave one row, not two. Fix: two single-point ac runs.
 7. **The extracted eq bench costs ~2.4x the schematic's CPU** (51.6 against 22.3 s at tt, table). Cause: Magic's
    netlist has one device a finger (240 against 66; the DAC alone is 144 fingers, one instance a device in the
-   schematic) and ~290 capacitors. Not mended here: an own extraction with the parallel fingers merged
-   (`extracted =` in the cell's stanza) would bring it back; the lane pays the same ~175 extra devices.
+   schematic) and ~290 capacitors. Fix (eb05d4b): the parallel fingers merged, `extracted =` in both stanzas
+   (below, "Merged fingers"): 22.8 CPU-s at tt.
 
 LVS matched at every extraction (66 devices, 10 ports), so no LVS mismatch was met. Not drawn: dummy fingers at the
 ends of the DAC rows, the pair rows or the resistor rows (the DAC pattern puts XMU2 and XMU1 at both ends and the
 boost row XM32 at both, so the edges are shared symmetrically); the boost row's one-finger devices XM30|XM40 sit
 half a pitch either side of the centre. The fault `tests/faults/ffe_layout_outp_label.patch` (outp's label on the
 outn riser) is caught by lvs: "the ports outp and outn are shorted" (signoff run signoff/fogrx_ffe.toml).
+
+**Merged fingers** (issue 8, commit eb05d4b). Every configuration now simulates build/extracted/fogrx_ffe_merged.spice
+(`extracted =` in the fogrx_ffe stanzas of signoff/fogrx.toml and signoff/fogrx_ffe.toml), which
+`layout/merge_fingers.py` writes from Magic's extraction: the 213 MOS fingers as 39 devices (fingers with the same
+model, W, L, gate, bulk and drain/source pair in either order become one finger's W with m = mult = N, drain and
+source areas and perimeters summed and shared over the N copies), the 23 resistors, 4 MIMs and 293 wiring
+capacitors as Magic wrote them, ports and net names unchanged: 66 devices, as the schematic. layout/build.sh merges
+after the extraction in `check` and `all` and then has signoff test the file (`signoff extract
+signoff/fogrx_ffe.toml fogrx_ffe --to build/layout/merged`: the schematic's circuit, Magic's 799.4 fF); `draw` (the
+faults' build) extracts and merges too, so a fault's copy simulates its own patched drawing, and where the drawing no
+longer matches the schematic (a layout fault for lvs) it leaves no merged netlist and still ends 0. Magic's own
+extraction is read through a copy of signoff/fogrx_ffe.toml without its `extracted` key
+(build/layout/fogrx_ffe_magic.toml), since the key would otherwise name the merge's own output.
+
+Merged against Magic's netlist, eq bench (`signoff sim signoff/fogrx.toml eq --corner X -j 1 --out
+build/A2_merge/eq_{magic,merged}_X`, 10:39 to 10:47 UTC, benches/eq.py of 7c08e32, the same drawing of 051b301;
+Magic's three runs before the `extracted` key, the merged three after):
+
+| corner | boost code 0 / 7 (dB) | min step (dB) | DC gain min (dB) | compression max (dB) | idd (mA) | out CM (V) | cpu_s Magic / merged |
+|---|---|---|---|---|---|---|---|
+| tt | -0.85 / 18.35 | 2.257 | -16.43 | 0.5063 | 0.8673 | 1.431 | 63.6 / 22.8 |
+| ss | -0.7985 / 19.10 | 2.26 | -16.47 | 0.4908 | 0.8651 | 1.265 | 79.5 / 20.8 |
+| ff | -0.7518 / 17.15 | 2.18 | -16.60 | 0.5003 | 0.8778 | 1.581 | 57.6 / 20.1 |
+
+Of the bench's 131 printed figures, every boost code, DC gain, idd, CM and HF swing per code, tau_hp, tau_out and
+a_flat/a_hp/v_flat agree to the digits printed at every corner. The rest differ in the last digit printed only:
+compression code 5 at tt 0.5042 / 0.5041 dB and code 0 at ss -0.002075 / -0.002074 dB, v_hp code 1 at tt 0.391 /
+0.3911, the model's fit error per code by at most 0.0013 % (0.9732 / 0.9745 % at tt), and the output offsets, which
+are numerical zero (below 1e-8 mV) on both. The bench's own CPU count falls 2.8x, 3.8x and 2.9x, to the
+schematic's ~22 s (the extracted-against-schematic table). The block alone (`signoff run
+signoff/fogrx_ffe.toml -j 1`, 10:48 UTC, 28 CPU-s in all): drc, lvs (66 devices, 10 ports), pex (799.4 fF, the
+netlist "extracted by the project"), boost code 7 19.30 / 20.37 / 17.83 dB and code 0 0.29 / 0.68 / 0.08 dB (tt /
+ss / ff, as on Magic's netlist above) and the fault ffe_layout_outp_label (caught by lvs, "the ports outp and outn
+are shorted") all pass. The fault ffe_dac_leg on a copy (`git archive` of eb05d4b into /tmp, `patch -p1 <
+tests/faults/ffe_dac_leg.patch`, `sh layout/build.sh draw`, then `check`, the same merged file from both; `signoff
+sim signoff/fogrx.toml eq --corner tt`): boost codes 0 and 2 both -0.85 dB, boost_step_min_db -8.578 (< 0.3: caught),
+20.9 CPU-s. Not run on the merged netlist: the lane, pdet, pdet_mc and model benches (they take the same file; their
+cost cut is not measured here), and the fault under signoff's own `faults` check of signoff/fogrx.toml (the lead's run).
+
+Failures met while merging, each with its cause and fix:
+
+8. **The kit's nf form is not the drawn fingers** (first merge: w summed, nf = N). Four 5 um lvt fingers at L 0.15
+   drew 1.001 mA at Vgs 0.8 V, Vds 0.9 V (tt); one device w=20 nf=4 drew 1.133 mA (+13 %). Cause: ngspice-45 picks
+   the kit's continuous-model bin on the total W (its bins here start at 5 and 7 um); on W/NF only under `.options
+   wnflag=1` (then 1.001 mA, exact), a global option that would move every other block's nf devices as well. Fix:
+   one finger's W with m = N, exact to 7 digits in DC and at 1 GHz AC, and mult = N, which gives the kit's mismatch
+   sigma (over sqrt(l w mult)) of N fingers: 30 seeds, 2.27 % of the current against 2.21 % for four separate
+   fingers; m alone gives 4.3 %. signoff's LVS multiplies by m only, so W x m matches the schematic.
+9. **m on a kit resistor is not exact** (four parallel res_high_po_0p69 units against one with m=4 mult=4: 4x the
+   current). Cause: ngspice does not carry the instance's m through the kit's two-level resistor subcircuit. Fix:
+   resistors are kept as Magic wrote them (23 lines; the gain was 8 devices).
+10. **The extraction would read its own output.** Cause: with `extracted =` set, `signoff extract` copies the named
+   netlist instead of running Magic's. Fix: build.sh extracts through a copy of the configuration without that key.
+
+The same binning holds for the schematics: a schematic device with nf > 1 whose finger W lies in another bin than
+its total W is simulated on the bin of its total W, not as its fingers. Here XM1/XM2, XM31/XM32 and their twins,
+XMB, XMF and the DAC units (5 um fingers, totals of 10 um and more); the switches' 8 um fingers share their total's
+bin. Part of the extracted-against-schematic boost difference (0.1 to 0.5 dB at code 7, that table) may be this, not
+wiring; not separated here. The other blocks' nf devices (fogrx_bias, la, pcmp, sqr, bdet, sa) were not checked.
