@@ -759,6 +759,13 @@ from the other phase's), a 5-bit current DAC into the squarer's load return rlo 
    (characterisation at ~250 and the model's search) the rest: at most ~120 CPU-s a seed is not met while each
    seed characterises the nominal blocks again (benches share no results); the transistor part is 58 CPU-s.
 
+24. **pdet_mc, seeds 1 to 8 at tt** (`MISMATCH_SEED=N CORNER=tt python3 benches/pdet_mc.py`, 197 ps, on the
+   snapshot of items 19 to 22, 10:31 to 10:54): trim 15, 27, 10, 17, 11, 13, 28, 21; resid 0.25, 0.25, 0.75, 0.75,
+   0.25, 0.25, 0.25, 0.25 % (0.54, 0.43, 1.66, 1.59, 0.52, 0.48, 0.37, 0.50 mV); the model's step between codes 3
+   and 4 14.9 % of the limiter's power; resid_ratio 0.0167 (seeds 1, 2, 5 to 8) and 0.0502 (seeds 3, 4) against
+   0.333. 303 to 339 CPU-s a seed, of which the transistors 39 to 60 and the nominal characterisation and model
+   search the rest.
+
 ### Figures of the time-shared comparison (dev netlist `build/pdet/net/cells2.spice`: others' committed cells)
 
 | figure | value | run |
@@ -773,6 +780,10 @@ from the other phase's), a 5-bit current DAC into the squarer's load return rlo 
 | trim step / residual after trim, seeds 1..8 | 1.14 to 1.41 mV / 0.37 to 1.66 mV | `MISMATCH_SEED=N CORNER=tt` pdet_mc (transistor part) |
 | crossed corners, nominal: trim, residual | ss_cold 15, 1.83 mV; ff_hot_lv 18, 0.33 mV; ss_rclow 16, 0.96 mV; ff_rchigh 17, 0.72 mV | `CORNER=...` pdet_mc (transistor part) |
 | pdet at tt (first comparator): decisions codes 0..7 / step 0->1 / cost | all hold / 0.54 mV / 2785 CPU-s | `CORNER=tt python3 benches/pdet.py` |
+| pdet, W = 64 / 25, 97 ps (items 19, 20): disagreements; trim transistors (model); held code transistors / model; CPU-s (model part) | tt 1; 16 (16); 4 / 3; 629 (285) . ss 0; 16 (16); 3 / 3; 660 . ff 0; 16 (16); 4 / 4; 754 | `CORNER=tt|ss|ff python3 benches/pdet.py` (snapshot of 9f85c69 with this change) |
+| pdet_mc seeds 1..8, tt, 197 ps (item 24): resid_ratio; CPU-s a seed (transistors) | 0.0167 to 0.0502; 303 to 339 (39 to 60) | `MISMATCH_SEED=N CORNER=tt python3 benches/pdet_mc.py` |
+| make train at ff (item 22): trim, boost, eye | 16, 4, 123 mV / 0.922 UI (±200 ppm alike) | `CORNER=ff make train` |
+| logic bench with the 64-cycle window and the settling window | 28 checks, 0 failures, trim 16, boost 3, 301 CPU-s | `python3 benches/logic.py` |
 | check_sqr at ss / ff: gain (sine), V/V^2 | 3.39 / 10.17 | `CORNER=ss|ff python3 benches/check_sqr.py` |
 | ss / ff: path mismatch nominal, mismatch sigma | 0.58 %, 0.05 % / -0.03 %, 0.04 % | same |
 | ss / ff: CM step peak, tau, 1 % settling, PRBS ripple | -8.4 mV, 51.9 ns, 221 ns, 4.0 mVpp / -9.3 mV, 54.6 ns, 243 ns, 3.0 mVpp | same |
