@@ -14,8 +14,9 @@
 //           more than an earlier count's error, so no early decision is final (design review R4). Trials: the
 //           pick's 256-cycle count at icode 128, then 128, then 256 cycles. A result whose top four bits are all
 //           ones (all zeros) steps the band up (down) and redoes the search (from the pick's count when it
-//           counted that band, else from a 128-cycle count at icode 128), twice at most, then band_fail. Beside it, the boost search (from code 0, one code a 64-cycle window, hold at the first
-//           code with pcmp_q = 1, boost_unmet at code 7 unmet).
+//           counted that band, else from a 128-cycle count at icode 128), twice at most, then band_fail.
+//           Beside it, the boost search (from code 0, one code a 64-cycle window, hold at the first code with
+//           pcmp_q = 1, boost_unmet at code 7 unmet).
 //   VERIFY  a 256-cycle count of the final frequency: pass at |count - 256| <= 1 (|df| < 0.8 %), and a count
 //           one off still moves icode by 7 codes (half the window: |df| < about 0.45 % after it); otherwise
 //           correct and count again, three counts at most (a correction into a rail is a rail, as in INT).
