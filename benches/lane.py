@@ -22,7 +22,9 @@ Steps, each simulated in this call (benches share no results):
      meets a bit centre (half a UI from the limiter's mean crossing) when the data arrives (design review R1).
   4. The lane, one transient: TX (PRBS7, 50 ohm a side, 1.6 V open circuit = 800 mVppd matched, 150 ps 20-80 %
      edges), 200 fF at the far end, the channel, AC coupling (bench), 200 fF at each pad, fogrx_lane with the
-     proportional path on from the start, 40 UI of settling, then at least 127 checked bits in whole words.
+     proportional path (pd_en) on from when the data reaches the pad (a UI before the first bit's pulse peak;
+     until then the ring runs free, as in step 3), 40 UI of settling, then at least 127 checked bits in whole
+     words.
   5. The words (words.csv) replayed through the logic's fogrx_cdr and fogrx_prbs (tb/), when the replay exists.
 Figures: bits_checked, errors, eye_height_mv, eye_width_ui (equaliser output), latency_ui, energy_pj_per_bit,
 start_phase_ui, f_residual_pct (the ring in the lane before the data reaches it, against 625 MHz), word_setup_ps,
@@ -119,8 +121,9 @@ RING_LINES = [
     "xdum1 o1 ob1 ckd1 vdd 0 fogrx_ckbuf", "xdum3 o3 ob3 ckd3 vdd 0 fogrx_ckbuf",
     "xdum1b ob1 o1 ckd1b vdd 0 fogrx_ckbuf", "xdum3b ob3 o3 ckd3b vdd 0 fogrx_ckbuf",
     "xdum0b ob0 o0 ckd0b vdd 0 fogrx_ckbuf", "xdum2b ob2 o2 ckd2b vdd 0 fogrx_ckbuf"]
-CAP_SAMPLER_CK = "15f"   # one fogrx_sa clock input and alex's clock input on each sampler phase (vco bench estimate)
-CAP_CKW = "60f"          # fogrx_div5 and four fogrx_demux clock inputs on ckw (vco bench estimate)
+CAP_SAMPLER_CK = "26f"   # each sampler phase: one fogrx_sa clock input (~15 fF, estimate) + fogrx_alex's 10.6 fF
+                         # (check_alex clk_cap_*)
+CAP_CKW = "87f"          # ckw: fogrx_div5 7.3 fF + four fogrx_demux 19.8 fF each (check_demux ck_cap_*, ss)
 RING_RUN = 10e-9         # the ring-start run: about six periods
 
 
@@ -229,11 +232,15 @@ class Lane:
         return band, icode, f_of / 1e6
 
     # ---- the decks ----
-    def static_controls(self, pd_en):
+    def static_controls(self, t_pd_on):
+        """The codes and controls; pd_en rises at t_pd_on, when the data reaches the pad (before it the limiter's
+        output is within a few mV of zero and the samplers' decisions on it are no data: at tt and ss they held
+        up and dn high together, at ff up alone, which ran the ring 2.3 % fast; design notes, the lane, item 17)."""
         v = self.vdd
         lines = code_lines("b", self.boost_code, 3, v) + code_lines("band", self.band, 4, v) \
             + code_lines("icode", self.icode, 8, v) + code_lines("trim", self.trim, 5, v)
-        lines += [f"vpden pd_en 0 {v if pd_en else 0}", "vpcsel pc_sel 0 0", "vpccal pc_cal 0 0",
+        lines += [f"vpden pd_en 0 pwl(0 0 {t_pd_on:.5e} 0 {t_pd_on + 50e-12:.5e} {v})", "vpcsel pc_sel 0 0",
+                  "vpccal pc_cal 0 0",
                   "vpck pcmp_ck 0 0"]
         return lines
 
@@ -252,7 +259,7 @@ class Lane:
                  f".include {ROOT / 'cells' / 'fogrx_lane.spice'}",
                  f".include {ROOT / 'model' / 'channel.spice'}",
                  "vvdd vdd 0 {vdd}",
-                 "iref vdd iref 100u", OPTIONS] + self.tx_lines(bits, t_launch) + self.static_controls(True)
+                 "iref vdd iref 100u", OPTIONS] + self.tx_lines(bits, t_launch) + self.static_controls(self.t_pd_on)
         lines.append("xlane padp padn iref b2 b1 b0 band3 band2 band1 band0 "
                      + " ".join(f"icode{i}" for i in range(7, -1, -1))
                      + " pd_en pc_sel pc_cal trim4 trim3 trim2 trim1 trim0 pcmp_ck pcmp_q wclk "
@@ -451,6 +458,7 @@ class Lane:
         # ---- step 4: the lane, one transient from the trained state ----
         t_pad0 = t_launch + UI / 2 + t_chan
         t_stop = t_pad0 + LANE_UI * UI
+        self.t_pd_on = t_launch + t_chan - UI        # the end of the window where f_lane is measured
         r = self.simulate(tx, t_launch, t_stop, name="lane")
         c4 = cpu_seconds()
         self.measure(r, tx, t_launch, t_chan)
