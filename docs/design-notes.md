@@ -707,7 +707,10 @@ from the other phase's), a 5-bit current DAC into the squarer's load return rlo 
    boost window at code 3, tt): 19 ps 277 CPU-s, 97 ps 103 CPU-s (the truncation-error control still takes ~62 ps
    a step on average); hold A - hold B -1.627 / +18.975 mV at 19 ps against -1.645 / +19.326 mV at 97 ps (0.02 mV
    in calibration, 0.35 mV or 1.8 % at code 3: the equaliser's power reads 1.6 % high). 47 ps: 133 CPU-s on the
-   calibration part, within 0.01 mV. Kept 97 ps (not a multiple of the TX's 25 ps grid, see item 10).
+   calibration part, within 0.01 mV. 147 ps (10:58, same deck on the final snapshot): 78 CPU-s, but -0.878 /
+   +20.035 mV, 0.75 and 1.06 mV off the 19 ps figures. Kept 97 ps (not a multiple of the TX's 25 ps grid, item 10).
+   A shorter phase A (W = 58, phase B from cycle 19, 9 % less time) left ±0.6 mV in the model's calibration windows
+   at ff and trim 15 at two of five pattern phases (scratch mstudy): not taken.
 17. **ss: the transistors held code 0 because the first calibration window was not settled.** First run of the new
    window (`CORNER=ss python3 benches/pdet.py`, run folder build/pdetC/ss/run1; the model failed there on another
    helper's mid-edit of benches/vco.py, so the bench ran codes 0 to 7): trim 15, decisions 1 0 1 1 1 1 1 1. The
