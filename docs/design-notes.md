@@ -1839,8 +1839,15 @@ ss / ff, as on Magic's netlist above) and the fault ffe_layout_outp_label (caugh
 are shorted") all pass. The fault ffe_dac_leg on a copy (`git archive` of eb05d4b into /tmp, `patch -p1 <
 tests/faults/ffe_dac_leg.patch`, `sh layout/build.sh draw`, then `check`, the same merged file from both; `signoff
 sim signoff/fogrx.toml eq --corner tt`): boost codes 0 and 2 both -0.85 dB, boost_step_min_db -8.578 (< 0.3: caught),
-20.9 CPU-s. Not run on the merged netlist: the lane, pdet, pdet_mc and model benches (they take the same file; their
-cost cut is not measured here), and the fault under signoff's own `faults` check of signoff/fogrx.toml (the lead's run).
+20.9 CPU-s. The model bench at tt (`signoff sim signoff/fogrx.toml model --corner tt -j 1`, 10:50 UTC, against the
+same on a scratch copy of signoff/fogrx.toml without the `extracted` key, 10:54 UTC): all 25 figures the same (lock
+14.324 us, 0 errors in 29200 bits, model eye 150.19 mV / 0.8906 UI, trims 16, boost 4, band 5), the model's ffe
+parameters within 4e-5 relative; 186.7 against 245.4 CPU-s (characterisation 118.9 against 179.4). Not run on the
+merged netlist: the lane, pdet and pdet_mc benches (they take the same file; their cost cut is not measured here),
+the model bench at ss and ff, and the fault under signoff's own `faults` check of signoff/fogrx.toml (the lead's run).
+With the kit's mismatch on (pdet_mc, vco start-up), the merged block draws one random sample a device instead of one a
+finger, so a fixed seed gives another sample than on Magic's netlist, of the same spread (failure 8), and it shifts
+the random stream of the blocks after it in the netlist.
 
 Failures met while merging, each with its cause and fix:
 
