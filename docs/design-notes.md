@@ -1845,9 +1845,10 @@ same on a scratch copy of signoff/fogrx.toml without the `extracted` key, 10:54 
 parameters within 4e-5 relative; 186.7 against 245.4 CPU-s (characterisation 118.9 against 179.4). Not run on the
 merged netlist: the lane, pdet and pdet_mc benches (they take the same file; their cost cut is not measured here),
 the model bench at ss and ff, and the fault under signoff's own `faults` check of signoff/fogrx.toml (the lead's run).
-With the kit's mismatch on (pdet_mc, vco start-up), the merged block draws one random sample a device instead of one a
-finger, so a fixed seed gives another sample than on Magic's netlist, of the same spread (failure 8), and it shifts
-the random stream of the blocks after it in the netlist.
+Where a bench runs the equaliser with the kit's mismatch on, the merged block draws one random sample a device
+instead of one a finger: a fixed seed gives another sample than on Magic's netlist, of the same spread (failure 8),
+and may move the draws of the instances after it (not checked; pdet_mc's transistor deck and the vco bench have no
+equaliser).
 
 Failures met while merging, each with its cause and fix:
 
