@@ -6,13 +6,15 @@
 // A self-contained parameter file (tests/cases/model_params_tt.txt) carries p as names chan.fir.0 .. chan.fir.<n-1>
 // instead of the file beside it; the model takes those when chan.fir.0 is there.
 //
-// The sum, step by step. The model steps by exactly DT (tick), so at step n a bit that left at t_k sits at
+// The sum, bit by bit (overlap-add). The model steps by exactly DT (tick), so at step n a bit that left at t_k sits at
 //     (t_n - t_k) / DT = (n - n_k) + f_k,   n_k an integer, 0 <= f_k < 1 (both fixed when the bit arrives),
 // and the equation at step n reads
-//     v_pad(n) = scale * sum_k s_k (p[i_k] + f_k (p[i_k + 1] - p[i_k])),   i_k = n - n_k,   0 <= i_k <= np - 2,
-// the same interpolation as (t - t_k) / DT with its floor, done once a bit instead of once a bit a step (the
-// difference is the rounding of t - t_k, ~1e-10 of a sample). A bit outside 0 <= i_k <= np - 2 adds nothing (not
-// yet left, or past the pulse's last sample); since i_k only grows, the oldest such bits leave the sum for good.
+//     v_pad(n) = scale * sum_k s_k (p[i] + f_k (p[i + 1] - p[i])),   i = n - n_k,   0 <= i <= np - 2
+// (p's linear interpolation at (t - t_k) / DT, its floor taken once a bit instead of once a bit a step; the
+// difference is the rounding of t - t_k, ~1e-10 of a sample). A bit's term is known for every step of its pulse
+// when it arrives, so it is added then into the pad's samples ahead, y[n_k + i] for i from its arrival step to
+// np - 2 (a bit adds nothing before it arrives, nor past the pulse's last sample), and v_pad(n) = scale * y[n].
+// y[n] sums the bits in order of arrival, as a loop over the bits at step n would.
 `timescale 1ps/1fs
 module fogrx_model_channel import fogrx_model_pkg::*; (
   input  logic tick,
@@ -22,16 +24,12 @@ module fogrx_model_channel import fogrx_model_pkg::*; (
   input  real  scale,
   output real  vpad
 );
-  localparam int NB = 256;         // bits kept (a power of 2: the ring's index wraps by a mask): the pulse must end within NB UI
-  localparam int NP = NB * 32;     // pulse samples kept: NB UI at DT = UI / 32
+  localparam int NB = 256;         // UI of pulse allowed (a check below): the pulse must end within NB UI
+  localparam int NP = NB * 32;     // samples kept: NB UI at DT = UI / 32; a power of 2, so y wraps by a mask
   real p[NP];                      // p[i], chan_fir
   real dp[NP];                     // p[i + 1] - p[i], the interpolation's slope a sample
   int  np;                         // samples of p
-  real bs[NB];                     // s_k = +-1 (0: no bit in this slot yet)
-  real bf[NB];                     // f_k, the bit's fraction of a step
-  int  bn[NB];                     // n_k, the step at which i_k = 0
-  int  head = 0;                   // slot of the next bit
-  int  tail = 0;                   // slot of the oldest bit still inside the pulse
+  real y[NP];                      // y[m mod NP]: the sum of the arrived bits' terms at step m (m >= n)
   int  n = 0;                      // step count
 
   initial begin
@@ -73,34 +71,27 @@ module fogrx_model_channel import fogrx_model_pkg::*; (
       p[i] = (i < np) ? q[i] : 0.0;
       dp[i] = (i < np - 1) ? q[i + 1] - q[i] : 0.0;
     end
-    for (i = 0; i < NB; i++) begin bs[i] = 0.0; bf[i] = 0.0; bn[i] = 0; end
+    for (i = 0; i < NP; i++) y[i] = 0.0;
   end
 
+  // bit k's terms s_k (p[i] + f_k dp[i]) into the pad's samples ahead, y[n_k + i], i = i0 .. np - 2 (a function, so
+  // that s_k, f_k and n_k are the simulator's locals)
+  function automatic void add_pulse(int nk, int i0, real sk, real fk);
+    for (int i = i0; i <= np - 2; i++) y[(nk + i) & (NP - 1)] += sk * (p[i] + fk * dp[i]);
+  endfunction
+
   always @(posedge tick) begin
-    real a, acc;
-    int h, tl, i, ia;
-    h = head;
-    tl = tail;
+    real a;
+    int ia;
     if (bit_new) begin
       // where the new bit sits now, in steps: a = (t_n - t_k) / DT = (n - n_k) + f_k
       a = (now_s() - bit_t) / DT;
       ia = int'($floor(a));
-      bs[h] = bit_val ? 1.0 : -1.0;
-      bf[h] = a - real'(ia);
-      bn[h] = n - ia;
-      h = (h + 1) & (NB - 1);
-      if (h == tl) $fatal(1, "fogrx_model_channel: more than %0d bits inside the pulse", NB - 1);
-      head <= h;
+      if (np - 2 - ia >= NP) $fatal(1, "fogrx_model_channel: a bit %0d steps ahead of its time", -ia);
+      add_pulse(n - ia, (ia > 0) ? ia : 0, bit_val ? 1.0 : -1.0, a - real'(ia));
     end
-    // the oldest bits past the pulse's last sample leave the sum
-    while (tl != h && n - bn[tl] > np - 2) tl = (tl + 1) & (NB - 1);
-    tail <= tl;
-    acc = 0.0;
-    for (int j = tl; j != h; j = (j + 1) & (NB - 1)) begin
-      i = n - bn[j];
-      if (i >= 0 && i <= np - 2) acc += bs[j] * (p[i] + bf[j] * dp[i]);
-    end
-    vpad <= scale * acc;
+    vpad <= scale * y[n & (NP - 1)];
+    y[n & (NP - 1)] = 0.0;         // free for step n + NP
     n <= n + 1;
   end
 endmodule
