@@ -1041,6 +1041,114 @@ What the crossed corners showed, and what was done:
   The first try stopped the bench ("f(I_sum) is not monotonic over the samples": bands 0 and 8 gave equal
   samples); samples of equal I_sum are now merged, so the bench prints the moved figures instead.
 
+### Bench cost (issue 8: CI within 30 minutes)
+
+What changed (benches/vco.py, commit d33f05a; benches/spice.py `header_mismatch`, commit 2e48778):
+- The ring's figures run in one ngspice session in pipe mode (`Session`: `ngspice -p`, a command at a time).
+  A transient halts at a set time (`stop when time > t`, then `delete` of that stop by its number) and resumes,
+  so each run goes on only until its figure has settled, instead of fixed lengths sized from a low guess with
+  re-runs from t = 0. The code pins are driven by B sources from two index sources (Vbsel, Visel): one `alter`
+  sets a code, and dc sweeps of the indices give I_sum of all 144 points (6 CPU-s against 21 for 150 ops).
+- The table: f(I_sum) from six transients (FIT_POINTS: bands 0, 4, 8, 12, 15 at icode 0 and band 15 at 255)
+  through a natural cubic spline in log-log, against eleven with linear interpolation; the 625 MHz point (the
+  model's lock point, Kp's reference) is a transient of its own and band_625's row is scaled to hold it exactly.
+- A point's settling: f from the last four periods after >= 1.5 periods from the .ic (was 2.5: from the .ic the
+  ring's second period is already within 0.01 % of its steady one, tt), one period more at a time while the last
+  two periods differ from the two before by > 0.05 % (the old limit), at most six.
+- t_code from a 64-LSB step out of the 625 MHz point's own transient; the carry (bench only) from
+  127 -> 128 -> 127 in 12 ns windows (was 25 / 20 ns), its LSB from the table's slope at band_625.
+- The clock run at real loads is sized from the measured f (6.3 periods, was 7.5 of a low guess).
+- Lane loads: CAP_SAMPLER 55 fF and CAP_CKW 100 fF were estimates that counted the 40 fF wire twice (the deck
+  has its own 40 fF on each phase). Measured (`CORNER=<c> python3 benches/vco.py --loads`: the charge the real
+  loads take from an ideal 625 MHz clock while it is high, over vdd): sampler + alex per phase 19.4 / 19.3 /
+  19.6 fF, ckw (div5 + 4 demux) 87.7 / 87.5 / 88.4 fF at tt / ss / ff; now 19.4 and 88 fF. The ring barely sees
+  them (f at real loads against these: f_realload_err_pct +0.014 %, tt).
+- Start-up: every run goes on until the start it shows is final (below), with a 200 ps largest step (was 50 ps:
+  while the ring runs the truncation-error control keeps steps at ~18 ps; the slow ramp costs 4x less).
+
+Failures met, cause and fix:
+1. **Codes changed in a running ring read f low for tens of ns** (tt, scratch session `build/E_tail`): after a
+   64-LSB icode step at band 5, f was 0.18 % low 5 ns after the step, 0.10 % at 15 ns, 0.03 % at 45 ns (the
+   integral gate line nir follows I_sum through XPIP, ~18 ns); after band steps at icode 0 the table's samples
+   came out 0.06 to 0.08 % below transients from their own operating point. A settling check over a few periods
+   does not see a tail that slow. Fix: every frequency a fresh transient from its own operating point (as the
+   first cut found, failure 3); only t_code and the carry are taken in a running ring, as they are meant.
+2. **A period is not known to 0.2 ps**: at the lane's 20 ps step single periods scatter by up to 0.1 % above
+   ~650 MHz (787.4 to 788.4 MHz over six periods at band 12, tt), a beat of the step pattern with the period;
+   cubic crossings only help at low f. So the settling tolerance stays at the old 0.05 %, and the four-period
+   f carries ~0.03 %: Kp (a difference of two f) moves by up to 0.05 points between runs (tt: 2.157 / 2.128 %
+   old, 2.162 / 2.138 % and 2.185 / 2.084 % in two new runs).
+3. **`delete all` in the pipe session dropped the deck's `.save` list**: the dc sweep's device vector then held
+   only its last value and the table came out flat. Fix: a stop that has fired is deleted by its number.
+4. **The start-up row was judged on the ring's first, slow mode** (`CORNER=tt python3 benches/vco.py`, old bench:
+   startup_ns 39.9 at tt). From the supply ramp the ring first runs ~6 % slow, steady within 0.1 % for ~70 ns
+   (582 against 622 MHz, tt, band 5, nominal), then moves to its own mode at ~210 ns (a 280 ns run at the old
+   50 ps step, build/E_st3: start 142.8 ns; 141.3 ns at 200 ps). The old 45 ns window ended inside the slow mode
+   and took it for the final period; at ff the re-run to 320 ns saw the change (134 ns). Mismatch seeds do the
+   same (tt seed 1: 726 then 779 MHz). A run now ends only when the start it shows has held 8 ns, its period no
+   longer moves (0.1 % between the last four periods and the four before) and its f is within 2 % of the f the
+   ring runs at from the running-state .ic under the same header (the table's value nominal; for a seed, a
+   transient of its own: seeds move f by -17 to +26 % at ff, band 7). At 230 ns after 90 % supply without that,
+   the run is judged whole, as before. **Start-up is 148.7 / 158.4 / 134.3 ns at tt / ss / ff** (tt nominal
+   141.3, seeds 120.1 to 148.7; ss worst seed 4 at band 3): the row (200 ns) holds with 42 ns to spare at ss, not
+   the 162 the old figure (38.0) showed. For the cell's owner: the open start pin (`vco_start`
+   forcing one pair apart during reset) would take out the slow mode's wait, not just the saddle's.
+
+Figures, before and after (`CORNER=<c> python3 benches/vco.py` with SIGNOFF_DIR set to a scratch folder; before:
+the bench of commit d9283f5 on the same cells, run at tt here on a machine at load ~4; ss and ff before are CI's):
+
+| figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| fmin_mhz / fmax_mhz | 429.2 / 974.3 | 429.2 / 974.0 | 480.1 / 1077.2 | 480.1 / 1077.2 | 409.7 / 899.3 | 409.6 / 900.2 |
+| overlap_min_pct | 7.02 | 7.01 | 8.14 | 8.14 | 6.94 | 6.97 |
+| icode_span_min_pct | 11.98 | 11.95 | 13.87 | 13.87 | 11.38 | 11.43 |
+| lsb_pct (band_625 / icode_625) | 0.0539 (5 / 134) | 0.0538 (5 / 134) | 0.0589 (3 / 108) | 0.0589 (3 / 108) | 0.0517 (7 / 89) | 0.0521 (7 / 90) |
+| interp_err_pct | 0.013 | 0.022 | 0.021 | 0.002 | 0.081 | 0.031 |
+| kp_up_pct / kp_dn_pct | 2.157 / 2.128 | 2.185 / 2.084 | 2.11 / 2.04 | 2.112 / 2.046 | 2.35 / 2.31 | 2.398 / 2.341 |
+| carry_step_lsb / kick_pct / settle_ns | 1.19 / 1.28 / 2.55 | 0.93 / 0.78 / 2.23 | 0.89 / 0.68 / 2.59 | 0.89 / 0.78 / 2.77 | 0.92 / 1.08 / 2.29 | 1.04 / 1.33 / 2.68 |
+| t_code (ns) | 0.93 | 1.32 | 1.55 | 1.30 | 1.12 | 1.31 |
+| drift_per_c (%/C) / drift_per_v (%/V) | 0.168 / 4.30 | 0.170 / 4.95 | 0.117 / -12.40 | 0.117 / -12.22 | 0.202 / 28.88 | 0.205 / 27.46 |
+| phase_err_max_ui / f_realload_err_pct | 0.0030 / -0.0001 | 0.0031 / +0.014 | 0.0021 / - | 0.0020 / +0.001 | 0.0018 / - | 0.0018 / +0.001 |
+| startup_ns (worst of 10) | 39.9 (slow mode) | 148.7 | 38.0 | 158.4 | 134.1 | 134.3 |
+| stuck_state_left | 1 | 1 | 1 | 1 | 1 | 1 |
+| cpu_s, vco bench | 359 (CI 310) | 634 | (CI 300) | 585 | (CI 998) | 884 |
+| cpu_s, model_table | 131 | 56 | 136 | 41 | 184 | 73 |
+
+tt before: `SIGNOFF_DIR=build/E/old/tt CORNER=tt python3 build/E/old/run_old.py` (a driver around a copy of commit
+d9283f5's benches/vco.py, timing each step: table 74 CPU-s of which 21 the I_sum ops, row 24, Kp and drift 34,
+code steps 24, clock run at real loads 58, start-up 144). ss and ff before: the second cut's table above (same
+devices, an older bench) and CI's cpu_s. After: `SIGNOFF_DIR=build/E/new/run_<c> CORNER=<c> python3
+benches/vco.py` on commit d33f05a, the machine at load 4 to 7 on 8 cores. model_table: `CORNER=<c> python3 -c
+'import sys; sys.path.insert(0, "benches"); import vco, spice; vco.model_table(spice.workdir("E_mt"))'` (after),
+and the same on a copy of d9283f5's vco.py (before, build/E/old/run_old_mt.py); ff after overlapped a few seconds
+of another of my runs and the machine was at load 7.
+
+The model's table against the old one (model_table's vco_table.txt, all 144 points): largest difference 0.064 %
+(tt), 0.049 % (ss), 0.132 % (ff, band 7 icode 255; the new row at band 7 is within 0.031 % of transients at
+icodes 0, 64, 128, 192, 255 (interp_err_pct), the old one was within 0.081 %); mean +0.00 / +0.01 / +0.02 %.
+At the 625 MHz point the new table is exact (its own transient); the old one was read off linear interpolation.
+
+Not met, and why:
+- **vco bench cost: 634 / 585 / 884 CPU-s at tt / ss / ff against 300.** The ten start-up runs are ~80 % of it:
+  each must run until the ring leaves its slow first mode (failure 4), 230 to 265 ns of simulated time of which
+  ~130 ns oscillating at ~57 time points a ns (the truncation-error control, not the largest step), ~7.7 ms a
+  point. The old bench cost less at tt and ss only because its 45 ns window stopped inside the slow mode. What
+  would cut it: fewer start-up runs (the row names nominal and seeds 1 to 4, not the two bands: band_625 beside
+  the reset band 8 doubles the runs; not done, the row's meaning is the lead's), or the cell's start pin.
+- **model_table at ff: 73 CPU-s against 60** (tt 56, ss 41). Eleven transients of ~6 periods each at the lane's
+  20 ps step, one dc grid: what is left is simulated periods; fewer fit points lose accuracy (five points: 0.07 %).
+- **Kp at ff is 2.398 % against the 2.4 % limit** (old 2.35): the four-period f carries ~0.03 % (failure 2), so
+  Kp moves by up to ~0.05 points between runs; averaging eight periods at the three Kp points would halve it
+  (~8 CPU-s more), not done in this issue.
+- t_code and the carry figures are quantised to a period (~1.6 ns) and carry ~1 LSB of period noise: t_code
+  0.93 -> 1.32 ns (tt) is that, and the step now from the 625 MHz point rather than from icode 127.
+
+Fault `tests/faults/vco_band_leg.patch`: still applies to cells/fogrx_vco.spice (`patch -p1 --dry-run`); on a
+patched copy the new ring session runs through (`ring_figures(wd, bench=True)`, tt, build/E/fault): overlap_min
+-29.7 % (was -29.6 %), so vco_overlap still fails; band_625 comes out as band 11 at icode 255, the same current as
+band 3 under the fault (the old bench named band 3). The whole bench under the fault, and the model bench's fault
+(vco_band_leg_model), were not run.
+
 ### First cut: failures met, cause and fix
 
 1. **`Fatal: Dsub = -1.61 is negative` (BSIM4 parameter check), tt, scratch deck.** `XNB_2 w=4 l=1 nf=4`: with
