@@ -1487,6 +1487,33 @@ build ~35 CPU-s a run folder.
    Open, for the model's owner (not this task's file): the channel loop is still about 80 % of a run. Its pulse
    held in a fixed array instead of a queue ran phase_0 in 3.7 CPU-s against 4.9 (a copy under build/, not
    committed); the loop's per-bit division and floor are most of the rest.
+10. **The channel's sum made cheap, same equation** (issue 8; model/fogrx_model_channel.sv, 2155be3, after the
+    loop version ec5b223). The model steps by exactly DT, so a bit that left at t_k sits at (n − n_k) + f_k steps at
+    step n, with the integer n_k and the fraction f_k fixed when it arrives: the division and floor are taken once a
+    bit, not once a bit a step. Every term s_k (p[i] + f_k (p[i+1] − p[i])) of a bit is then known on arrival, so
+    the bit adds them into a ring of the pad's samples ahead (overlap-add; pulse and slope in fixed arrays, ring
+    indexed by a mask) and a step reads one sample: up to 5606 multiply-adds a bit with no carried sum, against 176
+    a step on one accumulator (the loop version, ec5b223: division and floor gone, still latency-bound at ~38 %
+    of a logic run by perf). The two versions give the same pad voltage to the bit.
+    Pad voltage against the old model (c74a7b8's file), a bench of fogrx_model_tx and the channel alone under
+    build/G2/vp (not committed; train.verilate's flags) on tests/cases/model_params_tt.txt: +200 ppm, RJ 0.015 UI
+    rms, SJ 2 UIpk at 1 MHz from 2 us, 30 us (1.2 M steps): max |Δv_pad| 1.53e-12 V on a 0.29 V peak; −3000 ppm,
+    SJ 0.5 UIpk, 20 us: 1.46e-12 V (the rounding of t − t_k, no longer taken a step at a time). That bench's CPU
+    for the 30 us: 7.95 s old, 1.34 s loop, 0.9 s overlap-add.
+    `python3 benches/logic.py --jobs 1` on a copy of c74a7b8 before and with this file (10:47 to 10:50, 11:04 to 11:05): output
+    identical line for line but the cost comments (28 checks, 0 failures; every lock time, code, flag and count);
+    cpu_s 129.1 → 61.4, the 19 runs 94.3 → 26.6 (36.8 with the loop version): train_p200 11.8 → 2.3, track
+    7.3 / 5.0 → 1.1 / 1.8, phase_0..7 3.7–5.2 → 0.7–1.3, dead_lane 4.0 → 3.2 and dead_ring 5.2 → 3.0 (their
+    24 UI channel was cheap already); build 25.2 / 25.5, Yosys 8.5 / 7.8.
+    `CORNER=tt python3 benches/model.py` on the same two copies (10:51 to 10:55, 11:05 to 11:08): output identical but the cost:
+    band 5, boost 4, icode 135 / 134, trim 16, lock_time_us 14.324, errors 0 in 29200 bits, eye 149.20 mV /
+    0.8750 UI, jtol_1mhz_uipp 6.4 with every step's margin the same (0.340 to 0.140 UI; 9.6 loses lock).
+    Training and jitter tolerance (build included) 70.8 → 37.9 CPU-s (43.8 loop version); characterisation,
+    untouched, 109.5 / 116.7 (the shared machine's spread); cpu_s 180.4 → 154.6. Not run: ss and ff, the lane and
+    pdet benches (they run the same module; no figure of theirs was compared).
+    What is left (perf, train_p200's binary after): the channel's adds ~30 % of a run, the rest Verilator's
+    scheduling and the ffe's and la's exp and tanh. GCC -O1 (train.py's OPT_FAST) does not vectorise; that is
+    train.py's choice, not tried here.
 
 ### Figures (model bench and make train; cells and characterisation of the working tree at the time of each run)
 
