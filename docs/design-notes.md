@@ -123,6 +123,79 @@ and its bench come first; each block's own notes follow, written beside the bloc
    that never synchronised counts every replayed bit as an error (`replay_prbs_errors`), and the run's other
    figures stand.
 
+15. **ss: 18 errors in 140 bits with an open eye, 7 edge-pairing errors, the replay's checker never synchronised**
+    (run C; again `CORNER=ss python3 benches/lane.py` on commit d9283f5, kept in build/D/ss_run1: 18 errors, eye
+    165.9 mVppd / 0.891 UI, `f_residual_pct = 0.216`, 7 vote-sign errors, `cpu_s = 1235.0`). Where the wrong bits
+    came from (the same lane deck re-run saving the sampler, alex and demux nodes): the limiter output's sign at
+    the ck0 / ck180 edges was right at every decision, the data samplers agreed with it, alex's retimed outputs
+    with the samplers and the demuxes' shift registers with alex; every wrong bit was a 1 of the shift register
+    taken as 0 by the demux's word register. Not the CDR (lock phase -0.08 UI, 0.19 UI pp) and not the ring's
+    residual. Cause: in fogrx_demux two latches had to settle in one ck low half-period, which the lane's ckw at
+    ss (59 % duty, 297 / 235 ps edges on ~130 fF) leaves ~450 ps fully low (demux notes, item 15). Fix in
+    fogrx_demux (commit c489cdc). Same bench, cells of c489cdc (build/D/ss_run2_dir): 0 errors in 140 bits, 0
+    edge-pairing errors, eye 168.3 mVppd / 0.906 UI, replay 0 PRBS errors, 0 vote-sign errors, 14 of 14 words with
+    equal vote counts, `cpu_s = 1077.1`.
+16. **The front end's settling run cost 315 to 355 CPU-s, half of it in the four transistor samplers** (run C, and
+    build/D/ss_run1). Tried: the samplers replaced by their input capacitance (32 fF a side) and their ideal
+    clocks removed: ngspice stopped on 'timestep too small' at 101.475 ns (ss, build/D/fe_nosa/fe.sp; item 8's
+    stop). With the ideal clocks kept on 10 fF dummies the same deck ran (ss, 372 ns, 94.8 CPU-s, 25115 time
+    points against 27196) and gave the loops' state within 0.1 mV of the run with samplers (`xla.vctl` 0.7675 /
+    0.7674 V, `xla.pk`, `xbdet.pk`, `vsw`, `xla.oz` equal to 0.1 mV in every PRBS period), the limiter's crossing
+    phase 0.9372 against 0.9364 UI and its swing 162.1 against 162.5 mVppd (build/D/fe_nosa/feD.sp against
+    build/D/ss_run1/fe.sp). The stop's cause is still not found; the clocks' breakpoints avoid it. Fix in the
+    bench (commit e4cf00a): the settling runs without the transistor samplers, re-run with them should a run stop
+    (`fe_samplers`). `cpu_fe_s` 103.3 (tt), 111.2 (ss), 57.2 (ff, one run) against 315 to 355.
+17. **At ff the ring in the lane ran 2.3 % fast before the data: `f_residual_pct = 1.933`, `start_phase_ui =
+    0.360`** (`CORNER=ff python3 benches/lane.py` on commit e4cf00a, build/D/ff_run1_dir; 0 errors, replay clean,
+    `cpu_s = 978.6`). Cause, in the bench: pd_en was high from t = 0, and before the data the limiter's output is
+    within ±2 mV of zero, where the noiseless samplers' decisions are fixed by their own offsets: at ff they held
+    `up` high for 75 % of the time and `dn` low, so the ring ran at its Kp (2.35 % at ff) while the ring-start run
+    that aims the launch has up = dn = 0. At tt and ss they held `up` and `dn` high together (71 to 73 % of the
+    time), which the VCO cancels only to Kp_up - Kp_dn (0.03 % tt, 0.07 % ss): part of the `f_residual_pct` that
+    run C and review L8 read as the ring's. Fix in the bench (commit 66fe4fe): pd_en rises one UI before the first
+    bit's pulse peak at the pad, the end of the window `f_lane_mhz` is taken over. Same command on that bench
+    (ring-start loads still 15 / 60 fF in these two runs): ff `f_residual_pct = 0.015`, `start_phase_ui = 0.075`,
+    0 errors, replay clean (build/D/ff_run2_dir); ss `f_residual_pct = 0.087`, `start_phase_ui = 0.028`, 0 errors,
+    0 edge-pairing errors, replay clean (build/D/ss_run4_dir). On the ss deck cut at 12 ns (build/D/lane_pre) the
+    ring ran 625.55 MHz with pd_en low and 626.31 MHz with it high: the votes on no data were +0.12 % of it.
+18. **The ring's residual (review L8, `f_residual_pct` +0.19 / +0.22 % at tt / ss in run C): mostly item 17's
+    votes; what is left is the integration step, not the table's loads or its interpolation.** With pd_en low
+    before the data: tt +0.006 % (`CORNER=tt python3 benches/lane.py` on commit 66fe4fe, build/D/tt_run2_dir:
+    f_lane 625.036 MHz, the ring-start run 625.035 MHz), ss +0.087 %, ff +0.015 % (item 17), all within ±0.1 %.
+    The ring and its eleven buffers alone (benches/vco.py's deck, copied and run under build/D/probe: `CORNER=tt
+    python3 build/D/probe_ring.py TAG 5 135 CAP_SAMPLER CAP_CKW STEP`), f over whole periods after start:
+    | deck (tt, band 5, icode 135) | f (MHz) |
+    |---|---|
+    | vco.py's loads (55 fF + 40 fF wire a sampler phase, 100 + 40 fF on ckw), 20 ps | 625.30 |
+    | lane.py's loads (15 + 40 fF, 60 + 40 fF), 20 ps | 625.23 |
+    | the real clock loads running (four samplers, alex, div5, four demuxes), 20 ps | 625.35 |
+    | vco.py's loads, 10 / 5 / 2 ps maximum step | 626.80 / 627.25 / 627.44 |
+    | 20 ps with trtol = 1 / reltol = 1e-4 / maxord = 3 / trapezoidal | 626.04 / 626.19 / 625.30 / 626.65 |
+    At ss (band 3, icode 108) the ring alone ran 625.07 / 625.53 / 625.81 MHz at 20 / 10 / 5 ps, and the lane's
+    ring before the data, pd_en low (the ss lane deck cut at 12 ns, build/D/lane_pre), 625.55 / 626.01 MHz at 20 /
+    5 ps. So: vco.py's loads (at d9283f5 its CAP_SAMPLER and CAP_CKW each included the 40 fF of wire that its
+    deck_head adds again as cw_*; measured loads since, commit 10d7cb0) move f by 0.01 %; the table's
+    interpolation by at most its `interp_err_pct` (0.013 to 0.081 %, vco notes); the lane's surroundings (bias,
+    clock loads) by +0.03 % at a 5 ps step; and the 20 ps step by -0.34 % (tt) and -0.12 % (ss) for the ring
+    alone, which runs at the step maximum almost everywhere, but only -0.07 % (ss) for the lane's ring, on whose
+    edges the other blocks force extra time points. The residual left at ss, +0.087 %, is that difference (0.05 %)
+    and the surroundings' 0.03 %; at tt the lane's free ring and the ring alone agreed to 0.001 %. The margin is
+    thin because the ring alone is 0.12 to 0.34 % off its converged frequency at 20 ps: a table and a lane that
+    agree by construction at every corner need the ring converged in both: spice.LANE_TSTEP at 5 ps for the vco
+    bench's table and the lane (about 3x the lane's time points: the 12 ns cut ran 646 points and 90.9 CPU-s at 20
+    ps, 2438 and 132.6 CPU-s at 5 ps, ~50 s of it start-up), which the cost row cannot carry. Not changed here:
+    spice.py and vco.py are not this task's files.
+19. **Cost after items 15 to 17** (`CORNER=<c> python3 benches/lane.py`, one run a corner, machine shared with
+    other helpers' runs; the characterisation is another task's and was cut while these ran):
+    | corner (run folder) | cpu_s | codes | front end | ring | lane | fe_runs |
+    |---|---|---|---|---|---|---|
+    | tt (build/D/tt_run2_dir, commit 66fe4fe) | 849.8 | 130.7 | 143.5 | 4.8 | 547.5 | 2 |
+    | ss (build/D/ss_run4_dir) | 708.6 | 109.7 | 130.4 | 4.2 | 462.4 | 2 |
+    | ff (build/D/ff_run2_dir) | 886.4 | 130.5 | 69.7 | 5.6 | 678.7 | 1 |
+    Run C: 1215 to 1347. The front end is now 70 to 144 CPU-s; what is left over ~800 at ff is the lane's one
+    transient (item 7: 170 ns at the 20 ps step, ~57 ms a time point at ~1200 transistors; ff's faster edges give
+    it more points). Met at ss (708.6); not at tt (849.8) or ff (886.4), both by the lane transient.
+
 ## Channel budget and measurement code: design notes
 
 Files: `model/budget.py` (generator of `model/channel.spice` and `model/channel_ladder.spice`, plot
@@ -1361,6 +1434,30 @@ The CPU time falls with the device count (both the expansion and each time point
 it). The time points hardly move (-3 %): the lane's 20 ps maximum step alone sets 5000 of the 7246 in 100 ns, and
 the clock edges the rest. The block checks' own cpu_s at tt: check_demux 225 before (lightly loaded machine),
 98 to 180 after depending on the machine's load; check_alex 157 before, 69 to 93 after.
+
+### Third cut: the word register fed from the shift slaves (lane errors at ss)
+
+15. **The word register lost 1s at ss in the lane: 18 errors in 140 bits, 7 edge-pairing errors, the replay's
+   checker never synchronised** (`CORNER=ss python3 benches/lane.py` on commit d9283f5, kept in build/D/ss_run1;
+   a copy of its lane deck saving the sampler, alex and demux nodes, build/D/ss_lane2). Where the wrong bits came
+   from: the limiter output's sign at the ck0/ck180 edges was right in 177 of 177 decisions, the data samplers
+   agreed with it in 197 of 197, alex's retimed outputs at the ckw edges with the samplers in 4 x 97, and every
+   demux's shift register with alex in 4 x 99; the parallel register took a 1 of the shift register as 0 in 9 to 13
+   of 20 words per demux, never a 0 as 1. Cause: pm[k] = !(load ? m[k-1] : y[k]) is a master open while ck is low,
+   and m[k-1], its data, is itself a master that follows s[k] only once ck falls: two latches in series in one
+   low half-period. The lane's ckw at ss has 59 % duty (the second-cut ring's edges, vco notes) and 297 / 235 ps
+   rise / fall (10-90 %, ~130 fF), so the low half-period is ~650 ps at mid-rail and ~450 ps fully low; pm's rise
+   through three series 0.84 um pfets did not finish (y0 reached only 1.37 V instead of 0). check_demux had not
+   seen it: its ideal ckw has 50 % duty and 50 ps edges. Fix: a[k] = sb[k] = !s[k] from a min static inverter on
+   each shift slave, valid from just after the rising edge before the word edge, so pm has the whole low
+   half-period alone; the extra master mx on s0 goes (138 transistors against 132). The hold side is the shift
+   register's own race (s[k] changes on the next edge while pm's clock devices shut) plus the inverter.
+   Figures: `CORNER=ss|ff python3 benches/check_demux.py`: 51 checks, 0 failures at both; shift_hold_margin 188.6 /
+   82.0 ps at ss / ff (was 165.9 / 63.6: s[k] carries the inverter), y droop 21.3 / 19.5 mV. A copy of check_demux
+   with a lane-like ckw (370 ps 0-100 % edges, 59 % duty; build/D/check_demux_lanelike.py, ss): the committed cut
+   24 failures (22 word errors, y droop 105.7 mV), this cut 0 (y droop 19.9 mV). Lane at ss on this cut:
+   0 errors in 140 bits, 0 edge-pairing errors, replay clean (The lane and its bench, item 15). Not run: check_demux
+   at tt and the crossed corners.
 
 ## The real-number model and training: design notes
 
