@@ -1210,9 +1210,11 @@ Not met, and why:
   the reset band 8 doubles the runs; not done, the row's meaning is the lead's), or the cell's start pin.
 - **model_table at ff: 73 CPU-s against 60** (tt 56, ss 41). Eleven transients of ~6 periods each at the lane's
   20 ps step, one dc grid: what is left is simulated periods; fewer fit points lose accuracy (five points: 0.07 %).
-- **Kp at ff is 2.398 % against the 2.4 % limit** (old 2.35): the four-period f carries ~0.03 % (failure 2), so
-  Kp moves by up to ~0.05 points between runs; averaging eight periods at the three Kp points would halve it
-  (~8 CPU-s more), not done in this issue.
+- **Kp at ff is 2.398 % against the 2.4 % limit** (old 2.35). Not the measurement: a scratch session at ff, band 7,
+  icode 90 (build/E_kp) gave kp_up 2.398 / 2.398 / 2.399 % with 1.5 or 2.5 periods from the .ic and four or eight
+  periods averaged; with the old load estimates (55 / 100 fF) 2.385 % (build/E_kp2). So the measured loads add
+  ~0.013 points and the old 2.35 sat low in the ~0.05-point scatter of one four-period run (failure 2). The row
+  holds by 0.002 points at ff: the Kp leg's fraction (1/59) is the cell owner's to revisit.
 - t_code and the carry figures are quantised to a period (~1.6 ns) and carry ~1 LSB of period noise: t_code
   0.93 -> 1.32 ns (tt) is that, and the step now from the 625 MHz point rather than from icode 127.
 
