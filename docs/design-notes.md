@@ -1456,10 +1456,10 @@ the clock edges the rest. The block checks' own cpu_s at tt: check_demux 225 bef
    register's own race (s[k] changes on the next edge while pm's clock devices shut) plus the inverter.
    Figures: `CORNER=ss|ff python3 benches/check_demux.py`: 51 checks, 0 failures at both; shift_hold_margin 188.6 /
    82.0 ps at ss / ff (was 165.9 / 63.6: s[k] carries the inverter), y droop 21.3 / 19.5 mV. A copy of check_demux
-   with a lane-like ckw (370 ps 0-100 % edges, 59 % duty; build/D/check_demux_lanelike.py, ss): the committed cut
+   with a lane-like ckw (370 ps 0-100 % edges, 59 % duty; build/D/check_demux_lanelike.py, not kept in git, ss): the committed cut
    24 failures (22 word errors, y droop 105.7 mV), this cut 0 (y droop 19.9 mV). Lane at ss on this cut:
-   0 errors in 140 bits, 0 edge-pairing errors, replay clean (The lane and its bench, item 15). Not run: check_demux
-   at tt and the crossed corners.
+   0 errors in 140 bits, 0 edge-pairing errors, replay clean (The lane and its bench, item 15). `CORNER=tt python3
+   benches/check_demux.py`: 0 failures, shift_hold_margin 133.8 ps, y droop 19.2 mV. Not run: the crossed corners.
 
 ## The real-number model and training: design notes
 
