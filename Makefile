@@ -3,13 +3,13 @@ PYTHON ?= python3
 CORNER ?= tt
 export CORNER
 
-.PHONY: help budget lane lane-behav eq vco checks test kat signoff pending plots clean train logic model pdet pdet-mc layout
+.PHONY: help budget lane lane-behav eq vco vco-start checks test kat signoff pending plots clean train logic model pdet pdet-mc layout
 
 help:
 	@echo "make budget              channel loss at 625 MHz, boost needed, eye estimate"
 	@echo "make lane [CORNER=ss]    2^7-1 PRBS pad to word on transistors (tt by default)"
 	@echo "make lane-behav          the same deck on behavioural stand-ins (bench and measurement check)"
-	@echo "make eq | make vco       the equaliser and VCO benches at CORNER"
+	@echo "make eq | make vco       the equaliser and VCO benches at CORNER (make vco-start: the ring's start-up runs)"
 	@echo "make train [CORNER=ss]   characterise, train the logic on the model at +-200 ppm, plot the trace"
 	@echo "make logic               the logic bench: rtl/ around the model, reset test, replay, synthesis"
 	@echo "make model | make pdet   the model bench (lock at +-200 ppm) and the boost decision on transistors at CORNER"
@@ -32,6 +32,9 @@ eq:
 
 vco:
 	$(PYTHON) benches/vco.py
+
+vco-start:
+	$(PYTHON) benches/vco.py --start
 
 logic:
 	$(PYTHON) benches/logic.py

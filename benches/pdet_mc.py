@@ -27,8 +27,8 @@ sine at a 50 ps step (377 CPU-s). The same windows as pdet (fogrx cell interface
 resid_pct = |delta_trip| x 100 (the residual error, % of the limiter's power), resid_mv (the same in mV of pwr,
 from hold B less its zero-input level), and resid_ratio = resid / the smallest adjacent-code power step near the
 trained code, both relative to the limiter's power. That step is the model's (model/characterise.py and the
-model's search, model/train.py's model_power, as the pdet bench takes it: benches/pdet.py model_reference); without the model this run prints the residual and fails, saying
-so.
+model's search, model/train.py's model_power, as the pdet bench takes it: benches/pdet.py model_reference);
+without the model this run prints the residual and fails, saying so.
 """
 import os
 import sys
@@ -99,23 +99,11 @@ def deck(wd, seq):
     return "\n".join(L) + "\n"
 
 
-def nominal_header(wd):
-    """The corner's header with the kit's mismatch switched off: the model's steps between codes are the nominal
-    design's (its characterisation is of the nominal blocks; only the comparison's residual is this sample's)."""
-    h = spice.header(wd)
-    text = Path(h).read_text()
-    if ".param MC_MM_SWITCH=1" not in text:
-        return h
-    p = Path(wd) / "header_nominal.spice"
-    p.write_text("* the corner's header with mismatch off (benches/pdet_mc.py, for the model's reference)\n"
-                 + text.replace(".param MC_MM_SWITCH=1", ".param MC_MM_SWITCH=0"))
-    return p
-
-
 def model_step(wd):
     """The smallest adjacent-code power step next to the model's trained code, over the limiter's power."""
     saved = os.environ.get("SIGNOFF_HEADER")
-    os.environ["SIGNOFF_HEADER"] = str(Path(nominal_header(wd)).resolve())
+    # the nominal design's header (mismatch off) for the model's reference
+    os.environ["SIGNOFF_HEADER"] = str(Path(spice.header_mismatch(wd, False)).resolve())
     seed = os.environ.pop("MISMATCH_SEED", None)
     try:
         ref, why = pdet.model_reference(wd)

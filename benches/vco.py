@@ -2,12 +2,14 @@
 """vco bench: fogrx_vco with its five fogrx_ckbuf at lane loads, at one corner.
 
 Prints (name = number): fmin_mhz, fmax_mhz, overlap_min_pct, kp_up_pct, kp_dn_pct, lsb_pct, icode_span_min_pct,
-phase_err_max_ui, idd_ma, band_625, icode_625, f_625_mhz, startup_ns, stuck_state_left, carry_kick_pct,
+phase_err_max_ui, idd_ma, band_625, icode_625, f_625_mhz, carry_kick_pct,
 carry_settle_ns, and beside them the band step, the LSB range over the bands, the interpolation check, the ckbuf
 current and delay, the duty of ck0/ckw, the model's figures (kp_up, kp_dn, drift_per_c, drift_per_v, t_code) and
 cpu_s. Writes f(band, icode), 16 bands x 9 icodes, to vco_table.txt (`band icode f_hz`) and vco_table.csv in its
-run folder. `--plot [PATTERN]` draws docs/plots/vco_bands.png from the tables of the corners run so far (run
-folders PATTERN, default build/vco/{corner}).
+run folder. `--start` is the vco_start bench: the start-up runs and the stuck state alone (startup_ns,
+stuck_state_left, stuck_leave_ns), after the table that gives their bands. `--plot [PATTERN]` draws
+docs/plots/vco_bands.png from the tables of the corners run so far (run folders PATTERN, default
+build/vco/{corner}).
 
 Every run uses the lane's simulator settings (spice.LANE_OPTIONS, spice.LANE_TSTEP), so the table is the ring the
 lane simulates (design review L8).
@@ -930,11 +932,6 @@ def main():
         fig[f"spacing_{name}_ps"] = sp
     for name in ("idd_ma", "ckbuf_idd_ma", "ckw_idd_ma", "delay_ck0_ps", "duty_ck0_pct", "duty_ckw_pct"):
         fig[name] = fr[name]
-    # start-up from a supply ramp, nominal and with mismatch; the old stuck state
-    worst, runs, left, t_left = startup(wd, band, seed_base(), table)
-    fig["startup_ns"] = worst * 1e9
-    fig["stuck_state_left"] = left
-    fig["stuck_leave_ns"] = t_left * 1e9 if t_left is not None else float("nan")
     # the model's figures under model/params.md's names
     fig["kp_up"] = r["kp_up"]
     fig["kp_dn"] = r["kp_dn"]
@@ -944,10 +941,26 @@ def main():
     fig["cpu_s"] = os.times().children_user + os.times().children_system + time.process_time()
     for key, val in fig.items():
         print(f"{key} = {val:.6g}" if isinstance(val, float) else f"{key} = {val}")
-    for seed, b, t in runs:
-        print(f"# start-up: band {b:2d}, {'nominal' if seed is None else 'seed %d' % seed}: {t * 1e9:.1f} ns")
     for b in BANDS:
         print(f"# band {b:2d}: {f[(b, 0)]:7.2f} .. {f[(b, 255)]:7.2f} MHz")
+
+
+def main_start():
+    """The vco_start bench (`--start`): the ring's start-up, apart from the bands so that a fault judged on the bands
+    (vco_overlap) does not pay for ten start-up runs. The table (model_table: the same session as the bench's,
+    without its checks) gives band_625 and each band's reference f at icode 128; then startup() as described above.
+    Prints startup_ns, stuck_state_left, stuck_leave_ns, band_625 and cpu_s."""
+    wd = spice.workdir("vco_start")
+    table = model_table(wd)["table"]
+    band, _ = nearest_625(table)
+    worst, runs, left, t_left = startup(wd, band, seed_base(), table)
+    fig = {"band_625": band, "startup_ns": worst * 1e9, "stuck_state_left": left,
+           "stuck_leave_ns": t_left * 1e9 if t_left is not None else float("nan"),
+           "cpu_s": os.times().children_user + os.times().children_system + time.process_time()}
+    for key, val in fig.items():
+        print(f"{key} = {val:.6g}" if isinstance(val, float) else f"{key} = {val}")
+    for seed, b, t in runs:
+        print(f"# start-up: band {b:2d}, {'nominal' if seed is None else 'seed %d' % seed}: {t * 1e9:.1f} ns")
 
 
 def load_caps():
@@ -1020,7 +1033,7 @@ if __name__ == "__main__":
         plot(*sys.argv[i + 1:i + 2])
         sys.exit(0)
     try:
-        main()
+        main_start() if "--start" in sys.argv else main()
     except Exception as e:  # a failed simulation or an unmeasurable figure: no figures, non-zero exit
         print(f"vco bench failed: {e}", file=sys.stderr)
         sys.exit(1)

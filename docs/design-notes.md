@@ -1224,6 +1224,13 @@ patched copy the new ring session runs through (`ring_figures(wd, bench=True)`, 
 band 3 under the fault (the old bench named band 3). The whole bench under the fault, and the model bench's fault
 (vco_band_leg_model), were not run.
 
+The start-up split off (after the above): the ten start-up runs and the stuck state are now their own
+bench, `vco_start` (`python3 benches/vco.py --start`: the table from `model_table`, then `startup()`), so that the
+fault vco_band_leg, judged on vco_overlap, reruns only the bands. The rows vco_startup and vco_leaves_stuck_state
+read vco_start's figures; nothing else moved. The bands alone cost 124.9 CPU-s at tt (`CORNER=tt
+SIGNOFF_DIR=build/lead/vco_tt python3 benches/vco.py`: fmin 429.2, fmax 974.0 MHz, overlap 7.01 %, Kp 2.185 /
+2.084 %).
+
 ### First cut: failures met, cause and fix
 
 1. **`Fatal: Dsub = -1.61 is negative` (BSIM4 parameter check), tt, scratch deck.** `XNB_2 w=4 l=1 nf=4`: with
