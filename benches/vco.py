@@ -49,6 +49,7 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -760,6 +761,7 @@ def startup_time(t, o0, ob0, v, t0):
 START_TSTEP = "200p"  # the start-up runs' largest step: the edges are set by the truncation-error control (~18 ps
                       # steps while the ring runs); 50 ps gave the same start-up times within a period (ff)
 START_MAX = 230e-9   # the longest a start-up run goes on after 90 % supply (the sequencer waits 256 ns)
+START_JOBS = 5        # start-up sessions run side by side (nominal and the four seeds), one ngspice thread each
 HOLD = 8e-9          # a run ends this long after the start it finds, once the ring runs in its own mode (its f
 MODE_TOL = 2.0       # within 2 % of the f it runs at from the running-state .ic: the ff ring first runs ~6 % slow
 HOLD_DRIFT = 0.1     # for ~70 ns) and its period no longer moves (% between the last four periods and the four before)
@@ -839,8 +841,13 @@ def startup(wd, band_625, seed_base, table):
     worst = 0.0
     runs = []
     bands = sorted({8, band_625})
-    for seed in [None] + [seed_base + s for s in SEEDS]:
-        got = _startup_session(wd, bands, 128, {b: table[(b, 128)] for b in bands}, seed)
+    seeds = [None] + [seed_base + s for s in SEEDS]
+    # the five sessions (nominal and four seeds) are independent ngspice runs in their own folders, one thread each:
+    # run side by side (START_JOBS at a time), so the bench's wall time is about one session's
+    with ThreadPoolExecutor(max_workers=START_JOBS) as pool:
+        gots = list(pool.map(lambda sd: _startup_session(wd, bands, 128, {b: table[(b, 128)] for b in bands}, sd),
+                             seeds))
+    for seed, got in zip(seeds, gots):
         for band, g in zip(bands, got):
             if g is None:
                 raise RuntimeError(f"start-up: band {band}, seed {seed}: the ring did not reach its steady "

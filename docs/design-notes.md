@@ -1230,6 +1230,12 @@ fault vco_band_leg, judged on vco_overlap, reruns only the bands. The rows vco_s
 read vco_start's figures; nothing else moved. The bands alone cost 124.9 CPU-s at tt (`CORNER=tt
 SIGNOFF_DIR=build/lead/vco_tt python3 benches/vco.py`: fmin 429.2, fmax 974.0 MHz, overlap 7.01 %, Kp 2.185 /
 2.084 %).
+The five start-up sessions (nominal and seeds 1 to 4) are independent ngspice runs in their own folders, so the
+vco_start bench runs them side by side (START_JOBS = 5, one thread each): in run D (`bash .ci/run` on a clean clone
+of 1ed823e) vco_start took 913 s wall at ff and was the spec part's last job (started at 725 s, signoff schedules
+the benches in the order of the rows that name them). Same figures after (`CORNER=tt SIGNOFF_DIR=build/lead/vcos_tt
+python3 benches/vco.py --start`: startup_ns 148.7, the ten runs 120.1 to 148.7 ns, as in run D), 611 CPU-s in about
+3.5 minutes wall.
 
 ### First cut: failures met, cause and fix
 
