@@ -23,7 +23,11 @@ Links" (Lee and Choi): the boost is trained by comparing the equaliser's power w
 ## Results
 
 Run **D**: the signoff runs inside `bash .ci/run` on a clean clone of commit 1ed823e (`signoff run
-signoff/fogrx_ffe.toml`, then `signoff run signoff/fogrx.toml`, three corners side by side on 8 cores). The equaliser
+signoff/fogrx_ffe.toml`, then `signoff run signoff/fogrx.toml`, three corners side by side on 8 cores). Run **E**,
+the same on commit 1f0e8af (the ring's five start-up sessions side by side, nothing else changed in cells or
+benches), gave every figure of the table equal to run D's and took 27 minutes wall for the whole of CI (1628 s: the
+spec part 1290 s, the four faults 274 s; `signoff/fogrx_ffe.toml` SIGNOFF PASS, `signoff/fogrx.toml` SIGNOFF OPEN on
+the four flow rows only). The equaliser
 is **drawn** (`layout/fogrx_ffe.tcl`): every bench that holds it (eq, lane, model, pdet, pdet_mc) simulates its
 extraction (Magic, capacitance only, parallel fingers merged); every other block is its schematic, with the
 architecture's wire loads. View: **extracted** = the lane or bench on the extracted equaliser and schematic other
@@ -69,7 +73,7 @@ boost at code 7: eq bench 18.35 / 19.10 / 17.15 dB extracted against 18.67 / 19.
 benches/lane.py` on commit 66fe4fe, whose cells differ from run D's only in the equaliser's view).
 
 CPU seconds a bench in run D (each bench prints `cpu_s`): lane 902 / 839 / 1065 (tt / ss / ff), pdet 598 / 558 /
-655, vco_start 672 / 564 / 908, model 181 / 165 / 183, vco 146 / 158 / 160, eq 28 to 30, logic 58 to 68, pdet_mc
+655, vco_start 672 / 564 / 908 (748 / 666 / 896 in run E, its sessions side by side), model 181 / 165 / 183, vco 146 / 158 / 160, eq 28 to 30, logic 58 to 68, pdet_mc
 178 to 234 a seed; fogrx_ffe's configuration 28 CPU-s in all. Plots: layout `docs/plots/layout_ffe.png`, eye
 `docs/plots/eye_tt.png`, training trace `docs/plots/training_tt.png`, the boost decision's holds
 `docs/plots/pdet_tt.png`, channel loss `docs/plots/channel_loss.png`, VCO bands `docs/plots/vco_bands.png`,

@@ -18,7 +18,7 @@ run named shows it), **in part** (what is shown and what is not), **open** (on `
 | R7 | demux-to-logic word hand-off | div5 `load` two ck periods before `wclk` (3.48 ns at tt, `python3 benches/check_demux.py`); lane: latency measured at the demux outputs and the words' margin about the wclk edge, `word_setup_ps` ≥ 3101 and `word_hold_ps` ≥ 4698 at tt, ss, ff (`bash .ci/run`, signoff run, lane) | in part: the flow's input constraints are not built |
 | R8 | ck0 carrying every clock load | fifth buffer `ckw` for div5 and demuxes; vco bench phase spacing at the lane's real loads 0.0083 / 0.0104 / 0.0056 UI (tt / ss / ff) | answered |
 | R9 | budget arithmetic | lane: energy 9.36 pJ/bit at tt (8.66 ss, 10.08 ff) and latency 14.34 / 14.50 / 14.18 UI (`bash .ci/run`, signoff run, lane); the blocks draw 6.5 mA at tt against the plan's 18.4 | answered |
-| R10 | verification cost | each bench prints `cpu_s`; corners side by side in `signoff run`; run D: the whole of CI 33 minutes wall (spec part 1571 s, faults 339 s); lane 839 to 1065 CPU-s a corner, vco_start 564 to 908 | in part (pending `ci_wall_time`, `lane_cost`, `vco_bench_cost`) |
+| R10 | verification cost | each bench prints `cpu_s`; corners side by side in `signoff run`; run E: the whole of CI 27 minutes wall (spec part 1290 s, faults 274 s); lane 822 to 1007 CPU-s a corner, vco_start 666 to 896 | answered for CI's wall; the lane's and vco_start's own costs are pending (`lane_cost`, `vco_bench_cost`) |
 
 ## Second review of the plan (cases found by reading the plan)
 
@@ -33,7 +33,7 @@ run named shows it), **in part** (what is shown and what is not), **open** (on `
 ## Review of the first lane (L1 to L8)
 
 Runs named here: run D is the signoff run inside `bash .ci/run` on a clean clone of commit 1ed823e (the drawn
-equaliser's extraction in every bench that holds it; README, Results); others are `CORNER=X python3
+equaliser's extraction in every bench that holds it; README, Results), run E the same on 1f0e8af (the same figures); others are `CORNER=X python3
 benches/<bench>.py` outside signoff, each at one corner, named in the design notes of each block.
 
 | id | finding | answered by | status |
@@ -42,7 +42,7 @@ benches/<bench>.py` outside signoff, each at one corner, named in the design not
 | L2 | the power comparison cannot resolve adjacent codes | one squarer time-shared within each window (fogrx_sqr), two holds, a 5-bit trim and a StrongARM (fogrx_pcmp); the window now 64 refclk cycles with hold A taken 380 UI (three PRBS7 periods less one UI) before the comparator fires, so the pattern's ripple cancels in calibration, and a settling window before the trim search (design notes, the time-shared comparison); the pdet bench runs the trim search and the whole boost search from code 0 on the extracted equaliser: 0 disagreements at tt, ss and ff, trim 16 at every corner; residual after the trim 0.020 to 0.060 of a step over 8 seeds at tt (rows `pdet_agrees`, `pdet_resid`; run D); training at ff now holds boost 4 (eye 124.6 mVppd) | answered; the boost decision's margin still moves 1 to 5 mV with the pattern's phase (at tt code 3 the model's margin is +0.22 mV; the schematic equaliser gave one disagreement there, `CORNER=tt python3 benches/pdet.py`); the trim stays one-sided (pending `trim_one_sided`) |
 | L3 | Kp falls to 1.2 % at slow transistors, cold and low supply | Kp as a switched fraction (1/59) of a copy of the control current, runs sized from a measured period (vco bench): 2.16 / 2.13, 2.11 / 2.04, 2.35 / 2.31 % up / dn at tt / ss / ff; rows `kp_up`, `kp_dn` | in part: 1.31 / 1.25 % at ss_cold and 3.35 / 3.21 % at ff_hot_lv (pending `vco_kp_crossed`): the ring's f goes as I_sum^0.75 to I_sum^1.9 over the crossings |
 | L4 | drift and supply sensitivity exceed the integral range | the model holds lock through +20 °C at 1 °C/µs and +10 / −30 mV supply steps, and loses it after about +31 °C (`make train` drift runs, model section of the design notes) | open (pending `review_case5_vco_drift`): no regulated ring supply, compensated current or band tracking yet |
-| L5 | the lane costs six times its budget | one lane transient a corner, KLU, the front end's settling run on the samplers' input capacitance; the model's characterisation 45 % cheaper, the channel model 3.5x cheaper, the logic bench 293 → 58 to 68 CPU-s, the VCO table 131 → 56 CPU-s at tt, the extracted equaliser's fingers merged (eq bench 64 → 23 CPU-s), the ring's start-up its own bench so that a band fault reruns only the bands; each bench prints `cpu_s` | open: run D took 33 minutes wall against 30 (pending `ci_wall_time`); lane 839 to 1065 CPU-s a corner (`lane_cost`) |
+| L5 | the lane costs six times its budget | one lane transient a corner, KLU, the front end's settling run on the samplers' input capacitance; the model's characterisation 45 % cheaper, the channel model 3.5x cheaper, the logic bench 293 → 58 to 68 CPU-s, the VCO table 131 → 56 CPU-s at tt, the extracted equaliser's fingers merged (eq bench 64 → 23 CPU-s), the ring's start-up its own bench with its five sessions side by side, so that a band fault reruns only the bands; each bench prints `cpu_s`; run E (`bash .ci/run` on a clean clone of 1f0e8af): the whole of CI, both configurations, every corner and fault, the layout built, 27 minutes wall (1628 s) on 8 cores | answered (CI within 30 minutes); the lane itself still costs 839 to 1065 CPU-s a corner (pending `lane_cost`) |
 | L6 | the equaliser's compression is measured where the boost branch is off | eq bench: compression per code from a 625 MHz sine at 800 mVppd at the pads, loaded as in the lane; the boost branch as three degenerated sub-pairs: `compression_max_db` 0.51 / 0.49 / 0.50 on the extracted equaliser (tt / ss / ff, run D); the model's ffe fitted per code to the ac and large-signal runs; row `ffe_compression` | answered |
 | L7 | an integral-code carry kicks the DAC's gate line | current-steering integral legs; the vco bench steps icode 127 → 128 → 127 in one transient: the carry settles within 2.2 to 2.8 ns | in part: a one-period kick of 0.78 / 0.78 / 1.33 % remains from the switches' charge (tt / ss / ff, run D; pending `vco_carry_kick`) |
 | L8 | the lane starts locked by the bench's own corrections | the lane takes the logic's codes from the model at its corner unchanged (`codes_trained` = 1 at every corner), no icode correction; the VCO table at the lane's measured clock loads; `pd_en` held low until the data reaches the pad (before it the samplers' votes on a near-zero input pulled the ring); `f_residual_pct` 0.072 / 0.084 / −0.048 % (tt / ss / ff, run D), row `f_residual` (±0.1 %); model eye against the transistors' within 0.93 % | answered; at the lane's 20 ps step the ring reads 0.1 to 0.3 % off its frequency at a 2 to 5 ps step, which the table shares (design notes, the lane) |
