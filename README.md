@@ -98,7 +98,7 @@ bash .ci/run                                                # installs what it u
 | `make pdet-mc SEED=N` | the power comparison's residual after its trim search, kit mismatch on with seed N (tt) |
 | `make logic` | the logic bench: `rtl/` closed around the model (Verilator, 28 judged checks), the Icarus reset test, checker known answers, word replay, Yosys synthesis for sky130hd |
 | `make checks` | each block's own short check at `CORNER` |
-| `make layout [CORNER=ss]` | draws fogrx_ffe in Magic from the kit's device generators (`layout/fogrx_ffe.tcl`), Magic's full DRC and the kit's KLayout deck, netgen LVS against `cells/fogrx_ffe.spice`, the capacitance extraction (its fingers merged: `layout/merge_fingers.py`), then the eq bench and the lane on the extraction at `CORNER`, printing their figures; `LAYOUT=check` stops after the extraction (about 20 s); the build goes to `build/layout/`, never committed |
+| `make layout [CORNER=ss]` | draws fogrx_ffe in Magic from the kit's device generators (`layout/fogrx_ffe.tcl`), Magic's full DRC and the kit's KLayout deck, netgen LVS against `cells/fogrx_ffe.spice`, the capacitance extraction (its fingers merged: `layout/merge_fingers.py`), then the eq bench and the lane on the extraction at `CORNER`, printing their figures; `LAYOUT=check` stops after the extraction (about 20 s); the build goes to `build/layout/`, never committed (`CORNER=ss make layout` on a clean clone of 1f0e8af: DRC 0 / 0, LVS matched, 799.4 fF, eq boost −0.80 to 19.10 dB, lane 0 errors, eye 159.4 mVppd / 0.891 UI, 709 s wall) |
 | `make test` | known-answer tests (pytest), the layout built (`LAYOUT=check`), `signoff run` on `signoff/fogrx_ffe.toml` (the drawn block: DRC, LVS, extraction, its boost rows, its layout fault) and on `signoff/fogrx.toml` (every row, the extracted equaliser in the lane), then the pending list |
 
 A corner outside tt, ss, ff and the crossed corners (ss_cold, ff_hot_lv, ss_rclow, ff_rchigh) stops with one line
