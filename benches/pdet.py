@@ -206,9 +206,8 @@ def model_reference(wd, t_w0=T_LEAD):
         par = train.read_params(params)
     except Exception as e:    # the model's own failure: reported, and pdet cannot judge
         return None, f"the model failed: {type(e).__name__}: {str(e)[:300]}"
-    powers = [(w["hold_a"] + par["pcmp.offset"] - mp["trim"] * par["pcmp.trim_lsb"] + par["pcmp.resid"], w["hold_b"]) for w in mp["windows"] if w["pc_cal"] == 0]
     return dict(trained=int(mp["trained"]), decisions=[int(q) for q in mp["decisions"]], trim=int(mp["trim"]),
-                powers=powers, cpu_s=mp["cpu_s"]), ""
+                powers=train.power_pairs(mp, par), cpu_s=mp["cpu_s"]), ""
 
 
 def deck(wd, seq, bits):

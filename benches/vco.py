@@ -153,9 +153,9 @@ def deck_head(wd, band, icode, real_loads, ic=IC, ramp=False, header=None, codes
         for d in ("do0", "eo0", "do1", "eo1"):
             L.append(f"xdm_{d} {d} ckw load q0_{d} q1_{d} q2_{d} q3_{d} q4_{d} vdd 0 fogrx_demux")
     else:
-        L += [f"cl_{ck} {ck} 0 {CAP_SAMPLER} $ sampler + alex clock input (estimate)"
+        L += [f"cl_{ck} {ck} 0 {CAP_SAMPLER} $ sampler + alex clock input (measured, --loads)"
               for ck in ("ck0", "ck90", "ck180", "ck270")]
-        L += [f"cl_ckw ckw 0 {CAP_CKW} $ div5 + 4 demux clock inputs (estimate)"]
+        L += [f"cl_ckw ckw 0 {CAP_CKW} $ div5 + 4 demux clock inputs (measured, --loads)"]
     if ic is not None:
         L.append(".ic " + " ".join(f"v({x})={v * ic[x]:g}" for x in RING))
     return L, n

@@ -381,8 +381,7 @@ def train(wd, params_path, ppm, t_stop=T_TRAIN, extra=(), with_powers=True):
         mp = model_power(wd, params_path, ppm)
         par = read_params(params_path)
         r["power_search"] = mp
-        r["power_per_code"] = [(w["hold_a"] + par["pcmp.offset"] - mp["trim"] * par["pcmp.trim_lsb"]
-                                + par["pcmp.resid"], w["hold_b"]) for w in mp["windows"] if w["pc_cal"] == 0]
+        r["power_per_code"] = power_pairs(mp, par)
         cpu += mp["cpu_s"]
     r["ppm"] = ppm
     r["cpu_s"] = cpu
@@ -407,6 +406,13 @@ def model_eye(wd, params_path, boost, ppm=0.0, chan_scale=1.0, t_settle=1.5e-6, 
     return dict(height_mv=e.height * 1e3, width_ui=e.width, phase_ps=e.phase * 1e12, t0_s=e.t0, cpu_s=cpu)
 
 
+
+
+def power_pairs(mp, par):
+    """Per boost code of model_power's search `mp`: (equaliser side, limiter side) of the comparison, the equaliser
+    side with the comparator's offset, the trim found and its residual (params `par`), so that q = [p[0] > p[1]]."""
+    return [(w["hold_a"] + par["pcmp.offset"] - mp["trim"] * par["pcmp.trim_lsb"] + par["pcmp.resid"], w["hold_b"])
+            for w in mp["windows"] if w["pc_cal"] == 0]
 
 
 def model_power(wd, params_path, ppm=0.0, t_settle=1e-6, tx_t0=0.0):
