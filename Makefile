@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 export CORNER
 
-.PHONY: help budget lane lane-behav eq vco vco-start checks test kat signoff pending plots clean train logic model pdet pdet-mc layout
+.PHONY: help budget lane lane-behav eq vco vco-start checks test kat signoff pending plots clean train logic model pdet pdet-mc layout flow sweeps datasheet
 
 help:
 	@echo "make budget              channel loss at 625 MHz, boost needed, eye estimate"
@@ -16,6 +16,9 @@ help:
 	@echo "make pdet-mc SEED=N      the power comparison's residual after its trim, kit mismatch with seed N"
 	@echo "make checks              each block's own short check at CORNER"
 	@echo "make layout [CORNER=ss]  draw fogrx_ffe, DRC, LVS, extract, then eq and lane on it (LAYOUT=check: no benches)"
+	@echo "make flow                the logic through the kit's stock OpenROAD flow (sky130hd, slow and fast corners)"
+	@echo "make sweeps [SWEEP=...]  lane from 8 start phases, model lock over ppm and channel, jitter tolerance, bathtub"
+	@echo "make datasheet           docs/datasheet.md from the last signoff run's tables (or the committed snapshot)"
 	@echo "make test                known-answer tests, the layout built, signoff run on each configuration, the pending list"
 
 budget:
@@ -55,6 +58,17 @@ pdet-mc:
 LAYOUT ?= all
 layout:
 	sh layout/build.sh $(LAYOUT)
+
+flow:
+	$(PYTHON) flow/flow.py
+
+SWEEP ?= all
+JOBS ?= 8
+sweeps:
+	$(PYTHON) benches/sweeps.py --only $(SWEEP) --jobs $(JOBS)
+
+datasheet:
+	$(PYTHON) docs/datasheet.py
 
 checks:
 	$(PYTHON) benches/check_ffe.py
