@@ -3,6 +3,12 @@ PYTHON ?= python3
 CORNER ?= tt
 export CORNER
 
+# A wrong argument stops here with one line that names what is allowed (the benches check CORNER again).
+CORNER_NAMES := tt ss ff ss_cold ff_hot_lv ss_rclow ff_rchigh
+ifneq ($(words $(CORNER)) $(filter $(CORNER),$(CORNER_NAMES)),1 $(CORNER))
+$(error CORNER=$(CORNER) is not a corner: allowed are $(CORNER_NAMES))
+endif
+
 .PHONY: help budget lane lane-behav eq vco vco-start checks test kat signoff pending plots clean train logic model pdet pdet-mc layout flow sweeps datasheet
 
 help:
@@ -52,10 +58,16 @@ pdet:
 	$(PYTHON) benches/pdet.py
 
 SEED ?= 1
+ifneq ($(shell echo '$(SEED)' | grep -Ex '[1-9][0-9]{0,3}'),$(SEED))
+$(error SEED=$(SEED): allowed are whole numbers 1 to 9999)
+endif
 pdet-mc:
 	MISMATCH_SEED=$(SEED) $(PYTHON) benches/pdet_mc.py
 
 LAYOUT ?= all
+ifneq ($(filter $(LAYOUT),all check draw),$(LAYOUT))
+$(error LAYOUT=$(LAYOUT) is not a mode: allowed are all, check, draw)
+endif
 layout:
 	sh layout/build.sh $(LAYOUT)
 
@@ -64,6 +76,12 @@ flow:
 
 SWEEP ?= all
 JOBS ?= 8
+ifneq ($(filter $(SWEEP),all phases model bathtub),$(SWEEP))
+$(error SWEEP=$(SWEEP) is not a sweep: allowed are all, phases, model, bathtub)
+endif
+ifneq ($(filter $(JOBS),1 2 3 4 5 6 7 8),$(JOBS))
+$(error JOBS=$(JOBS): allowed are 1 to 8)
+endif
 sweeps:
 	$(PYTHON) benches/sweeps.py --only $(SWEEP) --jobs $(JOBS)
 
