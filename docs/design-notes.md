@@ -2117,3 +2117,14 @@ its total W is simulated on the bin of its total W, not as its fingers. Here XM1
 XMB, XMF and the DAC units (5 um fingers, totals of 10 um and more); the switches' 8 um fingers share their total's
 bin. Part of the extracted-against-schematic boost difference (0.1 to 0.5 dB at code 7, that table) may be this, not
 wiring; not separated here. The other blocks' nf devices (fogrx_bias, la, pcmp, sqr, bdet, sa) were not checked.
+
+## Simulator settings: model bins of multi-finger devices
+
+- **Open point of issue 8, closed: are nf > 1 devices simulated on the right bin?** The kit's model bins are
+  per-finger widths, and 63 of the 71 schematic devices with nf > 1 (fogrx_bias, ffe, la, pcmp, sqr; `nf=` in
+  cells/) have their total W in another bin than W/nf. Measured (`python3 -m pytest -q tests/test_nf_binning.py`,
+  tt, 0.9 V on gate and drain): with ngspice's `ngbehavior=hsa`, which signoff's `.spiceinit` sets and
+  benches/ngspice/.spiceinit repeats for runs outside signoff, w=20 nf=4 and w=5 m=4 give equal currents (to 1e-4)
+  for nfet_01v8_lvt l=0.15, nfet_01v8 l=4 (w=80 nf=16) and pfet_01v8_lvt l=1; with a bare start-up file the first
+  differs by +8.8 %. So every run of the project (signoff's and the benches' own) bins on W/nf; the +13 % noted in
+  issue 8 was from a deck run without the project's start-up file. The test keeps the setting guarded.
