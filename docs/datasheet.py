@@ -325,14 +325,13 @@ def main():
         L.append(f"- `docs/plots/{png.name}`: {what} (written by `{made}`).")
 
     L += ["", "## The run against these sources", ""]
-    head = git(ROOT, "rev-parse", "HEAD") or "unknown"
     for sha in sorted({m.group(1) for n in CONFIGS if (m := re.match(r"commit ([0-9a-f]{40})", one(n, "run", "")))}):
         diff = git(ROOT, "diff", "--name-only", sha, "HEAD", "--", *SOURCES)
         if diff is None:
             L.append(f"- Commit {sha[:7]} is not in this repository's history: its sources are not compared.")
         else:
-            L.append(f"- Files of {', '.join(SOURCES)} changed from the run's commit {sha[:7]} to HEAD {head[:7]} "
-                     f"(where this page was written): {', '.join(diff.split()) or 'none'}.")
+            L.append(f"- Files of {', '.join(SOURCES)} changed since the run's commit {sha[:7]} (`git diff {sha[:7]} "
+                     f"HEAD` where this page was written): {', '.join(diff.split()) or 'none'}.")
     for name in CONFIGS:
         drawn = sorted(r["name"] for r in get(name, "input") if r["name"].startswith("build/"))
         L.append(f"- Build outputs the {name} run read (built in its clone, not committed): {', '.join(drawn) or 'none'}.")

@@ -162,7 +162,7 @@ The architecture's per-block current budgets are plans, not measurements, and ar
 
 ## The run against these sources
 
-- Files of cells, benches, model, rtl, tb, layout, flow, signoff, tests changed from the run's commit d12f314 to HEAD 0d8d5bb (where this page was written): signoff/pending, tests/cases/nf_binning.sp, tests/test_nf_binning.py.
+- Files of cells, benches, model, rtl, tb, layout, flow, signoff, tests changed since the run's commit d12f314 (`git diff d12f314 HEAD` where this page was written): signoff/pending, tests/cases/nf_binning.sp, tests/test_nf_binning.py.
 - Build outputs the fogrx run read (built in its clone, not committed): build/extracted/fogrx_ffe_merged.spice, build/layout/fogrx_ffe.gds.
 - Build outputs the fogrx_ffe run read (built in its clone, not committed): build/extracted/fogrx_ffe_merged.spice, build/layout/fogrx_ffe.gds.
 

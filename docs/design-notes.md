@@ -2128,3 +2128,21 @@ wiring; not separated here. The other blocks' nf devices (fogrx_bias, la, pcmp, 
   for nfet_01v8_lvt l=0.15, nfet_01v8 l=4 (w=80 nf=16) and pfet_01v8_lvt l=1; with a bare start-up file the first
   differs by +8.8 %. So every run of the project (signoff's and the benches' own) bins on W/nf; the +13 % noted in
   issue 8 was from a deck run without the project's start-up file. The test keeps the setting guarded.
+
+## The datasheet (make datasheet)
+
+- **The run's commit from the wrong clone.** The first cut took the run's clone from a command bench's
+  `command.log.cmd` (`cd CLONE && ...`); fogrx_ffe has only a deck bench, with no such file, so it fell back to this
+  working tree and recorded its HEAD (0d8d5bb, "working tree modified") for a run made on d12f314 in /work/ci5.
+  Fix: the clone is read from any `*.cmd` under the run's `spec/`, cut at `/build/signoff/` (a deck bench's `cd`
+  names its run folder), and only then falls back to this tree.
+- **Input hashes against another build.** Comparing report.json's input hashes with this tree flagged
+  `build/layout/fogrx_ffe.gds` as changed: build/ here holds other helpers' builds, not the run's, and the hashes
+  cover the cells and decks but none of the command benches' scripts. Fix: the page lists the files of cells,
+  benches, model, rtl, tb, layout, flow, signoff and tests that `git diff RUN_COMMIT HEAD` names, and lists the build
+  outputs the run read without comparing them.
+- **No signoff/fogrx_ffe.limits.toml.** The brief names one; the configuration has none (its report says "its limits
+  are its own"). The rows are read as signoff reads them: each `include`d limits file first (marked locked), then the
+  configuration's own `[[spec]]` rows (marked project).
+- Status is recomputed from each figure and its limit (a stretch row says so) and checked against the run's
+  pass/fail for that row: a disagreement stops the generator rather than print either.
