@@ -270,7 +270,8 @@ def main():
                     cells.append(f"{num(w['value'])} (worst of {len(at)} samples)")
                 else:
                     cells.append(num(at[0]["value"]) if at else "-")
-            about = r["about"] + (f" ({r['reason']})" if "reason" in r else "")
+            b = next((b for b in cfg.get("bench", []) if b["name"] == r["figure"].split(".")[0]), {})
+            about = r["about"] + "".join(f" ({t})" for t in (r.get("reason"), b.get("no_corners")) if t)
             L.append(f"| {r['name']} | {about.replace('|', chr(92) + '|')} | {limit(r)} | {r['unit']} | " + " | ".join(cells)
                      + f" | {s} | {view(name, cfg, r, {v['netlist'] for v in mine}, used)} | {r['source']} |")
         L.append("")

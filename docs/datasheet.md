@@ -24,7 +24,7 @@ View: **extracted** = the bench simulates the drawn equaliser's extraction (ever
 
 | row | about | limit | unit | tt | ss | ff | status | view | source |
 |---|---|---|---|---|---|---|---|---|---|
-| channel_loss | insertion loss at 625 MHz of the stripline trace and two connectors between 100 ohm terminations, pads excluded: the stress every other row is met against | ≥ 14 and ≤ 14.5 | dB | 14.2382 | 14.2382 | 14.2382 | met | model (channel) | specification (locked) |
+| channel_loss | insertion loss at 625 MHz of the stripline trace and two connectors between 100 ohm terminations, pads excluded: the stress every other row is met against (the channel is a passive stripline and connector model with no process, supply or temperature corner) | ≥ 14 and ≤ 14.5 | dB | 14.2382 | 14.2382 | 14.2382 | met | model (channel) | specification (locked) |
 | boost_code0 | boost at 625 MHz over DC at the lowest code | ≤ 4 | dB | -0.85 | -0.7985 | -0.7518 | met | extracted | specification (locked) |
 | boost_code7 | boost at 625 MHz over DC at the highest code | ≥ 14 | dB | 18.35 | 19.1 | 17.15 | met | extracted | specification (locked) |
 | boost_monotonic | smallest rise of the boost from one code to the next, over the 7 steps: boost rises monotonically | ≥ 0.3 | dB | 2.257 | 2.26 | 2.18 | met | extracted | specification (locked) |
@@ -46,8 +46,8 @@ View: **extracted** = the bench simulates the drawn equaliser's extraction (ever
 | lock_time | reset to lock (band, boost, phase lock and a clean PRBS check), the worse of +200 ppm and -200 ppm | ≤ 20 | us | 14.324 | 14.324 | 14.324 | met | model | specification (locked) |
 | model_errors | PRBS errors in the model after lock, over at least 1000 bits at each frequency offset | ≤ 0 | bits | 0 | 0 | 0 | met | model | specification (locked) |
 | jtol | stretch: sinusoidal jitter tolerance at 1 MHz, estimated at a BER of 1e-12 with the stated noise and jitter | ≥ 0.3 | UIpp | 4.8 | 4.8 | 6.4 | stretch met | model | specification (locked) |
-| logic_failures | failed checks in the logic's bench | ≤ 0 | checks | 0 | 0 | 0 | met | RTL | specification (locked) |
-| logic_checks | checks that the logic's bench ran and judged | ≥ 12 | checks | 28 | 28 | 28 | met | RTL | specification (locked) |
+| logic_failures | failed checks in the logic's bench (digital logic judged in RTL around the model's typical-corner lane (tests/cases/model_params_tt.txt); its process corners are the flow's) | ≤ 0 | checks | 0 | 0 | 0 | met | RTL | specification (locked) |
+| logic_checks | checks that the logic's bench ran and judged (digital logic judged in RTL around the model's typical-corner lane (tests/cases/model_params_tt.txt); its process corners are the flow's) | ≥ 12 | checks | 28 | 28 | 28 | met | RTL | specification (locked) |
 | flow_setup | worst setup slack of the routed logic at its slow corner, 125 MHz | ≥ 0 | ns | - | - | - | not measured | routed logic | specification (locked) |
 | flow_hold | worst hold slack of the routed logic at its fast corner | ≥ 0 | ns | - | - | - | not measured | routed logic | specification (locked) |
 | flow_drc | design-rule errors in the routed logic | ≤ 0 | errors | - | - | - | not measured | routed logic | specification (locked) |
