@@ -74,6 +74,8 @@ OPTIONS = spice.LANE_OPTIONS
 TSTEP = spice.LANE_TSTEP
 TRIM_STANDIN = 16      # mid trim code while no training gives one (the comparison is idle in the lane: static)
 C_AC = "100n"          # board AC-coupling capacitor, tau = 100 nF x 100 ohm = 10 us >> the run
+# make sweeps' start-phase sweep (benches/sweeps.py): ck0's offset from the bit centre when the data arrives, in UI
+START_PHASE_UI = float(os.environ["START_PHASE_UI"]) if os.environ.get("START_PHASE_UI") else None
 
 
 def tx_pwl(bits, t_launch, swing):
@@ -453,7 +455,12 @@ class Lane:
         t_arrive = t_chan + 4 * UI
         n = int(np.ceil((t_arrive - ck_first) / period))
         target = ck_first + n * period
-        t_launch = (target - (c_fe + 0.5) * UI) % UI
+        # START_PHASE_UI (make sweeps only): the launch earlier by that much, so ck0 meets the data that far after
+        # the bit centre (start_phase_ui then reads it back); unset, the offset is 0.0 and nothing else changes
+        offset = START_PHASE_UI
+        if offset is not None:
+            print(f"start_offset_ui = {offset:.4f}")
+        t_launch = (target - (c_fe + 0.5 + (offset or 0.0)) * UI) % UI
         c3 = cpu_seconds()
         # ---- step 4: the lane, one transient from the trained state ----
         t_pad0 = t_launch + UI / 2 + t_chan

@@ -127,33 +127,36 @@ def _freq(f):
     return skrf.Frequency.from_f(np.maximum(f, 1e3), unit="Hz")   # DC read at 1 kHz (phase there < 1e-4 rad)
 
 
-def channel_network(f):
-    """One side of the channel, TX card trace to RX card trace, as a scikit-rf 2-port referred to 50 ohm."""
+def channel_network(f, length_scale=1.0):
+    """One side of the channel, TX card trace to RX card trace, as a scikit-rf 2-port referred to 50 ohm.
+    length_scale multiplies the three trace lengths (line cards and backplane; the connectors stay): 1 is the
+    specification's channel, other values serve make sweeps' shorter and longer channels."""
     fr = _freq(f)
     zc, gam = np.sqrt(z_series(fr.f) / y_shunt(fr.f)), np.sqrt(z_series(fr.f) * y_shunt(fr.f))
     trace = skrf.media.DefinedGammaZ0(fr, z0_port=Z0, z0=zc, gamma=gam)
     pin = skrf.media.DefinedGammaZ0(fr, z0_port=Z0, z0=CONN_Z,
                                     gamma=2j * np.pi * fr.f * math.sqrt(CONN_EPS) / C_LIGHT)
     conn = trace.shunt_capacitor(CONN_VIA_C) ** pin.line(CONN_LEN, "m") ** trace.shunt_capacitor(CONN_VIA_C)
-    return trace.line(LC_LEN, "m") ** conn ** trace.line(BP_LEN, "m") ** conn ** trace.line(LC_LEN, "m")
+    lc, bp = LC_LEN * length_scale, BP_LEN * length_scale
+    return trace.line(lc, "m") ** conn ** trace.line(bp, "m") ** conn ** trace.line(lc, "m")
 
 
-def s21(f):
+def s21(f, length_scale=1.0):
     """Differential S21 of the channel (pads excluded), 100 ohm differential reference; complex, shape of f."""
     f = np.asarray(f, float)
-    return channel_network(f).s[:, 1, 0].reshape(f.shape)
+    return channel_network(f, length_scale).s[:, 1, 0].reshape(f.shape)
 
 
-def loss_db(f):
+def loss_db(f, length_scale=1.0):
     """Insertion loss of the channel (pads excluded) in dB."""
-    return -20 * np.log10(np.abs(s21(f)))
+    return -20 * np.log10(np.abs(s21(f, length_scale)))
 
 
-def h_bench(f, pads=True, abcd=None):
+def h_bench(f, pads=True, abcd=None, length_scale=1.0):
     """V(rx pads, differential) / V(tx open circuit, differential): TX 50 ohm, 200 fF pads at each end, channel,
     50 ohm termination:  H = R_T / (A*R_T + B + R_TX*(C*R_T + D)) for the cascade pad . channel . pad."""
     f = np.asarray(f, float)
-    a = channel_network(f).a if abcd is None else abcd(f)
+    a = channel_network(f, length_scale).a if abcd is None else abcd(f)
     if pads:
         p = np.zeros_like(a)
         p[:, 0, 0] = p[:, 1, 1] = 1

@@ -1,0 +1,970 @@
+"""make sweeps: the runs outside CI (issue 9), each point recorded, failures too, in docs/sweeps.md with its plot.
+
+    python3 benches/sweeps.py [--only all|phases|model|ppm|channel|jtol|bathtub] [--jobs 8] [--reuse]
+    make sweeps [SWEEP=phases|model|bathtub] [JOBS=8]
+
+Every point is its own process (one ngspice thread, or one Verilator model run), at most --jobs at a time; a line
+is printed as each starts and as each ends. Each point keeps its run folder under build/sweeps/ and its record
+(command, corner, commit, exit status, CPU seconds, figures) in build/sweeps/results/<sweep>.json; docs/sweeps.md
+and docs/plots/sweep_*.png are written from those records, so a sweep rerun alone replaces only its own section.
+A point that fails (non-zero exit, a figure that cannot be measured, a limit missed) is recorded as failed with
+its reason; none is dropped. --reuse takes a point's finished run folder (its record and output) instead of running
+it again; the point keeps the commit it ran on.
+
+Sweeps (corner tt throughout):
+  phases   The transistor lane from 8 start phases: `CORNER=tt START_PHASE_UI=k/8 SIGNOFF_DIR=build/sweeps/
+           phase_k python3 benches/lane.py`, k = 0..7 (ck0 that far after the bit centre when the data arrives).
+           Per run: the lane's own figures (errors, bits_checked, start_phase_ui, lock_phase_ui, eye, ...) and the
+           time to lock, measured here on the run's lane.raw:
+             phase error of ck0 edge n: phi_n = (t_n - t_launch)/UI - (c + 1/2), wrapped to [-1/2, 1/2), c the
+             limiter output's mean crossing phase over the checked bits (benches/lane.py's start and lock phase);
+             lock value phi_L = the circular mean of phi_n over the checked bits (lane.py's lock_phase_ui);
+             phi_w(n) = the circular mean of phi_n - phi_L over the word around edge n (edges n-2 .. n+2, 10 UI);
+             t_lock = the first ck0 edge after the first data at the pad (the first bit's pulse peak) from which
+             |phi_w| <= 0.1 UI to the end of the checked bits, in UI from that first data (0 when the lane starts
+             within the band). The word mean is taken because the locked loop's pattern-driven wander alone
+             reaches +-0.12 UI at single edges (the lane, tt, lock_phase_pp_ui 0.206).
+           A point passes with 0 errors in >= 127 checked bits and t_lock <= 40 UI (the lane's settling).
+  ppm      The model (model/train.py's train(), the logic in rtl/ closed around the real-number model) from reset
+           at TX offsets -300 .. +300 ppm in 50 ppm steps, on parameters characterised afresh at tt in
+           build/sweeps/model/char (model/characterise.py): lock time, errors after lock, codes, flags, eye.
+           Passes: locked, lock_time_us <= 20, no error.
+  channel  The same training at +200 and -200 ppm on channels of 0.7x, 1.0x and 1.3x the specification's trace
+           lengths (model/budget.py's length_scale; the connectors stay): the characterised pulse (chan_fir.txt,
+           which holds the pads, termination and the ffe's input) refiltered by H_s(f) / H_1(f), the bench transfer
+           (budget.h_bench) of the scaled channel over the specification's. Figures: channel loss at 625 MHz,
+           the boost it needs, lock time, trained boost code, boost_unmet, errors, eye. Passes as ppm.
+  jtol     train.jtol() at +200 ppm for f_sj = 0.1, 0.2, 0.5, 1, 2, 5, 10 MHz (its BER 1e-12 criterion with its
+           stated random jitter and noise), amplitudes train.JTOL_AMPS then up to 76.8 UIpp; plotted against the
+           0.3 UIpp stretch limit at 1 MHz (no mask drawn). The 1 MHz point passes at >= 0.3 UIpp; the others
+           have no limit.
+  bathtub  (a) transistors: the inner eye height of the equaliser output against the sampling phase across the
+           UI, from phase_0's lane.raw (its 127 checked bits, folded on the transmit clock as benches/measure.py's
+           eye does, every UI/64), with the model's equaliser output at the same codes beside it (the ppm sweep's
+           0 ppm run's eye dump); (b) the model's BER bathtub, dual-Dirac: BER(x) = rho/2 [Q((x - x_L)/sigma)
+           + Q((x_R - x)/sigma)], x_L, x_R the eye's edges inside the DJ of the limiter output's crossings (their
+           peak-to-peak phase spread, an upper bound of the dual-Dirac DJ), sigma^2 = (train.JTOL_RJ_UI UI)^2 +
+           (train.JTOL_NOISE_V / crossing slope)^2 as train.jtol assumes, rho = 64/127 (PRBS7's transition
+           density). No pass or fail: figures only.
+"""
+import argparse
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import threading
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+
+BUILD = ROOT / "build" / "sweeps"
+RESULTS = BUILD / "results"
+DOC = ROOT / "docs" / "sweeps.md"
+PLOTS = ROOT / "docs" / "plots"
+CORNER = "tt"
+UI = 800e-12
+PY = sys.executable
+
+PHASES = [k / 8 for k in range(8)]
+SETTLE_UI = 40                  # benches/lane.py's settling before the checked bits
+LOCK_BAND_UI = 0.1              # t_lock's band about the lock value
+LOCK_WORD_EDGES = 5             # ck0 edges in a word (10 UI): the running mean of t_lock
+PPMS = [-300 + 50 * k for k in range(13)]
+CHAN_SCALES = [0.7, 1.0, 1.3]
+CHAN_PPMS = [200.0, -200.0]
+JTOL_FS = [0.1e6, 0.2e6, 0.5e6, 1e6, 2e6, 5e6, 10e6]
+JTOL_PPM = 200.0
+JTOL_MORE = (12.8, 19.2, 25.6, 38.4, 51.2, 76.8)   # UIpp after train.JTOL_AMPS: the low frequencies track more
+JTOL_LIMIT = (1e6, 0.3)         # the stretch row: >= 0.3 UIpp at 1 MHz
+RHO_PRBS7 = 64 / 127
+
+SWEEPS = ["phases", "ppm", "channel", "jtol", "bathtub"]
+GROUPS = {"all": SWEEPS, "model": ["ppm", "channel", "jtol"]}
+SIGNOFF_VARS = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP",
+                "SIGNOFF_SEED")
+
+
+def rel(p):
+    try:
+        return str(Path(p).resolve().relative_to(ROOT))
+    except ValueError:
+        return str(p)
+
+
+def now():
+    return time.strftime("%H:%M:%S", time.gmtime())
+
+
+def say(msg):
+    print(f"[{now()}] {msg}", flush=True)
+
+
+def commit():
+    """HEAD of this tree, and the tracked files that differ from it (the run's sources are HEAD's only when none)."""
+    def git(*a):
+        r = subprocess.run(["git", *a], cwd=ROOT, capture_output=True, text=True)
+        return r.stdout if r.returncode == 0 else ""
+    head = git("rev-parse", "--short=10", "HEAD").strip() or "unknown"
+    dirty = [l[3:] for l in git("status", "--porcelain", "--untracked-files=no").splitlines() if l.strip()]
+    return {"commit": head, "dirty": dirty}
+
+
+def figures(text):
+    import spice
+    return spice.figures(text)
+
+
+# ---- the jobs ---------------------------------------------------------------------------------------------------
+class Job:
+    """One point: a command run in its own folder wd (stdout.txt, stderr.txt, record.json there)."""
+
+    def __init__(self, name, cmd, wd, env=None, deps=(), shown=None):
+        self.name, self.cmd, self.wd, self.env, self.deps = name, cmd, Path(wd), dict(env or {}), list(deps)
+        self.shown = shown or " ".join(f"{k}={v}" for k, v in self.env.items()) + " " + " ".join(
+            rel(c) if str(c).startswith(str(ROOT)) else str(c) for c in cmd)
+        self.record = None
+
+    def reusable(self):
+        p = self.wd / "record.json"
+        if not p.exists():
+            return None
+        r = json.loads(p.read_text())
+        return r if r.get("command") == self.shown.strip() else None
+
+    def run(self):
+        self.wd.mkdir(parents=True, exist_ok=True)
+        env = {k: v for k, v in os.environ.items() if k not in SIGNOFF_VARS and k != "START_PHASE_UI"}
+        env.update(self.env)
+        env["PYTHONUNBUFFERED"] = "1"
+        t0 = time.time()
+        with open(self.wd / "stdout.txt", "w") as out, open(self.wd / "stderr.txt", "w") as err:
+            p = subprocess.Popen([str(c) for c in self.cmd], cwd=ROOT, env=env, stdout=out, stderr=err)
+            _, status, ru = os.wait4(p.pid, 0)
+            p.returncode = os.waitstatus_to_exitcode(status)
+        rec = dict(name=self.name, command=self.shown.strip(), corner=CORNER, **commit(), rc=p.returncode,
+                   cpu_s=round(ru.ru_utime + ru.ru_stime, 1), wall_s=round(time.time() - t0, 1),
+                   started=time.strftime("%Y-%m-%d %H:%M:%S UTC", time.gmtime(t0)))
+        (self.wd / "record.json").write_text(json.dumps(rec, indent=1) + "\n")
+        return rec
+
+
+def run_jobs(jobs, n_workers, reuse=False):
+    """Run the jobs, at most n_workers at a time, each once its deps have ended; print a line as each starts and
+    ends. A job whose dependency failed is not run (recorded as such). Returns name -> record."""
+    done, failed, running = {}, set(), {}
+    todo = list(jobs)
+    lock = threading.Condition()
+    total = len(todo)
+
+    def work(job):
+        try:
+            rec = job.run()
+        except Exception as e:  # noqa: BLE001  (the runner's own failure is that point's record)
+            rec = dict(name=job.name, command=job.shown.strip(), corner=CORNER, **commit(), rc=-1, cpu_s=0.0,
+                       wall_s=0.0, error=f"runner: {e}")
+        with lock:
+            done[job.name] = rec
+            running.pop(job.name, None)
+            if rec["rc"] != 0:
+                failed.add(job.name)
+            say(f"end   {job.name}: rc {rec['rc']}, {rec['cpu_s']:.1f} CPU-s, {rec['wall_s']:.0f} s wall "
+                f"({len(done)}/{total} ended, {len(running)} running)")
+            lock.notify_all()
+
+    with lock:
+        while todo or running:
+            started = False
+            for job in list(todo):
+                if len(running) >= n_workers:
+                    break
+                if any(d in failed for d in job.deps):
+                    todo.remove(job)
+                    done[job.name] = dict(name=job.name, command=job.shown.strip(), corner=CORNER, **commit(),
+                                          rc=-1, cpu_s=0.0, wall_s=0.0,
+                                          error="not run: " + ", ".join(d for d in job.deps if d in failed)
+                                          + " failed")
+                    failed.add(job.name)
+                    say(f"skip  {job.name}: {done[job.name]['error']}")
+                    started = True
+                    continue
+                if not all(d in done for d in job.deps):
+                    continue
+                todo.remove(job)
+                rec = job.reusable() if reuse else None
+                if rec is not None:
+                    done[job.name] = rec
+                    if rec["rc"] != 0:
+                        failed.add(job.name)
+                    say(f"reuse {job.name}: rc {rec['rc']}, ran on {rec['commit']} at {rec['started']}")
+                    started = True
+                    continue
+                running[job.name] = job
+                say(f"start {job.name}: {job.shown.strip()}")
+                threading.Thread(target=work, args=(job,), daemon=True).start()
+                started = True
+            if not started:
+                lock.wait()
+    return done
+
+
+def lane_job(k):
+    off = PHASES[k]
+    wd = BUILD / f"phase_{k}"
+    # SIGNOFF_DIR absolute: lane.py's decks include files by the folder's path and ngspice runs inside it
+    return Job(f"phase_{k}", [PY, ROOT / "benches" / "lane.py"], wd,
+               env={"CORNER": CORNER, "START_PHASE_UI": f"{off:g}", "SIGNOFF_DIR": str(wd.resolve())},
+               shown=f"CORNER={CORNER} START_PHASE_UI={off:g} SIGNOFF_DIR={rel(wd)} python3 benches/lane.py")
+
+
+def point_job(name, kind, wd, deps=(), **args):
+    cmd = [PY, ROOT / "benches" / "sweeps.py", "--point", kind, "--wd", rel(wd)]
+    for k, v in args.items():
+        cmd += [f"--{k}", str(v)]
+    return Job(name, cmd, wd, env={"CORNER": CORNER}, deps=deps)
+
+
+MODEL = BUILD / "model"
+CHAR = MODEL / "char"
+
+
+def model_jobs(which):
+    jobs = [point_job("char", "char", CHAR)]
+    if "ppm" in which or "bathtub" in which:
+        ppms = PPMS if "ppm" in which else [0]
+        jobs += [point_job(f"ppm_{p:+d}", "train", MODEL / f"ppm_{p:+d}", deps=["char"], ppm=p) for p in ppms]
+    if "channel" in which:
+        jobs += [point_job(f"chan_{s:g}x_{p:+g}", "train", MODEL / f"chan_{s:g}x_{p:+g}", deps=["char"], ppm=p,
+                           scale=s) for s in CHAN_SCALES for p in CHAN_PPMS]
+    if "jtol" in which:
+        jobs += [point_job(f"jtol_{f / 1e6:g}mhz", "jtol", MODEL / f"jtol_{f / 1e6:g}mhz", deps=["char"], fsj=f)
+                 for f in JTOL_FS]
+    return jobs
+
+
+# ---- the points (run as their own process: `--point KIND`) --------------------------------------------------------
+def scaled_params(wd, scale):
+    """The characterised parameters with the channel's pulse refiltered to a scaled length (see channel above):
+    writes wd/params/{model_params,chan_fir,vco_table}.txt; returns (params path, loss_db, boost_needed_db)."""
+    import budget
+    src = CHAR / "model_params.txt"
+    d = Path(wd) / "params"
+    d.mkdir(parents=True, exist_ok=True)
+    rows = [l.split() for l in (CHAR / "chan_fir.txt").read_text().splitlines() if l.strip() and l[0] != "#"]
+    fir = np.array([float(r[-1]) for r in rows])
+    dt = UI / 32
+    # a longer channel delays the pulse by its extra trace's flight time: the record grows by that, its tail kept
+    length = 2 * budget.LC_LEN + budget.BP_LEN
+    n_out = len(fir) + max(int(math.ceil((scale - 1) * length * math.sqrt(budget.EPS_R) / budget.C_LIGHT / dt)), 0)
+    n_fft = 1 << int(math.ceil(math.log2(2 * max(len(fir), n_out))))
+    f = np.fft.rfftfreq(n_fft, dt)
+    ratio = budget.h_bench(f, length_scale=scale) / budget.h_bench(f)
+    fir_s = np.fft.irfft(np.fft.rfft(fir, n_fft) * ratio, n_fft)[:n_out]
+    with open(d / "chan_fir.txt", "w") as fh:
+        fh.write(f"# generated by benches/sweeps.py (scaled_params): {CHAR.name}/chan_fir.txt refiltered by "
+                 f"h_bench(length_scale={scale:g}) / h_bench(1) (model/budget.py); columns: t, v\n")
+        for n, x in enumerate(fir_s):
+            fh.write(f"{n * dt:.5e} {x:.6e}\n")
+    text = src.read_text().splitlines()
+    out = [f"# generated by benches/sweeps.py (scaled_params): {src.name} of {CHAR.name} with chan.n of the "
+           f"{scale:g}x channel's pulse"]
+    out += [f"chan.n {len(fir_s):.6e}" if l.split()[:1] == ["chan.n"] else l for l in text]
+    (d / "model_params.txt").write_text("\n".join(out) + "\n")
+    shutil.copy(CHAR / "vco_table.txt", d / "vco_table.txt")
+    loss = float(budget.loss_db(budget.F_NYQ, length_scale=scale))
+    need = loss - float(budget.loss_db(budget.F_LOW, length_scale=scale))
+    return d / "model_params.txt", loss, need, float(fir_s.max()), float(fir.max())
+
+
+def prebuilt(wd):
+    """The logic-around-model binary built once in the char folder, copied (times kept, so train.build keeps it)."""
+    src = CHAR / "obj_fogrx_train_tb"
+    dst = Path(wd) / "obj_fogrx_train_tb"
+    if src.exists() and not dst.exists():
+        shutil.copytree(src, dst, copy_function=shutil.copy2, symlinks=True)
+
+
+def point(kind, wd, a):
+    """Run one point in this process and write wd/result.json (figures, or the failure)."""
+    import train
+    wd = Path(wd).resolve()
+    wd.mkdir(parents=True, exist_ok=True)
+    res = {"kind": kind}
+    try:
+        if kind == "char":
+            import characterise
+            p = characterise.characterise(wd)
+            res["params"] = rel(p)
+            train.build(wd, "fogrx_train_tb")
+        elif kind == "train":
+            prebuilt(wd)
+            params = CHAR / "model_params.txt"
+            if a.scale is not None:
+                params, loss, need, pk, pk1 = scaled_params(wd, a.scale)
+                res.update(scale=a.scale, loss_db=loss, boost_needed_db=need, pulse_peak_mv=pk * 1e3,
+                           pulse_peak_1x_mv=pk1 * 1e3)
+            r = train.train(wd, params, a.ppm, with_powers=False)
+            keep = ("band", "boost", "icode", "trim", "lock", "lock_time_us", "unlocked_after", "flags", "band_fail",
+                    "boost_unmet", "err_count", "bits", "errors", "eye_height_mv", "eye_width_ui", "eye_phase_ps",
+                    "t_end_us", "failed_at_us", "cpu_s")
+            res.update({k: r[k] for k in keep if k in r})
+            res.update(ppm=a.ppm, params=rel(params), eye_file=rel(wd / f"eye_{'p' if a.ppm >= 0 else 'm'}"
+                                                                     f"{abs(a.ppm):g}.txt"))
+        elif kind == "jtol":
+            prebuilt(wd)
+            amps = tuple(train.JTOL_AMPS) + JTOL_MORE
+            j = train.jtol(wd, CHAR / "model_params.txt", JTOL_PPM, amps=amps, f_sj=a.fsj)
+            res.update(f_sj=a.fsj, ppm=JTOL_PPM, jtol_uipp=j["jtol_uipp"], bound=j["bound"], rows=j["rows"],
+                       rj_ui=j["rj_ui"], noise_mv=j["noise_mv"], amps_tried=list(amps), cpu_s=j["cpu_s"])
+        else:
+            raise SystemExit(f"unknown point kind {kind}")
+        res["ok"] = True
+    except Exception as e:  # noqa: BLE001  (recorded: a failed point is a result)
+        res.update(ok=False, error=f"{type(e).__name__}: {str(e)[-600:]}")
+    for k, v in list(res.items()):
+        if isinstance(v, float) and not math.isfinite(v):
+            res[k] = str(v)
+    (wd / "result.json").write_text(json.dumps(res, indent=1, default=float) + "\n")
+    print(json.dumps({k: v for k, v in res.items() if k != "rows"}, default=float))
+    return 0 if res["ok"] else 1
+
+
+# ---- phases: the lanes' analysis --------------------------------------------------------------------------------
+def lane_trace(folder):
+    """ck0's phase error trace of a finished lane run (see the docstring): dict of arrays and t_lock."""
+    import lane
+    import spice
+    import budget
+    folder = Path(folder)
+    deck = (folder / "lane.sp").read_text()
+    pts = [float(x) for x in re.search(r"vtxp txp 0 pwl\(([^)]*)\)", deck).group(1).split()]
+    t_launch = next(t for t, v in zip(pts[::2], pts[1::2]) if abs(v - lane.TX_CM) > 1e-6) - lane.TX_EDGE / 2
+    r = {k.lower(): v for k, v in spice.read_raw(folder / "lane.raw").items()}
+    t = r["time"]
+    vla = r["v(xlane.lop)"] - r["v(xlane.lon)"]
+    t_chan = budget.pulse_peak_delay()
+    t_pad0 = t_launch + UI / 2 + t_chan
+    t_chk = t_pad0 + SETTLE_UI * UI
+    t_end = t_chk + lane.CHECK_BITS * UI
+    vdd = float(re.search(r"(?m)^vvdd vdd 0 (\S+)", deck).group(1)) if re.search(r"(?m)^vvdd vdd 0 [0-9.]+$",
+                                                                                   deck) else 1.8
+    ck0 = lane.Lane.rising(t, r["v(xlane.ck0)"], vdd / 2)
+    c, _ = lane.Lane.crossing_phase(t, vla, t_launch, t_chk, t_end)
+    ph = (((ck0 - t_launch) / UI - (c + 0.5)) + 0.5) % 1.0 - 0.5
+    during = (ck0 > t_chk) & (ck0 < t_end)
+    lock = float(np.angle(np.mean(np.exp(2j * np.pi * ph[during]))) / (2 * np.pi))
+    d = (ph - lock + 0.5) % 1.0 - 0.5
+    h = LOCK_WORD_EDGES // 2
+    z = np.exp(2j * np.pi * d)
+    w = np.full(len(d), np.nan)
+    for n in range(h, len(d) - h):
+        w[n] = np.angle(np.mean(z[n - h:n + h + 1])) / (2 * np.pi)
+    x = (ck0 - t_pad0) / UI
+    sel = (ck0 > t_pad0) & (ck0 < t_end) & np.isfinite(w)
+    idx = np.nonzero(sel)[0]
+    t_lock = None
+    if len(idx):
+        out = idx[np.abs(w[idx]) > LOCK_BAND_UI]
+        if not len(out):
+            t_lock = 0.0
+        elif out[-1] < idx[-1]:
+            t_lock = float(max(x[out[-1] + 1], 0.0))
+    first = (ck0 > t_pad0) & (ck0 < t_pad0 + 4 * UI)
+    return dict(x=x, ph=ph, dev=d, word=w, lock=lock, t_lock=t_lock,
+                start_ph=float(ph[first][0]) if first.any() else float("nan"),
+                pp_locked=float(np.ptp(d[during])), t=t, r=r, t_launch=t_launch, t_chan=t_chan)
+
+
+def phases_results(recs):
+    pts = []
+    for k in range(len(PHASES)):
+        name = f"phase_{k}"
+        rec = recs.get(name)
+        if rec is None:
+            continue
+        wd = BUILD / name
+        out = (wd / "stdout.txt").read_text() if (wd / "stdout.txt").exists() else ""
+        err = (wd / "stderr.txt").read_text() if (wd / "stderr.txt").exists() else ""
+        f = figures(out)
+        p = dict(rec, offset_ui=PHASES[k], figures={n: f[n] for n in (
+            "bits_checked", "errors", "start_phase_ui", "lock_phase_ui", "lock_phase_pp_ui", "eye_height_mv",
+            "eye_width_ui", "latency_ui", "energy_pj_per_bit", "votes_up", "votes_dn", "boost_code", "band",
+            "icode", "replay_prbs_errors", "cpu_s") if n in f})
+        reasons = []
+        if rec["rc"] != 0:
+            tail = [l for l in err.strip().splitlines() if l.strip()][-1:] or [rec.get("error", "")]
+            reasons.append(f"exit {rec['rc']}: {tail[0][:200]}")
+        try:
+            tr = lane_trace(wd)
+            p["t_lock_ui"] = tr["t_lock"]
+            p["start_ph_ui"] = tr["start_ph"]
+            p["pp_locked_ui"] = tr["pp_locked"]
+            p["trace"] = dict(x=[round(v, 3) for v in tr["x"]], dev=[round(v, 4) for v in tr["dev"]],
+                              word=[None if not np.isfinite(v) else round(v, 4) for v in tr["word"]])
+            if tr["t_lock"] is None:
+                reasons.append("not locked by the end of the checked bits")
+            elif tr["t_lock"] > SETTLE_UI:
+                reasons.append(f"locked after the {SETTLE_UI} UI settling")
+        except Exception as e:  # noqa: BLE001
+            p["t_lock_ui"] = None
+            reasons.append(f"no phase trace: {type(e).__name__}: {e}"[:200])
+        if f.get("errors", 1) != 0:
+            reasons.append(f"{int(f['errors'])} errors" if "errors" in f else "errors not measured")
+        if f.get("bits_checked", 0) < 127:
+            reasons.append("fewer than 127 bits checked")
+        p["pass"] = not reasons
+        p["reason"] = "; ".join(reasons)
+        pts.append(p)
+    return pts
+
+
+# ---- model results ----------------------------------------------------------------------------------------------
+def read_result(name):
+    p = MODEL / name / "result.json" if name != "char" else CHAR / "result.json"
+    return json.loads(p.read_text()) if p.exists() else None
+
+
+def train_point(rec, name):
+    r = read_result(name) or {}
+    p = dict(rec, result={k: v for k, v in r.items() if k not in ("rows",)})
+    reasons = []
+    if rec["rc"] != 0 or not r.get("ok"):
+        reasons.append(r.get("error") or rec.get("error") or f"exit {rec['rc']}")
+    else:
+        lt = r["lock_time_us"]
+        lt = float(lt) if not isinstance(lt, str) else float("inf")
+        if not r["lock"] or r.get("unlocked_after"):
+            reasons.append("not locked at the end" if not r["lock"] else "lock fell after it rose")
+        if lt > 20:
+            reasons.append("lock later than 20 us" if math.isfinite(lt) else "never locked")
+        if r["errors"]:
+            reasons.append(f"{r['errors']} errors")
+        if r.get("boost_unmet"):
+            reasons.append("boost_unmet")
+        if r.get("band_fail"):
+            reasons.append("band_fail")
+    p["pass"] = not reasons
+    p["reason"] = "; ".join(reasons)
+    return p
+
+
+def model_results(sweep, recs):
+    pts = []
+    for name, rec in recs.items():
+        if name == "char":
+            continue
+        if sweep == "ppm" and name.startswith("ppm_"):
+            pts.append(train_point(rec, name))
+        elif sweep == "channel" and name.startswith("chan_"):
+            pts.append(train_point(rec, name))
+        elif sweep == "jtol" and name.startswith("jtol_"):
+            r = read_result(name) or {}
+            p = dict(rec, result=r)
+            reasons = []
+            if rec["rc"] != 0 or not r.get("ok"):
+                reasons.append(r.get("error") or rec.get("error") or f"exit {rec['rc']}")
+            elif abs(r["f_sj"] - JTOL_LIMIT[0]) < 1 and r["jtol_uipp"] < JTOL_LIMIT[1]:
+                reasons.append(f"below the {JTOL_LIMIT[1]} UIpp stretch limit")
+            p["pass"] = not reasons
+            p["reason"] = "; ".join(reasons)
+            pts.append(p)
+    return pts
+
+
+# ---- bathtub ----------------------------------------------------------------------------------------------------
+def opening_scan(t, v, t0, ui, labels, phases=64):
+    """Inner eye height at each sampling phase: for x_j = j ui/phases, min over ones minus max over zeros of
+    v(t0 + k ui + x_j) (benches/measure.py's eye before its maximum is taken). Returns (x in UI, opening in V)."""
+    k = np.arange(len(labels))
+    starts = t0 + k * ui
+    use = (starts - ui >= t[0]) & (starts + 2 * ui <= t[-1])
+    lab = np.asarray(labels)[use]
+    x = np.arange(phases) * ui / phases
+    s = np.interp(starts[use][:, None] + x[None, :], t, v)
+    return x / ui, s[lab == 1].min(axis=0) - s[lab == 0].max(axis=0)
+
+
+def q_func(z):
+    return 0.5 * math.erfc(z / math.sqrt(2))
+
+
+def bathtub_results():
+    """(a) the transistor lane's equaliser-output opening against phase (phase_0), the model's beside it;
+    (b) the model's dual-Dirac BER bathtub. Returns the section's figures (arrays for the plot included)."""
+    import measure
+    import lane
+    import train
+    out = {}
+    # (a) transistors, phase_0
+    wd = BUILD / "phase_0"
+    rec = json.loads((wd / "record.json").read_text()) if (wd / "record.json").exists() else None
+    if rec is None or not (wd / "lane.raw").exists():
+        out["lane_error"] = "phase_0 has no finished run (lane.raw)"
+    else:
+        tr = lane_trace(wd)
+        t, r = tr["t"], tr["r"]
+        veq = r["v(xlane.fop)"] - r["v(xlane.fon)"]
+        tx = measure.prbs7(127 * 4)
+        k_lo, k_hi = SETTLE_UI, SETTLE_UI + lane.CHECK_BITS
+        delays = np.arange(tr["t_chan"] - 2 * UI, tr["t_chan"] + 4 * UI, UI / 64)
+        e = measure.eye_search(t, veq, tr["t_launch"] + k_lo * UI, UI, tx[k_lo:k_hi], delays)
+        # centre the scan on the best phase: fold from half a UI before it
+        x, op = opening_scan(t, veq, e.t0 + e.phase - UI / 2, UI, tx[k_lo:k_hi])
+        out["lane"] = dict(run=rec, x=list(x - 0.5), opening_mv=list(op * 1e3), height_mv=e.height * 1e3,
+                           width_ui=e.width, open_ui=float(np.mean(op > 0)),
+                           over_60mv_ui=float(np.mean(op > 0.060)))
+    # the model: the 0 ppm training run's eye dump (equaliser and limiter outputs, d samples)
+    name = "ppm_+0"
+    res = read_result(name)
+    mrec = MODEL / name / "record.json"
+    if res is None or not res.get("ok") or not (ROOT / res["eye_file"]).exists():
+        out["model_error"] = f"{name} has no finished run with an eye dump"
+        return out
+    eye_path = ROOT / res["eye_file"]
+    t, vffe, vla, _, bits = train.read_eye_dump(eye_path)
+    ts = np.array([b[1] for b in bits])
+    lab = np.array([b[2] for b in bits])
+    d0 = train.peak_delay(CHAR / "model_params.txt") - UI / 2
+    best = None
+    for dd in d0 + np.arange(-32, 33) * UI / 32:
+        x, op = opening_scan(t, vffe, ts[0] + dd, UI, lab)
+        if best is None or op.max() > best[2].max():
+            best = (dd, x, op)
+    dd, x, op = best
+    j = int(np.argmax(op))
+    x, op = opening_scan(t, vffe, ts[0] + dd + x[j] * UI - UI / 2, UI, lab)
+    out["model_eye"] = dict(run=json.loads(mrec.read_text()), x=list(x - 0.5), opening_mv=list(op * 1e3),
+                            height_mv=float(op.max() * 1e3), open_ui=float(np.mean(op > 0)))
+    # (b) dual-Dirac from the limiter output's crossings against the transmit clock
+    i = np.nonzero(np.sign(vla[1:]) != np.sign(vla[:-1]))[0]
+    tc = t[i] + (0 - vla[i]) * (t[i + 1] - t[i]) / (vla[i + 1] - vla[i])
+    slope = float(np.median(np.abs(vla[i + 1] - vla[i]) / (t[i + 1] - t[i])))
+    phc = ((tc - ts[0]) / UI) % 1.0
+    cm = float(np.angle(np.mean(np.exp(2j * np.pi * phc))) / (2 * np.pi))
+    dev = (phc - cm + 0.5) % 1.0 - 0.5
+    dj = float(np.ptp(dev))
+    sigma = math.hypot(train.JTOL_RJ_UI, train.JTOL_NOISE_V / slope / UI)
+    xs = np.linspace(0, 1, 201)                 # sampling phase from the mean crossing, UI
+    xl, xr = dev.max(), 1 + dev.min()          # the eye's edges inside the crossings' spread
+    ber = np.array([RHO_PRBS7 / 2 * (q_func((xx - xl) / sigma) + q_func((xr - xx) / sigma)) for xx in xs])
+    open12 = float(np.mean(ber <= 1e-12))
+    # the d samplers' phase after lock (where the CDR sits) against the same mean crossing
+    _, _, samp = train.read_margin_dump(eye_path)
+    sph = ((samp - ts[0]) / UI - cm) % 1.0
+    samp_ph = float(np.angle(np.mean(np.exp(2j * np.pi * sph))) / (2 * np.pi)) % 1.0
+    ber_at = RHO_PRBS7 / 2 * (q_func((samp_ph - xl) / sigma) + q_func((xr - samp_ph) / sigma))
+    out["model_bathtub"] = dict(run=json.loads(mrec.read_text()), x=list(xs), ber=[float(b) for b in ber],
+                                dj_ui=dj, sigma_ui=sigma, rj_ui=train.JTOL_RJ_UI, noise_mv=train.JTOL_NOISE_V * 1e3,
+                                slope_v_per_ui=slope * UI, crossings=int(len(tc)), open_1e12_ui=open12,
+                                sampler_phase_ui=samp_ph, ber_at_sampler=float(ber_at), xl=float(xl), xr=float(xr))
+    return out
+
+
+# ---- plots ------------------------------------------------------------------------------------------------------
+def _plt():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    plt.rcParams.update({"font.size": 7, "axes.titlesize": 8, "lines.linewidth": 0.9})
+    return plt
+
+
+def _save(fig, name):
+    PLOTS.mkdir(parents=True, exist_ok=True)
+    path = PLOTS / name
+    fig.tight_layout()
+    fig.savefig(path, dpi=90)
+    fig.clf()
+    return rel(path)
+
+
+def plot_phases(pts, tag):
+    plt = _plt()
+    fig, ax = plt.subplots(figsize=(6.4, 3.4))
+    cmap = plt.get_cmap("viridis")
+    for p in pts:
+        tr = p.get("trace")
+        if not tr:
+            continue
+        x = np.array(tr["x"])
+        w = np.array([np.nan if v is None else v for v in tr["word"]])
+        k = (x > -2) & (x < SETTLE_UI + 130)
+        c = cmap(p["offset_ui"])
+        lab = f"{p['offset_ui'] * 8:.0f}/8 UI: " + (f"lock {p['t_lock_ui']:.0f} UI" if p.get("t_lock_ui") is not None
+                                                     else "no lock") + f", {p['figures'].get('errors', '?'):g} err" \
+            if isinstance(p["figures"].get("errors"), (int, float)) else f"{p['offset_ui'] * 8:.0f}/8 UI"
+        ax.plot(x[k], np.array(tr["dev"])[k], color=c, lw=0.4, alpha=0.45)
+        ax.plot(x[k], w[k], color=c, lw=1.1, label=lab)
+    ax.axhspan(-LOCK_BAND_UI, LOCK_BAND_UI, color="0.85", zorder=0)
+    ax.axvline(SETTLE_UI, color="k", ls="--", lw=0.7)
+    ax.text(SETTLE_UI + 1, -0.47, "checked bits from here", fontsize=6)
+    ax.set_xlabel("UI from the first data at the pad")
+    ax.set_ylabel("ck0 phase error from lock (UI)")
+    ax.set_ylim(-0.5, 0.5)
+    ax.legend(fontsize=5.5, ncol=2, loc="upper right")
+    ax.set_title(f"transistor lane, tt, 8 start phases: ck0 phase error (thin: each edge; thick: word mean) [{tag}]")
+    return _save(fig, "sweep_phases.png")
+
+
+def plot_ppm(pts, tag):
+    plt = _plt()
+    fig, ax = plt.subplots(figsize=(5.6, 3.0))
+    for p in pts:
+        r = p["result"]
+        lt = r.get("lock_time_us")
+        ok = isinstance(lt, (int, float)) and math.isfinite(lt)
+        y = lt if ok else 26.0
+        ax.plot(r.get("ppm", float(p["name"].split("_")[1])), y, "o" if p["pass"] else "x",
+                color="tab:blue" if p["pass"] else "tab:red", ms=5)
+    ax.axhline(20, color="k", ls="--", lw=0.7)
+    ax.text(-300, 20.3, "limit 20 us", fontsize=6)
+    ax.set_xlabel("TX frequency offset (ppm)")
+    ax.set_ylabel("reset to lock (us)")
+    ax.set_ylim(0, 27)
+    ax.set_title(f"model, tt: lock time over frequency offset (x: failed point, plotted at 26 us) [{tag}]")
+    return _save(fig, "sweep_ppm.png")
+
+
+def plot_channel(pts, tag):
+    plt = _plt()
+    fig, axs = plt.subplots(1, 3, figsize=(7.0, 2.6))
+    for p in pts:
+        r = p["result"]
+        if "scale" not in r:
+            continue
+        m = "o" if r.get("ppm", 0) > 0 else "s"
+        col = "tab:blue" if p["pass"] else "tab:red"
+        lt = r.get("lock_time_us")
+        lt = lt if isinstance(lt, (int, float)) and math.isfinite(lt) else 26.0
+        axs[0].plot(r["loss_db"], lt, m, color=col, ms=4, mfc="none" if r.get("ppm", 0) < 0 else col)
+        axs[1].plot(r["loss_db"], r.get("boost", np.nan), m, color=col, ms=4, mfc="none" if r.get("ppm", 0) < 0
+                    else col)
+        axs[2].plot(r["loss_db"], r.get("eye_height_mv", np.nan), m, color=col, ms=4,
+                    mfc="none" if r.get("ppm", 0) < 0 else col)
+    axs[0].axhline(20, color="k", ls="--", lw=0.7)
+    for a, yl in zip(axs, ("reset to lock (us)", "trained boost code", "model eye height (mV, ffe out)")):
+        a.set_xlabel("channel loss at 625 MHz (dB)")
+        a.set_ylabel(yl)
+        a.axvline(14.24, color="0.6", lw=0.6)
+    axs[1].set_ylim(-0.3, 7.3)
+    axs[0].set_title("filled: +200 ppm, open: -200 ppm", fontsize=6)
+    axs[1].set_title(f"model, tt, 0.7x / 1.0x / 1.3x length [{tag}]", fontsize=7)
+    return _save(fig, "sweep_channel.png")
+
+
+def plot_jtol(pts, tag):
+    plt = _plt()
+    fig, ax = plt.subplots(figsize=(5.0, 3.2))
+    fs, js, bd = [], [], []
+    for p in pts:
+        r = p["result"]
+        if not r.get("ok"):
+            continue
+        fs.append(r["f_sj"])
+        js.append(r["jtol_uipp"])
+        bd.append(r["bound"])
+    o = np.argsort(fs)
+    fs, js, bd = np.array(fs)[o], np.array(js)[o], np.array(bd)[o]
+    if len(fs):
+        ax.loglog(fs, np.maximum(js, 1e-2), "-o", color="tab:blue", ms=4, label="model, largest amplitude passed")
+        if bd.any():
+            ax.plot(fs[bd], js[bd], "^", color="tab:orange", ms=6, label="every amplitude passed (lower bound)")
+    ax.plot([JTOL_LIMIT[0]], [JTOL_LIMIT[1]], "*", color="k", ms=9, label="stretch limit 0.3 UIpp at 1 MHz")
+    ax.set_xlabel("sinusoidal jitter frequency (Hz)")
+    ax.set_ylabel("tolerated SJ (UIpp), BER 1e-12")
+    ax.grid(which="both", alpha=0.3)
+    ax.legend(fontsize=6)
+    rj = next((p["result"]["rj_ui"] for p in pts if p["result"].get("ok")), None)
+    nz = next((p["result"]["noise_mv"] for p in pts if p["result"].get("ok")), None)
+    ax.set_title(f"model, tt, +{JTOL_PPM:g} ppm; RJ {rj} UI rms, noise {nz} mV rms assumed [{tag}]")
+    return _save(fig, "sweep_jtol.png")
+
+
+def plot_bathtub(b, tag):
+    plt = _plt()
+    fig, axs = plt.subplots(1, 2, figsize=(7.0, 2.9))
+    if "lane" in b:
+        axs[0].plot(b["lane"]["x"], b["lane"]["opening_mv"], color="tab:blue", label="transistors (phase_0 lane)")
+    if "model_eye" in b:
+        axs[0].plot(b["model_eye"]["x"], b["model_eye"]["opening_mv"], color="tab:green", ls="--",
+                    label="model (0 ppm training run)")
+    axs[0].axhline(60, color="k", ls=":", lw=0.7)
+    axs[0].axhline(0, color="k", lw=0.5)
+    axs[0].set_xlabel("sampling phase from the best (UI)")
+    axs[0].set_ylabel("inner eye height (mV)")
+    axs[0].set_title("(a) equaliser output: eye height against phase", fontsize=7)
+    axs[0].legend(fontsize=6)
+    if "model_bathtub" in b:
+        m = b["model_bathtub"]
+        axs[1].semilogy(m["x"], np.maximum(m["ber"], 1e-30), color="tab:green")
+        axs[1].axhline(1e-12, color="k", ls=":", lw=0.7)
+        axs[1].axvline(m["sampler_phase_ui"], color="tab:purple", lw=0.7, label="samplers after lock")
+        axs[1].set_ylim(1e-18, 1)
+        axs[1].legend(fontsize=6)
+        axs[1].set_title(f"(b) model, dual-Dirac: DJ {m['dj_ui']:.3f} UI, sigma {m['sigma_ui']:.4f} UI", fontsize=7)
+    axs[1].set_xlabel("sampling phase from the mean crossing (UI)")
+    axs[1].set_ylabel("BER")
+    fig.suptitle(f"tt bathtub and margin scan [{tag}]", fontsize=7)
+    return _save(fig, "sweep_bathtub.png")
+
+
+# ---- the record and the page ------------------------------------------------------------------------------------
+def commits_of(pts):
+    cs = sorted({p.get("commit", "?") + (" (modified: " + ", ".join(p["dirty"]) + ")" if p.get("dirty") else "")
+                 for p in pts})
+    return "; ".join(cs) if cs else "none"
+
+
+def fmt(v, f="{:.3f}"):
+    if v is None:
+        return "-"
+    if isinstance(v, str):
+        return v
+    if isinstance(v, bool):
+        return str(int(v))
+    if isinstance(v, float) and not math.isfinite(v):
+        return "inf"
+    if isinstance(v, float) and v.is_integer() and f == "{:g}":
+        return f"{int(v)}"
+    return f.format(v)
+
+
+def verdict(p):
+    return "pass" if p["pass"] else "**FAIL**: " + p["reason"].replace("|", "/").replace("\n", " ")[:300]
+
+
+def section_phases(res):
+    pts = res["points"]
+    L = ["## 1. Transistor lane from 8 start phases (tt)", "",
+         f"Run: `{res['command']}` ({res['ran']}), corner tt, commit {commits_of(pts)}. Each point: "
+         "`CORNER=tt START_PHASE_UI=<offset> SIGNOFF_DIR=build/sweeps/phase_<k> python3 benches/lane.py` "
+         "(the cells from cells/, the equaliser's schematic; codes from the model's training in the same run).",
+         "",
+         f"Time to lock: the first ck0 edge after the first data at the pad (the first bit's pulse peak) from which "
+         f"the word mean ({LOCK_WORD_EDGES} ck0 edges, 10 UI) of ck0's phase error stays within "
+         f"+-{LOCK_BAND_UI} UI of its lock value (the circular mean over the checked bits) to the end of the run, "
+         f"in UI from that first data. Pass: 0 errors in >= 127 checked bits and locked within the "
+         f"{SETTLE_UI} UI settling.", "",
+         "| offset (UI) | start phase (UI) | time to lock (UI) | lock phase (UI) | locked pp (UI) | bits checked | "
+         "errors | eye (mV / UI) | CPU-s | verdict |", "|---|---|---|---|---|---|---|---|---|---|"]
+    for p in pts:
+        f = p["figures"]
+        L.append(f"| {p['offset_ui']:.3f} | {fmt(p.get('start_ph_ui'))} | {fmt(p.get('t_lock_ui'), '{:.1f}')} | "
+                 f"{fmt(f.get('lock_phase_ui'))} | {fmt(p.get('pp_locked_ui'))} | {fmt(f.get('bits_checked'), '{:g}')}"
+                 f" | {fmt(f.get('errors'), '{:g}')} | {fmt(f.get('eye_height_mv'), '{:.1f}')} / "
+                 f"{fmt(f.get('eye_width_ui'))} | {fmt(p.get('cpu_s'), '{:.0f}')} | {verdict(p)} |")
+    L += ["", f"![phase error traces]({res['plot']})", ""]
+    return L
+
+
+def section_ppm(res):
+    pts = res["points"]
+    L = ["## 2a. Model: lock time over frequency offset (tt)", "",
+         f"Run: `{res['command']}` ({res['ran']}), corner tt, commit {commits_of(pts)}. Parameters: characterised "
+         f"afresh in this run (model/characterise.py at tt into build/sweeps/model/char, {res.get('char', '')}). "
+         "Each point: train.train(wd, params, ppm) from reset (`python3 benches/sweeps.py --point train --ppm X`). "
+         "Pass: locked and held, lock within 20 us, no error after lock.", "",
+         "| ppm | lock (us) | errors / bits | band | boost | icode | trim | flags | eye (mV / UI) | CPU-s | verdict |",
+         "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for p in sorted(pts, key=lambda q: q["result"].get("ppm", 0)):
+        r = p["result"]
+        L.append(f"| {fmt(r.get('ppm'), '{:+g}')} | {fmt(r.get('lock_time_us'), '{:.2f}')} | "
+                 f"{fmt(r.get('errors'), '{:g}')} / {fmt(r.get('bits'), '{:g}')} | {fmt(r.get('band'), '{:g}')} | "
+                 f"{fmt(r.get('boost'), '{:g}')} | {fmt(r.get('icode'), '{:g}')} | {fmt(r.get('trim'), '{:g}')} | "
+                 f"{fmt(r.get('flags'), '{:g}')} | {fmt(r.get('eye_height_mv'), '{:.1f}')} / "
+                 f"{fmt(r.get('eye_width_ui'))} | {fmt(p.get('cpu_s'), '{:.0f}')} | {verdict(p)} |")
+    L += ["", f"![lock time over ppm]({res['plot']})", ""]
+    return L
+
+
+def section_channel(res):
+    pts = res["points"]
+    L = ["## 2b. Model: shorter and longer channel (tt)", "",
+         f"Run: `{res['command']}` ({res['ran']}), corner tt, commit {commits_of(pts)}. The characterised pulse "
+         "(chan_fir.txt) refiltered by model/budget.py's h_bench(length_scale=s) / h_bench(1): the three traces "
+         "scaled, the connectors, pads, termination and the ffe's input load kept. Each point: "
+         "`python3 benches/sweeps.py --point train --ppm X --scale s`. Pass as 2a, and no boost_unmet.", "",
+         "| length | loss at 625 MHz (dB) | boost needed (dB) | ppm | lock (us) | boost code | boost_unmet | "
+         "errors / bits | eye (mV / UI) | CPU-s | verdict |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for p in sorted(pts, key=lambda q: (q["result"].get("scale", 0), -q["result"].get("ppm", 0))):
+        r = p["result"]
+        L.append(f"| {fmt(r.get('scale'), '{:g}')}x | {fmt(r.get('loss_db'), '{:.2f}')} | "
+                 f"{fmt(r.get('boost_needed_db'), '{:.2f}')} | {fmt(r.get('ppm'), '{:+g}')} | "
+                 f"{fmt(r.get('lock_time_us'), '{:.2f}')} | {fmt(r.get('boost'), '{:g}')} | "
+                 f"{fmt(r.get('boost_unmet'), '{:g}')} | {fmt(r.get('errors'), '{:g}')} / {fmt(r.get('bits'), '{:g}')}"
+                 f" | {fmt(r.get('eye_height_mv'), '{:.1f}')} / {fmt(r.get('eye_width_ui'))} | "
+                 f"{fmt(p.get('cpu_s'), '{:.0f}')} | {verdict(p)} |")
+    L += ["", f"![channel sweep]({res['plot']})", ""]
+    return L
+
+
+def section_jtol(res):
+    pts = res["points"]
+    ok = [p for p in pts if p["result"].get("ok")]
+    rj = ok[0]["result"]["rj_ui"] if ok else "?"
+    nz = ok[0]["result"]["noise_mv"] if ok else "?"
+    L = ["## 2c. Model: jitter tolerance curve (tt)", "",
+         f"Run: `{res['command']}` ({res['ran']}), corner tt, commit {commits_of(pts)}. Each point: train.jtol(wd, "
+         f"params, +{JTOL_PPM:g} ppm, f_sj) (`python3 benches/sweeps.py --point jtol --fsj F`): the logic trains "
+         "with no jitter, then the TX's sinusoidal jitter steps up through the amplitudes (train.JTOL_AMPS, then "
+         + ", ".join(f"{a:g}" for a in JTOL_MORE) + " UIpp); an amplitude passes with lock held, no PRBS error "
+         f"and every d sample's timing margin >= 7.03 sigma (BER 1e-12), sigma from the assumed random jitter "
+         f"**{rj} UI rms** and noise **{nz} mV rms** at the samplers' input (train.JTOL_RJ_UI, JTOL_NOISE_V). "
+         "Tolerance = the largest amplitude passed before the first that fails. Limit: the 0.3 UIpp stretch row at "
+         "1 MHz only; no mask is drawn (the 1000BASE-KX mask is not quoted here from memory).", "",
+         "| f_sj (MHz) | tolerated (UIpp) | first failing amplitude (UIpp): why | CPU-s | verdict |",
+         "|---|---|---|---|---|"]
+    for p in sorted(pts, key=lambda q: q["result"].get("f_sj", 0)):
+        r = p["result"]
+        why = "-"
+        if r.get("ok"):
+            bad = [w for w in r["rows"] if not w["ok"]]
+            if bad:
+                w = bad[0]
+                m = w["margin_min_ui"]
+                why = (f"{w['amp_uipp']:g}: margin {fmt(m)} UI against 7.03 x {fmt(w['sigma_ui'], '{:.4f}')} UI, "
+                       f"{w['errors']} errors" + ("" if w.get("lock_held", True) else ", lock lost"))
+            else:
+                why = "none failed: a lower bound"
+        L.append(f"| {fmt(r.get('f_sj', 0) / 1e6, '{:g}')} | {fmt(r.get('jtol_uipp'), '{:g}')}"
+                 f"{'+' if r.get('bound') else ''} | {why} | {fmt(p.get('cpu_s'), '{:.0f}')} | {verdict(p)} |")
+    L += ["", f"![jitter tolerance]({res['plot']})", ""]
+    return L
+
+
+def section_bathtub(res):
+    b = res["figures"]
+    L = ["## 3. Bathtub and margin scan (tt)", "",
+         f"Run: `{res['command']}` ({res['ran']}), corner tt. Figures only (no limit is judged here).", ""]
+    if "lane" in b:
+        a = b["lane"]
+        L += [f"(a) **Transistors**: the equaliser output (xlane.fop - xlane.fon) of phase_0 "
+              f"(`{a['run']['command']}`, commit {commits_of([a['run']])}), its 127 checked bits folded on the "
+              f"transmit clock, inner height (lowest one - highest zero) every UI/64 across the UI: best "
+              f"{a['height_mv']:.1f} mV, width at 0 V {a['width_ui']:.3f} UI (lane.py's eye), open (> 0) over "
+              f"{a['open_ui']:.3f} UI and above 60 mV over {a['over_60mv_ui']:.3f} UI."]
+    else:
+        L += [f"(a) transistors: **not measured**: {b.get('lane_error')}"]
+    if "model_eye" in b:
+        m = b["model_eye"]
+        L += ["", f"The **model**'s equaliser output beside it (the 0 ppm training run's last 200 UI, "
+              f"`{m['run']['command']}`, commit {commits_of([m['run']])}): best {m['height_mv']:.1f} mV, open over "
+              f"{m['open_ui']:.3f} UI."]
+    if "model_bathtub" in b:
+        m = b["model_bathtub"]
+        L += ["", f"(b) **Model BER bathtub, dual-Dirac** (same run): the limiter output's {m['crossings']} "
+              f"crossings against the transmit clock spread over DJ = {m['dj_ui']:.4f} UI peak to peak (taken as "
+              f"the dual-Dirac DJ, an upper bound); sigma = {m['sigma_ui']:.4f} UI from the assumed "
+              f"{m['rj_ui']} UI rms random jitter and {m['noise_mv']:g} mV rms noise over the crossing slope "
+              f"{m['slope_v_per_ui'] * 1e3:.1f} mV/UI; transition density 64/127. Eye open at BER <= 1e-12 over "
+              f"{m['open_1e12_ui']:.3f} UI; the d samplers sit at {m['sampler_phase_ui']:.3f} UI after the mean "
+              f"crossing, where the estimate is {m['ber_at_sampler']:.1e}."]
+    elif "model_error" in b:
+        L += ["", f"(b) model bathtub: **not measured**: {b['model_error']}"]
+    L += ["", f"![bathtub]({res['plot']})", ""]
+    return L
+
+
+SECTIONS = {"phases": section_phases, "ppm": section_ppm, "channel": section_channel, "jtol": section_jtol,
+            "bathtub": section_bathtub}
+
+
+def write_doc():
+    L = ["<!-- generated by benches/sweeps.py (make sweeps) from build/sweeps/results/*.json: do not edit by hand -->",
+         "# fogrx sweeps", "",
+         "The runs outside CI (issue 9). Every point of every sweep is listed, failed ones too, with the command, "
+         "corner and commit it ran on; a sweep rerun alone (`make sweeps SWEEP=...`) replaces its own section only. "
+         "Definitions and criteria: benches/sweeps.py's docstring, repeated in each section.", ""]
+    n_fail = 0
+    for s in SWEEPS:
+        p = RESULTS / f"{s}.json"
+        if not p.exists():
+            L += [f"## {s}", "", f"Not run yet (`make sweeps SWEEP={s}`).", ""]
+            continue
+        res = json.loads(p.read_text())
+        L += SECTIONS[s](res)
+        n_fail += sum(1 for q in res.get("points", []) if not q["pass"])
+    DOC.write_text("\n".join(L) + "\n")
+    return n_fail
+
+
+def strip(pts):
+    """Records without the bulky arrays the plots need (they stay in the run folders)."""
+    return pts
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--only", default="all", help="all, model, or a comma list of " + ", ".join(SWEEPS))
+    ap.add_argument("--jobs", type=int, default=8, help="points run at once (default 8)")
+    ap.add_argument("--reuse", action="store_true", help="take finished run folders instead of running them again")
+    ap.add_argument("--point", help=argparse.SUPPRESS)
+    ap.add_argument("--wd", help=argparse.SUPPRESS)
+    ap.add_argument("--ppm", type=float, default=0.0, help=argparse.SUPPRESS)
+    ap.add_argument("--scale", type=float, default=None, help=argparse.SUPPRESS)
+    ap.add_argument("--fsj", type=float, default=1e6, help=argparse.SUPPRESS)
+    a = ap.parse_args()
+    if a.point:
+        return point(a.point, ROOT / a.wd, a)
+    which = []
+    for w in a.only.split(","):
+        w = w.strip()
+        if w in GROUPS:
+            which += GROUPS[w]
+        elif w in SWEEPS:
+            which.append(w)
+        else:
+            raise SystemExit(f"--only {w}: allowed are all, model, {', '.join(SWEEPS)}")
+    which = [s for s in SWEEPS if s in which]
+    cmd = "python3 benches/sweeps.py " + " ".join(
+        x for x in (f"--only {a.only}", f"--jobs {a.jobs}", "--reuse" if a.reuse else "") if x)
+    ran = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
+    jobs = []
+    if "phases" in which:
+        jobs += [lane_job(k) for k in range(len(PHASES))]
+    elif "bathtub" in which:
+        jobs.append(lane_job(0))
+    if any(s in which for s in ("ppm", "channel", "jtol", "bathtub")):
+        jobs = [j for j in model_jobs(which)[:1]] + jobs + model_jobs(which)[1:]
+    say(f"sweeps {', '.join(which)}: {len(jobs)} points, {a.jobs} at a time, corner {CORNER}, "
+        f"commit {commit()['commit']}")
+    recs = run_jobs(jobs, max(1, a.jobs), reuse=a.reuse)
+    RESULTS.mkdir(parents=True, exist_ok=True)
+    tag = commit()["commit"]
+    for s in which:
+        res = dict(sweep=s, command=cmd, ran=ran)
+        if s == "phases":
+            res["points"] = phases_results(recs)
+            res["plot"] = plot_phases(res["points"], tag).replace("docs/", "", 1)
+            for p in res["points"]:
+                p.pop("trace", None)
+        elif s in ("ppm", "channel", "jtol"):
+            res["points"] = model_results(s, recs)
+            c = read_result("char") or {}
+            res["char"] = ("params " + c["params"]) if c.get("ok") else ("characterisation failed: "
+                                                                          + str(c.get("error")))
+            res["plot"] = {"ppm": plot_ppm, "channel": plot_channel, "jtol": plot_jtol}[s](res["points"], tag)
+            res["plot"] = res["plot"].replace("docs/", "", 1)
+        else:
+            b = bathtub_results()
+            res["plot"] = plot_bathtub(b, tag).replace("docs/", "", 1)
+            for k in ("lane", "model_eye", "model_bathtub"):
+                if k in b:
+                    b[k] = {n: v for n, v in b[k].items() if not isinstance(v, list)}
+            res["figures"] = b
+            res["points"] = []
+        (RESULTS / f"{s}.json").write_text(json.dumps(res, indent=1, default=float) + "\n")
+    n_fail = write_doc()
+    say(f"written {rel(DOC)}; {n_fail} recorded point(s) failed")
+    return 1 if n_fail else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
