@@ -644,6 +644,19 @@ at 15. Not in this block: the fix belongs to the comparison and its search (ripp
 windows, or an average over more windows), for their owners; alpha 0.904 gives ff its widest code (4) once the
 trim is right (model_power on the model bench's ff parameters, and scratch kscan at k = 1.13).
 
+Re-run at the crossings with alpha 0.904 (issue 9; `SIGNOFF_DIR=build/lead/la/<c> CORNER=<c> python3
+benches/check_la.py` on commit 0b1c9b4's cells, which are run F's):
+
+| alpha at 100 (from no data) / 100 / 200 / 300 / 700 mVppd; PRBS7 at 300 | ff_hot_lv | ss_rclow |
+|---|---|---|
+| | 0.833 / 0.874 / 0.879 / 0.892 / 0.899; 0.882 | 0.869 / 0.885 / 0.894 / 0.899 / 0.901; 0.896 |
+| bench cpu_s | 203 | 255 |
+
+As at 0.85, the low end reads low at the hot, res-low crossings: 0.833 from no data at 100 mVppd (8 % under
+0.904, the loop not yet settled after 700 ns from the clamp, as item 11), 0.874 once settled; at the 200 to
+300 mVppd the lane trains at, 0.879 to 0.899. The lane's rows are judged at tt, ss and ff, where the power
+comparison holds the model's code (pdet 0 disagreements); no crossed-corner lane is run.
+
 ## fogrx_sqr and fogrx_bias: design notes
 
 Runs: `CORNER=tt python3 benches/check_sqr.py` (and ss, ff); scratch studies named below were one-off decks on the
