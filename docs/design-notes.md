@@ -645,7 +645,7 @@ windows, or an average over more windows), for their owners; alpha 0.904 gives f
 trim is right (model_power on the model bench's ff parameters, and scratch kscan at k = 1.13).
 
 Re-run at the crossings with alpha 0.904 (issue 9; `SIGNOFF_DIR=build/lead/la/<c> CORNER=<c> python3
-benches/check_la.py` on commit 0b1c9b4's cells, which are run F's):
+benches/check_la.py` on the cells of d12f314, run F's, unchanged since):
 
 | alpha at 100 (from no data) / 100 / 200 / 300 / 700 mVppd; PRBS7 at 300 | ff_hot_lv | ss_rclow |
 |---|---|---|
