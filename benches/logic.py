@@ -33,6 +33,11 @@ Cases (each a Verilator run):
   dead_ring    no word clock: the state time-outs
   phase_0..7   the reference started 0..7 ns late and the ring moved by 0.07 % a step: the count phase and the
                counts' boundaries against the search (design review R4)
+  drift_hot, drift_cold   band tracking after lock (design review L4): the ring's drift at fixed codes set to the
+               worst measured (vco.drift_per_c 0.26 %/C, drift_per_v 0.32 /V); from 15 us (after lock) its
+               temperature ramps +55 C (-50 C) at 5 C/us, about a million times faster than a die warms, then its
+               supply steps -30 mV (+30 mV): two band hops or more, lock held with no PRBS error, the read-back of
+               band, hops and icode after them
 
 Prints each check as `check NAME = 1|0` with what it judged, the figures as `name = number`, then `checks`,
 `failures` and `cpu_s` (this process and every child). Exits non-zero when a build or run fails or a figure
@@ -67,6 +72,9 @@ LIB = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.ref/sky13
 LOCK_LIMIT_US = 20.0     # specification: reset to lock with +-200 ppm
 F_VERIFY_PCT = 0.8       # VERIFY passes at |count - 256| <= 1: the ring within 2/256 of 625 MHz
 T_REF = 8e-9
+DRIFT_PER_C = 0.0026     # 1/C, the worst of the vco bench's drift over its seven corners (ss_cold)
+DRIFT_PER_V = 0.32       # 1/V, the worst of its supply drift (ss_cold 0.32, ff_rchigh 0.29)
+HOP_ERR_PCT = 0.35       # a hop's frequency error: a third of what the proportional path holds (rho Kp ~ 1 %)
 
 
 def rtl_sources():
@@ -209,6 +217,9 @@ def make_lanes(wd, base):
     kw, note = short_channel(base, "bands 20 % apart, 625 MHz half-way between bands 6 and 7")
     lanes["rail_bound"] = write_lane(wd / "lane_rail_bound", base, note,
                                      table=synth_table(lambda b: 625e6 * 1.2 ** (b - 6.5), lsb), **kw)
+    # band tracking: the worst drift measured on the ring (vco bench: 0.26 %/C at ss_cold, 0.32 /V at ff_rchigh)
+    lanes["drift"] = write_lane(wd / "lane_drift", base, "ring drift 0.26 %/C and 0.32 /V (the worst measured)",
+                                params={"vco.drift_per_c": DRIFT_PER_C, "vco.drift_per_v": DRIFT_PER_V})
     # the count phase: each phase run also moves the whole ring by 0.07 % (about 1.2 LSB), so over the eight runs
     # the counts' +-1 boundaries fall at every place in the search's windows
     for k in range(8):
@@ -313,6 +324,14 @@ def main():
     }
     for k in range(8):
         cases[f"phase_{k}"] = p(f"phase_{k}", "+ppm=0", f"+ref_delay_ps={1000 * k}", "+hold_cycles=50")
+    # band tracking: lock at 14.3 us, the ramp from 15 us for 11 (10) us, the supply step 0.5 us after its end, the
+    # hold to 27.3 us (1620 cycles after lock)
+    cases["drift_hot"] = p("drift", "+ppm=200", "+drift_t0=15e-6", "+dtemp_rate=5e6", "+dtemp_span=55",
+                           "+dvdd_step=-0.03", "+dvdd_t0=26.5e-6", "+hold_cycles=1620", "+max_cycles=4500",
+                           "+regs_read=1")
+    cases["drift_cold"] = p("drift", "+ppm=-200", "+drift_t0=15e-6", "+dtemp_rate=-5e6", "+dtemp_span=50",
+                            "+dvdd_step=0.03", "+dvdd_t0=25.5e-6", "+hold_cycles=1500", "+max_cycles=4500",
+                            "+regs_read=1")
     c0 = cpu()
     res = run_cases(exe, wd, cases, jobs=a.jobs)
     cost["verilator_runs"] = cpu() - c0
@@ -435,6 +454,30 @@ def main():
           f"no word clock: no_wclk, a search state's time-out, restarts used up, FAIL (flags = {fl})")
     check("no_watchdog", all(res[c]["watchdog"] == "0" for c in res),
           "every run ended by lock and hold or by FAIL, none by the bench's watchdog")
+    # band tracking (L4)
+    for c, d, n in (("drift_hot", "hops_dn", "hops_up"), ("drift_cold", "hops_up", "hops_dn")):
+        hops = g(c, d)
+        b0 = g("train_p200", "band")          # the band trained at 27 C on this lane
+        bend = b0 - hops if d == "hops_dn" else b0 + hops
+        check(c, g(c, "lock") == 1 and g(c, "unlocks") == 0 and g(c, "err_count") == 0 and g(c, "flags") == 0
+              and g(c, "lock_out_of_sync") == 0 and hops >= 2 and g(c, n) == 0 and g(c, "band") == bend
+              and g(c, "band_min_lock") >= min(b0, bend) and g(c, "band_max_lock") <= max(b0, bend)
+              and 0 < g(c, "icode_min_lock") and g(c, "icode_max_lock") < 255
+              and g(c, "hop_err_pct_max") <= HOP_ERR_PCT,
+              f"ramp {g(c, 'dtemp_end'):+.0f} C at 5 C/us and {g(c, 'dvdd_end') * 1e3:+.0f} mV after lock, drift "
+              f"{DRIFT_PER_C * 100:.2f} %/C: {hops:.0f} hops {'down' if d == 'hops_dn' else 'up'} (band "
+              f"{b0:.0f} -> {g(c, 'band'):.0f}), icode {g(c, 'icode_min_lock'):.0f}..{g(c, 'icode_max_lock'):.0f} "
+              f"in lock, largest frequency step at a hop {g(c, 'hop_err_pct_max'):.3f} % (limit {HOP_ERR_PCT}), "
+              f"lock held, err_count {g(c, 'err_count'):.0f}, flags {g(c, 'flags'):.0f}")
+    ok = all(g(c, "reg_band") == g(c, "band") and g(c, "reg_band_own") == 1
+             and g(c, "reg_hops") == (g(c, "hops_up") + g(c, "hops_dn")) % 256 and g(c, "reg_icode_diff") <= 1
+             for c in ("drift_hot", "drift_cold"))
+    check("tracking_readback", ok, "after the hops the register port reads the tracking's band (CODES, owned bit "
+          "set), the hop count (HOPS) and the live icode within a code (ICODE): "
+          + ", ".join(f"{c} band {g(c, 'reg_band'):.0f} hops {g(c, 'reg_hops'):.0f}" for c in ("drift_hot", "drift_cold")))
+    still = [c for c in res if not c.startswith("drift_")]
+    check("no_hop_without_drift", all(g(c, "hops_up") + g(c, "hops_dn") == 0 for c in still),
+          f"no band hop in the {len(still)} runs without drift (+-200 and +-3000 ppm, rails, phases, faults)")
 
     # Icarus: reset, checker known answers, replay
     c0 = cpu()

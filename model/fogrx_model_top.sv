@@ -8,7 +8,8 @@
 // Bench parameters (plusargs): +params=PATH (model_params.txt, required), +ppm=X (TX offset, default 0),
 // +tx_t0=s (when bit 0 leaves, default 0), +chan_scale=X (default 1), +sj_amp=UIpk +sj_freq=Hz +sj_t0=s +rj=UIrms
 // (TX jitter, default 0, SJ from sj_t0), +dtemp=degC +dvdd=V (ring drift inputs, default 0; +dtemp_rate=degC/s from
-// +drift_t0=s ramps the temperature, +dvdd_step=V steps the supply at drift_t0), +eye_file=PATH +eye_t0=s
+// +drift_t0=s ramps the temperature, for +dtemp_span=degC at most when given (then held); +dvdd_step=V steps the
+// supply at +dvdd_t0=s, default drift_t0), +eye_file=PATH +eye_t0=s
 // +eye_t1=s (equaliser and limiter outputs each step, the TX bits and the d samplers' exact sampling times over
 // [t0, t1]), +word_file=PATH (every word at wclk), +pwr_file=PATH (the comparison at each decision).
 // vco_start: the model's ring runs from time 0 (the ring's start is proven on transistors); the pin is accepted.
@@ -34,7 +35,7 @@ module fogrx_model_top import fogrx_model_pkg::*; (
 
   real ppm = 0.0, tx_t0 = 0.0, chan_scale = 1.0, sj_amp = 0.0, sj_freq = 1e6, sj_t0 = 0.0, rj = 0.0;
   real dtemp0 = 0.0, dvdd0 = 0.0;
-  real dtemp_rate = 0.0, dvdd_step = 0.0, drift_t0 = 0.0, dtemp, dvdd;
+  real dtemp_rate = 0.0, dvdd_step = 0.0, drift_t0 = 0.0, dtemp_span = -1.0, dvdd_t0 = -1.0, dtemp, dvdd;
   real eye_t0 = -1.0, eye_t1 = -1.0;
   string eye_path, word_path, pwr_path;
   int eye_fd = 0, word_fd = 0, pwr_fd = 0;
@@ -51,6 +52,8 @@ module fogrx_model_top import fogrx_model_pkg::*; (
     void'($value$plusargs("dtemp_rate=%f", dtemp_rate));
     void'($value$plusargs("dvdd_step=%f", dvdd_step));
     void'($value$plusargs("drift_t0=%f", drift_t0));
+    void'($value$plusargs("dtemp_span=%f", dtemp_span));
+    if (!$value$plusargs("dvdd_t0=%f", dvdd_t0)) dvdd_t0 = drift_t0;
     if ($value$plusargs("eye_file=%s", eye_path)) begin
       if (!$value$plusargs("eye_t0=%f", eye_t0) || !$value$plusargs("eye_t1=%f", eye_t1))
         $fatal(1, "fogrx_model_top: +eye_file needs +eye_t0 and +eye_t1");
@@ -72,10 +75,13 @@ module fogrx_model_top import fogrx_model_pkg::*; (
 
   // temperature ramp and supply step seen by the ring (L4: lock held through drift)
   always @(posedge tick) begin
-    real t;
+    real t, r;
     t = now_s();
-    dtemp <= dtemp0 + ((t > drift_t0) ? dtemp_rate * (t - drift_t0) : 0.0);
-    dvdd  <= dvdd0 + ((t > drift_t0) ? dvdd_step : 0.0);
+    r = (t > drift_t0) ? dtemp_rate * (t - drift_t0) : 0.0;
+    if (dtemp_span >= 0.0 && r > dtemp_span) r = dtemp_span;
+    if (dtemp_span >= 0.0 && r < -dtemp_span) r = -dtemp_span;
+    dtemp <= dtemp0 + r;
+    dvdd  <= dvdd0 + ((t > dvdd_t0) ? dvdd_step : 0.0);
   end
 
   // ---- data path

@@ -5,6 +5,9 @@
                                                training trace to docs/plots/training_<corner>.png   (`make train`)
     python3 model/train.py --params DIR/model_params.txt [--ppm X]   train on a given parameter file
     python3 model/train.py --estimates DIR     write the development estimates (not characterised) into DIR
+    python3 model/train.py --params FILE --drift [--drift-per-c X] [--drift-per-v Y] [--rate C_PER_US]
+                                               lock held through drift after lock (band tracking, design review
+                                               L4): 27 to 125 C, 27 to -40 C, supply steps (drift_runs)
 
 At tt, `make train` also writes tests/cases/model_params_tt.txt: the characterised parameters with the channel's
 pulse and the ring's table folded in (write_case), for benches that close the logic around the model without
@@ -375,6 +378,9 @@ def train(wd, params_path, ppm, t_stop=T_TRAIN, extra=(), with_powers=True):
     r["eye_height_mv"], r["eye_width_ui"], r["eye_phase_ps"] = e.height * 1e3, e.width, e.phase * 1e12
     r["power"] = read_pwr(files["pwr"])
     r["trace"] = read_trace(files["trace"])
+    for n in TRACK_FIGS:                          # band tracking (design review L4), when the bench prints them
+        if n in f:
+            r[n] = f[n]
     if with_powers:
         # the whole boost search at this corner, codes 0..7 (the pdet bench judges the decision past the trained
         # code by it): per code (equaliser side, limiter side) of the comparison, so that q = [p[0] > p[1]]
@@ -436,6 +442,70 @@ def model_power(wd, params_path, ppm=0.0, t_settle=1e-6, tx_t0=0.0):
     win = read_pwr(pwr)
     return dict(trim=int(f["trim"]), decisions=dec, windows=win,
                 trained=next((k for k, q in enumerate(dec) if q), 8), cpu_s=cpu)
+
+
+# ---- drift after lock: band tracking (design review L4) ----------------------------------------------------------
+TRACK_FIGS = ["hops_up", "hops_dn", "hop_err_pct_max", "icode_min_lock", "icode_max_lock", "band_min_lock",
+              "band_max_lock", "dtemp_end", "dvdd_end"]
+DRIFT_RATE = 5e6             # degC/s of the simulated ramp: 5 C/us, about a million times faster than a die warms
+                             # (seconds to minutes a degree); the integral path's lag behind it is part of the test
+T_TRAIN_C = 27.0             # the training temperature
+T_HOT, T_COLD = 125.0, -40.0
+T_DRIFT = 16e-6              # when the drift starts: after lock (14.3 us at +-200 ppm)
+
+
+def char_temp(params_path):
+    """The temperature (degC) the parameter file was characterised at, from its first lines ('..., 27 C)')."""
+    for line in open(params_path):
+        if not line.startswith("#"):
+            break
+        m = re.search(r"\(vdd [\d.]+ V, (-?[\d.]+) C\)", line)
+        if m:
+            return float(m.group(1))
+    raise ValueError(f"train: {params_path} does not say the temperature it was characterised at")
+
+
+def drift_params(params_path, out, drift_per_c=None, drift_per_v=None):
+    """A copy of a self-contained parameter file (write_case's) with vco.drift_per_c / _per_v replaced."""
+    text = Path(params_path).read_text()
+    if not re.search(r"^vco\.f\.", text, re.M):
+        raise ValueError(f"train: {params_path} is not self-contained (write_case): a copy would lose its table")
+    for name, v in (("vco.drift_per_c", drift_per_c), ("vco.drift_per_v", drift_per_v)):
+        if v is not None:
+            text, n = re.subn(rf"^{re.escape(name)} \S+$", f"{name} {v:.6e}", text, flags=re.M)
+            if n != 1:
+                raise ValueError(f"train: {params_path} has {n} lines of {name}")
+    Path(out).write_text(text)
+    return Path(out)
+
+
+def drift(wd, params_path, to_c=T_HOT, ppm=200.0, rate=DRIFT_RATE, dvdd_step=0.0, t_step_after=1e-6,
+          t_hold=2e-6, from_c=T_TRAIN_C):
+    """Lock held through drift after training: the logic trains at from_c (dtemp relative to the file's own
+    temperature), then from T_DRIFT the ring's temperature ramps at `rate` to to_c and holds there; dvdd_step (V)
+    steps its supply t_step_after after the ramp's end (at T_DRIFT when to_c == from_c). Runs train() with the
+    model's drift plusargs. Returns train()'s dict with the tracking figures (hops_up, hops_dn, hop_err_pct_max,
+    icode_min_lock / _max_lock, band_min_lock / _max_lock, dtemp_end, dvdd_end), errors over every bit from lock to
+    the end, and the run's settings (from_c, to_c, rate, dvdd_step, t_ramp_us)."""
+    t0 = char_temp(params_path)
+    span = abs(to_c - from_c)
+    t_ramp = span / rate
+    t_v = T_DRIFT + t_ramp + (t_step_after if span > 0 else 0.0)
+    t_stop = t_v + t_hold if dvdd_step else T_DRIFT + t_ramp + t_hold
+    extra = [f"+dtemp={from_c - t0:g}", f"+drift_t0={T_DRIFT:g}", f"+dtemp_span={span:g}",
+             f"+dtemp_rate={rate if to_c >= from_c else -rate:g}", f"+dvdd_step={dvdd_step:g}",
+             f"+dvdd_t0={t_v:g}"]
+    r = train(wd, params_path, ppm, t_stop=t_stop, extra=extra, with_powers=False)
+    r.update(from_c=from_c, to_c=to_c, rate=rate, dvdd_step=dvdd_step, t_ramp_us=t_ramp * 1e6)
+    return r
+
+
+def drift_runs(wd, params_path, ppm=200.0, rate=DRIFT_RATE, dv=0.03):
+    """The drift set on one parameter file: 27 C to 125 C then a supply step of -dv, 27 C to -40 C then +dv, and
+    +-dv at 27 C. Returns a list of (name, drift() dict)."""
+    runs = [("hot", dict(to_c=T_HOT, dvdd_step=-dv)), ("cold", dict(to_c=T_COLD, dvdd_step=+dv)),
+            ("vdd_up", dict(to_c=T_TRAIN_C, dvdd_step=+dv)), ("vdd_dn", dict(to_c=T_TRAIN_C, dvdd_step=-dv))]
+    return [(n, drift(wd, params_path, ppm=ppm, rate=rate, **kw)) for n, kw in runs]
 
 
 # ---- jitter tolerance (stretch row) -----------------------------------------------------------------------------
@@ -572,7 +642,38 @@ def main():
     ap.add_argument("--ppm", type=float, action="append", help="TX offset(s); default +200 and -200")
     ap.add_argument("--no-plot", action="store_true")
     ap.add_argument("--plot", action="store_true", help="with --params: write the trace plot all the same")
+    ap.add_argument("--drift", action="store_true",
+                    help="with --params (self-contained): the drift runs after lock (band tracking, design review "
+                         "L4) instead of make train's two offsets")
+    ap.add_argument("--drift-per-c", type=float, help="with --drift: the ring's drift_per_c (1/C) in place of the file's")
+    ap.add_argument("--drift-per-v", type=float, help="with --drift: the ring's drift_per_v (1/V) in place of the file's")
+    ap.add_argument("--rate", type=float, default=DRIFT_RATE / 1e6, help="with --drift: the ramp, C/us (default 5)")
+    ap.add_argument("--wd", help="with --drift: the run folder (default build/model/drift/<corner>)")
     a = ap.parse_args()
+    if a.drift:
+        if not a.params:
+            ap.error("--drift needs --params")
+        import spice
+        wd = Path(a.wd or spice.workdir("model/drift")).resolve()
+        wd.mkdir(parents=True, exist_ok=True)
+        params = Path(a.params)
+        if a.drift_per_c is not None or a.drift_per_v is not None:
+            params = drift_params(params, wd / "drift_params.txt", a.drift_per_c, a.drift_per_v)
+        pv = read_params(params)
+        print(f"# drift runs on {a.params} (characterised at {char_temp(params):g} C), drift_per_c "
+              f"{pv['vco.drift_per_c']:.4g} /C, drift_per_v {pv['vco.drift_per_v']:.4g} /V, ramp {a.rate:g} C/us, "
+              f"+{(a.ppm or [200.0])[0]:g} ppm")
+        ok = True
+        for name, r in drift_runs(wd, params, ppm=(a.ppm or [200.0])[0], rate=a.rate * 1e6):
+            good = bool(r["lock"] and r["unlocked_after"] == 0 and r["errors"] == 0 and r["flags"] == 0)
+            ok = ok and good
+            print(f"{name}: {r['from_c']:g} -> {r['to_c']:g} C ({r['t_ramp_us']:.1f} us), supply step "
+                  f"{r['dvdd_step'] * 1e3:+.0f} mV: lock {'held' if good else 'LOST'} (lock at {r['lock_time_us']:.2f} "
+                  f"us, unlocked_after {r['unlocked_after']}, flags {r['flags']}), hops up {r['hops_up']:.0f} down "
+                  f"{r['hops_dn']:.0f}, hop error max {r['hop_err_pct_max']:.3f} %, band {r['band_min_lock']:.0f}.."
+                  f"{r['band_max_lock']:.0f}, icode {r['icode_min_lock']:.0f}..{r['icode_max_lock']:.0f} in lock, "
+                  f"{r['errors']} errors in {r['bits']} bits, cpu_s {r['cpu_s']:.1f}")
+        return 0 if ok else 1
     if a.estimates:
         print(write_estimates(a.estimates))
         return 0

@@ -25,8 +25,44 @@
 // accumulator loads {preset, half an LSB} and preset_ack takes the toggle's value (the sequencer waits for
 // ack == tgl). preset_a is stable from before the toggle until the ack returns, so it is sampled without a
 // synchroniser (a max-delay path for the flow).
+//
+// Band tracking after lock (design review L4). At fixed codes the ring drifts +0.10 to +0.26 %/C, and one band's
+// integral range (about 12 % of 625 MHz) holds only about 30 C of it. While trk_a is high (the sequencer in LOCK, no
+// band override) and the integral path is on, a code that sits at the top (icode >= HI_TH) or bottom (<= LO_TH) for
+// N_HOP words in a row steps the band one toward that rail and moves icode the other way by the band step in codes,
+// both on the same wclk edge, so the ring's frequency barely moves; the integral path takes the rest within a few
+// words while the proportional path holds the phase. The band is this block's (band_trk, band_own = 1) from the
+// first hop until trk_a falls (a restart, FAIL or a band override), so it changes on the same edge as icode; before
+// that band_trk follows the sequencer's band, band_seq_a, which is static from VERIFY on (as preset_a: sampled
+// without a synchroniser, a max-delay path for the flow), so the switch to band_trk does not move the band.
+// Why here and not in the sequencer: the sequencer (refclk) reaches icode only through the preset handshake, two to
+// three words after its own band edge, and a band step (about 5 %) held for those words slips the phase by more
+// than a UI.
+//
+// The band step in integral codes. The ring's control current (cells/fogrx_vco.spice, u = ib / 15):
+//   I_sum = u (12 + band) + I_int,   I_int = icode * LSB,   LSB = a u + c I_sum
+// so I_sum / u = S = (12 + band + a icode) / (1 - c icode), f depends on I_sum alone, and the icode that gives the
+// same I_sum one band higher is icode - 1 / (a + c S): the band step in codes is D = 1 / (a + c S(band, icode)),
+// a ratio of mirror currents, the same at every corner and temperature. As drawn, a = 0.75 / 183 = 1/244 and
+// c = 1 / (13 * 183) = 1/2379; the vco bench's tables (run D: tt, ss, ff) give the step 8 to 10 codes larger at tt
+// and ss than that (the I_sum copy XPIP gives less than I_sum / 13). Fitted to the three tables, both hop
+// directions, every band: a = 1/188.4, c = 1/3268, with S from the drawn ratios; the tables' steps are within
+// -3.9 / +2.7 codes of it (about 0.2 % of f, a fifth of what the proportional path holds, rho Kp ~ 1 %). The hops
+// happen at icode = HI_TH (up, band b -> b + 1) or LO_TH (down, b -> b - 1), so D is tabulated per band and
+// direction at those codes (step_up, step_dn below: D rounded). Why not measured at training: a 256-cycle count
+// resolves 0.4 % (7 codes), so a step from two such counts is good to about 14 codes, the whole of what the
+// proportional path holds; 2 codes would take counts of 2048 cycles (16 us) a band pair, beyond the lock budget.
+//
+// The live icode's read-back (icode_gray, to refclk) is a copy that follows icode by one code a word at most, so
+// its Gray code changes one bit a word even across a hop (about 90 codes) or a preset: exact while tracking, and
+// after a jump it walks to the new value (under 1 us). The band's read-back (band_gray) changes by one at a hop,
+// one Gray bit; hops counts the hops since reset, mod 256, in Gray (hops_gray) for the register port.
 module fogrx_cdr #(
-    parameter int FRAC = 3
+    parameter int FRAC   = 3,
+    parameter int HI_TH  = 240,  // top threshold: 15 codes (0.8 %) short of the rail, well past the 2-code dither
+    parameter int LO_TH  = 15,   // bottom threshold, the same distance from code 0
+    parameter int N_HOP  = 16    // words in a row at a threshold before a hop (128 ns): not on dither or a burst;
+                                 // the code then moves < 4 codes at the fastest ramp simulated (0.19 code a word)
 ) (
     input  logic       wclk,
     input  logic       wrst_n,
@@ -41,7 +77,16 @@ module fogrx_cdr #(
     output logic [3:0] n_up,         // the last word's period votes (what the integral path adds)
     output logic [3:0] n_dn,
     output logic [3:0] e_up,         // the last word's edge votes (the replay compares them)
-    output logic [3:0] e_dn
+    output logic [3:0] e_dn,
+    // band tracking
+    input  logic       trk_a,        // refclk level: tracking allowed and the band this block's once it hops
+    input  logic [3:0] band_seq_a,   // the sequencer's band (static from VERIFY on)
+    output logic [3:0] band_trk,     // the band while band_own
+    output logic       band_own,     // 1 from the first hop until trk_a falls
+    output logic [3:0] band_gray,    // Gray copy of band_trk for the refclk read-back
+    output logic [7:0] hops_gray,    // hops since reset, mod 256, Gray
+    output logic       hop_up,       // this word's edge makes a hop (combinational, for the benches)
+    output logic       hop_dn
 );
     localparam int AW = 8 + FRAC;
 
@@ -101,15 +146,43 @@ module fogrx_cdr #(
     endfunction
 
     // synchronisers for the refclk controls
-    logic en_s1, en_s2, tg_s1, tg_s2;
+    logic en_s1, en_s2, tg_s1, tg_s2, tk_s1, tk_s2;
     always_ff @(posedge wclk or negedge wrst_n)
-        if (!wrst_n) {en_s1, en_s2, tg_s1, tg_s2} <= '0;
+        if (!wrst_n) {en_s1, en_s2, tg_s1, tg_s2, tk_s1, tk_s2} <= '0;
         else begin
             en_s1 <= int_en_a;
             en_s2 <= en_s1;
             tg_s1 <= preset_tgl_a;
             tg_s2 <= tg_s1;
+            tk_s1 <= trk_a;
+            tk_s2 <= tk_s1;
         end
+
+    // band step in integral codes, D = 1 / (a + c S) (header), at the hop's threshold code
+    function automatic logic [6:0] step_up(input logic [3:0] b);  // band b -> b + 1 at icode HI_TH (240)
+        case (b)
+            4'd0: return 7'd103;  4'd1: return 7'd99;  4'd2: return 7'd96;   4'd3: return 7'd93;
+            4'd4: return 7'd90;   4'd5: return 7'd87;  4'd6: return 7'd85;   4'd7: return 7'd83;
+            4'd8: return 7'd80;   4'd9: return 7'd78;  4'd10: return 7'd76;  4'd11: return 7'd74;
+            4'd12: return 7'd72;  4'd13: return 7'd71; default: return 7'd69;
+        endcase
+    endfunction
+    function automatic logic [6:0] step_dn(input logic [3:0] b);  // band b -> b - 1 at icode LO_TH (15)
+        case (b)
+            4'd1: return 7'd107;  4'd2: return 7'd104; 4'd3: return 7'd101;  4'd4: return 7'd98;
+            4'd5: return 7'd95;   4'd6: return 7'd92;  4'd7: return 7'd89;   4'd8: return 7'd87;
+            4'd9: return 7'd85;   4'd10: return 7'd83; 4'd11: return 7'd81;  4'd12: return 7'd79;
+            4'd13: return 7'd77;  4'd14: return 7'd75; default: return 7'd73;
+        endcase
+    endfunction
+
+    // a code at a threshold for N_HOP words in a row, while tracking with the integral path on and no preset
+    // pending
+    logic [4:0] hi_n, lo_n;
+    logic       trk_ok;
+    assign trk_ok = tk_s2 && en_s2 && (tg_s2 == preset_ack);
+    assign hop_up = trk_ok && hi_n == 5'(N_HOP - 1) && icode >= 8'(HI_TH) && band_trk != 4'd15;
+    assign hop_dn = trk_ok && lo_n == 5'(N_HOP - 1) && icode <= 8'(LO_TH) && band_trk != 4'd0;
 
     // vote register, then the accumulator (one pipeline stage each: the loop delay is two words)
     logic [AW-1:0] acc;
@@ -123,12 +196,36 @@ module fogrx_cdr #(
         else acc_next = acc_sum[AW-1:0];
     end
 
+    // a hop moves the accumulator by the band step, its fraction kept (icode >= 240 - 103 or <= 15 + 107 after it:
+    // no wrap)
+    logic [AW-1:0] acc_trk;
+    always_comb begin
+        if (hop_up) acc_trk = acc_next - {step_up(band_trk), {FRAC{1'b0}}};
+        else if (hop_dn) acc_trk = acc_next + {step_dn(band_trk), {FRAC{1'b0}}};
+        else acc_trk = acc_next;
+    end
+
     logic [7:0] icode_next;
     always_comb begin
         if (tg_s2 != preset_ack) icode_next = preset_a;
-        else if (en_s2) icode_next = acc_next[AW-1:FRAC];
+        else if (en_s2) icode_next = acc_trk[AW-1:FRAC];
         else icode_next = acc[AW-1:FRAC];
     end
+
+    // the read-back copy: icode_next when within a code of the copy, else one code toward it
+    logic [7:0] rb, rb_next;
+    always_comb begin
+        if ({1'b0, icode_next} > {1'b0, rb} + 9'd1) rb_next = rb + 8'd1;
+        else if ({1'b0, icode_next} + 9'd1 < {1'b0, rb}) rb_next = rb - 8'd1;
+        else rb_next = icode_next;
+    end
+
+    logic [7:0] hops;
+    logic [3:0] band_next;
+    logic [7:0] hops_next;
+    assign band_next = !band_own ? (hop_up ? band_seq_a + 4'd1 : (hop_dn ? band_seq_a - 4'd1 : band_seq_a))
+                                 : (hop_up ? band_trk + 4'd1 : (hop_dn ? band_trk - 4'd1 : band_trk));
+    assign hops_next = (hop_up || hop_dn) ? hops + 8'd1 : hops;
 
     always_ff @(posedge wclk or negedge wrst_n)
         if (!wrst_n) begin
@@ -141,7 +238,15 @@ module fogrx_cdr #(
             acc        <= {8'd128, {FRAC{1'b0}}};
             preset_ack <= 1'b0;
             icode      <= 8'd128;
+            rb         <= 8'd128;
             icode_gray <= 8'd128 ^ 8'd64;
+            hi_n       <= '0;
+            lo_n       <= '0;
+            band_trk   <= 4'd8;
+            band_own   <= 1'b0;
+            band_gray  <= 4'd8 ^ 4'd4;
+            hops       <= '0;
+            hops_gray  <= '0;
         end else begin
             e_up  <= popcount10(up_v);
             e_dn  <= popcount10(dn_v);
@@ -153,9 +258,24 @@ module fogrx_cdr #(
                 acc        <= {preset_a, 1'b1, {(FRAC-1){1'b0}}};  // half an LSB: symmetric about the code
                 preset_ack <= tg_s2;
             end else if (en_s2) begin
-                acc <= acc_next;
+                acc <= acc_trk;
             end
             icode      <= icode_next;
-            icode_gray <= icode_next ^ (icode_next >> 1);
+            rb         <= rb_next;
+            icode_gray <= rb_next ^ (rb_next >> 1);
+            // threshold counts (saturating at N_HOP - 1); cleared by a hop and whenever tracking is off
+            if (!trk_ok || hop_up || hop_dn) begin
+                hi_n <= '0;
+                lo_n <= '0;
+            end else begin
+                hi_n <= (icode < 8'(HI_TH)) ? 5'd0 : ((hi_n == 5'(N_HOP - 1)) ? hi_n : hi_n + 5'd1);
+                lo_n <= (icode > 8'(LO_TH)) ? 5'd0 : ((lo_n == 5'(N_HOP - 1)) ? lo_n : lo_n + 5'd1);
+            end
+            // the band: the sequencer's until the first hop, this block's until tracking ends
+            band_own  <= tk_s2 && (band_own || hop_up || hop_dn);
+            band_trk  <= band_next;
+            band_gray <= band_next ^ (band_next >> 1);
+            hops      <= hops_next;
+            hops_gray <= hops_next ^ (hops_next >> 1);
         end
 endmodule

@@ -9,15 +9,17 @@
 //  0x2   BOOST_OVR  rw      [2:0]
 //  0x3   ICODE_OVR  rw      [7:0]
 //  0x4   STATUS     ro      [3:0] sequencer state [4] lock [5] PRBS in sync [7:6] restarts used
-//  0x5   CODES      ro      [3:0] band [6:4] boost
-//  0x6   ICODE      ro      the CDR's icode (Gray through two flops: exact while tracking, one read may be
-//                           stale just after a preset)
+//  0x5   CODES      ro      [3:0] band (the lane's: fogrx_cdr's after a tracking hop, in Gray through two flops)
+//                           [6:4] boost [7] the band is the tracking's
+//  0x6   ICODE      ro      the CDR's icode (Gray through two flops of a copy that moves a code a word at most:
+//                           exact while tracking; after a hop or a preset it walks to the new value, < 1 us)
 //  0x7   TRIM       ro      [4:0] the comparison's trim
 //  0x8   FLAGS_LO   ro      flags[7:0]  (fogrx_seq: band_fail, boost_unmet, verify_fail, prbs_fail, lock_lost,
 //  0x9   FLAGS_HI   ro      flags[15:8]  restart_limit, then the time-outs, no_wclk)
 //  0xA   ERR_LO     ro      PRBS error count [7:0] (counted from the PRBS check on; a snapshot at most ~12
 //  0xB   ERR_HI     ro      [15:8]          cycles old, taken whole through a toggle handshake)
 //  0xC   ICODE_SEQ  ro      the sequencer's last icode preset
+//  0xD   HOPS       ro      band-tracking hops since reset, mod 256 (Gray through two flops)
 //  0xF   ID         ro      0xF5
 module fogrx_regs (
     input  logic        clk,
@@ -41,6 +43,9 @@ module fogrx_regs (
     input  logic [15:0] snap_cnt_a,
     input  logic        snap_ack_a,
     output logic        snap_req,
+    input  logic [3:0]  band_gray_a,   // fogrx_cdr's band (one Gray bit a hop)
+    input  logic        band_own_a,    // the band is the tracking's
+    input  logic [7:0]  hops_gray_a,
     // controls
     output logic        ovr_band,
     output logic [3:0]  band_ovr,
@@ -55,13 +60,23 @@ module fogrx_regs (
     output logic [15:0] err_count
 );
     // wclk -> refclk
-    logic [7:0] ig_s1, ig_s2, icode_live;
-    logic       sy_s1, sy_s2, ak_s1, ak_s2;
-    always_comb
+    logic [7:0] ig_s1, ig_s2, icode_live, hg_s1, hg_s2, hops_live;
+    logic [3:0] bg_s1, bg_s2, band_live;
+    logic       sy_s1, sy_s2, ak_s1, ak_s2, bo_s1, bo_s2;
+    always_comb begin
         for (int i = 0; i < 8; i++) icode_live[i] = ^(ig_s2 >> i);  // Gray to binary
+        for (int i = 0; i < 8; i++) hops_live[i] = ^(hg_s2 >> i);
+        for (int i = 0; i < 4; i++) band_live[i] = ^(bg_s2 >> i);
+    end
     always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) {ig_s1, ig_s2, sy_s1, sy_s2, ak_s1, ak_s2} <= '0;
+        if (!rst_n) {ig_s1, ig_s2, sy_s1, sy_s2, ak_s1, ak_s2, hg_s1, hg_s2, bg_s1, bg_s2, bo_s1, bo_s2} <= '0;
         else begin
+            hg_s1 <= hops_gray_a;
+            hg_s2 <= hg_s1;
+            bg_s1 <= band_gray_a;
+            bg_s2 <= bg_s1;
+            bo_s1 <= band_own_a;
+            bo_s2 <= bo_s1;
             ig_s1 <= icode_gray_a;
             ig_s2 <= ig_s1;
             sy_s1 <= synced_a;
@@ -110,7 +125,7 @@ module fogrx_regs (
             4'h2: reg_rdata <= {5'h00, boost_ovr};
             4'h3: reg_rdata <= icode_ovr;
             4'h4: reg_rdata <= {restarts, sy_s2, lock, state};
-            4'h5: reg_rdata <= {1'b0, boost, band};
+            4'h5: reg_rdata <= {bo_s2, boost, bo_s2 ? band_live : band};
             4'h6: reg_rdata <= icode_live;
             4'h7: reg_rdata <= {3'b000, trim};
             4'h8: reg_rdata <= flags[7:0];
@@ -118,6 +133,7 @@ module fogrx_regs (
             4'hA: reg_rdata <= err_count[7:0];
             4'hB: reg_rdata <= err_count[15:8];
             4'hC: reg_rdata <= icode_seq;
+            4'hD: reg_rdata <= hops_live;
             4'hF: reg_rdata <= 8'hF5;
             default: reg_rdata <= 8'h00;
         endcase

@@ -23,7 +23,8 @@
 //   PLOCK   pd_en high, the integral path on (the preset is already loaded by req/ack), 160 cycles
 //   PRBS    the checker in sync, then 128 cycles with no error and no loss of sync; a failed check goes back
 //           to PLOCK (the integral path may still be taking a frequency error), three checks, then prbs_fail
-//   LOCK    lock = 1; a loss of sync after lock restarts
+//   LOCK    lock = 1; a loss of sync after lock restarts. trk is high in LOCK without a band override: fogrx_cdr
+//           then tracks the ring's drift by band steps and owns the band from its first hop (design review L4)
 //   FAIL    training stopped (band_fail, or the restarts used up); leaves on reset or a register restart
 //
 // pd_en is low in START to VERIFY (every state that counts frequency: design review R5). Every state but LOCK
@@ -80,7 +81,8 @@ module fogrx_seq #(
     output logic [3:0]  state,
     output logic        counting,     // a frequency count is running
     output logic [7:0]  icode_seq,    // the sequencer's icode (its last preset)
-    output logic [1:0]  restarts
+    output logic [1:0]  restarts,
+    output logic        trk           // band tracking allowed (LOCK, no band override); fogrx_cdr synchronises it
 );
     // ---------------------------------------------------------------- states
     localparam logic [3:0] S_START = 4'd0, S_RING = 4'd1, S_BAND = 4'd2, S_INT = 4'd3, S_VERIFY = 4'd4,
@@ -184,9 +186,11 @@ module fogrx_seq #(
         if (!rst_n) begin
             band  <= 4'd8;
             boost <= 3'd0;
+            trk   <= 1'b0;
         end else begin
             band  <= ovr_band ? band_ovr : band_r;
             boost <= ovr_boost ? boost_ovr : boost_r;
+            trk   <= (st == S_LOCK) && !ovr_band && !restart;
         end
 
     // window engine next values

@@ -7,7 +7,10 @@
 //   +dead_ring=1      the logic sees no word clock
 //   +ref_delay_ps=X   the reference starts X ps late: the count phase against the ring (design review R4)
 //   +regs_test=1      after lock: register reads, a boost override, the loopback, a register restart
+//   +regs_read=1      after the hold: the band (CODES), the hop count (HOPS) and the live icode read back
 //   +trials=1         print each frequency count (`trial ...`)
+//   (the model's drift plusargs, +dtemp_rate +drift_t0 +dtemp_span +dvdd_step +dvdd_t0, reach u_lane directly; the
+//   bench prints the band-tracking hops, the largest frequency error across a hop and the codes' range in lock)
 // The bench prints what it observed as `name = value`; benches/logic.py judges them. Monitors run every cycle:
 // pd_en high while a frequency count runs or in any counting state (R5), lock with the checker out of sync.
 `timescale 1ps/1fs
@@ -96,6 +99,34 @@ module fogrx_logic_tb;
       lv_dn <= lv_dn + longint'(u_logic.u_cdr.n_dn);
     end
 
+
+  // ---- band tracking (design review L4): hops, the ring's set frequency across each hop, the codes after lock.
+  // hop_err: |f_code 3 ns after the hop's edge / f_code 4 ns before it - 1| (the ring's code filter t_code ~1 ns
+  // has then settled 95 %; the drift between is below 0.01 % at the fastest ramp simulated)
+  int  hops_up = 0, hops_dn = 0, icode_min_lk = 999, icode_max_lk = -1, band_min_lk = 99, band_max_lk = -1;
+  real hop_err_max = 0.0;
+  initial forever begin
+    real f0, er;
+    @(negedge wclk);
+    if (u_logic.u_cdr.hop_up || u_logic.u_cdr.hop_dn) begin
+      if (u_logic.u_cdr.hop_up) hops_up++;
+      else hops_dn++;
+      f0 = u_lane.u_vco.f_code;
+      @(posedge wclk);
+      #3000;
+      er = u_lane.u_vco.f_code / f0 - 1.0;
+      if (er < 0.0) er = -er;
+      if (er > hop_err_max) hop_err_max = er;
+    end
+  end
+  always @(posedge refclk)
+    if (lock) begin
+      if (int'(icode) < icode_min_lk) icode_min_lk = int'(icode);
+      if (int'(icode) > icode_max_lk) icode_max_lk = int'(icode);
+      if (int'(band) < band_min_lk) band_min_lk = int'(band);
+      if (int'(band) > band_max_lk) band_max_lk = int'(band);
+    end
+
   // ---------------------------------------------------------------- register port
   task automatic reg_write(input logic [3:0] a, input logic [7:0] v);
     @(negedge refclk); reg_addr = a; reg_wdata = v; reg_we = 1'b1;
@@ -109,7 +140,7 @@ module fogrx_logic_tb;
   // ---------------------------------------------------------------- the run
   logic [7:0] rv;
   int reg_id = -1, reg_codes_ok = 0, reg_status_ok = 0, reg_icode_diff = 99, boost_ovr_ok = 0, lpbk_ok = 0;
-  int reg_err = -1, restart_seen = 0;
+  int reg_err = -1, restart_seen = 0, regs_read = 0, reg_band_rb = -1, reg_band_own = -1, reg_hops = -1;
   string why = "end";
   initial begin
     void'($value$plusargs("max_cycles=%d", max_cycles));
@@ -117,6 +148,7 @@ module fogrx_logic_tb;
     void'($value$plusargs("dead_lane=%d", dead_lane));
     void'($value$plusargs("dead_ring=%d", dead_ring));
     void'($value$plusargs("regs_test=%d", regs_test));
+    void'($value$plusargs("regs_read=%d", regs_read));
     void'($value$plusargs("trials=%d", trials));
     void'($value$plusargs("ref_delay_ps=%f", ref_delay_ps));
     void'($value$plusargs("ppm=%f", ppm));
@@ -132,6 +164,11 @@ module fogrx_logic_tb;
       if (cyc >= max_cycles) begin why = "watchdog"; break; end
       if (fail_cyc >= 0 && cyc >= fail_cyc + 64) begin why = "fail"; break; end
       if (lock_cyc >= 0 && cyc >= lock_cyc + hold_cycles) begin why = "hold"; break; end
+    end
+    if (regs_read != 0 && why == "hold") begin  // the read-back after tracking hops: band, hops, live icode
+      reg_read(4'h5, rv); reg_band_rb = rv[3:0]; reg_band_own = rv[7];
+      reg_read(4'hD, rv); reg_hops = rv;
+      reg_read(4'h6, rv); reg_icode_diff = int'(rv) - int'(icode); if (reg_icode_diff < 0) reg_icode_diff = -reg_icode_diff;
     end
     if (regs_test != 0 && why == "hold") begin
       int t0;
@@ -192,7 +229,22 @@ module fogrx_logic_tb;
     $display("alex_dn_frac = %.4f", alex_n == 0 ? -1.0 : real'(alex_dn) / real'(alex_n));
     $display("logic_votes_up = %0d", lv_up);
     $display("logic_votes_dn = %0d", lv_dn);
+    $display("hops_up = %0d", hops_up);
+    $display("hops_dn = %0d", hops_dn);
+    $display("hop_err_pct_max = %.4f", hop_err_max * 100.0);
+    $display("icode_min_lock = %0d", icode_min_lk);
+    $display("icode_max_lock = %0d", icode_max_lk);
+    $display("band_min_lock = %0d", band_min_lk);
+    $display("band_max_lock = %0d", band_max_lk);
+    $display("dtemp_end = %.3f", u_lane.dtemp);
+    $display("dvdd_end = %.4f", u_lane.dvdd);
     $display("f_lock_err_ppm = %.1f", f_n == 0 ? 1e6 : ((f_sum / f_n) / (625e6 * (1.0 + ppm * 1e-6)) - 1.0) * 1e6);
+    if (regs_read != 0) begin
+      $display("reg_band = %0d", reg_band_rb);
+      $display("reg_band_own = %0d", reg_band_own);
+      $display("reg_hops = %0d", reg_hops);
+      $display("reg_icode_diff = %0d", reg_icode_diff);
+    end
     if (regs_test != 0) begin
       $display("reg_id = %0d", reg_id);
       $display("reg_codes_ok = %0d", reg_codes_ok);

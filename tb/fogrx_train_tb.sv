@@ -11,6 +11,9 @@
 //                     model's +sj_freq and +sj_t0 set its frequency and phase) and the eye dump covers
 //                     [eye_t0_s, eye_t1_s]. Steps begin at whole periods of the jitter, where its phase is zero.
 //   +stop_on_unlock=1 end the run when lock falls after it rose (a staircase ends at the step that lost lock).
+// Band tracking (design review L4): the run also prints the hops up and down, the largest frequency error across a
+// hop and the codes' range in lock; the model's drift plusargs (+dtemp_rate, +dtemp_span, +dvdd_step, ...) set the
+// ramp and the supply steps.
 `timescale 1ps/1fs
 module fogrx_train_tb;
   real t_stop = 26e-6;
@@ -56,6 +59,34 @@ module fogrx_train_tb;
     if (!lock && t_lock >= 0.0 && t_unlock < 0.0) t_unlock = $realtime * 1e-12;
     if (state == 4'd8 && t_fail < 0.0) t_fail = $realtime * 1e-12;
   end
+
+
+  // ---- band tracking (design review L4): hops, the ring's set frequency across each hop, the codes after lock.
+  // hop_err: |f_code 3 ns after the hop's edge / f_code 4 ns before it - 1| (the ring's code filter t_code ~1 ns
+  // has then settled 95 %; the drift between is below 0.01 % at the fastest ramp simulated)
+  int  hops_up = 0, hops_dn = 0, icode_min_lk = 999, icode_max_lk = -1, band_min_lk = 99, band_max_lk = -1;
+  real hop_err_max = 0.0;
+  initial forever begin
+    real f0, er;
+    @(negedge wclk);
+    if (u_logic.u_cdr.hop_up || u_logic.u_cdr.hop_dn) begin
+      if (u_logic.u_cdr.hop_up) hops_up++;
+      else hops_dn++;
+      f0 = u_lane.u_vco.f_code;
+      @(posedge wclk);
+      #3000;
+      er = u_lane.u_vco.f_code / f0 - 1.0;
+      if (er < 0.0) er = -er;
+      if (er > hop_err_max) hop_err_max = er;
+    end
+  end
+  always @(posedge refclk)
+    if (lock) begin
+      if (int'(icode) < icode_min_lk) icode_min_lk = int'(icode);
+      if (int'(icode) > icode_max_lk) icode_max_lk = int'(icode);
+      if (int'(band) < band_min_lk) band_min_lk = int'(band);
+      if (int'(band) > band_max_lk) band_max_lk = int'(band);
+    end
 
   // ---- ends of the run: t_stop, FAIL (+stop_on_fail), a loss of lock (+stop_on_unlock)
   int stop_on_fail = 0, stop_on_unlock = 0;
@@ -124,6 +155,15 @@ module fogrx_train_tb;
     $display("boost_unmet = %0d", boost_unmet);
     $display("state = %0d", state);
     $display("err_count = %0d", err_count);
+    $display("hops_up = %0d", hops_up);
+    $display("hops_dn = %0d", hops_dn);
+    $display("hop_err_pct_max = %.4f", hop_err_max * 100.0);
+    $display("icode_min_lock = %0d", icode_min_lk);
+    $display("icode_max_lock = %0d", icode_max_lk);
+    $display("band_min_lock = %0d", band_min_lk);
+    $display("band_max_lock = %0d", band_max_lk);
+    $display("dtemp_end = %.3f", u_lane.dtemp);
+    $display("dvdd_end = %.4f", u_lane.dvdd);
     if (tfd != 0) $fclose(tfd);
     $finish;
   end
