@@ -7,6 +7,7 @@ for, and the cells are read from cells/. One thread a run (`set num_threads=1`);
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -135,6 +136,11 @@ def netlist(wd, cells=None):
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
+def progress(text):
+    """One line of progress on stderr as a long run goes (stdout keeps the figures only)."""
+    print(f"# {text}", file=sys.stderr, flush=True)
+
+
 def run(deck_text, wd, name="deck", timeout=3600):
     """Run one ngspice deck in batch mode in wd; return its stdout. Raise on any failure."""
     wd = Path(wd)
@@ -142,8 +148,12 @@ def run(deck_text, wd, name="deck", timeout=3600):
     deck.write_text(deck_text)
     env = dict(os.environ)
     env.setdefault("SPICE_USERINIT_DIR", str(ROOT / "benches" / "ngspice"))
+    progress(f"ngspice {deck} ...")
+    c0 = os.times()
     r = subprocess.run(["ngspice", "-b", deck.name], cwd=wd, capture_output=True, text=True, timeout=timeout,
                        env=env)
+    c1 = os.times()
+    progress(f"ngspice {deck.name}: done, {c1.children_user - c0.children_user:.0f} CPU-s")
     (wd / f"{name}.log").write_text(r.stdout + "\n--- stderr ---\n" + r.stderr)
     bad = [l for l in (r.stdout + r.stderr).splitlines()
            if re.search(r"(?i)\berror\b|could not find a valid modelname|singular matrix|timestep too small"

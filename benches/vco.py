@@ -396,6 +396,7 @@ class Session:
     def __init__(self, wd, lines, name, tstep=None):
         self.wd, self.name, self.tstep = Path(wd), name, tstep or TSTEP
         (self.wd / f"{name}.sp").write_text("\n".join(lines) + "\n.end\n")
+        spice.progress(f"ngspice session {self.wd / name}.sp ...")
         env = dict(os.environ)
         env.setdefault("SPICE_USERINIT_DIR", str(spice.ROOT / "benches" / "ngspice"))
         self.p = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=self.wd, stdin=subprocess.PIPE,
