@@ -129,7 +129,7 @@ class Job:
     def __init__(self, name, cmd, wd, env=None, deps=(), shown=None):
         self.name, self.cmd, self.wd, self.env, self.deps = name, cmd, Path(wd), dict(env or {}), list(deps)
         self.shown = shown or " ".join(f"{k}={v}" for k, v in self.env.items()) + " " + " ".join(
-            rel(c) if str(c).startswith(str(ROOT)) else str(c) for c in cmd)
+            "python3" if c == PY else rel(c) if str(c).startswith(str(ROOT)) else str(c) for c in cmd)
         self.record = None
 
     def reusable(self):
@@ -491,6 +491,12 @@ def opening_scan(t, v, t0, ui, labels, phases=64):
     return x / ui, s[lab == 1].min(axis=0) - s[lab == 0].max(axis=0)
 
 
+def record_of(folder):
+    """A run folder's record (the runner's record.json), or a stand-in saying there is none."""
+    p = Path(folder) / "record.json"
+    return json.loads(p.read_text()) if p.exists() else {"command": "(no record: run by hand)", "commit": "?"}
+
+
 def q_func(z):
     return 0.5 * math.erfc(z / math.sqrt(2))
 
@@ -523,7 +529,6 @@ def bathtub_results():
     # the model: the 0 ppm training run's eye dump (equaliser and limiter outputs, d samples)
     name = "ppm_+0"
     res = read_result(name)
-    mrec = MODEL / name / "record.json"
     if res is None or not res.get("ok") or not (ROOT / res["eye_file"]).exists():
         out["model_error"] = f"{name} has no finished run with an eye dump"
         return out
@@ -540,7 +545,7 @@ def bathtub_results():
     dd, x, op = best
     j = int(np.argmax(op))
     x, op = opening_scan(t, vffe, ts[0] + dd + x[j] * UI - UI / 2, UI, lab)
-    out["model_eye"] = dict(run=json.loads(mrec.read_text()), x=list(x - 0.5), opening_mv=list(op * 1e3),
+    out["model_eye"] = dict(run=record_of(MODEL / name), x=list(x - 0.5), opening_mv=list(op * 1e3),
                             height_mv=float(op.max() * 1e3), open_ui=float(np.mean(op > 0)))
     # (b) dual-Dirac from the limiter output's crossings against the transmit clock
     i = np.nonzero(np.sign(vla[1:]) != np.sign(vla[:-1]))[0]
@@ -560,7 +565,7 @@ def bathtub_results():
     sph = ((samp - ts[0]) / UI - cm) % 1.0
     samp_ph = float(np.angle(np.mean(np.exp(2j * np.pi * sph))) / (2 * np.pi)) % 1.0
     ber_at = RHO_PRBS7 / 2 * (q_func((samp_ph - xl) / sigma) + q_func((xr - samp_ph) / sigma))
-    out["model_bathtub"] = dict(run=json.loads(mrec.read_text()), x=list(xs), ber=[float(b) for b in ber],
+    out["model_bathtub"] = dict(run=record_of(MODEL / name), x=list(xs), ber=[float(b) for b in ber],
                                 dj_ui=dj, sigma_ui=sigma, rj_ui=train.JTOL_RJ_UI, noise_mv=train.JTOL_NOISE_V * 1e3,
                                 slope_v_per_ui=slope * UI, crossings=int(len(tc)), open_1e12_ui=open12,
                                 sampler_phase_ui=samp_ph, ber_at_sampler=float(ber_at), xl=float(xl), xr=float(xr))
@@ -752,14 +757,19 @@ def section_phases(res):
          f"+-{LOCK_BAND_UI} UI of its lock value (the circular mean over the checked bits) to the end of the run, "
          f"in UI from that first data. Pass: 0 errors in >= 127 checked bits and locked within the "
          f"{SETTLE_UI} UI settling.", "",
-         "| offset (UI) | start phase (UI) | time to lock (UI) | lock phase (UI) | locked pp (UI) | bits checked | "
-         "errors | eye (mV / UI) | CPU-s | verdict |", "|---|---|---|---|---|---|---|---|---|---|"]
+         "Columns: the offset asked for; the first ck0 edge's phase error after the first data (signed, against "
+         "the lock's bit centre) and lane.py's start_phase_ui (the largest magnitude over the first 4 UI); the time "
+         "to lock; lane.py's lock_phase_ui and the locked phase error's peak-to-peak over the checked bits; the "
+         "lane's bits checked, errors and equaliser eye; the run's CPU seconds (lane.py's own cpu_s).", "",
+         "| offset (UI) | start phase (UI) | start_phase_ui | time to lock (UI) | lock phase (UI) | locked pp (UI) | "
+         "bits checked | errors | eye (mV / UI) | CPU-s | verdict |", "|---|---|---|---|---|---|---|---|---|---|---|"]
     for p in pts:
         f = p["figures"]
-        L.append(f"| {p['offset_ui']:.3f} | {fmt(p.get('start_ph_ui'))} | {fmt(p.get('t_lock_ui'), '{:.1f}')} | "
+        L.append(f"| {p['offset_ui']:.3f} | {fmt(p.get('start_ph_ui'), '{:+.3f}')} | {fmt(f.get('start_phase_ui'))} | "
+                 f"{fmt(p.get('t_lock_ui'), '{:.1f}')} | "
                  f"{fmt(f.get('lock_phase_ui'))} | {fmt(p.get('pp_locked_ui'))} | {fmt(f.get('bits_checked'), '{:g}')}"
                  f" | {fmt(f.get('errors'), '{:g}')} | {fmt(f.get('eye_height_mv'), '{:.1f}')} / "
-                 f"{fmt(f.get('eye_width_ui'))} | {fmt(p.get('cpu_s'), '{:.0f}')} | {verdict(p)} |")
+                 f"{fmt(f.get('eye_width_ui'))} | {fmt(f.get('cpu_s', p.get('cpu_s')), '{:.0f}')} | {verdict(p)} |")
     L += ["", f"![phase error traces]({res['plot']})", ""]
     return L
 
