@@ -35,7 +35,7 @@ Cases (each a Verilator run):
                counts' boundaries against the search (design review R4)
   drift_hot, drift_cold   band tracking after lock (design review L4): the ring's drift at fixed codes set to the
                worst measured (vco.drift_per_c 0.26 %/C, drift_per_v 0.32 /V); from 15 us (after lock) its
-               temperature ramps +55 C (-50 C) at 5 C/us, about a million times faster than a die warms, then its
+               temperature ramps +55 C (-50 C) at 5 C/us, at least 1000 times faster than a die warms, then its
                supply steps -30 mV (+30 mV): two band hops or more, lock held with no PRBS error, the read-back of
                band, hops and icode after them
 

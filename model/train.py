@@ -447,8 +447,9 @@ def model_power(wd, params_path, ppm=0.0, t_settle=1e-6, tx_t0=0.0):
 # ---- drift after lock: band tracking (design review L4) ----------------------------------------------------------
 TRACK_FIGS = ["hops_up", "hops_dn", "hop_err_pct_max", "icode_min_lock", "icode_max_lock", "band_min_lock",
               "band_max_lock", "dtemp_end", "dvdd_end"]
-DRIFT_RATE = 5e6             # degC/s of the simulated ramp: 5 C/us, about a million times faster than a die warms
-                             # (seconds to minutes a degree); the integral path's lag behind it is part of the test
+DRIFT_RATE = 5e6             # degC/s of the simulated ramp: 5 C/us, at least a thousand times faster than a die
+                             # warms (a package's thermal time constants are milliseconds to seconds); the integral
+                             # path's lag behind it is part of the test
 T_TRAIN_C = 27.0             # the training temperature
 T_HOT, T_COLD = 125.0, -40.0
 T_DRIFT = 16e-6              # when the drift starts: after lock (14.3 us at +-200 ppm)
@@ -506,6 +507,36 @@ def drift_runs(wd, params_path, ppm=200.0, rate=DRIFT_RATE, dv=0.03):
     runs = [("hot", dict(to_c=T_HOT, dvdd_step=-dv)), ("cold", dict(to_c=T_COLD, dvdd_step=+dv)),
             ("vdd_up", dict(to_c=T_TRAIN_C, dvdd_step=+dv)), ("vdd_dn", dict(to_c=T_TRAIN_C, dvdd_step=-dv))]
     return [(n, drift(wd, params_path, ppm=ppm, rate=rate, **kw)) for n, kw in runs]
+
+
+def plot_drift(runs, title, path):
+    """Temperature, band, icode and lock against time for drift runs (a list of (name, drift() dict))."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(4, 1, figsize=(7.0, 6.4), sharex=True)
+    for name, r in runs:
+        tr = r["trace"]
+        t = np.append(tr["t"], r["t_stop"])
+        sign = 1.0 if r["to_c"] >= r["from_c"] else -1.0
+        span = abs(r["to_c"] - r["from_c"])
+        tt = np.linspace(0.0, r["t_stop"], 400)
+        temp = r["from_c"] + sign * np.clip((tt - T_DRIFT) * r["rate"], 0.0, span)
+        lbl = f"{name}: {r['from_c']:g} -> {r['to_c']:g} C, {r['dvdd_step'] * 1e3:+.0f} mV"
+        ax[0].plot(tt * 1e6, temp, label=lbl)
+        for a, n in zip(ax[1:], ("band", "icode", "lock")):
+            a.step(t * 1e6, np.append(tr[n], tr[n][-1]), where="post")
+    for a, n, top in zip(ax, ("temperature (C)", "band", "icode", "lock"), (None, 15, 255, 1)):
+        a.set_ylabel(n)
+        a.grid(alpha=0.3)
+        if top:
+            a.set_ylim(-0.05 * top, 1.05 * top)
+    ax[0].legend(loc="lower left", fontsize=7)
+    ax[-1].set_xlabel("time from reset (us)")
+    ax[0].set_title(title, fontsize=9)
+    fig.tight_layout()
+    fig.savefig(path, dpi=80)
+    plt.close(fig)
 
 
 # ---- jitter tolerance (stretch row) -----------------------------------------------------------------------------
@@ -641,7 +672,8 @@ def main():
     ap.add_argument("--estimates", metavar="DIR", help="write the development estimates into DIR and stop")
     ap.add_argument("--ppm", type=float, action="append", help="TX offset(s); default +200 and -200")
     ap.add_argument("--no-plot", action="store_true")
-    ap.add_argument("--plot", action="store_true", help="with --params: write the trace plot all the same")
+    ap.add_argument("--plot", action="store_true", help="with --params: write the trace plot all the same (with "
+                    "--drift: docs/plots/band_tracking_<corner>.png)")
     ap.add_argument("--drift", action="store_true",
                     help="with --params (self-contained): the drift runs after lock (band tracking, design review "
                          "L4) instead of make train's two offsets")
@@ -664,7 +696,8 @@ def main():
               f"{pv['vco.drift_per_c']:.4g} /C, drift_per_v {pv['vco.drift_per_v']:.4g} /V, ramp {a.rate:g} C/us, "
               f"+{(a.ppm or [200.0])[0]:g} ppm")
         ok = True
-        for name, r in drift_runs(wd, params, ppm=(a.ppm or [200.0])[0], rate=a.rate * 1e6):
+        runs = drift_runs(wd, params, ppm=(a.ppm or [200.0])[0], rate=a.rate * 1e6)
+        for name, r in runs:
             good = bool(r["lock"] and r["unlocked_after"] == 0 and r["errors"] == 0 and r["flags"] == 0)
             ok = ok and good
             print(f"{name}: {r['from_c']:g} -> {r['to_c']:g} C ({r['t_ramp_us']:.1f} us), supply step "
@@ -673,6 +706,12 @@ def main():
                   f"{r['hops_dn']:.0f}, hop error max {r['hop_err_pct_max']:.3f} %, band {r['band_min_lock']:.0f}.."
                   f"{r['band_max_lock']:.0f}, icode {r['icode_min_lock']:.0f}..{r['icode_max_lock']:.0f} in lock, "
                   f"{r['errors']} errors in {r['bits']} bits, cpu_s {r['cpu_s']:.1f}")
+        if a.plot:
+            path = ROOT / "docs" / "plots" / f"band_tracking_{spice.corner()}.png"
+            plot_drift([x for x in runs if x[0] in ("hot", "cold")],
+                       f"band tracking on the model, {spice.corner()}: drift {pv['vco.drift_per_c'] * 100:.3g} %/C, "
+                       f"{a.rate:g} C/us (far faster than a die warms)", path)
+            print(f"# plot: {path}")
         return 0 if ok else 1
     if a.estimates:
         print(write_estimates(a.estimates))

@@ -67,7 +67,9 @@ module fogrx_logic (
         .band_trk(band_trk), .band_own(band_own), .band_gray(band_gray), .hops_gray(hops_gray), .hop_up(hop_up),
         .hop_dn(hop_dn));
 
-    assign band = band_own ? band_trk : band_seq;
+    // trk (refclk) as well as band_own (wclk): a restart, FAIL or a band override returns the band to the sequencer
+    // at once, with or without a word clock
+    assign band = (band_own && trk) ? band_trk : band_seq;
 
     fogrx_prbs u_prbs (
         .wclk(wclk), .wrst_n(wrst_n), .din(d), .lpbk_a(lpbk), .chk_en_a(chk_en), .snap_req_a(snap_req),

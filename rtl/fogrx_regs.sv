@@ -85,6 +85,11 @@ module fogrx_regs (
             ak_s2 <= ak_s1;
         end
 
+    // the lane's band is the tracking's while it owns it and the sequencer is in LOCK without a band override
+    // (fogrx_logic's band mux)
+    logic own_rb;
+    assign own_rb = bo_s2 && state == 4'd7 && !ovr_band;
+
     // error-count snapshots, one after another: when the ack matches the request, the snapshot is stable
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -125,7 +130,7 @@ module fogrx_regs (
             4'h2: reg_rdata <= {5'h00, boost_ovr};
             4'h3: reg_rdata <= icode_ovr;
             4'h4: reg_rdata <= {restarts, sy_s2, lock, state};
-            4'h5: reg_rdata <= {bo_s2, boost, bo_s2 ? band_live : band};
+            4'h5: reg_rdata <= {own_rb, boost, own_rb ? band_live : band};
             4'h6: reg_rdata <= icode_live;
             4'h7: reg_rdata <= {3'b000, trim};
             4'h8: reg_rdata <= flags[7:0];

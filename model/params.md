@@ -53,7 +53,7 @@ Volts are differential; an amplitude `a` in `a · tanh(x / v)` is the peak (half
 | fogrx_model_pcmp | x = v_la when pc_sel or pc_cal, else v_ffe; pwr = LPF(g x², sqr.tau), g = sqr.gain (1 + path_mismatch) on the equaliser path, sqr.gain on the limiter's; hold A = pwr while pc_sel = 0, hold B while 1; at pcmp_ck rising q = [A − B + offset − trim · trim_lsb + e > 0], e = resid outside calibration, 0 with pc_cal = 1 | `sqr.gain`, `sqr.tau`, `sqr.path_mismatch` (equaliser path gain / limiter path gain − 1), `pcmp.*` (a positive offset favours q = 1) |
 | fogrx_model_sa | at the clock's exact time (interpolated within the step) q = [v_la > offset ∓ hyst / 2] (− after a 1, + after a 0) | `sa.offset`, `sa.hyst` |
 | fogrx_model_alex | registers as cells/fogrx_alex; up/dn reach the ring `alex.t_updn` after the ck0 edge that samples the last bit a vote uses (d0 of the next period), i.e. t_updn − UI after the ck180 edge that loads the bank; t_updn < UI stops the model | `alex.t_updn` |
-| fogrx_model_vco | f = LPF(f(band, icode) (1 + drift_per_c · Δθ + drift_per_v · Δvdd), t_code) · (1 + kp_up · up − kp_dn · dn), up and dn together: no step; phase += f dt; f(band, icode) linear between the table's icodes of the band (every band needs at least two) | `vco.*`, `vco_table.txt` |
+| fogrx_model_vco | f = LPF(f(band, icode) (1 + drift_per_c · Δθ + drift_per_v · Δvdd), t_code) · (1 + kp_up · up − kp_dn · dn), up and dn together: no step; phase += f dt; f(band, icode) linear between the table's icodes of the band (every band needs at least two). Δθ and Δvdd are from the file's own corner; fogrx_model_top sets them from bench plusargs: Δθ = `+dtemp` + `+dtemp_rate` · (t − `+drift_t0`) after drift_t0, held after `+dtemp_span` degrees; Δvdd = `+dvdd` + `+dvdd_step` after `+dvdd_t0` (default drift_t0): the drift runs of band tracking (model/train.py `drift`) | `vco.*`, `vco_table.txt` |
 | fogrx_model_demux, fogrx_model_div5 | ideal registers on ckw = ck0 (the word is read at wclk, far from its edges) | `sa.t_clkq`, `demux.t_clkq`, `div5.t_wclk` are not used by the model; the lane bench reads them for its launch and latency |
 
 A self-contained file (`tests/cases/model_params_tt.txt`, written by `make train` at tt through

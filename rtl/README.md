@@ -8,7 +8,7 @@ module except fogrx_fcount (the synchroniser's own crossing). Bench: `make logic
 | `fogrx_logic.sv` | both | the top: the lane's nets (docs/interfaces.md, "The logic and the model"), a register port, status |
 | `fogrx_seq.sv` | refclk | training sequencer: band, trim, integral code, boost, verify, phase lock, PRBS check, lock |
 | `fogrx_fcount.sv` | wclk → refclk | Gray-coded word-clock counter read through two flops |
-| `fogrx_cdr.sv` | wclk | early/late votes from the word, integral accumulator → `icode`, preset by a toggle handshake |
+| `fogrx_cdr.sv` | wclk | early/late votes from the word, integral accumulator → `icode`, preset by a toggle handshake; band tracking after lock (band step and icode re-centred on one edge) |
 | `fogrx_prbs.sv` | wclk | PRBS7 generator, self-synchronising checker with loss of sync, error counter and its snapshot |
 | `fogrx_regs.sv` | refclk | overrides, controls, read-back (map in its header) |
 | `fogrx_rsync.sv` | one each | reset synchroniser (asynchronous assert, synchronous release) for refclk and wclk |
@@ -24,7 +24,7 @@ module except fogrx_fcount (the synchroniser's own crossing). Bench: `make logic
 | VERIFY | 256-cycle count: pass at \|count − 256\| ≤ 1 (within 0.8 %); else correct and count again, 3 counts, then `verify_fail` | ~266 | 1024, `to_verify` |
 | PLOCK | `pd_en` high, integral path on (preset already loaded) | 160 | 1024, `to_plock` |
 | PRBS | checker in sync, then 128 cycles without loss of sync, then no error | ~135 | 512, `to_prbs` |
-| LOCK | `lock` = 1; loss of sync restarts (`lock_lost`) | — | — |
+| LOCK | `lock` = 1; loss of sync restarts (`lock_lost`); `trk` high (no band override): fogrx_cdr tracks drift by band steps | — | — |
 | FAIL | stopped: `band_fail`, or `restart_limit` | — | — |
 
 Normal training is about 1790 cycles, 14.3 µs (limit 20 µs; logic bench on the tt model); one band retry 16.5 to 18.6 µs. An integral result whose top four bits are all ones
@@ -52,7 +52,15 @@ and `pcmp_ck` are flops (the comparator's clock must not glitch).
   started 0 to 7 ns late; every run locks with the ring verified within 0.8 % of 625 MHz on the model's own
   frequency).
 - **Band for drift**: the band pick keeps the band whose 256-cycle count at mid icode is nearer 625 MHz, so the
-  integral code ends nearest mid-range. Drift tracking by band steps after lock is not built (see the design notes).
+  integral code ends nearest mid-range.
+- **Band tracking after lock (design review L4)**: in LOCK (no band override, integral path on) fogrx_cdr steps the
+  band one toward a rail when icode sits at ≥ 240 (≤ 15) for 16 words, and moves icode the other way by the band
+  step in codes, D = 1 / (a + c S(band, icode)) from the ring's current ratios (fogrx_cdr's header), on the same
+  wclk edge; from its first hop fogrx_cdr owns the band until the sequencer leaves LOCK or the band is overridden.
+  `hold` and `ovr_icode` stop the hops (the integral path is off) and keep the tracked band. Shown by the logic
+  bench's `drift_hot`, `drift_cold` (0.26 %/C, ±50 C at 5 C/us and a 30 mV supply step: two hops or more, lock
+  held, no PRBS error, the step at a hop ≤ 0.35 %), `tracking_readback` and `no_hop_without_drift`; the model's
+  drift runs over 27 to 125 C and 27 to −40 C at tt, ss, ff: `python3 model/train.py --params FILE --drift`.
 - **pd_en low while counting** (R5): every bench run counts cycles where a count runs with `pd_en` high, or where
   `pd_en` is high in START to VERIFY (`pd_en_low_counting`).
 - **A dead lane never checks clean** (R6): fogrx_prbs drops sync on a run of more than 7 equal bits (PRBS7's longest
@@ -68,8 +76,11 @@ and `pcmp_ck` are flops (the comparator's clock must not glitch).
 | `int_en`, `chk_en`, `lpbk` | refclk → wclk | two flops |
 | PRBS `synced`, `err_any` | wclk → refclk | two flops (levels) |
 | PRBS error count | wclk → refclk | snapshot on a request toggle, ack toggle back; read when ack = request |
-| live icode (read-back) | wclk → refclk | Gray copy (icode moves one code a word at most while tracking), two flops |
+| live icode (read-back) | wclk → refclk | a copy that follows icode by one code a word at most (so across a band hop of ~90 codes or a preset it walks, < 1 µs), Gray, two flops |
+| tracked band, hop count (read-back) | wclk → refclk | Gray copies (a hop moves the band by one and the count by one: one bit each), two flops; `band_own` two flops |
+| `trk` | refclk → wclk | two flops (in fogrx_cdr); the band mux in fogrx_logic also takes `trk` itself, so a restart returns the band to the sequencer with or without a word clock |
+| sequencer's band → fogrx_cdr | refclk → wclk | sampled without a synchroniser: static from VERIFY on, ≥ 1.3 µs before `trk` rises (a max-delay path, as the preset) |
 | `rst_n` | → each | fogrx_rsync in each domain |
 
-The flow's constraints need: the two clocks asynchronous, max-delay (one refclk period) on the preset data and the
-snapshot data, and the words' input delays from the demux clock-to-q after the load strobe (design review R7).
+The flow's constraints need: the two clocks asynchronous, max-delay (one refclk period) on the preset data, the
+sequencer's band into fogrx_cdr (`band_seq_a`) and the snapshot data, and the words' input delays from the demux clock-to-q after the load strobe (design review R7).
