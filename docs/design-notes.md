@@ -1671,6 +1671,11 @@ lock with 0 errors in 27100 bits, icode 148 → 67; supply steps of +10 mV and �
 lock, icode 138 and 176. A ramp of 3 °C/us for 20 us (+60 °C) runs icode to 0, loses lock (flags 0x0010) and the
 retraining does not finish in the run: the integral range left above the trained icode covers about +31 °C, so a
 lane trained at 27 °C loses lock before 60 °C without band tracking (the logic's and the ring's open point, L4).
+With band tracking (the logic's notes, "Band tracking (design review L4)"): the model (fogrx_model_top) takes
+`+dtemp_span` (the ramp held after so many degrees) and `+dvdd_t0` (the supply step's own time), and
+`python3 model/train.py --params FILE --drift` runs 27 → 125 °C, 27 → −40 °C at 5 °C/µs with a 30 mV step after
+each, and ±30 mV at 27 °C (train.drift, drift_runs): at tt, ss and ff and at the worst measured drift (0.26 %/°C,
+0.32 /V) every run holds lock with 0 errors, 1 to 3 hops each way, the step at a hop ≤ 0.23 %.
 
 ## Model characterisation (`model/characterise.py`): design notes
 
@@ -1981,11 +1986,109 @@ prbs_known_answers). Replay of the transistor lane's words of an earlier tt run
 (`build/lane/src/build/lane/tt/words.csv`, 21 words): RTL votes equal the bench's (43 / 46 edge, 32 / 24 period),
 checker in sync at word 9, 0 errors after.
 
+### Band tracking (design review L4)
+
+What was built (commits ee71ff6 and the one after it). After lock, fogrx_cdr tracks the ring's drift by band steps:
+when icode sits at ≥ 240 (≤ 15) for 16 words in a row, with the sequencer in LOCK (`trk`: no band override) and the
+integral path on (not `hold`, not `ovr_icode`), it steps the band one toward that rail and moves the accumulator the
+other way by the band step in codes, fraction kept, on the same wclk edge. From its first hop fogrx_cdr owns the band
+(`band_own`); fogrx_logic's band is `band_own && trk ? band_trk : band_seq`, so a restart, FAIL or a band override
+returns the band to the sequencer at once, with or without a word clock. `hold` and `ovr_icode` stop the hops and
+keep the tracked band (a return to the trained band at a tracked icode would jump the ring by one band step or
+more). A rail at band 0 or 15 does not hop; lock then falls as before (restart, bounded).
+
+Choices and why:
+- **In fogrx_cdr, not the sequencer.** The band and icode must change on the same edge: the sequencer (refclk)
+  reaches icode only through the preset handshake, two to three words after its own band edge, and one band step
+  (~5 %) held that long slips the phase by more than a UI.
+- **The band step computed from the ring's current ratios, not measured at training.** In the ring
+  (cells/fogrx_vco.spice) I_sum = u (12 + band) + icode · LSB with LSB = a u + c I_sum, u = ib / 15; f depends on
+  I_sum alone, so the code that keeps I_sum one band over is icode ∓ D, D = 1 / (a + c S), S = I_sum / u =
+  (12 + band + a icode) / (1 − c icode): a ratio of mirror currents, so it holds at every corner and temperature.
+  As drawn (a = 0.75 / 183, c = 1 / (13 · 183)) D is 8 to 10 codes smaller than the vco bench's tables at tt and
+  ss (item 16); a = 1 / 188.4, c = 1 / 3268, fitted to the run-D tables at tt, ss and ff over both hop directions
+  and every band, leaves the tables within −3.9 / +2.7 codes (≤ 0.22 % of f). D is tabulated per band and direction
+  at the hop's threshold code (fogrx_cdr `step_up`, `step_dn`: 103 to 69 up, 107 to 73 down). A measurement at
+  training would be worse and dearer: a 256-cycle count resolves 0.4 % (7 codes), a step from two of them about
+  14 codes, the whole of what the proportional path holds (ρ·Kp ≈ 1 %); 2 codes would need 2048-cycle counts
+  (16 µs) a band pair, beyond the 20 µs lock budget. The residual is the integral path's within a few words.
+- **Thresholds 240 / 15 and 16 words.** 15 codes (0.8 %) short of each rail, far past the 2-code dither; 16 words
+  (128 ns) ignores dither and bursts and lets the code move < 4 codes at the fastest ramp simulated (0.19 code a
+  word). After a hop icode is ~140 to 150 (up) or ~105 to 120 (down), 90 codes from the other threshold: no
+  ping-pong.
+- **The crossings.** The icode read-back copy follows icode by one code a word at most, so its Gray code changes one
+  bit a word across a hop (~90 codes) or a preset: exact while tracking, after a jump it walks to the new value in
+  < 1 µs (before, a preset could give one torn read). The band (one Gray bit a hop), the owned bit and the hop count
+  (HOPS, 0xD, mod 256) cross as Gray copies through two flops; CODES (0x5) reads the tracked band, bit 7 set, while
+  the tracking owns it in LOCK. The sequencer's band reaches fogrx_cdr unsynchronised: it is static from VERIFY on,
+  ≥ 1.3 µs before `trk` rises (a max-delay path, as the preset data; flow/fogrx_logic.sdc's refclk↔wclk bound).
+- Cost: Yosys 2562 → 2959 cells, 24417 → 28127 µm² (the tables, counters, the slewing copy, the Gray copies).
+
+Runs (the drift runs 14:16 to 14:18 on commit 9f5d542 (this work's final RTL), folders build/T/drift_*; each run
+1.8 to 4.6 CPU-s after one Verilator build of ~26 CPU-s a folder; the same figures as the first runs on ee71ff6). The ramp, 5 °C/µs, is at least a thousand times faster than a die warms (a
+package's thermal time constants are milliseconds to seconds); its lag is part of the test: to move icode 0.19 code
+a word the period votes must lean one way in ~30 % of periods, so the code frequency sits ~0.5 % off the data rate
+while it ramps (logic bench drift_hot at 0.26 %/°C: f_lock_err_ppm +4951 over its hold), half of ρ·Kp; at a real
+rate it is nil. The drift runs train at +200 ppm at 27 °C (dtemp relative to the file's own temperature), ramp from
+16 µs and hold 2 µs at the end; the supply step comes 1 µs after the ramp's end. Errors are over every bit from
+lock to the end (measure.align on the words).
+
+`CORNER=<c> python3 model/train.py --params FILE --drift [--drift-per-c X --drift-per-v Y] --wd build/T/drift_<c>`:
+
+| params (drift_per_c, drift_per_v) | run | hops | band | icode in lock | step at a hop | errors / bits |
+|---|---|---|---|---|---|---|
+| tt: tests/cases/model_params_tt.txt (0.168 %/°C, 0.043 /V) | 27 → 125 °C, then −30 mV | 2 down | 5 → 3 | 13..135 | 0.075 % | 0 / 30360 |
+|  | 27 → −40 °C, then +30 mV | 2 up | 5 → 7 | 135..242 | 0.162 % | 0 / 22600 |
+|  | +30 mV / −30 mV at 27 °C | 0 | 5 | 132..135 / 135..138 | — | 0 / 4600 each |
+| tt, worst measured (0.26 %/°C, 0.32 /V: `--drift-per-c 0.0026 --drift-per-v 0.32`) | 27 → 125 °C, then −30 mV | 3 down | 5 → 2 | 12..135 | 0.074 % | 0 / 30360 |
+|  | 27 → −40 °C, then +30 mV | 3 up | 5 → 8 | 135..243 | 0.157 % | 0 / 22600 |
+|  | +30 mV / −30 mV at 27 °C | 0 | 5 | 117..135 / 135..153 | — | 0 / 4600 each |
+| ss: run D's characterisation (build/D/ss_run4_dir, folded by train.write_case into build/T/params_ss.txt; 0.117 %/°C, −0.122 /V; at 125 °C, so training at dtemp −98) | 27 → 125 °C, then −30 mV | 2 down | 5 → 3 | 14..133 | 0.086 % | 0 / 30350 |
+|  | 27 → −40 °C, then +30 mV | 1 up | 5 → 6 | 132..241 | 0.112 % | 0 / 22600 |
+|  | +30 mV / −30 mV at 27 °C | 0 | 5 | 132..141 / 125..133 | — | 0 / 4590 each |
+| ff: run D's (build/D/ff_run2_dir → build/T/params_ff.txt; 0.205 %/°C, 0.275 /V; at −40 °C, dtemp +67) | 27 → 125 °C, then −30 mV | 3 down | 4 → 1 | 14..118 | 0.230 % | 0 / 30360 |
+|  | 27 → −40 °C, then +30 mV | 2 up | 4 → 6 | 105..242 | 0.165 % | 0 / 22610 |
+|  | +30 mV / −30 mV at 27 °C | 0 | 4 | 93..106 / 105..119 | — | 0 / 4600 each |
+
+Every run held lock from 14.32 µs to its end (no unlock, flags 0). The step at a hop is |f_code 3 ns after the hop's
+edge / f_code 4 ns before − 1|; the largest, 0.23 % at ff, is the fit's −3.9 codes there. docs/plots/
+band_tracking_tt.png is the worst-measured tt pair (hot and cold). At ss and ff the other blocks stay at their
+corner's characterisation (only the ring is moved to 27 °C): the runs judge the tracking, not a lane at 27 °C.
+
+Logic bench, `python3 benches/logic.py --jobs 1` (14:12 to 14:13, this work's final RTL): 32 checks (28 before), 0 failures,
+cpu_s 75.4 (before 61.4): build 29.0, the 21 runs 35.1 (drift_hot 2.7, drift_cold 1.9), Icarus 0.3, Yosys 10.2. New
+checks: drift_hot (+55 °C at 5 °C/µs then −30 mV, 0.26 %/°C and 0.32 /V on the tt case, +200 ppm: 2 hops down,
+band 5 → 3, icode 12..135, step 0.102 %), drift_cold (−50 °C then +30 mV, −200 ppm: 2 up, band 5 → 7, icode
+134..243, 0.105 %), both lock held, err_count 0, flags 0, step ≤ 0.35 % (a third of ρ·Kp); tracking_readback (CODES
+band 3 / 7 with its owned bit, HOPS 2 / 2, ICODE within a code); no_hop_without_drift (the 19 other runs, ±200 ppm
+included). Every earlier figure unchanged (lock 14.32 µs, 18.64 µs with a rail step, band 5, icode 135, boost 3,
+trim 16, f_verify_err_pct_max 0.314). The fault tests/faults/logic_prbs_sync.patch on a copy of the tree
+(build/T/fault): failures = 2 of 32, the same two (dead_lane, prbs_known_answers), cpu_s 79.3.
+Model bench, `SIGNOFF_DIR=build/T/model_tt CORNER=tt python3 benches/model.py` (ended 14:12, this work's RTL): as before the
+tracking (item 10's figures): band 5, boost 4, icode 135 / 134, trim 16, lock_time_us 14.324, errors 0 in 29200
+bits, eye 149.20 mV / 0.875 UI, jtol_1mhz_uipp 6.4 with the same margins step by step (0.340 to 0.140 UI; 9.6 loses
+lock); cpu_s 181.9 (characterisation 136.4, training and jitter tolerance 45.6). Not run: the model bench at ss and
+ff, the lane bench (the transistor lane runs 127 bits from the trained codes, no hop).
+
+Failures and findings, cause and fix:
+16. **The band step from the drawn ratios is 8 to 10 codes short** (build/T/step.py, not committed: the run-D vco
+    tables inverted band by band at icode 240 and 15). Cause: the cell's LSB has a larger fixed part and a smaller
+    I_sum part than drawn (a = 1/188 against 1/244, c = 1/3268 against 1/2379: the one-finger XPIP copy gives less
+    than I_sum / 13). Fix: a and c fitted to the three corners' tables (−3.9 / +2.7 codes), S still from the drawn
+    band and base ratios. A hop with the drawn constants would have left 0.5 % to the proportional path at tt.
+17. **First cut: the band mux on band_own (wclk) alone** (own review, before a run). A ring that stops after a hop
+    would have held the tracked band forever, even through a register restart. Fix: the mux also takes `trk`
+    (refclk), and CODES reads the tracked band only in LOCK.
+18. The first model bench run stopped at once ("module 'spice' has no attribute 'progress'"): benches/spice.py was
+    being changed by another helper (ca885e4); rerun after it was committed.
+
+Open: the hop on transistors (the band leg switches while the integral legs steer: a one-period kick as the MSB
+carry's, 1.3 % at tt, is not in the model); a learned correction of D from the integral path's residual after each
+hop (cheap, but needs the ramp's slope removed); a rail at band 0 or 15 while tracking has no flag of its own.
+
 ### Open
 
-- Drift after lock (L4): the CDR does not step the band when icode nears a rail; the ring's −27 / +24 % drift at
-  fixed codes is beyond any one band's integral range, so a lane trained cold and heated loses lock (then, after the
-  PRBS checker loses sync, the sequencer restarts: bounded, but not a tracking design).
+- Drift after lock (L4): built (Band tracking, above); what is left of it is in that subsection's Open line.
 - The trim search runs by the contract, but on the present model (pcmp.trim_lsb = 0, marked) its result is noise:
   trim 1 or 16 in two runs.
 
