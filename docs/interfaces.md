@@ -98,7 +98,7 @@ closes around the model (`make train`, the logic bench) and around the transisto
 | `d[9:0]`, `e[9:0]` | lane → logic | the words, valid at the `wclk` rising edge; d[0] oldest (fogrx cell interfaces: the word) |
 | `pcmp_q` | lane → logic | the power comparison's decision |
 | `boost[2:0]` | logic → lane | `b2 b1 b0` of fogrx_ffe |
-| `band[3:0]`, `icode[7:0]` | logic → lane | the ring's codes; `icode` from fogrx_cdr (wclk domain) |
+| `band[3:0]`, `icode[7:0]` | logic → lane | the ring's codes; `icode` from fogrx_cdr (wclk domain); `band` from the sequencer (refclk), and after lock from fogrx_cdr's band tracking (wclk) from its first hop, so a hop changes both on one wclk edge |
 | `pd_en` | logic → lane | alex's proportional path on (low while the sequencer counts frequency) |
 | `pc_sel`, `pc_cal`, `trim[4:0]`, `pcmp_ck` | logic → lane | the power comparison, above |
 | `vco_start` | logic → lane | high during reset and for 16 refclk cycles after; drives the ring's start pin if the ring has one |
