@@ -12,7 +12,8 @@ unfolded into the run folder (lane_base/); cases that need another channel or ri
   1. One Verilator build of tb/fogrx_logic_tb.sv (fogrx_logic around fogrx_model_top; model/train.py's
      verilate); one run a case, two at a time (--jobs), each bounded by the bench's watchdog (+max_cycles, a count
      of reference cycles).
-  2. Icarus: the reset test (tb/fogrx_reset_tb.sv), the checker's known answers (tb/fogrx_prbs_tb.sv), the word
+  2. Icarus: the reset test (tb/fogrx_reset_tb.sv), the checker's known answers (tb/fogrx_prbs_tb.sv), band
+     tracking's known answers on fogrx_cdr alone (tb/fogrx_cdr_tb.sv), the word
      replay on tests/cases/replay_words.csv (tb/replay.py).
   3. Yosys (read_slang, synth, mapped to sky130_fd_sc_hd tt): cells, latches, cells left unmapped.
 
@@ -497,6 +498,23 @@ def main():
                   for c in ("zeros", "ones", "inverted", "alternating")))
     check("prbs_known_answers", ok, "clean 0 errors; one line error 3; slipped bit counted and re-synced; "
           "all zeros, all ones, inverted, 1010 never in sync and counted")
+    # band tracking's known answers on fogrx_cdr alone (tb/fogrx_cdr_tb.sv: synthetic late / early words)
+    run([IVERILOG, "-g2012", "-o", ivl / "cdr.vvp", ROOT / "rtl" / "fogrx_cdr.sv", ROOT / "tb" / "fogrx_cdr_tb.sv"],
+        wd, "iverilog of tb/fogrx_cdr_tb.sv")
+    fc = {k: int(v) for k, v in figures(run([VVP, "-n", ivl / "cdr.vvp"], wd, "the tracking test")).items()}
+    ok = (fc["cdr_up_hop_words"] == 16 and (fc["cdr_up_band_before"], fc["cdr_up_band_after"]) == (5, 6)
+          and fc["cdr_up_icode_step"] in (86, 87) and fc["cdr_up_own"] == 1
+          and fc["cdr_dn_hop_words"] == 16 and (fc["cdr_dn_band_before"], fc["cdr_dn_band_after"]) == (6, 5)
+          and fc["cdr_dn_icode_step"] in (91, 92)
+          and fc["cdr_hold_hops"] == 0 and fc["cdr_hold_icode_moved"] == 0 and fc["cdr_hold_own"] == 1
+          and fc["cdr_hold_band"] == 5 and fc["cdr_readback_equal"] == 1 and fc["cdr_hops_readback"] == 2
+          and fc["cdr_trk_off_own"] == 0 and fc["cdr_top_hops"] == 0 and fc["cdr_gray_multi"] == 0
+          and fc["cdr_band_gray_multi"] == 0)
+    check("tracking_known_answers", ok,
+          f"fogrx_cdr alone: 16 words at 240 then one hop, band 5 -> 6, icode -{fc['cdr_up_icode_step']} "
+          f"(step_up(5) 87 less the word's 5/8); 16 at 15, band 6 -> 5, +{fc['cdr_dn_icode_step']} (step_dn(6) 92); "
+          "no hop with the integral path off (band kept) or past band 15; trk low gives the band back; the "
+          f"read-back Gray copies one bit a word over {fc['cdr_words']} words")
     fw = replay.replay(ROOT / "tests" / "cases" / "replay_words.csv", wd / "replay")
     # known answers of tests/cases/replay_words.csv (tb/replay.py --make-case): words 0..19 late, 20..39 early;
     # word 0's own votes are not counted (its edge before d[0] is unrecorded), word 39's period 4 needs word 40
