@@ -59,7 +59,8 @@ and `pcmp_ck` are flops (the comparator's clock must not glitch).
   wclk edge; from its first hop fogrx_cdr owns the band until the sequencer leaves LOCK or the band is overridden.
   `hold` and `ovr_icode` stop the hops (the integral path is off) and keep the tracked band. Shown by the logic
   bench's `drift_hot`, `drift_cold` (0.26 %/C, ±50 C at 5 C/us and a 30 mV supply step: two hops or more, lock
-  held, no PRBS error, the step at a hop ≤ 0.35 %), `tracking_readback` and `no_hop_without_drift`; the model's
+  held, no PRBS error, the step at a hop ≤ 0.35 %), `tracking_readback`, `no_hop_without_drift` and
+  `tracking_known_answers` (tb/fogrx_cdr_tb.sv: fogrx_cdr alone, hops, hold, band limits, Gray read-backs); the model's
   drift runs over 27 to 125 C and 27 to −40 C at tt, ss, ff: `python3 model/train.py --params FILE --drift`.
 - **pd_en low while counting** (R5): every bench run counts cycles where a count runs with `pd_en` high, or where
   `pd_en` is high in START to VERIFY (`pd_en_low_counting`).
