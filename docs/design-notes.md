@@ -2068,7 +2068,7 @@ Then a 33rd check, tracking_known_answers (tb/fogrx_cdr_tb.sv, Icarus, fogrx_cdr
 all-early words: 16 words at 240 then one hop, band 5 → 6, icode −86 (step_up(5) = 87 less the word's own 5/8); 16
 at 15, band 6 → 5, +91; no hop with the integral path off (the tracked band kept) or past band 15; trk low gives the
 band back; no read-back Gray copy changed more than one bit in a word over 739 words): `python3 benches/logic.py`
-(14:25, two runs at a time on a loaded machine): 33 checks, 0 failures, cpu_s 85.5 (build 28.8, runs 44.8,
+(14:19 to 14:20, two runs at a time on a loaded machine): 33 checks, 0 failures, cpu_s 85.5 (build 28.8, runs 44.8,
 Icarus 0.4, Yosys 10.8).
 Model bench, `SIGNOFF_DIR=build/T/model_tt CORNER=tt python3 benches/model.py` (ended 14:12, this work's RTL): as before the
 tracking (item 10's figures): band 5, boost 4, icode 135 / 134, trim 16, lock_time_us 14.324, errors 0 in 29200
