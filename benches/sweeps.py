@@ -315,6 +315,10 @@ def point(kind, wd, a):
                     "boost_unmet", "err_count", "bits", "errors", "eye_height_mv", "eye_width_ui", "eye_phase_ps",
                     "t_end_us", "failed_at_us", "cpu_s")
             res.update({k: r[k] for k in keep if k in r})
+            tr = r["trace"]                              # the sequencer's state at each trace row
+            st = np.asarray(tr["state"]).astype(int)
+            ch = [0] + list(np.nonzero(np.diff(st))[0] + 1)
+            res["states_us"] = [[int(st[i]), round(float(tr["t"][i]) * 1e6, 3)] for i in ch]
             res.update(ppm=a.ppm, params=rel(params), eye_file=rel(wd / f"eye_{'p' if a.ppm >= 0 else 'm'}"
                                                                      f"{abs(a.ppm):g}.txt"))
         elif kind == "jtol":
@@ -353,8 +357,7 @@ def lane_trace(folder):
     t_pad0 = t_launch + UI / 2 + t_chan
     t_chk = t_pad0 + SETTLE_UI * UI
     t_end = t_chk + lane.CHECK_BITS * UI
-    vdd = float(re.search(r"(?m)^vvdd vdd 0 (\S+)", deck).group(1)) if re.search(r"(?m)^vvdd vdd 0 [0-9.]+$",
-                                                                                   deck) else 1.8
+    vdd = spice.CORNERS[CORNER][1]                   # the deck's supply is the header's {vdd}: the corner's
     ck0 = lane.Lane.rising(t, r["v(xlane.ck0)"], vdd / 2)
     c, _ = lane.Lane.crossing_phase(t, vla, t_launch, t_chk, t_end)
     ph = (((ck0 - t_launch) / UI - (c + 0.5)) + 0.5) % 1.0 - 0.5
@@ -654,6 +657,7 @@ def plot_channel(pts, tag):
         axs[2].plot(r["loss_db"], r.get("eye_height_mv", np.nan), m, color=col, ms=4,
                     mfc="none" if r.get("ppm", 0) < 0 else col)
     axs[0].axhline(20, color="k", ls="--", lw=0.7)
+    axs[0].set_ylim(0, 27)
     for a, yl in zip(axs, ("reset to lock (us)", "trained boost code", "model eye height (mV, ffe out)")):
         a.set_xlabel("channel loss at 625 MHz (dB)")
         a.set_ylabel(yl)
@@ -734,6 +738,8 @@ def fmt(v, f="{:.3f}"):
         return v
     if isinstance(v, bool):
         return str(int(v))
+    if isinstance(v, float) and math.isnan(v):
+        return "n/a"
     if isinstance(v, float) and not math.isfinite(v):
         return "inf"
     if isinstance(v, float) and v.is_integer() and f == "{:g}":
@@ -790,6 +796,13 @@ def section_ppm(res):
                  f"{fmt(r.get('boost'), '{:g}')} | {fmt(r.get('icode'), '{:g}')} | {fmt(r.get('trim'), '{:g}')} | "
                  f"{fmt(r.get('flags'), '{:g}')} | {fmt(r.get('eye_height_mv'), '{:.1f}')} / "
                  f"{fmt(r.get('eye_width_ui'))} | {fmt(p.get('cpu_s'), '{:.0f}')} | {verdict(p)} |")
+    seqs = {json.dumps(p["result"].get("states_us")) for p in pts if p["result"].get("states_us")}
+    if len(seqs) == 1:
+        sq = json.loads(seqs.pop())
+        L += ["", "The sequencer entered its states at the same times at every point (state code at us from reset: "
+              + ", ".join(f"{a} at {b:g}" for a, b in sq) + "; fogrx_seq's S_START .. S_LOCK): each state ends "
+              "on its own fixed window, so the reset-to-lock time does not move with the offset while the lane "
+              "locks; the offset shows in the trained icode."]
     L += ["", f"![lock time over ppm]({res['plot']})", ""]
     return L
 
@@ -839,8 +852,11 @@ def section_jtol(res):
             if bad:
                 w = bad[0]
                 m = w["margin_min_ui"]
-                why = (f"{w['amp_uipp']:g}: margin {fmt(m)} UI against 7.03 x {fmt(w['sigma_ui'], '{:.4f}')} UI, "
-                       f"{w['errors']} errors" + ("" if w.get("lock_held", True) else ", lock lost"))
+                if isinstance(m, float) and math.isnan(m):
+                    why = f"{w['amp_uipp']:g}: lock lost before the end of its step (no margin measured)"
+                else:
+                    why = (f"{w['amp_uipp']:g}: margin {fmt(m)} UI against 7.03 x {fmt(w['sigma_ui'], '{:.4f}')} "
+                           f"UI, {w['errors']} errors" + ("" if w.get("lock_held", True) else ", lock lost"))
             else:
                 why = "none failed: a lower bound"
         L.append(f"| {fmt(r.get('f_sj', 0) / 1e6, '{:g}')} | {fmt(r.get('jtol_uipp'), '{:g}')}"
@@ -942,7 +958,9 @@ def main():
     elif "bathtub" in which:
         jobs.append(lane_job(0))
     if any(s in which for s in ("ppm", "channel", "jtol", "bathtub")):
-        jobs = [j for j in model_jobs(which)[:1]] + jobs + model_jobs(which)[1:]
+        # the characterisation first, then the model's points (short) ahead of the lanes in the queue, so they take
+        # the first worker the characterisation frees
+        jobs = model_jobs(which) + jobs
     say(f"sweeps {', '.join(which)}: {len(jobs)} points, {a.jobs} at a time, corner {CORNER}, "
         f"commit {commit()['commit']}")
     recs = run_jobs(jobs, max(1, a.jobs), reuse=a.reuse)
