@@ -252,7 +252,8 @@ def model_jobs(which):
 # ---- the points (run as their own process: `--point KIND`) --------------------------------------------------------
 def scaled_params(wd, scale):
     """The characterised parameters with the channel's pulse refiltered to a scaled length (see channel above):
-    writes wd/params/{model_params,chan_fir,vco_table}.txt; returns (params path, loss_db, boost_needed_db)."""
+    writes wd/params/{model_params,chan_fir,vco_table}.txt; returns (params path, channel loss at 625 MHz in dB,
+    the boost it needs in dB, the scaled pulse's peak and the characterised one's in V)."""
     import budget
     src = CHAR / "model_params.txt"
     d = Path(wd) / "params"
@@ -891,7 +892,8 @@ def section_bathtub(res):
               f"{m['rj_ui']} UI rms random jitter and {m['noise_mv']:g} mV rms noise over the crossing slope "
               f"{m['slope_v_per_ui'] * 1e3:.1f} mV/UI; transition density 64/127. Eye open at BER <= 1e-12 over "
               f"{m['open_1e12_ui']:.3f} UI; the d samplers sit at {m['sampler_phase_ui']:.3f} UI after the mean "
-              f"crossing, where the estimate is {m['ber_at_sampler']:.1e}."]
+              f"crossing, where the estimate is "
+              + (f"{m['ber_at_sampler']:.1e}." if m["ber_at_sampler"] >= 1e-30 else "below 1e-30.")]
     elif "model_error" in b:
         L += ["", f"(b) model bathtub: **not measured**: {b['model_error']}"]
     L += ["", f"![bathtub]({res['plot']})", ""]
@@ -919,11 +921,6 @@ def write_doc():
         n_fail += sum(1 for q in res.get("points", []) if not q["pass"])
     DOC.write_text("\n".join(L) + "\n")
     return n_fail
-
-
-def strip(pts):
-    """Records without the bulky arrays the plots need (they stay in the run folders)."""
-    return pts
 
 
 def main():
