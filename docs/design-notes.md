@@ -2275,3 +2275,27 @@ wiring; not separated here. The other blocks' nf devices (fogrx_bias, la, pcmp, 
   configuration's own `[[spec]]` rows (marked project).
 - Status is recomputed from each figure and its limit (a stretch row says so) and checked against the run's
   pass/fail for that row: a disagreement stops the generator rather than print either.
+
+## Sweeps (benches/sweeps.py)
+
+1. **Lock judged on single edges never came on a locked lane** (`CORNER=tt python3 benches/lane.py`'s lane.raw
+   at tt, run D's and phase_0's, analysed by sweeps.py's lane_trace): with "every ck0 edge within +-0.1 UI of the
+   lock value", a lane that starts 0.01 UI from the centre counted as locked only at 116 UI, inside the checked
+   bits. Cause: the locked bang-bang loop's pattern-driven wander alone reaches -0.119 UI at single edges
+   (lock_phase_pp_ui 0.206). Fix: the band is judged on the circular mean over one word (5 ck0 edges, 10 UI);
+   phase_0 then reads 0 UI and phase_1 (0.105 UI start) 10.1 UI.
+2. **Relative run folder** (found before the first lane ran): `SIGNOFF_DIR=build/sweeps/phase_k` as given makes
+   lane.py's decks include `build/sweeps/phase_k/header.spice` while ngspice runs inside that folder. Fix: the job
+   passes the absolute path; the record shows the relative one.
+3. **The shared working tree is not a commit** (`python3 benches/sweeps.py --only model --jobs 1 --reuse`, tt,
+   14:07 UTC): the characterisation point failed (`module 'spice' has no attribute 'progress'`): other helpers'
+   edits in progress, not yet committed, were in the tree. The runner recorded the failure and skipped the 26
+   points that need it, as meant. Fix: the recorded runs are made in a clone of a commit under build/sweeps/
+   (build/sweeps/tree), and each point's record lists the tracked files that differ from its commit. The
+   record's first cut also lost the first changed file's initial letter (git's porcelain line stripped before
+   it was cut); fixed before any recorded run.
+4. **The model's lock time does not move with the offset or the channel** (sweeps 2a and 2b at tt): 14.324 us at
+   every point from -300 to +300 ppm and on 0.7x to 1.3x channels. Not a fault of the bench: fogrx_seq leaves each
+   state on its own fixed window (the state entry times are identical at every point and are printed in
+   docs/sweeps.md), so the figure bounds lock but says nothing of the phase acquisition inside PLOCK; the
+   transistor sweep 1 is the acquisition figure.
