@@ -2074,7 +2074,11 @@ Model bench, `SIGNOFF_DIR=build/T/model_tt CORNER=tt python3 benches/model.py` (
 tracking (item 10's figures): band 5, boost 4, icode 135 / 134, trim 16, lock_time_us 14.324, errors 0 in 29200
 bits, eye 149.20 mV / 0.875 UI, jtol_1mhz_uipp 6.4 with the same margins step by step (0.340 to 0.140 UI; 9.6 loses
 lock); cpu_s 181.9 (characterisation 136.4, training and jitter tolerance 45.6). Not run: the model bench at ss and
-ff, the lane bench (the transistor lane runs 127 bits from the trained codes, no hop).
+ff, the lane bench (the transistor lane runs 127 bits from the trained codes, no hop). In their place, make train's
+two offsets on run D's ss and ff parameters (build/T/params_ss.txt, params_ff.txt; `train.train(wd, params, ±200)`,
+build/T/lock_corners.py, 14:23): ss band 3, boost 3, icode 108 / 108, ff band 7, boost 4, icode 90 / 89, trim 16,
+lock 14.324 µs at all four, 0 errors in 14590 to 14600 bits each, no hop (icode 107..109 and 89..90 in lock), eye
+165.9 / 166.0 and 123.1 mV.
 
 Failures and findings, cause and fix:
 16. **The band step from the drawn ratios is 8 to 10 codes short** (build/T/step.py, not committed: the run-D vco
