@@ -11,7 +11,10 @@
 * released as its partner falls.
 * f is set by I_sum, the current the DACs sum into the diode ps:
 *   I_sum = (ib / 15) * (12 + band) + I_int(icode) + Kp leg     (ib = 50 uA: 40 uA base, 3.33 uA a band)
-*   I_int = icode * (2.5 uA + ~I_sum/13) / 183                 (~40 nA an LSB at 625 MHz)
+*   I_int = icode * (2.5 uA + ~I_sum/13) / 183                 (~40 nA an LSB at 625 MHz), as drawn; fitted to the
+*   vco bench's tables (run D, tt/ss/ff) the fixed part is larger and the I_sum part smaller (a = 1/188 against
+*   1/244, c = 1/3268 against 1/2379: the one-finger XPIP copy gives less than I_sum/13; design notes, band
+*   tracking, item 16). fogrx_cdr's band-step table uses the fitted constants.
 * The integral legs steer current (each leg's current always flows, into ps or into a dump diode) behind a cascode, so a
 * carry moves neither the legs nor their gate line nir (review L7). Two thirds of the LSB grow with I_sum, so
 * the LSB at the band nearest 625 MHz is about even over the corners (that band's I_sum differs by corner).
