@@ -18,12 +18,14 @@ Sweeps (corner tt throughout):
            time to lock, measured here on the run's lane.raw:
              phase error of ck0 edge n: phi_n = (t_n - t_launch)/UI - (c + 1/2), wrapped to [-1/2, 1/2), c the
              limiter output's mean crossing phase over the checked bits (benches/lane.py's start and lock phase);
-             lock value phi_L = the circular mean of phi_n over the checked bits (lane.py's lock_phase_ui);
+             lock value phi_L = the circular mean of phi_n over the run's last 64 UI (32 edges, the run ends
+             30 UI after the checked bits; lane.py's lock_phase_ui is the mean over the checked bits, biased when
+             the loop is still moving in their first part);
              phi_w(n) = the circular mean of phi_n - phi_L over the word around edge n (edges n-2 .. n+2, 10 UI);
              t_lock = the first ck0 edge after the first data at the pad (the first bit's pulse peak) from which
-             |phi_w| <= 0.1 UI to the end of the checked bits, in UI from that first data (0 when the lane starts
-             within the band). The word mean is taken because the locked loop's pattern-driven wander alone
-             reaches +-0.12 UI at single edges (the lane, tt, lock_phase_pp_ui 0.206).
+             |phi_w| <= 0.1 UI to the end of the run, in UI from that first data (0 when the lane starts within
+             the band). The word mean is taken because the locked loop's pattern-driven wander alone reaches
+             +-0.12 UI at single edges (the lane, tt, lock_phase_pp_ui 0.206).
            A point passes with 0 errors in >= 127 checked bits and t_lock <= 40 UI (the lane's settling).
   ppm      The model (model/train.py's train(), the logic in rtl/ closed around the real-number model) from reset
            at TX offsets -300 .. +300 ppm in 50 ppm steps, on parameters characterised afresh at tt in
@@ -77,6 +79,7 @@ PHASES = [k / 8 for k in range(8)]
 SETTLE_UI = 40                  # benches/lane.py's settling before the checked bits
 LOCK_BAND_UI = 0.1              # t_lock's band about the lock value
 LOCK_WORD_EDGES = 5             # ck0 edges in a word (10 UI): the running mean of t_lock
+LOCK_TAIL_UI = 64               # the lock value: the circular mean over the run's last 64 UI (32 ck0 edges)
 PPMS = [-300 + 50 * k for k in range(13)]
 CHAN_SCALES = [0.7, 1.0, 1.3]
 CHAN_PPMS = [200.0, -200.0]
@@ -363,7 +366,8 @@ def lane_trace(folder):
     c, _ = lane.Lane.crossing_phase(t, vla, t_launch, t_chk, t_end)
     ph = (((ck0 - t_launch) / UI - (c + 0.5)) + 0.5) % 1.0 - 0.5
     during = (ck0 > t_chk) & (ck0 < t_end)
-    lock = float(np.angle(np.mean(np.exp(2j * np.pi * ph[during]))) / (2 * np.pi))
+    last = ck0 > t[-1] - LOCK_TAIL_UI * UI             # the run's last 64 UI: where the loop has settled
+    lock = float(np.angle(np.mean(np.exp(2j * np.pi * ph[last]))) / (2 * np.pi))
     d = (ph - lock + 0.5) % 1.0 - 0.5
     h = LOCK_WORD_EDGES // 2
     z = np.exp(2j * np.pi * d)
@@ -371,7 +375,7 @@ def lane_trace(folder):
     for n in range(h, len(d) - h):
         w[n] = np.angle(np.mean(z[n - h:n + h + 1])) / (2 * np.pi)
     x = (ck0 - t_pad0) / UI
-    sel = (ck0 > t_pad0) & (ck0 < t_end) & np.isfinite(w)
+    sel = (ck0 > t_pad0) & np.isfinite(w)
     idx = np.nonzero(sel)[0]
     t_lock = None
     if len(idx):
@@ -761,12 +765,14 @@ def section_phases(res):
          "",
          f"Time to lock: the first ck0 edge after the first data at the pad (the first bit's pulse peak) from which "
          f"the word mean ({LOCK_WORD_EDGES} ck0 edges, 10 UI) of ck0's phase error stays within "
-         f"+-{LOCK_BAND_UI} UI of its lock value (the circular mean over the checked bits) to the end of the run, "
-         f"in UI from that first data. Pass: 0 errors in >= 127 checked bits and locked within the "
-         f"{SETTLE_UI} UI settling.", "",
+         f"+-{LOCK_BAND_UI} UI of its lock value (the circular mean over the run's last {LOCK_TAIL_UI} UI) to the "
+         f"end of the run, in UI from that first data. Pass: 0 errors in >= 127 checked bits and locked within "
+         f"the {SETTLE_UI} UI settling (the lane's; the architecture's CDR budget is <= 34 UI from 0.25 UI and "
+         "<= 65 UI from 0.5 UI).", "",
          "Columns: the offset asked for; the first ck0 edge's phase error after the first data (signed, against "
-         "the lock's bit centre) and lane.py's start_phase_ui (the largest magnitude over the first 4 UI); the time "
-         "to lock; lane.py's lock_phase_ui and the locked phase error's peak-to-peak over the checked bits; the "
+         "the bit centre: half a UI from the limiter output's mean crossing, as lane.py) and lane.py's start_phase_ui (the largest magnitude over the first 4 UI); the time "
+         "to lock; lane.py's lock_phase_ui (over the checked bits) and the phase error's peak-to-peak over the "
+         "checked bits; the "
          "lane's bits checked, errors and equaliser eye; the run's CPU seconds (lane.py's own cpu_s).", "",
          "| offset (UI) | start phase (UI) | start_phase_ui | time to lock (UI) | lock phase (UI) | locked pp (UI) | "
          "bits checked | errors | eye (mV / UI) | CPU-s | verdict |", "|---|---|---|---|---|---|---|---|---|---|---|"]

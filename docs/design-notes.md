@@ -2303,3 +2303,9 @@ wiring; not separated here. The other blocks' nf devices (fogrx_bias, la, pcmp, 
    state on its own fixed window (the state entry times are identical at every point and are printed in
    docs/sweeps.md), so the figure bounds lock but says nothing of the phase acquisition inside PLOCK; the
    transistor sweep 1 is the acquisition figure.
+5. **A lock value biased by the acquisition** (sweep 1, phase_4, tt: 0.485 UI start): with the lock value taken
+   as lane.py's lock_phase_ui (the mean over the checked bits, from 40 UI), phase_4 read -0.099 UI where the loop
+   settles at about -0.06 UI, since it was still moving for the first 30 UI of the checked bits; its settled
+   wander then crossed the 0.1 UI band and the time to lock read 105 UI. Fix: the lock value is the circular mean
+   over the run's last 64 UI (the lane runs 30 UI past the checked bits); phase_4 then reads 64.9 UI. Phases 0 to 3
+   are unchanged by it.
