@@ -608,12 +608,14 @@ def plot_phases(pts, tag):
             continue
         x = np.array(tr["x"])
         w = np.array([np.nan if v is None else v for v in tr["word"]])
-        k = (x > -2) & (x < SETTLE_UI + 130)
+        k = x > -2
         c = cmap(p["offset_ui"])
         lab = f"{p['offset_ui'] * 8:.0f}/8 UI: " + (f"lock {p['t_lock_ui']:.0f} UI" if p.get("t_lock_ui") is not None
                                                      else "no lock") + f", {p['figures'].get('errors', '?'):g} err" \
             if isinstance(p["figures"].get("errors"), (int, float)) else f"{p['offset_ui'] * 8:.0f}/8 UI"
-        ax.plot(x[k], np.array(tr["dev"])[k], color=c, lw=0.4, alpha=0.45)
+        dv = np.array(tr["dev"])
+        dv[1:][np.abs(np.diff(dv)) > 0.5] = np.nan     # no line across the +-1/2 UI wrap
+        ax.plot(x[k], dv[k], color=c, lw=0.4, alpha=0.45)
         ax.plot(x[k], w[k], color=c, lw=1.1, label=lab)
     ax.axhspan(-LOCK_BAND_UI, LOCK_BAND_UI, color="0.85", zorder=0)
     ax.axvline(SETTLE_UI, color="k", ls="--", lw=0.7)
@@ -621,7 +623,7 @@ def plot_phases(pts, tag):
     ax.set_xlabel("UI from the first data at the pad")
     ax.set_ylabel("ck0 phase error from lock (UI)")
     ax.set_ylim(-0.5, 0.5)
-    ax.legend(fontsize=5.5, ncol=2, loc="upper right")
+    ax.legend(fontsize=5.5, ncol=2, loc="lower right")
     ax.set_title(f"transistor lane, tt, 8 start phases: ck0 phase error (thin: each edge; thick: word mean) [{tag}]")
     return _save(fig, "sweep_phases.png")
 
