@@ -2309,3 +2309,44 @@ wiring; not separated here. The other blocks' nf devices (fogrx_bias, la, pcmp, 
    wander then crossed the 0.1 UI band and the time to lock read 105 UI. Fix: the lock value is the circular mean
    over the run's last 64 UI (the lane runs 30 UI past the checked bits); phase_4 then reads 64.9 UI. Phases 0 to 3
    are unchanged by it.
+
+## Recorded attempts on the design budgets
+
+Three design budgets that the lane misses, each with three recorded attempts on scratch copies (cells, benches
+and model of commit 07f5c41; the committed files unchanged): records in docs/attempts/ (one file an attempt, one
+analysis a row), scratch scripts and the exact scratch changes in docs/attempts/scripts/. Runs at the corner named
+in each record; two transistor lanes in all (ff).
+
+### cdr_dither (docs/attempts/cdr_dither.md)
+
+- **Kp at the window's floor did not bring the spread under 0.15 UIpp on transistors** (lane at ff, ring with its
+  Kp diode at 78 fingers: Kp 1.87 / 1.85 %, `lock_phase_pp_ui` 0.176 against 0.182 at 2.37 %). Cause: the spread
+  is a random walk of about four vote steps (PRBS7 votes on 75 % of the periods), not the (delay + 1)-step limit
+  cycle the budget's formula assumes; the loop delay is ~1.2 ring periods (up/dn 1.15 to 1.17 ns after ck0, the
+  ring answering within the period) and moving it by a UI does not change the spread (model); the data's ISI adds
+  0.02 UI and period noise 0.04 UIpp. In the model the spread follows ρ·Kp (0.085 UI per % at ff), and the budget
+  needs Kp ≈ 1.2 to 1.3 %, under the Kp window. Not fixed: with this detector's ρ = 0.754 the acquisition budget
+  holds down to Kp 1.2 %, so a window of ~1.2 to 1.35 % would meet both; that moves the `kp_up` / `kp_dn` rows and
+  review R1's figures, for the lead. Splitting each edge's vote over half a period (model) only rescales Kp.
+
+### ffe_output_offset (docs/attempts/ffe_output_offset.md)
+
+- **Area did not reach the sampler row's 1.7 mV rms** (offset deck on 32 devices a code, tt: 9.19 / 8.79 mV rms at
+  codes 0 / 7 committed; flat pair and loads at 4x 4.73 / 7.72; boost sub-pairs and degeneration at 4x too 4.51 /
+  4.36, with the pad capacitance 134 to 275 fF). Cause: at code 7 the boost sub-pairs dominate, and their gates
+  hang on the pad's high-pass network; 1.7 mV rms by area needs ~1.9 pF of receiver at each pad. The 5 mV (3σ) row
+  is the sampler's; the eye at the ffe output (≥ 0.6 UI at the threshold) allows about 30 mV 3σ of total threshold
+  error, of which the committed ffe takes 27.6. Fix found, not taken (a cell, layout and logic change for the
+  lead): a 5-bit differential output trim (0.47 / 0.40 mV rms after an ideal search, eq rows unchanged) with a
+  detector in the words (rising against falling edge samples; 2 mV resolved in 10 µs in the model).
+
+### la_swing_below_plan (docs/attempts/la_swing_below_plan.md)
+
+- **More ffe level did not reach 300 mVppd** (ffe loads raised to put the ss output CM at 1.215 V: +0.75 dB of DC
+  gain at the trained codes, tt / ss / ff eq bench, limiter projected 0.160 Vppd at ff). Cause: at a fixed boost
+  the ffe's level is set by its load drop, bounded by the 1.2 V CM floor (+1.1 dB at most), against the +4.0 to
+  +6.2 dB the window needs with alpha held at 0.904 by the power comparison. Not fixed within that architecture.
+  Reachable by decoupling: the la's copy divider at 0.3844 gives alpha 1.96 to 2.00 on transistors (check_la, tt),
+  0.37 / 0.42 / 0.32 Vppd on run F's levels, and the model trains the same codes when the comparison's limiter
+  input takes the la output through a divider of 0.454 (not built). The samplers do not need the window (10 mV in
+  ≤ 300 ps); a larger swing buys offset margin. For the lead: the interface figure, or the la and comparison change.
