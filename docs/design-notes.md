@@ -2346,7 +2346,7 @@ in each record; two transistor lanes in all (ff).
   gain at the trained codes, tt / ss / ff eq bench, limiter projected 0.160 Vppd at ff). Cause: at a fixed boost
   the ffe's level is set by its load drop, bounded by the 1.2 V CM floor (+1.1 dB at most), against the +4.0 to
   +6.2 dB the window needs with alpha held at 0.904 by the power comparison. Not fixed within that architecture.
-  Reachable by decoupling: the la's copy divider at 0.3844 gives alpha 1.96 to 2.00 on transistors (check_la, tt),
+  Reachable by decoupling: the la's copy divider at 0.3844 gives alpha 1.96 to 2.00 on transistors (check_la, tt / ss / ff),
   0.37 / 0.42 / 0.32 Vppd on run F's levels, and the model trains the same codes when the comparison's limiter
   input takes the la output through a divider of 0.454 (not built). The samplers do not need the window (10 mV in
   ≤ 300 ps); a larger swing buys offset margin. For the lead: the interface figure, or the la and comparison change.

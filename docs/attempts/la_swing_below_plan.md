@@ -5,7 +5,7 @@ long-run level: 0.171 / 0.190 / 0.146 Vppd at tt / ss / ff (lane bench `fe_settl
 codes 4 / 3 / 4), below the 300 to 450 mVppd of the la's output port (docs/interfaces.md, architecture ports).
 Attempts: [1](la_swing_below_plan-1.md) ffe loads to the CM floor (eq bench, tt/ss/ff); [2](la_swing_below_plan-2.md)
 alpha raised at the output with the comparison divided (model, tt/ff); [3](la_swing_below_plan-3.md) the la's copy
-divider set for alpha ≈ 2 (check_la, tt).
+divider set for alpha ≈ 2 (check_la, tt / ss / ff).
 
 ## Is the window reachable with alpha set by the comparison?
 
@@ -25,11 +25,11 @@ alpha alone moves the comparison's threshold (the boost search then holds a lowe
 
 The comparison needs alpha·Lrun at its limiter input, not at the samplers. A limiter swing of k·alpha·Lrun with the
 comparison's limiter input behind a divider of 1/k keeps every training decision: the model trains the same codes
-with 0 errors and the same ffe eye at alpha 2.0 and 2.4 (attempt 2), and fogrx_la holds alpha 1.96 to 2.00 at tt
-with its copy divider at 0.3844 (attempt 3, no other change: supply, CM and detector as before, stage-3 gain
-+5.7 dB). On run F's levels alpha ≈ 1.99 gives 0.37 / 0.42 / 0.32 Vppd at tt / ss / ff, inside the window with
+with 0 errors and the same ffe eye at alpha 2.0 and 2.4 (attempt 2), and fogrx_la holds alpha 1.96 to 2.00 at tt,
+ss and ff with its copy divider at 0.3844 (attempt 3, no other change: supply and detector as before, stage-3
+gain +5.7 dB at tt; the CM spread over 100 to 700 mVppd in grows to 25 mV at ss and ff). On run F's levels alpha ≈ 1.99 gives 0.37 / 0.42 / 0.32 Vppd at tt / ss / ff, inside the window with
 7 % to spare at ff and ss. It still follows the level (review R2). Not done: the divider on the squarer's limiter
-input (0.454; a capacitive divider into its AC coupling), ss / ff / crossed-corner checks of the la, a lane.
+input (0.454; a capacitive divider into its AC coupling), crossed-corner checks of the la, a lane.
 
 ## What the samplers need
 
@@ -42,5 +42,5 @@ the interface table could carry the measured range (the architecture's CML-nets 
 measured), or attempt 3 with the comparison's divider could meet it. The lead decides; nothing was changed here.
 
 **Best figure**: on transistors within the present architecture 0.160 Vppd at ff (attempt 1, projected from the
-eq bench's gain); with alpha decoupled, alpha 1.98 at tt (attempt 3), projected 0.32 Vppd at ff; in the model
+eq bench's gain); with alpha decoupled, alpha 1.96 to 2.00 at tt / ss / ff (attempt 3), projected 0.32 Vppd at ff; in the model
 0.314 Vppd at ff (attempt 2).
