@@ -738,6 +738,18 @@ def commits_of(pts):
     return "; ".join(cs) if cs else "none"
 
 
+def tag_of(pts):
+    """The commits a plot's points ran on, for its title."""
+    cs = sorted({p.get("commit", "?")[:7] + ("+mod" if p.get("dirty") else "") for p in pts})
+    return "commit " + ", ".join(cs) if cs else "no point"
+
+
+def span_of(pts):
+    """When the points ran: the first and last start time of their records."""
+    st = sorted(p["started"] for p in pts if p.get("started"))
+    return f"points started {st[0]} to {st[-1]}" if st else "no point ran"
+
+
 def fmt(v, f="{:.3f}"):
     if v is None:
         return "-"
@@ -761,7 +773,7 @@ def verdict(p):
 def section_phases(res):
     pts = res["points"]
     L = ["## 1. Transistor lane from 8 start phases (tt)", "",
-         f"Run: `{res['command']}` ({res['ran']}), corner tt, commit {commits_of(pts)}. Each point: "
+         f"Run: `{res['command']}` ({res['ran']}; {span_of(pts)}), corner tt, commit {commits_of(pts)}. Each point: "
          "`CORNER=tt START_PHASE_UI=<offset> SIGNOFF_DIR=build/sweeps/phase_<k> python3 benches/lane.py` "
          "(the cells from cells/, the equaliser's schematic; codes from the model's training in the same run).",
          "",
@@ -792,7 +804,7 @@ def section_phases(res):
 def section_ppm(res):
     pts = res["points"]
     L = ["## 2a. Model: lock time over frequency offset (tt)", "",
-         f"Run: `{res['command']}` ({res['ran']}), corner tt, commit {commits_of(pts)}. Parameters: characterised "
+         f"Run: `{res['command']}` ({res['ran']}; {span_of(pts)}), corner tt, commit {commits_of(pts)}. Parameters: characterised "
          f"afresh in this run (model/characterise.py at tt into build/sweeps/model/char, {res.get('char', '')}). "
          "Each point: train.train(wd, params, ppm) from reset (`python3 benches/sweeps.py --point train --ppm X`). "
          "Pass: locked and held, lock within 20 us, no error after lock.", "",
@@ -819,7 +831,7 @@ def section_ppm(res):
 def section_channel(res):
     pts = res["points"]
     L = ["## 2b. Model: shorter and longer channel (tt)", "",
-         f"Run: `{res['command']}` ({res['ran']}), corner tt, commit {commits_of(pts)}. The characterised pulse "
+         f"Run: `{res['command']}` ({res['ran']}; {span_of(pts)}), corner tt, commit {commits_of(pts)}. The characterised pulse "
          "(chan_fir.txt) refiltered by model/budget.py's h_bench(length_scale=s) / h_bench(1): the three traces "
          "scaled, the connectors, pads, termination and the ffe's input load kept. Each point: "
          "`python3 benches/sweeps.py --point train --ppm X --scale s`. Pass as 2a, and no boost_unmet.", "",
@@ -843,7 +855,7 @@ def section_jtol(res):
     rj = ok[0]["result"]["rj_ui"] if ok else "?"
     nz = ok[0]["result"]["noise_mv"] if ok else "?"
     L = ["## 2c. Model: jitter tolerance curve (tt)", "",
-         f"Run: `{res['command']}` ({res['ran']}), corner tt, commit {commits_of(pts)}. Each point: train.jtol(wd, "
+         f"Run: `{res['command']}` ({res['ran']}; {span_of(pts)}), corner tt, commit {commits_of(pts)}. Each point: train.jtol(wd, "
          f"params, +{JTOL_PPM:g} ppm, f_sj) (`python3 benches/sweeps.py --point jtol --fsj F`): the logic trains "
          "with no jitter, then the TX's sinusoidal jitter steps up through the amplitudes (train.JTOL_AMPS, then "
          + ", ".join(f"{a:g}" for a in JTOL_MORE) + " UIpp); an amplitude passes with lock held, no PRBS error "
@@ -881,7 +893,7 @@ def section_bathtub(res):
     if "lane" in b:
         a = b["lane"]
         L += [f"(a) **Transistors**: the equaliser output (xlane.fop - xlane.fon) of phase_0 "
-              f"(`{a['run']['command']}`, commit {commits_of([a['run']])}), its 127 checked bits folded on the "
+              f"(`{a['run']['command']}`, commit {commits_of([a['run']])}, started {a['run'].get('started', '?')}), its 127 checked bits folded on the "
               f"transmit clock, inner height (lowest one - highest zero) every UI/64 across the UI: best "
               f"{a['height_mv']:.1f} mV, width at 0 V {a['width_ui']:.3f} UI (lane.py's eye), open (> 0) over "
               f"{a['open_ui']:.3f} UI and above 60 mV over {a['over_60mv_ui']:.3f} UI."]
@@ -890,7 +902,7 @@ def section_bathtub(res):
     if "model_eye" in b:
         m = b["model_eye"]
         L += ["", f"The **model**'s equaliser output beside it (the 0 ppm training run's last 200 UI, "
-              f"`{m['run']['command']}`, commit {commits_of([m['run']])}): best {m['height_mv']:.1f} mV, open over "
+              f"`{m['run']['command']}`, commit {commits_of([m['run']])}, started {m['run'].get('started', '?')}): best {m['height_mv']:.1f} mV, open over "
               f"{m['open_ui']:.3f} UI."]
     if "model_bathtub" in b:
         m = b["model_bathtub"]
@@ -970,12 +982,11 @@ def main():
         f"commit {commit()['commit']}")
     recs = run_jobs(jobs, max(1, a.jobs), reuse=a.reuse)
     RESULTS.mkdir(parents=True, exist_ok=True)
-    tag = commit()["commit"]
     for s in which:
         res = dict(sweep=s, command=cmd, ran=ran)
         if s == "phases":
             res["points"] = phases_results(recs)
-            res["plot"] = plot_phases(res["points"], tag).replace("docs/", "", 1)
+            res["plot"] = plot_phases(res["points"], tag_of(res["points"])).replace("docs/", "", 1)
             for p in res["points"]:
                 p.pop("trace", None)
         elif s in ("ppm", "channel", "jtol"):
@@ -983,10 +994,13 @@ def main():
             c = read_result("char") or {}
             res["char"] = ("params " + c["params"]) if c.get("ok") else ("characterisation failed: "
                                                                           + str(c.get("error")))
-            res["plot"] = {"ppm": plot_ppm, "channel": plot_channel, "jtol": plot_jtol}[s](res["points"], tag)
+            res["plot"] = {"ppm": plot_ppm, "channel": plot_channel, "jtol": plot_jtol}[s](res["points"],
+                                                                                            tag_of(res["points"]))
             res["plot"] = res["plot"].replace("docs/", "", 1)
         else:
             b = bathtub_results()
+            tag = ", ".join(f"{n} {b[k]['run'].get('commit', '?')[:7]}" for k, n in (("lane", "lane"),
+                                                                                  ("model_eye", "model")) if k in b)
             res["plot"] = plot_bathtub(b, tag).replace("docs/", "", 1)
             for k in ("lane", "model_eye", "model_bathtub"):
                 if k in b:
