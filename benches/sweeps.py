@@ -784,7 +784,8 @@ def section_phases(res):
          f"the {SETTLE_UI} UI settling (the lane's; the architecture's CDR budget is <= 34 UI from 0.25 UI and "
          "<= 65 UI from 0.5 UI).", "",
          "Columns: the offset asked for; the first ck0 edge's phase error after the first data (signed, against "
-         "the bit centre: half a UI from the limiter output's mean crossing, as lane.py) and lane.py's start_phase_ui (the largest magnitude over the first 4 UI); the time "
+         "the bit centre: half a UI from the limiter output's mean crossing, as lane.py) and lane.py's "
+         "start_phase_ui (the largest magnitude over the first 4 UI); the time "
          "to lock; lane.py's lock_phase_ui (over the checked bits) and the phase error's peak-to-peak over the "
          "checked bits; the "
          "lane's bits checked, errors and equaliser eye; the run's CPU seconds (lane.py's own cpu_s).", "",
@@ -804,7 +805,8 @@ def section_phases(res):
 def section_ppm(res):
     pts = res["points"]
     L = ["## 2a. Model: lock time over frequency offset (tt)", "",
-         f"Run: `{res['command']}` ({res['ran']}; {span_of(pts)}), corner tt, commit {commits_of(pts)}. Parameters: characterised "
+         f"Run: `{res['command']}` ({res['ran']}; {span_of(pts)}), corner tt, commit {commits_of(pts)}. "
+         "Parameters: characterised "
          f"afresh in this run (model/characterise.py at tt into build/sweeps/model/char, {res.get('char', '')}). "
          "Each point: train.train(wd, params, ppm) from reset (`python3 benches/sweeps.py --point train --ppm X`). "
          "Pass: locked and held, lock within 20 us, no error after lock.", "",
@@ -831,7 +833,8 @@ def section_ppm(res):
 def section_channel(res):
     pts = res["points"]
     L = ["## 2b. Model: shorter and longer channel (tt)", "",
-         f"Run: `{res['command']}` ({res['ran']}; {span_of(pts)}), corner tt, commit {commits_of(pts)}. The characterised pulse "
+         f"Run: `{res['command']}` ({res['ran']}; {span_of(pts)}), corner tt, commit {commits_of(pts)}. "
+         "The characterised pulse "
          "(chan_fir.txt) refiltered by model/budget.py's h_bench(length_scale=s) / h_bench(1): the three traces "
          "scaled, the connectors, pads, termination and the ffe's input load kept. Each point: "
          "`python3 benches/sweeps.py --point train --ppm X --scale s`. Pass as 2a, and no boost_unmet.", "",
@@ -855,7 +858,8 @@ def section_jtol(res):
     rj = ok[0]["result"]["rj_ui"] if ok else "?"
     nz = ok[0]["result"]["noise_mv"] if ok else "?"
     L = ["## 2c. Model: jitter tolerance curve (tt)", "",
-         f"Run: `{res['command']}` ({res['ran']}; {span_of(pts)}), corner tt, commit {commits_of(pts)}. Each point: train.jtol(wd, "
+         f"Run: `{res['command']}` ({res['ran']}; {span_of(pts)}), corner tt, commit {commits_of(pts)}. "
+         "Each point: train.jtol(wd, "
          f"params, +{JTOL_PPM:g} ppm, f_sj) (`python3 benches/sweeps.py --point jtol --fsj F`): the logic trains "
          "with no jitter, then the TX's sinusoidal jitter steps up through the amplitudes (train.JTOL_AMPS, then "
          + ", ".join(f"{a:g}" for a in JTOL_MORE) + " UIpp); an amplitude passes with lock held, no PRBS error "
@@ -893,7 +897,8 @@ def section_bathtub(res):
     if "lane" in b:
         a = b["lane"]
         L += [f"(a) **Transistors**: the equaliser output (xlane.fop - xlane.fon) of phase_0 "
-              f"(`{a['run']['command']}`, commit {commits_of([a['run']])}, started {a['run'].get('started', '?')}), its 127 checked bits folded on the "
+              f"(`{a['run']['command']}`, commit {commits_of([a['run']])}, started "
+              f"{a['run'].get('started', '?')}), its 127 checked bits folded on the "
               f"transmit clock, inner height (lowest one - highest zero) every UI/64 across the UI: best "
               f"{a['height_mv']:.1f} mV, width at 0 V {a['width_ui']:.3f} UI (lane.py's eye), open (> 0) over "
               f"{a['open_ui']:.3f} UI and above 60 mV over {a['over_60mv_ui']:.3f} UI."]
@@ -902,7 +907,8 @@ def section_bathtub(res):
     if "model_eye" in b:
         m = b["model_eye"]
         L += ["", f"The **model**'s equaliser output beside it (the 0 ppm training run's last 200 UI, "
-              f"`{m['run']['command']}`, commit {commits_of([m['run']])}, started {m['run'].get('started', '?')}): best {m['height_mv']:.1f} mV, open over "
+              f"`{m['run']['command']}`, commit {commits_of([m['run']])}, started "
+              f"{m['run'].get('started', '?')}): best {m['height_mv']:.1f} mV, open over "
               f"{m['open_ui']:.3f} UI."]
     if "model_bathtub" in b:
         m = b["model_bathtub"]
