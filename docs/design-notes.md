@@ -2350,3 +2350,11 @@ in each record; two transistor lanes in all (ff).
   0.37 / 0.42 / 0.32 Vppd on run F's levels, and the model trains the same codes when the comparison's limiter
   input takes the la output through a divider of 0.454 (not built). The samplers do not need the window (10 mV in
   ≤ 300 ps); a larger swing buys offset margin. For the lead: the interface figure, or the la and comparison change.
+6. **Acquisition from half a UI is longer than the lane's 40 UI settling** (`python3 benches/sweeps.py --only
+   phases --jobs 2`, tt, commit 4c33956; docs/sweeps.md section 1): started 0.485 UI and -0.395 UI from the bit
+   centre, the lane locks at 64.9 and 57.1 UI from the first data (0.375 UI: 26.1 UI; 0.75 UI: 22.9 UI), with 0
+   errors in its 130 checked bits all the same (the equaliser's eye is open over 0.875 UI, so the samplers still
+   decide right while the phase moves). Cause: at the bit edge the Alexander votes balance, and the loop stays
+   within 0.06 UI of the edge for about 30 UI before it leaves; it then slews at about 0.011 UI a UI (rho Kp with
+   rho about 0.5 on PRBS7). Within the architecture's CDR budget (<= 65 UI from 0.5 UI), outside the lane bench's
+   40 UI. Not fixed here (the CDR and the lane bench are not this task's files): recorded as failed points.
