@@ -2355,6 +2355,6 @@ in each record; two transistor lanes in all (ff).
    centre, the lane locks at 64.9 and 57.1 UI from the first data (0.375 UI: 26.1 UI; 0.75 UI: 22.9 UI), with 0
    errors in its 130 checked bits all the same (the equaliser's eye is open over 0.875 UI, so the samplers still
    decide right while the phase moves). Cause: at the bit edge the Alexander votes balance, and the loop stays
-   within 0.06 UI of the edge for about 30 UI before it leaves; it then slews at about 0.011 UI a UI (rho Kp with
+   within 0.07 UI of the edge for about 30 UI before it leaves; it then slews at about 0.011 UI a UI (rho Kp with
    rho about 0.5 on PRBS7). Within the architecture's CDR budget (<= 65 UI from 0.5 UI), outside the lane bench's
    40 UI. Not fixed here (the CDR and the lane bench are not this task's files): recorded as failed points.
