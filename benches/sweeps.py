@@ -9,7 +9,7 @@ is printed as each starts and as each ends. Each point keeps its run folder unde
 and docs/plots/sweep_*.png are written from those records, so a sweep rerun alone replaces only its own section.
 A point that fails (non-zero exit, a figure that cannot be measured, a limit missed) is recorded as failed with
 its reason; none is dropped. --reuse takes a point's finished run folder (its record and output) instead of running
-it again; the point keeps the commit it ran on.
+it again; the point keeps the commit it ran on. Exits 1 when any recorded point failed (after writing the page).
 
 Sweeps (corner tt throughout):
   phases   The transistor lane from 8 start phases: `CORNER=tt START_PHASE_UI=k/8 SIGNOFF_DIR=build/sweeps/
