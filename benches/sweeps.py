@@ -836,7 +836,9 @@ def section_channel(res):
          f"Run: `{res['command']}` ({res['ran']}; {span_of(pts)}), corner tt, commit {commits_of(pts)}. "
          "The characterised pulse "
          "(chan_fir.txt) refiltered by model/budget.py's h_bench(length_scale=s) / h_bench(1): the three traces "
-         "scaled, the connectors, pads, termination and the ffe's input load kept. Each point: "
+         "scaled, the connectors, pads, termination and the ffe's input load kept. The ratio is the budget's, with "
+         "its ideal 50 ohm termination; the receiver's own input enters once, through the characterised pulse (an "
+         "approximation that holds while that input stays near 50 ohm). Each point: "
          "`python3 benches/sweeps.py --point train --ppm X --scale s`. Pass as 2a, and no boost_unmet.", "",
          "| length | loss at 625 MHz (dB) | boost needed (dB) | ppm | lock (us) | boost code | boost_unmet | "
          "errors / bits | eye (mV / UI) | CPU-s | verdict |", "|---|---|---|---|---|---|---|---|---|---|---|"]
