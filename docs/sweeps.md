@@ -5,7 +5,7 @@ The runs outside CI (issue 9). Every point of every sweep is listed, failed ones
 
 ## 1. Transistor lane from 8 start phases (tt)
 
-Run: `python3 benches/sweeps.py --only all --jobs 2 --reuse` (2026-12-20 15:12 UTC; points started 2026-12-20 14:01:18 UTC to 2026-12-20 14:48:04 UTC), corner tt, commit 4c339560e9. Each point: `CORNER=tt START_PHASE_UI=<offset> SIGNOFF_DIR=build/sweeps/phase_<k> python3 benches/lane.py` (the cells from cells/, the equaliser's schematic; codes from the model's training in the same run).
+Run: `python3 benches/sweeps.py --only all --jobs 2 --reuse` (2026-12-20 15:14 UTC; points started 2026-12-20 14:01:18 UTC to 2026-12-20 14:48:04 UTC), corner tt, commit 4c339560e9. Each point: `CORNER=tt START_PHASE_UI=<offset> SIGNOFF_DIR=build/sweeps/phase_<k> python3 benches/lane.py` (the cells from cells/, the equaliser's schematic; codes from the model's training in the same run).
 
 Time to lock: the first ck0 edge after the first data at the pad (the first bit's pulse peak) from which the word mean (5 ck0 edges, 10 UI) of ck0's phase error stays within +-0.1 UI of its lock value (the circular mean over the run's last 64 UI) to the end of the run, in UI from that first data. Pass: 0 errors in >= 127 checked bits and locked within the 40 UI settling (the lane's; the architecture's CDR budget is <= 34 UI from 0.25 UI and <= 65 UI from 0.5 UI).
 
@@ -26,7 +26,7 @@ Columns: the offset asked for; the first ck0 edge's phase error after the first 
 
 ## 2a. Model: lock time over frequency offset (tt)
 
-Run: `python3 benches/sweeps.py --only all --jobs 2 --reuse` (2026-12-20 15:12 UTC; points started 2026-12-20 15:07:48 UTC to 2026-12-20 15:08:07 UTC), corner tt, commit 988f3a0692. Parameters: characterised afresh in this run (model/characterise.py at tt into build/sweeps/model/char, params build/sweeps/model/char/model_params.txt). Each point: train.train(wd, params, ppm) from reset (`python3 benches/sweeps.py --point train --ppm X`). Pass: locked and held, lock within 20 us, no error after lock.
+Run: `python3 benches/sweeps.py --only all --jobs 2 --reuse` (2026-12-20 15:14 UTC; points started 2026-12-20 15:07:48 UTC to 2026-12-20 15:08:07 UTC), corner tt, commit 988f3a0692. Parameters: characterised afresh in this run (model/characterise.py at tt into build/sweeps/model/char, params build/sweeps/model/char/model_params.txt). Each point: train.train(wd, params, ppm) from reset (`python3 benches/sweeps.py --point train --ppm X`). Pass: locked and held, lock within 20 us, no error after lock.
 
 | ppm | lock (us) | errors / bits | band | boost | icode | trim | flags | eye (mV / UI) | CPU-s | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -50,7 +50,7 @@ The sequencer entered its states at the same times at every point (state code at
 
 ## 2b. Model: shorter and longer channel (tt)
 
-Run: `python3 benches/sweeps.py --only all --jobs 2 --reuse` (2026-12-20 15:12 UTC; points started 2026-12-20 15:08:09 UTC to 2026-12-20 15:08:23 UTC), corner tt, commit 988f3a0692. The characterised pulse (chan_fir.txt) refiltered by model/budget.py's h_bench(length_scale=s) / h_bench(1): the three traces scaled, the connectors, pads, termination and the ffe's input load kept. Each point: `python3 benches/sweeps.py --point train --ppm X --scale s`. Pass as 2a, and no boost_unmet.
+Run: `python3 benches/sweeps.py --only all --jobs 2 --reuse` (2026-12-20 15:14 UTC; points started 2026-12-20 15:08:09 UTC to 2026-12-20 15:08:23 UTC), corner tt, commit 988f3a0692. The characterised pulse (chan_fir.txt) refiltered by model/budget.py's h_bench(length_scale=s) / h_bench(1): the three traces scaled, the connectors, pads, termination and the ffe's input load kept. The ratio is the budget's, with its ideal 50 ohm termination; the receiver's own input enters once, through the characterised pulse (an approximation that holds while that input stays near 50 ohm). Each point: `python3 benches/sweeps.py --point train --ppm X --scale s`. Pass as 2a, and no boost_unmet.
 
 | length | loss at 625 MHz (dB) | boost needed (dB) | ppm | lock (us) | boost code | boost_unmet | errors / bits | eye (mV / UI) | CPU-s | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -65,7 +65,7 @@ Run: `python3 benches/sweeps.py --only all --jobs 2 --reuse` (2026-12-20 15:12 U
 
 ## 2c. Model: jitter tolerance curve (tt)
 
-Run: `python3 benches/sweeps.py --only all --jobs 2 --reuse` (2026-12-20 15:12 UTC; points started 2026-12-20 15:08:28 UTC to 2026-12-20 15:09:55 UTC), corner tt, commit 988f3a0692. Each point: train.jtol(wd, params, +200 ppm, f_sj) (`python3 benches/sweeps.py --point jtol --fsj F`): the logic trains with no jitter, then the TX's sinusoidal jitter steps up through the amplitudes (train.JTOL_AMPS, then 12.8, 19.2, 25.6, 38.4, 51.2, 76.8 UIpp); an amplitude passes with lock held, no PRBS error and every d sample's timing margin >= 7.03 sigma (BER 1e-12), sigma from the assumed random jitter **0.015 UI rms** and noise **1.0 mV rms** at the samplers' input (train.JTOL_RJ_UI, JTOL_NOISE_V). Tolerance = the largest amplitude passed before the first that fails. Limit: the 0.3 UIpp stretch row at 1 MHz only; no mask is drawn (the 1000BASE-KX mask is not quoted here from memory).
+Run: `python3 benches/sweeps.py --only all --jobs 2 --reuse` (2026-12-20 15:14 UTC; points started 2026-12-20 15:08:28 UTC to 2026-12-20 15:09:55 UTC), corner tt, commit 988f3a0692. Each point: train.jtol(wd, params, +200 ppm, f_sj) (`python3 benches/sweeps.py --point jtol --fsj F`): the logic trains with no jitter, then the TX's sinusoidal jitter steps up through the amplitudes (train.JTOL_AMPS, then 12.8, 19.2, 25.6, 38.4, 51.2, 76.8 UIpp); an amplitude passes with lock held, no PRBS error and every d sample's timing margin >= 7.03 sigma (BER 1e-12), sigma from the assumed random jitter **0.015 UI rms** and noise **1.0 mV rms** at the samplers' input (train.JTOL_RJ_UI, JTOL_NOISE_V). Tolerance = the largest amplitude passed before the first that fails. Limit: the 0.3 UIpp stretch row at 1 MHz only; no mask is drawn (the 1000BASE-KX mask is not quoted here from memory).
 
 | f_sj (MHz) | tolerated (UIpp) | first failing amplitude (UIpp): why | CPU-s | verdict |
 |---|---|---|---|---|
@@ -81,7 +81,7 @@ Run: `python3 benches/sweeps.py --only all --jobs 2 --reuse` (2026-12-20 15:12 U
 
 ## 3. Bathtub and margin scan (tt)
 
-Run: `python3 benches/sweeps.py --only all --jobs 2 --reuse` (2026-12-20 15:12 UTC), corner tt. Figures only (no limit is judged here).
+Run: `python3 benches/sweeps.py --only all --jobs 2 --reuse` (2026-12-20 15:14 UTC), corner tt. Figures only (no limit is judged here).
 
 (a) **Transistors**: the equaliser output (xlane.fop - xlane.fon) of phase_0 (`CORNER=tt START_PHASE_UI=0 SIGNOFF_DIR=build/sweeps/phase_0 python3 benches/lane.py`, commit 4c339560e9, started 2026-12-20 14:01:18 UTC), its 127 checked bits folded on the transmit clock, inner height (lowest one - highest zero) every UI/64 across the UI: best 148.3 mV, width at 0 V 0.875 UI (lane.py's eye), open (> 0) over 0.875 UI and above 60 mV over 0.688 UI.
 
