@@ -9,7 +9,8 @@ is printed as each starts and as each ends. Each point keeps its run folder unde
 and docs/plots/sweep_*.png are written from those records, so a sweep rerun alone replaces only its own section.
 A point that fails (non-zero exit, a figure that cannot be measured, a limit missed) is recorded as failed with
 its reason; none is dropped. --reuse takes a point's finished run folder (its record and output) instead of running
-it again; the point keeps the commit it ran on. Exits 1 when any recorded point failed (after writing the page).
+it again; the point keeps the commit it ran on. Exits 1 when a point of the sweeps asked for failed (after writing
+the page).
 
 Sweeps (corner tt throughout):
   phases   The transistor lane from 8 start phases: `CORNER=tt START_PHASE_UI=k/8 SIGNOFF_DIR=build/sweeps/
@@ -938,7 +939,7 @@ def write_doc():
          "The runs outside CI (issue 9). Every point of every sweep is listed, failed ones too, with the command, "
          "corner and commit it ran on; a sweep rerun alone (`make sweeps SWEEP=...`) replaces its own section only. "
          "Definitions and criteria: benches/sweeps.py's docstring, repeated in each section.", ""]
-    n_fail = 0
+    n_fail = {}
     for s in SWEEPS:
         p = RESULTS / f"{s}.json"
         if not p.exists():
@@ -946,7 +947,7 @@ def write_doc():
             continue
         res = json.loads(p.read_text())
         L += SECTIONS[s](res)
-        n_fail += sum(1 for q in res.get("points", []) if not q["pass"])
+        n_fail[s] = sum(1 for q in res.get("points", []) if not q["pass"])
     DOC.write_text("\n".join(L) + "\n")
     return n_fail
 
@@ -1016,8 +1017,9 @@ def main():
             res["figures"] = b
             res["points"] = []
         (RESULTS / f"{s}.json").write_text(json.dumps(res, indent=1, default=float) + "\n")
-    n_fail = write_doc()
-    say(f"written {rel(DOC)}; {n_fail} recorded point(s) failed")
+    fails = write_doc()
+    n_fail = sum(fails.get(s, 0) for s in which)        # this call's sweeps only
+    say(f"written {rel(DOC)}; {n_fail} point(s) of this run failed (recorded)")
     return 1 if n_fail else 0
 
 
