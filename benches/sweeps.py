@@ -112,12 +112,14 @@ def say(msg):
 
 
 def commit():
-    """HEAD of this tree, and the tracked files that differ from it (the run's sources are HEAD's only when none)."""
+    """HEAD of this tree, and the tracked files outside docs/ that differ from it (the run's sources are HEAD's only
+    when none; docs/ holds this script's own page and plots, which no run reads)."""
     def git(*a):
         r = subprocess.run(["git", *a], cwd=ROOT, capture_output=True, text=True)
         return r.stdout if r.returncode == 0 else ""
     head = git("rev-parse", "--short=10", "HEAD").strip() or "unknown"
-    dirty = [l[3:] for l in git("status", "--porcelain", "--untracked-files=no").splitlines() if l.strip()]
+    dirty = [l[3:] for l in git("status", "--porcelain", "--untracked-files=no").splitlines()
+             if l.strip() and not l[3:].startswith("docs/")]
     return {"commit": head, "dirty": dirty}
 
 
