@@ -12,7 +12,7 @@ for d, c, n, dx in ((ff, "C0", "model ff", 0.01), (tt, "C1", "model tt", -0.01))
     x = [a[0] + dx for a in d]
     ax.errorbar(x, [a[1] for a in d], yerr=[[a[1] - a[2] for a in d], [a[3] - a[1] for a in d]], fmt="o-", color=c,
                 ms=4, capsize=2, label=f"{n}: median, min..max of 98 windows")
-ax.plot([2.37, 1.86], [0.182, 0.176], "s", color="C0", mfc="none", ms=7, label="lane ff (this task)")
+ax.plot([2.37, 1.86, 1.28], [0.182, 0.176, 0.115], "s", color="C0", mfc="none", ms=7, label="lane ff (this task)")
 ax.plot([2.17, 2.08, 2.37], [0.164, 0.195, 0.209], "^", color="k", mfc="none", ms=7, label="lane run F tt / ss / ff")
 ax.set_xlabel("Kp (mean of up and dn, %)")
 ax.set_ylabel("ck0 phase pp over 127 UI (UI)")

@@ -2326,8 +2326,9 @@ in each record; two transistor lanes in all (ff).
   ring answering within the period) and moving it by a UI does not change the spread (model); the data's ISI adds
   0.02 UI and period noise 0.04 UIpp. In the model the spread follows ρ·Kp (0.085 UI per % at ff), and the budget
   needs Kp ≈ 1.2 to 1.3 %, under the Kp window. Not fixed: with this detector's ρ = 0.754 the acquisition budget
-  holds down to Kp 1.2 %, so a window of ~1.2 to 1.35 % would meet both; that moves the `kp_up` / `kp_dn` rows and
-  review R1's figures, for the lead. Splitting each edge's vote over half a period (model) only rescales Kp.
+  holds down to Kp 1.2 %, so a window of ~1.2 to 1.35 % would meet both (checked: a lane at ff with Kp 1.28 %
+  read 0.115 UIpp with 0 errors; the model acquires from 0.36 UI in 27 UI at that Kp); that moves the `kp_up` /
+  `kp_dn` rows and review R1's figures, for the lead. Splitting each edge's vote over half a period (model) only rescales Kp.
 
 ### ffe_output_offset (docs/attempts/ffe_output_offset.md)
 

@@ -58,9 +58,27 @@ detector's ρ for PRBS7 is 0.754 (a period votes when either of its two edges ha
 and from 0.5 UI in 64.5 UI (≤ 65); 1.1 % would take 37 UI. So both budgets hold in a Kp window of about 1.2 to
 1.35 %, a ratio of 1.13 across corners: about the ring's own spread at tt / ss / ff (2.11 to 2.40 %, 1.14),
 so marginal there, and far from the crossings' (1.25 to 3.35 %, `vco_kp_crossed`). For the lead: either that window (a new
-Kp leg ratio, about 59 × 2.2 / 1.27 ≈ 102 fingers, and the rows `kp_up` / `kp_dn` moved, which changes design
-review R1's acquisition figures), or the budget stated as what the loop gives, about 0.21 UIpp, which the lane
+Kp leg ratio: 117 fingers gave 1.284 / 1.285 % at ff against 2.398 / 2.341 % at 59, Kp ∝ m^−0.9, so about 110
+fingers for roughly 1.25 / 1.21 / 1.37 % (Kp up) at tt / ss / ff; and the rows `kp_up` / `kp_dn` moved, which changes
+design review R1's acquisition figures), or the budget stated as what the loop gives, about 0.21 UIpp, which the lane
 carries with 0 errors and a 0.92 UI eye at the ffe output. Neither was decided here.
 
-**Best figure: 0.176 UIpp** (transistor lane, ff, Kp 1.87 / 1.85 %, attempt 2); the model's best within the
-window 0.138 UIpp median at ff (Kp 1.8 %).
+## A check outside the window (transistors and model)
+
+- Lane at ff with the Kp diode at 117 fingers (scratch build/attempts/src_kp12; `SIGNOFF_DIR=/work/main/build/
+  attempts/lane_ff_kp12 CORNER=ff python3 benches/lane.py`; Kp as characterised 1.284 / 1.285 %):
+  `lock_phase_pp_ui` **0.115**, lock −0.041 UI, 0 errors in 140 bits, eye 123.12 mVppd / 0.922 UI,
+  `f_residual_pct` 0.008, `start_phase_ui` 0.055, replay 0 PRBS and 0 vote-sign errors, 9.483 pJ/bit; the votes'
+  part 0.124 UIpp and the rest 0.034 UIpp (period noise 2.83 ps rms); up/dn 1263 / 1140 ps after ck0;
+  cpu_s 1168.0 (codes 221.1, front end 100.8, ring 5.0, lane 827.4). The model's range at 1.2 % is 0.079 to
+  0.117 (median 0.093); the lane lands at its top, as at 1.86 %. This breaks `kp_up` / `kp_dn` (1.8 to 2.4 %):
+  it checks the analysis, it is not offered as it stands.
+- Acquisition in the model at Kp 1.28 % (scratch acq.py, [scripts/acq.py](scripts/acq.py): ff parameters, the
+  TX started 0 to 0.7 ns later so ck0 meets the data at eight phases when pd_en rises): from −0.358 / +0.343 /
+  −0.233 / +0.218 UI the phase came within 0.1 UI in 26.6 / 20.9 / 17.5 / 12.1 UI, against (|φ| − 0.1) / (0.754 ×
+  Kp) = 26.7 / 25.2 / 13.8 / 12.3 UI plus about 2 UI of delay; at Kp 2.37 %, from −0.293 / +0.261 UI, 13.6 / 9.9
+  UI. So ρ ≈ 0.75 holds, and Kp 1.28 % acquires from 0.25 UI well inside the 40 UI of settling.
+
+**Best figure: 0.176 UIpp** within the Kp window (transistor lane, ff, Kp 1.87 / 1.85 %, attempt 2); the model's
+best within the window 0.138 UIpp median at ff (Kp 1.8 %). Outside it, 0.115 UIpp on transistors at ff with Kp
+1.28 % (the check above).
