@@ -71,7 +71,7 @@ carries with 0 errors and a 0.92 UI eye at the ffe output. Neither was decided h
   `f_residual_pct` 0.008, `start_phase_ui` 0.055, replay 0 PRBS and 0 vote-sign errors, 9.483 pJ/bit; the votes'
   part 0.124 UIpp and the rest 0.034 UIpp (period noise 2.83 ps rms); up/dn 1263 / 1140 ps after ck0;
   cpu_s 1168.0 (codes 221.1, front end 100.8, ring 5.0, lane 827.4). The model's range at 1.2 % is 0.079 to
-  0.117 (median 0.093); the lane lands at its top, as at 1.86 %. This breaks `kp_up` / `kp_dn` (1.8 to 2.4 %):
+  0.117 (median 0.093); the lane lands at its top (at 1.86 % it landed above it). This breaks `kp_up` / `kp_dn` (1.8 to 2.4 %):
   it checks the analysis, it is not offered as it stands.
 - Acquisition in the model at Kp 1.28 % (scratch acq.py, [scripts/acq.py](scripts/acq.py): ff parameters, the
   TX started 0 to 0.7 ns later so ck0 meets the data at eight phases when pd_en rises): from −0.358 / +0.343 /

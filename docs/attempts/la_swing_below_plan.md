@@ -19,7 +19,8 @@ for ≤ 1 dB at 800 mVppd) and a flat pair whose gm follows its current, trading
 gain set by I·R_L = 2·(vdd − CM). The CM floor of 1.2 V at ss allows 0.51 V against 0.45 V now: +1.1 dB at most,
 +0.75 dB measured (attempt 1, CM 1.215 V at ss). The compression margin left (0.46 to 0.51 dB of 1 dB) is worth
 1 to 2 dB of boost-branch gain by less degeneration. Together about +2.5 dB against the +6.2 dB ff needs. Raising
-alpha alone moves the comparison's threshold (the boost search then holds a lower code: la notes, alpha sweep).
+alpha alone moves the comparison's threshold: the boost search holds a higher code than the eye wants (la notes,
+alpha sweep), and at alpha ≈ 2 none (the equaliser's power would have to reach 4.8 times its present share).
 
 ## Reachable with alpha decoupled from the comparison
 

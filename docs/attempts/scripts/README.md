@@ -6,5 +6,6 @@ be re-made. Layout they expect (build/ is not committed):
 - `build/attempts/src_<name>`: a copy of it with `src_<name>.patch` applied (cells or model, as the patch says);
 - the scripts run from `build/attempts/cdr` (dither, lane_delay, decompose, plot_dither), `build/attempts/ffe`
   (offset, offset_trim, os_detect, eye_vs_offset) and `build/attempts` (la_scale); the lane run folders are
-  `build/attempts/lane_ff` and `build/attempts/lane_ff_kp18`.
+  `build/attempts/lane_ff`, `build/attempts/lane_ff_kp18` and `build/attempts/lane_ff_kp12`; acq.py runs from
+  `build/attempts/cdr`.
 Commands and corners are in each attempt's record.
