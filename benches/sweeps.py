@@ -75,6 +75,7 @@ PLOTS = ROOT / "docs" / "plots"
 CORNER = "tt"
 UI = 800e-12
 PY = sys.executable
+LAUNCH = ["python3 benches/sweeps.py"]   # this call's command line, kept in each point's record
 
 PHASES = [k / 8 for k in range(8)]
 SETTLE_UI = 40                  # benches/lane.py's settling before the checked bits
@@ -155,7 +156,8 @@ class Job:
             p = subprocess.Popen([str(c) for c in self.cmd], cwd=ROOT, env=env, stdout=out, stderr=err)
             _, status, ru = os.wait4(p.pid, 0)
             p.returncode = os.waitstatus_to_exitcode(status)
-        rec = dict(name=self.name, command=self.shown.strip(), corner=CORNER, **commit(), rc=p.returncode,
+        rec = dict(name=self.name, command=self.shown.strip(), launched_by=LAUNCH[0], corner=CORNER, **commit(),
+                   rc=p.returncode,
                    cpu_s=round(ru.ru_utime + ru.ru_stime, 1), wall_s=round(time.time() - t0, 1),
                    started=time.strftime("%Y-%m-%d %H:%M:%S UTC", time.gmtime(t0)))
         (self.wd / "record.json").write_text(json.dumps(rec, indent=1) + "\n")
@@ -747,6 +749,12 @@ def tag_of(pts):
     return "commit " + ", ".join(cs) if cs else "no point"
 
 
+def launched(pts):
+    """Which call ran the points and when (a point reused by --reuse keeps its first call's)."""
+    by = sorted({p["launched_by"] for p in pts if p.get("launched_by")})
+    return (f"run by `{'`, `'.join(by)}`, " if by else "") + span_of(pts)
+
+
 def span_of(pts):
     """When the points ran: the first and last start time of their records."""
     st = sorted(p["started"] for p in pts if p.get("started"))
@@ -776,7 +784,8 @@ def verdict(p):
 def section_phases(res):
     pts = res["points"]
     L = ["## 1. Transistor lane from 8 start phases (tt)", "",
-         f"Run: `{res['command']}` ({res['ran']}; {span_of(pts)}), corner tt, commit {commits_of(pts)}. Each point: "
+         f"Written by `{res['command']}` ({res['ran']}) from points {launched(pts)}, corner tt, commit "
+         f"{commits_of(pts)}. Each point: "
          "`CORNER=tt START_PHASE_UI=<offset> SIGNOFF_DIR=build/sweeps/phase_<k> python3 benches/lane.py` "
          "(the cells from cells/, the equaliser's schematic; codes from the model's training in the same run).",
          "",
@@ -808,7 +817,8 @@ def section_phases(res):
 def section_ppm(res):
     pts = res["points"]
     L = ["## 2a. Model: lock time over frequency offset (tt)", "",
-         f"Run: `{res['command']}` ({res['ran']}; {span_of(pts)}), corner tt, commit {commits_of(pts)}. "
+         f"Written by `{res['command']}` ({res['ran']}) from points {launched(pts)}, corner tt, commit "
+         f"{commits_of(pts)}. "
          "Parameters: characterised "
          f"afresh in this run (model/characterise.py at tt into build/sweeps/model/char, {res.get('char', '')}). "
          "Each point: train.train(wd, params, ppm) from reset (`python3 benches/sweeps.py --point train --ppm X`). "
@@ -836,7 +846,8 @@ def section_ppm(res):
 def section_channel(res):
     pts = res["points"]
     L = ["## 2b. Model: shorter and longer channel (tt)", "",
-         f"Run: `{res['command']}` ({res['ran']}; {span_of(pts)}), corner tt, commit {commits_of(pts)}. "
+         f"Written by `{res['command']}` ({res['ran']}) from points {launched(pts)}, corner tt, commit "
+         f"{commits_of(pts)}. "
          "The characterised pulse "
          "(chan_fir.txt) refiltered by model/budget.py's h_bench(length_scale=s) / h_bench(1): the three traces "
          "scaled, the connectors, pads, termination and the ffe's input load kept. The ratio is the budget's, with "
@@ -863,7 +874,8 @@ def section_jtol(res):
     rj = ok[0]["result"]["rj_ui"] if ok else "?"
     nz = ok[0]["result"]["noise_mv"] if ok else "?"
     L = ["## 2c. Model: jitter tolerance curve (tt)", "",
-         f"Run: `{res['command']}` ({res['ran']}; {span_of(pts)}), corner tt, commit {commits_of(pts)}. "
+         f"Written by `{res['command']}` ({res['ran']}) from points {launched(pts)}, corner tt, commit "
+         f"{commits_of(pts)}. "
          "Each point: train.jtol(wd, "
          f"params, +{JTOL_PPM:g} ppm, f_sj) (`python3 benches/sweeps.py --point jtol --fsj F`): the logic trains "
          "with no jitter, then the TX's sinusoidal jitter steps up through the amplitudes (train.JTOL_AMPS, then "
@@ -898,7 +910,8 @@ def section_jtol(res):
 def section_bathtub(res):
     b = res["figures"]
     L = ["## 3. Bathtub and margin scan (tt)", "",
-         f"Run: `{res['command']}` ({res['ran']}), corner tt. Figures only (no limit is judged here).", ""]
+         f"Written by `{res['command']}` ({res['ran']}), corner tt, from the runs named below. Figures only "
+         "(no limit is judged here).", ""]
     if "lane" in b:
         a = b["lane"]
         L += [f"(a) **Transistors**: the equaliser output (xlane.fop - xlane.fon) of phase_0 "
@@ -980,6 +993,7 @@ def main():
     cmd = "python3 benches/sweeps.py " + " ".join(
         x for x in (f"--only {a.only}", f"--jobs {a.jobs}", "--reuse" if a.reuse else "") if x)
     ran = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
+    LAUNCH[0] = cmd.replace(" --reuse", "")
     jobs = []
     if "phases" in which:
         jobs += [lane_job(k) for k in range(len(PHASES))]
