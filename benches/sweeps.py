@@ -752,13 +752,13 @@ def tag_of(pts):
 def launched(pts):
     """Which call ran the points and when (a point reused by --reuse keeps its first call's)."""
     by = sorted({p["launched_by"] for p in pts if p.get("launched_by")})
-    return (f"run by `{'`, `'.join(by)}`, " if by else "") + span_of(pts)
+    return (f"run by `{'`, `'.join(by)}` and " if by else "") + span_of(pts)
 
 
 def span_of(pts):
     """When the points ran: the first and last start time of their records."""
     st = sorted(p["started"] for p in pts if p.get("started"))
-    return f"points started {st[0]} to {st[-1]}" if st else "no point ran"
+    return f"started {st[0]} to {st[-1]}" if st else "never started"
 
 
 def fmt(v, f="{:.3f}"):
