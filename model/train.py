@@ -571,7 +571,7 @@ def sample_margins(eye_path, t0=None, t1=None, dump=None):
     if t0 is not None:
         k, j = (t >= t0) & (t <= t1), (ts >= t0) & (ts <= t1)
         t, v, ts = t[k], v[k], ts[j]
-    i = np.nonzero(np.sign(v[1:]) != np.sign(v[:-1]))[0]
+    i = np.nonzero((np.sign(v[1:]) != np.sign(v[:-1])) & (t[1:] > t[:-1]))[0]   # a repeated time stamp is no crossing
     if len(i) < 100 or len(ts) < 100:
         raise ValueError(f"train: {eye_path} has {len(i)} crossings and {len(ts)} samples")
     tc = t[i] + (0 - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
