@@ -25,9 +25,11 @@ export CORNERS          = slow fast
 export SLOW_LIB_FILES   = $(SC_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES   = $(SC_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# Floorplan: ~2,600 cells; 40 % utilisation leaves room for hold buffers and the router
+# Floorplan: ~3,500 cells from Yosys; 40 % utilisation leaves room for the repair's buffers and the router. The
+# placer spreads the cells to 45 % over the whole core (at the platform's 60 % they filled two thirds of it; the
+# router's first pass counted 1,929 violations there and 1,828 at 45 %: docs/design-notes.md, flow, 4)
 export CORE_UTILIZATION = 40
-export PLACE_DENSITY    = 0.60
+export PLACE_DENSITY    = 0.45
 export CORE_ASPECT_RATIO = 1
 
 # Clock tree: leaves of 10 sinks at most, the SDC's fanout limit (the default clusters gave leaves of 11 to 17)

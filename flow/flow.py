@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """flow bench: fogrx_logic (rtl/) through the kit's stock OpenROAD-flow-scripts on sky130hd, and its figures.
 
-    python3 flow/flow.py [--wd DIR] [--cores N] [--no-klayout] [--png]      (`make flow`; a command bench, no corners)
+    python3 flow/flow.py [--wd DIR] [--cores N] [--no-klayout] [--png]     (`make flow`; a command bench, no corners)
 
 Runs $FLOW_HOME/Makefile with flow/config.mk in the run folder ($SIGNOFF_DIR, else build/flow/run; its
 logs/ objects/ reports/ results/ are emptied first): synth, floorplan, place, cts (flow/post_cts.tcl repairs
@@ -10,7 +10,8 @@ timing after the tree), route, finish. Then, on the routed design (6_final.odb w
   timing      one OpenROAD session a corner, one corner's Liberty loaded (slow: ss_100C_1v60, fast: ff_n40C_1v95),
               the committed SDC read with the tree built (clocks propagated, pcmp_ck as a generated clock, whose
               latency would mix the corners in one session): worst setup and hold slack, and the max slew,
-              capacitance and fanout violation counts
+              capacitance and fanout violations of report_check_types (a fanout row whose excess is antenna
+              diodes set aside, as signoff does; fanout_rows_with_diodes counts every row)
   drc         the detailed router's count (its own report, 5_route_drc.rpt) and KLayout's sky130A_mr.drc (feol,
               beol, offgrid) on 6_final.gds with the pins copied from datatype 16 to 20 (the flow writes them on 16)
   size        cells and their area from the routed database, fill, decap and tap cells left out (antenna
@@ -79,6 +80,22 @@ puts "fogrx hold_viol [sta::endpoint_violation_count min]"
 report_check_types -max_slew -violators > {rpt}_max_slew.rpt
 report_check_types -max_capacitance -violators > {rpt}_max_cap.rpt
 report_check_types -max_fanout -violators > {rpt}_max_fanout.rpt
+# A fanout row whose excess is antenna diodes (the route stage's repair adds them after the last repair_design) is
+# not a load: set aside, as signoff's electrical check does, and listed.
+set f [open {rpt}_max_fanout.rpt]; set txt [read $f]; close $f
+set nv 0
+foreach {{all pin limit fo}} [regexp -all -inline -line {{^(\S+)\s+(\d+)\s+(\d+)\s.*\(VIOLATED\)}} $txt] {{
+  set d 0
+  if {{[catch {{set net [get_nets -of_objects [get_pins $pin]]}}]}} {{
+    set net [get_nets -of_objects [get_ports $pin]]
+  }}
+  foreach p [get_pins -of_objects $net] {{
+    if {{[string match *__diode_* [get_property [get_cells -of_objects $p] ref_name]]}} {{ incr d }}
+  }}
+  puts "fogrx fanout_row $pin $fo limit $limit diodes $d"
+  if {{$fo - $d > $limit}} {{ incr nv }}
+}}
+puts "fogrx max_fanout $nv"
 puts "fogrx checks written"
 report_checks -path_delay max -group_path_count 1 -format end
 report_checks -path_delay min -group_path_count 1 -format end
@@ -128,10 +145,17 @@ ly.write(dst)
 
 PNG_PY = r"""
 import pya
-# gds, lyp, out: given by -rd
+# gds, out: given by -rd. Cell outlines (li1) faint, then met1 to met5 in their own colours.
 view = pya.LayoutView()
-view.load_layout(gds, True)
-view.load_layer_props(lyp)
+view.load_layout(gds, False)
+view.clear_layers()
+for src, colour, pattern in (("67/20", 0xd0d0d0, 1), ("68/20", 0x3050ff, 5), ("69/20", 0xe03030, 5),
+                             ("70/20", 0x20a040, 5), ("71/20", 0xc060c0, 9), ("72/20", 0xe0a000, 9)):
+    lp = pya.LayerPropertiesNode()
+    lp.source = src
+    lp.fill_color = lp.frame_color = colour
+    lp.dither_pattern = pattern
+    view.insert_layer(view.end_layers(), lp)
 view.max_hier()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
@@ -172,6 +196,13 @@ def sta_corner(corner, lib, results, wd, env):
         if not rpt.exists():
             raise FlowError(f"flow: {rpt} missing")
         out[key] = len(re.findall(r"\(VIOLATED\)", rpt.read_text()))
+    rows = re.findall(r"^fogrx fanout_row (\S+) (\d+) limit (\d+) diodes (\d+)$", text, re.M)
+    if len(rows) != out["max_fanout"]:
+        raise FlowError(f"flow: the fanout rows at the {corner} corner were not all read ({log})")
+    out["fanout_with_diodes"] = out["max_fanout"]
+    out["max_fanout"] = int(parse(r"^fogrx max_fanout (\d+)$", text, f"fanout count at the {corner} corner"))
+    for pin, fo, lim, d in rows:
+        say(f"{corner}: fanout {fo} (limit {lim}) at {pin}, {d} of them antenna diodes")
     return out
 
 
@@ -217,7 +248,8 @@ def klayout_drc(results, wd, env):
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--wd", default=os.environ.get("SIGNOFF_DIR") or str(ROOT / "build" / "flow" / "run"))
-    ap.add_argument("--cores", type=int, default=int(os.environ.get("FLOW_CORES", "2")))
+    ap.add_argument("--cores", type=int, default=int(os.environ.get("FLOW_CORES", os.cpu_count() or 2)),
+                    help="NUM_CORES (default: FLOW_CORES, else every core)")
     ap.add_argument("--no-klayout", action="store_true", help="skip KLayout's DRC (drc_errors is then not printed)")
     ap.add_argument("--png", action="store_true", help="write docs/plots/flow_logic.png")
     ap.add_argument("--set", action="append", default=[], metavar="NAME=VALUE",
@@ -285,7 +317,7 @@ def main():
         script.write_text(PNG_PY)
         PNG.parent.mkdir(parents=True, exist_ok=True)
         rc = run(["klayout", "-zz", "-r", script, "-rd", f"gds={results / '6_final.gds'}",
-                  "-rd", f"lyp={PLATFORM / 'sky130hd.lyp'}", "-rd", f"out={PNG}"], wd, wd / "png.log", env)
+                  "-rd", f"out={PNG}"], wd, wd / "png.log", env)
         if rc != 0 or not PNG.exists():
             raise FlowError(f"flow: the PNG was not written ({wd / 'png.log'})")
         say(f"wrote {PNG.relative_to(ROOT)} ({PNG.stat().st_size // 1024} kB)")
@@ -306,6 +338,7 @@ def main():
         print(f"drc_klayout_errors = {n_klayout}")
         print(f"drc_errors = {n_router + n_klayout}")
     print(f"electrical_violations = {elec:.0f}")
+    print(f"fanout_rows_with_diodes = {sum(s['fanout_with_diodes'] for s in sta.values()):.0f}")
     print(f"area_um2 = {size['cell_area']:.1f}")
     print(f"cell_count = {size['cells']:.0f}")
     print(f"die_um2 = {size['die']:.1f}")

@@ -2359,3 +2359,93 @@ in each record; two transistor lanes in all (ff).
    within 0.07 UI of the edge for about 30 UI before it leaves; it then slews at about 0.011 UI a UI (rho Kp with
    rho about 0.5 on PRBS7). Within the architecture's CDR budget (<= 65 UI from 0.5 UI), outside the lane bench's
    40 UI. Not fixed here (the CDR and the lane bench are not this task's files): recorded as failed points.
+
+## The logic's flow (flow/)
+
+`python3 flow/flow.py` (`make flow`; a command bench, no corners) runs the kit's stock OpenROAD-flow-scripts
+($FLOW_HOME) on `fogrx_logic` (rtl/, read by Yosys's slang front end) with `flow/config.mk`: synth, floorplan,
+place, cts, route, finish, in `$SIGNOFF_DIR` or `build/flow/run`. Its figures come from the routed design:
+one OpenROAD session a corner on 6_final.odb with the flow's 6_final.spef and the committed SDC read with the tree
+built, the detailed router's own DRC report, KLayout's sky130A_mr.drc on 6_final.gds, and the routed database.
+
+- **Corners.** CORNERS = slow fast, SLOW_LIB_FILES = sky130_fd_sc_hd__ss_100C_1v60.lib, FAST_LIB_FILES =
+  sky130_fd_sc_hd__ff_n40C_1v95.lib. The kit has no Liberty at the lane's ss (1.71 V, 125 C) or ff (1.89 V,
+  -40 C); the pair taken brackets them (0.11 V lower at ss, worth more than the 25 C; 0.06 V higher at ff).
+  HOLD_SLACK_MARGIN 0.1 ns. A 5 % derate, early and late, at both corners (in the SDC). OR_SEED = 7.
+- **Repair after the tree.** SKIP_CTS_REPAIR_TIMING = 1; `flow/post_cts.tcl` sets ::clock_tree_built, sources
+  the SDC (by FOGRX_SDC: the flow unsets SDC_FILE by then), repair_timing_helper, detailed_placement.
+- **Cells.** Yosys maps rtl/ of c64ac72 (with band tracking) to 3,540 cells (2,794 on the first run's RTL with the
+  platform's adder map); the repairs bring the routed block to 4,572.
+- **Constraints (`flow/fogrx_logic.sdc`).** refclk and wclk at 8 ns. The words d, e: input delay 4.71 / 5.01 ns
+  (min / max) against wclk at the pin, from the lane's measured word_hold_ps (ff) and word_setup_ps (ss) (run F,
+  `bash .ci/run` on a clean clone of d12f314, lane bench; design review R7). pcmp_q: after the tree pcmp_ck is a
+  clock generated from refclk through its flop, and pcmp_q has 6.0 ns after that strobe at the pin (the comparator
+  was sized for 8 ns and its decision time is not measured), min 0; before the tree an equivalent refclk budget.
+  Controls to the analog (icode, band, boost, trim, pc_sel, pc_cal, pd_en, vco_start, pcmp_ck): at the pin 6 ns
+  after their clock's edge, i.e. 2 ns kept for the DAC's settling (twice vco.t_code = 0.93 ns at tt); band
+  against both clocks, since band tracking (ee71ff6) drives it from wclk after lock. Register port and status:
+  4 ns each way to a host on refclk. Crossings: set_max_delay 8 -ignore_clock_latency each way plus
+  set_false_path -hold, rather than set_clock_groups, which would drop the bound that the held preset and band
+  data and the Gray copies need. rst_n: bounded by 8 ns, no removal check (released through fogrx_rsync).
+  Drivers buf_2 (clocks clkbuf_4), loads 20 fF, max fanout 10.
+
+Failures met, cause and fix:
+
+1. **Adders as ripple chains.** Synthesis with the platform's ADDER_MAP_FILE (full and half adders) gave a slow
+   corner setup slack of -7.8 ns before any repair (fogrx_prbs's error count: a popcount and a 16-bit sum, 15.3 ns
+   through fa_1/ha_1 cells at 1.17 ns a sum). Fix: ADDER_MAP_FILE empty, so ABC maps the adders: -4.4 ns before
+   repair. SYNTH_ARGS = -noabc (the machine notes' advice) was worse again, -16.7 ns; SWAP_ARITH_OPERATORS with
+   OPENROAD_HIERARCHICAL gave -5.3 ns after the floorplan's repair against -3.5 ns without. Neither taken.
+   (Each: `make synth` or `make floorplan` in build/flow/dev, slack from OpenSTA on 1_synth.odb at ss_100C_1v60.)
+2. **Clock-tree leaves over the fanout limit.** The first routed run had 22 fanout violations at each corner,
+   all but one the CTS leaf buffers with 11 to 17 sinks against the SDC's 10. Fix: CTS_CLUSTER_SIZE = 10.
+3. **OpenROAD crashed in sta::max_fanout_violation_count** (signal 11 in CheckFanouts::check, once a fanout limit
+   is set), and `with_output_to_variable` caught nothing from report_check_types. Fix: the three electrical
+   checks are written by `report_check_types -violators > FILE` and their (VIOLATED) rows counted.
+4. **First figures read -0.0000 ns.** sta::worst_slack_cmd gives seconds. Fix: scaled to ns in flow.py.
+5. **Routing density.** At PLACE_DENSITY 0.60 the cells filled about two thirds of the core and the router's
+   first pass counted 1,929 violations (met1 shorts mostly; 0 after 8 passes, 835 s of detailed_route at 2
+   threads on the loaded machine). At 0.45 (taken) the first pass counted 1,828: the density is not the cause;
+   the kit's met1 pin access is (pin_access alone took 230 s at 2 threads, twice: in global and detailed route).
+6. **Setup not met at the slow corner (open, the RTL's).** Single-cycle arithmetic at ss 1.60 V, 100 C, where a
+   sky130hd gate takes 0.1 to 1.2 ns. Worst endpoints after the flow's repair (final run below): fogrx_cdr
+   icode_gray -4.18 ns, rb -3.99, icode -3.91 (the accumulator and votes, its clamp, the preset mux and the Gray
+   copy in one word), fogrx_prbs cnt -3.02 (ten flags' popcount, the 16-bit sum and its saturation in one word),
+   fogrx_seq icode_seq -2.80, preset -2.70, band_r -2.55, twin -2.41, stmr -2.36, state -2.34 (the count
+   difference, the icode step's product and the rail tests in one refclk cycle): 126 endpoints. The fast corner
+   meets setup by 0.75 ns. The lane's real ss (1.71 V, 125 C) is some 10 % faster than this Liberty, not 50 %.
+   Fix, for the logic's owner: a pipeline stage in each (the Gray copy from the registered icode one word later;
+   the popcount registered before the error sum; the count error and the step registered before the icode
+   update and the rail tests). No constraint was eased: the period, the budgets and the derate stand.
+7. **A fanout row from an antenna diode.** The final run's place1834/X drives 11 pins against the limit of 10 at
+   both corners; the eleventh is the diode that the route stage's antenna repair adds after the last
+   repair_design. Fix (flow.py, counting): a row whose excess is antenna diodes is set aside, as signoff's own
+   electrical check does, and printed (`# slow: fanout 11 (limit 10) at place1834/X, 1 of them antenna diodes`);
+   `fanout_rows_with_diodes` counts every row. The capacitance check, which sees the diode, passes.
+8. **Run time.** The final run took 34 min wall (63 min CPU) at NUM_CORES = 2 on the shared machine with 6 to 7
+   of 8 cores busy: the route stage 28 min (pin access 4 min twice, the repair after global routing 4 min, the
+   detailed router's passes from 1,828 violations to 0), the rest 6 min. The repair's time grows with the failing
+   endpoints; the router's does not. flow.py uses every core unless --cores or FLOW_CORES is given: at the CI's
+   30 minutes it needs its own cores.
+
+### Figures (`python3 flow/flow.py --wd build/flow/final --cores 2 --png` on rtl/ of c64ac72, then
+`python3 flow/flow.py --wd build/flow/final --reports-only` on the same routed design for the fanout counting of 7)
+
+| figure | value | limit |
+|---|---|---|
+| setup_slack_ns (worse corner: slow; fast 0.746) | -4.179 | >= 0, not met |
+| hold_slack_ns (worse corner: fast; slow 0.425) | 0.141 | >= 0 |
+| drc_errors (router 0 + KLayout sky130A_mr.drc feol, beol, offgrid 0) | 0 | <= 0 |
+| electrical_violations (slew 0 + capacitance 0 + fanout 0, both corners; 2 rows with a diode set aside) | 0 | <= 0 |
+| cell_count (no fill, decap or tap cells; 2 antenna diodes counted; Yosys gave 3,540) | 4,572 | |
+| area_um2 (those cells) / die_um2 (282.9 um square) | 43,283 / 80,038 | |
+| flow wall / bench CPU (NUM_CORES 2, loaded machine) | 2,047 s / 3,788 s | |
+
+The routed block: docs/plots/flow_logic.png (met1 blue, met2 red, met3 green, met4 violet, met5 amber).
+
+Not built: LVS of the logic. The flow's `make lvs` fails on sky130hd as installed (its KLayout deck cannot read a
+resistor of the cells' CDL). LVS would stand after the finish stage, on 6_final.gds: Magic extracting the GDS
+with the kit's cells as black-boxed standard cells, Netgen comparing that against 6_final.v with the cells' CDL
+(sky130_fd_sc_hd.spice); it is not run. The word clock is timed at 125 MHz; during the band search the ring runs up
+to ~975 MHz at tt (band 15, icode 255: vco table), a 195 MHz word clock, at which fogrx_fcount must still count:
+its paths (a 10-bit increment and its Gray code) are not timed at that rate here.
