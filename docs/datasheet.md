@@ -18,7 +18,7 @@ Supply 1.71 to 1.89 V, junction -40 to 125 °C, at the corners of signoff/fogrx.
 
 ### fogrx (verdict OPEN)
 
-Run: commit d12f3146773ca1d288cb3ec0fdbf61db1bf13ebf, `signoff run signoff/fogrx.toml` in /work/ci5 (snapshot docs/signoff-values/fogrx.csv). Figures at each corner as signoff recorded them; '-' where the row is not judged at that corner.
+Run: commit d12f3146773ca1d288cb3ec0fdbf61db1bf13ebf, `signoff run signoff/fogrx.toml` in a clone of that commit (snapshot docs/signoff-values/fogrx.csv). Figures at each corner as signoff recorded them; '-' where the row is not judged at that corner.
 
 View: **extracted** = the bench simulates the drawn equaliser's extraction (every bench holding fogrx_ffe) and the other blocks' schematics; **schematic** = no drawn block in the bench; **model** = the real-number model with rtl/ closed around it; **RTL** = the logic's bench.
 
@@ -48,10 +48,10 @@ View: **extracted** = the bench simulates the drawn equaliser's extraction (ever
 | jtol | stretch: sinusoidal jitter tolerance at 1 MHz, estimated at a BER of 1e-12 with the stated noise and jitter | ≥ 0.3 | UIpp | 4.8 | 4.8 | 6.4 | stretch met | model | specification (locked) |
 | logic_failures | failed checks in the logic's bench (digital logic judged in RTL around the model's typical-corner lane (tests/cases/model_params_tt.txt); its process corners are the flow's) | ≤ 0 | checks | 0 | 0 | 0 | met | RTL | specification (locked) |
 | logic_checks | checks that the logic's bench ran and judged (digital logic judged in RTL around the model's typical-corner lane (tests/cases/model_params_tt.txt); its process corners are the flow's) | ≥ 12 | checks | 28 | 28 | 28 | met | RTL | specification (locked) |
-| flow_setup | worst setup slack of the routed logic at its slow corner, 125 MHz | ≥ 0 | ns | - | - | - | not measured | routed logic | specification (locked) |
-| flow_hold | worst hold slack of the routed logic at its fast corner | ≥ 0 | ns | - | - | - | not measured | routed logic | specification (locked) |
-| flow_drc | design-rule errors in the routed logic | ≤ 0 | errors | - | - | - | not measured | routed logic | specification (locked) |
-| flow_electrical | slew, capacitance and fanout violations in the routed logic | ≤ 0 | violations | - | - | - | not measured | routed logic | specification (locked) |
+| flow_setup | worst setup slack of the routed logic at its slow corner, 125 MHz (standard cells at the flow's slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty, both in every run) | ≥ 0 | ns | - | - | - | not measured | routed logic | specification (locked) |
+| flow_hold | worst hold slack of the routed logic at its fast corner (standard cells at the flow's slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty, both in every run) | ≥ 0 | ns | - | - | - | not measured | routed logic | specification (locked) |
+| flow_drc | design-rule errors in the routed logic (standard cells at the flow's slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty, both in every run) | ≤ 0 | errors | - | - | - | not measured | routed logic | specification (locked) |
+| flow_electrical | slew, capacitance and fanout violations in the routed logic (standard cells at the flow's slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty, both in every run) | ≤ 0 | violations | - | - | - | not measured | routed logic | specification (locked) |
 | edge_pairing | edge samples in the lane's words that differ from two equal data neighbours: e[i] paired with d[i] and d[i+1] | ≤ 0 | bits | 0 | 0 | 0 | met | extracted | project |
 | ffe_compression | the equaliser's worst compression over the 8 codes at 625 MHz and 800 mVppd at the pads, loaded as in the lane | ≤ 1 | dB | 0.5063 | 0.4908 | 0.5003 | met | extracted | project |
 | vco_startup | worst time from vdd at 90 % to the ring running at full swing and steady period, from a supply ramp with no .ic (nominal and mismatch seeds 1 to 4) | ≤ 200 | ns | 148.715 | 158.43 | 134.27 | met | schematic | project |
@@ -67,7 +67,7 @@ View: **extracted** = the bench simulates the drawn equaliser's extraction (ever
 
 ### fogrx_ffe (verdict PASS)
 
-Run: commit d12f3146773ca1d288cb3ec0fdbf61db1bf13ebf, `signoff run signoff/fogrx_ffe.toml` in /work/ci5 (snapshot docs/signoff-values/fogrx_ffe.csv). Figures at each corner as signoff recorded them; '-' where the row is not judged at that corner.
+Run: commit d12f3146773ca1d288cb3ec0fdbf61db1bf13ebf, `signoff run signoff/fogrx_ffe.toml` in a clone of that commit (snapshot docs/signoff-values/fogrx_ffe.csv). Figures at each corner as signoff recorded them; '-' where the row is not judged at that corner.
 
 | row | about | limit | unit | tt | ss | ff | status | view | source |
 |---|---|---|---|---|---|---|---|---|---|
@@ -152,17 +152,24 @@ The architecture's per-block current budgets are plans, not measurements, and ar
 
 ## Plots
 
+- `docs/plots/band_tracking_tt.png`: band_tracking_tt (written by `?`).
 - `docs/plots/channel_loss.png`: the channel's insertion loss against frequency (written by `python3 model/budget.py --plot`).
 - `docs/plots/eq_tt.png`: the equaliser's boost and compression over the codes, and its large-signal fit (written by `python3 benches/eq.py --plot build/eq/tt`).
 - `docs/plots/eye_tt.png`: the eye at the equaliser output over the checked bits, transistor lane (written by `python3 benches/lane.py --plot RUN_FOLDER`).
+- `docs/plots/flow_logic.png`: flow_logic (written by `?`).
 - `docs/plots/layout_ffe.png`: the drawn equaliser (fogrx_ffe) from build/layout/fogrx_ffe.gds (written by `$PYTHON_EXE layout/plot_layout.py`).
 - `docs/plots/pdet_tt.png`: the power comparison's holds A and B over the trim search and the boost search, transistors (written by `python3 benches/pdet.py --plot build/pdet/tt`).
+- `docs/plots/sweep_bathtub.png`: sweep_bathtub (written by `?`).
+- `docs/plots/sweep_channel.png`: sweep_channel (written by `?`).
+- `docs/plots/sweep_jtol.png`: sweep_jtol (written by `?`).
+- `docs/plots/sweep_phases.png`: sweep_phases (written by `?`).
+- `docs/plots/sweep_ppm.png`: sweep_ppm (written by `?`).
 - `docs/plots/training_tt.png`: the training trace on the model at +200 and -200 ppm: band, boost, icode, trim, lock (written by `make train`).
 - `docs/plots/vco_bands.png`: the ring's bands: frequency against the integral code (written by `python3 benches/vco.py --plot`).
 
 ## The run against these sources
 
-- Files of cells, benches, model, rtl, tb, layout, flow, signoff, tests changed since the run's commit d12f314 (`git diff d12f314 HEAD` where this page was written): signoff/pending, tests/cases/nf_binning.sp, tests/test_nf_binning.py.
+- Files of cells, benches, model, rtl, tb, layout, flow, signoff, tests changed since the run's commit d12f314 (`git diff d12f314 HEAD` where this page was written): benches/lane.py, benches/logic.py, benches/spice.py, benches/sweeps.py, benches/vco.py, cells/fogrx_vco.spice, flow/config.mk, flow/flow.py, flow/fogrx_logic.sdc, flow/post_cts.tcl, model/budget.py, model/fogrx_model_top.sv, model/params.md, model/train.py, rtl/README.md, rtl/fogrx_cdr.sv, rtl/fogrx_logic.sv, rtl/fogrx_regs.sv, rtl/fogrx_seq.sv, signoff/fogrx.toml, signoff/pending, tb/fogrx_cdr_tb.sv, tb/fogrx_logic_tb.sv, tb/fogrx_train_tb.sv, tests/cases/nf_binning.sp, tests/test_nf_binning.py.
 - Build outputs the fogrx run read (built in its clone, not committed): build/extracted/fogrx_ffe_merged.spice, build/layout/fogrx_ffe.gds.
 - Build outputs the fogrx_ffe run read (built in its clone, not committed): build/extracted/fogrx_ffe_merged.spice, build/layout/fogrx_ffe.gds.
 
@@ -170,22 +177,10 @@ The architecture's per-block current budgets are plans, not measurements, and ar
 
 signoff/pending as it stands (each key, then its reason):
 
-- `fogrx:spec:flow_setup` the logic's OpenROAD flow is not built yet (the last issue)
-- `fogrx:spec:flow_hold` the logic's OpenROAD flow is not built yet (the last issue)
-- `fogrx:spec:flow_drc` the logic's OpenROAD flow is not built yet (the last issue)
-- `fogrx:spec:flow_electrical` the logic's OpenROAD flow is not built yet (the last issue)
-- `make_datasheet` make datasheet is not built yet (last issue)
-- `make_sweeps` make sweeps (8 start phases at tt on transistors, failures recorded) is not built yet (last issue)
-- `review_case5_vco_drift` unmet (design review L4): the CDR does not step the band and the ring has no regulated supply or compensated current; at fixed codes the second-cut ring drifts +0.10 to +0.26 %/C and -13 to +32 %/V of supply (vco bench, tt/ss/ff), beyond its integral range (the model loses lock after about +31 C of warming)
-- `lane_cost` unmet (design review L5): the lane bench costs 902 / 839 / 1065 CPU-s at tt / ss / ff (run D: bash .ci/run on a clean clone of 1ed823e; the transistor transient 561 / 501 / 774, codes 186 / 177 / 192, the front end's settling run 138 / 147 / 80) against about 800, and against about a CPU second a simulated UI for the transient
-- `vco_kp_crossed` unmet (design review L3): Kp is 2.04 to 2.35 % at tt, ss, ff, ss_rclow and ff_rchigh but 1.31 / 1.25 % at ss_cold and 3.35 / 3.21 % at ff_hot_lv (vco bench); the ring's frequency follows its control current as I_sum^0.75 at ss_cold and I_sum^1.9 at ff_hot_lv, a spread of 2.7 times against the window's 1.33; four leg placements tried
-- `vco_integral_span` unmet design budget: the integral span in the lowest band is 11.95 % at tt and 11.43 % at ff against at least 12 % (vco bench, run D: bash .ci/run on a clean clone of 1ed823e); 13.87 % at ss
-- `vco_carry_kick` the icode carry's kick lasts one ring period at 0.78 / 0.78 / 1.33 % (tt / ss / ff, vco bench, run D: bash .ci/run on a clean clone of 1ed823e; 0.7 to 2.3 % at the seven corners before): the steering switches' charge on the summing node
-- `vco_bench_cost` the ring's benches cost 146 to 160 CPU-s a corner for the bands (vco) and 672 / 564 / 908 CPU-s at tt / ss / ff for the ten start-up runs (vco_start, run D: bash .ci/run on a clean clone of 1ed823e; 748 / 666 / 896 in run E on 1f0e8af, its five sessions side by side) against about 360: each start-up run must simulate 230 to 265 ns, about 130 of it with the ring running (the ring first runs in a slow mode for ~70 ns)
-- `trim_one_sided` the trim search keeps a bit when pcmp_q = 1, so it leaves 0 to +1 LSB (up to 2.3 mV) in the equaliser's favour; a centred residual needs a half-LSB step
-- `pcmp_input_load` the squarer's input load changes by about 24 fF a side between phases (37.8 fF selected, 13.8 fF deselected at tt)
-- `ffe_output_offset` unmet design budget: the ffe output's offset under mismatch is about 8 to 13 mV rms (tt, 8 seeds) against an eye of 100 to 150 mV
-- `la_alpha_small_level` at ff_hot_lv the limiter's alpha (then 0.85) was 0.79 at 100 mVppd from no data (0.83 settled); alpha is now 0.904 and check_la was re-run at tt only
-- `la_swing_below_plan` the limiter's output follows alpha (0.904) times the equaliser's long-run level: 0.171 / 0.190 / 0.146 Vppd at tt / ss / ff after the front end's settling run (lane bench fe_settled_la_vppd, run D: bash .ci/run on a clean clone of 1ed823e), below the plan's 300 to 450 mVppd; the lane's eye and errors are met on it
-- `crossed_corner_rows` issue 5: the crossings' misses that were mended (fogrx_la gain at ff_hot_lv and ss_rclow, fogrx_bias outputs at ss_cold, the demux's first master at ss_cold and ss, its shift hold at ff) and the tight figures (alex pd delay 775.5 of 800 ps and the sampler's 290.9 of 300 ps at ss_cold) are held by the block checks run outside CI, not by rows of the project's configuration; Kp at the crossings is listed above
-- `cdr_dither` unmet design budget: ck0's phase spread about its lock is 0.164 / 0.195 / 0.209 UIpp (tt / ss / ff, lane bench lock_phase_pp_ui, run D: bash .ci/run on a clean clone of 1ed823e) against 0.15 UIpp
+- `fogrx:spec:flow_setup` not met yet: setup slack -4.18 ns at the flow's slow corner (ss_100C_1v60, 5 % derate, 8 ns), 126 endpoints in fogrx_cdr, fogrx_prbs and fogrx_seq (`python3 flow/flow.py` on rtl/ of c64ac72; design notes, the logic's flow, failure 6); the RTL is being pipelined
+- `lane_cost` out of reach (architecture, Cost: the transistor lane costs about a CPU second a simulated UI; design review L5, whose ask, CI within 30 minutes, is met): best 540 / 460 / 749 CPU-s for the lane's 197-UI transient at tt / ss / ff, 2.7 / 2.3 / 3.8 CPU-s a UI (whole bench 849 / 745 / 999 CPU-s; run F: bash .ci/run on a clean clone of d12f314). Attempts (design notes, 'The lane and its bench' and the blocks' cost cuts): 1) a 20 ps maximum step and one transient a corner from the trained state, KLU (first cut 1328 / 1435 / 1816 CPU-s a corner); 2) clocked-CMOS cuts of the four demuxes, div5 and alex (188, 84, 230 transistors to 130, 54, 130); 3) the front end's settling run on the samplers' input capacitance, the channel by overlap-add, the codes' characterisation 45 % cheaper. Why: about 1,150 kit transistors at the 20 ps step the samplers' and demuxes' edges need; a CPU second a UI needs about a third of either
+- `vco_kp_crossed` out of reach with this ring (design review L3): Kp is 2.04 to 2.40 % at tt, ss, ff, ss_rclow and ff_rchigh but 1.31 / 1.25 % (up / dn) at ss_cold and 3.35 / 3.21 % at ff_hot_lv (vco bench at the crossings, design notes 'fogrx_vco and fogrx_ckbuf', second cut). Attempts (same notes, failures 1 and 2): 1) per-node Kp fingers beside each starving source (0.77 % at tt); 2) legs on the sinks ns only (0.03 %); 3) starving device at the output, switch at the rail (1.1 / 1.75 % and slower); 4) starving devices 2 and 4 times smaller (extra zero crossings); kept: legs on the summing node ps at I_sum/59. Why: the ring's frequency follows its control current as I_sum^0.75 at ss_cold and I_sum^1.9 at ff_hot_lv, a Kp spread of 2.7 times against the window's 1.33; a ring whose edges are set by the starved current alone is the next design, not a resize
+- `vco_integral_span` out of reach with one DAC scale (architecture, fogrx_vco: span >= 12 % of 625 MHz in every band, LSB 0.045 to 0.06 %): smallest span 11.95 / 13.87 / 11.43 % at tt / ss / ff (vco bench, run F: bash .ci/run on a clean clone of d12f314). Attempts (design notes 'fogrx_vco and fogrx_ckbuf', failure 3): 1) a fixed LSB current from ib (ss / ff span ratio 1.44); 2) an LSB proportional to I_sum (worst ratio over bands and corners 1.30, ff band 0 16.0 % at D = 137); 3) the mix kept, 2.5 uA fixed plus I_sum/13 (ratio 1.32). Why: the window allows a span ratio of 1.28 over the corners (same notes); span >= 12 % everywhere puts ss's LSB at 0.062 %. The ring's f per uA differs by corner (hot ss fast, cold ff slow), the cause of the drift too
+- `ffe_output_offset` open, not out of reach (the plan has no budget for the equaliser's own offset: the 5 mV 3-sigma row is the sampler's, met): the ffe's output offset under the kit's mismatch is 9.19 / 8.79 mV rms at codes 0 / 7 (tt, 32 draws a code; docs/attempts/ffe_output_offset), 27.6 mV of the about 30 mV 3-sigma of threshold error that the eye tolerates at 0.6 UI. Attempts (docs/attempts/ffe_output_offset-1..3, scratch cells at tt): 1) flat pair and loads at 4x area: 4.73 / 7.72 mV rms; 2) the boost sub-pairs at 4x too: 4.51 / 4.36 mV rms, the pad capacitance 134 to 275 fF; 3) a 5-bit output trim: 0.47 / 0.40 mV rms after an ideal search, eq rows unchanged. Not built: the trim needs five bits on the drawn fogrx_ffe and a search in the logic (its detector, rising against falling edge samples, resolves 2 mV in the model); the lane meets its errors and eye rows without it
+- `la_swing_below_plan` unmet, not out of reach (architecture and docs/interfaces.md, the la's output 300 to 450 mVppd): the limiter's output is alpha (0.904) times the equaliser's long-run level, 0.171 / 0.190 / 0.146 Vppd at tt / ss / ff (lane bench fe_settled_la_vppd, run F: bash .ci/run on a clean clone of d12f314). Attempts (docs/attempts/la_swing_below_plan-1..3): 1) the ffe's loads to the 1.2 V CM floor: +0.75 dB (0.160 Vppd at ff); 2) alpha about 2 at the output with the comparison's limiter input divided by 0.454 (model: same codes, 0 errors, same eye); 3) fogrx_la's copy divider at 0.3844: alpha 1.96 to 2.00 at tt, ss, ff (check_la), 0.32 to 0.42 Vppd projected. Not built: the divider on the squarer's limiter input and the lane on it; with alpha held by the power comparison the window is out of reach (+4 to +6 dB of ffe gain needed). The samplers do not need the window (10 mV in 274 ps at ss): the lane meets its rows at the present swing
+- `cdr_dither` out of reach within the Kp window (architecture, CDR budget: dither about 2 Kp (delay + 1) <= 0.15 UIpp; the project's rows kp_up / kp_dn hold Kp at 1.8 to 2.4 %): lane bench lock_phase_pp_ui 0.164 / 0.195 / 0.209 UIpp at tt / ss / ff (run F: bash .ci/run on a clean clone of d12f314). Attempts (docs/attempts/cdr_dither-1..3): 1) the model with Kp and the loop delay swept (the delay, about 1.2 ring periods, is not where the spread comes from); 2) transistor lanes at ff with Kp 2.40, 1.87 and 1.28 %: 0.182, 0.176, 0.115 UIpp, 0 errors; 3) the model with each edge's vote held half a period (only rescales Kp). Best 0.176 UIpp within the window. Why: PRBS7 votes on 75 % of periods and like votes run with the pattern, so the phase random-walks about four vote steps (2 Kp UI each) over the 127 checked UI, not the two of the formula's limit cycle; 0.15 UIpp needs Kp of 1.2 to 1.35 %, below the window
