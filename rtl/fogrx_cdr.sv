@@ -54,8 +54,15 @@
 // proportional path holds; 2 codes would take counts of 2048 cycles (16 us) a band pair, beyond the lock budget.
 //
 // The live icode's read-back (icode_gray, to refclk) is a copy that follows icode by one code a word at most, so
-// its Gray code changes one bit a word even across a hop (about 90 codes) or a preset: exact while tracking, and
-// after a jump it walks to the new value (under 1 us). The band's read-back (band_gray) changes by one at a hop,
+// its Gray code changes one bit a word even across a hop (about 90 codes) or a preset: exact while tracking (one
+// word behind icode), and after a jump it walks to the new value (under 1 us).
+//
+// Timing (docs/design-notes.md, logic, "Timing closure at the slow corner"): one word is 8 ns, and at the slow
+// corner (ss_100C_1v60) a sky130hd gate takes 0.1 to 1.2 ns. So each word does one adder's worth of work: the
+// vote stage registers the word's vote difference dlt = n_up - n_dn beside n_up and n_dn; the accumulator adds
+// dlt and the hop's offset (a table of registers) in one three-operand sum, its clamp chosen beside it; the
+// read-back copy steps from the registered icode, one word later than icode itself. The loop delay is still two
+// words (vote register, accumulator). The band's read-back (band_gray) changes by one at a hop,
 // one Gray bit; hops counts the hops since reset, mod 256, in Gray (hops_gray) for the register port.
 module fogrx_cdr #(
     parameter int FRAC   = 3,
@@ -138,6 +145,15 @@ module fogrx_cdr #(
     assign p_up = pu & ~pd;
     assign p_dn = pd & ~pu;
 
+    // the word's vote difference, -5..+5 (p_up and p_dn are disjoint): registered beside n_up, n_dn so the
+    // accumulator's word adds one small signed number, not two counts
+    function automatic logic signed [3:0] vdiff(input logic [4:0] u, input logic [4:0] v);
+        logic signed [3:0] r;
+        r = '0;
+        for (int i = 0; i < 5; i++) r = r + $signed({3'b000, u[i]}) - $signed({3'b000, v[i]});
+        return r;
+    endfunction
+
     function automatic logic [3:0] popcount10(input logic [9:0] v);
         logic [3:0] s;
         s = '0;
@@ -185,24 +201,35 @@ module fogrx_cdr #(
     assign hop_dn = trk_ok && lo_n == 5'(N_HOP - 1) && icode <= 8'(LO_TH) && band_trk != 4'd0;
 
     // vote register, then the accumulator (one pipeline stage each: the loop delay is two words)
+    logic signed [3:0] dlt;  // the last word's n_up - n_dn
     logic [AW-1:0] acc;
-    logic signed [AW+1:0] acc_sum;
-    assign acc_sum = $signed({2'b00, acc}) + $signed({{(AW-2){1'b0}}, n_up}) - $signed({{(AW-2){1'b0}}, n_dn});
+    localparam logic signed [AW+1:0] ACC_MAX = $signed({2'b00, {AW{1'b1}}});
 
-    logic [AW-1:0] acc_next;
+    // the hop's offset in accumulator units (its fraction kept): the band steps of the band in force are looked up
+    // a word ahead (off_up, off_dn: registered from band_next, so they are band_trk's), and the hop tests are
+    // from registers (hi_n, lo_n, icode, band_trk, the synchronised controls), so off is ready beside dlt
+    logic signed [AW+1:0] off, off_up, off_dn;
     always_comb begin
-        if (acc_sum < 0) acc_next = '0;                                  // hold at the rails
-        else if (acc_sum > $signed({2'b00, {AW{1'b1}}})) acc_next = {AW{1'b1}};
-        else acc_next = acc_sum[AW-1:0];
+        if (hop_up) off = off_up;
+        else if (hop_dn) off = off_dn;
+        else off = '0;
     end
 
-    // a hop moves the accumulator by the band step, its fraction kept (icode >= 240 - 103 or <= 15 + 107 after it:
-    // no wrap)
+    // acc_next = acc + dlt held at the rails; acc_trk = acc_next + off. Written as the three-operand sum s3 with
+    // the rail cases chosen beside it (rail + off is from registers): the same value in every case, one adder
+    // deep. After a hop the code is >= 240 - 103 or <= 15 + 107: no wrap.
+    logic signed [AW+1:0] s1, s3;
+    logic                 sat_hi, sat_lo;
+    assign s1     = $signed({2'b00, acc}) + (AW+2)'(dlt);
+    assign s3     = $signed({2'b00, acc}) + (AW+2)'(dlt) + off;
+    assign sat_hi = s1 > ACC_MAX;
+    assign sat_lo = s1 < 0;
+
     logic [AW-1:0] acc_trk;
     always_comb begin
-        if (hop_up) acc_trk = acc_next - {step_up(band_trk), {FRAC{1'b0}}};
-        else if (hop_dn) acc_trk = acc_next + {step_dn(band_trk), {FRAC{1'b0}}};
-        else acc_trk = acc_next;
+        if (sat_hi) acc_trk = AW'(ACC_MAX + off);                        // hold at the rails, then the hop
+        else if (sat_lo) acc_trk = AW'(off);
+        else acc_trk = s3[AW-1:0];
     end
 
     logic [7:0] icode_next;
@@ -212,12 +239,13 @@ module fogrx_cdr #(
         else icode_next = acc[AW-1:FRAC];
     end
 
-    // the read-back copy: icode_next when within a code of the copy, else one code toward it
+    // the read-back copy: the registered icode when within a code of the copy, else one code toward it (one word
+    // behind icode: the step and its Gray code are the word's only work on this path)
     logic [7:0] rb, rb_next;
     always_comb begin
-        if ({1'b0, icode_next} > {1'b0, rb} + 9'd1) rb_next = rb + 8'd1;
-        else if ({1'b0, icode_next} + 9'd1 < {1'b0, rb}) rb_next = rb - 8'd1;
-        else rb_next = icode_next;
+        if ({1'b0, icode} > {1'b0, rb} + 9'd1) rb_next = rb + 8'd1;
+        else if ({1'b0, icode} + 9'd1 < {1'b0, rb}) rb_next = rb - 8'd1;
+        else rb_next = icode;
     end
 
     logic [7:0] hops;
@@ -231,6 +259,7 @@ module fogrx_cdr #(
         if (!wrst_n) begin
             n_up       <= '0;
             n_dn       <= '0;
+            dlt        <= '0;
             e_up       <= '0;
             e_dn       <= '0;
             up9_p      <= 1'b0;
@@ -243,6 +272,8 @@ module fogrx_cdr #(
             hi_n       <= '0;
             lo_n       <= '0;
             band_trk   <= 4'd8;
+            off_up     <= -$signed({{(AW-5-FRAC){1'b0}}, step_up(4'd8), {FRAC{1'b0}}});
+            off_dn     <= $signed({{(AW-5-FRAC){1'b0}}, step_dn(4'd8), {FRAC{1'b0}}});
             band_own   <= 1'b0;
             band_gray  <= 4'd8 ^ 4'd4;
             hops       <= '0;
@@ -252,6 +283,7 @@ module fogrx_cdr #(
             e_dn  <= popcount10(dn_v);
             n_up  <= popcount10({5'b00000, p_up});
             n_dn  <= popcount10({5'b00000, p_dn});
+            dlt   <= vdiff(p_up, p_dn);
             up9_p <= up_v[9];
             dn9_p <= dn_v[9];
             if (tg_s2 != preset_ack) begin
@@ -274,6 +306,8 @@ module fogrx_cdr #(
             // the band: the sequencer's until the first hop, this block's until tracking ends
             band_own  <= tk_s2 && (band_own || hop_up || hop_dn);
             band_trk  <= band_next;
+            off_up    <= -$signed({{(AW-5-FRAC){1'b0}}, step_up(band_next), {FRAC{1'b0}}});
+            off_dn    <= $signed({{(AW-5-FRAC){1'b0}}, step_dn(band_next), {FRAC{1'b0}}});
             band_gray <= band_next ^ (band_next >> 1);
             hops      <= hops_next;
             hops_gray <= hops_next ^ (hops_next >> 1);

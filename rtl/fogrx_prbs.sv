@@ -15,6 +15,11 @@
 // so a dead or wrong lane counts up while out of sync. Cleared while chk_en is low; saturates at 0xFFFF.
 // Read-back: a toggle handshake (snap_req_a from refclk -> snap_cnt copied -> snap_ack), so the 16-bit
 // count crosses whole.
+//
+// Timing (docs/design-notes.md, logic, "Timing closure at the slow corner"): the checker is two stages of one
+// word each. Stage 1 registers the word's flags' popcount (nflag_q) and its long-run test (long_run_q) beside the
+// history it updates; stage 2 decides sync and adds to the 16-bit count from those registers. Sync, the count
+// and err_any follow the word by one more word (8 ns) than before.
 module fogrx_prbs (
     input  logic        wclk,
     input  logic        wrst_n,
@@ -89,16 +94,20 @@ module fogrx_prbs (
         run_next  = r;
     end
 
+    // stage 1 -> 2: the word's popcount and long-run test, registered
+    logic [3:0] nflag_q;
+    logic       long_run_q;
+
     logic       lose;
     logic [2:0] clean;  // consecutive clean words
-    assign lose = long_run || (nflag > 4'd3);
+    assign lose = long_run_q || (nflag_q > 4'd3);
 
     logic [15:0] cnt;
     logic [4:0]  inc;
     always_comb begin
         inc = '0;
-        if (synced && !lose) inc = {1'b0, nflag};
-        if (lose) inc = 5'd1 + ((synced && !long_run) ? {1'b0, nflag} : 5'd0);
+        if (synced && !lose) inc = {1'b0, nflag_q};
+        if (lose) inc = 5'd1 + ((synced && !long_run_q) ? {1'b0, nflag_q} : 5'd0);
     end
     logic [16:0] cnt_sum;
     assign cnt_sum = {1'b0, cnt} + {12'd0, inc};
@@ -111,6 +120,8 @@ module fogrx_prbs (
             hist     <= '0;
             last     <= 1'b0;
             run      <= '0;
+            nflag_q  <= '0;
+            long_run_q <= 1'b0;
             clean    <= '0;
             synced   <= 1'b0;
             cnt      <= '0;
@@ -124,10 +135,12 @@ module fogrx_prbs (
             hist <= hist_next;
             last <= w_q[9];
             run  <= run_next;
+            nflag_q    <= nflag;
+            long_run_q <= long_run;
             if (lose) begin
                 synced <= 1'b0;
                 clean  <= '0;
-            end else if (nflag != 0) begin
+            end else if (nflag_q != 0) begin
                 clean <= '0;
             end else if (!synced) begin
                 if (clean == 3'd3) synced <= 1'b1;

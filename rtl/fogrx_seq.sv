@@ -15,8 +15,8 @@
 //           pick's 256-cycle count at icode 128, then 128, then 256 cycles. A result whose top four bits are all
 //           ones (all zeros) steps the band up (down) and redoes the search (from the pick's count when it
 //           counted that band, else from a 128-cycle count at icode 128), twice at most, then band_fail.
-//           Beside it, the boost search (from code 0, one code a 64-cycle window, hold at the first code with
-//           pcmp_q = 1, boost_unmet at code 7 unmet).
+//           Beside it, the boost search (from code 0, one code a window: 64 cycles and the decision's; hold at
+//           the first code with pcmp_q = 1, boost_unmet at code 7 unmet).
 //   VERIFY  a 256-cycle count of the final frequency: pass at |count - 256| <= 1 (|df| < 0.8 %), and a count
 //           one off still moves icode by 7 codes (half the window: |df| < about 0.45 % after it); otherwise
 //           correct and count again, three counts at most (a correction into a rail is a rail, as in INT).
@@ -26,6 +26,13 @@
 //   LOCK    lock = 1; a loss of sync after lock restarts. trk is high in LOCK without a band override: fogrx_cdr
 //           then tracks the ring's drift by band steps and owns the band from its first hop (design review L4)
 //   FAIL    training stopped (band_fail, or the restarts used up); leaves on reset or a register restart
+//
+// Timing (docs/design-notes.md, logic, "Timing closure at the slow corner"): a trial's arithmetic takes its own
+// refclk cycle. TP_COUNT registers the count difference (cdiff); TP_DIFF the count error (delta = cdiff - twin);
+// TP_CALC the clamped products (count error times the codes a count is worth), |delta| and the sign and pass
+// tests; TP_CALC2 the pick between two bands and the new codes (icode less the product, held to 0..255); TP_DONE
+// only decides from registers. A trial ends three cycles (24 ns) later than with the decision taken from the
+// count directly.
 //
 // pd_en is low in START to VERIFY (every state that counts frequency: design review R5). Every state but LOCK
 // and FAIL has a cycle limit with its own flag; a time-out, a failed verify, a failed PRBS check or a loss of
@@ -41,13 +48,13 @@ module fogrx_seq #(
     // cycle PB_CYC and the comparator fires at the start of cycle WIN_CYC - 1, 38 cycles (380 UI) later: within
     // one UI of three PRBS7 periods (381 UI), so both holds end at the same phase of the training pattern and its
     // ripple on the held powers cancels in the comparison (design notes, the time-shared comparison)
-    parameter int WIN_CYC     = 64,   // 512 ns a window
+    parameter int WIN_CYC     = 64,   // 512 ns a window, and one cycle to read the decision (below)
     parameter int PB_CYC      = 25    // phase A: cycles 0..24 (200 ns, about 4 squarer time constants)
 ) (
     input  logic        clk,          // refclk
     input  logic        rst_n,        // synchronised reset
     input  logic [9:0]  count,        // fogrx_fcount: wclk edges, mod 1024
-    input  logic        pcmp_q,       // power comparison, read at each window's end
+    input  logic        pcmp_q,       // power comparison, registered at each window's end (pq)
     input  logic        preset_ack_a, // wclk toggle from fogrx_cdr
     input  logic        synced_a,     // wclk level from fogrx_prbs
     input  logic        err_any_a,    // wclk level from fogrx_prbs
@@ -121,15 +128,20 @@ module fogrx_seq #(
         end
 
     // ---------------------------------------------------------------- arithmetic helpers
-    // icode - delta x g, delta clamped to +-15 counts, result clamped to 0..255
-    function automatic logic [7:0] step_icode(input logic [7:0] ic, input logic signed [10:0] dl,
-                                              input logic [4:0] g);
+    // The icode step, icode - delta x g (delta clamped to +-15 counts, result clamped to 0..255), in two halves
+    // of a refclk cycle each: the clamped product (|p| <= 210), then the difference and its clamp.
+    function automatic logic signed [8:0] step_prod(input logic signed [10:0] dl, input logic [4:0] g);
         logic signed [10:0] dc;
-        logic signed [12:0] r;
+        logic signed [12:0] p;
         dc = (dl > 11'sd15) ? 11'sd15 : ((dl < -11'sd15) ? -11'sd15 : dl);
-        r  = $signed({5'd0, ic}) - dc * $signed({8'd0, g});
+        p  = dc * $signed({8'd0, g});
+        return p[8:0];
+    endfunction
+    function automatic logic [7:0] step_sub(input logic [7:0] ic, input logic signed [8:0] p);
+        logic signed [9:0] r;
+        r = $signed({2'd0, ic}) - 10'(p);
         if (r < 0) return 8'd0;
-        else if (r > 13'sd255) return 8'd255;
+        else if (r > 10'sd255) return 8'd255;
         else return r[7:0];
     endfunction
     function automatic logic [10:0] abs11(input logic signed [10:0] v);
@@ -141,11 +153,13 @@ module fogrx_seq #(
     logic [11:0] stmr;        // cycles in the current state
     logic [4:0]  stt;         // START/RING/PRBS/PLOCK local timer (shares tcnt below where idle)
     // trial engine
-    localparam logic [2:0] TP_IDLE = 3'd0, TP_LOAD = 3'd1, TP_SETTLE = 3'd2, TP_COUNT = 3'd3, TP_DONE = 3'd4;
+    localparam logic [2:0] TP_IDLE = 3'd0, TP_LOAD = 3'd1, TP_SETTLE = 3'd2, TP_COUNT = 3'd3, TP_DONE = 3'd4,
+                           TP_CALC = 3'd5, TP_CALC2 = 3'd6, TP_DIFF = 3'd7;
     logic [2:0]  tp;
     logic [8:0]  tcnt;
     logic [8:0]  twin;        // 64, 128 or 256
     logic [9:0]  c0;
+    logic [9:0]  cdiff;       // count - c0, mod 1024
     logic signed [10:0] delta;  // count - window, valid in TP_DONE
     // searches
     logic [3:0]  band_r;
@@ -193,36 +207,66 @@ module fogrx_seq #(
             trk   <= (st == S_LOCK) && !ovr_band && !restart;
         end
 
-    // window engine next values
-    localparam logic [6:0] W_LAST = 7'(WIN_CYC - 1), W_PB = 7'(PB_CYC);
+    // window engine next values. A window is cycles 0 .. WIN_CYC - 1 as before (the code from cycle 0, pc_sel from
+    // PB_CYC, pcmp_ck in cycle WIN_CYC - 1 = W_CK), then one cycle W_LAST = WIN_CYC in which the decision is read
+    // from pq, the flop that took pcmp_q at the first edge after the strobe: pcmp_q's path is that flop's input
+    // alone (the comparator has most of the cycle: flow/fogrx_logic.sdc), and the 25 and 38 cycles of the
+    // window's phases are kept (docs/interfaces.md, the power comparison).
+    localparam logic [6:0] W_LAST = 7'(WIN_CYC), W_CK = 7'(WIN_CYC - 1), W_PB = 7'(PB_CYC);
     logic [6:0] wcnt_n;
     assign wcnt_n = (wcnt == W_LAST) ? 7'd0 : wcnt + 7'd1;
+    logic pq;  // pcmp_q at the refclk edge that ends the strobe's cycle
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) pq <= 1'b0;
+        else pq <= pcmp_q;
 
-    // search arithmetic on the finished trial (delta): SAR band, the pick between two bands, the icode step
+    // search arithmetic on the finished trial (delta): SAR band, the pick between two bands, the icode steps.
+    // TP_CALC registers the products and tests from delta and the search registers, TP_CALC2 the codes from
+    // those; none of their inputs changes in TP_CALC or TP_CALC2, so in TP_DONE every one of them is delta's.
     logic [3:0] sar_nb, pick_b, other_b;
-    logic [7:0] pick_i, ni, other_i;
     logic signed [10:0] other_d;
-    always_comb begin
-        sar_nb = band_r;
-        if (delta >= 0) sar_nb[bbit] = 1'b0;
-        if (abs11(delta) < abs11(d_a)) begin
-            pick_b = band_r;
-            pick_i = step_icode(8'd128, delta, 5'd7);
+    logic [10:0] adelta, ad_a;                 // |delta| (TP_CALC), |d_a| (taken with d_a)
+    logic       pick_own;                      // |delta| < |d_a|: the pick keeps the band it counted last
+    assign pick_own = adelta < ad_a;
+    logic signed [8:0] p_ni, p_d7, p_a7, p_n7;  // products: delta x (7 or 14), delta x 7, d_a x 7, nb_d x 7
+    logic       d_pass, d_zero, d_neg, d_pos;  // |delta| <= 1, delta = 0, < 0, > 0
+    logic [7:0] ni, i1, pick_i, other_i;       // the new codes (TP_CALC2)
+    logic       ni_rail;                       // ni's top four bits all ones or all zeros
+    assign ni_rail = (ni[7:4] == 4'hF) || (ni[7:4] == 4'h0);
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            sar_nb <= '0; pick_b <= '0; other_b <= '0; other_d <= '0; adelta <= '0;
+            p_ni <= '0; p_d7 <= '0; p_a7 <= '0; p_n7 <= '0;
+            d_pass <= 1'b0; d_zero <= 1'b0; d_neg <= 1'b0; d_pos <= 1'b0;
+            ni <= '0; i1 <= '0; pick_i <= '0; other_i <= '0;
         end else begin
-            pick_b = (d_a < 0) ? band_r - 4'd1 : band_r + 4'd1;
-            pick_i = step_icode(8'd128, d_a, 5'd7);
+            // TP_CALC
+            sar_nb <= band_r;
+            if (delta >= 0) sar_nb[bbit] <= 1'b0;
+            adelta <= abs11(delta);
+            p_ni   <= (twin == 9'd256) ? step_prod(delta, 5'd7) : step_prod(delta, 5'd14);
+            p_d7   <= step_prod(delta, 5'd7);
+            p_a7   <= step_prod(d_a, 5'd7);
+            p_n7   <= step_prod(nb_d, 5'd7);
+            d_pass <= abs11(delta) <= 11'd1;
+            d_zero <= delta == 0;
+            d_neg  <= delta < 0;
+            d_pos  <= delta > 0;
+            // TP_CALC2
+            if (pick_own) begin
+                pick_b  <= band_r;
+                other_b <= (d_a < 0) ? band_r - 4'd1 : band_r + 4'd1;  // the pick's other band and its count,
+                other_d <= d_a;                                       // for a rail step into it
+            end else begin
+                pick_b  <= (d_a < 0) ? band_r - 4'd1 : band_r + 4'd1;
+                other_b <= band_r;
+                other_d <= delta;
+            end
+            ni      <= step_sub(icode_r, p_ni);
+            i1      <= step_sub(8'd128, p_d7);
+            pick_i  <= pick_own ? step_sub(8'd128, p_d7) : step_sub(8'd128, p_a7);
+            other_i <= step_sub(8'd128, p_n7);
         end
-        // the pick's other band and its count, for a rail step into it
-        if (abs11(delta) < abs11(d_a)) begin
-            other_b = (d_a < 0) ? band_r - 4'd1 : band_r + 4'd1;
-            other_d = d_a;
-        end else begin
-            other_b = band_r;
-            other_d = delta;
-        end
-        ni = step_icode(icode_r, delta, (twin == 9'd256) ? 5'd7 : 5'd14);
-        other_i = step_icode(8'd128, nb_d, 5'd7);
-    end
 
     // ---------------------------------------------------------------- main FSM, trial engine, window engine
     always_ff @(posedge clk or negedge rst_n) begin
@@ -234,12 +278,14 @@ module fogrx_seq #(
             tcnt      <= '0;
             twin      <= 9'd64;
             c0        <= '0;
+            cdiff     <= '0;
             delta     <= '0;
             band_r    <= 4'd8;
             icode_r   <= 8'd128;
             bbit      <= 2'd3;
             bph       <= '0;
             d_a       <= '0;
+            ad_a      <= '0;
             nb_v      <= 1'b0;
             nb_b      <= '0;
             nb_d      <= '0;
@@ -279,10 +325,13 @@ module fogrx_seq #(
                 TP_SETTLE: if (tcnt == 9'(SETTLE - 1)) begin tp <= TP_COUNT; tcnt <= 9'd1; c0 <= count; end
                            else tcnt <= tcnt + 9'd1;
                 TP_COUNT:  if (tcnt == twin) begin
-                               tp    <= TP_DONE;
-                               delta <= $signed({1'b0, count - c0}) - $signed({2'b00, twin});
+                               tp    <= TP_DIFF;
+                               cdiff <= count - c0;
                                if (count == c0) flags[F_NO_WCLK] <= 1'b1;
                            end else tcnt <= tcnt + 9'd1;
+                TP_DIFF:   begin tp <= TP_CALC; delta <= $signed({1'b0, cdiff}) - $signed({2'b00, twin}); end
+                TP_CALC:   tp <= TP_CALC2;
+                TP_CALC2:  tp <= TP_DONE;
                 TP_DONE:   tp <= TP_IDLE;
                 default:   ;
             endcase
@@ -292,11 +341,11 @@ module fogrx_seq #(
                 wcnt    <= wcnt_n;
                 wtmr    <= wtmr + 10'd1;
                 pc_sel  <= (wcnt_n >= W_PB);
-                pcmp_ck <= (wcnt_n == W_LAST) && !tlead;
+                pcmp_ck <= (wcnt_n == W_CK) && !tlead;
                 if (wcnt == W_LAST) begin  // the window's end: read the decision, change the code for cycle 0
                     if (wm == W_TRIM && tlead) tlead <= 1'b0;   // settled: the MSB's window follows
                     else if (wm == W_TRIM) begin
-                        if (!pcmp_q) trim_r[tbit] <= 1'b0;
+                        if (!pq) trim_r[tbit] <= 1'b0;
                         if (tbit == 3'd0) begin
                             wm <= W_IDLE; trim_done <= 1'b1; pc_sel <= 1'b0; pcmp_ck <= 1'b0;
                         end else begin
@@ -304,7 +353,7 @@ module fogrx_seq #(
                             tbit <= tbit - 3'd1;
                         end
                     end else begin
-                        if (pcmp_q) begin
+                        if (pq) begin
                             wm <= W_IDLE; boost_done <= 1'b1; pc_sel <= 1'b0; pcmp_ck <= 1'b0;
                         end else if (boost_r == 3'd7) begin
                             wm <= W_IDLE; boost_done <= 1'b1; pc_sel <= 1'b0; pcmp_ck <= 1'b0;
@@ -312,10 +361,10 @@ module fogrx_seq #(
                         end else boost_r <= boost_r + 3'd1;
                     end
                 end
-                if (wm == W_TRIM && wtmr == 10'd480) begin  // 6 x 64 = 384
+                if (wm == W_TRIM && wtmr == 10'd480) begin  // 6 x 65 = 390
                     flags[F_TO_TRIM] <= 1'b1; wm <= W_IDLE; trim_done <= 1'b1; pc_sel <= 1'b0; pcmp_ck <= 1'b0;
                 end
-                if (wm == W_BOOST && wtmr == 10'd600) begin  // 8 x 64 = 512
+                if (wm == W_BOOST && wtmr == 10'd600) begin  // 8 x 65 = 520
                     flags[F_TO_BOOST] <= 1'b1; wm <= W_IDLE; boost_done <= 1'b1; pc_sel <= 1'b0; pcmp_ck <= 1'b0;
                 end
             end else if (boost_go && trim_done && !boost_done) begin
@@ -366,15 +415,16 @@ module fogrx_seq #(
                         end
                         2'd1: begin  // the band's own 128-cycle count; try the neighbour on the side of the error
                             d_a <= delta;
-                            if (!ovr_band && delta < 0 && band_r != 4'd15) begin
+                            ad_a <= adelta;
+                            if (!ovr_band && d_neg && band_r != 4'd15) begin
                                 band_r <= band_r + 4'd1; bph <= 2'd2; tp <= TP_SETTLE; tcnt <= '0;
-                            end else if (!ovr_band && delta > 0 && band_r != 4'd0) begin
+                            end else if (!ovr_band && d_pos && band_r != 4'd0) begin
                                 band_r <= band_r - 4'd1; bph <= 2'd2; tp <= TP_SETTLE; tcnt <= '0;
                             end else begin  // this band: its count is I1 of the integral search
-                                icode_r <= step_icode(8'd128, delta, 5'd7);
+                                icode_r <= i1;
                                 st <= S_INT; stmr <= '0; iph <= 2'd1; boost_go <= 1'b1;
                                 twin <= 9'd128;
-                                preset <= step_icode(8'd128, delta, 5'd7);
+                                preset <= i1;
                                 preset_tgl <= ~preset_tgl; tp <= TP_LOAD;
                             end
                         end
@@ -398,7 +448,7 @@ module fogrx_seq #(
                         iph <= 2'd2; twin <= 9'd256;
                         preset <= ni; preset_tgl <= ~preset_tgl; tp <= TP_LOAD;
                     end else begin                  // I3 done: the rails
-                        if (ni[7:4] == 4'hF || ni[7:4] == 4'h0) rail_step(ni[7]);
+                        if (ni_rail) rail_step(ni[7]);
                         else begin
                             st <= S_VERIFY; stmr <= '0; vtry <= '0; twin <= 9'd256;
                             preset <= ni; preset_tgl <= ~preset_tgl; tp <= TP_LOAD;
@@ -406,19 +456,19 @@ module fogrx_seq #(
                     end
                 end
                 S_VERIFY: if (tp == TP_DONE) begin
-                    if (abs11(delta) <= 11'd1) begin
+                    if (d_pass) begin
                         // pass; a count one off still moves icode half the window's width (7 codes, 0.4 %)
                         st <= S_PLOCK; stmr <= '0; ptmr <= '0; prtry <= '0;
                         pd_en <= 1'b1;
                         if (ovr_icode) begin
                             preset <= icode_ovr; preset_tgl <= ~preset_tgl; icode_r <= icode_ovr;
-                        end else if (delta != 0) begin
+                        end else if (!d_zero) begin
                             preset <= ni; preset_tgl <= ~preset_tgl; icode_r <= ni;
                         end
                     end else if (vtry == 2'd2) begin
                         flags[F_VERIFY_FAIL] <= 1'b1;
                         fail_flag_set(F_VERIFY_FAIL);
-                    end else if (ni[7:4] == 4'hF || ni[7:4] == 4'h0) begin  // a correction into a rail
+                    end else if (ni_rail) begin  // a correction into a rail
                         rail_step(ni[7]);
                     end else begin
                         icode_r <= ni; vtry <= vtry + 2'd1;
