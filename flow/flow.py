@@ -22,6 +22,7 @@ Prints `# ` progress lines, then `name = number`: setup_slack_ns and hold_slack_
 drc_errors (the router's plus KLayout's), electrical_violations (slew + capacitance + fanout at both corners),
 area_um2, cell_count, die_um2, cpu_s (this process and every child). Exits non-zero, with one line saying what,
 when a stage fails or a report is missing or unread; a figure is never guessed.
+Under signoff (SIGNOFF_CORNER set), the bench's three corner runs share one routed design: once_per_signoff_run.
 """
 import argparse
 import json
@@ -348,8 +349,36 @@ def main():
     return 0
 
 
+def once_per_signoff_run():
+    """signoff runs a command bench once a corner even with no_corners, three at a time; the flow has no corner, so
+    the first of them builds the routed design and the others wait for it and print the same figures. The shared
+    folder lies beside the corners' run folders (build/signoff/NAME/spec/flow/shared), which signoff empties at the
+    start of every run, so nothing is taken from an earlier run. Returns the exit status."""
+    import fcntl
+    shared = Path(os.environ["SIGNOFF_DIR"]).resolve().parent / "shared"
+    shared.mkdir(parents=True, exist_ok=True)
+    with open(shared / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)                   # held until this process has the result
+        done = shared / "output.txt"
+        if done.exists():
+            say(f"corner {os.environ.get('SIGNOFF_CORNER')}: the routed design was built by this signoff run's "
+                f"bench at another corner ({shared}); its figures, printed again")
+            print(done.read_text(), end="", flush=True)
+            return int((shared / "status").read_text())
+        say(f"corner {os.environ.get('SIGNOFF_CORNER')}: building the routed design once for this signoff run "
+            f"in {shared / 'run'}")
+        r = subprocess.run([sys.executable, str(Path(__file__).resolve()), "--wd", str(shared / "run")]
+                           + sys.argv[1:], text=True, stdout=subprocess.PIPE, stderr=sys.stderr)
+        print(r.stdout, end="", flush=True)
+        (shared / "status").write_text(str(r.returncode))
+        done.write_text(r.stdout)
+        return r.returncode
+
+
 if __name__ == "__main__":
     try:
+        if os.environ.get("SIGNOFF_CORNER") and os.environ.get("SIGNOFF_DIR") and "--wd" not in sys.argv:
+            sys.exit(once_per_signoff_run())
         sys.exit(main())
     except FlowError as e:
         print(str(e), flush=True)

@@ -2427,6 +2427,13 @@ Failures met, cause and fix:
    detailed router's passes from 1,828 violations to 0), the rest 6 min. The repair's time grows with the failing
    endpoints; the router's does not. flow.py uses every core unless --cores or FLOW_CORES is given: at the CI's
    30 minutes it needs its own cores.
+9. **signoff runs the flow bench once a corner** (no_corners notwithstanding: run F's budget and logic benches ran
+   at tt, ss and ff, each a whole run), so CI would have built the routed design three times at once. Fix
+   (flow.py, `once_per_signoff_run`): under signoff the three runs share one routed design in
+   build/signoff/fogrx/spec/flow/shared, which signoff empties at each run's start; the first builds it under a
+   file lock, the others wait and print its figures again, with a `#` line saying so. A failure is shared the
+   same way (same output, same exit status). Checked on a copy of the final run's folder with `--reports-only`:
+   three concurrent runs, one reading the design, two printing its figures.
 
 ### Figures (`python3 flow/flow.py --wd build/flow/final --cores 2 --png` on rtl/ of c64ac72, then
 `python3 flow/flow.py --wd build/flow/final --reports-only` on the same routed design for the fanout counting of 7)
