@@ -215,13 +215,16 @@ module fogrx_cdr #(
         else off = '0;
     end
 
-    // acc_next = acc + dlt held at the rails; acc_trk = acc_next + off. Written as the three-operand sum s3 with
-    // the rail cases chosen beside it (rail + off is from registers): the same value in every case, one adder
-    // deep. After a hop the code is >= 240 - 103 or <= 15 + 107: no wrap.
-    logic signed [AW+1:0] s1, s3;
+    // acc_next = acc + dlt held at the rails; acc_trk = acc_next + off. Written as three sums side by side, acc +
+    // dlt with no hop, up and down (the offsets are registers), the hop tests choosing among them at the end and
+    // the rail cases beside them (rail + off is from registers): the same value in every case, one adder deep.
+    // After a hop the code is >= 240 - 103 or <= 15 + 107: no wrap.
+    logic signed [AW+1:0] s1, s_up, s_dn, s3;
     logic                 sat_hi, sat_lo;
     assign s1     = $signed({2'b00, acc}) + (AW+2)'(dlt);
-    assign s3     = $signed({2'b00, acc}) + (AW+2)'(dlt) + off;
+    assign s_up   = $signed({2'b00, acc}) + (AW+2)'(dlt) + off_up;
+    assign s_dn   = $signed({2'b00, acc}) + (AW+2)'(dlt) + off_dn;
+    assign s3     = hop_up ? s_up : (hop_dn ? s_dn : s1);
     assign sat_hi = s1 > ACC_MAX;
     assign sat_lo = s1 < 0;
 

@@ -72,26 +72,35 @@ module fogrx_prbs (
     logic       long_run;
     logic [6:0] hist_next;
     logic [3:0] run_next;
+    // Runs, side by side rather than bit after bit (a ten-step chain of saturating counts is too deep for one
+    // word at the slow corner): eq[i] = bit i equals the one before it. The run ending at bit i is run + i + 1
+    // (saturating) when eq[0..i] are all ones, else one more than the ones of eq ending at i. So a run longer than
+    // 7 is seven ones of eq ending at bit 7, 8 or 9, or eq[0..i] all ones with run + i + 1 > 7; the run after the
+    // word is 10 - z for the newest z with eq[z] = 0, else run + 10, held at 15.
+    logic [9:0] eq;
     always_comb begin
         logic [6:0] h;
-        logic       p;
-        logic [3:0] r;
+        logic       pre;  // eq[0..i] all ones
         h = hist;
-        p = last;
-        r = run;
-        long_run = 1'b0;
         nflag = '0;
         for (int i = 0; i < 10; i++) begin
             flag[i] = w_q[i] ^ h[5] ^ h[6];
             nflag   = nflag + {3'b000, flag[i]};
             h       = {h[5:0], w_q[i]};
-            if (w_q[i] == p) r = (r == 4'd15) ? r : r + 4'd1;
-            else r = 4'd1;
-            p = w_q[i];
-            if (r > 4'd7) long_run = 1'b1;
         end
         hist_next = h;
-        run_next  = r;
+        eq = ~(w_q ^ {w_q[8:0], last});
+        long_run = 1'b0;
+        for (int j = 1; j <= 3; j++)
+            if (&eq[j +: 7]) long_run = 1'b1;
+        pre = 1'b1;
+        for (int i = 0; i <= 6; i++) begin
+            pre = pre & eq[i];
+            if (pre && run >= 4'(7 - i)) long_run = 1'b1;
+        end
+        run_next = (run >= 4'd5) ? 4'd15 : run + 4'd10;
+        for (int i = 0; i < 10; i++)
+            if (!eq[i]) run_next = 4'(10 - i);
     end
 
     // stage 1 -> 2: the word's popcount and long-run test, registered

@@ -30,9 +30,9 @@
 // Timing (docs/design-notes.md, logic, "Timing closure at the slow corner"): a trial's arithmetic takes its own
 // refclk cycle. TP_COUNT registers the count difference (cdiff); TP_DIFF the count error (delta = cdiff - twin);
 // TP_CALC the clamped products (count error times the codes a count is worth), |delta| and the sign and pass
-// tests; TP_CALC2 the pick between two bands and the new codes (icode less the product, held to 0..255); TP_DONE
-// only decides from registers. A trial ends three cycles (24 ns) later than with the decision taken from the
-// count directly.
+// tests; TP_CALC2 the pick between two bands and the new codes' differences (icode less the product); TP_CALC3
+// those held to 0..255; TP_DONE only decides from registers. A trial ends four cycles (32 ns) later than with the
+// decision taken from the count directly.
 //
 // pd_en is low in START to VERIFY (every state that counts frequency: design review R5). Every state but LOCK
 // and FAIL has a cycle limit with its own flag; a time-out, a failed verify, a failed PRBS check or a loss of
@@ -137,9 +137,10 @@ module fogrx_seq #(
         p  = dc * $signed({8'd0, g});
         return p[8:0];
     endfunction
-    function automatic logic [7:0] step_sub(input logic [7:0] ic, input logic signed [8:0] p);
-        logic signed [9:0] r;
-        r = $signed({2'd0, ic}) - 10'(p);
+    function automatic logic signed [9:0] step_dif(input logic [7:0] ic, input logic signed [8:0] p);
+        return $signed({2'd0, ic}) - 10'(p);
+    endfunction
+    function automatic logic [7:0] step_sat(input logic signed [9:0] r);
         if (r < 0) return 8'd0;
         else if (r > 10'sd255) return 8'd255;
         else return r[7:0];
@@ -153,9 +154,9 @@ module fogrx_seq #(
     logic [11:0] stmr;        // cycles in the current state
     logic [4:0]  stt;         // START/RING/PRBS/PLOCK local timer (shares tcnt below where idle)
     // trial engine
-    localparam logic [2:0] TP_IDLE = 3'd0, TP_LOAD = 3'd1, TP_SETTLE = 3'd2, TP_COUNT = 3'd3, TP_DONE = 3'd4,
-                           TP_CALC = 3'd5, TP_CALC2 = 3'd6, TP_DIFF = 3'd7;
-    logic [2:0]  tp;
+    localparam logic [3:0] TP_IDLE = 4'd0, TP_LOAD = 4'd1, TP_SETTLE = 4'd2, TP_COUNT = 4'd3, TP_DONE = 4'd4,
+                           TP_CALC = 4'd5, TP_CALC2 = 4'd6, TP_DIFF = 4'd7, TP_CALC3 = 4'd8;
+    logic [3:0]  tp;
     logic [8:0]  tcnt;
     logic [8:0]  twin;        // 64, 128 or 256
     logic [9:0]  c0;
@@ -191,17 +192,19 @@ module fogrx_seq #(
     assign state     = st;
     assign counting  = (tp == TP_COUNT);
     assign icode_seq = icode_r;
-    assign lock      = (st == S_LOCK);
     assign trim      = trim_r;
     assign pc_cal    = (wm == W_TRIM);
 
-    // boost and band outputs: registered, overrides applied
+    // boost and band outputs: registered, overrides applied. lock too (one cycle after the state: it goes to a
+    // host's flop with half the period left, flow/fogrx_logic.sdc)
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             band  <= 4'd8;
             boost <= 3'd0;
             trk   <= 1'b0;
+            lock  <= 1'b0;
         end else begin
+            lock  <= (st == S_LOCK);
             band  <= ovr_band ? band_ovr : band_r;
             boost <= ovr_boost ? boost_ovr : boost_r;
             trk   <= (st == S_LOCK) && !ovr_band && !restart;
@@ -221,8 +224,9 @@ module fogrx_seq #(
         else pq <= pcmp_q;
 
     // search arithmetic on the finished trial (delta): SAR band, the pick between two bands, the icode steps.
-    // TP_CALC registers the products and tests from delta and the search registers, TP_CALC2 the codes from
-    // those; none of their inputs changes in TP_CALC or TP_CALC2, so in TP_DONE every one of them is delta's.
+    // TP_CALC registers the products and tests from delta and the search registers, TP_CALC2 the codes'
+    // differences from those, TP_CALC3 the codes; none of their inputs changes in those cycles, so in TP_DONE
+    // every one of them is delta's.
     logic [3:0] sar_nb, pick_b, other_b;
     logic signed [10:0] other_d;
     logic [10:0] adelta, ad_a;                 // |delta| (TP_CALC), |d_a| (taken with d_a)
@@ -230,7 +234,9 @@ module fogrx_seq #(
     assign pick_own = adelta < ad_a;
     logic signed [8:0] p_ni, p_d7, p_a7, p_n7;  // products: delta x (7 or 14), delta x 7, d_a x 7, nb_d x 7
     logic       d_pass, d_zero, d_neg, d_pos;  // |delta| <= 1, delta = 0, < 0, > 0
-    logic [7:0] ni, i1, pick_i, other_i;       // the new codes (TP_CALC2)
+    logic signed [9:0] r_ni, r_d7, r_a7, r_n7; // the codes' differences (TP_CALC2)
+    logic       pick_own_q;
+    logic [7:0] ni, i1, pick_i, other_i;       // the new codes (TP_CALC3)
     logic       ni_rail;                       // ni's top four bits all ones or all zeros
     assign ni_rail = (ni[7:4] == 4'hF) || (ni[7:4] == 4'h0);
     always_ff @(posedge clk or negedge rst_n)
@@ -238,6 +244,7 @@ module fogrx_seq #(
             sar_nb <= '0; pick_b <= '0; other_b <= '0; other_d <= '0; adelta <= '0;
             p_ni <= '0; p_d7 <= '0; p_a7 <= '0; p_n7 <= '0;
             d_pass <= 1'b0; d_zero <= 1'b0; d_neg <= 1'b0; d_pos <= 1'b0;
+            r_ni <= '0; r_d7 <= '0; r_a7 <= '0; r_n7 <= '0; pick_own_q <= 1'b0;
             ni <= '0; i1 <= '0; pick_i <= '0; other_i <= '0;
         end else begin
             // TP_CALC
@@ -262,10 +269,16 @@ module fogrx_seq #(
                 other_b <= band_r;
                 other_d <= delta;
             end
-            ni      <= step_sub(icode_r, p_ni);
-            i1      <= step_sub(8'd128, p_d7);
-            pick_i  <= pick_own ? step_sub(8'd128, p_d7) : step_sub(8'd128, p_a7);
-            other_i <= step_sub(8'd128, p_n7);
+            pick_own_q <= pick_own;
+            r_ni    <= step_dif(icode_r, p_ni);
+            r_d7    <= step_dif(8'd128, p_d7);
+            r_a7    <= step_dif(8'd128, p_a7);
+            r_n7    <= step_dif(8'd128, p_n7);
+            // TP_CALC3
+            ni      <= step_sat(r_ni);
+            i1      <= step_sat(r_d7);
+            pick_i  <= pick_own_q ? step_sat(r_d7) : step_sat(r_a7);
+            other_i <= step_sat(r_n7);
         end
 
     // ---------------------------------------------------------------- main FSM, trial engine, window engine
@@ -331,7 +344,8 @@ module fogrx_seq #(
                            end else tcnt <= tcnt + 9'd1;
                 TP_DIFF:   begin tp <= TP_CALC; delta <= $signed({1'b0, cdiff}) - $signed({2'b00, twin}); end
                 TP_CALC:   tp <= TP_CALC2;
-                TP_CALC2:  tp <= TP_DONE;
+                TP_CALC2:  tp <= TP_CALC3;
+                TP_CALC3:  tp <= TP_DONE;
                 TP_DONE:   tp <= TP_IDLE;
                 default:   ;
             endcase

@@ -195,7 +195,7 @@ module fogrx_logic_tb;
       reg_write(4'h0, 8'h00);
       repeat (8) @(posedge refclk);
       reg_write(4'h0, 8'h80);  // restart
-      repeat (2) @(posedge refclk);
+      repeat (3) @(posedge refclk);  // lock is a flop after the state (rtl/fogrx_seq.sv): one cycle more
       restart_seen = (!lock);
       t0 = cyc;
       while (!lock && cyc < t0 + max_cycles) @(posedge refclk);
