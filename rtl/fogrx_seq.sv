@@ -15,7 +15,7 @@
 //           pick's 256-cycle count at icode 128, then 128, then 256 cycles. A result whose top four bits are all
 //           ones (all zeros) steps the band up (down) and redoes the search (from the pick's count when it
 //           counted that band, else from a 128-cycle count at icode 128), twice at most, then band_fail.
-//           Beside it, the boost search (from code 0, one code a window: 64 cycles and the decision's; hold at
+//           Beside it, the boost search (from code 0, one code a window: 64 cycles and two for the decision; hold at
 //           the first code with pcmp_q = 1, boost_unmet at code 7 unmet).
 //   VERIFY  a 256-cycle count of the final frequency: pass at |count - 256| <= 1 (|df| < 0.8 %), and a count
 //           one off still moves icode by 7 codes (half the window: |df| < about 0.45 % after it); otherwise
@@ -48,7 +48,7 @@ module fogrx_seq #(
     // cycle PB_CYC and the comparator fires at the start of cycle WIN_CYC - 1, 38 cycles (380 UI) later: within
     // one UI of three PRBS7 periods (381 UI), so both holds end at the same phase of the training pattern and its
     // ripple on the held powers cancels in the comparison (design notes, the time-shared comparison)
-    parameter int WIN_CYC     = 64,   // 512 ns a window, and one cycle to read the decision (below)
+    parameter int WIN_CYC     = 64,   // 512 ns a window, and two cycles to read the decision (below)
     parameter int PB_CYC      = 25    // phase A: cycles 0..24 (200 ns, about 4 squarer time constants)
 ) (
     input  logic        clk,          // refclk
@@ -211,14 +211,17 @@ module fogrx_seq #(
         end
 
     // window engine next values. A window is cycles 0 .. WIN_CYC - 1 as before (the code from cycle 0, pc_sel from
-    // PB_CYC, pcmp_ck in cycle WIN_CYC - 1 = W_CK), then one cycle W_LAST = WIN_CYC in which the decision is read
-    // from pq, the flop that took pcmp_q at the first edge after the strobe: pcmp_q's path is that flop's input
-    // alone (the comparator has most of the cycle: flow/fogrx_logic.sdc), and the 25 and 38 cycles of the
-    // window's phases are kept (docs/interfaces.md, the power comparison).
-    localparam logic [6:0] W_LAST = 7'(WIN_CYC), W_CK = 7'(WIN_CYC - 1), W_PB = 7'(PB_CYC);
+    // PB_CYC, pcmp_ck in cycle WIN_CYC - 1 = W_CK), then cycles WIN_CYC and W_LAST = WIN_CYC + 1: pq, a flop with
+    // pcmp_q at its input and nothing else, takes the decision at the second edge after the strobe's (the end of
+    // cycle WIN_CYC), and the engine reads pq at the end of W_LAST. The comparator's SR latch holds q from one
+    // strobe to the next, so the comparator has a cycle and its 6 ns budget (flow/fogrx_logic.sdc) to decide, a
+    // two-cycle path for the flow; the 25 and 38 cycles of the window's phases are kept (docs/interfaces.md, the
+    // power comparison).
+    localparam logic [6:0] W_LAST = 7'(WIN_CYC + 1), W_CK = 7'(WIN_CYC - 1), W_PB = 7'(PB_CYC);
     logic [6:0] wcnt_n;
     assign wcnt_n = (wcnt == W_LAST) ? 7'd0 : wcnt + 7'd1;
-    logic pq;  // pcmp_q at the refclk edge that ends the strobe's cycle
+    logic pq;  // pcmp_q, every edge; read at the end of W_LAST, so it holds the sample of the second edge after the
+               // strobe's
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) pq <= 1'b0;
         else pq <= pcmp_q;
@@ -375,10 +378,10 @@ module fogrx_seq #(
                         end else boost_r <= boost_r + 3'd1;
                     end
                 end
-                if (wm == W_TRIM && wtmr == 10'd480) begin  // 6 x 65 = 390
+                if (wm == W_TRIM && wtmr == 10'd480) begin  // 6 x 66 = 396
                     flags[F_TO_TRIM] <= 1'b1; wm <= W_IDLE; trim_done <= 1'b1; pc_sel <= 1'b0; pcmp_ck <= 1'b0;
                 end
-                if (wm == W_BOOST && wtmr == 10'd600) begin  // 8 x 65 = 520
+                if (wm == W_BOOST && wtmr == 10'd600) begin  // 8 x 66 = 528
                     flags[F_TO_BOOST] <= 1'b1; wm <= W_IDLE; boost_done <= 1'b1; pc_sel <= 1'b0; pcmp_ck <= 1'b0;
                 end
             end else if (boost_go && trim_done && !boost_done) begin

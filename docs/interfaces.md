@@ -70,9 +70,12 @@ compare path's offset by a trim found with the same signal in both phases (archi
   `pcmp_q = 1` less likely (it lowers hold A against hold B).
 - `pcmp_ck` (CMOS): the comparator decides on its rising edge; `pcmp_q` = 1 when hold A > hold B (equaliser power
   wins), held until the next decision.
-- The window (the logic's, on refclk at 125 MHz): W = 64 cycles (512 ns). The boost code changes at the start of
-  cycle 0; `pc_sel` = 0 in cycles 0 to 24 and 1 in cycles 25 to 63; `pcmp_ck` is high during cycle 63; the logic
-  reads `pcmp_q` at the end of the window (the first refclk edge of the next window's cycle 0).
+- The window (the logic's, on refclk at 125 MHz): W = 64 cycles (512 ns) and two decision cycles (64, 65). The
+  boost code changes at the start of cycle 0; `pc_sel` = 0 in cycles 0 to 24 and 1 in cycles 25 to 65; `pcmp_ck` is
+  high during cycle 63; the logic takes `pcmp_q` into a flop at the end of cycle 64 (the second refclk edge after the
+  strobe's: the comparator's latch holds q until the next strobe) and decides from that flop at the end of cycle 65,
+  the edge that starts the next window's cycle 0. `pcmp_q`'s path is one flop's input, a two-cycle path from
+  `pcmp_ck` (rtl/README.md, pipelining).
 - Why 25 and 38 cycles: hold A is taken at the start of cycle 25 and the comparator fires at the start of cycle 63,
   38 cycles (380 UI) later, within one UI of three periods of the training pattern (PRBS7, 381 UI). Each hold is a
   low-pass of the squarer's output (tau about 50 ns), which carries the pattern's ripple (the limiter's swing loop

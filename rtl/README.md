@@ -20,23 +20,42 @@ module except fogrx_fcount (the synchroniser's own crossing). Bench: `make logic
 | START | `vco_start` high through reset and 16 cycles after, `pd_en` low | 16 | 64, `to_start` |
 | RING | the ring runs | 32 | 64, `to_ring` |
 | BAND | binary search on the 16 bands at icode 128 for bits 3 to 1: 64-cycle counts of wclk (target 64), ring slow keeps the bit; then the pick: band b \| 1 and its neighbour on the error's side counted over 256 cycles, the nearer kept. Beside it: the comparison's trim search (`pc_cal` = 1, boost 0, 5 windows MSB first) | ~760 | 1024, `to_band` |
-| INT | redundant integral search: a trial moves icode by −(count − N) × (codes a count is worth: 14 at N = 128, 7 at N = 256, nominal LSB 0.055 %), count error clamped to ±15; trials: the band pick's 256-cycle count, then 128, then 256. Beside it: the boost search (code 0 up, one code a 62-cycle window, hold at `pcmp_q` = 1, `boost_unmet` at code 7 unmet) | ~420 | 2047, `to_int` |
+| INT | redundant integral search: a trial moves icode by −(count − N) × (codes a count is worth: 14 at N = 128, 7 at N = 256, nominal LSB 0.055 %), count error clamped to ±15; trials: the band pick's 256-cycle count, then 128, then 256. Beside it: the boost search (code 0 up, one code a window of 64 cycles and two decision cycles, hold at `pcmp_q` = 1, `boost_unmet` at code 7 unmet) | ~420 | 2047, `to_int` |
 | VERIFY | 256-cycle count: pass at \|count − 256\| ≤ 1 (within 0.8 %); else correct and count again, 3 counts, then `verify_fail` | ~266 | 1024, `to_verify` |
 | PLOCK | `pd_en` high, integral path on (preset already loaded) | 160 | 1024, `to_plock` |
 | PRBS | checker in sync, then 128 cycles without loss of sync, then no error | ~135 | 512, `to_prbs` |
 | LOCK | `lock` = 1; loss of sync restarts (`lock_lost`); `trk` high (no band override): fogrx_cdr tracks drift by band steps | — | — |
 | FAIL | stopped: `band_fail`, or `restart_limit` | — | — |
 
-Normal training is about 1790 cycles, 14.3 µs (limit 20 µs; logic bench on the tt model); one band retry 16.5 to 18.6 µs. An integral result whose top four bits are all ones
+Normal training is about 1820 cycles, 14.6 µs (limit 20 µs; logic bench on the tt model, 19aeac7); one band retry 16.8 to
+19.0 µs. An integral result whose top four bits are all ones
 (zeros), after INT or after a VERIFY correction, steps the band up (down) and searches again from icode 128 (a
 128-cycle first trial; when the band pick already counted that band, its count stands for the first two trials),
 twice at most; a third rail, a rail at band 0 or 15, or a rail under a band override is
 `band_fail` with no restart. A time-out, `verify_fail`, a failed PRBS check or `lock_lost` restarts from RING, twice
 at most (`restart_limit`, then FAIL).
 
-The power comparison's window is docs/interfaces.md's: W = 62 cycles, the code changes at cycle 0, `pc_sel` = 1 in
-cycles 31 to 61, `pcmp_ck` high in cycle 61, `pcmp_q` read at the edge that starts the next window's cycle 0. `pc_sel`
-and `pcmp_ck` are flops (the comparator's clock must not glitch).
+The power comparison's window is docs/interfaces.md's: W = 64 cycles and two decision cycles, the code changes at
+cycle 0, `pc_sel` = 1 in cycles 25 to 65, `pcmp_ck` high in cycle 63, `pcmp_q` taken into a flop (`pq`) at the edge
+that ends cycle 64 (the second after the strobe's; the comparator's latch holds q until the next strobe) and read
+from it at the edge that ends cycle 65, which starts the next window's cycle 0. `pc_sel` and `pcmp_ck` are flops (the
+comparator's clock must not glitch).
+
+## Pipelining (125 MHz at the slow corner, ss_100C_1v60)
+
+At 1.60 V and 100 C a sky130hd gate takes 0.1 to 1.2 ns and ABC's adders ripple at about 0.7 to 0.9 ns a bit, so a
+cycle holds one adder and a little logic. Each stage below is a register of its own (docs/design-notes.md, the logic,
+"Timing closure at the slow corner"):
+
+| where | stages | latency against the single-cycle RTL before 8b21ef8 |
+|---|---|---|
+| fogrx_cdr, integral path | vote register (n_up, n_dn and their difference `dlt`), then the accumulator: acc + dlt, acc + dlt + the up hop's offset, acc + dlt + the down hop's, side by side, the hop tests and the rails choosing | none: the loop delay stays two words |
+| fogrx_cdr, band steps | the up and down band steps of the band in force looked up a word ahead (`off_up`, `off_dn`, from `band_next`) | none |
+| fogrx_cdr, live icode read-back | the copy `rb` steps toward the registered `icode` | one word |
+| fogrx_prbs, checker | stage 1: flags' popcount and the long-run test (runs computed side by side, not bit-serial); stage 2: sync and the 16-bit count | one word (sync, count, `err_any`) |
+| fogrx_seq, trials | TP_COUNT registers count − c0; TP_DIFF the count error; TP_CALC the clamped products, \|error\| and the tests; TP_CALC2 the pick and the codes' differences; TP_CALC3 the codes held to 0..255; TP_DONE decides from registers | four refclk cycles a trial |
+| fogrx_seq, comparison | `pcmp_q` into a flop at the second edge after the strobe's, read one cycle later (the window's two decision cycles) | two cycles a window |
+| fogrx_seq, `lock` | a flop after the state | one cycle |
 
 ## The second review's rules, and where each is shown
 
@@ -77,7 +96,7 @@ and `pcmp_ck` are flops (the comparator's clock must not glitch).
 | `int_en`, `chk_en`, `lpbk` | refclk → wclk | two flops |
 | PRBS `synced`, `err_any` | wclk → refclk | two flops (levels) |
 | PRBS error count | wclk → refclk | snapshot on a request toggle, ack toggle back; read when ack = request |
-| live icode (read-back) | wclk → refclk | a copy that follows icode by one code a word at most (so across a band hop of ~90 codes or a preset it walks, < 1 µs), Gray, two flops |
+| live icode (read-back) | wclk → refclk | a copy that follows the registered icode (one word behind it) by one code a word at most (so across a band hop of ~90 codes or a preset it walks, < 1 µs), Gray, two flops |
 | tracked band, hop count (read-back) | wclk → refclk | Gray copies (a hop moves the band by one and the count by one: one bit each), two flops; `band_own` two flops |
 | `trk` | refclk → wclk | two flops (in fogrx_cdr); the band mux in fogrx_logic also takes `trk` itself, so a restart returns the band to the sequencer with or without a word clock |
 | sequencer's band → fogrx_cdr | refclk → wclk | sampled without a synchroniser: static from VERIFY on, ≥ 1.3 µs before `trk` rises (a max-delay path, as the preset) |
