@@ -2096,8 +2096,97 @@ Open: the hop on transistors (the band leg switches while the integral legs stee
 carry's, 1.3 % at tt, is not in the model); a learned correction of D from the integral path's residual after each
 hop (cheap, but needs the ramp's slope removed); a rail at band 0 or 15 while tracking has no flag of its own.
 
+### Timing closure at the slow corner (issue 9, flow_setup)
+
+The flow's routed run of c64ac72 missed setup at ss_100C_1v60 by 4.18 ns on 126 endpoints (the flow section,
+failure 6): single-cycle arithmetic, where a sky130hd gate takes 0.1 to 1.2 ns and ABC's adders ripple at 0.7 to
+0.9 ns a bit, so an 8 ns cycle holds one adder and a little logic. No constraint was touched. What was staged
+(rtl/README.md, "Pipelining", has the table):
+
+- **fogrx_cdr.** The vote stage also registers the word's vote difference `dlt` = n_up − n_dn (−5..+5). The band
+  steps of the band in force are looked up a word ahead (`off_up`, `off_dn`, registered from `band_next`, so they
+  are always band_trk's). The accumulator forms acc + dlt, acc + dlt + off_up and acc + dlt + off_dn side by side;
+  the hop tests and the rails choose at the end (rail + offset from registers, the same value as clamp-then-hop in
+  every case). The loop delay stays two words: no change to the integral path's latency or gain. The read-back
+  copy `rb` steps toward the registered `icode` instead of `icode_next`: icode_gray is one word later.
+- **fogrx_prbs.** Stage 1 registers the flags' popcount and the long-run test; stage 2 decides sync and adds to the
+  16-bit count. The run length is computed side by side (bit i equals bit i−1; seven equal pairs ending at bit 7,
+  8 or 9, or a prefix of equal pairs with the carried-in run), not as ten chained saturating counts. Sync, count and
+  err_any are one word later.
+- **fogrx_seq.** A trial's arithmetic is five registered cycles: count − c0 (TP_COUNT), the count error (TP_DIFF),
+  the clamped products, |error| and the sign and pass tests (TP_CALC), the pick and the codes' differences
+  (TP_CALC2), the codes held to 0..255 (TP_CALC3); TP_DONE decides from registers only. The gain is written as two
+  constant products, not a product by a chosen gain. A trial is four cycles (32 ns) longer: normal lock 14.58 µs
+  (was 14.32 to 14.38). `lock` is a flop after the state (one cycle). The comparator's decision is taken into a
+  flop `pq` at the second refclk edge after the strobe's and read a cycle later: each window gains two decision
+  cycles (64 + 2), keeping its 25-cycle phase A and the 38 cycles from hold A to the strobe.
+
+Failures met, cause and fix:
+
+1. **The fast loop did not predict the flow.** A plain Yosys script (`synth; dfflibmap; abc -D 8000`, a flat 10 fF a
+   net) gave −19.8 ns, lpflow isolation cells and unbuffered 200-load resets. Cause: not the flow's synthesis
+   (its ABC script, dont_use list, floorplan repair). Fix: the flow's own `make synth floorplan` in a run folder
+   (1 min) and OpenSTA on 2_floorplan.odb with the slow Liberty and the committed SDC (pre-tree branch):
+   c64ac72's RTL gave −3.81 ns / 105 endpoints there against −4.18 / 126 routed, close enough to steer by.
+2. **The sequencer's icode step still 8.5 ns after one stage** (ni_rail −0.73 ns, ni −0.43). Cause: the clamp, the
+   product by a chosen gain, the subtraction, the clamp and the rail test in one cycle. Fix: TP_CALC / TP_CALC2 /
+   TP_CALC3 above, the count error split from the count difference (TP_DIFF); the pick's |delta| < |d_a| compares
+   registered magnitudes.
+3. **pcmp_q could not meet its budget with logic behind it.** The routed run of c64ac72 (build/flow/final) had the
+   trim and boost flops at −1.47 ns: pcmp_ck at the pin 2.62 ns after refclk (1.12 ns of it the tree), 6.0 ns for the
+   comparator (SDC), then the input buffer and five gates, against the capture flop's 1.12 ns of tree. Even a bare
+   flop behind the pin missed it: the first cut (`pq` at the first edge after the strobe, 19aeac7) was −0.55 ns
+   after CTS in the flow's own repair (build/T2/flow, 4_1_cts.log), the only failing endpoint, because the SDC
+   leaves the logic 2.0 ns for pcmp_ck's flop, its output, pcmp_q's input and a setup. Fix (175c0f3): `pq` takes
+   pcmp_q at the second edge after the strobe (the comparator's SR latch holds q to the next strobe), a two-cycle
+   path in the logic; the flow's SDC still times it as one cycle (flow/ is the lead's: see Open).
+4. **Logic bench: register_restart and train_p200_clean failed** once `lock` became a flop (restart_seen 0,
+   relock_us 0, err_count 8). Cause: the testbench looked for lock low two cycles after the restart write, so it
+   saw the old lock, skipped the relock wait and printed the count of the loopback switch before the restart
+   cleared it. Fix (tb/fogrx_logic_tb.sv): three cycles.
+5. **Yosys/slang: "reference to non-constant variable 'i'"** on `&eq[i:0]` in a loop (the run-length rewrite). Fix:
+   the prefix AND accumulated in the loop.
+6. **Boost 4 at +200 ppm where it was 3.** Cause: four more cycles a trial start the boost windows later, against
+   a decision that was already marginal (3 at +200 ppm and 4 at −200 ppm before: Figures, above). Not a fault: the
+   logic bench's hold and the model bench count 0 errors at boost 4 at both offsets.
+
+### Figures of the timing closure (175c0f3 unless said)
+
+| figure | value | run |
+|---|---|---|
+| pre-layout slack, reg to reg, refclk / wclk / crossings | +0.98 / +0.98 / +4.08 ns | flow's synth + floorplan, OpenSTA on 2_floorplan.odb, ss_100C_1v60, SDC pre-tree, no wires (build/T2/flow2) |
+| pre-layout slack, ports: pcmp_q → pq / register port | +0.60 / +0.72 ns | same |
+| routed, slow corner: setup / hold; endpoints failing | −0.031 / +0.277 ns; 1 (u_seq.pq, pcmp_q's input: Open) | `python3 flow/flow.py --wd build/T2/flow2 --cores 2` |
+| routed, fast corner: setup / hold | +1.248 / +0.097 ns | same |
+| routed, slow corner with pcmp_q as a two-cycle path (what-if, SDC not edited) | setup +0.287 ns, 0 failing; hold +0.277 | build/T2/whatif.sh flow2: the committed SDC, then `set_multicycle_path 2 -setup` and `1 -hold` `-from [get_ports pcmp_q]` |
+| routed: drc_errors (router 0 + KLayout 0) / electrical_violations | 0 / 3 (slow: slew 2, capacitance 1, one net: Open) | same flow run |
+| routed: cell_count / area_um2 / die | 3,997 (Yosys and repairs; was 4,572) / 40,170 / 300.3 µm square | same |
+| flow wall / cpu_s (NUM_CORES 2; the route stage 1,085 s) | 1,255 s / 2,340 s | same |
+| logic bench: checks / failures, cpu_s | 33 / 0, 51.8 | `python3 benches/logic.py --wd build/T2/logic --jobs 1` |
+| logic bench: lock (±200 ppm), max over cases, rail retry | 14.584, 14.599, 18.968 µs | same |
+| model bench at tt: lock_time_us, errors / bits, cpu_s | 14.588 µs (before: 14.324), 0 / 28530, 136.6 | `CORNER=tt python3 benches/model.py` (SIGNOFF_DIR=build/T2/model_tt) |
+| model bench at tt: band / boost / icode / trim (+200 and −200 ppm); eye; jtol at 1 MHz | 5 / 4 / 134 / 16 at both; 149.2 mV, 0.875 UI; 4.8 UIpp | same |
+| drift runs, tt file (0.168 %/°C, 0.043 /V): hot, cold | 2 hops down (5 → 3), 2 up (5 → 7); step at a hop ≤ 0.109 %; 0 errors in 30020 / 22270 bits; ±30 mV: 0 hops, 0 errors | `CORNER=tt python3 model/train.py --params tests/cases/model_params_tt.txt --drift --wd build/T2/drift2_tt` |
+| drift runs, tt worst measured (0.26 %/°C, 0.32 /V) | 3 down (5 → 2), 3 up (5 → 8); ≤ 0.109 %; 0 errors; ±30 mV: 0 hops, 0 errors | same with `--drift-per-c 0.0026 --drift-per-v 0.32` |
+| drift runs, ss and ff (build/T/params_ss.txt, params_ff.txt) | ss 2 down, 1 up, ≤ 0.113 %; ff 3 down, 2 up, ≤ 0.178 %; 0 errors, lock held, flags 0 | `CORNER=ss` (`ff`) with `--params build/T/params_ss.txt` (`_ff`) `--drift` |
+
+Every drift run held lock from its lock time (14.59 µs; ss 12.44 µs) to the end. The same figures as before the
+pipelining (the tables of Band tracking, above) within a hop's step (cold at tt: 0.109 % against 0.162 %).
+
 ### Open
 
+- **flow_setup, for the SDC's owner (flow/fogrx_logic.sdc, not edited here).** The one failing endpoint after
+  routing is u_seq.pq, a flop with pcmp_q at its input and nothing else: −0.031 ns at ss_100C_1v60 (−0.57 ns before
+  the route's repair). After the tree the SDC gives the logic 2.0 ns for pcmp_ck's flop, its output buffer, pcmp_q's
+  input buffer and a setup (8 ns less the comparator's 6.0 ns), and those alone take about that. The RTL now samples
+  pcmp_q at the second edge after the strobe (175c0f3): `set_multicycle_path 2 -setup -from [get_ports pcmp_q]` and
+  `set_multicycle_path 1 -hold -from [get_ports pcmp_q]` in the built branch would say so; on flow2's routed design
+  that gives +0.287 ns setup with the hold unchanged (what-if above). Before the tree the refclk budget (7.0 ns)
+  would take the same two lines. No budget is eased by them: the comparator keeps its 6.0 ns and gains a cycle.
+- **Electrical rows (flow).** The routed run of 175c0f3 has one net over its limits at the slow corner: an
+  o311ai_0 in the sequencer's band logic (_5686_) driving 16 fF of detailed-route wire to one pin, slew 1.57 ns
+  against 1.47. The route stage's repair_design sees the global route's estimate only; SLEW_MARGIN and
+  CAP_MARGIN (ORFS, flow/config.mk) would leave room for the detailed route.
 - Drift after lock (L4): built (Band tracking, above); what is left of it is in that subsection's Open line.
 - The trim search runs by the contract, but on the present model (pcmp.trim_lsb = 0, marked) its result is noise:
   trim 1 or 16 in two runs.
@@ -2417,6 +2506,8 @@ Failures met, cause and fix:
    Fix, for the logic's owner: a pipeline stage in each (the Gray copy from the registered icode one word later;
    the popcount registered before the error sum; the count error and the step registered before the icode
    update and the rail tests). No constraint was eased: the period, the budgets and the derate stand.
+   Fixed in the RTL at 8b21ef8, 19aeac7 and 175c0f3 (the logic's section, "Timing closure at the slow corner"),
+   but for pcmp_q's path, which the SDC times as one cycle (see there).
 7. **A fanout row from an antenna diode.** The final run's place1834/X drives 11 pins against the limit of 10 at
    both corners; the eleventh is the diode that the route stage's antenna repair adds after the last
    repair_design. Fix (flow.py, counting): a row whose excess is antenna diodes is set aside, as signoff's own
