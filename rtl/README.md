@@ -27,7 +27,7 @@ module except fogrx_fcount (the synchroniser's own crossing). Bench: `make logic
 | LOCK | `lock` = 1; loss of sync restarts (`lock_lost`); `trk` high (no band override): fogrx_cdr tracks drift by band steps | — | — |
 | FAIL | stopped: `band_fail`, or `restart_limit` | — | — |
 
-Normal training is about 1820 cycles, 14.6 µs (limit 20 µs; logic bench on the tt model, 19aeac7); one band retry 16.8 to
+Normal training is about 1820 cycles, 14.6 µs (limit 20 µs; logic bench on the tt model, 175c0f3); one band retry 16.8 to
 19.0 µs. An integral result whose top four bits are all ones
 (zeros), after INT or after a VERIFY correction, steps the band up (down) and searches again from icode 128 (a
 128-cycle first trial; when the band pick already counted that band, its count stands for the first two trials),
