@@ -39,6 +39,10 @@ export CTS_CLUSTER_SIZE = 10
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(FOGRX_FLOW)post_cts.tcl
 export HOLD_SLACK_MARGIN      = 0.10
+# repair_design works on the global route's wire estimate; the detailed route added 16 fF to one net's 1.47 ns
+# slew limit (175c0f3's routed run): 20 % of slew and capacitance kept in hand for it.
+export SLEW_MARGIN            = 20
+export CAP_MARGIN             = 20
 export SETUP_SLACK_MARGIN     = 0.0
 export TNS_END_PERCENT        = 100
 

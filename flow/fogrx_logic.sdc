@@ -63,6 +63,12 @@ if {$fogrx_built} {
     set_input_delay -clock refclk -max 7.0 [get_ports pcmp_q]
     set_input_delay -clock refclk -min 0.3 [get_ports pcmp_q]
 }
+# fogrx_seq takes pcmp_q into its flop pq at the second refclk edge after the strobe's edge, and reads pq a cycle
+# later (rtl/fogrx_seq.sv, since 175c0f3): the latch holds q from its decision to the next strobe, 66 cycles on, so
+# the path from pcmp_q is two cycles. The comparator keeps its 6.0 ns from the strobe; the logic's part gets the
+# second cycle. Hold stays at the launch edge (multicycle 1 for hold).
+set_multicycle_path 2 -setup -from [get_ports pcmp_q]
+set_multicycle_path 1 -hold -from [get_ports pcmp_q]
 # The strobe itself, as data from its refclk flop: at the pin within 6 ns of the edge, as the other controls.
 set_output_delay -clock refclk -max 2.0 [get_ports pcmp_ck]
 set_output_delay -clock refclk -min 0.0 [get_ports pcmp_ck]
