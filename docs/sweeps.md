@@ -3,91 +3,66 @@
 
 The runs outside CI (issue 9). Every point of every sweep is listed, failed ones too, with the command, corner and commit it ran on; a sweep rerun alone (`make sweeps SWEEP=...`) replaces its own section only. Definitions and criteria: benches/sweeps.py's docstring, repeated in each section.
 
-## 1. Transistor lane from 8 start phases (tt)
+## phases
 
-Written by `python3 benches/sweeps.py --only all --jobs 2 --reuse` (2026-12-20 15:30 UTC) from points started 2026-12-20 14:01:18 UTC to 2026-12-20 14:48:04 UTC, corner tt, commit 4c339560e9. Each point: `CORNER=tt START_PHASE_UI=<offset> SIGNOFF_DIR=build/sweeps/phase_<k> python3 benches/lane.py` (the cells from cells/, the equaliser's schematic; codes from the model's training in the same run).
-
-Time to lock: the first ck0 edge after the first data at the pad (the first bit's pulse peak) from which the word mean (5 ck0 edges, 10 UI) of ck0's phase error stays within +-0.1 UI of its lock value (the circular mean over the run's last 64 UI) to the end of the run, in UI from that first data. Pass: 0 errors in >= 127 checked bits and locked within the 40 UI settling (the lane's; the architecture's CDR budget is <= 34 UI from 0.25 UI and <= 65 UI from 0.5 UI).
-
-Columns: the offset asked for; the first ck0 edge's phase error after the first data (signed, against the bit centre: half a UI from the limiter output's mean crossing, as lane.py) and lane.py's start_phase_ui (the largest magnitude over the first 4 UI); the time to lock; lane.py's lock_phase_ui (over the checked bits) and the phase error's peak-to-peak over the checked bits; the lane's bits checked, errors and equaliser eye; the run's CPU seconds (lane.py's own cpu_s).
-
-| offset (UI) | start phase (UI) | start_phase_ui | time to lock (UI) | lock phase (UI) | locked pp (UI) | bits checked | errors | eye (mV / UI) | CPU-s | verdict |
-|---|---|---|---|---|---|---|---|---|---|---|
-| 0.000 | -0.011 | 0.028 | 0.0 | -0.053 | 0.206 | 140 | 0 | 148.3 / 0.875 | 916 | pass |
-| 0.125 | +0.105 | 0.103 | 10.1 | -0.056 | 0.179 | 140 | 0 | 148.3 / 0.875 | 940 | pass |
-| 0.250 | +0.235 | 0.233 | 20.1 | -0.063 | 0.192 | 140 | 0 | 148.3 / 0.875 | 935 | pass |
-| 0.375 | +0.354 | 0.352 | 26.1 | -0.060 | 0.166 | 140 | 0 | 148.3 / 0.875 | 878 | pass |
-| 0.500 | +0.485 | 0.483 | 64.9 | -0.099 | 0.506 | 130 | 0 | 148.3 / 0.875 | 883 | **FAIL**: locked after the 40 UI settling |
-| 0.625 | -0.395 | 0.413 | 57.1 | -0.061 | 0.229 | 130 | 0 | 148.3 / 0.875 | 885 | **FAIL**: locked after the 40 UI settling |
-| 0.750 | -0.268 | 0.283 | 22.9 | -0.067 | 0.188 | 130 | 0 | 148.3 / 0.875 | 971 | pass |
-| 0.875 | -0.150 | 0.163 | 7.9 | -0.057 | 0.238 | 140 | 0 | 148.3 / 0.875 | 966 | pass |
-
-![phase error traces](plots/sweep_phases.png)
+Not run yet (`make sweeps SWEEP=phases`).
 
 ## 2a. Model: lock time over frequency offset (tt)
 
-Written by `python3 benches/sweeps.py --only all --jobs 2 --reuse` (2026-12-20 15:30 UTC) from points run by `python3 benches/sweeps.py --only model --jobs 2` and started 2026-12-20 15:27:12 UTC to 2026-12-20 15:27:35 UTC, corner tt, commit 0bcde196fa. Parameters: characterised afresh in this run (model/characterise.py at tt into build/sweeps/model/char, params build/sweeps/model/char/model_params.txt). Each point: train.train(wd, params, ppm) from reset (`python3 benches/sweeps.py --point train --ppm X`). Pass: locked and held, lock within 20 us, no error after lock.
+Written by `python3 benches/sweeps.py --only model --jobs 4` (2026-12-20 16:27 UTC) from points run by `python3 benches/sweeps.py --only model --jobs 4` and started 2026-12-20 16:30:43 UTC to 2026-12-20 16:30:53 UTC, corner tt, commit abdec9a750. Parameters: characterised afresh in this run (model/characterise.py at tt into build/sweeps/model/char, params build/sweeps/model/char/model_params.txt). Each point: train.train(wd, params, ppm) from reset (`python3 benches/sweeps.py --point train --ppm X`). Pass: locked and held, lock within 20 us, no error after lock.
 
 | ppm | lock (us) | errors / bits | band | boost | icode | trim | flags | eye (mV / UI) | CPU-s | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|
-| -300 | 14.32 | 0 / 14590 | 5 | 4 | 133 | 16 | 0 | 149.2 / 0.875 | 4 | pass |
-| -250 | 14.32 | 0 / 14590 | 5 | 4 | 133 | 16 | 0 | 149.2 / 0.875 | 4 | pass |
-| -200 | 14.32 | 0 / 14600 | 5 | 4 | 134 | 16 | 0 | 149.2 / 0.875 | 3 | pass |
-| -150 | 14.32 | 0 / 14600 | 5 | 4 | 134 | 16 | 0 | 149.2 / 0.875 | 4 | pass |
-| -100 | 14.32 | 0 / 14600 | 5 | 4 | 134 | 16 | 0 | 149.2 / 0.875 | 4 | pass |
-| -50 | 14.32 | 0 / 14600 | 5 | 4 | 134 | 16 | 0 | 149.2 / 0.875 | 4 | pass |
-| +0 | 14.32 | 0 / 14600 | 5 | 4 | 134 | 16 | 0 | 149.2 / 0.875 | 5 | pass |
-| +50 | 14.32 | 0 / 14600 | 5 | 4 | 135 | 16 | 0 | 149.2 / 0.875 | 4 | pass |
-| +100 | 14.32 | 0 / 14600 | 5 | 4 | 135 | 16 | 0 | 149.2 / 0.875 | 4 | pass |
-| +150 | 14.32 | 0 / 14600 | 5 | 4 | 134 | 16 | 0 | 149.2 / 0.875 | 4 | pass |
-| +200 | 14.32 | 0 / 14600 | 5 | 4 | 135 | 16 | 0 | 149.2 / 0.875 | 4 | pass |
-| +250 | 14.32 | 0 / 14600 | 5 | 4 | 134 | 16 | 0 | 149.2 / 0.875 | 4 | pass |
-| +300 | 14.32 | 0 / 14600 | 5 | 4 | 135 | 16 | 0 | 149.2 / 0.875 | 4 | pass |
+| -300 | 14.59 | 0 / 14260 | 5 | 4 | 133 | 16 | 0 | 149.2 / 0.875 | 4 | pass |
+| -250 | 14.59 | 0 / 14260 | 5 | 4 | 134 | 16 | 0 | 149.2 / 0.875 | 3 | pass |
+| -200 | 14.59 | 0 / 14260 | 5 | 4 | 134 | 16 | 0 | 149.2 / 0.875 | 4 | pass |
+| -150 | 14.59 | 0 / 14260 | 5 | 4 | 134 | 16 | 0 | 149.2 / 0.875 | 4 | pass |
+| -100 | 14.59 | 0 / 14260 | 5 | 4 | 134 | 16 | 0 | 149.2 / 0.875 | 4 | pass |
+| -50 | 14.59 | 0 / 14270 | 5 | 4 | 134 | 16 | 0 | 149.2 / 0.875 | 4 | pass |
+| +0 | 14.59 | 0 / 14270 | 5 | 4 | 134 | 16 | 0 | 149.2 / 0.875 | 4 | pass |
+| +50 | 14.59 | 0 / 14270 | 5 | 4 | 134 | 16 | 0 | 149.2 / 0.875 | 4 | pass |
+| +100 | 14.59 | 0 / 14270 | 5 | 4 | 134 | 16 | 0 | 149.2 / 0.875 | 3 | pass |
+| +150 | 14.59 | 0 / 14270 | 5 | 4 | 134 | 16 | 0 | 149.2 / 0.875 | 4 | pass |
+| +200 | 14.59 | 0 / 14270 | 5 | 4 | 134 | 16 | 0 | 149.2 / 0.875 | 4 | pass |
+| +250 | 14.59 | 0 / 14270 | 5 | 4 | 134 | 16 | 0 | 149.2 / 0.875 | 4 | pass |
+| +300 | 14.59 | 0 / 14270 | 5 | 4 | 134 | 16 | 0 | 149.2 / 0.875 | 4 | pass |
 
-The sequencer entered its states at the same times at every point (state code at us from reset: 0 at 0.004, 1 at 0.244, 2 at 0.5, 3 at 6.492, 4 at 9.788, 5 at 11.948, 6 at 13.236, 7 at 14.324; fogrx_seq's S_START .. S_LOCK): each state ends on its own fixed window, so the reset-to-lock time does not move with the offset while the lane locks; the offset shows in the trained icode.
+The sequencer entered its states at the same times at every point (state code at us from reset: 0 at 0.004, 1 at 0.244, 2 at 0.5, 3 at 6.652, 4 at 10.012, 5 at 12.204, 6 at 13.492, 7 at 14.58; fogrx_seq's S_START .. S_LOCK): each state ends on its own fixed window, so the reset-to-lock time does not move with the offset while the lane locks; the offset shows in the trained icode.
 
 ![lock time over ppm](plots/sweep_ppm.png)
 
 ## 2b. Model: shorter and longer channel (tt)
 
-Written by `python3 benches/sweeps.py --only all --jobs 2 --reuse` (2026-12-20 15:30 UTC) from points run by `python3 benches/sweeps.py --only model --jobs 2` and started 2026-12-20 15:27:35 UTC to 2026-12-20 15:27:52 UTC, corner tt, commit 0bcde196fa. The characterised pulse (chan_fir.txt) refiltered by model/budget.py's h_bench(length_scale=s) / h_bench(1): the three traces scaled, the connectors, pads, termination and the ffe's input load kept. The ratio is the budget's, with its ideal 50 ohm termination; the receiver's own input enters once, through the characterised pulse (an approximation that holds while that input stays near 50 ohm). Each point: `python3 benches/sweeps.py --point train --ppm X --scale s`. Pass as 2a, and no boost_unmet.
+Written by `python3 benches/sweeps.py --only model --jobs 4` (2026-12-20 16:27 UTC) from points run by `python3 benches/sweeps.py --only model --jobs 4` and started 2026-12-20 16:30:54 UTC to 2026-12-20 16:31:00 UTC, corner tt, commit abdec9a750. The characterised pulse (chan_fir.txt) refiltered by model/budget.py's h_bench(length_scale=s) / h_bench(1): the three traces scaled, the connectors, pads, termination and the ffe's input load kept. The ratio is the budget's, with its ideal 50 ohm termination; the receiver's own input enters once, through the characterised pulse (an approximation that holds while that input stays near 50 ohm). Each point: `python3 benches/sweeps.py --point train --ppm X --scale s`. Pass as 2a, and no boost_unmet.
 
 | length | loss at 625 MHz (dB) | boost needed (dB) | ppm | lock (us) | boost code | boost_unmet | errors / bits | eye (mV / UI) | CPU-s | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 0.7x | 9.97 | 8.79 | +200 | 14.32 | 2 | 0 | 0 / 14600 | 182.9 / 0.922 | 7 | pass |
-| 0.7x | 9.97 | 8.79 | -200 | 14.32 | 2 | 0 | 0 / 14600 | 183.1 / 0.906 | 7 | pass |
-| 1x | 14.24 | 12.61 | +200 | 14.32 | 4 | 0 | 0 / 14600 | 149.2 / 0.875 | 7 | pass |
-| 1x | 14.24 | 12.61 | -200 | 14.32 | 4 | 0 | 0 / 14600 | 149.2 / 0.875 | 7 | pass |
-| 1.3x | 18.51 | 16.44 | +200 | 14.32 | 5 | 0 | 0 / 14600 | 114.3 / 0.875 | 7 | pass |
-| 1.3x | 18.51 | 16.44 | -200 | 14.32 | 5 | 0 | 0 / 14590 | 114.3 / 0.859 | 8 | pass |
+| 0.7x | 9.97 | 8.79 | +200 | 14.59 | 3 | 0 | 0 / 14270 | 184.8 / 0.797 | 6 | pass |
+| 0.7x | 9.97 | 8.79 | -200 | 14.59 | 2 | 0 | 0 / 14260 | 183.1 / 0.906 | 7 | pass |
+| 1x | 14.24 | 12.61 | +200 | 14.59 | 4 | 0 | 0 / 14270 | 149.2 / 0.875 | 8 | pass |
+| 1x | 14.24 | 12.61 | -200 | 14.59 | 4 | 0 | 0 / 14260 | 149.2 / 0.875 | 6 | pass |
+| 1.3x | 18.51 | 16.44 | +200 | 14.59 | 4 | 0 | 0 / 14270 | 100.1 / 0.906 | 6 | pass |
+| 1.3x | 18.51 | 16.44 | -200 | inf | 3 | 0 | 86 / 1270 | 74.2 / 0.812 | 6 | **FAIL**: not locked at the end; never locked; 86 errors |
 
 ![channel sweep](plots/sweep_channel.png)
 
 ## 2c. Model: jitter tolerance curve (tt)
 
-Written by `python3 benches/sweeps.py --only all --jobs 2 --reuse` (2026-12-20 15:30 UTC) from points run by `python3 benches/sweeps.py --only model --jobs 2` and started 2026-12-20 15:27:55 UTC to 2026-12-20 15:29:33 UTC, corner tt, commit 0bcde196fa. Each point: train.jtol(wd, params, +200 ppm, f_sj) (`python3 benches/sweeps.py --point jtol --fsj F`): the logic trains with no jitter, then the TX's sinusoidal jitter steps up through the amplitudes (train.JTOL_AMPS, then 12.8, 19.2, 25.6, 38.4, 51.2, 76.8 UIpp); an amplitude passes with lock held, no PRBS error and every d sample's timing margin >= 7.03 sigma (BER 1e-12), sigma from the assumed random jitter **0.015 UI rms** and noise **1.0 mV rms** at the samplers' input (train.JTOL_RJ_UI, JTOL_NOISE_V). Tolerance = the largest amplitude passed before the first that fails. Limit: the 0.3 UIpp stretch row at 1 MHz only; no mask is drawn (the 1000BASE-KX mask is not quoted here from memory).
+Written by `python3 benches/sweeps.py --only model --jobs 4` (2026-12-20 16:27 UTC) from points run by `python3 benches/sweeps.py --only model --jobs 4` and started 2026-12-20 16:31:01 UTC to 2026-12-20 16:31:27 UTC, corner tt, commit abdec9a750. Each point: train.jtol(wd, params, +200 ppm, f_sj) (`python3 benches/sweeps.py --point jtol --fsj F`): the logic trains with no jitter, then the TX's sinusoidal jitter steps up through the amplitudes (train.JTOL_AMPS, then 12.8, 19.2, 25.6, 38.4, 51.2, 76.8 UIpp); an amplitude passes with lock held, no PRBS error and every d sample's timing margin >= 7.03 sigma (BER 1e-12), sigma from the assumed random jitter **0.015 UI rms** and noise **1.0 mV rms** at the samplers' input (train.JTOL_RJ_UI, JTOL_NOISE_V). Tolerance = the largest amplitude passed before the first that fails. Limit: the 0.3 UIpp stretch row at 1 MHz only; no mask is drawn (the 1000BASE-KX mask is not quoted here from memory).
 
 | f_sj (MHz) | tolerated (UIpp) | first failing amplitude (UIpp): why | CPU-s | verdict |
 |---|---|---|---|---|
-| 0.1 | 76.8+ | none failed: a lower bound | 98 | pass |
-| 0.2 | 51.2 | 76.8: lock lost before the end of its step (no margin measured) | 48 | pass |
-| 0.5 | 12.8 | 19.2: lock lost before the end of its step (no margin measured) | 17 | pass |
-| 1 | 6.4 | 9.6: lock lost before the end of its step (no margin measured) | 14 | pass |
-| 2 | 2.4 | 3.2: margin 0.033 UI against 7.03 x 0.0150 UI, 0 errors | 11 | pass |
-| 5 | 1.2 | 1.6: margin 0.000 UI against 7.03 x 0.0150 UI, 1112 errors | 9 | pass |
-| 10 | 0.6 | 0.8: margin 0.097 UI against 7.03 x 0.0150 UI, 0 errors | 8 | pass |
+| 0.1 | 76.8+ | none failed: a lower bound | 91 | pass |
+| 0.2 | 51.2 | 76.8: lock lost before the end of its step (no margin measured) | 46 | pass |
+| 0.5 | 12.8 | 19.2: lock lost before the end of its step (no margin measured) | 15 | pass |
+| 1 | 4.8 | 6.4: margin 0.105 UI against 7.03 x 0.0150 UI, 0 errors | 14 | pass |
+| 2 | 2.4 | 3.2: margin 0.029 UI against 7.03 x 0.0150 UI, 0 errors | 10 | pass |
+| 5 | 1.2 | 1.6: lock lost before the end of its step (no margin measured) | 8 | pass |
+| 10 | 0.6 | 0.8: margin 0.073 UI against 7.03 x 0.0150 UI, 0 errors | 8 | pass |
 
 ![jitter tolerance](plots/sweep_jtol.png)
 
-## 3. Bathtub and margin scan (tt)
+## bathtub
 
-Written by `python3 benches/sweeps.py --only all --jobs 2 --reuse` (2026-12-20 15:30 UTC), corner tt, from the runs named below. Figures only (no limit is judged here).
-
-(a) **Transistors**: the equaliser output (xlane.fop - xlane.fon) of phase_0 (`CORNER=tt START_PHASE_UI=0 SIGNOFF_DIR=build/sweeps/phase_0 python3 benches/lane.py`, commit 4c339560e9, started 2026-12-20 14:01:18 UTC), its 127 checked bits folded on the transmit clock, inner height (lowest one - highest zero) every UI/64 across the UI: best 148.3 mV, width at 0 V 0.875 UI (lane.py's eye), open (> 0) over 0.875 UI and above 60 mV over 0.688 UI.
-
-The **model**'s equaliser output beside it (the 0 ppm training run's last 200 UI, `CORNER=tt python3 benches/sweeps.py --point train --wd build/sweeps/model/ppm_+0 --ppm 0`, commit 0bcde196fa, started 2026-12-20 15:27:23 UTC): best 149.2 mV, open over 0.875 UI.
-
-(b) **Model BER bathtub, dual-Dirac** (same run): the limiter output's 105 crossings against the transmit clock spread over DJ = 0.0999 UI peak to peak (taken as the dual-Dirac DJ, an upper bound); sigma = 0.0150 UI from the assumed 0.015 UI rms random jitter and 1 mV rms noise over the crossing slope 1821.2 mV/UI; transition density 64/127. Eye open at BER <= 1e-12 over 0.692 UI; the d samplers sit at 0.502 UI after the mean crossing, where the estimate is below 1e-30.
-
-![bathtub](plots/sweep_bathtub.png)
+Not run yet (`make sweeps SWEEP=bathtub`).
 
