@@ -2186,7 +2186,9 @@ pipelining (the tables of Band tracking, above) within a hop's step (cold at tt:
 - **Electrical rows (flow).** The routed run of 175c0f3 has one net over its limits at the slow corner: an
   o311ai_0 in the sequencer's band logic (_5686_) driving 16 fF of detailed-route wire to one pin, slew 1.57 ns
   against 1.47. The route stage's repair_design sees the global route's estimate only; SLEW_MARGIN and
-  CAP_MARGIN (ORFS, flow/config.mk) would leave room for the detailed route.
+  CAP_MARGIN (ORFS, flow/config.mk) would leave room for the detailed route. A trial with both at 20
+  (`python3 flow/flow.py --wd build/T2/flow3 --cores 4 --no-klayout --set SLEW_MARGIN=20 --set CAP_MARGIN=20`) was
+  stopped unfinished at the deadline (its finish stage started the route again): not shown to help.
 - Drift after lock (L4): built (Band tracking, above); what is left of it is in that subsection's Open line.
 - The trim search runs by the contract, but on the present model (pcmp.trim_lsb = 0, marked) its result is noise:
   trim 1 or 16 in two runs.
