@@ -9,8 +9,9 @@
                                                lock held through drift after lock (band tracking, design review
                                                L4): 27 to 125 C, 27 to -40 C, supply steps (drift_runs)
 
-At tt, `make train` also writes tests/cases/model_params_tt.txt: the characterised parameters with the channel's
-pulse and the ring's table folded in (write_case), for benches that close the logic around the model without
+`make train` also writes build/model/train/model_params_<corner>.txt: the characterised parameters with the
+channel's pulse and the ring's table folded in (write_case); with --write-case at tt it writes them over
+tests/cases/model_params_tt.txt, the committed input of the benches that close the logic around the model without
 characterising (the logic bench).
 
 Importable: train(wd, params_path, ppm) -> dict and model_eye(wd, params_path, ...) -> dict (the lane and pdet
@@ -672,6 +673,9 @@ def main():
     ap.add_argument("--estimates", metavar="DIR", help="write the development estimates into DIR and stop")
     ap.add_argument("--ppm", type=float, action="append", help="TX offset(s); default +200 and -200")
     ap.add_argument("--no-plot", action="store_true")
+    ap.add_argument("--write-case", action="store_true",
+                    help="at tt: write the self-contained parameters over tests/cases/model_params_tt.txt (the "
+                         "logic bench's committed input); by default they go to build/model/train/")
     ap.add_argument("--plot", action="store_true", help="with --params: write the trace plot all the same (with "
                     "--drift: docs/plots/band_tracking_<corner>.png)")
     ap.add_argument("--drift", action="store_true",
@@ -743,8 +747,12 @@ def main():
               f"lock {'at %.2f us' % r['lock_time_us'] if r['lock'] else 'NOT reached'}, flags 0x{r['flags']:04x}, "
               f"{r['errors']} PRBS errors in {r['bits']} bits after lock; boost decisions "
               + " ".join(f"{p['boost']}:{p['q']}" for p in trims))
-    if corner == "tt" and not a.params:
-        case = write_case(params, ROOT / "tests" / "cases" / "model_params_tt.txt")
+    if not a.params:
+        # the committed case (tests/cases/model_params_tt.txt, the logic bench's input) changes only when asked
+        out = (ROOT / "tests" / "cases" / "model_params_tt.txt" if a.write_case and corner == "tt"
+               else ROOT / "build" / "model" / "train" / f"model_params_{corner}.txt")
+        out.parent.mkdir(parents=True, exist_ok=True)
+        case = write_case(params, out)
         print(f"# self-contained parameters: {case}")
     if not a.no_plot and (not a.params or a.plot):
         path = ROOT / "docs" / "plots" / f"training_{corner}.png"
