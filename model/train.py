@@ -94,7 +94,7 @@ def verilate(obj, top, src, exe_name, what):
         shutil.rmtree(obj)
     env = dict(os.environ, TMPDIR="/tmp")
     cmd = [VERILATOR, "--cc", "--exe", "--main", "--timing", "-O2", "-Wno-fatal", "-Wno-lint", "-Wno-style",
-           "-Wno-ZERODLY", "-j", "1", "--top-module", top, "-Mdir", str(obj), "-o", exe_name]
+           "-Wno-ZERODLY", "-j", "1", "--top-module", top, "-Mdir", str(obj), "-o", exe_name, f"-I{ROOT / 'tb'}"]
     cmd += [str(s) for s in src]
     logs = []
 
@@ -145,7 +145,7 @@ def build(wd, top):
     obj = wd / f"obj_{top}"
     exe = obj / top
     src = _sources(top)
-    if exe.exists() and all(exe.stat().st_mtime > s.stat().st_mtime for s in src):
+    if exe.exists() and all(exe.stat().st_mtime > s.stat().st_mtime for s in src + sorted((ROOT / "tb").glob("*.svh"))):
         return exe
     return verilate(obj, top, src, top, "train")
 
