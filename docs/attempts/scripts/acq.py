@@ -1,4 +1,4 @@
-"""Scratch (task X, cdr_dither): the CDR's acquisition in the model at a given Kp. The logic trains from reset;
+"""Scratch (the recorded attempts, cdr_dither): the CDR's acquisition in the model at a given Kp. The logic trains from reset;
 pd_en rises at the phase-lock state (~11.95 us); the TX starts +tx_t0 later in each run, so ck0 meets the data at
 a different phase. From the eye dump (11.9 to 13 us): ck0's phase against the bit centre (the limiter's mean
 crossing over the last 300 UI), its value at pd_en's rise, and the time until it first comes within 0.1 UI.

@@ -1,4 +1,4 @@
-"""Scratch (task X, cdr_dither): ck0's phase in a lane run split into the part the votes explain and the rest.
+"""Scratch (the recorded attempts, cdr_dither): ck0's phase in a lane run split into the part the votes explain and the rest.
 Each ring period's length is regressed on the votes (up - dn, sampled every UI/4 across the period and the one
 before: the vote reaches the ring ~0.72 period after ck0); the phase is rebuilt from the fitted periods (votes only)
 and from the residual periods (everything else: the ring's own period noise, the simulator's step, supply and

@@ -1,4 +1,4 @@
-"""Scratch (task X, row cdr_dither): ck0's phase spread about its lock in the real-number model, with Kp and the
+"""Scratch (the recorded attempts, row cdr_dither): ck0's phase spread about its lock in the real-number model, with Kp and the
 loop delay (alex.t_updn) as parameters. The committed model files of SRC (a snapshot of HEAD) are built unchanged;
 only a copy of the parameter file changes. The logic trains from reset (fogrx_train_tb at +ppm), then the eye
 dump from T0 to T1 (after lock) gives every d sample's time ('s' lines: ck0 and ck180 edges in turn), the TX bits

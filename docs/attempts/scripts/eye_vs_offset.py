@@ -1,4 +1,4 @@
-"""Scratch (task X, ffe_output_offset): the model's eye at the ffe output folded as the lane folds it, with the
+"""Scratch (the recorded attempts, ffe_output_offset): the model's eye at the ffe output folded as the lane folds it, with the
 decision threshold moved by an offset Vos (the ffe's output offset): height = lowest one - highest zero around
 Vos is unchanged, so the margin left is height/2 - |Vos|; width = span of phases where ones and zeros are
 separated at Vos.   python3 eye_vs_offset.py EYE_DUMP PARAMS"""

@@ -1,4 +1,4 @@
-"""Scratch (task X, row la_swing_below_plan, attempt 2): the model lane with the limiter's alpha raised and the
+"""Scratch (the recorded attempts, row la_swing_below_plan, attempt 2): the model lane with the limiter's alpha raised and the
 power comparison's limiter input divided by the same factor (src_la2's fogrx_model_top: +cmp_scale). Trains from
 reset at ppm 0; prints the codes, lock, errors, the eyes at the ffe and la outputs after lock and the la output's
 swing (95th percentile of |v_la| x 2 over the last 20 ns, as benches/lane.py's fe_settled_la_vppd).

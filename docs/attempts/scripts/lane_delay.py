@@ -1,4 +1,4 @@
-"""Scratch (task X, row cdr_dither): the loop delay and the phase spread from a lane run folder (lane.raw, lane.sp).
+"""Scratch (the recorded attempts, row cdr_dither): the loop delay and the phase spread from a lane run folder (lane.raw, lane.sp).
     python3 lane_delay.py RUN_FOLDER [SRC]
 ck0 phase as benches/lane.py measures it; alex's up/dn change times against ck0's rising edges; the ring's period
 regressed on up and dn at each lag (in ring periods) to find when a vote reaches the ring's frequency; the limiter

@@ -1,4 +1,4 @@
-"""Scratch (task X, row ffe_output_offset): the ffe output's DC offset under the kit's mismatch.
+"""Scratch (the recorded attempts, row ffe_output_offset): the ffe output's DC offset under the kit's mismatch.
 One deck per seed: COPIES front ends of benches/eq.py (term, ffe, bias, la, bdet, sqr, 20 fF wire, as the eq bench
 loads it), each its own mismatch draw; op at code 0, then at code 7 (alter of the shared code sources), as item 15
 ran it (the op of the eq deck with MISMATCH_SEED=1..8).

@@ -1,4 +1,4 @@
-"""Scratch (task X, ffe_output_offset-3): offsets with the scratch ffe's 5-bit trim (src_ffe3, .global trm4..0):
+"""Scratch (the recorded attempts, ffe_output_offset-3): offsets with the scratch ffe's 5-bit trim (src_ffe3, .global trm4..0):
 for each seed, COPIES front ends (benches/eq.py's), op at every trim code 0..31 at boost code 0 and 7; per device
 the trim code with the smallest |offset| is kept (an ideal search), and its residual counted.
     python3 offset_trim.py SRC COPIES SEEDS"""

@@ -1,4 +1,4 @@
-"""Scratch (task X, ffe_output_offset-3): can the logic see the ffe's output offset in the data? The model lane
+"""Scratch (the recorded attempts, ffe_output_offset-3): can the logic see the ffe's output offset in the data? The model lane
 (src_os: +ffe_os adds a DC offset at the la's input) trains from reset; from the words after lock (d[0] oldest,
 e[i] the edge sample after d[i]), at every transition the edge sample is counted as 'after the crossing' when it
 equals the new bit. With an offset, rising and falling crossings move apart and the CDR locks between them, so

@@ -1,4 +1,4 @@
-"""Scratch (task X): docs/attempts/cdr_dither.png from the figures of the attempts (model windows, lane runs)."""
+"""Scratch (the recorded attempts): docs/attempts/cdr_dither.png from the figures of the attempts (model windows, lane runs)."""
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt

@@ -186,7 +186,7 @@ and its bench come first; each block's own notes follow, written beside the bloc
     ps, 2438 and 132.6 CPU-s at 5 ps, ~50 s of it start-up), which the cost row cannot carry. Not changed here:
     spice.py and vco.py are not this task's files.
 19. **Cost after items 15 to 17** (`CORNER=<c> python3 benches/lane.py`, one run a corner, machine shared with
-    other helpers' runs; the characterisation is another task's and was cut while these ran):
+    other runs; the characterisation was being cut at the same time):
     | corner (run folder) | cpu_s | codes | front end | ring | lane | fe_runs |
     |---|---|---|---|---|---|---|
     | tt (build/D/tt_run2_dir, commit 66fe4fe) | 849.8 | 130.7 | 143.5 | 4.8 | 547.5 | 2 |
@@ -798,8 +798,8 @@ from the other phase's), a 5-bit current DAC into the squarer's load return rlo 
    A shorter phase A (W = 58, phase B from cycle 19, 9 % less time) left ±0.6 mV in the model's calibration windows
    at ff and trim 15 at two of five pattern phases (scratch mstudy): not taken.
 17. **ss: the transistors held code 0 because the first calibration window was not settled.** First run of the new
-   window (`CORNER=ss python3 benches/pdet.py`, run folder build/pdetC/ss/run1; the model failed there on another
-   helper's mid-edit of benches/vco.py, so the bench ran codes 0 to 7): trim 15, decisions 1 0 1 1 1 1 1 1. The
+   window (`CORNER=ss python3 benches/pdet.py`, run folder build/pdetC/ss/run1; the model failed there on a
+   concurrent edit of benches/vco.py, so the bench ran codes 0 to 7): trim 15, decisions 1 0 1 1 1 1 1 1. The
    MSB window decided q = 0 at hold A - hold B = -1.53 mV where the later windows put the same comparison at about
    +0.65 mV (+1.77 mV at trim 15 less one LSB of 1.12 mV). Cause: the limiter's mean square at ss rises from 0.63
    to 3.85 mV^2 over the first ~900 ns after power-up (the swing loop through the bottom detector; scratch
@@ -1841,7 +1841,7 @@ transistor eye, the height moves by at most 0.01 mV and the width not at all, at
 model's eye error against the transistor lane (<= 4.1 %) is not moved by this work (the lane itself not run). At the
 limiter output the height rises 0.2 to 0.6 % (alpha) and at ff the width falls by one phase step of the fold (1/32
 UI) at both codes.
-The ring's table (benches/vco.py model_table, another helper's) was not run here.
+The ring's table (benches/vco.py model_table, the ring's bench) was not run here.
 
 
 ## The logic (rtl/): design notes
@@ -2090,7 +2090,7 @@ Failures and findings, cause and fix:
     would have held the tracked band forever, even through a register restart. Fix: the mux also takes `trk`
     (refclk), and CODES reads the tracked band only in LOCK.
 18. The first model bench run stopped at once ("module 'spice' has no attribute 'progress'"): benches/spice.py was
-    being changed by another helper (ca885e4); rerun after it was committed.
+    being changed at the same time (ca885e4); rerun after it was committed.
 
 Open: the hop on transistors (the band leg switches while the integral legs steer: a one-period kick as the MSB
 carry's, 1.3 % at tt, is not in the model); a learned correction of D from the integral path's residual after each
@@ -2361,7 +2361,7 @@ wiring; not separated here. The other blocks' nf devices (fogrx_bias, la, pcmp, 
   Fix: the clone is read from any `*.cmd` under the run's `spec/`, cut at `/build/signoff/` (a deck bench's `cd`
   names its run folder), and only then falls back to this tree.
 - **Input hashes against another build.** Comparing report.json's input hashes with this tree flagged
-  `build/layout/fogrx_ffe.gds` as changed: build/ here holds other helpers' builds, not the run's, and the hashes
+  `build/layout/fogrx_ffe.gds` as changed: build/ here holds other runs' builds, not the run's, and the hashes
   cover the cells and decks but none of the command benches' scripts. Fix: the page lists the files of cells,
   benches, model, rtl, tb, layout, flow, signoff and tests that `git diff RUN_COMMIT HEAD` names, and lists the build
   outputs the run read without comparing them.
@@ -2383,7 +2383,7 @@ wiring; not separated here. The other blocks' nf devices (fogrx_bias, la, pcmp, 
    lane.py's decks include `build/sweeps/phase_k/header.spice` while ngspice runs inside that folder. Fix: the job
    passes the absolute path; the record shows the relative one.
 3. **The shared working tree is not a commit** (`python3 benches/sweeps.py --only model --jobs 1 --reuse`, tt,
-   14:07 UTC): the characterisation point failed (`module 'spice' has no attribute 'progress'`): other helpers'
+   14:07 UTC): the characterisation point failed (`module 'spice' has no attribute 'progress'`): other
    edits in progress, not yet committed, were in the tree. The runner recorded the failure and skipped the 26
    points that need it, as meant. Fix: the recorded runs are made in a clone of a commit under build/sweeps/
    (build/sweeps/tree), and each point's record lists the tracked files that differ from its commit. The

@@ -1,4 +1,4 @@
-# Scratch scripts and changes of the recorded attempts (task X, issue 9 part 5)
+# Scratch scripts and changes of the recorded attempts (the recorded attempts of issue 9, part 5)
 
 Not product code: the study scripts and the scratch changes behind docs/attempts/*.md, kept so each figure there can
 be re-made. Layout they expect (build/ is not committed):
