@@ -2543,6 +2543,22 @@ Failures met, cause and fix:
 
 The routed block: docs/plots/flow_logic.png (met1 blue, met2 red, met3 green, met4 violet, met5 amber).
 
+### Figures on the pipelined logic (`python3 flow/flow.py --wd build/lead/flow_final --cores 8`, rtl/ and flow/ of
+85252cc: the logic's timing closure, pcmp_q as a two-cycle path, 20 % slew and capacitance margins)
+
+| figure | value | limit |
+|---|---|---|
+| setup_slack_ns (worse corner: slow; fast 2.542) | 0.299 | >= 0 |
+| hold_slack_ns (worse corner: fast; slow 0.306) | 0.136 | >= 0 |
+| drc_errors (router 0 + KLayout 0) | 0 | <= 0 |
+| electrical_violations (slew, capacitance, fanout at both corners; no diode rows) | 0 | <= 0 |
+| cell_count / area_um2 / die | 4,055 / 40,911 / 300.3 um square | |
+| flow wall / bench CPU (8 cores; make train ran beside it for its first minutes) | 896 s / 3,231 s | |
+
+Stages (wall): synth 35 s, floorplan 28 s, place 209 s (global placement 142 s), cts 22 s, route 563 s (the
+detailed router 474 s), finish 40 s. The bench's CPU grows with the router's threads (2,340 CPU-s at 2 cores on
+the run with one failing endpoint, 3,231 at 8), so signoff runs it on 4 cores beside the other benches.
+
 Not built: LVS of the logic. The flow's `make lvs` fails on sky130hd as installed (its KLayout deck cannot read a
 resistor of the cells' CDL). LVS would stand after the finish stage, on 6_final.gds: Magic extracting the GDS
 with the kit's cells as black-boxed standard cells, Netgen comparing that against 6_final.v with the cells' CDL
