@@ -188,7 +188,7 @@ class Lane:
             return None
         sub = self.wd / "model"
         sub.mkdir(exist_ok=True)
-        params = characterise.characterise(sub)
+        params = characterise.characterise_once(sub)
         res = train.train(sub, params, ppm=0)
         self.model = (sub, params, res)
         for k in ("lock", "lock_time_us", "flags", "errors"):

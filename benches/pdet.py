@@ -200,7 +200,7 @@ def model_reference(wd, t_w0=T_LEAD):
     sub = Path(wd) / "model"
     sub.mkdir(exist_ok=True)
     try:
-        params = characterise.characterise(sub)
+        params = characterise.characterise_once(sub)
         tx_t0 = float((model_window0() - t_w0) % P_PRBS)
         mp = train.model_power(sub, params, 0.0, t_settle=T_SETTLE_MODEL, tx_t0=tx_t0)
         par = train.read_params(params)

@@ -22,7 +22,8 @@ Prints `# ` progress lines, then `name = number`: setup_slack_ns and hold_slack_
 drc_errors (the router's plus KLayout's), electrical_violations (slew + capacitance + fanout at both corners),
 area_um2, cell_count, die_um2, cpu_s (this process and every child). Exits non-zero, with one line saying what,
 when a stage fails or a report is missing or unread; a figure is never guessed.
-Under signoff (SIGNOFF_CORNER set), the bench's three corner runs share one routed design: once_per_signoff_run.
+Under signoff (SIGNOFF_CORNER set), the bench's three corner runs share one routed design: once_per_signoff_run;
+`make signoff` starts that design first, in the background (--prebuild FOLDER), and the bench takes it.
 """
 import argparse
 import json
@@ -349,6 +350,53 @@ def main():
     return 0
 
 
+def inputs_hash():
+    """A hash of what the routed design follows from: rtl/*.sv and the flow's own files."""
+    import hashlib
+    h = hashlib.sha256()
+    for f in sorted((ROOT / "rtl").glob("*.sv")) + sorted(FLOW.glob("*")):
+        if f.is_file():
+            h.update(f.name.encode() + b"\0" + f.read_bytes())
+    return h.hexdigest()
+
+
+def prebuild(folder, argv):
+    """`make signoff` starts the flow at once in the background (--prebuild FOLDER), so that it runs beside the
+    other benches from the start rather than when signoff reaches the flow's rows; the bench then takes its output
+    (once_per_signoff_run, FOGRX_FLOW_PREBUILT). The folder is emptied first, and its stamp is the inputs' hash,
+    which the bench checks."""
+    import fcntl
+    folder = Path(folder).resolve()
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    with open(folder / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        stamp = inputs_hash()
+        r = subprocess.run([sys.executable, str(Path(__file__).resolve()), "--wd", str(folder / "run")] + argv,
+                           text=True, stdout=subprocess.PIPE, stderr=sys.stderr)
+        print(r.stdout, end="", flush=True)
+        (folder / "output.txt").write_text(r.stdout)
+        (folder / "status").write_text(str(r.returncode))
+        (folder / "stamp").write_text(stamp)
+        return r.returncode
+
+
+def take_prebuilt():
+    """The output of `make signoff`'s background flow, once it has finished, if it was built from the inputs as they
+    are now; else None (the bench then builds the design itself)."""
+    import fcntl
+    folder = os.environ.get("FOGRX_FLOW_PREBUILT")
+    if not folder or not (Path(folder) / "lock").exists():
+        return None
+    folder = Path(folder)
+    with open(folder / "lock") as lock:
+        fcntl.flock(lock, fcntl.LOCK_SH)                   # waits while the background flow runs
+        if not (folder / "stamp").exists() or (folder / "stamp").read_text() != inputs_hash():
+            say(f"the background flow in {folder} is missing or was built from other inputs: not taken")
+            return None
+        return (folder / "output.txt").read_text(), int((folder / "status").read_text())
+
+
 def once_per_signoff_run():
     """signoff runs a command bench once a corner even with no_corners, three at a time; the flow has no corner, so
     the first of them builds the routed design and the others wait for it and print the same figures. The shared
@@ -360,6 +408,15 @@ def once_per_signoff_run():
     with open(shared / "lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)                   # held until this process has the result
         done = shared / "output.txt"
+        if not done.exists():
+            pre = take_prebuilt()
+            if pre is not None:
+                say(f"corner {os.environ.get('SIGNOFF_CORNER')}: the routed design built by `make signoff` in the "
+                    f"background from these inputs ({os.environ['FOGRX_FLOW_PREBUILT']}); its figures")
+                (shared / "status").write_text(str(pre[1]))
+                done.write_text(pre[0])
+                print(pre[0], end="", flush=True)
+                return pre[1]
         if done.exists():
             say(f"corner {os.environ.get('SIGNOFF_CORNER')}: the routed design was built by this signoff run's "
                 f"bench at another corner ({shared}); its figures, printed again")
@@ -377,6 +434,8 @@ def once_per_signoff_run():
 
 if __name__ == "__main__":
     try:
+        if len(sys.argv) > 2 and sys.argv[1] == "--prebuild":
+            sys.exit(prebuild(sys.argv[2], sys.argv[3:]))
         if os.environ.get("SIGNOFF_CORNER") and os.environ.get("SIGNOFF_DIR") and "--wd" not in sys.argv:
             sys.exit(once_per_signoff_run())
         sys.exit(main())

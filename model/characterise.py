@@ -804,6 +804,39 @@ def characterise(wd):
     return out
 
 
+
+def characterise_once(wd):
+    """characterise(wd), except under signoff: there the lane, model and pdet benches at one corner run side by side
+    and would each characterise the same cells on the same header, so the first does it in a folder they share
+    (build/signoff/NAME/spec/shared_char/<corner>-<header's hash>, which signoff empties at each run's start) under a
+    file lock, and the others wait for it and take its model_params.txt. A failure is shared too: the others raise
+    it again. Returns the path of model_params.txt (its chan_fir.txt and vco_table.txt beside it)."""
+    import fcntl
+    import hashlib
+    sd, corner, hdr = (os.environ.get(k) for k in ("SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_HEADER"))
+    if not (sd and corner and hdr and Path(hdr).is_file()):
+        return characterise(wd)
+    key = hashlib.sha256(Path(hdr).read_bytes()).hexdigest()[:12]
+    shared = Path(sd).resolve().parents[1] / "shared_char" / f"{corner}-{key}"
+    shared.mkdir(parents=True, exist_ok=True)
+    with open(shared / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        status = shared / "status"
+        if status.exists():
+            if status.read_text() == "ok":
+                print(f"# characterisation at {corner}: shared with another bench of this signoff run ({shared})",
+                      file=sys.stderr, flush=True)
+                return shared / "model_params.txt"
+            raise Fail(f"the shared characterisation at {corner} failed: {(shared / 'error').read_text()}")
+        try:
+            out = characterise(shared)
+        except Exception as e:
+            (shared / "error").write_text(f"{type(e).__name__}: {str(e)[:500]}")
+            status.write_text("fail")
+            raise
+        status.write_text("ok")
+        return out
+
 def main():
     wd = spice.workdir("model")
     try:
