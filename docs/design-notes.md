@@ -2543,6 +2543,16 @@ Failures met, cause and fix:
 
 The routed block: docs/plots/flow_logic.png (met1 blue, met2 red, met3 green, met4 violet, met5 amber).
 
+10. **CI over its 30 minutes with the flow in it** (`bash .ci/run` on a clean clone of 8b7f993, stopped at 26
+   minutes: the lane at ff, pdet_mc and the faults still to run, about 40 minutes in all). Causes: signoff reaches
+   the flow's rows last of the locked rows, so the flow began 11 minutes in and then shared the machine with the
+   ring's start-up sessions (five a corner side by side) and pdet_mc: load 13 on 8 cores, the lane at ff still
+   running after 25 minutes (1,000 CPU-s in run F); and the lane, model and pdet benches each characterised the
+   blocks at each corner (about 150 CPU-s each, nine times). Fix: `make signoff` starts the flow first, in the
+   background, niced, on 3 cores (`flow.py --prebuild`), and the bench takes its routed design when it was built
+   from the same inputs (a stamp of rtl/ and flow/; else it builds its own); the three benches at a corner share
+   one characterisation under signoff (model/characterise.py `characterise_once`).
+
 ### Figures on the pipelined logic (`python3 flow/flow.py --wd build/lead/flow_final --cores 8`, rtl/ and flow/ of
 85252cc: the logic's timing closure, pcmp_q as a two-cycle path, 20 % slew and capacitance margins)
 
