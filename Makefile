@@ -101,13 +101,13 @@ kat:
 
 # Every configuration in signoff/: the drawn equaliser's own (DRC, LVS, extraction, its boost rows, its layout
 # fault) on a layout built from source, then the lane's (every row on the extracted equaliser).
-# The logic's flow starts first, in the background (3 cores, niced: the lanes keep their cores), so that it runs
+# The logic's flow starts first, in the background (3 cores), so that it runs
 # beside every bench from the start; the flow bench takes its routed design when signoff reaches it, if built from
 # the same inputs (flow/flow.py).
 PREBUILT = $(CURDIR)/build/flow/prebuilt
 signoff:
 	sh layout/build.sh check
-	mkdir -p build/flow; nice -n 10 $(PYTHON) flow/flow.py --prebuild $(PREBUILT) --cores 3 > build/flow/prebuilt.log 2>&1 & \
+	mkdir -p build/flow; $(PYTHON) flow/flow.py --prebuild $(PREBUILT) --cores 3 > build/flow/prebuilt.log 2>&1 & \
 	rc=0; FOGRX_FLOW_PREBUILT=$(PREBUILT) signoff run signoff/fogrx_ffe.toml || rc=1; \
 	FOGRX_FLOW_PREBUILT=$(PREBUILT) signoff run signoff/fogrx.toml || rc=1; wait; exit $$rc
 

@@ -806,17 +806,20 @@ def characterise(wd):
 
 
 def characterise_once(wd):
-    """characterise(wd), except under signoff: there the lane, model and pdet benches at one corner run side by side
-    and would each characterise the same cells on the same header, so the first does it in a folder they share
-    (build/signoff/NAME/spec/shared_char/<corner>-<header's hash>, which signoff empties at each run's start) under a
-    file lock, and the others wait for it and take its model_params.txt. A failure is shared too: the others raise
+    """characterise(wd), except under signoff: there the lane and pdet benches at one corner run side by side and
+    would each characterise the same cells on the same header, so the first does it in a folder they share
+    (build/signoff/NAME/spec/shared_char/<corner>-<hash of header and netlist>, which signoff empties at each run's
+    start) under a file lock, and the other waits for it and takes its model_params.txt. Both also run their own
+    decks on signoff's netlist. The model bench characterises in its own folder: its figures rest on it. A failure is shared too: the others raise
     it again. Returns the path of model_params.txt (its chan_fir.txt and vco_table.txt beside it)."""
     import fcntl
     import hashlib
-    sd, corner, hdr = (os.environ.get(k) for k in ("SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_HEADER"))
-    if not (sd and corner and hdr and Path(hdr).is_file()):
+    sd, corner, hdr, net = (os.environ.get(k) for k in ("SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_HEADER",
+                                                          "SIGNOFF_NETLIST"))
+    if not (sd and corner and hdr and net and Path(hdr).is_file() and Path(net).is_file()):
         return characterise(wd)
-    key = hashlib.sha256(Path(hdr).read_bytes()).hexdigest()[:12]
+    # the key is the header and the netlist: benches share only a characterisation of the same circuit
+    key = hashlib.sha256(Path(hdr).read_bytes() + b"\0" + Path(net).read_bytes()).hexdigest()[:12]
     shared = Path(sd).resolve().parents[1] / "shared_char" / f"{corner}-{key}"
     shared.mkdir(parents=True, exist_ok=True)
     with open(shared / "lock", "w") as lock:
