@@ -15,7 +15,7 @@ run named shows it), **in part** (what is shown and what is not), **open** (on `
 | R4 | band search and integral range | vco bench: integral span ≥ 13.0 / 12.9 / 11.2 % (tt / ss / ff), LSB 0.058 / 0.069 / 0.046 %; the rules of the band retry and redundant search are written into the logic's description | in part: the logic bench's `rail_hi`, `rail_lo`, `rail_bound` (one band step at either rail, then lock; two steps, then band_fail) and `band_fail`; LSB 0.054 / 0.059 / 0.052 % (tt / ss / ff, vco bench) now within 0.045 to 0.06; integral span 11.98 / 13.87 / 11.38 % still below 12 % at tt and ff, out of reach with one DAC scale after three recorded attempts (pending `vco_integral_span`); the ring's drift, which the range was to cover, is now tracked by band steps (case 5, L4) |
 | R5 | proportional path on while counting | fogrx_alex gates up/dn with `pd_en` in its last gate: `python3 benches/check_alex.py` (411 checks, tt / ss / ff, pd_en low forces both low) | answered: the logic bench's check `pd_en_low_counting` (pd_en low while any count runs, in every run; `python3 benches/logic.py`) |
 | R6 | PRBS checker passes a dead lane | measurement module: alignment to the transmitted sequence counting only compared bits, with known-answer cases all zeros, all ones, deleted and repeated bit, inverted data, one flipped bit (`python3 -m pytest tests/test_measure.py`) | answered: fogrx_prbs drops sync on more than 7 equal bits; the logic bench's `dead_lane` (all-zero words never lock) and `prbs_known_answers` (zeros, ones, inverted, 1010 never in sync) (`python3 benches/logic.py`) |
-| R7 | demux-to-logic word hand-off | div5 `load` two ck periods before `wclk` (3.48 ns at tt, `python3 benches/check_demux.py`); lane: latency measured at the demux outputs and the words' margin about the wclk edge, `word_setup_ps` ≥ 3101 and `word_hold_ps` ≥ 4698 at tt, ss, ff (`bash .ci/run`, signoff run, lane) | in part: the flow's input constraints are not built |
+| R7 | demux-to-logic word hand-off | div5 `load` two ck periods before `wclk` (3.48 ns at tt, `python3 benches/check_demux.py`); lane: latency measured at the demux outputs and the words' margin about the wclk edge, `word_setup_ps` ≥ 2994.7 and `word_hold_ps` ≥ 4713.1 at tt, ss, ff (run F, signoff run, lane); the flow's SDC (flow/fogrx_logic.sdc) takes the words' input delays from them, 4.71 / 5.01 ns min / max after wclk at the pin, and the routed logic meets setup +0.299 ns and hold +0.136 ns at the slow and fast corners (run H, flow bench) | answered |
 | R8 | ck0 carrying every clock load | fifth buffer `ckw` for div5 and demuxes; vco bench phase spacing at the lane's real loads 0.0083 / 0.0104 / 0.0056 UI (tt / ss / ff) | answered |
 | R9 | budget arithmetic | lane: energy 9.36 pJ/bit at tt (8.66 ss, 10.08 ff) and latency 14.34 / 14.50 / 14.18 UI (`bash .ci/run`, signoff run, lane); the blocks draw 6.5 mA at tt against the plan's 18.4 | answered |
 | R10 | verification cost | each bench prints `cpu_s`; corners side by side in `signoff run`; run E: the whole of CI 27 minutes wall (spec part 1290 s, faults 274 s); lane 822 to 1007 CPU-s a corner, vco_start 666 to 896 | answered for CI's wall; the lane's and vco_start's own costs are pending (`lane_cost`, `vco_bench_cost`) |
