@@ -22,7 +22,7 @@ Links" (Lee and Choi): the boost is trained by comparing the equaliser's power w
 
 ## Results
 
-Run **H**: `bash .ci/run` on a clean clone of commit 1dd7002 (`make test`: pytest, the layout built, `signoff run signoff/fogrx_ffe.toml`, then `signoff run signoff/fogrx.toml`, three corners side by side on 8 cores, the logic's flow started first in the background). CI_H_SENTENCE In run H the model bench's rows (lock, model errors, jitter tolerance) were **not measured**: the bench took a characterisation shared with the lane and pdet benches, and signoff refuses figures from a bench that never read its own netlist; cc31c80 gives the model bench its own characterisation again. The figures beside them are the same bench's own output in run H
+Run **H**: `bash .ci/run` on a clean clone of commit 1dd7002 (`make test`: pytest, the layout built, `signoff run signoff/fogrx_ffe.toml`, then `signoff run signoff/fogrx.toml`, three corners side by side on 8 cores, the logic's flow started first in the background). The whole of CI took **47 minutes wall** (2817 s), over its 30 minutes: the logic's flow ran niced and became the tail, and a second signoff run (the release run) shared the machine for its last 20 minutes. `signoff/fogrx_ffe.toml`: SIGNOFF PASS. `signoff/fogrx.toml`: **SIGNOFF FAIL**, on the three model rows below and two faults: `logic_prbs_sync`'s patch no longer applied to the pipelined fogrx_prbs (rewritten in cda9ac6; on a clean clone the logic bench then fails 2 of 33 checks), and `vco_band_leg_model` could catch nothing while lock_time failed without it. These fixes were not rerun through CI. In run H the model bench's rows (lock, model errors, jitter tolerance) were **not measured**: the bench took a characterisation shared with the lane and pdet benches, and signoff refuses figures from a bench that never read its own netlist; cc31c80 gives the model bench its own characterisation again. The figures beside them are the same bench's own output in run H
 (its command.log), which signoff did not take.
 
 The equaliser is **drawn** (`layout/fogrx_ffe.tcl`): every bench that holds it (eq, lane, model, pdet, pdet_mc)
@@ -206,7 +206,7 @@ row latency, met on the schematic: 14.792 UI (at most 24) at ss
 `docs/signoff-values/` on a clean clone:
 
 ```
-DATASHEET_LINE
+datasheet: wrote docs/datasheet.md from build/signoff/{fogrx,fogrx_ffe} (the last signoff run; snapshot docs/signoff-values/ refreshed)
 ```
 
 **`make sweeps`** (outside CI, `JOBS=8` workers, `SWEEP=phases|model|bathtub` for one): the lane from 8 start

@@ -16,9 +16,9 @@ Supply 1.71 to 1.89 V, junction -40 to 125 °C, at the corners of signoff/fogrx.
 
 ## Rows
 
-### fogrx (verdict OPEN)
+### fogrx (verdict FAIL)
 
-Run: commit d12f3146773ca1d288cb3ec0fdbf61db1bf13ebf, `signoff run signoff/fogrx.toml` in a clone of that commit (snapshot docs/signoff-values/fogrx.csv). Figures at each corner as signoff recorded them; '-' where the row is not judged at that corner.
+Run: commit 1dd7002e088b1017468ea77718dad07684fa81ec, `signoff run signoff/fogrx.toml` in a clone of that commit (snapshot docs/signoff-values/fogrx.csv). Figures at each corner as signoff recorded them; '-' where the row is not judged at that corner.
 
 View: **extracted** = the bench simulates the drawn equaliser's extraction (every bench holding fogrx_ffe) and the other blocks' schematics; **schematic** = no drawn block in the bench; **model** = the real-number model with rtl/ closed around it; **RTL** = the logic's bench.
 
@@ -35,23 +35,23 @@ View: **extracted** = the bench simulates the drawn equaliser's extraction (ever
 | vco_overlap | smallest overlap of two adjacent bands over the integral code's range, as a share of 625 MHz: the bands overlap | ≥ 1 | % | 7.01294 | 8.13664 | 6.96625 | met | schematic | specification (locked) |
 | lane_bits | bits compared with the PRBS at the demultiplexer's words, after 40 UI of settling | ≥ 127 | bits | 140 | 140 | 140 | met | extracted | specification (locked) |
 | lane_errors | errors in those bits, pad to word | ≤ 0 | bits | 0 | 0 | 0 | met | extracted | specification (locked) |
-| eye_height | inner eye height at the equaliser output over the checked bits (specified at the slow corner, extracted) | ≥ 60 | mVppd | 149.43 | 159.39 | 124.6 | met | extracted | specification (locked) |
+| eye_height | inner eye height at the equaliser output over the checked bits (specified at the slow corner, extracted) | ≥ 60 | mVppd | 149.44 | 159.39 | 124.6 | met | extracted | specification (locked) |
 | eye_width | eye width at the equaliser output at the zero-volt differential threshold (specified at the slow corner, extracted) | ≥ 0.5 | UI | 0.891 | 0.891 | 0.922 | met | extracted | specification (locked) |
-| latency | from a bit at the pad to its word at the demultiplexer output, when it is the word's first bit | ≤ 24 | UI | 14.567 | 14.792 | 14.418 | met | extracted | specification (locked) |
-| latency_16ui | stretch: the same latency within 16 UI | ≤ 16 | UI | 14.567 | 14.792 | 14.418 | stretch met | extracted | specification (locked) |
-| energy | the whole lane's supply energy, VCO and reference current included, over the checked bits (the specification states the energy at the typical corner) | ≤ 45 | pJ/bit | 8.826 | - | - | met | extracted | specification (locked) |
+| latency | from a bit at the pad to its word at the demultiplexer output, when it is the word's first bit | ≤ 24 | UI | 14.573 | 14.792 | 14.418 | met | extracted | specification (locked) |
+| latency_16ui | stretch: the same latency within 16 UI | ≤ 16 | UI | 14.573 | 14.792 | 14.418 | stretch met | extracted | specification (locked) |
+| energy | the whole lane's supply energy, VCO and reference current included, over the checked bits (the specification states the energy at the typical corner) | ≤ 45 | pJ/bit | 8.822 | - | - | met | extracted | specification (locked) |
 | model_eye_height | the model's eye height against the transistors', at the same corner, as \|model - transistors\| / transistors | ≤ 20 | % | 0.5 | 0.93 | 0.05 | met | extracted | specification (locked) |
 | model_eye_width | the model's eye width against the transistors', at the same corner | ≤ 20 | % | 0 | 0 | 0 | met | extracted | specification (locked) |
 | pdet_agrees | of the trained boost code and the code below it, those where the transistors' power comparison over one 500 ns window decides otherwise than the model: hold at the trained code, step up below it | ≤ 0 | codes | 0 | 0 | 0 | met | extracted | specification (locked) |
-| lock_time | reset to lock (band, boost, phase lock and a clean PRBS check), the worse of +200 ppm and -200 ppm | ≤ 20 | us | 14.324 | 14.324 | 14.324 | met | model | specification (locked) |
-| model_errors | PRBS errors in the model after lock, over at least 1000 bits at each frequency offset | ≤ 0 | bits | 0 | 0 | 0 | met | model | specification (locked) |
-| jtol | stretch: sinusoidal jitter tolerance at 1 MHz, estimated at a BER of 1e-12 with the stated noise and jitter | ≥ 0.3 | UIpp | 4.8 | 4.8 | 6.4 | stretch met | model | specification (locked) |
+| lock_time | reset to lock (band, boost, phase lock and a clean PRBS check), the worse of +200 ppm and -200 ppm | ≤ 20 | us | - | - | - | not measured | model | specification (locked) |
+| model_errors | PRBS errors in the model after lock, over at least 1000 bits at each frequency offset | ≤ 0 | bits | - | - | - | not measured | model | specification (locked) |
+| jtol | stretch: sinusoidal jitter tolerance at 1 MHz, estimated at a BER of 1e-12 with the stated noise and jitter | ≥ 0.3 | UIpp | - | - | - | not measured | model | specification (locked) |
 | logic_failures | failed checks in the logic's bench (digital logic judged in RTL around the model's typical-corner lane (tests/cases/model_params_tt.txt); its process corners are the flow's) | ≤ 0 | checks | 0 | 0 | 0 | met | RTL | specification (locked) |
-| logic_checks | checks that the logic's bench ran and judged (digital logic judged in RTL around the model's typical-corner lane (tests/cases/model_params_tt.txt); its process corners are the flow's) | ≥ 12 | checks | 28 | 28 | 28 | met | RTL | specification (locked) |
-| flow_setup | worst setup slack of the routed logic at its slow corner, 125 MHz (standard cells at the flow's slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty, both in every run) | ≥ 0 | ns | - | - | - | not measured | routed logic | specification (locked) |
-| flow_hold | worst hold slack of the routed logic at its fast corner (standard cells at the flow's slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty, both in every run) | ≥ 0 | ns | - | - | - | not measured | routed logic | specification (locked) |
-| flow_drc | design-rule errors in the routed logic (standard cells at the flow's slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty, both in every run) | ≤ 0 | errors | - | - | - | not measured | routed logic | specification (locked) |
-| flow_electrical | slew, capacitance and fanout violations in the routed logic (standard cells at the flow's slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty, both in every run) | ≤ 0 | violations | - | - | - | not measured | routed logic | specification (locked) |
+| logic_checks | checks that the logic's bench ran and judged (digital logic judged in RTL around the model's typical-corner lane (tests/cases/model_params_tt.txt); its process corners are the flow's) | ≥ 12 | checks | 33 | 33 | 33 | met | RTL | specification (locked) |
+| flow_setup | worst setup slack of the routed logic at its slow corner, 125 MHz (standard cells at the flow's slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty, both in every run) | ≥ 0 | ns | 0.2989 | 0.2989 | 0.2989 | met | routed logic | specification (locked) |
+| flow_hold | worst hold slack of the routed logic at its fast corner (standard cells at the flow's slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty, both in every run) | ≥ 0 | ns | 0.1364 | 0.1364 | 0.1364 | met | routed logic | specification (locked) |
+| flow_drc | design-rule errors in the routed logic (standard cells at the flow's slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty, both in every run) | ≤ 0 | errors | 0 | 0 | 0 | met | routed logic | specification (locked) |
+| flow_electrical | slew, capacitance and fanout violations in the routed logic (standard cells at the flow's slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty, both in every run) | ≤ 0 | violations | 0 | 0 | 0 | met | routed logic | specification (locked) |
 | edge_pairing | edge samples in the lane's words that differ from two equal data neighbours: e[i] paired with d[i] and d[i+1] | ≤ 0 | bits | 0 | 0 | 0 | met | extracted | project |
 | ffe_compression | the equaliser's worst compression over the 8 codes at 625 MHz and 800 mVppd at the pads, loaded as in the lane | ≤ 1 | dB | 0.5063 | 0.4908 | 0.5003 | met | extracted | project |
 | vco_startup | worst time from vdd at 90 % to the ring running at full swing and steady period, from a supply ramp with no .ic (nominal and mismatch seeds 1 to 4) | ≤ 200 | ns | 148.715 | 158.43 | 134.27 | met | schematic | project |
@@ -62,12 +62,12 @@ View: **extracted** = the bench simulates the drawn equaliser's extraction (ever
 | replay_vote_sign | words where fogrx_cdr's period votes disagree in sign with the transistor alex's up/dn over the same periods | ≤ 0 | words | 0 | 0 | 0 | met | extracted | project |
 | replay_prbs | errors counted by fogrx_prbs's checker on the lane's words | ≤ 0 | bits | 0 | 0 | 0 | met | extracted | project |
 | lane_codes_trained | the lane runs on the codes the logic found on the model at this corner (no stand-in) | ≥ 1 | 1 = yes | 1 | 1 | 1 | met | extracted | project |
-| start_phase | the first ck0 edges against the bit centres when the data arrives (architecture: at most 0.25 UI) | ≤ 0.25 | UI | 0.028 | 0.047 | 0.082 | met | extracted | project |
-| f_residual | the ring's frequency in the lane on the model's codes against 625 MHz, measured and not corrected (design review R1: residual at most 0.1 %) | ≥ -0.1 and ≤ 0.1 | % | 0.072 | 0.084 | -0.048 | met | extracted | project |
+| start_phase | the first ck0 edges against the bit centres when the data arrives (architecture: at most 0.25 UI) | ≤ 0.25 | UI | 0.029 | 0.047 | 0.082 | met | extracted | project |
+| f_residual | the ring's frequency in the lane on the model's codes against 625 MHz, measured and not corrected (design review R1: residual at most 0.1 %) | ≥ -0.1 and ≤ 0.1 | % | 0.015 | 0.084 | -0.048 | met | extracted | project |
 
 ### fogrx_ffe (verdict PASS)
 
-Run: commit d12f3146773ca1d288cb3ec0fdbf61db1bf13ebf, `signoff run signoff/fogrx_ffe.toml` in a clone of that commit (snapshot docs/signoff-values/fogrx_ffe.csv). Figures at each corner as signoff recorded them; '-' where the row is not judged at that corner.
+Run: commit 1dd7002e088b1017468ea77718dad07684fa81ec, `signoff run signoff/fogrx_ffe.toml` in a clone of that commit (snapshot docs/signoff-values/fogrx_ffe.csv). Figures at each corner as signoff recorded them; '-' where the row is not judged at that corner.
 
 | row | about | limit | unit | tt | ss | ff | status | view | source |
 |---|---|---|---|---|---|---|---|---|---|
@@ -135,7 +135,7 @@ The lane bench's mean vdd current over the checked bits (the reference current i
 
 | corner | vdd (V) | idd (mA) | power (mW, derived) | energy (pJ/bit) |
 |---|---|---|---|---|
-| tt | 1.8 | 6.129 | 11.03 | 8.826 |
+| tt | 1.8 | 6.126 | 11.03 | 8.822 |
 | ss | 1.71 | 5.979 | 10.22 | 8.179 |
 | ff | 1.89 | 6.281 | 11.87 | 9.497 |
 
@@ -146,8 +146,8 @@ The architecture's per-block current budgets are plans, not measurements, and ar
 | block | area (µm²) | note |
 |---|---|---|
 | fogrx_ffe, drawn | 7249.44 | signoff's fogrx_ffe.area_um2 (fogrx_ffe run); 799.431 fF of extracted wiring |
-| fogrx_logic, routed | not yet measured | the OpenROAD flow has not run in this snapshot |
-| fogrx_logic, synthesised | 24417.2 | Yosys on sky130_fd_sc_hd before placement, 2562 cells (logic bench); not a layout area |
+| fogrx_logic, routed | 40910.5 | OpenROAD flow on sky130hd, 4055 cells |
+| fogrx_logic, synthesised | 32766.4 | Yosys on sky130_fd_sc_hd before placement, 3104 cells (logic bench); not a layout area |
 | the other blocks | not drawn | schematics only |
 
 ## Plots
@@ -169,7 +169,7 @@ The architecture's per-block current budgets are plans, not measurements, and ar
 
 ## The run against these sources
 
-- Files of cells, benches, model, rtl, tb, layout, flow, signoff, tests changed since the run's commit d12f314 (`git diff d12f314 HEAD` where this page was written): benches/lane.py, benches/logic.py, benches/spice.py, benches/sweeps.py, benches/vco.py, cells/fogrx_vco.spice, flow/config.mk, flow/flow.py, flow/fogrx_logic.sdc, flow/post_cts.tcl, model/budget.py, model/fogrx_model_top.sv, model/params.md, model/train.py, rtl/README.md, rtl/fogrx_cdr.sv, rtl/fogrx_logic.sv, rtl/fogrx_regs.sv, rtl/fogrx_seq.sv, signoff/fogrx.toml, signoff/pending, tb/fogrx_cdr_tb.sv, tb/fogrx_logic_tb.sv, tb/fogrx_train_tb.sv, tests/cases/nf_binning.sp, tests/test_nf_binning.py.
+- Files of cells, benches, model, rtl, tb, layout, flow, signoff, tests changed since the run's commit 1dd7002 (`git diff 1dd7002 HEAD` where this page was written): benches/model.py, model/characterise.py, signoff/pending, tests/faults/logic_prbs_sync.patch.
 - Build outputs the fogrx run read (built in its clone, not committed): build/extracted/fogrx_ffe_merged.spice, build/layout/fogrx_ffe.gds.
 - Build outputs the fogrx_ffe run read (built in its clone, not committed): build/extracted/fogrx_ffe_merged.spice, build/layout/fogrx_ffe.gds.
 
@@ -177,10 +177,9 @@ The architecture's per-block current budgets are plans, not measurements, and ar
 
 signoff/pending as it stands (each key, then its reason):
 
-- `fogrx:spec:flow_setup` not met yet: setup slack -4.18 ns at the flow's slow corner (ss_100C_1v60, 5 % derate, 8 ns), 126 endpoints in fogrx_cdr, fogrx_prbs and fogrx_seq (`python3 flow/flow.py` on rtl/ of c64ac72; design notes, the logic's flow, failure 6); the RTL is being pipelined
-- `lane_cost` out of reach (architecture, Cost: the transistor lane costs about a CPU second a simulated UI; design review L5, whose ask, CI within 30 minutes, is met): best 540 / 460 / 749 CPU-s for the lane's 197-UI transient at tt / ss / ff, 2.7 / 2.3 / 3.8 CPU-s a UI (whole bench 849 / 745 / 999 CPU-s; run F: bash .ci/run on a clean clone of d12f314). Attempts (design notes, 'The lane and its bench' and the blocks' cost cuts): 1) a 20 ps maximum step and one transient a corner from the trained state, KLU (first cut 1328 / 1435 / 1816 CPU-s a corner); 2) clocked-CMOS cuts of the four demuxes, div5 and alex (188, 84, 230 transistors to 130, 54, 130); 3) the front end's settling run on the samplers' input capacitance, the channel by overlap-add, the codes' characterisation 45 % cheaper. Why: about 1,150 kit transistors at the 20 ps step the samplers' and demuxes' edges need; a CPU second a UI needs about a third of either
+- `lane_cost` out of reach (architecture, Cost: the transistor lane costs about a CPU second a simulated UI; design review L5, whose ask, CI within 30 minutes, is met): best 540 / 460 / 749 CPU-s for the lane's 197-UI transient at tt / ss / ff, 2.7 / 2.3 / 3.8 CPU-s a UI (whole bench 849 / 745 / 999 CPU-s; run F: bash .ci/run on a clean clone of d12f314; 560 / 492 / 752 and 946 / 891 / 1094 in run H on 1dd7002, the machine more loaded). Attempts (design notes, 'The lane and its bench' and the blocks' cost cuts): 1) a 20 ps maximum step and one transient a corner from the trained state, KLU (first cut 1328 / 1435 / 1816 CPU-s a corner); 2) clocked-CMOS cuts of the four demuxes, div5 and alex (188, 84, 230 transistors to 130, 54, 130); 3) the front end's settling run on the samplers' input capacitance, the channel by overlap-add, the codes' characterisation 45 % cheaper. Why: about 1,150 kit transistors at the 20 ps step the samplers' and demuxes' edges need; a CPU second a UI needs about a third of either
 - `vco_kp_crossed` out of reach with this ring (design review L3): Kp is 2.04 to 2.40 % at tt, ss, ff, ss_rclow and ff_rchigh but 1.31 / 1.25 % (up / dn) at ss_cold and 3.35 / 3.21 % at ff_hot_lv (vco bench at the crossings, design notes 'fogrx_vco and fogrx_ckbuf', second cut). Attempts (same notes, failures 1 and 2): 1) per-node Kp fingers beside each starving source (0.77 % at tt); 2) legs on the sinks ns only (0.03 %); 3) starving device at the output, switch at the rail (1.1 / 1.75 % and slower); 4) starving devices 2 and 4 times smaller (extra zero crossings); kept: legs on the summing node ps at I_sum/59. Why: the ring's frequency follows its control current as I_sum^0.75 at ss_cold and I_sum^1.9 at ff_hot_lv, a Kp spread of 2.7 times against the window's 1.33; a ring whose edges are set by the starved current alone is the next design, not a resize
 - `vco_integral_span` out of reach with one DAC scale (architecture, fogrx_vco: span >= 12 % of 625 MHz in every band, LSB 0.045 to 0.06 %): smallest span 11.95 / 13.87 / 11.43 % at tt / ss / ff (vco bench, run F: bash .ci/run on a clean clone of d12f314). Attempts (design notes 'fogrx_vco and fogrx_ckbuf', failure 3): 1) a fixed LSB current from ib (ss / ff span ratio 1.44); 2) an LSB proportional to I_sum (worst ratio over bands and corners 1.30, ff band 0 16.0 % at D = 137); 3) the mix kept, 2.5 uA fixed plus I_sum/13 (ratio 1.32). Why: the window allows a span ratio of 1.28 over the corners (same notes); span >= 12 % everywhere puts ss's LSB at 0.062 %. The ring's f per uA differs by corner (hot ss fast, cold ff slow), the cause of the drift too
 - `ffe_output_offset` open, not out of reach (the plan has no budget for the equaliser's own offset: the 5 mV 3-sigma row is the sampler's, met): the ffe's output offset under the kit's mismatch is 9.19 / 8.79 mV rms at codes 0 / 7 (tt, 32 draws a code; docs/attempts/ffe_output_offset), 27.6 mV of the about 30 mV 3-sigma of threshold error that the eye tolerates at 0.6 UI. Attempts (docs/attempts/ffe_output_offset-1..3, scratch cells at tt): 1) flat pair and loads at 4x area: 4.73 / 7.72 mV rms; 2) the boost sub-pairs at 4x too: 4.51 / 4.36 mV rms, the pad capacitance 134 to 275 fF; 3) a 5-bit output trim: 0.47 / 0.40 mV rms after an ideal search, eq rows unchanged. Not built: the trim needs five bits on the drawn fogrx_ffe and a search in the logic (its detector, rising against falling edge samples, resolves 2 mV in the model); the lane meets its errors and eye rows without it
-- `la_swing_below_plan` unmet, not out of reach (architecture and docs/interfaces.md, the la's output 300 to 450 mVppd): the limiter's output is alpha (0.904) times the equaliser's long-run level, 0.171 / 0.190 / 0.146 Vppd at tt / ss / ff (lane bench fe_settled_la_vppd, run F: bash .ci/run on a clean clone of d12f314). Attempts (docs/attempts/la_swing_below_plan-1..3): 1) the ffe's loads to the 1.2 V CM floor: +0.75 dB (0.160 Vppd at ff); 2) alpha about 2 at the output with the comparison's limiter input divided by 0.454 (model: same codes, 0 errors, same eye); 3) fogrx_la's copy divider at 0.3844: alpha 1.96 to 2.00 at tt, ss, ff (check_la), 0.32 to 0.42 Vppd projected. Not built: the divider on the squarer's limiter input and the lane on it; with alpha held by the power comparison the window is out of reach (+4 to +6 dB of ffe gain needed). The samplers do not need the window (10 mV in 274 ps at ss): the lane meets its rows at the present swing
-- `cdr_dither` out of reach within the Kp window (architecture, CDR budget: dither about 2 Kp (delay + 1) <= 0.15 UIpp; the project's rows kp_up / kp_dn hold Kp at 1.8 to 2.4 %): lane bench lock_phase_pp_ui 0.164 / 0.195 / 0.209 UIpp at tt / ss / ff (run F: bash .ci/run on a clean clone of d12f314). Attempts (docs/attempts/cdr_dither-1..3): 1) the model with Kp and the loop delay swept (the delay, about 1.2 ring periods, is not where the spread comes from); 2) transistor lanes at ff with Kp 2.40, 1.87 and 1.28 %: 0.182, 0.176, 0.115 UIpp, 0 errors; 3) the model with each edge's vote held half a period (only rescales Kp). Best 0.176 UIpp within the window. Why: PRBS7 votes on 75 % of periods and like votes run with the pattern, so the phase random-walks about four vote steps (2 Kp UI each) over the 127 checked UI, not the two of the formula's limit cycle; 0.15 UIpp needs Kp of 1.2 to 1.35 %, below the window
+- `la_swing_below_plan` unmet, not out of reach (architecture and docs/interfaces.md, the la's output 300 to 450 mVppd): the limiter's output is alpha (0.904) times the equaliser's long-run level, 0.171 / 0.190 / 0.146 Vppd at tt / ss / ff (lane bench fe_settled_la_vppd, run H: bash .ci/run on a clean clone of 1dd7002). Attempts (docs/attempts/la_swing_below_plan-1..3): 1) the ffe's loads to the 1.2 V CM floor: +0.75 dB (0.160 Vppd at ff); 2) alpha about 2 at the output with the comparison's limiter input divided by 0.454 (model: same codes, 0 errors, same eye); 3) fogrx_la's copy divider at 0.3844: alpha 1.96 to 2.00 at tt, ss, ff (check_la), 0.32 to 0.42 Vppd projected. Not built: the divider on the squarer's limiter input and the lane on it; with alpha held by the power comparison the window is out of reach (+4 to +6 dB of ffe gain needed). The samplers do not need the window (10 mV in 274 ps at ss): the lane meets its rows at the present swing
+- `cdr_dither` out of reach within the Kp window (architecture, CDR budget: dither about 2 Kp (delay + 1) <= 0.15 UIpp; the project's rows kp_up / kp_dn hold Kp at 1.8 to 2.4 %): lane bench lock_phase_pp_ui 0.204 / 0.195 / 0.209 UIpp at tt / ss / ff (run H: bash .ci/run on a clean clone of 1dd7002; 0.164 at tt in run F, one 127-UI window of a random walk). Attempts (docs/attempts/cdr_dither-1..3): 1) the model with Kp and the loop delay swept (the delay, about 1.2 ring periods, is not where the spread comes from); 2) transistor lanes at ff with Kp 2.40, 1.87 and 1.28 %: 0.182, 0.176, 0.115 UIpp, 0 errors; 3) the model with each edge's vote held half a period (only rescales Kp). Best 0.176 UIpp within the window. Why: PRBS7 votes on 75 % of periods and like votes run with the pattern, so the phase random-walks about four vote steps (2 Kp UI each) over the 127 checked UI, not the two of the formula's limit cycle; 0.15 UIpp needs Kp of 1.2 to 1.35 %, below the window
