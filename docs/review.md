@@ -18,7 +18,7 @@ run named shows it), **in part** (what is shown and what is not), **open** (on `
 | R7 | demux-to-logic word hand-off | div5 `load` two ck periods before `wclk` (3.48 ns at tt, `python3 benches/check_demux.py`); lane: latency measured at the demux outputs and the words' margin about the wclk edge, `word_setup_ps` ≥ 2994.7 and `word_hold_ps` ≥ 4713.1 at tt, ss, ff (run F, signoff run, lane); the flow's SDC (flow/fogrx_logic.sdc) takes the words' input delays from them, 4.71 / 5.01 ns min / max after wclk at the pin, and the routed logic meets setup +0.299 ns and hold +0.136 ns at the slow and fast corners (run H, flow bench) | answered |
 | R8 | ck0 carrying every clock load | fifth buffer `ckw` for div5 and demuxes; vco bench phase spacing at the lane's real loads 0.0083 / 0.0104 / 0.0056 UI (tt / ss / ff) | answered |
 | R9 | budget arithmetic | lane: energy 9.36 pJ/bit at tt (8.66 ss, 10.08 ff) and latency 14.34 / 14.50 / 14.18 UI (`bash .ci/run`, signoff run, lane); the blocks draw 6.5 mA at tt against the plan's 18.4 | answered |
-| R10 | verification cost | each bench prints `cpu_s`; corners side by side in `signoff run`; run E: the whole of CI 27 minutes wall (spec part 1290 s, faults 274 s); lane 822 to 1007 CPU-s a corner, vco_start 666 to 896 | answered for CI's wall; the lane's and vco_start's own costs are pending (`lane_cost`, `vco_bench_cost`) |
+| R10 | verification cost | each bench prints `cpu_s`; corners side by side in `signoff run`; run E: the whole of CI 27 minutes wall (spec part 1290 s, faults 274 s); lane 822 to 1007 CPU-s a corner, vco_start 666 to 896 | in part: CI within its time without the flow (run E, 27 minutes); 47 minutes in run H with the flow (pending `ci_wall`); the lane's own cost pending (`lane_cost`) |
 
 ## Second review of the plan (cases found by reading the plan)
 
@@ -42,7 +42,7 @@ benches/<bench>.py` outside signoff, each at one corner, named in the design not
 | L2 | the power comparison cannot resolve adjacent codes | one squarer time-shared within each window (fogrx_sqr), two holds, a 5-bit trim and a StrongARM (fogrx_pcmp); the window now 64 refclk cycles with hold A taken 380 UI (three PRBS7 periods less one UI) before the comparator fires, so the pattern's ripple cancels in calibration, and a settling window before the trim search (design notes, the time-shared comparison); the pdet bench runs the trim search and the whole boost search from code 0 on the extracted equaliser: 0 disagreements at tt, ss and ff, trim 16 at every corner; residual after the trim 0.020 to 0.060 of a step over 8 seeds at tt (rows `pdet_agrees`, `pdet_resid`; run D); training at ff now holds boost 4 (eye 124.6 mVppd) | answered; the boost decision's margin still moves 1 to 5 mV with the pattern's phase (at tt code 3 the model's margin is +0.22 mV; the schematic equaliser gave one disagreement there, `CORNER=tt python3 benches/pdet.py`); the trim stays one-sided, 0 to +1 LSB, inside the residual row (design notes, the time-shared comparison, item 21) |
 | L3 | Kp falls to 1.2 % at slow transistors, cold and low supply | Kp as a switched fraction (1/59) of a copy of the control current, runs sized from a measured period (vco bench): 2.16 / 2.13, 2.11 / 2.04, 2.35 / 2.31 % up / dn at tt / ss / ff; rows `kp_up`, `kp_dn` | in part: 1.31 / 1.25 % at ss_cold and 3.35 / 3.21 % at ff_hot_lv, out of reach with this ring after four recorded attempts (pending `vco_kp_crossed`): the ring's f goes as I_sum^0.75 to I_sum^1.9 over the crossings |
 | L4 | drift and supply sensitivity exceed the integral range | band tracking in fogrx_cdr (design notes, the logic, 'Band tracking (design review L4)'): after lock, icode at ≥ 240 (≤ 15) for 16 words steps the band toward that rail and moves icode back by the band step, tabulated from the ring's current ratios (within −3.9 / +2.7 codes of the vco bench's tables), in one word; the model holds lock with 0 errors from 27 °C to 125 °C and to −40 °C at 5 °C/µs, then ±30 mV, with tt, ss and ff characterisations and with the worst measured drift (0.26 %/°C, 0.32 /V): 1 to 3 hops each way, the ring's code frequency stepping at most 0.23 % at a hop (`python3 model/train.py --params FILE --drift`); logic bench checks `drift_hot`, `drift_cold`, the read-back after hops and no hop in the other runs | answered on the model; a hop on transistors is not simulated |
-| L5 | the lane costs six times its budget | one lane transient a corner, KLU, the front end's settling run on the samplers' input capacitance; the model's characterisation 45 % cheaper, the channel model 3.5x cheaper, the logic bench 293 → 58 to 68 CPU-s, the VCO table 131 → 56 CPU-s at tt, the extracted equaliser's fingers merged (eq bench 64 → 23 CPU-s), the ring's start-up its own bench with its five sessions side by side, so that a band fault reruns only the bands; each bench prints `cpu_s`; run E (`bash .ci/run` on a clean clone of 1f0e8af): the whole of CI, both configurations, every corner and fault, the layout built, 27 minutes wall (1628 s) on 8 cores | answered (CI within 30 minutes); the lane itself costs 745 to 999 CPU-s a corner (run F), its transient 2.3 to 3.8 CPU-s a UI against the architecture's one, out of reach after three recorded attempts (pending `lane_cost`) |
+| L5 | the lane costs six times its budget | one lane transient a corner, KLU, the front end's settling run on the samplers' input capacitance; the model's characterisation 45 % cheaper, the channel model 3.5x cheaper, the logic bench 293 → 58 to 68 CPU-s, the VCO table 131 → 56 CPU-s at tt, the extracted equaliser's fingers merged (eq bench 64 → 23 CPU-s), the ring's start-up its own bench with its five sessions side by side, so that a band fault reruns only the bands; each bench prints `cpu_s`; run E (`bash .ci/run` on a clean clone of 1f0e8af): the whole of CI, both configurations, every corner and fault, the layout built, 27 minutes wall (1628 s) on 8 cores | in part: CI took 47 minutes in run H with the logic's flow in it (pending `ci_wall`); 27 minutes in run E without it; the lane itself costs 745 to 999 CPU-s a corner (run F), its transient 2.3 to 3.8 CPU-s a UI against the architecture's one, out of reach after three recorded attempts (pending `lane_cost`) |
 | L6 | the equaliser's compression is measured where the boost branch is off | eq bench: compression per code from a 625 MHz sine at 800 mVppd at the pads, loaded as in the lane; the boost branch as three degenerated sub-pairs: `compression_max_db` 0.51 / 0.49 / 0.50 on the extracted equaliser (tt / ss / ff, run D); the model's ffe fitted per code to the ac and large-signal runs; row `ffe_compression` | answered |
 | L7 | an integral-code carry kicks the DAC's gate line | current-steering integral legs behind cascodes, minimum steering switches and a dump diode at ps's level; the vco bench steps icode 127 → 128 → 127 in one transient: the gate line nir does not move, the carry settles within 2.2 to 2.8 ns, and what is left is one ring period 0.78 / 0.78 / 1.33 % fast (tt / ss / ff, run F) from the switches' channel charge on the summing node, about 0.016 UI of phase, less than one proportional step (2 Kp UI = 0.04 UI) | answered: the gate line no longer kicks; the one-period kick on the summing node is recorded (design notes, fogrx_vco, failure 5) |
 | L8 | the lane starts locked by the bench's own corrections | the lane takes the logic's codes from the model at its corner unchanged (`codes_trained` = 1 at every corner), no icode correction; the VCO table at the lane's measured clock loads; `pd_en` held low until the data reaches the pad (before it the samplers' votes on a near-zero input pulled the ring); `f_residual_pct` 0.072 / 0.084 / −0.048 % (tt / ss / ff, run D), row `f_residual` (±0.1 %); model eye against the transistors' within 0.93 % | answered; at the lane's 20 ps step the ring reads 0.1 to 0.3 % off its frequency at a 2 to 5 ps step, which the table shares (design notes, the lane) |
