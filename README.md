@@ -22,7 +22,17 @@ Links" (Lee and Choi): the boost is trained by comparing the equaliser's power w
 
 ## Results
 
-Run **H**: `bash .ci/run` on a clean clone of commit 1dd7002 (`make test`: pytest, the layout built, `signoff run signoff/fogrx_ffe.toml`, then `signoff run signoff/fogrx.toml`, three corners side by side on 8 cores, the logic's flow started first in the background). The whole of CI took **47 minutes wall** (2817 s), over its 30 minutes: the logic's flow ran niced and became the tail, and a second signoff run (the release run) shared the machine for its last 20 minutes. `signoff/fogrx_ffe.toml`: SIGNOFF PASS. `signoff/fogrx.toml`: **SIGNOFF FAIL**, on the three model rows below and two faults: `logic_prbs_sync`'s patch no longer applied to the pipelined fogrx_prbs (rewritten in cda9ac6; on a clean clone the logic bench then fails 2 of 33 checks), and `vco_band_leg_model` could catch nothing while lock_time failed without it. These fixes were not rerun through CI. In run H the model bench's rows (lock, model errors, jitter tolerance) were **not measured**: the bench took a characterisation shared with the lane and pdet benches, and signoff refuses figures from a bench that never read its own netlist; cc31c80 gives the model bench its own characterisation again. The figures beside them are the same bench's own output in run H
+Run **H**: `bash .ci/run` on a clean clone of commit 1dd7002 (`make test`: pytest, the layout built, `signoff run
+signoff/fogrx_ffe.toml`, then `signoff run signoff/fogrx.toml`, three corners side by side on 8 cores, the logic's
+flow started first in the background). The whole of CI took **47 minutes wall** (2817 s), over its 30 minutes: the
+logic's flow ran niced and became the tail, and a second signoff run (the release run) shared the machine for its last
+20 minutes. `signoff/fogrx_ffe.toml`: SIGNOFF PASS. `signoff/fogrx.toml`: **SIGNOFF FAIL**, on the three model rows
+below and two faults: `logic_prbs_sync`'s patch no longer applied to the pipelined fogrx_prbs (rewritten in cda9ac6;
+on a clean clone the logic bench then fails 2 of 33 checks), and `vco_band_leg_model` could catch nothing while
+lock_time failed without it. These fixes were not rerun through CI. In run H the model bench's rows (lock, model
+errors, jitter tolerance) were **not measured**: the bench took a characterisation shared with the lane and pdet
+benches, and signoff refuses figures from a bench that never read its own netlist; cc31c80 gives the model bench its
+own characterisation again. The figures beside them are the same bench's own output in run H
 (its command.log), which signoff did not take.
 
 The equaliser is **drawn** (`layout/fogrx_ffe.tcl`): every bench that holds it (eq, lane, model, pdet, pdet_mc)
@@ -80,14 +90,26 @@ extracted against 18.67 / 19.62 / 17.26 dB on the schematic (`signoff sim signof
 and without `--schematic`). The eye at ss: 159.4 mVppd / 0.891 UI on the extraction (run F) against
 168.3 mVppd / 0.906 UI on the schematic (`CORNER=ss python3 benches/lane.py` on commit 66fe4fe).
 
-**The logic, routed** (`python3 flow/flow.py`, design notes "The logic's flow"): setup slack +0.299 ns (slow corner; fast +2.542), hold +0.136 ns (fast; slow +0.306), DRC 0 (router 0, KLayout sky130A_mr.drc 0), electrical violations 0; **4,055 cells, 40,911 µm² of cells in a 300.3 µm square die** (90,207 µm²); 896 s wall and 3,231 CPU-s on 8 cores (`python3 flow/flow.py --cores 8`, run H's figures equal). Slow and fast Liberty ss_100C_1v60 and ff_n40C_1v95 bracket the lane's ss and ff (the kit has none at 1.71 V, 125 °C or 1.89 V, −40 °C). The words' input delays come from the lane's measured word timing (4.71 / 5.01 ns after wclk at the pin, review R7); pcmp_q is a two-cycle path. The flow's
+**The logic, routed** (`python3 flow/flow.py`, design notes "The logic's flow"): setup slack +0.299 ns (slow corner;
+fast +2.542), hold +0.136 ns (fast; slow +0.306), DRC 0 (router 0, KLayout sky130A_mr.drc 0), electrical violations 0;
+**4,055 cells, 40,911 µm² of cells in a 300.3 µm square die** (90,207 µm²); 896 s wall and 3,231 CPU-s on 8 cores
+(`python3 flow/flow.py --cores 8`, run H's figures equal). Slow and fast Liberty ss_100C_1v60 and ff_n40C_1v95 bracket
+the lane's ss and ff (the kit has none at 1.71 V, 125 °C or 1.89 V, −40 °C). The words' input delays come from the
+lane's measured word timing (4.71 / 5.01 ns after wclk at the pin, review R7); pcmp_q is a two-cycle path. The flow's
 own `make lvs` fails on sky130hd as installed (its KLayout deck cannot read a resistor of the cells' CDL), so the
 logic has no LVS here; it would stand after the finish stage, Magic extracting 6_final.gds and Netgen comparing it
 with 6_final.v. Routed block: `docs/plots/flow_logic.png`.
 
 ![the routed logic](docs/plots/flow_logic.png)
 
-**Sweeps** (`make sweeps`, outside CI; `docs/sweeps.md` lists every point): the transistor lane at tt from 8 start phases: 0 errors at every phase, locked within the 40 UI settling from six, after it from the two that start at the bit edge (64.9 and 57.1 UI, inside the architecture's 65 UI from 0.5 UI; commit 4c33956, before the logic's pipelining); the model: lock 14.59 µs at every offset from −300 to +300 ppm with 0 errors; a 0.7x channel (9.97 dB) passes, a 1.3x channel (18.5 dB) passes at +200 ppm and **fails at −200 ppm** (boost 3, no lock); jitter tolerance 76.8+ / 51.2 / 12.8 / 6.4 / 2.4 / 1.2 / 0.6 UIpp at 0.1 / 0.2 / 0.5 / 1 / 2 / 5 / 10 MHz (abdec9a); bathtub at tt: the transistor eye opens over 0.875 UI, above 60 mV over 0.688 UI; the model's dual-Dirac bathtub is open over 0.692 UI at 1e-12.
+**Sweeps** (`make sweeps`, outside CI; `docs/sweeps.md` lists every point): the transistor lane at tt from 8 start
+phases: 0 errors at every phase, locked within the 40 UI settling from six, after it from the two that start at the
+bit edge (64.9 and 57.1 UI, inside the architecture's 65 UI from 0.5 UI; commit 4c33956, before the logic's
+pipelining); the model: lock 14.59 µs at every offset from −300 to +300 ppm with 0 errors; a 0.7x channel (9.97 dB)
+passes, a 1.3x channel (18.5 dB) passes at +200 ppm and **fails at −200 ppm** (boost 3, no lock); jitter tolerance
+76.8+ / 51.2 / 12.8 / 6.4 / 2.4 / 1.2 / 0.6 UIpp at 0.1 / 0.2 / 0.5 / 1 / 2 / 5 / 10 MHz (abdec9a); bathtub at tt: the
+transistor eye opens over 0.875 UI, above 60 mV over 0.688 UI; the model's dual-Dirac bathtub is open over 0.692 UI at
+1e-12.
 
 **Drift** (design review L4): after lock fogrx_cdr steps the band and moves icode back by the band step when icode
 sits at a rail; on the model the lane holds lock with 0 errors from 27 °C to 125 °C and to −40 °C at 5 °C/µs and
