@@ -2553,6 +2553,16 @@ The routed block: docs/plots/flow_logic.png (met1 blue, met2 red, met3 green, me
    from the same inputs (a stamp of rtl/ and flow/; else it builds its own); the three benches at a corner share
    one characterisation under signoff (model/characterise.py `characterise_once`).
 
+11. **Run H (`bash .ci/run` on a clean clone of 1dd7002): SIGNOFF FAIL, 47 minutes.** (a) The model bench's rows
+   were not measured: "the command of bench model never read $SIGNOFF_NETLIST". Taking the shared characterisation,
+   it ran no deck of its own on signoff's netlist. Fix (cc31c80): the model bench characterises in its own folder
+   again; only the lane and pdet benches, which run their own decks, share one, keyed by header and netlist.
+   `signoff sim signoff/fogrx.toml model --corner tt` after it: lock 14.588 µs, 0 errors, jtol 4.8 UIpp, rows met.
+   (b) The fault `logic_prbs_sync` no longer applied (the pipelining moved its line). Fix (cda9ac6): the patch
+   rewritten on the pipelined fogrx_prbs; on a clean clone the logic bench fails 2 of 33 checks with it. (c) Niced,
+   the background flow got little CPU while the lanes and pdet ran and finished last (spec part 1990 s). Fix
+   (cc31c80): not niced. Neither fix was rerun through CI.
+
 ### Figures on the pipelined logic (`python3 flow/flow.py --wd build/lead/flow_final --cores 8`, rtl/ and flow/ of
 85252cc: the logic's timing closure, pcmp_q as a two-cycle path, 20 % slew and capacitance margins)
 
