@@ -101,9 +101,8 @@ kat:
 
 # Every configuration in signoff/: the drawn equaliser's own (DRC, LVS, extraction, its boost rows, its layout
 # fault) on a layout built from source, then the lane's (every row on the extracted equaliser).
-# The logic's flow starts first, in the background (3 cores), so that it runs
-# beside every bench from the start; the flow bench takes its routed design when signoff reaches it, if built from
-# the same inputs (flow/flow.py).
+# The logic's flow starts first, in the background (3 cores), so that it runs beside every bench from the start;
+# the flow bench takes its routed design when signoff reaches it, if built from the same inputs (flow/flow.py).
 PREBUILT = $(CURDIR)/build/flow/prebuilt
 signoff:
 	sh layout/build.sh check

@@ -3,7 +3,8 @@
     CORNER=tt python3 benches/model.py        (under signoff: $SIGNOFF_DIR, $SIGNOFF_HEADER, $SIGNOFF_NETLIST)
 
 model/characterise.py writes the model's parameters into this bench's run folder (its own decks read signoff's
-netlist, so this bench does not take the lane's and pdet's shared characterisation); model/train.py then closes fogrx_logic around fogrx_model_top and trains at +200 and -200 ppm of TX offset.
+netlist, so this bench does not take the lane's and pdet's shared characterisation); model/train.py then closes
+fogrx_logic around fogrx_model_top and trains at +200 and -200 ppm of TX offset.
 Figures (`name = number`):
   lock_time_us       the larger of the two reset-to-lock times (limit 20). A run that does not lock within its
                      length (26 us) prints that length, a lower bound, with `locked = 0` beside it; a run whose

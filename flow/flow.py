@@ -360,6 +360,17 @@ def inputs_hash():
     return h.hexdigest()
 
 
+def build_into(folder, argv):
+    """Run this bench with --wd FOLDER/run (and argv), print its output, and keep output.txt and status in FOLDER
+    for the runs that take it. Returns the exit status."""
+    r = subprocess.run([sys.executable, str(Path(__file__).resolve()), "--wd", str(folder / "run")] + argv,
+                       text=True, stdout=subprocess.PIPE, stderr=sys.stderr)
+    print(r.stdout, end="", flush=True)
+    (folder / "output.txt").write_text(r.stdout)
+    (folder / "status").write_text(str(r.returncode))
+    return r.returncode
+
+
 def prebuild(folder, argv):
     """`make signoff` starts the flow at once in the background (--prebuild FOLDER), so that it runs beside the
     other benches from the start rather than when signoff reaches the flow's rows; the bench then takes its output
@@ -372,13 +383,9 @@ def prebuild(folder, argv):
     with open(folder / "lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
         stamp = inputs_hash()
-        r = subprocess.run([sys.executable, str(Path(__file__).resolve()), "--wd", str(folder / "run")] + argv,
-                           text=True, stdout=subprocess.PIPE, stderr=sys.stderr)
-        print(r.stdout, end="", flush=True)
-        (folder / "output.txt").write_text(r.stdout)
-        (folder / "status").write_text(str(r.returncode))
+        rc = build_into(folder, argv)
         (folder / "stamp").write_text(stamp)
-        return r.returncode
+        return rc
 
 
 def take_prebuilt():
@@ -424,12 +431,7 @@ def once_per_signoff_run():
             return int((shared / "status").read_text())
         say(f"corner {os.environ.get('SIGNOFF_CORNER')}: building the routed design once for this signoff run "
             f"in {shared / 'run'}")
-        r = subprocess.run([sys.executable, str(Path(__file__).resolve()), "--wd", str(shared / "run")]
-                           + sys.argv[1:], text=True, stdout=subprocess.PIPE, stderr=sys.stderr)
-        print(r.stdout, end="", flush=True)
-        (shared / "status").write_text(str(r.returncode))
-        done.write_text(r.stdout)
-        return r.returncode
+        return build_into(shared, sys.argv[1:])
 
 
 if __name__ == "__main__":

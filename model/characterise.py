@@ -804,14 +804,13 @@ def characterise(wd):
     return out
 
 
-
 def characterise_once(wd):
     """characterise(wd), except under signoff: there the lane and pdet benches at one corner run side by side and
     would each characterise the same cells on the same header, so the first does it in a folder they share
     (build/signoff/NAME/spec/shared_char/<corner>-<hash of header and netlist>, which signoff empties at each run's
     start) under a file lock, and the other waits for it and takes its model_params.txt. Both also run their own
-    decks on signoff's netlist. The model bench characterises in its own folder: its figures rest on it. A failure is shared too: the others raise
-    it again. Returns the path of model_params.txt (its chan_fir.txt and vco_table.txt beside it)."""
+    decks on signoff's netlist. The model bench characterises in its own folder: its figures rest on it. A failure
+    is shared too: the other raises it again. Returns the path of model_params.txt (its chan_fir.txt and vco_table.txt beside it)."""
     import fcntl
     import hashlib
     sd, corner, hdr, net = (os.environ.get(k) for k in ("SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_HEADER",
@@ -839,6 +838,7 @@ def characterise_once(wd):
             raise
         status.write_text("ok")
         return out
+
 
 def main():
     wd = spice.workdir("model")
