@@ -28,8 +28,8 @@
 .subckt fogrx_bdet inp inn vsw ib vdd vss
 
 * bias: ib (50 uA from fogrx_bias) into a diode; copies for the preamp tails and the hold-cap release
-XMB0 ib ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 $ 50 uA diode, Vgs ~0.75 V, inside the 0.3..1.4 V compliance
-XMB1 pk ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1.7 nf=1 $ Irel = 4 uA (long L): release slew Irel/Ch = 4 mV/ns, attack tau nVt/slew ~10 ns
+XMB0 ib ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 50 uA diode, Vgs ~0.75 V, inside the 0.3..1.4 V compliance
+XMB1 pk ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1.7 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Irel = 4 uA (long L): release slew Irel/Ch = 4 mV/ns, attack tau nVt/slew ~10 ns
 
 * input divider (identical to the la's copy except Rs, Rsh: same 8 kohm Thevenin)
 XRS1 inp xp vss sky130_fd_pr__res_high_po_0p35 l=9.547 $ Rs 10.46 kohm: with Rsh gives 0.765 and 8 kohm Thevenin
@@ -45,11 +45,11 @@ XRG2 gn vg vss sky130_fd_pr__res_high_po_0p35 l=501.6 $ 500 kohm, matched to XRG
 
 * preamp: degenerated NMOS pair, gain ~3, linear to +-0.34 V in; lifts the level clear of the followers'
 * soft region (n Vt ln2 ~25 mV, where both followers share the current)
-XMA1 yn gp sa1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 $ gm ~0.35 mS at 20 uA (weak inversion); short L keeps the ffe's load small
-XMA2 yp gn sa2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 $ matched to XMA1
+XMA1 yn gp sa1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm ~0.35 mS at 20 uA (weak inversion); short L keeps the ffe's load small
+XMA2 yp gn sa2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XMA1
 XRD sa1 sa2 vss sky130_fd_pr__res_high_po_0p35 l=11.09 $ 12 kohm degeneration: gain 25k/(6k+1/gm), full switch at ~0.34 V
-XMA3 sa1 ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 $ 20 uA tail half (W 4/10 of the diode)
-XMA4 sa2 ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 $ 20 uA tail half, matched to XMA3
+XMA3 sa1 ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA tail half (W 4/10 of the diode)
+XMA4 sa2 ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA tail half, matched to XMA3
 XRA1 vdd yp vss sky130_fd_pr__res_high_po_0p35 l=39.236 $ 40 kohm load: gain ~3.5, CM 1.0 V; its pole (40k x ~40 fF = 1.6 ns) is the ~2 UI low-pass
 XRA2 vdd yn vss sky130_fd_pr__res_high_po_0p35 l=39.236 $ 40 kohm load, matched to XRA1
 
@@ -69,8 +69,8 @@ XCV vb vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF decoupling: Vb impeda
 
 * peak (max) follower and hold on pk, then a 30 ns RC to vsw (sets attack/release; the mean of pk passes unchanged,
 * so the la's copy, which has no RC, still compares like with like)
-XMF1 vdd ap pk vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 $ weak-inversion follower (W/L 16): soft region only n Vt ln2; pk ~ Vb - 0.69 V, inside the la error amp's input range
-XMF2 vdd an pk vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 $ matched to XMF1; the higher of ap/an charges Ch
+XMF1 vdd ap pk vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak-inversion follower (W/L 16): soft region only n Vt ln2; pk ~ Vb - 0.69 V, inside the la error amp's input range
+XMF2 vdd an pk vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XMF1; the higher of ap/an charges Ch
 XCH pk vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ Ch 1 pF: with 4 uA, 4 mV/ns release, same as the la's copy
 XRF pk vsw vss sky130_fd_pr__res_high_po_0p35 l=49.288 $ 50 kohm: with CF, tau 15 ns: release ~60 ns, inside 20 UI..100 ns
 XCF vsw vss sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25 $ 300 fF: also makes vsw a quiet reference for the la's error amplifier

@@ -32,32 +32,32 @@
 .subckt fogrx_la inp inn outp outn vsw ib vdd vss
 
 * ---- bias: ib (50 uA from fogrx_bias) into a diode; 5 um fingers everywhere so the ratios hold
-XMB0 ib ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 $ 50 uA diode, Vgs ~0.75 V, inside the 0.3..1.4 V compliance
-XMT1 s1 ib vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=24 $ stage-1 tail 0.6 mA (x12): gm of the pair for ~14 dB into 1.57 kohm
-XMT2 s2 ib vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=24 $ stage-2 tail 0.6 mA (x12), same as stage 1
-XMT3 st ib vss vss sky130_fd_pr__nfet_01v8 w=260 l=0.5 nf=52 $ stage-3 total I0 = 1.2 mA (x26 at its lower Vds): I0 x R3 / 2 = 0.35 V sets CM 1.45 V
-XMK s3 ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 $ 20 uA keep-alive in the stage-3 pair: s3 never floats (23 mVppd floor), constant, so CM unchanged
-XMB1 pk ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1.7 nf=1 $ Irel = 4 uA (long L): release slew Irel/Ch = 4 mV/ns, attack tau nVt/slew ~10 ns
-XMB2 pb ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 $ 10 uA for the error amplifier's PMOS bias
+XMB0 ib ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 50 uA diode, Vgs ~0.75 V, inside the 0.3..1.4 V compliance
+XMT1 s1 ib vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54 $ stage-1 tail 0.6 mA (x12): gm of the pair for ~14 dB into 1.57 kohm
+XMT2 s2 ib vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54 $ stage-2 tail 0.6 mA (x12), same as stage 1
+XMT3 st ib vss vss sky130_fd_pr__nfet_01v8 w=260 l=0.5 nf=52 ad=37.7 as=39.15 pd=275.08 ps=285.66 $ stage-3 total I0 = 1.2 mA (x26 at its lower Vds): I0 x R3 / 2 = 0.35 V sets CM 1.45 V
+XMK s3 ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA keep-alive in the stage-3 pair: s3 never floats (23 mVppd floor), constant, so CM unchanged
+XMB1 pk ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1.7 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Irel = 4 uA (long L): release slew Irel/Ch = 4 mV/ns, attack tau nVt/slew ~10 ns
+XMB2 pb ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA for the error amplifier's PMOS bias
 
 * ---- stage 1: input from the ffe (CM 1.2 to 1.4 V); non-inverting (inp's drain is o1n)
-XM11 o1n inp s1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.17 nf=4 $ gm ~3 mS at 0.3 mA, Cgg ~17 fF (the ffe's load); L 0.17 not 0.15: the 0.15 bin's ro (3 kohm at ff) cost 2 dB a stage hot at ff
-XM12 o1p inn s1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.17 nf=4 $ matched to XM11
+XM11 o1n inp s1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.17 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ gm ~3 mS at 0.3 mA, Cgg ~17 fF (the ffe's load); L 0.17 not 0.15: the 0.15 bin's ro (3 kohm at ff) cost 2 dB a stage hot at ff
+XM12 o1p inn s1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.17 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ matched to XM11
 XR11 vdd o1p vss sky130_fd_pr__res_high_po_1p41 l=5.6 $ 1.57 kohm: gain ~5 (13.9 dB) at tt, >= 11.8 dB at the hot low-R crossings; CM 1.34 V (1.17 V at ss); pole >= 1.6 GHz at ss with stage 2's input
 XR12 vdd o1n vss sky130_fd_pr__res_high_po_1p41 l=5.6 $ 1.57 kohm, matched to XR11
 
 * ---- stage 2: same as stage 1 (input CM 1.38 V)
-XM21 o2n o1p s2 vss sky130_fd_pr__nfet_01v8 w=20 l=0.17 nf=4 $ same pair as stage 1: gain ~5, loads stage 1 with ~28 fF; s2 >= 0.3 V at ss keeps its tail saturated
-XM22 o2p o1n s2 vss sky130_fd_pr__nfet_01v8 w=20 l=0.17 nf=4 $ matched to XM21
+XM21 o2n o1p s2 vss sky130_fd_pr__nfet_01v8 w=20 l=0.17 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ same pair as stage 1: gain ~5, loads stage 1 with ~28 fF; s2 >= 0.3 V at ss keeps its tail saturated
+XM22 o2p o1n s2 vss sky130_fd_pr__nfet_01v8 w=20 l=0.17 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ matched to XM21
 XR21 vdd o2p vss sky130_fd_pr__res_high_po_1p41 l=5.6 $ 1.57 kohm: gain ~5; 0.94 V limited swing fully switches stage 3
 XR22 vdd o2n vss sky130_fd_pr__res_high_po_1p41 l=5.6 $ 1.57 kohm, matched to XR21
 
 * ---- stage 3: switching pair on the steered current It; CM sinks carry I0 - It, half on each output
-XM31 outn o2p s3 vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 $ wide: its gain at the small It of a 300 mVppd output (~0.25 mA) is ~0 dB; switches fully on 0.94 V
-XM32 outp o2n s3 vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 $ matched to XM31
-XMC1 s3 vctl st vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 $ lvt keeps st ~0.3 V above the tail with vb = 1 V; steering: It to the pair as vctl rises above vb (gm ~8 mS, 0.2 V steers all)
-XMC2 outp vb st vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 $ CM sink: half of XMC1, so It + Ic = I0 and the CM stays put
-XMC3 outn vb st vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 $ CM sink, matched to XMC2 (equal current into both outputs)
+XM31 outn o2p s3 vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ wide: its gain at the small It of a 300 mVppd output (~0.25 mA) is ~0 dB; switches fully on 0.94 V
+XM32 outp o2n s3 vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ matched to XM31
+XMC1 s3 vctl st vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ lvt keeps st ~0.3 V above the tail with vb = 1 V; steering: It to the pair as vctl rises above vb (gm ~8 mS, 0.2 V steers all)
+XMC2 outp vb st vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ CM sink: half of XMC1, so It + Ic = I0 and the CM stays put
+XMC3 outn vb st vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ CM sink, matched to XMC2 (equal current into both outputs)
 XR31 vdd outp vss sky130_fd_pr__res_high_po_1p41 l=1.324 $ R3 583 ohm: CM = vdd - 0.35 V; pole with 50 fF load ~5.5 GHz
 XR32 vdd outn vss sky130_fd_pr__res_high_po_1p41 l=1.324 $ R3, matched to XR31
 
@@ -71,11 +71,11 @@ XCI1 dxp dgp sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1 $ 400 fF input AC coupling
 XCI2 dxn dgn sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1 $ 400 fF, matched to XCI1
 XRG1 dgp vg vss sky130_fd_pr__res_high_po_0p35 l=501.6 $ 500 kohm to Vg, same as the bottom detector's
 XRG2 dgn vg vss sky130_fd_pr__res_high_po_0p35 l=501.6 $ 500 kohm, matched to XRG1
-XMA1 dyn dgp dsa1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 $ preamp pair, same as the bottom detector's
-XMA2 dyp dgn dsa2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 $ matched to XMA1
+XMA1 dyn dgp dsa1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ preamp pair, same as the bottom detector's
+XMA2 dyp dgn dsa2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XMA1
 XRD dsa1 dsa2 vss sky130_fd_pr__res_high_po_0p35 l=11.09 $ 12 kohm degeneration, same as the bottom detector's
-XMA3 dsa1 ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 $ 20 uA tail half, same as the bottom detector's
-XMA4 dsa2 ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 $ 20 uA tail half
+XMA3 dsa1 ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA tail half, same as the bottom detector's
+XMA4 dsa2 ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA tail half
 XRA1 vdd dyp vss sky130_fd_pr__res_high_po_0p35 l=39.236 $ 40 kohm load, same as the bottom detector's
 XRA2 vdd dyn vss sky130_fd_pr__res_high_po_0p35 l=39.236 $ 40 kohm load
 XCC1 dyp dap sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1 $ 400 fF AC coupling, same as the bottom detector's
@@ -88,27 +88,27 @@ XRV3 vg vb vss sky130_fd_pr__res_high_po_0p35 l=14.107 $ 15 kohm: Vb = vdd x 50/
 XCG vg vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF decoupling of Vg
 XRV2 vb vss vss sky130_fd_pr__res_high_po_0p35 l=49.288 $ 50 kohm bottom
 XCV vb vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF: holds Vb (also the steering reference) against the CM sinks' gate kick
-XMF1 vdd dap pk vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 $ peak follower, same as the bottom detector's
-XMF2 vdd dan pk vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 $ matched to XMF1
+XMF1 vdd dap pk vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ peak follower, same as the bottom detector's
+XMF2 vdd dan pk vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XMF1
 XCH pk vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ Ch 1 pF, same as the bottom detector's (same droop on the same data)
 
 * ---- error amplifier: degenerated PMOS-lvt pair (Gm ~60 uS, linear over +-0.25 V, so a large error slews at
 * 10 uA/Cm), mirror, NMOS common-source second stage; Miller-compensated integrator. pk above vsw pulls vctl
 * down (less It, less swing). A follower clamps vctl just below the steering threshold, so with no data the
 * loop waits there instead of at the rail and starts in its linear range.
-XMP0 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 $ PMOS bias diode at 10 uA; L=2 (as all the error amplifier's sources) for low CLM, so the copies match
-XMP1 ota pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 $ tail half 10 uA: slew 10 uA / Cm = 5 mV/ns
-XMP5 otb pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 $ tail half 10 uA, matched to XMP1
+XMP0 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ PMOS bias diode at 10 uA; L=2 (as all the error amplifier's sources) for low CLM, so the copies match
+XMP1 ota pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tail half 10 uA: slew 10 uA / Cm = 5 mV/ns
+XMP5 otb pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tail half 10 uA, matched to XMP1
 XRDG ota otb vss sky130_fd_pr__res_high_po_0p35 l=1.042 $ 2 kohm degeneration: Gm = 2/(2k + 2/gm) ~0.2 mS; linear over +-60 mV, larger errors slew at 10 uA / Cm
-XMP2 om pk ota ota sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 $ own-detector input (diode side); lvt and W/L 8 so it stays saturated with inputs at ~0.3..0.7 V
-XMP3 o1 vsw otb otb sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 $ vsw input, matched to XMP2
-XMN1 om om vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1 $ mirror load at 10 uA: Vgs ~0.7 V leaves the input pair saturated; L=2 for gain and low CLM
-XMN2 o1 om vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1 $ matched to XMN1
-XMN3 vctl o1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=1 $ second stage: 2x XMN1 at 2x its current (20 uA), no systematic offset
-XMP4 vctl pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=1 $ second-stage load 20 uA (2x the tail half): vctl up to ~1.5 V
+XMP2 om pk ota ota sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ own-detector input (diode side); lvt and W/L 8 so it stays saturated with inputs at ~0.3..0.7 V
+XMP3 o1 vsw otb otb sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ vsw input, matched to XMP2
+XMN1 om om vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ mirror load at 10 uA: Vgs ~0.7 V leaves the input pair saturated; L=2 for gain and low CLM
+XMN2 o1 om vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matched to XMN1
+XMN3 vctl o1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ second stage: 2x XMN1 at 2x its current (20 uA), no systematic offset
+XMP4 vctl pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ second-stage load 20 uA (2x the tail half): vctl up to ~1.5 V
 XCM vctl oz sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ Cm 2 pF Miller: Gm/Cm with the loop's gain puts unity gain at ~5..15 MHz over corners and levels
 XRZ oz o1 vss sky130_fd_pr__res_high_po_0p35 l=9.083 $ Rz 10 kohm: LHP zero at 1/(Cm (Rz - 1/gm3)) ~12 MHz, cancels the held peak's pole
-XMCL vdd vg vctl vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 $ clamp: vctl >= vg - Vgs ~0.5..0.6 V, below where XMC1 starts to take current at every corner (0.65..0.8 V)
+XMCL vdd vg vctl vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ clamp: vctl >= vg - Vgs ~0.5..0.6 V, below where XMC1 starts to take current at every corner (0.65..0.8 V)
 
 * ---- wire loads
 CW01 o1p vss 2f $ wire load

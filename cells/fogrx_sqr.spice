@@ -20,19 +20,19 @@
 * MIM) and the switches' R_on (a 17 ps pole: < 0.1 % of power at 625 MHz).
 .subckt fogrx_sqr ap an bp bn pc_sel pc_cal pwr rlo ib vdd vss
 * --- select: sel_a = !(pc_sel | pc_cal) (NOR2), sel_b = !sel_a; each select input drives two gates
-XPN1 xnor pc_sel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15      ; NOR2 series pull-up, 2x nfet: stack of two
-XPN2 sela pc_cal xnor vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15     ; NOR2 series pull-up
-XNN1 sela pc_sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15   ; NOR2 pull-down, min size (static select)
-XNN2 sela pc_cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15   ; NOR2 pull-down
-XPI selb sela vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15      ; sel_b inverter, 2x nfet
-XNI selb sela vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15      ; sel_b inverter
+XPN1 xnor pc_sel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      ; NOR2 series pull-up, 2x nfet: stack of two
+XPN2 sela pc_cal xnor vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58     ; NOR2 series pull-up
+XNN1 sela pc_sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; NOR2 pull-down, min size (static select)
+XNN2 sela pc_cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; NOR2 pull-down
+XPI selb sela vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26      ; sel_b inverter, 2x nfet
+XNI selb sela vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      ; sel_b inverter
 * --- reference: ib (50 uA sourced into the pin) into a long-L NMOS diode (pin ~0.75 V)
-XMB ib ib vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=8            ; 50 uA, the unit of the tail and the reference branch
-XMNR pref ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=4         ; 25 uA into the PMOS reference diode
-XPR pref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4    ; PMOS reference for vb and I_fix (lvt: headroom)
-XPB vb pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4      ; = XPR: 25 uA into the vb stack
+XMB ib ib vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9            ; 50 uA, the unit of the tail and the reference branch
+XMNR pref ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74         ; 25 uA into the PMOS reference diode
+XPR pref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74    ; PMOS reference for vb and I_fix (lvt: headroom)
+XPB vb pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74      ; = XPR: 25 uA into the vb stack
 * --- gate bias vb = Vgs(pair device at its pedestal) + 25 uA * R_s: puts the common source vs at ~0.35 V
-XD1 vb vb vrs vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1           ; = XM1 (at 25 uA): replica of a pair device's Vgs
+XD1 vb vb vrs vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58           ; = XM1 (at 25 uA): replica of a pair device's Vgs
 XRS vrs vss vss sky130_fd_pr__res_high_po_0p35 l=15                ; ~14 kOhm: 0.35 V of tail headroom (Vdsat 0.18 + margin)
 XCB vb vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10                    ; 0.2 pF: holds vb against CM charge from R_b
 * --- AC coupling, one pair of caps a path, all four gate nodes on vb through equal R_b
@@ -45,29 +45,29 @@ XRAN gan vb vss sky130_fd_pr__res_high_po_0p35 l=640               ; = XRAP
 XRBP gbp vb vss sky130_fd_pr__res_high_po_0p35 l=640               ; = XRAP
 XRBN gbn vb vss sky130_fd_pr__res_high_po_0p35 l=640               ; = XRAP
 * --- input mux after the coupling (gates at vb ~1.3 V: PMOS lvt, gate at vss when on, at vdd when off)
-XSAP gp selb gap vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35        ; path a on while sel_b = 0: ~2 kOhm (lvt min L 0.35), ~25 ps with the gate load
-XSAN gn selb gan vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35        ; = XSAP
-XSBP gp sela gbp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35        ; path b on while sel_a = 0; = XSAP: the same pole on both paths
-XSBN gn sela gbn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35        ; = XSAP
+XSAP gp selb gap vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58        ; path a on while sel_b = 0: ~2 kOhm (lvt min L 0.35), ~25 ps with the gate load
+XSAN gn selb gan vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58        ; = XSAP
+XSBP gp sela gbp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58        ; path b on while sel_a = 0; = XSAP: the same pole on both paths
+XSBN gn sela gbn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58        ; = XSAP
 XRMP gp gcm vss sky130_fd_pr__res_high_po_0p35 l=100               ; ~95 kOhm: gcm = mean of gp, gn; with R_b sets the diff corner
 XRMN gn gcm vss sky130_fd_pr__res_high_po_0p35 l=100               ; = XRMP
 * --- squaring pair, replica and tail
-XM1 dsig gp vs vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1          ; ~19 uA at Vov ~0.17 V; small gate: fast gcm, low Cin
-XM2 dsig gn vs vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1          ; = XM1
-XM3a drep gcm vs vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1        ; 2 units = XM1+XM2: takes half the tail; small gcm load
-XM3b drep gcm vs vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1        ; unit of XM3 (= XM1: units keep the ratio exact)
-XMT vs ib vss vss sky130_fd_pr__nfet_01v8 w=60 l=4 nf=12           ; 1.5x XMB: 75 uA tail; its ro cancels in I_pair - I_rep
+XM1 dsig gp vs vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58          ; ~19 uA at Vov ~0.17 V; small gate: fast gcm, low Cin
+XM2 dsig gn vs vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58          ; = XM1
+XM3a drep gcm vs vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58        ; 2 units = XM1+XM2: takes half the tail; small gcm load
+XM3b drep gcm vs vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58        ; unit of XM3 (= XM1: units keep the ratio exact)
+XMT vs ib vss vss sky130_fd_pr__nfet_01v8 w=60 l=4 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06           ; 1.5x XMB: 75 uA tail; its ro cancels in I_pair - I_rep
 * --- PMOS loads (lvt: the drains sit at ~1.2 V, above the gates' peak less Vt; units of w=20 l=1 nf=4)
-XPLa dsig dsig vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4   ; pair load diode, 2 units: 37.5 uA + signal; lvt: dsig ~1.2 V
-XPLb dsig dsig vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4   ; unit of XPL
-XPDa drep drep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4   ; replica load, 2 units = XPL: drep at dsig's Vds
-XPDb drep drep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4   ; unit of XPD
-XPO pwr dsig vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4     ; 1 unit = XPL/2: I_pair/2 into pwr; L=1 for ro at pwr
+XPLa dsig dsig vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74   ; pair load diode, 2 units: 37.5 uA + signal; lvt: dsig ~1.2 V
+XPLb dsig dsig vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74   ; unit of XPL
+XPDa drep drep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74   ; replica load, 2 units = XPL: drep at dsig's Vds
+XPDb drep drep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74   ; unit of XPD
+XPO pwr dsig vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74     ; 1 unit = XPL/2: I_pair/2 into pwr; L=1 for ro at pwr
 * --- pedestal subtraction, load and low-pass
-XPQ nrep drep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4    ; 1 unit = XPD/2: I_rep/2, the pedestal to cancel
-XNR nrep nrep vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2         ; NMOS diode for I_rep/2; L=4 for ro at pwr
-XNS pwr nrep vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2          ; = XNR: sinks I_rep/2 from pwr (I_pair - I_rep: no a^2 left)
-XPF pwr pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=1 nf=2      ; 0.45 XPR: I_fix ~ 11 uA sets pwr ~1.15 V at zero input
+XPQ nrep drep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74    ; 1 unit = XPD/2: I_rep/2, the pedestal to cancel
+XNR nrep nrep vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16         ; NMOS diode for I_rep/2; L=4 for ro at pwr
+XNS pwr nrep vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16          ; = XNR: sinks I_rep/2 from pwr (I_pair - I_rep: no a^2 left)
+XPF pwr pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=1 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16      ; 0.45 XPR: I_fix ~ 11 uA sets pwr ~1.15 V at zero input
 XRL pwr rlo vss sky130_fd_pr__res_high_po_0p35 l=108               ; ~100 kOhm (|| ro): gain ~6.5 V/V^2, the most headroom allows
 XCL pwr vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10                   ; 0.2 pF: the pole while no hold is on; the holds add 0.6 pF
 * wire loads
