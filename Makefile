@@ -100,7 +100,8 @@ kat:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration in signoff/: the drawn equaliser's own (DRC, LVS, extraction, its boost rows, its layout
-# fault) on a layout built from source, then the lane's (every row on the extracted equaliser).
+# fault) on a layout built from source, then the lane's at tt, ss and ff (every row on the extracted equaliser) with
+# the crossings' (ss_cold, ff_hot_lv) beside it, the cores shared; the crossings' report follows the main one.
 # The logic's flow starts first, in the background (3 cores), so that it runs beside every bench from the start;
 # the flow bench takes its routed design when signoff reaches it, if built from the same inputs (flow/flow.py).
 PREBUILT = $(CURDIR)/build/flow/prebuilt
@@ -108,7 +109,9 @@ signoff:
 	sh layout/build.sh check
 	mkdir -p build/flow; $(PYTHON) flow/flow.py --prebuild $(PREBUILT) --cores 3 > build/flow/prebuilt.log 2>&1 & \
 	rc=0; FOGRX_FLOW_PREBUILT=$(PREBUILT) signoff run signoff/fogrx_ffe.toml || rc=1; \
-	FOGRX_FLOW_PREBUILT=$(PREBUILT) signoff run signoff/fogrx.toml || rc=1; wait; exit $$rc
+	(signoff run signoff/fogrx_crossings.toml > build/crossings.log 2>&1; echo $$? > build/crossings.rc) & \
+	FOGRX_FLOW_PREBUILT=$(PREBUILT) signoff run signoff/fogrx.toml || rc=1; wait; \
+	cat build/crossings.log; [ "$$(cat build/crossings.rc)" = 0 ] || rc=1; exit $$rc
 
 pending:
 	@echo "---- signoff/pending: what is not met yet ----"

@@ -53,7 +53,7 @@ F_DC = 1e6
 F_NYQ = 625e6
 R_SRC = 50.0
 C_PAD = "200f"
-C_WIRE = "20f"
+C_WIRE = "{wire_ffe_out}"
 EST_LOAD = {"fogrx_la": "15f", "fogrx_bdet": "10f", "fogrx_sqr": "10f"}
 F_LS = 200e3         # large-signal sine: low enough that the high-pass branch adds < 0.3 % (corner ~0.6 GHz)
 A_LS = 1.0           # source EMF amplitude: pads see about +-0.5 V differential
@@ -129,7 +129,7 @@ def front_end(k, cells, tag=None):
         s += [f"clap{k} op{k} 0 {EST_LOAD['fogrx_la']}", f"clan{k} on{k} 0 {EST_LOAD['fogrx_la']}",
               f"rla{k} ibla{k} 0 10k"]
     if cells["fogrx_bdet"]:
-        s += [f"xbdet{k} op{k} on{k} vsw{k} ibbd{k} vdda 0 fogrx_bdet", f"cvsw{k} vsw{k} 0 10f"]
+        s += [f"xbdet{k} op{k} on{k} vsw{k} ibbd{k} vdda 0 fogrx_bdet", f"cvsw{k} vsw{k} 0 {{wire_net}}"]
     else:
         s += [f"cbdp{k} op{k} 0 {EST_LOAD['fogrx_bdet']}", f"cbdn{k} on{k} 0 {EST_LOAD['fogrx_bdet']}",
               f"rbd{k} ibbd{k} 0 10k"]
@@ -141,11 +141,11 @@ def front_end(k, cells, tag=None):
         # first half; rlo held at 0.1 V as fogrx_pcmp holds it
         bp, bn = (f"lop{k}", f"lon{k}") if cells["fogrx_la"] else (f"sqbp{k}", f"sqbn{k}")
         s += [f"xsqr{k} op{k} on{k} {bp} {bn} 0 0 pwr{k} rlo{k} ibsq{k} vdda 0 fogrx_sqr",
-              f"cpw{k} pwr{k} 0 10f", f"vrlo{k} rlo{k} 0 0.1"]
+              f"cpw{k} pwr{k} 0 {{wire_net}}", f"vrlo{k} rlo{k} 0 0.1"]
         if not cells["fogrx_la"]:
             s += [f"vsqb{k} sqbp{k} 0 1.45", f"vsqbn{k} sqbn{k} 0 1.45"]
     elif cells["fogrx_sqr"]:
-        s += [f"xsqr{k} op{k} on{k} pwr{k} ibsq{k} vdda 0 fogrx_sqr", f"cpw{k} pwr{k} 0 10f"]
+        s += [f"xsqr{k} op{k} on{k} pwr{k} ibsq{k} vdda 0 fogrx_sqr", f"cpw{k} pwr{k} 0 {{wire_net}}"]
     else:
         s += [f"csqp{k} op{k} 0 {EST_LOAD['fogrx_sqr']}", f"csqn{k} on{k} 0 {EST_LOAD['fogrx_sqr']}",
               f"rsq{k} ibsq{k} 0 10k"]
@@ -160,7 +160,7 @@ def deck(hdr, net, cells):
     vdd = spice.vdd()
     vec = f"op{S} on{S} ip{S} in{S}"
     L = ["* fogrx eq bench: term + ffe at codes 0 to 7 in turn, loaded as in the lane", f".include {hdr}",
-         f".include {net}", "vdda vdda 0 {vdd}", f"vdm{S} dm{S} 0 dc 0 ac 1 sin(0 {A_LS} {F_LS:g})",
+         f".include {net}", spice.wires(), "vdda vdda 0 {vdd}", f"vdm{S} dm{S} 0 dc 0 ac 1 sin(0 {A_LS} {F_LS:g})",
          "vcb2 cb2 0 0", "vcb1 cb1 0 0", "vcb0 cb0 0 0", front_end(0, cells, S),
          ".control", "set num_threads=1", "set filetype=binary"]
     for k in CODES:

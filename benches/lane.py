@@ -113,16 +113,10 @@ def code_lines(prefix, value, nbits, v):
     return [f"v{prefix}{i} {prefix}{i} 0 {v if (value >> i) & 1 else 0}" for i in range(nbits - 1, -1, -1)]
 
 
-# The ring and its eleven buffers exactly as cells/fogrx_lane.spice instantiates them
+# The ring and its buffers as cells/fogrx_lane.spice instantiates them
 RING_LINES = [
-    "xvco band3 band2 band1 band0 icode7 icode6 icode5 icode4 icode3 icode2 icode1 icode0 up dn ib_vco",
-    "+ o0 o1 o2 o3 ob0 ob1 ob2 ob3 vdd 0 fogrx_vco",
-    "xck0 o0 ob0 ck0 vdd 0 fogrx_ckbuf", "xck90 o2 ob2 ck90 vdd 0 fogrx_ckbuf",
-    "xck180 ob0 o0 ck180 vdd 0 fogrx_ckbuf", "xck270 ob2 o2 ck270 vdd 0 fogrx_ckbuf",
-    "xckw o0 ob0 ckw vdd 0 fogrx_ckbuf",
-    "xdum1 o1 ob1 ckd1 vdd 0 fogrx_ckbuf", "xdum3 o3 ob3 ckd3 vdd 0 fogrx_ckbuf",
-    "xdum1b ob1 o1 ckd1b vdd 0 fogrx_ckbuf", "xdum3b ob3 o3 ckd3b vdd 0 fogrx_ckbuf",
-    "xdum0b ob0 o0 ckd0b vdd 0 fogrx_ckbuf", "xdum2b ob2 o2 ckd2b vdd 0 fogrx_ckbuf"]
+    "xclk band3 band2 band1 band0 icode7 icode6 icode5 icode4 icode3 icode2 icode1 icode0 up dn ib_vco",
+    "+ o0 o1 o2 o3 ob0 ob1 ob2 ob3 ck0 ck90 ck180 ck270 ckw vdd vdd vdd vdd 0 fogrx_clkgen"]
 CAP_SAMPLER_CK = "26f"   # each sampler phase: one fogrx_sa clock input (~15 fF, estimate) + fogrx_alex's 10.6 fF
                          # (check_alex clk_cap_*)
 CAP_CKW = "87f"          # ckw: fogrx_div5 7.3 fF + four fogrx_demux 19.8 fF each (check_demux ck_cap_*, ss)
@@ -188,7 +182,7 @@ class Lane:
             return None
         sub = self.wd / "model"
         sub.mkdir(exist_ok=True)
-        params = characterise.characterise_once(sub)
+        params = characterise.characterise(sub)
         res = train.train(sub, params, ppm=0)
         self.model = (sub, params, res)
         for k in ("lock", "lock_time_us", "flags", "errors"):
@@ -249,7 +243,7 @@ class Lane:
     def ring_ic(self, prefix):
         """The ring's running-state snapshot (cells/fogrx_vco.spice's start state, the vco bench's .ic)."""
         if self.behav:
-            return f".ic v({prefix}xvco.ph)=0"
+            return f".ic v({prefix}xclk.xvco.ph)=0"
         import vco
         return ".ic " + " ".join(f"v({prefix}{n})={self.vdd * b:g}" for n, b in vco.IC.items())
 
@@ -257,8 +251,7 @@ class Lane:
         words = " ".join(f"d{i}" for i in range(10)) + " " + " ".join(f"e{i}" for i in range(10))
         lines = [f"* fogrx lane bench, {self.corner}, {name}",
                  f".include {self.hdr}", f".include {self.cells}",
-                 f".include {ROOT / 'cells' / 'fogrx_rxfe.spice'}",
-                 f".include {ROOT / 'cells' / 'fogrx_lane.spice'}",
+                 *spice.levels(),
                  f".include {ROOT / 'model' / 'channel.spice'}",
                  "vvdd vdd 0 {vdd}",
                  "iref vdd iref 100u", OPTIONS] + self.tx_lines(bits, t_launch) + self.static_controls(self.t_pd_on)
@@ -342,20 +335,20 @@ class Lane:
         v = self.vdd
         lines = [f"* fogrx lane bench, {self.corner}, front end settling run",
                  f".include {self.hdr}", f".include {self.cells}",
-                 f".include {ROOT / 'cells' / 'fogrx_rxfe.spice'}",
+                 *spice.levels("fogrx_rxfe"),
                  f".include {ROOT / 'model' / 'channel.spice'}",
                  "vvdd vdd 0 {vdd}", "iref vdd iref 100u", OPTIONS] + self.tx_lines(bits, 0.0)
         lines += code_lines("b", self.boost_code, 3, v) + code_lines("trim", self.trim, 5, v)
         lines += ["vpcsel pc_sel 0 0", "vpccal pc_cal 0 0", "vpck pcmp_ck 0 0",
                   "xfe padp padn iref b2 b1 b0 pc_sel pc_cal trim4 trim3 trim2 trim1 trim0 pcmp_ck pcmp_q "
                   "fop fon lop lon ib_vco vdd 0 fogrx_rxfe",
-                  "cw_fop fop 0 20f", "cw_fon fon 0 20f", "cw_lop lop 0 10f", "cw_lon lon 0 10f",
-                  "cw_pq pcmp_q 0 10f", "rib ib_vco 0 15k   $ bench load in place of the vco's ib diode"]
+                  "cw_fop fop 0 {wire_ffe_out}", "cw_fon fon 0 {wire_ffe_out}", "cw_lop lop 0 {wire_net}",
+                  "cw_lon lon 0 {wire_net}", "cw_pq pcmp_q 0 {wire_net}", "rib ib_vco 0 15k   $ bench load in place of the vco's ib diode"]
         for k, ph in enumerate((0, 90, 180, 270)):
             d = ph / 360 * 2 * UI
             lines.append(f"vc{k} c{k} 0 pulse(0 {v} {d:.4e} 50p 50p {UI - 50e-12:.4e} {2 * UI:.4e})")
             if samplers:
-                lines += [f"xs{k} lop lon c{k} q{k} qb{k} vdd 0 fogrx_sa", f"cq{k} q{k} 0 10f"]
+                lines += [f"xs{k} lop lon c{k} q{k} qb{k} vdd 0 fogrx_sa", f"cq{k} q{k} 0 {{wire_net}}"]
             else:
                 lines.append(f"cc{k} c{k} 0 {C_CK_DUMMY} $ dummy load of the ideal clock (see C_CK_DUMMY)")
         if not samplers:
@@ -377,15 +370,16 @@ class Lane:
         reaches alex before the launch's first bits). Returns (first usable ck0 rising edge, mean period)."""
         v = self.vdd
         lines = [f"* fogrx lane bench, {self.corner}, ring start (ring and buffers at lane loads)",
-                 f".include {self.hdr}", f".include {self.cells}", "vvdd vdd 0 {vdd}", "iref vdd iref 100u",
+                 f".include {self.hdr}", f".include {self.cells}", *spice.levels("fogrx_clkgen"),
+                 "vvdd vdd 0 {vdd}", "iref vdd iref 100u",
                  OPTIONS, "xbias iref ib_ffe ib_la ib_bdet ib_sqr0 ib_sqr1 ib_vco vdd 0 fogrx_bias"]
         lines += [f"vsink_{x} {x} 0 0.7" for x in ("ib_ffe", "ib_la", "ib_bdet", "ib_sqr0", "ib_sqr1")]
-        lines += ["cw_ib6 ib_vco 0 10f $ wire load (lane)", "vup up 0 0", "vdn dn 0 0",
-                  "cw_up up 0 10f $ wire load (lane)", "cw_dn dn 0 10f $ wire load (lane)"]
+        lines += ["cw_ib6 ib_vco 0 {wire_net}", "vup up 0 0", "vdn dn 0 0",
+                  "cw_up up 0 {wire_net}", "cw_dn dn 0 {wire_net}"]
         lines += code_lines("band", self.band, 4, v) + code_lines("icode", self.icode, 8, v) + RING_LINES
         for ck in ("ck0", "ck90", "ck180", "ck270"):
-            lines += [f"cw_{ck} {ck} 0 40f $ wire load (clock phase, lane)", f"cl_{ck} {ck} 0 {CAP_SAMPLER_CK}"]
-        lines += ["cw_ckw ckw 0 40f $ wire load (clock phase, lane)", f"cl_ckw ckw 0 {CAP_CKW}",
+            lines += [f"cw_{ck} {ck} 0 {{wire_clock}}", f"cl_{ck} {ck} 0 {CAP_SAMPLER_CK}"]
+        lines += ["cw_ckw ckw 0 {wire_clock}", f"cl_ckw ckw 0 {CAP_CKW}",
                   self.ring_ic("")]
         lines += [".control", "set num_threads=1", "save v(ck0)",
                   f"tran {TSTEP} {RING_RUN:.4e} 0 {TSTEP}", "write ring.raw", ".endc", ".end"]

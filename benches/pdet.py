@@ -200,7 +200,7 @@ def model_reference(wd, t_w0=T_LEAD):
     sub = Path(wd) / "model"
     sub.mkdir(exist_ok=True)
     try:
-        params = characterise.characterise_once(sub)
+        params = characterise.characterise(sub, characterise.FRONT_END)
         tx_t0 = float((model_window0() - t_w0) % P_PRBS)
         mp = train.model_power(sub, params, 0.0, t_settle=T_SETTLE_MODEL, tx_t0=tx_t0)
         par = train.read_params(params)
@@ -216,14 +216,14 @@ def deck(wd, seq, bits):
                                "fogrx_pcmp"])
     vdd = spice.vdd()
     L = [f"* pdet bench, {spice.corner()}", f".include {hdr}", f".include {cells}",
-         f".include {ROOT / 'cells' / 'fogrx_rxfe.spice'}", f".include {ROOT / 'model' / 'channel.spice'}",
+         *spice.levels("fogrx_rxfe"), f".include {ROOT / 'model' / 'channel.spice'}",
          "vvdd vdd 0 {vdd}", "iref vdd iref 100u", OPTIONS]
     L += lane.Lane.tx_lines(None, bits, 0.0)
     L += seq.lines(vdd)
     trims = " ".join(f"trim{b}" for b in (4, 3, 2, 1, 0))
     L += [f"xfe padp padn iref b2 b1 b0 pc_sel pc_cal {trims} pcmp_ck pcmp_q fop fon lop lon ib_vco vdd 0 fogrx_rxfe",
-          "cw_fop fop 0 20f", "cw_fon fon 0 20f",
-          f"cl_lop lop 0 {C_LA_LOAD}", f"cl_lon lon 0 {C_LA_LOAD}", "cw_pq pcmp_q 0 10f",
+          "cw_fop fop 0 {wire_ffe_out}", "cw_fon fon 0 {wire_ffe_out}",
+          f"cl_lop lop 0 {C_LA_LOAD}", f"cl_lon lon 0 {C_LA_LOAD}", "cw_pq pcmp_q 0 {wire_net}",
           "rib ib_vco 0 15k   $ bench load in place of the vco's ib diode"]
     saves = ["v(pcmp_q)", f"v({PCMP}.ha)", f"v({PCMP}.hb)", "v(xfe.pwr)", "v(xfe.rlo)", "v(pc_sel)",
              "v(fop)", "v(fon)", "v(lop)", "v(lon)"] + [f"v(trim{b})" for b in range(5)]

@@ -76,7 +76,7 @@ def ratio_lines(seq, vdd, sw_model="swq"):
 def deck(wd, seq):
     vdd = spice.vdd()
     L = [f"* pdet_mc, {spice.corner()}", f".include {spice.header(wd)}",
-         f".include {spice.netlist(wd, ['fogrx_bias', 'fogrx_sqr', 'fogrx_pcmp'])}",
+         f".include {spice.netlist(wd, ['fogrx_bias', 'fogrx_sqr', 'fogrx_pcmp'])}", spice.wires(),
          "vvdd vdd 0 {vdd}", "iref vdd iref 100u", pdet.OPTIONS,
          "xbias iref ib1 ib2 ib3 ib_sqr ib_pcmp ib6 vdd 0 fogrx_bias"]
     L += [f"vsink{k} ib{k} 0 0.7   $ the other blocks' ib diodes" for k in (1, 2, 3, 6)]
@@ -87,9 +87,9 @@ def deck(wd, seq):
           f"ban an 0 v = {CM_A} - {A_B / 2} * sqrt(1 + v(delta)) * v(d)",
           "rb2 b2 0 1meg", "rb1 b1 0 1meg", "rb0 b0 0 1meg",   # the sequence's boost bits: unused here
           "xsqr ap an bp bn pc_sel pc_cal pwr rlo ib_sqr vdd 0 fogrx_sqr",
-          "cw_pwr pwr 0 10f", "cw_rlo rlo 0 10f",
+          "cw_pwr pwr 0 {wire_net}", "cw_rlo rlo 0 {wire_net}",
           "xpcmp pwr rlo pc_sel trim4 trim3 trim2 trim1 trim0 pcmp_ck pcmp_q ib_pcmp vdd 0 fogrx_pcmp",
-          "cw_pq pcmp_q 0 10f"]
+          "cw_pq pcmp_q 0 {wire_net}"]
     saves = ["v(pcmp_q)", "v(xpcmp.ha)", "v(xpcmp.hb)", "v(pwr)", "v(delta)"] + [f"v(trim{b})" for b in range(5)]
     L += [".control", "set num_threads=1",
           "op", "let pwr_op = v(pwr)", "print pwr_op",

@@ -39,6 +39,21 @@ LANE_OPTIONS = ".options method=gear klu"
 LANE_TSTEP = "20p"
 
 
+# The levels above the leaf cells (never listed: included after the netlist) and the wire loads they and every
+# deck take until a block is drawn.
+LEVELS = ["fogrx_rxfe", "fogrx_clkgen", "fogrx_lane"]
+
+
+def wires():
+    """The include line of cells/fogrx_wires.spice, the wire loads' one place."""
+    return f".include {ROOT / 'cells' / 'fogrx_wires.spice'}"
+
+
+def levels(*names):
+    """Include lines for the wire loads and the named levels (all of them when none is named)."""
+    return [wires()] + [f".include {ROOT / 'cells' / (n + '.spice')}" for n in (names or LEVELS)]
+
+
 def check_corner(name):
     """Stop with one line naming what is allowed when the corner is unknown."""
     if name not in CORNERS:

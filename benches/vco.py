@@ -104,7 +104,8 @@ def deck_head(wd, band, icode, real_loads, ic=IC, ramp=False, header=None, codes
     n = spice.netlist(wd, have)
     v = spice.vdd()
     sup = f"PWL(0 0 {RAMP:.3e} {v:g})" if ramp else "{vdd}"
-    L = [f"* vco bench deck ({spice.corner()})", f".include {h}", f".include {n}", OPTIONS,
+    L = [f"* vco bench deck ({spice.corner()})", f".include {h}", f".include {n}", *spice.levels("fogrx_clkgen"),
+         OPTIONS,
          f"Vdd vdd 0 {sup}", f"Vddv vddv 0 {sup}   $ the VCO alone (idd_ma)",
          f"Vddk vddk 0 {sup}   $ buffer ck0 alone (ckbuf_idd_ma)", f"Vddw vddw 0 {sup}   $ buffer ckw alone"]
     if in_netlist(n, "fogrx_bias"):
@@ -115,7 +116,7 @@ def deck_head(wd, band, icode, real_loads, ic=IC, ramp=False, header=None, codes
         L += [f"Vsink_{x} {x} 0 0.7" for x in ("ib_ffe", "ib_la", "ib_bdet", "ib_sqr0", "ib_sqr1")]
     else:
         L += ["Iib vdd ib_vco 50u   $ ideal 50 uA sourced into ib (no fogrx_bias in the netlist)"]
-    L += ["cw_ib6 ib_vco 0 10f $ wire load (lane)"]
+    L += ["cw_ib6 ib_vco 0 {wire_net}"]
     if codes == "b":
         L += [f"Vbsel bsel 0 {band}   $ band index", f"Visel isel 0 {icode}   $ icode index"]
         for k, (n, sel) in enumerate([(f"band{j}", ("bsel", j)) for j in range(4)]
@@ -129,18 +130,12 @@ def deck_head(wd, band, icode, real_loads, ic=IC, ramp=False, header=None, codes
         if ramp and (float(val) > 0 or name.startswith("Vband")):   # bands: PWL, so alter can re-set them
             s = f"{name} {node} {gnd} PWL(0 0 {RAMP:.3e} {val})"
         L.append(s)
-    L += ["cw_up up 0 10f $ wire load (lane)", "cw_dn dn 0 10f $ wire load (lane)",
-          "xvco band3 band2 band1 band0 icode7 icode6 icode5 icode4 icode3 icode2 icode1 icode0 up dn ib_vco",
-          "+ o0 o1 o2 o3 ob0 ob1 ob2 ob3 vddv 0 fogrx_vco",
-          "* the buffers exactly as in cells/fogrx_lane.spice",
-          "xck0 o0 ob0 ck0 vddk 0 fogrx_ckbuf", "xck90 o2 ob2 ck90 vdd 0 fogrx_ckbuf",
-          "xck180 ob0 o0 ck180 vdd 0 fogrx_ckbuf", "xck270 ob2 o2 ck270 vdd 0 fogrx_ckbuf",
-          "xckw o0 ob0 ckw vddw 0 fogrx_ckbuf",
-          "xdum1 o1 ob1 ckd1 vdd 0 fogrx_ckbuf", "xdum3 o3 ob3 ckd3 vdd 0 fogrx_ckbuf",
-          "xdum1b ob1 o1 ckd1b vdd 0 fogrx_ckbuf", "xdum3b ob3 o3 ckd3b vdd 0 fogrx_ckbuf",
-          "xdum0b ob0 o0 ckd0b vdd 0 fogrx_ckbuf", "xdum2b ob2 o2 ckd2b vdd 0 fogrx_ckbuf"]
+    L += ["cw_up up 0 {wire_net}", "cw_dn dn 0 {wire_net}",
+          "* the ring and its buffers as cells/fogrx_lane.spice instantiates them, on their own supplies",
+          "xclk band3 band2 band1 band0 icode7 icode6 icode5 icode4 icode3 icode2 icode1 icode0 up dn ib_vco",
+          "+ o0 o1 o2 o3 ob0 ob1 ob2 ob3 ck0 ck90 ck180 ck270 ckw vddv vddk vddw vdd 0 fogrx_clkgen"]
     for ck in ("ck0", "ck90", "ck180", "ck270", "ckw"):
-        L.append(f"cw_{ck} {ck} 0 40f $ wire load (clock phase, lane)")
+        L.append(f"cw_{ck} {ck} 0 {{wire_clock}}")
     if real_loads:
         L += ["* real clock loads: four samplers (inputs at 1.45 V CM, +-25 mV so each resolves at once),",
               "* alex with static data and pd_en low, div5 and four demuxes running on ckw",
@@ -525,17 +520,17 @@ def isum_grid(s, pts):
     grid = [i for i in range(0, 256, 32)]
     if all(i in grid or i == 255 for _, i in pts):
         s.cmd("dc visel 0 224 32 vbsel 0 15 1")
-        d = s.wave("@m.xvco.xps.msky130_fd_pr__pfet_01v8[id] v(bsel)")
+        d = s.wave("@m.xclk.xvco.xps.msky130_fd_pr__pfet_01v8[id] v(bsel)")
         for (ic, id_, b) in d:
             out[(int(round(b)), int(round(ic)))] = abs(id_)
         s.cmd("dc visel 255 255 1 vbsel 0 15 1")
-        d = s.wave("@m.xvco.xps.msky130_fd_pr__pfet_01v8[id] v(bsel)")
+        d = s.wave("@m.xclk.xvco.xps.msky130_fd_pr__pfet_01v8[id] v(bsel)")
         for (ic, id_, b) in d:
             out[(int(round(b)), 255)] = abs(id_)
     for p in pts:
         if p not in out:          # one point a sweep (its last point is its only one)
             s.cmd(f"dc visel {p[1]} {p[1]} 1 vbsel {p[0]} {p[0]} 1")
-            d = s.wave("@m.xvco.xps.msky130_fd_pr__pfet_01v8[id]")
+            d = s.wave("@m.xclk.xvco.xps.msky130_fd_pr__pfet_01v8[id]")
             out[p] = abs(d[-1, 1])
     s.cmd("destroy all")
     miss = [p for p in pts if p not in out]
@@ -585,7 +580,7 @@ def ring_figures(wd, bench=False):
     wd = Path(wd)
     T0, V0 = spice.temp(), spice.vdd()
     L, _ = deck_head(wd, 0, 0, False, codes="b")
-    L += [".save v(o0) v(ob0) v(bsel) @m.xvco.xps.msky130_fd_pr__pfet_01v8[id]"]
+    L += [".save v(o0) v(ob0) v(bsel) @m.xclk.xvco.xps.msky130_fd_pr__pfet_01v8[id]"]
     s = Session(wd, L, "ring")
     r = {}
     CAL["scale"] = 1.0

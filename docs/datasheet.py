@@ -134,13 +134,18 @@ def read_csv(path):
 
 # ---- the configurations ----
 def rows_of(name):
-    """[[spec]] rows in signoff's order: the included (locked) limits files first, then the configuration's own."""
+    """[[spec]] rows in signoff's order: the included files (the locked limits, the common part) first, then the
+    configuration's own."""
     cfg = tomllib.loads((ROOT / "signoff" / f"{name}.toml").read_text())
     inc = cfg.get("include", [])
     out, corners = [], cfg.get("corner", [])
     for f in [inc] if isinstance(inc, str) else inc:
         lim = tomllib.loads((ROOT / f).read_text())
-        out += [dict(r, source="specification (locked)") for r in lim.get("spec", [])]
+        locked = f.endswith(".limits.toml")
+        out += [dict(r, source="specification (locked)" if locked else "project") for r in lim.get("spec", [])]
+        if not locked:     # the common part's benches and drawn cells belong to the configuration too
+            for key in ("bench", "cell"):
+                cfg[key] = lim.get(key, []) + cfg.get(key, [])
         corners = corners or lim.get("corner", [])
     out += [dict(r, source="project") for r in cfg.get("spec", [])]
     return cfg, out, corners

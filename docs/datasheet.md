@@ -35,6 +35,7 @@ View: **extracted** = the bench simulates the drawn equaliser's extraction (ever
 | vco_overlap | smallest overlap of two adjacent bands over the integral code's range, as a share of 625 MHz: the bands overlap | ≥ 1 | % | 7.01294 | 8.13664 | 6.96625 | met | schematic | specification (locked) |
 | lane_bits | bits compared with the PRBS at the demultiplexer's words, after 40 UI of settling | ≥ 127 | bits | 140 | 140 | 140 | met | extracted | specification (locked) |
 | lane_errors | errors in those bits, pad to word | ≤ 0 | bits | 0 | 0 | 0 | met | extracted | specification (locked) |
+| lane_errors_tt | errors in those bits, pad to word, at the typical corner (the specification asks for the PRBS on transistors at the typical corner alone as well as at every corner) | ≤ 0 | bits | - | - | - | not measured | extracted | specification (locked) |
 | eye_height | inner eye height at the equaliser output over the checked bits (specified at the slow corner, extracted) | ≥ 60 | mVppd | 149.44 | 159.39 | 124.6 | met | extracted | specification (locked) |
 | eye_width | eye width at the equaliser output at the zero-volt differential threshold (specified at the slow corner, extracted) | ≥ 0.5 | UI | 0.891 | 0.891 | 0.922 | met | extracted | specification (locked) |
 | latency | from a bit at the pad to its word at the demultiplexer output, when it is the word's first bit | ≤ 24 | UI | 14.573 | 14.792 | 14.418 | met | extracted | specification (locked) |
@@ -58,12 +59,12 @@ View: **extracted** = the bench simulates the drawn equaliser's extraction (ever
 | vco_leaves_stuck_state | the ring runs when started from the first cut's stable non-oscillating state (design review L1) | ≥ 1 | 1 = yes | 1 | 1 | 1 | met | schematic | project |
 | kp_up | relative frequency step of the ring for up = 1 (proportional path), at the band and icode nearest 625 MHz | ≥ 1.8 and ≤ 2.4 | % | 2.18514 | 2.11246 | 2.39811 | met | schematic | project |
 | kp_dn | relative frequency step of the ring for dn = 1 | ≥ 1.8 and ≤ 2.4 | % | 2.08404 | 2.04567 | 2.3407 | met | schematic | project |
-| pdet_resid | residual error of the power comparison after its trim search, over the smallest adjacent-code power step near the trained code (eight fixed mismatch seeds at the typical corner, where signoff's samples run; the pdet bench judges the whole search at every corner) | ≤ 0.333 | of a step | 0.0604 (worst of 8 samples) | - | - | met | extracted | project |
 | replay_vote_sign | words where fogrx_cdr's period votes disagree in sign with the transistor alex's up/dn over the same periods | ≤ 0 | words | 0 | 0 | 0 | met | extracted | project |
 | replay_prbs | errors counted by fogrx_prbs's checker on the lane's words | ≤ 0 | bits | 0 | 0 | 0 | met | extracted | project |
 | lane_codes_trained | the lane runs on the codes the logic found on the model at this corner (no stand-in) | ≥ 1 | 1 = yes | 1 | 1 | 1 | met | extracted | project |
 | start_phase | the first ck0 edges against the bit centres when the data arrives (architecture: at most 0.25 UI) | ≤ 0.25 | UI | 0.029 | 0.047 | 0.082 | met | extracted | project |
 | f_residual | the ring's frequency in the lane on the model's codes against 625 MHz, measured and not corrected (design review R1: residual at most 0.1 %) | ≥ -0.1 and ≤ 0.1 | % | 0.015 | 0.084 | -0.048 | met | extracted | project |
+| pdet_resid | residual error of the power comparison after its trim search, over the smallest adjacent-code power step near the trained code (eight fixed mismatch seeds at the typical corner, where signoff's samples run; the pdet bench judges the whole search at every corner) | ≤ 0.333 | of a step | 0.0604 (worst of 8 samples) | - | - | met | extracted | project |
 
 ### fogrx_ffe (verdict PASS)
 
@@ -169,7 +170,7 @@ The architecture's per-block current budgets are plans, not measurements, and ar
 
 ## The run against these sources
 
-- Files of cells, benches, model, rtl, tb, layout, flow, signoff, tests changed since the run's commit 1dd7002 (`git diff 1dd7002 HEAD` where this page was written): benches/model.py, model/characterise.py, signoff/pending, tests/faults/logic_prbs_sync.patch.
+- Files of cells, benches, model, rtl, tb, layout, flow, signoff, tests changed since the run's commit 1dd7002 (`git diff 1dd7002 HEAD` where this page was written): benches/model.py, cells/fogrx_bdet.spice, cells/fogrx_bias.spice, cells/fogrx_ckbuf.spice, cells/fogrx_ffe.spice, cells/fogrx_la.spice, cells/fogrx_pcmp.spice, cells/fogrx_sqr.spice, cells/fogrx_vco.spice, flow/flow.py, model/characterise.py, signoff/fogrx.limits.toml, signoff/fogrx_crossings.limits.toml, signoff/pending, tests/faults/logic_prbs_sync.patch.
 - Build outputs the fogrx run read (built in its clone, not committed): build/extracted/fogrx_ffe_merged.spice, build/layout/fogrx_ffe.gds.
 - Build outputs the fogrx_ffe run read (built in its clone, not committed): build/extracted/fogrx_ffe_merged.spice, build/layout/fogrx_ffe.gds.
 
@@ -183,3 +184,4 @@ signoff/pending as it stands (each key, then its reason):
 - `ffe_output_offset` open, not out of reach (the plan has no budget for the equaliser's own offset: the 5 mV 3-sigma row is the sampler's, met): the ffe's output offset under the kit's mismatch is 9.19 / 8.79 mV rms at codes 0 / 7 (tt, 32 draws a code; docs/attempts/ffe_output_offset), 27.6 mV of the about 30 mV 3-sigma of threshold error that the eye tolerates at 0.6 UI. Attempts (docs/attempts/ffe_output_offset-1..3, scratch cells at tt): 1) flat pair and loads at 4x area: 4.73 / 7.72 mV rms; 2) the boost sub-pairs at 4x too: 4.51 / 4.36 mV rms, the pad capacitance 134 to 275 fF; 3) a 5-bit output trim: 0.47 / 0.40 mV rms after an ideal search, eq rows unchanged. Not built: the trim needs five bits on the drawn fogrx_ffe and a search in the logic (its detector, rising against falling edge samples, resolves 2 mV in the model); the lane meets its errors and eye rows without it
 - `la_swing_below_plan` unmet, not out of reach (architecture and docs/interfaces.md, the la's output 300 to 450 mVppd): the limiter's output is alpha (0.904) times the equaliser's long-run level, 0.171 / 0.190 / 0.146 Vppd at tt / ss / ff (lane bench fe_settled_la_vppd, run H: bash .ci/run on a clean clone of 1dd7002). Attempts (docs/attempts/la_swing_below_plan-1..3): 1) the ffe's loads to the 1.2 V CM floor: +0.75 dB (0.160 Vppd at ff); 2) alpha about 2 at the output with the comparison's limiter input divided by 0.454 (model: same codes, 0 errors, same eye); 3) fogrx_la's copy divider at 0.3844: alpha 1.96 to 2.00 at tt, ss, ff (check_la), 0.32 to 0.42 Vppd projected. Not built: the divider on the squarer's limiter input and the lane on it; with alpha held by the power comparison the window is out of reach (+4 to +6 dB of ffe gain needed). The samplers do not need the window (10 mV in 274 ps at ss): the lane meets its rows at the present swing
 - `cdr_dither` out of reach within the Kp window (architecture, CDR budget: dither about 2 Kp (delay + 1) <= 0.15 UIpp; the project's rows kp_up / kp_dn hold Kp at 1.8 to 2.4 %): lane bench lock_phase_pp_ui 0.204 / 0.195 / 0.209 UIpp at tt / ss / ff (run H: bash .ci/run on a clean clone of 1dd7002; 0.164 at tt in run F, one 127-UI window of a random walk). Attempts (docs/attempts/cdr_dither-1..3): 1) the model with Kp and the loop delay swept (the delay, about 1.2 ring periods, is not where the spread comes from); 2) transistor lanes at ff with Kp 2.40, 1.87 and 1.28 %: 0.182, 0.176, 0.115 UIpp, 0 errors; 3) the model with each edge's vote held half a period (only rescales Kp). Best 0.176 UIpp within the window. Why: PRBS7 votes on 75 % of periods and like votes run with the pattern, so the phase random-walks about four vote steps (2 Kp UI each) over the 127 checked UI, not the two of the formula's limit cycle; 0.15 UIpp needs Kp of 1.2 to 1.35 %, below the window
+- `ci_wall` unmet (architecture, Cost: CI within 30 minutes on 8 cores; design reviews L5, R10): run H (bash .ci/run on a clean clone of 1dd7002) took 47 minutes wall (2817 s) with the logic's flow in it: the flow started late (run G, stopped at 26 minutes), then niced in the background where it became the tail, and a second signoff run shared the last 20 minutes. Attempts: run F without the flow 26 minutes; the flow sharing one build across its three corner runs; the flow started first in the background and the lane and pdet benches sharing one characterisation a corner (cc31c80: un-niced, the model bench characterising itself again; not rerun). Left: pdet_mc characterises the model at each of its 8 seeds (about 170 CPU-s each), the logic bench runs once a corner
