@@ -66,7 +66,7 @@ import train  # noqa: E402  (model/train.py: the Verilator build)
 IVERILOG = os.environ.get("IVERILOG", "iverilog")
 VVP = os.environ.get("VVP", "vvp")
 YOSYS = os.environ.get("YOSYS", "yosys")
-MODEL = ["pkg", "tx", "channel", "ffe", "bdet", "la", "pcmp", "sa", "vco", "alex", "demux", "div5", "top"]
+MODEL = ["pkg", "tx", "channel", "ffe", "bdet", "la", "pcmp", "fe", "sa", "vco", "alex", "demux", "div5", "top"]
 LANE = ROOT / "tests" / "cases" / "model_params_tt.txt"
 LIB = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib/" \
     "sky130_fd_sc_hd__tt_025C_1v80.lib"

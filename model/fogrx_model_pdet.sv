@@ -3,18 +3,21 @@
 // code changes at cycle 0, pc_sel = 0 in cycles 0..24 and 1 in 25..63, pcmp_ck high in cycle 63, pcmp_q read at the
 // next window's start (rtl/fogrx_seq.sv WIN_CYC, PB_CYC). First the trim search (pc_cal = 1, boost 0, a settling
 // window with no decision, then 5 windows MSB first, a bit kept at pcmp_q = 1), then one window per boost code
-// 0..7 in order (past the code training would hold: every decision is logged by fogrx_model_top's +pwr_file).
-// Ring, samplers and words run but are not used.
+// 0..7 in order (past the code training would hold: every decision is logged by fogrx_model_fe's +pwr_file).
+// The front end alone: no ring, samplers or words.
 `timescale 1ps/1fs
 module fogrx_model_pdet;
+  import fogrx_model_pkg::*;
   int   W = 64, PB = 25;             // the window and phase B's first cycle (+win=, +pb=: for studies only)
   real  t_settle = 1e-6;             // s before the first window: the bottom detector and swing loop settle
-  logic refclk = 1'b0;
+  logic refclk = 1'b0, tick = 1'b0;
   always #4000 refclk = ~refclk;
+  always #(DT_PS / 2.0) tick = ~tick;
   logic [2:0] boost = 3'd0;
   logic [4:0] trim = 5'd0;
-  logic pc_sel = 1'b0, pc_cal = 1'b0, pcmp_ck = 1'b0, pcmp_q, wclk;
-  logic [9:0] d, e;
+  logic pc_sel = 1'b0, pc_cal = 1'b0, pcmp_ck = 1'b0, pcmp_q, bit_new, bit_val;
+  real bit_t, vffe, vla, vla_prev, level;
+  longint bit_k;
 
   task automatic window(input bit decide = 1'b1);
     for (int c = 0; c < W; c++) begin
@@ -49,6 +52,6 @@ module fogrx_model_pdet;
     $finish;
   end
 
-  fogrx_model_top u_top (.boost, .band(4'd8), .icode(8'd128), .pd_en(1'b0), .pc_sel, .pc_cal, .trim, .pcmp_ck,
-                         .vco_start(1'b0), .pcmp_q, .wclk, .d, .e);
+  fogrx_model_fe u_fe (.tick, .boost, .pc_sel, .pc_cal, .trim, .pcmp_ck, .pcmp_q, .bit_new, .bit_val, .bit_t, .bit_k,
+                       .vffe, .vla, .vla_prev, .level);
 endmodule

@@ -5,13 +5,12 @@
 //   -> d[9:0], e[9:0] at wclk;
 //   ffe, la -> pcmp (pc_sel, pc_cal, trim, pcmp_ck) -> pcmp_q.
 // Word: d[2k] from the d0 demux's q[k], d[2k+1] from d1's; e[2k] from e0's, e[2k+1] from e1's (d[0] oldest).
-// Bench parameters (plusargs): +params=PATH (model_params.txt, required), +ppm=X (TX offset, default 0),
-// +tx_t0=s (when bit 0 leaves, default 0), +chan_scale=X (default 1), +sj_amp=UIpk +sj_freq=Hz +sj_t0=s +rj=UIrms
-// (TX jitter, default 0, SJ from sj_t0), +dtemp=degC +dvdd=V (ring drift inputs, default 0; +dtemp_rate=degC/s from
-// +drift_t0=s ramps the temperature, for +dtemp_span=degC at most when given (then held); +dvdd_step=V steps the
-// supply at +dvdd_t0=s, default drift_t0), +eye_file=PATH +eye_t0=s
+// Bench parameters (plusargs): +params=PATH (model_params.txt, required), the front end's (fogrx_model_fe: TX
+// offset and jitter, channel scale, +pwr_file), +dtemp=degC +dvdd=V (ring drift inputs, default 0;
+// +dtemp_rate=degC/s from +drift_t0=s ramps the temperature, for +dtemp_span=degC at most when given (then held);
+// +dvdd_step=V steps the supply at +dvdd_t0=s, default drift_t0), +eye_file=PATH +eye_t0=s
 // +eye_t1=s (equaliser and limiter outputs each step, the TX bits and the d samplers' exact sampling times over
-// [t0, t1]), +word_file=PATH (every word at wclk), +pwr_file=PATH (the comparison at each decision).
+// [t0, t1]), +word_file=PATH (every word at wclk).
 // vco_start: the model's ring runs from time 0 (the ring's start is proven on transistors); the pin is accepted.
 `timescale 1ps/1fs
 module fogrx_model_top import fogrx_model_pkg::*; (
@@ -33,20 +32,12 @@ module fogrx_model_top import fogrx_model_pkg::*; (
   logic tick = 1'b0;
   always #(DT_PS / 2.0) tick = ~tick;
 
-  real ppm = 0.0, tx_t0 = 0.0, chan_scale = 1.0, sj_amp = 0.0, sj_freq = 1e6, sj_t0 = 0.0, rj = 0.0;
   real dtemp0 = 0.0, dvdd0 = 0.0;
   real dtemp_rate = 0.0, dvdd_step = 0.0, drift_t0 = 0.0, dtemp_span = -1.0, dvdd_t0 = -1.0, dtemp, dvdd;
   real eye_t0 = -1.0, eye_t1 = -1.0;
-  string eye_path, word_path, pwr_path;
-  int eye_fd = 0, word_fd = 0, pwr_fd = 0;
+  string eye_path, word_path;
+  int eye_fd = 0, word_fd = 0;
   initial begin
-    void'($value$plusargs("ppm=%f", ppm));
-    void'($value$plusargs("chan_scale=%f", chan_scale));
-    void'($value$plusargs("tx_t0=%f", tx_t0));
-    void'($value$plusargs("sj_amp=%f", sj_amp));
-    void'($value$plusargs("sj_freq=%f", sj_freq));
-    void'($value$plusargs("sj_t0=%f", sj_t0));
-    void'($value$plusargs("rj=%f", rj));
     void'($value$plusargs("dtemp=%f", dtemp0));
     void'($value$plusargs("dvdd=%f", dvdd0));
     void'($value$plusargs("dtemp_rate=%f", dtemp_rate));
@@ -60,16 +51,11 @@ module fogrx_model_top import fogrx_model_pkg::*; (
       eye_fd = $fopen(eye_path, "w");
       if (eye_fd == 0) $fatal(1, "fogrx_model_top: cannot write %s", eye_path);
       $fdisplay(eye_fd, {"# fogrx_model_top eye dump: `v t vffe vla level` each step, `b k t bit` each TX bit, ",
-                         "`s t` each d sample; ppm %g"}, ppm);
+                         "`s t` each d sample; ppm %g"}, u_fe.ppm);
     end
     if ($value$plusargs("word_file=%s", word_path)) begin
       word_fd = $fopen(word_path, "w");
       if (word_fd == 0) $fatal(1, "fogrx_model_top: cannot write %s", word_path);
-    end
-    if ($value$plusargs("pwr_file=%s", pwr_path)) begin
-      pwr_fd = $fopen(pwr_path, "w");
-      if (pwr_fd == 0) $fatal(1, "fogrx_model_top: cannot write %s", pwr_path);
-      $fdisplay(pwr_fd, "# t boost pc_cal trim hold_a hold_b q  (at each pcmp_ck rising edge, before its decision)");
     end
   end
 
@@ -86,18 +72,10 @@ module fogrx_model_top import fogrx_model_pkg::*; (
 
   // ---- data path
   logic bit_new, bit_val;
-  real  bit_t, vpad, vffe, level, vla, vla_prev, swing, hold_a, hold_b, pwr, f_now;
+  real  bit_t, vffe, level, vla, vla_prev, f_now;
   longint bit_k;
-  fogrx_model_tx      u_tx  (.tick, .ppm, .sj_amp_ui(sj_amp), .sj_freq, .sj_t0, .rj_ui(rj), .t_tx0(tx_t0),
-                             .bit_new, .bit_t, .bit_val, .bit_k);
-  fogrx_model_channel u_ch  (.tick, .bit_new, .bit_t, .bit_val, .scale(chan_scale), .vpad);
-  fogrx_model_ffe     u_ffe (.tick, .vpad, .boost, .vffe);
-  fogrx_model_bdet    u_bd  (.tick, .vffe, .level);
-  real level_la, kappa;
-  fogrx_model_bdet    u_bdl (.tick, .vffe(vla), .level(level_la));   // the la's own detector copy, on its output
-  assign kappa = (swing > 1e-4) ? level_la / swing : 0.0;           // that copy's reading per volt of swing
-  fogrx_model_la      u_la  (.tick, .vffe, .level, .kappa, .vla, .vla_prev, .swing);
-  fogrx_model_pcmp    u_pc  (.tick, .vffe, .vla, .pc_sel, .pc_cal, .trim, .pcmp_ck, .pcmp_q, .hold_a, .hold_b, .pwr);
+  fogrx_model_fe u_fe (.tick, .boost, .pc_sel, .pc_cal, .trim, .pcmp_ck, .pcmp_q, .bit_new, .bit_val, .bit_t, .bit_k,
+                       .vffe, .vla, .vla_prev, .level);
 
   // ---- clock and data recovery
   logic [3:0] ck, edge_now;
@@ -140,12 +118,8 @@ module fogrx_model_top import fogrx_model_pkg::*; (
   end
   always @(posedge wclk)
     if (word_fd != 0) $fdisplay(word_fd, "%.6e %03x %03x", now_s(), d, e);
-  always @(posedge pcmp_ck)
-    if (pwr_fd != 0) $fdisplay(pwr_fd, "%.6e %0d %0d %0d %.6e %.6e %0d", now_s(), boost, pc_cal, trim, hold_a, hold_b,
-                       (hold_a - hold_b + u_pc.off - real'(trim) * u_pc.lsb + (pc_cal ? 0.0 : u_pc.resid)) > 0.0);
   final begin
     if (eye_fd != 0) $fclose(eye_fd);
     if (word_fd != 0) $fclose(word_fd);
-    if (pwr_fd != 0) $fclose(pwr_fd);
   end
 endmodule

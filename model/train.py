@@ -35,16 +35,17 @@ import measure  # noqa: E402  (the lane's own eye and PRBS alignment)
 
 UI = 800e-12
 DT = UI / 32
-MODEL = ["fogrx_model_pkg", "fogrx_model_tx", "fogrx_model_channel", "fogrx_model_ffe", "fogrx_model_bdet",
-         "fogrx_model_la", "fogrx_model_pcmp", "fogrx_model_sa", "fogrx_model_vco", "fogrx_model_alex",
-         "fogrx_model_demux", "fogrx_model_div5", "fogrx_model_top"]
+FRONT_END = ["fogrx_model_pkg", "fogrx_model_tx", "fogrx_model_channel", "fogrx_model_ffe", "fogrx_model_bdet",
+             "fogrx_model_la", "fogrx_model_pcmp", "fogrx_model_fe"]
+MODEL = FRONT_END + ["fogrx_model_sa", "fogrx_model_vco", "fogrx_model_alex", "fogrx_model_demux", "fogrx_model_div5",
+                     "fogrx_model_top"]
 T_TRAIN = 26e-6          # s of lane time a training run simulates: the 20 us lock limit and >= 1000 bits after it
 N_EYE = 127              # bits of the model's eye, as the lane checks
 VERILATOR = os.environ.get("VERILATOR", "verilator")
 
 
 def _sources(top):
-    src = [ROOT / "model" / f"{m}.sv" for m in MODEL]
+    src = [ROOT / "model" / f"{m}.sv" for m in (FRONT_END if top == "fogrx_model_pdet" else MODEL)]
     if top in ("fogrx_model_lane", "fogrx_model_pdet"):
         src.append(ROOT / "model" / f"{top}.sv")
     elif top == "fogrx_train_tb":
