@@ -1,11 +1,4 @@
-* fogrx_lane: the whole receiver slice, pad to 10-bit word (top level; included by the lane deck, not listed).
-* Data: term -> ffe -> la -> 4 samplers -> alex (early/late, retiming) -> 4 x 1:5 demux -> d[9:0], e[9:0].
-* Power compare (inside fogrx_rxfe): one squarer time-shared between the ffe output (pc_sel = 0) and the la output
-* (pc_sel = 1 or pc_cal = 1), held on hold A / hold B, compared at pcmp_ck -> pcmp_q, offset trimmed by trim4..trim0.
-* Clocks: vco -> 5 x ckbuf: ck0 ck90 ck180 ck270 (sampler phases, equal loads) and ckw (div5, demuxes).
-* Bit order (fogrx cell interfaces): d[0] oldest; d[2k] from the d0 demux's q[k], d[2k+1] from the d1 demux's q[k];
-* e[i] is the edge after d[i]: e[2k] from the e0 demux, e[2k+1] from the e1 demux.
-* Wire loads until drawn: fogrx_wires.spice's, included by the deck before this level.
+* fogrx_lane: the receiver slice, pad to 10-bit word (top level, included by the lane deck, not listed)
 .subckt fogrx_lane padp padn iref b2 b1 b0 band3 band2 band1 band0
 + icode7 icode6 icode5 icode4 icode3 icode2 icode1 icode0 pd_en pc_sel pc_cal trim4 trim3 trim2 trim1 trim0
 + pcmp_ck pcmp_q wclk
@@ -50,7 +43,8 @@ cw_re0 re0 vss {wire_net}
 cw_rd1 rd1 vss {wire_net}
 cw_re1 re1 vss {wire_net}
 
-* word clock and the four 1:5 demultiplexers
+* word clock and the four 1:5 demultiplexers: d[2k] from the d0 demux's q[k], d[2k+1] from d1's, e[i] the
+* edge after d[i] (d[0] oldest)
 xdiv ckw wclk load vdd vss fogrx_div5
 cw_wclk wclk vss {wire_net}
 cw_load load vss {wire_net}

@@ -1,10 +1,4 @@
-* fogrx_rxfe: the receiver's analog front end (a level of the top, included by the benches, not listed):
-* bias, termination, equaliser, bottom detector, limiter and the power comparison.
-* Its ports' wire loads are in the level above (fogrx_lane.spice); its inner nets carry their own (fogrx_wires.spice).
-* Power comparison (fogrx cell interfaces, "The power comparison"): one fogrx_sqr time-shared between the ffe output
-* (pc_sel = 0) and the la output (pc_sel = 1, or pc_cal = 1 in both phases), fogrx_pcmp's hold A / hold B, trim
-* and comparator (pcmp_q = 1 when the equaliser's power wins). fogrx_bias's ib_sqr1 (once the second squarer's)
-* biases fogrx_pcmp's trim DAC.
+* fogrx_rxfe: the analog front end (a level of the top, included by the benches, not listed)
 .subckt fogrx_rxfe padp padn iref b2 b1 b0 pc_sel pc_cal trim4 trim3 trim2 trim1 trim0 pcmp_ck pcmp_q
 + fop fon lop lon ib_vco vdd vss
 * bias: 100 uA in at iref, 50 uA out to each block's ib
@@ -22,7 +16,8 @@ xbdet fop fon vsw ib_bdet vdd vss fogrx_bdet
 cw_vsw vsw vss {wire_net}
 xla fop fon lop lon vsw ib_la vdd vss fogrx_la
 
-* power comparison: the squarer on the ffe output (a) or the la output (b), holds, trim and comparator
+* power comparison: one squarer time-shared between the ffe output (pc_sel = 0) and the la output (pc_sel = 1 or
+* pc_cal = 1), fogrx_pcmp's holds, trim and comparator (pcmp_q = 1 when the equaliser's power wins)
 xsqr fop fon lop lon pc_sel pc_cal pwr rlo ib_sqr vdd vss fogrx_sqr
 cw_pwr pwr vss {wire_net}
 cw_rlo rlo vss {wire_net}
