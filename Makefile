@@ -9,7 +9,7 @@ ifneq ($(words $(CORNER)) $(filter $(CORNER),$(CORNER_NAMES)),1 $(CORNER))
 $(error CORNER=$(CORNER) is not a corner: allowed are $(CORNER_NAMES))
 endif
 
-.PHONY: help budget lane lane-behav eq vco vco-start checks test kat signoff pending plots clean train logic model pdet pdet-mc layout flow sweeps datasheet
+.PHONY: help budget lane lane-behav eq vco vco-start checks test kat signoff pending plots clean train logic model pdet pdet-mc layout ffe-stress flow sweeps datasheet
 
 help:
 	@echo "make budget              channel loss at 625 MHz, boost needed, eye estimate"
@@ -22,6 +22,7 @@ help:
 	@echo "make pdet-mc SEED=N      the power comparison's residual after its trim, kit mismatch with seed N"
 	@echo "make checks              each block's own short check at CORNER"
 	@echo "make layout [CORNER=ss]  draw fogrx_ffe, DRC, LVS, extract, then eq and lane on it (LAYOUT=check: no benches)"
+	@echo "make ffe-stress          the drawn fogrx_ffe's offset from the kit's stress parameters at CORNER (after make layout)"
 	@echo "make flow                the logic through the kit's stock OpenROAD flow (sky130hd, slow and fast corners)"
 	@echo "make sweeps [SWEEP=...]  lane from 8 start phases, model lock over ppm and channel, jitter tolerance, bathtub"
 	@echo "make datasheet           docs/datasheet.md from the last signoff run's tables (or the committed snapshot)"
@@ -70,6 +71,9 @@ $(error LAYOUT=$(LAYOUT) is not a mode: allowed are all, check, draw)
 endif
 layout:
 	sh layout/build.sh $(LAYOUT)
+
+ffe-stress:
+	$(PYTHON) benches/ffe_stress.py
 
 flow:
 	$(PYTHON) flow/flow.py

@@ -1,34 +1,4 @@
-* fogrx_ffe: digitally controlled feed-forward equaliser (the design's technique), 8 boost codes b2 b1 b0.
-* Two branches share one resistor load:
-*   flat pair XM1/XM2 on an attenuating tap (a = 0.20) of the input, compensated by a small MIM across its upper
-*   resistor so it stays flat past 1.25 GHz: linear at the full 800 mVppd pad swing, and its low gain sets the DC
-*   level under the boost;
-*   boost branch on a cap_mim_m3_1 / res_high_po high-pass copy of the input (corner ~0.6 GHz at tt, +-27 % over
-*   corners), which adds the boost at 625 MHz and nothing at DC. It is three binary-weighted, source-degenerated
-*   sub-pairs (1, 2, 4 units), each with its own tail fed by one DAC bit (design review L6): every sub-pair that
-*   is on runs at the same current density and degeneration, so its input range, about 0.5 V differential, does
-*   not shrink at the low codes, and the boost branch stays within 1 dB of linear with the full 800 mVppd at the
-*   pads at 625 MHz, where the high-pass passes ~0.9 of it.
-* Bias DAC: ib (50 uA sourced into the pin) -> NMOS diode XMB -> a fixed 150 uA flat tail plus three
-* binary-weighted units (100, 200, 400 uA). Each unit is steered by a cascode switch pair either to its own boost
-* sub-pair's tail (bit = 1) or to the flat tail (bit = 0): code n puts n x 100 uA in the boost sub-pairs and
-* 150 + (7 - n) x 100 uA in the flat pair, so the total (0.85 mA) and with it the supply current and the output
-* common mode do not move with the code. The boost branch's gm rises in proportion to n.
-* The switches' on-level is vcas (~1.0 V), not vdd, so the on switch is the unit's cascode: every unit source
-* sees the same Vds whatever the tail voltage, and the supply current stays within 0.6 % over the codes.
-* Output: 895 ohm res_high_po loads, CM = vdd - 0.38 V (1.43 V at tt, 1.26 V at ss, 1.58 V at ff).
-* Supply: 0.85 mA of tails + ~42 uA for vcas, 0.87 mA measured at tt (ib comes from fogrx_bias, not this vdd).
-* Linearity is bought with gain: the output's swing is bounded by its CM (I x R_L = 2 (vdd - CM)) and each boost
-* sub-pair's gain by its input range (Gm <= I / 0.5 V), so 1 dB at 625 MHz and code 7 allows about 1.2 of gain
-* there, and the DC gain at code 7 is that over the boost: -16.4 dB (-8.0 dB at code 0, tt). The small fixed flat tail
-* gives the boost branch 700 of the 850 uA at code 7, so the most of that swing.
-* Digital inputs: each of b2 b1 b0 drives one inverter (two gates).
-* eq bench (`CORNER=tt|ss|ff python3 benches/eq.py`; tt the same under signoff): boost -0.5..18.6 / -0.4..19.6 /
-* -0.5..17.2 dB, steps >= 2.16 dB, compression at 625 MHz and 800 mVppd <= 0.50 / 0.49 / 0.49 dB, DC gain pad to
-* output -8.0..-16.4 / -8.7..-16.5 / -7.7..-16.6 dB (code 0..7), idd spread 0.13 / 0.27 / 0.16 %, CM spread
-* 0.5 / 1.2 / 0.5 mV; at the crossed corners compression <= 0.60 dB (ss_cold). Eye at this output over the channel
-* (benches/check_ffe.py): 138 / 166 / 117 mV at codes 5 / 4 / 5 (tt / ss / ff), 97 mV at ff_hot_lv.
-* Output offset under mismatch (8 seeds, tt): ~8 to 13 mV rms, the flat pair's, gained by the tap's 1/0.2.
+* fogrx_ffe: digitally controlled feed-forward equaliser, 8 boost codes b2 b1 b0
 .subckt fogrx_ffe inp inn outp outn b2 b1 b0 ib vdd vss
 * ---- input network: compensated attenuating tap for the flat pair, high-pass copy for the boost branch ----
 XRAP inp tp vss sky130_fd_pr__res_high_po_0p35 l=8.59     ; 9.51 kohm pad -> tap (heads included): with XRBP sets a = 0.20
@@ -42,8 +12,8 @@ XCHN inn hn sky130_fd_pr__cap_mim_m3_1 w=10 l=10         ; = XCHP
 XRHP hp cmi vss sky130_fd_pr__res_high_po_1p41 l=3.5     ; 1.08 kohm to the ladder centre (the input CM): corner 1/(2 pi R (C + Cg)) ~ 0.6 GHz
 XRHN hn cmi vss sky130_fd_pr__res_high_po_1p41 l=3.5     ; = XRHP
 * ---- the two pairs and the shared load ----
-XM1 outn tp tf vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.3 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16   ; nf 2 (was 1): drawn as two 5 um fingers, common centroid A B B A with XM2 (layout/fogrx_ffe.tcl); flat: W/L 33 for Vov ~0.15 V at its 150 uA minimum (code 7), against +-80 mV from the tap; lvt for tail headroom at 0.85 mA (code 0); 3 um^2: its Vt mismatch, gained 5x against the tapped signal, sets the output offset
-XM2 outp tn tf vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.3 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16   ; = XM1
+XM1 outn tp tf vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.3 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16   ; two 5 um fingers, one a diffusion, A B B A with XM2 (layout/fogrx_ffe.tcl); flat: W/L 33 for Vov ~0.15 V at its 150 uA minimum (code 7), against +-80 mV from the tap; lvt for tail headroom at 0.85 mA (code 0); 3 um^2: its Vt mismatch, gained 5x against the tapped signal, sets the output offset
+XM2 outp tn tf vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.3 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16   ; = XM1
 * boost branch: three binary-weighted sub-pairs, each degenerated and fed by one DAC bit (unit = 100 uA, 5 um a side,
 * 902 ohm a side): each clips at ~I x (Rs + 1/gm) ~ 0.5 V differential whatever the code
 XM30 outn hp s30p vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; unit: 10 uA/um, Vov ~0.15 V; lvt for the tail's headroom under 1.37 V of gate CM at ss
@@ -69,13 +39,13 @@ XR32ND s32n th2 vss sky130_fd_pr__res_high_po_0p69 l=0.8              ; unit
 XRLP vdd outp vss sky130_fd_pr__res_high_po_2p85 l=6.6   ; 895 ohm: 0.38 V drop at 425 uA (0.42 V at ss, res +14 %) keeps CM at 1.27 V at ss; 2.85 um wide for matching (output offset)
 XRLN vdd outn vss sky130_fd_pr__res_high_po_2p85 l=6.6   ; = XRLP
 * ---- bias: reference diode, cascode level, fixed flat tail ----
-XMB ib ib vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9           ; 50 uA reference: W/L = 20 for Vdsat ~0.14 V; L = 2 for ro and matching (5 um fingers as in the units)
+XMB ib ib vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=8 ad=5.8 as=11.6 pd=42.32 ps=84.64           ; 50 uA reference: W/L = 20 for Vdsat ~0.14 V; L = 2 for ro and matching (5 um fingers as in the units)
 XRC vdd vcas vss sky130_fd_pr__res_high_po_0p35 l=18              ; 18.9 kohm: ~42 uA into XMC
 XMC vcas vcas vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58             ; vcas ~1.0 V = Vt + ~0.45 V: the on switches' gate, holding the unit drains at ~0.25 V (> Vdsat 0.14 V)
-XMF uf ib vss vss sky130_fd_pr__nfet_01v8 w=120 l=2 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54         ; fixed flat tail 150 uA (3 x XMB): the DC gain at code 7, and the flat pair biased there
+XMF uf ib vss vss sky130_fd_pr__nfet_01v8 w=120 l=2 nf=24 ad=17.4 as=34.8 pd=126.96 ps=253.92         ; fixed flat tail 150 uA (3 x XMB): the DC gain at code 7, and the flat pair biased there
 XCF tf vcas uf vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74   ; its cascode, sized as the 200 uA switches, so uf sits with the unit drains
 * ---- DAC bit 0: 100 uA ----
-XMU0 u0 ib vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22         ; 100 uA (2 x XMB)
+XMU0 u0 ib vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=16 ad=11.6 as=23.2 pd=84.64 ps=169.28         ; 100 uA (2 x XMB)
 XSH0 th0 b0p u0 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16   ; to boost sub-pair 0's tail when b0 = 1; wide lvt: low Vgs and Vdsat, so it cascodes within the tail headroom
 XSF0 tf b0q u0 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16   ; to the flat tail when b0 = 0; = XSH0
 XIN0 b0n b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         ; input inverter (vdd rail): the pin's only load, two minimum gates
@@ -85,7 +55,7 @@ XBP0 b0p b0n vcas vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 XQN0 b0q b0p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        ; b0q = not b0 at the vcas level
 XQP0 b0q b0p vcas vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58          ; from vcas
 * ---- DAC bit 1: 200 uA ----
-XMU1 u1 ib vss vss sky130_fd_pr__nfet_01v8 w=160 l=2 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86        ; 200 uA (2 x XMU0)
+XMU1 u1 ib vss vss sky130_fd_pr__nfet_01v8 w=160 l=2 nf=32 ad=23.2 as=46.4 pd=169.28 ps=338.56        ; 200 uA (2 x XMU0)
 XSH1 th1 b1p u1 vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74   ; 2 x XSH0: same current density; to sub-pair 1
 XSF1 tf b1q u1 vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74   ; 2 x XSF0
 XIN1 b1n b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         ; as bit 0
@@ -95,7 +65,7 @@ XBP1 b1p b1n vcas vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 XQN1 b1q b1p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        ; as bit 0
 XQP1 b1q b1p vcas vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58          ; as bit 0
 * ---- DAC bit 2: 400 uA ----
-XMU2 u2 ib vss vss sky130_fd_pr__nfet_01v8 w=320 l=2 nf=64 ad=46.4 as=47.85 pd=338.56 ps=349.14        ; 400 uA (4 x XMU0)
+XMU2 u2 ib vss vss sky130_fd_pr__nfet_01v8 w=320 l=2 nf=64 ad=46.4 as=92.8 pd=338.56 ps=677.12        ; 400 uA (4 x XMU0)
 XSH2 th2 b2p u2 vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9   ; 4 x XSH0; to sub-pair 2
 XSF2 tf b2q u2 vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9   ; 4 x XSF0
 XIN2 b2n b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         ; as bit 0

@@ -3,11 +3,13 @@
 # sky130A.magicrc layout/fogrx_ffe.tcl ; it writes build/layout/fogrx_ffe.gds (env FFE_GDS overrides the path).
 #
 # Floorplan (x to the right, y up, um; the signal path is mirror-symmetric about x = 0):
-#   y   0 .. 45   bias DAC: 144 unit fingers (5/2 um) of XMB, XMF, XMU0..2 in one common-centroid array of 6 rows
+#   y   0 .. 45   bias DAC: 72 units (two 5/2 um fingers, each unit its own diffusion) of XMB, XMF, XMU0..2 in one
+#                 common-centroid array of 6 rows
 #   y  45 .. 55   tail switches XSH*, XSF* and the flat tail's cascode XCF, one row; XMC (vcas diode) at its right
 #   y  55 .. 60   channel: the switch gates b*p, b*q and vcas, m2 tracks
-#   y  60 .. 66   degeneration resistors, 7 units a side, each group under its sub-pair
-#   y  66 .. 82   the boost sub-pairs (14 fingers, common centroid), the flat pair over them (A B B A)
+#   y  60 .. 66   degeneration resistors, 7 units a side, each group under its sub-pair's source riser
+#   y  66 .. 82   the boost sub-pairs (14 fingers, common centroid), the flat pair over them (A B B A), one finger
+#                 a diffusion in both rows
 #   y  85 .. 111  input network (ladder, high-pass R, tap caps) and the loads; the high-pass caps on top
 #   x -32 .. -21  the three bit inverter chains (b -> bn -> bp -> bq) beside the signal rows
 # Routing: m1 in the devices, m2 horizontal tracks (over the devices), m3 vertical, m4 for the MIM top plates.
@@ -67,14 +69,14 @@ proc sx {x0 nf l k} {
     return [expr {$x0 + ($k - $nf / 2.0) * $p}]
 }
 
-# Cells (w per finger).  guard 0: taps are drawn as strips between rows, and the array shares one diffusion.
-mk sky130_fd_pr__nfet_01v8 dac_row {w 5 l 2 nf 24 guard 0}            ;# one DAC row: 24 unit fingers, 12 drains
+# Cells (w per finger).  guard 0: taps are drawn as strips between rows.
+mk sky130_fd_pr__nfet_01v8 dac_unit {w 5 l 2 nf 2 guard 0}           ;# one DAC unit: two fingers on one drain strip
 mk sky130_fd_pr__nfet_01v8_lvt sw_2 {w 8 l 0.15 nf 2 guard 0}         ;# XSH0/XSF0 (16 um)
 mk sky130_fd_pr__nfet_01v8_lvt sw_4 {w 8 l 0.15 nf 4 guard 0}         ;# XSH1/XSF1/XCF (32 um)
 mk sky130_fd_pr__nfet_01v8_lvt sw_8 {w 8 l 0.15 nf 8 guard 0}         ;# XSH2/XSF2 (64 um)
 mk sky130_fd_pr__nfet_01v8_lvt bp_t {w 5 l 0.15 nf 1 guard 0 botc 0}  ;# boost finger, P side: gate contact on top
 mk sky130_fd_pr__nfet_01v8_lvt bp_b {w 5 l 0.15 nf 1 guard 0 topc 0}  ;# boost finger, N side: gate contact at the bottom
-mk sky130_fd_pr__nfet_01v8_lvt fp_4 {w 5 l 0.3 nf 4 guard 0}          ;# XM1 and XM2 in one diffusion, 2 fingers each
+mk sky130_fd_pr__nfet_01v8_lvt fp_1 {w 5 l 0.3 nf 1 guard 0}          ;# one finger of XM1 or XM2, both gate heads
 mk sky130_fd_pr__nfet_01v8 mc_1 {w 2 l 1 nf 1 guard 0 botc 0}         ;# XMC (gate contact on top only)
 mk sky130_fd_pr__nfet_01v8 inv_n {w 0.42 l 0.15 nf 1 guard 0 botc 0}  ;# logic NMOS, gate contact on top
 mk sky130_fd_pr__pfet_01v8 inv_p {w 1 l 0.15 nf 1 guard 1 topc 0 viagt 100 viagb 0 viagl 0 viagr 0} ;# logic PMOS in its n-tap ring, m1 on the ring's top
@@ -91,10 +93,13 @@ load fogrx_ffe
 box values 0 0 0 0
 
 # =====================================================================================================
-# Bias DAC: 6 rows x 24 fingers (w 5, l 2).  Fingers 2c and 2c+1 share drain strip 2c+1 = unit column c; even
-# strips are vss.  Each row's drains are assigned by the pattern below: every row is a palindrome and rows r and
-# 5-r are equal, so XMB, XMF, XMU0, XMU1 and XMU2 (4, 12, 8, 16, 32 drains) share one centroid at the array's
-# centre and see the same gradients; the unit currents then ratio 1 : 2 : 4 : 3 : 1/2 as drawn.
+# Bias DAC: 6 rows of 12 units (w 5, l 2, two fingers on one drain strip, sources at the ends), each unit its own
+# diffusion: every finger then sits 0.29 um from one end of its diffusion and 2.58 um from the other, so the kit's
+# stress (LOD) parameters move all units alike (with each row in one diffusion, XMU1 and XMU2 held the end fingers
+# and drew 1.3 to 2.1 % less than their ratio to XMB).
+# Each row's units are assigned by the pattern below: every row is a palindrome and rows r and 5-r are equal, so
+# XMB, XMF, XMU0, XMU1 and XMU2 (4, 12, 8, 16, 32 units) share one centroid at the array's centre and see the same
+# gradients; the unit currents then ratio 1 : 2 : 4 : 3 : 1/2 as drawn.
 # =====================================================================================================
 set dac_pat {
     {u2 u1 uf u2 u0 u2 u2 u0 u2 uf u1 u2}
@@ -104,41 +109,45 @@ set dac_pat {
     {u2 uf u1 u2 ib u2 u2 ib u2 u1 uf u2}
     {u2 u1 uf u2 u0 u2 u2 u0 u2 uf u1 u2}
 }
-# m2 tracks over each row (offset from the row's centre): sources, the diode's drain and the four unit drains
-set dac_trk {vss -2.0 ib -1.2 uf -0.4 u0 0.4 u1 1.2 u2 2.0}
+# m2 tracks over each row (offset from the row's centre): sources, the four unit drains, the diode's drain and gate
+set dac_trk {vss -2.0 uf -1.2 u0 -0.4 u1 0.4 u2 1.2 ib 2.0}
+set dac_p 5.17                                ;# unit pitch: the 4.87 um diffusion and 0.3 um to the next
+set dac_xe [expr {5.5 * $dac_p + 2.435}]      ;# the row's diffusion ends
+set dac_xr [expr {$dac_xe + 0.76}]            ;# m1 vss rail right of the array
 # m3 spines right of the array carry the unit drains up to the switch row, and ib to its pin
-set spine {ib 29.4 uf 30.2 u0 31.0 u1 31.8 u2 32.6}
+set spine {}
+foreach {net k} {ib 0 uf 1 u0 2 u1 3 u2 4} { lappend spine $net [expr {$dac_xr + 1.0 + 0.8 * $k}] }
 set dac_y0 4.0 ;# centre of row 0
 set dac_dy 7.4 ;# row pitch: the finger (5.9 um with its gate contacts) and a substrate tap strip between rows
-set xj -28.05  ;# m1 joiner of the two gate-contact bars at the left end of each row
 for {set r 0} {$r < 6} {incr r} {
     set y [expr {$dac_y0 + $r * $dac_dy}]
-    place dac_row XDAC$r 0 $y                 ;# rows on one pitch, centred on x = 0 like the signal path
-    # gate contact bars (ib) over the fingers' top and bottom heads, joined at the left end
-    H m1 [expr {$y + 2.775}] $xj 27.315 0.23
-    H m1 [expr {$y - 2.775}] $xj 27.315 0.23
-    V m1 $xj [expr {$y - 2.89}] [expr {$y + 2.89}] 0.3
-    V1 $xj [expr {$y - 1.2}]
+    for {set c 0} {$c < 12} {incr c} {
+        set x [expr {($c - 5.5) * $dac_p}]
+        place dac_unit XDAC${r}_$c $x $y          ;# rows on one pitch, centred on x = 0 like the signal path
+        V1 [expr {$x - 2.29}] [expr {$y - 2.0}]
+        V1 [expr {$x + 2.29}] [expr {$y - 2.0}]
+        V1 $x [expr {$y + [dict get $dac_trk [lindex $dac_pat $r $c]]}]
+    }
+    # the units' gate contacts (ib) on one m1 bar over their top heads, down to the ib track at both ends
+    set xg0 [expr {-5.5 * $dac_p - 1.145}]
+    H m1 [expr {$y + 2.775}] [expr {$xg0 - 0.98}] [expr {-$xg0 + 0.98}] 0.23
+    foreach x [list $xg0 [expr {-$xg0}]] {
+        V1x $x [expr {$y + 2.775}]
+        V m2 $x [expr {$y + 2.0}] [expr {$y + 2.775}] 0.26
+    }
     foreach {net dy} $dac_trk {
-        set x2 [expr {$net eq "vss" ? 28.6 : [dict get $spine $net] + 0.2}]
-        H m2 [expr {$y + $dy}] [expr {$net eq "ib" ? $xj - 0.16 : -27.64}] $x2 0.3
+        set x1 [expr {$net eq "vss" ? -$dac_xe - 0.02 : $xg0 - 0.13}]
+        set x2 [expr {$net eq "vss" ? $dac_xr + 0.2 : [dict get $spine $net] + 0.2}]
+        H m2 [expr {$y + $dy}] $x1 $x2 0.3
         if {$net ne "vss"} { V2 [dict get $spine $net] [expr {$y + $dy}] }
     }
-    V1 28.4 [expr {$y - 2.0}]
-    for {set k 0} {$k <= 24} {incr k} {
-        set x [sx 0 24 2 $k]
-        if {$k % 2 == 0} {
-            V1 $x [expr {$y - 2.0}]
-        } else {
-            set net [lindex $dac_pat $r [expr {($k - 1) / 2}]]
-            V1 $x [expr {$y + [dict get $dac_trk $net]}]
-        }
-    }
+    V1 $dac_xr [expr {$y - 2.0}]
 }
 # substrate taps between the rows and at both ends, joined by an m1 vss rail at the right
-for {set r 0} {$r <= 6} {incr r} { T -28.6 28.6 [expr {$dac_y0 - 3.7 + $r * $dac_dy}] }
+set dac_xt [expr {$dac_xe + 0.96}]
+for {set r 0} {$r <= 6} {incr r} { T -$dac_xt $dac_xt [expr {$dac_y0 - 3.7 + $r * $dac_dy}] }
 set y_tap_top [expr {$dac_y0 - 3.7 + 6 * $dac_dy}]
-V m1 28.4 [expr {$dac_y0 - 3.85}] [expr {$y_tap_top + 0.15}] 0.4
+V m1 $dac_xr [expr {$dac_y0 - 3.85}] [expr {$y_tap_top + 0.15}] 0.4
 foreach {net x} $spine {
     V m3 $x [expr {$dac_y0 + [dict get $dac_trk $net] - 0.2}] \
         [expr {$net eq "ib" ? $dac_y0 + 5 * $dac_dy + [dict get $dac_trk ib] + 0.2 : 49.7 + [dict get {u2 -2.8 u1 -2.0 u0 -1.2 uf -0.4} $net] + 0.2}]
@@ -195,13 +204,13 @@ lappend ch_x(vcas) $xmc
 V2 $xmc [chy vcas]
 
 # =====================================================================================================
-# Degeneration resistors: the 14 units in two rows of 7 (pitch 1.17) mirrored about x = 0, each group under its own
-# sub-pair: 32P x4 | 31P x2 | 30P  (gap for tf)  30N | 31N x2 | 32N x4.  Top heads: the sub-pairs' sources (s3*),
-# bottom heads: the tails th0..2.
+# Degeneration resistors: the 14 units in two rows of 7 (pitch 1.17) mirrored about x = 0, each group under its
+# sub-pair's source riser: 32P x4 | 31P x2 | 30P  (gap for tf)  30N | 31N x2 | 32N x4.  Top heads: the sub-pairs'
+# sources (s3*), bottom heads: the tails th0..2.
 # =====================================================================================================
 set yrs [expr {$ys + 13.2}]
-place rs_7 XRSP -6.11 $yrs                    ;# P units under XM32..XM30
-place rs_7 XRSN 6.11 $yrs                     ;# N units under XM40..XM42, the mirror
+place rs_7 XRSP -6.11 $yrs                    ;# P units under the s32p..s30p risers
+place rs_7 XRSN 6.11 $yrs                     ;# N units under the s30n..s32n risers, the mirror
 set rs_s {s32p s32p s32p s32p s31p s31p s30p s30n s31n s31n s32n s32n s32n s32n}
 set rs_t {th2 th2 th2 th2 th1 th1 th0 th0 th1 th1 th2 th2 th2 th2}
 set rs_trk {th2 -2.05 th1 -1.4 th0 -0.75}
@@ -225,13 +234,15 @@ foreach {net dy} $rs_trk {
 }
 
 # =====================================================================================================
-# The boost sub-pairs, one row of 14 single fingers (w 5, l 0.15) on one pitch and in one orientation (source left),
-# common centroid: every device's fingers sit mirror-symmetric about x = 0 (XM32, XM42: 4 each; XM31, XM41: 2 each),
-# and XM30|XM40, one finger each, share the two centre slots.  P fingers (gate hp) carry their gate contact on top,
-# N fingers (gate hn) at the bottom, so one m1 bar each runs the whole row.  Tracks over the row, one a net.
+# The boost sub-pairs, one row of 14 single fingers (w 5, l 0.15), each its own diffusion, on one pitch and in one
+# orientation (source left), common centroid: XM32 and XM42 (4 fingers each) sit at mirrored slots (0 3 11 12 and
+# 13 10 2 1), so each owns one end of the row and their centroids and spreads about x = 0 are equal; XM31 and XM41
+# (2 each) sit mirror-symmetric in the next slots in, and XM30|XM40, one finger each, share the two centre slots.
+# P fingers (gate hp) carry their gate contact on top, N fingers (gate hn) at the bottom, so one m1 bar each runs
+# the whole row.  Tracks over the row, one a net.
 # =====================================================================================================
 set yp [expr {$yrs + 9.2}]
-set bp_pat {XM32 XM42 XM31 XM41 XM42 XM32 XM30 XM40 XM32 XM42 XM41 XM31 XM42 XM32}
+set bp_pat {XM32 XM42 XM42 XM32 XM31 XM41 XM30 XM40 XM41 XM31 XM42 XM32 XM32 XM42}
 set bp_net {XM32 {outn s32p} XM31 {outn s31p} XM30 {outn s30p} XM42 {outp s32n} XM41 {outp s31n} XM40 {outp s30n}}
 set bp_trk {outn 2.1 outp 1.5 s32p 0.9 s32n 0.3 s31p -0.3 s31n -0.9 s30p -1.5 s30n -2.1}
 # each source's m3 riser down to its degeneration group (x), and the outputs' to the loads
@@ -263,31 +274,38 @@ V12 -8.41 [expr {$yp + 2.775}]
 V12 8.41 [expr {$yp - 2.775}]
 
 # =====================================================================================================
-# The flat pair, its own row over the boost row, in one diffusion, common centroid A B B A (A = XM1, gate tp,
-# drains outn on the outer strips; B = XM2, gate tn, drain outp on the middle strip; tf on the two strips between):
-# its offset, gained 5x against the tapped signal, sets the output's.  Strips at -1.18 (outn) -0.59 (tf) 0 (outp)
-# 0.59 (tf) 1.18 (outn).  Tracks: outn +1.6, outp +1.0, tf -1.6; tp and tn leave upward to the ladder at +-1.2.
+# The flat pair, its own row over the boost row: four single fingers (w 5, l 0.3), each its own diffusion, common
+# centroid A B B A (A = XM1, gate tp, drain outn; B = XM2, gate tn, drain outp), in one orientation (source left).
+# Every finger sits 0.29 um from both ends of its own diffusion: drawn in one diffusion, A's end fingers needed
+# 8.6 to 8.8 mV more Vgs than B's inner ones under the kit's stress (LOD) parameters, -14 mV at the output
+# (code 3).  Its offset, gained 5x against the tapped signal, sets the output's.  Tracks: outn +1.6, outp +1.0,
+# tf -1.6; tp and tn leave upward to the ladder at +-1.2.
 # =====================================================================================================
 set yf [expr {$yp + 6.6}]
-place fp_4 XM1M2 0 $yf                        ;# at the centre: tp and tn come down from the ladder at +-1.2
-V1 -1.18 [expr {$yf + 1.6}] ; V1 1.18 [expr {$yf + 1.6}] ; V1 0 [expr {$yf + 1.0}]
-V1 -0.59 [expr {$yf - 1.6}] ; V1 0.59 [expr {$yf - 1.6}]
-H m2 [expr {$yf - 1.6}] -0.75 0.75 0.3
-H m1 [expr {$yf + 2.775}] -0.44 0.44 0.23                  ;# B's gate contacts (tn), joined on m1 ...
-H m1 [expr {$yf - 2.775}] -0.44 0.44 0.23
+set fp_p 1.2                                  ;# finger pitch: 0.88 um of diffusion and 0.32 um to the next
+foreach i {0 1 2 3} dev {XM1 XM2 XM2 XM1} {
+    set x [expr {($i - 1.5) * $fp_p}]
+    place fp_1 ${dev}_$i $x $yf
+    V1 [expr {$x - 0.295}] [expr {$yf - 1.6}]                                       ;# source: tf
+    V1 [expr {$x + 0.295}] [expr {$yf + ($dev eq "XM1" ? 1.6 : 1.0)}]               ;# drain: outn or outp
+}
+H m2 [expr {$yf - 1.6}] [expr {-1.5 * $fp_p - 0.455}] [expr {1.5 * $fp_p - 0.135}] 0.3   ;# tf
+set xb [expr {0.5 * $fp_p}] ; set xa [expr {1.5 * $fp_p}]
+H m1 [expr {$yf + 2.775}] [expr {-$xb - 0.145}] [expr {$xb + 0.145}] 0.23   ;# B's gate contacts (tn), joined on m1 ...
+H m1 [expr {$yf - 2.775}] [expr {-$xb - 0.145}] [expr {$xb + 0.145}] 0.23
 V m1 0 [expr {$yf + 2.775}] [expr {$yf + 3.4}] 0.23         ;# ... and up to m2, then right to the tn riser
 V1 0 [expr {$yf + 3.4}]
 H m2 [expr {$yf + 3.4}] 0 1.2 0.26
-foreach x {-0.885 0.885} {
+foreach x [list -$xa $xa] {
     V1x $x [expr {$yf + 2.775}]                            ;# A's gate contacts (tp), joined on m2 over B's
     pad m1 $x [expr {$yf - 2.775}] 0.36 0.26               ;# unused lower contact: m1 to min area
 }
-H m2 [expr {$yf + 2.775}] -0.885 0.885 0.26
-V m2 -0.885 [expr {$yf + 2.775}] [expr {$yf + 3.4}] 0.26
-H m2 [expr {$yf + 3.4}] -1.2 -0.885 0.26
+H m2 [expr {$yf + 2.775}] -$xa $xa 0.26
+V m2 -$xa [expr {$yf + 2.775}] [expr {$yf + 3.4}] 0.26
+H m2 [expr {$yf + 3.4}] -$xa -1.2 0.26
 foreach x {-1.2 1.2} { V2 $x [expr {$yf + 3.4}] }
-H m2 [expr {$yf + 1.6}] -15.7 1.34 0.3    ;# outn
-H m2 [expr {$yf + 1.0}] -0.16 15.7 0.3    ;# outp
+H m2 [expr {$yf + 1.6}] -15.7 [expr {$xa + 0.455}] 0.3    ;# outn
+H m2 [expr {$yf + 1.0}] [expr {-$xb + 0.135}] 15.7 0.3    ;# outp
 V2 -15.5 [expr {$yf + 1.6}] ; V2 15.5 [expr {$yf + 1.0}]
 # tf down to the switch row at the centre, between the boost row's centre fingers
 V2 0 [expr {$yf - 1.6}] ; V2 0 [expr {$ys + 0.4}]
@@ -401,7 +419,6 @@ V2 -27.8 [chy vcas]
 V m3 -27.8 [chy vcas] [expr {62.0 + 15.0 + 4.8}]
 V m3 -31.2 [expr {62.0 + 6.75}] [expr {$yb + 9.9}]
 V2 -31.2 [expr {$yb + 9.9}]
-H m1 $y_tap_top -32.4 -28.6 0.3
 V12 -32.2 $y_tap_top
 V m3 -32.2 $y_tap_top [expr {62.0 + 15.0}]
 # the channel's tracks, each from its leftmost to its rightmost via
@@ -417,9 +434,9 @@ L inp m4 -13.23 [expr {$yb + 10.0}]
 L inn m4 13.23 [expr {$yb + 10.0}]
 L outn m3 -15.5 [expr {$yp + 4.0}]
 L outp m3 15.5 [expr {$yp + 4.0}]
-L ib m3 29.4 [expr {$dac_y0 + 2 * $dac_dy}]
+L ib m3 [dict get $spine ib] [expr {$dac_y0 + 2 * $dac_dy}]
 L vdd m2 0.0 [expr {$yb + 9.9}]
-L vss m1 28.4 [expr {$dac_y0 + 2 * $dac_dy + 3.7}]
+L vss m1 $dac_xr [expr {$dac_y0 + 2 * $dac_dy + 3.7}]
 
 select top cell
 puts "FFE_BBOX [box values]"

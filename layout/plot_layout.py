@@ -1,5 +1,5 @@
 """Generates docs/plots/layout_ffe.png: the drawn fogrx_ffe (build/layout/fogrx_ffe.gds, from `make layout`) with
-the kit's layer colours and two rulers giving the block's width and height in um.
+the kit's layer colours, its size in the title and two rulers giving the block's width and height in um.
 
     $PYTHON_EXE layout/plot_layout.py      (KLayout's Python module)
 """
@@ -34,11 +34,17 @@ def main():
         a.style = lay.Annotation.StyleArrowBoth
         a.fmt = "$D um"
         view.insert_annotation(a)
+    # put the block's size in a title over it
+    title = lay.Annotation()
+    title.p1 = title.p2 = db.DPoint(box.left - 18, box.top + 5)
+    title.style = lay.Annotation.StyleLine
+    title.fmt = f"fogrx_ffe  {w:.1f} x {h:.1f} um  ({w * h:.0f} um^2)"
+    view.insert_annotation(title)
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
-    view.zoom_box(db.DBox(box.left - 20, box.bottom - 10, box.right + 4, box.top + 4))
-    view.save_image(str(PNG), 640, int(640 * (h + 14) / (w + 24)))
+    view.zoom_box(db.DBox(box.left - 20, box.bottom - 10, box.right + 4, box.top + 10))
+    view.save_image(str(PNG), 640, int(640 * (h + 20) / (w + 24)))
     print(f"wrote {PNG.relative_to(ROOT)}: fogrx_ffe {w:.1f} x {h:.1f} um ({w * h:.0f} um^2 bounding box)")
 
 
