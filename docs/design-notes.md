@@ -2202,7 +2202,7 @@ eq bench and the lane on the extraction; `make layout LAYOUT=check` stops after 
 `signoff run signoff/fogrx_ffe.toml` (commit 051b301): drc, lvs (66 devices, 10 ports), pex, the two boost rows at
 tt, ss, ff and the layout fault all pass.
 
-**Floorplan** (commit 051b301). 65.3 x 111.0 um, 7249 um^2 (signoff's fogrx_ffe.area_um2), plot
+**Floorplan** (commit 051b301; the DAC, the flat pair and the boost row redrawn in 645093e, below, 68.6 x 111.0 um). 65.3 x 111.0 um, 7249 um^2 (signoff's fogrx_ffe.area_um2), plot
 docs/plots/layout_ffe.png. Bottom to top: the bias DAC (144 unit fingers, 5/2 um, of XMB, XMF, XMU0..2 in six rows
 of one diffusion each; drain strips assigned by a pattern whose rows are palindromes and whose rows r and 5 - r are
 equal, so every device's centroid is the array's centre), the tail switch row, a gate channel (b*p, b*q, vcas), the
@@ -2269,10 +2269,8 @@ Failures met while drawing, each with its cause and fix:
    schematic) and ~290 capacitors. Fix (eb05d4b): the parallel fingers merged, `extracted =` in both stanzas
    (below, "Merged fingers"): 22.8 CPU-s at tt.
 
-LVS matched at every extraction (66 devices, 10 ports), so no LVS mismatch was met. Not drawn: dummy fingers at the
-ends of the DAC rows, the pair rows or the resistor rows (the DAC pattern puts XMU2 and XMU1 at both ends and the
-boost row XM32 at both, so the edges are shared symmetrically); the boost row's one-finger devices XM30|XM40 sit
-half a pitch either side of the centre. The fault `tests/faults/ffe_layout_outp_label.patch` (outp's label on the
+LVS matched at every extraction (66 devices, 10 ports), so no LVS mismatch was met. The first drawing's shared
+diffusions gave its end fingers other stress than the inner ones; the redrawing below answers it. The fault `tests/faults/ffe_layout_outp_label.patch` (outp's label on the
 outn riser) is caught by lvs: "the ports outp and outn are shorted" (signoff run signoff/fogrx_ffe.toml).
 
 **Merged fingers** (issue 8, commit eb05d4b). Every configuration now simulates build/extracted/fogrx_ffe_merged.spice
@@ -2341,6 +2339,122 @@ its total W is simulated on the bin of its total W, not as its fingers. Here XM1
 XMB, XMF and the DAC units (5 um fingers, totals of 10 um and more); the switches' 8 um fingers share their total's
 bin. Part of the extracted-against-schematic boost difference (0.1 to 0.5 dB at code 7, that table) may be this, not
 wiring; not separated here. The other blocks' nf devices (fogrx_bias, la, pcmp, sqr, bdet, sa) were not checked.
+
+### Matched halves with identical surroundings (design review B3, commit 645093e)
+
+Every matched group in the drawing now has the same diffusion around each of its fingers. The kit's MOS models
+apply the stress (LOD) effect only when sa and sb are given, and Magic's extraction does not write them. Because
+of this, no extracted bench saw the offset that the first drawing carried. The changes in `layout/fogrx_ffe.tcl`
+are listed below. The schematic is unchanged.
+
+- **Flat pair XM1/XM2.** It was four fingers in one diffusion, A B B A, with A on both end fingers (sa 0.29 and
+  sb 2.06 um, against 0.88 and 1.47 for B's). It is now four single fingers, each in its own diffusion, at a 1.2
+  um pitch. The order is still A B B A, and every finger has its source on the left. Every finger now has sa = sb =
+  0.29 um. The outputs now carry equal drain junctions (2.9 um² each, against 2.9 on outn and 1.45 on outp before),
+  and tf carries four source strips instead of two.
+- **Bias DAC.** It was six rows of 24 fingers, each row one diffusion, with the drain strips assigned by the
+  common-centroid pattern. XMU2 and XMU1 held all 12 end fingers of the array. The DAC is now 72 units, each unit
+  two fingers on one drain strip with its sources at the ends and in its own diffusion, at a 5.17 um pitch. The
+  pattern and the centroid are unchanged. Every DAC finger now has sa 0.29 and sb 2.58 um. The units' gates are
+  joined by one m1 bar over their top heads, taken to the ib track at both ends of each row. The m2 tracks are
+  reordered so that ib is on top.
+- **Boost sub-pairs.** Every finger was already in its own diffusion, but XM32 held both ends of the row and
+  XM42 held neither. The pattern is now XM32 XM42 XM42 XM32 XM31 XM41 XM30 XM40 XM41 XM31 XM42 XM32 XM32 XM42. In
+  it, XM32 and XM42 sit at mirrored slots (0 3 11 12 and 13 10 2 1), so each owns one end of the row. Their
+  centroids and their spreads about the centre are equal, so a quadratic gradient cancels between them, which it
+  did not before. XM31 and XM41 moved to the next slots in (4 9 and 5 8). XM30 and XM40 are unchanged.
+- **Tail switches and degeneration resistors.** They were already mirror images of each other about the block's
+  centre: XSHk and XSFk are the same cell, and XR3kP and XR3kN are mirrored. They are unchanged.
+
+The block is 68.6 x 111.0 um, 7608 um² of bounding box, against 65.3 x 111.0 um and 7249 um² before (+4.9 %,
+all of it in the DAC's width). The plot is docs/plots/layout_ffe.png, with the size in its title.
+
+**The stress bench** is `CORNER=X python3 benches/ffe_stress.py [--gds G] [--wd DIR]`, which runs the deck
+`benches/ffe_stress.sp`. It flattens and extracts the GDS with Magic and reads each finger's sa and sb from the
+GDS: the distances from its gate to the ends of its own diffusion, along the channel. It then runs, in one
+operating point, the extraction with those values (ffe_lod) and without them (ffe_nolod), at codes 3 and 4 with
+no differential input. Each matched group is also split into its halves as drawn, and each half runs at its share
+of the tail current under a gate servo, with its drain and source at the stress-free block's own levels. Each run
+costs 32 CPU-s of ngspice and about 3 s of Magic. The runs used `--gds` on the drawing of HEAD (before) and on the
+new drawing (after), with `--wd /tmp/fx/ffelay/stress_{before,after}_X`:
+
+| figure | before tt / ss / ff | after tt / ss / ff |
+|---|---|---|
+| output offset from stress, code 3 (mV) | -14.04 / -13.77 / -14.07 | 0.000 / 0.000 / 0.000 |
+| output offset from stress, code 4 (mV) | -12.59 / -12.45 / -12.54 | 0.000 / 0.000 / 0.000 |
+| flat pair Vgs(XM1) - Vgs(XM2) at the code 3 / code 4 tail (mV) | 8.66 / 8.79 / 8.57, 8.61 / 8.73 / 8.53 | 0 |
+| flat fingers' Vgs spread at equal current (mV) | 8.66 / 8.79 / 8.57 (the two end fingers) | 0 |
+| boost sub-pairs, tail switch pairs: Vgs difference (mV) | 0 | 0 |
+| DAC current against the stress-free ratio to XMB, uf / u0 / u1 / u2 (%) | tt -0.49 / -0.18 / -1.80 / -1.60; ss -0.40 / -0.14 / -1.47 / -1.31; ff -0.57 / -0.21 / -2.11 / -1.88 | -0.038 / -0.033 / -0.045 (tt / ss / ff), the same for every device |
+| output CM shift from stress, code 3 (mV) | +4.3 / +4.0 / +4.3 | -0.19 / -0.30 / -0.11 |
+| flat tail tf shift from stress, code 3 (mV) | -5.9 / -6.0 / -5.9 | -23.3 / -23.3 / -23.3 |
+
+The stress-free offsets are numerical zeros (below 1e-4 mV) in both drawings. The same netlists were also run
+at codes 0 and 7, as one op of ffe_lod and ffe_nolod (/tmp/fx/ffelay/hr.sp, run with ngspice in each stress run
+folder). Before the fix, the stress gave -17.9 / -17.1 / -18.2 mV at code 0 and -6.5 / -6.6 / -6.3 mV at code 7
+(tt / ss / ff). After the fix the offset is zero, and the output CM stays within 0.35 mV of the stress-free block
+at both codes and all three corners. The lower tail (23 mV, with sa = sb = 0.29 on every flat finger) therefore
+costs no tail current, including at code 0 at ss, where tf sits at 0.40 V.
+
+**Build** (`sh layout/build.sh check`): Magic full DRC 0, KLayout sky130A_mr.drc 0, and netgen LVS matches
+uniquely. Magic's extraction has 819.0 fF of wiring (799.4 before), and signoff accepts the merged netlist (213
+fingers as 39 devices). The wiring moved on vss (+16), u2 (+16), u0..u1 and uf (+7 each) and tf (+2.8). It fell on
+ib (-17), because the two gate bars of each row became one. It moved by 1 fF or less on the signal nets: outp /
+outn 22.7 / 22.3 (21.6 / 21.8 before), hp / hn 21.4 / 22.0, tp / tn 6.7 / 6.6.
+
+**Eq bench and boost on the extraction** (`signoff sim signoff/fogrx.toml eq --corner X -j 1 --out
+/tmp/fx/ffelay/sim/{before,after}_eq_X` and the same with `signoff/fogrx_ffe.toml boost`). Both drawings ran on
+the same working tree, within one hour:
+
+| corner | boost code 0 / 7 (dB) | min step (dB) | compression max (dB) | idd spread (%) | CM spread (mV) | block boost code 7 / 0 (dB) |
+|---|---|---|---|---|---|---|
+| tt before | -0.897 / 18.31 | 2.259 | 0.5095 | 0.132 | 0.512 | 19.30 / 0.294 |
+| tt after | -0.916 / 18.30 | 2.262 | 0.5109 | 0.132 | 0.512 | 19.29 / 0.279 |
+| ss before | -0.866 / 19.04 | 2.261 | 0.4956 | 0.284 | 1.301 | 20.37 / 0.676 |
+| ss after | -0.894 / 19.02 | 2.258 | 0.4966 | 0.284 | 1.301 | 20.35 / 0.654 |
+| ff before | -0.783 / 17.13 | 2.181 | 0.5014 | 0.158 | 0.520 | 17.83 / 0.083 |
+| ff after | -0.796 / 17.12 | 2.184 | 0.5014 | 0.158 | 0.520 | 17.82 / 0.073 |
+
+The design notes' own figures for this bench (-0.85 / 18.35 dB at tt) come from an older eq.py and older
+neighbouring cells, so the table compares both drawings on today's tree. DC gain, idd and output CM are the same
+to the digits printed (-16.43 dB, 0.8673 mA and 1.431 V at tt).
+
+**Faults.** Both were checked on copies of the tree (`cp -r /work/main /tmp/fx/ffelay/copy`, and `copy2`).
+ffe_dac_leg: `patch -p1 < tests/faults/ffe_dac_leg.patch` and `sh layout/build.sh draw`, then `signoff sim
+signoff/fogrx.toml eq --corner tt`. Codes 0 and 2 both give -0.916 dB, boost_step_min_db is -8.583 (< 0.3), and
+boost_monotonic is missed, so the fault is caught. ffe_layout_outp_label: patch and `sh layout/build.sh draw`
+leave no merged netlist. `sh layout/build.sh check` stops with "LVS/extraction: FAIL fogrx_ffe: the layout does
+not match the schematic: the ports outp and outn are shorted", so the fault is caught.
+
+Failures met, each with its cause and fix:
+
+11. **The stress offset itself** (`CORNER=tt|ss|ff python3 benches/ffe_stress.py --gds` on HEAD's drawing): -14.0
+    mV at code 3 and -12.6 mV at code 4. Cause: XM1's two fingers were the ends of the shared diffusion (sa 0.29
+    um), so each needed 8.6 to 8.8 mV more Vgs than XM2's inner fingers. The same run showed the DAC's XMU1 and
+    XMU2 drawing 1.3 to 2.1 % below their ratio, since they held every end finger of the array. Fix: one finger
+    (flat pair) or one unit (DAC) a diffusion. The same runs after the fix give 0.000 mV and a common -0.04 %.
+12. **Dummy fingers could not be merged** (`sh layout/build.sh check`, a first draw with dummy fingers at both
+    ends of the flat row, the boost row and every DAC row, all on vss). Magic DRC, KLayout DRC and LVS passed,
+    because signoff drops shorted dummies. The merge then stopped: `merge_fingers.py: ValueError: could not convert
+    string to float: '2.0064k'`. Cause: a dummy's source and drain are one net, so Magic gives that terminal no
+    area of its own. ext2spice then writes the whole vss node's junction (as=274.28 ps=2.0064k) on the first dummy
+    it visits, with an SI suffix that layout/merge_fingers.py does not read. Fix: no MOS dummies. The review allows
+    one finger per diffusion, and the boost row's ends are balanced by its pattern instead. The dummy drawing is
+    kept at /tmp/fx/ffelay/fogrx_ffe_dummies.tcl. It could come back once merge_fingers.py reads SI suffixes.
+13. **A dangling gate stub in the DAC** (docs/plots/layout_ffe.png, and a zoom of the DAC's left end, after
+    `sh layout/build.sh check` passed). Each row's m1 gate bar drops to the ib track through an m2 stub at both
+    ends, but the unit tracks began at the first drain strip, so the left stub reached no track. LVS passed
+    because the right stub carried ib. Fix: the tracks start at the left stub.
+14. **Both fault patches no longer applied** (`patch -p1 --dry-run < tests/faults/X.patch` on the new drawing).
+    ffe_dac_leg's schematic hunk already failed on HEAD: its context lines are the schematic before b056c4b
+    added ad, as, pd and ps. The outp-label hunk's context named the old ib and vss label positions. Fix: both
+    hunks were written again against the new files, with the same slips (XSH1/XSF1 gates on b0p/b0q in the
+    schematic and in the drawing; the outp label at x = -15.5).
+
+Not drawn: dummy fingers at the row ends (failure 12). The flat pair's A fingers therefore still hold both ends of
+their row. They have the same diffusion as B's fingers but an open side where B's fingers have a neighbour 0.32
+um away. The kit's models see no difference, but poly proximity on the wafer could. Dummies there are the next
+step once the merge reads them.
 
 ## Simulator settings: model bins of multi-finger devices
 
