@@ -437,6 +437,41 @@ compression at ff (0.83 dB: the flat pair at its 150 uA minimum, cold), and the 
 The fault `tests/faults/ffe_dac_leg.patch` (bit 1's switches on bit 0's gate lines) gives boost_step_min_db
 -8.51 / -9.38 / -8.37 dB at tt / ss / ff (a patched copy of benches/ and cells/ under build/eq/fault).
 
+### fogrx_ffe: how it works (moved from the cell's header, design review B16)
+
+```
+Two branches share one resistor load:
+  flat pair XM1/XM2 on an attenuating tap (a = 0.20) of the input, compensated by a small MIM across its upper
+  resistor so it stays flat past 1.25 GHz: linear at the full 800 mVppd pad swing, and its low gain sets the DC
+  level under the boost;
+  boost branch on a cap_mim_m3_1 / res_high_po high-pass copy of the input (corner ~0.6 GHz at tt, +-27 % over
+  corners), which adds the boost at 625 MHz and nothing at DC. It is three binary-weighted, source-degenerated
+  sub-pairs (1, 2, 4 units), each with its own tail fed by one DAC bit (design review L6): every sub-pair that
+  is on runs at the same current density and degeneration, so its input range, about 0.5 V differential, does
+  not shrink at the low codes, and the boost branch stays within 1 dB of linear with the full 800 mVppd at the
+  pads at 625 MHz, where the high-pass passes ~0.9 of it.
+Bias DAC: ib (50 uA sourced into the pin) -> NMOS diode XMB -> a fixed 150 uA flat tail plus three
+binary-weighted units (100, 200, 400 uA). Each unit is steered by a cascode switch pair either to its own boost
+sub-pair's tail (bit = 1) or to the flat tail (bit = 0): code n puts n x 100 uA in the boost sub-pairs and
+150 + (7 - n) x 100 uA in the flat pair, so the total (0.85 mA) and with it the supply current and the output
+common mode do not move with the code. The boost branch's gm rises in proportion to n.
+The switches' on-level is vcas (~1.0 V), not vdd, so the on switch is the unit's cascode: every unit source
+sees the same Vds whatever the tail voltage, and the supply current stays within 0.6 % over the codes.
+Output: 895 ohm res_high_po loads, CM = vdd - 0.38 V (1.43 V at tt, 1.26 V at ss, 1.58 V at ff).
+Supply: 0.85 mA of tails + ~42 uA for vcas, 0.87 mA measured at tt (ib comes from fogrx_bias, not this vdd).
+Linearity is bought with gain: the output's swing is bounded by its CM (I x R_L = 2 (vdd - CM)) and each boost
+sub-pair's gain by its input range (Gm <= I / 0.5 V), so 1 dB at 625 MHz and code 7 allows about 1.2 of gain
+there, and the DC gain at code 7 is that over the boost: -16.4 dB (-8.0 dB at code 0, tt). The small fixed flat tail
+gives the boost branch 700 of the 850 uA at code 7, so the most of that swing.
+Digital inputs: each of b2 b1 b0 drives one inverter (two gates).
+eq bench (`CORNER=tt|ss|ff python3 benches/eq.py`; tt the same under signoff): boost -0.5..18.6 / -0.4..19.6 /
+-0.5..17.2 dB, steps >= 2.16 dB, compression at 625 MHz and 800 mVppd <= 0.50 / 0.49 / 0.49 dB, DC gain pad to
+output -8.0..-16.4 / -8.7..-16.5 / -7.7..-16.6 dB (code 0..7), idd spread 0.13 / 0.27 / 0.16 %, CM spread
+0.5 / 1.2 / 0.5 mV; at the crossed corners compression <= 0.60 dB (ss_cold). Eye at this output over the channel
+(benches/check_ffe.py): 138 / 166 / 117 mV at codes 5 / 4 / 5 (tt / ss / ff), 97 mV at ff_hot_lv.
+Output offset under mismatch (8 seeds, tt): ~8 to 13 mV rms, the flat pair's, gained by the tap's 1/0.2.
+```
+
 ## fogrx_la and fogrx_bdet: design notes
 
 ### What was built
