@@ -105,7 +105,7 @@ module fogrx_train_tb;
         n = $fscanf(fd, "%f %f %f %f\n", ts, amp, e0, e1);
         if (n != 4) break;
         if (ts * 1e12 > $realtime) #(ts * 1e12 - $realtime);
-        u_lane.sj_amp = amp;
+        u_lane.u_fe.sj_amp = amp;
         u_lane.eye_t0 = e0;
         u_lane.eye_t1 = e1;
       end
