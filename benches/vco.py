@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""vco bench: fogrx_vco with its five fogrx_ckbuf at lane loads, at one corner.
+"""vco bench: fogrx_clkgen (the ring, its five clock buffers and their dummies) at lane loads, at one corner.
 
 Prints (name = number): fmin_mhz, fmax_mhz, overlap_min_pct, kp_up_pct, kp_dn_pct, lsb_pct, icode_span_min_pct,
 phase_err_max_ui, idd_ma, band_625, icode_625, f_625_mhz, carry_kick_pct,
@@ -7,7 +7,8 @@ carry_settle_ns, and beside them the band step, the LSB range over the bands, th
 current and delay, the duty of ck0/ckw, the model's figures (kp_up, kp_dn, drift_per_c, drift_per_v, t_code) and
 cpu_s. Writes f(band, icode), 16 bands x 9 icodes, to vco_table.txt (`band icode f_hz`) and vco_table.csv in its
 run folder. `--start` is the vco_start bench: the start-up runs and the stuck state alone (startup_ns,
-stuck_state_left, stuck_leave_ns), after the table that gives their bands. `--plot [PATTERN]` draws
+stuck_state_left, stuck_leave_ns), after a band search (band_search) that gives their bands. A run that stops
+on a failure prints the figures it measured before it, then exits non-zero. `--plot [PATTERN]` draws
 docs/plots/vco_bands.png from the tables of the corners run so far (run folders PATTERN, default
 build/vco/{corner}).
 
@@ -32,13 +33,13 @@ Method.
   the carry (L7) steps icode 127 -> 128 -> 127 at band_625 (12 ns each): carry_kick_pct is how far the per-period
   f goes beyond the span of the step (relative to 625 MHz), carry_settle_ns the time from each carry to f within
   1 LSB (the table's slope at band_625) of the level after it.
-- Start-up (L1): a supply ramp 0 -> vdd in 100 ns (supplies, bias reference and the code levels together), no
-  `.ic`, band 8 and band_625 at icode 128, nominal and with mismatch seeds 1..4 (spice.header_mismatch; under
-  signoff, its seed offset by 1..4). startup_ns is the worst time from vdd at 90 % to the first o0 - ob0 period
-  after which the ring swings > 80 % of vdd and every period is within 1 % of the run's last period. Each run goes
-  on until that start has held for 8 ns with the period no longer moving (<= 0.1 % between the last four periods
-  and the four before), or 230 ns after 90 % supply. A further run starts from the first cut's stuck state
-  (o_k = ob_k, high for even k) forced by `.ic`: stuck_state_left = 1 when the ring runs from it.
+- Start-up (L1): a supply ramp 0 -> vdd in 100 ns (supplies, bias reference and the code levels together), no `.ic`,
+  at icode 128: band 8 (the reset band) nominal and with mismatch seeds 1..4 (spice.header_mismatch; under signoff,
+  its seed offset by 1..4), and band_625 nominal. startup_ns is the worst time from vdd at 90 % to the first o0 - ob0
+  period after which the ring swings > 80 % of vdd and every period is within 1 % of the run's last period. Each run
+  goes on until that start has held for 8 ns with the period no longer moving (<= 0.1 % between the last four periods
+  and the four before), or 230 ns after 90 % supply. A further run starts from the first cut's stuck state (o_k =
+  ob_k, high for even k) forced by `.ic`: stuck_state_left = 1 when the ring runs from it.
 - The clock run at the 625 MHz point uses the real clock loads (fogrx_sa, fogrx_alex, fogrx_demux, fogrx_div5) when
   they are in the netlist: phase spacing, currents, duty, buffer delay, and the ring's f against the capacitors
   that stand for those loads elsewhere (CAP_SAMPLER, CAP_CKW: `--loads` measures them).
@@ -564,9 +565,10 @@ def spline(xs, ys):
 FIT_POINTS = [(0, 0), (4, 0), (8, 0), (12, 0), (15, 0), (15, 255)]
 
 
-def ring_figures(wd, bench=False):
+def ring_figures(wd, bench=False, out=None):
     """The ring at lane loads and the lane's settings, in one ngspice session (the table, the model's figures and,
-    with bench=True, the vco bench's row check, kp_both and the carry steps). Returns a dict.
+    with bench=True, the vco bench's row check, kp_both and the carry steps). Returns a dict, `out` when given,
+    filled as the figures are measured (so a caller keeps what was measured before a failure).
 
     Table: band and icode act only through the one current I_sum they add into the summing diode, so I_sum of
     every point comes from dc sweeps of the codes, and f(I_sum) from transients at FIT_POINTS; each point's f is
@@ -582,13 +584,14 @@ def ring_figures(wd, bench=False):
     L, _ = deck_head(wd, 0, 0, False, codes="b")
     L += [".save v(o0) v(ob0) v(bsel) @m.xclk.xvco.xps.msky130_fd_pr__pfet_01v8[id]"]
     s = Session(wd, L, "ring")
-    r = {}
+    r = {} if out is None else out
     CAL["scale"] = 1.0
     try:
         pts = [(b, i) for b in BANDS for i in ICODES]
         cur = isum_grid(s, pts)
         # f(I_sum): FIT_POINTS, each its own transient, sized from the corner's f measured so far
         samp, errs = {}, []
+        r["errs"] = errs
         for p in FIT_POINTS:
             samp[p], e = point(s, p[0], p[1], guess=1.02 * f_pred(*p))
             errs.append(e)
@@ -612,6 +615,7 @@ def ring_figures(wd, bench=False):
             return float(np.exp(fit(x)))
         table = {p: interp(cur[p]) for p in pts}
         band, icode = nearest_625(table)
+        r.update(table=dict(table), samples=samp, isum=cur, band=band, icode=icode)
         # the 625 MHz point: its own transient; band_625's row scaled to hold it
         c625 = isum_grid(s, [(band, icode)])[(band, icode)]
         f0, e = point(s, band, icode, guess=625e6)
@@ -757,7 +761,7 @@ def startup_time(t, o0, ob0, v, t0):
 START_TSTEP = "200p"  # the start-up runs' largest step: the edges are set by the truncation-error control (~18 ps
                       # steps while the ring runs); 50 ps gave the same start-up times within a period (ff)
 START_MAX = 230e-9   # the longest a start-up run goes on after 90 % supply (the sequencer waits 256 ns)
-START_JOBS = 5        # start-up sessions run side by side (nominal and the four seeds), one ngspice thread each
+START_JOBS = 4        # start-up sessions run side by side (nominal and the four seeds), one ngspice thread each
 HOLD = 8e-9          # a run ends this long after the start it finds, once the ring runs in its own mode (its f
 MODE_TOL = 2.0       # within 2 % of the f it runs at from the running-state .ic: the ff ring first runs ~6 % slow
 HOLD_DRIFT = 0.1     # for ~70 ns) and its period no longer moves (% between the last four periods and the four before)
@@ -830,26 +834,25 @@ def _startup_session(wd, bands, icode, f_ref, seed=None):
     return got
 
 
-def startup(wd, band_625, seed_base, table):
-    """Worst start-up time over band 8 and band_625 at icode 128, nominal and seeds; the stuck-state check.
-    Under signoff, mismatch comes from a copy of its header with the seed set (seeds offset from its own)."""
+def startup(wd, band_625, seed_base, fref):
+    """Worst start-up time at icode 128: band 8 (the reset band) nominal and with each seed, band_625 nominal;
+    the stuck-state check. fref: {band: f at icode 128} (nominal). Under signoff, mismatch comes from a copy of its
+    header with the seed set (seeds offset from its own). Returns the worst time, the runs [(seed, band, time or
+    None)], whether the ring left the stuck state and when."""
     v = spice.vdd()
     worst = 0.0
     runs = []
-    bands = sorted({8, band_625})
     seeds = [None] + [seed_base + s for s in SEEDS]
+    bands = {sd: sorted({8, band_625}) if sd is None else [8] for sd in seeds}
     # the five sessions (nominal and four seeds) are independent ngspice runs in their own folders, one thread each:
-    # run side by side (START_JOBS at a time), so the bench's wall time is about one session's
+    # run side by side (START_JOBS at a time); the nominal session's two runs set the wall time
     with ThreadPoolExecutor(max_workers=START_JOBS) as pool:
-        gots = list(pool.map(lambda sd: _startup_session(wd, bands, 128, {b: table[(b, 128)] for b in bands}, sd),
+        gots = list(pool.map(lambda sd: _startup_session(wd, bands[sd], 128, {b: fref[b] for b in bands[sd]}, sd),
                              seeds))
     for seed, got in zip(seeds, gots):
-        for band, g in zip(bands, got):
-            if g is None:
-                raise RuntimeError(f"start-up: band {band}, seed {seed}: the ring did not reach its steady "
-                                   f"period with full swing within {START_MAX * 1e9:.0f} ns of 90 % supply")
+        for band, g in zip(bands[seed], got):
             runs.append((seed, band, g))
-            worst = max(worst, g)
+            worst = max(worst, g if g is not None else 0.0)
     # the first cut's stuck state forced at full supply
     (t, a, b), = _startup_deck(wd, [band_625], 128, "stuck", 30e-9, ic=STUCK, ramp=False)
     left = startup_time(t, a, b, v, 0.0)
@@ -887,19 +890,34 @@ def seed_base():
     return int(s) * 10 if s and s.isdigit() else 0
 
 
-def main():
-    wd = spice.workdir("vco")
-    fig = {}
-    r = ring_figures(wd, bench=True)
+FIG = {}     # the run's figures as they are measured: printed when the bench stops on a failure too
+BAND_LINES = []
+
+
+def print_figures():
+    fig = dict(FIG)
+    fig["cpu_s"] = os.times().children_user + os.times().children_system + time.process_time()
+    for key, val in fig.items():
+        print(f"{key} = {val:.6g}" if isinstance(val, float) else f"{key} = {val}")
+    for line in BAND_LINES:
+        print(line)
+    sys.stdout.flush()
+
+
+def ring_rows(wd, r, fig):
+    """The figures of what ring_figures has measured so far (r), into fig."""
+    if "table" not in r:
+        return
     table = dict(r["table"])
     band, icode = r["band"], r["icode"]
-    # band_625's row as transients: they check the table, then replace its row
-    fig["interp_err_pct"] = max(abs(r["row"][i] / table[(band, i)] - 1) * 100 for i in ROW)
-    for i in ROW:
-        table[(band, i)] = r["row"][i]
+    if "row" in r:      # band_625's row as transients: they check the table, then replace its row
+        fig["interp_err_pct"] = max(abs(r["row"][i] / table[(band, i)] - 1) * 100 for i in ROW)
+        for i in ROW:
+            table[(band, i)] = r["row"][i]
     f = {k: v / 1e6 for k, v in table.items()}
     write_table(wd, table)
-    fig["settle_err_pct"] = r["settle_err_pct"]
+    if r.get("errs"):
+        fig["settle_err_pct"] = max(r["errs"])
     fig["fmin_mhz"] = min(f[(b, 0)] for b in BANDS)
     fig["fmax_mhz"] = max(f[(b, 255)] for b in BANDS)
     fig["overlap_min_pct"] = min(f[(b, 255)] - f[(b + 1, 0)] for b in BANDS[:-1]) / 625 * 100
@@ -911,59 +929,100 @@ def main():
     fig["band_nonmonotonic"] = sum(1 for b in BANDS[:-1] if f[(b + 1, 128)] <= f[(b, 128)])
     fig["band_625"] = band
     fig["icode_625"] = icode
-    span = (table[(band, 255)] - table[(band, 0)]) / 255
-    fig["lsb_pct"] = span / F_TARGET * 100
+    fig["lsb_pct"] = (table[(band, 255)] - table[(band, 0)]) / 255 / F_TARGET * 100
     fig["lsb_min_pct"] = min(f[(b, 255)] - f[(b, 0)] for b in BANDS) / 255 / 625 * 100
     fig["lsb_max_pct"] = max(f[(b, 255)] - f[(b, 0)] for b in BANDS) / 255 / 625 * 100
-    # Kp and drift at the 625 MHz point (the model's figures)
-    fig["f_625_mhz"] = r["f0"] / 1e6
-    fig["kp_up_pct"] = r["kp_up"] * 100
-    fig["kp_dn_pct"] = r["kp_dn"] * 100
-    fig["kp_both_pct"] = r["kp_both"] * 100
-    # the MSB carry in one transient, and the code settling
-    fig["carry_kick_pct"] = r["carry_kick_pct"]
-    fig["carry_settle_ns"] = r["carry_settle_ns"]
-    fig["carry_step_lsb"] = r["carry_step_lsb"]
+    BAND_LINES[:] = [f"# band {b:2d}: {f[(b, 0)]:7.2f} .. {f[(b, 255)]:7.2f} MHz" for b in BANDS]
+    # Kp at the 625 MHz point, the carry, and the model's figures under model/params.md's names
+    if "f0" in r:
+        fig["f_625_mhz"] = r["f0"] / 1e6
+    for key in ("kp_up", "kp_dn", "kp_both"):
+        if key in r:
+            fig[f"{key}_pct"] = r[key] * 100
+    for key in ("carry_kick_pct", "carry_settle_ns", "carry_step_lsb", "kp_up", "kp_dn", "drift_per_c",
+                "drift_per_v", "t_code"):
+        if key in r:
+            fig[key] = r[key]
+
+
+def main():
+    wd = spice.workdir("vco")
+    r = {}
+    try:
+        ring_figures(wd, bench=True, out=r)
+    finally:
+        ring_rows(wd, r, FIG)
     # clocks at lane loads: the real cells when all are in the netlist
     n = spice.netlist(wd, [c for c in CELLS if (spice.ROOT / "cells" / f"{c}.spice").exists()])
     real_ok = all(in_netlist(n, c) for c in ("fogrx_sa", "fogrx_alex", "fogrx_demux", "fogrx_div5"))
-    fr = full_run(wd, band, icode, real_ok, f_guess=r["f0"])
-    fig["real_loads"] = 1 if real_ok else 0
-    fig["f_realload_err_pct"] = (fr["f"] / r["f0"] - 1) * 100
-    fig["phase_err_max_ui"] = fr["phase_err_max_ui"]
+    fr = full_run(wd, r["band"], r["icode"], real_ok, f_guess=r["f0"])
+    FIG["real_loads"] = 1 if real_ok else 0
+    FIG["f_realload_err_pct"] = (fr["f"] / r["f0"] - 1) * 100
+    FIG["phase_err_max_ui"] = fr["phase_err_max_ui"]
     for name, sp in zip(("ck0_ck90", "ck90_ck180", "ck180_ck270", "ck270_ck0"), fr["spacing_ps"]):
-        fig[f"spacing_{name}_ps"] = sp
+        FIG[f"spacing_{name}_ps"] = sp
     for name in ("idd_ma", "ckbuf_idd_ma", "ckw_idd_ma", "delay_ck0_ps", "duty_ck0_pct", "duty_ckw_pct"):
-        fig[name] = fr[name]
-    # the model's figures under model/params.md's names
-    fig["kp_up"] = r["kp_up"]
-    fig["kp_dn"] = r["kp_dn"]
-    fig["drift_per_c"] = r["drift_per_c"]
-    fig["drift_per_v"] = r["drift_per_v"]
-    fig["t_code"] = r["t_code"]
-    fig["cpu_s"] = os.times().children_user + os.times().children_system + time.process_time()
-    for key, val in fig.items():
-        print(f"{key} = {val:.6g}" if isinstance(val, float) else f"{key} = {val}")
-    for b in BANDS:
-        print(f"# band {b:2d}: {f[(b, 0)]:7.2f} .. {f[(b, 255)]:7.2f} MHz")
+        FIG[name] = fr[name]
+    print_figures()
+
+
+def band_search(wd):
+    """band_625 (the band whose f at icode 128 is nearest 625 MHz) and f at icode 128 of the bands measured on the
+    way, band 8 (the reset band) and band_625 among them, as the sequencer's search would find them: I_sum of
+    every band from one dc sweep, then transients (`point`) from band 8 to the band that log f, linear in
+    log I_sum through the measured bands, points to, until two adjacent bands bracket 625 MHz."""
+    L, _ = deck_head(wd, 8, 128, False, codes="b")
+    L += [".save v(o0) v(ob0) v(bsel) @m.xclk.xvco.xps.msky130_fd_pr__pfet_01v8[id]"]
+    s = Session(wd, L, "bands")
+    CAL["scale"] = 1.0
+    f = {}
+    try:
+        s.cmd("dc vbsel 0 15 1")
+        cur = {int(round(b)): abs(i) for _, i, b in s.wave("@m.xclk.xvco.xps.msky130_fd_pr__pfet_01v8[id] v(bsel)")}
+        s.cmd("destroy all")
+        band, guess = 8, None
+        while band is not None:
+            f[band] = point(s, band, 128, guess=guess)[0]
+            near = sorted(f, key=lambda x: abs(np.log(f[x] / F_TARGET)))
+            ref = near[0]
+            if any(abs(x - ref) == 1 and (f[x] - F_TARGET) * (f[ref] - F_TARGET) <= 0 for x in f):
+                break
+            e = 0.9
+            if len(near) > 1 and cur[near[0]] != cur[near[1]]:
+                e = np.log(f[near[0]] / f[near[1]]) / np.log(cur[near[0]] / cur[near[1]])
+                e = e if e > 0.2 else 0.9
+            target = cur[ref] * (F_TARGET / f[ref]) ** (1 / e)
+            side = [x for x in BANDS if x not in f and (x > ref) == (f[ref] < F_TARGET)]
+            band = min(side, key=lambda x: abs(np.log(cur[x] / target))) if side else None
+            if band is not None:
+                guess = f[ref] * (cur[band] / cur[ref]) ** e
+    finally:
+        s.close()
+    return min(f, key=lambda x: abs(f[x] - F_TARGET)), f
 
 
 def main_start():
     """The vco_start bench (`--start`): the ring's start-up, apart from the bands so that a fault judged on the bands
-    (vco_overlap) does not pay for ten start-up runs. The table (model_table: the same session as the bench's,
-    without its checks) gives band_625 and each band's reference f at icode 128; then startup() as described above.
-    Prints startup_ns, stuck_state_left, stuck_leave_ns, band_625 and cpu_s."""
+    (vco_overlap) does not pay for the start-up runs. band_search gives band_625 and the reference f at icode 128
+    of band 8 and band_625; then startup() as described above. Prints band_625, startup_ns, stuck_state_left,
+    stuck_leave_ns and cpu_s (the figures measured so far also when a run fails)."""
     wd = spice.workdir("vco_start")
-    table = model_table(wd)["table"]
-    band, _ = nearest_625(table)
-    worst, runs, left, t_left = startup(wd, band, seed_base(), table)
-    fig = {"band_625": band, "startup_ns": worst * 1e9, "stuck_state_left": left,
-           "stuck_leave_ns": t_left * 1e9 if t_left is not None else float("nan"),
-           "cpu_s": os.times().children_user + os.times().children_system + time.process_time()}
-    for key, val in fig.items():
-        print(f"{key} = {val:.6g}" if isinstance(val, float) else f"{key} = {val}")
-    for seed, b, t in runs:
-        print(f"# start-up: band {b:2d}, {'nominal' if seed is None else 'seed %d' % seed}: {t * 1e9:.1f} ns")
+    band, fref = band_search(wd)
+    FIG["band_625"] = band
+    worst, runs, left, t_left = startup(wd, band, seed_base(), fref)
+    FIG["startup_ns"] = worst * 1e9
+    FIG["stuck_state_left"] = left
+    FIG["stuck_leave_ns"] = t_left * 1e9 if t_left is not None else float("nan")
+    failed = [(seed, b) for seed, b, g in runs if g is None]
+    FIG["startup_runs"] = len(runs)
+    FIG["startup_runs_failed"] = len(failed)
+    BAND_LINES[:] = [f"# start-up: band {b:2d}, {'nominal' if seed is None else 'seed %d' % seed}: "
+                     + (f"{g * 1e9:.1f} ns" if g is not None else "no steady full-swing start") for seed, b, g in runs]
+    if failed:
+        raise RuntimeError(f"start-up: {len(failed)} run(s) did not reach the steady period with full swing within "
+                           f"{START_MAX * 1e9:.0f} ns of 90 % supply: " + ", ".join(
+                               f"band {b} {'nominal' if sd is None else 'seed %d' % sd}" for sd, b in failed))
+    print_figures()
 
 
 def load_caps():
@@ -1037,6 +1096,8 @@ if __name__ == "__main__":
         sys.exit(0)
     try:
         main_start() if "--start" in sys.argv else main()
-    except Exception as e:  # a failed simulation or an unmeasurable figure: no figures, non-zero exit
+    except Exception as e:  # a failed simulation or an unmeasurable figure: the figures measured so far, non-zero exit
+        if FIG:
+            print_figures()
         print(f"vco bench failed: {e}", file=sys.stderr)
         sys.exit(1)

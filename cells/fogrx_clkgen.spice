@@ -21,11 +21,16 @@ xck180 ob0 o0 ck180 vdd vss fogrx_ckbuf
 xck270 ob2 o2 ck270 vdd vss fogrx_ckbuf
 xckw o0 ob0 ckw vckw vss fogrx_ckbuf
 
-* dummy buffers (o0 and ob0 drive four buffer inputs, o2 and ob2 three, o1, ob1, o3 and ob3 two)
-xdum1 o1 ob1 ckd1 vdd vss fogrx_ckbuf
-xdum3 o3 ob3 ckd3 vdd vss fogrx_ckbuf
-xdum1b ob1 o1 ckd1b vdd vss fogrx_ckbuf
-xdum3b ob3 o3 ckd3b vdd vss fogrx_ckbuf
-xdum0b ob0 o0 ckd0b vdd vss fogrx_ckbuf
-xdum2b ob2 o2 ckd2b vdd vss fogrx_ckbuf
+* dummy buffers: every ring net drives four buffer inputs, two as in and two as inb
+xdum_ob0 ob0 o0 ckd_ob0 vdd vss fogrx_ckbuf
+xdum_o1a o1 ob1 ckd_o1a vdd vss fogrx_ckbuf
+xdum_o1b o1 ob1 ckd_o1b vdd vss fogrx_ckbuf
+xdum_ob1a ob1 o1 ckd_ob1a vdd vss fogrx_ckbuf
+xdum_ob1b ob1 o1 ckd_ob1b vdd vss fogrx_ckbuf
+xdum_o2 o2 ob2 ckd_o2 vdd vss fogrx_ckbuf
+xdum_ob2 ob2 o2 ckd_ob2 vdd vss fogrx_ckbuf
+xdum_o3a o3 ob3 ckd_o3a vdd vss fogrx_ckbuf
+xdum_o3b o3 ob3 ckd_o3b vdd vss fogrx_ckbuf
+xdum_ob3a ob3 o3 ckd_ob3a vdd vss fogrx_ckbuf
+xdum_ob3b ob3 o3 ckd_ob3b vdd vss fogrx_ckbuf
 .ends fogrx_clkgen

@@ -1,58 +1,26 @@
-* fogrx_vco: four-stage pseudo-differential current-starved ring VCO, 625 MHz near mid band; starts by itself.
-* Each of the eight ring nodes is driven by a CMOS inverter whose pull-up is starved by a copy of the control
-* current I_sum (gate ps) and whose pull-down by a sink of 1.5 times that (gate ns). The pair o_k / ob_k is kept
-* complementary by two cross-coupled NMOS latch devices, each pulling its node low through the node's own sink.
-* Start-up (design review L1): the eight main inverters are one loop of eight inversions, which has a latched
-* state with o_k = ob_k. Here a pair can't rest both high: the latch devices then both conduct, and each node's
-* sink (3 x I_sum) out-pulls its starved pull-up (2 x I_sum), so the pair falls to mid-rail where the
-* cross-coupled pair resolves it into a differential state; a pair both low drives the next pair both high.
-* So the only stable pattern is differential, and with one inversion round the differential loop the ring runs.
-* A flip is not held up by the latch: the falling node has no pull-up against it, and the rising node is
-* released as its partner falls.
-* f is set by I_sum, the current the DACs sum into the diode ps:
-*   I_sum = (ib / 15) * (12 + band) + I_int(icode) + Kp leg     (ib = 50 uA: 40 uA base, 3.33 uA a band)
-*   I_int = icode * (2.5 uA + ~I_sum/13) / 183                 (~40 nA an LSB at 625 MHz), as drawn; fitted to the
-*   vco bench's tables (run D, tt/ss/ff) the fixed part is larger and the I_sum part smaller (a = 1/188 against
-*   1/244, c = 1/3268 against 1/2379: the one-finger XPIP copy gives less than I_sum/13; design notes, band
-*   tracking, item 16). fogrx_cdr's band-step table uses the fitted constants.
-* The integral legs steer current (each leg's current always flows, into ps or into a dump diode) behind a cascode, so a
-* carry moves neither the legs nor their gate line nir (review L7). Two thirds of the LSB grow with I_sum, so
-* the LSB at the band nearest 625 MHz is about even over the corners (that band's I_sum differs by corner).
-* Proportional path (review L3): two legs, each I_sum/59 (a finger of a copy of I_sum), sink from ps: the dn leg
-* is on unless dn, the up leg on when up; Kp is the ring's response to a 1/59 step of its starving current,
-* within ps's time constant (~0.3 ns).
-* Figures (vco bench, `SIGNOFF_DIR=build/vco_try/run_<c> CORNER=<c> python3 benches/vco.py`, tt / ss / ff):
-* bands 429..974 / 480..1077 / 410..899 MHz, overlap >= 7.0 / 8.1 / 6.9 %; band nearest 625 MHz 5 / 3 / 7 with
-* LSB 0.054 / 0.059 / 0.052 %; smallest integral span 11.98 / 13.87 / 11.38 % (short of 12 % at tt and ff, see
-* the design notes); Kp up/dn 2.16/2.13, 2.11/2.04, 2.35/2.31 %; MSB carry +1.19 / +0.89 / +0.92 LSB with a
-* one-period kick of 1.3 / 0.7 / 1.1 %; start-up from a 100 ns supply ramp, no .ic, nominal and seeds 1..4:
-* <= 40 / 38 / 134 ns after 90 % supply; the first cut's stuck state is left in < 4 ns; VCO supply 0.48 / 0.44 /
-* 0.53 mA. At ss_cold Kp is 1.31 / 1.25 % (open: the ring's f sensitivity to I_sum falls when slow and cold).
-* Phases: o1, o2, o3 lag o0 by 45, 90, 135 deg; ob* are the complements. o_k is driven from ob_(k-1), and o0
-* from o3 (the crossing that closes the loop). The lane and the benches may still start the ring from the
-* snapshot .ic v(o0)=vdd v(ob0)=0 v(o1)=0 v(ob1)=vdd v(o2)=0 v(ob2)=vdd v(o3)=0 v(ob3)=vdd to save time.
+* fogrx_vco: current-starved four-stage ring oscillator
 .subckt fogrx_vco band3 band2 band1 band0 icode7 icode6 icode5 icode4 icode3 icode2 icode1 icode0 up dn
 + ib o0 o1 o2 o3 ob0 ob1 ob2 ob3 vdd vss
 
-* ---- band DAC: binary NMOS mirror legs of ib, sinking from the summing diode ps (static during a run) ----
-XNB0 ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=15 ad=0.29 as=0.29 pd=2.58 ps=2.58      ; ib diode: 15 units of 1/1, 3.33 uA a unit (the band LSB), Vgs ~0.7 V inside the bias compliance
+* band DAC: binary NMOS mirror legs of ib, sinking from the summing diode ps
+XNB0 ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=15 ad=0.29 as=0.29 pd=2.58 ps=2.58      ; ib diode: 15 units of 1/1, 3.33 uA a unit (the band LSB), Vgs 0.69 to 0.81 V over the corners, inside the bias compliance
 XNBB ps ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=12 ad=0.29 as=0.29 pd=2.58 ps=2.58      ; base current 12 units = 40 uA: band 0 at icode 0 well below 562.5 MHz at the fastest corner
-XNB_0 db0 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58      ; band bit 0: 1 unit (one unit ~ 27 MHz, 4.5 % of 625 MHz at tt)
-XNB_1 db1 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58      ; band bit 1: 2 units (one unit ~ 27 MHz, 4.5 % of 625 MHz at tt)
-XNB_2 db2 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58      ; band bit 2: 4 units (one unit ~ 27 MHz, 4.5 % of 625 MHz at tt)
-XNB_3 db3 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58      ; band bit 3: 8 units (one unit ~ 27 MHz, 4.5 % of 625 MHz at tt)
+XNB_0 db0 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58      ; band bit 0: 1 unit (one unit ~ 28 MHz, 4.5 % of 625 MHz at tt)
+XNB_1 db1 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58      ; band bit 1: 2 units (one unit ~ 28 MHz, 4.5 % of 625 MHz at tt)
+XNB_2 db2 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58      ; band bit 2: 4 units (one unit ~ 28 MHz, 4.5 % of 625 MHz at tt)
+XNB_3 db3 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58      ; band bit 3: 8 units (one unit ~ 28 MHz, 4.5 % of 625 MHz at tt)
 XSB_0 ps band0 db0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      ; band switch: width ~ bit current, equal drop on every leg
 XSB_1 ps band1 db1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      ; band switch: width ~ bit current, equal drop on every leg
 XSB_2 ps band2 db2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58      ; band switch: width ~ bit current, equal drop on every leg
 XSB_3 ps band3 db3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58      ; band switch: width ~ bit current, equal drop on every leg
 
-* ---- integral DAC: current-steering legs. Every leg's current always flows, into ps (icode bit 1) or into the dump
-* diode pd (bit 0), through two equal NMOS switches; a cascode holds each leg's drain, so a code change moves neither the leg nor the gate line nir ----
+* integral DAC: current-steering legs behind cascodes, into ps (bit 1) or the dump diode pd (bit 0)
 XNI0 pir ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58       ; 1 unit of ib: 3.33 uA reference for the integral DAC
 XPI0 pir pir vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58      ; PMOS diode turning the reference round
 XPI1 nir pir vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58    ; 0.75 copy (2.5 uA) into the integral diode: the fixed part of the LSB
 XPIP nir ps vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; one XPS finger: ~I_sum/13 into the integral diode, ~2/3 of the LSB near 625 MHz grows with I_sum (evens the LSB over corners)
-XNID nir nir vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=183 ad=0.145 as=0.145 pd=1.58 ps=1.58    ; 183 units of 0.5/2: ~40 nA each at 625 MHz, the LSB (~0.055 % of 625 MHz); long L for matching
+* nir holds ~2 pF of long gates and charges from ~8 uA: after power-up the legs conduct ~100 ns after the ring runs (tt)
+XNID nir nir vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=183 ad=0.145 as=0.145 pd=1.58 ps=1.58    ; 183 units of 0.5/2: ~40 nA each at 625 MHz, the LSB (0.051 % of 625 MHz at tt); long L for matching
 XNI_0 di0 nir vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; icode bit 0: 1 unit of the LSB
 XNC_0 dc0 ib di0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; cascode, gate on ib (~0.7 V): holds di0 whichever way the leg is steered; 1 finger, ~160 nA each, so every leg's drain sits at the same ~0.25 V (equal DIBL: no carry error)
 XSI_0 ps ict0 dc0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; steers the leg into ps when icode0 = 1: minimum size, little charge on ps
@@ -136,22 +104,25 @@ C_ict7 ict7 vss 2f   ; wire load
 XPD pd pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; dump diode, same finger as XPS: at the steered-off current (0..11 uA) its finger density is near XPS's, so pd ~ ps and a code edge moves the switches' common node dc_k by ~0.1 V
 C_pd pd vss 2f   ; wire load
 
-* ---- control current: the summing diode ps gates every pull-up starving source; ns every pull-down sink ----
-XPS ps ps vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58       ; I_sum diode: 16 fingers of 0.5/0.15, the same finger as every XPM_x (exact 1:2 copies)
-XPN ns ps vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58       ; 1:1 copy of I_sum into the NMOS diode
-XNS ns ns vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58       ; ns diode: XNM_x are 1.5 x 2 copies of it (w 0.75 fingers)
-* No decoupling on ps/ns: they settle in < 1 ns after a code or up/dn change; the ring's ripple on them is periodic.
+* control current: the summing diode ps gates the pull-up sources, ns the pull-down sinks
+XPS ps ps vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; I_sum diode: 16 fingers, the finger of every pull-up source
+XPN ns ps vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 m=24 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; 24 XPS fingers: 1.5 x I_sum into the NMOS diode
+XNS ns ns vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 m=16 ad=0.2175 as=0.2175 pd=2.08 ps=2.08   ; ns diode: 16 fingers, the finger of every pull-down sink
+* No decoupling on ps and ns: a 64-LSB code step settles to 1/e in 1.3 to 1.5 ns (t_code), and the ring's ripple on them is periodic.
 
-* ---- proportional path: two legs, each a 1/40 fraction of I_sum, sinking from ps. The dn leg is on unless dn,
-* the up leg on when up; up adds 1/40 of I_sum, dn removes it, both leave it. Kp is a ratio of the starving
-* current (through ps) and acts within ~0.3 ns (ps's time constant). Source-switched, so the legs' drains stay
-* on ps and a switching edge moves no charge into it but the switch's own overlap. ----
-XPK nk ps vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58       ; copy of I_sum for the Kp legs' gate line (same finger as XPS)
-XNKD nk nk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=59 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; 59-finger diode: each Kp leg (1 finger) carries I_sum/59
-XKU ps nk ku vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58       ; up leg: one finger of XNKD
-XSKU ku upi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      ; up leg switch (source side): on when up; 2x the leg's width, ~10 mV drop
-XKD ps nk kd vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58       ; dn leg: one finger of XNKD
-XSKD kd dnb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      ; dn leg switch (source side): off when dn
+* proportional path: two legs sinking from ps, up on when up, dn on unless dn; each 1/48 of XPK's copy of I_sum
+* The legs and their reference diode are cascoded alike (self-biased, gate nk), so a leg does not follow V(ps), which
+* moves 0.4 V over the corners: a leg is I_sum/46 at tt and I_sum/55 to /40 over the corners. The spread left
+* is XPK's, whose drain sits at nk, not at ps.
+XPK nk ps vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; copy of I_sum for the legs' gate line (same finger as XPS)
+XNKC nk nk nkc vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=48 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; reference cascode: l 0.5, weaker than XNKD, holds nkc at 0.05 to 0.07 V
+XNKD nkc nk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=48 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; reference: 48 fingers, each leg one of them
+XKCU ps nk kcu vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; up leg cascode: one finger of XNKC
+XKU kcu nk ku vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; up leg: one finger of XNKD
+XSKU ku upi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; up leg switch (source side): on when up, ~1 mV across it
+XKCD ps nk kcd vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; dn leg cascode
+XKD kcd nk kd vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; dn leg
+XSKD kd dnb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; dn leg switch (source side): off when dn
 XPU1 upb up vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26    ; up buffer, first inverter (up drives two gates)
 XNU1 upb up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; up buffer
 XPU2 upi upb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; up buffer, second inverter: upi high = up
@@ -188,77 +159,80 @@ C_dc4 dc4 vss 2f   ; wire load
 C_dc5 dc5 vss 2f   ; wire load
 C_dc6 dc6 vss 2f   ; wire load
 C_dc7 dc7 vss 2f   ; wire load
+C_kcu kcu vss 2f   ; wire load
+C_kcd kcd vss 2f   ; wire load
+C_nkc nkc vss 2f   ; wire load
 
-* ---- the ring: eight starved nodes ----
+* ring: eight starved nodes; o1, o2, o3 lag o0 by 45, 90, 135 degrees, ob_k is the complement of o_k
 * node o0: driven by the inverter on o3; pulled low by the latch device on ob0
-XPM_o0 sp_o0 ps vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; pull-up starving source: 2 x XPS (same finger)
-XPI_o0 o0 o3 sp_o0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; main inverter switch: far stronger than its starving source
-XNI_o0 o0 o3 sn_o0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; main inverter switch
-XNL_o0 o0 ob0 sn_o0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; latch device: pulls o0 low while ob0 is high, through the node's own sink
-XNM_o0 sn_o0 ns vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 m=32 ad=0.2175 as=0.2175 pd=2.08 ps=2.08   ; pull-down sink, shared by XNI and XNL: 3 x I_sum, 1.5 x the pull-up, so a node pair can't rest both high
+XPM_o0 sp_o0 ps vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 m=64 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; pull-up starving source: 64 XPS fingers, 4 x I_sum
+XPI_o0 o0 o3 sp_o0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; main switch: 3 fingers; a wider one loads the node before it more than it speeds this one
+XNI_o0 o0 o3 sn_o0 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; main switch: one 3 um finger (two of 1.5 um ran 2 % slower at ss_cold)
+XNL_o0 o0 ob0 sn_o0 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   ; latch device: pulls o0 low while ob0 is high, through the node's own sink
+XNM_o0 sn_o0 ns vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 m=64 ad=0.2175 as=0.2175 pd=2.08 ps=2.08   ; pull-down sink, shared by XNI and XNL: 64 XNS fingers, 6 x I_sum, 1.5 x the pull-up, so a node pair can't rest both high
 C_sp_o0 sp_o0 vss 2f   ; wire load
 C_sn_o0 sn_o0 vss 2f   ; wire load
 C_o0 o0 vss 2f   ; wire load
 * node ob0: driven by the inverter on ob3; pulled low by the latch device on o0
-XPM_ob0 sp_ob0 ps vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; = XPM_o0
-XPI_ob0 ob0 ob3 sp_ob0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; = XPI_o0
-XNI_ob0 ob0 ob3 sn_ob0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; = XNI_o0
-XNL_ob0 ob0 o0 sn_ob0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; = XNL_o0
-XNM_ob0 sn_ob0 ns vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 m=32 ad=0.2175 as=0.2175 pd=2.08 ps=2.08   ; = XNM_o0
+XPM_ob0 sp_ob0 ps vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 m=64 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; = XPM_o0
+XPI_ob0 ob0 ob3 sp_ob0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; = XPI_o0
+XNI_ob0 ob0 ob3 sn_ob0 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; = XNI_o0
+XNL_ob0 ob0 o0 sn_ob0 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   ; = XNL_o0
+XNM_ob0 sn_ob0 ns vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 m=64 ad=0.2175 as=0.2175 pd=2.08 ps=2.08   ; = XNM_o0
 C_sp_ob0 sp_ob0 vss 2f   ; wire load
 C_sn_ob0 sn_ob0 vss 2f   ; wire load
 C_ob0 ob0 vss 2f   ; wire load
 * node o1: driven by the inverter on ob0; pulled low by the latch device on ob1
-XPM_o1 sp_o1 ps vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; = XPM_o0
-XPI_o1 o1 ob0 sp_o1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; = XPI_o0
-XNI_o1 o1 ob0 sn_o1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; = XNI_o0
-XNL_o1 o1 ob1 sn_o1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; = XNL_o0
-XNM_o1 sn_o1 ns vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 m=32 ad=0.2175 as=0.2175 pd=2.08 ps=2.08   ; = XNM_o0
+XPM_o1 sp_o1 ps vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 m=64 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; = XPM_o0
+XPI_o1 o1 ob0 sp_o1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; = XPI_o0
+XNI_o1 o1 ob0 sn_o1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; = XNI_o0
+XNL_o1 o1 ob1 sn_o1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   ; = XNL_o0
+XNM_o1 sn_o1 ns vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 m=64 ad=0.2175 as=0.2175 pd=2.08 ps=2.08   ; = XNM_o0
 C_sp_o1 sp_o1 vss 2f   ; wire load
 C_sn_o1 sn_o1 vss 2f   ; wire load
 C_o1 o1 vss 2f   ; wire load
 * node ob1: driven by the inverter on o0; pulled low by the latch device on o1
-XPM_ob1 sp_ob1 ps vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; = XPM_o0
-XPI_ob1 ob1 o0 sp_ob1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; = XPI_o0
-XNI_ob1 ob1 o0 sn_ob1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; = XNI_o0
-XNL_ob1 ob1 o1 sn_ob1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; = XNL_o0
-XNM_ob1 sn_ob1 ns vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 m=32 ad=0.2175 as=0.2175 pd=2.08 ps=2.08   ; = XNM_o0
+XPM_ob1 sp_ob1 ps vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 m=64 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; = XPM_o0
+XPI_ob1 ob1 o0 sp_ob1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; = XPI_o0
+XNI_ob1 ob1 o0 sn_ob1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; = XNI_o0
+XNL_ob1 ob1 o1 sn_ob1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   ; = XNL_o0
+XNM_ob1 sn_ob1 ns vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 m=64 ad=0.2175 as=0.2175 pd=2.08 ps=2.08   ; = XNM_o0
 C_sp_ob1 sp_ob1 vss 2f   ; wire load
 C_sn_ob1 sn_ob1 vss 2f   ; wire load
 C_ob1 ob1 vss 2f   ; wire load
 * node o2: driven by the inverter on ob1; pulled low by the latch device on ob2
-XPM_o2 sp_o2 ps vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; = XPM_o0
-XPI_o2 o2 ob1 sp_o2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; = XPI_o0
-XNI_o2 o2 ob1 sn_o2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; = XNI_o0
-XNL_o2 o2 ob2 sn_o2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; = XNL_o0
-XNM_o2 sn_o2 ns vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 m=32 ad=0.2175 as=0.2175 pd=2.08 ps=2.08   ; = XNM_o0
+XPM_o2 sp_o2 ps vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 m=64 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; = XPM_o0
+XPI_o2 o2 ob1 sp_o2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; = XPI_o0
+XNI_o2 o2 ob1 sn_o2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; = XNI_o0
+XNL_o2 o2 ob2 sn_o2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   ; = XNL_o0
+XNM_o2 sn_o2 ns vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 m=64 ad=0.2175 as=0.2175 pd=2.08 ps=2.08   ; = XNM_o0
 C_sp_o2 sp_o2 vss 2f   ; wire load
 C_sn_o2 sn_o2 vss 2f   ; wire load
 C_o2 o2 vss 2f   ; wire load
 * node ob2: driven by the inverter on o1; pulled low by the latch device on o2
-XPM_ob2 sp_ob2 ps vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; = XPM_o0
-XPI_ob2 ob2 o1 sp_ob2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; = XPI_o0
-XNI_ob2 ob2 o1 sn_ob2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; = XNI_o0
-XNL_ob2 ob2 o2 sn_ob2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; = XNL_o0
-XNM_ob2 sn_ob2 ns vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 m=32 ad=0.2175 as=0.2175 pd=2.08 ps=2.08   ; = XNM_o0
+XPM_ob2 sp_ob2 ps vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 m=64 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; = XPM_o0
+XPI_ob2 ob2 o1 sp_ob2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; = XPI_o0
+XNI_ob2 ob2 o1 sn_ob2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; = XNI_o0
+XNL_ob2 ob2 o2 sn_ob2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   ; = XNL_o0
+XNM_ob2 sn_ob2 ns vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 m=64 ad=0.2175 as=0.2175 pd=2.08 ps=2.08   ; = XNM_o0
 C_sp_ob2 sp_ob2 vss 2f   ; wire load
 C_sn_ob2 sn_ob2 vss 2f   ; wire load
 C_ob2 ob2 vss 2f   ; wire load
 * node o3: driven by the inverter on ob2; pulled low by the latch device on ob3
-XPM_o3 sp_o3 ps vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; = XPM_o0
-XPI_o3 o3 ob2 sp_o3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; = XPI_o0
-XNI_o3 o3 ob2 sn_o3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; = XNI_o0
-XNL_o3 o3 ob3 sn_o3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; = XNL_o0
-XNM_o3 sn_o3 ns vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 m=32 ad=0.2175 as=0.2175 pd=2.08 ps=2.08   ; = XNM_o0
+XPM_o3 sp_o3 ps vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 m=64 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; = XPM_o0
+XPI_o3 o3 ob2 sp_o3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; = XPI_o0
+XNI_o3 o3 ob2 sn_o3 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; = XNI_o0
+XNL_o3 o3 ob3 sn_o3 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   ; = XNL_o0
+XNM_o3 sn_o3 ns vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 m=64 ad=0.2175 as=0.2175 pd=2.08 ps=2.08   ; = XNM_o0
 C_sp_o3 sp_o3 vss 2f   ; wire load
 C_sn_o3 sn_o3 vss 2f   ; wire load
 C_o3 o3 vss 2f   ; wire load
 * node ob3: driven by the inverter on o2; pulled low by the latch device on o3
-XPM_ob3 sp_ob3 ps vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; = XPM_o0
-XPI_ob3 ob3 o2 sp_ob3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; = XPI_o0
-XNI_ob3 ob3 o2 sn_ob3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; = XNI_o0
-XNL_ob3 ob3 o3 sn_ob3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; = XNL_o0
-XNM_ob3 sn_ob3 ns vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 m=32 ad=0.2175 as=0.2175 pd=2.08 ps=2.08   ; = XNM_o0
+XPM_ob3 sp_ob3 ps vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 m=64 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; = XPM_o0
+XPI_ob3 ob3 o2 sp_ob3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; = XPI_o0
+XNI_ob3 ob3 o2 sn_ob3 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; = XNI_o0
+XNL_ob3 ob3 o3 sn_ob3 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   ; = XNL_o0
+XNM_ob3 sn_ob3 ns vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 m=64 ad=0.2175 as=0.2175 pd=2.08 ps=2.08   ; = XNM_o0
 C_sp_ob3 sp_ob3 vss 2f   ; wire load
 C_sn_ob3 sn_ob3 vss 2f   ; wire load
 C_ob3 ob3 vss 2f   ; wire load
