@@ -1029,6 +1029,264 @@ ss_cold, 775.5 ps against 800 (the votes' three-high stacks, slow and cold); fir
 Runs are `CORNER=<c> python3 benches/vco.py` unless said otherwise; early trials used a scratch deck of the ring
 alone with 10 fF on each node (`build/vco_try/tt`, not kept).
 
+### Third cut: re-centred on the parasitics (design review B1, B2, B16; commit 1dfafe3)
+
+### How the clock generator works
+
+The ring is four pseudo-differential current-starved stages, eight nodes in one loop: o_k is driven by an inverter
+on ob_(k-1), and o0 by one on o3 (the crossing that closes the loop). o1, o2 and o3 lag o0 by 45, 90 and 135
+degrees and each ob_k is the complement of o_k. Each node's inverter has its pull-up starved by a copy of the
+control current I_sum (gate ps) and its pull-down by a sink (gate ns) 1.5 times as strong. Two cross-coupled NMOS
+latch devices keep each pair complementary, each pulling its node low through the node's own sink.
+
+Start-up (design review L1). The eight main inverters are one loop of eight inversions, which has a latched state
+with o_k = ob_k. Here a pair cannot rest both high: the latch devices then both conduct and each node's sink
+(6 x I_sum) out-pulls its starved pull-up (4 x I_sum), so the pair falls to mid-rail, where the cross-coupled pair
+resolves it into a differential state. A pair both low drives the next pair both high. The only stable pattern is
+differential, and with one inversion round the differential loop the ring runs. A flip is not held up by the
+latch: the falling node has no pull-up against it, and the rising node is released as its partner falls. The
+lane and the benches may still start the ring from the snapshot `.ic v(o0)=vdd v(ob0)=0 v(o1)=0 v(ob1)=vdd
+v(o2)=0 v(ob2)=vdd v(o3)=0 v(ob3)=vdd` to save time.
+
+The frequency is set by I_sum, the current the DACs sum into the diode ps (u = ib / 15 = 3.33 uA):
+
+    I_sum = u (12 + band) + I_int,   I_int = icode * LSB,   LSB = a u + c I_sum
+
+As drawn a = 0.75 / 183 = 1/244 and c = 1 / (13 * 183) = 1/2379; fitted to the vco bench's tables (run D) the
+fixed part is larger and the I_sum part smaller, a = 1/188.4 and c = 1/3268, which rtl/fogrx_cdr.sv's band-step
+table uses. The band DAC and the integral DAC are unchanged by this cut, so the law stands. The integral legs steer
+current (each leg's current always flows, into ps or into the dump diode pd) behind a cascode, so a carry moves
+neither the legs nor their gate line nir (review L7). Two thirds of the LSB near 625 MHz grows with I_sum (XPIP,
+one XPS finger), so the LSB at the band nearest 625 MHz is about even over the corners.
+
+Proportional path (review L3). Two legs sink from ps: the dn leg is on unless dn, the up leg on when up. Each is one
+finger of a 48-finger reference fed by XPK, a copy of I_sum, so the step is a fraction of the starving current, not
+a switch's charge. In this cut the legs and their reference are cascoded alike (below).
+
+fogrx_ckbuf turns one ring phase into a rail-to-rail clock. The ring swings rail to rail, so the clock is taken
+single-ended from the falling edge of inb through three inverters (fan-out 2.4, then 3, to the phase's load: 40 fF of
+wire and 19.4 fF of sampler and alex inputs, or 88 fF of div5 and demux inputs on ckw). `in` drives an identical
+input inverter whose output is left light, so in and inb load the ring equally. Every sampler phase is made from the
+same ring edge type, a falling pull-down-driven edge (ck0 from ob0, ck90 from ob2, ck180 from o0, ck270 from o2), so
+the four phases match by construction and the ring's rise/fall asymmetry moves only the duty.
+
+fogrx_clkgen holds the ring, its five buffers and eleven dummy buffers, with the plan's 10 fF (`wire_net`) on each
+of the eight ring nets. Every ring net drives four buffer inputs, twice as `in` and twice as `inb` (design review
+B16: before, o0/ob0 drove four, o2/ob2 three and o1/ob1/o3/ob3 two).
+
+#### This cut: what changed (design review B1, B2, B16)
+
+| device | before | after | why |
+|---|---|---|---|
+| XPM_x (pull-up source) | 32 fingers of 0.5/0.15, 2 x I_sum | 64 fingers, 4 x I_sum | more node current per I_sum: the bands re-centred |
+| XPI_x (PMOS switch) | 2 fingers of 2 um | 3 fingers of 2 um | stays stronger than the doubled source |
+| XNI_x (NMOS switch) | one 2 um finger | one 3 um finger | same |
+| XNL_x (latch) | 1 um | 1.5 um | keeps half the NMOS switch |
+| XNM_x (sink) | 32 fingers of 0.75, 3 x I_sum | 64 fingers of 0.75, 6 x I_sum | 1.5 x the pull-up (start-up) |
+| XPN, XNS | 16 fingers, 16 of 0.5 um | 24 fingers (1.5 x I_sum), 16 of 0.75 um | XNS now has the sinks' finger |
+| Kp reference | XNKD 59 fingers, legs uncascoded | XNKD 48 fingers + XNKC cascode (l 0.5), legs cascoded alike | legs no longer follow V(ps) |
+| clkgen dummies | 6 | 11 | four buffer inputs on every ring net |
+
+Supply: the VCO draws 0.71 to 0.86 mA at the 625 MHz point over the five corners (0.43 to 0.53 mA before the
+parasitics), inside its 3 mA.
+
+#### Failures met, cause and fix
+
+Quick runs were f at a few codes on a copy of the tree (`/tmp/fx/ring/t_<variant>`, `bin/explore.py`: the
+bench's `characterise` with up to 24 points), Kp probes (`bin/kp.py`: bands at icode 128, then up and dn at the
+band nearest 625 MHz) and operating points (`bin/op.py`); the bench runs are named where used.
+
+1. **Band 15 at icode 255 short of 687.5 MHz at every corner after the parasitics** (review B2). The lead's tt run
+   on the loaded schematic (`/tmp/fx/vco_tt`: `SIGNOFF_DIR=/tmp/fx/vco_tt CORNER=tt python3 benches/vco.py`)
+   gave bands 263.6 .. 599.8 MHz, band_625 = 15 at icode 255 (f_625 599.7 MHz: 625 out of reach). My probe of
+   the same cells at the crossings: ss_cold 205.9 .. 487.7 MHz, ff_hot_lv 324.1 .. 702.2 MHz. The 10 fF wire and
+   the junctions slowed the ring to 0.62 of its speed at tt (974 to 600 MHz at the top). Fix: twice the
+   node current per I_sum (sources 4 x, sinks 6 x I_sum), the switches 1.5 x. Tried (ss_cold / ff_hot_lv, band 0
+   icode 0 and band 15 icode 255, equal loads): sources and switches 1.5 x: 241..568 / 375..812 MHz; 2 x: 274..641 /
+   432..941; 3 x: 320..745 / 504..1088; sources 2 x with switches 1.5 x (kept): 319..740 / 507..1042. Sources 2 x
+   with the old switches ran fastest (378..819 / 613..1110) but then the switch, not the source, sets the edge
+   (ff_hot_lv's band 0 above 562.5 MHz, and f no longer follows I_sum). Sources 2.25 x (72 fingers): ff_hot_lv
+   band 0 at 564.9 MHz, over the limit.
+2. **Equal loads cost 6 %** (review B16, item 2). Raising o1/ob1/o3/ob3 from two buffer inputs to four and
+   o2/ob2 from three took ss_cold's top from 487.7 to 459.7 MHz and ff_hot_lv's from 702.2 to 656.3 MHz (old
+   ring). Part of the re-centring above.
+3. **Wider switches ran slower.** With sources 2 x, switches 2 x (PMOS 8 um, NMOS 4 um) gave ss_cold's top
+   640.5 MHz against 740.0 with 1.5 x: each switch's gate loads the node before it more than its strength speeds
+   its own node. Kept 1.5 x.
+4. **The NMOS switch as two 1.5 um fingers ran 2.4 % slower at ss_cold** than one 3 um finger (715.5 against
+   732.9 MHz at band 15, icode 255; ff_hot_lv band 0 499.3 against 508.0), the narrow finger's own model bin.
+   Kept one 3 um finger; the latch is one 1.5 um finger.
+5. **Kp at the crossings came from the legs' mirrors, not the ring.** Operating points at band 8, icode 128
+   (sources 2 x, old legs): a leg carried I_sum/76 at ss_cold, /46 at tt and /31 at ff_hot_lv, against the drawn
+   1/59. V(ps) is 0.64 / 0.91 / 1.07 V there, and both copies see a drain voltage unlike their reference's:
+   XPK (drain at nk, 0.6 to 0.8 V) carried 0.93 / 1.11 / 1.29 of XPS, and the legs (drain at ps) 0.84 / 1.15 /
+   1.46 of a reference finger (drain at nk), channel-length modulation at l = 0.15. The ring's own exponent in
+   I_sum, from the band steps, was 0.92 to 0.99 at all three. Fix: the legs and their reference cascoded alike,
+   self-biased (cascode gate nk, l 0.5, so each bottom device sits at 0.05 to 0.07 V), 48 fingers. A first try
+   with the cascodes gated by ib left the bottom devices at 10 to 30 mV, where 2 mV between a leg's bottom drain
+   and the reference's (8 against 10 mV) moved the leg by 24 % (ss_cold). Now a leg is I_sum/55.2 / 45.8 / 39.7 (ss_cold / tt / ff_hot_lv; ss /46.9, ff /43.0): the
+   spread left is XPK's (0.90 to 1.22). At tt a leg's share is where it was (I_sum/46.2 before, /45.8 now).
+6. **The start-up's "slow first mode" is the integral DAC's gate line, not a ring mode.** From a supply ramp
+   (tt, band 6, icode 128, `bin/diag.py`: the start-up deck with every ring node, ps, ns, nir, pir and pd saved)
+   the ring runs at 586 MHz from 113 ns to ~207 ns, then moves to 622 MHz. The phases are the same in both (o1,
+   o2, o3 at 45, 90, 135 degrees, every pair complementary); only ps moves (0.935 to 0.927 V). nir, the gate
+   line of the integral legs, rises at ~4 mV/ns (~2 pF of 0.5/2 gates from ~8 uA: XPI1 and XPIP), so the legs,
+   and icode 128's share of I_sum, arrive ~100 ns after the ring runs; pd falls from 1.35 to 1.0 V as they do.
+   With an ideal ib in place of fogrx_bias the same happens (ring from 74 ns, the step at ~150 ns), so it is not
+   the bias. A kick for nir was tried (t_kick: a sense device on nir against a copy of pir, an NMOS follower from
+   vdd into nir): at tt nir reached its level ~20 ns after pir, but at its level the sense device (64 fingers
+   of 0.5/0.5) out-pulled its 3.33 uA load by only ~0.6 uA, so the kick's gate fell for 30 ns and would leak
+   into the LSB wherever the margin is smaller; a sense device that copies XNID exactly gives margin only with a
+   load so small that the kick's gate takes ~50 ns to rise. Not kept; the cell carries a comment on nir. What
+   would mend it: a start pin from reset that precharges nir, or a reference several times larger on fewer,
+   shorter integral gates (changes the LSB's matching and carry, to be checked).
+7. **Two start-up benches at once ran eight ngspice processes** (each runs four sessions side by side), against
+   this task's limit of four; the second was stopped by its process ids and run after the first.
+
+#### Bench changes (benches/vco.py)
+
+- The vco_start bench (`--start`) no longer builds the whole table (model_table: dc grid, six fit transients, the
+  625 MHz point, Kp, drift and a code step) to find band_625. `band_search` takes I_sum of the 16 bands at icode
+  128 from one dc sweep and runs transients from band 8 (the reset band) to the band that log f, linear in log
+  I_sum through the bands measured, points to, until two adjacent bands bracket 625 MHz: 2 to 4 transients. The
+  nominal reference f of band 8 and band_625 come from the same transients.
+- Start-up runs: band 8 at icode 128 (the reset codes) nominal and with each of the four mismatch seeds, and
+  band_625 nominal: six runs, was ten (band_625 under each seed repeated the same wait for nir, failure 6).
+  START_JOBS is 4: the nominal session's two runs set the wall time either way.
+- A bench that stops prints the figures it measured before the failure, then exits non-zero: `ring_figures`
+  fills the caller's dict as it goes, `ring_rows` turns whatever is there into figures (table rows after the
+  table, Kp after Kp, ...), and the main handler prints them before the error. The start-up bench runs every
+  session to the end and prints startup_ns over the runs that started, `startup_runs` and `startup_runs_failed`
+  before it fails. Checked with stubs (`bin/failtest.py`, `bin/failtest2.py`: a ring session that fails after
+  the table, a seed that does not start): both print their figures and exit 1.
+- The review's ss_cold stop ("less than 2.5 periods before the measured one" at band 0, icode 0) does not occur
+  with the present bench: every point (`point`, `settle_f`) and every run_restart re-run is sized from the period
+  it measured; the final ss_cold run passed at band 0, icode 0 (332.8 MHz).
+
+For the lead: the vco_startup row's text should now read "worst time from vdd at 90 % to the ring running at full
+swing and steady period, from a supply ramp with no .ic: band 8 at icode 128 nominal and with mismatch seeds 1 to
+4, band_625 nominal".
+
+#### Figures
+
+Runs on the final cells (in the working tree of /work/main, uncommitted), the machine shared with other
+helpers' runs (load 5 to 8 on 8 cores):
+`SIGNOFF_DIR=/tmp/fx/ring/final_vco_<c> CORNER=<c> python3 benches/vco.py` and
+`SIGNOFF_DIR=/tmp/fx/ring/final_start_<c> CORNER=<c> python3 benches/vco.py --start`, c = tt, ss, ff, ss_cold,
+ff_hot_lv. Every locked vco row holds at all five corners.
+
+| vco bench | tt | ss | ff | ss_cold | ff_hot_lv |
+|---|---|---|---|---|---|
+| fmin_mhz | 414.7 | 466.4 | 391.9 | 332.8 | 508.0 |
+| fmax_mhz | 907.1 | 944.4 | 844.5 | 733.1 | 1069.2 |
+| overlap_min_pct | 6.52 | 7.58 | 6.50 | 3.57 | 10.75 |
+| band_step_max_pct | 4.75 | 5.53 | 4.29 | 4.07 | 5.68 |
+| icode_span_min_pct | 11.11 | 10.60 | 10.68 | 7.54 | 16.25 |
+| lsb_pct | 0.0511 | 0.0523 | 0.0490 | 0.0357 | 0.0665 |
+| band_625 | 6 | 4 | 8 | 11 | 2 |
+| icode_625 | 130 | 85 | 117 | 160 | 122 |
+| kp_up_pct | 2.05 | 1.94 | 2.04 | 1.56 | 2.46 |
+| kp_dn_pct | 2.00 | 1.89 | 1.98 | 1.61 | 2.38 |
+| carry_step_lsb | 0.72 | 0.89 | 0.72 | 0.57 | 0.87 |
+| carry_kick_pct | 0.79 | 0.47 | 0.82 | 1.28 | 0.61 |
+| carry_settle_ns | 3.80 | 3.58 | 2.87 | 4.11 | 3.09 |
+| t_code | 1.33e-09 | 1.5e-09 | 1.33e-09 | 1.36e-09 | 1.5e-09 |
+| drift_per_c | 0.00196 | 0.00139 | 0.00232 | 0.00261 | 0.00138 |
+| drift_per_v | 0.136 | 0.034 | 0.339 | 0.508 | -0.015 |
+| phase_err_max_ui | 0.0010 | 0.0014 | 0.0009 | 0.0021 | 0.0008 |
+| spacing_ck0_ck90_ps | 399.2 | 399.9 | 399.4 | 398.3 | 399.3 |
+| spacing_ck90_ck180_ps | 399.5 | 398.9 | 399.5 | 400.3 | 399.3 |
+| spacing_ck180_ck270_ps | 400.7 | 401.1 | 400.5 | 400.6 | 400.3 |
+| spacing_ck270_ck0_ps | 400.7 | 400.3 | 400.8 | 400.5 | 400.5 |
+| idd_ma | 0.785 | 0.717 | 0.864 | 0.711 | 0.807 |
+| ckbuf_idd_ma | 0.105 | 0.101 | 0.110 | 0.097 | 0.106 |
+| ckw_idd_ma | 0.187 | 0.180 | 0.195 | 0.170 | 0.187 |
+| delay_ck0_ps | 218 | 272 | 173 | 305 | 196 |
+| duty_ck0_pct | 55.9 | 57.1 | 55.4 | 53.6 | 56.1 |
+| duty_ckw_pct | 54.7 | 56.4 | 54.2 | 51.0 | 55.5 |
+| interp_err_pct | 0.035 | 0.025 | 0.050 | 0.051 | 0.034 |
+| settle_err_pct | 0.036 | 0.031 | 0.023 | 0.033 | 0.046 |
+| cpu_s | 213 | 199 | 243 | 193 | 176 |
+
+| vco_start bench | tt | ss | ff | ss_cold | ff_hot_lv |
+|---|---|---|---|---|---|
+| band_625 | 6 | 4 | 8 | 11 | 2 |
+| startup_ns | 144.3 | 151.0 | 135.8 | 181.2 | 128.8 |
+| stuck_state_left | 1 | 1 | 1 | 1 | 1 |
+| stuck_leave_ns | 6.08 | 7.85 | 7.54 | 8.75 | 8.04 |
+| startup_runs | 6 | 6 | 5 | 6 | 6 |
+| startup_runs_failed | 0 | 0 | 0 | 0 | 0 |
+| cpu_s | 705 | 550 | 607 | 539 | 368 |
+tt: band  6, nominal: 141.7 ns; band  8, nominal: 135.2 ns; band  8, seed 1: 123.4 ns; band  8, seed 2: 142.8 ns; band  8, seed 3: 139.7 ns; band  8, seed 4: 144.3 ns
+ss: band  4, nominal: 151.0 ns; band  8, nominal: 133.8 ns; band  8, seed 1: 121.9 ns; band  8, seed 2: 137.4 ns; band  8, seed 3: 140.8 ns; band  8, seed 4: 141.7 ns
+ff: band  8, nominal: 127.3 ns; band  8, seed 1: 115.6 ns; band  8, seed 2: 135.2 ns; band  8, seed 3: 133.1 ns; band  8, seed 4: 135.8 ns
+ss_cold: band  8, nominal: 166.5 ns; band 11, nominal: 156.2 ns; band  8, seed 1: 147.3 ns; band  8, seed 2: 181.2 ns; band  8, seed 3: 176.4 ns; band  8, seed 4: 179.9 ns
+ff_hot_lv: band  2, nominal: 128.8 ns; band  8, nominal: 108.8 ns; band  8, seed 1: 100.6 ns; band  8, seed 2: 113.2 ns; band  8, seed 3: 112.5 ns; band  8, seed 4: 113.8 ns
+
+
+Before and after, the rows that judge the block (before the parasitics: the second cut's table above, on
+schematics without junction areas or ring wire load; after the parasitics, before re-centring: at tt the lead's
+run `/tmp/fx/vco_tt`, at the crossings my probe of the old cells, `bin/explore.py`, band 0 icode 0 and band 15
+icode 255 only):
+
+| figure | tt | ss | ff | ss_cold | ff_hot_lv | limit |
+|---|---|---|---|---|---|---|
+| fmin_mhz, no parasitics | 429.2 | 480.1 | 409.7 | 352.8 | 505.6 | <= 562.5 |
+| fmin_mhz, parasitics, old ring | 263.6 | - | - | 205.9 | 324.1 | |
+| fmin_mhz, now | 414.7 | 466.4 | 391.9 | 332.8 | 508.0 | |
+| fmax_mhz, no parasitics | 974.3 | 1077.2 | 899.3 | 828.1 | 1103.2 | >= 687.5 |
+| fmax_mhz, parasitics, old ring | 599.8 | - | - | 487.7 | 702.2 | |
+| fmax_mhz, now | 907.1 | 944.4 | 844.5 | 733.1 | 1069.2 | |
+| overlap_min_pct, no parasitics / old ring / now | 7.02 / 4.33 / 6.52 | 8.14 / - / 7.58 | 6.94 / - / 6.50 | 3.97 / - / 3.57 | 10.72 / - / 10.75 | >= 1 |
+| kp_up_pct, no parasitics / old ring / now | 2.16 / 1.89 / 2.05 | 2.11 / - / 1.94 | 2.35 / - / 2.04 | 1.31 / - / 1.56 | 3.35 / - / 2.46 | 1.8..2.4 |
+| kp_dn_pct, no parasitics / old ring / now | 2.13 / 1.83 / 2.00 | 2.04 / - / 1.89 | 2.31 / - / 1.98 | 1.25 / - / 1.61 | 3.21 / - / 2.38 | 1.8..2.4 |
+| band_625 / icode_625, old ring / now | 15 / 255 (599.7 MHz) / 6 / 130 | - / 4 / 85 | - / 8 / 117 | - / 11 / 160 | - / 2 / 122 | |
+| icode_span_min_pct, no parasitics / now | 11.98 / 11.11 | 13.87 / 10.60 | 11.38 / 10.68 | 8.38 / 7.54 | 16.16 / 16.25 | >= 12 (plan) |
+| lsb_pct at band_625, no parasitics / now | 0.0539 / 0.0511 | 0.0589 / 0.0523 | 0.0517 / 0.0490 | 0.0421 / 0.0357 | 0.0663 / 0.0665 | 0.045..0.06 (plan) |
+| phase_err_max_ui, no parasitics / old ring / now | 0.0030 / 0.0027 / 0.0010 | 0.0021 / - / 0.0014 | 0.0018 / - / 0.0009 | 0.0033 / - / 0.0021 | 0.0031 / - / 0.0008 | <= 0.03 |
+| idd_ma (VCO), no parasitics / old ring / now | 0.475 / 0.712 / 0.785 | 0.437 / - / 0.717 | 0.527 / - / 0.864 | 0.432 / - / 0.711 | 0.496 / - / 0.807 | <= 3 |
+| startup_ns, before (second cut's cells and bench) | 148.7 | 158.4 | 134.3 | 176.5 | 36.2 (first window) | <= 200 |
+| startup_ns, now | 144.3 | 151.0 | 135.8 | 181.2 | 128.8 | |
+| stuck_state_left | 1 | 1 | 1 | 1 | 1 | 1 |
+| cpu_s, vco bench: old ring / now | 122 / 213 | - / 199 | - / 243 | - / 193 | - / 176 | |
+| cpu_s, vco_start: old bench on the new cells / now | 919 / 705 | - / 550 | - / 607 | - / 539 | - / 368 | |
+
+The equal loads give phase spacings of 398.3 to 401.1 ps at every corner (a quarter period, 400 ps at 625 MHz),
+phase_err_max_ui 0.0008 to 0.0021 UI against the architecture's 0.03 (0.0027 at tt before, with 4, 3 and 2 buffer
+inputs on the nodes).
+
+The vco bench costs more than before (213 against 122 CPU-s at tt): eleven dummy buffers where there were six, and
+the ring's currents doubled, so each transient takes more time points. Its cost is the ring session (~140 CPU-s:
+the dc grid, 18 transients) and the real-load clock run (~55 to 75 CPU-s); I found no cut there that keeps its
+figures. The vco_start bench costs 705 CPU-s at tt against 919 for the old bench on the same cells (`SIGNOFF_DIR=
+/tmp/fx/ring/s0_tt CORNER=tt python3 benches/vco.py --start` on a copy of the tree with the old vco.py): six start-up
+runs against ten and a band search of 2 to 4 transients against the whole table. Most of what is left is each run
+waiting ~100 to 150 ns for nir (failure 6); mending nir would cut it by about two thirds.
+
+Fault `tests/faults/vco_band_leg.patch` (hunk rewritten for this cell, its header unchanged and still true: the
+band DAC is as before): on a copy of the tree with the patch applied (`cp -r /work/main /tmp/fx/ring/faultcopy`,
+`patch -p1 < tests/faults/vco_band_leg.patch`, `SIGNOFF_DIR=/tmp/fx/ring/fault2_vco_tt CORNER=tt python3
+benches/vco.py`): overlap_min_pct = -26.98 (< 1: caught), band_nonmonotonic 1, band_step_max_pct 39.99 (band 3 -> 4 jumps from 500-576 to 745-831 MHz, band 8 = band 0 at 414.7 MHz), band_625 3 at icode 255, 166 CPU-s, exit 0.
+
+#### Not met, and open
+
+- **Kp at the crossings**: 1.56 / 1.61 % at ss_cold and 2.46 / 2.38 % at ff_hot_lv (was 1.31 / 1.25 and 3.35 /
+  3.21), against 1.8 to 2.4 %. ff_hot_lv's dn is inside, its up 0.06 over; ss_cold 0.2 under. The cause was the
+  legs' mirrors (failure 5), not the ring's exponent in I_sum as the second cut's notes had it; what is left is
+  XPK's copy of I_sum (0.90 of XPS at ss_cold, 1.22 at ff_hot_lv: its drain at nk, 0.7 to 0.9 V, against ps at
+  0.64 to 1.07 V). A fraction other than 1/48 moves both crossings the same way (the spread, 1.58 times, is wider
+  than the window's 1.33), and tt, ss and ff sit at 1.89 to 2.05 %. Next: a copy of I_sum whose drain sits at V(ps).
+  A PMOS cascode biased from a stack of two PMOS diodes has no headroom at ss_cold (Vsg 1.07 V at 1.71 V), so it
+  takes a small amplifier holding XPK's drain at ps, or the legs moved to the DAC side.
+- **vco_integral_span**: the smallest span over the bands is 11.11 / 10.60 / 10.68 % at tt / ss / ff (was 11.98 /
+  13.87 / 11.38), 7.54 % at ss_cold. The LSB law is unchanged (rtl/fogrx_cdr.sv's table), so the span's share of
+  band 0's f follows the ring's exponent in I_sum there: span / f(band 0, icode 0) is 0.0268 / 0.0227 / 0.0272 at
+  tt / ss / ff against 0.0279 / 0.0289 / 0.0278 before, and band 0 runs a little lower (414.7 against 429.2 MHz
+  at tt). The plan's span needs either a larger LSB (the RTL's law) or a ring whose f follows I_sum more closely
+  at its low bands. The LSB at band_625 is inside 0.045 to 0.06 % at tt, ss and ff (0.0490 to 0.0523 %).
+- **Start-up waits for nir** (failure 6): 181.2 ns at ss_cold (seed 2) against the 200 ns row, 19 ns to spare;
+  under signoff the seeds differ (its seed times 10 plus 1 to 4), so ss_cold's worst may land closer.
+
 ### Second cut (design review L1, L3, L7, L8): what changed
 
 - **Start-up (L1).** The main inverters still form one loop of eight inversions, but the pair latch is now two
