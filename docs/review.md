@@ -46,3 +46,24 @@ benches/<bench>.py` outside signoff, each at one corner, named in the design not
 | L6 | the equaliser's compression is measured where the boost branch is off | eq bench: compression per code from a 625 MHz sine at 800 mVppd at the pads, loaded as in the lane; the boost branch as three degenerated sub-pairs: `compression_max_db` 0.51 / 0.49 / 0.50 on the extracted equaliser (tt / ss / ff, run D); the model's ffe fitted per code to the ac and large-signal runs; row `ffe_compression` | answered |
 | L7 | an integral-code carry kicks the DAC's gate line | current-steering integral legs behind cascodes, minimum steering switches and a dump diode at ps's level; the vco bench steps icode 127 → 128 → 127 in one transient: the gate line nir does not move, the carry settles within 2.2 to 2.8 ns, and what is left is one ring period 0.78 / 0.78 / 1.33 % fast (tt / ss / ff, run F) from the switches' channel charge on the summing node, about 0.016 UI of phase, less than one proportional step (2 Kp UI = 0.04 UI) | answered: the gate line no longer kicks; the one-period kick on the summing node is recorded (design notes, fogrx_vco, failure 5) |
 | L8 | the lane starts locked by the bench's own corrections | the lane takes the logic's codes from the model at its corner unchanged (`codes_trained` = 1 at every corner), no icode correction; the VCO table at the lane's measured clock loads; `pd_en` held low until the data reaches the pad (before it the samplers' votes on a near-zero input pulled the ring); `f_residual_pct` 0.072 / 0.084 / −0.048 % (tt / ss / ff, run D), row `f_residual` (±0.1 %); model eye against the transistors' within 0.93 % | answered; at the lane's 20 ps step the ring reads 0.1 to 0.3 % off its frequency at a 2 to 5 ps step, which the table shares (design notes, the lane) |
+
+## Review of the built specification (B1 to B16)
+
+Runs named here: the ring's are `SIGNOFF_DIR=<run> CORNER=<c> python3 benches/vco.py [--start]` on the cells of
+commit 1dfafe3, one run a corner; the equaliser's stress runs `CORNER=<c> python3 benches/ffe_stress.py` (`make
+ffe-stress`) on the drawings before and after commit 645093e; run I is `bash .ci/run` on a clean clone (README,
+Results). Findings B4 to B15 belong to the training and the logic and documents issues that follow this one.
+
+| id | severity | finding | fix, and the test or run that covers it | status |
+|---|---|---|---|---|
+| B1 | blocks rows | 8 of 13 leaf cells carry no junction areas | ad, as, pd, ps on every MOS of every schematic cell from its width and fingers (0.29 um strips; commit b056c4b), the equaliser's as drawn; its extraction carries Magic's own; every row of fogrx met again at tt, ss and ff (run I) | answered |
+| B2 | blocks a row | the ring's eight nets carry none of the plan's wire load | the wire loads in one file (cells/fogrx_wires.spice) that the top and every deck take; the ring and its buffers one level (cells/fogrx_clkgen.spice) with 10 fF on each ring net, used by the lane, vco, vco_start benches and the characterisation; with the loads the old ring ran 264 to 600 MHz at tt (625 out of reach); re-centred (node current 2x a unit of I_sum): bands 415-907 / 466-944 / 392-845 / 333-733 / 508-1069 MHz at tt / ss / ff / ss_cold / ff_hot_lv, start-up 144 / 151 / 136 / 181 / 129 ns (vco and vco_start benches, the ring's runs; the same rows in run I) | answered on the loaded schematic; extracted wiring when the clock generator is drawn |
+| B3 | costs margin | the drawn flat pair has unequal surroundings | one finger (flat pair) or one DAC unit a diffusion, the boost row's ends shared by XM32 and XM42; stress offset at codes 3 / 4 from -14.0 / -12.6 mV to 0.000 at tt, ss and ff, the DAC's worst unit from -2.1 % to -0.04 % (`make ffe-stress`); DRC, LVS clean, 68.6 x 111.0 um | answered; no dummy fingers at the row ends (Magic's junction on a shorted dummy stops the finger merge; design notes, fogrx_ffe layout, failure 12) |
+| B4 | blocks rows | training holds boost code 0 at two crossed corners | the crossings' configuration (signoff/fogrx_crossings.toml) judges every corner-dependent row at ss_cold and ff_hot_lv, what fails listed under fogrx_crossings: keys | open: the training issue |
+| B5 | blocks rows | training holds boost code 0 on a longer channel | | open: the training issue |
+| B6 | blocks rows | the lane bench stops at slow and cold | the crossings' run shows it (alex characterisation at ss_cold, pending) | open: the training issue |
+| B7 | blocks rows | on a die with mismatch the ring runs 30 % off | | open: the training issue |
+| B8 to B11 | misleads, costs margin | lock without a word clock, stale restart code, the word clock's timing, VERIFY's nudge | the fastest band 15 is now 1069 MHz (ff_hot_lv), the SDC's period to be set from it | open: the logic issue |
+| B12 | breaks a rule | benches share a characterisation and a prebuilt flow | `characterise_once` deleted (each bench characterises in its own run folder); the flow's prebuilt build remains | in part: the flow, the logic issue |
+| B13 to B15 | misleads | the comparison's residual, measurement tests, documents | | open: the logic issue |
+| B16 | misleads | cell comments contradict their devices | every cell opens with its title line and `.subckt` line, the design accounts moved to the design notes, the reasons beside the devices read again against them: fogrx_bdet's alpha and RC, fogrx_vco's Kp fraction, fogrx_term's resistance over corners, fogrx_clkgen's loads (now equal: four buffer inputs on every ring net, phase error at most 0.0021 UI) | answered |
