@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """make datasheet: docs/datasheet.md from the last signoff run's tables, or from the committed snapshot of them.
 
-When build/signoff/fogrx/spec/values.csv and build/signoff/fogrx_ffe/spec/values.csv both exist, the snapshot
-docs/signoff-values/ is refreshed from that run first: {fogrx,fogrx_ffe}.csv are signoff's values.csv as written,
+When every configuration's build/signoff/NAME/spec/values.csv exists, the snapshot
+docs/signoff-values/ is refreshed from that run first: {fogrx,fogrx_ffe,fogrx_crossings}.csv are signoff's values.csv as written,
 and run.csv holds what else the datasheet quotes from the same run (verdicts, each row's pass/fail, report.json's
 figures and input hashes, a few bench figures from the benches' command.log). The datasheet is then always written
 from the snapshot, so a clean clone (empty build/) writes the same page. Limits, units, corners and descriptions
@@ -15,7 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 SNAP = ROOT / "docs" / "signoff-values"
 OUT = ROOT / "docs" / "datasheet.md"
-CONFIGS = ("fogrx", "fogrx_ffe")
+CONFIGS = ("fogrx", "fogrx_ffe", "fogrx_crossings")
 # what the rows are made from, compared with the run's commit
 SOURCES = ["cells", "benches", "model", "rtl", "tb", "layout", "flow", "signoff", "tests"]
 ME = "docs/datasheet.py"
@@ -89,7 +89,7 @@ def git(root, *args):
 
 # ---- the snapshot ----
 def refresh():
-    """Copy the last run's tables into docs/signoff-values/ (build/signoff/{fogrx,fogrx_ffe})."""
+    """Copy the last run's tables into docs/signoff-values/ (build/signoff/{fogrx,fogrx_ffe,fogrx_crossings})."""
     run = []
     for name in CONFIGS:
         d = ROOT / "build" / "signoff" / name
@@ -154,7 +154,7 @@ def rows_of(name):
 def view(name, cfg, row, netlists, used):
     """The view the row's figure is met on (the specification's marks)."""
     bench = row["figure"].split(".")[0]
-    if name != "fogrx":
+    if name == "fogrx_ffe":
         return "extracted" if "layout" in netlists else "schematic"
     if bench == "budget":
         return "model (channel)"
@@ -212,9 +212,9 @@ def main():
     if all(live):
         SNAP.mkdir(exist_ok=True)
         refresh()
-        source = "build/signoff/{fogrx,fogrx_ffe} (the last signoff run; snapshot docs/signoff-values/ refreshed)"
+        source = "build/signoff/{fogrx,fogrx_ffe,fogrx_crossings} (the last signoff run; snapshot docs/signoff-values/ refreshed)"
     elif any(live):
-        stop("build/signoff holds only one of fogrx, fogrx_ffe: run both configurations or clear build/signoff")
+        stop("build/signoff holds some of fogrx, fogrx_ffe, fogrx_crossings only: run every configuration or clear build/signoff")
     elif all((SNAP / f"{n}.csv").exists() for n in CONFIGS + ("run",)):
         source = "the committed snapshot docs/signoff-values/ (no signoff run in build/signoff)"
     else:
@@ -247,7 +247,8 @@ def main():
 
     L += ["", "## Rows", ""]
     for name in CONFIGS:
-        cfg, rows, _ = rows_of(name)
+        cfg, rows, ccorners = rows_of(name)
+        cn = [c["name"] for c in ccorners]
         vals = read_csv(SNAP / f"{name}.csv")
         head = (SNAP / f"{name}.csv").read_text().splitlines()[0]
         used = {r["name"] for r in get(name, "input")}
@@ -265,7 +266,9 @@ def main():
             mine = [v for v in vals if v["row"] == r["name"]]
             fv = [float(v["value"]) for v in mine]
             s = status(r, fv)
-            if r["name"] in st and (st[r["name"]] == "pass") != (s in ("met", "stretch met")):
+            if st.get(r["name"]) == "error":      # a corner's bench gave no value: signoff judges the row unmet
+                s = "no value at a corner"
+            elif r["name"] in st and (st[r["name"]] == "pass") != (s in ("met", "stretch met")):
                 stop(f"{name}:{r['name']} is {st[r['name']]} in signoff's report but {s} against its limit here")
             cells = []
             for c in cn:
