@@ -54,7 +54,7 @@ def pattern():
 def deck(wd, b, e):
     vdd = spice.vdd()
     lines = ["* check_alex: fogrx_alex retiming and phase detector", f".include {spice.header(wd)}",
-             f".include {spice.netlist(wd, ['fogrx_alex'])}"]
+             f".include {spice.netlist(wd, ['fogrx_alex'])}", spice.wires()]
 
     def logic_pwl(name, node, vals, t_first):
         pts = [(0.0, vals[0] * vdd)]
@@ -79,16 +79,16 @@ def deck(wd, b, e):
         logic_pwl(f"d1_{name}", f"d1_{name}", b[1::2][:NPER + 2], T0 + 0.8e-9 + tsa)
         logic_pwl(f"e1_{name}", f"e1_{name}", e[1::2][:NPER + 2], T0 + 1.2e-9 + tsa)
         for s in ("d0", "e0", "d1", "e1"):
-            lines.append(f"C{s}_{name} {s}_{name} 0 10f")
+            lines.append(f"C{s}_{name} {s}_{name} 0 {{wire_net}}")
         lines.append(f"X{name} d0_{name} e0_{name} d1_{name} e1_{name} ck0_{grp} ck90_{grp} ck180_{grp} ck270_{grp}"
                      f" pd_en up_{name} dn_{name} do0_{name} eo0_{name} do1_{name} eo1_{name}"
                      f" vdd_{name} 0 fogrx_alex")
-        # loads: one inverter (demux input / vco fine-input gate, kit devices) + 10 fF of wire on each output
+        # loads: one inverter (demux input / vco fine-input gate, kit devices) + the wire on each output
         for o in ("up", "dn", "do0", "eo0", "do1", "eo1"):
             lines.append(f"XL{o}n_{name} l{o}_{name} {o}_{name} 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15")
             lines.append(f"XL{o}p_{name} l{o}_{name} {o}_{name} vdd_{name} vdd_{name} "
                          f"sky130_fd_pr__pfet_01v8 w=1.68 l=0.15")
-            lines.append(f"C{o}_{name} {o}_{name} 0 10f")
+            lines.append(f"C{o}_{name} {o}_{name} 0 {{wire_net}}")
     vecs = (["v(pd_en)"] + [f"v({ph}_m)" for ph in OFFS] + [f"i(Vck_m_{ph})" for ph in OFFS] + ["i(Vdd_nom)"]
             + [f"v(xnom.{n})" for n in HOLD_NODES])
     for name, _ in INST:

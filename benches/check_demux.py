@@ -2,7 +2,8 @@
 
 Ideal clock: 625 MHz pulse, 50 ps edges. Four seeded PRBS7 streams (the d0, e0, d1, e1 retimed samples) change
 0.30 to 0.40 ns after each ck falling edge, as alex's retiming does. Loads as in the lane: q 2 fF (a sky130hd flop D)
-+ 10 fF wire, wclk 20 fF (the logic's clock tree) + 10 fF wire, load 10 fF wire beside the four demux inputs.
++ wire_net, wclk 20 fF (the logic's clock tree) + wire_net, load wire_net beside the four demux inputs (wire loads
+from cells/fogrx_wires.spice).
 Eight more div5 instances start from each of the eight states of their state register (.ic), on their own supply.
 
 Checks: every word equals the expected five bits (q0 oldest) at its load edge and across the wclk rising edge;
@@ -76,13 +77,13 @@ def value_at(t, y, when):
 def start_deck(wd, hdr, net, ck, vdd):
     """Eight div5 instances, each started by .ic from one state abc of its state register."""
     lines = [f"* check_demux_start ({spice.corner()}): fogrx_div5 started from each of its eight states",
-             f".include {hdr}", f".include {net}", "Vst vdd_st 0 {vdd}", f"Vcks cks 0 {ck}"]
+             f".include {hdr}", f".include {net}", spice.wires(), "Vst vdd_st 0 {vdd}", f"Vcks cks 0 {ck}"]
     ics = []
     for n in range(8):
         a, b, c = (n >> 2) & 1, (n >> 1) & 1, n & 1
         lines += [f"xst{n} cks wclk{n} load{n} vdd_st 0 fogrx_div5",
-                  f"Cwclk{n} wclk{n} 0 30f $ logic clock tree 20 fF + wire 10 fF",
-                  f"Cload{n} load{n} 0 18f $ four demux load inputs + wire 10 fF"]
+                  f"Cwclk{n} wclk{n} 0 20f $ logic clock tree", f"Cwwclk{n} wclk{n} 0 {{wire_net}}",
+                  f"Cload{n} load{n} 0 8f $ four demux load inputs", f"Cwload{n} load{n} 0 {{wire_net}}"]
         # the state is held on the slave nodes a, b, c and their complements as, cs (ck starts low: the masters
         # follow them, load is decoded)
         ics += [f"v(xst{n}.{node})={val * vdd}" for node, val in (("a", a), ("b", b), ("c", c),
@@ -105,9 +106,10 @@ def window_deck(wd, hdr, net, ck, vdd):
         lvl = 1 - lvl
     d = "PWL(" + " ".join(f"{t:.5e} {x:.4f}" for t, x in pts) + ")"
     lines = [f"* check_demux_window ({spice.corner()}): the d sampling aperture of fogrx_demux",
-             f".include {hdr}", f".include {net}", "Vdd vdd 0 {vdd}", f"Vck ck 0 {ck}", f"Vd d 0 {d}",
+             f".include {hdr}", f".include {net}", spice.wires(), "Vdd vdd 0 {vdd}", f"Vck ck 0 {ck}", f"Vd d 0 {d}",
              "Vld load 0 0", "xdm d ck load q0 q1 q2 q3 q4 vdd 0 fogrx_demux"]
-    lines += [f"Cq{k} q{k} 0 12f $ sky130hd D input 2 fF + wire 10 fF" for k in range(5)]
+    lines += [f"Cq{k} q{k} 0 2f $ sky130hd D input" for k in range(5)]
+    lines += [f"Cwq{k} q{k} 0 {{wire_net}}" for k in range(5)]
     nedge = WIN_K0 + len(WIN_OFF) + 1
     lines += [".control", "set num_threads=1", "set filetype=binary", "save v(d) v(xdm.s4) v(xdm.s3)",
               f"tran 1p {t_edge(nedge - 1) + T / 2:.4e} 0 20p", "write check_demux_window.raw", ".endc", ".end"]
@@ -126,17 +128,17 @@ def main():
     ck = f"PULSE(0 {vdd} {TD:.4e} {TR:.4e} {TR:.4e} {T / 2 - TR:.4e} {T:.4e})"
     tstop = t_edge(NEDGE - 1) + T / 2
     lines = [f"* check_demux ({corner}): div5 + four demuxes as in the lane",
-             f".include {hdr}", f".include {net}",
+             f".include {hdr}", f".include {net}", spice.wires(),
              "Vdiv vdd_div 0 {vdd}", "Vdm vdd_dm 0 {vdd}",
              f"Vckd ckd 0 {ck}", f"Vckm ckm 0 {ck}",
              "xdiv ckd wclk load vdd_div 0 fogrx_div5",
-             "Cwclk wclk 0 30f $ logic clock tree 20 fF + wire 10 fF",
-             "Cload load 0 10f $ wire"]
+             "Cwclk wclk 0 20f $ logic clock tree", "Cwwclk wclk 0 {wire_net}",
+             "Cload load 0 {wire_net}"]
     for j, s in enumerate(STREAMS):
         lines.append(f"Vd_{s} {s} 0 {pwl(bits[s], DATA_OFF[j], vdd)}")
         lines.append(f"xdm_{s} {s} ckm load {s}_q0 {s}_q1 {s}_q2 {s}_q3 {s}_q4 vdd_dm 0 fogrx_demux")
         for k in range(5):
-            lines.append(f"C_{s}_q{k} {s}_q{k} 0 12f $ sky130hd D input 2 fF + wire 10 fF")
+            lines += [f"C_{s}_q{k} {s}_q{k} 0 2f $ sky130hd D input", f"Cw_{s}_q{k} {s}_q{k} 0 {{wire_net}}"]
     saves = (["ckd", "wclk", "load"] + [f"{s}_q{k}" for s in STREAMS for k in range(5)]
              + [f"xdm_{s}.y{k}" for s in STREAMS for k in range(5)])
     lines += [".control", "set num_threads=1", "set filetype=binary",
@@ -390,7 +392,8 @@ def cost(rev=None):
     per, tr, tsa = T, TR, 0.3e-9
     offs = {"ck0": 0.0, "ck90": per / 4, "ck180": per / 2, "ck270": 3 * per / 4}
     lines = [f"* check_demux --cost ({corner}): alex, div5 and four demuxes on ideal clocks and data",
-             f".include {hdr}", f".include {net}", spice.LANE_OPTIONS, "Vdd vdd 0 {vdd}", f"Vpd pd_en 0 {vdd}"]
+             f".include {hdr}", f".include {net}", spice.wires(), spice.LANE_OPTIONS, "Vdd vdd 0 {vdd}",
+             f"Vpd pd_en 0 {vdd}"]
     for ph, off in offs.items():
         lines.append(f"V{ph} {ph} 0 PULSE(0 {vdd} {TD + off:.4e} {tr:.4e} {tr:.4e} {per / 2 - tr:.4e} {per:.4e})")
     lines.append(f"Vckw ckw 0 PULSE(0 {vdd} {TD:.4e} {tr:.4e} {tr:.4e} {per / 2 - tr:.4e} {per:.4e})")
@@ -412,7 +415,7 @@ def cost(rev=None):
               "xdme0 re0 ckw load e0 e2 e4 e6 e8 vdd 0 fogrx_demux",
               "xdme1 re1 ckw load e1 e3 e5 e7 e9 vdd 0 fogrx_demux"]
     for n in ["up", "dn", "rd0", "re0", "rd1", "re1", "wclk", "load"] + [f"{x}{i}" for x in "de" for i in range(10)]:
-        lines.append(f"Cw_{n} {n} 0 10f $ wire load (lane)")
+        lines.append(f"Cw_{n} {n} 0 {{wire_net}}")
     lines += [".control", "set num_threads=1", "set filetype=binary", "save v(wclk) v(d0) v(up)",
               f"tran {spice.LANE_TSTEP} {COST_TSTOP:.4e} 0 {spice.LANE_TSTEP}",
               "let npts = length(time)", "print npts", "write cost.raw", ".endc", ".end"]

@@ -4,7 +4,7 @@
 
 PRBS7 from a bench transmitter (50 ohm a side, 1.6 V open circuit = 800 mVppd matched, 150 ps 20-80 % edges),
 200 fF at the far end, model/channel.spice, AC coupling (100 nF), 200 fF at each pad, fogrx_term + fogrx_ffe at
-the code, loaded as in eq.py (la, bdet, sqr cells when present, else their estimated capacitance; 20 fF wire).
+the code, loaded as in eq.py (la, bdet, sqr cells when present, else their estimated capacitance; wire_ffe_out).
 One deck per code (about a CPU-minute each). The eye at the ffe output is folded on the transmit clock over the last 127 bits; height =
 best phase's (lowest one - highest zero), width = span of phases where ones and zeros are separated at 0 V.
 Prints eye_height_codeK_mv, eye_width_codeK_ui, long-run level and peak of the output.
@@ -52,6 +52,7 @@ def deck(hdr, net, chan, cells, k, bits, t0, tstop):
 .include {hdr}
 .include {net}
 .include {chan}
+{spice.wires()}
 vdda vdda 0 {{vdd}}
 vtxp txp 0 pwl({pwl(bits, t0, 1)})
 vtxn txn 0 pwl({pwl(bits, t0, -1)})

@@ -2,8 +2,8 @@
 
 Run: CORNER=tt python3 benches/check_la.py     (tt, ss or ff; one ngspice run at a time)
 
-Three decks, each loaded as in the lane (la outputs: 4 x 5 fF sampler + 10 fF squarer + 10 fF wire a side;
-ffe output: 20 fF wire + 10 fF squarer a side):
+Three decks, each loaded as in the lane (la outputs: 4 x 5 fF sampler + 10 fF squarer + wire_net a side;
+ffe output: wire_ffe_out + 10 fF squarer a side; vsw: wire_net; wire loads from cells/fogrx_wires.spice):
   1. tran: an ideal ffe output (CM 1.3 V, 150 ps edges, 8 ones / 8 zeros at 1.25 Gb/s) whose long-run level steps
      100 -> 300 -> 100 -> 200 -> 700 mVppd, into la + bdet with the loop closed. Per level: la output swing (flat
      level, Vppd), its ratio to the input level (alpha), output CM; bdet attack (100 -> 300) and release (300 -> 100)
@@ -32,11 +32,16 @@ EDGE = 150e-12
 CM_IN = 1.3
 # (level in Vppd, duration): the la is judged at the end of each segment
 SEGMENTS = [(0.100, 700e-9), (0.300, 500e-9), (0.100, 500e-9), (0.200, 500e-9), (0.700, 500e-9)]
-LOADS = """
-CLP outp 0 40f $ 4 x fogrx_sa (5 fF) + fogrx_sqr (10 fF) + 10 fF wire
-CLN outn 0 40f
-CFP inp 0 30f $ ffe output: 20 fF wire + fogrx_sqr (10 fF)
-CFN inn 0 30f
+LOADS = f"""
+{spice.wires()}
+CLP outp 0 30f $ 4 x fogrx_sa (5 fF) + fogrx_sqr (10 fF)
+CLN outn 0 30f
+CWLP outp 0 {{wire_net}}
+CWLN outn 0 {{wire_net}}
+CFP inp 0 10f $ fogrx_sqr
+CFN inn 0 10f
+CWFP inp 0 {{wire_ffe_out}}
+CWFN inn 0 {{wire_ffe_out}}
 """
 
 
@@ -75,7 +80,7 @@ IBBD vdbd ibbd 50u
 {src}
 xla inp inn outp outn vsw ibla vdla 0 fogrx_la
 xbd inp inn vsw ibbd vdbd 0 fogrx_bdet
-CWV vsw 0 10f $ wire load (lane)
+CWV vsw 0 {{wire_net}}
 {LOADS}
 .option method=gear
 .control
@@ -187,7 +192,7 @@ IBBD vdbd ibbd 50u
 {src}
 xla inp inn outp outn vsw ibla vdla 0 fogrx_la
 xbd inp inn vsw ibbd vdbd 0 fogrx_bdet
-CWV vsw 0 10f $ wire load (lane)
+CWV vsw 0 {{wire_net}}
 {LOADS}
 .option method=gear
 .control
@@ -255,10 +260,12 @@ IBBD vdbd ibbd 50u
 VSW vsw 0 {vsw:.7f}
 xla inp inn outp outn vsw ibla vdla 0 fogrx_la
 xbd bp bn vswb ibbd vdbd 0 fogrx_bdet
-CWV vswb 0 10f $ wire load (lane)
+CWV vswb 0 {{wire_net}}
 {LOADS}
-CBP bp 0 30f
-CBN bn 0 30f
+CBP bp 0 10f
+CBN bn 0 10f
+CWBP bp 0 {{wire_ffe_out}}
+CWBN bn 0 {{wire_ffe_out}}
 """
     return head
 

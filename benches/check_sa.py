@@ -3,12 +3,12 @@
 One ngspice run at the corner of $CORNER (or signoff's): five samplers, each with its own clock and supply source
 so their charges can be told apart. Clock: rail-to-rail pulse, 625 MHz, 50% duty, 50 ps edges. Inputs change in
 the middle of the precharge phase; the sign pattern alternates (q changes every cycle: one resolution time a
-cycle) with two repeats (q must hold). q loaded as in the lane: one inverter (alex's input) + 10 fF.
+cycle) with two repeats (q must hold). q loaded as in the lane: one inverter (alex's input) + wire_net.
   res1, res10, res100: 1, 10, 100 mV differential at the la output's CM at this corner (LA_CM: an operating
         point of fogrx_la, run first; 1.45 V at tt, ~1.31 V at ss, where vdd and the load resistors move it),
         ideal sources
   pcm: 10 mV at CM 1.0 V (the power comparator's lowest input CM)
-  kick: 10 mV at LA_CM through 500 ohm + 10 fF a side (a CML stage's output): kickback on the inputs
+  kick: 10 mV at LA_CM through 500 ohm + wire_net a side (a CML stage's output): kickback on the inputs
   hyst: +/- 0.5, 1, 2, 4 mV (six cycles a level, + + - - + -): the smallest input resolved after either
         previous decision, which the latch's hysteresis (either sign) and any systematic offset set
 Figures: t_res_<n>mv_ps (worst clk 50% to q 50% over the cycles where q changes; t_res_1mv_ps only where 1 mV is
@@ -91,7 +91,7 @@ def diffs_of(name, vd):
 
 def deck(wd):
     lines = ["* check_sa: fogrx_sa resolution, polarity, clock load, current, kickback",
-             f".include {spice.header(wd)}", f".include {spice.netlist(wd, ['fogrx_sa'])}"]
+             f".include {spice.header(wd)}", f".include {spice.netlist(wd, ['fogrx_sa'])}", spice.wires()]
     for name, cm, vd, rs in CASES:
         lines.append(f"* case {name}")
         lines.append(f"Vdd_{name} vdd_{name} 0 {{vdd}}")
@@ -105,14 +105,14 @@ def deck(wd):
             lines.append(f"Vn_{name} srcn_{name} 0 {in_pwl(cm, vd, -1, dd)}")
             lines.append(f"Rp_{name} srcp_{name} inp_{name} {rs}")
             lines.append(f"Rn_{name} srcn_{name} inn_{name} {rs}")
-            lines.append(f"Cp_{name} inp_{name} 0 10f")
-            lines.append(f"Cn_{name} inn_{name} 0 10f")
+            lines.append(f"Cp_{name} inp_{name} 0 {{wire_net}}")
+            lines.append(f"Cn_{name} inn_{name} 0 {{wire_net}}")
         lines.append(f"X{name} inp_{name} inn_{name} clk_{name} q_{name} qb_{name} vdd_{name} 0 fogrx_sa")
-        # q load: alex's input inverter (kit devices, bench element) + 10 fF of wire
+        # q load: alex's input inverter (kit devices, bench element) + the wire
         lines.append(f"XLn_{name} ql_{name} q_{name} 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15")
         lines.append(f"XLp_{name} ql_{name} q_{name} vdd_{name} vdd_{name} sky130_fd_pr__pfet_01v8 w=1.68 l=0.15")
-        lines.append(f"Cq_{name} q_{name} 0 10f")
-        lines.append(f"Cqb_{name} qb_{name} 0 10f")
+        lines.append(f"Cq_{name} q_{name} 0 {{wire_net}}")
+        lines.append(f"Cqb_{name} qb_{name} 0 {{wire_net}}")
     vecs = []
     for name, *_ in CASES:
         vecs += [f"v(clk_{name})", f"v(q_{name})", f"v(inp_{name})", f"v(inn_{name})",
@@ -248,10 +248,10 @@ def monte_carlo(n):
     def pw(sgn):
         return "PWL(" + " ".join(f"{t:.4e} {1.45 + sgn * v / 2:.5f}" for t, v in pts) + ")"
     lines = ["* check_sa --mc: input offset of fogrx_sa by Monte Carlo", f".include {hmc}",
-             f".include {spice.netlist(wd, ['fogrx_sa'])}", "Vdd vdd 0 {vdd}", clk_source("ck", "clk"),
+             f".include {spice.netlist(wd, ['fogrx_sa'])}", spice.wires(), "Vdd vdd 0 {vdd}", clk_source("ck", "clk"),
              f"Vp inp 0 {pw(1)}", f"Vn inn 0 {pw(-1)}"]
     for i in range(n):
-        lines += [f"X{i} inp inn clk q{i} qb{i} vdd 0 fogrx_sa", f"Cq{i} q{i} 0 10f"]
+        lines += [f"X{i} inp inn clk q{i} qb{i} vdd 0 fogrx_sa", f"Cq{i} q{i} 0 {{wire_net}}"]
     lines += [".control", "set num_threads=1", "set filetype=binary", f"tran 5p {TD + nc * PER:.4e} 0 10p",
               "write mc.raw " + " ".join(f"v(q{i})" for i in range(n)), ".endc", ".end"]
     spice.run("\n".join(lines) + "\n", wd, "check_sa_mc")

@@ -2,7 +2,7 @@
 """Short check of fogrx_sqr (the time-shared squarer + its low-pass) and fogrx_bias at one corner ($CORNER, tt).
 
 Each instance is loaded as in fogrx_rxfe while a hold tracks: its load return rlo on fogrx_pcmp's resistor (the
-kit's res_high_po_0p35 l=9.3, no trim current) and 0.6 pF (a hold capacitor) + 10 fF of wire on pwr. The input
+kit's res_high_po_0p35 l=9.3, no trim current) and 0.6 pF (a hold capacitor) + wire_net on pwr. The input
 under test is on path a (pc_sel = 0: the equaliser side, CM 1.25 V) or path b (pc_sel = 1: the limiter side, CM
 1.45 V); the other path's inputs sit at their CM.
 Decks (run one after another):
@@ -79,7 +79,7 @@ def prbs_ms(a):
 
 def header_lines(wd):
     return [f".include {spice.header(wd)}", f".include {spice.netlist(wd, ['fogrx_bias', 'fogrx_sqr'])}",
-            "Vdd vdd 0 {vdd}"]
+            spice.wires(), "Vdd vdd 0 {vdd}"]
 
 
 def sqr_inst(name, vp, vn, path="b", sel=None, cal="0"):
@@ -100,7 +100,7 @@ def sqr_inst(name, vp, vn, path="b", sel=None, cal="0"):
             f"Vs_{name} vdd vdd_{name} 0",
             f"X{name} {inp} sel_{name} cal_{name} pwr_{name} rlo_{name} ib_{name} vdd_{name} 0 fogrx_sqr",
             f"XRLO_{name} rlo_{name} 0 0 sky130_fd_pr__res_high_po_0p35 l=9.3",
-            f"CH_{name} pwr_{name} 0 0.61p", f"Cw_{name} pwr_{name} 0 10f"]
+            f"CH_{name} pwr_{name} 0 0.61p", f"Cw_{name} pwr_{name} 0 {{wire_net}}"]
 
 
 def fail(msg):
@@ -278,7 +278,7 @@ def main():
                 f"X{name} ap_{name} an_{name} bp_{name} bn_{name} sel_{name} cal_{name} pwr_{name} rlo_{name} "
                 f"ib_{name} vdd 0 fogrx_sqr",
                 f"XRLO_{name} rlo_{name} 0 0 sky130_fd_pr__res_high_po_0p35 l=9.3",
-                f"CH_{name} pwr_{name} 0 0.61p", f"Cw_{name} pwr_{name} 0 10f"]
+                f"CH_{name} pwr_{name} 0 0.61p", f"Cw_{name} pwr_{name} 0 {{wire_net}}"]
 
     def phases(t, v, name):
         a = t >= T_PH - 50e-9
@@ -344,7 +344,7 @@ def main():
     # ---- random mismatch (the kit's MC mismatch switch on, fixed seed): N_MC instances through the path deck ----
     hmc = spice.header_mismatch(wd, True)                    # the header's own seed (fixed)
     lines, nodes = [f".include {hmc}", f".include {spice.netlist(wd, ['fogrx_bias', 'fogrx_sqr'])}",
-                    "Vdd vdd 0 {vdd}"], []
+                    spice.wires(), "Vdd vdd 0 {vdd}"], []
     for i in range(N_MC):
         lines += path_lines(f"m{i}") + [f"Vcal_m{i} cal_m{i} 0 0"]
         nodes.append(f"pwr_m{i}")

@@ -1,37 +1,8 @@
-* fogrx_alex: half-rate Alexander (bang-bang) phase detector with retiming, CMOS on kit 1.8 V devices.
-* Inputs: the four sampler outputs d0 (ck0), e0 (ck90), d1 (ck180), e1 (ck270), each valid ~0.3 ns after its
-* clock's rising edge and held for one period. In each 2-UI period the time order is d0, e0, d1, e1.
-* Second cut, for simulation cost (130 transistors against 230): clocked-CMOS (C2MOS) latches, each a clocked
-* inverter with its clock devices next to the output, clocked by the pair ck0 / ck180 (each the other's
-* complement: no clock inverters). A latch "on ck0" is transparent while ck0 is high (nfet gate ck0, pfet gate
-* ck180), one "on ck180" while ck180 is high. Between latches on opposite phases C2MOS needs no clock
-* non-overlap: in an overlap only pull-ups (both low) or only pull-downs (both high) conduct, and a change through
-* one inverting latch needs the other kind. Times below for period k, ck0 rising at 0 ns:
-*   d0 -> inv -> a1m (on ck0, shut at 0.8) -> a1s (on ck180) -> a2m (on ck0, shut at 2.4) -> ra (on ck180)
-*   e0 -> bm (on ck180, shut at 1.6) -> bx (on ck0) -> rb (on ck180)
-*   d1 -> cm (on ck180, shut at 1.6) -> cx (on ck0) -> rc (on ck180)
-*   e1 -> inv -> dm (on ck0, shut at 2.4) -> rd (on ck180)
-* Each sample is taken in the middle of its valid window (d0 at 0.8 ns, e0 and d1 at 1.6, e1 at 2.4: at least
-* 0.35 ns after it settles and 0.5 ns before it changes, for sampler outputs 0.12 to 0.45 ns after their clocks);
-* the output latches ra rb rc rd open together at the ck180 edge at 2.4 ns, so do0 eo0 do1 eo1 change together
-* just after it and hold until 4.0 ns, stable across the ckw (= ck0) edge at 3.2 ns where the demuxes take them.
-* a1s takes d0(k+1) at the same edge, the next period's first sample for edge 1's rule.
-* Every latch node is dynamic and rewritten each 0.8 ns half-period.
-* Phase detector on the output latches (A = d0(k), B = e0(k), C = d1(k), D = e1(k), N = d0(k+1)):
-*   up0 = B = C != A (edge 0 late)    dn0 = A = B != C (edge 0 early)
-*   up1 = D = N != C (edge 1 late)    dn1 = C = D != N (edge 1 early)
-*   up = pd_en & (up0 | up1),  dn = pd_en & (dn0 | dn1)   (up & dn both 1 cancel in the VCO)
-* Literals: each output latch holds the complement (ra = !A, rb = !B, rc = !C, rd = !D, a1s = !N) and its driver
-* (do0 = A, eo0 = B, do1 = C, eo1 = D, nn = N) the true value; each vote is one complex gate on both.
-* Clock loads: every latch puts the same clock width on its nfet phase and its pfet phase, so ck0 and ck180 carry
-* nearly equal loads by construction (10.5 um of clock gate each; the rest is balanced by a dummy); ck90 and ck270
-* clock nothing here and carry dummy gates of the same charge per edge (benches/check_alex.py: clk_cap_*).
+* fogrx_alex: half-rate Alexander phase detector with retiming
 .subckt fogrx_alex d0 e0 d1 e1 ck0 ck90 ck180 ck270 pd_en up dn do0 eo0 do1 eo1 vdd vss
 
-* dummy clock loads (an nfet with source and drain at vss, a pfet at vdd). ck180's rising edge switches the output
-* latches (5.46 um of clock nfet turning on), ck0's the first ones: with the charge each draws through its
-* switching drains, ck180 carried 7.7 fF a rising edge against 6.2 on ck0 (check_alex, tt, first latches at 0.42
-* um, no dummy on ck0). ck0 gets 1.56 um of dummy, ck90 and ck270 (which clock nothing here) 9.1 um each.
+* dummy clock loads (an nfet with source and drain at vss, a pfet at vdd): ck0 made up to ck180's charge a rising
+* edge, ck90 and ck270, which clock nothing here, loaded as ck0
 XMd0n vss ck0 vss vss sky130_fd_pr__nfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14 $ dummy: ck0's balance to ck180 (nfet half)
 XMd0p vdd ck0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14 $ dummy: ck0's balance to ck180 (pfet half)
 XMd90n vss ck90 vss vss sky130_fd_pr__nfet_01v8 w=4.55 l=0.15 ad=1.3195 as=1.3195 pd=9.68 ps=9.68 $ dummy: ck90's load (nfet half)
@@ -46,7 +17,7 @@ XMie1n e1n e1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 XMie1p e1n e1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ e1 input inverter (pull-up, 2x: pfet mobility)
 
 * first latches (clock 0.84 n and p, data 0.42 n / 1.26 p): each drives one latch's data gates + 2 fF; with
-* 0.42 um clock devices the slow sampler instance missed d0 at ss (design notes)
+* 0.42 um clock devices the slow sampler instance missed d0 at ss
 * a1m = d0 (on ck0: takes d0(k) when ck0 falls at 0.8 ns)
 XMa1mpd a1m_p d0n vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ data pfet, 1.26: the sample may settle only 0.35 ns before the latch shuts
 XMa1mpc a1m ck180 a1m_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clock pfet, 0.84: the two-high pull-up swings in < 200 ps at ss

@@ -1,41 +1,12 @@
-* fogrx_demux: 1:5 demultiplexer of one retimed sample stream (d0, d1, e0 or e1) into five bits of the word.
-* A 5-bit shift register on ck rising (d enters at stage 4; after five clocks stage 0 holds the oldest bit) and a
-* 5-bit parallel register q0..q4 that takes the shift register's content on the ck rising edge where load = 1
-* (q[k] <= load ? s[k] : q[k]), so q changes only once a word, just after that edge (fogrx cell interfaces).
-* Second cut, for simulation cost (132 transistors against 188; third cut 138, the word register fed from the slaves): clocked-CMOS (C2MOS) master-slave flops in place
-* of static transmission-gate flops with keepers and a transmission-gate mux.
-*  - Each latch is a clocked inverter with its clock devices next to the output, so a shut latch's output sees no
-*    data-gate switching. Master (transparent while ck is low: pfet gate ck, nfet gate ckb), then slave
-*    (transparent while ck is high). C2MOS needs no non-overlapping clocks: while ck and ckb are both low only
-*    pull-ups conduct, both high only pull-downs, and a change through one inverting latch needs the other kind.
-*  - Shift register: masters m[k] = !s[k+1] (m4 = !d), slaves s[k].
-*  - Parallel register: a recirculating flop per bit whose master is a clocked mux-inverter,
-*    pm[k] = !(load ? a[k] : y[k]) while ck is low, with a[k] = sb[k] = !s[k] from a static inverter on the
-*    shift slave; slave y[k] = !pm[k] while ck is high; q[k] = !y[k]. s[k] settles just after the ck rising edge
-*    before the word edge, so a[k] is valid through the whole ck low half-period and pm has that half-period to
-*    settle alone (design notes, third cut: with a[k] = m[k-1], a shift master that itself only follows s[k] once
-*    ck falls, two latches had to settle in one low half-period, and at ss in the lane, on ckw's 59 % duty and
-*    300 ps edges, pm missed rising 1s). When a[k] changes after the word edge the master is shut (its clock
-*    devices sit at the output), and it opens again only after load has fallen; every input is a gate: no pass
-*    device shares a held node with another (design notes: a transmission-gate mux from the slaves shared the
-*    shifted bit into y when load fell).
-*  - Dynamic nodes: every latch node is rewritten each ck period and floats for one half-period (0.8 ns) at most;
-*    benches/check_demux.py measures the word's node y against leakage and clock coupling.
-*  - Clock: ck itself is the true rail; one shared inverter makes ckb (the first master has its own, so its nfet
-*    shuts ~15 ps after ck). Pull-ups: pfets of 0.84 um; 0.42 um pfets took ~0.4 ns to swing a master at tt. The
-*    first master, which takes d ~0.45 ns before the edge, is a transmission gate and an inverter instead (ss_cold).
-*    The shift slaves' nfets are L = 0.4 um, so a slave falls >= 50 ps after the next master's hold (ff).
-* Ports: d (CMOS, changes ~0.35 ns after ck falls), ck (ckw, 625 MHz), load (from fogrx_div5, high for the ck
-* period before the word edge), q0..q4 (q0 oldest; each drives a sky130hd flop D, ~2 fF, and 10 fF of wire),
-* vdd, vss.
+* fogrx_demux: 1:5 demultiplexer of one sample stream
 .subckt fogrx_demux d ck load q0 q1 q2 q3 q4 vdd vss
 
-* clock complement: one inverter for the whole cell; ckb drives 20 clock gates (~15 fF with its wire)
+* clock complement: one inverter for the whole cell; ckb drives 19 clock gates (~15 fF with its wire)
 XMckbn ckb ck vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ ckb driver: ~40 ps edges, so the ck/ckb overlap stays short of a gate delay (pull-down)
 XMckbp ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ ckb driver (pull-up, 2x: pfet mobility)
 
 * the first master's own ckb: its clock nfet shuts ~15 ps after ck rises, where the shared ckb (21 gates) took
-* ~40 ps, during which d rising after the edge still pulled m4 down and slowed the slave (design notes)
+* ~40 ps, during which d rising after the edge still pulled m4 down and slowed the slave
 XMck4n ckb4 ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ private ckb for the first master, min size: one 0.84 um gate (pull-down)
 XMck4p ckb4 ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ private ckb (pull-up, 2x: pfet mobility)
 
@@ -51,7 +22,7 @@ XMldpp ldp ldn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 * half-period.
 * stage 4: d -> m4 -> s4. The first master is a transmission gate into x4 (dynamic, the inverter's gate only) and a
 * static inverter to m4 = !d: a pfet alone charges x4, where the clocked-CMOS master's two 2.52 um pfets in series
-* charged m4 with its drains (setup 200 ps at ss_cold, design notes). Open while ck is low: pfet gate ck (shuts as
+* charged m4 with its drains (setup 200 ps at ss_cold). Open while ck is low: pfet gate ck (shuts as
 * ck rises), nfet gate ckb4 (the private ckb: shuts ~15 ps later).
 XMm4tn d ckb4 x4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ first master gate, nfet half (passes d low): 0.84, into x4 (~5 fF) in ~40 ps at ss
 XMm4tp d ck x4 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ first master gate, pfet half (passes d high): 1.26, cold pfets are the slow side

@@ -1,26 +1,4 @@
-* fogrx_div5: divide-by-5 of ckw (625 MHz) into the 125 MHz word clock wclk (60 % duty) and the load strobe.
-* State: a 3-bit shift register a <= b <= c <= f(a, b, c), with f = !(b & (a | !c)).
-* Cycle (abc after successive ck rising edges): 001 -> 011 -> 111 -> 110 -> 100 -> 001 (c runs 0 0 1 1 1).
-* Self-starting, no reset pin, no lock-up state: the three states off the cycle enter it in one clock:
-*   000 -> 001, 010 -> 100, 101 -> 011.
-* Any power-up content of the latches becomes one of these eight states at the first clock, so the divider is on
-* its cycle after at most two ck edges.
-* load = a & b & c (state 111 only): high for exactly one ck period in five, set just after the edge that enters
-* 111 and cleared just after the next edge, the edge at which the demuxes take the word. Decoded, not registered,
-* as load = !(!a | !(b & c)): on the cycle no edge moves two of its inputs in opposite directions while the third
-* is high (100 -> 001 moves a and c, but b = 0 holds it), so it cannot glitch. Width at tt: one period + 160 ps
-* with a 0.84 um pull-down from bcn (load falls two gates after c), hence the wider one.
-* wclk = c: it rises on the edge that enters 001, two ck periods after that word edge, so the words are stable
-* across the wclk rising edge by ~2 ck periods either side.
-* Second cut, for simulation cost (54 transistors against 84): clocked-CMOS (C2MOS) master-slave flops (clock
-* devices next to the output; every node rewritten each ck half-period, 0.8 ns hold). A C2MOS slave's node rises
-* only after ckb falls (its pull-up is gated by ckb) but falls on ck itself: the two outputs that must follow the
-* ck edge fast (wclk rising as c rises, load rising as a rises) are taken from second slaves that hold the
-* complements, cs = !c and as = !a, and fall on ck. A first cut with wclk and load from the true slaves moved them
-* 449 and 379 ps after ck at tt (design notes).
-* ck is the true clock rail, one inverter makes ckb.
-* Ports: ck (ckw), wclk (logic clock tree ~20 fF + 10 fF wire), load (four demuxes, one min inverter each, + 10 fF),
-* vdd, vss.
+* fogrx_div5: divide-by-5 word clock and load strobe
 .subckt fogrx_div5 ck wclk load vdd vss
 
 * clock complement: ckb drives eight clock gates (~8 fF with its wire)

@@ -1,25 +1,4 @@
-* fogrx_pcmp: hold A / hold B, offset trim and comparator of the power comparison (fogrx cell interfaces, "The
-* power comparison"). pwr comes from fogrx_sqr; rlo is the return of fogrx_sqr's load resistor.
-* Holds: pc_sel = 0 joins hold A (ha) to pwr, pc_sel = 1 joins hold B (hb); each keeps its value through the other
-* phase. Each hold capacitor is the squarer's low-pass capacitor while it tracks, and it starts each phase from its
-* own phase's value of the window before (adjacent codes: a few mV apart), so a 248 ns phase settles to ~1 % of
-* that small change rather than of the step between the two powers.
-* Comparator: a StrongARM of its own on the two holds, clocked by pcmp_ck through two inverters; q = 1 when
-* ha > hb (equaliser power wins), held by a NOR SR latch behind two inverters until the next decision. Not fogrx_sa:
-* its 6/0.15 pair (9.8 mV offset sigma) needs a 2.4 mV trim step for its range, and its SR latch loads its
-* outputs by state (1 to 3 mV of hysteresis); with fogrx_sa the trimmed comparison kept 0.5 to 3.5 mV of residual
-* (fogrx design notes, squarer section). Here a 6/0.5 pair (~2.7 mV sigma) and 3/0.5 latch nfets (~1.9 mV at the
-* input), and inverters (state-independent loads) between the regenerating nodes and the SR latch. It has 8 ns to
-* decide, so speed was not sized for.
-* Trim: a current DAC into rlo, a low-impedance node (R_rlo ~ 4.3 kOhm) under the squarer's load, so it moves pwr
-* (by 0.7 of rlo's step: R_L against the mirrors' ro at pwr) in the phase it flows in. Phase A (pc_sel = 0): (31 - trim) units, bit k's 2^k units steered into rlo when
-* trim_k = 0; phase B: a fixed 16 units. Hold A - hold B = signal + offsets + (15 - trim) * u * R_rlo:
-* lsb ~ 0.7 u R_rlo ~ 1.2 mV at pwr (tt), range -16 to +15 lsb (~ +-19 mV: ~5 sigma of the comparator's offset). A higher code
-* lowers hold A against hold B. Every fixed asymmetry of the hold-and-compare path (comparator offset, switch charge,
-* the DAC's centre) is inside what the trim search (pc_cal = 1: the same signal in both phases) cancels.
-* Steering, not switching: each source always flows (into rlo or into vss), so the mirror's gate line never kicks.
-* Bias: ib is fogrx_bias's ib_sqr1 (the second squarer's output, no longer needed there): 50 uA -> 6.25 uA -> the
-* PMOS unit mirror, u = 0.39 uA a finger. Supply: ib + 6.25 uA + 47 u = ~75 uA.
+* fogrx_pcmp: holds, offset trim and comparator of the power comparison
 .subckt fogrx_pcmp pwr rlo pc_sel trim4 trim3 trim2 trim1 trim0 ck q ib vdd vss
 * --- phase buffers: pc_sel drives one inverter; ps/psb drive the holds and the steering logic
 XPI1 psb pc_sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26     ; 2x nfet: balanced edges
@@ -27,23 +6,23 @@ XNI1 psb pc_sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 XPI2 ps psb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94         ; drives 6 NOR2 inputs and two switch gates: 2x the first
 XNI2 ps psb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26         ; = XPI2 / 2
 * --- holds: PMOS lvt switches (pwr at 1.0 to 1.5 V: Vsg ~1.2 V on, 0 V off), MIM hold caps
-XSHA pwr ps ha vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58         ; on while ps = 0 (phase A): ~3 kOhm << R_L; L=0.35 for low leakage held
+XSHA pwr ps ha vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58         ; on while ps = 0 (phase A): 7.4 kohm at tt, small against R_L; L=0.35 for low leakage held
 XSHB pwr psb hb vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58        ; on while psb = 0 (phase B); = XSHA
-XCHA ha vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17                  ; ~0.6 pF: with C_L 0.2 pF and R_L || ro ~70 kOhm, tau ~55 ns
+XCHA ha vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17                  ; 0.59 pF: with C_L and R_L || ro, the hold's time constant
 XCHB hb vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17                  ; = XCHA: equal tau in both phases
 * --- comparator, its clock buffered (pcmp_ck drives two gates here)
 XPC1 ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26         ; clock buffer, first stage
 XNC1 ckb ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         ; clock buffer, first stage
-XPC2 cki ckb vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62        ; second stage: drives the tail and four precharge gates (~10 fF)
+XPC2 cki ckb vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62        ; second stage: drives the tail and four precharge gates
 XNC2 cki ckb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1        ; second stage
 XCT ctail cki vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58          ; tail switch: on while pcmp_ck is high
-XC1 csp ha ctail vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16       ; input pair, ha side: 3 um^2 (~1.9 mV a device, 2.7 mV a pair); 3 um fingers
+XC1 csp ha ctail vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16       ; input pair, ha side: 3 um^2 a device (Pelgrom: 1.9 mV a device, 2.7 mV a pair); 3 um fingers
 XC2 csn hb ctail vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16       ; input pair, hb side, = XC1
-XC3 com cop csp vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58        ; latch nfet: 1.5 um^2, reaches the input at ~0.5x (~1.9 mV)
+XC3 com cop csp vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58        ; latch nfet: 1.5 um^2; its offset reaches the input at about half
 XC4 cop com csn vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58        ; = XC3
 XC5 com cop vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58             ; latch pfet: pulls the losing side back to vdd
 XC6 cop com vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58             ; = XC5
-XC7 com cki vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26         ; output precharge while pcmp_ck is low (488 ns)
+XC7 com cki vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26         ; output precharge while pcmp_ck is low
 XC8 cop cki vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26         ; = XC7
 XC9 csp cki vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         ; internal precharge: clears the last decision
 XC10 csn cki vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        ; = XC9
@@ -117,7 +96,7 @@ XGN4b g4 ps vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 XGI4p gb4 g4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26        ; as bit 0
 XGI4n gb4 g4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        ; as bit 0
 * --- rlo: the squarer's load return, the trim's resistor
-XRLO rlo vss vss sky130_fd_pr__res_high_po_0p35 l=4.65            ; ~4.3 kOhm: 1.7 mV a unit at rlo, 1.2 mV at pwr (R_L || ro: 0.7); rlo ~0.1 V
+XRLO rlo vss vss sky130_fd_pr__res_high_po_0p35 l=4.65            ; 5.6 kohm: 2.2 mV a unit at rlo, 1.35 mV at pwr (R_L against ro); rlo 0.09 V at tt
 * wire loads
 C_ps ps vss 2f      ; wire load
 C_psb psb vss 2f    ; wire load

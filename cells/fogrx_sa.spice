@@ -1,20 +1,11 @@
-* fogrx_sa: StrongARM sampler with an SR latch, untrimmed: the four data/edge samplers and the power comparator.
-* clk low: precharge (om, op, sp, sn pulled to vdd; the SR latch holds q/qb). clk rising: the tail turns on, the
-* NMOS pair discharges sp/sn at rates set by inp/inn, the cross-coupled NMOS/PMOS pairs regenerate om/op to the
-* rails; om falls when inp > inn, which sets q = 1 through the SR latch (qb = !q, CMOS levels).
-* Inputs: la output (CM ~1.45 V, 300 to 450 mVppd) or the squarers' pwr (CM 1.0 to 1.5 V).
-* q drives one gate in fogrx_alex + 10 fF of wire; qb is spare (same drive as q, for a second reader).
-* Offset by size (kit: sw_mm_vth0 = 3.36 mV*um for the nfet, scaled by the model's short-channel factors, 1.5 for
-* 6/0.15 and 1.6 for 4/0.15): input pair sqrt(2) * 3.36 / sqrt(0.9) * 1.5 = 7.6 mV; latch nfet pair 9.7 mV, which
-* reaches the input at 0.5x (a 10 mV gate shift moved the trip point 5 mV): 4.9 mV; the latch pfets and the SR
-* latch moved it < 1 mV. sigma(Vos) ~ 9 mV untrimmed (fogrx design notes, sampler section: Monte Carlo of the 2 um version, 13.6 mV).
+* fogrx_sa: StrongARM sampler with an SR latch
 .subckt fogrx_sa inp inn clk q qb vdd vss
 
 * clocked tail: one switch for both sides, on only while clk is high
 XMt tail clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail switch: 4 um pulls sp/sn down ~40 ps after clk at ss; 6 um gained 8 ps for +3 fF of clock load
 
 * input pair: its mismatch is the offset; gm during the integration phase sets the regeneration's starting split
-XM1 sp inp tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ inp side: 6/0.15 (5.0 mV pair sigma) resolves 10 mV in ~270 ps at ss; 4/0.25 (4.7 mV) took 310 ps; one finger: the kit's nf=2 bin fails its -40 C check
+XM1 sp inp tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ inp side: 6/0.15 resolves 10 mV in 274 ps at ss, 4/0.25 took 310 ps; one finger: the kit's nf=2 bin fails its -40 C check
 XM2 sn inn tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ inn side, matched to XM1
 
 * regeneration: cross-coupled NMOS (on sp/sn) and PMOS (to vdd)
@@ -29,13 +20,8 @@ XM8 op clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.
 XM9 sp clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ internal precharge, min size: only clears the previous decision's imbalance
 XM10 sn clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ internal precharge, matched to XM9
 
-* SR latch (Nikolic style): q is set directly by om low (inp > inn) through a pfet and reset by r = !op through an
-* nfet; qb is the mirror. om/op each drive one pfet and one inverter, loads that do not follow the latch's state
-* (a NAND latch on om/op showed hysteresis: its stacked nfet's gate cap follows q). Two weak inverters keep q/qb
-* while om = op = 1 (precharge). One stage from om to q (rising), two from op to q (falling): a latch on internal
-* nodes with output inverters was ~85 ps slower at ss (fogrx design notes, sampler section). Cost: while om/op dip together (to ~0.9 V
-* at ff) both set pfets conduct and the latch state loads om and op unequally: hysteresis toward the previous
-* decision, ~0.5 to 1 mV at ss, 1 to 2 mV at tt, 2 to 3 mV at ff (the internal-node latch still showed ~2 mV at ff).
+* SR latch: q set from om through a pfet, reset through r = !op; om and op see loads that do not follow the
+* latch's state, and two weak inverters keep q and qb through the precharge
 XMs1 s om vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ s = !om: pfet 3x the nfet puts the threshold near 1 V, so s rises early on om's fall (saves ~10 ps at ss)
 XMs2 s om vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ s = !om, pull-down half, min size
 XMr1 r op vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ r = !op, mirror of XMs1 (equal load on op)
