@@ -64,7 +64,7 @@ N_TRIM = 5
 # multiple of the TX's 25 ps grid of edges: 20 ps collapsed the step on landing at a TX edge (squarer notes, 10).
 OPTIONS = spice.LANE_OPTIONS
 T_MAX = "97p"
-C_LA_LOAD = "30f"       # four fogrx_sa inputs (~5 fF each) + 10 fF of wire on each limiter output
+C_LA_LOAD = "20f"       # four fogrx_sa inputs (~5 fF each) on each limiter output, beside its wire load
 PCMP = "xfe.xpcmp"      # the comparator level inside fogrx_rxfe
 
 
@@ -223,7 +223,8 @@ def deck(wd, seq, bits):
     trims = " ".join(f"trim{b}" for b in (4, 3, 2, 1, 0))
     L += [f"xfe padp padn iref b2 b1 b0 pc_sel pc_cal {trims} pcmp_ck pcmp_q fop fon lop lon ib_vco vdd 0 fogrx_rxfe",
           "cw_fop fop 0 {wire_ffe_out}", "cw_fon fon 0 {wire_ffe_out}",
-          f"cl_lop lop 0 {C_LA_LOAD}", f"cl_lon lon 0 {C_LA_LOAD}", "cw_pq pcmp_q 0 {wire_net}",
+          f"cl_lop lop 0 {C_LA_LOAD}", f"cl_lon lon 0 {C_LA_LOAD}", "cw_lop lop 0 {wire_net}", "cw_lon lon 0 {wire_net}",
+          "cw_pq pcmp_q 0 {wire_net}",
           "rib ib_vco 0 15k   $ bench load in place of the vco's ib diode"]
     saves = ["v(pcmp_q)", f"v({PCMP}.ha)", f"v({PCMP}.hb)", "v(xfe.pwr)", "v(xfe.rlo)", "v(pc_sel)",
              "v(fop)", "v(fon)", "v(lop)", "v(lon)"] + [f"v(trim{b})" for b in range(5)]

@@ -68,8 +68,9 @@ LA_LEVELS = [(0.300, 400e-9), (0.150, 300e-9), (0.300, 300e-9)]   # la + bdet tr
 LA_STEP = "80p"   # the 8/8 wave is flat for 6.4 ns between edges: the maximum step sets the cost, the edges are refined
                   # (80 against 40 ps: alpha +0.03 %, the stage taus within 0.1 %, the bdet and loop fits unchanged; tt)
 LA_RAMP = "0 -0.4 600n -0.02 1000n 0.02 1600n 0.4"   # the la stages' transfer: a slow ramp (see la(), part b)
-LA_LOADS = ("CLP outp 0 40f $ 4 x fogrx_sa + fogrx_sqr + 10 fF wire (as check_la)\nCLN outn 0 40f\n"
-            "CFP inp 0 30f $ ffe output: 20 fF wire + fogrx_sqr\nCFN inn 0 30f\n")
+LA_LOADS = ("CLP outp 0 30f $ 4 x fogrx_sa + fogrx_sqr (as check_la)\nCLN outn 0 30f\n"
+            "CWP outp 0 {wire_net}\nCWN outn 0 {wire_net}\n"
+            "CFP inp 0 10f $ fogrx_sqr\nCFN inn 0 10f\nCWFP inp 0 {wire_ffe_out}\nCWFN inn 0 {wire_ffe_out}\n")
 CLK_PER = 2 * UI
 CLK_TR = 50e-12
 
@@ -174,7 +175,8 @@ def chan(wd, P, C):
         f"cpadp padp 0 {C_PAD}", f"cpadn padn 0 {C_PAD}",
         "xterm padp padn vdd 0 fogrx_term",
         "xffe padp padn fop fon 0 0 0 ib vdd 0 fogrx_ffe",
-        "cfop fop 0 150f $ la + bdet + sqr + wire (estimate)", "cfon fon 0 150f"]
+        "cfop fop 0 130f $ la + bdet + sqr (estimate)", "cfon fon 0 130f",
+        "cwfop fop 0 {wire_ffe_out}", "cwfon fon 0 {wire_ffe_out}"]
     r = run(wd, "chan", control(L, "chan.raw", ["v(padp)", "v(padn)"], t_end))
     t, v = r["time"], r["v(padp)"] - r["v(padn)"]
     # the pad's quiescent offset (before the pulse arrives) is not signal
@@ -222,7 +224,8 @@ def ffe(wd, P, C):
               f"ccp{k} pp{k} qp{k} 100n", f"ccn{k} pn{k} qn{k} 100n",
               f"xterm{k} qp{k} qn{k} vdd 0 fogrx_term", f"iib{k} vdd ib{k} 50u",
               f"xffe{k} qp{k} qn{k} op{k} on{k} {' '.join(b)} ib{k} vdd 0 fogrx_ffe",
-              f"cop{k} op{k} 0 150f $ la + bdet + sqr + wire (estimate)", f"con{k} on{k} 0 150f"]
+              f"cop{k} op{k} 0 130f $ la + bdet + sqr (estimate)", f"con{k} on{k} 0 130f",
+              f"cwop{k} op{k} 0 {{wire_ffe_out}}", f"cwon{k} on{k} 0 {{wire_ffe_out}}"]
         vec += [f"v(qp{k})", f"v(qn{k})", f"v(op{k})", f"v(on{k})"]
     L += [".control", "set num_threads=1", "set filetype=binary", "ac dec 20 1meg 4g",
           "write ffe_ac.raw " + " ".join(vec), ".endc", ".end"]
@@ -584,7 +587,7 @@ def alex(wd, P, C):
     for s, ph in (("sd0", "ck0"), ("se0", "ck90"), ("sd1", "ck180"), ("se1", "ck270")):
         L += [f"x{s} lp ln {ph} {s} {s}b vdd 0 fogrx_sa", f"cw_{s} {s} 0 {{wire_net}}"]
     L += ["xalex sd0 se0 sd1 se1 ck0 ck90 ck180 ck270 pd_en up dn rd0 re0 rd1 re1 vdd 0 fogrx_alex",
-          "cup up 0 15f $ 10 fF wire + the vco's up input (estimate)", "cdn dn 0 15f",
+          "cup up 0 5f $ the vco's up input (estimate)", "cdn dn 0 5f", "cwup up 0 {wire_net}", "cwdn dn 0 {wire_net}",
           "crd0 rd0 0 22f", "cre0 re0 0 22f", "crd1 rd1 0 22f", "cre1 re1 0 22f"]
     tstop = t_first + (nb + 2) * UI
     r = run(wd, "alex", control(L, "alex.raw", ["v(ck0)", "v(up)", "v(dn)"], tstop))
@@ -648,7 +651,7 @@ def demux(wd, P, C):
         "vdd vdd 0 {vdd}", f"vck ck 0 PULSE(0 {vdd} {t0 - tr / 2:.4e} {tr} {tr} {UI - tr:.4e} {CLK_PER:.4e})",
         "vd d 0 pwl(" + " ".join(f"{a:.5e} {b:.4f}" for a, b in pts) + ")",
         "xdiv ck wclk load vdd 0 fogrx_div5", "xdm d ck load q0 q1 q2 q3 q4 vdd 0 fogrx_demux",
-        "cwclk wclk 0 30f $ the logic's clock tree + wire", "cload load 0 10f"] + \
+        "cwclk wclk 0 20f $ the logic's clock tree", "cwwclk wclk 0 {wire_net}", "cload load 0 {wire_net}"] + \
         [f"cq{i} q{i} 0 12f" for i in range(5)]
     tstop = t0 + n * CLK_PER
     r = run(wd, "demux", control(L, "demux.raw", ["v(ck)", "v(wclk)", "v(load)"] + [f"v(q{i})" for i in range(5)],

@@ -692,6 +692,567 @@ As at 0.85, the low end reads low at the hot, res-low crossings: 0.833 from no d
 300 mVppd the lane trains at, 0.879 to 0.899. The lane's rows are judged at tt, ss and ff, where the power
 comparison holds the model's code (pdet 0 disagreements); no crossed-corner lane is run.
 
+## The front end after the parasitics (design review B1, B16)
+
+Commit b056c4b put junction areas (ad, as, pd, ps) on every MOS of fogrx_ffe, la, bdet, sqr, pcmp and bias. The
+front end's benches were run on the cells before it (b056c4b^) and after it, on the same benches and wire loads, to
+see what the junctions did. Every locked and project row of the front end holds at tt, ss and ff after it, and at
+ss_cold and ff_hot_lv for the equaliser. What moved is the limiter's bandwidth: stage 1 now reaches 1.48 GHz at ss,
+under the plan's 1.5 GHz a stage. A fix for it was found and withdrawn, because it flipped the model's boost
+decision at tt (below).
+
+### How the runs were made
+
+Each run is one bench at one corner in its own folder, one ngspice thread, three runs at most at once:
+
+    cd TREE && SIGNOFF_DIR=/tmp/fx/fe/runs/<tag>_<bench>_<corner> CORNER=<corner> python3 benches/<bench>.py
+
+- `before`: a copy of the working tree (benches and wire loads as on d88a92f) with fogrx_ffe, la, bdet, sqr, pcmp
+  and bias taken from b056c4b^ (`git show b056c4b^:cells/...`), which differ from b056c4b only in ad, as, pd, ps.
+- `after`: the same tree with b056c4b's cells. The pdet runs of both took the model of 1c8379a (see failure 2).
+- `final`: the working tree of 0c08f0d (the lead's fogrx_ffe with its matched halves redrawn, 5a8cb07) with this
+  round's cells: fogrx_la's elements are b056c4b's, and every other change to these cells is in comments.
+
+Run folders are /tmp/fx/fe/runs/<tag>_<bench>_<corner>: `before`, `after`, `final_la0` (the final cells) and
+`final` (the final tree with the withdrawn stage-2 change of failure 4); the scratch decks named below are in
+/tmp/fx/fe/scratch. The block checks' CPU seconds are the whole bench's (`/usr/bin/time`, user + sys); eq and pdet
+also print their own.
+
+### Rows of the equaliser (`benches/eq.py`)
+
+Before -> after at each corner (one value where they agree to four digits). Rows: boost at code 0 <= 4 dB, code 7
+>= 14 dB, smallest step >= 0.3 dB, idd spread <= 3 %, CM spread <= 20 mV, compression <= 1 dB.
+
+| figure | tt | ss | ff | ss_cold | ff_hot_lv |
+|---|---|---|---|---|---|
+| boost_min_db | -0.4316 → -0.5341 | -0.3081 → -0.4156 | -0.4367 → -0.5 | -0.4506 → -0.5814 | -0.3462 → -0.4029 |
+| boost_max_db | 18.67 → 18.58 | 19.62 → 19.48 | 17.26 → 17.21 | 18.52 → 18.41 | 18.48 → 18.41 |
+| boost_step_min_db | 2.252 → 2.256 | 2.263 → 2.251 | 2.165 → 2.168 | 2.216 → 2.22 | 2.249 → 2.251 |
+| idd_spread_pct | 0.1321 | 0.2838 | 0.1578 | 0.1094 | 0.3663 |
+| vocm_spread_mv | 0.5124 | 1.302 | 0.5183 | 0.4446 | 1.156 |
+| compression_max_db | 0.5073 → 0.5023 | 0.4917 → 0.4953 | 0.492 → 0.4866 | 0.6047 → 0.5967 | 0.3996 → 0.3989 |
+| compression_lf_max_db | 0.5563 | 0.3671 → 0.3672 | 0.8212 | 0.758 | 0.4125 |
+| cpu_run_s | 19 → 21 | 24 → 23 | 24 → 18 | 25 → 27 | 20 → 21 |
+
+The junctions lower the boost by about 0.1 dB at every code and change nothing else: the rows hold at all five
+corners with the margins they had. On the final tree (the redrawn ffe) the same rows are met with the same margins:
+
+| figure | tt | ss | ff | ss_cold | ff_hot_lv |
+|---|---|---|---|---|---|
+| boost_min_db | -0.549 | -0.4387 | -0.5091 | -0.6014 | -0.4137 |
+| boost_max_db | 18.57 | 19.47 | 17.2 | 18.39 | 18.4 |
+| boost_step_min_db | 2.256 | 2.252 | 2.168 | 2.221 | 2.252 |
+| idd_spread_pct | 0.1321 | 0.2838 | 0.1578 | 0.1094 | 0.3663 |
+| vocm_spread_mv | 0.5124 | 1.302 | 0.5183 | 0.4446 | 1.156 |
+| compression_max_db | 0.503 | 0.4962 | 0.487 | 0.598 | 0.3992 |
+| cpu_run_s | 22 | 26 | 25 | 24 | 32 |
+
+### The boost decision (`benches/pdet.py`)
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| disagreements | 1 → 0 | 0 | 0 |
+| trained_code | 3 → 4 | 3 | 4 |
+| tr_trained_code | 4 | 3 | 4 |
+| model_trim | 16 | 16 | 16 |
+| trim | 16 | 16 | 16 |
+| trim_lsb_mv | 1.346 | 1.118 | 1.25 |
+| pwr_step_min_mv | 3.396 → 3.963 | 2.352 → 2.255 | 2.898 → 2.926 |
+| diff_code2_mv | -4.901 → -5.602 | -1.05 → -1.667 | -5.47 → -5.919 |
+| diff_code3_mv | -1.505 → -2.331 | 1.301 → 0.587 | -2.73 → -3.184 |
+| diff_code4_mv | 2.575 → 1.796 | 4.105 → 3.365 | 0.925 → 0.543 |
+| diff_code5_mv | - → 5.759 | - | 3.823 → 3.47 |
+| model_margin_code2_mv | -5.899 → -5.925 | -2.876 → -2.886 | -6.136 → -6.078 |
+| model_margin_code3_mv | 0.083 → -0.063 | 1.389 → 1.277 | -1.008 → -1.064 |
+| model_margin_code4_mv | 5.476 → 5.21 | 5.803 → 5.586 | 3.072 → 2.97 |
+| cpu_s_model | 63.8 → 59.5 | 65.7 → 62 | 69.7 → 57.9 |
+| cpu_s | 383.1 → 391.9 | 398.3 → 376.7 | 417.2 → 384.5 |
+
+The transistors' decisions did not change with the junctions: trim 16 at every corner, trained code 4 at tt, 3 at
+ss, 4 at ff. The model (characterised on the same cells) decided code 3 at tt before (one disagreement) and code 4
+after. Its margin at code 3 at tt is 0.08 mV either side of the threshold, where the transistors' hold difference is
+-1.5 to -2.4 mV: see "The model's knife edge at tt" below.
+
+On the final tree (the redrawn ffe, b056c4b's limiter), and with the withdrawn stage-2 change of the limiter
+(failure 4), each cell final -> with the change:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| disagreements | 0 → 1 | 0 | 0 |
+| trained_code | 4 → 3 | 3 | 4 |
+| tr_trained_code | 4 | 3 | 4 |
+| trim | 16 | 16 | 16 |
+| diff_code3_mv | -2.367 → -2.372 | 0.563 → 0.523 | -3.193 → -3.074 |
+| diff_code4_mv | 1.755 → 1.683 | 3.322 → 3.237 | 0.527 → 0.52 |
+| model_margin_code3_mv | -0.08 → 0.084 | 1.244 → 1.241 | -1.073 → -1.014 |
+| model_margin_code4_mv | 5.184 → 5.147 | 5.535 → 5.531 | 2.959 → 3.011 |
+| cpu_s | 480.2 → 472.9 | 468.2 → 478.8 | 481.6 → 482 |
+
+### The limiter and bottom detector (`benches/check_la.py`)
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| la_gain_db | 26.85 → 26.87 | 25.34 → 25.35 | 26.82 |
+| la_bw_ghz | 1.142 → 1.094 | 0.9555 → 0.9055 | 1.426 → 1.377 |
+| stage1_gain_db | 13.94 | 13.94 | 13.07 |
+| stage1_bw_ghz | 1.834 → 1.771 | 1.547 → 1.482 | 2.34 → 2.273 |
+| stage2_bw_ghz | 2.322 → 2.214 | 1.95 → 1.838 | 2.823 → 2.721 |
+| stage3_gain_db | -1.026 → -1.007 | -2.537 → -2.529 | 0.773 → 0.7729 |
+| stage3_bw_ghz | 6.104 → 5.449 | 5.048 → 4.39 | 7.378 → 6.753 |
+| la_alpha_at_100 | 0.8962 → 0.8973 | 0.8536 → 0.8527 | 0.9041 → 0.905 |
+| la_alpha_at_300 | 0.9012 → 0.9015 | 0.8985 → 0.8998 | 0.9026 → 0.9027 |
+| la_alpha_at_700 | 0.9011 → 0.9013 | 0.8923 → 0.8937 | 0.9009 → 0.9007 |
+| la_alpha_prbs7_300 | 0.9092 → 0.9118 | 0.9143 → 0.918 | 0.8998 → 0.9006 |
+| bdet_overshoot_ratio | 1.051 → 1.049 | 1.035 → 1.033 | 1.068 → 1.066 |
+| la_cm_v_at_300 | 1.445 | 1.309 | 1.587 |
+| la_cm_spread_mv | 4.771 → 4.763 | 14.03 → 14.04 | 3.263 → 3.269 |
+| bdet_attack_ns | 51.77 → 51.83 | 71.77 → 71.98 | 37.99 |
+| bdet_release_ns | 63.81 → 63.75 | 83.02 → 82.98 | 49.32 → 49.34 |
+| la_idd_ma | 2.54 | 2.494 | 2.545 |
+| bdet_idd_ma | 0.1118 | 0.1081 | 0.1164 |
+| la_cin_ff | 77.82 → 77.65 | 75.76 → 75.51 | 77.91 → 77.82 |
+| bdet_cin_ff | 37.61 → 37.66 | 37.42 → 37.47 | 37.46 → 37.49 |
+| bias_ib_min_ua | 50.1 | 50.55 | 50.05 |
+| bias_ib_max_ua | 50.24 | 50.72 | 50.2 |
+| cpu_run_s | 207 → 219 | 197 → 214 | 208 → 212 |
+
+Gain, alpha, swing, common mode, attack and release and supply do not move. Every node's junctions cost bandwidth:
+stage 1 -2.9 to -4.2 %, stage 2 -3.6 to -5.7 %, stage 3 -8.5 to -13 %, the whole limiter -3.4 to -5.2 %. Stage 1 at
+ss (1.48 GHz) is now under the plan's 1.5 GHz a stage.
+
+At the crossings, on the final tree (`CORNER=ss_cold|ff_hot_lv python3 benches/check_la.py`), final -> with the
+withdrawn stage-2 change: stage 1 holds 1.5 GHz at ss_cold by 6 MHz, and the gain at ff_hot_lv is 20.8 dB against
+the plan's 20 (20.4 dB in the design notes' crossed-corner table).
+
+| figure | ss_cold | ff_hot_lv |
+|---|---|---|
+| la_gain_db | 31.36 → 31 | 20.82 → 20.71 |
+| la_bw_ghz | 0.9407 → 0.9775 | 1.304 → 1.346 |
+| stage1_gain_db | 15.59 | 11.83 |
+| stage1_bw_ghz | 1.506 → 1.685 | 2.178 → 2.405 |
+| stage2_gain_db | 15.6 → 15.36 | 11.83 → 11.81 |
+| stage2_bw_ghz | 1.944 → 1.902 | 2.546 → 2.499 |
+| stage3_bw_ghz | 4.713 → 4.715 | 6.385 → 6.386 |
+| la_alpha_at_100 | 0.9108 → 0.9112 | 0.8325 → 0.8316 |
+| la_alpha_at_100b | 0.9115 → 0.9118 | 0.8756 → 0.8753 |
+| la_alpha_at_300 | 0.9045 → 0.9047 | 0.8911 → 0.8919 |
+| la_alpha_prbs7_300 | 0.9283 → 0.9289 | 0.8833 → 0.8834 |
+| la_cm_v_at_300 | 1.336 | 1.389 |
+| bdet_attack_ns | 58.64 | 48.86 → 48.88 |
+| bdet_release_ns | 71.56 | 59.18 → 59.23 |
+| cpu_run_s | 178 → 237 | 180 → 168 |
+
+### The squarer and bias (`benches/check_sqr.py`)
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| gain_sin_v_per_v2 | 6.938 → 6.9 | 3.391 → 3.366 | 10.17 → 10.12 |
+| gain_prbs_v_per_v2 | 6.036 → 6.012 | 2.89 → 2.875 | 9.198 → 9.166 |
+| sqlaw_err_max_pct | 6.254 → 6.309 | 14.85 | 3.549 → 3.599 |
+| tau_ns | 60.73 → 61.03 | 51.94 → 52.28 | 54.63 → 54.86 |
+| settle_1pct_ns | 267.4 → 268.7 | 221.4 → 222.9 | 243 → 244 |
+| path_mismatch_pct | -0.02245 → 0.05998 | 0.5756 → 0.2964 | -0.02938 → 0.06582 |
+| cal_phase_diff_mv | -0.01206 → 0.05359 | 0.2457 → 0.131 | -0.03718 → 0.07364 |
+| ripple_prbs_450mvppd_mvpp | 2.187 → 2.159 | 3.967 → 3.851 | 3.021 → 3.179 |
+| cin_selected_ff | 37.78 → 40.88 | 41.06 → 44.66 | 34.75 → 37.43 |
+| cin_deselected_ff | 13.85 → 14.94 | 16.5 → 17.8 | 11.36 → 12.3 |
+| mc_path_mismatch_sigma_pct | 0.04918 → 0.05304 | 0.05378 → 0.06173 | 0.0421 → 0.04514 |
+| sqr_idd_ua | 223.1 | 221.4 | 224.6 |
+| ib_min_ua | 50.1 | 50.55 | 50.05 |
+| ib_max_ua | 50.24 | 50.72 | 50.2 |
+| cpu_run_s | 776 → 756 | 900 → 798 | 932 → 925 |
+
+The squarer's gain falls 0.5 to 0.7 %, its input capacitance rises 8 % (the mux switches' and pair's junctions),
+and the hold's time constant rises 0.3 to 0.7 %. The paths stay matched to 0.3 % (0.06 % sigma with the kit's
+mismatch). fogrx_bias's outputs do not move (50.05 to 50.72 uA over pin 0.3 to 1.2 V).
+
+### The sampler (`benches/check_sa.py`)
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| t_res_10mv_ps | 218.9 | 274.1 | 174.2 |
+| t_res_100mv_ps | 177 | 222.7 | 144.3 |
+| t_res_cm1v0_10mv_ps | 268.2 | 326.1 | 205.1 |
+| min_input_mv | 2 | 2 | 4 |
+| q_errors | 0 | 0 | 0 |
+| clk_cap_ff | 8.406 | 8.312 | 8.603 |
+| idd_ua | 82.12 | 80.03 | 85.49 |
+| kick_diff_mv | 2.023 | 2.195 | 1.851 |
+| la_cm_v | 1.431 | 1.288 | 1.588 |
+| cpu_run_s | 54 → 53 | 47 → 53 | 47 → 42 |
+
+fogrx_sa carried its junction areas before b056c4b; only the limiter's output CM, which the bench takes from an
+operating point of fogrx_la, could move, and it did not. 10 mV resolves in 274 ps at ss (budget 300 ps). The bench's
+`pcm` case (10 mV at 1.0 V CM, 326 ps at ss) is for the power comparator that fogrx_sa no longer is.
+
+### Phase detector, demux and divider (`benches/check_alex.py`, `benches/check_demux.py`)
+
+fogrx_alex, fogrx_demux and fogrx_div5 carried their junction areas before b056c4b and do not read the front end's
+cells, so one run a corner stands for both states. fogrx_alex:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| checks | 412 | 412 | 412 |
+| failures | 0 | 0 | 0 |
+| retime_delay_max_ps | 247 | 307.7 | 200.6 |
+| pd_delay_max_ps | 567 | 719.6 | 452.4 |
+| lat_d0_ps | 2647 | 2708 | 2601 |
+| clk_cap_ck0_ff | 10.66 | 10.55 | 10.85 |
+| clk_cap_ck180_ff | 10.67 | 10.6 | 10.84 |
+| clk_cap_spread_pct | 0.3381 | 1.317 | 1.232 |
+| latch_hold_excursion_mv | 22.62 | 24.92 | 21.7 |
+| idd_ua | 95.74 | 94.52 | 98.77 |
+| cpu_run_s | 66 | 75 | 75 |
+
+fogrx_demux and fogrx_div5:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| checks | 51 | 51 | 51 |
+| failures | 0 | 0 | 0 |
+| word_errors | 0 | 0 | 0 |
+| start_states_failed | 0 | 0 | 0 |
+| load_width_ns | 1.7 | 1.772 | 1.668 |
+| wclk_duty_pct | 61.03 | 61.22 | 60.84 |
+| demux_clk_to_q_ps_max | 274.9 | 347.6 | 219.8 |
+| d_setup_margin_ps | 320 | 280 | 340 |
+| shift_hold_margin_ps | 133.8 | 188.6 | 82.03 |
+| y_droop_mv_max | 19.18 | 21.26 | 19.51 |
+| y_excursion_mv_max | 118.4 | 120.9 | 120.9 |
+| idd_demux_ma | 0.07369 | 0.07199 | 0.07623 |
+| idd_div5_ma | 0.05178 | 0.05054 | 0.05354 |
+| cpu_run_s | 149 | 137 | 141 |
+
+### Failures met, cause and fix
+
+1. **The model stage of pdet failed: `No module named 'scipy'`.** `CORNER=tt python3 benches/pdet.py` (before and
+   after trees, 20:36): the transistor part ran (codes 0 to 7, 590 CPU-s each) and the bench exited 2, unable to
+   judge. Cause: this machine's Python lacked scipy, which requirements.txt pins and model/budget.py imports (CI
+   installs it with pip). Fix: `python3 -m pip install scipy==1.17.1`. The transistor figures of those runs are kept
+   (`runs/*_pdetnomodel_tt`) and agree with the later runs.
+2. **The model stage of pdet failed: `model_params.txt has no vco.kp_up`.** Same command at ss and ff on d88a92f's
+   tree: the front end alone was characterised, but fogrx_model_pdet was built on the whole model. Fixed by the lead
+   in 1c8379a (fogrx_model_fe); the runs were made again on it.
+3. **check_ffe would stop on an undefined parameter.** Since d88a92f, eq.front_end writes `{wire_ffe_out}` and
+   `{wire_net}`, and check_ffe's deck did not include cells/fogrx_wires.spice. Fix: the deck includes
+   spice.wires(). `CORNER=tt python3 benches/check_ffe.py 3` (final tree): eye at code 3 140.5 mV by 0.922 UI, 49
+   CPU-s.
+4. **fogrx_la stage 1 at 1.48 GHz at ss** (`CORNER=ss python3 benches/check_la.py`, after): under the plan's 1.5 GHz
+   a stage (1.55 GHz before b056c4b). Cause: stage 1's output carries stage 2's input and its own drain junctions;
+   the junctions alone took 4.2 % (a copy of the cell without ad/as/pd/ps gave 1.547 GHz in the same decks). Tried
+   on check_la's own dc and ac decks (scratch, `labw2.py`, vctl at each corner's 300 mVppd point): stage 1's load
+   1.52 kohm (l 5.4): 1.52 GHz for -0.21 dB; stage 2's pair 18/0.17: 1.66 GHz for -0.40 dB of stage 2; stage 2's pair
+   18/0.17 with its load l 5.9 (1.64 kohm): stage 1 1.64 / 1.97 / 2.53 / 1.69 / 2.41 GHz at ss / tt / ff / ss_cold /
+   ff_hot_lv, stage 2 1.80 GHz at ss, gain -0.1 to -0.36 dB. The last was built and measured (`final` check_la: 1.972
+   / 1.639 / 2.525 GHz stage 1, 1.137 / 0.937 / 1.426 GHz whole, alpha unchanged to 0.1 %), then withdrawn:
+   `CORNER=tt python3 benches/pdet.py` on it gave 1 disagreement (model code 3, transistors 4). Not fixed; the cell
+   keeps b056c4b's sizes. The change is ready (stage 2 pair 18/0.17, loads l = 5.9) once the model's decision at tt
+   has margin.
+5. **The model's knife edge at tt.** In every pdet run at tt the model's equaliser-minus-limiter margin at code 3 is
+   within 0.09 mV of zero: +0.083 (before), -0.063 (after), +0.084 (final with the stage-2 change), -0.080 (final
+   tree with b056c4b's limiter); its decision follows any change of a tenth of a millivolt.
+   The transistors step past code 3 in every state, with -1.5 mV before and -2.3 to -2.4 mV after. Over the three
+   corners the model reads 0.7 to 3.5 mV more equaliser power than the transistors at the trained code and the one
+   below it (tt +2.5 and +3.5, ss +0.7 and +2.3, ff +2.1 and +2.5 mV at codes 3 and 4), and the transistors
+   themselves hold at ss code 3 and ff code 4 by only 0.5 mV. A common shift of both sides (alpha) cannot open that:
+   on the final cells the shifts at which all six decisions agree run from -0.53 to +0.08 mV, and the cells sit at
+   0, 0.08 mV from the edge. This is the comparison's residual that the model leaves
+   out (review B13), not a cell fault; until the model carries it, pdet_agrees at tt rests on 0.08 mV.
+6. **Cell comments against their devices (B16).** The cells were read against operating points at tt, ss, ff,
+   ss_cold and ff_hot_lv (scratch deck of fogrx_rxfe with no data), the kit's resistor and MIM values at each corner,
+   and the bench figures above. Corrected: see "Cell text" below.
+
+### Block checks' wire loads
+
+The block checks now take every wire load from cells/fogrx_wires.spice (each deck includes spice.wires()):
+`{wire_net}` on the limiter's outputs, vsw, pwr, the samplers' q and qb and kickback inputs, alex's inputs and
+outputs, the demux's q, wclk and load, and the cost deck's nets; `{wire_ffe_out}` on the equaliser output. A
+capacitor that stands for a next stage's input stays literal and is written apart from its wire: 30 fF of samplers
+and squarer on the limiter's outputs, 10 fF of squarer on the ffe output, 0.61 pF of hold on pwr, 20 fF of the
+logic's clock tree on wclk, 8 fF of demux load inputs, 2 fF of a sky130hd D input on each q. The values are those of
+before (10, 20 fF), so no figure moves.
+
+### Cell text (B16)
+
+Each cell now opens with its title line and its `.subckt` line; the headers' accounts are below, corrected. What
+the comments said against what the devices are (tt unless named):
+
+| cell | comment said | device, measured |
+|---|---|---|
+| fogrx_bdet | the la's divider 0.90, alpha 0.85 | 0.8466, alpha 0.904 (0.90 at the check's levels) |
+| fogrx_bdet | a 30 ns RC after the hold | 50 kohm x 0.31 pF = 15 ns |
+| fogrx_bdet | preamp gain ~3 (header), ~3.5 and 25k/(6k + 1/gm) (devices) | 3.4 at tt, 3.3 ss, 3.4 ff |
+| fogrx_bdet, la | preamp pole 40k x 40 fF = 1.6 ns, a 1-2 UI low-pass | 220 MHz at tt (0.7 ns), 180 ss, 280 ff |
+| fogrx_bdet, la | release current 4 uA, 4 mV/ns | 4.75 uA, 4.7 mV/ns |
+| fogrx_bdet, la | coupling losses 6 % and 7 % | 4.6 % and 4.3 % |
+| fogrx_la | error amplifier 10 uA a side, slew 5 mV/ns, second stage 20 uA | 8.4 uA, 4.2 mV/ns, 16.4 to 17.4 uA |
+| fogrx_la | error amplifier Gm ~60 uS linear over +-0.25 V (group), ~0.2 mS (device) | 70 uS, linear over about +-60 mV |
+| fogrx_la | Rz zero ~12 MHz | 14 MHz |
+| fogrx_la | stage-1 pair gm ~3 mS | 3.8 mS |
+| fogrx_la | stage 3 pole with 50 fF ~5.5 GHz | 5.4 GHz at tt (4.4 ss) |
+| fogrx_la | steering node st ~0.3 V | 0.18 (ss) to 0.34 V (ff) |
+| fogrx_la | ffe CM 1.2 to 1.4 V; stage 2 input CM 1.38 V | 1.27 to 1.58 V; 1.17 to 1.50 V |
+| fogrx_la | 5 um fingers everywhere | on the diode and the tails only |
+| fogrx_la | alpha 0.84..0.86, currents 0.6 + 0.6 + 1.2 mA, 40 uA error amplifier | 0.85 to 0.92 over levels and corners; 0.59 + 0.58 + 1.20 mA; 42 uA |
+| fogrx_term | head 59 ohm + body 144 ohm of each 203 ohm | heads 73 ohm, body 130 ohm |
+| fogrx_term | body and heads +-14 % / +-12.5 % (87 to 116 ohm) | 101.5 / 120.0 / 85.6 ohm at tt / ss / ff, 112.6 ss_cold, 91.1 ff_hot_lv |
+| fogrx_term | divider 82 uA, inside 0.1 mA | 82 / 67 / 101 uA at tt / ss / ff |
+| fogrx_bias | XR0 ~2.3 kohm, drain 0.23 V below the gate | 3.35 kohm, 0.29 to 0.39 V |
+| fogrx_bias | XR1 ~4.4 kohm, 0.22 V, XMP0 at Vdsat + 0.1 V | 5.54 kohm, 0.28 V (0.33 ss), Vdsat + 0.03 to 0.09 V |
+| fogrx_pcmp | rlo resistor ~4.3 kohm, 1.7 mV a unit at rlo, 1.2 mV at pwr | 5.6 kohm, 2.2 mV, 1.35 mV (pdet's trim_lsb_mv; 1.12 ss, 1.25 ff) |
+| fogrx_pcmp | trim range +-19 mV | +-21 mV |
+| fogrx_pcmp | hold switch ~3 kohm | 7.4 kohm (8.3 ss, 7.0 ff) |
+| fogrx_sqr | R_s ~14 kohm, vs ~0.35 V | 15.9 kohm, vs 0.37 to 0.47 V |
+| fogrx_sqr | R_b ~600 kohm, R_m ~95 kohm, R_L ~100 kohm | 638, 100, 108 kohm |
+| fogrx_sqr | mux switch ~2 kohm | 1.5 kohm (1.8 ss, 1.2 ff) |
+| fogrx_sqr | pwr ~1.15 V at zero input | 1.20 V (1.30 ss, 1.10 ff) |
+| fogrx_sa | the samplers and the power comparator; inputs 300 to 450 mVppd or pwr | the four samplers only; the limiter's 0.17 to 0.24 Vppd |
+| fogrx_sa | input pair sigma 5.0 mV (device) and 7.6 mV (header) | 7.6 mV with the kit's short-channel factor; the cell 9.8 mV (Monte Carlo) |
+| fogrx_demux | ckb drives 20 clock gates | 19 |
+| fogrx_div5 | load one period + 160 ps wide | one period + 100 ps at tt (1.70 ns) |
+
+References from comments to the design notes, the review and issues were taken out.
+
+## The cells' design accounts (moved from the cell headers)
+
+Each cell file now opens with its title line and its `.subckt` line, and the reasons for sizes stay beside the
+devices. The longer accounts that headed the cells follow here, corrected where they no longer matched the devices
+(corrections are listed under "Cell text" above).
+
+### fogrx_la and fogrx_bdet
+
+The limiter has two fixed resistor-loaded NMOS stages (13.9 dB each at tt) and a third stage whose 1.2 mA tail is
+steered, at constant total current, between its switching pair and two equal current sinks on its own outputs. Its
+differential swing (2 It R3) changes while its output common mode (vdd - I0 R3 / 2, 1.45 V at tt) does not. A loop
+sets the steering so that a detector on the limiter's own output, a copy of the bottom detector's chain, equals
+`vsw`.
+
+`vsw` is private between the two cells:
+
+    vsw = Vb - Vgs_f + D(r Lrun)
+
+`Lrun` is the equaliser output's long-run differential level (the flat level after a run of equal bits) and `r` =
+0.765 is the bottom detector's input divider. `D(x)` is the held peak, per side, of one detector chain: the divider
+with the preamp's output pole (220 MHz at tt) as a low-pass of about one UI, AC coupling onto `Vg`, a preamp of gain
+3.4 at that fixed DC point, AC coupling onto `Vb`, and a max follower holding on 1 pF. `D` is monotonic and
+compresses at large levels. `Vb` = vdd 50/90 (1.00 V at 1.8 V) and `Vg` = vdd 65/90 come from resistor chains of the
+same ratios in both cells, and `Vgs_f` is the followers' gate-source voltage at the 4.8 uA release current (same
+devices and current in both). The limiter drives the same chain on its own output through a divider of 0.8466, so
+`D(0.8466 A) = D(0.765 Lrun)` and its output swing is `A = 0.904 Lrun` whatever the shape of `D`; neither cell's
+common mode enters. `vsw` rises with the level: about 0.31 V with no data, 0.33 V at 100 mVppd, 0.41 V at 300 and
+0.58 V at 700 (tt).
+
+alpha = 0.904 (it was 0.85 with a 0.90 divider) was chosen by the model's eye sweep over the boost codes (design
+notes, "alpha chosen by the model's eye sweep"). The divider keeps an 8 kohm Thevenin resistance in both cells:
+`Rs = 8k / r`, `Rsh = 16k / (1 - r)`, with R = 994.9 ohm/um l + 963 ohm for res_high_po_0p35 at tt.
+
+The bottom detector sees the long-run level and not the equaliser's overshoot in three ways. The divider carries no
+common-mode current (the shunt is across the pair), so the ffe sees 89 kohm differential and no DC load, and with
+the preamp's output pole the chain low-passes at about one UI: a short overshoot is averaged away while a run of
+four or more equal bits reaches its level. The input coupling onto `Vg` (0.75 MHz corner) puts the preamp at the
+same DC point as the limiter's copy, so both compress alike; the output coupling onto `Vb` makes the reference a
+resistor ratio of vdd. Two followers with a common source hold `max(ap, an)` on 1 pF, so the held peak is the level
+of the long runs and not the average over short ones. Release is 4.7 mV/ns (4.8 uA on 1.02 pF); a 15 ns RC then
+sets attack and release toward `vsw`. The RC passes the mean unchanged, so the limiter's copy, which has none,
+still compares like with like.
+
+The limiter's loop is referenced to its output's own common mode (the copy detector is AC-coupled), so neither the
+limiter's CM (1.45 V) nor the ffe's (1.27 to 1.58 V over the corners) enters the comparison. A two-stage error
+amplifier (a PMOS lvt pair with light degeneration, Gm 70 uS at tt and linear to about +-60 mV; larger errors slew
+at 8.4 uA / 2 pF = 4.2 mV/ns) integrates `pk - vsw` on its Miller capacitor into `vctl`. The steering pair moves It
+from the 19 uA keep-alive (a 22 mVppd floor) to about I0, so the output follows alpha Lrun from about 50 mVppd
+(where the clamp holds `vctl` with no data) to about 1.1 Vppd. A follower from `Vg` clamps `vctl` below the
+steering threshold, so with no data the loop waits there instead of at the rail and starts in its linear range.
+
+Supply at tt: 0.59 + 0.58 + 1.20 mA of stages with 19 uA of keep-alive, the 50 uA ib diode, 37 uA of preamp, 42 uA
+of error amplifier, 20 uA of references and 5 uA of release: 2.54 mA (budget 4.5 mA). The bottom detector draws 0.11
+mA: the 50 uA diode, 37 uA of preamp, 20 uA of references and 4.8 uA of release (budget 0.2 mA).
+
+### fogrx_sqr
+
+One squaring circuit is time-shared between the equaliser output (path a) and the limiter output (path b) within each
+500 ns window. `pwr = V(rlo) + R_L (I_fix + (I_pair - I_rep) / 2)` rises with the mean square of the selected
+input's differential voltage `vd`. The low-pass is `R_L || ro` with `C_L` here and the hold capacitor that
+fogrx_pcmp joins to `pwr` in each phase. `rlo` is the load's return, which fogrx_pcmp holds at its trim level (a
+low-impedance node at about 0.09 V). The squarer sees path b when `pc_sel = 1` or `pc_cal = 1`, else path a.
+
+Each of the four inputs goes through its own 2.9 pF MIM capacitor onto its own gate node, every one biased from the
+same `vb` through an equal 640 kohm, so both paths sit at `vb` with no differential DC: the mux after the coupling
+never steps the squarer's common mode, and the deselected source keeps its own DC. The mux is PMOS lvt switches at
+`vb` (1.26 to 1.38 V over the corners), where an NMOS switch would have only about 0.5 V of gate drive less its
+body-raised threshold; each is 1.5 kohm at tt against about 16 fF of gate and junction, the same pole on both paths.
+
+The pair XM1/XM2 and the replica XM3 (its gate at the mean of gp and gn through 100 kohm, two units equal to the
+pair) share one source `vs` and one 75 uA tail. With `a = V(gate CM) - vs - Vt`, `I_pair = 2k a^2 + k vd^2 / 2` and
+`I_rep = 2k a^2`, so `I_pair - I_rep = k vd^2 / 2` whatever `a` is. Unit-device mirrors form the difference: the
+pair's load (2 units) into XPO (1 unit) sources `I_pair / 2` into `pwr`; the replica's load (2 units) into XPQ (1
+unit) and the NMOS mirror XNR/XNS sink `I_rep / 2`; XPF adds `I_fix` (11.5 uA at tt, `pwr` at 1.20 V with no input).
+One squarer for both powers: its pedestal, its gain and its pair's offset (which adds `Vos^2` to both) cancel in the
+comparison. What differs between the paths is only the coupling capacitors' ratio to the gate load (below 1 %,
+matched MIM) and the switches' resistance.
+
+### fogrx_pcmp
+
+Hold A (`ha`) joins `pwr` while `pc_sel = 0`, hold B (`hb`) while `pc_sel = 1`; each keeps its value through the
+other phase. Each hold capacitor is the squarer's low-pass capacitor while it tracks, and it starts each phase from
+its own phase's value of the window before (adjacent codes differ by a few mV), so a 248 ns phase settles to about
+1 % of that small change rather than of the step between the two powers.
+
+The comparator is a StrongARM of its own on the two holds, clocked by `pcmp_ck` through two inverters; `q = 1` when
+`ha > hb` (the equaliser's power wins), held by a NOR SR latch behind two low-threshold inverters until the next
+decision. It is not fogrx_sa: that cell's 6/0.15 pair (9.8 mV offset sigma) would need a 2.4 mV trim step for its
+range, and its SR latch loads its outputs by state (1 to 3 mV of hysteresis); with fogrx_sa the trimmed comparison
+kept 0.5 to 3.5 mV of residual. Here a 6/0.5 pair (Pelgrom estimate 2.7 mV sigma) and 3/0.5 latch nfets (about
+1.9 mV at the input), with inverters between the regenerating nodes and the latch so their loads do not depend on
+the state. It has 8 ns to decide, so speed was not sized for.
+
+The trim is a current DAC into `rlo` (5.6 kohm to vss under the squarer's load), so it moves `pwr` by about 0.6 of
+`rlo`'s step (R_L against the mirrors' ro at `pwr`) in the phase it flows in. Phase A steers `31 - trim` units into
+`rlo` (bit k's 2^k units when `trim_k = 0`), phase B a fixed 16. Hold A - hold B = signal + offsets +
+`(15 - trim) u R`: one LSB is 1.35 mV at `pwr` at tt (u = 0.39 uA), the range -16 to +15 LSB (about +-21 mV). A
+higher code lowers hold A against hold B. Every fixed asymmetry of the hold-and-compare path (comparator offset,
+switch charge, the DAC's centre) is inside what the trim search (`pc_cal = 1`: the same signal in both phases)
+cancels. Each source always flows, into `rlo` or into vss, so the mirror's gate line never kicks.
+
+Bias: `ib` is fogrx_bias's `ib_sqr1` (the second squarer's output, no longer needed there): 50 uA, then 6.25 uA into
+the PMOS unit mirror, u = 0.39 uA a finger. Supply: 50 + 6.25 + 47 u = 75 uA.
+
+### fogrx_bias
+
+The cell takes 100 uA from the chip reference into `iref` (an NMOS diode), mirrors 50 uA into a PMOS self-biased
+cascode reference, and sources 50 uA from each of six PMOS cascode outputs, which the blocks sink into their own
+NMOS diodes (pin 0.73 to 0.76 V at tt, ss and ff). Supply: 100 uA (iref) + 50 uA (the PMOS reference) + 6 x 50 uA =
+450 uA, inside the 0.5 mA budget.
+
+XMN0's drain sits below its gate by the drop on XR0 (0.29 to 0.39 V), so its Vds (0.27 to 0.41 V) is near XMN1's
+(`na`, 0.39 to 0.44 V at tt, ss and ff; 0.19 V at ss_cold): with the diode at full Vgs the copy read 46.4 uA at ss
+and -40 C. In the self-biased cascode the reference current drops 0.28 V (tt) across XR1, which holds the mirror
+devices' Vsd at Vdsat + 0.03 to 0.09 V over the five corners, so the outputs keep their cascode down to a small Vsd
+and copy the reference's Vsd exactly.
+
+### fogrx_term
+
+Each leg is four res_high_po_5p73 in parallel (l = 2.3 um: 203 ohm each at tt, 73 ohm of it the poly heads): 50.8
+ohm a side. Measured with the resistor's temperature coefficient (a scratch deck: one operating point and a 1 MHz ac
+point a corner): 101.5 ohm differential at tt, 120.0 at ss (125 C, res high), 85.6 at ff (-40 C, res low), 112.6 at
+ss_cold and 91.1 at ff_hot_lv. The common mode is 0.80 vdd (1.44 V at tt, 1.37 at ss, 1.51 at ff) from a res_high_po
+divider decoupled by 1.6 pF of MIM (a 28 MHz corner), chosen so the ffe's input pairs keep their tails above the
+DAC's compliance at code 0 while their drains stay out of triode. The divider draws 82 uA at tt, 67 at ss and 101 at
+ff (budget 0.1 mA). The channel is AC-coupled in the lane, so the pads sit at the common mode.
+
+### fogrx_sa
+
+A StrongARM latch and an SR latch, untrimmed: the four data and edge samplers on the limiter output (the power
+comparison has its own comparator in fogrx_pcmp). While clk is low, om, op, sp and sn are precharged to vdd and the
+SR latch holds q and qb. When clk rises the tail turns on, the input pair discharges sp and sn at rates set by inp
+and inn, and the cross-coupled NMOS and PMOS pairs regenerate om and op to the rails; om falls when inp > inn, which
+sets q = 1 (qb = !q, CMOS levels). The input is the limiter output at its common mode (1.29 V at ss to 1.59 V at ff)
+and its swing (0.17 to 0.24 Vppd at the trained codes). q drives one gate in fogrx_alex and its wire; qb is a spare
+with the same drive, left open in the lane.
+
+The SR latch sets q directly from om through a pfet and resets it through r = !op and an nfet; qb is the mirror.
+om and op each drive one pfet and one inverter, loads that do not follow the latch's state (a NAND latch on om and
+op showed hysteresis: its stacked nfet's gate capacitance follows q). Two weak inverters keep q and qb while om =
+op = 1. One stage from om to q (rising) and two from op to q (falling): a latch on internal nodes with output
+inverters was about 85 ps slower at ss. The cost: while om and op dip together (to about 0.9 V at ff) both set pfets
+conduct and the latch state loads om and op unequally, a hysteresis toward the previous decision of about 0.5 to 1
+mV at ss, 1 to 2 mV at tt and 2 to 3 mV at ff.
+
+Offset: the kit's sw_mm_vth0 (3.36 mV um for the nfet) with the model's short-channel factors (1.5 for 6/0.15, 1.6
+for 4/0.15) gives 7.6 mV for the input pair; the latch nfets (9.7 mV) reach the input at about half (a 10 mV gate
+shift moved the trip point 5 mV), 4.9 mV; the latch pfets and the SR latch moved it less than 1 mV. Measured: 9.8 mV
+sigma at tt (`CORNER=tt python3 benches/check_sa.py --mc 30`, design notes of the sampler).
+
+### fogrx_alex
+
+A half-rate Alexander (bang-bang) phase detector with retiming, CMOS on the kit's 1.8 V devices. Its inputs are the
+four sampler outputs d0 (ck0), e0 (ck90), d1 (ck180) and e1 (ck270), each valid about 0.3 ns after its clock's
+rising edge and held for one period; in each 2-UI period the time order is d0, e0, d1, e1.
+
+The latches are clocked CMOS (C2MOS), each a clocked inverter with its clock devices next to the output, clocked by
+the pair ck0 and ck180 (each the other's complement, so no clock inverters). A latch "on ck0" is transparent while
+ck0 is high (nfet gate ck0, pfet gate ck180), one "on ck180" while ck180 is high. Between latches on opposite phases
+C2MOS needs no clock non-overlap: in an overlap only pull-ups (both low) or only pull-downs (both high) conduct, and
+a change through one inverting latch needs the other kind. For period k, with ck0 rising at 0 ns:
+
+    d0 -> inv -> a1m (on ck0, shut at 0.8) -> a1s (on ck180) -> a2m (on ck0, shut at 2.4) -> ra (on ck180)
+    e0 -> bm (on ck180, shut at 1.6) -> bx (on ck0) -> rb (on ck180)
+    d1 -> cm (on ck180, shut at 1.6) -> cx (on ck0) -> rc (on ck180)
+    e1 -> inv -> dm (on ck0, shut at 2.4) -> rd (on ck180)
+
+Each sample is taken in the middle of its valid window (d0 at 0.8 ns, e0 and d1 at 1.6, e1 at 2.4: at least 0.35 ns
+after it settles and 0.5 ns before it changes, for sampler outputs 0.12 to 0.45 ns after their clocks). The output
+latches ra, rb, rc and rd open together at the ck180 edge at 2.4 ns, so do0, eo0, do1 and eo1 change together just
+after it and hold until 4.0 ns, stable across the ckw (= ck0) edge at 3.2 ns where the demuxes take them. a1s takes
+d0(k+1) at the same edge, the next period's first sample for edge 1's rule. Every latch node is dynamic and
+rewritten each 0.8 ns half-period.
+
+The phase detector works on the output latches (A = d0(k), B = e0(k), C = d1(k), D = e1(k), N = d0(k+1)):
+
+    up0 = (B = C != A)   edge 0 late        dn0 = (A = B != C)   edge 0 early
+    up1 = (D = N != C)   edge 1 late        dn1 = (C = D != N)   edge 1 early
+    up = pd_en (up0 | up1),  dn = pd_en (dn0 | dn1)   (up and dn both high cancel in the VCO)
+
+Each output latch holds the complement (ra = !A, rb = !B, rc = !C, rd = !D, a1s = !N) and its driver the true value
+(do0 = A, eo0 = B, do1 = C, eo1 = D, nn = N), so each vote is one complex gate on both literals. Every latch puts
+the same clock width on its nfet phase and its pfet phase, so ck0 and ck180 carry equal clock gate by construction
+(10.5 um each). With the charge each draws through its switching drains, ck180 carried 7.7 fF a rising edge against
+6.2 on ck0 before the dummies (check_alex, tt); ck0 now has 1.56 um of dummy gate, and ck90 and ck270, which clock
+nothing here, 9.1 um each (check_alex prints clk_cap_*).
+
+### fogrx_demux
+
+A 1:5 demultiplexer of one retimed sample stream (d0, d1, e0 or e1) into five bits of the word: a 5-bit shift
+register on the ck rising edge (d enters at stage 4; after five clocks stage 0 holds the oldest bit) and a 5-bit
+parallel register q0..q4 that takes the shift register's content on the ck rising edge where load = 1 (q[k] <= load ?
+s[k] : q[k]), so q changes only once a word, just after that edge.
+
+The flops are clocked-CMOS master-slave flops (132 transistors against the 188 of static transmission-gate flops
+with keepers; 138 since the word register is fed from the slaves). Each latch is a clocked inverter with its clock
+devices next to the output, so a shut latch's output sees no data-gate switching: the master is transparent while ck
+is low (pfet gate ck, nfet gate ckb), the slave while ck is high. The shift register's masters are m[k] = !s[k+1]
+(m4 = !d) and its slaves s[k]. Each bit of the parallel register is a recirculating flop whose master is a clocked
+mux-inverter, pm[k] = !(load ? a[k] : y[k]) while ck is low, with a[k] = sb[k] = !s[k] from a static inverter on the
+shift slave; its slave is y[k] = !pm[k] while ck is high, and q[k] = !y[k]. s[k] settles just after the ck rising
+edge before the word edge, so a[k] is valid through the whole low half-period and pm has that half-period to settle
+alone. (With a[k] = m[k-1], a shift master that only follows s[k] once ck falls, two latches had to settle in one
+low half-period, and at ss in the lane, on ckw's 59 % duty and 300 ps edges, pm missed rising ones.) When a[k]
+changes after the word edge the master is shut, and it opens again only after load has fallen; every input is a
+gate, so no pass device shares a held node with another (a transmission-gate mux from the slaves shared the shifted
+bit into y when load fell).
+
+Every latch node is rewritten each ck period and floats for one half-period (0.8 ns) at most; check_demux measures
+the word's nodes y against leakage and clock coupling. ck itself is the true rail and one shared inverter makes ckb;
+the first master has its own, so its nfet shuts about 15 ps after ck. Pull-ups are pfets of 0.84 um (0.42 um pfets
+took about 0.4 ns to swing a master at tt). The first master, which takes d about 0.45 ns before the edge, is a
+transmission gate and an inverter (setup at ss_cold). The shift slaves' nfets are L = 0.4 um, so a slave falls at
+least 50 ps after the next master's hold (ff).
+
+Ports: d (CMOS, changes about 0.35 ns after ck falls), ck (ckw, 625 MHz), load (from fogrx_div5, high for the ck
+period before the word edge), q0..q4 (q0 oldest; each drives a sky130hd flop D input, about 2 fF, and its wire).
+
+### fogrx_div5
+
+A divide-by-5 of ckw (625 MHz) into the 125 MHz word clock wclk (60 % duty) and the load strobe. The state is a
+3-bit shift register a <= b <= c <= f(a, b, c) with f = !(b (a | !c)); its cycle, as abc after successive ck rising
+edges, is 001 -> 011 -> 111 -> 110 -> 100 -> 001 (c runs 0 0 1 1 1). It starts by itself with no reset pin and has
+no lock-up state: the three states off the cycle enter it in one clock (000 -> 001, 010 -> 100, 101 -> 011), and
+any power-up content of the latches becomes one of the eight states at the first clock, so the divider is on its
+cycle after at most two ck edges.
+
+load = a b c (state 111 only) is high for one ck period in five, set just after the edge that enters 111 and cleared
+just after the next edge, the edge at which the demuxes take the word. It is decoded, not registered, as load = !(!a
+| !(b c)): on the cycle no edge moves two of its inputs in opposite directions while the third is high (100 -> 001
+moves a and c, but b = 0 holds it), so it cannot glitch; it is one period and 100 ps wide at tt (1.70 ns). wclk = c
+rises on the edge that enters 001, two ck periods after the word edge, so the words are stable across the wclk
+rising edge by about two ck periods either side.
+
+The flops are clocked-CMOS master-slave flops (54 transistors against 84), every node rewritten each ck
+half-period. A C2MOS slave's node rises only after ckb falls (its pull-up is gated by ckb) but falls on ck itself,
+so the two outputs that must follow the ck edge fast (wclk rising as c rises, load rising as a rises) are taken from
+second slaves that hold the complements, cs = !c and as = !a, and fall on ck. A first cut with wclk and load from the
+true slaves moved them 449 and 379 ps after ck at tt. ck is the true clock rail and one inverter makes ckb.
+
 ## fogrx_sqr and fogrx_bias: design notes
 
 Runs: `CORNER=tt python3 benches/check_sqr.py` (and ss, ff); scratch studies named below were one-off decks on the
