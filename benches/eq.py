@@ -453,13 +453,16 @@ def run_decks(wd, hdr, net, cells):
     spice.run(deck(hdr, net, cells), wd, "eq")
 
 
-def model_params(wd):
+def model_params(wd, figures=None):
     """The model's ffe parameters at this corner (model/params.md names: 'ffe.a_flat.3', 'ffe.tau_hp', ...),
-    from this bench's own decks run afresh in wd (under signoff through $SIGNOFF_HEADER / $SIGNOFF_NETLIST)."""
+    from this bench's own decks run afresh in wd (under signoff through $SIGNOFF_HEADER / $SIGNOFF_NETLIST); the
+    bench's figures of the same runs go into `figures` when a dict is given."""
     wd = Path(wd).resolve()     # the decks run with wd as ngspice's working folder: absolute include paths
     wd.mkdir(parents=True, exist_ok=True)
     hdr, net, cells = cells_and_netlist(wd)
     run_decks(wd, hdr, net, cells)
+    if figures is not None:
+        figures.update(measure(wd))
     return fit(wd)[0]
 
 

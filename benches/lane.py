@@ -121,6 +121,9 @@ CAP_SAMPLER_CK = "26f"   # each sampler phase: one fogrx_sa clock input (~15 fF,
                          # (check_alex clk_cap_*)
 CAP_CKW = "87f"          # ckw: fogrx_div5 7.3 fF + four fogrx_demux 19.8 fF each (check_demux ck_cap_*, ss)
 RING_RUN = 10e-9         # the ring-start run: about six periods
+RING_FREE_FROM = 4e-9    # the lane's ring frequency is read from here: the first two periods after the .ic snapshot
+                         # run up to 0.8 % short while the summing node settles from the operating point (the ring
+                         # alone at ss: 626.40 MHz over 1.5 to 11 ns, 625.24 over 20 to 40 ns; design notes, the lane)
 
 
 class Lane:
@@ -483,7 +486,7 @@ class Lane:
         ck0 = self.rising(t, r["v(xlane.ck0)"], vdd / 2)
         # the ring's own frequency in the lane, before any data reaches the phase detector (no votes yet), against
         # 625 MHz: the trained codes' error, not corrected (design review L8)
-        free = ck0[(ck0 > 1.5e-9) & (ck0 < t_launch + t_chan - UI)]
+        free = ck0[(ck0 > RING_FREE_FROM) & (ck0 < t_launch + t_chan - UI)]
         if len(free) < 3:
             raise RuntimeError("too few ck0 edges before the data arrives to measure the ring's frequency")
         f_lane = (len(free) - 1) / (free[-1] - free[0])

@@ -202,7 +202,9 @@ def chan(wd, P, C):
 def ffe(wd, P, C):
     import eq
     if hasattr(eq, "model_params"):
-        got = eq.model_params(wd)
+        figs = {}
+        got = eq.model_params(wd, figs)
+        INFO["ffe_cm_v"] = float(figs["vocm_v"])      # the squarer's equaliser input sits there
         for k, v in got.items():
             if k.startswith("ffe."):
                 P[k] = float(v)
@@ -269,7 +271,7 @@ def ffe(wd, P, C):
 # ---------------------------------------------------------------- la + bdet
 def la(wd, P, C):
     vdd = spice.vdd()
-    cm = vdd - 0.38                         # the ffe's output CM (cells/fogrx_ffe.spice: vdd - 0.38 V)
+    cm = INFO["ffe_cm_v"]                   # the ffe's output CM, measured in its step
     pts, t, bit = [(0.0, 0.0)], 0.0, 0
     for level, dur in LA_LEVELS:
         for _ in range(int(round(dur / UI))):
@@ -435,7 +437,9 @@ def sqr_pcmp(wd, P, C):
         raise Fail(f"fogrx_sqr ports {ports} or no fogrx_pcmp: characterise.py knows the time-shared comparison "
                    "(fogrx_sqr " + " ".join(want) + " and fogrx_pcmp)")
     vdd = spice.vdd()
-    cma, cmb = vdd - 0.38, INFO["la_cm_v"]
+    # each path at its own block's output common mode: the squarer's inputs are AC-coupled, and the coupling
+    # caps recharge by the two paths' CM difference at each switch between them
+    cma, cmb = INFO["ffe_cm_v"], INFO["la_cm_v"]
     t0 = PH_WARM                      # the measured window starts here
     t_on = t0 + 10e-9
 

@@ -3,7 +3,7 @@
 fogrx is the receive half of a 1000BASE-KX style backplane port for a low-latency Ethernet switch or retimer: it
 takes the pads of a 14 dB backplane channel to a 10-bit word at 125 MHz, with no elastic buffer. It is product IP
 on SKY130 (1.71 to 1.89 V, -40 to 125 °C): every leaf block is a hand-written SPICE subcircuit on the kit's devices,
-and the equaliser is drawn in Magic (65.3 × 111.0 µm).
+and the equaliser is drawn in Magic (68.6 × 111.0 µm).
 Its technique is a digitally controlled feed-forward equaliser (flat pair plus high-passed pair, an 8-code bias
 DAC steering the tails at constant total current), after "3 Gb/s CMOS Adaptive Equalizer for Backplane Serial
 Links" (Lee and Choi): the boost is trained by comparing the equaliser's power with a limiter's power.
@@ -258,11 +258,12 @@ Other targets (`make help` lists them):
 |---|---|
 | `make lane-behav` | the lane deck on behavioural stand-ins (`benches/behav/`, never part of the product) |
 | `make eq`, `make vco`, `make vco-start`, `make model`, `make pdet` | the equaliser, VCO bands, VCO start-up, model and power-comparison benches at `CORNER` (outside signoff on the schematics; `signoff sim signoff/fogrx.toml BENCH --corner X` runs one on the extraction) |
+| `make ffe-stress` | the drawn equaliser's offset from the kit's stress (LOD) parameters at `CORNER`: every drawn finger with its sa and sb (`benches/ffe_stress.sp`), after `make layout` |
 | `make pdet-mc SEED=N` | the power comparison's residual after its trim search, kit mismatch on with seed N (tt) |
 | `make logic` | the logic bench: `rtl/` closed around the model (Verilator, 33 judged checks), the Icarus reset test, checker known answers, word replay, Yosys synthesis for sky130hd |
 | `make flow` | the logic through the kit's stock OpenROAD flow (sky130hd, slow and fast Liberty, 5 % derate): setup and hold slack, DRC (router and KLayout), electrical violations, area, cells |
 | `make checks` | each block's own short check at `CORNER`, the crossed corners too (ss_cold, ff_hot_lv, ss_rclow, ff_rchigh): the crossings are judged by these checks, outside CI |
-| `make test` | known-answer tests (pytest), the layout built (`LAYOUT=check`), `signoff run` on `signoff/fogrx_ffe.toml` (the drawn block: DRC, LVS, extraction, its boost rows, its layout fault) and on `signoff/fogrx.toml` (every row, the extracted equaliser in the lane), then the pending list |
+| `make test` | known-answer tests (pytest), the layout built (`LAYOUT=check`), `signoff run` on `signoff/fogrx_ffe.toml` (the drawn block: DRC, LVS, extraction, its boost rows, its layout fault), then on `signoff/fogrx.toml` (every row at tt, ss and ff, the extracted equaliser in the lane, the faults) with `signoff/fogrx_crossings.toml` beside it (the same corner-dependent rows at ss_cold and ff_hot_lv; both include `signoff/fogrx_common.toml`), then the pending list |
 
 `signoff` is a tool this project needs and does not contain: it judges the specification's rows on the
 simulated netlists. Only its last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failing row is on

@@ -196,6 +196,19 @@ and its bench come first; each block's own notes follow, written beside the bloc
     transient (item 7: 170 ns at the 20 ps step, ~57 ms a time point at ~1200 transistors; ff's faster edges give
     it more points). Met at ss (708.6); not at tt (849.8) or ff (886.4), both by the lane transient.
 
+### The ring's frequency in the lane after the re-centred ring (issue 14)
+
+**f_residual read the ring's start transient** (`signoff sim signoff/fogrx.toml lane --corner ss` on the tree of
+1dfafe3: f_lane 626.476 MHz, f_residual +0.236 % against +-0.1 %, every other row met; ring_start_period 1599.08 ps,
+625.36 MHz). Cause: f_lane was read from the ck0 edges between 1.5 ns and the data's arrival, and the first period
+after the .ic snapshot runs short while the summing node settles from the operating point: the lane's ring deck
+alone at ss (band 4, icode 86), 40 ns at a 20 ps and a 5 ps maximum step, gave a first period of 1587.2 / 1587.0 ps,
+then 1597.7, 1598.7, 1599.2 ps; 626.40 MHz over 1.5 to 11 ns, 625.24 MHz over 20 to 40 ns (625.57 at 5 ps). The
+doubled node current of the third cut made that first period's error larger. Fix: the frequency is read from the
+edges after 4 ns (RING_FREE_FROM), past the first two periods. The same lanes' saved waveforms read then -0.016 /
++0.082 / 0.000 % at tt / ss / ff and -0.023 % at ff_hot_lv (1.5 ns: +0.100 / +0.262 / +0.069 / +0.168 %). The row's
+limit is unchanged; what it reads is the ring's own frequency on the model's codes.
+
 ## Channel budget and measurement code: design notes
 
 Files: `model/budget.py` (generator of `model/channel.spice` and `model/channel_ladder.spice`, plot
