@@ -1026,6 +1026,31 @@ the comments said against what the devices are (tt unless named):
 
 References from comments to the design notes, the review and issues were taken out.
 
+### The boost decision on the extracted equaliser after the junction areas (lead's runs)
+
+**pdet disagrees at ss and ff** (`signoff sim signoff/fogrx.toml pdet --corner X` on 4106842's tree, the extracted
+equaliser): 0 / 1 / 1 disagreements at tt / ss / ff, and 1 at each crossing. The model's margin (equaliser power
+over the limiter's, after the trim) against the transistors' hold difference, mV, at ff: code 2 -6.15 / -6.15, code 3
+-1.16 / -3.66, code 4 +2.91 / +0.04, code 5 +6.54 / +3.02; at ss: code 3 +0.64 / -0.09, code 4 +4.70 / +2.28. The
+model reads the equaliser's power up to 3.5 mV high, more at higher codes, and at the model's trained code the
+transistors sit within 0.1 mV of their threshold, where their comparator steps on. What was ruled out:
+
+1. The squarer's common mode. The characterisation put the squarer's equaliser path (and the limiter's input) at
+   vdd - 0.38 V, 65 to 70 mV off the equaliser's measured output CM at ss and ff. Both now take the eq bench's
+   measured CM (commit 4106842). The model's margins moved by 0.01 mV.
+2. The squarer's bandwidth. Its deck at ff with 156.25, 625 and 1250 MHz sines (the characterisation's sqr deck,
+   25 ps step): limiter-path step 78.9 / 78.3 / 76.2 mV, equaliser-path step 78.2 / 77.3 / 75.4 mV. 1 % at 625 MHz
+   and 3.5 % at 1.25 GHz: too little for 7 to 9 % of power.
+3. The pads' loading by the boost code. The channel's pulse at the pads with the equaliser at codes 0, 5 and 7 (the
+   characterisation's chan deck, ff): peaks 136.12 / 136.14 / 136.14 mV, at most 0.02 mV apart.
+4. The redrawing (B3). The first drawing's extraction (layout of 1c8379a, everything else as 1dfafe3 with the CM
+   change) gave the same disagreement at ff (+0.06 mV at code 4). The equaliser's schematic agrees at ff (+0.53 mV
+   at code 4, `signoff sim ... pdet --corner ff --schematic`).
+
+Open (signoff/pending, `fogrx:spec:pdet_agrees`): the model's comparison carries no error term (design review
+B13); the row needs the model's comparison error characterised at the corner, or a comparison whose adjacent-code
+margin near the trained code is well above a millivolt.
+
 ## The cells' design accounts (moved from the cell headers)
 
 Each cell file now opens with its title line and its `.subckt` line, and the reasons for sizes stay beside the
