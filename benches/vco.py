@@ -1061,14 +1061,15 @@ def load_caps():
     print(f"cpu_s = {os.times().children_user + os.times().children_system + time.process_time():.1f}")
 
 
-def plot(pattern="build/vco/{corner}", out=spice.ROOT / "docs" / "plots" / "vco_bands.png"):
+def plot(pattern="build/vco/{corner}", run="", out=spice.ROOT / "docs" / "plots" / "vco_bands.png"):
     """docs/plots/vco_bands.png from the vco_table.csv of the corners run so far (run folders `pattern`, relative
-    to the project root, {corner} replaced by tt, ss, ff)."""
+    to the project root, {corner} replaced by each of the five corners); `run` names the run in the title."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     fig, ax = plt.subplots(figsize=(6.4, 3.6), dpi=100)
-    for corner, colour in (("ss", "tab:red"), ("tt", "tab:green"), ("ff", "tab:blue")):
+    for corner, colour in (("ss", "tab:red"), ("tt", "tab:green"), ("ff", "tab:blue"), ("ss_cold", "tab:purple"),
+                           ("ff_hot_lv", "tab:orange")):
         p = spice.ROOT / pattern.format(corner=corner) / "vco_table.csv"
         if not p.exists():
             continue
@@ -1080,7 +1081,8 @@ def plot(pattern="build/vco/{corner}", out=spice.ROOT / "docs" / "plots" / "vco_
     ax.axhspan(562.5, 687.5, color="0.9", zorder=0, label="625 MHz +-10%")
     ax.set_xlabel("icode")
     ax.set_ylabel("f (MHz)")
-    ax.set_title("fogrx_vco: 16 bands, f(icode) at lane loads (vco bench)")
+    ax.set_title("fogrx_vco: 16 bands, f(icode) at lane loads (vco bench" + (f", {run}" if run else "") + ")",
+                 fontsize=8)
     ax.legend(loc="upper left", fontsize=8)
     fig.tight_layout()
     fig.savefig(out)
@@ -1092,7 +1094,7 @@ if __name__ == "__main__":
         sys.exit(0)
     if "--plot" in sys.argv:
         i = sys.argv.index("--plot")
-        plot(*sys.argv[i + 1:i + 2])
+        plot(*sys.argv[i + 1:i + 3])
         sys.exit(0)
     try:
         main_start() if "--start" in sys.argv else main()
