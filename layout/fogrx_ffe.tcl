@@ -419,6 +419,7 @@ V2 -27.8 [chy vcas]
 V m3 -27.8 [chy vcas] [expr {62.0 + 15.0 + 4.8}]
 V m3 -31.2 [expr {62.0 + 6.75}] [expr {$yb + 9.9}]
 V2 -31.2 [expr {$yb + 9.9}]
+H m1 $y_tap_top -32.4 -$dac_xt 0.3     ;# the logic's vss riser onto the DAC's top tap strip, in metal
 V12 -32.2 $y_tap_top
 V m3 -32.2 $y_tap_top [expr {62.0 + 15.0}]
 # the channel's tracks, each from its leftmost to its rightmost via

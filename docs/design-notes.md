@@ -3343,6 +3343,14 @@ Failures met, each with its cause and fix:
     hunks were written again against the new files, with the same slips (XSH1/XSF1 gates on b0p/b0q in the
     schematic and in the drawing; the outp label at x = -15.5).
 
+15. **signoff's LVS: a device reaches its net only through the substrate** (`signoff run signoff/fogrx_ffe.toml`,
+    lvs: "the device at (-29.5, 63.2) reaches the rest of its net only through the well or substrate: join them
+    with metal"; netgen alone had matched, the substrate joining the nets). Cause: the wider DAC moved its top tap
+    strip's end to x = -31.83 um, and the m1 stub that joined the logic's vss riser at x = -32.2 to it had been
+    dropped, so the bit inverters' NMOS sources and tap strips reached vss through the substrate only. Fix: an m1
+    line from the riser onto the strip (layout/fogrx_ffe.tcl); `signoff run signoff/fogrx_ffe.toml`: SIGNOFF PASS,
+    the extraction's wiring unchanged at 819.0 fF.
+
 Not drawn: dummy fingers at the row ends (failure 12). The flat pair's A fingers therefore still hold both ends of
 their row. They have the same diffusion as B's fingers but an open side where B's fingers have a neighbour 0.32
 um away. The kit's models see no difference, but poly proximity on the wafer could. Dummies there are the next
