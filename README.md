@@ -22,78 +22,95 @@ Links" (Lee and Choi): the boost is trained by comparing the equaliser's power w
 
 ## Results
 
-Run **H**: `bash .ci/run` on a clean clone of commit 1dd7002 (`make test`: pytest, the layout built, `signoff run
-signoff/fogrx_ffe.toml`, then `signoff run signoff/fogrx.toml`, three corners side by side on 8 cores, the logic's
-flow started first in the background). The whole of CI took **47 minutes wall** (2817 s), over its 30 minutes: the
-logic's flow ran niced and became the tail, and a second signoff run (the release run) shared the machine for its last
-20 minutes. `signoff/fogrx_ffe.toml`: SIGNOFF PASS. `signoff/fogrx.toml`: **SIGNOFF FAIL**, on the three model rows
-below and two faults: `logic_prbs_sync`'s patch no longer applied to the pipelined fogrx_prbs (rewritten in cda9ac6;
-on a clean clone the logic bench then fails 2 of 33 checks), and `vco_band_leg_model` could catch nothing while
-lock_time failed without it. These fixes were not rerun through CI. In run H the model bench's rows (lock, model
-errors, jitter tolerance) were **not measured**: the bench took a characterisation shared with the lane and pdet
-benches, and signoff refuses figures from a bench that never read its own netlist; cc31c80 gives the model bench its
-own characterisation again. The figures beside them are the same bench's own output in run H
-(its command.log), which signoff did not take.
+Run **I**: `bash .ci/run` on a clean clone of commit e4d03cb (`make test`: pytest, the layout built, `signoff run
+signoff/fogrx_ffe.toml`, then `signoff run signoff/fogrx.toml` at tt, ss and ff with `signoff run
+signoff/fogrx_crossings.toml` at ss_cold and ff_hot_lv beside it, the logic's flow started first in the background).
+The whole of CI took **44 minutes wall** (2646 s), over its 30 minutes (pending `ci_wall`). Verdicts:
+`signoff/fogrx_ffe.toml` **SIGNOFF PASS**; `signoff/fogrx.toml` **SIGNOFF OPEN**, 38 of 39 spec items and 4 of 4
+faults passed, the open item `pdet_agrees` at ss and ff; `signoff/fogrx_crossings.toml` **SIGNOFF OPEN**, 11 of 29
+items passed, every failure listed in `signoff/pending` with its figure and cause.
 
-The equaliser is **drawn** (`layout/fogrx_ffe.tcl`): every bench that holds it (eq, lane, model, pdet, pdet_mc)
-simulates its extraction (Magic, capacitance only, parallel fingers merged); every other block is its schematic,
-with the architecture's wire loads. The logic is **routed** by the kit's stock OpenROAD flow (`flow/`). View:
-**extracted** = the lane or bench on the extracted equaliser and the other blocks' schematics; **schematic** = no
-drawn block in that bench; **model** = the real-number model around `rtl/`; **routed** = the logic's routed
-design at the flow's slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty with a 5 % derate. The lane runs on the
-codes the logic found on the model at that corner (`lane.codes_trained` = 1 at every corner). Rows judged at one
-corner (channel, energy, logic, flow) show one figure. **Bold**: missed, on `signoff/pending`.
+Every schematic device carries its junction areas, and every net between cells its wire load from
+`cells/fogrx_wires.spice` (the ring's eight nets inside `cells/fogrx_clkgen.spice`). The equaliser is **drawn**
+(`layout/fogrx_ffe.tcl`): every bench that holds it simulates its extraction (Magic, capacitance only, parallel
+fingers merged); every other block is its schematic. The logic is **routed** by the kit's stock OpenROAD flow
+(`flow/`). The lane runs on the codes the logic found on the model at that corner. At ss_cold the lane and model
+benches stop in their characterisation (the phase detector's check, design review B6), so signoff holds no value
+for their rows there; the ff_hot_lv figures beside them are that bench's own output (its command.log), which
+signoff voids with the ss_cold run. **Bold**: missed, on `signoff/pending`. Rows judged at one corner (channel,
+energy, logic, flow, the mismatch residual) show one figure.
 
-Every row of the specification:
+Every row of the three configurations (locked rows first, then the project's own), figures as signoff recorded
+them in run I:
 
-| row | limit | tt | ss | ff | view |
-|---|---|---|---|---|---|
-| channel loss at 625 MHz, pads excluded | 14.0 to 14.5 dB | 14.24 |  |  | model (channel) |
-| errors, pad to word (bits checked) | 0 (≥ 127) | 0 (140) | 0 (140) | 0 (140) | extracted |
-| eye at the ffe output, height | ≥ 60 mVppd | 149.4 | 159.4 | 124.6 | extracted |
-| eye at the ffe output, width | ≥ 0.5 UI | 0.891 | 0.891 | 0.922 | extracted |
-| latency, pad to the word's first bit at the demux | ≤ 24 UI (stretch ≤ 16, met) | 14.57 | 14.79 | 14.42 | extracted |
-| energy, whole lane with VCO and reference | ≤ 45 pJ/bit at tt | 8.82 |  |  | extracted |
-| model eye height / width against the transistors' | ≤ 20 % | 0.50 / 0.00 | 0.93 / 0.00 | 0.05 / 0.00 | model / extracted |
-| boost at 625 MHz over DC, code 0 / code 7 | ≤ 4 / ≥ 14 dB | -0.85 / 18.35 | -0.80 / 19.10 | -0.75 / 17.15 | extracted |
-| smallest boost step (monotonic) | ≥ 0.3 dB | 2.26 | 2.26 | 2.18 | extracted |
-| ffe supply spread / output CM spread over the codes | ≤ 3 % / ≤ 20 mV | 0.13 / 0.51 | 0.28 / 1.30 | 0.16 / 0.52 | extracted |
-| VCO lowest / highest frequency | ≤ 562.5 / ≥ 687.5 MHz | 429 / 974 | 480 / 1077 | 410 / 900 | schematic |
-| smallest adjacent-band overlap | ≥ 1 % | 7.01 | 8.14 | 6.97 | schematic |
-| lock, reset to lock, worse of ±200 ppm | ≤ 20 µs | **not measured in run H** (see above); 14.588 | 14.588 | 14.588 | model + rtl |
-| model errors after lock | 0 | **not measured in run H**; 0 | 0 | 0 | model + rtl |
-| jitter tolerance at 1 MHz (stretch; 0.015 UI rms random jitter, 1 mV rms noise assumed) | ≥ 0.3 UIpp | **not measured in run H**; 4.8 | 6.4 | 6.4 | model |
-| pdet: codes where the transistors' decision differs from the model's | 0 | 0 | 0 | 0 | extracted |
-| logic bench: failures / checks | 0 / ≥ 12 | 0 / 33 |  |  | rtl around the model |
-| flow: setup / hold slack (worse of slow and fast) | ≥ 0 / ≥ 0 ns | 0.299 / 0.136 |  |  | routed (sky130hd) |
-| flow: DRC errors / electrical violations | 0 / 0 | 0 / 0 |  |  | routed (sky130hd) |
+| row | limit | tt | ss | ff | ss_cold | ff_hot_lv |
+| --- | --- | --- | --- | --- | --- | --- |
+| channel_loss | ≥ 14 and ≤ 14.5 dB | 14.24 |  |  |  |  |
+| boost_code0 | ≤ 4 dB | -0.9163 | -0.8935 | -0.7962 | -1.035 | -0.7163 |
+| boost_code7 | ≥ 14 dB | 18.3 | 19.02 | 17.12 | 18 | 18.27 |
+| boost_monotonic | ≥ 0.3 dB | 2.262 | 2.258 | 2.184 | 2.224 | 2.258 |
+| boost_constant_supply | ≤ 3 % | 0.1321 | 0.2837 | 0.1582 | 0.1097 | 0.3674 |
+| boost_constant_cm | ≤ 20 mV | 0.5124 | 1.301 | 0.5202 | 0.4448 | 1.162 |
+| vco_low | ≤ 562.5 MHz | 414.7 | 466.4 | 391.9 | 332.8 | 508 |
+| vco_high | ≥ 687.5 MHz | 907.1 | 944.4 | 844.5 | 733.1 | 1069 |
+| vco_overlap | ≥ 1 % | 6.516 | 7.576 | 6.495 | 3.573 | 10.75 |
+| lane_bits | ≥ 127 bits | 140 | 140 | 140 | stops (alex) | 140 |
+| lane_errors | ≤ 0 bits | 0 | 0 | 0 | stops (alex) | **1** |
+| lane_errors_tt | ≤ 0 bits | 0 |  |  |  |  |
+| eye_height | ≥ 60 mVppd | 149.5 | 157.8 | 124.5 | stops (alex) | **8.40** |
+| eye_width | ≥ 0.5 UI | 0.891 | 0.891 | 0.906 | stops (alex) | **0.266** |
+| latency | ≤ 24 UI | 14.59 | 14.79 | 14.44 | stops (alex) | 14.74 |
+| latency_16ui | ≤ 16 UI | 14.59 | 14.79 | 14.44 | stops (alex) | 14.74 |
+| energy | ≤ 45 pJ/bit | 9.621 |  |  |  |  |
+| model_eye_height | ≤ 20 % | 0.66 | 0.91 | 0.17 | stops (alex) | 5.60 |
+| model_eye_width | ≤ 20 % | 0 | 0 | 1.72 | stops (alex) | 0 |
+| pdet_agrees | ≤ 0 codes | 0 | **1** | **1** | **1** | **1** |
+| lock_time | ≤ 20 us | 14.59 | 14.59 | 14.59 | stops (alex) | **no lock** |
+| model_errors | ≤ 0 bits | 0 | 0 | 0 | stops (alex) | **5412** |
+| jtol | ≥ 0.3 UIpp | 4.8 | 4.8 | 4.8 | not run | not run |
+| logic_failures | ≤ 0 checks | 0 |  |  |  |  |
+| logic_checks | ≥ 12 checks | 33 |  |  |  |  |
+| flow_setup | ≥ 0 ns | 0.2989 |  |  |  |  |
+| flow_hold | ≥ 0 ns | 0.1364 |  |  |  |  |
+| flow_drc | ≤ 0 errors | 0 |  |  |  |  |
+| flow_electrical | ≤ 0 violations | 0 |  |  |  |  |
+| edge_pairing | ≤ 0 bits | 0 | 0 | 0 | stops (alex) | 0 |
+| ffe_compression | ≤ 1 dB | 0.5109 | 0.4966 | 0.5014 | 0.6041 | 0.4083 |
+| vco_startup | ≤ 200 ns | 144.3 | 151 | 135.8 | 181.2 | 128.8 |
+| vco_leaves_stuck_state | ≥ 1 1 = yes | 1 | 1 | 1 | 1 | 1 |
+| kp_up | ≥ 1.8 and ≤ 2.4 % | 2.053 | 1.939 | 2.039 | **1.56** | **2.464** |
+| kp_dn | ≥ 1.8 and ≤ 2.4 % | 1.999 | 1.891 | 1.979 | **1.607** | 2.376 |
+| replay_vote_sign | ≤ 0 words | 0 | 0 | 0 | stops (alex) | 0 |
+| replay_prbs | ≤ 0 bits | 0 | 0 | 0 | stops (alex) | **3** |
+| lane_codes_trained | ≥ 1 1 = yes | 1 | 1 | 1 | stops (alex) | 1 |
+| start_phase | ≤ 0.25 UI | 0.02 | 0.033 | 0.009 | stops (alex) | 0.052 |
+| f_residual | ≥ -0.1 and ≤ 0.1 % | -0.012 | 0.088 | -0.003 | stops (alex) | -0.011 |
+| pdet_resid | ≤ 0.333 of a step | 0.0205 |  |  |  |  |
 
-The project's own rows (design reviews and the architecture's budgets):
 
-| row | limit | tt | ss | ff | view |
-|---|---|---|---|---|---|
-| ffe compression at 625 MHz and 800 mVppd, worst code | ≤ 1 dB | 0.51 | 0.49 | 0.50 | extracted |
-| boost of the block alone, code 0 / code 7 (`signoff/fogrx_ffe.toml`) | ≤ 4 / ≥ 14 dB | 0.29 / 19.30 | 0.68 / 20.37 | 0.08 / 17.83 | extracted |
-| fogrx_ffe: DRC (Magic full rules, KLayout deck), LVS, area, wiring | clean | 0 / 0 errors, 66 devices matched, 65.3 × 111.0 µm = 7249 µm², 799.4 fF | | | drawn |
-| ring start-up from a supply ramp, no `.ic`, 5 runs / leaves the first cut's stuck state | ≤ 200 ns / yes | 148.7 / yes | 158.4 / yes | 134.3 / yes | schematic |
-| Kp up / down | 1.8 to 2.4 % | 2.19 / 2.08 | 2.11 / 2.05 | 2.40 / 2.34 | schematic |
-| edge samples paired wrongly / replayed vote-sign errors / replayed checker errors | 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | extracted + rtl |
-| start phase / ring's residual on the model's codes | ≤ 0.25 UI / ±0.1 % | 0.029 / 0.015 | 0.047 / 0.084 | 0.082 / −0.048 | extracted |
-| lane runs on the logic's trained codes | yes | yes | yes | yes | extracted + model |
-| pdet residual after the trim over the step near the trained code, 8 seeds | ≤ 0.333 | 0.020 to 0.060 | | | extracted, mismatch |
-| ck0's phase spread in lock (architecture's CDR budget) | ≤ 0.15 UIpp | **0.204** | **0.195** | **0.209** | extracted (pending `cdr_dither`, out of reach) |
-| limiter output swing (architecture's interface) | 300 to 450 mVppd | **171** | **190** | **146** | extracted (pending `la_swing_below_plan`) |
+**Drawn against schematic** (the equaliser; design notes, "fogrx_ffe layout"). Every matched half is drawn with
+identical surroundings (one finger or one DAC unit a diffusion, design review B3): the offset that the kit's stress
+parameters give the drawn pairs at the trained codes 3 / 4 fell from -14.0 / -12.6 mV to 0.000 mV at tt, ss and ff
+(`make ffe-stress`, `CORNER=X python3 benches/ffe_stress.py` on the drawings before and after commit 645093e). The
+drawing, 68.6 × 111.0 µm, adds 819.0 fF of wiring and costs 0.1 to 0.5 dB of boost at code 7: 18.30 / 19.02 / 17.12 dB
+extracted (run I) against 18.57 / 19.47 / 17.20 dB on the schematic (`CORNER=X python3 benches/eq.py` on the cells
+of d604ce1).
 
-**Drawn against schematic** (the equaliser; design notes, "fogrx_ffe layout"). The drawing adds 799.4 fF of wiring
-(signoff's `fogrx_ffe.wiring_fF`) and costs 0.1 to 0.5 dB of boost at code 7: eq bench 18.35 / 19.10 / 17.15 dB
-extracted against 18.67 / 19.62 / 17.26 dB on the schematic (`signoff sim signoff/fogrx.toml eq --corner X`, with
-and without `--schematic`). The eye at ss: 159.4 mVppd / 0.891 UI on the extraction (run F) against
-168.3 mVppd / 0.906 UI on the schematic (`CORNER=ss python3 benches/lane.py` on commit 66fe4fe).
+**Junction areas and wire loads** (design review B1, B2; design notes, "fogrx_vco and fogrx_ckbuf", third cut). With
+the plan's 10 fF on each ring net and junction areas on every device, the old ring ran 264 to 600 MHz at tt, so
+625 MHz was out of reach (`SIGNOFF_DIR=<run> CORNER=tt python3 benches/vco.py` on commit d88a92f); before them it
+ran 429 to 974 / 480 to 1077 / 410 to 900 MHz at tt / ss / ff (run H: `bash .ci/run` on a clean clone of 1dd7002, before
+this work). The re-centred ring (twice the node current a
+unit of the control current, equal loads on every ring net) runs 415 to 907 / 466 to 944 / 392 to 845 MHz, and 333 to
+733 / 508 to 1069 MHz at ss_cold / ff_hot_lv (run I). The lane against run H at tt / ss / ff: 0 / 0 / 0 errors in 140
+bits both; eye 149.5 / 157.8 / 124.5 mVppd against 149.4 / 159.4 / 124.6, 0.891 / 0.891 / 0.906 UI against 0.891 /
+0.891 / 0.922; latency 14.59 / 14.79 / 14.44 UI against 14.57 / 14.79 / 14.42; energy 9.62 against 8.82 pJ/bit at tt
+(the ring's doubled current); trained boost 4 / 3 / 4 in both.
 
 **The logic, routed** (`python3 flow/flow.py`, design notes "The logic's flow"): setup slack +0.299 ns (slow corner;
 fast +2.542), hold +0.136 ns (fast; slow +0.306), DRC 0 (router 0, KLayout sky130A_mr.drc 0), electrical violations 0;
 **4,055 cells, 40,911 µm² of cells in a 300.3 µm square die** (90,207 µm²); 896 s wall and 3,231 CPU-s on 8 cores
-(`python3 flow/flow.py --cores 8`, run H's figures equal). Slow and fast Liberty ss_100C_1v60 and ff_n40C_1v95 bracket
+(`python3 flow/flow.py --cores 8`; run I's figures equal). Slow and fast Liberty ss_100C_1v60 and ff_n40C_1v95 bracket
 the lane's ss and ff (the kit has none at 1.71 V, 125 °C or 1.89 V, −40 °C). The words' input delays come from the
 lane's measured word timing (4.71 / 5.01 ns after wclk at the pin, review R7); pcmp_q is a two-cycle path. The flow's
 own `make lvs` fails on sky130hd as installed (its KLayout deck cannot read a resistor of the cells' CDL), so the
@@ -116,7 +133,7 @@ sits at a rail; on the model the lane holds lock with 0 errors from 27 °C to 12
 through ±30 mV steps, at the tt, ss and ff characterisations and at the worst measured drift (design notes, the
 logic, "Band tracking"; `python3 model/train.py --params FILE --drift`). A hop on transistors is not simulated.
 
-CPU seconds a bench in run H (each bench prints `cpu_s`; the machine at load 9 to 13): lane 946 / 891 / 1094 (tt / ss / ff), pdet 561 / 555 / 597, vco_start 843 / 513 / 580, vco 169 / 182 / 195, eq 29 to 30, logic 82 to 85, pdet_mc 181 to 234 a seed, the flow 2,646 (3 cores, in the background).
+CPU seconds a bench in run I (each bench prints `cpu_s`; tt / ss / ff, then ss_cold / ff_hot_lv): lane 1063 / 973 / 1191, - / 980; pdet 639 / 602 / 622, 664 / 450; vco_start 631 / 537 / 642, 597 / 481; vco 215 / 204 / 242, 203 / 194; model 197 / 196 / 216, - / 208; eq 32 to 37; pdet_mc 146 to 158 a seed; logic 66 to 75; the flow 2452 (3 cores, in the background).
 
 Datasheet: `docs/datasheet.md` (`make datasheet`): every row with its limit and figure at each corner, the pin
 list, supply current and energy, areas. Plots: eye `docs/plots/eye_tt.png`, training trace
@@ -157,26 +174,26 @@ channel_length_m = 1.72
 
 **`make lane CORNER=ss`**: characterises the blocks at the corner, trains `rtl/` on the model, then runs 2^7-1 PRBS
 from the transmitter through the channel and pads into the transistor lane on the codes the logic found
-(run H's lane bench at ss, the same command under signoff on the extracted equaliser, selected lines; `make lane` outside signoff runs the schematics, and each ngspice run prints a `#` line on stderr):
+(run I's lane bench at ss, the same command under signoff on the extracted equaliser, selected lines; `make lane` outside signoff runs the schematics, and each ngspice run prints a `#` line on stderr):
 
 ```
 train_lock_time_us = 14.588
 boost_code = 3
-band = 3
-icode = 108
+band = 4
+icode = 86
 trim = 16
-f_residual_pct = 0.084
-start_phase_ui = 0.047
+f_residual_pct = 0.088
+start_phase_ui = 0.033
 bits_checked = 140
 errors = 0
-eye_height_mv = 159.39
+eye_height_mv = 157.79
 eye_width_ui = 0.891
-latency_ui = 14.792
-energy_pj_per_bit = 8.179
-idd_ma = 5.979
-model_eye_height_err_pct = 0.93
+latency_ui = 14.786
+energy_pj_per_bit = 8.876
+idd_ma = 6.488
+model_eye_height_err_pct = 0.91
 replay_prbs_errors = 0
-cpu_s = 890.5
+cpu_s = 972.6
 ```
 
 **`make train`**: characterises every block at the corner, closes `rtl/` around the real-number model at +200 and
@@ -199,28 +216,21 @@ eye_width_ui_p200 = 0.875
 ```
 
 **`make layout`**: draws fogrx_ffe in Magic from the kit's device generators, Magic's full DRC and the kit's KLayout
-deck, netgen LVS, the extraction, then the eq bench and the lane on it (`CORNER=ss make layout` on a clean clone of
-1f0e8af, 709 s wall; the equaliser's files are unchanged since):
+deck, netgen LVS, the extraction, then the eq bench and the lane on it. `make layout LAYOUT=check` (the same
+build without the benches, as CI runs it) printed on e4d03cb:
 
 ```
 drawn: build/layout/fogrx_ffe.gds
 Magic DRC (full rules): 0 errors
 KLayout DRC (sky130A_mr.drc): 0 errors
 LVS (netgen against cells/fogrx_ffe.spice): circuits match uniquely
-extracted: build/extracted/fogrx_ffe.spice, wiring capacitance 799.4 fF
+extracted: build/extracted/fogrx_ffe.spice, wiring capacitance 819.0 fF
 merged: build/extracted/fogrx_ffe_merged.spice, 213 MOS fingers as 39 devices
 signoff accepts build/extracted/fogrx_ffe_merged.spice as the extraction of fogrx_ffe
-eq bench on the extraction, ss:
-row boost_code0, met on the schematic: -0.7985 dB (at most 4) at ss
-row boost_code7, met on the schematic: 19.1 dB (at least 14) at ss
-...
-lane bench on the extraction, ss:
-row lane_errors, met on the schematic: 0 bits (at most 0) at ss
-row eye_height, met on the schematic: 159.39 mVppd (at least 60) at ss
-row eye_width, met on the schematic: 0.891 UI (at least 0.5) at ss
-row latency, met on the schematic: 14.792 UI (at most 24) at ss
-...
 ```
+
+The whole `make layout` then prints each bench's rows as `signoff sim` gives them (`row boost_code7, met on the
+schematic: ...`); it was not rerun on the redrawn equaliser, whose eq and lane rows are run I's (Results).
 
 (`signoff sim` says "on the schematic" for any command bench; these benches ran on the extraction it accepted.)
 
