@@ -208,7 +208,7 @@ The architecture's per-block current budgets are plans, not measurements, and ar
 
 ## The run against these sources
 
-- Files of cells, benches, model, rtl, tb, layout, flow, signoff, tests changed since the run's commit e4d03cb (`git diff e4d03cb HEAD` where this page was written): none.
+- Files of cells, benches, model, rtl, tb, layout, flow, signoff, tests changed since the run's commit e4d03cb (`git diff e4d03cb HEAD` where this page was written): signoff/pending.
 - Build outputs the fogrx run read (built in its clone, not committed): build/extracted/fogrx_ffe_merged.spice, build/layout/fogrx_ffe.gds.
 - Build outputs the fogrx_ffe run read (built in its clone, not committed): build/extracted/fogrx_ffe_merged.spice, build/layout/fogrx_ffe.gds.
 - Build outputs the fogrx_crossings run read (built in its clone, not committed): build/extracted/fogrx_ffe_merged.spice, build/layout/fogrx_ffe.gds.
@@ -217,7 +217,7 @@ The architecture's per-block current budgets are plans, not measurements, and ar
 
 signoff/pending as it stands (each key, then its reason):
 
-- `lane_cost` out of reach (architecture, Cost: the transistor lane costs about a CPU second a simulated UI; design review L5, whose ask, CI within 30 minutes, is met): best 540 / 460 / 749 CPU-s for the lane's 197-UI transient at tt / ss / ff, 2.7 / 2.3 / 3.8 CPU-s a UI (whole bench 849 / 745 / 999 CPU-s; run F: bash .ci/run on a clean clone of d12f314; 560 / 492 / 752 and 946 / 891 / 1094 in run H on 1dd7002, the machine more loaded). Attempts (design notes, 'The lane and its bench' and the blocks' cost cuts): 1) a 20 ps maximum step and one transient a corner from the trained state, KLU (first cut 1328 / 1435 / 1816 CPU-s a corner); 2) clocked-CMOS cuts of the four demuxes, div5 and alex (188, 84, 230 transistors to 130, 54, 130); 3) the front end's settling run on the samplers' input capacitance, the channel by overlap-add, the codes' characterisation 45 % cheaper. Why: about 1,150 kit transistors at the 20 ps step the samplers' and demuxes' edges need; a CPU second a UI needs about a third of either
+- `lane_cost` out of reach (architecture, Cost: the transistor lane costs about a CPU second a simulated UI; design review L5): run I (bash .ci/run on a clean clone of e4d03cb) 656 / 551 / 837 CPU-s for the transient at tt / ss / ff, 3.3 / 2.8 / 4.2 CPU-s a UI, whole bench 1063 / 973 / 1191 CPU-s, with the re-centred ring's eleven dummy buffers and the junction areas; best 540 / 460 / 749 CPU-s for the lane's 197-UI transient at tt / ss / ff, 2.7 / 2.3 / 3.8 CPU-s a UI (whole bench 849 / 745 / 999 CPU-s; run F: bash .ci/run on a clean clone of d12f314; 560 / 492 / 752 and 946 / 891 / 1094 in run H on 1dd7002, the machine more loaded). Attempts (design notes, 'The lane and its bench' and the blocks' cost cuts): 1) a 20 ps maximum step and one transient a corner from the trained state, KLU (first cut 1328 / 1435 / 1816 CPU-s a corner); 2) clocked-CMOS cuts of the four demuxes, div5 and alex (188, 84, 230 transistors to 130, 54, 130); 3) the front end's settling run on the samplers' input capacitance, the channel by overlap-add, the codes' characterisation 45 % cheaper. Why: about 1,150 kit transistors at the 20 ps step the samplers' and demuxes' edges need; a CPU second a UI needs about a third of either
 - `vco_kp_crossed` out of reach with this ring (design review L3; the crossings' rows are fogrx_crossings:spec:kp_up and kp_dn): Kp is 1.89 to 2.05 % at tt, ss and ff but 1.56 / 1.61 % (up / dn) at ss_cold and 2.46 / 2.38 % at ff_hot_lv (vco bench on the third cut, SIGNOFF_DIR=<run> CORNER=<c> python3 benches/vco.py on commit 1dfafe3; 1.31 / 1.25 and 3.35 / 3.21 % on the second cut). Attempts (design notes 'fogrx_vco and fogrx_ckbuf', second cut failures 1 and 2, third cut failure 5): 1) per-node Kp fingers beside each starving source (0.77 % at tt); 2) legs on the sinks ns only (0.03 %); 3) starving device at the output, switch at the rail (1.1 / 1.75 % and slower); 4) starving devices 2 and 4 times smaller; 5) the legs and their reference cascoded alike (kept: a leg is I_sum/55.2 / 45.8 / 39.7 at ss_cold / tt / ff_hot_lv against /76 / 46 / 31 before). Why: the step is a fixed fraction of a copy of I_sum, and the copy XPK, whose drain sits at nk and not at ps, carries 0.90 to 1.22 of I_sum over the five corners; the ring's own exponent in I_sum is 0.92 to 0.99. Left: XPK's drain held at ps's level (a third mirror stage), not built
 - `vco_integral_span` out of reach with one DAC scale (architecture, fogrx_vco: span >= 12 % of 625 MHz in every band, LSB 0.045 to 0.06 %): smallest span 11.11 / 10.60 / 10.68 % at tt / ss / ff on the third cut (vco bench icode_span_min_pct, SIGNOFF_DIR=<run> CORNER=<c> python3 benches/vco.py on commit 1dfafe3), LSB at the 625 MHz point 0.049 to 0.052 %; best recorded 11.98 / 13.87 / 11.38 % on the second cut before the parasitics (run F). Attempts (design notes 'fogrx_vco and fogrx_ckbuf', failure 3): 1) a fixed LSB current from ib (ss / ff span ratio 1.44); 2) an LSB proportional to I_sum (worst ratio over bands and corners 1.30, ff band 0 16.0 % at D = 137); 3) the mix kept, 2.5 uA fixed plus I_sum/13 (ratio 1.32). Why: the window allows a span ratio of 1.28 over the corners; span >= 12 % everywhere puts ss's LSB at 0.062 %. The third cut doubles the ring's current per I_sum and leaves the DACs as they were (rtl/fogrx_cdr.sv's band-step law), so the span fell with the ring's lower f per I_sum at the top bands; the ring's drift is tracked by band steps (design review L4), which the span was to cover
 - `ffe_output_offset` open, not out of reach (the plan has no budget for the equaliser's own offset: the 5 mV 3-sigma row is the sampler's, met): the ffe's output offset under the kit's mismatch is 9.19 / 8.79 mV rms at codes 0 / 7 (tt, 32 draws a code; docs/attempts/ffe_output_offset), 27.6 mV of the about 30 mV 3-sigma of threshold error that the eye tolerates at 0.6 UI. Attempts (docs/attempts/ffe_output_offset-1..3, scratch cells at tt): 1) flat pair and loads at 4x area: 4.73 / 7.72 mV rms; 2) the boost sub-pairs at 4x too: 4.51 / 4.36 mV rms, the pad capacitance 134 to 275 fF; 3) a 5-bit output trim: 0.47 / 0.40 mV rms after an ideal search, eq rows unchanged. Not built: the trim needs five bits on the drawn fogrx_ffe and a search in the logic (its detector, rising against falling edge samples, resolves 2 mV in the model); the lane meets its errors and eye rows without it
