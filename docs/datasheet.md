@@ -244,4 +244,4 @@ signoff/pending as it stands (each key, then its reason):
 - `fogrx_crossings:spec:kp_dn` 1.607 % at ss_cold against 1.8 to 2.4 % (ff_hot_lv 2.376 %, met) (vco bench, run I: bash .ci/run on a clean clone of e4d03cb, signoff run signoff/fogrx_crossings.toml; out of reach with this ring, row vco_kp_crossed)
 - `stretch_crossings` stretch rows not measured at the crossings (signoff/fogrx_crossings.toml): jtol at ss_cold (the model bench stops in the alex characterisation, design review B6) and at ff_hot_lv (training holds boost code 0 and the model never locks, so the bench leaves jitter tolerance out, B4); latency_16ui at ss_cold (the lane bench stops there), 14.744 UI at ff_hot_lv (run I: bash .ci/run on a clean clone of e4d03cb, signoff run signoff/fogrx_crossings.toml)
 - `la_bandwidth_below_plan` open, not out of reach (architecture, fogrx_la: >= 1.5 GHz a stage): with junction areas on its devices (design review B1) the limiter's stage 1 reaches 1.834 / 1.482 / 2.273 GHz at tt / ss / ff (1.547 GHz at ss before them; CORNER=<c> python3 benches/check_la.py on commit d604ce1's cells; 1.506 at ss_cold). Attempt 1 (design notes, 'The front end after the parasitics', failure 4): stage 2's pair at 18/0.17 with its loads at l = 5.9 gives 1.64 GHz at ss and 1.97 at tt for 0.1 to 0.36 dB of gain, but moved the model's boost decision at tt by more than its 0.08 mV margin, so the pdet bench disagreed at one code; withdrawn. The lane meets its eye and error rows at tt, ss and ff without it
-- `fogrx:spec:pdet_agrees` open (the locked row, not met since the junction areas): 1 disagreement at ss and 1 at ff, 0 at tt (run I: bash .ci/run on a clean clone of e4d03cb, and signoff sim signoff/fogrx.toml pdet --corner X on 4106842; the same at ss_cold and ff_hot_lv). At ff the model holds code 4 with a margin of +2.91 mV, the transistors' hold difference there is +0.04 mV and their comparator steps on; at ss the model holds code 3 at +0.64 mV, the transistors read -0.09 mV. The model reads the equaliser's power above the limiter's 0 to 3.5 mV more than the transistors, growing with the code (ff: code 2 -6.15 / -6.15 mV, code 3 -1.16 / -3.66, code 4 +2.91 / +0.04, code 5 +6.54 / +3.02, model / transistors), and the model's comparison has no residual (design review B13). Attempts (design notes, 'The front end after the parasitics' and the lead's runs): 1) the squarer's and limiter's input common mode from the equaliser's measured output CM in the characterisation (model margins moved by 0.01 mV); 2) the squarer's bandwidth measured: its gain is 1.0 % lower at 625 MHz and 3.5 % at 1.25 GHz than at 156 MHz, too little; the pads' response does not depend on the boost code (code 0 against 7: 0.02 mV); 3) the equaliser's first drawing extracted in place of the redrawn one: the same disagreement (+0.06 mV at code 4, ff); on the equaliser's schematic the transistors read +0.53 mV at code 4 and agree. Left: the model's comparison error characterised at the corner (B13, the logic issue's part 3), or a comparison with more than a millivolt between adjacent codes near the trained one
+- `fogrx:spec:pdet_agrees` open (the locked row, not met since the junction areas): 1 disagreement at ss and 1 at ff, 0 at tt (run I: bash .ci/run on a clean clone of e4d03cb, and signoff sim signoff/fogrx.toml pdet --corner X on 4106842; the same at ss_cold and ff_hot_lv). At ff the model holds code 4 with a margin of +2.91 mV, the transistors' hold difference there is +0.04 mV and their comparator steps on; at ss the model holds code 3 at +0.64 mV, the transistors read -0.09 mV. The model reads the equaliser's power above the limiter's 0 to 3.5 mV more than the transistors, growing with the code (ff: code 2 -6.15 / -6.15 mV, code 3 -1.16 / -3.66, code 4 +2.91 / +0.04, code 5 +6.54 / +3.02, model / transistors), and the model's comparison has no residual (design review B13). The difference is on the limiter's side: from code 2 to 5 at ff the limiter's power rises 1.5 mV on transistors and falls 1.6 mV in the model (its swing follows the bottom detector's long-run level down with the equaliser's DC gain), while the equaliser's power rises 10.6 and 11.1 mV (run I, the pdet bench's holds and the model's pwr file). Attempts (design notes, 'The front end after the parasitics' and the lead's runs): 1) the squarer's and limiter's input common mode from the equaliser's measured output CM in the characterisation (model margins moved by 0.01 mV); 2) the squarer's bandwidth measured: its gain is 1.0 % lower at 625 MHz and 3.5 % at 1.25 GHz than at 156 MHz, too little; the pads' response does not depend on the boost code (code 0 against 7: 0.02 mV); 3) the equaliser's first drawing extracted in place of the redrawn one: the same disagreement (+0.06 mV at code 4, ff); on the equaliser's schematic the transistors read +0.53 mV at code 4 and agree. Left: the model's comparison error characterised at the corner (B13, the logic issue's part 3), or a comparison with more than a millivolt between adjacent codes near the trained one

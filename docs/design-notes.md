@@ -1047,6 +1047,13 @@ transistors sit within 0.1 mV of their threshold, where their comparator steps o
    change) gave the same disagreement at ff (+0.06 mV at code 4). The equaliser's schematic agrees at ff (+0.53 mV
    at code 4, `signoff sim ... pdet --corner ff --schematic`).
 
+Where the difference lies (run I, the pdet bench at ff: the transistors' holds over their pedestals against the
+model's holds, fogrx_model_fe's pwr file in the bench's model folder): from code 2 to code 5 the equaliser's power
+rises 10.6 mV on transistors (33.5 to 44.1) and 11.1 mV in the model (30.1 to 41.2), but the limiter's power rises
+1.5 mV on transistors (38.4 to 39.8) and falls 1.6 mV in the model (36.5 to 34.9). The model's limiter swing follows
+the bottom detector's long-run level down as the equaliser's DC gain falls with the code; the transistors' limiter
+power does not. The limiter's swing loop and the bottom detector on boosted data are where the model is to be mended.
+
 Open (signoff/pending, `fogrx:spec:pdet_agrees`): the model's comparison carries no error term (design review
 B13); the row needs the model's comparison error characterised at the corner, or a comparison whose adjacent-code
 margin near the trained code is well above a millivolt.
