@@ -66,7 +66,6 @@ import train  # noqa: E402  (model/train.py: the Verilator build)
 IVERILOG = os.environ.get("IVERILOG", "iverilog")
 VVP = os.environ.get("VVP", "vvp")
 YOSYS = os.environ.get("YOSYS", "yosys")
-MODEL = ["pkg", "tx", "channel", "ffe", "bdet", "la", "pcmp", "fe", "sa", "vco", "alex", "demux", "div5", "top"]
 LANE = ROOT / "tests" / "cases" / "model_params_tt.txt"
 LIB = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib/" \
     "sky130_fd_sc_hd__tt_025C_1v80.lib"
@@ -232,7 +231,7 @@ def make_lanes(wd, base):
 # ---------------------------------------------------------------- builds
 def build_verilator(wd):
     """The one Verilator build of the run (model/train.py's verilate: its compiler settings and their cost)."""
-    src = [ROOT / "model" / f"fogrx_model_{m}.sv" for m in MODEL] + rtl_sources() + [ROOT / "tb" / "fogrx_logic_tb.sv"]
+    src = [ROOT / "model" / f"{m}.sv" for m in train.MODEL] + rtl_sources() + [ROOT / "tb" / "fogrx_logic_tb.sv"]
     return train.verilate(wd / "obj_tb", "fogrx_logic_tb", src, "tb", "logic")
 
 
