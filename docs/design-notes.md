@@ -1054,9 +1054,22 @@ rises 10.6 mV on transistors (33.5 to 44.1) and 11.1 mV in the model (30.1 to 41
 the bottom detector's long-run level down as the equaliser's DC gain falls with the code; the transistors' limiter
 power does not. The limiter's swing loop and the bottom detector on boosted data are where the model is to be mended.
 
-Open (signoff/pending, `fogrx:spec:pdet_agrees`): the model's comparison carries no error term (design review
-B13); the row needs the model's comparison error characterised at the corner, or a comparison whose adjacent-code
-margin near the trained code is well above a millivolt.
+**The error split into its parts** (attempt 4, docs/attempts/pdet_agrees.md; `python3
+docs/attempts/scripts/pdet_decompose.py` on run I's pdet folders). The model's comparison equations evaluated on
+the transistors' own equaliser and limiter outputs land within 0.05 to 0.5 mV of the transistors' holds (1.1 mV at
+one code); the model's limiter equations, run on the transistors' equaliser output, add 2 to 4.5 mV at codes 3 to 5;
+the model's channel and equaliser 0.3 to 0.6 mV. The model's swing loop passes the detectors' ripple with the PRBS7
+pattern (a 9.5 ns pole behind readings that ripple 14 to 26 mV peak to peak at ff), so its swing moves up to 39 mV
+within a window at code 0, while the transistors' limiter holds its amplitude and overshoots at each transition.
+Reading the limiter's own copy at its hold, and modelling both detectors as weak-inversion max followers (reading
+nVt ln cosh(G x / nVt), G 0.91 and nVt 38 mV at ff from vsw against a square wave's amplitude), reshaped the errors
+and did not reduce them.
+
+Open (signoff/pending, `fogrx:spec:pdet_agrees`), out of reach at ss and ff on this design: at the model's trained
+code the transistors sit at −0.09 mV (ss) and +0.04 mV (ff, their comparator deciding 0), and the comparison's
+equations on those very waveforms read +0.04 and +0.21 mV; the bench's own hold difference moves 0.35 mV with its
+step. The limiter's swing equations are left to the training issue, whose boost decision at ff_hot_lv rests on the
+same swing.
 
 ## The cells' design accounts (moved from the cell headers)
 

@@ -9,3 +9,6 @@ be re-made. Layout they expect (build/ is not committed):
   `build/attempts/lane_ff`, `build/attempts/lane_ff_kp18` and `build/attempts/lane_ff_kp12`; acq.py runs from
   `build/attempts/cdr`.
 Commands and corners are in each attempt's record.
+
+`pdet_decompose.py` (pdet_agrees, attempt 4) runs from anywhere on the tree as it is, on pdet bench folders of a
+finished run (pdet.raw is kept in each).
