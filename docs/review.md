@@ -56,7 +56,7 @@ Results). Findings B4 to B15 belong to the training and the logic and documents 
 
 | id | severity | finding | fix, and the test or run that covers it | status |
 |---|---|---|---|---|
-| B1 | blocks rows | 8 of 13 leaf cells carry no junction areas | ad, as, pd, ps on every MOS of every schematic cell from its width and fingers (0.29 um strips; commit b056c4b), the equaliser's as drawn; its extraction carries Magic's own; the ring re-centred (B2); run I: every row of fogrx met at tt, ss and ff but pdet_agrees at ss and ff (1 disagreement each: the model reads the equaliser's power up to 3.5 mV above the transistors', which now sit within 0.1 mV of their threshold at the trained code; design notes, the boost decision on the extracted equaliser) | in part: pdet_agrees pending (`fogrx:spec:pdet_agrees`), the model's comparison error (B13) |
+| B1 | blocks rows | 8 of 13 leaf cells carry no junction areas | ad, as, pd, ps on every MOS of every schematic cell from its width and fingers (0.29 um strips; commit b056c4b), the equaliser's as drawn; its extraction carries Magic's own; the ring re-centred (B2); run I: every row of fogrx met at tt, ss and ff but pdet_agrees at ss and ff (1 disagreement each: the model reads the equaliser's power up to 3.5 mV above the transistors', which now sit within 0.1 mV of their threshold at the trained code; design notes, the boost decision on the extracted equaliser) | in part: pdet_agrees out of reach at ss and ff on this design and listed (`fogrx:spec:pdet_agrees`; docs/attempts/pdet_agrees.md: the transistors' own margin at the trained code is -0.09 / +0.04 mV, inside the comparison model's error on the same waveforms; the same in run J, `bash .ci/run` on a clean clone of e67aa1d) |
 | B2 | blocks a row | the ring's eight nets carry none of the plan's wire load | the wire loads in one file (cells/fogrx_wires.spice) that the top and every deck take; the ring and its buffers one level (cells/fogrx_clkgen.spice) with 10 fF on each ring net, used by the lane, vco, vco_start benches and the characterisation; with the loads the old ring ran 264 to 600 MHz at tt (625 out of reach); re-centred (node current 2x a unit of I_sum): bands 415-907 / 466-944 / 392-845 / 333-733 / 508-1069 MHz at tt / ss / ff / ss_cold / ff_hot_lv, start-up 144 / 151 / 136 / 181 / 129 ns (vco and vco_start benches, the ring's runs; the same rows in run I) | answered on the loaded schematic; extracted wiring when the clock generator is drawn |
 | B3 | costs margin | the drawn flat pair has unequal surroundings | one finger (flat pair) or one DAC unit a diffusion, the boost row's ends shared by XM32 and XM42; stress offset at codes 3 / 4 from -14.0 / -12.6 mV to 0.000 at tt, ss and ff, the DAC's worst unit from -2.1 % to -0.04 % (`make ffe-stress`); DRC, LVS clean, 68.6 x 111.0 um | answered; no dummy fingers at the row ends (Magic's junction on a shorted dummy stops the finger merge; design notes, fogrx_ffe layout, failure 12) |
 | B4 | blocks rows | training holds boost code 0 at two crossed corners | the crossings' configuration (signoff/fogrx_crossings.toml) judges every corner-dependent row at ss_cold and ff_hot_lv, what fails listed under fogrx_crossings: keys | open: the training issue |
