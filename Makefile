@@ -9,11 +9,17 @@ ifneq ($(words $(CORNER)) $(filter $(CORNER),$(CORNER_NAMES)),1 $(CORNER))
 $(error CORNER=$(CORNER) is not a corner: allowed are $(CORNER_NAMES))
 endif
 
+# CHANNEL=FILE on budget, train and lane: a Touchstone channel (a 4-port, ports 1 and 3 in and 2 and 4 out, or a
+# differential 2-port) in place of the stripline, fitted into the run's folder by model/budget.py, which also stops
+# on a file it cannot use. The fit's least squares run on one BLAS thread, the project's one thread a run.
+CHANNEL_RUN = $(if $(CHANNEL),FOGRX_CHANNEL=$(abspath $(CHANNEL)) OPENBLAS_NUM_THREADS=1 )
+
 .PHONY: help budget lane lane-behav eq vco vco-start checks test kat signoff pending plots clean train logic model pdet pdet-mc layout ffe-stress flow sweeps datasheet
 
 help:
 	@echo "make budget              channel loss at 625 MHz, boost needed, eye estimate"
 	@echo "make lane [CORNER=ss]    2^7-1 PRBS pad to word on transistors (tt by default)"
+	@echo "  budget, train, lane CHANNEL=FILE: a Touchstone channel (.s4p: 1,3 in, 2,4 out; or a differential .s2p)"
 	@echo "make lane-behav          the same deck on behavioural stand-ins (bench and measurement check)"
 	@echo "make eq | make vco       the equaliser and VCO benches at CORNER (make vco-start: the ring's start-up runs)"
 	@echo "make train [CORNER=ss]   characterise, train the logic on the model at +-200 ppm, plot the trace"
@@ -29,10 +35,10 @@ help:
 	@echo "make test                known-answer tests, the layout built, signoff run on each configuration, the pending list"
 
 budget:
-	$(PYTHON) model/budget.py
+	$(CHANNEL_RUN)$(PYTHON) model/budget.py
 
 lane:
-	$(PYTHON) benches/lane.py
+	$(CHANNEL_RUN)$(PYTHON) benches/lane.py
 
 lane-behav:
 	$(PYTHON) benches/lane.py --behavioural
@@ -50,7 +56,7 @@ logic:
 	$(PYTHON) benches/logic.py
 
 train:
-	$(PYTHON) model/train.py
+	$(CHANNEL_RUN)$(PYTHON) model/train.py
 
 model:
 	$(PYTHON) benches/model.py

@@ -47,6 +47,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import spice      # noqa: E402
 import measure    # noqa: E402
+import budget     # noqa: E402  (the channel the decks include: model/channel.spice or CHANNEL's fit)
 
 ROOT = spice.ROOT
 UI = 800e-12
@@ -255,7 +256,7 @@ class Lane:
         lines = [f"* fogrx lane bench, {self.corner}, {name}",
                  f".include {self.hdr}", f".include {self.cells}",
                  *spice.levels(),
-                 f".include {ROOT / 'model' / 'channel.spice'}",
+                 f".include {budget.channel_spice(self.wd)}",
                  "vvdd vdd 0 {vdd}",
                  "iref vdd iref 100u", OPTIONS] + self.tx_lines(bits, t_launch) + self.static_controls(self.t_pd_on)
         lines.append("xlane padp padn iref b2 b1 b0 band3 band2 band1 band0 "
@@ -339,7 +340,7 @@ class Lane:
         lines = [f"* fogrx lane bench, {self.corner}, front end settling run",
                  f".include {self.hdr}", f".include {self.cells}",
                  *spice.levels("fogrx_rxfe"),
-                 f".include {ROOT / 'model' / 'channel.spice'}",
+                 f".include {budget.channel_spice(self.wd)}",
                  "vvdd vdd 0 {vdd}", "iref vdd iref 100u", OPTIONS] + self.tx_lines(bits, 0.0)
         lines += code_lines("b", self.boost_code, 3, v) + code_lines("trim", self.trim, 5, v)
         lines += ["vpcsel pc_sel 0 0", "vpccal pc_cal 0 0", "vpck pcmp_ck 0 0",
