@@ -61,11 +61,11 @@ XMcxpc cx ck180 cx_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 XMcxnc cx ck0 cx_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clock nfet, 0.84: equal to the clock pfet (ck0 and ck180 loads balance)
 XMcxnd cx_n cm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ data nfet, min
 
-* output latches, all on ck180 (open at 2.4 ns): each node is a literal (two votes, its driver: ~9 fF), so
+* output latches, all on ck180 (open at 2.4 ns): each node is a literal (two votes, its driver: ~10 fF), so
 * 0.84 um clock and data nfets and a 1.68 um data pfet; rc carries four votes and a larger driver: 1.26 / 2.52
 * ra = !A
 XMrapd ra_p a2m vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ data pfet, 2x of the clock pfet: two-high pull-up stack
-XMrapc ra ck0 ra_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clock pfet (on while ck0 low): ~9 fF in ~120 ps at ss
+XMrapc ra ck0 ra_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clock pfet (on while ck0 low): ~10 fF, 50 % ~170 ps after ck180 at ss
 XMranc ra ck180 ra_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clock nfet (on while ck180 high), equal to the clock pfet
 XMrand ra_n a2m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ data nfet, 0.84
 * rb = !B
@@ -73,7 +73,7 @@ XMrbpd rb_p bx vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872
 XMrbpc rb ck0 rb_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clock pfet, 0.84
 XMrbnc rb ck180 rb_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clock nfet, 0.84
 XMrbnd rb_n bx vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ data nfet, 0.84
-* rc = !C (four votes and the larger do1 driver: ~16 fF)
+* rc = !C (four votes and the larger do1 driver: ~17 fF)
 XMrcpd rc_p cx vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ data pfet, 2x of the clock pfet
 XMrcpc rc ck0 rc_p vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ clock pfet, 1.26: ~16 fF in ~120 ps at ss
 XMrcnc rc ck180 rc_n vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ clock nfet, 1.26, equal to the clock pfet
@@ -85,19 +85,23 @@ XMrdnc rd ck180 rd_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 XMrdnd rd_n dm vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ data nfet, 0.84
 
 * output drivers (true literals): each into a demux input + 10 fF and its votes' gates
-XModo0n do0 ra vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ do0 = A: demux input + 10 fF + two votes (~16 fF) in ~70 ps (pull-down)
-XModo0p do0 ra vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ do0 driver (pull-up, 2x: pfet mobility)
-XMoeo0n eo0 rb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ eo0 = B: as do0 (pull-down)
-XMoeo0p eo0 rb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ eo0 driver (pull-up, 2x: pfet mobility)
-XModo1n do1 rc vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ do1 = C: four votes (~20 fF), 1.5x (pull-down)
-XModo1p do1 rc vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ do1 driver (pull-up, 2x: pfet mobility)
-XMoeo1n eo1 rd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ eo1 = D: as do0 (pull-down)
-XMoeo1p eo1 rd vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ eo1 driver (pull-up, 2x: pfet mobility)
-XMnnn nn a1s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ N = !a1s: two votes only (~5 fF), min (pull-down)
+XModo0n do0 ra vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ do0 = A: demux input + 10 fF + two votes (~17 fF); 1.26: its fall ends a vote, up/dn's slowest path (pull-down)
+XModo0p do0 ra vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ do0 driver (pull-up, 2x: pfet mobility; an early rise starts a vote before the other half's ends)
+XMoeo0n eo0 rb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ eo0 = B: as do0 (pull-down)
+XMoeo0p eo0 rb vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ eo0 driver (pull-up, 2x: pfet mobility)
+XModo1n do1 rc vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ do1 = C: demux input + 10 fF + four votes (~24 fF), 1.33x of do0's (pull-down)
+XModo1p do1 rc vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ do1 driver (pull-up, 2x: pfet mobility)
+XMoeo1n eo1 rd vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ eo1 = D: as do0 (pull-down)
+XMoeo1p eo1 rd vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ eo1 driver (pull-up, 2x: pfet mobility)
+XMnnn nn a1s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ N = !a1s: two votes only (~6 fF), min (pull-down)
 XMnnp nn a1s vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ N driver (pull-up, 2x: pfet mobility)
 
 * votes: each !(x1 x2 x3 | y1 y2 y3): two three-high nfet stacks (0.84 ~ one 0.28 nfet) in parallel, pfets as two
-* groups of three in parallel, the groups in series; into the output gate (~5 fF) in ~150 ps at ss
+* groups of three in parallel, the groups in series, into the output gate (~6 fF). A vote ends when one pfet of the
+* group that was off turns on, so its end follows the first literal to fall and its start the last to rise. The
+* pfets on true literals (driver outputs and nn) are 1.26 and end a vote within the period at ss_cold; those on the
+* latch nodes, which fall first, are 0.74: a faster end there lets up/dn dip where one half's vote hands over to the
+* other's.
 * u0b = !(B C !A | !B !C A)   (up0 = !u0b)
 XMu0na1 u0b eo0 u0_a1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack B C !A
 XMu0na2 u0_a1 do1 u0_a2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack B C !A
@@ -105,12 +109,12 @@ XMu0na3 u0_a2 ra vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 XMu0nb1 u0b rb u0_b1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack !B !C A
 XMu0nb2 u0_b1 rc u0_b2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack !B !C A
 XMu0nb3 u0_b2 do0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack !B !C A
-XMu0pa1 u0_z eo0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ group (B|C|!A)' to vdd
-XMu0pa2 u0_z do1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ group (B|C|!A)'
-XMu0pa3 u0_z ra vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ group (B|C|!A)'
-XMu0pb1 u0b rb u0_z vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ group (!B|!C|A)' to the output
-XMu0pb2 u0b rc u0_z vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ group (!B|!C|A)'
-XMu0pb3 u0b do0 u0_z vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ group (!B|!C|A)'
+XMu0pa1 u0_z eo0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ group (B|C|!A)' to vdd; true literal, falls last: 1.26
+XMu0pa2 u0_z do1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ group (B|C|!A)'; true literal, falls last: 1.26
+XMu0pa3 u0_z ra vdd vdd sky130_fd_pr__pfet_01v8 w=0.74 l=0.15 ad=0.2146 as=0.2146 pd=2.06 ps=2.06 $ group (B|C|!A)'; latch node, falls first: 0.74
+XMu0pb1 u0b rb u0_z vdd sky130_fd_pr__pfet_01v8 w=0.74 l=0.15 ad=0.2146 as=0.2146 pd=2.06 ps=2.06 $ group (!B|!C|A)' to the output; latch node, falls first: 0.74
+XMu0pb2 u0b rc u0_z vdd sky130_fd_pr__pfet_01v8 w=0.74 l=0.15 ad=0.2146 as=0.2146 pd=2.06 ps=2.06 $ group (!B|!C|A)'; latch node, falls first: 0.74
+XMu0pb3 u0b do0 u0_z vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ group (!B|!C|A)'; true literal, falls last: 1.26
 * d0b = !(A B !C | !A !B C)   (dn0 = !d0b)
 XMe0na1 d0b do0 e0_a1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack A B !C
 XMe0na2 e0_a1 eo0 e0_a2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack A B !C
@@ -118,12 +122,12 @@ XMe0na3 e0_a2 rc vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 XMe0nb1 d0b ra e0_b1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack !A !B C
 XMe0nb2 e0_b1 rb e0_b2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack !A !B C
 XMe0nb3 e0_b2 do1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack !A !B C
-XMe0pa1 e0_z do0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ group (A|B|!C)' to vdd
-XMe0pa2 e0_z eo0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ group (A|B|!C)'
-XMe0pa3 e0_z rc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ group (A|B|!C)'
-XMe0pb1 d0b ra e0_z vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ group (!A|!B|C)' to the output
-XMe0pb2 d0b rb e0_z vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ group (!A|!B|C)'
-XMe0pb3 d0b do1 e0_z vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ group (!A|!B|C)'
+XMe0pa1 e0_z do0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ group (A|B|!C)' to vdd; true literal, falls last: 1.26
+XMe0pa2 e0_z eo0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ group (A|B|!C)'; true literal, falls last: 1.26
+XMe0pa3 e0_z rc vdd vdd sky130_fd_pr__pfet_01v8 w=0.74 l=0.15 ad=0.2146 as=0.2146 pd=2.06 ps=2.06 $ group (A|B|!C)'; latch node, falls first: 0.74
+XMe0pb1 d0b ra e0_z vdd sky130_fd_pr__pfet_01v8 w=0.74 l=0.15 ad=0.2146 as=0.2146 pd=2.06 ps=2.06 $ group (!A|!B|C)' to the output; latch node, falls first: 0.74
+XMe0pb2 d0b rb e0_z vdd sky130_fd_pr__pfet_01v8 w=0.74 l=0.15 ad=0.2146 as=0.2146 pd=2.06 ps=2.06 $ group (!A|!B|C)'; latch node, falls first: 0.74
+XMe0pb3 d0b do1 e0_z vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ group (!A|!B|C)'; true literal, falls last: 1.26
 * u1b = !(D N !C | !D !N C)   (up1 = !u1b)
 XMu1na1 u1b eo1 u1_a1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack D N !C
 XMu1na2 u1_a1 nn u1_a2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack D N !C
@@ -131,12 +135,12 @@ XMu1na3 u1_a2 rc vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 XMu1nb1 u1b rd u1_b1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack !D !N C
 XMu1nb2 u1_b1 a1s u1_b2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack !D !N C
 XMu1nb3 u1_b2 do1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack !D !N C
-XMu1pa1 u1_z eo1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ group (D|N|!C)' to vdd
-XMu1pa2 u1_z nn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ group (D|N|!C)'
-XMu1pa3 u1_z rc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ group (D|N|!C)'
-XMu1pb1 u1b rd u1_z vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ group (!D|!N|C)' to the output
-XMu1pb2 u1b a1s u1_z vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ group (!D|!N|C)'
-XMu1pb3 u1b do1 u1_z vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ group (!D|!N|C)'
+XMu1pa1 u1_z eo1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ group (D|N|!C)' to vdd; true literal, falls last: 1.26
+XMu1pa2 u1_z nn vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ group (D|N|!C)'; true literal, falls last: 1.26
+XMu1pa3 u1_z rc vdd vdd sky130_fd_pr__pfet_01v8 w=0.74 l=0.15 ad=0.2146 as=0.2146 pd=2.06 ps=2.06 $ group (D|N|!C)'; latch node, falls first: 0.74
+XMu1pb1 u1b rd u1_z vdd sky130_fd_pr__pfet_01v8 w=0.74 l=0.15 ad=0.2146 as=0.2146 pd=2.06 ps=2.06 $ group (!D|!N|C)' to the output; latch node, falls first: 0.74
+XMu1pb2 u1b a1s u1_z vdd sky130_fd_pr__pfet_01v8 w=0.74 l=0.15 ad=0.2146 as=0.2146 pd=2.06 ps=2.06 $ group (!D|!N|C)'; latch node, falls first: 0.74
+XMu1pb3 u1b do1 u1_z vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ group (!D|!N|C)'; true literal, falls last: 1.26
 * d1b = !(C D !N | !C !D N)   (dn1 = !d1b)
 XMe1na1 d1b do1 e1_a1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack C D !N
 XMe1na2 e1_a1 eo1 e1_a2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack C D !N
@@ -144,12 +148,12 @@ XMe1na3 e1_a2 a1s vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2
 XMe1nb1 d1b rc e1_b1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack !C !D N
 XMe1nb2 e1_b1 rd e1_b2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack !C !D N
 XMe1nb3 e1_b2 nn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack !C !D N
-XMe1pa1 e1_z do1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ group (C|D|!N)' to vdd
-XMe1pa2 e1_z eo1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ group (C|D|!N)'
-XMe1pa3 e1_z a1s vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ group (C|D|!N)'
-XMe1pb1 d1b rc e1_z vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ group (!C|!D|N)' to the output
-XMe1pb2 d1b rd e1_z vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ group (!C|!D|N)'
-XMe1pb3 d1b nn e1_z vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ group (!C|!D|N)'
+XMe1pa1 e1_z do1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ group (C|D|!N)' to vdd; true literal, falls last: 1.26
+XMe1pa2 e1_z eo1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ group (C|D|!N)'; true literal, falls last: 1.26
+XMe1pa3 e1_z a1s vdd vdd sky130_fd_pr__pfet_01v8 w=0.74 l=0.15 ad=0.2146 as=0.2146 pd=2.06 ps=2.06 $ group (C|D|!N)'; latch node, falls first: 0.74
+XMe1pb1 d1b rc e1_z vdd sky130_fd_pr__pfet_01v8 w=0.74 l=0.15 ad=0.2146 as=0.2146 pd=2.06 ps=2.06 $ group (!C|!D|N)' to the output; latch node, falls first: 0.74
+XMe1pb2 d1b rd e1_z vdd sky130_fd_pr__pfet_01v8 w=0.74 l=0.15 ad=0.2146 as=0.2146 pd=2.06 ps=2.06 $ group (!C|!D|N)'; latch node, falls first: 0.74
+XMe1pb3 d1b nn e1_z vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ group (!C|!D|N)'; true literal, falls last: 1.26
 
 * outputs, pd_en in the last stage: up = !(u0b&u1b | !pd_en) = pd_en & (up0 | up1); dn likewise
 XMpen pdenb pd_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pd_en input inverter, min size: pd_en is static (pull-down)

@@ -1643,6 +1643,33 @@ ss_cold, 775.5 ps against 800 (the votes' three-high stacks, slow and cold); fir
 | idd_ua | 95.74 | 94.52 | 98.77 | 85.34 | 99.41 | 94.52 | 98.77 |
 | cpu_s | 93.1 | 88 | 95 | 94.3 | 96 | 94.8 | 97.8 |
 
+### fogrx_alex, third sizing: the votes at slow and cold (design review B6; the training issue)
+
+8. **ss_cold: up/dn change after the characterisation reads them; a hidden hand-over dip.** The lane's
+   characterisation stopped at ss, 1.71 V, −40 °C: "alex: dn does not follow the Alexander rule at any pipeline
+   depth". The votes were right but late: dn fell up to 831 ps after ck180, against its read 790 ps after ck180 (22 fF
+   on each retimed output; 792 ps with 15 fF); check_alex's lighter loads gave 775.5 ps. Cause: a vote ends when one
+   pfet of the group that was off turns on; when a driver output falls last, that one 0.84 um pfet charges the output
+   and the node between the two series groups. Widening every vote pfet mends the timing but opens a gap where one
+   edge's vote hands over to the other's (the end through a latch node, which falls first, runs ahead of the start
+   through a driver output): the dip, already up to 608 mV at ff_hot_lv, became a full glitch (1.33 V at ss_cold).
+   Fix: output drivers 1.5x (n 1.26, p 2.52 um; do1 1.68 / 3.36), vote pfets on the true literals 1.26 um and on the
+   latch nodes 0.74 um. The latest vote change at ss_cold is 669 ps (check_alex) and 710 ps (the characterisation's
+   deck), the dip at most 428 mV at every corner; check_alex gained a fourth instance whose pattern (seed 88) holds
+   every kind of hand-over and a check that up and dn cross vdd/2 at most once between ck180 edges. The alex step
+   passes at all five corners, up and dn at pipeline depth 2 (alex.t_updn 1269.8 / 1406.1 / 1172.4 / 1421.1 /
+   1239.8 ps at tt / ss / ff / ss_cold / ff_hot_lv, 18 to 29 ps shorter than before); current +3 %.
+
+| figure (`CORNER=<c> python3 benches/check_alex.py`, 674 checks, 0 failures each) | tt | ss | ff | ss_cold | ff_hot_lv |
+|---|---|---|---|---|---|
+| retime_delay_max_ps, before → after | 247 → 241.8 | 307.7 → 297.9 | 200.6 → 198.5 | 332.7 → 330.0 | 225.4 → 220.7 |
+| pd_delay_max_ps | 567 → 496 | 719.6 → 624.8 | 452.4 → 401.6 | 775.5 → 668.9 | 515.1 → 457.9 |
+| pd_dip_max_mv | 445 → 243 | 510 → 337 | 479 → 223 | 169 → 74 | 608 → 428 |
+| idd_ua | 95.7 → 98.9 | 94.5 → 97.7 | 98.8 → 101.9 | 85.3 → 88.2 | 99.4 → 102.8 |
+
+Left: the characterisation loads each retimed output with 22 fF against the lane's estimated 17 fF (pessimistic);
+the model takes one t_updn for a vote's start and end, whose delays still differ a little.
+
 ## fogrx_vco and fogrx_ckbuf: design notes
 
 Runs are `CORNER=<c> python3 benches/vco.py` unless said otherwise; early trials used a scratch deck of the ring
