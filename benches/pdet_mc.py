@@ -88,7 +88,7 @@ def deck(wd, seq):
           "rb2 b2 0 1meg", "rb1 b1 0 1meg", "rb0 b0 0 1meg",   # the sequence's boost bits: unused here
           "xsqr ap an bp bn pc_sel pc_cal pwr rlo ib_sqr vdd 0 fogrx_sqr",
           "cw_pwr pwr 0 {wire_net}", "cw_rlo rlo 0 {wire_net}",
-          "xpcmp pwr rlo pc_sel trim4 trim3 trim2 trim1 trim0 pcmp_ck pcmp_q ib_pcmp vdd 0 fogrx_pcmp",
+          "xpcmp pwr rlo pc_sel pc_cal trim4 trim3 trim2 trim1 trim0 pcmp_ck pcmp_q ib_pcmp vdd 0 fogrx_pcmp",
           "cw_pq pcmp_q 0 {wire_net}"]
     saves = ["v(pcmp_q)", "v(xpcmp.ha)", "v(xpcmp.hb)", "v(pwr)", "v(delta)"] + [f"v(trim{b})" for b in range(5)]
     L += [".control", "set num_threads=1",

@@ -1,5 +1,5 @@
 * fogrx_pcmp: holds, offset trim and comparator of the power comparison
-.subckt fogrx_pcmp pwr rlo pc_sel trim4 trim3 trim2 trim1 trim0 ck q ib vdd vss
+.subckt fogrx_pcmp pwr rlo pc_sel pc_cal trim4 trim3 trim2 trim1 trim0 ck q ib vdd vss
 * --- phase buffers: pc_sel drives one inverter; ps/psb drive the holds and the steering logic
 XPI1 psb pc_sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26     ; 2x nfet: balanced edges
 XNI1 psb pc_sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     ; min size: pc_sel is static for 248 ns
@@ -51,6 +51,9 @@ XP2 n2 pd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=4 ad=0.58 as=0.87 pd=5.16 p
 XP3 n3 pd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9            ; bit 3: 8 units
 XP4 n4 pd vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=16 ad=2.32 as=2.61 pd=20.64 ps=23.22          ; bit 4: 16 units
 XPB nb pd vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=16 ad=2.32 as=2.61 pd=20.64 ps=23.22          ; phase B's fixed 16 units (the trim's centre)
+XPHa nh1 pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58         ; half unit: two unit fingers in series (L 8) carry half a unit
+XPHb nh pd nh1 vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           ; = XPHa: phase B gains half an LSB outside calibration, so the
+*                                                                   search's residual (0 to 1 LSB after a search that keeps a bit on q = 1) is centred
 * steering switches: NMOS (n_k ~0.1 V), min size: R_on ~ 1 kOhm carries at most 6 uA
 XR0 n0 g0 rlo vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           ; bit 0 into rlo
 XD0 n0 gb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42          ; bit 0 dumped
@@ -64,6 +67,15 @@ XR4 n4 g4 rlo vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 XD4 n4 gb4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42          ; bit 4 dumped
 XRB nb ps rlo vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           ; phase B's 16 units into rlo while ps = 1
 XDB nb psb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42          ; dumped in phase A
+XRH nh gh rlo vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           ; half unit into rlo in phase B while pc_cal = 0
+XDH nh ghb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42          ; dumped otherwise
+* gh = NOR(psb, pc_cal): phase B and not calibrating; ghb = !gh
+XGPHa xgh pc_cal vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26    ; NOR2 series pull-up, as the bits' (static inputs: min sizes)
+XGPHb gh psb xgh vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26        ; NOR2 series pull-up
+XGNHa gh pc_cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     ; NOR2 pull-down
+XGNHb gh psb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        ; NOR2 pull-down
+XGIHp ghb gh vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26       ; ghb = !gh
+XGIHn ghb gh vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       ; ghb = !gh
 * steering logic: g_k = NOR(trim_k, ps), gb_k = !g_k; trim_k drives two gates
 XGP0a xg0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26     ; NOR2 series pull-up (static inputs: min sizes)
 XGP0b g0 ps xg0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26         ; NOR2 series pull-up

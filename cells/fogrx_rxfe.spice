@@ -21,5 +21,5 @@ xla fop fon lop lon vsw ib_la vdd vss fogrx_la
 xsqr fop fon lop lon pc_sel pc_cal pwr rlo ib_sqr vdd vss fogrx_sqr
 cw_pwr pwr vss {wire_net}
 cw_rlo rlo vss {wire_net}
-xpcmp pwr rlo pc_sel trim4 trim3 trim2 trim1 trim0 pcmp_ck pcmp_q ib_pcmp vdd vss fogrx_pcmp
+xpcmp pwr rlo pc_sel pc_cal trim4 trim3 trim2 trim1 trim0 pcmp_ck pcmp_q ib_pcmp vdd vss fogrx_pcmp
 .ends fogrx_rxfe

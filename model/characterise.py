@@ -24,7 +24,8 @@ unless a deck names its own step):
   pcmp   fogrx_sqr with fogrx_pcmp over a window (phase A: the ffe input, phase B: the la input, 200 ns each),
          a 625 MHz sine of 250 mVppd: sqr.gain (hold step per mean square), sqr.tau (one-pole fit of hold A's rise),
          sqr.path_mismatch (phase A's step over phase B's, less 1, same sine on both inputs); with pc_cal = 1 at
-         trim codes 8 and 24: pcmp.trim_lsb and pcmp.offset (hold A - hold B at trim 0). pcmp.resid is the pdet
+         trim codes 8 and 24: pcmp.trim_lsb and pcmp.offset (hold A - hold B at trim 0); trim 8 with fogrx_pcmp's
+         pc_cal = 0: pcmp.centre (its half unit, taken off outside calibration). pcmp.resid is the pdet
          bench's mismatch run, not a block deck: written 0 and marked.
   sa     fogrx_sa at the limiter's output CM, ideal clock (625 MHz, 50 ps edges), q loaded as in the lane:
          clock-to-q at 100 mV (t_clkq) and 10 mV; a slow staircase up and down (0.25 mV steps) for the trip points
@@ -167,7 +168,7 @@ def chan(wd, P, C):
     pts = [(0.0, 0.0), (t0 - TX_EDGE / 2, 0.0), (t0 + TX_EDGE / 2, TX_SWING),
            (t0 + UI - TX_EDGE / 2, TX_SWING), (t0 + UI + TX_EDGE / 2, 0.0)]
     L = head(wd, "channel pulse", spice.CELLS) + [
-        f".include {ROOT / 'model' / 'channel.spice'}",
+        f".include {budget.channel_spice(wd)}",
         "vvdd vdd 0 {vdd}", "iib vdd ib 50u $ the ffe's ib (its input load does not depend on it)",
         f"vtxp txp 0 {pwl(pts, 0.9, 1)}", f"vtxn txn 0 {pwl(pts, 0.9, -1)}",
         "rtxp txp tx1p 50", "rtxn txn tx1n 50", f"ctxp tx1p 0 {C_PAD}", f"ctxn tx1n 0 {C_PAD}",
@@ -454,14 +455,14 @@ def sqr_pcmp(wd, P, C):
                       f"v{side}n {side}n 0 sin({cm:.4f} {-amp / 4:.5f} 625meg {t_on:.3e} 0 0)"]
             else:
                 L += [f"v{side}p {side}p 0 {cm:.4f}", f"v{side}n {side}n 0 {cm:.4f}"]
-        for n, (cal, trim) in inst.items():
+        for n, (cal, pcal, trim) in inst.items():
             tb = " ".join("vhi" if (trim >> k) & 1 else "vlo" for k in (4, 3, 2, 1, 0))
             L += [f"ibs{n} vdd ibs{n} 50u", f"ibp{n} vdd ibp{n} 50u",
                   f"xs{n} ap an bp bn sel {cal} pwr{n} rlo{n} ibs{n} vdd 0 fogrx_sqr",
                   f"cwp{n} pwr{n} 0 {{wire_net}}", f"cwr{n} rlo{n} 0 {{wire_net}}",
-                  f"xp{n} pwr{n} rlo{n} sel {tb} ck q{n} ibp{n} vdd 0 fogrx_pcmp", f"cq{n} q{n} 0 10f"]
+                  f"xp{n} pwr{n} rlo{n} sel {pcal} {tb} ck q{n} ibp{n} vdd 0 fogrx_pcmp", f"cq{n} q{n} 0 10f"]
         return L, [f"v(xp{n}.ha)" for n in inst] + [f"v(xp{n}.hb)" for n in inst]
-    L, vec = deck({"s": ("vlo", 15)}, A_SQR)
+    L, vec = deck({"s": ("vlo", "vlo", 15)}, A_SQR)
     r = run(wd, "sqr", control(L, "sqr.raw", vec, t0 + 2 * PH, SQR_STEP))
     t = r["time"]
     ha, hb = r["v(xps.ha)"], r["v(xps.hb)"]
@@ -485,15 +486,22 @@ def sqr_pcmp(wd, P, C):
     C["sqr.gain"] = (f"fogrx_sqr + fogrx_pcmp (holds connected), a 625 MHz sine of {A_SQR} Vppd on a in phase A and b "
                      f"in phase B ({PH * 1e9:.0f} ns each): steps {step_a * 1e3:.1f} / {step_b * 1e3:.1f} mV over the "
                      f"pedestal ({ped_a:.3f} / {ped_b:.3f} V); tau fitted to hold A's rise")
-    L, vec = deck({"t8": ("vhi", 8), "t24": ("vhi", 24)}, 0.0)
+    # c8: the comparator's side outside calibration (pc_cal = 0 at fogrx_pcmp, the squarer still on one path so that
+    # both phases see the same input), trim 8: its difference from t8 is the half unit that centres the residual
+    L, vec = deck({"t8": ("vhi", "vhi", 8), "t24": ("vhi", "vhi", 24), "c8": ("vhi", "vlo", 8)}, 0.0)
     r = run(wd, "trim", control(L, "trim.raw", vec, t0 + 2 * PH, "2n"))   # input-free: 2 against 1 ns, 0.002 %
     t = r["time"]
     # as the comparator sees them at the window's end: hold A held (after its switch opened), hold B tracking
     d8 = float(np.interp(t0 + PH + 5e-9, t, r["v(xpt8.ha)"]) - np.interp(t0 + 2 * PH, t, r["v(xpt8.hb)"]))
     d24 = float(np.interp(t0 + PH + 5e-9, t, r["v(xpt24.ha)"]) - np.interp(t0 + 2 * PH, t, r["v(xpt24.hb)"]))
+    dc8 = float(np.interp(t0 + PH + 5e-9, t, r["v(xpc8.ha)"]) - np.interp(t0 + 2 * PH, t, r["v(xpc8.hb)"]))
     lsb = (d8 - d24) / 16
     P["pcmp.trim_lsb"] = lsb
     P["pcmp.offset"] = d8 + 8 * lsb
+    P["pcmp.centre"] = d8 - dc8
+    C["pcmp.centre"] = (f"hold A - hold B at trim 8 with pc_cal = 1 less the same with pc_cal = 0 at fogrx_pcmp: "
+                        f"{(d8 - dc8) * 1e3:.3f} mV ({(d8 - dc8) / lsb:.3f} LSB), taken off the comparison outside "
+                        "calibration")
     C["pcmp.trim_lsb"] = (f"pc_cal = 1, no input: hold A - hold B = {d8 * 1e3:.2f} mV at trim 8, {d24 * 1e3:.2f} mV at "
                           "trim 24, linear in the code: the model's A - B + offset - trim x trim_lsb, so offset is "
                           "hold "
@@ -621,7 +629,14 @@ def alex(wd, P, C):
                 shift = s
                 break
         if shift is None:
-            raise Fail(f"alex: {name} does not follow the Alexander rule at any pipeline depth")
+            # name the periods that miss at the depth with the fewest misses: a vote still moving at the ck0 edge
+            # shows as a few misses where it changes, a wrong rule as misses everywhere
+            miss = {s: [m for m in range(s + 2, min(len(ck0), nper))
+                        if (np.interp(ck0[m] - 10e-12, t, w) > vdd / 2) != bool(votes(m - s)[idx])]
+                    for s in range(1, 5)}
+            best = min(miss, key=lambda s: len(miss[s]))
+            raise Fail(f"alex: {name} does not follow the Alexander rule at any pipeline depth (at depth {best}, "
+                       f"wrong 10 ps before the ck0 edges of periods {', '.join(map(str, miss[best]))})")
         for m in range(shift + 2, min(len(ck0), nper)):
             a, b = votes(m - shift)[idx], votes(m - shift - 1)[idx]
             if a != b:
@@ -777,7 +792,7 @@ STEPS = [("chan", chan), ("ffe", ffe), ("la", la), ("sa", sa), ("pcmp", sqr_pcmp
 ORDER = ["chan.n"] + [f"ffe.{n}.{c}" for n in ("a_flat", "v_flat", "a_hp", "v_hp") for c in range(8)] + \
     ["ffe.tau_hp", "ffe.tau_out", "la.a1", "la.v1", "la.tau1", "la.a2", "la.v2", "la.tau2", "la.v3", "la.tau3",
      "la.alpha", "la.tau_sw", "bdet.t_attack", "bdet.t_release", "sqr.gain", "sqr.tau", "sqr.path_mismatch",
-     "pcmp.trim_lsb", "pcmp.offset", "pcmp.resid", "sa.offset", "sa.hyst", "sa.t_clkq", "alex.t_updn",
+     "pcmp.trim_lsb", "pcmp.offset", "pcmp.centre", "pcmp.resid", "sa.offset", "sa.hyst", "sa.t_clkq", "alex.t_updn",
      "vco.kp_up", "vco.kp_dn", "vco.drift_per_c", "vco.drift_per_v", "vco.t_code", "div5.t_wclk", "demux.t_clkq"]
 
 

@@ -54,6 +54,6 @@ module fogrx_model_fe import fogrx_model_pkg::*; (
   // the comparison at each decision
   always @(posedge pcmp_ck)
     if (pwr_fd != 0) $fdisplay(pwr_fd, "%.6e %0d %0d %0d %.6e %.6e %0d", now_s(), boost, pc_cal, trim, hold_a, hold_b,
-                       (hold_a - hold_b + u_pc.off - real'(trim) * u_pc.lsb + (pc_cal ? 0.0 : u_pc.resid)) > 0.0);
+                       (hold_a - hold_b + u_pc.off - real'(trim) * u_pc.lsb + (pc_cal ? 0.0 : u_pc.resid - u_pc.centre)) > 0.0);
   final if (pwr_fd != 0) $fclose(pwr_fd);
 endmodule

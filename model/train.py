@@ -14,6 +14,9 @@ channel's pulse and the ring's table folded in (write_case); with --write-case a
 tests/cases/model_params_tt.txt, the committed input of the benches that close the logic around the model without
 characterising (the logic bench).
 
+`make train CHANNEL=FILE` (FOGRX_CHANNEL) characterises over a Touchstone channel's fit (model/budget.py) instead of
+the stripline, and keeps that case and the trace plot in the run's folder, build/model/train/<corner>/.
+
 Importable: train(wd, params_path, ppm) -> dict and model_eye(wd, params_path, ...) -> dict (the lane and pdet
 benches call them). Every run builds with Verilator in its own run folder; nothing is shared between benches.
 A figure that cannot be measured raises; it is never returned as a default.
@@ -189,7 +192,7 @@ def write_estimates(d):
               "la.v3 0.1", "la.tau3 2.5e-11", "la.alpha 0.85", "la.tau_sw 3e-8",
               "bdet.t_attack 5.2e-8", "bdet.t_release 6.5e-8",
               "sqr.gain 5.8", "sqr.tau 7.9e-8", "sqr.path_mismatch 0.02",
-              "pcmp.trim_lsb 0.002", "pcmp.offset 0.012", "pcmp.resid 0.0005",
+              "pcmp.trim_lsb 0.002", "pcmp.offset 0.012", "pcmp.centre 0.001", "pcmp.resid 0.0005",
               "sa.offset 0", "sa.hyst 0.002", "sa.t_clkq 2.5e-10", "alex.t_updn 1.47e-9",
               "vco.kp_up 0.0213", "vco.kp_dn 0.0199", "vco.drift_per_c 0.0013", "vco.drift_per_v 0.3",
               "vco.t_code 2e-9", "div5.t_wclk 3e-10", "demux.t_clkq 2.5e-10"]
@@ -419,7 +422,8 @@ def model_eye(wd, params_path, boost, ppm=0.0, chan_scale=1.0, t_settle=1.5e-6, 
 def power_pairs(mp, par):
     """Per boost code of model_power's search `mp`: (equaliser side, limiter side) of the comparison, the equaliser
     side with the comparator's offset, the trim found and its residual (params `par`), so that q = [p[0] > p[1]]."""
-    return [(w["hold_a"] + par["pcmp.offset"] - mp["trim"] * par["pcmp.trim_lsb"] + par["pcmp.resid"], w["hold_b"])
+    return [(w["hold_a"] + par["pcmp.offset"] - mp["trim"] * par["pcmp.trim_lsb"] + par["pcmp.resid"]
+             - par["pcmp.centre"], w["hold_b"])
             for w in mp["windows"] if w["pc_cal"] == 0]
 
 
@@ -724,6 +728,12 @@ def main():
     import spice
     corner = spice.corner()
     wd = spice.workdir("model/train").resolve()
+    # a user's channel (CHANNEL=FILE): read and fitted before any deck; what it trains stays in the run's folder
+    sys.path.insert(0, str(ROOT / "model"))
+    import budget
+    user = budget.user_channel()
+    if user is not None and a.write_case:
+        ap.error("--write-case writes the stripline's committed case, not a user's channel")
     if a.params:
         params = Path(a.params)
     else:
@@ -751,12 +761,12 @@ def main():
     if not a.params:
         # the committed case (tests/cases/model_params_tt.txt, the logic bench's input) changes only when asked
         out = (ROOT / "tests" / "cases" / "model_params_tt.txt" if a.write_case and corner == "tt"
-               else ROOT / "build" / "model" / "train" / f"model_params_{corner}.txt")
+               else (wd if user else ROOT / "build" / "model" / "train") / f"model_params_{corner}.txt")
         out.parent.mkdir(parents=True, exist_ok=True)
         case = write_case(params, out)
         print(f"# self-contained parameters: {case}")
     if not a.no_plot and (not a.params or a.plot):
-        path = ROOT / "docs" / "plots" / f"training_{corner}.png"
+        path = (wd if user else ROOT / "docs" / "plots") / f"training_{corner}.png"
         plot_trace(runs, corner, path)
         print(f"# trace: {path}")
     ok = all(r["lock"] and r["lock_time_us"] <= 20 and r["errors"] == 0 for r in runs.values())

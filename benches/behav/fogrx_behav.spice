@@ -54,9 +54,9 @@ cp pwr vss 55p
 vrlo rlo vss 0.1
 .ends fogrx_sqr
 
-* hold A tracks pwr while pc_sel = 0, hold B while pc_sel = 1; q = (hold A > hold B + (trim - 15) x 2.4 mV) taken
-* at the rising edge of ck
-.subckt fogrx_pcmp pwr rlo pc_sel trim4 trim3 trim2 trim1 trim0 ck q ib vdd vss
+* hold A tracks pwr while pc_sel = 0, hold B while pc_sel = 1; q = (hold A > hold B + (trim - 15) x 2.4 mV, + 1.2 mV
+* outside calibration: the half unit that centres the trim's residual) taken at the rising edge of ck
+.subckt fogrx_pcmp pwr rlo pc_sel pc_cal trim4 trim3 trim2 trim1 trim0 ck q ib vdd vss
 bga vss ha i = (v(pc_sel) < 0.9 ? 1e-3*(v(pwr) - v(ha)) : 0)
 cha ha vss 1p
 rla ha pwr 1g
@@ -64,7 +64,7 @@ bgb vss hb i = (v(pc_sel) > 0.9 ? 1e-3*(v(pwr) - v(hb)) : 0)
 chb hb vss 1p
 rlb hb pwr 1g
 btr tr vss v = 2.4e-3*((v(trim4)>0.9?16:0)+(v(trim3)>0.9?8:0)+(v(trim2)>0.9?4:0)+(v(trim1)>0.9?2:0)
-+ +(v(trim0)>0.9?1:0) - 15)
++ +(v(trim0)>0.9?1:0) - 15) + (v(pc_cal) < 0.9 ? 1.2e-3 : 0)
 bx x vss v = v(ha) - v(hb) - v(tr)
 ad [x] [xd] abr
 ac [ck] [ckd] cbr

@@ -28,6 +28,7 @@ Model time step: dt = UI/32 = 25 ps. All voltages differential unless marked.
 | `sqr.path_mismatch` | - | relative gain difference of the squarer's two input paths | sqr run |
 | `pcmp.trim_lsb` | V | hold A against hold B per trim code | pcmp run |
 | `pcmp.offset` | V | untrimmed offset of the hold-and-compare path (nominal) | pcmp run |
+| `pcmp.centre` | V | the half unit fogrx_pcmp adds to phase B outside calibration (centres the trim's residual) | pcmp run |
 | `pcmp.resid` | V | residual error after the trim search, the worst of the fixed-seed mismatch run | pdet mismatch run |
 | `sa.offset`, `sa.hyst` | V | sampler offset (0 nominal) and hysteresis | sampler run |
 | `sa.t_clkq` | s | sampler clock to q | sampler run |
@@ -50,7 +51,7 @@ Volts are differential; an amplitude `a` in `a · tanh(x / v)` is the peak (half
 | fogrx_model_ffe | v_ffe = LPF(a_flat.K tanh(v_pad / v_flat.K) + a_hp.K tanh((v_pad − LPF(v_pad, tau_hp)) / v_hp.K), tau_out) | `ffe.*` |
 | fogrx_model_bdet | x = \|LPF(v_ffe, 1.6 ns)\|; held peak H (follows x up at once, falls at S_rel); L = LPF(H, t_attack); S_rel = 75 mV / (2 (t_release − t_attack)), the ramp time at least 10 ns. So `t_attack`, `t_release` are the one-pole fits of the level to a long-run step up and down (150 ↔ 300 mVppd, 8/8 pattern: L moves 75 mV peak), as model/characterise.py measures them | `bdet.t_attack`, `bdet.t_release` |
 | fogrx_model_la | s1 = LPF(a1 tanh(v_ffe / v1), tau1); s2 = LPF(a2 tanh(s1 / v2), tau2); A = LPF(alpha · L / kappa, tau_sw); v_la = LPF(A tanh(s2 / v3), tau3); kappa = L_la / A, L_la the same detector (fogrx_model_bdet) on v_la: the cell's loop makes the two chains' readings agree (alpha by their dividers), so on PRBS the detector's droop cancels | `la.*` (alpha = la Vppd / ffe long-run Vppd on an 8/8 pattern, where kappa = 1) |
-| fogrx_model_pcmp | x = v_la when pc_sel or pc_cal, else v_ffe; pwr = LPF(g x², sqr.tau), g = sqr.gain (1 + path_mismatch) on the equaliser path, sqr.gain on the limiter's; hold A = pwr while pc_sel = 0, hold B while 1; at pcmp_ck rising q = [A − B + offset − trim · trim_lsb + e > 0], e = resid outside calibration, 0 with pc_cal = 1 | `sqr.gain`, `sqr.tau`, `sqr.path_mismatch` (equaliser path gain / limiter path gain − 1), `pcmp.*` (a positive offset favours q = 1) |
+| fogrx_model_pcmp | x = v_la when pc_sel or pc_cal, else v_ffe; pwr = LPF(g x², sqr.tau), g = sqr.gain (1 + path_mismatch) on the equaliser path, sqr.gain on the limiter's; hold A = pwr while pc_sel = 0, hold B while 1; at pcmp_ck rising q = [A − B + offset − trim · trim_lsb + e > 0], e = resid − centre outside calibration, 0 with pc_cal = 1 | `sqr.gain`, `sqr.tau`, `sqr.path_mismatch` (equaliser path gain / limiter path gain − 1), `pcmp.*` (a positive offset favours q = 1) |
 | fogrx_model_sa | at the clock's exact time (interpolated within the step) q = [v_la > offset ∓ hyst / 2] (− after a 1, + after a 0) | `sa.offset`, `sa.hyst` |
 | fogrx_model_alex | registers as cells/fogrx_alex; up/dn reach the ring `alex.t_updn` after the ck0 edge that samples the last bit a vote uses (d0 of the next period), i.e. t_updn − UI after the ck180 edge that loads the bank; t_updn < UI stops the model | `alex.t_updn` |
 | fogrx_model_vco | f = LPF(f(band, icode) (1 + drift_per_c · Δθ + drift_per_v · Δvdd), t_code) · (1 + kp_up · up − kp_dn · dn), up and dn together: no step; phase += f dt; f(band, icode) linear between the table's icodes of the band (every band needs at least two). Δθ and Δvdd are from the file's own corner; fogrx_model_top sets them from bench plusargs: Δθ = `+dtemp` + `+dtemp_rate` · (t − `+drift_t0`) after drift_t0, held after `+dtemp_span` degrees; Δvdd = `+dvdd` + `+dvdd_step` after `+dvdd_t0` (default drift_t0): the drift runs of band tracking (model/train.py `drift`) | `vco.*`, `vco_table.txt` |
