@@ -30,7 +30,8 @@ help:
 	@echo "make layout [CORNER=ss]  draw fogrx_ffe, DRC, LVS, extract, then eq and lane on it (LAYOUT=check: no benches)"
 	@echo "make ffe-stress          the drawn fogrx_ffe's offset from the kit's stress parameters at CORNER (after make layout)"
 	@echo "make flow                the logic through the kit's stock OpenROAD flow (sky130hd, slow and fast corners)"
-	@echo "make sweeps [SWEEP=...]  lane from 8 start phases, model lock over ppm and channel, jitter tolerance, bathtub"
+	@echo "make sweeps [SWEEP=...]  lane from 8 start phases, model lock over ppm, channel length at five corners (and the"
+	@echo "                         lane at its ends), jitter tolerance, bathtub, lane at ss_rclow and ff_rchigh (corners)"
 	@echo "make datasheet           docs/datasheet.md from the last signoff run's tables (or the committed snapshot)"
 	@echo "make test                known-answer tests, the layout built, signoff run on each configuration, the pending list"
 
@@ -86,8 +87,9 @@ flow:
 
 SWEEP ?= all
 JOBS ?= 8
-ifneq ($(filter $(SWEEP),all phases model bathtub),$(SWEEP))
-$(error SWEEP=$(SWEEP) is not a sweep: allowed are all, phases, model, bathtub)
+SWEEP_NAMES := all model phases ppm channel jtol bathtub corners
+ifneq ($(words $(SWEEP)) $(filter $(SWEEP),$(SWEEP_NAMES)),1 $(SWEEP))
+$(error SWEEP=$(SWEEP) is not a sweep: allowed are $(SWEEP_NAMES))
 endif
 ifneq ($(filter $(JOBS),1 2 3 4 5 6 7 8),$(JOBS))
 $(error JOBS=$(JOBS): allowed are 1 to 8)

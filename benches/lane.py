@@ -459,6 +459,11 @@ class Lane:
         if offset is not None:
             print(f"start_offset_ui = {offset:.4f}")
         t_launch = (target - (c_fe + 0.5 + (offset or 0.0)) * UI) % UI
+        # a short channel (make sweeps, 0.5x) brings the data before the ring's free window holds three ck0 edges:
+        # launch whole UIs later (the sampling instants keep their place against the bit centres); at the
+        # specification's channel the window already holds them and nothing moves
+        while t_launch + t_chan - UI < RING_FREE_FROM + 2.5 * period:
+            t_launch += UI
         c3 = cpu_seconds()
         # ---- step 4: the lane, one transient from the trained state ----
         t_pad0 = t_launch + UI / 2 + t_chan

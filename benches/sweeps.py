@@ -1,18 +1,22 @@
 """make sweeps: the runs outside CI (issue 9), each point recorded, failures too, in docs/sweeps.md with its plot.
 
-    python3 benches/sweeps.py [--only all|phases|model|ppm|channel|jtol|bathtub] [--jobs 8] [--reuse]
-    make sweeps [SWEEP=phases|model|bathtub] [JOBS=8]
+    python3 benches/sweeps.py [--only all|model|phases|corners|ppm|channel|jtol|bathtub] [--jobs 8] [--reuse]
+                              [--chan-corners tt,ss,...] [--no-lane]
+    make sweeps [SWEEP=all|model|phases|corners|ppm|channel|jtol|bathtub] [JOBS=8]
 
 Every point is its own process (one ngspice thread, or one Verilator model run), at most --jobs at a time; a line
 is printed as each starts and as each ends. Each point keeps its run folder under build/sweeps/ and its record
 (command, corner, commit, exit status, CPU seconds, figures) in build/sweeps/results/<sweep>.json; docs/sweeps.md
-and docs/plots/sweep_*.png are written from those records, so a sweep rerun alone replaces only its own section.
-A point that fails (non-zero exit, a figure that cannot be measured, a limit missed) is recorded as failed with
-its reason; none is dropped. --reuse takes a point's finished run folder (its record and output) instead of running
-it again; the point keeps the commit it ran on. Exits 1 when a point of the sweeps asked for failed (after writing
-the page).
+and docs/plots/sweep_*.png are written from those records, so a sweep rerun alone replaces only its own section
+(a section whose record is not in build/sweeps/results is kept from the page as it was). A point that fails
+(non-zero exit, a figure that cannot be measured, a limit missed) is recorded as failed with its reason; none is
+dropped. --reuse takes a point's finished run folder (its record and output) instead of running it again; the
+point keeps the commit it ran on. --chan-corners narrows the channel sweep's corners and --no-lane leaves out every
+transistor lane; the page then names what was left out. The points run with FOGRX_CHANNEL and MISMATCH_SEED
+cleared, so a user's channel or a die's mismatch in the caller's environment never reaches them. Exits 1 when a
+point of the sweeps asked for failed (after writing the page).
 
-Sweeps (corner tt throughout):
+Sweeps (corner tt unless named):
   phases   The transistor lane from 8 start phases: `CORNER=tt START_PHASE_UI=k/8 SIGNOFF_DIR=build/sweeps/
            phase_k python3 benches/lane.py`, k = 0..7 (ck0 that far after the bit centre when the data arrives).
            Per run: the lane's own figures (errors, bits_checked, start_phase_ui, lock_phase_ui, eye, ...) and the
@@ -32,11 +36,24 @@ Sweeps (corner tt throughout):
            at TX offsets -300 .. +300 ppm in 50 ppm steps, on parameters characterised afresh at tt in
            build/sweeps/model/char (model/characterise.py): lock time, errors after lock, codes, flags, eye.
            Passes: locked, lock_time_us <= 20, no error.
-  channel  The same training at +200 and -200 ppm on channels of 0.7x, 1.0x and 1.3x the specification's trace
-           lengths (model/budget.py's length_scale; the connectors stay): the characterised pulse (chan_fir.txt,
-           which holds the pads, termination and the ffe's input) refiltered by H_s(f) / H_1(f), the bench transfer
-           (budget.h_bench) of the scaled channel over the specification's. Figures: channel loss at 625 MHz,
-           the boost it needs, lock time, trained boost code, boost_unmet, errors, eye. Passes as ppm.
+  channel  The same training at +200 and -200 ppm on channels of 0.5x, 0.7x, 1.0x and 1.3x the specification's
+           trace lengths (model/budget.py's length_scale; the connectors stay) at tt, ss, ff, ss_cold and
+           ff_hot_lv, on parameters characterised afresh at each corner in its own folder (build/sweeps/model/char
+           at tt, char_<corner> at the others): the characterised pulse (chan_fir.txt, which holds the pads,
+           termination and the ffe's input) refiltered by H_s(f) / H_1(f), the bench transfer (budget.h_bench) of
+           the scaled channel over the specification's. Figures: channel loss at 625 MHz, the boost it needs, lock
+           time, trained boost code, boost_unmet, flags, errors, eye. Passes as ppm, and no boost_unmet.
+           The scaled stripline as a Touchstone file (budget.channel_network(f, length_scale) on a 10 MHz to 10 GHz
+           grid in 10 MHz steps, a differential 2-port at 100 ohm, as tests/cases/write_channels.py writes the
+           stripline), read back as a user's channel (FOGRX_CHANNEL) through budget.py's fit and its ngspice pulse
+           check: at 0.5x, 1.0x and 1.3x (`--point touchstone`). Passes with the pulse check within budget.py's
+           limits, |S21| at 625 MHz within 0.01 dB of the stripline's and the fit within 2e-3 of the stripline's
+           S21 from 20 MHz to 10 GHz; at 1.0x also the fit's ngspice pulse within 1 % of the peak of
+           model/channel.spice's (the limits of tests/test_channel.py).
+           The transistor lane at tt on the 0.5x and 1.3x files (`--point lane`: the file written into the point's
+           folder, then benches/lane.py's Lane with FOGRX_CHANNEL on it and its run folder set to the point's,
+           since budget.py refuses FOGRX_CHANNEL where SIGNOFF_DIR is set); each needs its file's check to pass.
+           Figures and pass as in corners.
   jtol     train.jtol() at +200 ppm for f_sj = 0.1, 0.2, 0.5, 1, 2, 5, 10 MHz (its BER 1e-12 criterion with its
            stated random jitter and noise), amplitudes train.JTOL_AMPS then up to 76.8 UIpp; plotted against the
            0.3 UIpp stretch limit at 1 MHz (no mask drawn). The 1 MHz point passes at >= 0.3 UIpp; the others
@@ -49,8 +66,17 @@ Sweeps (corner tt throughout):
            peak-to-peak phase spread, an upper bound of the dual-Dirac DJ), sigma^2 = (train.JTOL_RJ_UI UI)^2 +
            (train.JTOL_NOISE_V / crossing slope)^2 as train.jtol assumes, rho = 64/127 (PRBS7's transition
            density). No pass or fail: figures only.
+  corners  The transistor lane at the two crossings that are not locked (benches/spice.py CORNERS): ss_rclow
+           (ss, 1.71 V, 125 C, resistors and capacitors low) and ff_rchigh (ff, 1.89 V, -40 C, passives high),
+           `CORNER=<c> SIGNOFF_DIR=build/sweeps/corner_<c> python3 benches/lane.py`, its own characterisation and
+           training. Figures: the lane's own (errors, bits_checked, eye_height_mv, eye_width_ui, the trained codes,
+           latency_ui, f_residual_pct, cpu_s, ...). The lane's rows of signoff/fogrx.limits.toml that hold at
+           every corner are judged on them; a point passes on exit 0 and the rows lane_bits (>= 127 bits) and
+           lane_errors (0 errors); the others (eye_height, eye_width, latency, the model's eye errors, the stretch
+           latency) are recorded met or missed beside the verdict.
 """
 import argparse
+import hashlib
 import json
 import math
 import os
@@ -83,18 +109,34 @@ LOCK_BAND_UI = 0.1              # t_lock's band about the lock value
 LOCK_WORD_EDGES = 5             # ck0 edges in a word (10 UI): the running mean of t_lock
 LOCK_TAIL_UI = 64               # the lock value: the circular mean over the run's last 64 UI (32 ck0 edges)
 PPMS = [-300 + 50 * k for k in range(13)]
-CHAN_SCALES = [0.7, 1.0, 1.3]
+CHAN_SCALES = [0.5, 0.7, 1.0, 1.3]
 CHAN_PPMS = [200.0, -200.0]
+CHAN_CORNERS = ["tt", "ss", "ff", "ss_cold", "ff_hot_lv"]
+CHAN_TS_SCALES = [0.5, 1.0, 1.3]     # Touchstone files written and checked; 1.0 against model/channel.spice
+CHAN_LANE_SCALES = [0.5, 1.3]        # the transistor lane at tt on those files
+TS_GRID = np.arange(1, 1001) * 10e6  # Hz, 10 MHz to 10 GHz in 10 MHz steps, tests/cases/write_channels.py's grid
+TS_BAND = (20e6, 10e9)               # Hz, where the file's fit is held against the stripline's S21
+TS_LOSS_TOL = 0.01                   # dB; with the two below, the limits of tests/test_channel.py
+TS_FIT_TOL = 2e-3
+TS_PULSE_TOL = 0.01                  # of the peak: the 1.0x fit's ngspice pulse against model/channel.spice's
+CROSS_CORNERS = ["ss_rclow", "ff_rchigh"]
+LIMITS = ROOT / "signoff" / "fogrx.limits.toml"
+GATE_ROWS = ("lane_bits", "lane_errors")   # a lane point's verdict; its other rows are recorded beside it
+LANE_FIGS = ("bits_checked", "errors", "eye_height_mv", "eye_width_ui", "boost_code", "band", "icode", "trim",
+             "codes_trained", "train_lock_time_us", "train_flags", "train_errors", "boost_needed_db", "latency_ui",
+             "f_residual_pct", "start_phase_ui", "lock_phase_ui", "energy_pj_per_bit", "model_eye_height_err_pct",
+             "model_eye_width_err_pct", "replay_prbs_errors", "cpu_s")
 JTOL_FS = [0.1e6, 0.2e6, 0.5e6, 1e6, 2e6, 5e6, 10e6]
 JTOL_PPM = 200.0
 JTOL_MORE = (12.8, 19.2, 25.6, 38.4, 51.2, 76.8)   # UIpp after train.JTOL_AMPS: the low frequencies track more
 JTOL_LIMIT = (1e6, 0.3)         # the stretch row: >= 0.3 UIpp at 1 MHz
 RHO_PRBS7 = 64 / 127
 
-SWEEPS = ["phases", "ppm", "channel", "jtol", "bathtub"]
+SWEEPS = ["phases", "ppm", "channel", "jtol", "bathtub", "corners"]
 GROUPS = {"all": SWEEPS, "model": ["ppm", "channel", "jtol"]}
 SIGNOFF_VARS = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP",
                 "SIGNOFF_SEED")
+CLEARED = SIGNOFF_VARS + ("START_PHASE_UI", "FOGRX_CHANNEL", "MISMATCH_SEED")
 
 
 def rel(p):
@@ -133,8 +175,9 @@ def figures(text):
 class Job:
     """One point: a command run in its own folder wd (stdout.txt, stderr.txt, record.json there)."""
 
-    def __init__(self, name, cmd, wd, env=None, deps=(), shown=None):
+    def __init__(self, name, cmd, wd, env=None, deps=(), shown=None, corner=CORNER, lane=False):
         self.name, self.cmd, self.wd, self.env, self.deps = name, cmd, Path(wd), dict(env or {}), list(deps)
+        self.corner, self.lane = corner, lane
         self.shown = shown or " ".join(f"{k}={v}" for k, v in self.env.items()) + " " + " ".join(
             "python3" if c == PY else rel(c) if str(c).startswith(str(ROOT)) else str(c) for c in cmd)
         self.record = None
@@ -148,16 +191,17 @@ class Job:
 
     def run(self):
         self.wd.mkdir(parents=True, exist_ok=True)
-        env = {k: v for k, v in os.environ.items() if k not in SIGNOFF_VARS and k != "START_PHASE_UI"}
+        env = {k: v for k, v in os.environ.items() if k not in CLEARED}
         env.update(self.env)
         env["PYTHONUNBUFFERED"] = "1"
+        env["OPENBLAS_NUM_THREADS"] = "1"
         t0 = time.time()
         with open(self.wd / "stdout.txt", "w") as out, open(self.wd / "stderr.txt", "w") as err:
             p = subprocess.Popen([str(c) for c in self.cmd], cwd=ROOT, env=env, stdout=out, stderr=err)
             _, status, ru = os.wait4(p.pid, 0)
             p.returncode = os.waitstatus_to_exitcode(status)
-        rec = dict(name=self.name, command=self.shown.strip(), launched_by=LAUNCH[0], corner=CORNER, **commit(),
-                   rc=p.returncode,
+        rec = dict(name=self.name, command=self.shown.strip(), launched_by=LAUNCH[0], corner=self.corner,
+                   wd=rel(self.wd), **commit(), rc=p.returncode,
                    cpu_s=round(ru.ru_utime + ru.ru_stime, 1), wall_s=round(time.time() - t0, 1),
                    started=time.strftime("%Y-%m-%d %H:%M:%S UTC", time.gmtime(t0)))
         (self.wd / "record.json").write_text(json.dumps(rec, indent=1) + "\n")
@@ -176,7 +220,7 @@ def run_jobs(jobs, n_workers, reuse=False):
         try:
             rec = job.run()
         except Exception as e:  # noqa: BLE001  (the runner's own failure is that point's record)
-            rec = dict(name=job.name, command=job.shown.strip(), corner=CORNER, **commit(), rc=-1, cpu_s=0.0,
+            rec = dict(name=job.name, command=job.shown.strip(), corner=job.corner, **commit(), rc=-1, cpu_s=0.0,
                        wall_s=0.0, error=f"runner: {e}")
         with lock:
             done[job.name] = rec
@@ -195,8 +239,8 @@ def run_jobs(jobs, n_workers, reuse=False):
                     break
                 if any(d in failed for d in job.deps):
                     todo.remove(job)
-                    done[job.name] = dict(name=job.name, command=job.shown.strip(), corner=CORNER, **commit(),
-                                          rc=-1, cpu_s=0.0, wall_s=0.0,
+                    done[job.name] = dict(name=job.name, command=job.shown.strip(), corner=job.corner,
+                                          **commit(), rc=-1, cpu_s=0.0, wall_s=0.0,
                                           error="not run: " + ", ".join(d for d in job.deps if d in failed)
                                           + " failed")
                     failed.add(job.name)
@@ -229,44 +273,81 @@ def lane_job(k):
     # SIGNOFF_DIR absolute: lane.py's decks include files by the folder's path and ngspice runs inside it
     return Job(f"phase_{k}", [PY, ROOT / "benches" / "lane.py"], wd,
                env={"CORNER": CORNER, "START_PHASE_UI": f"{off:g}", "SIGNOFF_DIR": str(wd.resolve())},
-               shown=f"CORNER={CORNER} START_PHASE_UI={off:g} SIGNOFF_DIR={rel(wd)} python3 benches/lane.py")
+               shown=f"CORNER={CORNER} START_PHASE_UI={off:g} SIGNOFF_DIR={rel(wd)} python3 benches/lane.py",
+               lane=True)
 
 
-def point_job(name, kind, wd, deps=(), **args):
+def corner_job(c):
+    wd = BUILD / f"corner_{c}"
+    return Job(f"corner_{c}", [PY, ROOT / "benches" / "lane.py"], wd,
+               env={"CORNER": c, "SIGNOFF_DIR": str(wd.resolve())},
+               shown=f"CORNER={c} SIGNOFF_DIR={rel(wd)} python3 benches/lane.py", corner=c, lane=True)
+
+
+def point_job(name, kind, wd, deps=(), corner=CORNER, lane=False, **args):
     cmd = [PY, ROOT / "benches" / "sweeps.py", "--point", kind, "--wd", rel(wd)]
     for k, v in args.items():
         cmd += [f"--{k}", str(v)]
-    return Job(name, cmd, wd, env={"CORNER": CORNER}, deps=deps)
+    return Job(name, cmd, wd, env={"CORNER": corner}, deps=deps, corner=corner, lane=lane)
 
 
 MODEL = BUILD / "model"
 CHAR = MODEL / "char"
+CHANNEL = BUILD / "channel"
 
 
-def model_jobs(which):
-    jobs = [point_job("char", "char", CHAR)]
+def char_dir(c):
+    return CHAR if c == CORNER else MODEL / f"char_{c}"
+
+
+def char_name(c):
+    return "char" if c == CORNER else f"char_{c}"
+
+
+def chan_name(c, s, p):
+    return f"chan_{c}_{s:g}x_{p:+g}"
+
+
+def model_jobs(which, corners):
+    """The characterisations (tt first) and the model's points, each after its corner's characterisation."""
+    chars = ([CORNER] if any(w in which for w in ("ppm", "jtol", "bathtub")) else []) \
+        + (corners if "channel" in which else [])
+    chars = [c for c in CHAN_CORNERS if c in chars]
+    jobs = [point_job(char_name(c), "char", char_dir(c), corner=c) for c in chars]
     if "ppm" in which or "bathtub" in which:
         ppms = PPMS if "ppm" in which else [0]
         jobs += [point_job(f"ppm_{p:+d}", "train", MODEL / f"ppm_{p:+d}", deps=["char"], ppm=p) for p in ppms]
     if "channel" in which:
-        jobs += [point_job(f"chan_{s:g}x_{p:+g}", "train", MODEL / f"chan_{s:g}x_{p:+g}", deps=["char"], ppm=p,
-                           scale=s) for s in CHAN_SCALES for p in CHAN_PPMS]
+        for c in corners:
+            # the char folder passed only away from tt, so tt's commands read as the ppm sweep's
+            more = {} if c == CORNER else {"char": rel(char_dir(c))}
+            jobs += [point_job(chan_name(c, s, p), "train", MODEL / chan_name(c, s, p), deps=[char_name(c)],
+                               corner=c, ppm=p, scale=s, **more) for s in CHAN_SCALES for p in CHAN_PPMS]
     if "jtol" in which:
         jobs += [point_job(f"jtol_{f / 1e6:g}mhz", "jtol", MODEL / f"jtol_{f / 1e6:g}mhz", deps=["char"], fsj=f)
                  for f in JTOL_FS]
     return jobs
 
 
+def channel_jobs(lanes=True):
+    """The Touchstone files' checks and the transistor lanes on them (tt), each lane after its file's check."""
+    jobs = [point_job(f"chan_ts_{s:g}x", "touchstone", CHANNEL / f"ts_{s:g}x", scale=s) for s in CHAN_TS_SCALES]
+    if lanes:
+        jobs += [point_job(f"chan_lane_{s:g}x", "lane", CHANNEL / f"lane_{s:g}x", deps=[f"chan_ts_{s:g}x"],
+                           lane=True, scale=s) for s in CHAN_LANE_SCALES]
+    return jobs
+
+
 # ---- the points (run as their own process: `--point KIND`) --------------------------------------------------------
-def scaled_params(wd, scale):
+def scaled_params(wd, scale, char=CHAR):
     """The characterised parameters with the channel's pulse refiltered to a scaled length (see channel above):
     writes wd/params/{model_params,chan_fir,vco_table}.txt; returns (params path, channel loss at 625 MHz in dB,
     the boost it needs in dB, the scaled pulse's peak and the characterised one's in V)."""
     import budget
-    src = CHAR / "model_params.txt"
+    src = char / "model_params.txt"
     d = Path(wd) / "params"
     d.mkdir(parents=True, exist_ok=True)
-    rows = [l.split() for l in (CHAR / "chan_fir.txt").read_text().splitlines() if l.strip() and l[0] != "#"]
+    rows = [l.split() for l in (char / "chan_fir.txt").read_text().splitlines() if l.strip() and l[0] != "#"]
     fir = np.array([float(r[-1]) for r in rows])
     dt = UI / 32
     # a longer channel delays the pulse by its extra trace's flight time: the record grows by that, its tail kept
@@ -277,34 +358,126 @@ def scaled_params(wd, scale):
     ratio = budget.h_bench(f, length_scale=scale) / budget.h_bench(f)
     fir_s = np.fft.irfft(np.fft.rfft(fir, n_fft) * ratio, n_fft)[:n_out]
     with open(d / "chan_fir.txt", "w") as fh:
-        fh.write(f"# generated by benches/sweeps.py (scaled_params): {CHAR.name}/chan_fir.txt refiltered by "
+        fh.write(f"# generated by benches/sweeps.py (scaled_params): {char.name}/chan_fir.txt refiltered by "
                  f"h_bench(length_scale={scale:g}) / h_bench(1) (model/budget.py); columns: t, v\n")
         for n, x in enumerate(fir_s):
             fh.write(f"{n * dt:.5e} {x:.6e}\n")
     text = src.read_text().splitlines()
-    out = [f"# generated by benches/sweeps.py (scaled_params): {src.name} of {CHAR.name} with chan.n of the "
+    out = [f"# generated by benches/sweeps.py (scaled_params): {src.name} of {char.name} with chan.n of the "
            f"{scale:g}x channel's pulse"]
     out += [f"chan.n {len(fir_s):.6e}" if l.split()[:1] == ["chan.n"] else l for l in text]
     (d / "model_params.txt").write_text("\n".join(out) + "\n")
-    shutil.copy(CHAR / "vco_table.txt", d / "vco_table.txt")
+    shutil.copy(char / "vco_table.txt", d / "vco_table.txt")
     loss = float(budget.loss_db(budget.F_NYQ, length_scale=scale))
     need = loss - float(budget.loss_db(budget.F_LOW, length_scale=scale))
     return d / "model_params.txt", loss, need, float(fir_s.max()), float(fir.max())
 
 
-def prebuilt(wd):
+def prebuilt(wd, char=CHAR):
     """The logic-around-model binary built once in the char folder, copied (times kept, so train.build keeps it)."""
-    src = CHAR / "obj_fogrx_train_tb"
+    src = char / "obj_fogrx_train_tb"
     dst = Path(wd) / "obj_fogrx_train_tb"
     if src.exists() and not dst.exists():
         shutil.copytree(src, dst, copy_function=shutil.copy2, symlinks=True)
 
 
+def ts_name(scale):
+    return f"channel_{scale:g}x.s2p"
+
+
+def write_touchstone(path, scale):
+    """The stripline at length_scale as a differential 2-port on TS_GRID. The pair is uncoupled, so its SDD at
+    100 ohm differential is one side's S at 50 ohm: the file gives that S with a 100 ohm reference."""
+    import budget
+    import skrf
+    if os.environ.get(budget.CHANNEL_ENV):
+        raise RuntimeError(f"{budget.CHANNEL_ENV} is set: the file must be written from the stripline")
+    net = skrf.Network(frequency=skrf.Frequency.from_f(TS_GRID, unit="Hz"),
+                       s=budget.channel_network(TS_GRID, length_scale=scale).s, z0=2 * budget.Z0)
+    net.comments = (f"GENERATED by benches/sweeps.py from model/budget.py's stripline at length_scale {scale:g} "
+                    "(traces scaled, connectors kept): the differential channel, 100 ohm; do not edit")
+    net.frequency.unit = "GHz"
+    net.write_touchstone(str(path), skrf_comment=False, form="ma", format_spec_A="{:.6g}", format_spec_B="{:.3f}",
+                         format_spec_freq="{:.6g}")
+    return Path(path)
+
+
+def touchstone_point(wd, scale):
+    """Write the scaled stripline's file into wd, read it back as a user's channel (budget.py's fit into wd and its
+    ngspice pulse check), and hold the fit against the stripline it came from. Returns the figures and the
+    reasons it fails (empty when it passes)."""
+    import budget
+    path = write_touchstone(wd / ts_name(scale), scale)
+
+    # the stripline's own figures first, while no user channel is set
+    fb = np.geomspace(TS_BAND[0], TS_BAND[1], 400)
+    s_strip = budget.s21(fb, length_scale=scale)
+    loss_strip = float(budget.loss_db(budget.F_NYQ, length_scale=scale))
+    delay_strip = budget.pulse_peak_delay() if scale == 1.0 else None
+
+    # the file as a user's channel: budget.py stops (SystemExit) on a pulse check out of its limits
+    os.environ[budget.CHANNEL_ENV] = str(path)
+    budget.channel_spice(wd)
+    user = budget.user_channel()
+    c = user.check
+    out = dict(scale=scale, file=rel(path), sha256=user.sha, how=user.how, points=len(user.f),
+               loss_db=float(-20 * np.log10(abs(user.s21_data(budget.F_NYQ)))), loss_strip_db=loss_strip,
+               fit_poles=len(user.fit[1]), fit_pairs=user.fit_pairs, fit_delay_ns=user.fit[0] * 1e9,
+               fit_err=float(user.fit_err), fit_miss_pct=float(user.fit_miss * 100),
+               check_peak_pct=float(c["peak_pct"]), check_time_ps=float(c["time_ps"]),
+               check_pulse_pct=float(c["pulse_pct"]),
+               fit_vs_strip=float(np.max(np.abs(user.fit_s21(fb) - s_strip))))
+    reasons = []
+    if abs(out["loss_db"] - loss_strip) > TS_LOSS_TOL:
+        reasons.append(f"|S21| at 625 MHz {out['loss_db']:.4f} dB against the stripline's {loss_strip:.4f}")
+    if out["fit_vs_strip"] > TS_FIT_TOL:
+        reasons.append(f"fit {out['fit_vs_strip']:.1e} from the stripline's S21 (limit {TS_FIT_TOL:g})")
+
+    # 1.0x: the fit's ngspice pulse against model/channel.spice's, both on the file's check grid
+    if scale == 1.0:
+        import spice
+        sub = wd / "stripline"
+        sub.mkdir(exist_ok=True)
+        cs = budget.pulse_check(budget.SPICE, sub, user)
+        tg, _ = user.reference()
+        pulses = []
+        for d in (wd, sub):
+            raw = spice.read_raw(d / "channel_check.raw")
+            pulses.append(np.interp(tg, raw["time"], raw["v(outp)"] - raw["v(outn)"]))
+        peak = float(np.max(pulses[1]))
+        out.update(stripline_check_peak_pct=float(cs["peak_pct"]), stripline_check_time_ps=float(cs["time_ps"]),
+                   stripline_check_pulse_pct=float(cs["pulse_pct"]), stripline_peak_mv=peak * 1e3,
+                   fit_vs_stripline_pulse_pct=float(np.max(np.abs(pulses[0] - pulses[1])) / peak * 100),
+                   pulse_peak_delay_ps=budget.pulse_peak_delay() * 1e12, pulse_peak_delay_strip_ps=delay_strip * 1e12)
+        if out["fit_vs_stripline_pulse_pct"] > TS_PULSE_TOL * 100:
+            reasons.append(f"pulse {out['fit_vs_stripline_pulse_pct']:.3f} % of the peak from model/channel.spice's "
+                           f"(limit {TS_PULSE_TOL * 100:g} %)")
+    return out, reasons
+
+
+def lane_point(wd, scale):
+    """The transistor lane on the scaled stripline's file, written into wd: benches/lane.py's Lane run here with
+    FOGRX_CHANNEL on the file. budget.py refuses FOGRX_CHANNEL where SIGNOFF_DIR is set (signoff's guard), so the
+    lane's run folder is given by pointing spice.workdir at wd instead."""
+    import budget
+    import spice
+    path = write_touchstone(wd / ts_name(scale), scale)
+    print(f"# channel: {rel(path)}, the stripline at {scale:g}x written by benches/sweeps.py", flush=True)
+    os.environ[budget.CHANNEL_ENV] = str(path)
+    spice.workdir = lambda name: wd
+    import lane
+    lane.Lane().run()
+    return 0
+
+
 def point(kind, wd, a):
     """Run one point in this process and write wd/result.json (figures, or the failure)."""
-    import train
     wd = Path(wd).resolve()
     wd.mkdir(parents=True, exist_ok=True)
+    if kind == "lane":
+        return lane_point(wd, a.scale)
+    import train
+    char = ROOT / a.char if a.char else CHAR
     res = {"kind": kind}
     try:
         if kind == "char":
@@ -313,10 +486,10 @@ def point(kind, wd, a):
             res["params"] = rel(p)
             train.build(wd, "fogrx_train_tb")
         elif kind == "train":
-            prebuilt(wd)
-            params = CHAR / "model_params.txt"
+            prebuilt(wd, char)
+            params = char / "model_params.txt"
             if a.scale is not None:
-                params, loss, need, pk, pk1 = scaled_params(wd, a.scale)
+                params, loss, need, pk, pk1 = scaled_params(wd, a.scale, char)
                 res.update(scale=a.scale, loss_db=loss, boost_needed_db=need, pulse_peak_mv=pk * 1e3,
                            pulse_peak_1x_mv=pk1 * 1e3)
             r = train.train(wd, params, a.ppm, with_powers=False)
@@ -331,15 +504,21 @@ def point(kind, wd, a):
             res.update(ppm=a.ppm, params=rel(params), eye_file=rel(wd / f"eye_{'p' if a.ppm >= 0 else 'm'}"
                                                                      f"{abs(a.ppm):g}.txt"))
         elif kind == "jtol":
-            prebuilt(wd)
+            prebuilt(wd, char)
             amps = tuple(train.JTOL_AMPS) + JTOL_MORE
-            j = train.jtol(wd, CHAR / "model_params.txt", JTOL_PPM, amps=amps, f_sj=a.fsj)
+            j = train.jtol(wd, char / "model_params.txt", JTOL_PPM, amps=amps, f_sj=a.fsj)
             res.update(f_sj=a.fsj, ppm=JTOL_PPM, jtol_uipp=j["jtol_uipp"], bound=j["bound"], rows=j["rows"],
                        rj_ui=j["rj_ui"], noise_mv=j["noise_mv"], amps_tried=list(amps), cpu_s=j["cpu_s"])
+        elif kind == "touchstone":
+            figs, reasons = touchstone_point(wd, a.scale)
+            res.update(figs)
+            if reasons:
+                raise RuntimeError("; ".join(reasons))
         else:
             raise SystemExit(f"unknown point kind {kind}")
         res["ok"] = True
-    except Exception as e:  # noqa: BLE001  (recorded: a failed point is a result)
+    # recorded: a failed point is a result (budget.py stops on a channel it cannot use with SystemExit)
+    except (Exception, SystemExit) as e:  # noqa: BLE001
         res.update(ok=False, error=f"{type(e).__name__}: {str(e)[-600:]}")
     for k, v in list(res.items()):
         if isinstance(v, float) and not math.isfinite(v):
@@ -445,7 +624,8 @@ def read_result(name):
 
 
 def train_point(rec, name):
-    r = read_result(name) or {}
+    # a point not run (rec's error) may find an older run's result in its folder: not its own
+    r = {} if rec.get("error") else (read_result(name) or {})
     p = dict(rec, result={k: v for k, v in r.items() if k not in ("rows",)})
     reasons = []
     if rec["rc"] != 0 or not r.get("ok"):
@@ -475,8 +655,6 @@ def model_results(sweep, recs):
             continue
         if sweep == "ppm" and name.startswith("ppm_"):
             pts.append(train_point(rec, name))
-        elif sweep == "channel" and name.startswith("chan_"):
-            pts.append(train_point(rec, name))
         elif sweep == "jtol" and name.startswith("jtol_"):
             r = read_result(name) or {}
             p = dict(rec, result=r)
@@ -488,6 +666,112 @@ def model_results(sweep, recs):
             p["pass"] = not reasons
             p["reason"] = "; ".join(reasons)
             pts.append(p)
+    return pts
+
+
+# ---- lanes at a corner or on a channel, and the channel sweep ---------------------------------------------------
+def limit_rows():
+    """The lane's rows of the locked limits that hold at every corner (those with no corner list)."""
+    import tomllib
+    spec = tomllib.loads(LIMITS.read_text()).get("spec", [])
+    return [r for r in spec if r["figure"].startswith("lane.") and "corners" not in r]
+
+
+def limit_text(row):
+    return " and ".join(f"{'>=' if k == 'min' else '<='} {row[k]:g}" for k in ("min", "max") if k in row) \
+        + f" {row.get('unit', '')}".rstrip()
+
+
+def lane_result(rec, wd):
+    """A transistor lane point: its figures, the limits' lane rows judged on them, and its verdict (exit 0 and the
+    GATE_ROWS met)."""
+    # a point not run (rec's error) may find an older run's output in its folder: not its own
+    ran = not rec.get("error")
+    out = (wd / "stdout.txt").read_text() if ran and (wd / "stdout.txt").exists() else ""
+    err = (wd / "stderr.txt").read_text() if ran and (wd / "stderr.txt").exists() else ""
+    f = figures(out)
+    p = dict(rec, kind="lane", figures={n: f[n] for n in LANE_FIGS if n in f})
+    rows, reasons = [], []
+    if rec["rc"] != 0:
+        # the last line that is not progress: the exception or lane.py's "not measured"
+        tail = [l for l in err.strip().splitlines() if l.strip() and not l.startswith("#")][-1:] \
+            or [rec.get("error", "")]
+        reasons.append(f"exit {rec['rc']}: {tail[0][:200]}")
+    for r in limit_rows():
+        v = f.get(r["figure"].split(".", 1)[1])
+        met = None if v is None else ("min" not in r or v >= r["min"]) and ("max" not in r or v <= r["max"])
+        rows.append(dict(name=r["name"], figure=r["figure"], limit=limit_text(r), value=v, met=met,
+                         stretch=bool(r.get("stretch")), gate=r["name"] in GATE_ROWS))
+        if r["name"] in GATE_ROWS and met is not True:
+            reasons.append(f"{r['name']}: {r['figure']} not measured" if met is None else
+                           f"{r['name']}: {v:g} against {limit_text(r)}")
+    p["rows"] = rows
+    p["pass"] = not reasons
+    p["reason"] = "; ".join(reasons)
+    return p
+
+
+def not_run(name, why, **more):
+    """A point this call did not run: listed, neither passed nor failed."""
+    return {"name": name, "pass": None, "reason": why, **more}
+
+
+def corners_results(recs, no_lane):
+    pts = []
+    for c in CROSS_CORNERS:
+        rec = recs.get(f"corner_{c}")
+        if rec is None:
+            pts.append(not_run(f"corner_{c}", "left out by --no-lane" if no_lane else "not run by this call",
+                               corner=c, kind="lane"))
+        else:
+            pts.append(lane_result(rec, BUILD / f"corner_{c}"))
+    return pts
+
+
+def chars_of(corners):
+    """Each corner's characterisation: its parameters or its failure, and its record."""
+    out = {}
+    for c in corners:
+        p, r = char_dir(c) / "result.json", char_dir(c) / "record.json"
+        res = json.loads(p.read_text()) if p.exists() else {}
+        rec = json.loads(r.read_text()) if r.exists() else {}
+        out[c] = dict(folder=rel(char_dir(c)), ok=bool(res.get("ok")), params=res.get("params"),
+                      error=res.get("error"), cpu_s=rec.get("cpu_s"), commit=rec.get("commit"),
+                      dirty=rec.get("dirty"), started=rec.get("started"), command=rec.get("command"))
+    return out
+
+
+def channel_results(recs, corners, no_lane):
+    """The channel sweep's points: the model's (kind train), the files' checks (touchstone) and the lanes."""
+    pts = []
+    for c in corners:
+        for sc in CHAN_SCALES:
+            for ppm in CHAN_PPMS:
+                name = chan_name(c, sc, ppm)
+                if name in recs:
+                    pts.append(dict(train_point(recs[name], name), kind="train"))
+    for sc in CHAN_TS_SCALES:
+        name = f"chan_ts_{sc:g}x"
+        if name in recs:
+            p = CHANNEL / f"ts_{sc:g}x" / "result.json"
+            rec = recs[name]
+            r = json.loads(p.read_text()) if p.exists() and not rec.get("error") else {}
+            q = dict(rec, kind="touchstone", scale=sc, result=r)
+            q["pass"] = bool(rec["rc"] == 0 and r.get("ok"))
+            q["reason"] = "" if q["pass"] else (r.get("error") or rec.get("error") or f"exit {rec['rc']}")
+            pts.append(q)
+    for sc in CHAN_LANE_SCALES:
+        name = f"chan_lane_{sc:g}x"
+        if name in recs:
+            p = lane_result(recs[name], CHANNEL / f"lane_{sc:g}x")
+            f = CHANNEL / f"lane_{sc:g}x" / ts_name(sc)
+            p["scale"] = sc
+            if f.exists():
+                p["sha256"] = hashlib.sha256(f.read_bytes()).hexdigest()[:16]
+            pts.append(p)
+        else:
+            pts.append(not_run(name, "left out by --no-lane" if no_lane else "not run by this call", corner=CORNER,
+                               kind="lane", scale=sc))
     return pts
 
 
@@ -654,29 +938,44 @@ def plot_ppm(pts, tag):
 
 def plot_channel(pts, tag):
     plt = _plt()
-    fig, axs = plt.subplots(1, 3, figsize=(7.0, 2.6))
-    for p in pts:
-        r = p["result"]
-        if "scale" not in r:
-            continue
-        m = "o" if r.get("ppm", 0) > 0 else "s"
-        col = "tab:blue" if p["pass"] else "tab:red"
-        lt = r.get("lock_time_us")
-        lt = lt if isinstance(lt, (int, float)) and math.isfinite(lt) else 26.0
-        axs[0].plot(r["loss_db"], lt, m, color=col, ms=4, mfc="none" if r.get("ppm", 0) < 0 else col)
-        axs[1].plot(r["loss_db"], r.get("boost", np.nan), m, color=col, ms=4, mfc="none" if r.get("ppm", 0) < 0
-                    else col)
-        axs[2].plot(r["loss_db"], r.get("eye_height_mv", np.nan), m, color=col, ms=4,
-                    mfc="none" if r.get("ppm", 0) < 0 else col)
-    axs[0].axhline(20, color="k", ls="--", lw=0.7)
-    axs[0].set_ylim(0, 27)
-    for a, yl in zip(axs, ("reset to lock (us)", "trained boost code", "model eye height (mV, ffe out)")):
-        a.set_xlabel("channel loss at 625 MHz (dB)")
-        a.set_ylabel(yl)
-        a.axvline(14.24, color="0.6", lw=0.6)
-    axs[1].set_ylim(-0.3, 7.3)
-    axs[0].set_title("filled: +200 ppm, open: -200 ppm", fontsize=6)
-    axs[1].set_title(f"model, tt, 0.7x / 1.0x / 1.3x length [{tag}]", fontsize=7)
+    fig, axs = plt.subplots(1, 2, figsize=(7.0, 3.0))
+    colours = dict(zip(CHAN_CORNERS, ("tab:blue", "tab:orange", "tab:green", "tab:purple", "tab:brown")))
+    for k, c in enumerate(CHAN_CORNERS):
+        # codes are whole numbers: each corner's drawn a little apart so that equal codes stay visible
+        lift = {"boost": (k - (len(CHAN_CORNERS) - 1) / 2) * 0.07, "eye_height_mv": 0.0}
+        for ppm, ls in zip(CHAN_PPMS, ("-", "--")):
+            mine = sorted((p for p in pts if p.get("kind") == "train" and p.get("corner") == c
+                           and p["result"].get("ppm") == ppm and "scale" in p["result"]),
+                          key=lambda q: q["result"]["scale"])
+            if not mine:
+                continue
+            x = [p["result"]["scale"] for p in mine]
+            for ax, key in zip(axs, ("boost", "eye_height_mv")):
+                y = [p["result"].get(key, np.nan) for p in mine]
+                y = [v + lift[key] if isinstance(v, (int, float)) else np.nan for v in y]
+                ax.plot(x, y, ls, color=colours[c], lw=0.9, label=f"{c}, {ppm:+g} ppm" if ax is axs[0] else None)
+                for xx, yy, p in zip(x, y, mine):
+                    ax.plot(xx, yy, "o" if p["pass"] else "x", color=colours[c], ms=4 if p["pass"] else 6,
+                            mfc=colours[c] if ppm > 0 else "none")
+    lanes = [p for p in pts if p.get("kind") == "lane" and p.get("figures")]
+    for ax, key in zip(axs, ("boost_code", "eye_height_mv")):
+        xs = [p["scale"] for p in lanes if key in p["figures"]]
+        ys = [p["figures"][key] for p in lanes if key in p["figures"]]
+        if xs:
+            ax.plot(xs, ys, "*", color="k", ms=9, label="transistor lane, tt" if ax is axs[0] else None)
+    axs[1].set_ylim(bottom=0)
+    axs[1].axhline(60, color="k", ls=":", lw=0.7)
+    axs[1].text(0.5, 62, "eye_height limit 60 mVppd (transistors)", fontsize=5.5)
+    axs[0].set_ylim(-0.3, 7.3)
+    axs[0].set_ylabel("trained boost code (corners drawn 0.07 apart)")
+    axs[1].set_ylabel("eye height at the ffe output (mV)")
+    for ax in axs:
+        ax.set_xlabel("trace length / specification's")
+        ax.set_xticks(CHAN_SCALES)
+        ax.axvline(1.0, color="0.8", lw=0.6, zorder=0)
+    axs[0].legend(fontsize=5, ncol=2, loc="upper left")
+    fig.suptitle(f"channel length: the model (line: +200 ppm, dashed: -200 ppm; x: failed), "
+                 f"transistor lane at tt (star) [{tag}]", fontsize=7)
     return _save(fig, "sweep_channel.png")
 
 
@@ -738,14 +1037,14 @@ def plot_bathtub(b, tag):
 
 # ---- the record and the page ------------------------------------------------------------------------------------
 def commits_of(pts):
-    cs = sorted({p.get("commit", "?") + (" (modified: " + ", ".join(p["dirty"]) + ")" if p.get("dirty") else "")
-                 for p in pts})
+    cs = sorted({p["commit"] + (" (modified: " + ", ".join(p["dirty"]) + ")" if p.get("dirty") else "")
+                 for p in pts if p.get("commit")})
     return "; ".join(cs) if cs else "none"
 
 
 def tag_of(pts):
     """The commits a plot's points ran on, for its title."""
-    cs = sorted({p.get("commit", "?")[:7] + ("+mod" if p.get("dirty") else "") for p in pts})
+    cs = sorted({p["commit"][:7] + ("+mod" if p.get("dirty") else "") for p in pts if p.get("commit")})
     return "commit " + ", ".join(cs) if cs else "no point"
 
 
@@ -778,6 +1077,8 @@ def fmt(v, f="{:.3f}"):
 
 
 def verdict(p):
+    if p["pass"] is None:
+        return "not run: " + p["reason"]
     return "pass" if p["pass"] else "**FAIL**: " + p["reason"].replace("|", "/").replace("\n", " ")[:300]
 
 
@@ -843,28 +1144,155 @@ def section_ppm(res):
     return L
 
 
+def lane_rows_text(p):
+    """The non-gating rows a lane point missed (or could not show), for its table."""
+    out = []
+    for r in p.get("rows", []):
+        # a run that stopped leaves most figures unmeasured: its verdict says why, once
+        if r["gate"] or r["met"] is True or (r["value"] is None and p.get("rc") != 0):
+            continue
+        v = "not measured" if r["value"] is None else f"{r['value']:g}"
+        out.append(f"{r['name']}{' (stretch)' if r['stretch'] else ''} {v} against {r['limit']}")
+    return "; ".join(out) if out else ("none" if p.get("rows") else "-")
+
+
+def lane_table(pts, first, head):
+    """Rows of a lane table: first(p) gives the leading cell."""
+    L = [f"| {head} | bits checked | errors | eye (mV / UI) | boost / band / icode / trim | model lock (us) | "
+         "latency (UI) | f_residual (%) | CPU-s | other rows missed (recorded) | verdict |",
+         "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for p in pts:
+        f = p.get("figures", {})
+        codes = " / ".join(fmt(f.get(k), "{:g}") for k in ("boost_code", "band", "icode", "trim"))
+        if f.get("codes_trained") == 0:
+            codes += " (stand-in)"
+        L.append(f"| {first(p)} | {fmt(f.get('bits_checked'), '{:g}')} | {fmt(f.get('errors'), '{:g}')} | "
+                 f"{fmt(f.get('eye_height_mv'), '{:.1f}')} / {fmt(f.get('eye_width_ui'))} | {codes} | "
+                 f"{fmt(f.get('train_lock_time_us'), '{:.2f}')} | {fmt(f.get('latency_ui'), '{:.2f}')} | "
+                 f"{fmt(f.get('f_residual_pct'), '{:+.3f}')} | {fmt(f.get('cpu_s', p.get('cpu_s')), '{:.0f}')} | "
+                 f"{lane_rows_text(p)} | {verdict(p)} |")
+    return L
+
+
+def rows_applied():
+    rows = limit_rows()
+    gate = ", ".join(f"{r['name']} ({r['figure']} {limit_text(r)})" for r in rows if r["name"] in GATE_ROWS)
+    other = ", ".join(f"{r['name']} ({r['figure']} {limit_text(r)}{', stretch' if r.get('stretch') else ''})"
+                      for r in rows if r["name"] not in GATE_ROWS)
+    return gate, other
+
+
 def section_channel(res):
     pts = res["points"]
-    L = ["## 2b. Model: shorter and longer channel (tt)", "",
-         f"Written by `{res['command']}` ({res['ran']}) from points {launched(pts)}, corner tt, commit "
-         f"{commits_of(pts)}. "
-         "The characterised pulse "
-         "(chan_fir.txt) refiltered by model/budget.py's h_bench(length_scale=s) / h_bench(1): the three traces "
-         "scaled, the connectors, pads, termination and the ffe's input load kept. The ratio is the budget's, with "
-         "its ideal 50 ohm termination; the receiver's own input enters once, through the characterised pulse (an "
-         "approximation that holds while that input stays near 50 ohm). Each point: "
-         "`python3 benches/sweeps.py --point train --ppm X --scale s`. Pass as 2a, and no boost_unmet.", "",
-         "| length | loss at 625 MHz (dB) | boost needed (dB) | ppm | lock (us) | boost code | boost_unmet | "
-         "errors / bits | eye (mV / UI) | CPU-s | verdict |", "|---|---|---|---|---|---|---|---|---|---|---|"]
-    for p in sorted(pts, key=lambda q: (q["result"].get("scale", 0), -q["result"].get("ppm", 0))):
+    ran = [p for p in pts if p["pass"] is not None]
+    corners = res.get("corners", CHAN_CORNERS)
+    left = [c for c in CHAN_CORNERS if c not in corners]
+    L = ["## 2b. Channel length: the model at five corners, the transistor lane at the ends (tt)", "",
+         f"Written by `{res['command']}` ({res['ran']}) from points {launched(ran)}, corners "
+         f"{', '.join(corners)}, commit {commits_of(ran)}."]
+    gaps = ([f"the model at {', '.join(left)}"] if left else []) \
+        + [f"{p['name']} ({p['reason']})" for p in pts if p["pass"] is None]
+    if gaps:
+        L += ["", "**Incomplete**: not run by this call: " + "; ".join(gaps) + "."]
+
+    # the characterisations
+    L += ["", "Parameters: characterised afresh at each corner in its own folder (`CORNER=<corner> python3 "
+          "benches/sweeps.py --point char --wd <folder>`, model/characterise.py on the stripline, then the "
+          "logic-around-model binary built there).", "",
+          "| corner | folder | CPU-s | result |", "|---|---|---|---|"]
+    for c, ch in res.get("chars", {}).items():
+        why = str(ch.get("error") or "no result").replace("|", "/")[:300]
+        L.append(f"| {c} | {ch['folder']} | {fmt(ch.get('cpu_s'), '{:.0f}')} | "
+                 + (f"params {ch['params']}" if ch["ok"] else f"**FAIL**: {why}") + " |")
+
+    # the model's training over length
+    L += ["", "The model: the characterised pulse (chan_fir.txt) refiltered by model/budget.py's "
+          "h_bench(length_scale=s) / h_bench(1), the three traces scaled, the connectors, pads, termination and the "
+          "ffe's input load kept. The ratio is the budget's, with its ideal 50 ohm termination, so the receiver's own "
+          "input enters once, through the characterised pulse (an approximation that holds while that input stays "
+          "near 50 ohm). Each point: `CORNER=<corner> python3 benches/sweeps.py --point train --ppm X --scale s` "
+          "(with `--char <folder>` away from tt). Pass as 2a, and no boost_unmet.", "",
+          "| corner | length | loss at 625 MHz (dB) | boost needed (dB) | ppm | lock (us) | boost code | boost_unmet | "
+          "flags | errors / bits | eye (mV / UI) | CPU-s | verdict |",
+          "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    order = {c: k for k, c in enumerate(CHAN_CORNERS)}
+    for p in sorted((q for q in pts if q.get("kind") == "train"),
+                    key=lambda q: (order.get(q.get("corner"), 9), q["result"].get("scale", 0),
+                                   -q["result"].get("ppm", 0))):
         r = p["result"]
-        L.append(f"| {fmt(r.get('scale'), '{:g}')}x | {fmt(r.get('loss_db'), '{:.2f}')} | "
+        flags = f"0x{r['flags']:04x}" if isinstance(r.get("flags"), int) else fmt(r.get("flags"), "{:g}")
+        L.append(f"| {p.get('corner', '?')} | {fmt(r.get('scale'), '{:g}')}x | {fmt(r.get('loss_db'), '{:.2f}')} | "
                  f"{fmt(r.get('boost_needed_db'), '{:.2f}')} | {fmt(r.get('ppm'), '{:+g}')} | "
                  f"{fmt(r.get('lock_time_us'), '{:.2f}')} | {fmt(r.get('boost'), '{:g}')} | "
-                 f"{fmt(r.get('boost_unmet'), '{:g}')} | {fmt(r.get('errors'), '{:g}')} / {fmt(r.get('bits'), '{:g}')}"
+                 f"{fmt(r.get('boost_unmet'), '{:g}')} | {flags} | "
+                 f"{fmt(r.get('errors'), '{:g}')} / {fmt(r.get('bits'), '{:g}')}"
                  f" | {fmt(r.get('eye_height_mv'), '{:.1f}')} / {fmt(r.get('eye_width_ui'))} | "
                  f"{fmt(p.get('cpu_s'), '{:.0f}')} | {verdict(p)} |")
+
+    # the Touchstone files
+    L += ["", "The scaled stripline as a Touchstone file: model/budget.py's channel_network(f, length_scale) on "
+          "10 MHz to 10 GHz in 10 MHz steps, written with scikit-rf as a differential 2-port at 100 ohm (one side's "
+          "S, the pair being uncoupled), then read back as a user's channel (FOGRX_CHANNEL): budget.py's fit into "
+          "the point's folder and its ngspice pulse check against the FFT of the file's S21 (limits 3 % on the "
+          "peak, 20 ps on its time, 5 % of the peak over the whole pulse). Each point: `CORNER=tt python3 "
+          f"benches/sweeps.py --point touchstone --scale s`. Pass: the pulse check, |S21| at 625 MHz within "
+          f"{TS_LOSS_TOL:g} dB of the stripline's, the fit within {TS_FIT_TOL:g} of the stripline's S21 from "
+          f"{TS_BAND[0] / 1e6:g} MHz to {TS_BAND[1] / 1e9:g} GHz, and at 1.0x the fit's ngspice pulse within "
+          f"{TS_PULSE_TOL * 100:g} % of the peak of model/channel.spice's (the limits of tests/test_channel.py).", "",
+          "| length | file (sha256) | loss at 625 MHz, file / stripline (dB) | fit: poles, delay (ns) | "
+          "max abs(fit - file) | max abs(fit - stripline) | pulse check: peak, time, whole pulse | CPU-s | verdict |",
+          "|---|---|---|---|---|---|---|---|---|"]
+    ts = sorted((q for q in pts if q.get("kind") == "touchstone"), key=lambda q: q["scale"])
+    for p in ts:
+        r = p["result"]
+        L.append(f"| {p['scale']:g}x | {r.get('file', '-')} ({r.get('sha256', '-')}) | "
+                 f"{fmt(r.get('loss_db'), '{:.4f}')} / {fmt(r.get('loss_strip_db'), '{:.4f}')} | "
+                 f"{fmt(r.get('fit_poles'), '{:g}')}, {fmt(r.get('fit_delay_ns'), '{:.3f}')} | "
+                 f"{fmt(r.get('fit_err'), '{:.1e}')} | {fmt(r.get('fit_vs_strip'), '{:.1e}')} | "
+                 f"{fmt(r.get('check_peak_pct'), '{:+.2f}')} %, {fmt(r.get('check_time_ps'), '{:+.1f}')} ps, "
+                 f"{fmt(r.get('check_pulse_pct'), '{:.2f}')} % | {fmt(p.get('cpu_s'), '{:.0f}')} | {verdict(p)} |")
+    one = next((p["result"] for p in ts if p["scale"] == 1.0 and "fit_vs_stripline_pulse_pct" in p["result"]), None)
+    if one:
+        L += ["", f"At 1.0x the file reproduces the stripline's own fit: in ngspice the pulse of its fit lies within "
+              f"**{one['fit_vs_stripline_pulse_pct']:.3f} %** of the peak ({one['stripline_peak_mv']:.2f} mV) of "
+              f"model/channel.spice's, to 16 UI past the peak; model/channel.spice itself against the FFT of the "
+              f"file's S21 reads {one['stripline_check_peak_pct']:+.2f} % on the peak, "
+              f"{one['stripline_check_time_ps']:+.1f} ps, {one['stripline_check_pulse_pct']:.2f} % over the pulse; "
+              f"budget.py's pulse-peak delay (pads, TX and termination included) is "
+              f"{one['pulse_peak_delay_ps']:.2f} ps on the file, "
+              f"{one['pulse_peak_delay_ps'] - one['pulse_peak_delay_strip_ps']:+.3f} ps from the stripline's."]
+
+    # the transistor lanes on the files
+    gate, other = rows_applied()
+    L += ["", "The transistor lane at tt on the 0.5x and 1.3x files: `CORNER=tt python3 benches/sweeps.py --point "
+          "lane --scale s --wd build/sweeps/channel/lane_<s>x` writes the file into that folder and runs "
+          "benches/lane.py's Lane there with FOGRX_CHANNEL on it, as `make lane CHANNEL=<file>` does (its own "
+          "characterisation and training on the file's fit, then the lane). Each needs its file's check above to "
+          f"pass. Pass: exit 0 and {gate}; recorded beside the verdict, from signoff/fogrx.limits.toml: {other}.", ""]
+    L += lane_table([q for q in pts if q.get("kind") == "lane"],
+                    lambda q: f"{q['scale']:g}x" + (f" ({q['sha256']})" if q.get("sha256") else ""),
+                    "length (file sha256)")
     L += ["", f"![channel sweep]({res['plot']})", ""]
+    return L
+
+
+def section_corners(res):
+    import spice
+    pts = res["points"]
+    ran = [p for p in pts if p["pass"] is not None]
+    gate, other = rows_applied()
+
+    def what(c):
+        proc, v, t, r, cap = spice.CORNERS[c]
+        return f"{c} ({proc}, {v:g} V, {t:g} C, resistors {r}, capacitors {cap})"
+    L = ["## 4. Transistor lane at the crossings that are not locked", "",
+         f"Written by `{res['command']}` ({res['ran']}) from points {launched(ran)}, commit {commits_of(ran)}. "
+         f"Corners (benches/spice.py CORNERS): {', '.join(what(c) for c in CROSS_CORNERS)}. Each point: "
+         "`CORNER=<corner> SIGNOFF_DIR=build/sweeps/corner_<corner> python3 benches/lane.py` (its own "
+         "characterisation and training at that corner, then the lane on the codes found). "
+         f"Pass: exit 0 and {gate}; recorded beside the verdict, from signoff/fogrx.limits.toml: {other}.", ""]
+    L += lane_table(pts, lambda q: q.get("corner", "?"), "corner")
+    L.append("")
     return L
 
 
@@ -945,7 +1373,24 @@ def section_bathtub(res):
 
 
 SECTIONS = {"phases": section_phases, "ppm": section_ppm, "channel": section_channel, "jtol": section_jtol,
-            "bathtub": section_bathtub}
+            "bathtub": section_bathtub, "corners": section_corners}
+HEADINGS = {"phases": "## 1.", "ppm": "## 2a.", "channel": "## 2b.", "jtol": "## 2c.", "bathtub": "## 3.",
+            "corners": "## 4."}
+
+
+def old_sections():
+    """The page's sections as last written, by sweep: a sweep whose record is not in this build folder keeps its."""
+    out, cur = {}, None
+    if not DOC.exists():
+        return out
+    for line in DOC.read_text().splitlines():
+        if line.startswith("## "):
+            cur = next((w for w, h in HEADINGS.items() if line.startswith(h + " ")), None)
+            if cur:
+                out[cur] = []
+        if cur:
+            out[cur].append(line)
+    return out
 
 
 def write_doc():
@@ -955,14 +1400,18 @@ def write_doc():
          "corner and commit it ran on; a sweep rerun alone (`make sweeps SWEEP=...`) replaces its own section only. "
          "Definitions and criteria: benches/sweeps.py's docstring, repeated in each section.", ""]
     n_fail = {}
+    old = old_sections()
     for s in SWEEPS:
         p = RESULTS / f"{s}.json"
         if not p.exists():
-            L += [f"## {s}", "", f"Not run yet (`make sweeps SWEEP={s}`).", ""]
+            if s in old:
+                L += old[s]
+            else:
+                L += [f"## {s}", "", f"Not run yet (`make sweeps SWEEP={s}`).", ""]
             continue
         res = json.loads(p.read_text())
         L += SECTIONS[s](res)
-        n_fail[s] = sum(1 for q in res.get("points", []) if not q["pass"])
+        n_fail[s] = sum(1 for q in res.get("points", []) if q["pass"] is False)
     DOC.write_text("\n".join(L) + "\n")
     return n_fail
 
@@ -972,6 +1421,10 @@ def main():
     ap.add_argument("--only", default="all", help="all, model, or a comma list of " + ", ".join(SWEEPS))
     ap.add_argument("--jobs", type=int, default=8, help="points run at once (default 8)")
     ap.add_argument("--reuse", action="store_true", help="take finished run folders instead of running them again")
+    ap.add_argument("--chan-corners", default=",".join(CHAN_CORNERS),
+                    help="the channel sweep's corners, a comma list (default " + ",".join(CHAN_CORNERS) + ")")
+    ap.add_argument("--no-lane", action="store_true", help="leave out every transistor lane")
+    ap.add_argument("--char", help=argparse.SUPPRESS)
     ap.add_argument("--point", help=argparse.SUPPRESS)
     ap.add_argument("--wd", help=argparse.SUPPRESS)
     ap.add_argument("--ppm", type=float, default=0.0, help=argparse.SUPPRESS)
@@ -990,8 +1443,15 @@ def main():
         else:
             raise SystemExit(f"--only {w}: allowed are all, model, {', '.join(SWEEPS)}")
     which = [s for s in SWEEPS if s in which]
+    corners = [c.strip() for c in a.chan_corners.split(",") if c.strip()]
+    bad = [c for c in corners if c not in CHAN_CORNERS]
+    if bad or not corners:
+        raise SystemExit(f"--chan-corners {a.chan_corners}: allowed are {', '.join(CHAN_CORNERS)}")
+    corners = [c for c in CHAN_CORNERS if c in corners]
     cmd = "python3 benches/sweeps.py " + " ".join(
-        x for x in (f"--only {a.only}", f"--jobs {a.jobs}", "--reuse" if a.reuse else "") if x)
+        x for x in (f"--only {a.only}", f"--jobs {a.jobs}", "--reuse" if a.reuse else "",
+                    f"--chan-corners {','.join(corners)}" if "channel" in which and corners != CHAN_CORNERS else "",
+                    "--no-lane" if a.no_lane else "") if x)
     ran = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
     LAUNCH[0] = cmd.replace(" --reuse", "")
     jobs = []
@@ -999,12 +1459,18 @@ def main():
         jobs += [lane_job(k) for k in range(len(PHASES))]
     elif "bathtub" in which:
         jobs.append(lane_job(0))
+    if "corners" in which:
+        jobs += [corner_job(c) for c in CROSS_CORNERS]
+    if "channel" in which:
+        jobs = channel_jobs() + jobs
     if any(s in which for s in ("ppm", "channel", "jtol", "bathtub")):
-        # the characterisation first, then the model's points (short) ahead of the lanes in the queue, so they take
-        # the first worker the characterisation frees
-        jobs = model_jobs(which) + jobs
-    say(f"sweeps {', '.join(which)}: {len(jobs)} points, {a.jobs} at a time, corner {CORNER}, "
-        f"commit {commit()['commit']}")
+        # the characterisations first, then the model's points (short) ahead of the lanes in the queue, so they take
+        # the first workers the characterisations free
+        jobs = model_jobs(which, corners) + jobs
+    if a.no_lane:
+        jobs = [j for j in jobs if not j.lane]
+    say(f"sweeps {', '.join(which)}: {len(jobs)} points, {a.jobs} at a time, corners "
+        f"{', '.join(dict.fromkeys(j.corner for j in jobs))}, commit {commit()['commit']}")
     recs = run_jobs(jobs, max(1, a.jobs), reuse=a.reuse)
     RESULTS.mkdir(parents=True, exist_ok=True)
     for s in which:
@@ -1014,13 +1480,18 @@ def main():
             res["plot"] = plot_phases(res["points"], tag_of(res["points"])).replace("docs/", "", 1)
             for p in res["points"]:
                 p.pop("trace", None)
-        elif s in ("ppm", "channel", "jtol"):
+        elif s == "channel":
+            res["points"] = channel_results(recs, corners, a.no_lane)
+            res.update(corners=corners, chars=chars_of(corners))
+            res["plot"] = plot_channel(res["points"], tag_of(res["points"])).replace("docs/", "", 1)
+        elif s == "corners":
+            res["points"] = corners_results(recs, a.no_lane)
+        elif s in ("ppm", "jtol"):
             res["points"] = model_results(s, recs)
             c = read_result("char") or {}
             res["char"] = ("params " + c["params"]) if c.get("ok") else ("characterisation failed: "
                                                                           + str(c.get("error")))
-            res["plot"] = {"ppm": plot_ppm, "channel": plot_channel, "jtol": plot_jtol}[s](res["points"],
-                                                                                            tag_of(res["points"]))
+            res["plot"] = {"ppm": plot_ppm, "jtol": plot_jtol}[s](res["points"], tag_of(res["points"]))
             res["plot"] = res["plot"].replace("docs/", "", 1)
         else:
             b = bathtub_results()

@@ -31,18 +31,47 @@ The sequencer entered its states at the same times at every point (state code at
 
 ![lock time over ppm](plots/sweep_ppm.png)
 
-## 2b. Model: shorter and longer channel (tt)
+## 2b. Channel length: the model at five corners, the transistor lane at the ends (tt)
 
-Written by `python3 benches/sweeps.py --only model --jobs 4` (2026-12-20 16:27 UTC) from points run by `python3 benches/sweeps.py --only model --jobs 4` and started 2026-12-20 16:30:54 UTC to 2026-12-20 16:31:00 UTC, corner tt, commit abdec9a750. The characterised pulse (chan_fir.txt) refiltered by model/budget.py's h_bench(length_scale=s) / h_bench(1): the three traces scaled, the connectors, pads, termination and the ffe's input load kept. The ratio is the budget's, with its ideal 50 ohm termination; the receiver's own input enters once, through the characterised pulse (an approximation that holds while that input stays near 50 ohm). Each point: `python3 benches/sweeps.py --point train --ppm X --scale s`. Pass as 2a, and no boost_unmet.
+Written by `python3 benches/sweeps.py --only channel --jobs 1 --reuse --chan-corners tt --no-lane` (2026-12-21 03:33 UTC) from points run by `python3 benches/sweeps.py --only channel --jobs 1 --chan-corners tt --no-lane` and started 2026-12-21 03:22:43 UTC to 2026-12-21 03:23:38 UTC, corners tt, commit 6e0ac9bf9a (modified: Makefile, benches/sweeps.py).
 
-| length | loss at 625 MHz (dB) | boost needed (dB) | ppm | lock (us) | boost code | boost_unmet | errors / bits | eye (mV / UI) | CPU-s | verdict |
+**Incomplete**: not run by this call: the model at ss, ff, ss_cold, ff_hot_lv; chan_lane_0.5x (left out by --no-lane); chan_lane_1.3x (left out by --no-lane).
+
+Parameters: characterised afresh at each corner in its own folder (`CORNER=<corner> python3 benches/sweeps.py --point char --wd <folder>`, model/characterise.py on the stripline, then the logic-around-model binary built there).
+
+| corner | folder | CPU-s | result |
+|---|---|---|---|
+| tt | build/sweeps/model/char | 208 | params build/sweeps/model/char/model_params.txt |
+
+The model: the characterised pulse (chan_fir.txt) refiltered by model/budget.py's h_bench(length_scale=s) / h_bench(1), the three traces scaled, the connectors, pads, termination and the ffe's input load kept. The ratio is the budget's, with its ideal 50 ohm termination, so the receiver's own input enters once, through the characterised pulse (an approximation that holds while that input stays near 50 ohm). Each point: `CORNER=<corner> python3 benches/sweeps.py --point train --ppm X --scale s` (with `--char <folder>` away from tt). Pass as 2a, and no boost_unmet.
+
+| corner | length | loss at 625 MHz (dB) | boost needed (dB) | ppm | lock (us) | boost code | boost_unmet | flags | errors / bits | eye (mV / UI) | CPU-s | verdict |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.5x | 7.12 | 6.26 | +200 | 14.59 | 2 | 0 | 0x0000 | 0 / 14270 | 216.0 / 0.828 | 6 | pass |
+| tt | 0.5x | 7.12 | 6.26 | -200 | 14.59 | 2 | 0 | 0x0000 | 0 / 14260 | 216.3 / 0.766 | 6 | pass |
+| tt | 0.7x | 9.97 | 8.79 | +200 | 14.59 | 3 | 0 | 0x0000 | 0 / 14270 | 185.0 / 0.812 | 5 | pass |
+| tt | 0.7x | 9.97 | 8.79 | -200 | 14.59 | 2 | 0 | 0x0000 | 0 / 14260 | 181.9 / 0.906 | 6 | pass |
+| tt | 1x | 14.24 | 12.61 | +200 | 14.59 | 4 | 0 | 0x0000 | 0 / 14270 | 149.2 / 0.875 | 5 | pass |
+| tt | 1x | 14.24 | 12.61 | -200 | 14.59 | 4 | 0 | 0x0000 | 0 / 14260 | 149.2 / 0.875 | 5 | pass |
+| tt | 1.3x | 18.51 | 16.44 | +200 | 14.59 | 5 | 0 | 0x0000 | 0 / 14270 | 113.5 / 0.875 | 6 | pass |
+| tt | 1.3x | 18.51 | 16.44 | -200 | 14.59 | 5 | 0 | 0x0000 | 0 / 14260 | 113.5 / 0.875 | 6 | pass |
+
+The scaled stripline as a Touchstone file: model/budget.py's channel_network(f, length_scale) on 10 MHz to 10 GHz in 10 MHz steps, written with scikit-rf as a differential 2-port at 100 ohm (one side's S, the pair being uncoupled), then read back as a user's channel (FOGRX_CHANNEL): budget.py's fit into the point's folder and its ngspice pulse check against the FFT of the file's S21 (limits 3 % on the peak, 20 ps on its time, 5 % of the peak over the whole pulse). Each point: `CORNER=tt python3 benches/sweeps.py --point touchstone --scale s`. Pass: the pulse check, |S21| at 625 MHz within 0.01 dB of the stripline's, the fit within 0.002 of the stripline's S21 from 20 MHz to 10 GHz, and at 1.0x the fit's ngspice pulse within 1 % of the peak of model/channel.spice's (the limits of tests/test_channel.py).
+
+| length | file (sha256) | loss at 625 MHz, file / stripline (dB) | fit: poles, delay (ns) | max abs(fit - file) | max abs(fit - stripline) | pulse check: peak, time, whole pulse | CPU-s | verdict |
+|---|---|---|---|---|---|---|---|---|
+| 0.5x | build/sweeps/channel/ts_0.5x/channel_0.5x.s2p (bc8df7bb282f264d) | 7.1187 / 7.1187 | 22, 5.573 | 2.3e-03 | 4.8e-04 | -0.02 %, +0.0 ps, 0.02 % | 4 | pass |
+| 1x | build/sweeps/channel/ts_1x/channel_1x.s2p (7ce0b6f570d95a8b) | 14.2382 / 14.2382 | 22, 11.078 | 2.7e-03 | 6.8e-04 | -0.02 %, +0.1 ps, 0.04 % | 5 | pass |
+| 1.3x | build/sweeps/channel/ts_1.3x/channel_1.3x.s2p (96378349d3fb0462) | 18.5105 / 18.5105 | 21, 14.462 | 2.3e-03 | 6.5e-04 | -0.02 %, +0.1 ps, 0.04 % | 4 | pass |
+
+At 1.0x the file reproduces the stripline's own fit: in ngspice the pulse of its fit lies within **0.054 %** of the peak (148.49 mV) of model/channel.spice's, to 16 UI past the peak; model/channel.spice itself against the FFT of the file's S21 reads +0.01 % on the peak, +0.0 ps, 0.02 % over the pulse; budget.py's pulse-peak delay (pads, TX and termination included) is 11797.80 ps on the file, -0.003 ps from the stripline's.
+
+The transistor lane at tt on the 0.5x and 1.3x files: `CORNER=tt python3 benches/sweeps.py --point lane --scale s --wd build/sweeps/channel/lane_<s>x` writes the file into that folder and runs benches/lane.py's Lane there with FOGRX_CHANNEL on it, as `make lane CHANNEL=<file>` does (its own characterisation and training on the file's fit, then the lane). Each needs its file's check above to pass. Pass: exit 0 and lane_bits (lane.bits_checked >= 127 bits), lane_errors (lane.errors <= 0 bits); recorded beside the verdict, from signoff/fogrx.limits.toml: eye_height (lane.eye_height_mv >= 60 mVppd), eye_width (lane.eye_width_ui >= 0.5 UI), latency (lane.latency_ui <= 24 UI), latency_16ui (lane.latency_ui <= 16 UI, stretch), model_eye_height (lane.model_eye_height_err_pct <= 20 %), model_eye_width (lane.model_eye_width_err_pct <= 20 %).
+
+| length (file sha256) | bits checked | errors | eye (mV / UI) | boost / band / icode / trim | model lock (us) | latency (UI) | f_residual (%) | CPU-s | other rows missed (recorded) | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 0.7x | 9.97 | 8.79 | +200 | 14.59 | 3 | 0 | 0 / 14270 | 184.8 / 0.797 | 6 | pass |
-| 0.7x | 9.97 | 8.79 | -200 | 14.59 | 2 | 0 | 0 / 14260 | 183.1 / 0.906 | 7 | pass |
-| 1x | 14.24 | 12.61 | +200 | 14.59 | 4 | 0 | 0 / 14270 | 149.2 / 0.875 | 8 | pass |
-| 1x | 14.24 | 12.61 | -200 | 14.59 | 4 | 0 | 0 / 14260 | 149.2 / 0.875 | 6 | pass |
-| 1.3x | 18.51 | 16.44 | +200 | 14.59 | 4 | 0 | 0 / 14270 | 100.1 / 0.906 | 6 | pass |
-| 1.3x | 18.51 | 16.44 | -200 | inf | 3 | 0 | 86 / 1270 | 74.2 / 0.812 | 6 | **FAIL**: not locked at the end; never locked; 86 errors |
+| 0.5x | - | - | - / - | - / - / - / - | - | - | - | - | - | not run: left out by --no-lane |
+| 1.3x | - | - | - / - | - / - / - / - | - | - | - | - | - | not run: left out by --no-lane |
 
 ![channel sweep](plots/sweep_channel.png)
 
@@ -65,4 +94,8 @@ Written by `python3 benches/sweeps.py --only model --jobs 4` (2026-12-20 16:27 U
 ## bathtub
 
 Not run yet (`make sweeps SWEEP=bathtub`).
+
+## corners
+
+Not run yet (`make sweeps SWEEP=corners`).
 
