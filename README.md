@@ -241,7 +241,7 @@ schematic: ...`); it was not rerun on the redrawn equaliser, whose eq and lane r
 datasheet: wrote docs/datasheet.md from build/signoff/{fogrx,fogrx_ffe} (the last signoff run; snapshot docs/signoff-values/ refreshed)
 ```
 
-**`make sweeps`** (outside CI, `JOBS=8` workers, `SWEEP=phases|model|bathtub` for one): the lane from 8 start
+**`make sweeps`** (outside CI, `JOBS=8` workers, `SWEEP=phases|ppm|channel|jtol|bathtub|corners|model` for one): the lane from 8 start
 phases on transistors, the model's lock over ±300 ppm and over a shorter and a longer channel, jitter tolerance
 from 100 kHz to 10 MHz and the bathtub; every point, failures too, in `docs/sweeps.md`. `make sweeps SWEEP=model
 JOBS=4` at abdec9a printed (it exits 1 when a point failed, after writing the page):

@@ -3462,6 +3462,37 @@ step once the merge reads them.
    over the run's last 64 UI (the lane runs 30 UI past the checked bits); phase_4 then reads 64.9 UI. Phases 0 to 3
    are unchanged by it.
 
+6. **A short channel leaves the lane's ring window too narrow** (the channel sweep's `--point lane --scale 0.5`
+   on the behavioural stand-ins, build/h_sweep/behav): lane.py reads f_residual from the ck0 edges between 4 ns and
+   the data's arrival; on the 0.5x stripline the data reaches the pad at 6.05 ns, so the window holds at most two
+   edges and the measurement stopped after the whole transient. Fix: lane.py launches whole UIs later until the
+   window holds three edges (the sampling instants keep their place against the bit centres); at the
+   specification's channel nothing moves.
+7. **The channel sweep at five corners and its two transistor ends** (issue 15, part 4): one characterisation a
+   corner in its own folder, the characterised pulse refiltered per length as before; the transistor lanes at 0.5x
+   and 1.3x run on the scaled stripline written as a Touchstone 2-port and read as a user's channel (below). At
+   1.0x that file's fit reproduces model/channel.spice's pulse within 0.054 % of its peak.
+
+## A user's channel (CHANNEL=FILE; issue 15, part 5)
+
+A user's channel is read with scikit-rf as the SDD block of a 4-port (ports 1 and 3 in, 2 and 4 out) or as a
+differential 2-port, its S21 fitted with the project's own vector fit after the delay is taken out, and the fit
+written into the run's folder (`channel_fit.spice`, its first line naming the file and its sha256); its pulse is
+checked in ngspice against an FFT of the file's S21 (peak within 3 %, time within 20 ps, the whole pulse within 5 %
+of the peak). On the stripline written to Touchstone the fit's pulse lies within 0.04 % of that FFT and within 0.054 %
+of model/channel.spice's; scikit-rf's vector fitting did no better on the same data (0.030 % against 0.029 %), so one
+fit serves both. The file must start at or below 20 MHz (DC is extrapolated linearly from its two lowest points: the
+PRBS7 eye moves by at most 0.15 %, the budget's peak-distortion eye reads 5 to 10 % high) and reach 5 GHz; a 4-port
+in another port order, a garbled or 3-port file, or a too-narrow range stops in one line (tests/test_channel.py, on
+files tests/cases/write_channels.py writes). `make train CHANNEL=tests/cases/channel_stripline.s4p`: boost 4, band 6,
+lock at 14.59 us, 0 errors, model eye 149.2 mV and 0.875 UI at both offsets, as on the stripline.
+
+1. **The fit swung between the file's lowest points.** Fitting the file's own linear grid let the fit swing by
+   1.2e-2 between the 10 MHz points near DC. Cause: a linear grid with nothing constraining the fit between its
+   lowest points, and a DC bridge linear in magnitude, which a rational fit cannot follow. Fix: the fit runs on a
+   log-spaced interpolation of the band plus 20 points in the gap below the first point, and the candidate fits
+   (three pole counts, four delays) are chosen by the pulse check's own figure.
+
 ## Recorded attempts on the design budgets
 
 Three design budgets that the lane misses, each with three recorded attempts on scratch copies (cells, benches
