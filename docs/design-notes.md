@@ -1677,6 +1677,26 @@ alone with 10 fF on each node (`build/vco_try/tt`, not kept).
 
 ### Third cut: re-centred on the parasitics (design review B1, B2, B16; commit 1dfafe3)
 
+#### Mismatch moved the ring by up to 12 % and latched it (design review B7; the training issue, part 3)
+
+With the kit's mismatch on, the vco bench's table moved −6.5 to −12.3 % at tt under seed 11, and under seed 12 the
+ring latched at band 0, icode 0 with o_k = ob_k (`MISMATCH_SEED=<n> SIGNOFF_DIR=build/h_ring/<tag> CORNER=<c>
+python3 benches/vco.py`). The cause was the netlist, not the ring: the kit draws one mismatch sample an instance,
+with sigma over sqrt(w l mult), and the cell wrote its multi-finger devices with `m` alone, so every finger of XPM,
+XNM, XPS, XPN, XNS and the DACs shared one finger's offset, 21 to 27 mV in place of the drawn 2.7 to 6.9 mV
+(a 16-finger PMOS written with m=16 spread 13.9 to 28.0 uA over 8 seeds, with m=16 mult=16 19.5 to 24.9 uA). Fix:
+`mult` = `m` on all 53 such devices, as the kit's xschem symbols write it (netgen's setup drops `mult`; with the
+mismatch off nothing moves). Over 16 seeds (21 to 36) at tt, band 6, icode 128, the sigma of f fell from 12.2 %
+(−20.8 to +22.6 %) to 3.8 % (−6.0 to +8.4 %), what the drawn areas allow, inside a band step's reach. The Kp legs
+were single 0.5/0.15 fingers, 44 mV sigma, a real weakness (kp_dn 0.71 % at seed 11 once the areas were right): they
+and their reference are now 0.5/2 with 46 reference fingers, Kp 1.79 to 2.37 % over the 16 seeds. The three review
+seeds now move the table −2.6 to +0.4 % (11, tt), −2.7 to +0.6 % (12, tt) and −0.9 to +0.7 % (13, ss). Nominal rows
+are unchanged at tt / ss / ff (bands 414.8–907.6 / 466.6–944.4 / 392.1–844.8 MHz, overlap 6.52 / 7.57 / 6.50 %, Kp
+up/dn 2.07/2.02, 1.95/1.90, 2.08/2.02 %), start-up 143.3 / 147.9 / 128.5 ns; ss_cold Kp 1.62/1.65, ff_hot_lv
+2.41/2.33 %. Left: the integral LSB at seed 11 (0.0422 %, below the 0.045 % floor: XPIP is one 0.5/0.15 finger);
+the 127 to 128 carry 1.0 to 1.7 LSB at seeds 11 and 13; the vco bench steps 400 periods through a stopped ring
+before it fails (benches/vco.py's settle_f should stop at once).
+
 ### How the clock generator works
 
 The ring is four pseudo-differential current-starved stages, eight nodes in one loop: o_k is driven by an inverter
