@@ -2453,6 +2453,45 @@ the clock edges the rest. The block checks' own cpu_s at tt: check_demux 225 bef
    0 errors in 140 bits, 0 edge-pairing errors, replay clean (The lane and its bench, item 15). `CORNER=tt python3
    benches/check_demux.py`: 0 failures, shift_hold_margin 133.8 ps, y droop 19.2 mV. Not run: the crossed corners.
 
+## The boost decision at the crossings (design review B4, B5; the training issue, part 1)
+
+**The failing case.** At ff_hot_lv (ff, 1.71 V, 125 °C, passives low) the search held boost code 0 on the model and
+on transistors (run I's crossings; the review found the same on ef35d24): the lane on code 0 opened 8.40 mVppd and
+made an error in 140 bits, and the model's PRBS check failed.
+
+1. **The trim's residual leaned toward 'hold'.** The trim search keeps a bit when pcmp_q = 1, so it ends on the
+   largest trim whose margin is still positive: the residual it leaves is 0 to 1 LSB (1.23 mV), always on the
+   equaliser's side. At tt, ss and ff the comparison moves 3 to 5 mV a code and half an LSB is small; at ff_hot_lv
+   the squarer's gain is half of ff's (4.79 against 10.1 per V², hot and at the low supply) and the limiter's swing
+   two thirds, so the powers are a quarter of ff's and adjacent codes differ by about 1 mV. The model's margin at
+   code 0 was −0.79 mV before the residual and +0.45 mV after it (run I's pdet folder at ff_hot_lv). **Fix**
+   (6e0ac9b): fogrx_pcmp adds half a unit (two unit fingers in series) to phase B whenever pc_cal = 0, so the
+   residual is centred, −½ to +½ LSB; the model takes it as `pcmp.centre`, measured by the characterisation's trim
+   deck at trim 8 with fogrx_pcmp's pc_cal low (0.606 mV at ff_hot_lv, 0.634 mV at tt: 0.49 and 0.48 LSB).
+   pdet_mc at tt (eight seeds, `signoff sim signoff/fogrx.toml pdet_mc --corner tt` on a copy of 6e0ac9b): residual
+   0.0205 of a step against 0.333.
+2. **Result, on a copy of 6e0ac9b with the Alexander detector mended (B6)** (`SIGNOFF_DIR=<run> CORNER=<c> python3
+   benches/lane.py | model.py`, one run each): the model trains boost 4 at ff_hot_lv (4 / 4 at +200 / −200 ppm),
+   locks at 14.588 us with 0 errors in 28530 bits and a model eye of 104.8 mV; the transistor lane on those codes
+   makes 0 errors in 140 bits with 104.7 mVppd by 0.875 UI, f_residual +0.015 %, latency 14.51 UI. At ss_cold the
+   model trains 4 / 3, locks with 0 errors, eye 182.0 mV; the lane 0 errors in 140 bits, 199.4 mVppd by 0.875 UI,
+   f_residual +0.051 %, latency 14.73 UI.
+3. **What is still open: the transistors' own comparison at ff_hot_lv.** The pdet bench there (same copy) holds
+   code 0 on transistors, their hold difference +0.41 / +0.37 / +0.70 / +1.75 mV at codes 0 to 3, where the model
+   steps up to code 3 in its own search (the pdet bench's search starts from the trim search alone): the
+   transistors' limiter power sits below the equaliser's at every code. The detectors' reading is close to
+   square-law below about 0.2 Vppd of square wave at the chain's input (vsw above its zero-input level: 14.6 mV at
+   0.1 Vppd, 48.1 at 0.2, 87.8 at 0.3 at ff_hot_lv; the followers' nVt ln cosh), and the equaliser's long-run level
+   at the trained codes is only 0.1 to 0.2 Vppd, so on PRBS7 the two chains compare something nearer the signals'
+   powers than their levels and the limiter's swing falls with the equaliser's ISI. The model, whose detector is a
+   linear peak hold, does not see it. A level-reading detector (more preamp gain ahead of the followers, both chains
+   alike) is the fix under way; pdet_agrees at ss_cold (transistors hold at 5, the model at 4; hold A drops at the
+   phase change at codes 3 and 4 there) is listed with it.
+4. **A longer channel (B5).** With the centring, the model's training over 0.5x to 1.3x of the specification's
+   trace lengths at tt holds codes 2 / 3 / 4 / 5 (0.5x / 0.7x / 1.0x / 1.3x; the 1.3x point at −200 ppm, which did not
+   lock on abdec9a, now locks at 14.59 us): `python3 benches/sweeps.py --only channel --chan-corners tt --no-lane`,
+   docs/sweeps.md. The other corners and the transistor ends are the sweep's full run, not yet made.
+
 ## The real-number model and training: design notes
 
 The model (`model/fogrx_model_*.sv`, Verilator `--binary --timing`, dt = 25 ps) and training (`tb/fogrx_train_tb.sv`,
