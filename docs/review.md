@@ -59,10 +59,10 @@ Results). Findings B4 to B15 belong to the training and the logic and documents 
 | B1 | blocks rows | 8 of 13 leaf cells carry no junction areas | ad, as, pd, ps on every MOS of every schematic cell from its width and fingers (0.29 um strips; commit b056c4b), the equaliser's as drawn; its extraction carries Magic's own; the ring re-centred (B2); run I: every row of fogrx met at tt, ss and ff but pdet_agrees at ss and ff (1 disagreement each: the model reads the equaliser's power up to 3.5 mV above the transistors', which now sit within 0.1 mV of their threshold at the trained code; design notes, the boost decision on the extracted equaliser) | in part: pdet_agrees out of reach at ss and ff on this design and listed (`fogrx:spec:pdet_agrees`; docs/attempts/pdet_agrees.md: the transistors' own margin at the trained code is -0.09 / +0.04 mV, inside the comparison model's error on the same waveforms; the same in run J, `bash .ci/run` on a clean clone of e67aa1d) |
 | B2 | blocks a row | the ring's eight nets carry none of the plan's wire load | the wire loads in one file (cells/fogrx_wires.spice) that the top and every deck take; the ring and its buffers one level (cells/fogrx_clkgen.spice) with 10 fF on each ring net, used by the lane, vco, vco_start benches and the characterisation; with the loads the old ring ran 264 to 600 MHz at tt (625 out of reach); re-centred (node current 2x a unit of I_sum): bands 415-907 / 466-944 / 392-845 / 333-733 / 508-1069 MHz at tt / ss / ff / ss_cold / ff_hot_lv, start-up 144 / 151 / 136 / 181 / 129 ns (vco and vco_start benches, the ring's runs; the same rows in run I) | answered on the loaded schematic; extracted wiring when the clock generator is drawn |
 | B3 | costs margin | the drawn flat pair has unequal surroundings | one finger (flat pair) or one DAC unit a diffusion, the boost row's ends shared by XM32 and XM42; stress offset at codes 3 / 4 from -14.0 / -12.6 mV to 0.000 at tt, ss and ff, the DAC's worst unit from -2.1 % to -0.04 % (`make ffe-stress`); DRC, LVS clean, 68.6 x 111.0 um | answered; no dummy fingers at the row ends (Magic's junction on a shorted dummy stops the finger merge; design notes, fogrx_ffe layout, failure 12) |
-| B4 | blocks rows | training holds boost code 0 at two crossed corners | the crossings' configuration (signoff/fogrx_crossings.toml) judges every corner-dependent row at ss_cold and ff_hot_lv, what fails listed under fogrx_crossings: keys | open: the training issue |
-| B5 | blocks rows | training holds boost code 0 on a longer channel | | open: the training issue |
-| B6 | blocks rows | the lane bench stops at slow and cold | the crossings' run shows it (alex characterisation at ss_cold, pending) | open: the training issue |
-| B7 | blocks rows | on a die with mismatch the ring runs 30 % off | | open: the training issue |
+| B4 | blocks rows | training holds boost code 0 at two crossed corners | the trim search's residual leaned 0 to 1 LSB toward 'hold'; fogrx_pcmp's half unit on phase B outside calibration centres it, the model's `pcmp.centre` characterised (6e0ac9b); on a copy of it with B6 mended the model trains boost 4 at ff_hot_lv and locks with 0 errors, the lane 0 errors, 104.7 mVppd by 0.875 UI (design notes, the boost decision at the crossings) | in part: the transistors' own comparison still holds code 0 at ff_hot_lv (the detectors read close to square-law below 0.2 Vppd); pdet_agrees at the crossings pending |
+| B5 | blocks rows | training holds boost code 0 on a longer channel | the model's training over 0.5x to 1.3x at tt holds codes 2 / 3 / 4 / 5 and the 1.3x point at −200 ppm now locks (`python3 benches/sweeps.py --only channel --chan-corners tt --no-lane`); `make sweeps SWEEP=channel` covers five corners and the transistor lane at both ends | in part: the full sweep and the held-out channel not run |
+| B6 | blocks rows | the lane bench stops at slow and cold | the votes were right but late (dn up to 831 ps after ck180 against its 790 ps read); fogrx_alex's drivers 1.5x and vote pfets sized by literal (a81b246), check_alex's hand-over check; the alex step passes at all five corners, and on a copy of 6e0ac9b the lane at ss_cold makes 0 errors in 140 bits, 199.4 mVppd by 0.875 UI | answered; CI run K's crossings judge it |
+| B7 | blocks rows | on a die with mismatch the ring runs 30 % off | the cause was the netlist: fogrx_vco's multi-finger devices carried `m` without `mult`, so the kit's mismatch saw one finger's area; `mult` = `m` and the Kp legs 0.5/2 (af9333a): sigma of f over 16 seeds at tt 12.2 % → 3.8 %, the review's seeds −2.7 to +0.7 % over the table, nominal rows unchanged | in part: a characterisation on the die's own draws and `SWEEP=dies` not built (ngspice draws mismatch per instance in netlist order, so a die's decks must instantiate the lane's netlist first) |
 | B8 to B11 | misleads, costs margin | lock without a word clock, stale restart code, the word clock's timing, VERIFY's nudge | the fastest band 15 is now 1069 MHz (ff_hot_lv), the SDC's period to be set from it | open: the logic issue |
 | B12 | breaks a rule | benches share a characterisation and a prebuilt flow | `characterise_once` deleted (each bench characterises in its own run folder); the flow's prebuilt build remains | in part: the flow, the logic issue |
 | B13 to B15 | misleads | the comparison's residual, measurement tests, documents | | open: the logic issue |
