@@ -52,3 +52,11 @@ numerics. The power steps between adjacent codes are 2.4 to 3.8 mV on transistor
 e mV disagrees at about e / 3 of the corners; the comparison's own 0.2 mV makes that about 7 %, and the limiter's
 2 to 4 mV makes it most. What is left is the limiter's equations (point 2), which matter beyond this row: the
 training issue's boost decision at ff_hot_lv rests on the same swing.
+
+## After the comparison's centring (the training issue, 6e0ac9b; run K: `bash .ci/run` on a clean clone of 5180b33)
+
+The half unit that centres the trim search's residual moves every decision half an LSB (0.63 mV at tt) toward
+'step up'. Run K: 1 / 1 / 1 disagreements at tt / ss / ff. The transistors' hold difference at the model's trained
+code is +0.05 mV at tt (code 4, their comparator deciding 0), −0.58 mV at ss (code 3) and −0.56 mV at ff (code 4);
+the model's margins there are +3.96, +0.04 and +2.26 mV. At tt and ss the transistors again sit within the model's
+comparison error of their threshold; at ff the model's limiter error (above) decides it.
