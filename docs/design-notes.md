@@ -2487,7 +2487,19 @@ made an error in 140 bits, and the model's PRBS check failed.
    linear peak hold, does not see it. A level-reading detector (more preamp gain ahead of the followers, both chains
    alike) is the fix under way; pdet_agrees at ss_cold (transistors hold at 5, the model at 4; hold A drops at the
    phase change at codes 3 and 4 there) is listed with it.
-4. **A longer channel (B5).** With the centring, the model's training over 0.5x to 1.3x of the specification's
+4. **A level-reading detector tried, not applied** (a study on copies of the cells, build/h_det; not committed).
+   A two-stage preamp of gain 9 (a tailed first stage, so the equaliser's CM steps at a code change do not reach
+   the followers; a pseudo-differential second stage on a resistor-fed replica, so it swings 0.5 to 0.6 V a side at
+   1.71 V) made both chains straight to 2.5 to 4.4 % of a line from 0.06 to 0.4 Vppd at all five corners (10 to 19 %
+   before), check_la's alpha 0.894 to 0.913. But on run I's recorded equaliser output at ff the limiter's long-run
+   level per code barely moved (123.5 to 109.1 mVppd from code 0 to 5, against 123.2 to 116.9 before and the 162 to
+   115 that 0.904 x the equaliser's level asks): the bottom detector reads the equaliser's PRBS at about 0.70 of its
+   long-run level, the copy reads the limiter's at about 0.91. The square-law region was not the main cause; the
+   two detectors read their two different PRBS waveforms differently (dividing the bottom detector's release by 4
+   moved its ratio 0.84 to 1.11). Left for the next part: detectors that read the long-run level on PRBS, or a
+   comparison whose two waveforms look alike; the study's cells also keep an overload memory (+40 mV at 100 ns after
+   a 1.2 to 0.3 Vppd step) and cost +0.28 mA.
+5. **A longer channel (B5).** With the centring, the model's training over 0.5x to 1.3x of the specification's
    trace lengths at tt holds codes 2 / 3 / 4 / 5 (0.5x / 0.7x / 1.0x / 1.3x; the 1.3x point at −200 ppm, which did not
    lock on abdec9a, now locks at 14.59 us): `python3 benches/sweeps.py --only channel --chan-corners tt --no-lane`,
    docs/sweeps.md. The other corners and the transistor ends are the sweep's full run, not yet made.
