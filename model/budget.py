@@ -154,6 +154,22 @@ def channel_network(f, length_scale=1.0):
     return trace.line(lc, "m") ** conn ** trace.line(bp, "m") ** conn ** trace.line(lc, "m")
 
 
+
+def differential_network(f, length_scale=1.0):
+    """The stripline as the differential 2-port a user hands in, 100 ohm: the pair is uncoupled, so its SDD at 100 ohm
+    differential is one side's S at 50 ohm (channel_network's), given with a 100 ohm reference."""
+    return skrf.Network(frequency=skrf.Frequency.from_f(f, unit="Hz"), s=channel_network(f, length_scale).s,
+                        z0=2 * Z0)
+
+
+def write_touchstone(net, path, comment):
+    """net written as the project writes its Touchstone files: GHz, magnitude and angle, six digits, comment first."""
+    net.comments = comment
+    net.frequency.unit = "GHz"
+    net.write_touchstone(str(path), skrf_comment=False, form="ma", format_spec_A="{:.6g}", format_spec_B="{:.3f}",
+                         format_spec_freq="{:.6g}")
+    return Path(path)
+
 def s21(f, length_scale=1.0):
     """Differential S21 of the channel (pads excluded), 100 ohm differential reference; complex, shape of f."""
     f = np.asarray(f, float)
@@ -681,7 +697,7 @@ USER_GAP_POINTS = 20        # points between DC and the first point: they hold t
 USER_PAIRS = (12, 16, 8)    # starting pole pairs, each tried with each delay below
 USER_BACK = (0.0, 0.1e-9, 0.2e-9, 0.4e-9)   # s, delays tried below the impulse's onset
 USER_ONSET = 0.01           # the onset: the impulse's last point below this fraction of its peak before the peak
-USER_PEAK_TOL = 0.03        # the pulse check's limits, as the stripline's own (tests/test_budget.py)
+USER_PEAK_TOL = 0.03        # the pulse check's limits, the stripline's own too (tests/test_budget.py)
 USER_TIME_TOL = 20e-12      # s
 USER_PULSE_TOL = 0.05       # the whole pulse, fraction of its peak
 CHECK_TC = 2e-9             # s, the check's TX pulse centre

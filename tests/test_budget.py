@@ -138,9 +138,10 @@ def test_spice_pulse_matches_fft_of_s21(wd):
     print(f"pulse peak: spice {vp_s*1e3:.2f} mV at {tp_s*1e12:.1f} ps, FFT of S21 {vp_r*1e3:.2f} mV at "
           f"{tp_r*1e12:.1f} ps")
     print(f"whole pulse: max |spice - FFT| = {np.max(np.abs(p_spice - p_ref))/vp_r*100:.2f} % of the peak")
-    assert abs(vp_s / vp_r - 1) <= 0.03
-    assert abs(tp_s - tp_r) <= 20e-12
-    assert np.max(np.abs(p_spice - p_ref)) <= 0.05 * vp_r     # the whole pulse, not only its peak
+    # the pulse check's limits, one place for the stripline and a user's channel (budget.USER_*_TOL)
+    assert abs(vp_s / vp_r - 1) <= budget.USER_PEAK_TOL
+    assert abs(tp_s - tp_r) <= budget.USER_TIME_TOL
+    assert np.max(np.abs(p_spice - p_ref)) <= budget.USER_PULSE_TOL * vp_r     # the whole pulse, not only its peak
 
 
 def test_spice_pulse_peak_delay_with_pads(wd):

@@ -21,18 +21,14 @@ def side(f):
 
 
 def write(net, name, note, out):
-    net.comments = f"{STAMP}; {note}"
-    net.frequency.unit = "GHz"
-    net.write_touchstone(Path(out) / name, skrf_comment=False, form="ma", format_spec_A="{:.6g}",
-                         format_spec_B="{:.3f}", format_spec_freq="{:.6g}")
-    print(f"wrote {Path(out) / name}")
-    return Path(out) / name
+    path = budget.write_touchstone(net, Path(out) / name, f"{STAMP}; {note}")
+    print(f"wrote {path}")
+    return path
 
 
 def two_port(f, name, note, out):
-    """The differential channel as a 2-port at 100 ohm differential (SDD of an uncoupled pair = one side's S)."""
-    net = skrf.Network(frequency=skrf.Frequency.from_f(f, unit="Hz"), s=side(f), z0=2 * budget.Z0)
-    return write(net, name, note, out)
+    """The differential channel as a 2-port at 100 ohm differential (budget.differential_network)."""
+    return write(budget.differential_network(f), name, note, out)
 
 
 def four_port(f, name, note, out):
