@@ -32,6 +32,7 @@ help:
 	@echo "make flow                the logic through the kit's stock OpenROAD flow (sky130hd, slow and fast corners)"
 	@echo "make sweeps [SWEEP=...]  lane from 8 start phases, model lock over ppm, channel length at five corners (and the"
 	@echo "                         lane at its ends), jitter tolerance, bathtub, lane at ss_rclow and ff_rchigh (corners)"
+	@echo "                         and on dies with the kit's mismatch at tt and ss, three seeds each (dies)"
 	@echo "make datasheet           docs/datasheet.md from the last signoff run's tables (or the committed snapshot)"
 	@echo "make test                known-answer tests, the layout built, signoff run on each configuration, the pending list"
 
@@ -87,7 +88,7 @@ flow:
 
 SWEEP ?= all
 JOBS ?= 8
-SWEEP_NAMES := all model phases ppm channel jtol bathtub corners
+SWEEP_NAMES := all model phases ppm channel jtol bathtub corners dies
 ifneq ($(words $(SWEEP)) $(filter $(SWEEP),$(SWEEP_NAMES)),1 $(SWEEP))
 $(error SWEEP=$(SWEEP) is not a sweep: allowed are $(SWEEP_NAMES))
 endif

@@ -9,6 +9,9 @@ Steps, each simulated in this call (benches share no results):
      they give, unchanged (design review L8). Until those two exist, a STAND-IN takes their place and says so
      (`codes_trained = 0`): the boost code whose boost (this call's own eq characterisation) is nearest the
      channel's need, and the band and icode nearest 625 MHz in this call's own vco characterisation.
+     On a die (MISMATCH_SEED=N, the kit's mismatch on at seed N in every deck): the codes are searched on the
+     die's own draws (die_codes: benches/pdet.py's trim and boost searches on its transistors, the band search on
+     its ring), every deck putting fogrx_rxfe first as the lane does; the model is trained nominal beside them.
   2. The front end settled on the data: TX, channel and fogrx_rxfe, 450 UI (and at most one continuing run).
      It gives the bottom detector's and the limiter's loop capacitors their trained state (`.ic` in the lane)
      and the limiter output's mean crossing against the transmit clock. The four samplers load the limiter
@@ -139,6 +142,8 @@ class Lane:
         else:
             self.cells = spice.netlist(self.wd)
         self.trim = TRIM_STANDIN
+        # a die: the kit's mismatch on with this seed (spice.header); its codes are searched on its own draws
+        self.die = None if behavioural or not os.environ.get("MISMATCH_SEED") else int(os.environ["MISMATCH_SEED"])
         self.model = None          # the model's training result, when the model exists
         self.failed = []           # figures that could not be measured: the bench exits non-zero
 
@@ -147,6 +152,9 @@ class Lane:
         import budget
         need = float(budget.loss_db(budget.F_NYQ) - budget.loss_db(budget.F_LOW))
         print(f"boost_needed_db = {need:.3f}")
+        if self.die is not None:
+            self.die_codes()
+            return
         trained = None if self.behav else self.trained_codes()
         if trained is not None:
             self.boost_code, self.band, self.icode = trained["boost"], trained["band"], trained["icode"]
@@ -169,6 +177,54 @@ class Lane:
             print("codes_trained = 0")
             print("# codes: STAND-IN for training (model/characterise.py or model/train.py missing): nearest boost"
                   " to the channel's need, band/icode nearest 625 MHz in this call's vco characterisation")
+        print(f"boost_code = {self.boost_code}")
+        print(f"band = {self.band}")
+        print(f"icode = {self.icode}")
+        print(f"trim = {self.trim}")
+
+    def die_codes(self):
+        """A die (MISMATCH_SEED): the codes found on the die's own draws. ngspice draws the kit's mismatch an
+        instance in netlist order and every deck here puts fogrx_rxfe first, as cells/fogrx_lane.spice does, so
+        each search below meets the same devices the lane's deck does (an operating point of the lane's deck and
+        of the ring's die deck agree to every printed digit at seeds 11 and 12, design notes, the lane on a die):
+          boost and trim: benches/pdet.py's trim search and boost search on the die's transistors (codes 0 to 7,
+            the first code whose window decides 1 is held, as the logic holds it);
+          band and icode: the band bisection and the icode interpolation of the stand-in search (vco_codes) on
+            the die's ring, biased by the die's front end (vco.deck_head front_end=True).
+        The model is characterised and trained nominal (the kit's mismatch off) and gives the nominal codes
+        printed beside the die's, and the model eye at the die's boost code."""
+        import pdet
+        seed = os.environ.pop("MISMATCH_SEED")
+        try:
+            nominal = self.trained_codes()
+        finally:
+            os.environ["MISMATCH_SEED"] = seed
+        print(f"die_seed = {self.die}")
+        if nominal is None:
+            raise SystemExit("lane: a die needs the model's nominal training (model/characterise.py, train.py)")
+        for k in ("boost", "band", "icode", "trim"):
+            print(f"nominal_{k} = {nominal[k]}")
+        sub = self.wd / "die_pdet"
+        sub.mkdir(exist_ok=True)
+        codes = list(range(8))
+        seq, r, _ = pdet.run_search(sub, codes)
+        self.trim = pdet.trim_code(r, seq, self.vdd)
+        dec = [pdet.read_window(r, seq, seq.n_cal + i, self.vdd)[0] for i in range(len(codes))]
+        held = [k for k, q in zip(codes, dec) if q == 1]
+        self.boost_code = held[0] if held else codes[-1]
+        for k, q in zip(codes, dec):
+            print(f"die_decision_code{k} = {q}")
+        print(f"die_boost_unmet = {0 if held else 1}")
+        band, icode, f625 = self.vco_codes(front_end=True)
+        self.band, self.icode = band, icode
+        print(f"die_f_char_mhz = {f625:.3f}")
+        import vco
+        f_nom = vco.characterise(self.wd / "die_vco", bands=[nominal["band"]], icodes=[nominal["icode"]],
+                                 front_end=True)[(nominal["band"], nominal["icode"])]
+        print(f"die_f_at_nominal_codes_pct = {(f_nom / 625e6 - 1) * 100:+.2f}")
+        print("codes_trained = 1")
+        print("# codes: searched on the die (boost and trim: the pdet search on its transistors; band and icode: "
+              "its ring); the model nominal")
         print(f"boost_code = {self.boost_code}")
         print(f"band = {self.band}")
         print(f"icode = {self.icode}")
@@ -208,25 +264,26 @@ class Lane:
         f = spice.figures(r.stdout)
         return {k: f[f"boost_code{k}_db"] for k in range(8)}
 
-    def vco_codes(self):
+    def vco_codes(self, front_end=False):
         """STAND-IN: band by bisection at mid icode (f rises with the band), then that band at 9 icodes,
-        interpolated to 625 MHz (the vco bench's characterisation, each point its own transient)."""
+        interpolated to 625 MHz (the vco bench's characterisation, each point its own transient). front_end=True:
+        a die's search, the ring biased by the die's front end in the lane's order (vco.deck_head)."""
         import vco
-        sub = self.wd / "vco"
+        sub = self.wd / ("die_vco" if front_end else "vco")
         sub.mkdir(exist_ok=True)
         lo, hi = 0, 15
         for _ in range(5):                          # 16 bands: four halvings, one spare
             if lo >= hi:
                 break
             mid = (lo + hi) // 2
-            f = vco.characterise(sub, bands=[mid, mid + 1], icodes=[128])
+            f = vco.characterise(sub, bands=[mid, mid + 1], icodes=[128], front_end=front_end)
             if f[(mid + 1, 128)] <= 625e6:
                 lo = mid + 1
             elif f[(mid, 128)] >= 625e6:
                 hi = mid
             else:
                 lo = hi = mid if 625e6 - f[(mid, 128)] < f[(mid + 1, 128)] - 625e6 else mid + 1
-        t2 = vco.characterise(sub, bands=[lo], icodes=vco.ICODES)
+        t2 = vco.characterise(sub, bands=[lo], icodes=vco.ICODES, front_end=front_end)
         band, icode = vco.nearest_625(t2)
         f_of = float(np.interp(icode, vco.ICODES, [t2[(band, k)] for k in vco.ICODES]))
         return band, icode, f_of / 1e6
@@ -374,10 +431,15 @@ class Lane:
         reaches alex before the launch's first bits). Returns (first usable ck0 rising edge, mean period)."""
         v = self.vdd
         lines = [f"* fogrx lane bench, {self.corner}, ring start (ring and buffers at lane loads)",
-                 f".include {self.hdr}", f".include {self.cells}", *spice.levels("fogrx_clkgen"),
-                 "vvdd vdd 0 {vdd}", "iref vdd iref 100u",
-                 OPTIONS, "xbias iref ib_ffe ib_la ib_bdet ib_sqr0 ib_sqr1 ib_vco vdd 0 fogrx_bias"]
-        lines += [f"vsink_{x} {x} 0 0.7" for x in ("ib_ffe", "ib_la", "ib_bdet", "ib_sqr0", "ib_sqr1")]
+                 f".include {self.hdr}", f".include {self.cells}",
+                 *spice.levels(*(["fogrx_rxfe"] if self.die is not None else []), "fogrx_clkgen"),
+                 "vvdd vdd 0 {vdd}", "iref vdd iref 100u", OPTIONS]
+        if self.die is not None:        # a die: the front end first, as the lane orders its instances
+            import vco
+            lines += vco.front_end_lines(v)
+        else:
+            lines += ["xbias iref ib_ffe ib_la ib_bdet ib_sqr0 ib_sqr1 ib_vco vdd 0 fogrx_bias"]
+            lines += [f"vsink_{x} {x} 0 0.7" for x in ("ib_ffe", "ib_la", "ib_bdet", "ib_sqr0", "ib_sqr1")]
         lines += ["cw_ib6 ib_vco 0 {wire_net}", "vup up 0 0", "vdn dn 0 0",
                   "cw_up up 0 {wire_net}", "cw_dn dn 0 {wire_net}"]
         lines += code_lines("band", self.band, 4, v) + code_lines("icode", self.icode, 8, v) + RING_LINES

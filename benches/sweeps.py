@@ -1,8 +1,8 @@
 """make sweeps: the runs outside CI (issue 9), each point recorded, failures too, in docs/sweeps.md with its plot.
 
-    python3 benches/sweeps.py [--only all|model|phases|corners|ppm|channel|jtol|bathtub] [--jobs 8] [--reuse]
+    python3 benches/sweeps.py [--only all|model|phases|corners|ppm|channel|jtol|bathtub|dies] [--jobs 8] [--reuse]
                               [--chan-corners tt,ss,...] [--no-lane]
-    make sweeps [SWEEP=all|model|phases|corners|ppm|channel|jtol|bathtub] [JOBS=8]
+    make sweeps [SWEEP=all|model|phases|corners|ppm|channel|jtol|bathtub|dies] [JOBS=8]
 
 Every point is its own process (one ngspice thread, or one Verilator model run), at most --jobs at a time; a line
 is printed as each starts and as each ends. Each point keeps its run folder under build/sweeps/ and its record
@@ -13,7 +13,8 @@ and docs/plots/sweep_*.png are written from those records, so a sweep rerun alon
 dropped. --reuse takes a point's finished run folder (its record and output) instead of running it again; the
 point keeps the commit it ran on. --chan-corners narrows the channel sweep's corners and --no-lane leaves out every
 transistor lane; the page then names what was left out. The points run with FOGRX_CHANNEL and MISMATCH_SEED
-cleared, so a user's channel or a die's mismatch in the caller's environment never reaches them. Exits 1 when a
+cleared, so a user's channel or a die's mismatch in the caller's environment never reaches them (the dies sweep
+sets MISMATCH_SEED itself, to each point's own seed). Exits 1 when a
 point of the sweeps asked for failed (after writing the page).
 
 Sweeps (corner tt unless named):
@@ -74,6 +75,12 @@ Sweeps (corner tt unless named):
            every corner are judged on them; a point passes on exit 0 and the rows lane_bits (>= 127 bits) and
            lane_errors (0 errors); the others (eye_height, eye_width, latency, the model's eye errors, the stretch
            latency) are recorded met or missed beside the verdict.
+  dies     The transistor lane on dies with the kit's mismatch: at tt and ss, seeds 11, 12 and 13 each,
+           `CORNER=<c> MISMATCH_SEED=<s> SIGNOFF_DIR=build/sweeps/die_<c>_s<s> python3 benches/lane.py`. The lane
+           finds the die's codes on the die's own draws (lane.py's die_codes: benches/pdet.py's trim and boost
+           searches on its transistors, the band search on its ring biased by its front end; the model nominal),
+           then runs. Figures: the lane's own, the nominal codes beside the die's, the die's ring at the nominal
+           codes against 625 MHz, the die's decision at each boost code. Pass and rows as in corners.
 """
 import argparse
 import hashlib
@@ -120,19 +127,23 @@ TS_LOSS_TOL = 0.01                   # dB; with the two below, the limits of tes
 TS_FIT_TOL = 2e-3
 TS_PULSE_TOL = 0.01                  # of the peak: the 1.0x fit's ngspice pulse against model/channel.spice's
 CROSS_CORNERS = ["ss_rclow", "ff_rchigh"]
+DIE_CORNERS = ["tt", "ss"]
+DIE_SEEDS = [11, 12, 13]             # the design review's seeds (B7), fixed
 LIMITS = ROOT / "signoff" / "fogrx.limits.toml"
 GATE_ROWS = ("lane_bits", "lane_errors")   # a lane point's verdict; its other rows are recorded beside it
 LANE_FIGS = ("bits_checked", "errors", "eye_height_mv", "eye_width_ui", "boost_code", "band", "icode", "trim",
              "codes_trained", "train_lock_time_us", "train_flags", "train_errors", "boost_needed_db", "latency_ui",
              "f_residual_pct", "start_phase_ui", "lock_phase_ui", "energy_pj_per_bit", "model_eye_height_err_pct",
-             "model_eye_width_err_pct", "replay_prbs_errors", "cpu_s")
+             "model_eye_width_err_pct", "replay_prbs_errors", "cpu_s", "die_seed", "nominal_boost", "nominal_band",
+             "nominal_icode", "nominal_trim", "die_f_at_nominal_codes_pct", "die_f_char_mhz", "die_boost_unmet") \
+    + tuple(f"die_decision_code{k}" for k in range(8))
 JTOL_FS = [0.1e6, 0.2e6, 0.5e6, 1e6, 2e6, 5e6, 10e6]
 JTOL_PPM = 200.0
 JTOL_MORE = (12.8, 19.2, 25.6, 38.4, 51.2, 76.8)   # UIpp after train.JTOL_AMPS: the low frequencies track more
 JTOL_LIMIT = (1e6, 0.3)         # the stretch row: >= 0.3 UIpp at 1 MHz
 RHO_PRBS7 = 64 / 127
 
-SWEEPS = ["phases", "ppm", "channel", "jtol", "bathtub", "corners"]
+SWEEPS = ["phases", "ppm", "channel", "jtol", "bathtub", "corners", "dies"]
 GROUPS = {"all": SWEEPS, "model": ["ppm", "channel", "jtol"]}
 SIGNOFF_VARS = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP",
                 "SIGNOFF_SEED")
@@ -284,6 +295,14 @@ def corner_job(c):
                shown=f"CORNER={c} SIGNOFF_DIR={rel(wd)} python3 benches/lane.py", corner=c, lane=True)
 
 
+def die_job(c, seed):
+    wd = BUILD / f"die_{c}_s{seed}"
+    return Job(f"die_{c}_s{seed}", [PY, ROOT / "benches" / "lane.py"], wd,
+               env={"CORNER": c, "MISMATCH_SEED": str(seed), "SIGNOFF_DIR": str(wd.resolve())},
+               shown=f"CORNER={c} MISMATCH_SEED={seed} SIGNOFF_DIR={rel(wd)} python3 benches/lane.py", corner=c,
+               lane=True)
+
+
 def point_job(name, kind, wd, deps=(), corner=CORNER, lane=False, **args):
     cmd = [PY, ROOT / "benches" / "sweeps.py", "--point", kind, "--wd", rel(wd)]
     for k, v in args.items():
@@ -386,20 +405,14 @@ def ts_name(scale):
 
 
 def write_touchstone(path, scale):
-    """The stripline at length_scale as a differential 2-port on TS_GRID. The pair is uncoupled, so its SDD at
-    100 ohm differential is one side's S at 50 ohm: the file gives that S with a 100 ohm reference."""
+    """The stripline at length_scale as a differential 2-port on TS_GRID (budget.differential_network)."""
     import budget
-    import skrf
     if os.environ.get(budget.CHANNEL_ENV):
         raise RuntimeError(f"{budget.CHANNEL_ENV} is set: the file must be written from the stripline")
-    net = skrf.Network(frequency=skrf.Frequency.from_f(TS_GRID, unit="Hz"),
-                       s=budget.channel_network(TS_GRID, length_scale=scale).s, z0=2 * budget.Z0)
-    net.comments = (f"GENERATED by benches/sweeps.py from model/budget.py's stripline at length_scale {scale:g} "
-                    "(traces scaled, connectors kept): the differential channel, 100 ohm; do not edit")
-    net.frequency.unit = "GHz"
-    net.write_touchstone(str(path), skrf_comment=False, form="ma", format_spec_A="{:.6g}", format_spec_B="{:.3f}",
-                         format_spec_freq="{:.6g}")
-    return Path(path)
+    return budget.write_touchstone(budget.differential_network(TS_GRID, scale), path,
+                                   f"GENERATED by benches/sweeps.py from model/budget.py's stripline at length_scale "
+                                   f"{scale:g} (traces scaled, connectors kept): the differential channel, 100 ohm; "
+                                   "do not edit")
 
 
 def touchstone_point(wd, scale):
@@ -725,6 +738,20 @@ def corners_results(recs, no_lane):
                                corner=c, kind="lane"))
         else:
             pts.append(lane_result(rec, BUILD / f"corner_{c}"))
+    return pts
+
+
+def dies_results(recs, no_lane):
+    pts = []
+    for c in DIE_CORNERS:
+        for seed in DIE_SEEDS:
+            name = f"die_{c}_s{seed}"
+            rec = recs.get(name)
+            if rec is None:
+                pts.append(not_run(name, "left out by --no-lane" if no_lane else "not run by this call", corner=c,
+                                   seed=seed, kind="lane"))
+            else:
+                pts.append(dict(lane_result(rec, BUILD / name), seed=seed))
     return pts
 
 
@@ -1372,10 +1399,36 @@ def section_bathtub(res):
     return L
 
 
+def section_dies(res):
+    pts = res["points"]
+    ran = [p for p in pts if p["pass"] is not None]
+    gate, other = rows_applied()
+    L = ["## 5. Transistor lane on dies with the kit's mismatch (tt and ss, three seeds each)", "",
+         f"Written by `{res['command']}` ({res['ran']}) from points {launched(ran)}, commit {commits_of(ran)}. "
+         "Each point: `CORNER=<corner> MISMATCH_SEED=<seed> SIGNOFF_DIR=build/sweeps/die_<corner>_s<seed> python3 "
+         "benches/lane.py`: the kit's mismatch on at that seed in every deck of the die, each deck with the front end "
+         "first as the lane orders it, so every search meets the lane's own draws; boost and trim from benches/"
+         "pdet.py's searches on the die's transistors (the first code deciding 1 is held), band and icode from the "
+         "band bisection and icode interpolation on the die's ring; the model characterised and trained nominal "
+         f"(its codes beside the die's). Pass: exit 0 and {gate}; recorded beside the verdict: {other}.", ""]
+    L += ["| corner, seed | die's ring at the nominal codes (% from 625 MHz) | nominal boost / band / icode / trim | "
+          "die's decisions, codes 0 to 7 |", "|---|---|---|---|"]
+    for p in pts:
+        f = p.get("figures", {})
+        dec = "".join(fmt(f.get(f"die_decision_code{k}"), "{:g}") for k in range(8))
+        nom = " / ".join(fmt(f.get(f"nominal_{k}"), "{:g}") for k in ("boost", "band", "icode", "trim"))
+        L.append(f"| {p.get('corner', '?')}, {p.get('seed', '?')} | {fmt(f.get('die_f_at_nominal_codes_pct'), '{:+.2f}')}"
+                 f" | {nom} | {dec} |")
+    L.append("")
+    L += lane_table(pts, lambda q: f"{q.get('corner', '?')}, seed {q.get('seed', '?')}", "corner, seed")
+    L.append("")
+    return L
+
+
 SECTIONS = {"phases": section_phases, "ppm": section_ppm, "channel": section_channel, "jtol": section_jtol,
-            "bathtub": section_bathtub, "corners": section_corners}
+            "bathtub": section_bathtub, "corners": section_corners, "dies": section_dies}
 HEADINGS = {"phases": "## 1.", "ppm": "## 2a.", "channel": "## 2b.", "jtol": "## 2c.", "bathtub": "## 3.",
-            "corners": "## 4."}
+            "corners": "## 4.", "dies": "## 5."}
 
 
 def old_sections():
@@ -1461,6 +1514,8 @@ def main():
         jobs.append(lane_job(0))
     if "corners" in which:
         jobs += [corner_job(c) for c in CROSS_CORNERS]
+    if "dies" in which:
+        jobs += [die_job(c, seed) for c in DIE_CORNERS for seed in DIE_SEEDS]
     if "channel" in which:
         jobs = channel_jobs() + jobs
     if any(s in which for s in ("ppm", "channel", "jtol", "bathtub")):
@@ -1486,6 +1541,8 @@ def main():
             res["plot"] = plot_channel(res["points"], tag_of(res["points"])).replace("docs/", "", 1)
         elif s == "corners":
             res["points"] = corners_results(recs, a.no_lane)
+        elif s == "dies":
+            res["points"] = dies_results(recs, a.no_lane)
         elif s in ("ppm", "jtol"):
             res["points"] = model_results(s, recs)
             c = read_result("char") or {}

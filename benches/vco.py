@@ -90,26 +90,50 @@ def code_sources(band, icode, up=0, dn=0):
     return s
 
 
+def front_end_lines(v):
+    """A die's decks (MISMATCH_SEED): the whole fogrx_rxfe, static and without data (boost 3, trim 16, the pads at
+    the termination's level), as the lane's first instance, giving ib_vco. ngspice draws the kit's mismatch an
+    instance in netlist order, so whatever follows it (the ring, its buffers) takes the lane's values on that seed;
+    the front end itself takes them too, being first in both."""
+    L = ["* the front end as the lane's first instance (a die's draws in the lane's order)"]
+    L += [f"Vfb{k} fb{k} 0 {v * ((3 >> k) & 1):g}" for k in range(3)]
+    L += [f"Vft{k} ft{k} 0 {v * ((16 >> k) & 1):g}" for k in range(5)]
+    L += ["Vfsel fsel 0 0", "Vfcal fcal 0 0", "Vfck fck 0 0",
+          "xfe fpadp fpadn iref fb2 fb1 fb0 fsel fcal ft4 ft3 ft2 ft1 ft0 fck fq fop fon flop flon ib_vco vdd 0 "
+          "fogrx_rxfe",
+          "cf_pp fpadp 0 200f", "cf_pn fpadn 0 200f", "cf_op fop 0 {wire_ffe_out}", "cf_on fon 0 {wire_ffe_out}",
+          "cf_lp flop 0 {wire_net}", "cf_ln flon 0 {wire_net}", "cf_q fq 0 {wire_net}"]
+    return L
+
+
 def in_netlist(netlist_path, cell):
     return f".subckt {cell} " in Path(netlist_path).read_text()
 
 
-def deck_head(wd, band, icode, real_loads, ic=IC, ramp=False, header=None, codes="v"):
+def deck_head(wd, band, icode, real_loads, ic=IC, ramp=False, header=None, codes="v", front_end=False):
     """Supplies, bias, codes, the ring, the eleven buffers of the lane and their loads, the lane's options, and
     the start-up .ic (ic=None: none). ramp=True: every supply and code level ramps 0 -> its value in RAMP.
     header: a corner header to use instead of the run's own (the start-up runs' mismatch seeds).
     codes="b": the code pins are driven by B sources from two index sources, Vbsel (band) and Visel (icode), each
-    bit at V(vdd) when set, so one `alter` sets a whole code and a dc sweep of the indices gives I_sum of a grid."""
+    bit at V(vdd) when set, so one `alter` sets a whole code and a dc sweep of the indices gives I_sum of a grid.
+    front_end=True (a die, MISMATCH_SEED): the bias comes from a whole fogrx_rxfe, static and without data, put
+    before the ring as cells/fogrx_lane.spice puts it; ngspice draws the kit's mismatch an instance in netlist
+    order, so the ring, its buffers and the bias then take the values the lane's deck gives them on that seed."""
     h = header or spice.header(wd)
-    have = [c for c in CELLS if (spice.ROOT / "cells" / f"{c}.spice").exists()]
+    have = [c for c in (spice.CELLS if front_end else CELLS) if (spice.ROOT / "cells" / f"{c}.spice").exists()]
     n = spice.netlist(wd, have)
     v = spice.vdd()
     sup = f"PWL(0 0 {RAMP:.3e} {v:g})" if ramp else "{vdd}"
-    L = [f"* vco bench deck ({spice.corner()})", f".include {h}", f".include {n}", *spice.levels("fogrx_clkgen"),
+    L = [f"* vco bench deck ({spice.corner()})", f".include {h}", f".include {n}",
+         *spice.levels(*(["fogrx_rxfe"] if front_end else []), "fogrx_clkgen"),
          OPTIONS,
          f"Vdd vdd 0 {sup}", f"Vddv vddv 0 {sup}   $ the VCO alone (idd_ma)",
          f"Vddk vddk 0 {sup}   $ buffer ck0 alone (ckbuf_idd_ma)", f"Vddw vddw 0 {sup}   $ buffer ckw alone"]
-    if in_netlist(n, "fogrx_bias"):
+    if front_end:
+        if ramp or codes != "v":
+            raise ValueError("deck_head: front_end=True takes neither ramp nor codes='b'")
+        L += ["Iref vdd iref 100u"] + front_end_lines(v)
+    elif in_netlist(n, "fogrx_bias"):
         iref = f"PWL(0 0 {RAMP:.3e} 100u)" if ramp else "100u"
         L += [f"Iref vdd iref {iref}",
               "xbias iref ib_ffe ib_la ib_bdet ib_sqr0 ib_sqr1 ib_vco vdd 0 fogrx_bias",
@@ -204,9 +228,9 @@ def measure(t, y):
     return 1 / p, err, len(c)
 
 
-def _restart_deck(wd, points, name, tstops, conds):
+def _restart_deck(wd, points, name, tstops, conds, front_end=False):
     v = spice.vdd()
-    L, _ = deck_head(wd, points[0][0], points[0][1], False)
+    L, _ = deck_head(wd, points[0][0], points[0][1], False, front_end=front_end)
     L += [".save v(o0) v(ob0)", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     prev = (points[0][0], points[0][1], 0, 0)
     pc = (None, v)
@@ -236,7 +260,7 @@ def _restart_deck(wd, points, name, tstops, conds):
     spice.run("\n".join(L) + "\n", wd, name)
 
 
-def run_restart(wd, points, name, periods=None, conds=None):
+def run_restart(wd, points, name, periods=None, conds=None, front_end=False):
     """One ngspice run over a list of (band, icode, up, dn): for each, `alter` the code sources and run a fresh
     transient from the .ic (its own operating point, so every bias node starts exact). A point that ran too
     few periods is run again (at most twice), sized from the period it measured. Returns (f in Hz per point,
@@ -249,7 +273,7 @@ def run_restart(wd, points, name, periods=None, conds=None):
     for attempt in range(3):
         sub = [points[k] for k in todo]
         _restart_deck(wd, sub, f"{name}{'_r%d' % attempt if attempt else ''}", [tst[k] for k in todo],
-                      None if conds is None else [conds[k] for k in todo])
+                      None if conds is None else [conds[k] for k in todo], front_end=front_end)
         again = []
         for j, k in enumerate(todo):
             d = np.loadtxt(Path(wd) / f"{name}{'_r%d' % attempt if attempt else ''}_{j}.txt", skiprows=1)
@@ -279,15 +303,18 @@ def run_restart(wd, points, name, periods=None, conds=None):
 INFO = {}
 
 
-def characterise(wd, bands=BANDS, icodes=ICODES):
+def characterise(wd, bands=BANDS, icodes=ICODES, front_end=False):
     """f(band, icode) in Hz at the run's corner, the ring at lane loads and the lane's settings:
-    {(band, icode): f}. Up to 24 points (the lane's stand-in search) every point is its own transient
-    (run_restart); a larger table is ring_figures()'s (I_sum from dc sweeps, f(I_sum) from transients)."""
+    {(band, icode): f}. Up to 24 points (the lane's stand-in search, a die's band search) every point is its own
+    transient (run_restart, front_end as deck_head takes it); a larger table is ring_figures()'s (I_sum from dc
+    sweeps, f(I_sum) from transients)."""
     wd = Path(wd)
     pts = [(b, i) for b in bands for i in icodes]
     if len(pts) <= 24:
-        fs, INFO["settle_err_pct"] = run_restart(wd, [(b, i, 0, 0) for b, i in pts], "char")
+        fs, INFO["settle_err_pct"] = run_restart(wd, [(b, i, 0, 0) for b, i in pts], "char", front_end=front_end)
         return dict(zip(pts, fs))
+    if front_end:
+        raise ValueError("vco.characterise: front_end=True is for up to 24 points")
     table = ring_figures(wd)["table"]
     return {p: table[p] for p in pts}
 
