@@ -216,7 +216,7 @@ def deck(wd, seq, bits):
                                "fogrx_pcmp"])
     vdd = spice.vdd()
     L = [f"* pdet bench, {spice.corner()}", f".include {hdr}", f".include {cells}",
-         *spice.levels("fogrx_rxfe"), f".include {ROOT / 'model' / 'channel.spice'}",
+         *spice.levels("fogrx_rxfe"), f".include {lane.budget.channel_spice(wd)}",
          "vvdd vdd 0 {vdd}", "iref vdd iref 100u", OPTIONS]
     L += lane.Lane.tx_lines(None, bits, 0.0)
     L += seq.lines(vdd)

@@ -499,6 +499,11 @@ def settle_f(s, t0, f_guess, skip, lead=1.0):
         c = crossings(d[sel, 0], d[sel, 1])
         if len(c) >= 2:
             p = np.diff(c)[-1]
+        # a stopped ring fails at once: four periods (the last one measured, or the guess) with no crossing
+        if (len(c) >= 2 and s.t - c[-1] > 4 * p) or (not len(c) and s.t - t0 > (skip + N_AVG + lead + 4) * p):
+            since = c[-1] if len(c) else t0
+            raise RuntimeError(f"{s.name}: the ring stopped: no crossing of o0 - ob0 from {since * 1e9:.2f} ns to "
+                               f"{s.t * 1e9:.2f} ns (period {p * 1e12:.0f} ps)")
         ok = c[c >= t0 + skip * p]
         if len(ok) >= N_AVG + 1:
             per = np.diff(c)
