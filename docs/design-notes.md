@@ -209,6 +209,30 @@ edges after 4 ns (RING_FREE_FROM), past the first two periods. The same lanes' s
 +0.082 / 0.000 % at tt / ss / ff and -0.023 % at ff_hot_lv (1.5 ns: +0.100 / +0.262 / +0.069 / +0.168 %). The row's
 limit is unchanged; what it reads is the ring's own frequency on the model's codes.
 
+### The lane on a die (design review B7; the training issue, part 3)
+
+**A die's decks must meet the lane's draws.** The kit draws its mismatch in each device's model card, one sample an
+instance, in the order ngspice expands the netlist, from the one `.option seed`. A block deck with the same seed as
+the lane therefore meets other values than the lane's instance of that block: the review's die runs characterised
+the ring alone and ran the lane with another ring. The lane's top level expands fogrx_rxfe first (its bias cell
+first inside it), then fogrx_clkgen, the samplers, alex, div5 and the demuxes. Every deck of a die puts fogrx_rxfe
+first in the same way: the pdet bench and the lane's front-end run already do; the ring's decks of a die (the band
+search and the ring-start run) now instantiate the whole front end, static and without data, in place of the bias
+cell alone (`vco.front_end_lines`), so the ring, its buffers and the bias that feeds it take the lane's values.
+Checked with an operating point of the lane's own deck against the ring's die deck at tt (`MISMATCH_SEED=11
+python3 benches/die_draws.py`, and a scratch copy of it at seed 12): the integral DAC's nodes nir / pir and the front
+end's vsw agree to every printed digit (0.5472423 / 0.6023264 / 0.3104686 V at seed 11; 0.5566850 / 0.6200735 /
+0.3091599 V at 12). The ring deck as the vco bench writes it (the bias cell alone ahead of the ring) gives nir / pir
+0.5426917 / 0.6120163 V at seed 11: another ring.
+
+**The codes of a die** (`MISMATCH_SEED=N python3 benches/lane.py`, lane.py's die_codes): boost and trim from the pdet
+bench's trim search and boost search run on the die's transistors (codes 0 to 7; the first code whose window decides
+1 is held, as the logic holds it); band and icode from the lane's band bisection at icode 128 and the icode
+interpolation over nine points, on the die's ring; the model characterised and trained nominal (the mismatch off) for
+the nominal codes printed beside the die's and the model eye at the die's boost code. The samplers' and alex's
+offsets are not searched: the logic has no search for them, and the lane meets them as drawn. Cost at tt, seed 11:
+the band search 265 CPU-s (band 6, icode 118 against the nominal 6 / 130).
+
 ## Channel budget and measurement code: design notes
 
 Files: `model/budget.py` (generator of `model/channel.spice` and `model/channel_ladder.spice`, plot
