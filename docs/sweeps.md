@@ -33,28 +33,62 @@ The sequencer entered its states at the same times at every point (state code at
 
 ## 2b. Channel length: the model at five corners, the transistor lane at the ends (tt)
 
-Written by `python3 benches/sweeps.py --only channel --jobs 1 --reuse --chan-corners tt --no-lane` (2026-12-21 03:33 UTC) from points run by `python3 benches/sweeps.py --only channel --jobs 1 --chan-corners tt --no-lane` and started 2026-12-21 03:22:43 UTC to 2026-12-21 03:23:38 UTC, corners tt, commit 6e0ac9bf9a (modified: Makefile, benches/sweeps.py).
-
-**Incomplete**: not run by this call: the model at ss, ff, ss_cold, ff_hot_lv; chan_lane_0.5x (left out by --no-lane); chan_lane_1.3x (left out by --no-lane).
+Written by `python3 benches/sweeps.py --only corners,channel --jobs 6` (2026-12-21 06:47 UTC) from points run by `python3 benches/sweeps.py --only corners,channel --jobs 6` and started 2026-12-21 06:47:29 UTC to 2026-12-21 06:53:15 UTC, corners tt, ss, ff, ss_cold, ff_hot_lv, commit 282a57d868.
 
 Parameters: characterised afresh at each corner in its own folder (`CORNER=<corner> python3 benches/sweeps.py --point char --wd <folder>`, model/characterise.py on the stripline, then the logic-around-model binary built there).
 
 | corner | folder | CPU-s | result |
 |---|---|---|---|
-| tt | build/sweeps/model/char | 208 | params build/sweeps/model/char/model_params.txt |
+| tt | build/sweeps/model/char | 223 | params build/sweeps/model/char/model_params.txt |
+| ss | build/sweeps/model/char_ss | 217 | params build/sweeps/model/char_ss/model_params.txt |
+| ff | build/sweeps/model/char_ff | 315 | params build/sweeps/model/char_ff/model_params.txt |
+| ss_cold | build/sweeps/model/char_ss_cold | 225 | params build/sweeps/model/char_ss_cold/model_params.txt |
+| ff_hot_lv | build/sweeps/model/char_ff_hot_lv | 214 | params build/sweeps/model/char_ff_hot_lv/model_params.txt |
 
 The model: the characterised pulse (chan_fir.txt) refiltered by model/budget.py's h_bench(length_scale=s) / h_bench(1), the three traces scaled, the connectors, pads, termination and the ffe's input load kept. The ratio is the budget's, with its ideal 50 ohm termination, so the receiver's own input enters once, through the characterised pulse (an approximation that holds while that input stays near 50 ohm). Each point: `CORNER=<corner> python3 benches/sweeps.py --point train --ppm X --scale s` (with `--char <folder>` away from tt). Pass as 2a, and no boost_unmet.
 
 | corner | length | loss at 625 MHz (dB) | boost needed (dB) | ppm | lock (us) | boost code | boost_unmet | flags | errors / bits | eye (mV / UI) | CPU-s | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | 0.5x | 7.12 | 6.26 | +200 | 14.59 | 2 | 0 | 0x0000 | 0 / 14270 | 216.0 / 0.828 | 6 | pass |
-| tt | 0.5x | 7.12 | 6.26 | -200 | 14.59 | 2 | 0 | 0x0000 | 0 / 14260 | 216.3 / 0.766 | 6 | pass |
-| tt | 0.7x | 9.97 | 8.79 | +200 | 14.59 | 3 | 0 | 0x0000 | 0 / 14270 | 185.0 / 0.812 | 5 | pass |
-| tt | 0.7x | 9.97 | 8.79 | -200 | 14.59 | 2 | 0 | 0x0000 | 0 / 14260 | 181.9 / 0.906 | 6 | pass |
+| tt | 0.5x | 7.12 | 6.26 | -200 | 14.59 | 2 | 0 | 0x0000 | 0 / 14270 | 216.3 / 0.766 | 6 | pass |
+| tt | 0.7x | 9.97 | 8.79 | +200 | 14.59 | 3 | 0 | 0x0000 | 0 / 14270 | 185.0 / 0.812 | 6 | pass |
+| tt | 0.7x | 9.97 | 8.79 | -200 | 14.59 | 2 | 0 | 0x0000 | 0 / 14270 | 181.9 / 0.906 | 6 | pass |
 | tt | 1x | 14.24 | 12.61 | +200 | 14.59 | 4 | 0 | 0x0000 | 0 / 14270 | 149.2 / 0.875 | 5 | pass |
-| tt | 1x | 14.24 | 12.61 | -200 | 14.59 | 4 | 0 | 0x0000 | 0 / 14260 | 149.2 / 0.875 | 5 | pass |
+| tt | 1x | 14.24 | 12.61 | -200 | 14.59 | 4 | 0 | 0x0000 | 0 / 14270 | 149.2 / 0.875 | 6 | pass |
 | tt | 1.3x | 18.51 | 16.44 | +200 | 14.59 | 5 | 0 | 0x0000 | 0 / 14270 | 113.5 / 0.875 | 6 | pass |
 | tt | 1.3x | 18.51 | 16.44 | -200 | 14.59 | 5 | 0 | 0x0000 | 0 / 14260 | 113.5 / 0.875 | 6 | pass |
+| ss | 0.5x | 7.12 | 6.26 | +200 | 14.59 | 2 | 0 | 0x0000 | 0 / 14270 | 232.6 / 0.828 | 6 | pass |
+| ss | 0.5x | 7.12 | 6.26 | -200 | 14.59 | 2 | 0 | 0x0000 | 0 / 14260 | 232.4 / 0.828 | 7 | pass |
+| ss | 0.7x | 9.97 | 8.79 | +200 | 14.59 | 2 | 0 | 0x0000 | 0 / 14270 | 208.0 / 0.938 | 6 | pass |
+| ss | 0.7x | 9.97 | 8.79 | -200 | 14.59 | 2 | 0 | 0x0000 | 0 / 14260 | 207.9 / 0.938 | 7 | pass |
+| ss | 1x | 14.24 | 12.61 | +200 | 14.59 | 3 | 0 | 0x0000 | 0 / 14260 | 164.0 / 0.891 | 6 | pass |
+| ss | 1x | 14.24 | 12.61 | -200 | 14.59 | 3 | 0 | 0x0000 | 0 / 14260 | 164.1 / 0.891 | 6 | pass |
+| ss | 1.3x | 18.51 | 16.44 | +200 | inf | 3 | 0 | 0x0800 | 499 / 1270 | 96.4 / 0.922 | 6 | **FAIL**: not locked at the end; never locked; 499 errors |
+| ss | 1.3x | 18.51 | 16.44 | -200 | inf | 3 | 0 | 0x0800 | 102 / 1270 | 96.5 / 0.922 | 7 | **FAIL**: not locked at the end; never locked; 102 errors |
+| ff | 0.5x | 7.12 | 6.26 | +200 | 14.59 | 2 | 0 | 0x0000 | 0 / 14270 | 189.2 / 0.766 | 4 | pass |
+| ff | 0.5x | 7.12 | 6.26 | -200 | 14.59 | 2 | 0 | 0x0000 | 0 / 14260 | 190.5 / 0.766 | 5 | pass |
+| ff | 0.7x | 9.97 | 8.79 | +200 | 14.59 | 3 | 0 | 0x0000 | 0 / 14270 | 156.9 / 0.875 | 6 | pass |
+| ff | 0.7x | 9.97 | 8.79 | -200 | 14.59 | 3 | 0 | 0x0000 | 0 / 14260 | 156.8 / 0.891 | 6 | pass |
+| ff | 1x | 14.24 | 12.61 | +200 | 14.59 | 4 | 0 | 0x0000 | 0 / 14270 | 122.6 / 0.906 | 6 | pass |
+| ff | 1x | 14.24 | 12.61 | -200 | 14.59 | 4 | 0 | 0x0000 | 0 / 14270 | 122.4 / 0.906 | 6 | pass |
+| ff | 1.3x | 18.51 | 16.44 | +200 | 14.59 | 4 | 0 | 0x0000 | 0 / 14270 | 66.8 / 0.828 | 5 | pass |
+| ff | 1.3x | 18.51 | 16.44 | -200 | 14.59 | 5 | 0 | 0x0000 | 0 / 14260 | 88.2 / 0.891 | 6 | pass |
+| ss_cold | 0.5x | 7.12 | 6.26 | +200 | 14.59 | 2 | 0 | 0x0000 | 0 / 14270 | 214.4 / 0.656 | 6 | pass |
+| ss_cold | 0.5x | 7.12 | 6.26 | -200 | 14.59 | 2 | 0 | 0x0000 | 0 / 14260 | 215.8 / 0.656 | 6 | pass |
+| ss_cold | 0.7x | 9.97 | 8.79 | +200 | 14.59 | 2 | 0 | 0x0000 | 0 / 14270 | 246.5 / 0.891 | 6 | pass |
+| ss_cold | 0.7x | 9.97 | 8.79 | -200 | 14.59 | 2 | 0 | 0x0000 | 0 / 14260 | 246.3 / 0.906 | 6 | pass |
+| ss_cold | 1x | 14.24 | 12.61 | +200 | 14.59 | 4 | 0 | 0x0000 | 0 / 14260 | 201.0 / 0.875 | 6 | pass |
+| ss_cold | 1x | 14.24 | 12.61 | -200 | 14.59 | 3 | 0 | 0x0000 | 0 / 14260 | 182.0 / 0.922 | 6 | pass |
+| ss_cold | 1.3x | 18.51 | 16.44 | +200 | 14.59 | 5 | 0 | 0x0000 | 0 / 14260 | 141.2 / 0.828 | 6 | pass |
+| ss_cold | 1.3x | 18.51 | 16.44 | -200 | 14.59 | 5 | 0 | 0x0000 | 0 / 14260 | 141.2 / 0.844 | 6 | pass |
+| ff_hot_lv | 0.5x | 7.12 | 6.26 | +200 | 14.59 | 1 | 0 | 0x0000 | 0 / 14270 | 132.6 / 0.828 | 7 | pass |
+| ff_hot_lv | 0.5x | 7.12 | 6.26 | -200 | 14.59 | 2 | 0 | 0x0000 | 0 / 14270 | 154.8 / 0.766 | 6 | pass |
+| ff_hot_lv | 0.7x | 9.97 | 8.79 | +200 | 14.59 | 2 | 0 | 0x0000 | 0 / 14270 | 123.4 / 0.906 | 6 | pass |
+| ff_hot_lv | 0.7x | 9.97 | 8.79 | -200 | 14.59 | 3 | 0 | 0x0000 | 0 / 14270 | 130.9 / 0.922 | 6 | pass |
+| ff_hot_lv | 1x | 14.24 | 12.61 | +200 | 14.59 | 4 | 0 | 0x0000 | 0 / 14270 | 104.8 / 0.891 | 6 | pass |
+| ff_hot_lv | 1x | 14.24 | 12.61 | -200 | 14.59 | 4 | 0 | 0x0000 | 0 / 14270 | 104.8 / 0.875 | 6 | pass |
+| ff_hot_lv | 1.3x | 18.51 | 16.44 | +200 | inf | 0 | 0 | 0x0800 | 268 / 1270 | -16.5 / 0.000 | 5 | **FAIL**: not locked at the end; never locked; 268 errors |
+| ff_hot_lv | 1.3x | 18.51 | 16.44 | -200 | inf | 0 | 0 | 0x0800 | 228 / 1260 | -16.4 / 0.000 | 5 | **FAIL**: not locked at the end; never locked; 228 errors |
 
 The scaled stripline as a Touchstone file: model/budget.py's channel_network(f, length_scale) on 10 MHz to 10 GHz in 10 MHz steps, written with scikit-rf as a differential 2-port at 100 ohm (one side's S, the pair being uncoupled), then read back as a user's channel (FOGRX_CHANNEL): budget.py's fit into the point's folder and its ngspice pulse check against the FFT of the file's S21 (limits 3 % on the peak, 20 ps on its time, 5 % of the peak over the whole pulse). Each point: `CORNER=tt python3 benches/sweeps.py --point touchstone --scale s`. Pass: the pulse check, |S21| at 625 MHz within 0.01 dB of the stripline's, the fit within 0.002 of the stripline's S21 from 20 MHz to 10 GHz, and at 1.0x the fit's ngspice pulse within 1 % of the peak of model/channel.spice's (the limits of tests/test_channel.py).
 
@@ -70,8 +104,8 @@ The transistor lane at tt on the 0.5x and 1.3x files: `CORNER=tt python3 benches
 
 | length (file sha256) | bits checked | errors | eye (mV / UI) | boost / band / icode / trim | model lock (us) | latency (UI) | f_residual (%) | CPU-s | other rows missed (recorded) | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 0.5x | - | - | - / - | - / - / - / - | - | - | - | - | - | not run: left out by --no-lane |
-| 1.3x | - | - | - / - | - / - / - / - | - | - | - | - | - | not run: left out by --no-lane |
+| 0.5x (bc8df7bb282f264d) | 140 | 0 | 212.9 / 0.891 | 2 / 6 / 129 / 16 | 14.59 | 14.54 | -0.012 | 1086 | none | pass |
+| 1.3x (96378349d3fb0462) | 140 | 0 | 113.8 / 0.875 | 5 / 6 / 130 / 16 | 14.59 | 14.54 | +0.041 | 1042 | none | pass |
 
 ![channel sweep](plots/sweep_channel.png)
 
@@ -95,7 +129,12 @@ Written by `python3 benches/sweeps.py --only model --jobs 4` (2026-12-20 16:27 U
 
 Not run yet (`make sweeps SWEEP=bathtub`).
 
-## corners
+## 4. Transistor lane at the crossings that are not locked
 
-Not run yet (`make sweeps SWEEP=corners`).
+Written by `python3 benches/sweeps.py --only corners,channel --jobs 6` (2026-12-21 06:47 UTC) from points run by `python3 benches/sweeps.py --only corners,channel --jobs 6` and started 2026-12-21 06:52:13 UTC to 2026-12-21 06:52:15 UTC, commit 282a57d868. Corners (benches/spice.py CORNERS): ss_rclow (ss, 1.71 V, 125 C, resistors low, capacitors low), ff_rchigh (ff, 1.89 V, -40 C, resistors high, capacitors high). Each point: `CORNER=<corner> SIGNOFF_DIR=build/sweeps/corner_<corner> python3 benches/lane.py` (its own characterisation and training at that corner, then the lane on the codes found). Pass: exit 0 and lane_bits (lane.bits_checked >= 127 bits), lane_errors (lane.errors <= 0 bits); recorded beside the verdict, from signoff/fogrx.limits.toml: eye_height (lane.eye_height_mv >= 60 mVppd), eye_width (lane.eye_width_ui >= 0.5 UI), latency (lane.latency_ui <= 24 UI), latency_16ui (lane.latency_ui <= 16 UI, stretch), model_eye_height (lane.model_eye_height_err_pct <= 20 %), model_eye_width (lane.model_eye_width_err_pct <= 20 %).
+
+| corner | bits checked | errors | eye (mV / UI) | boost / band / icode / trim | model lock (us) | latency (UI) | f_residual (%) | CPU-s | other rows missed (recorded) | verdict |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_rclow | 140 | 0 | 101.7 / 0.875 | 4 / 4 / 96 / 16 | 14.59 | 14.63 | +0.027 | 950 | none | pass |
+| ff_rchigh | 140 | 0 | 206.1 / 0.891 | 4 / 8 / 113 / 15 | 14.59 | 14.48 | +0.015 | 1234 | none | pass |
 
