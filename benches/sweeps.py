@@ -1416,6 +1416,8 @@ def section_dies(res):
     for p in pts:
         f = p.get("figures", {})
         dec = "".join(fmt(f.get(f"die_decision_code{k}"), "{:g}") for k in range(8))
+        if f.get("die_boost_unmet") == 1:
+            dec += " (none holds: the search ends at 7, boost_unmet)"
         nom = " / ".join(fmt(f.get(f"nominal_{k}"), "{:g}") for k in ("boost", "band", "icode", "trim"))
         L.append(f"| {p.get('corner', '?')}, {p.get('seed', '?')} | {fmt(f.get('die_f_at_nominal_codes_pct'), '{:+.2f}')}"
                  f" | {nom} | {dec} |")

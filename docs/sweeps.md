@@ -138,3 +138,25 @@ Written by `python3 benches/sweeps.py --only corners,channel --jobs 6` (2026-12-
 | ss_rclow | 140 | 0 | 101.7 / 0.875 | 4 / 4 / 96 / 16 | 14.59 | 14.63 | +0.027 | 950 | none | pass |
 | ff_rchigh | 140 | 0 | 206.1 / 0.891 | 4 / 8 / 113 / 15 | 14.59 | 14.48 | +0.015 | 1234 | none | pass |
 
+## 5. Transistor lane on dies with the kit's mismatch (tt and ss, three seeds each)
+
+Written by `python3 benches/sweeps.py --only dies --jobs 8 --reuse` (2026-12-21 07:53 UTC) from points run by `python3 benches/sweeps.py --only dies --jobs 6` and started 2026-12-21 06:59:22 UTC to 2026-12-21 06:59:22 UTC, commit 19b10a1f11. Each point: `CORNER=<corner> MISMATCH_SEED=<seed> SIGNOFF_DIR=build/sweeps/die_<corner>_s<seed> python3 benches/lane.py`: the kit's mismatch on at that seed in every deck of the die, each deck with the front end first as the lane orders it, so every search meets the lane's own draws; boost and trim from benches/pdet.py's searches on the die's transistors (the first code deciding 1 is held), band and icode from the band bisection and icode interpolation on the die's ring; the model characterised and trained nominal (its codes beside the die's). Pass: exit 0 and lane_bits (lane.bits_checked >= 127 bits), lane_errors (lane.errors <= 0 bits); recorded beside the verdict: eye_height (lane.eye_height_mv >= 60 mVppd), eye_width (lane.eye_width_ui >= 0.5 UI), latency (lane.latency_ui <= 24 UI), latency_16ui (lane.latency_ui <= 16 UI, stretch), model_eye_height (lane.model_eye_height_err_pct <= 20 %), model_eye_width (lane.model_eye_width_err_pct <= 20 %).
+
+| corner, seed | die's ring at the nominal codes (% from 625 MHz) | nominal boost / band / icode / trim | die's decisions, codes 0 to 7 |
+|---|---|---|---|
+| tt, 11 | +0.55 | 4 / 6 / 130 / 16 | 00000111 |
+| tt, 12 | +6.91 | 4 / 6 / 130 / 16 | 00011111 |
+| tt, 13 | -1.52 | 4 / 6 / 130 / 16 | 00000000 (none holds: the search ends at 7, boost_unmet) |
+| ss, 11 | +0.77 | 3 / 4 / 85 / 16 | 00000011 |
+| ss, 12 | +5.16 | 3 / 4 / 85 / 16 | 00111111 |
+| ss, 13 | -1.91 | 3 / 4 / 85 / 16 | 00000000 (none holds: the search ends at 7, boost_unmet) |
+
+| corner, seed | bits checked | errors | eye (mV / UI) | boost / band / icode / trim | model lock (us) | latency (UI) | f_residual (%) | CPU-s | other rows missed (recorded) | verdict |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt, seed 11 | 140 | 0 | 135.9 / 0.766 | 5 / 6 / 118 / 15 | 14.59 | 14.51 | +0.068 | 1810 | none | pass |
+| tt, seed 12 | 140 | 0 | 140.5 / 0.906 | 3 / 5 / 92 / 17 | 14.59 | 14.62 | -0.080 | 1835 | none | pass |
+| tt, seed 13 | 140 | 0 | 91.5 / 0.625 | 7 / 6 / 158 / 15 | 14.59 | 14.44 | +0.074 | 1867 | none | pass |
+| ss, seed 11 | 140 | 0 | 133.6 / 0.672 | 6 / 4 / 70 / 20 | 14.59 | 14.76 | -0.028 | 1686 | none | pass |
+| ss, seed 12 | 140 | 0 | 130.0 / 0.906 | 2 / 2 / 171 / 18 | 14.59 | 14.90 | +0.048 | 1724 | none | pass |
+| ss, seed 13 | 140 | 0 | 106.0 / 0.625 | 7 / 4 / 119 / 13 | 14.59 | 14.67 | -0.091 | 1678 | none | pass |
+
