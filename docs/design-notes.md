@@ -233,6 +233,25 @@ the nominal codes printed beside the die's and the model eye at the die's boost 
 offsets are not searched: the logic has no search for them, and the lane meets them as drawn. Cost at tt, seed 11:
 the band search 265 CPU-s (band 6, icode 118 against the nominal 6 / 130).
 
+**Six dies** (`python3 benches/sweeps.py --only dies --jobs 6` on 19b10a1, docs/sweeps.md section 5; 1678 to 1867
+CPU-s a die, the pdet search about 700 of it): every lane makes 0 errors in 140 bits, 91.5 to 140.5 mVppd by 0.625 to
+0.906 UI, f_residual within ±0.091 %, latency 14.44 to 14.90 UI. The rings at the nominal codes run −1.9 to +6.9 %
+from 625 MHz (seed 12: +6.9 % at tt, +5.2 % at ss), and the band search moves them back (seed 12 at tt: band 5,
+icode 92). The boost decisions spread far more than the ring: the transistors hold codes 5 / 3 / none at tt and
+6 / 2 / none at ss for seeds 11 / 12 / 13, where the nominal model holds 4 and 3; the two dies that hold no code run
+at 7 and open the narrowest eyes (0.625 UI).
+
+**Cause of the spread** (the dies' own pdet runs, `python3 docs/attempts/scripts/die_alpha.py` reading fop, fon, lop, lon over each
+code's window from 200 ns after the code change to the decision): at tt, code 4, the limiter's amplitude is 94.7 /
+83.4 / 113.2 mV for seeds 11 / 12 / 13 against the nominal 88.7 mV at the same equaliser peak (109.5 to 110.4 mV):
+alpha moves −6 to +28 %, so hold B moves −12 to +63 %. Alpha is the ratio of two detector chains' readings, the
+bottom detector on the equaliser and the limiter's copy on its own output, and their preamps' mismatch sets it on a
+die; the equaliser's output offset (−4 to −10 mV at code 4 on these dies, moving with the code as the DAC's units
+switch) enters the bottom detector through its max of the two sides. The trim search (pc_cal = 1, the limiter's output
+in both phases) takes out the squarer's and the comparator's offsets, not alpha. The architecture's error budget for
+the comparison names only those two and the ripple. Not built: a calibration of alpha on the die (listed in
+`signoff/pending` as boost_decision_mismatch); the lanes meet their rows on every die without it.
+
 ## Channel budget and measurement code: design notes
 
 Files: `model/budget.py` (generator of `model/channel.spice` and `model/channel_ladder.spice`, plot
