@@ -60,9 +60,9 @@ Results). Findings B4 to B15 belong to the training and the logic and documents 
 | B2 | blocks a row | the ring's eight nets carry none of the plan's wire load | the wire loads in one file (cells/fogrx_wires.spice) that the top and every deck take; the ring and its buffers one level (cells/fogrx_clkgen.spice) with 10 fF on each ring net, used by the lane, vco, vco_start benches and the characterisation; with the loads the old ring ran 264 to 600 MHz at tt (625 out of reach); re-centred (node current 2x a unit of I_sum): bands 415-907 / 466-944 / 392-845 / 333-733 / 508-1069 MHz at tt / ss / ff / ss_cold / ff_hot_lv, start-up 144 / 151 / 136 / 181 / 129 ns (vco and vco_start benches, the ring's runs; the same rows in run I) | answered on the loaded schematic; extracted wiring when the clock generator is drawn |
 | B3 | costs margin | the drawn flat pair has unequal surroundings | one finger (flat pair) or one DAC unit a diffusion, the boost row's ends shared by XM32 and XM42; stress offset at codes 3 / 4 from -14.0 / -12.6 mV to 0.000 at tt, ss and ff, the DAC's worst unit from -2.1 % to -0.04 % (`make ffe-stress`); DRC, LVS clean, 68.6 x 111.0 um | answered; no dummy fingers at the row ends (Magic's junction on a shorted dummy stops the finger merge; design notes, fogrx_ffe layout, failure 12) |
 | B4 | blocks rows | training holds boost code 0 at two crossed corners | the trim search's residual leaned 0 to 1 LSB toward 'hold'; fogrx_pcmp's half unit on phase B outside calibration centres it, the model's `pcmp.centre` characterised (6e0ac9b); on a copy of it with B6 mended the model trains boost 4 at ff_hot_lv and locks with 0 errors, the lane 0 errors, 104.7 mVppd by 0.875 UI (design notes, the boost decision at the crossings) | in part: the transistors' own comparison still holds code 0 at ff_hot_lv (the detectors read close to square-law below 0.2 Vppd); pdet_agrees at the crossings pending |
-| B5 | blocks rows | training holds boost code 0 on a longer channel | the model's training over 0.5x to 1.3x at tt holds codes 2 / 3 / 4 / 5 and the 1.3x point at −200 ppm now locks (`python3 benches/sweeps.py --only channel --chan-corners tt --no-lane`); `make sweeps SWEEP=channel` covers five corners and the transistor lane at both ends | in part: the full sweep and the held-out channel not run |
-| B6 | blocks rows | the lane bench stops at slow and cold | the votes were right but late (dn up to 831 ps after ck180 against its 790 ps read); fogrx_alex's drivers 1.5x and vote pfets sized by literal (a81b246), check_alex's hand-over check; the alex step passes at all five corners, and on a copy of 6e0ac9b the lane at ss_cold makes 0 errors in 140 bits, 199.4 mVppd by 0.875 UI | answered; CI run K's crossings judge it |
-| B7 | blocks rows | on a die with mismatch the ring runs 30 % off | the cause was the netlist: fogrx_vco's multi-finger devices carried `m` without `mult`, so the kit's mismatch saw one finger's area; `mult` = `m` and the Kp legs 0.5/2 (af9333a): sigma of f over 16 seeds at tt 12.2 % → 3.8 %, the review's seeds −2.7 to +0.7 % over the table, nominal rows unchanged | in part: a characterisation on the die's own draws and `SWEEP=dies` not built (ngspice draws mismatch per instance in netlist order, so a die's decks must instantiate the lane's netlist first) |
+| B5 | blocks rows | training holds boost code 0 on a longer channel | the trim residual centred (6e0ac9b); the model's training over 0.5x to 1.3x at five corners and +-200 ppm (`python3 benches/sweeps.py --only corners,channel --jobs 6` on 282a57d, docs/sweeps.md 2b): 36 of 40 points lock with 0 errors (codes 1 to 5 rising with the loss); the transistor lane at tt on the 0.5x and 1.3x channels as Touchstone files, 0 errors, 212.9 / 113.8 mVppd; `make lane CHANNEL=tests/cases/channel_stripline.s4p` at tt 0 errors, 148.2 mVppd by 0.875 UI | in part: at 1.3x the search holds code 0 at ff_hot_lv and (on its first try) at ss, no lock: the bottom detector's reading sags under ISI (`signoff/pending` boost_decision_channel_range); the held-out 16 dB channel is outside the project and not run |
+| B6 | blocks rows | the lane bench stops at slow and cold | the votes were right but late (dn up to 831 ps after ck180 against its 790 ps read); fogrx_alex's drivers 1.5x and vote pfets sized by literal (a81b246), check_alex's hand-over check; the alex step passes at all five corners, and on a copy of 6e0ac9b the lane at ss_cold makes 0 errors in 140 bits, 199.4 mVppd by 0.875 UI | answered: run K (`bash .ci/run` on a clean clone of 5180b33, fogrx_crossings) the lane at ss_cold 0 errors in 140 bits, 197.95 mVppd by 0.875 UI, the model locked at 14.588 us |
+| B7 | blocks rows | on a die with mismatch the ring runs 30 % off | the cause was the netlist: fogrx_vco's multi-finger devices carried `m` without `mult`, so the kit's mismatch saw one finger's area; `mult` = `m` and the Kp legs 0.5/2 (af9333a): sigma of f over 16 seeds at tt 12.2 % → 3.8 %; a die's decks now meet the lane's draws (every deck puts fogrx_rxfe first, `benches/die_draws.py`: operating points equal to every digit), and the lane on a die searches its own codes (pdet's trim and boost searches on its transistors, the band search on its ring); `make sweeps SWEEP=dies` (19b10a1, docs/sweeps.md 5): six dies at tt and ss, 0 errors in 140 bits on each, 91.5 to 140.5 mVppd, 0.625 to 0.906 UI, rings −1.9 to +6.9 % at the nominal codes | answered for the ring and the lane; the dies' boost decisions spread from code 2 to none held, alpha moving −6 to +28 % with the detector chains' mismatch (`signoff/pending` boost_decision_mismatch; design notes, the lane on a die) |
 | B8 to B11 | misleads, costs margin | lock without a word clock, stale restart code, the word clock's timing, VERIFY's nudge | the fastest band 15 is now 1069 MHz (ff_hot_lv), the SDC's period to be set from it | open: the logic issue |
 | B12 | breaks a rule | benches share a characterisation and a prebuilt flow | `characterise_once` deleted (each bench characterises in its own run folder); the flow's prebuilt build remains | in part: the flow, the logic issue |
 | B13 to B15 | misleads | the comparison's residual, measurement tests, documents | | open: the logic issue |
