@@ -122,11 +122,15 @@ with 6_final.v. Routed block: `docs/plots/flow_logic.png`.
 **Sweeps** (`make sweeps`, outside CI; `docs/sweeps.md` lists every point): the transistor lane at tt from 8 start
 phases: 0 errors at every phase, locked within the 40 UI settling from six, after it from the two that start at the
 bit edge (64.9 and 57.1 UI, inside the architecture's 65 UI from 0.5 UI; commit 4c33956, before the logic's
-pipelining); the model: lock 14.59 µs at every offset from −300 to +300 ppm with 0 errors; a 0.7x channel (9.97 dB)
-passes, a 1.3x channel (18.5 dB) passes at +200 ppm and **fails at −200 ppm** (boost 3, no lock); jitter tolerance
+pipelining); the model: lock 14.59 µs at every offset from −300 to +300 ppm with 0 errors; jitter tolerance
 76.8+ / 51.2 / 12.8 / 6.4 / 2.4 / 1.2 / 0.6 UIpp at 0.1 / 0.2 / 0.5 / 1 / 2 / 5 / 10 MHz (abdec9a); bathtub at tt: the
 transistor eye opens over 0.875 UI, above 60 mV over 0.688 UI; the model's dual-Dirac bathtub is open over 0.692 UI at
-1e-12.
+1e-12. The channel from 0.5x to 1.3x of the specification's trace lengths at five corners (282a57d): the model trains
+codes 1 to 5 rising with the loss and locks at 36 of 40 points; at 1.3x it **fails at ss and ff_hot_lv** (code 0 at
+the first search, no lock); the transistor lane at tt on the 0.5x and 1.3x channels as Touchstone files: 0 errors,
+212.9 / 113.8 mVppd. The lane at ss_rclow and ff_rchigh: 0 errors, 101.7 / 206.1 mVppd. Six dies with the kit's
+mismatch (tt and ss, seeds 11 to 13, each trained on its own draws; 19b10a1): 0 errors on every die, 91.5 to
+140.5 mVppd, 0.625 to 0.906 UI, the boost decision spreading from code 2 to none held.
 
 **Drift** (design review L4): after lock fogrx_cdr steps the band and moves icode back by the band step when icode
 sits at a rail; on the model the lane holds lock with 0 errors from 27 °C to 125 °C and to −40 °C at 5 °C/µs and
@@ -241,9 +245,9 @@ schematic: ...`); it was not rerun on the redrawn equaliser, whose eq and lane r
 datasheet: wrote docs/datasheet.md from build/signoff/{fogrx,fogrx_ffe} (the last signoff run; snapshot docs/signoff-values/ refreshed)
 ```
 
-**`make sweeps`** (outside CI, `JOBS=8` workers, `SWEEP=phases|ppm|channel|jtol|bathtub|corners|model` for one): the lane from 8 start
+**`make sweeps`** (outside CI, `JOBS=8` workers, `SWEEP=phases|ppm|channel|jtol|bathtub|corners|dies|model` for one): the lane from 8 start
 phases on transistors, the model's lock over ±300 ppm and over a shorter and a longer channel, jitter tolerance
-from 100 kHz to 10 MHz and the bathtub; every point, failures too, in `docs/sweeps.md`. `make sweeps SWEEP=model
+from 100 kHz to 10 MHz, the bathtub, the lane at the two unlocked crossings and on six dies with the kit's mismatch; every point, failures too, in `docs/sweeps.md`. `make sweeps SWEEP=model
 JOBS=4` at abdec9a printed (it exits 1 when a point failed, after writing the page):
 
 ```
