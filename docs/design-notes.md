@@ -2546,6 +2546,23 @@ made an error in 140 bits, and the model's PRBS check failed.
    trace lengths at tt holds codes 2 / 3 / 4 / 5 (0.5x / 0.7x / 1.0x / 1.3x; the 1.3x point at −200 ppm, which did not
    lock on abdec9a, now locks at 14.59 us): `python3 benches/sweeps.py --only channel --chan-corners tt --no-lane`,
    docs/sweeps.md. The other corners and the transistor ends are the sweep's full run, not yet made.
+6. **The channel sweep at five corners** (`python3 benches/sweeps.py --only corners,channel --jobs 6` on 282a57d,
+   docs/sweeps.md 2b): 36 of 40 points lock with 0 errors; at 1.3x the model's search holds code 0 at ff_hot_lv
+   (both offsets) and at ss on its first try (hold A 9.670 mV against hold B 9.237 mV at code 0; the restart's search
+   reads 9.343 against 9.704 and steps up to code 3, too late to lock within 26 us). At code 0 under the 1.3x
+   channel's ISI the bottom detector's held peak sags between the long runs, the limiter's swing with it, and its
+   power falls to the equaliser's (hold B 9.2 to 9.7 mV at code 0, 12.5 at code 1, 14.7 at code 2 at ss). The
+   transistor lanes at tt on the 0.5x and 1.3x files make 0 errors (212.9 / 113.8 mVppd on codes 2 / 5).
+7. **The detector's release slowed, on the model only** (the sweep's characterised parameters with bdet.t_release
+   set to t_attack + k (t_release − t_attack), k = 4, 8, 16, which slows the model's hold release k times; then
+   `CORNER=<c> python3 benches/sweeps.py --point train --ppm 200 --scale <s> --char <folder>`, scratch folders on
+   282a57d): k = 4 mends ss at 1.3x (code 5, 123.5 mV, locked) and moves ff_hot_lv at 1.3x from code 0 to 3, not
+   enough (46.8 mV, no lock); k = 8 mends both (ss 5, ff_hot_lv 5 at 81.9 mV) and keeps tt, ss and ff_hot_lv at 0.5x
+   and 1.0x, but breaks ss_cold at 1.0x (code 1, 75.7 mV against code 4 and 201 mV) and at 0.5x, and ff at 0.5x
+   (code 0, 123.6 mV against code 2 and 189 mV); k = 16 is worse at ff 1.3x (code 3, 43.0 mV). A slower release
+   reads the long runs' level under heavy ISI, but once the boost overshoots it holds the overshoot too, so where
+   the signal is large the limiter's swing rises with the code and the search stops low. Not applied: one release
+   cannot serve both ends of the channel range at every corner.
 
 ## The real-number model and training: design notes
 
