@@ -2563,6 +2563,19 @@ made an error in 140 bits, and the model's PRBS check failed.
    reads the long runs' level under heavy ISI, but once the boost overshoots it holds the overshoot too, so where
    the signal is large the limiter's swing rises with the code and the search stops low. Not applied: one release
    cannot serve both ends of the channel range at every corner.
+8. **Hold A at ss_cold, codes 2 and 4: the DAC's gap at a code change** (run K's crossings pdet folder at ss_cold,
+   its saved fop, fon, pwr and hold A read over each code's window). Hold A at code 4 reads 56.4 mV of power against
+   81.8 at code 3 and 111.2 at code 5, so the transistors step past code 4 where the model holds. The equaliser's
+   output common mode over the first 100 ns of each window: 1402.1 mV at code 4 and 1335.3 at code 2 against 1322 to
+   1327 at the others (ss_cold); at tt, ss, ff and ff_hot_lv the same step moves it −5.1, −5.3, −4.6 and −1.3 mV.
+   Cause: each DAC bit steers its current to the boost sub-pair (b_kp) or the flat tail (b_kq = not b_kp, one
+   inverter later, both from vcas through 1 um PMOS). A bit turning on makes before it breaks; a bit turning off
+   breaks first, both switches are off for an inverter's delay, the unit's drain collapses and the loads lose that
+   current. 3 → 4 turns 300 uA off (bits 0 and 1), 1 → 2 turns 100 uA off; at ss_cold the switch gates (up to 64 um
+   of lvt on bit 2) charge slowly enough for an 80 mV common-mode step, which the squarer's input coupling passes
+   into phase A's first 100 ns. Fix, not built: a driver that makes before it breaks in both directions (b_kq held
+   on until b_kp is up, and the reverse), which redraws the equaliser; or phase B first in the window, so that
+   phase A starts 200 ns after the code change (the logic, the model's window and the bench's sequence).
 
 ## The real-number model and training: design notes
 
