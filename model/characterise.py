@@ -16,11 +16,13 @@ unless a deck names its own step):
   ffe    benches/eq.py's `model_params(wd)` when it exists; until then a fit of an ac sweep of term + ffe at each
          code: H_K = (G_f,K + G_h,K s tau_hp / (1 + s tau_hp)) / (1 + s tau_out), the branches linear (marked).
   la     (a) tran: la + bdet on an 8-on/8-off square wave at the ffe's output CM, long-run level 300 -> 150 ->
-         300 mVppd: alpha (flat la swing / input level), bdet attack and release (one-pole time constants of vsw
-         fitted to its steps), tau_sw (the swing loop's pole, fitted to the la swing's envelope behind the
-         fitted bdet response); (b) la alone with vctl held where the loop held it at 300 mVppd: ac per stage
-         (gain, tau = 1 / (2 pi f_-3dB)) and a slow ramp of the input (quasi-static: the dc transfer), each stage
-         fitted as a * tanh(x / v).
+         300 mVppd: alpha (flat la swing / input level); (b) la alone with vctl held where the loop held it at
+         300 mVppd: ac per stage (gain, tau = 1 / (2 pi f_-3dB)) and a slow ramp of the input (quasi-static: the dc
+         transfer), each stage fitted as a * tanh(x / v); (c) bdet alone: ac of its preamp (tau_pre), 8/8 square
+         waves of 50 to 300 mVppd then none: the hold's release (s_rel), the RC to vsw (tau_rc), and g, n of the
+         hold's law, fitted with the model's equations on the deck's input to vsw above its no-input level;
+         (d) k_sw, the swing loop's integrator, fitted with the model's la and detectors on (a)'s input to the la
+         swing's envelope (16-UI periods) over both steps.
   pcmp   fogrx_sqr with fogrx_pcmp over a window (phase A: the ffe input, phase B: the la input, 200 ns each),
          a 625 MHz sine of 250 mVppd: sqr.gain (hold step per mean square), sqr.tau (one-pole fit of hold A's rise),
          sqr.path_mismatch (phase A's step over phase B's, less 1, same sine on both inputs); with pc_cal = 1 at
@@ -269,6 +271,147 @@ def ffe(wd, P, C):
     INFO["ffe_fallback"] = 1
 
 
+# ---------------------------------------------------------------- the model's detectors and swing loop
+# The equations of model/fogrx_model_bdet.sv and fogrx_model_la.sv, run here on a block deck's own input to fit
+# bdet.g, bdet.n and la.k_sw.
+def kpole(tau):
+    return 1.0 - math.exp(-DT / tau) if tau > 0 else 1.0
+
+
+def hold_step(hold, c, n, h):
+    """The follower's hold one step on: implicit Euler of dH/dt = S (c exp(-H / n) - 1), h = S dt, by Newton."""
+    y = max(hold - h, n * math.log(c))
+    for _ in range(5):
+        e = h * c * math.exp(-y / n)
+        y -= (y - hold - e + h) / (1.0 + e / n)
+    return y
+
+
+def det_run(v, P, gain=1.0):
+    """fogrx_model_bdet on a waveform v (V differential at dt): the held peak H and vsw."""
+    g, n, h = P["bdet.g"], P["bdet.n"], P["bdet.s_rel"] * DT
+    k_pre, k_rc = kpole(P["bdet.tau_pre"]), kpole(P["bdet.tau_rc"])
+    x = hold = vsw = 0.0
+    hs, vs = np.empty(len(v)), np.empty(len(v))
+    for i, vi in enumerate(v):
+        x += k_pre * (gain * vi - x)
+        hold = hold_step(hold, math.cosh(min(abs(g * x / n), 50.0)), n, h)
+        vsw += k_rc * (hold - vsw)
+        hs[i], vs[i] = hold, vsw
+    return hs, vs
+
+
+def la_run(v, P):
+    """fogrx_model_la with its bottom detector (fogrx_model_bdet) on the equaliser's waveform v: vla, swing."""
+    g, n, h = P["bdet.g"], P["bdet.n"], P["bdet.s_rel"] * DT
+    k_pre, k_rc = kpole(P["bdet.tau_pre"]), kpole(P["bdet.tau_rc"])
+    k1, k2, k3 = kpole(P["la.tau1"]), kpole(P["la.tau2"]), kpole(P["la.tau3"])
+    a1, v1, a2, v2, v3 = P["la.a1"], P["la.v1"], P["la.a2"], P["la.v2"], P["la.v3"]
+    gain_copy, k_sw = 1.0 / P["la.alpha"], P["la.k_sw"] * DT
+    xb = hb = vsw = xc = hc = 0.0
+    s1 = s2 = sw = vla = 0.0
+    out, sws = np.empty(len(v)), np.empty(len(v))
+    for i, vi in enumerate(v):
+        n1 = s1 + k1 * (a1 * math.tanh(vi / v1) - s1)
+        n2 = s2 + k2 * (a2 * math.tanh(s1 / v2) - s2)
+        nsw = max(sw + k_sw * (vsw - hc), 0.0)
+        nla = vla + k3 * (sw * math.tanh(s2 / v3) - vla)
+        xb += k_pre * (vi - xb)
+        hb = hold_step(hb, math.cosh(min(abs(g * xb / n), 50.0)), n, h)
+        vsw += k_rc * (hb - vsw)
+        xc += k_pre * (gain_copy * vla - xc)
+        hc = hold_step(hc, math.cosh(min(abs(g * xc / n), 50.0)), n, h)
+        s1, s2, sw, vla = n1, n2, nsw, nla
+        out[i], sws[i] = vla, sw
+    return out, sws
+
+
+# ---------------------------------------------------------------- bdet alone: the detector's law
+BDET_LEVELS = [0.0, 0.05, 0.08, 0.11, 0.14, 0.17, 0.20, 0.25, 0.30, 0.0]   # Vppd, 8/8 square wave
+BDET_SEG = 300e-9
+
+
+def bdet(wd, P, C, cm):
+    """fogrx_bdet alone at the ffe's output CM: ac of its preamp into the followers' gates (tau_pre); 8/8 square
+    waves of rising level, then none (s_rel from the hold's release, tau_rc from vsw against the hold, g and n from
+    vsw above its no-input level at each level, with the model's equations on this input)."""
+    pts, t, bit = [(0.0, 0.0)], 0.0, 0
+    for level in BDET_LEVELS:
+        for _ in range(int(round(BDET_SEG / UI))):
+            v = level / 2 * (1 if (bit // 8) % 2 == 0 else -1)
+            pts += [(t + 150e-12, v), (t + UI, v)]
+            t += UI
+            bit += 1
+    tstop = t
+    L = head(wd, "bdet alone, levels", ["fogrx_bdet"]) + [
+        "vdbd vdbd 0 {vdd}", "ibbd vdbd ibbd 50u",
+        f"vinp inp 0 dc {cm:.5f} ac 0.5 {pwl([(a, b / 2) for a, b in pts], cm, 1)}",
+        f"vinn inn 0 dc {cm:.5f} ac -0.5 {pwl([(a, b / 2) for a, b in pts], cm, -1)}",
+        "xbd inp inn vsw ibbd vdbd 0 fogrx_bdet", "cwv vsw 0 {wire_net}",
+        "CFP inp 0 10f $ fogrx_sqr", "CFN inn 0 10f",
+        ".control", "set num_threads=1", "set filetype=binary", "ac dec 40 1meg 20g",
+        "write bdet_ac.raw v(xbd.ap) v(xbd.an)",
+        f"tran {LA_STEP} {tstop:.5e} 0 {LA_STEP}", "write bdet_tran.raw v(vsw) v(xbd.pk)", ".endc", ".end"]
+    spice.run("\n".join(L) + "\n", wd, "bdet")
+    ac = {k.lower(): v for k, v in spice.read_raw(Path(wd) / "bdet_ac.raw").items()}
+    f = np.real(ac["frequency"])
+    gac = np.abs(ac["v(xbd.ap)"] - ac["v(xbd.an)"])
+    j = int(np.argmax(gac))                  # the band between the input coupling and the preamp's pole
+    k = j + int(np.nonzero(gac[j:] < gac[j] / math.sqrt(2))[0][0])
+    f3 = float(np.exp(np.interp(math.log(gac[j] / math.sqrt(2)), np.log([gac[k], gac[k - 1]]),
+                                np.log([f[k], f[k - 1]]))))
+    P["bdet.tau_pre"] = 1 / (2 * math.pi * f3)
+    C["bdet.tau_pre"] = (f"the preamp into the followers' gates, one pole: -3 dB at {f3 / 1e6:.0f} MHz from "
+                         f"{gac[j]:.2f} V/V at {f[j] / 1e6:.0f} MHz (ac)")
+    r = {k: np.real(v) for k, v in spice.read_raw(Path(wd) / "bdet_tran.raw").items()}
+    t, vsw, pk = r["time"], r["v(vsw)"], r["v(xbd.pk)"]
+    edges = np.arange(len(BDET_LEVELS) + 1) * BDET_SEG
+
+    def mean(y, a, b):
+        m = (t >= a) & (t <= b)
+        return float(np.mean(y[m]))
+    zero = mean(vsw, edges[1] - 100e-9, edges[1])
+    # release: the hold's slope once the last level is gone and the preamp's pole has passed
+    te = edges[-2] + 3e-9
+    m = (t >= te) & (t <= te + 10e-9)
+    P["bdet.s_rel"] = -float(np.polyfit(t[m], pk[m], 1)[0])
+    C["bdet.s_rel"] = "the hold's slope over 10 ns from 3 ns after the 300 mVppd level stops"
+    # the RC from the hold to vsw: one pole, k of vsw[i] - vsw[i-1] = k (pk[i-1] - vsw[i-1]) by least squares
+    tg = np.arange(100e-9, tstop, 50e-12)
+    pkg, vswg = np.interp(tg, t, pk), np.interp(tg, t, vsw)
+    dv, e = np.diff(vswg), (pkg - vswg)[:-1]
+    k = float(np.dot(dv, e) / np.dot(e, e))
+    P["bdet.tau_rc"] = -50e-12 / math.log(1 - k)
+    C["bdet.tau_rc"] = "vsw against the hold, one pole fitted over the run"
+    # g, n: the model's vsw above zero at each level against the cell's, Gauss-Newton from the large-signal slope
+    # and intercept (vsw ~ g A - n ln 2 for A >> n / g)
+    lv = BDET_LEVELS[1:-1]
+    meas = np.array([mean(vsw, edges[i + 1] + 0.6 * BDET_SEG, edges[i + 2]) - zero for i in range(len(lv))])
+    v_in = np.interp(np.arange(0.0, edges[-2], DT), [a for a, _ in pts], [b for _, b in pts])
+    tm = np.arange(len(v_in)) * DT
+
+    def model(q):
+        vs = det_run(v_in, dict(P, **{"bdet.g": q[0], "bdet.n": q[1]}))[1]
+        return np.array([float(np.mean(vs[(tm >= edges[i + 1] + 0.6 * BDET_SEG) & (tm <= edges[i + 2])]))
+                         for i in range(len(lv))])
+    g0 = (meas[-1] - meas[-2]) / ((lv[-1] - lv[-2]) / 2)
+    q = np.array([g0, max((g0 * lv[-1] / 2 - meas[-1]) / math.log(2), 5e-3)])
+    for _ in range(6):
+        y0 = model(q)
+        J = np.column_stack([(model(q + dq) - y0) / dq[i] for i, dq in enumerate(np.diag(q * 1e-3))])
+        step = np.linalg.lstsq(J, meas - y0, rcond=None)[0]
+        q = q + step
+        if np.all(np.abs(step) < 1e-4 * np.abs(q)):
+            break
+    P["bdet.g"], P["bdet.n"] = float(q[0]), float(q[1])
+    rms = float(np.sqrt(np.mean((model(q) - meas) ** 2)))
+    C["bdet.g"] = ("the hold's law dH/dt = s_rel (cosh(g x / n) exp(-H / n) - 1), x the preamp's LPF of the input "
+                   "(V differential), H above the no-input level: g and n fitted to vsw above its no-input level "
+                   f"({zero * 1e3:.1f} mV) on 8/8 square waves of " + ", ".join(f"{a * 1e3:.0f}" for a in lv)
+                   + " mVppd: " + ", ".join(f"{a * 1e3:.1f}" for a in meas) + f" mV; rms misfit {rms * 1e3:.2f} mV")
+    INFO["bdet_zero_mv"] = zero * 1e3
+
+
 # ---------------------------------------------------------------- la + bdet
 def la(wd, P, C):
     vdd = spice.vdd()
@@ -293,9 +436,9 @@ def la(wd, P, C):
     per = 16 * UI
     edges = np.cumsum([0.0] + [d for _, d in LA_LEVELS])
 
-    def swing(a, b):
+    def swing(a, b, tw=None, vw=None):
         # on a uniform 5 ps grid: the mean of the flat parts weighs time, not the solver's points (dense at edges)
-        v = np.interp(np.arange(a, b, 5e-12), t, vd)
+        v = np.interp(np.arange(a, b, 5e-12), t if tw is None else tw, vd if vw is None else vw)
         hi, lo = v[v > 0.5 * v.max()], v[v < 0.5 * v.min()]
         if len(hi) < 5 or len(lo) < 5:
             raise Fail("la: no square wave at the output")
@@ -308,38 +451,7 @@ def la(wd, P, C):
     P["la.alpha"] = float(np.mean(alphas))
     C["la.alpha"] = ("mean of the flat la swing over the long-run input level at 300, 150 and 300 mVppd (8/8 "
                      "square wave): " + ", ".join(f"{a:.4f}" for a in alphas))
-    # bdet: vsw steps (release 300 -> 150, attack 150 -> 300), one-pole fits
     vsw = r["v(vsw)"]
-    P["bdet.t_release"] = fit_pole(t, vsw, edges[1], edges[2])
-    P["bdet.t_attack"] = fit_pole(t, vsw, edges[2], edges[3])
-    C["bdet.t_attack"] = ("one-pole time constants of vsw after a long-run level step 150 -> 300 (attack), "
-                          "300 -> 150 (release)")
-    # swing loop: envelope per 16 UI against alpha x (one-pole bdet) through a pole tau_sw, both steps
-    starts = np.arange(edges[1], edges[3] - per + 1e-15, per)
-    env = np.array([swing(a + 2 * UI, a + per) for a in starts]) / P["la.alpha"]
-    tc = starts + per / 2
-
-    def model_env(tau):
-        out, lvl, s = [], LA_LEVELS[0][0], LA_LEVELS[0][0]
-        tt = np.arange(edges[1], edges[3], 1e-9)
-        lv = np.empty_like(tt)
-        sw = np.empty_like(tt)
-        for i, x in enumerate(tt):
-            tgt = LA_LEVELS[1][0] if x < edges[2] else LA_LEVELS[2][0]
-            ta = P["bdet.t_attack"] if tgt > lvl else P["bdet.t_release"]
-            lvl += (tgt - lvl) * (1 - math.exp(-1e-9 / ta))
-            s += (lvl - s) * (1 - math.exp(-1e-9 / tau))
-            lv[i], sw[i] = lvl, s
-        return np.interp(tc, tt, sw)
-    best = None
-    for tau in np.geomspace(2e-9, 400e-9, 120):
-        e = float(np.sum((model_env(tau) - env) ** 2))
-        if best is None or e < best[0]:
-            best = (e, tau)
-    P["la.tau_sw"] = best[1]
-    C["la.tau_sw"] = ("the swing loop's pole behind the bdet's fitted attack/release, fitted to the la swing's "
-                      f"envelope (16-UI periods) over both steps; rms misfit "
-                      f"{math.sqrt(best[0] / len(env)) * 1e3:.1f} mVppd")
     m = (t >= edges[1] - 4 * per) & (t <= edges[1])
     vctl = float(np.mean(r["v(xla.vctl)"][m]))
     vsw300 = float(np.mean(vsw[m]))
@@ -404,6 +516,32 @@ def la(wd, P, C):
                   f"{a3 * 1e3:.1f} mV (the model takes alpha x level / 2)")
     C["la.tau1"] = "tau_k = 1 / (2 pi f_-3dB) of stage k alone (ac at the same point, la-loaded outputs)"
     INFO["la_gain_db"] = 20 * math.log10(gains[0] * gains[1] * gains[2])
+    # (c) the detector's law, from bdet alone; (d) the swing loop's gain, from (a)'s steps
+    bdet(wd, P, C, cm)
+    v_in = np.interp(np.arange(0.0, tstop, DT), [a for a, _ in pts], [b for _, b in pts])
+    starts = np.arange(edges[1], edges[3] - per + 1e-15, per)
+    env = np.array([swing(a + 2 * UI, a + per) for a in starts])
+    td = np.arange(len(v_in)) * DT
+
+    def misfit(k_sw):
+        vm = la_run(v_in, dict(P, **{"la.k_sw": k_sw}))[0]
+        e = [swing(a + 2 * UI, a + per, td, vm) for a in starts]
+        return float(np.sum((np.array(e) - env) ** 2))
+    grid = np.geomspace(1e6, 1e9, 19)
+    errs = [misfit(k) for k in grid]
+    j = int(np.argmin(errs))
+    lo, hi = grid[max(j - 1, 0)], grid[min(j + 1, len(grid) - 1)]
+    for _ in range(8):                       # golden section on log k between the grid's neighbours
+        a, b = math.log(lo), math.log(hi)
+        c1, c2 = b - 0.618 * (b - a), a + 0.618 * (b - a)
+        if misfit(math.exp(c1)) < misfit(math.exp(c2)):
+            hi = math.exp(c2)
+        else:
+            lo = math.exp(c1)
+    P["la.k_sw"] = math.sqrt(lo * hi)
+    C["la.k_sw"] = ("the swing loop's integrator (swing V/s per V of detector error), fitted with the model's la and "
+                    "detectors on this deck's input to the la swing's envelope (16-UI periods) over both steps; rms "
+                    f"misfit {math.sqrt(misfit(P['la.k_sw']) / len(env)) * 1e3:.1f} mVppd")
 
 
 # ---------------------------------------------------------------- squarer and the power comparison
@@ -791,9 +929,10 @@ STEPS = [("chan", chan), ("ffe", ffe), ("la", la), ("sa", sa), ("pcmp", sqr_pcmp
          ("demux", demux), ("vco", vco)]
 ORDER = ["chan.n"] + [f"ffe.{n}.{c}" for n in ("a_flat", "v_flat", "a_hp", "v_hp") for c in range(8)] + \
     ["ffe.tau_hp", "ffe.tau_out", "la.a1", "la.v1", "la.tau1", "la.a2", "la.v2", "la.tau2", "la.v3", "la.tau3",
-     "la.alpha", "la.tau_sw", "bdet.t_attack", "bdet.t_release", "sqr.gain", "sqr.tau", "sqr.path_mismatch",
-     "pcmp.trim_lsb", "pcmp.offset", "pcmp.centre", "pcmp.resid", "sa.offset", "sa.hyst", "sa.t_clkq", "alex.t_updn",
-     "vco.kp_up", "vco.kp_dn", "vco.drift_per_c", "vco.drift_per_v", "vco.t_code", "div5.t_wclk", "demux.t_clkq"]
+     "la.alpha", "la.k_sw", "bdet.g", "bdet.n", "bdet.s_rel", "bdet.tau_pre", "bdet.tau_rc", "sqr.gain", "sqr.tau",
+     "sqr.path_mismatch", "pcmp.trim_lsb", "pcmp.offset", "pcmp.centre", "pcmp.resid", "sa.offset", "sa.hyst",
+     "sa.t_clkq", "alex.t_updn", "vco.kp_up", "vco.kp_dn", "vco.drift_per_c", "vco.drift_per_v", "vco.t_code",
+     "div5.t_wclk", "demux.t_clkq"]
 
 
 # The blocks the power comparison's model (fogrx_model_pdet) reads: the boost decision's benches characterise these

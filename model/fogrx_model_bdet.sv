@@ -1,39 +1,42 @@
-// fogrx_model_bdet: the bottom detector's level L of the equaliser output (V, peak differential = Vppd / 2), as the
-// cell builds it (cells/fogrx_bdet.spice): a low-pass of 1-2 UI, the held peak of its magnitude, a slew-limited
-// release, an RC to vsw:
-//     x = |LPF(v_ffe, T_LP)|                 the chain's preamp pole: a one-UI overshoot averages away
-//     H = x                    when x > H    max follower: the hold follows a long run at once
-//     dH/dt = -S_rel           otherwise     Irel / Ch: dips at transitions and short runs are held
-//     L = LPF(H, t_attack)                   the RC after the hold (an upward step: the hold, then this pole)
-// S_rel from the characterised release: a 300 -> 150 mVppd step (model/characterise.py, dL = 75 mV) is a ramp of
-// T_s = dL / S_rel then the RC, whose one-pole fit is about t_attack + T_s / 2, so S_rel = dL / (2 (t_release -
-// t_attack)), with T_s at least 10 ns (the cell's 4 mV/ns on the hold is ~3.5 mV/ns of L: T_s ~ 21 ns).
+// fogrx_model_bdet: the bottom detector's reading of a differential waveform (V), as the cell builds it
+// (cells/fogrx_bdet.spice): the preamp's pole, the two max followers in weak inversion charging Ch against the
+// fixed release current, the RC to vsw:
+//     x = LPF(gain v, tau_pre)
+//     dH/dt = s_rel (cosh(g x / n) exp(-H / n) - 1)     H, the hold above its no-input level
+//     level = LPF(H, tau_rc)                            vsw
+// On a square wave of amplitude A the hold settles at n ln cosh(g A / n): square-law below n / g, g A - n ln 2
+// above, so on PRBS the reading leans toward the waveform's mean square where a peak hold would read its peaks.
+// The limiter's copy of the chain (COPY = 1) reads the limiter's output through the dividers' ratio (gain
+// 1 / la.alpha) and is read at its hold, as the cell's error amplifier reads it.
 `timescale 1ps/1fs
 module fogrx_model_bdet import fogrx_model_pkg::*; #(
-  parameter real INIT = 0.0         // starting hold and level (1.0 for the limiter's unit-amplitude copy)
+  parameter bit COPY = 1'b0
 ) (
   input  logic tick,
-  input  real  vffe,
+  input  real  vin,
   output real  level
 );
-  localparam real T_LP = 1.6e-9;    // s, the detector chain's low-pass (preamp output pole, cell header)
-  localparam real DL_STEP = 0.075;  // V peak, the release step of the characterisation (300 -> 150 mVppd)
-  real k_lp, k_rc, s_rel;
-  real lp = 0.0, h = INIT;
+  real g, n, h, k_pre, k_rc, gain;
+  real x = 0.0, hold = 0.0;
   initial begin
-    real t_s;
-    level = INIT;
-    t_s = 2.0 * (par("bdet.t_release") - par("bdet.t_attack"));
-    if (t_s < 10e-9) t_s = 10e-9;
-    s_rel = DL_STEP / t_s;
-    k_lp = kpole(T_LP); k_rc = kpole(par("bdet.t_attack"));
+    level = 0.0;
+    g = par("bdet.g"); n = par("bdet.n"); h = par("bdet.s_rel") * DT;
+    k_pre = kpole(par("bdet.tau_pre")); k_rc = kpole(par("bdet.tau_rc"));
+    gain = COPY ? 1.0 / par("la.alpha") : 1.0;
+    if (n <= 0.0 || h <= 0.0) $fatal(1, "fogrx_model_bdet: bdet.n or bdet.s_rel <= 0");
   end
   always @(posedge tick) begin
-    real x, hn;
-    x = (lp < 0.0) ? -lp : lp;
-    hn = (x > h) ? x : ((h - s_rel * DT > x) ? h - s_rel * DT : x);
-    lp <= lp + k_lp * (vffe - lp);
-    h <= hn;
-    level <= level + k_rc * (hn - level);
+    real c, y, e;
+    x = x + k_pre * (gain * vin - x);
+    c = $cosh((g * x / n > 50.0) ? 50.0 : (g * x / n < -50.0) ? -50.0 : g * x / n);
+
+    // implicit step of the hold: Newton from the larger of its release and its charge limit
+    y = (hold - h > n * $ln(c)) ? hold - h : n * $ln(c);
+    for (int i = 0; i < 5; i++) begin
+      e = h * c * $exp(-y / n);
+      y = y - (y - hold - e + h) / (1.0 + e / n);
+    end
+    hold = y;
+    level <= COPY ? hold : level + k_rc * (hold - level);
   end
 endmodule

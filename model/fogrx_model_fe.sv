@@ -1,5 +1,5 @@
 // fogrx_model_fe: the model's front end, pad to the power comparison: tx -> channel -> ffe(boost) -> la (bdet
-// level, its own detector copy) and ffe, la -> pcmp (pc_sel, pc_cal, trim, pcmp_ck) -> pcmp_q. Used by
+// level; the la holds its own detector copy) and ffe, la -> pcmp (pc_sel, pc_cal, trim, pcmp_ck) -> pcmp_q. Used by
 // fogrx_model_top (the whole lane) and fogrx_model_pdet (the boost decision alone).
 // Plusargs: +ppm=X (TX offset, default 0), +tx_t0=s (when bit 0 leaves, default 0), +chan_scale=X (default 1),
 // +sj_amp=UIpk +sj_freq=Hz +sj_t0=s +rj=UIrms (TX jitter, default 0, SJ from sj_t0), +pwr_file=PATH (the
@@ -40,15 +40,13 @@ module fogrx_model_fe import fogrx_model_pkg::*; (
     end
   end
 
-  real vpad, swing, hold_a, hold_b, pwr, level_la, kappa;
+  real vpad, swing, hold_a, hold_b, pwr;
   fogrx_model_tx      u_tx  (.tick, .ppm, .sj_amp_ui(sj_amp), .sj_freq, .sj_t0, .rj_ui(rj), .t_tx0(tx_t0),
                              .bit_new, .bit_t, .bit_val, .bit_k);
   fogrx_model_channel u_ch  (.tick, .bit_new, .bit_t, .bit_val, .scale(chan_scale), .vpad);
   fogrx_model_ffe     u_ffe (.tick, .vpad, .boost, .vffe);
-  fogrx_model_bdet    u_bd  (.tick, .vffe, .level);
-  fogrx_model_bdet    u_bdl (.tick, .vffe(vla), .level(level_la));   // the la's own detector copy, on its output
-  assign kappa = (swing > 1e-4) ? level_la / swing : 0.0;           // that copy's reading per volt of swing
-  fogrx_model_la      u_la  (.tick, .vffe, .level, .kappa, .vla, .vla_prev, .swing);
+  fogrx_model_bdet    u_bd  (.tick, .vin(vffe), .level);
+  fogrx_model_la      u_la  (.tick, .vffe, .level, .vla, .vla_prev, .swing);
   fogrx_model_pcmp    u_pc  (.tick, .vffe, .vla, .pc_sel, .pc_cal, .trim, .pcmp_ck, .pcmp_q, .hold_a, .hold_b, .pwr);
 
   // the comparison at each decision

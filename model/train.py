@@ -189,8 +189,8 @@ def write_estimates(d):
                   f"ffe.a_hp.{k} {gh * 0.3:.5g}", f"ffe.v_hp.{k} 0.3"]
     lines += ["ffe.tau_hp 5.3e-10", "ffe.tau_out 8e-11",
               "la.a1 0.35", "la.v1 0.1", "la.tau1 5.8e-11", "la.a2 0.35", "la.v2 0.1", "la.tau2 5.3e-11",
-              "la.v3 0.1", "la.tau3 2.5e-11", "la.alpha 0.85", "la.tau_sw 3e-8",
-              "bdet.t_attack 5.2e-8", "bdet.t_release 6.5e-8",
+              "la.v3 0.1", "la.tau3 2.5e-11", "la.alpha 0.85", "la.k_sw 4e7",
+              "bdet.tau_pre 8e-10", "bdet.g 0.98", "bdet.n 0.040", "bdet.s_rel 3.7e6", "bdet.tau_rc 1.6e-8",
               "sqr.gain 5.8", "sqr.tau 7.9e-8", "sqr.path_mismatch 0.02",
               "pcmp.trim_lsb 0.002", "pcmp.offset 0.012", "pcmp.centre 0.001", "pcmp.resid 0.0005",
               "sa.offset 0", "sa.hyst 0.002", "sa.t_clkq 2.5e-10", "alex.t_updn 1.47e-9",

@@ -21,8 +21,11 @@ Model time step: dt = UI/32 = 25 ps. All voltages differential unless marked.
 | `la.a2`, `la.v2`, `la.tau2` | V, V, s | stage 2 | la stage runs |
 | `la.v3`, `la.tau3` | V, s | stage 3: its amplitude is alpha · bdet level | la stage runs |
 | `la.alpha` | - | limiter output amplitude / equaliser long-run level | la + bdet run |
-| `la.tau_sw` | s | the swing loop's time constant | la + bdet step |
-| `bdet.t_attack`, `bdet.t_release` | s | bottom detector attack and release | bdet step |
+| `la.k_sw` | 1/s | the swing loop's integrator: swing change per second per volt between the two detectors' readings | la + bdet step, the model's loop fitted to the la swing's envelope |
+| `bdet.tau_pre` | s | the detector's preamp, one pole (input to the followers' gates) | bdet ac |
+| `bdet.g`, `bdet.n` | -, V | the hold's law: on a square wave of amplitude A it settles n ln cosh(g A / n) above its no-input level | bdet on 8/8 square waves of 50 to 300 mVppd |
+| `bdet.s_rel` | V/s | the hold's release (Irel / Ch) | bdet, the level removed |
+| `bdet.tau_rc` | s | the RC from the hold to vsw | bdet run |
 | `sqr.gain` | V/V² | pwr change per mean-square differential input | sqr run |
 | `sqr.tau` | s | the squarer's low-pass | sqr step |
 | `sqr.path_mismatch` | - | relative gain difference of the squarer's two input paths | sqr run |
@@ -49,8 +52,8 @@ Volts are differential; an amplitude `a` in `a · tanh(x / v)` is the peak (half
 | fogrx_model_tx | bit k leaves at k · UI / (1 + ppm) + sinusoidal and random jitter (bench plusargs) | none |
 | fogrx_model_channel | v_pad(t) = Σ_k s_k p(t − t_k), s_k = ±1, p from chan_fir.txt (the last field of each line that is not a comment), linear between samples | `chan.n` (checked against the file), `chan_fir.txt` |
 | fogrx_model_ffe | v_ffe = LPF(a_flat.K tanh(v_pad / v_flat.K) + a_hp.K tanh((v_pad − LPF(v_pad, tau_hp)) / v_hp.K), tau_out) | `ffe.*` |
-| fogrx_model_bdet | x = \|LPF(v_ffe, 1.6 ns)\|; held peak H (follows x up at once, falls at S_rel); L = LPF(H, t_attack); S_rel = 75 mV / (2 (t_release − t_attack)), the ramp time at least 10 ns. So `t_attack`, `t_release` are the one-pole fits of the level to a long-run step up and down (150 ↔ 300 mVppd, 8/8 pattern: L moves 75 mV peak), as model/characterise.py measures them | `bdet.t_attack`, `bdet.t_release` |
-| fogrx_model_la | s1 = LPF(a1 tanh(v_ffe / v1), tau1); s2 = LPF(a2 tanh(s1 / v2), tau2); A = LPF(alpha · L / kappa, tau_sw); v_la = LPF(A tanh(s2 / v3), tau3); kappa = L_la / A, L_la the same detector (fogrx_model_bdet) on v_la: the cell's loop makes the two chains' readings agree (alpha by their dividers), so on PRBS the detector's droop cancels | `la.*` (alpha = la Vppd / ffe long-run Vppd on an 8/8 pattern, where kappa = 1) |
+| fogrx_model_bdet | x = LPF(gain · v, tau_pre); dH/dt = s_rel (cosh(g x / n) exp(−H / n) − 1), H the hold above its no-input level (the two followers' currents in weak inversion against the release current); level = LPF(H, tau_rc) (vsw). gain = 1 on the equaliser output; the la's copy (COPY = 1) takes gain = 1 / la.alpha (the dividers' ratio) and is read at H | `bdet.*`, `la.alpha` |
+| fogrx_model_la | s1 = LPF(a1 tanh(v_ffe / v1), tau1); s2 = LPF(a2 tanh(s1 / v2), tau2); v_la = LPF(A tanh(s2 / v3), tau3); dA/dt = k_sw (level − level_la), A ≥ 0, level_la the copy on v_la: the cell's error amplifier integrates the two readings' difference, so A settles where they agree (alpha · the input's level on an 8/8 pattern) | `la.*` (alpha = la Vppd / ffe long-run Vppd on an 8/8 pattern) |
 | fogrx_model_pcmp | x = v_la when pc_sel or pc_cal, else v_ffe; pwr = LPF(g x², sqr.tau), g = sqr.gain (1 + path_mismatch) on the equaliser path, sqr.gain on the limiter's; hold A = pwr while pc_sel = 0, hold B while 1; at pcmp_ck rising q = [A − B + offset − trim · trim_lsb + e > 0], e = resid − centre outside calibration, 0 with pc_cal = 1 | `sqr.gain`, `sqr.tau`, `sqr.path_mismatch` (equaliser path gain / limiter path gain − 1), `pcmp.*` (a positive offset favours q = 1) |
 | fogrx_model_sa | at the clock's exact time (interpolated within the step) q = [v_la > offset ∓ hyst / 2] (− after a 1, + after a 0) | `sa.offset`, `sa.hyst` |
 | fogrx_model_alex | registers as cells/fogrx_alex; up/dn reach the ring `alex.t_updn` after the ck0 edge that samples the last bit a vote uses (d0 of the next period), i.e. t_updn − UI after the ck180 edge that loads the bank; t_updn < UI stops the model | `alex.t_updn` |
