@@ -2760,6 +2760,20 @@ With band tracking (the logic's notes, "Band tracking (design review L4)"): the 
 each, and ±30 mV at 27 °C (train.drift, drift_runs): at tt, ss and ff and at the worst measured drift (0.26 %/°C,
 0.32 /V) every run holds lock with 0 errors, 1 to 3 hops each way, the step at a hop ≤ 0.23 %.
 
+### The detectors and the swing loop on the cells' equations (the training issue; pdet_agrees attempt 5)
+
+Until 12bde24 fogrx_model_bdet held a linear peak behind a 1.6 ns low-pass with a slewed release, and the limiter's
+swing was alpha × L / kappa (kappa the copy's reading per volt of swing), a balance that holds for a linear detector
+only. The cells' followers run in weak inversion, so each hold settles at n ln cosh(g A / n) above its no-input
+level, square-law below about 0.1 Vppd, and the error amplifier integrates the difference of the two readings: the
+swing follows the equaliser's mean-square content, and the transistors' limiter level rose 65.5 → 78.6 mV over codes
+0 to 5 at tt where the model's rose 72.6 → 75.8 (run K's pdet folders). The model now runs the cell's chain:
+x = LPF(gain v, tau_pre); dH/dt = s_rel (cosh(g x / n) e^(−H/n) − 1), stepped implicitly; vsw = LPF(H, tau_rc); the
+copy is the same chain on the limiter's output through 1 / alpha, read at its hold; dA/dt = k_sw (vsw − copy).
+bdet.tau_pre, g, n, s_rel, tau_rc come from a bdet-alone deck and la.k_sw from the la step's deck, each fitted with
+the model's own equations (model/params.md). The figures before this (la.tau_sw, bdet.t_attack / t_release) in the
+sections below are those runs' records. Runs and what is left: docs/attempts/pdet_agrees.md, attempt 5.
+
 ## Model characterisation (`model/characterise.py`): design notes
 
 Runs: `CORNER=tt python3 model/characterise.py` (its run folder build/model/tt/), one step at a time while it was
