@@ -5,7 +5,7 @@
 
 * bias
 XMB0 ib ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 50 uA diode, Vgs 0.75 V
-XMB1 pk ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1.7 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ release current 4.8 uA (long L): 4.7 mV/ns on Ch
+XMB1 pk ib vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=1.7 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ release 7.6 uA (long L): 7.4 mV/ns on Ch, 1.66x with the preamp's gain, so the droop referred to the input is unchanged
 
 * input divider 0.765 at 8 kohm Thevenin
 XRS1 inp xp vss sky130_fd_pr__res_high_po_0p35 l=9.547 $ Rs 10.46 kohm
@@ -18,10 +18,11 @@ XCI2 xn gn sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1 $ = XCI1
 XRG1 gp vg vss sky130_fd_pr__res_high_po_0p35 l=501.6 $ 500 kohm: 0.75 MHz high-pass, far below a 7-bit run
 XRG2 gn vg vss sky130_fd_pr__res_high_po_0p35 l=501.6 $ = XRG1
 
-* preamp: lifts the level clear of the followers' soft region; its output pole (220 MHz at tt) drops the overshoot
+* preamp: lifts the level clear of the followers' soft region; its output pole (220 MHz at tt) drops the overshoot.
+* Its gain is also the chain's slope against the la's loop offset (about 1.7 mV at ff, 125 C, 1.71 V).
 XMA1 yn gp sa1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm 0.31 mS at 19 uA; short L, small load on the ffe
 XMA2 yp gn sa2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ = XMA1
-XRD sa1 sa2 vss sky130_fd_pr__res_high_po_0p35 l=11.09 $ 12 kohm degeneration: gain 3.4, switches fully at about 0.33 V in
+XRD sa1 sa2 vss sky130_fd_pr__res_high_po_0p35 l=3.5 $ 4.45 kohm degeneration: gain 6.0 (5.3 hot at 1.71 V) against 3.6 at 12 kohm; 17 % under linear at 0.2 V in, still rising at 0.4 V
 XMA3 sa1 ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail half, 19 uA
 XMA4 sa2 ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ = XMA3
 XRA1 vdd yp vss sky130_fd_pr__res_high_po_0p35 l=39.236 $ 40 kohm load: CM 1.06 V at tt

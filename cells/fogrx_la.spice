@@ -7,7 +7,7 @@ XMT1 s1 ib vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=24 ad=17.4 as=18.85 pd
 XMT2 s2 ib vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54 $ stage-2 tail 0.58 mA (x12), same as stage 1
 XMT3 st ib vss vss sky130_fd_pr__nfet_01v8 w=260 l=0.5 nf=52 ad=37.7 as=39.15 pd=275.08 ps=285.66 $ stage-3 total I0 = 1.2 mA (x26 at its lower Vds): I0 x R3 / 2 = 0.35 V sets CM 1.45 V
 XMK s3 ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 19 uA keep-alive in the stage-3 pair: s3 never floats (22 mVppd floor), constant, so CM unchanged
-XMB1 pk ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1.7 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ release current 4.8 uA (long L): 4.7 mV/ns on Ch, as in the bottom detector
+XMB1 pk ib vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=1.7 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ release current 7.6 uA (long L): 7.4 mV/ns on Ch, as in the bottom detector
 XMB2 pb ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8.4 uA for the error amplifier's PMOS bias
 
 * ---- stage 1: input from the ffe (CM 1.27 to 1.58 V); non-inverting (inp's drain is o1n)
@@ -42,7 +42,7 @@ XRG1 dgp vg vss sky130_fd_pr__res_high_po_0p35 l=501.6 $ 500 kohm to Vg, same as
 XRG2 dgn vg vss sky130_fd_pr__res_high_po_0p35 l=501.6 $ 500 kohm, matched to XRG1
 XMA1 dyn dgp dsa1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ preamp pair, same as the bottom detector's
 XMA2 dyp dgn dsa2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XMA1
-XRD dsa1 dsa2 vss sky130_fd_pr__res_high_po_0p35 l=11.09 $ 12 kohm degeneration, same as the bottom detector's
+XRD dsa1 dsa2 vss sky130_fd_pr__res_high_po_0p35 l=3.5 $ 4.45 kohm degeneration, same as the bottom detector's (gain 6.0)
 XMA3 dsa1 ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 19 uA tail half, same as the bottom detector's
 XMA4 dsa2 ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 19 uA tail half
 XRA1 vdd dyp vss sky130_fd_pr__res_high_po_0p35 l=39.236 $ 40 kohm load, same as the bottom detector's
