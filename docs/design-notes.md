@@ -1135,10 +1135,10 @@ sets the steering so that a detector on the limiter's own output, a copy of the 
 `Lrun` is the equaliser output's long-run differential level (the flat level after a run of equal bits) and `r` =
 0.765 is the bottom detector's input divider. `D(x)` is the held peak, per side, of one detector chain: the divider
 with the preamp's output pole (220 MHz at tt) as a low-pass of about one UI, AC coupling onto `Vg`, a preamp of gain
-3.4 at that fixed DC point, AC coupling onto `Vb`, and a max follower holding on 1 pF. `D` is monotonic and
+6.0 (4.45 kohm degeneration; 3.4 at 12 kohm before f73106b) at that fixed DC point, AC coupling onto `Vb`, and a max follower holding on 1 pF. `D` is monotonic and
 compresses at large levels. `Vb` = vdd 50/90 (1.00 V at 1.8 V) and `Vg` = vdd 65/90 come from resistor chains of the
-same ratios in both cells, and `Vgs_f` is the followers' gate-source voltage at the 4.8 uA release current (same
-devices and current in both). The limiter drives the same chain on its own output through a divider of 0.8466, so
+same ratios in both cells, and `Vgs_f` is the followers' gate-source voltage at the 7.6 uA release current (same
+devices and current in both; 4.8 uA before f73106b). The limiter drives the same chain on its own output through a divider of 0.8466, so
 `D(0.8466 A) = D(0.765 Lrun)` and its output swing is `A = 0.904 Lrun` whatever the shape of `D`; neither cell's
 common mode enters. `vsw` rises with the level: about 0.31 V with no data, 0.33 V at 100 mVppd, 0.41 V at 300 and
 0.58 V at 700 (tt).
@@ -1153,7 +1153,8 @@ the preamp's output pole the chain low-passes at about one UI: a short overshoot
 four or more equal bits reaches its level. The input coupling onto `Vg` (0.75 MHz corner) puts the preamp at the
 same DC point as the limiter's copy, so both compress alike; the output coupling onto `Vb` makes the reference a
 resistor ratio of vdd. Two followers with a common source hold `max(ap, an)` on 1 pF, so the held peak is the level
-of the long runs and not the average over short ones. Release is 4.7 mV/ns (4.8 uA on 1.02 pF); a 15 ns RC then
+of the long runs and not the average over short ones. Release is 7.4 mV/ns (7.6 uA on 1.02 pF, raised with the preamp's gain so that the droop referred to the chain's
+input stays where it was); a 15 ns RC then
 sets attack and release toward `vsw`. The RC passes the mean unchanged, so the limiter's copy, which has none,
 still compares like with like.
 
@@ -1166,8 +1167,8 @@ from the 19 uA keep-alive (a 22 mVppd floor) to about I0, so the output follows 
 steering threshold, so with no data the loop waits there instead of at the rail and starts in its linear range.
 
 Supply at tt: 0.59 + 0.58 + 1.20 mA of stages with 19 uA of keep-alive, the 50 uA ib diode, 37 uA of preamp, 42 uA
-of error amplifier, 20 uA of references and 5 uA of release: 2.54 mA (budget 4.5 mA). The bottom detector draws 0.11
-mA: the 50 uA diode, 37 uA of preamp, 20 uA of references and 4.8 uA of release (budget 0.2 mA).
+of error amplifier, 20 uA of references and 8 uA of release: 2.54 mA (budget 4.5 mA). The bottom detector draws 0.115
+mA: the 50 uA diode, 37 uA of preamp, 20 uA of references and 7.6 uA of release (budget 0.2 mA).
 
 ### fogrx_sqr
 
@@ -2576,6 +2577,28 @@ made an error in 140 bits, and the model's PRBS check failed.
    into phase A's first 100 ns. Fix, not built: a driver that makes before it breaks in both directions (b_kq held
    on until b_kp is up, and the reverse), which redraws the equaliser; or phase B first in the window, so that
    phase A starts 200 ns after the code change (the logic, the model's window and the bench's sequence).
+9. **The transistors' decision at ff_hot_lv: the limiter held low by its loop's offset (B4; f73106b).** At ff,
+   125 °C, 1.71 V the signal at the followers' gates is one or two nVt a side (nVt about 44 mV hot), so the chains
+   average rather than hold peaks and their reading barely depends on the release, Ch or the RC: on run K's recorded
+   waveforms the copy's held peak moved only about 17 mV per unit of limiter swing, and cutting XMB1 from 4.7 to
+   0.5 uA moved the predicted swing by less than 1 %; 10 fF more across the preamp's outputs made it worse. What
+   sets the limiter low is the swing loop's error amplifier: closed on run K's equaliser output it holds the copy's
+   peak 1.55 to 1.88 mV below vsw, and a DC check of the amplifier (fogrx_la with pk brought out, vsw 0.345 V) reads
+   +5.1 / −1.56 / −2.94 / −3.40 mV of input offset at vctl 0.70 / 0.79 / 0.90 / 1.00 V at ff_hot_lv (−0.21 mV at tt,
+   0.79 V): the loop runs at vctl ≈ 0.79 V there, 0.12 V above the clamp's level (0.674 V), probably with the clamp
+   XMCL (lvt, hot) still conducting. On the chain's slope that offset sets the swing about 10 % low and hold B about
+   20 % low: the +0.4 to +1.7 mV that held code 0. **Fix:** both chains' preamp degeneration 12 → 4.45 kohm (gain
+   3.6 → 6.0 at tt, 5.3 hot), so the offset costs half the swing, and XMB1 4.6 → 7.6 uA in both, so the droop
+   referred to the chain's input stays where it was (gain alone moved the old model's ff search to code 5, 0.844
+   against 0.922 UI). Runs (the pdet bench on run K's netlists with the two cells replaced, run K's headers; a helper
+   study, build/h_rel): ff_hot_lv holds code 3 on transistors (hold difference −0.30 / −0.51 / −0.34 / +0.53 / +1.65
+   mV at codes 0 to 4) and in the model (0 disagreements); tt holds 5 against the model's 4 as in run K (−0.73 mV
+   at code 4); a cheaper replay of run K's equaliser output through the new chains gives ss, ff and ss_cold the
+   codes they held (ss's code 4 at about +0.4 mV against +1.79). check_la: alpha at 100 / 300 mVppd 0.872 / 0.897
+   at ff_hot_lv (0.833 / 0.891 before), 0.903 / 0.901 at tt; attack / release 41.6 / 51.2 ns at ff_hot_lv (48.9 /
+   59.2); the overload memory after a 1.2 → 0.3 Vppd step 59.6 / 2.0 mV of vsw at 50 / 100 ns (139.7 / 20.2 before);
+   +2.8 uA a chain. Left: the amplifier's offset near its clamp (a clamp that stays off above about 0.75 V hot); the
+   chains' reading on PRBS is still close to the signals' powers at small levels.
 
 ## The real-number model and training: design notes
 
