@@ -525,10 +525,15 @@ def la(wd, P, C):
 
     def misfit(k_sw):
         vm = la_run(v_in, dict(P, **{"la.k_sw": k_sw}))[0]
-        e = [swing(a + 2 * UI, a + per, td, vm) for a in starts]
+        try:
+            e = [swing(a + 2 * UI, a + per, td, vm) for a in starts]
+        except Fail:             # a loop this slow (or fast) leaves the model's la without a square wave: no fit
+            return math.inf
         return float(np.sum((np.array(e) - env) ** 2))
     grid = np.geomspace(1e6, 1e9, 19)
     errs = [misfit(k) for k in grid]
+    if not np.isfinite(min(errs)):
+        raise Fail("la: the model's swing loop gives no square wave at any k_sw from 1e6 to 1e9 /s")
     j = int(np.argmin(errs))
     lo, hi = grid[max(j - 1, 0)], grid[min(j + 1, len(grid) - 1)]
     for _ in range(8):                       # golden section on log k between the grid's neighbours
