@@ -125,10 +125,10 @@ bit edge (64.9 and 57.1 UI, inside the architecture's 65 UI from 0.5 UI; commit 
 pipelining); the model: lock 14.59 µs at every offset from −300 to +300 ppm with 0 errors; jitter tolerance
 76.8+ / 51.2 / 12.8 / 6.4 / 2.4 / 1.2 / 0.6 UIpp at 0.1 / 0.2 / 0.5 / 1 / 2 / 5 / 10 MHz (abdec9a); bathtub at tt: the
 transistor eye opens over 0.875 UI, above 60 mV over 0.688 UI; the model's dual-Dirac bathtub is open over 0.692 UI at
-1e-12. The channel from 0.5x to 1.3x of the specification's trace lengths at five corners (282a57d): the model trains
-codes 1 to 5 rising with the loss and locks at 36 of 40 points; at 1.3x it **fails at ss and ff_hot_lv** (code 0 at
-the first search, no lock); the transistor lane at tt on the 0.5x and 1.3x channels as Touchstone files: 0 errors,
-212.9 / 113.8 mVppd. The lane at ss_rclow and ff_rchigh: 0 errors, 101.7 / 206.1 mVppd. Six dies with the kit's
+1e-12. The channel from 0.5x to 1.3x of the specification's trace lengths at five corners (2b9e656): the model trains
+codes 1 to 5 rising with the loss and locks at 33 of 40 points, every point at 1.0x and shorter; at 1.3x it **fails at
+tt, ss, ff (−200 ppm) and ff_hot_lv** (codes 0 to 3 held, no lock); the transistor lane at tt on the 0.5x and 1.3x
+channels as Touchstone files: 0 errors, 212.9 / 113.8 mVppd (282a57d). The lane at ss_rclow and ff_rchigh: 0 errors, 101.7 / 206.1 mVppd. Six dies with the kit's
 mismatch (tt and ss, seeds 11 to 13, each trained on its own draws; 19b10a1): 0 errors on every die, 91.5 to
 140.5 mVppd, 0.625 to 0.906 UI, the boost decision spreading from code 2 to none held.
 

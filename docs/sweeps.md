@@ -33,69 +33,69 @@ The sequencer entered its states at the same times at every point (state code at
 
 ## 2b. Channel length: the model at five corners, the transistor lane at the ends (tt)
 
-Written by `python3 benches/sweeps.py --only corners,channel --jobs 6` (2026-12-21 06:47 UTC) from points run by `python3 benches/sweeps.py --only corners,channel --jobs 6` and started 2026-12-21 06:47:29 UTC to 2026-12-21 06:53:15 UTC, corners tt, ss, ff, ss_cold, ff_hot_lv, commit 282a57d868.
+Written by `python3 benches/sweeps.py --only channel --jobs 4 --reuse` (2026-12-21 09:36 UTC) from points run by `python3 benches/sweeps.py --only channel --jobs 4`, `python3 benches/sweeps.py --only corners,channel --jobs 6` and started 2026-12-21 06:47:48 UTC to 2026-12-21 09:44:14 UTC, corners tt, ss, ff, ss_cold, ff_hot_lv, commit 282a57d868; 2b9e6564be.
 
 Parameters: characterised afresh at each corner in its own folder (`CORNER=<corner> python3 benches/sweeps.py --point char --wd <folder>`, model/characterise.py on the stripline, then the logic-around-model binary built there).
 
 | corner | folder | CPU-s | result |
 |---|---|---|---|
-| tt | build/sweeps/model/char | 223 | params build/sweeps/model/char/model_params.txt |
-| ss | build/sweeps/model/char_ss | 217 | params build/sweeps/model/char_ss/model_params.txt |
-| ff | build/sweeps/model/char_ff | 315 | params build/sweeps/model/char_ff/model_params.txt |
-| ss_cold | build/sweeps/model/char_ss_cold | 225 | params build/sweeps/model/char_ss_cold/model_params.txt |
-| ff_hot_lv | build/sweeps/model/char_ff_hot_lv | 214 | params build/sweeps/model/char_ff_hot_lv/model_params.txt |
+| tt | build/sweeps/model/char | 258 | params build/sweeps/model/char/model_params.txt |
+| ss | build/sweeps/model/char_ss | 248 | params build/sweeps/model/char_ss/model_params.txt |
+| ff | build/sweeps/model/char_ff | 344 | params build/sweeps/model/char_ff/model_params.txt |
+| ss_cold | build/sweeps/model/char_ss_cold | 253 | params build/sweeps/model/char_ss_cold/model_params.txt |
+| ff_hot_lv | build/sweeps/model/char_ff_hot_lv | 220 | params build/sweeps/model/char_ff_hot_lv/model_params.txt |
 
 The model: the characterised pulse (chan_fir.txt) refiltered by model/budget.py's h_bench(length_scale=s) / h_bench(1), the three traces scaled, the connectors, pads, termination and the ffe's input load kept. The ratio is the budget's, with its ideal 50 ohm termination, so the receiver's own input enters once, through the characterised pulse (an approximation that holds while that input stays near 50 ohm). Each point: `CORNER=<corner> python3 benches/sweeps.py --point train --ppm X --scale s` (with `--char <folder>` away from tt). Pass as 2a, and no boost_unmet.
 
 | corner | length | loss at 625 MHz (dB) | boost needed (dB) | ppm | lock (us) | boost code | boost_unmet | flags | errors / bits | eye (mV / UI) | CPU-s | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.5x | 7.12 | 6.26 | +200 | 14.59 | 2 | 0 | 0x0000 | 0 / 14270 | 216.0 / 0.828 | 6 | pass |
-| tt | 0.5x | 7.12 | 6.26 | -200 | 14.59 | 2 | 0 | 0x0000 | 0 / 14270 | 216.3 / 0.766 | 6 | pass |
-| tt | 0.7x | 9.97 | 8.79 | +200 | 14.59 | 3 | 0 | 0x0000 | 0 / 14270 | 185.0 / 0.812 | 6 | pass |
-| tt | 0.7x | 9.97 | 8.79 | -200 | 14.59 | 2 | 0 | 0x0000 | 0 / 14270 | 181.9 / 0.906 | 6 | pass |
-| tt | 1x | 14.24 | 12.61 | +200 | 14.59 | 4 | 0 | 0x0000 | 0 / 14270 | 149.2 / 0.875 | 5 | pass |
-| tt | 1x | 14.24 | 12.61 | -200 | 14.59 | 4 | 0 | 0x0000 | 0 / 14270 | 149.2 / 0.875 | 6 | pass |
-| tt | 1.3x | 18.51 | 16.44 | +200 | 14.59 | 5 | 0 | 0x0000 | 0 / 14270 | 113.5 / 0.875 | 6 | pass |
-| tt | 1.3x | 18.51 | 16.44 | -200 | 14.59 | 5 | 0 | 0x0000 | 0 / 14260 | 113.5 / 0.875 | 6 | pass |
-| ss | 0.5x | 7.12 | 6.26 | +200 | 14.59 | 2 | 0 | 0x0000 | 0 / 14270 | 232.6 / 0.828 | 6 | pass |
-| ss | 0.5x | 7.12 | 6.26 | -200 | 14.59 | 2 | 0 | 0x0000 | 0 / 14260 | 232.4 / 0.828 | 7 | pass |
-| ss | 0.7x | 9.97 | 8.79 | +200 | 14.59 | 2 | 0 | 0x0000 | 0 / 14270 | 208.0 / 0.938 | 6 | pass |
-| ss | 0.7x | 9.97 | 8.79 | -200 | 14.59 | 2 | 0 | 0x0000 | 0 / 14260 | 207.9 / 0.938 | 7 | pass |
-| ss | 1x | 14.24 | 12.61 | +200 | 14.59 | 3 | 0 | 0x0000 | 0 / 14260 | 164.0 / 0.891 | 6 | pass |
-| ss | 1x | 14.24 | 12.61 | -200 | 14.59 | 3 | 0 | 0x0000 | 0 / 14260 | 164.1 / 0.891 | 6 | pass |
-| ss | 1.3x | 18.51 | 16.44 | +200 | inf | 3 | 0 | 0x0800 | 499 / 1270 | 96.4 / 0.922 | 6 | **FAIL**: not locked at the end; never locked; 499 errors |
-| ss | 1.3x | 18.51 | 16.44 | -200 | inf | 3 | 0 | 0x0800 | 102 / 1270 | 96.5 / 0.922 | 7 | **FAIL**: not locked at the end; never locked; 102 errors |
-| ff | 0.5x | 7.12 | 6.26 | +200 | 14.59 | 2 | 0 | 0x0000 | 0 / 14270 | 189.2 / 0.766 | 4 | pass |
-| ff | 0.5x | 7.12 | 6.26 | -200 | 14.59 | 2 | 0 | 0x0000 | 0 / 14260 | 190.5 / 0.766 | 5 | pass |
-| ff | 0.7x | 9.97 | 8.79 | +200 | 14.59 | 3 | 0 | 0x0000 | 0 / 14270 | 156.9 / 0.875 | 6 | pass |
-| ff | 0.7x | 9.97 | 8.79 | -200 | 14.59 | 3 | 0 | 0x0000 | 0 / 14260 | 156.8 / 0.891 | 6 | pass |
-| ff | 1x | 14.24 | 12.61 | +200 | 14.59 | 4 | 0 | 0x0000 | 0 / 14270 | 122.6 / 0.906 | 6 | pass |
-| ff | 1x | 14.24 | 12.61 | -200 | 14.59 | 4 | 0 | 0x0000 | 0 / 14270 | 122.4 / 0.906 | 6 | pass |
-| ff | 1.3x | 18.51 | 16.44 | +200 | 14.59 | 4 | 0 | 0x0000 | 0 / 14270 | 66.8 / 0.828 | 5 | pass |
-| ff | 1.3x | 18.51 | 16.44 | -200 | 14.59 | 5 | 0 | 0x0000 | 0 / 14260 | 88.2 / 0.891 | 6 | pass |
-| ss_cold | 0.5x | 7.12 | 6.26 | +200 | 14.59 | 2 | 0 | 0x0000 | 0 / 14270 | 214.4 / 0.656 | 6 | pass |
-| ss_cold | 0.5x | 7.12 | 6.26 | -200 | 14.59 | 2 | 0 | 0x0000 | 0 / 14260 | 215.8 / 0.656 | 6 | pass |
-| ss_cold | 0.7x | 9.97 | 8.79 | +200 | 14.59 | 2 | 0 | 0x0000 | 0 / 14270 | 246.5 / 0.891 | 6 | pass |
-| ss_cold | 0.7x | 9.97 | 8.79 | -200 | 14.59 | 2 | 0 | 0x0000 | 0 / 14260 | 246.3 / 0.906 | 6 | pass |
-| ss_cold | 1x | 14.24 | 12.61 | +200 | 14.59 | 4 | 0 | 0x0000 | 0 / 14260 | 201.0 / 0.875 | 6 | pass |
-| ss_cold | 1x | 14.24 | 12.61 | -200 | 14.59 | 3 | 0 | 0x0000 | 0 / 14260 | 182.0 / 0.922 | 6 | pass |
-| ss_cold | 1.3x | 18.51 | 16.44 | +200 | 14.59 | 5 | 0 | 0x0000 | 0 / 14260 | 141.2 / 0.828 | 6 | pass |
-| ss_cold | 1.3x | 18.51 | 16.44 | -200 | 14.59 | 5 | 0 | 0x0000 | 0 / 14260 | 141.2 / 0.844 | 6 | pass |
-| ff_hot_lv | 0.5x | 7.12 | 6.26 | +200 | 14.59 | 1 | 0 | 0x0000 | 0 / 14270 | 132.6 / 0.828 | 7 | pass |
-| ff_hot_lv | 0.5x | 7.12 | 6.26 | -200 | 14.59 | 2 | 0 | 0x0000 | 0 / 14270 | 154.8 / 0.766 | 6 | pass |
-| ff_hot_lv | 0.7x | 9.97 | 8.79 | +200 | 14.59 | 2 | 0 | 0x0000 | 0 / 14270 | 123.4 / 0.906 | 6 | pass |
-| ff_hot_lv | 0.7x | 9.97 | 8.79 | -200 | 14.59 | 3 | 0 | 0x0000 | 0 / 14270 | 130.9 / 0.922 | 6 | pass |
-| ff_hot_lv | 1x | 14.24 | 12.61 | +200 | 14.59 | 4 | 0 | 0x0000 | 0 / 14270 | 104.8 / 0.891 | 6 | pass |
-| ff_hot_lv | 1x | 14.24 | 12.61 | -200 | 14.59 | 4 | 0 | 0x0000 | 0 / 14270 | 104.8 / 0.875 | 6 | pass |
-| ff_hot_lv | 1.3x | 18.51 | 16.44 | +200 | inf | 0 | 0 | 0x0800 | 268 / 1270 | -16.5 / 0.000 | 5 | **FAIL**: not locked at the end; never locked; 268 errors |
-| ff_hot_lv | 1.3x | 18.51 | 16.44 | -200 | inf | 0 | 0 | 0x0800 | 228 / 1260 | -16.4 / 0.000 | 5 | **FAIL**: not locked at the end; never locked; 228 errors |
+| tt | 0.5x | 7.12 | 6.26 | +200 | 14.59 | 2 | 0 | 0x0000 | 0 / 14270 | 215.9 / 0.828 | 6 | pass |
+| tt | 0.5x | 7.12 | 6.26 | -200 | 14.59 | 2 | 0 | 0x0000 | 0 / 14270 | 216.2 / 0.766 | 6 | pass |
+| tt | 0.7x | 9.97 | 8.79 | +200 | 14.59 | 3 | 0 | 0x0000 | 0 / 14270 | 184.8 / 0.812 | 6 | pass |
+| tt | 0.7x | 9.97 | 8.79 | -200 | 14.59 | 3 | 0 | 0x0000 | 0 / 14260 | 184.8 / 0.812 | 6 | pass |
+| tt | 1x | 14.24 | 12.61 | +200 | 14.59 | 4 | 0 | 0x0000 | 0 / 14270 | 149.1 / 0.875 | 7 | pass |
+| tt | 1x | 14.24 | 12.61 | -200 | 14.59 | 4 | 0 | 0x0000 | 0 / 14270 | 149.1 / 0.875 | 8 | pass |
+| tt | 1.3x | 18.51 | 16.44 | +200 | inf | 3 | 0 | 0x0800 | 461 / 1280 | 72.7 / 0.797 | 6 | **FAIL**: not locked at the end; never locked; 461 errors |
+| tt | 1.3x | 18.51 | 16.44 | -200 | inf | 3 | 0 | 0x0800 | 365 / 1270 | 72.8 / 0.812 | 7 | **FAIL**: not locked at the end; never locked; 365 errors |
+| ss | 0.5x | 7.12 | 6.26 | +200 | 14.59 | 1 | 0 | 0x0000 | 0 / 14270 | 220.9 / 0.891 | 6 | pass |
+| ss | 0.5x | 7.12 | 6.26 | -200 | 14.59 | 1 | 0 | 0x0000 | 0 / 14260 | 220.4 / 0.781 | 7 | pass |
+| ss | 0.7x | 9.97 | 8.79 | +200 | 14.59 | 2 | 0 | 0x0000 | 0 / 14270 | 207.9 / 0.938 | 6 | pass |
+| ss | 0.7x | 9.97 | 8.79 | -200 | 14.59 | 2 | 0 | 0x0000 | 0 / 14260 | 207.8 / 0.938 | 6 | pass |
+| ss | 1x | 14.24 | 12.61 | +200 | 14.59 | 4 | 0 | 0x0000 | 0 / 14260 | 168.3 / 0.828 | 6 | pass |
+| ss | 1x | 14.24 | 12.61 | -200 | 14.59 | 4 | 0 | 0x0000 | 0 / 14260 | 168.2 / 0.828 | 6 | pass |
+| ss | 1.3x | 18.51 | 16.44 | +200 | inf | 3 | 0 | 0x0800 | 500 / 1270 | 96.3 / 0.922 | 6 | **FAIL**: not locked at the end; never locked; 500 errors |
+| ss | 1.3x | 18.51 | 16.44 | -200 | inf | 0 | 0 | 0x0800 | 362 / 1270 | -21.7 / 0.000 | 6 | **FAIL**: not locked at the end; never locked; 362 errors |
+| ff | 0.5x | 7.12 | 6.26 | +200 | 14.59 | 2 | 0 | 0x0000 | 0 / 14270 | 189.1 / 0.766 | 6 | pass |
+| ff | 0.5x | 7.12 | 6.26 | -200 | 14.59 | 2 | 0 | 0x0000 | 0 / 14260 | 190.4 / 0.766 | 6 | pass |
+| ff | 0.7x | 9.97 | 8.79 | +200 | 14.59 | 3 | 0 | 0x0000 | 0 / 14270 | 156.8 / 0.875 | 6 | pass |
+| ff | 0.7x | 9.97 | 8.79 | -200 | 14.59 | 3 | 0 | 0x0000 | 0 / 14260 | 156.7 / 0.891 | 6 | pass |
+| ff | 1x | 14.24 | 12.61 | +200 | 14.59 | 4 | 0 | 0x0000 | 0 / 14270 | 122.5 / 0.906 | 6 | pass |
+| ff | 1x | 14.24 | 12.61 | -200 | 14.59 | 4 | 0 | 0x0000 | 0 / 14270 | 122.3 / 0.906 | 6 | pass |
+| ff | 1.3x | 18.51 | 16.44 | +200 | 14.59 | 5 | 0 | 0x0000 | 0 / 14270 | 87.9 / 0.891 | 6 | pass |
+| ff | 1.3x | 18.51 | 16.44 | -200 | inf | 3 | 0 | 0x0800 | 425 / 1280 | 42.8 / 0.656 | 6 | **FAIL**: not locked at the end; never locked; 425 errors |
+| ss_cold | 0.5x | 7.12 | 6.26 | +200 | 14.59 | 2 | 0 | 0x0000 | 0 / 14270 | 213.8 / 0.656 | 8 | pass |
+| ss_cold | 0.5x | 7.12 | 6.26 | -200 | 14.59 | 2 | 0 | 0x0000 | 0 / 14260 | 215.3 / 0.656 | 7 | pass |
+| ss_cold | 0.7x | 9.97 | 8.79 | +200 | 14.59 | 3 | 0 | 0x0000 | 0 / 14260 | 248.6 / 0.844 | 6 | pass |
+| ss_cold | 0.7x | 9.97 | 8.79 | -200 | 14.59 | 3 | 0 | 0x0000 | 0 / 14260 | 248.7 / 0.844 | 6 | pass |
+| ss_cold | 1x | 14.24 | 12.61 | +200 | 14.59 | 4 | 0 | 0x0000 | 0 / 14260 | 200.8 / 0.875 | 6 | pass |
+| ss_cold | 1x | 14.24 | 12.61 | -200 | 14.59 | 4 | 0 | 0x0000 | 0 / 14260 | 201.0 / 0.891 | 6 | pass |
+| ss_cold | 1.3x | 18.51 | 16.44 | +200 | 14.59 | 5 | 0 | 0x0000 | 0 / 14260 | 140.8 / 0.828 | 6 | pass |
+| ss_cold | 1.3x | 18.51 | 16.44 | -200 | 14.59 | 5 | 0 | 0x0000 | 0 / 14260 | 140.7 / 0.844 | 6 | pass |
+| ff_hot_lv | 0.5x | 7.12 | 6.26 | +200 | 14.59 | 1 | 0 | 0x0000 | 0 / 14270 | 132.1 / 0.828 | 6 | pass |
+| ff_hot_lv | 0.5x | 7.12 | 6.26 | -200 | 14.59 | 1 | 0 | 0x0000 | 0 / 14270 | 132.1 / 0.828 | 5 | pass |
+| ff_hot_lv | 0.7x | 9.97 | 8.79 | +200 | 14.59 | 3 | 0 | 0x0000 | 0 / 14270 | 130.7 / 0.938 | 7 | pass |
+| ff_hot_lv | 0.7x | 9.97 | 8.79 | -200 | 14.59 | 2 | 0 | 0x0000 | 0 / 14270 | 123.0 / 0.906 | 6 | pass |
+| ff_hot_lv | 1x | 14.24 | 12.61 | +200 | 14.59 | 4 | 0 | 0x0000 | 0 / 14270 | 104.6 / 0.922 | 6 | pass |
+| ff_hot_lv | 1x | 14.24 | 12.61 | -200 | 14.59 | 4 | 0 | 0x0000 | 0 / 14270 | 104.6 / 0.922 | 6 | pass |
+| ff_hot_lv | 1.3x | 18.51 | 16.44 | +200 | inf | 3 | 0 | 0x0800 | 310 / 1270 | 46.5 / 0.750 | 6 | **FAIL**: not locked at the end; never locked; 310 errors |
+| ff_hot_lv | 1.3x | 18.51 | 16.44 | -200 | inf | 0 | 0 | 0x0800 | 228 / 1260 | -16.5 / 0.000 | 6 | **FAIL**: not locked at the end; never locked; 228 errors |
 
 The scaled stripline as a Touchstone file: model/budget.py's channel_network(f, length_scale) on 10 MHz to 10 GHz in 10 MHz steps, written with scikit-rf as a differential 2-port at 100 ohm (one side's S, the pair being uncoupled), then read back as a user's channel (FOGRX_CHANNEL): budget.py's fit into the point's folder and its ngspice pulse check against the FFT of the file's S21 (limits 3 % on the peak, 20 ps on its time, 5 % of the peak over the whole pulse). Each point: `CORNER=tt python3 benches/sweeps.py --point touchstone --scale s`. Pass: the pulse check, |S21| at 625 MHz within 0.01 dB of the stripline's, the fit within 0.002 of the stripline's S21 from 20 MHz to 10 GHz, and at 1.0x the fit's ngspice pulse within 1 % of the peak of model/channel.spice's (the limits of tests/test_channel.py).
 
 | length | file (sha256) | loss at 625 MHz, file / stripline (dB) | fit: poles, delay (ns) | max abs(fit - file) | max abs(fit - stripline) | pulse check: peak, time, whole pulse | CPU-s | verdict |
 |---|---|---|---|---|---|---|---|---|
 | 0.5x | build/sweeps/channel/ts_0.5x/channel_0.5x.s2p (bc8df7bb282f264d) | 7.1187 / 7.1187 | 22, 5.573 | 2.3e-03 | 4.8e-04 | -0.02 %, +0.0 ps, 0.02 % | 4 | pass |
-| 1x | build/sweeps/channel/ts_1x/channel_1x.s2p (7ce0b6f570d95a8b) | 14.2382 / 14.2382 | 22, 11.078 | 2.7e-03 | 6.8e-04 | -0.02 %, +0.1 ps, 0.04 % | 5 | pass |
+| 1x | build/sweeps/channel/ts_1x/channel_1x.s2p (7ce0b6f570d95a8b) | 14.2382 / 14.2382 | 22, 11.078 | 2.7e-03 | 6.8e-04 | -0.02 %, +0.1 ps, 0.04 % | 4 | pass |
 | 1.3x | build/sweeps/channel/ts_1.3x/channel_1.3x.s2p (96378349d3fb0462) | 18.5105 / 18.5105 | 21, 14.462 | 2.3e-03 | 6.5e-04 | -0.02 %, +0.1 ps, 0.04 % | 4 | pass |
 
 At 1.0x the file reproduces the stripline's own fit: in ngspice the pulse of its fit lies within **0.054 %** of the peak (148.49 mV) of model/channel.spice's, to 16 UI past the peak; model/channel.spice itself against the FFT of the file's S21 reads +0.01 % on the peak, +0.0 ps, 0.02 % over the pulse; budget.py's pulse-peak delay (pads, TX and termination included) is 11797.80 ps on the file, -0.003 ps from the stripline's.
