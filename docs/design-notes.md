@@ -2599,6 +2599,13 @@ made an error in 140 bits, and the model's PRBS check failed.
    59.2); the overload memory after a 1.2 → 0.3 Vppd step 59.6 / 2.0 mV of vsw at 50 / 100 ns (139.7 / 20.2 before);
    +2.8 uA a chain. Left: the amplifier's offset near its clamp (a clamp that stays off above about 0.75 V hot); the
    chains' reading on PRBS is still close to the signals' powers at small levels.
+10. **The channel sweep again, on 2b9e656** (the model's detectors on the cells' equations, the chains' new gain;
+   `python3 benches/sweeps.py --only channel --reuse --jobs 4`, the two transistor lanes reused from 282a57d): 33 of
+   40 points pass, every point at 1.0x and shorter and ss_cold at 1.3x (code 5, 140.8 mV); at 1.3x the search holds
+   code 3 at tt (72.7 mV by 0.797 UI, no lock within 26 us), 3 / 0 at ss, 3 at ff at −200 ppm (5 at +200 passes),
+   3 / 0 at ff_hot_lv. The model that now follows the transistors' limiter shows the weakness the old one hid at
+   tt: at small levels the chains read nearer the signals' powers than their levels, and the 1.3x channel's ISI
+   at the low codes pulls the limiter's power down to the equaliser's (listed: boost_decision_channel_range).
 
 ## The real-number model and training: design notes
 
