@@ -112,3 +112,12 @@ transition (+16 mV at 0.2 ns, then about +10 mV over 0.8 ns at tt, code 4), whic
 balances 0.2 to 0.6 mV off; the la.k_sw fit leaves 5.3 to 7.7 mVppd of misfit on the step's envelope (the cell's
 error amplifier slews). Adopted in the model (the training issue); the tt decision sits 0.05 mV from the
 transistors' threshold, inside the bench's own numerics (0.35 mV between its 97 ps and a 19 ps step).
+
+**With the detector chains' new gain (f73106b) and the k_sw fit's guard (2b9e656)** (`signoff sim
+signoff/fogrx.toml pdet --corner <c>` and `signoff sim signoff/fogrx_crossings.toml pdet --corner <c>` on clean
+clones, the extracted equaliser; f73106b at ss, ff and ff_hot_lv, 2b9e656 at tt and ss_cold): 1 / 0 / 1
+disagreements at tt / ss / ff, 1 at ss_cold, 0 at ff_hot_lv. Transistors' hold difference / model margin at the
+deciding codes, mV: tt code 4 −0.73 / +0.47; ss codes 3, 4 −1.59 / −1.33, +0.44 / +1.31; ff code 4 −0.54 / +0.07;
+ff_hot_lv codes 2, 3 −0.34 / −0.65, +0.53 / +0.84; ss_cold code 4 −46.9 / +0.97 (the DAC's gap at 3 → 4, design
+notes, the boost decision at the crossings, item 8). The model still reads 0.6 to 1.2 mV above the transistors at
+tt and ff code 4: the row stays out of reach on this design, best figure 1 / 0 / 0 (attempt 5 on run K's cells).
