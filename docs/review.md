@@ -56,11 +56,11 @@ Results). Findings B4 to B15 belong to the training and the logic and documents 
 
 | id | severity | finding | fix, and the test or run that covers it | status |
 |---|---|---|---|---|
-| B1 | blocks rows | 8 of 13 leaf cells carry no junction areas | ad, as, pd, ps on every MOS of every schematic cell from its width and fingers (0.29 um strips; commit b056c4b), the equaliser's as drawn; its extraction carries Magic's own; the ring re-centred (B2); run I: every row of fogrx met at tt, ss and ff but pdet_agrees at ss and ff (1 disagreement each: the model reads the equaliser's power up to 3.5 mV above the transistors', which now sit within 0.1 mV of their threshold at the trained code; design notes, the boost decision on the extracted equaliser) | in part: pdet_agrees out of reach at ss and ff on this design and listed (`fogrx:spec:pdet_agrees`; docs/attempts/pdet_agrees.md: the transistors' own margin at the trained code is -0.09 / +0.04 mV, inside the comparison model's error on the same waveforms; the same in run J, `bash .ci/run` on a clean clone of e67aa1d) |
+| B1 | blocks rows | 8 of 13 leaf cells carry no junction areas | ad, as, pd, ps on every MOS of every schematic cell from its width and fingers (0.29 um strips; commit b056c4b), the equaliser's as drawn; its extraction carries Magic's own; the ring re-centred (B2); run I: every row of fogrx met at tt, ss and ff but pdet_agrees at ss and ff (1 disagreement each: the model reads the equaliser's power up to 3.5 mV above the transistors', which now sit within 0.1 mV of their threshold at the trained code; design notes, the boost decision on the extracted equaliser) | in part: pdet_agrees out of reach on this design and listed (`fogrx:spec:pdet_agrees`; docs/attempts/pdet_agrees.md, five attempts): run L (`bash .ci/run` on a clean clone of ff44943) 1 / 0 / 1 disagreements at tt / ss / ff, the transistors −0.73 / −0.54 mV from their threshold at tt / ff code 4 where the model reads +0.47 / +0.07 mV |
 | B2 | blocks a row | the ring's eight nets carry none of the plan's wire load | the wire loads in one file (cells/fogrx_wires.spice) that the top and every deck take; the ring and its buffers one level (cells/fogrx_clkgen.spice) with 10 fF on each ring net, used by the lane, vco, vco_start benches and the characterisation; with the loads the old ring ran 264 to 600 MHz at tt (625 out of reach); re-centred (node current 2x a unit of I_sum): bands 415-907 / 466-944 / 392-845 / 333-733 / 508-1069 MHz at tt / ss / ff / ss_cold / ff_hot_lv, start-up 144 / 151 / 136 / 181 / 129 ns (vco and vco_start benches, the ring's runs; the same rows in run I) | answered on the loaded schematic; extracted wiring when the clock generator is drawn |
 | B3 | costs margin | the drawn flat pair has unequal surroundings | one finger (flat pair) or one DAC unit a diffusion, the boost row's ends shared by XM32 and XM42; stress offset at codes 3 / 4 from -14.0 / -12.6 mV to 0.000 at tt, ss and ff, the DAC's worst unit from -2.1 % to -0.04 % (`make ffe-stress`); DRC, LVS clean, 68.6 x 111.0 um | answered; no dummy fingers at the row ends (Magic's junction on a shorted dummy stops the finger merge; design notes, fogrx_ffe layout, failure 12) |
 | B4 | blocks rows | training holds boost code 0 at two crossed corners | the trim search's residual leaned 0 to 1 LSB toward 'hold'; fogrx_pcmp's half unit on phase B outside calibration centres it, the model's `pcmp.centre` characterised (6e0ac9b); the transistors' own search still held code 0 at ff_hot_lv: the swing loop's error amplifier sits 1.56 mV off near its clamp there and, on the chains' low slope, held the limiter 10 % low; both detector chains' preamp gain 3.6 → 6.0 with the release raised alike (f73106b): the transistors' search at ff_hot_lv holds code 3 with the model (`signoff sim signoff/fogrx_crossings.toml pdet --corner ff_hot_lv`, 0 disagreements), the lane there on the model's code 4 0 errors, 106.79 mVppd by 0.906 UI (`signoff sim ... lane --corner ff_hot_lv`); the model's detectors on the cells' equations (12bde24) | in part: at the 1.3x channel the search still holds codes 0 to 3 at four corners (`signoff/pending` boost_decision_channel_range); pdet_agrees at ss_cold pending (the DAC's make-before-break) |
-| B5 | blocks rows | training holds boost code 0 on a longer channel | the trim residual centred (6e0ac9b); the model's training over 0.5x to 1.3x at five corners and +-200 ppm (`python3 benches/sweeps.py --only corners,channel --jobs 6` on 282a57d, docs/sweeps.md 2b): 36 of 40 points lock with 0 errors (codes 1 to 5 rising with the loss); the transistor lane at tt on the 0.5x and 1.3x channels as Touchstone files, 0 errors, 212.9 / 113.8 mVppd; `make lane CHANNEL=tests/cases/channel_stripline.s4p` at tt 0 errors, 148.2 mVppd by 0.875 UI | in part: at 1.3x the search holds code 0 at ff_hot_lv and (on its first try) at ss, no lock: the bottom detector's reading sags under ISI (`signoff/pending` boost_decision_channel_range); the held-out 16 dB channel is outside the project and not run |
+| B5 | blocks rows | training holds boost code 0 on a longer channel | the trim residual centred (6e0ac9b); the model's training over 0.5x to 1.3x at five corners and +-200 ppm (`python3 benches/sweeps.py --only channel --reuse --jobs 4` on 2b9e656, docs/sweeps.md 2b): 33 of 40 points lock with 0 errors, every point at 1.0x and shorter (codes 1 to 5 rising with the loss; 36 of 40 on 282a57d with the old model); the transistor lane at tt on the 0.5x and 1.3x channels as Touchstone files, 0 errors, 212.9 / 113.8 mVppd; `make lane CHANNEL=tests/cases/channel_stripline.s4p` at tt 0 errors, 148.2 mVppd by 0.875 UI | in part: at 1.3x the search holds codes 0 to 3 at tt, ss, ff (−200 ppm) and ff_hot_lv, no lock: at small levels the detectors read nearer the signals' powers than their levels and the reading sags under ISI (`signoff/pending` boost_decision_channel_range); the held-out 16 dB channel is outside the project and not run |
 | B6 | blocks rows | the lane bench stops at slow and cold | the votes were right but late (dn up to 831 ps after ck180 against its 790 ps read); fogrx_alex's drivers 1.5x and vote pfets sized by literal (a81b246), check_alex's hand-over check; the alex step passes at all five corners, and on a copy of 6e0ac9b the lane at ss_cold makes 0 errors in 140 bits, 199.4 mVppd by 0.875 UI | answered: run K (`bash .ci/run` on a clean clone of 5180b33, fogrx_crossings) the lane at ss_cold 0 errors in 140 bits, 197.95 mVppd by 0.875 UI, the model locked at 14.588 us |
 | B7 | blocks rows | on a die with mismatch the ring runs 30 % off | the cause was the netlist: fogrx_vco's multi-finger devices carried `m` without `mult`, so the kit's mismatch saw one finger's area; `mult` = `m` and the Kp legs 0.5/2 (af9333a): sigma of f over 16 seeds at tt 12.2 % → 3.8 %; a die's decks now meet the lane's draws (every deck puts fogrx_rxfe first, `benches/die_draws.py`: operating points equal to every digit), and the lane on a die searches its own codes (pdet's trim and boost searches on its transistors, the band search on its ring); `make sweeps SWEEP=dies` (19b10a1, docs/sweeps.md 5): six dies at tt and ss, 0 errors in 140 bits on each, 91.5 to 140.5 mVppd, 0.625 to 0.906 UI, rings −1.9 to +6.9 % at the nominal codes | answered for the ring and the lane; the dies' boost decisions spread from code 2 to none held, alpha moving −6 to +28 % with the detector chains' mismatch (`signoff/pending` boost_decision_mismatch; design notes, the lane on a die) |
 | B8 to B11 | misleads, costs margin | lock without a word clock, stale restart code, the word clock's timing, VERIFY's nudge | the fastest band 15 is now 1069 MHz (ff_hot_lv), the SDC's period to be set from it | open: the logic issue |
