@@ -22,70 +22,69 @@ Links" (Lee and Choi): the boost is trained by comparing the equaliser's power w
 
 ## Results
 
-Run **I**: `bash .ci/run` on a clean clone of commit e4d03cb (`make test`: pytest, the layout built, `signoff run
+Run **L**: `bash .ci/run` on a clean clone of commit ff44943 (`make test`: pytest, the layout built, `signoff run
 signoff/fogrx_ffe.toml`, then `signoff run signoff/fogrx.toml` at tt, ss and ff with `signoff run
 signoff/fogrx_crossings.toml` at ss_cold and ff_hot_lv beside it, the logic's flow started first in the background).
-The whole of CI took **44 minutes wall** (2646 s), over its 30 minutes (pending `ci_wall`). Verdicts:
+The whole of CI took **52 minutes wall** (3102 s), over its 30 minutes (pending `ci_wall`). Verdicts:
 `signoff/fogrx_ffe.toml` **SIGNOFF PASS**; `signoff/fogrx.toml` **SIGNOFF OPEN**, 38 of 39 spec items and 4 of 4
-faults passed, the open item `pdet_agrees` at ss and ff; `signoff/fogrx_crossings.toml` **SIGNOFF OPEN**, 11 of 29
-items passed, every failure listed in `signoff/pending` with its figure and cause.
+faults passed, the open item `pdet_agrees` at tt and ff; `signoff/fogrx_crossings.toml` **SIGNOFF OPEN**, 26 of 29
+items passed (pdet_agrees at ss_cold, kp_up and kp_dn), every failure listed in `signoff/pending` with its figure and
+cause.
 
 Every schematic device carries its junction areas, and every net between cells its wire load from
 `cells/fogrx_wires.spice` (the ring's eight nets inside `cells/fogrx_clkgen.spice`). The equaliser is **drawn**
 (`layout/fogrx_ffe.tcl`): every bench that holds it simulates its extraction (Magic, capacitance only, parallel
 fingers merged); every other block is its schematic. The logic is **routed** by the kit's stock OpenROAD flow
-(`flow/`). The lane runs on the codes the logic found on the model at that corner. At ss_cold the lane and model
-benches stop in their characterisation (the phase detector's check, design review B6), so signoff holds no value
-for their rows there; the ff_hot_lv figures beside them are that bench's own output (its command.log), which
-signoff voids with the ss_cold run. **Bold**: missed, on `signoff/pending`. Rows judged at one corner (channel,
-energy, logic, flow, the mismatch residual) show one figure.
+(`flow/`). The lane runs on the codes the logic found on the model at that corner. **Bold**: missed, on
+`signoff/pending`. Rows judged at one corner (channel, energy, logic, flow, the mismatch residual) show one
+figure.
 
 Every row of the three configurations (locked rows first, then the project's own), figures as signoff recorded
-them in run I:
+them in run L:
 
 | row | limit | tt | ss | ff | ss_cold | ff_hot_lv |
 | --- | --- | --- | --- | --- | --- | --- |
 | channel_loss | ≥ 14 and ≤ 14.5 dB | 14.24 |  |  |  |  |
-| boost_code0 | ≤ 4 dB | -0.9163 | -0.8935 | -0.7962 | -1.035 | -0.7163 |
-| boost_code7 | ≥ 14 dB | 18.3 | 19.02 | 17.12 | 18 | 18.27 |
-| boost_monotonic | ≥ 0.3 dB | 2.262 | 2.258 | 2.184 | 2.224 | 2.258 |
+| boost_code0 | ≤ 4 dB | -0.9269 | -0.9006 | -0.8105 | -1.043 | -0.7284 |
+| boost_code7 | ≥ 14 dB | 18.29 | 19.02 | 17.11 | 18 | 18.26 |
+| boost_monotonic | ≥ 0.3 dB | 2.263 | 2.258 | 2.184 | 2.224 | 2.258 |
 | boost_constant_supply | ≤ 3 % | 0.1321 | 0.2837 | 0.1582 | 0.1097 | 0.3674 |
 | boost_constant_cm | ≤ 20 mV | 0.5124 | 1.301 | 0.5202 | 0.4448 | 1.162 |
-| vco_low | ≤ 562.5 MHz | 414.7 | 466.4 | 391.9 | 332.8 | 508 |
-| vco_high | ≥ 687.5 MHz | 907.1 | 944.4 | 844.5 | 733.1 | 1069 |
-| vco_overlap | ≥ 1 % | 6.516 | 7.576 | 6.495 | 3.573 | 10.75 |
-| lane_bits | ≥ 127 bits | 140 | 140 | 140 | stops (alex) | 140 |
-| lane_errors | ≤ 0 bits | 0 | 0 | 0 | stops (alex) | **1** |
+| vco_low | ≤ 562.5 MHz | 414.8 | 466.6 | 392.1 | 333 | 507.8 |
+| vco_high | ≥ 687.5 MHz | 907.6 | 944.4 | 844.8 | 733.4 | 1069 |
+| vco_overlap | ≥ 1 % | 6.516 | 7.572 | 6.497 | 3.576 | 10.74 |
+| lane_bits | ≥ 127 bits | 140 | 140 | 140 | 140 | 140 |
+| lane_errors | ≤ 0 bits | 0 | 0 | 0 | 0 | 0 |
 | lane_errors_tt | ≤ 0 bits | 0 |  |  |  |  |
-| eye_height | ≥ 60 mVppd | 149.5 | 157.8 | 124.5 | stops (alex) | **8.40** |
-| eye_width | ≥ 0.5 UI | 0.891 | 0.891 | 0.906 | stops (alex) | **0.266** |
-| latency | ≤ 24 UI | 14.59 | 14.79 | 14.44 | stops (alex) | 14.74 |
-| latency_16ui | ≤ 16 UI | 14.59 | 14.79 | 14.44 | stops (alex) | 14.74 |
-| energy | ≤ 45 pJ/bit | 9.621 |  |  |  |  |
-| model_eye_height | ≤ 20 % | 0.66 | 0.91 | 0.17 | stops (alex) | 5.60 |
-| model_eye_width | ≤ 20 % | 0 | 0 | 1.72 | stops (alex) | 0 |
-| pdet_agrees | ≤ 0 codes | 0 | **1** | **1** | **1** | **1** |
-| lock_time | ≤ 20 us | 14.59 | 14.59 | 14.59 | stops (alex) | **no lock** |
-| model_errors | ≤ 0 bits | 0 | 0 | 0 | stops (alex) | **5412** |
-| jtol | ≥ 0.3 UIpp | 4.8 | 4.8 | 4.8 | not run | not run |
+| eye_height | ≥ 60 mVppd | 149.5 | 165.9 | 124.4 | 197.9 | 106.8 |
+| eye_width | ≥ 0.5 UI | 0.891 | 0.828 | 0.906 | 0.875 | 0.906 |
+| latency | ≤ 24 UI | 14.58 | 14.82 | 14.43 | 14.78 | 14.57 |
+| latency_16ui | ≤ 16 UI | 14.58 | 14.82 | 14.43 | 14.78 | 14.57 |
+| energy | ≤ 45 pJ/bit | 9.608 |  |  |  |  |
+| model_eye_height | ≤ 20 % | 0.59 | 0.29 | 0.18 | 0.3 | 0.26 |
+| model_eye_width | ≤ 20 % | 0 | 0 | 1.72 | 1.79 | 1.72 |
+| pdet_agrees | ≤ 0 codes | **1** | 0 | **1** | **1** | 0 |
+| lock_time | ≤ 20 us | 14.59 | 14.59 | 14.59 | 14.59 | 14.59 |
+| model_errors | ≤ 0 bits | 0 | 0 | 0 | 0 | 0 |
+| jtol | ≥ 0.3 UIpp | 4.8 | 4.8 | 4.8 | 4.8 | 6.4 |
 | logic_failures | ≤ 0 checks | 0 |  |  |  |  |
 | logic_checks | ≥ 12 checks | 33 |  |  |  |  |
 | flow_setup | ≥ 0 ns | 0.2989 |  |  |  |  |
 | flow_hold | ≥ 0 ns | 0.1364 |  |  |  |  |
 | flow_drc | ≤ 0 errors | 0 |  |  |  |  |
 | flow_electrical | ≤ 0 violations | 0 |  |  |  |  |
-| edge_pairing | ≤ 0 bits | 0 | 0 | 0 | stops (alex) | 0 |
-| ffe_compression | ≤ 1 dB | 0.5109 | 0.4966 | 0.5014 | 0.6041 | 0.4083 |
-| vco_startup | ≤ 200 ns | 144.3 | 151 | 135.8 | 181.2 | 128.8 |
+| edge_pairing | ≤ 0 bits | 0 | 0 | 0 | 0 | 0 |
+| ffe_compression | ≤ 1 dB | 0.5119 | 0.4975 | 0.5012 | 0.6065 | 0.4086 |
+| vco_startup | ≤ 200 ns | 143.3 | 147.9 | 128.5 | 168.4 | 128.9 |
 | vco_leaves_stuck_state | ≥ 1 1 = yes | 1 | 1 | 1 | 1 | 1 |
-| kp_up | ≥ 1.8 and ≤ 2.4 % | 2.053 | 1.939 | 2.039 | **1.56** | **2.464** |
-| kp_dn | ≥ 1.8 and ≤ 2.4 % | 1.999 | 1.891 | 1.979 | **1.607** | 2.376 |
-| replay_vote_sign | ≤ 0 words | 0 | 0 | 0 | stops (alex) | 0 |
-| replay_prbs | ≤ 0 bits | 0 | 0 | 0 | stops (alex) | **3** |
-| lane_codes_trained | ≥ 1 1 = yes | 1 | 1 | 1 | stops (alex) | 1 |
-| start_phase | ≤ 0.25 UI | 0.02 | 0.033 | 0.009 | stops (alex) | 0.052 |
-| f_residual | ≥ -0.1 and ≤ 0.1 % | -0.012 | 0.088 | -0.003 | stops (alex) | -0.011 |
-| pdet_resid | ≤ 0.333 of a step | 0.0205 |  |  |  |  |
+| kp_up | ≥ 1.8 and ≤ 2.4 % | 2.074 | 1.953 | 2.084 | **1.623** | **2.414** |
+| kp_dn | ≥ 1.8 and ≤ 2.4 % | 2.016 | 1.902 | 2.019 | **1.652** | 2.329 |
+| replay_vote_sign | ≤ 0 words | 0 | 0 | 0 | 0 | 0 |
+| replay_prbs | ≤ 0 bits | 0 | 0 | 0 | 0 | 0 |
+| lane_codes_trained | ≥ 1 1 = yes | 1 | 1 | 1 | 1 | 1 |
+| start_phase | ≤ 0.25 UI | 0.021 | 0.021 | 0.012 | 0.049 | 0.027 |
+| f_residual | ≥ -0.1 and ≤ 0.1 % | 0.013 | 0.029 | 0.004 | 0.002 | 0.037 |
+| pdet_resid | ≤ 0.333 of a step | 0.0325 |  |  |  |  |
 
 
 **Drawn against schematic** (the equaliser; design notes, "fogrx_ffe layout"). Every matched half is drawn with
@@ -137,7 +136,7 @@ sits at a rail; on the model the lane holds lock with 0 errors from 27 °C to 12
 through ±30 mV steps, at the tt, ss and ff characterisations and at the worst measured drift (design notes, the
 logic, "Band tracking"; `python3 model/train.py --params FILE --drift`). A hop on transistors is not simulated.
 
-CPU seconds a bench in run I (each bench prints `cpu_s`; tt / ss / ff, then ss_cold / ff_hot_lv): lane 1063 / 973 / 1191, - / 980; pdet 639 / 602 / 622, 664 / 450; vco_start 631 / 537 / 642, 597 / 481; vco 215 / 204 / 242, 203 / 194; model 197 / 196 / 216, - / 208; eq 32 to 37; pdet_mc 146 to 158 a seed; logic 66 to 75; the flow 2452 (3 cores, in the background).
+CPU seconds a bench in run L (each bench prints `cpu_s`; tt / ss / ff, then ss_cold / ff_hot_lv): lane 998 / 1040 / 1239, 963 / 1000; pdet 718 / 753 / 690, 782 / 690; vco_start 530 / 411 / 613, 698 / 556; vco 198 / 209 / 312, 171 / 186; model 252 / 235 / 322, 279 / 268; eq 34 / 36 / 35, 40 / 28; pdet_mc 183 to 219 a seed; logic 71 to 85; the flow 2353 (3 cores, in the background).
 
 Datasheet: `docs/datasheet.md` (`make datasheet`): every row with its limit and figure at each corner, the pin
 list, supply current and energy, areas. Plots: eye `docs/plots/eye_tt.png`, training trace
@@ -234,7 +233,7 @@ signoff accepts build/extracted/fogrx_ffe_merged.spice as the extraction of fogr
 ```
 
 The whole `make layout` then prints each bench's rows as `signoff sim` gives them (`row boost_code7, met on the
-schematic: ...`); it was not rerun on the redrawn equaliser, whose eq and lane rows are run I's (Results).
+schematic: ...`); it was not rerun on the redrawn equaliser, whose eq and lane rows are run L's (Results).
 
 (`signoff sim` says "on the schematic" for any command bench; these benches ran on the extraction it accepted.)
 
