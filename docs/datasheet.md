@@ -18,32 +18,32 @@ Supply 1.71 to 1.89 V, junction -40 to 125 °C, at the corners of signoff/fogrx.
 
 ### fogrx (verdict OPEN)
 
-Run: commit e4d03cb2c76819dc3669217148b53ecdd5ecb0f8, `signoff run signoff/fogrx.toml` in a clone of that commit (snapshot docs/signoff-values/fogrx.csv). Figures at each corner as signoff recorded them; '-' where the row is not judged at that corner.
+Run: commit ff449439a7978d1dbea9b000dd5c2e66e8635d09, `signoff run signoff/fogrx.toml` in a clone of that commit (snapshot docs/signoff-values/fogrx.csv). Figures at each corner as signoff recorded them; '-' where the row is not judged at that corner.
 
 View: **extracted** = the bench simulates the drawn equaliser's extraction (every bench holding fogrx_ffe) and the other blocks' schematics; **schematic** = no drawn block in the bench; **model** = the real-number model with rtl/ closed around it; **RTL** = the logic's bench.
 
 | row | about | limit | unit | tt | ss | ff | status | view | source |
 |---|---|---|---|---|---|---|---|---|---|
 | channel_loss | insertion loss at 625 MHz of the stripline trace and two connectors between 100 ohm terminations, pads excluded: the stress every other row is met against (the channel is a passive stripline and connector model with no process, supply or temperature corner) | ≥ 14 and ≤ 14.5 | dB | 14.2382 | 14.2382 | 14.2382 | met | model (channel) | specification (locked) |
-| boost_code0 | boost at 625 MHz over DC at the lowest code | ≤ 4 | dB | -0.9163 | -0.8935 | -0.7962 | met | extracted | specification (locked) |
-| boost_code7 | boost at 625 MHz over DC at the highest code | ≥ 14 | dB | 18.3 | 19.02 | 17.12 | met | extracted | specification (locked) |
-| boost_monotonic | smallest rise of the boost from one code to the next, over the 7 steps: boost rises monotonically | ≥ 0.3 | dB | 2.262 | 2.258 | 2.184 | met | extracted | specification (locked) |
+| boost_code0 | boost at 625 MHz over DC at the lowest code | ≤ 4 | dB | -0.9269 | -0.9006 | -0.8105 | met | extracted | specification (locked) |
+| boost_code7 | boost at 625 MHz over DC at the highest code | ≥ 14 | dB | 18.29 | 19.02 | 17.11 | met | extracted | specification (locked) |
+| boost_monotonic | smallest rise of the boost from one code to the next, over the 7 steps: boost rises monotonically | ≥ 0.3 | dB | 2.263 | 2.258 | 2.184 | met | extracted | specification (locked) |
 | boost_constant_supply | spread of the equaliser's supply current over the 8 codes, as a share of its mean: the tails steer at constant total current | ≤ 3 | % | 0.1321 | 0.2837 | 0.1582 | met | extracted | specification (locked) |
 | boost_constant_cm | spread of the equaliser's output common mode over the 8 codes | ≤ 20 | mV | 0.5124 | 1.301 | 0.5202 | met | extracted | specification (locked) |
-| vco_low | lowest frequency of the lowest band: the bands reach 625 MHz - 10% | ≤ 562.5 | MHz | 414.697 | 466.45 | 391.902 | met | schematic | specification (locked) |
-| vco_high | highest frequency of the highest band: the bands reach 625 MHz + 10% | ≥ 687.5 | MHz | 907.124 | 944.41 | 844.471 | met | schematic | specification (locked) |
-| vco_overlap | smallest overlap of two adjacent bands over the integral code's range, as a share of 625 MHz: the bands overlap | ≥ 1 | % | 6.51579 | 7.57583 | 6.49541 | met | schematic | specification (locked) |
+| vco_low | lowest frequency of the lowest band: the bands reach 625 MHz - 10% | ≤ 562.5 | MHz | 414.823 | 466.591 | 392.124 | met | schematic | specification (locked) |
+| vco_high | highest frequency of the highest band: the bands reach 625 MHz + 10% | ≥ 687.5 | MHz | 907.558 | 944.405 | 844.766 | met | schematic | specification (locked) |
+| vco_overlap | smallest overlap of two adjacent bands over the integral code's range, as a share of 625 MHz: the bands overlap | ≥ 1 | % | 6.51565 | 7.57245 | 6.49698 | met | schematic | specification (locked) |
 | lane_bits | bits compared with the PRBS at the demultiplexer's words, after 40 UI of settling | ≥ 127 | bits | 140 | 140 | 140 | met | extracted | specification (locked) |
 | lane_errors | errors in those bits, pad to word | ≤ 0 | bits | 0 | 0 | 0 | met | extracted | specification (locked) |
 | lane_errors_tt | errors in those bits, pad to word, at the typical corner (the specification asks for the PRBS on transistors at the typical corner alone as well as at every corner) | ≤ 0 | bits | 0 | - | - | met | extracted | specification (locked) |
-| eye_height | inner eye height at the equaliser output over the checked bits (specified at the slow corner, extracted) | ≥ 60 | mVppd | 149.46 | 157.79 | 124.5 | met | extracted | specification (locked) |
-| eye_width | eye width at the equaliser output at the zero-volt differential threshold (specified at the slow corner, extracted) | ≥ 0.5 | UI | 0.891 | 0.891 | 0.906 | met | extracted | specification (locked) |
-| latency | from a bit at the pad to its word at the demultiplexer output, when it is the word's first bit | ≤ 24 | UI | 14.594 | 14.786 | 14.443 | met | extracted | specification (locked) |
-| latency_16ui | stretch: the same latency within 16 UI | ≤ 16 | UI | 14.594 | 14.786 | 14.443 | stretch met | extracted | specification (locked) |
-| energy | the whole lane's supply energy, VCO and reference current included, over the checked bits (the specification states the energy at the typical corner) | ≤ 45 | pJ/bit | 9.621 | - | - | met | extracted | specification (locked) |
-| model_eye_height | the model's eye height against the transistors', at the same corner, as \|model - transistors\| / transistors | ≤ 20 | % | 0.66 | 0.91 | 0.17 | met | extracted | specification (locked) |
+| eye_height | inner eye height at the equaliser output over the checked bits (specified at the slow corner, extracted) | ≥ 60 | mVppd | 149.48 | 165.95 | 124.39 | met | extracted | specification (locked) |
+| eye_width | eye width at the equaliser output at the zero-volt differential threshold (specified at the slow corner, extracted) | ≥ 0.5 | UI | 0.891 | 0.828 | 0.906 | met | extracted | specification (locked) |
+| latency | from a bit at the pad to its word at the demultiplexer output, when it is the word's first bit | ≤ 24 | UI | 14.579 | 14.823 | 14.434 | met | extracted | specification (locked) |
+| latency_16ui | stretch: the same latency within 16 UI | ≤ 16 | UI | 14.579 | 14.823 | 14.434 | stretch met | extracted | specification (locked) |
+| energy | the whole lane's supply energy, VCO and reference current included, over the checked bits (the specification states the energy at the typical corner) | ≤ 45 | pJ/bit | 9.608 | - | - | met | extracted | specification (locked) |
+| model_eye_height | the model's eye height against the transistors', at the same corner, as \|model - transistors\| / transistors | ≤ 20 | % | 0.59 | 0.29 | 0.18 | met | extracted | specification (locked) |
 | model_eye_width | the model's eye width against the transistors', at the same corner | ≤ 20 | % | 0 | 0 | 1.72 | met | extracted | specification (locked) |
-| pdet_agrees | of the trained boost code and the code below it, those where the transistors' power comparison over one 500 ns window decides otherwise than the model: hold at the trained code, step up below it | ≤ 0 | codes | 0 | 1 | 1 | unmet | extracted | specification (locked) |
+| pdet_agrees | of the trained boost code and the code below it, those where the transistors' power comparison over one 500 ns window decides otherwise than the model: hold at the trained code, step up below it | ≤ 0 | codes | 1 | 0 | 1 | unmet | extracted | specification (locked) |
 | lock_time | reset to lock (band, boost, phase lock and a clean PRBS check), the worse of +200 ppm and -200 ppm | ≤ 20 | us | 14.588 | 14.588 | 14.588 | met | model | specification (locked) |
 | model_errors | PRBS errors in the model after lock, over at least 1000 bits at each frequency offset | ≤ 0 | bits | 0 | 0 | 0 | met | model | specification (locked) |
 | jtol | stretch: sinusoidal jitter tolerance at 1 MHz, estimated at a BER of 1e-12 with the stated noise and jitter | ≥ 0.3 | UIpp | 4.8 | 4.8 | 4.8 | stretch met | model | specification (locked) |
@@ -54,21 +54,21 @@ View: **extracted** = the bench simulates the drawn equaliser's extraction (ever
 | flow_drc | design-rule errors in the routed logic (standard cells at the flow's slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty, both in every run) | ≤ 0 | errors | 0 | 0 | 0 | met | routed logic | specification (locked) |
 | flow_electrical | slew, capacitance and fanout violations in the routed logic (standard cells at the flow's slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty, both in every run) | ≤ 0 | violations | 0 | 0 | 0 | met | routed logic | specification (locked) |
 | edge_pairing | edge samples in the lane's words that differ from two equal data neighbours: e[i] paired with d[i] and d[i+1] | ≤ 0 | bits | 0 | 0 | 0 | met | extracted | project |
-| ffe_compression | the equaliser's worst compression over the 8 codes at 625 MHz and 800 mVppd at the pads, loaded as in the lane | ≤ 1 | dB | 0.5109 | 0.4966 | 0.5014 | met | extracted | project |
-| vco_startup | worst time from vdd at 90 % to the ring running at full swing and steady period, from a supply ramp with no .ic: band 8 at icode 128 (the reset codes) nominal and with mismatch seeds 1 to 4, the band nearest 625 MHz nominal | ≤ 200 | ns | 144.257 | 150.967 | 135.849 | met | schematic | project |
+| ffe_compression | the equaliser's worst compression over the 8 codes at 625 MHz and 800 mVppd at the pads, loaded as in the lane | ≤ 1 | dB | 0.5119 | 0.4975 | 0.5012 | met | extracted | project |
+| vco_startup | worst time from vdd at 90 % to the ring running at full swing and steady period, from a supply ramp with no .ic: band 8 at icode 128 (the reset codes) nominal and with mismatch seeds 1 to 4, the band nearest 625 MHz nominal | ≤ 200 | ns | 143.346 | 147.862 | 128.514 | met | schematic | project |
 | vco_leaves_stuck_state | the ring runs when started from the first cut's stable non-oscillating state (design review L1) | ≥ 1 | 1 = yes | 1 | 1 | 1 | met | schematic | project |
-| kp_up | relative frequency step of the ring for up = 1 (proportional path), at the band and icode nearest 625 MHz | ≥ 1.8 and ≤ 2.4 | % | 2.05333 | 1.93891 | 2.03874 | met | schematic | project |
-| kp_dn | relative frequency step of the ring for dn = 1 | ≥ 1.8 and ≤ 2.4 | % | 1.99904 | 1.89063 | 1.97936 | met | schematic | project |
+| kp_up | relative frequency step of the ring for up = 1 (proportional path), at the band and icode nearest 625 MHz | ≥ 1.8 and ≤ 2.4 | % | 2.0742 | 1.95342 | 2.08398 | met | schematic | project |
+| kp_dn | relative frequency step of the ring for dn = 1 | ≥ 1.8 and ≤ 2.4 | % | 2.01585 | 1.90239 | 2.01851 | met | schematic | project |
 | replay_vote_sign | words where fogrx_cdr's period votes disagree in sign with the transistor alex's up/dn over the same periods | ≤ 0 | words | 0 | 0 | 0 | met | extracted | project |
 | replay_prbs | errors counted by fogrx_prbs's checker on the lane's words | ≤ 0 | bits | 0 | 0 | 0 | met | extracted | project |
 | lane_codes_trained | the lane runs on the codes the logic found on the model at this corner (no stand-in) | ≥ 1 | 1 = yes | 1 | 1 | 1 | met | extracted | project |
-| start_phase | the first ck0 edges against the bit centres when the data arrives (architecture: at most 0.25 UI) | ≤ 0.25 | UI | 0.02 | 0.033 | 0.009 | met | extracted | project |
-| f_residual | the ring's frequency in the lane on the model's codes against 625 MHz, measured and not corrected (design review R1: residual at most 0.1 %) | ≥ -0.1 and ≤ 0.1 | % | -0.012 | 0.088 | -0.003 | met | extracted | project |
-| pdet_resid | residual error of the power comparison after its trim search, over the smallest adjacent-code power step near the trained code (eight fixed mismatch seeds at the typical corner, where signoff's samples run; the pdet bench judges the whole search at every corner) | ≤ 0.333 | of a step | 0.0205 (worst of 8 samples) | - | - | met | extracted | project |
+| start_phase | the first ck0 edges against the bit centres when the data arrives (architecture: at most 0.25 UI) | ≤ 0.25 | UI | 0.021 | 0.021 | 0.012 | met | extracted | project |
+| f_residual | the ring's frequency in the lane on the model's codes against 625 MHz, measured and not corrected (design review R1: residual at most 0.1 %) | ≥ -0.1 and ≤ 0.1 | % | 0.013 | 0.029 | 0.004 | met | extracted | project |
+| pdet_resid | residual error of the power comparison after its trim search, over the smallest adjacent-code power step near the trained code (eight fixed mismatch seeds at the typical corner, where signoff's samples run; the pdet bench judges the whole search at every corner) | ≤ 0.333 | of a step | 0.0325 (worst of 8 samples) | - | - | met | extracted | project |
 
 ### fogrx_ffe (verdict PASS)
 
-Run: commit e4d03cb2c76819dc3669217148b53ecdd5ecb0f8, `signoff run signoff/fogrx_ffe.toml` in a clone of that commit (snapshot docs/signoff-values/fogrx_ffe.csv). Figures at each corner as signoff recorded them; '-' where the row is not judged at that corner.
+Run: commit ff449439a7978d1dbea9b000dd5c2e66e8635d09, `signoff run signoff/fogrx_ffe.toml` in a clone of that commit (snapshot docs/signoff-values/fogrx_ffe.csv). Figures at each corner as signoff recorded them; '-' where the row is not judged at that corner.
 
 | row | about | limit | unit | tt | ss | ff | status | view | source |
 |---|---|---|---|---|---|---|---|---|---|
@@ -77,41 +77,41 @@ Run: commit e4d03cb2c76819dc3669217148b53ecdd5ecb0f8, `signoff run signoff/fogrx
 
 ### fogrx_crossings (verdict OPEN)
 
-Run: commit e4d03cb2c76819dc3669217148b53ecdd5ecb0f8, `signoff run signoff/fogrx_crossings.toml` in a clone of that commit (snapshot docs/signoff-values/fogrx_crossings.csv). Figures at each corner as signoff recorded them; '-' where the row is not judged at that corner.
+Run: commit ff449439a7978d1dbea9b000dd5c2e66e8635d09, `signoff run signoff/fogrx_crossings.toml` in a clone of that commit (snapshot docs/signoff-values/fogrx_crossings.csv). Figures at each corner as signoff recorded them; '-' where the row is not judged at that corner.
 
 | row | about | limit | unit | ss_cold | ff_hot_lv | status | view | source |
 |---|---|---|---|---|---|---|---|---|
-| boost_code0 | boost at 625 MHz over DC at the lowest code | ≤ 4 | dB | -1.035 | -0.7163 | met | extracted | specification (locked) |
-| boost_code7 | boost at 625 MHz over DC at the highest code | ≥ 14 | dB | 18 | 18.27 | met | extracted | specification (locked) |
+| boost_code0 | boost at 625 MHz over DC at the lowest code | ≤ 4 | dB | -1.043 | -0.7284 | met | extracted | specification (locked) |
+| boost_code7 | boost at 625 MHz over DC at the highest code | ≥ 14 | dB | 18 | 18.26 | met | extracted | specification (locked) |
 | boost_monotonic | smallest rise of the boost from one code to the next, over the 7 steps: boost rises monotonically | ≥ 0.3 | dB | 2.224 | 2.258 | met | extracted | specification (locked) |
 | boost_constant_supply | spread of the equaliser's supply current over the 8 codes, as a share of its mean: the tails steer at constant total current | ≤ 3 | % | 0.1097 | 0.3674 | met | extracted | specification (locked) |
 | boost_constant_cm | spread of the equaliser's output common mode over the 8 codes | ≤ 20 | mV | 0.4448 | 1.162 | met | extracted | specification (locked) |
-| vco_low | lowest frequency of the lowest band: the bands reach 625 MHz - 10% | ≤ 562.5 | MHz | 332.767 | 508.008 | met | schematic | specification (locked) |
-| vco_high | highest frequency of the highest band: the bands reach 625 MHz + 10% | ≥ 687.5 | MHz | 733.065 | 1069.15 | met | schematic | specification (locked) |
-| vco_overlap | smallest overlap of two adjacent bands over the integral code's range, as a share of 625 MHz: the bands overlap | ≥ 1 | % | 3.57314 | 10.7505 | met | schematic | specification (locked) |
-| lane_bits | bits compared with the PRBS at the demultiplexer's words, after 40 UI of settling | ≥ 127 | bits | - | - | no value at a corner | extracted | specification (locked) |
-| lane_errors | errors in those bits, pad to word | ≤ 0 | bits | - | - | no value at a corner | extracted | specification (locked) |
-| eye_height | inner eye height at the equaliser output over the checked bits (specified at the slow corner, extracted) | ≥ 60 | mVppd | - | - | no value at a corner | extracted | specification (locked) |
-| eye_width | eye width at the equaliser output at the zero-volt differential threshold (specified at the slow corner, extracted) | ≥ 0.5 | UI | - | - | no value at a corner | extracted | specification (locked) |
-| latency | from a bit at the pad to its word at the demultiplexer output, when it is the word's first bit | ≤ 24 | UI | - | - | no value at a corner | extracted | specification (locked) |
-| latency_16ui | stretch: the same latency within 16 UI | ≤ 16 | UI | - | - | not measured | extracted | specification (locked) |
-| model_eye_height | the model's eye height against the transistors', at the same corner, as \|model - transistors\| / transistors | ≤ 20 | % | - | - | no value at a corner | extracted | specification (locked) |
-| model_eye_width | the model's eye width against the transistors', at the same corner | ≤ 20 | % | - | - | no value at a corner | extracted | specification (locked) |
-| pdet_agrees | of the trained boost code and the code below it, those where the transistors' power comparison over one 500 ns window decides otherwise than the model: hold at the trained code, step up below it | ≤ 0 | codes | 1 | 1 | unmet | extracted | specification (locked) |
-| lock_time | reset to lock (band, boost, phase lock and a clean PRBS check), the worse of +200 ppm and -200 ppm | ≤ 20 | us | - | - | no value at a corner | model | specification (locked) |
-| model_errors | PRBS errors in the model after lock, over at least 1000 bits at each frequency offset | ≤ 0 | bits | - | - | no value at a corner | model | specification (locked) |
-| jtol | stretch: sinusoidal jitter tolerance at 1 MHz, estimated at a BER of 1e-12 with the stated noise and jitter | ≥ 0.3 | UIpp | - | - | not measured | model | specification (locked) |
-| edge_pairing | edge samples in the lane's words that differ from two equal data neighbours: e[i] paired with d[i] and d[i+1] | ≤ 0 | bits | - | - | no value at a corner | extracted | project |
-| ffe_compression | the equaliser's worst compression over the 8 codes at 625 MHz and 800 mVppd at the pads, loaded as in the lane | ≤ 1 | dB | 0.6041 | 0.4083 | met | extracted | project |
-| vco_startup | worst time from vdd at 90 % to the ring running at full swing and steady period, from a supply ramp with no .ic: band 8 at icode 128 (the reset codes) nominal and with mismatch seeds 1 to 4, the band nearest 625 MHz nominal | ≤ 200 | ns | 181.188 | 128.757 | met | schematic | project |
+| vco_low | lowest frequency of the lowest band: the bands reach 625 MHz - 10% | ≤ 562.5 | MHz | 333.029 | 507.811 | met | schematic | specification (locked) |
+| vco_high | highest frequency of the highest band: the bands reach 625 MHz + 10% | ≥ 687.5 | MHz | 733.364 | 1068.69 | met | schematic | specification (locked) |
+| vco_overlap | smallest overlap of two adjacent bands over the integral code's range, as a share of 625 MHz: the bands overlap | ≥ 1 | % | 3.57626 | 10.7404 | met | schematic | specification (locked) |
+| lane_bits | bits compared with the PRBS at the demultiplexer's words, after 40 UI of settling | ≥ 127 | bits | 140 | 140 | met | extracted | specification (locked) |
+| lane_errors | errors in those bits, pad to word | ≤ 0 | bits | 0 | 0 | met | extracted | specification (locked) |
+| eye_height | inner eye height at the equaliser output over the checked bits (specified at the slow corner, extracted) | ≥ 60 | mVppd | 197.86 | 106.79 | met | extracted | specification (locked) |
+| eye_width | eye width at the equaliser output at the zero-volt differential threshold (specified at the slow corner, extracted) | ≥ 0.5 | UI | 0.875 | 0.906 | met | extracted | specification (locked) |
+| latency | from a bit at the pad to its word at the demultiplexer output, when it is the word's first bit | ≤ 24 | UI | 14.779 | 14.575 | met | extracted | specification (locked) |
+| latency_16ui | stretch: the same latency within 16 UI | ≤ 16 | UI | 14.779 | 14.575 | stretch met | extracted | specification (locked) |
+| model_eye_height | the model's eye height against the transistors', at the same corner, as \|model - transistors\| / transistors | ≤ 20 | % | 0.3 | 0.26 | met | extracted | specification (locked) |
+| model_eye_width | the model's eye width against the transistors', at the same corner | ≤ 20 | % | 1.79 | 1.72 | met | extracted | specification (locked) |
+| pdet_agrees | of the trained boost code and the code below it, those where the transistors' power comparison over one 500 ns window decides otherwise than the model: hold at the trained code, step up below it | ≤ 0 | codes | 1 | 0 | unmet | extracted | specification (locked) |
+| lock_time | reset to lock (band, boost, phase lock and a clean PRBS check), the worse of +200 ppm and -200 ppm | ≤ 20 | us | 14.588 | 14.588 | met | model | specification (locked) |
+| model_errors | PRBS errors in the model after lock, over at least 1000 bits at each frequency offset | ≤ 0 | bits | 0 | 0 | met | model | specification (locked) |
+| jtol | stretch: sinusoidal jitter tolerance at 1 MHz, estimated at a BER of 1e-12 with the stated noise and jitter | ≥ 0.3 | UIpp | 4.8 | 6.4 | stretch met | model | specification (locked) |
+| edge_pairing | edge samples in the lane's words that differ from two equal data neighbours: e[i] paired with d[i] and d[i+1] | ≤ 0 | bits | 0 | 0 | met | extracted | project |
+| ffe_compression | the equaliser's worst compression over the 8 codes at 625 MHz and 800 mVppd at the pads, loaded as in the lane | ≤ 1 | dB | 0.6065 | 0.4086 | met | extracted | project |
+| vco_startup | worst time from vdd at 90 % to the ring running at full swing and steady period, from a supply ramp with no .ic: band 8 at icode 128 (the reset codes) nominal and with mismatch seeds 1 to 4, the band nearest 625 MHz nominal | ≤ 200 | ns | 168.443 | 128.858 | met | schematic | project |
 | vco_leaves_stuck_state | the ring runs when started from the first cut's stable non-oscillating state (design review L1) | ≥ 1 | 1 = yes | 1 | 1 | met | schematic | project |
-| kp_up | relative frequency step of the ring for up = 1 (proportional path), at the band and icode nearest 625 MHz | ≥ 1.8 and ≤ 2.4 | % | 1.55973 | 2.46397 | unmet | schematic | project |
-| kp_dn | relative frequency step of the ring for dn = 1 | ≥ 1.8 and ≤ 2.4 | % | 1.60671 | 2.37642 | unmet | schematic | project |
-| replay_vote_sign | words where fogrx_cdr's period votes disagree in sign with the transistor alex's up/dn over the same periods | ≤ 0 | words | - | - | no value at a corner | extracted | project |
-| replay_prbs | errors counted by fogrx_prbs's checker on the lane's words | ≤ 0 | bits | - | - | no value at a corner | extracted | project |
-| lane_codes_trained | the lane runs on the codes the logic found on the model at this corner (no stand-in) | ≥ 1 | 1 = yes | - | - | no value at a corner | extracted | project |
-| start_phase | the first ck0 edges against the bit centres when the data arrives (architecture: at most 0.25 UI) | ≤ 0.25 | UI | - | - | no value at a corner | extracted | project |
-| f_residual | the ring's frequency in the lane on the model's codes against 625 MHz, measured and not corrected (design review R1: residual at most 0.1 %) | ≥ -0.1 and ≤ 0.1 | % | - | - | no value at a corner | extracted | project |
+| kp_up | relative frequency step of the ring for up = 1 (proportional path), at the band and icode nearest 625 MHz | ≥ 1.8 and ≤ 2.4 | % | 1.62346 | 2.41381 | unmet | schematic | project |
+| kp_dn | relative frequency step of the ring for dn = 1 | ≥ 1.8 and ≤ 2.4 | % | 1.65208 | 2.32936 | unmet | schematic | project |
+| replay_vote_sign | words where fogrx_cdr's period votes disagree in sign with the transistor alex's up/dn over the same periods | ≤ 0 | words | 0 | 0 | met | extracted | project |
+| replay_prbs | errors counted by fogrx_prbs's checker on the lane's words | ≤ 0 | bits | 0 | 0 | met | extracted | project |
+| lane_codes_trained | the lane runs on the codes the logic found on the model at this corner (no stand-in) | ≥ 1 | 1 = yes | 1 | 1 | met | extracted | project |
+| start_phase | the first ck0 edges against the bit centres when the data arrives (architecture: at most 0.25 UI) | ≤ 0.25 | UI | 0.049 | 0.027 | met | extracted | project |
+| f_residual | the ring's frequency in the lane on the model's codes against 625 MHz, measured and not corrected (design review R1: residual at most 0.1 %) | ≥ -0.1 and ≤ 0.1 | % | 0.002 | 0.037 | met | extracted | project |
 
 ## Pins
 
@@ -174,9 +174,9 @@ The lane bench's mean vdd current over the checked bits (the reference current i
 
 | corner | vdd (V) | idd (mA) | power (mW, derived) | energy (pJ/bit) |
 |---|---|---|---|---|
-| tt | 1.8 | 6.681 | 12.03 | 9.621 |
-| ss | 1.71 | 6.488 | 11.09 | 8.876 |
-| ff | 1.89 | 6.849 | 12.94 | 10.356 |
+| tt | 1.8 | 6.673 | 12.01 | 9.608 |
+| ss | 1.71 | 6.503 | 11.12 | 8.897 |
+| ff | 1.89 | 6.862 | 12.97 | 10.375 |
 
 The architecture's per-block current budgets are plans, not measurements, and are not repeated here; no block's own current is measured in the lane.
 
@@ -208,7 +208,7 @@ The architecture's per-block current budgets are plans, not measurements, and ar
 
 ## The run against these sources
 
-- Files of cells, benches, model, rtl, tb, layout, flow, signoff, tests changed since the run's commit e4d03cb (`git diff e4d03cb HEAD` where this page was written): signoff/pending.
+- Files of cells, benches, model, rtl, tb, layout, flow, signoff, tests changed since the run's commit ff44943 (`git diff ff44943 HEAD` where this page was written): none.
 - Build outputs the fogrx run read (built in its clone, not committed): build/extracted/fogrx_ffe_merged.spice, build/layout/fogrx_ffe.gds.
 - Build outputs the fogrx_ffe run read (built in its clone, not committed): build/extracted/fogrx_ffe_merged.spice, build/layout/fogrx_ffe.gds.
 - Build outputs the fogrx_crossings run read (built in its clone, not committed): build/extracted/fogrx_ffe_merged.spice, build/layout/fogrx_ffe.gds.
@@ -218,30 +218,16 @@ The architecture's per-block current budgets are plans, not measurements, and ar
 signoff/pending as it stands (each key, then its reason):
 
 - `lane_cost` out of reach (architecture, Cost: the transistor lane costs about a CPU second a simulated UI; design review L5): run I (bash .ci/run on a clean clone of e4d03cb) 656 / 551 / 837 CPU-s for the transient at tt / ss / ff, 3.3 / 2.8 / 4.2 CPU-s a UI, whole bench 1063 / 973 / 1191 CPU-s, with the re-centred ring's eleven dummy buffers and the junction areas; best 540 / 460 / 749 CPU-s for the lane's 197-UI transient at tt / ss / ff, 2.7 / 2.3 / 3.8 CPU-s a UI (whole bench 849 / 745 / 999 CPU-s; run F: bash .ci/run on a clean clone of d12f314; 560 / 492 / 752 and 946 / 891 / 1094 in run H on 1dd7002, the machine more loaded). Attempts (design notes, 'The lane and its bench' and the blocks' cost cuts): 1) a 20 ps maximum step and one transient a corner from the trained state, KLU (first cut 1328 / 1435 / 1816 CPU-s a corner); 2) clocked-CMOS cuts of the four demuxes, div5 and alex (188, 84, 230 transistors to 130, 54, 130); 3) the front end's settling run on the samplers' input capacitance, the channel by overlap-add, the codes' characterisation 45 % cheaper. Why: about 1,150 kit transistors at the 20 ps step the samplers' and demuxes' edges need; a CPU second a UI needs about a third of either
-- `vco_kp_crossed` out of reach with this ring (design review L3; the crossings' rows are fogrx_crossings:spec:kp_up and kp_dn): Kp is 1.89 to 2.05 % at tt, ss and ff but 1.56 / 1.61 % (up / dn) at ss_cold and 2.46 / 2.38 % at ff_hot_lv (vco bench on the third cut, SIGNOFF_DIR=<run> CORNER=<c> python3 benches/vco.py on commit 1dfafe3; 1.31 / 1.25 and 3.35 / 3.21 % on the second cut). Attempts (design notes 'fogrx_vco and fogrx_ckbuf', second cut failures 1 and 2, third cut failure 5): 1) per-node Kp fingers beside each starving source (0.77 % at tt); 2) legs on the sinks ns only (0.03 %); 3) starving device at the output, switch at the rail (1.1 / 1.75 % and slower); 4) starving devices 2 and 4 times smaller; 5) the legs and their reference cascoded alike (kept: a leg is I_sum/55.2 / 45.8 / 39.7 at ss_cold / tt / ff_hot_lv against /76 / 46 / 31 before). Why: the step is a fixed fraction of a copy of I_sum, and the copy XPK, whose drain sits at nk and not at ps, carries 0.90 to 1.22 of I_sum over the five corners; the ring's own exponent in I_sum is 0.92 to 0.99. Left: XPK's drain held at ps's level (a third mirror stage), not built
+- `vco_kp_crossed` out of reach with this ring (design review L3; the crossings' rows are fogrx_crossings:spec:kp_up and kp_dn): Kp is 1.90 to 2.08 % at tt, ss and ff but 1.62 / 1.65 % (up / dn) at ss_cold and 2.41 / 2.33 % at ff_hot_lv (run K, with the Kp legs at 0.5/2 of af9333a; before them 1.56 / 1.61 and 2.46 / 2.38 %) (vco bench on the third cut, SIGNOFF_DIR=<run> CORNER=<c> python3 benches/vco.py on commit 1dfafe3; 1.31 / 1.25 and 3.35 / 3.21 % on the second cut). Attempts (design notes 'fogrx_vco and fogrx_ckbuf', second cut failures 1 and 2, third cut failure 5): 1) per-node Kp fingers beside each starving source (0.77 % at tt); 2) legs on the sinks ns only (0.03 %); 3) starving device at the output, switch at the rail (1.1 / 1.75 % and slower); 4) starving devices 2 and 4 times smaller; 5) the legs and their reference cascoded alike (kept: a leg is I_sum/55.2 / 45.8 / 39.7 at ss_cold / tt / ff_hot_lv against /76 / 46 / 31 before). Why: the step is a fixed fraction of a copy of I_sum, and the copy XPK, whose drain sits at nk and not at ps, carries 0.90 to 1.22 of I_sum over the five corners; the ring's own exponent in I_sum is 0.92 to 0.99. Left: XPK's drain held at ps's level (a third mirror stage), not built
 - `vco_integral_span` out of reach with one DAC scale (architecture, fogrx_vco: span >= 12 % of 625 MHz in every band, LSB 0.045 to 0.06 %): smallest span 11.11 / 10.60 / 10.68 % at tt / ss / ff on the third cut (vco bench icode_span_min_pct, SIGNOFF_DIR=<run> CORNER=<c> python3 benches/vco.py on commit 1dfafe3), LSB at the 625 MHz point 0.049 to 0.052 %; best recorded 11.98 / 13.87 / 11.38 % on the second cut before the parasitics (run F). Attempts (design notes 'fogrx_vco and fogrx_ckbuf', failure 3): 1) a fixed LSB current from ib (ss / ff span ratio 1.44); 2) an LSB proportional to I_sum (worst ratio over bands and corners 1.30, ff band 0 16.0 % at D = 137); 3) the mix kept, 2.5 uA fixed plus I_sum/13 (ratio 1.32). Why: the window allows a span ratio of 1.28 over the corners; span >= 12 % everywhere puts ss's LSB at 0.062 %. The third cut doubles the ring's current per I_sum and leaves the DACs as they were (rtl/fogrx_cdr.sv's band-step law), so the span fell with the ring's lower f per I_sum at the top bands; the ring's drift is tracked by band steps (design review L4), which the span was to cover
 - `ffe_output_offset` open, not out of reach (the plan has no budget for the equaliser's own offset: the 5 mV 3-sigma row is the sampler's, met): the ffe's output offset under the kit's mismatch is 9.19 / 8.79 mV rms at codes 0 / 7 (tt, 32 draws a code; docs/attempts/ffe_output_offset), 27.6 mV of the about 30 mV 3-sigma of threshold error that the eye tolerates at 0.6 UI. Attempts (docs/attempts/ffe_output_offset-1..3, scratch cells at tt): 1) flat pair and loads at 4x area: 4.73 / 7.72 mV rms; 2) the boost sub-pairs at 4x too: 4.51 / 4.36 mV rms, the pad capacitance 134 to 275 fF; 3) a 5-bit output trim: 0.47 / 0.40 mV rms after an ideal search, eq rows unchanged. Not built: the trim needs five bits on the drawn fogrx_ffe and a search in the logic (its detector, rising against falling edge samples, resolves 2 mV in the model); the lane meets its errors and eye rows without it
 - `la_swing_below_plan` unmet, not out of reach (architecture and docs/interfaces.md, the la's output 300 to 450 mVppd): the limiter's output is alpha (0.904) times the equaliser's long-run level, 0.171 / 0.190 / 0.146 Vppd at tt / ss / ff (lane bench fe_settled_la_vppd, run H: bash .ci/run on a clean clone of 1dd7002). Attempts (docs/attempts/la_swing_below_plan-1..3): 1) the ffe's loads to the 1.2 V CM floor: +0.75 dB (0.160 Vppd at ff); 2) alpha about 2 at the output with the comparison's limiter input divided by 0.454 (model: same codes, 0 errors, same eye); 3) fogrx_la's copy divider at 0.3844: alpha 1.96 to 2.00 at tt, ss, ff (check_la), 0.32 to 0.42 Vppd projected. Not built: the divider on the squarer's limiter input and the lane on it; with alpha held by the power comparison the window is out of reach (+4 to +6 dB of ffe gain needed). The samplers do not need the window (10 mV in 274 ps at ss): the lane meets its rows at the present swing
 - `cdr_dither` out of reach within the Kp window (architecture, CDR budget: dither about 2 Kp (delay + 1) <= 0.15 UIpp; the project's rows kp_up / kp_dn hold Kp at 1.8 to 2.4 %): lane bench lock_phase_pp_ui 0.204 / 0.195 / 0.209 UIpp at tt / ss / ff (run H: bash .ci/run on a clean clone of 1dd7002; 0.164 at tt in run F, one 127-UI window of a random walk). Attempts (docs/attempts/cdr_dither-1..3): 1) the model with Kp and the loop delay swept (the delay, about 1.2 ring periods, is not where the spread comes from); 2) transistor lanes at ff with Kp 2.40, 1.87 and 1.28 %: 0.182, 0.176, 0.115 UIpp, 0 errors; 3) the model with each edge's vote held half a period (only rescales Kp). Best 0.176 UIpp within the window. Why: PRBS7 votes on 75 % of periods and like votes run with the pattern, so the phase random-walks about four vote steps (2 Kp UI each) over the 127 checked UI, not the two of the formula's limit cycle; 0.15 UIpp needs Kp of 1.2 to 1.35 %, below the window
 - `ci_wall` unmet (architecture, Cost: CI within 30 minutes on 8 cores; design reviews L5, R10): run I (bash .ci/run on a clean clone of e4d03cb, the three configurations with fogrx_crossings beside fogrx and the logic's flow in the background) took 44 minutes wall (2646 s); fogrx's spec 2119 s and faults 467 s, fogrx_crossings' spec 1762 s beside them. CPU seconds a bench in run I (tt / ss / ff, then ss_cold / ff_hot_lv): lane 1063 / 973 / 1191, - / 980 (ss_cold stops in its characterisation); pdet 639 / 602 / 622, 664 / 450; vco_start 631 / 537 / 642, 597 / 481; vco 215 / 204 / 242, 203 / 194; model 197 / 196 / 216, - / 208; eq 32 / 34 / 33, 37 / 27; pdet_mc 146 to 158 a seed (8 seeds); logic 66 to 75; the flow 2452 (3 cores, in the background). Attempts: run F without the flow 26 minutes; the flow sharing one build across its three corner runs and started first in the background; this issue: the start-up bench six runs a corner in place of ten (705 against 919 CPU-s at tt), the boost decision's benches characterising the front end alone (pdet_mc about 150 against 181 to 234 CPU-s a seed), the shared characterisation removed (it never matched in CI). Left: five corners cost about 17,000 CPU-s with the faults and the flow (more once the lane and model run at ss_cold), 36 minutes on 8 cores even perfectly packed; the lane (about 1000 CPU-s a corner, pending lane_cost) and the flow are the largest parts
-- `fogrx_crossings:spec:lane_bits` at ss_cold the lane bench stops in its characterisation: 'alex: dn does not follow the Alexander rule at any pipeline depth' (design review B6, the training issue), so signoff has no value there; ff_hot_lv 140 bits (run I: bash .ci/run on a clean clone of e4d03cb, signoff run signoff/fogrx_crossings.toml)
-- `fogrx_crossings:spec:lane_errors` at ss_cold the lane bench stops in its characterisation: 'alex: dn does not follow the Alexander rule at any pipeline depth' (design review B6, the training issue), so signoff has no value there; at ff_hot_lv training holds boost code 0 (the limiter's swing falls below the equaliser's power at code 0, design review B4, the training issue): 1 error in 140 bits (run I: bash .ci/run on a clean clone of e4d03cb, signoff run signoff/fogrx_crossings.toml)
-- `fogrx_crossings:spec:eye_height` at ss_cold the lane bench stops in its characterisation: 'alex: dn does not follow the Alexander rule at any pipeline depth' (design review B6, the training issue), so signoff has no value there; at ff_hot_lv training holds boost code 0 (the limiter's swing falls below the equaliser's power at code 0, design review B4, the training issue): 8.40 mVppd (run I: bash .ci/run on a clean clone of e4d03cb, signoff run signoff/fogrx_crossings.toml)
-- `fogrx_crossings:spec:eye_width` at ss_cold the lane bench stops in its characterisation: 'alex: dn does not follow the Alexander rule at any pipeline depth' (design review B6, the training issue), so signoff has no value there; at ff_hot_lv training holds boost code 0 (the limiter's swing falls below the equaliser's power at code 0, design review B4, the training issue): 0.266 UI (run I: bash .ci/run on a clean clone of e4d03cb, signoff run signoff/fogrx_crossings.toml)
-- `fogrx_crossings:spec:latency` at ss_cold the lane bench stops in its characterisation: 'alex: dn does not follow the Alexander rule at any pipeline depth' (design review B6, the training issue), so signoff has no value there; ff_hot_lv 14.744 UI (run I: bash .ci/run on a clean clone of e4d03cb, signoff run signoff/fogrx_crossings.toml)
-- `fogrx_crossings:spec:model_eye_height` at ss_cold the lane bench stops in its characterisation: 'alex: dn does not follow the Alexander rule at any pipeline depth' (design review B6, the training issue), so signoff has no value there; ff_hot_lv 5.60 % (run I: bash .ci/run on a clean clone of e4d03cb, signoff run signoff/fogrx_crossings.toml)
-- `fogrx_crossings:spec:model_eye_width` at ss_cold the lane bench stops in its characterisation: 'alex: dn does not follow the Alexander rule at any pipeline depth' (design review B6, the training issue), so signoff has no value there; ff_hot_lv 0.00 % (run I: bash .ci/run on a clean clone of e4d03cb, signoff run signoff/fogrx_crossings.toml)
-- `fogrx_crossings:spec:edge_pairing` at ss_cold the lane bench stops in its characterisation: 'alex: dn does not follow the Alexander rule at any pipeline depth' (design review B6, the training issue), so signoff has no value there; ff_hot_lv 0 bits (run I: bash .ci/run on a clean clone of e4d03cb, signoff run signoff/fogrx_crossings.toml)
-- `fogrx_crossings:spec:replay_vote_sign` at ss_cold the lane bench stops in its characterisation: 'alex: dn does not follow the Alexander rule at any pipeline depth' (design review B6, the training issue), so signoff has no value there; ff_hot_lv 0 words (run I: bash .ci/run on a clean clone of e4d03cb, signoff run signoff/fogrx_crossings.toml)
-- `fogrx_crossings:spec:replay_prbs` at ss_cold the lane bench stops in its characterisation: 'alex: dn does not follow the Alexander rule at any pipeline depth' (design review B6, the training issue), so signoff has no value there; at ff_hot_lv training holds boost code 0 (the limiter's swing falls below the equaliser's power at code 0, design review B4, the training issue): 3 checker errors on the lane's words (run I: bash .ci/run on a clean clone of e4d03cb, signoff run signoff/fogrx_crossings.toml)
-- `fogrx_crossings:spec:lane_codes_trained` at ss_cold the lane bench stops in its characterisation: 'alex: dn does not follow the Alexander rule at any pipeline depth' (design review B6, the training issue), so signoff has no value there; ff_hot_lv 1 (run I: bash .ci/run on a clean clone of e4d03cb, signoff run signoff/fogrx_crossings.toml)
-- `fogrx_crossings:spec:start_phase` at ss_cold the lane bench stops in its characterisation: 'alex: dn does not follow the Alexander rule at any pipeline depth' (design review B6, the training issue), so signoff has no value there; ff_hot_lv 0.052 UI (run I: bash .ci/run on a clean clone of e4d03cb, signoff run signoff/fogrx_crossings.toml)
-- `fogrx_crossings:spec:f_residual` at ss_cold the lane bench stops in its characterisation: 'alex: dn does not follow the Alexander rule at any pipeline depth' (design review B6, the training issue), so signoff has no value there; ff_hot_lv -0.011 % (run I: bash .ci/run on a clean clone of e4d03cb, signoff run signoff/fogrx_crossings.toml)
-- `fogrx_crossings:spec:lock_time` at ss_cold the model bench stops in the same alex characterisation (design review B6); at ff_hot_lv the model trains boost code 0 and never locks cleanly: lock_time_us 16.164 with locked = 0 (run I: bash .ci/run on a clean clone of e4d03cb, signoff run signoff/fogrx_crossings.toml)
-- `fogrx_crossings:spec:model_errors` at ss_cold the model bench stops in the alex characterisation (B6); at ff_hot_lv 5412 PRBS errors in 26780 bits after training at boost code 0 (B4) (run I: bash .ci/run on a clean clone of e4d03cb, signoff run signoff/fogrx_crossings.toml)
-- `fogrx_crossings:spec:pdet_agrees` 1 disagreement at ss_cold and 1 at ff_hot_lv (trained code 0 there): the transistors' comparison decides otherwise than the model at one of the two judged codes, as at ss and ff (fogrx:spec:pdet_agrees); the boost decision at the crossings is the training issue's (B4) (run I: bash .ci/run on a clean clone of e4d03cb, signoff run signoff/fogrx_crossings.toml)
-- `fogrx_crossings:spec:kp_up` 1.560 % at ss_cold and 2.464 % at ff_hot_lv against 1.8 to 2.4 % (vco bench, run I: bash .ci/run on a clean clone of e4d03cb, signoff run signoff/fogrx_crossings.toml; out of reach with this ring, row vco_kp_crossed)
-- `fogrx_crossings:spec:kp_dn` 1.607 % at ss_cold against 1.8 to 2.4 % (ff_hot_lv 2.376 %, met) (vco bench, run I: bash .ci/run on a clean clone of e4d03cb, signoff run signoff/fogrx_crossings.toml; out of reach with this ring, row vco_kp_crossed)
-- `stretch_crossings` stretch rows not measured at the crossings (signoff/fogrx_crossings.toml): jtol at ss_cold (the model bench stops in the alex characterisation, design review B6) and at ff_hot_lv (training holds boost code 0 and the model never locks, so the bench leaves jitter tolerance out, B4); latency_16ui at ss_cold (the lane bench stops there), 14.744 UI at ff_hot_lv (run I: bash .ci/run on a clean clone of e4d03cb, signoff run signoff/fogrx_crossings.toml)
+- `fogrx_crossings:spec:pdet_agrees` 1 disagreement at ss_cold, 0 at ff_hot_lv (`signoff sim signoff/fogrx_crossings.toml pdet --corner <c>` on clean clones of 2b9e656 (ss_cold) and f73106b (ff_hot_lv); run K 1 / 3): at ff_hot_lv the transistors' search now holds code 3 with the model (the detector chains' gain 3.6 -> 6.0, f73106b: the swing loop's error-amplifier offset near its clamp had held the limiter 10 % low and the search at code 0; design notes, the boost decision at the crossings, item 9). At ss_cold the transistors hold at code 5 against the model's 4: hold A at code 4 reads -46.9 mV of difference, the equaliser's common mode stepping +80 mV for ~100 ns after 3 -> 4 because the DAC's switches break before they make when a bit turns off (item 8). Attempts: 1) the trim residual centred (6e0ac9b); 2) a level-reading two-stage preamp (not applied); 3) the model's detectors on the cells' equations (12bde24: ss_cold 0 on run K's cells); 4) the chains' gain and release (f73106b). Not built: a make-before-break DAC driver in the drawn equaliser, or phase B first in the search's window
+- `fogrx_crossings:spec:kp_up` 1.624 % at ss_cold and 2.414 % at ff_hot_lv against 1.8 to 2.4 % (vco bench, run K: bash .ci/run on a clean clone of 5180b33, signoff run signoff/fogrx_crossings.toml; out of reach with this ring, row vco_kp_crossed)
+- `fogrx_crossings:spec:kp_dn` 1.652 % at ss_cold against 1.8 to 2.4 % (ff_hot_lv 2.329 %, met) (vco bench, run K: bash .ci/run on a clean clone of 5180b33, signoff run signoff/fogrx_crossings.toml; out of reach with this ring, row vco_kp_crossed)
 - `la_bandwidth_below_plan` open, not out of reach (architecture, fogrx_la: >= 1.5 GHz a stage): with junction areas on its devices (design review B1) the limiter's stage 1 reaches 1.834 / 1.482 / 2.273 GHz at tt / ss / ff (1.547 GHz at ss before them; CORNER=<c> python3 benches/check_la.py on commit d604ce1's cells; 1.506 at ss_cold). Attempt 1 (design notes, 'The front end after the parasitics', failure 4): stage 2's pair at 18/0.17 with its loads at l = 5.9 gives 1.64 GHz at ss and 1.97 at tt for 0.1 to 0.36 dB of gain, but moved the model's boost decision at tt by more than its 0.08 mV margin, so the pdet bench disagreed at one code; withdrawn. The lane meets its eye and error rows at tt, ss and ff without it
-- `fogrx:spec:pdet_agrees` open (the locked row, not met since the junction areas): 1 disagreement at ss and 1 at ff, 0 at tt (run I: bash .ci/run on a clean clone of e4d03cb, and signoff sim signoff/fogrx.toml pdet --corner X on 4106842; the same at ss_cold and ff_hot_lv). At ff the model holds code 4 with a margin of +2.91 mV, the transistors' hold difference there is +0.04 mV and their comparator steps on; at ss the model holds code 3 at +0.64 mV, the transistors read -0.09 mV. The model reads the equaliser's power above the limiter's 0 to 3.5 mV more than the transistors, growing with the code (ff: code 2 -6.15 / -6.15 mV, code 3 -1.16 / -3.66, code 4 +2.91 / +0.04, code 5 +6.54 / +3.02, model / transistors), and the model's comparison has no residual (design review B13). The difference is on the limiter's side: from code 2 to 5 at ff the limiter's power rises 1.5 mV on transistors and falls 1.6 mV in the model (its swing follows the bottom detector's long-run level down with the equaliser's DC gain), while the equaliser's power rises 10.6 and 11.1 mV (run I, the pdet bench's holds and the model's pwr file). Attempts (design notes, 'The front end after the parasitics' and the lead's runs): 1) the squarer's and limiter's input common mode from the equaliser's measured output CM in the characterisation (model margins moved by 0.01 mV); 2) the squarer's bandwidth measured: its gain is 1.0 % lower at 625 MHz and 3.5 % at 1.25 GHz than at 156 MHz, too little; the pads' response does not depend on the boost code (code 0 against 7: 0.02 mV); 3) the equaliser's first drawing extracted in place of the redrawn one: the same disagreement (+0.06 mV at code 4, ff); on the equaliser's schematic the transistors read +0.53 mV at code 4 and agree. Left: the model's comparison error characterised at the corner (B13, the logic issue's part 3), or a comparison with more than a millivolt between adjacent codes near the trained one
+- `fogrx:spec:pdet_agrees` out of reach on this design (docs/attempts/pdet_agrees.md, attempts 1 to 5): 1 / 0 / 1 disagreements at tt / ss / ff (`signoff sim signoff/fogrx.toml pdet --corner <c>` on a clean clone of 2b9e656 at tt and of f73106b at ss and ff, the extracted equaliser; run K 1 / 1 / 1): at code 4 the transistors' hold difference is -0.73 mV at tt and -0.54 mV at ff (their comparator steps up) where the model reads +0.47 and +0.07 mV (it holds); at ss -1.59 / +0.44 mV at codes 3 / 4 against the model's -1.33 / +1.31. Attempt 5 (the model's detectors and swing loop on the cells' weak-inversion equations, 12bde24) took the limiter's part of the model's error from +2 to +4.5 mV to -0.2 to -2.1 mV; what is left is the comparison's own equations (+0.4 to +1.7 mV at the deciding codes) and the transistors' swing jump after each transition, which the model lacks. The power steps between adjacent codes are 2.9 to 3.7 mV at the decision (tt, ff), and a decision 0.5 to 0.7 mV from the transistors' threshold is inside the model's remaining error; the bench's own hold difference moves 0.35 mV between its 97 ps and a 19 ps step
+- `boost_decision_channel_range` open, not out of reach (architecture, power compare: the decision must hold at all five locked corners and on channels from 0.5x to 1.3x of the specification's loss): the model's training over 0.5x to 1.3x at tt, ss, ff, ss_cold and ff_hot_lv passes 33 of 40 points on 2b9e656 (`python3 benches/sweeps.py --only channel --reuse --jobs 4`, docs/sweeps.md 2b; 36 of 40 on 282a57d, before the model's detectors and the chains' gain): every 1.0x and shorter point locks with 0 errors, and so does 1.3x at ss_cold (code 5, 140.8 mV); at 1.3x the search holds code 3 at tt (72.7 mV, no lock), 3 and 0 at ss, 3 at ff at -200 ppm, 3 and 0 at ff_hot_lv, none locking within 26 us. Cause: the limiter's swing follows the detectors' reading of the equaliser's PRBS, which at small levels is close to its mean-square content and sags with ISI, so under the 1.3x channel the limiter's power falls toward the equaliser's at low codes (design notes, the boost decision at the crossings, items 6, 7 and 9). Attempts: 1) the trim residual centred (6e0ac9b); 2) a level-reading detector (two-stage preamp, not applied: the limiter's swing per code barely moved); 3) the detector's release slowed 4, 8 and 16 times on the model (k = 8 mends ss and ff_hot_lv at 1.3x but holds code 0 or 1 at ss_cold 0.5x and 1.0x and ff 0.5x; item 7); 4) the chains' preamp gain 3.6 -> 6.0 with the release raised alike (f73106b: mends the transistors' search at ff_hot_lv at 1.0x, not 1.3x). The transistor lanes at tt on the 0.5x and 1.3x Touchstone files make 0 errors (212.9 / 113.8 mVppd on codes 2 / 5, run on 282a57d)
+- `boost_decision_mismatch` open, not out of reach (architecture, power compare: squarer mismatch + comparator offset (3 sigma) + ripple <= 1/3 of the smallest power step): on six dies with the kit's mismatch (`python3 benches/sweeps.py --only dies --jobs 6` on 19b10a1, docs/sweeps.md 5) the transistors' search holds codes 5 / 3 / none at tt and 6 / 2 / none at ss for seeds 11 / 12 / 13, against the nominal 4 and 3. The trim search takes out the squarer's and comparator's offsets only; the limiter's swing at code 4 moves -6 to +28 % from nominal on those dies (tt; its ratio to the equaliser's peak, read from each die's pdet run), the two detector chains' mismatch setting alpha, and the equaliser's output offset (-4 to -10 mV at code 4) enters the bottom detector's max of the two sides. Every die's lane still makes 0 errors in 140 bits, 91.5 to 140.5 mVppd, 0.625 to 0.906 UI (the dies that hold no code run at 7, over-equalised: 0.625 UI). Not built: a calibration of alpha (the limiter's swing against the equaliser's level on the same signal) in the logic's training
