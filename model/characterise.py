@@ -327,6 +327,19 @@ def la_run(v, P):
 
 
 # ---------------------------------------------------------------- bdet alone: the detector's law
+def square8(segments):
+    """An 8-on/8-off square wave through [(level Vppd, duration s), ...], the bits continuing across segments: its
+    PWL points (t, V differential peak; 150 ps edges) and its end time."""
+    pts, t, bit = [(0.0, 0.0)], 0.0, 0
+    for level, dur in segments:
+        for _ in range(int(round(dur / UI))):
+            v = level / 2 * (1 if (bit // 8) % 2 == 0 else -1)
+            pts += [(t + 150e-12, v), (t + UI, v)]
+            t += UI
+            bit += 1
+    return pts, t
+
+
 BDET_LEVELS = [0.0, 0.05, 0.08, 0.11, 0.14, 0.17, 0.20, 0.25, 0.30, 0.0]   # Vppd, 8/8 square wave
 BDET_SEG = 300e-9
 
@@ -335,14 +348,7 @@ def bdet(wd, P, C, cm):
     """fogrx_bdet alone at the ffe's output CM: ac of its preamp into the followers' gates (tau_pre); 8/8 square
     waves of rising level, then none (s_rel from the hold's release, tau_rc from vsw against the hold, g and n from
     vsw above its no-input level at each level, with the model's equations on this input)."""
-    pts, t, bit = [(0.0, 0.0)], 0.0, 0
-    for level in BDET_LEVELS:
-        for _ in range(int(round(BDET_SEG / UI))):
-            v = level / 2 * (1 if (bit // 8) % 2 == 0 else -1)
-            pts += [(t + 150e-12, v), (t + UI, v)]
-            t += UI
-            bit += 1
-    tstop = t
+    pts, tstop = square8([(level, BDET_SEG) for level in BDET_LEVELS])
     L = head(wd, "bdet alone, levels", ["fogrx_bdet"]) + [
         "vdbd vdbd 0 {vdd}", "ibbd vdbd ibbd 50u",
         f"vinp inp 0 dc {cm:.5f} ac 0.5 {pwl([(a, b / 2) for a, b in pts], cm, 1)}",
@@ -416,14 +422,7 @@ def bdet(wd, P, C, cm):
 def la(wd, P, C):
     vdd = spice.vdd()
     cm = INFO["ffe_cm_v"]                   # the ffe's output CM, measured in its step
-    pts, t, bit = [(0.0, 0.0)], 0.0, 0
-    for level, dur in LA_LEVELS:
-        for _ in range(int(round(dur / UI))):
-            v = level / 2 * (1 if (bit // 8) % 2 == 0 else -1)
-            pts += [(t + 150e-12, v), (t + UI, v)]
-            t += UI
-            bit += 1
-    tstop = t
+    pts, tstop = square8(LA_LEVELS)
     L = head(wd, "la + bdet, level steps", ["fogrx_la", "fogrx_bdet"]) + [
         "vdla vdla 0 {vdd}", "vdbd vdbd 0 {vdd}", "ibla vdla ibla 50u", "ibbd vdbd ibbd 50u",
         f"vinp inp 0 {pwl([(a, b / 2) for a, b in pts], cm, 1)}",

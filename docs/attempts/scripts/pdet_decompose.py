@@ -15,7 +15,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
 import spice  # noqa: E402
+from characterise import la_run  # noqa: E402  (the model's detectors and swing loop)
 
 UI = 800e-12
 DT = UI / 32                      # the model's step (fogrx_model_pkg)
@@ -54,41 +56,10 @@ def _num(v):
         return False
 
 
-def hold_step(hold, c, n, h):
-    """fogrx_model_bdet's hold one step on: implicit Euler of dH/dt = S (c exp(-H / n) - 1), h = S dt, by Newton."""
-    y = max(hold - h, n * np.log(c))
-    for _ in range(5):
-        e = h * c * np.exp(-y / n)
-        y -= (y - hold - e + h) / (1.0 + e / n)
-    return y
-
-
 def model_la(P, vffe):
     """fogrx_model_bdet (the bottom detector and the la's copy) and fogrx_model_la as written, on a waveform of the
-    ffe output (V diff)."""
-    g, n, h = P["bdet.g"], P["bdet.n"], P["bdet.s_rel"] * DT
-    k_pre, k_rc = kp(P["bdet.tau_pre"]), kp(P["bdet.tau_rc"])
-    k1, k2, k3, k_sw = kp(P["la.tau1"]), kp(P["la.tau2"]), kp(P["la.tau3"]), P["la.k_sw"] * DT
-    gain_copy = 1.0 / P["la.alpha"]
-    bd = [0.0, 0.0, 0.0]          # x, hold, level (vsw): the equaliser's detector
-    bl = [0.0, 0.0, 0.0]          # the limiter's own copy, read at its hold
-    s1 = s2 = sw = vla = 0.0
-    out = np.empty(len(vffe))
-
-    def det(s, v, copy):
-        s[0] += k_pre * (v - s[0])
-        s[1] = hold_step(s[1], np.cosh(np.clip(g * s[0] / n, -50.0, 50.0)), n, h)
-        s[2] = s[1] if copy else s[2] + k_rc * (s[1] - s[2])
-    for i, v in enumerate(vffe):
-        n1 = s1 + k1 * (P["la.a1"] * np.tanh(v / P["la.v1"]) - s1)
-        n2 = s2 + k2 * (P["la.a2"] * np.tanh(s1 / P["la.v2"]) - s2)
-        nsw = max(sw + k_sw * (bd[2] - bl[2]), 0.0)
-        nla = vla + k3 * (sw * np.tanh(s2 / P["la.v3"]) - vla)
-        det(bd, v, False)
-        det(bl, gain_copy * vla, True)
-        s1, s2, sw, vla = n1, n2, nsw, nla
-        out[i] = vla
-    return out
+    ffe output (V diff): model/characterise.py's la_run, the same equations line for line."""
+    return la_run(vffe, P)[0]
 
 
 def comparison(P, t, sel, vffe, vla):
