@@ -43,13 +43,13 @@ def main():
     L = lane.Lane()
     L.boost_code, L.band, L.icode, L.trim, L.t_pd_on, L.ic = BOOST, BAND, ICODE, TRIM, 1e-9, {}
 
-    def op(lines, prefix):
+    def op(prefix):
         return [".control", "op"] + [f"print v({prefix}{n})" for n in NODES] + [".endc", ".end"]
     a = L.deck(measure.prbs7(20), 1e-9, 2e-9, "lane").split("\n")
-    a = a[:a.index(".control")] + op(a, "xlane.")
+    a = a[:a.index(".control")] + op("xlane.")
     (L.wd / "die_ring").mkdir(exist_ok=True)
     b, _ = vco.deck_head(L.wd / "die_ring", BAND, ICODE, False, ic=None, front_end=True)
-    b += op(b, "")
+    b += op("")
     try:
         va = values(spice.run("\n".join(a) + "\n", L.wd, "op_lane"), "xlane.")
         vb = values(spice.run("\n".join(b) + "\n", L.wd / "die_ring", "op_ring"), "")
